@@ -1,0 +1,45 @@
+# Stohold build and checks
+
+CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf vco_tail vco_ring phase_buf sampler_load divider bias
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
+
+.PHONY: all netlists lock test unit signoff pending clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf as a subcircuit, keeping only its own .subckt
+# Children (cp_amp inside cp_comp) come from their own netlists, so the loop deck holds each once.
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(@D)) -N $*.full.spice $<
+	awk -v top="$*" 'tolower($$1) == ".subckt" { keep = (tolower($$2) == top) } keep { print } tolower($$1) == ".ends" { keep = 0 }' \
+	  $(@D)/$*.full.spice > $@
+	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+lock: netlists
+	signoff sim signoff/stohold.toml loop --corner tt
+	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/stohold.toml -j $$(nproc)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# The pending list is printed whatever the verdict, and the verdict is kept.
+test: netlists
+	$(MAKE) unit
+	@status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,101 @@
+"""Stohold waveform measurements"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    # ngspice can repeat a time point at a breakpoint
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    return time, value
+
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value crosses level in the given direction."""
+    time, value = _checked(time, value)
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    start, stop = value[index], value[index + 1]
+    share = (level - start) / (stop - start)
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def phase_errors(ref_edges, fb_edges, period):
+    """fb edge minus its reference edge, one a reference cycle (positive when fb lags).
+
+    Each reference edge is paired with the fb edge nearest to it, which must lie
+    within half a period; a reference edge with no such partner ends the pairing.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no edges to pair")
+    times, errors = [], []
+    for edge in ref_edges:
+        nearest = fb_edges[np.argmin(np.abs(fb_edges - edge))]
+        if abs(nearest - edge) >= period / 2:
+            break
+        times.append(edge)
+        errors.append(nearest - edge)
+    if not errors:
+        raise MeasureError("no fb edge lies within half a period of a reference edge")
+    return np.array(times), np.array(errors)
+
+
+def mean_frequency(edges, start, stop):
+    """Mean frequency of the rising edges between start and stop, from the first to the last edge."""
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < 3:
+        raise MeasureError(f"only {inside.size} edges between {start:g} and {stop:g} s")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def lock_figures(ref_edges, fb_edges, out_edges, period, ratio, cycles=10, freq_tol=1e-3, spread_tol=20e-12):
+    """Lock decision and static phase error over the last reference cycles of a run.
+
+    Locked means that the last `cycles` reference edges each have an fb partner,
+    the output's mean frequency over them is ratio / period within freq_tol, and
+    the phase error spans less than spread_tol over them.
+    """
+    times, errors = phase_errors(ref_edges, fb_edges, period)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < cycles + 1:
+        raise MeasureError(f"the run has {ref_edges.size} reference edges, fewer than {cycles + 1}")
+    window = ref_edges[-(cycles + 1):]
+    paired = np.isin(window, times)
+    tail = errors[np.isin(times, window)]
+    frequency = mean_frequency(out_edges, window[0], window[-1])
+    target = ratio / period
+    spread = float(np.ptp(tail)) if tail.size else float("inf")
+    locked = bool(paired.all() and abs(frequency / target - 1) <= freq_tol and spread < spread_tol)
+    static = float(abs(np.mean(tail))) if tail.size else float("inf")
+    return {"locked": int(locked), "spe": static, "spread": spread, "frequency": frequency, "errors": (times, errors)}
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Mean power drawn from a supply over a window, from the current that the supply delivers."""
+    time, current = _checked(time, current)
+    if vdd <= 0:
+        raise MeasureError("supply must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, current)
+    return vdd * np.trapezoid(values, grid) / (stop - start)

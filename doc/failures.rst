@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each entry is a failure met while designing Stohold, with its cause and the fix that went in.
+
+Loop bench
+----------
+
+Edge finder rejected ngspice's output
+   The crossing finder refused a waveform from the behavioural loop deck because time did not rise strictly. ngspice writes a time point twice at a breakpoint. The check now refuses only time that runs backwards.
+
+OTA
+---
+
+PMOS input pair without headroom
+   A pfet_01v8 pair of W/L = 20/1 needs about 1.02 V of gate drive at 2.5 µA, so its sources sat at 1.78 V and the tails fell into triode. Both input pairs are now lvt devices, which need about 0.48 V.
+
+PMOS cascode bias collapsed
+   A W/L = 1/8 diode could not carry 2.5 µA, and the cascode bias sat at 0.12 V. The diode is now 1/3, which gives about 0.37 V.
+
+Output resistance too low
+   With L = 1 cascodes and 0.17 V across the PMOS source devices, the output current moved by 11 nA over vctrl 0.5 to 1.2 V. L = 2 cascodes and a lower cascode bias bring this to 3.8 nA at tt.
+
+Bottom cascode out of saturation at ss
+   The mirror drain rose to 0.42 V at ss, so the output NMOS cascode left saturation near vctrl = 0.5 V. Mirror devices of W = 8 and a 1/8 bias diode give 0.36 V at ss and 0.22 V at ff.
+
+Switch well tied to a logic level
+   lpf and comp_int have no vdd pin, and tying the PMOS switch's well to rst or rstb forward-biases it in one state. Two small cross-coupled PMOS now tie the well to whichever of rst and rstb is high.
+
+Current read from a ringing node
+   In the OTA's transient bench the current through the sense source changed sign on every step, from trapezoidal ringing at the high-impedance output, with no maximum step set. The bench now sets a 5 ns maximum step and reads current as charge averaged over windows.
+
+Bias and pumps
+--------------
+
+Resistor multiplier ignored
+   ``mult`` on a res_high_po instance is ignored by ngspice without a warning, so vcm came out at 0.90 V. Unit resistors are now repeated as separate instances.
+
+Weak cascode-bias diode
+   The PMOS cascode-bias diode (W/L = 0.42/2) put its bias at 0.10 V. It is now 0.6/0.5. This PMOS has a threshold near 1 V, so PMOS diode nodes sit at 0.5 to 0.7 V.
+
+False operating point of the V-I loop
+   The bias loop that sets the pump unit current settled at vr = 1.19 V and about 17.5 µA, because its PMOS load was too weak and the input device was in triode. A wider load and an lvt input pair fixed it.
+
+V-I loop undershoot
+   The loop then undershot a step by 34 %. About 4 pF of compensation, a 10 µA amplifier tail and a smaller output device removed it, with no overshoot left.
+
+Pump leakage at ss
+   The off-state leakage of cp_main at ss was 9.7 nA through the standard PMOS up switch. An hvt switch brought it to 1.2 nA, and a wider dn switch to 0.61 nA. The rest is junction leakage.
+
+Buffer clipping and offset
+   The first cp_amp clipped at 1.04 V because its mirror node fell below the tail. An lvt PMOS load fixed that. Its offset was then up to 10.9 mV near 0.5 V, and longer channels brought it to 6.3 mV or less.
+
+Charge left on the source nodes
+   cp_main's source nodes kept discharging after each pulse and gave +10.9 fC per cycle, because the PMOS source capacitance was about three times the NMOS one. A larger NMOS source device (W/L = 4/1) brought it to about −2 fC.
+
+Skewed switch edges
+   An hvt dummy on up against an NMOS switch on dn skewed the up and dn edges by 12 to 20 ps. The dummies were swapped so that both lines drive NMOS loads, and the skew is now 4 ps.
+
+Disabled compensation pump still pumping
+   With ``en`` low, cp_comp's switch edges still moved −0.32 fC per cycle between vcl and the dummy node. A static enable switch in series with vcl removed it.
+
+Time step too small at a pulse edge
+   ngspice stopped with "timestep too small" at a 50 ns pulse edge in the charge bench with a 4 ps maximum step. A 3 ps maximum step avoids it.
+
+Symbol path of the buffer
+   xschem resolves a symbol path from the working folder, not from the schematic. cp_comp therefore names ``xschem/cp_amp.sym``, and the Makefile netlists from the project's root.
+
+PFD and divider
+---------------
+
+Reset pulse spread over corners
+   The first PFD (dfrtp flip-flops with an a21oi reset) kept both outputs on for 231 ps at tt, 345 ps at ss and 157 ps at ff. The flip-flops' own reset loop spreads 2.2:1 over corners, wider than the 150 to 300 ps window. The outputs are now gated by a delayed copy of the overlap (a weak NAND into a fixed MIM load), so the flip-flop reset time drops out, and the spread is 1.55:1.
+
+NAND-latch PFD
+   A PFD built from NAND latches still took 236 ps from reset to output at tt, from the fan-out on the reset net, and was dropped.
+
+Skewed complement outputs
+   Complements made by one-stage against two-stage kit cells skewed up against upb by 67 ps at tt and 118 ps at ss. A pass gate in the complement path brings the skew to 6 ps or less.
+
+Slow ramp at the output gates
+   Driving the output gates straight from the RC ramp gave 103 ps of skew on the falling edge, because the two gates switch at different thresholds. Two inverters now sharpen the ramp first.
+
+Short pulse limit
+   Four kit delay cells cut a pulse at only 1.9 ns. Seven are used, which cut at 3.1 ns at tt.
+
+Divider stuck in a wrong ring cycle
+   At ss and 300 MHz with N = 28 the divider settled into periods of 4, 12 and 12 cycles. rst cleared only the first flip-flop of the twisted ring, which needed seven prescaler edges to flush while the bench held rst for four and a half, and a twisted ring does not correct itself. rst now clears the odd flip-flops, and the start state is reached within two edges.

@@ -1,0 +1,61 @@
+* Stohold clock PLL top level
+
+* PLL core
+* Logic inputs are the controller's outputs at full swing. The complements that the
+* switches need are made here by kit inverters, so each enable is a single wire.
+.subckt stohold ref n[4] n[3] n[2] n[1] n[0] band[2] band[1] band[0] icp[2] icp[1] icp[0]
++ ring_en kick pfd_en comp_en ota_en lim comp_rst vc_rst iref
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vctrl vcl vdd vss
+
+* bias
+xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
+
+* phase detector and pumps
+xpfd ref fb pfd_en lim up upb dn dnb vdd vss pfd
+xcp_main up upb dn dnb icp[2] icp[1] icp[0] ibias_cp vctrl vdd vss cp_main
+xcp_comp up upb dn dnb comp_en ibias_cc vcl vdd vss cp_comp
+
+* filter, integrator and OTA
+xlpf vctrl vcm vc_rst vc_rstb vss lpf
+xcomp_int vcl vcm comp_rst comp_rstb vss comp_int
+xota vcl vcm vctrl ota_en ibias_ota vdd vss ota
+xinv_vc_rst vc_rst vss vss vdd vdd vc_rstb sky130_fd_sc_hd__inv_1
+xinv_comp_rst comp_rst vss vss vdd vdd comp_rstb sky130_fd_sc_hd__inv_1
+
+* oscillator
+xtail vctrl ring_en ibias_tail vtail vdd vss vco_tail
+xring vtail band[2] band[1] band[0] kick p0 p1 p2 p3 p4 p5 p6 p7 vss vco_ring
+
+* phase buffers
+xbuf0 p0 ck0 vdd vss phase_buf
+xbuf1 p1 ck1 vdd vss phase_buf
+xbuf2 p2 ck2 vdd vss phase_buf
+xbuf3 p3 ck3 vdd vss phase_buf
+xbuf4 p4 ck4 vdd vss phase_buf
+xbuf5 p5 ck5 vdd vss phase_buf
+xbuf6 p6 ck6 vdd vss phase_buf
+xbuf7 p7 ck7 vdd vss phase_buf
+
+* divider on phase 0, held while the ring is kicked
+xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
+
+* divider input dummies on the other seven phases
+* Basis: the divider's clock input, simulated as a gate load of about 6 fF.
+cw_div1 ck1 vss 6f
+cw_div2 ck2 vss 6f
+cw_div3 ck3 vss 6f
+cw_div4 ck4 vss 6f
+cw_div5 ck5 vss 6f
+cw_div6 ck6 vss 6f
+cw_div7 ck7 vss 6f
+.ends stohold
+
+* Lane clock load of one phase: four samplers and the route to them
+* Basis for cw_route: about 750 um of M2 and M3 at 0.2 fF/um across four lanes.
+.subckt stohold_phase_load ck vdd vss
+xs0 ck vdd vss sampler_load
+xs1 ck vdd vss sampler_load
+xs2 ck vdd vss sampler_load
+xs3 ck vdd vss sampler_load
+cw_route ck vss 150f
+.ends stohold_phase_load

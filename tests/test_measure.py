@@ -1,0 +1,196 @@
+"""Measurements of the loop bench against signals with known answers"""
+
+import numpy as np
+import pytest
+
+import loop
+import measure
+
+PERIOD = 40e-9
+
+
+def square(frequency, stop, delay=0.0, points=200):
+    time = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    return time, np.where(np.sin(2 * np.pi * frequency * (time - delay)) >= 0, 1.8, 0.0)
+
+
+def edges(frequency, count, delay=0.0):
+    return delay + np.arange(count) / frequency
+
+
+# crossings
+def test_rising_crossings_of_a_sine():
+    time = np.linspace(0, 1e-6, 20001)
+    wave = 0.9 - 0.9 * np.cos(2 * np.pi * 10e6 * time)
+    found = measure.crossings(time, wave, 0.9)
+    assert found[:3] == pytest.approx([0.25e-7, 1.25e-7, 2.25e-7], abs=1e-12)
+
+
+def test_falling_crossings_are_half_a_period_later():
+    time = np.linspace(0, 1e-6, 20001)
+    wave = 0.9 - 0.9 * np.cos(2 * np.pi * 10e6 * time)
+    found = measure.crossings(time, wave, 0.9, rising=False)
+    assert found[0] == pytest.approx(0.75e-7, abs=1e-12)
+
+
+def test_crossing_interpolates_between_points():
+    found = measure.crossings([0.0, 1.0, 2.0], [0.0, 0.0, 1.8], 0.45)
+    assert found == pytest.approx([1.25])
+
+
+@pytest.mark.parametrize("time, value", [
+    ([], []),
+    ([0.0, 1.0, 2.0], [0.0, 1.0]),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0]),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 1.0]),
+])
+def test_garbled_waveforms_fail(time, value):
+    with pytest.raises(measure.MeasureError):
+        measure.crossings(time, value, 0.9)
+
+
+# frequency
+def test_frequency_of_a_known_clock():
+    time, wave = square(625e6, 200e-9)
+    found = measure.crossings(time, wave, 0.9)
+    assert measure.mean_frequency(found, 10e-9, 190e-9) == pytest.approx(625e6, rel=1e-4)
+
+
+def test_frequency_tells_half_rate():
+    found = edges(312.5e6, 60)
+    assert measure.mean_frequency(found, 0, 1) == pytest.approx(312.5e6, rel=1e-9)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_frequency([1e-9, 2e-9], 0, 1)
+
+
+# phase error
+def test_late_fb_reads_positive():
+    ref = edges(25e6, 20)
+    times, errors = measure.phase_errors(ref, ref + 150e-12, PERIOD)
+    assert errors == pytest.approx(np.full(20, 150e-12))
+
+
+def test_early_fb_reads_negative():
+    ref = edges(25e6, 20, delay=5e-9)
+    _, errors = measure.phase_errors(ref, ref - 300e-12, PERIOD)
+    assert errors == pytest.approx(np.full(20, -300e-12))
+
+
+def test_pairing_stops_where_fb_runs_away():
+    ref = edges(25e6, 10)
+    fb = ref.copy()
+    fb[5:] += 30e-9
+    times, _ = measure.phase_errors(ref, fb, PERIOD)
+    assert times.size == 5
+
+
+def test_phase_error_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([], [1e-9], PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors([0.0], [30e-9], PERIOD)
+
+
+# lock decision
+def lock_case(fb_offset, out_frequency=625e6, drift=0.0, count=80):
+    ref = edges(25e6, count, delay=10e-9)
+    fb = ref + fb_offset + drift * np.arange(count)
+    out = edges(out_frequency, count * 25, delay=10e-9)
+    return measure.lock_figures(ref, fb, out, PERIOD, 25)
+
+
+def test_locked_with_static_error():
+    figures = lock_case(-40e-12)
+    assert figures["locked"] == 1
+    assert figures["spe"] == pytest.approx(40e-12)
+
+
+def test_static_error_is_a_magnitude_of_either_sign():
+    assert lock_case(40e-12)["spe"] == pytest.approx(lock_case(-40e-12)["spe"])
+
+
+def test_wrong_output_frequency_is_not_locked():
+    assert lock_case(0.0, out_frequency=625e6 * 1.002)["locked"] == 0
+    assert lock_case(0.0, out_frequency=625e6 / 2)["locked"] == 0
+
+
+def test_drifting_phase_is_not_locked():
+    assert lock_case(0.0, drift=5e-12)["locked"] == 0
+
+
+def test_spread_is_taken_over_the_last_cycles_only():
+    ref = edges(25e6, 80, delay=10e-9)
+    fb = ref.copy()
+    fb[:60] += 400e-12
+    out = edges(625e6, 2000, delay=10e-9)
+    figures = measure.lock_figures(ref, fb, out, PERIOD, 25)
+    assert figures["locked"] == 1
+    assert figures["spread"] == pytest.approx(0, abs=1e-15)
+
+
+def test_lock_needs_ten_cycles():
+    ref = edges(25e6, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figures(ref, ref, edges(625e6, 125), PERIOD, 25)
+
+
+# power
+def test_power_of_a_constant_current():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.mean_power(time, np.full(101, 5e-3), 1.8, 0.2e-6, 0.8e-6) == pytest.approx(9e-3)
+
+
+def test_power_of_a_half_duty_current():
+    time, wave = square(25e6, 1e-6, points=4000)
+    current = wave / 1.8 * 2e-3
+    assert measure.mean_power(time, current, 1.8, 0, 0.8e-6) == pytest.approx(1.8e-3, rel=1e-2)
+
+
+def test_power_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, np.ones(101), 1.8, 0.5e-6, 2e-6)
+
+
+# band choice and presets of the loop bench
+def test_nearest_band_in_either_order():
+    rows = [(2, 0.85, 560e6), (3, 0.85, 640e6), (4, 0.85, 730e6)]
+    assert loop.nearest_band(rows, 625e6) == 3
+    assert loop.nearest_band(rows[::-1], 625e6) == 3
+
+
+def test_nearest_band_by_ratio():
+    rows = [(0, 0.85, 500e6), (1, 0.85, 800e6)]
+    assert loop.nearest_band(rows, 625e6) == 0
+    assert loop.nearest_band(rows[::-1], 625e6) == 0
+
+
+def test_vcl_for_the_leakage():
+    sweep = np.linspace(0.6, 1.3, 141)
+    current = np.clip(8e-6 * (sweep - 0.85), -2e-6, 2e-6)
+    assert loop.vcl_for(1e-6, sweep, current) == pytest.approx(0.975, abs=1e-3)
+
+
+def test_vcl_out_of_the_ota_range_fails():
+    sweep = np.linspace(0.6, 1.3, 141)
+    current = np.clip(8e-6 * (sweep - 0.85), -0.5e-6, 0.5e-6)
+    with pytest.raises(loop.BenchError):
+        loop.vcl_for(1e-6, sweep, current)
+
+
+def test_static_logic_level_goes_through_an_inverter():
+    text = loop.logic_level("band[2]", 1)
+    assert "sky130_fd_sc_hd__inv_1" in text
+    assert "{vdd*0}" in text
+
+
+def test_read_table_rejects_a_short_file(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1\n1 2\n")
+    with pytest.raises(loop.BenchError):
+        loop.read_table(path, 1)
+    with pytest.raises(loop.BenchError):
+        loop.read_table(tmp_path / "missing.txt", 1)

@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -400 0 0 {name=p_vctrl lab=vctrl}
+C {iopin.sym} 0 -360 0 0 {name=p_vcm lab=vcm}
+C {ipin.sym} 0 -320 0 0 {name=p_rst lab=rst}
+C {ipin.sym} 0 -280 0 0 {name=p_rstb lab=rstb}
+C {iopin.sym} 0 -240 0 0 {name=p_vss lab=vss}
+T {Loop filter} 0 -500 0 0 0.5 0.5 {}
+T {R1 C1 zero, C2 ripple pole} 300 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 400 -300 0 0 {name=R1 L=28.3 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 -330 0 1 {name=l3 lab=vctrl}
+C {lab_pin.sym} 400 -270 0 1 {name=l4 lab=vz}
+C {lab_pin.sym} 380 -300 0 0 {name=l5 lab=vss}
+T {6.8 kOhm, 1.41 um wide for matching} 430 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=55 spiceprefix=X}
+C {lab_pin.sym} 400 -130 0 1 {name=l8 lab=vz}
+C {lab_pin.sym} 400 -70 0 1 {name=l9 lab=vss}
+T {100 pF: 55 of the 30 um maximum} 430 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=C2 model=cap_mim_m3_1 W=26.31 L=26.31 MF=3 spiceprefix=X}
+C {lab_pin.sym} 800 -130 0 1 {name=l12 lab=vctrl}
+C {lab_pin.sym} 800 -70 0 1 {name=l13 lab=vss}
+T {4.2 pF: 3 of 26.31 um square} 830 -120 0 0 0.2 0.2 {}
+T {preset switch to vcm} 300 100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MS1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 370 0 1 {name=l17 lab=vctrl}
+C {lab_pin.sym} 380 400 0 0 {name=l18 lab=rst}
+C {lab_pin.sym} 420 430 0 1 {name=l19 lab=vcm}
+C {lab_pin.sym} 420 400 0 1 {name=l20 lab=vss}
+T {lvt, W=4: 2.3 kOhm at ss, leak 40 pA} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 720 370 0 1 {name=l23 lab=vctrl}
+C {lab_pin.sym} 680 400 0 0 {name=l24 lab=rstb}
+C {lab_pin.sym} 720 430 0 1 {name=l25 lab=vcm}
+C {lab_pin.sym} 720 400 0 1 {name=l26 lab=nw}
+T {The block has no vdd pin, so MW1 and MW2 tie the switch well to whichever of rst and rstb is high.} 300 580 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MW1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 670 0 1 {name=l29 lab=rst}
+C {lab_pin.sym} 380 700 0 0 {name=l30 lab=rstb}
+C {lab_pin.sym} 420 730 0 1 {name=l31 lab=nw}
+C {lab_pin.sym} 420 700 0 1 {name=l32 lab=nw}
+T {min size: well load only} 460 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 700 0 0 {name=MW2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 670 0 1 {name=l35 lab=rstb}
+C {lab_pin.sym} 680 700 0 0 {name=l36 lab=rst}
+C {lab_pin.sym} 720 730 0 1 {name=l37 lab=nw}
+C {lab_pin.sym} 720 700 0 1 {name=l38 lab=nw}

@@ -1,0 +1,58 @@
+# Stohold
+
+Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C) that makes the eight-phase 625 MHz sampling clock of a quad 2.5 Gb/s serial receiver. It multiplies a 25 MHz reference by N = 20 to 28, so the output runs from 500 to 700 MHz. Its loop filter leaks at hot corners, so a second, slow loop measures the charge that the filter loses and returns it: a compensation pump on the main pump's drivers charges a MIM integrator, and an OTA driven by the integrator feeds the lost current back into the filter. The main pump then no longer restores the leakage once per reference cycle, which keeps static phase error, reference spur and holdover drift small.
+
+```
+ ref ─►┌─────┐ up,dn ┌─────────┐  vctrl   ┌──────────┐ vtail ┌──────────┐ p0..p7 ┌───────────┐
+       │ pfd ├───┬──►│ cp_main ├────┬────►│ vco_tail ├──────►│ vco_ring ├───────►│ phase_buf │─► ck0..ck7
+ fb ──►└─────┘   │   └─────────┘   lpf    └──────────┘       └──────────┘        └─────┬─────┘   (4 sampler_load each)
+  ▲              │   ┌─────────┐    ▲ out                                              │ ck0
+  │              └──►│ cp_comp ├─┐  │                                                  │
+  │                  └─────────┘ │ ┌┴────┐                                             │
+  │                    comp_int ═╧═┤ ota │◄─ vcm (bias)                                │
+  │                        vcl     └─────┘                                             │
+  └────────────────────── fb ◄──── divider (TSPC, ÷N) ◄────────────────────────────────┘
+```
+
+## Results
+
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. Only the typical corner is closed so far. Everything not met or not built stands in `signoff/pending`, which `make test` prints.
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of this machine's image: `signoff` (the project's sign-off command, at `/usr/local/bin/signoff`), ngspice 45, xschem and the sky130A kit under `$PDK_ROOT`. Python packages (numpy, scipy, control, matplotlib, pytest) are installed by `.ci/run`.
+
+| Command | What it does |
+|---|---|
+| `make lock` | The main job. Netlists every block from xschem, runs the whole-loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
+| `make test` | The unit tests, then `signoff run signoff/stohold.toml` whole, then the pending list. |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## The whole-loop bench
+
+`bench/loop.py` is the `loop` bench of `signoff/stohold.toml`. At each corner it works through four ngspice runs, each in one thread:
+
+1. The top level with vctrl held by a source gives the output frequency of every band at 0.85 V. The band nearest 625 MHz is kept, and two more points give the locked vctrl and the oscillator gain there.
+2. A DC run at the locked vctrl gives the main pump's current at each code, the OTA's current against vcl, and the bench leakage. The pump code nearest 100 µA × 260 MHz/V divided by the measured gain is kept, and vcl is preset where the OTA returns the measured leakage.
+3. A short run of the whole deck, with the reference held off, finds the first fb edge after the ring is released from `kick`.
+4. The whole deck then runs with the reference's first edge 0.5 ns after that fb edge, with 1 µA drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference.
+
+The reference and every controller output enter through kit inverters. `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the sequencer does at the end of calibration. All other controller outputs are static. The integration is trapezoidal with at least 50 time steps per output cycle.
+
+The loop counts as locked when, over the last ten reference cycles, every reference edge has an fb edge within half a period, the output's mean frequency is N × 25 MHz within 0.1 %, and the phase error (fb edge minus reference edge) spans less than 20 ps. The static phase error is the magnitude of its mean over those cycles, and power is the mean power of the IP's supply (with the lane samplers) over the same cycles.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | One schematic for each leaf block |
+| `spice/stohold.spice` | The top level, joining the blocks |
+| `bench/` | The whole-loop bench, its measurements, and the behavioural loop deck |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `tests/` | Unit tests of the measurements |
+| `doc/` | Design review, design failures, datasheet and plots |
+
+The behavioural loop deck `bench/loop_behavioural.spice` closes the loop with behavioural PFD, pumps, VCO and divider. It was the first step towards the transistor loop and is not part of the IP.
