@@ -157,7 +157,7 @@ def tuning(env, points):
              logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
              "vvctrl vctrl 0 0.85\n"]
     lines += [f"vband{bit} lv_band{bit} 0 0\nxlv_band{bit} lv_band{bit} 0 0 vddb vddb band[{bit}] sky130_fd_sc_hd__inv_1\n" for bit in range(3)]
-    stop = 45e-9
+    stop = 40e-9
     control = [OPTIONS, ".control", "set num_threads=1", "save v(ck0)"]
     for index, (band, volts) in enumerate(points):
         for bit in range(3):
@@ -253,6 +253,54 @@ def dc_presets(env, vlock):
     return {"leak": leak, "vcm": vcm[0], "icp": icp, "up": ups, "dn": [-dn for dn in dns], "vcl": sweep, "ota": current}, seconds
 
 
+def pump_charge(env, code, vlock, vcl, skew=200e-12):
+    """Charge per reference cycle that each pump delivers through the real PFD.
+
+    Two copies run side by side: one with ref and fb edges together, one with fb late by
+    skew. Their difference gives each pump's gain in charge per second of phase error."""
+    deck = [preamble(env, "Stohold pump charge through the PFD"), f"iiref vddb iref {IREF}\n"]
+    deck.append("xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
+    deck.append("iiref2 vddb iref2 {}\nxbias2 iref2 vcm2 ibias_cp2 ibias_cc2 ibias_amp2 ibias_ota2 ibias_tail2 vdd 0 bias\n".format(IREF))
+    deck.append("".join(logic_level(f"icp[{bit}]", (code >> bit) & 1) for bit in range(3)))
+    deck.append(logic_level("pfd_en", 1) + logic_level("lim", 1) + logic_level("comp_en", 1))
+    for copy, delay, suffix in (("a", 0.0, ""), ("b", skew, "2")):
+        high = PERIOD / 2 - 100e-12
+        deck.append(f"vrs_{copy} rs_{copy} 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n")
+        deck.append(f"vfs_{copy} fs_{copy} 0 pulse({{vdd}} 0 {10e-9 + delay:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n")
+        deck.append(f"xri_{copy} rs_{copy} 0 0 vddb vddb ref_{copy} sky130_fd_sc_hd__inv_2\n")
+        deck.append(f"xfi_{copy} fs_{copy} 0 0 vddb vddb fb_{copy} sky130_fd_sc_hd__inv_2\n")
+        deck.append(f"xpfd_{copy} ref_{copy} fb_{copy} pfd_en lim up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n")
+        deck.append(f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} icp[2] icp[1] icp[0] ibias_cp{suffix} vctrl_{copy} vdd 0 cp_main\n")
+        deck.append(f"xcpc_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} comp_en ibias_cc{suffix} vcl_{copy} vdd 0 cp_comp\n")
+        deck.append(f"vvctrl_{copy} vctrl_{copy} 0 {vlock}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n")
+    start, stop = 10e-9 + 0.75 * PERIOD, 10e-9 + 1.75 * PERIOD
+    control = [OPTIONS, ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 10p"]
+    for copy in "ab":
+        for node in ("vctrl", "vcl"):
+            control.append(f"meas tran q_{node}_{copy} integ i(v{node}_{copy}) from={start:.4e} to={stop:.4e}")
+    control += [".endc", ".end"]
+    text, seconds = run_ngspice(env, "charge", "".join(deck) + "\n".join(control) + "\n")
+    found = {name: float(value) for name, value in re.findall(r"^(q_\w+)\s*=\s*(\S+)", text, re.M)}
+    names = [f"q_{node}_{copy}" for node in ("vctrl", "vcl") for copy in "ab"]
+    if sorted(found) != sorted(names) or re.search(r"(?i)meas.*failed", text):
+        raise BenchError("the charge run did not measure every pump; see charge.log")
+    # Current into a held node reads positive, so the integral is the charge delivered.
+    main_pump = (found["q_vctrl_a"], (found["q_vctrl_b"] - found["q_vctrl_a"]) / skew)
+    comp_pump = (found["q_vcl_a"], (found["q_vcl_b"] - found["q_vcl_a"]) / skew)
+    if main_pump[1] <= 0 or comp_pump[1] <= 0:
+        raise BenchError(f"a late fb edge does not add up charge: main {main_pump}, compensation {comp_pump}")
+    return main_pump, comp_pump, seconds
+
+
+def settled_need(leak, main, comp):
+    """OTA current and phase error at which the compensation pump delivers no net charge.
+
+    main and comp are (charge per cycle with edges together, charge per second of fb lag)."""
+    error = -comp[0] / comp[1]
+    need = leak - (main[0] + main[1] * error) / PERIOD
+    return need, error
+
+
 def vcl_for(leak, sweep, current):
     """vcl at which the OTA returns the leakage."""
     if not np.all(np.diff(current) >= -1e-12):
@@ -290,9 +338,17 @@ def main():
     total += seconds
     target = ICP_NOMINAL * KVCO_NOMINAL / gain
     code = int(np.argmin([abs(current - target) for current in dc["icp"]]))
-    vcl = vcl_for(dc["leak"], dc["vcl"], dc["ota"])
+    guess = vcl_for(dc["leak"], dc["vcl"], dc["ota"])
     print(f"leakage {dc['leak'] * 1e6:.3f} uA, vcm {dc['vcm']:.4f} V, icp code {code} "
-          f"({dc['icp'][code] * 1e6:.1f} uA for {target * 1e6:.1f}), vcl {vcl:.4f} V", flush=True)
+          f"({dc['icp'][code] * 1e6:.1f} uA for {target * 1e6:.1f}), vcl for the leakage {guess:.4f} V", flush=True)
+
+    # settled vcl, with the pumps' own charge through the real PFD
+    main_charge, comp_charge, seconds = pump_charge(env, code, vlock, guess)
+    total += seconds
+    need, settled_error = settled_need(dc["leak"], main_charge, comp_charge)
+    vcl = vcl_for(need, dc["vcl"], dc["ota"])
+    print(f"pump charge per cycle: main {main_charge[0] * 1e15:.2f} fC, compensation {comp_charge[0] * 1e15:.2f} fC; "
+          f"OTA to return {need * 1e6:.3f} uA, vcl {vcl:.4f} V, settled error {settled_error * 1e12:.1f} ps", flush=True)
 
     # first fb edge with the reference held off
     pre_stop = KICK_OFF + (RATIO + 8) / F_OUT + 15e-9
@@ -331,6 +387,8 @@ def main():
     print(f"vcl_preset_v = {vcl:.4f}")
     print(f"kvco_mhz_v = {gain / 1e6:.1f}")
     print(f"leak_ua = {dc['leak'] * 1e6:.3f}")
+    print(f"ota_preset_ua = {need * 1e6:.3f}")
+    print(f"settled_error_ps = {settled_error * 1e12:.1f}")
     print(f"initial_error_ps = {errors[0] * 1e12:.1f}")
     print(f"f_out_mhz = {figures['frequency'] / 1e6:.3f}")
     print(f"spread_ps = {figures['spread'] * 1e12:.2f}")

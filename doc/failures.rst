@@ -86,3 +86,36 @@ Short pulse limit
 
 Divider stuck in a wrong ring cycle
    At ss and 300 MHz with N = 28 the divider settled into periods of 4, 12 and 12 cycles. rst cleared only the first flip-flop of the twisted ring, which needed seven prescaler edges to flush while the bench held rst for four and a half, and a twisted ring does not correct itself. rst now clears the odd flip-flops, and the start state is reached within two edges.
+
+Oscillator
+----------
+
+Sampler load drawing static current
+   Merging both halves of the sampler left its latch at the metastable point, which drew 32 µA per sampler. Only the falling side's latch NMOS is kept, with its gate at vdd, and the latch PMOS is dropped.
+
+Ring too slow at twice minimum length
+   With L = 0.3 µm throughout, band 7 reached only 690 to 730 MHz with vtail at 1.6 V, because the PMOS gives 78 µA/µm there against 183 µA/µm at minimum length. The NMOS keep L = 0.3 µm for flicker noise, and the PMOS are at minimum length.
+
+Tail in triode
+   The first ring was too weak for its current, so vtail sat at 1.6 to 1.7 V and each band tuned only 1.11×. The ring devices were widened to 9 µm, and vtail now sits at 1.31 to 1.51 V.
+
+S-shaped tuning curve
+   A standard-Vt V-I converter in the tail turned on near 0.6 V and gave 375 to 410 MHz/V near 0.85 V. An lvt converter with more degeneration and a smaller fixed part replaced it.
+
+Kick too weak
+   A 1 µm pull-down on p0 and an NMOS from vtail to p4 lost to the 9 µm ring devices once vtail passed about 1 V, so p4 fell to 0.14 V during the kick. 4 µm pull-downs now hold p0 and p7 low, and the ring's own PMOS hold p4 at vtail. This costs about 1.6 % in frequency.
+
+Ring bench start-up
+   Starting with ``uic`` put the tail mirror's gate at 0 V, so vtail jumped at t = 0. The bench now starts from the operating point with ``en`` low. A 20 ns kick was too short at vctrl = 0.5 V, and the kick now lasts one reference cycle.
+
+Edge measurement across cycles
+   The 80 % crossing sometimes fell in a later cycle than the 20 % one. It is now taken after the 20 % time. A run without a maximum step stopped with "timestep too small", and a 20 ps maximum step fixed it.
+
+Whole loop
+----------
+
+Loop run too slow
+   The first whole-loop run took about 1.3 s of CPU per nanosecond at 625 MHz, which put a 3 µs run near 65 minutes. Newton iterations, at about 4.5 a step, dominated. Since the maximum step already holds 50 steps a cycle, trtol = 10 with chgtol = 1e-13 (and KLU) halved the cost at the same step count.
+
+Static phase error from the pumps' own charge
+   The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.

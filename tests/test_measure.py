@@ -194,3 +194,20 @@ def test_read_table_rejects_a_short_file(tmp_path):
         loop.read_table(path, 1)
     with pytest.raises(loop.BenchError):
         loop.read_table(tmp_path / "missing.txt", 1)
+
+
+def test_settled_need_with_balanced_pumps():
+    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (0.0, 25e-6))
+    assert need == pytest.approx(1e-6)
+    assert error == pytest.approx(0.0)
+
+
+def test_settled_need_follows_the_compensation_pump():
+    # A compensation pump that loses 0.5 fC a cycle settles with fb 20 ps late,
+    # and the main pump then adds 2 fC a cycle, 50 nA less for the OTA to return.
+    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (-0.5e-15, 25e-6))
+    assert error == pytest.approx(20e-12)
+    assert need == pytest.approx(1e-6 - 50e-9)
+    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (0.5e-15, 25e-6))
+    assert error == pytest.approx(-20e-12)
+    assert need == pytest.approx(1e-6 + 50e-9)
