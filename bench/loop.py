@@ -27,7 +27,8 @@ ICP_NOMINAL = 100e-6
 BANDS = range(8)
 KICK_OFF = 5e-9
 PFD_ON = 12e-9
-RUN_TIME = {"tt": 2.5e-6, "ss": 3.0e-6, "ff": 3.5e-6}
+# ff has the highest bandwidth of the three and the slowest simulation
+RUN_TIME = {"tt": 2.5e-6, "ss": 2.5e-6, "ff": 2.0e-6}
 STEPS_PER_CYCLE = 50
 
 # The step is held to STEPS_PER_CYCLE by the maximum step, so the truncation-error test
