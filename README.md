@@ -16,24 +16,24 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. Only the typical corner is closed so far. Everything not met or not built stands in `signoff/pending`, which `make test` prints.
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The loop locks at tt and ss. At ff it does not, because the divider miscounts there. Everything not met or not built stands in `signoff/pending`, which `make test` prints.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Lock, whole loop on transistors, tt | locked (1) | 1 | `loop` bench at tt, `signoff run` of commit 83e324c | schematic |
+| Lock, whole loop on transistors, tt | locked (1) | 1 | `loop` bench at tt in `signoff run`, commits 83e324c and 871d85a (same result) | schematic |
 | Static phase error, tt, 1 µA leakage | 9.1 ps | ≤ 100 ps | same | schematic |
 | Power at tt, with the 32 sampler loads | 10.5 mW | ≤ 40 mW | same | schematic |
-| CPU time of the tt `loop` bench, one thread | 1650 s (27.5 min), of which the whole-loop run 1396 s | 30 min | same | schematic |
-| Lock and static phase error, ss (1.71 V, 125 °C) | locked, 8.8 ps | locked, ≤ 100 ps | `loop` bench at ss, same commit (3 µs run, 1786 s CPU) | schematic |
-| Lock and static phase error, ff (1.89 V, −40 °C) | not finished: the 3.5 µs run outlasted the bench's 40-minute limit | locked, ≤ 100 ps | `loop` bench at ff, same commit | schematic |
+| CPU time of the tt `loop` bench, one thread | 1650 s in the run of 83e324c, 2010 s in the run of 871d85a | 30 min | same | schematic |
+| Lock and static phase error, ss (1.71 V, 125 °C) | locked, 16.1 ps | locked, ≤ 100 ps | `loop` bench at ss, 2.5 µs, commit 871d85a (1893 s CPU) | schematic |
+| Lock, ff (1.89 V, −40 °C) | **not locked**: the divider gives an fb edge every 8 to 12 ns, and the output ends at 474 MHz | locked, ≤ 100 ps | `loop` bench at ff, 2 µs, commit 871d85a (3173 s CPU) | schematic |
 
-The tt run chose band 4, pump code 0 (74.5 µA) and a locked vctrl of 0.902 V, where the measured oscillator gain is 332 MHz/V. With the compensation pump's own charge taken into account, vcl was preset to 1.001 V so that the OTA returns 1.186 µA, the bench leakage of 1.006 µA plus the 8.3 fC that the main pump loses each cycle through the real PFD. The loop started 0.546 ns from lock (fb early), settled within about 1 µs, and held the output at 624.997 MHz with a phase-error spread of 1.0 ps over the last ten reference cycles.
+The tt run chose band 4, pump code 0 (74.5 µA) and a locked vctrl of 0.902 V, where the measured oscillator gain is 332 MHz/V. vcl was preset to 1.001 V, where the OTA returns 1.186 µA. That is the bench leakage of 1.006 µA plus the net charge that the main pump loses each cycle through the real PFD (8.3 fC with the edges together) at the phase error where the compensation pump's charge nets to zero (13.7 ps, predicted). The loop started 0.546 ns from lock (fb early), settled within about 1 µs, and held the output at 624.997 MHz with a phase-error spread of 1.0 ps over the last ten reference cycles.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
 The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from that run. `make lock` makes it again.
 
-The ss and ff runs of the table were made with run lengths of 3 and 3.5 µs. The bench now runs ss for 2.5 µs and ff for 2 µs, because the ff simulation runs about twice as slowly as tt per microsecond. Their current figures are in CI's output.
+The tt bench fits in 30 minutes of CPU in one run and misses it in the other. The two runs differ only in what else the machine was running, so the tt bench sits at the limit. The whole-loop run at tt lasts 2.5 µs, at ss 2.5 µs and at ff 2 µs, because the ff simulation runs about twice as slowly per microsecond as tt, and the ff bench (53 minutes of CPU) is over the 30 minutes that a corner may take.
 
 ## Using it
 
