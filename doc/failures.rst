@@ -120,5 +120,5 @@ Loop run too slow
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.
 
-Divider miscounts at ff inside the loop
-   At ff (1.89 V, −40 °C) the whole-loop run gave an fb edge every 8 to 12 ns instead of every 40 ns, from the first edge on, so the PFD pumped down and the output ended at 474 MHz. The divider had counted correctly to 3 GHz at ff in its own bench, where a kit inverter drives its clock. The cause is not found yet. The difference between the two runs is the clock source (a phase buffer from the ring) and the start from ``kick``. The row stays pending until it is fixed.
+Divider starts in a wrong ring state at ff
+   At ff (1.89 V, −40 °C) the whole-loop run gave an fb edge every 8 to 12 ns instead of every 40 ns from the first edge on, so the PFD pumped down and the output ended at 474 MHz. The top level holds the divider in reset with ``kick``, while the ring is stopped. The divider's reset clears only the odd flip-flops of its twisted ring and needs two prescaler edges to reach its start state, so with no clock during reset the ring keeps whatever state the operating point gave it. At tt and ss that state was a valid one, and at ff it was not, and a twisted ring does not correct itself. The fix is a reset that sets every flip-flop of the ring without a clock, or a self-correcting ring. Until then the row stays pending.

@@ -16,7 +16,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The loop locks at tt and ss. At ff it does not, because the divider miscounts there. Everything not met or not built stands in `signoff/pending`, which `make test` prints.
+Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The loop locks at tt and ss. At ff it does not, because the divider leaves its reset in a wrong state there (see `doc/failures.rst`). Everything not met or not built stands in `signoff/pending`, which `make test` prints.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
@@ -25,7 +25,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Power at tt, with the 32 sampler loads | 10.5 mW | ≤ 40 mW | same | schematic |
 | CPU time of the tt `loop` bench, one thread | 1650 s in the run of 83e324c, 2010 s in the run of 871d85a | 30 min | same | schematic |
 | Lock and static phase error, ss (1.71 V, 125 °C) | locked, 16.1 ps | locked, ≤ 100 ps | `loop` bench at ss, 2.5 µs, commit 871d85a (1893 s CPU) | schematic |
-| Lock, ff (1.89 V, −40 °C) | **not locked**: the divider gives an fb edge every 8 to 12 ns, and the output ends at 474 MHz | locked, ≤ 100 ps | `loop` bench at ff, 2 µs, commit 871d85a (3173 s CPU) | schematic |
+| Lock, ff (1.89 V, −40 °C) | **not locked**: the divider leaves reset in a wrong state, gives an fb edge every 8 to 12 ns, and the output ends at 474 MHz | locked, ≤ 100 ps | `loop` bench at ff, 2 µs, commit 871d85a (3173 s CPU) | schematic |
 
 The tt run chose band 4, pump code 0 (74.5 µA) and a locked vctrl of 0.902 V, where the measured oscillator gain is 332 MHz/V. vcl was preset to 1.001 V, where the OTA returns 1.186 µA. That is the bench leakage of 1.006 µA plus the net charge that the main pump loses each cycle through the real PFD (8.3 fC with the edges together) at the phase error where the compensation pump's charge nets to zero (13.7 ps, predicted). The loop started 0.546 ns from lock (fb early), settled within about 1 µs, and held the output at 624.997 MHz with a phase-error spread of 1.0 ps over the last ten reference cycles.
 
@@ -48,12 +48,13 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 
 ## The whole-loop bench
 
-`bench/loop.py` is the `loop` bench of `signoff/stohold.toml`. At each corner it works through four ngspice runs, each in one thread:
+`bench/loop.py` is the `loop` bench of `signoff/stohold.toml`. At each corner it works through these ngspice runs, each in one thread:
 
-1. The top level with vctrl held by a source gives the output frequency of every band at 0.85 V. The band nearest 625 MHz is kept, and two more points give the locked vctrl and the oscillator gain there.
-2. A DC run at the locked vctrl gives the main pump's current at each code, the OTA's current against vcl, and the bench leakage. The pump code nearest 100 µA × 260 MHz/V divided by the measured gain is kept, and vcl is preset where the OTA returns the measured leakage.
-3. A short run of the whole deck, with the reference held off, finds the first fb edge after the ring is released from `kick`.
-4. The whole deck then runs with the reference's first edge 0.5 ns after that fb edge, with 1 µA drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference.
+1. The top level with vctrl held by a source gives the output frequency of bands 3 and 4 at 0.85 V. Their ratio predicts the band nearest 625 MHz, which is simulated too if it is another. The nearest band is kept, and two more points at 0.75 and 0.95 V give the locked vctrl and the oscillator gain there.
+2. A DC run at the locked vctrl gives the main pump's current at each code, the OTA's current against vcl, and the bench leakage. The pump code nearest 100 µA × 260 MHz/V divided by the measured gain is kept.
+3. Two copies of the PFD and both pumps, one with ref and fb edges together and one with fb 200 ps late, give each pump's charge per cycle and its gain. From them comes the phase error at which the compensation pump delivers no net charge, the current that the OTA must then return, and so the vcl preset.
+4. A short run of the whole deck, with the reference held off, finds the first fb edge after the ring is released from `kick`.
+5. The whole deck then runs with the reference's first edge 0.5 ns after that fb edge, with 1 µA drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference.
 
 The reference and every controller output enter through kit inverters. `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the sequencer does at the end of calibration. All other controller outputs are static. The integration is trapezoidal with at least 50 time steps per output cycle.
 
