@@ -23,7 +23,7 @@ Every figure below names the run that made it and whether it comes from the sche
 | Lock, whole loop on transistors, tt | locked (1) | 1 | `loop` bench at tt in `signoff run`, commits 83e324c and 871d85a (same result) | schematic |
 | Static phase error, tt, 1 µA leakage | 9.1 ps | ≤ 100 ps | same | schematic |
 | Power at tt, with the 32 sampler loads | 10.5 mW | ≤ 40 mW | same | schematic |
-| CPU time of the tt `loop` bench, one thread | 1650 s in the run of 83e324c, 2010 s in the run of 871d85a | 30 min | same | schematic |
+| CPU time of the tt `loop` bench, one thread | 1650 s in the run of 83e324c, 2010 s in the run of 871d85a, 1842 s in the run of the next commit | 30 min | same | schematic |
 | Lock and static phase error, ss (1.71 V, 125 °C) | locked, 16.1 ps | locked, ≤ 100 ps | `loop` bench at ss, 2.5 µs, commit 871d85a (1893 s CPU) | schematic |
 | Lock, ff (1.89 V, −40 °C) | **not locked**: the divider leaves reset in a wrong state, gives an fb edge every 8 to 12 ns, and the output ends at 474 MHz | locked, ≤ 100 ps | `loop` bench at ff, 2 µs, commit 871d85a (3173 s CPU) | schematic |
 
@@ -33,7 +33,7 @@ The tt run chose band 4, pump code 0 (74.5 µA) and a locked vctrl of 0.902 V, w
 
 The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from that run. `make lock` makes it again.
 
-The tt bench fits in 30 minutes of CPU in one run and misses it in the other. The two runs differ only in what else the machine was running, so the tt bench sits at the limit. The whole-loop run at tt lasts 2.5 µs, at ss 2.5 µs and at ff 2 µs, because the ff simulation runs about twice as slowly per microsecond as tt, and the ff bench (53 minutes of CPU) is over the 30 minutes that a corner may take.
+The tt bench fits in 30 minutes of CPU in one run and misses it in two. The runs differ only in what else the machine was running, so the tt bench sits at the limit. The whole-loop run at tt lasts 2.5 µs, at ss 2.5 µs and at ff 2 µs, because the ff simulation runs about twice as slowly per microsecond as tt, and the ff bench (53 minutes of CPU) is over the 30 minutes that a corner may take.
 
 ## Using it
 
