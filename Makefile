@@ -3,12 +3,23 @@
 CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf vco_tail vco_ring phase_buf sampler_load divider bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 
-.PHONY: all netlists lock test unit signoff pending clean
+# The benches that signoff starts call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlists lock test unit signoff pending clean
 
 all: netlists
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -22,14 +33,14 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  $(@D)/$*.full.spice > $@
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-lock: netlists
+lock: venv netlists
 	signoff sim signoff/stohold.toml loop --corner tt
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: venv netlists
 	signoff run signoff/stohold.toml -j $$(nproc)
 
 pending:
@@ -37,7 +48,7 @@ pending:
 	@cat signoff/pending
 
 # The pending list is printed whatever the verdict, and the verdict is kept.
-test: netlists
+test: venv netlists
 	$(MAKE) unit
 	@status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

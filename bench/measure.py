@@ -99,3 +99,28 @@ def mean_power(time, current, vdd, start, stop):
     grid = np.concatenate(([start], time[inside], [stop]))
     values = np.interp(grid, time, current)
     return vdd * np.trapezoid(values, grid) / (stop - start)
+
+
+def step_correction(ref_edges, fb_edges, out_edges, period, ratio, settled, freq_tol=1e-3, share=1 / 3):
+    """Count and direction of a short run started off its settled phase error.
+
+    The count is right when every reference edge has an fb partner and the output runs at
+    ratio / period within freq_tol between the first and last reference edges. The
+    correction has the right sign when the error moves towards settled by more than
+    share of its first offset."""
+    times, errors = phase_errors(ref_edges, fb_edges, period)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 3:
+        raise MeasureError(f"the run has {ref_edges.size} reference edges, fewer than 3")
+    paired = bool(np.all(np.isin(ref_edges, times)))
+    frequency = mean_frequency(out_edges, ref_edges[0], ref_edges[-1])
+    count_ok = paired and abs(frequency * period / ratio - 1) <= freq_tol
+    offset = errors[0] - settled
+    if offset == 0:
+        raise MeasureError("the run starts at its settled error, so no correction can be seen")
+    moved = errors[-1] - errors[0]
+    right_sign = bool(-moved * np.sign(offset) > share * abs(offset))
+    out_edges = np.asarray(out_edges, dtype=float)
+    counts = [int(np.sum((out_edges >= start) & (out_edges < stop))) for start, stop in zip(ref_edges[:-1], ref_edges[1:])]
+    return {"count_ok": count_ok, "right_sign": right_sign, "first": float(errors[0]), "last": float(errors[-1]),
+            "frequency": frequency, "counts": counts, "errors": (times, errors)}

@@ -1,11 +1,27 @@
 * Stohold clock PLL top level
 
-* PLL core
+* PLL
 * Logic inputs are the controller's outputs at full swing. The complements that the
 * switches need are made here by kit inverters, so each enable is a single wire.
 .subckt stohold ref n[4] n[3] n[2] n[1] n[0] band[2] band[1] band[0] icp[2] icp[1] icp[0]
 + ring_en kick pfd_en comp_en ota_en lim comp_rst vc_rst iref
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vctrl vcl vdd vss
+
+* phase detector, pumps, filter, integrator and OTA
+xcore ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref vctrl vcl ibias_tail vdd vss
++ stohold_core
+
+* oscillator with its phase buffers
+xosc vctrl ring_en ibias_tail band[2] band[1] band[0] kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss stohold_osc
+
+* divider on phase 0, held while the ring is kicked
+xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
+.ends stohold
+
+* Loop core: phase detector, pumps, filter, integrator, OTA and bias
+* The settling run of the loop bench holds this level on transistors with a behavioural oscillator.
+.subckt stohold_core ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref
++ vctrl vcl ibias_tail vdd vss
 
 * bias
 xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
@@ -21,8 +37,12 @@ xcomp_int vcl vcm comp_rst comp_rstb vss comp_int
 xota vcl vcm vctrl ota_en ibias_ota vdd vss ota
 xinv_vc_rst vc_rst vss vss vdd vdd vc_rstb sky130_fd_sc_hd__inv_1
 xinv_comp_rst comp_rst vss vss vdd vdd comp_rstb sky130_fd_sc_hd__inv_1
+.ends stohold_core
 
-* oscillator
+* Oscillator: tail, ring and phase buffers
+* The benches tune the ring on this level alone, so it holds everything that the ring sees.
+.subckt stohold_osc vctrl ring_en ibias_tail band[2] band[1] band[0] kick
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss
 xtail vctrl ring_en ibias_tail vtail vdd vss vco_tail
 xring vtail band[2] band[1] band[0] kick p0 p1 p2 p3 p4 p5 p6 p7 vss vco_ring
 
@@ -36,9 +56,6 @@ xbuf5 p5 ck5 vdd vss phase_buf
 xbuf6 p6 ck6 vdd vss phase_buf
 xbuf7 p7 ck7 vdd vss phase_buf
 
-* divider on phase 0, held while the ring is kicked
-xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
-
 * divider input dummies on the other seven phases
 * Basis: the divider's clock input, simulated as a gate load of about 6 fF.
 cw_div1 ck1 vss 6f
@@ -48,7 +65,7 @@ cw_div4 ck4 vss 6f
 cw_div5 ck5 vss 6f
 cw_div6 ck6 vss 6f
 cw_div7 ck7 vss 6f
-.ends stohold
+.ends stohold_osc
 
 * Lane clock load of one phase: four samplers and the route to them
 * Basis for cw_route: about 750 um of M2 and M3 at 0.2 fF/um across four lanes.

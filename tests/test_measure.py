@@ -3,7 +3,6 @@
 import numpy as np
 import pytest
 
-import loop
 import measure
 
 PERIOD = 40e-9
@@ -155,59 +154,49 @@ def test_power_window_outside_the_run_fails():
         measure.mean_power(time, np.ones(101), 1.8, 0.5e-6, 2e-6)
 
 
-# band choice and presets of the loop bench
-def test_nearest_band_in_either_order():
-    rows = [(2, 0.85, 560e6), (3, 0.85, 640e6), (4, 0.85, 730e6)]
-    assert loop.nearest_band(rows, 625e6) == 3
-    assert loop.nearest_band(rows[::-1], 625e6) == 3
+# step correction of the short transistor run
+def run_edges(errors, ratio=25, period=PERIOD):
+    ref = 50e-9 + np.arange(len(errors)) * period
+    fb = ref + np.asarray(errors)
+    out = np.arange(0, ref[-1] + period, period / ratio)
+    return ref, fb, out
 
 
-def test_nearest_band_by_ratio():
-    rows = [(0, 0.85, 500e6), (1, 0.85, 800e6)]
-    assert loop.nearest_band(rows, 625e6) == 0
-    assert loop.nearest_band(rows[::-1], 625e6) == 0
+def test_correction_towards_the_settled_error():
+    ref, fb, out = run_edges(-150e-12 * np.exp(-np.arange(11) / 3))
+    found = measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)
+    assert found["count_ok"] and found["right_sign"]
+    assert found["counts"] == [25] * 10
 
 
-def test_vcl_for_the_leakage():
-    sweep = np.linspace(0.6, 1.3, 141)
-    current = np.clip(8e-6 * (sweep - 0.85), -2e-6, 2e-6)
-    assert loop.vcl_for(1e-6, sweep, current) == pytest.approx(0.975, abs=1e-3)
+def test_correction_of_either_sign():
+    ref, fb, out = run_edges(150e-12 * np.exp(-np.arange(11) / 3))
+    assert measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)["right_sign"]
+    # settled at +20 ps: the same record starts 130 ps above it and still corrects
+    assert measure.step_correction(ref, fb, out, PERIOD, 25, 20e-12)["right_sign"]
 
 
-def test_vcl_out_of_the_ota_range_fails():
-    sweep = np.linspace(0.6, 1.3, 141)
-    current = np.clip(8e-6 * (sweep - 0.85), -0.5e-6, 0.5e-6)
-    with pytest.raises(loop.BenchError):
-        loop.vcl_for(1e-6, sweep, current)
+def test_error_running_away_has_the_wrong_sign():
+    ref, fb, out = run_edges(-150e-12 * (1 + np.arange(11) / 10))
+    assert not measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)["right_sign"]
 
 
-def test_static_logic_level_goes_through_an_inverter():
-    text = loop.logic_level("band[2]", 1)
-    assert "sky130_fd_sc_hd__inv_1" in text
-    assert "{vdd*0}" in text
+def test_too_little_correction_has_the_wrong_sign():
+    ref, fb, out = run_edges(-150e-12 + 3e-12 * np.arange(11))
+    assert not measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)["right_sign"]
 
 
-def test_read_table_rejects_a_short_file(tmp_path):
-    path = tmp_path / "short.txt"
-    path.write_text("0 1\n1 2\n")
-    with pytest.raises(loop.BenchError):
-        loop.read_table(path, 1)
-    with pytest.raises(loop.BenchError):
-        loop.read_table(tmp_path / "missing.txt", 1)
+def test_wrong_count_is_caught():
+    ref, fb, _ = run_edges(-150e-12 * np.exp(-np.arange(11) / 3))
+    out = np.arange(0, ref[-1] + PERIOD, PERIOD / 26)
+    found = measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)
+    assert not found["count_ok"]
+    assert found["counts"][0] == 26
 
 
-def test_settled_need_with_balanced_pumps():
-    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (0.0, 25e-6))
-    assert need == pytest.approx(1e-6)
-    assert error == pytest.approx(0.0)
-
-
-def test_settled_need_follows_the_compensation_pump():
-    # A compensation pump that loses 0.5 fC a cycle settles with fb 20 ps late,
-    # and the main pump then adds 2 fC a cycle, 50 nA less for the OTA to return.
-    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (-0.5e-15, 25e-6))
-    assert error == pytest.approx(20e-12)
-    assert need == pytest.approx(1e-6 - 50e-9)
-    need, error = loop.settled_need(1e-6, (0.0, 100e-6), (0.5e-15, 25e-6))
-    assert error == pytest.approx(-20e-12)
-    assert need == pytest.approx(1e-6 + 50e-9)
+def test_correction_needs_an_offset_and_edges():
+    ref, fb, out = run_edges(np.zeros(11))
+    with pytest.raises(measure.MeasureError):
+        measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_correction(ref[:2], fb[:2], out, PERIOD, 25, 0.0)

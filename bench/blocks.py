@@ -1,0 +1,481 @@
+"""Stohold block simulations shared by the benches"""
+
+import os
+import re
+import resource
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "stohold.spice"
+
+FREF = 25e6
+PERIOD = 1 / FREF
+LEAK = 1e-6
+IREF = 20e-6
+KICK_OFF = 5e-9
+BANDS = range(8)
+CODES = range(8)
+TUNE_VOLTS = (0.5, 0.75, 1.0, 1.2)
+CHARGE_STEP = float(os.environ.get("CHARGE_STEP", "1e-9"))
+
+# The maximum step holds the step count, so the truncation-error test can be relaxed.
+# trtol=10 and a smaller chgtol halve the run time at the same step count.
+OPTIONS = ".option method=trap klu trtol=10 chgtol=1e-13\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
+    env = {name[8:].lower(): os.environ[name] for name in names}
+    env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
+    env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "3")))
+    return env
+
+
+def preamble(env, title):
+    return "\n".join([
+        title,
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        f'.include "{TOP}"',
+        f'.include "{merged_loads(env)}"',
+        ".param vdd={}".format(env["vdd"]),
+        "",
+        "* supplies: IP apart from the bench's own drivers",
+        "vdd vdd 0 {vdd}",
+        "vbench vddb 0 {vdd}",
+        "",
+    ])
+
+
+def merged_loads(env):
+    """A lane load of one phase with its four samplers merged into one.
+
+    Without mismatch, four identical samplers on one net simulate exactly as one whose
+    kit devices carry m = 4, at a fifth of the device count."""
+    path = Path(env["dir"]) / "merged_loads.spice"
+    if path.exists():
+        return path
+    text = Path(env["netlist"]).read_text()
+    found = re.search(r"^\.subckt sampler_load .*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("the netlist holds no sampler_load")
+    body = re.sub(r"^\.subckt sampler_load", ".subckt sampler_load_x4", found.group(0), flags=re.M | re.I)
+    body, count = re.subn(r"\bmult=(\d+) m=(\d+)",
+                          lambda match: f"mult={4 * int(match.group(1))} m={4 * int(match.group(2))}", body)
+    if count == 0:
+        raise BenchError("sampler_load has no device multipliers to merge")
+    route = re.search(r"^cw_route .*$", TOP.read_text(), re.M)
+    if not route:
+        raise BenchError("the top level lost its lane route estimate cw_route")
+    path.write_text("* Lane load of one phase, four samplers merged (written by the bench)\n" + body + "\n"
+                    ".subckt stohold_phase_load_merged ck vdd vss\n"
+                    "xs ck vdd vss sampler_load_x4\n"
+                    f"{route.group(0)}\n"
+                    ".ends stohold_phase_load_merged\n")
+    return path
+
+
+def subckt_ports(env, name):
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*)$", Path(env["netlist"]).read_text(), re.M | re.I)
+    if not found:
+        raise BenchError(f"the netlist holds no subcircuit {name}")
+    return found.group(1).split()
+
+
+def logic_level(pin, level):
+    """A static controller output at pin, driven through a kit inverter."""
+    name = re.sub(r"\W", "", pin)
+    return (f"vlv_{name} lv_{name} 0 {{vdd*{1 - level}}}\n"
+            f"xlv_{name} lv_{name} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1\n")
+
+
+def logic_pwl(pin, points):
+    """A controller output that moves during the run: a PWL at the inverter's input, with 100 ps edges."""
+    name = re.sub(r"\W", "", pin)
+    pairs = " ".join(f"{time:.4e} {{vdd*{1 - level}}}" for time, level in points)
+    return (f"vlv_{name} lv_{name} 0 pwl({pairs})\n"
+            f"xlv_{name} lv_{name} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1\n")
+
+
+def static_levels():
+    """One kit inverter for every static high input and one for every static low input."""
+    return ("vlv_high lv_high 0 0\nxlv_high lv_high 0 0 vddb vddb logic_high sky130_fd_sc_hd__inv_2\n"
+            "vlv_low lv_low 0 {vdd}\nxlv_low lv_low 0 0 vddb vddb logic_low sky130_fd_sc_hd__inv_2\n")
+
+
+def bits(value, width):
+    """Bits of value, most significant first."""
+    return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def run_ngspice(env, name, deck, timeout=3600):
+    """One ngspice run in the bench's folder; returns its output and CPU seconds."""
+    folder = Path(env["dir"])
+    path = folder / f"{name}.spice"
+    path.write_text(deck)
+    log = folder / f"{name}.log"
+    print(f"running {name}", flush=True)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    text = log.read_text()
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                        r"interrupted due to error|Unable to open|[Ff]ailed", line)]
+    if process.returncode != 0 or bad:
+        reason = "killed after its time-out" if process.returncode < 0 else (bad[:2] or process.returncode)
+        raise BenchError(f"ngspice run {name} failed: {reason}; see {log}")
+    print(f"  {name}: {seconds:.0f} s CPU", flush=True)
+    return text, seconds
+
+
+def run_many(env, jobs):
+    """Several (name, deck) runs side by side, each in one thread; returns outputs and total CPU."""
+    with ThreadPoolExecutor(max_workers=env["jobs"]) as pool:
+        results = list(pool.map(lambda job: run_ngspice(env, *job), jobs))
+    return [text for text, _ in results], sum(seconds for _, seconds in results)
+
+
+def read_table(path, columns):
+    """wrdata output: pairs of time and value columns."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 10:
+        raise BenchError(f"{path} has shape {data.shape}, not {columns} waveforms")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def printed(text, name, count=1):
+    """Values printed as 'name = value' by ngspice, exactly count of them."""
+    values = [float(value) for value in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", text, re.M)]
+    if len(values) != count:
+        raise BenchError(f"expected {count} printed values of {name}, found {len(values)}")
+    return values
+
+
+# Oscillator on its own deck
+
+def oscillator(band_nodes=("band[2]", "band[1]", "band[0]"), kick="kick", load_ck0=True):
+    """Tail, ring, phase buffers with merged lane loads, and the divider's input dummies."""
+    phases = " ".join(f"ck{k}" for k in range(8))
+    lines = [f"xosc vctrl logic_high ibias_tail {' '.join(band_nodes)} {kick} {phases} vdd 0 stohold_osc\n"]
+    lines += [f"xload{k} ck{k} vdd vss_load stohold_phase_load_merged\n" for k in range(8)]
+    if load_ck0:
+        lines.append("xdummy0 ck0 vdd 0 divider_dummy\n")
+    lines.append("vvss_load vss_load 0 0\n")
+    return "".join(lines)
+
+
+def bias_block():
+    return (f"iiref vddb iref {IREF}\n"
+            "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
+
+
+def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=30e-9, tag="tune"):
+    """Output frequency of each band at each vctrl, ring started by kick, on the oscillator's own deck.
+
+    Returns {band: (volts, hz)} and the CPU seconds."""
+    vdd = float(env["vdd"])
+    jobs = []
+    for band in bands:
+        band_nodes = ["logic_high" if bit else "logic_low" for bit in bits(band, 3)]
+        lines = [preamble(env, f"Stohold ring tuning, band {band}"), bias_block(), static_levels(),
+                 oscillator(band_nodes=band_nodes),
+                 logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
+                 f"vvctrl vctrl 0 {volts[0]}\n", OPTIONS]
+        control = [".control", "set num_threads=1", "save v(ck0)"]
+        for index, level in enumerate(volts):
+            control += [f"alter vvctrl dc = {level}",
+                        f"tran 10p {stop:.4e} 0 {1 / 1.2e9 / 50:.3e}",
+                        f"wrdata {tag}_b{band}_{index}.txt v(ck0)", "destroy all"]
+        control += [".endc", ".end"]
+        jobs.append((f"{tag}_b{band}", "".join(lines) + "\n".join(control) + "\n"))
+    _, seconds = run_many(env, jobs)
+    result = {}
+    for band in bands:
+        freqs = []
+        for index, _ in enumerate(volts):
+            time, (clock,) = read_table(Path(env["dir"]) / f"{tag}_b{band}_{index}.txt", 1)
+            edges = measure.crossings(time, clock, vdd / 2)
+            freqs.append(measure.mean_frequency(edges, stop / 2, stop))
+        result[band] = (np.array(volts, dtype=float), np.array(freqs))
+    return result, seconds
+
+
+def locked_vctrl(volts, freqs, target):
+    """vctrl at which a band's tuning curve reaches target, and the gain there."""
+    volts, freqs = np.asarray(volts, float), np.asarray(freqs, float)
+    if volts.size < 3 or np.any(np.diff(volts) <= 0):
+        raise BenchError("a tuning curve needs three or more points in rising vctrl")
+    if np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"the band does not tune upwards with vctrl: {freqs / 1e6} MHz")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise BenchError(f"the band ({freqs[0] / 1e6:.0f} to {freqs[-1] / 1e6:.0f} MHz) misses {target / 1e6:.0f} MHz")
+    fit = np.polyfit(volts, freqs, min(3, volts.size - 1))
+    roots = [root.real for root in np.roots(fit - np.eye(1, fit.size, fit.size - 1)[0] * target)
+             if abs(root.imag) < 1e-9 and volts[0] - 0.05 <= root.real <= volts[-1] + 0.05]
+    if not roots:
+        raise BenchError(f"no vctrl reaches {target / 1e6:.0f} MHz on the fitted curve")
+    level = min(roots, key=lambda root: abs(np.interp(root, volts, freqs) - target))
+    return float(level), float(np.polyval(np.polyder(fit), level)), fit
+
+
+# Pumps, OTA and leakage at one vctrl
+
+def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True):
+    """cp_main, and cp_comp if asked, with static up/dn levels into sources at vctrl and vcl."""
+    lines = [logic_level(f"{name}_up", up), logic_level(f"{name}_upb", 1 - up),
+             logic_level(f"{name}_dn", dn), logic_level(f"{name}_dnb", 1 - dn),
+             f"xcp_{name} {name}_up {name}_upb {name}_dn {name}_dnb {' '.join(code_nodes)} ibias_cp out_{name} vdd 0 cp_main\n",
+             f"vout_{name} out_{name} 0 {vctrl}\n"]
+    if comp:
+        lines.append(f"{comp_instance(env, f'xcc_{name}', f'{name}_up {name}_upb {name}_dn {name}_dnb', 'logic_high', code_nodes, f'cl_{name}')}\n"
+                     f"vcl_{name} cl_{name} 0 0.85\n")
+    return "".join(lines)
+
+
+def comp_instance(env, name, drives, enable, code_nodes, vcl):
+    """A cp_comp instance, with the code pins when its port list has them."""
+    ports = subckt_ports(env, "cp_comp")
+    values = {"up": drives.split()[0], "upb": drives.split()[1], "dn": drives.split()[2], "dnb": drives.split()[3],
+              "en": enable, "ibias": "ibias_cc", "vcl": vcl, "vdd": "vdd", "vss": "0"}
+    for index, node in enumerate(code_nodes):
+        values[f"icp[{2 - index}]"] = node
+    missing = [port for port in ports if port not in values]
+    if missing:
+        raise BenchError(f"cp_comp has ports the bench does not drive: {missing}")
+    return f"{name} {' '.join(values[port] for port in ports)} cp_comp"
+
+
+def dc_presets(env, vctrl):
+    """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl."""
+    vdd = float(env["vdd"])
+    deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
+    codes = ("c2", "c1", "c0")
+    for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+        deck.append(pump_deck_lines(env, name, up, dn, codes, vctrl))
+    deck.append("vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n")
+    deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\nvvcl vcl 0 0.85\n")
+    deck.append(leakage("lctl") + f"vlctl lctl 0 {vctrl}\n")
+    control = [".control", "set num_threads=1", "op", "print i(vlctl)", "print v(vcm)"]
+    for code in CODES:
+        control += [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
+        control += ["op", "print i(vout_up) i(vout_dn) i(vcl_up) i(vcl_dn)"]
+    control += ["alter vc0 dc = 0", "alter vc1 dc = 0", "alter vc2 dc = 0",
+                "dc vvcl 0.5 1.35 0.005", "wrdata ota.txt i(voctl)", ".endc", ".end"]
+    text, seconds = run_ngspice(env, "presets", "".join(deck) + "\n".join(control) + "\n")
+    leak = -printed(text, "i(vlctl)")[0]
+    vcm = printed(text, "v(vcm)")[0]
+    # Current into a held node reads positive from the source's + node, so pumped-in current
+    # reads positive and drawn current negative.
+    main_up = printed(text, "i(vout_up)", 8)
+    main_dn = [-value for value in printed(text, "i(vout_dn)", 8)]
+    comp_up = printed(text, "i(vcl_up)", 8)
+    comp_dn = [-value for value in printed(text, "i(vcl_dn)", 8)]
+    icp = [(up + dn) / 2 for up, dn in zip(main_up, main_dn)]
+    icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
+    if min(icp) <= 0 or min(icomp) <= 0:
+        raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
+    sweep, (current,) = read_table(Path(env["dir"]) / "ota.txt", 1)
+    return {"leak": leak, "vcm": vcm, "icp": icp, "icomp": icomp, "main_up": main_up, "main_dn": main_dn,
+            "ota_vcl": sweep, "ota_amps": current}, seconds
+
+
+def leakage(node="vctrl"):
+    """1 uA drawn from node by an nfet_01v8 mirrored from a 1 uA reference."""
+    return ("* leakage: long devices so the drain voltage moves the current little\n"
+            f"ileakref vddb leakg {LEAK}\n"
+            "xleakd leakg leakg 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
+            f"xleak {node} leakg 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
+
+
+def ota_null(sweep, current, need):
+    """vcl at which the OTA returns need into vctrl."""
+    sweep, current = np.asarray(sweep, float), np.asarray(current, float)
+    order = np.argsort(current)
+    sweep, current = sweep[order], current[order]
+    if not current[0] < need < current[-1]:
+        raise BenchError(f"the OTA's range {current[0] * 1e6:.2f} to {current[-1] * 1e6:.2f} uA misses {need * 1e6:.2f} uA")
+    return float(np.interp(need, current, sweep))
+
+
+def transconductance(sweep, current, vcl):
+    """Slope of the OTA's output current against vcl at vcl, over +-20 mV."""
+    sweep, current = np.asarray(sweep, float), np.asarray(current, float)
+    low, high = np.interp([vcl - 0.02, vcl + 0.02], sweep, current)
+    return float((high - low) / 0.04)
+
+
+# Pump charge through the real PFD
+
+def pump_charge(env, code, vctrl, vcl, skew=200e-12):
+    """Charge per reference cycle from each pump through the real PFD, and the PFD's own timing.
+
+    Copy a has ref and fb edges together, copy b has fb late by skew, so their difference
+    gives each pump's charge per second of phase error. A third PFD sees no fb at all, with
+    the pulse limit on, so its up pulse is the limit's cut."""
+    deck = [preamble(env, "Stohold pump charge through the PFD"), static_levels()]
+    code_nodes = ["logic_high" if bit else "logic_low" for bit in bits(code, 3)]
+    high = PERIOD / 2 - 100e-12
+    for copy, delay in (("a", 0.0), ("b", skew)):
+        deck.append(f"iiref_{copy} vddb iref_{copy} {IREF}\n"
+                    f"xbias_{copy} iref_{copy} vcm_{copy} ibias_cp_{copy} ibias_cc_{copy} ibias_amp_{copy} "
+                    f"ibias_ota_{copy} ibias_tail_{copy} vdd 0 bias\n")
+        deck.append(f"vrs_{copy} rs_{copy} 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
+                    f"xri_{copy} rs_{copy} 0 0 vddb vddb ref_{copy} sky130_fd_sc_hd__inv_2\n")
+        deck.append(f"vfs_{copy} fs_{copy} 0 pulse({{vdd}} 0 {10e-9 + delay:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n"
+                    f"xfi_{copy} fs_{copy} 0 0 vddb vddb fb_{copy} sky130_fd_sc_hd__inv_2\n")
+        deck.append(f"xpfd_{copy} ref_{copy} fb_{copy} logic_high logic_high up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n")
+        deck.append(f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} {' '.join(code_nodes)} ibias_cp_{copy} vctrl_{copy} vdd 0 cp_main\n")
+        deck.append(comp_instance(env, f"xcpc_{copy}", f"up_{copy} upb_{copy} dn_{copy} dnb_{copy}", "logic_high",
+                                  code_nodes, f"vcl_{copy}").replace("ibias_cc", f"ibias_cc_{copy}") + "\n")
+        deck.append(f"vvctrl_{copy} vctrl_{copy} 0 {vctrl}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n")
+    # a lone PFD with no fb and the limit on, whose up pulse is the limit's cut
+    deck.append(f"xri_c rs_a 0 0 vddb vddb ref_c sky130_fd_sc_hd__inv_2\n"
+                f"xfi_c logic_high 0 0 vddb vddb fb_c sky130_fd_sc_hd__inv_2\n"
+                f"xpfd_c ref_c fb_c logic_high logic_high up_c upb_c dn_c dnb_c vdd 0 pfd\n")
+    start, stop = 10e-9 + 0.75 * PERIOD, 10e-9 + 1.75 * PERIOD
+    vdd = float(env["vdd"])
+    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 20p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
+    for copy in "ab":
+        for node in ("vctrl", "vcl"):
+            control.append(f"meas tran q_{node}_{copy} integ i(v{node}_{copy}) from={start:.4e} to={stop:.4e}")
+    # overlap of up and dn with the edges together, and the cut of a lone up pulse
+    edge = 10e-9 + PERIOD
+    control += [f"meas tran reset_on when v(dn_a)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
+                f"meas tran reset_off when v(up_a)={vdd / 2} fall=1 from={edge - 1e-9:.4e}",
+                f"meas tran cut_on when v(up_c)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
+                f"meas tran cut_off when v(up_c)={vdd / 2} fall=1 from={edge - 1e-9:.4e}"]
+    control += [".endc", ".end"]
+    text, seconds = run_ngspice(env, f"charge_{code}", "".join(deck) + "\n".join(control) + "\n")
+    found = {name: float(value) for name, value in re.findall(r"^(q_\w+|reset_\w+|cut_\w+)\s*=\s*(\S+)", text, re.M)}
+    names = [f"q_{node}_{copy}" for node in ("vctrl", "vcl") for copy in "ab"] + ["reset_on", "reset_off", "cut_on", "cut_off"]
+    if sorted(found) != sorted(names):
+        raise BenchError(f"the charge run did not measure {sorted(set(names) - set(found))}; see charge_{code}.log")
+    # Current into a held node reads positive through its source, so the integral is the charge delivered.
+    main = (found["q_vctrl_a"], (found["q_vctrl_b"] - found["q_vctrl_a"]) / skew)
+    comp = (found["q_vcl_a"], (found["q_vcl_b"] - found["q_vcl_a"]) / skew)
+    if main[1] <= 0 or comp[1] <= 0:
+        raise BenchError(f"a late fb edge does not add charge: main {main}, compensation {comp}")
+    timing = {"t_reset": found["reset_off"] - found["reset_on"], "t_cut": found["cut_off"] - found["cut_on"]}
+    if not 0 < timing["t_reset"] < 2e-9 or not 0 < timing["t_cut"] < 20e-9:
+        raise BenchError(f"PFD timing out of any sense: {timing}")
+    return main, comp, timing, seconds
+
+
+def comp_null(main, comp):
+    """fb lag at which the compensation pump delivers no net charge, and the main pump's net current there.
+
+    main and comp are (charge per cycle with the edges together, charge per second of fb lag)."""
+    if comp[1] <= 0:
+        raise BenchError("the compensation pump's charge does not rise with fb lag")
+    lag = -comp[0] / comp[1]
+    return lag, (main[0] + main[1] * lag) / PERIOD
+
+
+# Filter and integrator
+
+def passives(env):
+    """R1, C1, C2 of the filter and Ccl of the integrator, fitted to their AC impedance."""
+    deck = [preamble(env, "Stohold filter and integrator impedance"), static_levels(),
+            "xlpf vctrl vcmx logic_low logic_high 0 lpf\nxint vcl vcmx logic_low logic_high 0 comp_int\nvvcm vcmx 0 0.85\n",
+            "iac_f 0 vctrl dc 0 ac 1\niac_i 0 vcl dc 0 ac 1\n",
+            "* operating point only: both nodes are otherwise held by capacitors alone\n"
+            "rdc_f vctrl vcmx 1e12\nrdc_i vcl vcmx 1e12\n",
+            ".control\nset num_threads=1\nac dec 20 1k 10g\nwrdata impedance.txt v(vctrl) v(vcl)\n.endc\n.end\n"]
+    _, seconds = run_ngspice(env, "passives", "".join(deck))
+    data = np.loadtxt(Path(env["dir"]) / "impedance.txt", ndmin=2)
+    if data.shape[1] != 6:
+        raise BenchError("the impedance run wrote an unexpected table")
+    freq = data[:, 0]
+    filt = data[:, 1] + 1j * data[:, 2]
+    integ = data[:, 4] + 1j * data[:, 5]
+    return fit_filter(freq, filt) | {"ccl": fit_capacitor(freq, integ)}, seconds
+
+
+def fit_capacitor(freq, impedance):
+    """Capacitance of a node whose impedance is capacitive, from its low-frequency reactance."""
+    freq, impedance = np.asarray(freq, float), np.asarray(impedance)
+    low = freq < 1e6
+    if low.sum() < 3:
+        raise BenchError("too few points below 1 MHz for a capacitance")
+    return float(np.median(-1 / (2 * np.pi * freq[low] * impedance[low].imag)))
+
+
+def fit_filter(freq, impedance):
+    """R1, C1 and C2 of the R1-C1 branch in parallel with C2, from its impedance.
+
+    The total capacitance comes from the lowest frequencies and C2 from the highest below
+    1 GHz; R1 is the series resistance at the frequency where the branch's real part peaks."""
+    freq, impedance = np.asarray(freq, float), np.asarray(impedance)
+    admittance = 1 / impedance
+    omega = 2 * np.pi * freq
+    total = float(np.median((admittance.imag / omega)[freq < 2e3]))
+    c2 = float(np.median((admittance.imag / omega)[(freq > 1e8) & (freq < 1e9)]))
+    if not 0 < c2 < total:
+        raise BenchError(f"filter capacitances make no sense: total {total}, C2 {c2}")
+    c1 = total - c2
+    branch = admittance - 1j * omega * c2
+    series = 1 / branch
+    middle = (freq > 1e6) & (freq < 3e7)
+    r1 = float(np.median(series.real[middle]))
+    if not r1 > 0:
+        raise BenchError(f"filter resistance makes no sense: {r1}")
+    return {"r1": r1, "c1": c1, "c2": c2}
+
+
+# Divider delay
+
+def divider_delay(env, band=4, level=0.85, ratio=25, stop=None):
+    """Delay from the ck0 edge that completes a count to the fb edge, in one oscillator run."""
+    vdd = float(env["vdd"])
+    stop = stop or KICK_OFF + 2.2 * ratio / 600e6 + 10e-9
+    n_nodes = ["logic_high" if bit else "logic_low" for bit in bits(ratio, 5)]
+    band_nodes = ["logic_high" if bit else "logic_low" for bit in bits(band, 3)]
+    deck = [preamble(env, "Stohold divider delay"), bias_block(), static_levels(),
+            oscillator(band_nodes=band_nodes, load_ck0=False),
+            f"xdiv ck0 {' '.join(n_nodes)} kick fb vdd 0 divider\n",
+            logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
+            f"vvctrl vctrl 0 {level}\n", OPTIONS,
+            ".control\nset num_threads=1\nsave v(ck0) v(fb)\n",
+            f"tran 10p {stop:.4e} 0 {1 / 1.2e9 / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
+    _, seconds = run_ngspice(env, "divider_delay", "".join(deck))
+    time, (clock, fb) = read_table(Path(env["dir"]) / "divider.txt", 2)
+    return measure_divider_delay(measure.crossings(time, clock, vdd / 2), measure.crossings(time, fb, vdd / 2)), seconds
+
+
+def measure_divider_delay(clock_edges, fb_edges):
+    """Delay from the latest clock edge before each fb edge after the first, averaged."""
+    clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
+    if fb_edges.size < 2:
+        raise BenchError(f"the divider gave {fb_edges.size} fb edges, fewer than two")
+    delays = []
+    for edge in fb_edges[1:]:
+        before = clock_edges[clock_edges < edge]
+        if before.size == 0:
+            raise BenchError("an fb edge has no clock edge before it")
+        delays.append(edge - before[-1])
+    return float(np.mean(delays))

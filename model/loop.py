@@ -1,0 +1,234 @@
+#!/usr/bin/env python3
+"""Stohold linear loop model"""
+
+import math
+import sys
+from pathlib import Path
+
+import control
+import numpy as np
+from scipy.optimize import brentq
+
+# Append rather than insert, so a bench that loads this file by path keeps its own
+# modules (the whole-loop bench has one named loop) ahead of the model's.
+sys.path.append(str(Path(__file__).resolve().parent))
+import params as parameters  # noqa: E402
+
+PADE_ORDER = 4
+SETTLE_BAND = 0.02
+
+
+class LoopError(ValueError):
+    pass
+
+
+def checked(params):
+    try:
+        return parameters.validate(params)
+    except parameters.ParamsError as error:
+        raise LoopError(str(error)) from None
+
+
+def tune_hz(params, band, volts):
+    """The band's tuning curve, straight beyond its ends and never below zero."""
+    table = params["bands"][band]
+    x, y = table["volts"], table["hz"]
+    index = int(np.clip(np.searchsorted(x, volts, side="right") - 1, 0, len(x) - 2))
+    slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+    return max(0.0, y[index] + slope * (volts - x[index]))
+
+
+def band_index(band):
+    if isinstance(band, bool) or not isinstance(band, (int, np.integer)) or not 0 <= band < parameters.BANDS:
+        raise LoopError(f"band {band!r} is not 0 to {parameters.BANDS - 1}")
+    return int(band)
+
+
+def ratio(n):
+    if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+        raise LoopError(f"N = {n!r} is not a positive integer")
+    return int(n)
+
+
+def locked_point(params, n, band):
+    """vctrl where the band runs at N fref, and the tuning slope there (Hz/V).
+
+    Only the measured span of the table counts, and the curve must rise through the target."""
+    params = checked(params)
+    n, band = ratio(n), band_index(band)
+    target = n * params["fref"]
+    x, y = params["bands"][band]["volts"], params["bands"][band]["hz"]
+    for index in range(len(x) - 1):
+        low, high = y[index], y[index + 1]
+        if high > low and low <= target <= high:
+            volts = x[index] + (target - low) * (x[index + 1] - x[index]) / (high - low)
+            slope = (high - low) / (x[index + 1] - x[index])
+
+            # take the mean slope when the point falls on a breakpoint
+            if volts == x[index + 1] and index + 2 < len(x):
+                slope = 0.5 * (slope + (y[index + 2] - high) / (x[index + 2] - x[index + 1]))
+            return volts, slope
+    raise LoopError(f"band {band} never reaches {target / 1e6:.1f} MHz between "
+                    f"{x[0]:g} and {x[-1]:g} V on a rising part of its curve")
+
+
+def nearest_band(params, n):
+    """The band whose frequency at vcm lies nearest N fref by ratio, as the band search ends."""
+    params = checked(params)
+    target = ratio(n) * params["fref"]
+    error = [abs(math.log(max(tune_hz(params, band, params["vcm"]), 1.0) / target)) for band in range(parameters.BANDS)]
+    return int(np.argmin(error))
+
+
+def pump_amps(params, code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < parameters.CODES:
+        raise LoopError(f"pump code {code!r} is not 0 to {parameters.CODES - 1}")
+    return params["icp"][code]
+
+
+def terms(params, n, band, code, compensation=True, delay=True):
+    """The loop's constants: Icp, Kvco, vctrl, filter time constants, ωz and the PFD delay."""
+    params = checked(params)
+    vctrl, kvco = locked_point(params, n, band)
+    r1, c1, c2 = params["r1"], params["c1"], params["c2"]
+    return {
+        "icp": pump_amps(params, code),
+        "kvco": kvco,
+        "vctrl": vctrl,
+        "n": ratio(n),
+        "c_total": c1 + c2,
+        "tau_zero": r1 * c1,
+        "tau_pole": r1 * c1 * c2 / (c1 + c2),
+        "omega_z": params["gcl"] / (params["alpha"] * params["ccl"]) if compensation else 0.0,
+        "delay": 0.5 / params["fref"] if delay else 0.0,
+    }
+
+
+def response(params, n, band, code, frequency, compensation=True, delay=True):
+    """Open-loop gain magnitude and phase (rad) at the frequencies, with the delay exact.
+
+    The phase is summed factor by factor so it never wraps."""
+    k = terms(params, n, band, code, compensation, delay)
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    s = 1j * omega
+
+    detector = k["icp"] / (2 * np.pi) * (1 + k["omega_z"] / s)
+    filter_ = (1 + s * k["tau_zero"]) / (s * k["c_total"] * (1 + s * k["tau_pole"]))
+    oscillator = 2 * np.pi * k["kvco"] / s
+    divider = 1 / k["n"]
+
+    magnitude = np.abs(detector * filter_ * oscillator) * divider
+
+    # add the phase of the compensation path, filter, oscillator and delay
+    phase = (np.angle(1 + k["omega_z"] / s)
+             + np.angle(1 + s * k["tau_zero"]) - np.pi / 2 - np.angle(1 + s * k["tau_pole"])
+             - np.pi / 2
+             - omega * k["delay"])
+    return magnitude, phase
+
+
+def open_loop(params, n, band, code, compensation=True, delay=True, pade_order=PADE_ORDER, unit=1.0):
+    """The open-loop gain as a transfer function, with a Padé approximant of the delay.
+
+    With unit set, s is counted in radians per unit of time, which keeps the
+    polynomial coefficients near one for time responses."""
+    k = terms(params, n, band, code, compensation, delay)
+    s = control.tf("s") / unit
+    detector = k["icp"] / (2 * np.pi) * (1 + k["omega_z"] / s) if compensation else k["icp"] / (2 * np.pi)
+    filter_ = (1 + s * k["tau_zero"]) / (s * k["c_total"] * (1 + s * k["tau_pole"]))
+    oscillator = 2 * np.pi * k["kvco"] / s
+    gain = detector * filter_ * oscillator / k["n"]
+    if delay:
+        gain = gain * control.tf(*control.pade(k["delay"] / unit, pade_order))
+    return control.minreal(gain, verbose=False)
+
+
+def crossover(params, n, band, code, compensation=True, delay=True):
+    """The unity-gain frequency. |L| falls monotonically, so the root is unique."""
+    fref = checked(params)["fref"]
+
+    def excess(log_frequency):
+        magnitude, _ = response(params, n, band, code, 10 ** log_frequency, compensation, delay)
+        return math.log10(float(magnitude))
+
+    low, high = math.log10(fref) - 6, math.log10(fref) + 4
+    if excess(low) <= 0 or excess(high) >= 0:
+        raise LoopError("the open-loop gain does not cross unity between "
+                        f"{10 ** low:g} and {10 ** high:g} Hz")
+    return 10 ** brentq(excess, low, high, xtol=1e-12)
+
+
+def settling(params, n, band, code, delay=True):
+    """Time for the OTA current to stay within 2% of a leakage step drawn from vctrl.
+
+    The compensation path takes ωz/(s + ωz) of the pump current, and the pump current
+    follows the leakage through the closed loop L/(1 + L)."""
+    k = terms(params, n, band, code, True, delay)
+
+    # count time in microseconds to keep the state matrices well scaled
+    unit = 1e-6
+    s = control.tf("s") / unit
+    loop = open_loop(params, n, band, code, True, delay, unit=unit)
+    share = k["omega_z"] / (s + k["omega_z"])
+    system = control.ss(share * control.feedback(loop, 1))
+
+    # simulate out to well past the slow pole's time constant
+    span = 20 / k["omega_z"] / unit
+    time = np.linspace(0, span, 40001)
+    _, current = control.step_response(system, time)
+    current = np.ravel(current)
+    if not np.all(np.isfinite(current)) or abs(current[-1] - 1) > SETTLE_BAND / 10:
+        raise LoopError(f"the OTA current ends at {current[-1]:.3f} of the leakage, not 1")
+    outside = np.flatnonzero(np.abs(current - 1) > SETTLE_BAND)
+    return (time[outside[-1] + 1] if outside.size else 0.0) * unit
+
+
+def margins(params, n, band, code, compensation=True, delay=True):
+    """Crossover, phase margin and compensation figures in SI units (margin in degrees)."""
+    params = checked(params)
+    k = terms(params, n, band, code, compensation, delay)
+    fc = crossover(params, n, band, code, compensation, delay)
+    _, phase = response(params, n, band, code, fc, compensation, delay)
+    fz = k["omega_z"] / (2 * np.pi) if compensation else None
+    return {
+        "fc_hz": fc,
+        "phase_margin_deg": 180 + math.degrees(float(phase)),
+        "fz_hz": fz,
+        "comp_ratio": fc / fz if compensation else None,
+        "comp_settle_s": float(settling(params, n, band, code, delay)) if compensation else None,
+        "kvco_hz_v": k["kvco"],
+        "icp_a": k["icp"],
+        "vctrl_v": k["vctrl"],
+    }
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: loop.py PARAMS.json N BAND|nearest CODE", file=sys.stderr)
+        return 2
+    try:
+        params = parameters.load(argv[1])
+        n, code = int(argv[2]), int(argv[4])
+        band = nearest_band(params, n) if argv[3] == "nearest" else int(argv[3])
+        result = margins(params, n, band, code)
+    except (ValueError, parameters.ParamsError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"loop: {params['corner']} corner, divide ratio {n}, band {band}, pump code {code}", flush=True)
+    lines = {
+        "fc_mhz": result["fc_hz"] / 1e6,
+        "phase_margin_deg": result["phase_margin_deg"],
+        "fz_khz": result["fz_hz"] / 1e3,
+        "comp_ratio": result["comp_ratio"],
+        "comp_settle_est_us": result["comp_settle_s"] * 1e6,
+        "kvco_mhz_v": result["kvco_hz_v"] / 1e6,
+        "icp_ua": result["icp_a"] * 1e6,
+        "vctrl_v": result["vctrl_v"],
+    }
+    for name, value in lines.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,296 @@
+// Stohold real-number model
+`timescale 1ns/1fs
+
+module stohold_model (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic [4:0] n,
+  output logic       fb = 1'b0
+);
+
+  `include "params.svh"
+
+  // Controller
+  wire [2:0] band, icp;
+  wire       ring_en, kick, pfd_en, comp_en, ota_en, lim, comp_rst, vc_rst;
+  wire       lock, holdover, cal_fail;
+
+  stohold_ctrl ctrl (
+    .clk_ref(ref_clk), .clk_fb(fb), .rst_n, .n,
+    .band, .icp, .ring_en, .kick, .pfd_en, .comp_en, .ota_en, .lim,
+    .comp_rst, .vc_rst, .lock, .holdover, .cal_fail
+  );
+
+  // Analog state, SI units
+  real     v_c1 = P_VCM;          // C1 in series with R1
+  real     v_ctrl = P_VCM;        // vctrl, across C2
+  real     v_cl = P_VCM;          // integrator
+  real     phase = 0.0;           // VCO cycles since the divider's last rising count
+  real     comp_charge = 0.0;     // compensation pump charge of the open PFD cycle
+  realtime t_state = 0;           // time the state refers to, ns
+  logic    up = 1'b0, dn = 1'b0;
+  logic    running = 1'b0;
+  logic    divider_high = 1'b0;
+  int      failing_kicks = 0;     // kicks that leave the ring latched
+  int      assert_failures = 0;
+  logic    reset_seen = 1'b0;
+
+  // Controller outputs as the analog parts see them, updated only after
+  // the state has been brought up to the time of a change
+  logic [2:0] band_seen = 3'd0, icp_seen = 3'd0;
+  logic       comp_en_seen = 1'b0, ota_en_seen = 1'b0, comp_rst_seen = 1'b1, vc_rst_seen = 1'b1;
+
+  // PFD timing
+  realtime up_start, dn_start, pfd_deadline;
+  logic    pfd_resetting = 1'b0, pfd_cut_armed = 1'b0;
+  event    poke;
+
+  localparam real C_SUM = P_C1 + P_C2;
+  localparam real TAU = P_R1 * P_C1 * P_C2 / C_SUM;
+  localparam real PANEL = TAU / 8.0;
+  localparam real PHASE_SLACK = 1e-6;
+
+  // Currents into vctrl
+  function automatic real pump_amps();
+    return icp_amps(int'(icp_seen)) * (real'(up) - real'(dn));
+  endfunction
+
+  function automatic real vctrl_amps();
+    return pump_amps() + (ota_en_seen ? ota_amps(v_cl) : 0.0) - P_LEAK;
+  endfunction
+
+  // vctrl after s seconds at a constant current
+  // The mean of the two capacitor voltages ramps and their difference
+  // settles with tau, which is exact for R1-C1-C2.
+  function automatic real vctrl_after(input real s, input real amps);
+    real mean, diff, diff_end;
+    if (vc_rst_seen) return P_VCM;
+    mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
+    diff_end = amps * P_R1 * P_C1 / C_SUM;
+    diff = diff_end + (v_ctrl - v_c1 - diff_end) * $exp(-s / TAU);
+    return mean + P_C1 / C_SUM * diff;
+  endfunction
+
+  function automatic real vco_hz(input real s, input real amps);
+    return running ? tune_hz(int'(band_seen), vctrl_after(s, amps)) : 0.0;
+  endfunction
+
+  // VCO cycles over [0, s], one Simpson panel
+  function automatic real cycles_in(input real s, input real amps);
+    return s / 6.0 * (vco_hz(0.0, amps) + 4.0 * vco_hz(s / 2.0, amps) + vco_hz(s, amps));
+  endfunction
+
+  // Bring the state up to now
+  task automatic advance();
+    real s, amps, panel;
+    int  panels;
+    s = ($realtime - t_state) * 1e-9;
+    if (s <= 0.0) return;
+    amps = vctrl_amps();
+
+    // integrate phase in panels short against tau
+    if (running) begin
+      panels = int'($ceil(s / PANEL));
+      if (panels < 1) panels = 1;
+      panel = s / panels;
+      for (int i = 0; i < panels; i++) begin
+        phase += cycles_in(panel, amps);
+        update_network(panel, amps);
+      end
+    end else update_network(s, amps);
+
+    // compensation pump charge waits for the end of the PFD cycle
+    if (comp_en_seen)
+      comp_charge += icp_amps(int'(icp_seen)) / P_ALPHA * (real'(up) - real'(dn)) * s;
+    if (comp_rst_seen) v_cl = P_VCM;
+    t_state = $realtime;
+  endtask
+
+  task automatic update_network(input real s, input real amps);
+    real mean, diff, diff_end;
+    if (vc_rst_seen) begin
+      v_c1 = P_VCM;
+      v_ctrl = P_VCM;
+      return;
+    end
+    mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
+    diff_end = amps * P_R1 * P_C1 / C_SUM;
+    diff = diff_end + (v_ctrl - v_c1 - diff_end) * $exp(-s / TAU);
+    v_ctrl = mean + P_C1 / C_SUM * diff;
+    v_c1 = mean - P_C2 / C_SUM * diff;
+  endtask
+
+  // Close a PFD cycle
+  task automatic pfd_clear(input logic was_reset);
+    up = 1'b0;
+    dn = 1'b0;
+    pfd_resetting = 1'b0;
+    pfd_cut_armed = 1'b0;
+    if (was_reset && !vc_rst_seen) v_ctrl += P_Q_MAIN / P_C2;
+    if (was_reset && comp_en_seen) comp_charge += P_Q_COMP;
+    if (!comp_rst_seen) v_cl += comp_charge / P_CCL;
+    comp_charge = 0.0;
+  endtask
+
+  // Arm the reset or the pulse cut after a PFD input edge
+  task automatic pfd_schedule();
+    if (up && dn) begin
+      pfd_resetting = 1'b1;
+      pfd_cut_armed = 1'b0;
+      pfd_deadline = $realtime + P_T_RESET * 1e9;
+    end else if ((up || dn) && lim) begin
+      pfd_cut_armed = 1'b1;
+      pfd_deadline = (up ? up_start : dn_start) + P_T_CUT * 1e9;
+      if (pfd_deadline < $realtime) pfd_deadline = $realtime;
+    end else pfd_cut_armed = 1'b0;
+  endtask
+
+  // PFD inputs
+  always @(posedge ref_clk) begin
+    advance();
+    if (pfd_en && !up && !pfd_resetting) begin
+      up = 1'b1;
+      up_start = $realtime;
+      pfd_schedule();
+    end
+    ->poke;
+  end
+
+  always @(posedge fb) begin
+    advance();
+    if (pfd_en && !dn && !pfd_resetting) begin
+      dn = 1'b1;
+      dn_start = $realtime;
+      pfd_schedule();
+    end
+    ->poke;
+  end
+
+  // Controller outputs
+  always @(band, icp, comp_en, ota_en, comp_rst, vc_rst) begin
+    advance();
+    band_seen = band;
+    icp_seen = icp;
+    comp_en_seen = comp_en;
+    ota_en_seen = ota_en;
+    comp_rst_seen = comp_rst;
+    vc_rst_seen = vc_rst;
+    ->poke;
+  end
+
+  always @(pfd_en, lim) begin
+    advance();
+    if (!pfd_en && (up || dn)) pfd_clear(1'b0);
+    else if (!pfd_resetting) pfd_schedule();
+    ->poke;
+  end
+
+  // Ring start
+  // The ring only starts when kick is released with ring_en high, and a
+  // failing kick leaves it latched in common mode until ring_en drops.
+  always @(ring_en, kick) begin
+    advance();
+    if (!ring_en || kick) begin
+      if (running || kick) begin
+        phase = 0.0;
+        divider_high = 1'b0;
+        fb = 1'b0;
+      end
+      running = 1'b0;
+    end else if (!running && $realtime > 0) begin
+      if (failing_kicks > 0) failing_kicks--;
+      else running = 1'b1;
+    end
+    ->poke;
+  end
+
+  // Event engine
+  // Wakes at the next divider count, PFD deadline or panel end, and
+  // early on any input change, which makes its plan stale.
+  task automatic service();
+    int half;
+    advance();
+    if ((pfd_resetting || pfd_cut_armed) && $realtime >= pfd_deadline - 1e-6)
+      pfd_clear(pfd_resetting);
+    half = int'(n) / 2;
+    while (running) begin
+      if (!divider_high && phase >= real'(half) - PHASE_SLACK) begin
+        divider_high = 1'b1;
+        fb <= #(P_DIV_DELAY * 1e9) 1'b0;
+      end else if (divider_high && phase >= real'(n) - PHASE_SLACK) begin
+        divider_high = 1'b0;
+        phase -= real'(n);
+        fb <= #(P_DIV_DELAY * 1e9) 1'b1;
+      end else break;
+    end
+  endtask
+
+  // Seconds to the next divider count within one panel, or the panel
+  function automatic real next_count(input real amps);
+    real target, s, f;
+    target = (divider_high ? real'(n) : real'(int'(n) / 2)) - phase;
+    if (vc_rst_seen) return target / vco_hz(0.0, amps);
+    if (cycles_in(PANEL, amps) < target) return PANEL;
+    s = target / vco_hz(0.0, amps);
+    if (s > PANEL) s = PANEL;
+    for (int i = 0; i < 4; i++) begin
+      f = vco_hz(s, amps);
+      s -= (cycles_in(s, amps) - target) / f;
+      if (s < 0.0) s = 0.0;
+      if (s > PANEL) s = PANEL;
+    end
+    return s;
+  endfunction
+
+  initial begin : engine
+    realtime wait_ns;
+    forever begin
+      service();
+      wait_ns = -1.0;
+      if (running) wait_ns = next_count(vctrl_amps()) * 1e9;
+      if ((pfd_resetting || pfd_cut_armed) && (wait_ns < 0.0 || pfd_deadline - $realtime < wait_ns))
+        wait_ns = pfd_deadline - $realtime;
+      if (wait_ns < 0.0) @(poke);
+      else begin
+        fork
+          #(wait_ns);
+          @(poke);
+        join_any
+        disable fork;
+      end
+    end
+  end
+
+  // Assertions
+  always @(negedge rst_n) reset_seen = 1'b1;
+
+  always @(posedge ref_clk or negedge fb) begin
+    if (reset_seen)
+      // Icarus misreads $isunknown on a concatenation of nets, so the parity is tested instead
+      assert ((^{band, icp, ring_en, kick, pfd_en, comp_en, ota_en, lim,
+                 comp_rst, vc_rst, lock, holdover, cal_fail}) !== 1'bx)
+      else begin
+        assert_failures++;
+        $error("controller output unknown");
+      end
+    if (lock)
+      assert (v_ctrl >= 0.5 && v_ctrl <= 1.2)
+      else begin
+        assert_failures++;
+        $error("vctrl %.3f V outside 0.5 to 1.2 V in lock", v_ctrl);
+      end
+    if (lock)
+      assert (pfd_en && comp_en && ota_en && lim && !comp_rst && !vc_rst && !holdover && !cal_fail)
+      else begin
+        assert_failures++;
+        $error("lock raised with the loop not closed");
+      end
+    if (holdover)
+      assert (ota_en && !pfd_en && !comp_en && !lock)
+      else begin
+        assert_failures++;
+        $error("holdover without the pumps gated and the OTA on");
+      end
+  end
+
+endmodule

@@ -1,0 +1,314 @@
+// Stohold controller
+
+module stohold_ctrl #(
+  parameter real BAND_STEP = 1.09,
+  parameter int  WINDOW = 32
+) (
+  input  logic       clk_ref,
+  input  logic       clk_fb,
+  input  logic       rst_n,
+  input  logic [4:0] n,
+  output logic [2:0] band,
+  output logic [2:0] icp,
+  output logic       ring_en,
+  output logic       kick,
+  output logic       pfd_en,
+  output logic       comp_en,
+  output logic       ota_en,
+  output logic       lim,
+  output logic       comp_rst,
+  output logic       vc_rst,
+  output logic       lock,
+  output logic       holdover,
+  output logic       cal_fail
+);
+
+  `include "icp_table.svh"
+
+  // Keep a band bit while the count is at most W sqrt(s), so the search ends on the nearest band.
+  localparam int KEEP_MAX = int'($floor(WINDOW * $sqrt(BAND_STEP)));
+  localparam int CAL_TOLERANCE = int'($ceil(WINDOW * ($sqrt(BAND_STEP) - 1.0))) + 1;
+  localparam int START_SETTLE = 8;
+  localparam int RESTART_OFF = 2;
+  localparam int ACQUIRE_WINDOWS = 16;
+
+  typedef enum logic [3:0] {
+    START, KICK, SETTLE, SEARCH, RESTART, ACQUIRE, LOCKED, HOLD, RELOCK, FAIL
+  } state_t;
+
+  // Reset release per clock
+  logic [1:0] ref_reset_sync, fb_reset_sync;
+  logic       ref_rst_n, fb_rst_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) ref_reset_sync <= '0;
+    else        ref_reset_sync <= {ref_reset_sync[0], 1'b1};
+
+  always_ff @(negedge clk_fb or negedge rst_n)
+    if (!rst_n) fb_reset_sync <= '0;
+    else        fb_reset_sync <= {fb_reset_sync[0], 1'b1};
+
+  assign ref_rst_n = ref_reset_sync[1];
+  assign fb_rst_n  = fb_reset_sync[1];
+
+  // Reference toggle
+  logic ref_toggle;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) ref_toggle <= 1'b0;
+    else            ref_toggle <= ~ref_toggle;
+
+  // Divided-clock domain, on fb's falling edge
+  logic [1:0] lock_sync, ack_sync, pfd_sync;
+  logic       lock_q, ack_q, pfd_en_q;
+  logic       toggle_meta, toggle_seen, hold;
+  logic [5:0] good_edges;
+  logic [7:0] fb_count, fb_gray;
+  logic       armed, ref_edge_seen;
+
+  always_ff @(negedge clk_fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      toggle_meta <= 1'b0;
+      toggle_seen <= 1'b0;
+      lock_sync   <= '0;
+      ack_sync    <= '0;
+      pfd_sync    <= '0;
+    end else begin
+      toggle_meta <= ref_toggle;
+      toggle_seen <= toggle_meta;
+      lock_sync   <= {lock_sync[0], lock_q};
+      ack_sync    <= {ack_sync[0], ack_q};
+      pfd_sync    <= {pfd_sync[0], pfd_en_q};
+    end
+
+  assign ref_edge_seen = toggle_meta ^ toggle_seen;
+  assign armed = lock_sync[1] & ~ack_sync[1];
+
+  // Enter holdover at the first fb falling edge without a new reference edge
+  // The live toggle is compared only while armed, that is in lock, where
+  // fb's 40 to 60 % duty keeps its falling edge a safe distance from the
+  // reference edge. Leaving holdover uses the synchronised toggle, because
+  // the reference returns in any phase.
+  always_ff @(negedge clk_fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      hold       <= 1'b0;
+      good_edges <= '0;
+    end else if (!hold) begin
+      good_edges <= '0;
+      if (armed && ref_toggle == toggle_meta) hold <= 1'b1;
+    end else if (!ref_edge_seen) begin
+      good_edges <= '0;
+    end else if (good_edges == 6'(WINDOW - 1)) begin
+      if (ack_sync[1]) hold <= 1'b0;
+    end else begin
+      good_edges <= good_edges + 6'd1;
+    end
+
+  // Count fb edges in Gray code for the reference domain
+  always_ff @(negedge clk_fb or negedge fb_rst_n)
+    if (!fb_rst_n) begin
+      fb_count <= '0;
+      fb_gray  <= '0;
+    end else begin
+      fb_count <= fb_count + 8'd1;
+      fb_gray  <= (fb_count + 8'd1) ^ ((fb_count + 8'd1) >> 1);
+    end
+
+  // Reference domain
+  logic [7:0] gray_meta, gray_sync, fb_now, fb_start, count;
+  logic [1:0] hold_sync;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      gray_meta <= '0;
+      gray_sync <= '0;
+      hold_sync <= '0;
+    end else begin
+      gray_meta <= fb_gray;
+      gray_sync <= gray_meta;
+      hold_sync <= {hold_sync[0], hold};
+    end
+
+  always_comb
+    for (int i = 0; i < 8; i++) fb_now[i] = ^(gray_sync >> i);
+
+  assign count = fb_now - fb_start;
+
+  // Count checks
+  logic ratio_valid, count_near, count_calibrated;
+
+  assign ratio_valid      = (n >= 5'd20) && (n <= 5'd28);
+  assign count_near       = (count >= 8'(WINDOW - 1)) && (count <= 8'(WINDOW + 1));
+  assign count_calibrated = (count >= 8'(WINDOW - CAL_TOLERANCE)) && (count <= 8'(WINDOW + CAL_TOLERANCE));
+
+  // Sequencer
+  state_t     state;
+  logic [4:0] ratio;
+  logic [4:0] cycles;
+  logic [1:0] bit_index;
+  logic       matched;
+  logic [3:0] windows;
+  logic       final_window, restarted;
+  logic       ring_en_q, kick_q, comp_en_q, ota_en_q, comp_rst_q, vc_rst_q, cal_fail_q;
+  logic [2:0] band_q, icp_q;
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      state        <= START;
+      ratio        <= '0;
+      cycles       <= '0;
+      bit_index    <= 2'd2;
+      matched      <= 1'b0;
+      windows      <= '0;
+      final_window <= 1'b0;
+      restarted    <= 1'b0;
+      fb_start     <= '0;
+      ring_en_q    <= 1'b0;
+      kick_q       <= 1'b0;
+      pfd_en_q     <= 1'b0;
+      comp_en_q    <= 1'b0;
+      ota_en_q     <= 1'b0;
+      comp_rst_q   <= 1'b1;
+      vc_rst_q     <= 1'b1;
+      lock_q       <= 1'b0;
+      ack_q        <= 1'b0;
+      cal_fail_q   <= 1'b0;
+      band_q       <= 3'b100;
+      icp_q        <= '0;
+    end else begin
+      cycles <= cycles + 5'd1;
+      case (state)
+        // Check the ratio, presets held
+        START: begin
+          ratio <= n;
+          if (ratio_valid) state <= KICK;
+          else begin
+            cal_fail_q <= 1'b1;
+            state      <= FAIL;
+          end
+        end
+
+        // Start the ring with one kick cycle
+        KICK: begin
+          ring_en_q <= 1'b1;
+          kick_q    <= 1'b1;
+          cycles    <= '0;
+          state     <= SETTLE;
+        end
+
+        // Let the ring or band settle, then open a window
+        SETTLE: begin
+          kick_q <= 1'b0;
+          if (int'(cycles) >= START_SETTLE - 1) begin
+            fb_start <= fb_now;
+            cycles   <= '0;
+            state    <= SEARCH;
+          end
+        end
+
+        // Judge one band per window, from the top bit down
+        SEARCH: if (cycles == 5'(WINDOW - 1)) begin
+          cycles <= '0;
+          if (count == 8'd0 && !restarted) begin
+            restarted <= 1'b1;
+            ring_en_q <= 1'b0;
+            state     <= RESTART;
+          end else if (final_window) begin
+            if (count_calibrated) begin
+              icp_q    <= icp_lookup(ratio, band_q);
+              vc_rst_q <= 1'b0;
+              pfd_en_q <= 1'b1;
+              fb_start <= fb_now;
+              matched  <= 1'b0;
+              windows  <= '0;
+              state    <= ACQUIRE;
+            end else begin
+              cal_fail_q <= 1'b1;
+              state      <= FAIL;
+            end
+          end else begin
+            if (count > 8'(KEEP_MAX)) band_q[bit_index] <= 1'b0;
+            if (bit_index == 2'd0) final_window <= 1'b1;
+            else begin
+              band_q[bit_index - 2'd1] <= 1'b1;
+              bit_index <= bit_index - 2'd1;
+            end
+            cycles <= 5'(START_SETTLE - 1);
+            state  <= SETTLE;
+          end
+        end
+
+        // Hold the ring off before kicking it again
+        RESTART: if (int'(cycles) >= RESTART_OFF - 1) state <= KICK;
+
+        // Wait for the count to match in two successive windows
+        ACQUIRE, RELOCK: if (cycles == 5'(WINDOW - 1)) begin
+          cycles   <= '0;
+          fb_start <= fb_now;
+          windows  <= windows + 4'd1;
+          if (count_near && matched) begin
+            comp_rst_q <= 1'b0;
+            comp_en_q  <= 1'b1;
+            ota_en_q   <= 1'b1;
+            lock_q     <= 1'b1;
+            state      <= LOCKED;
+          end else if (state == ACQUIRE && windows == 4'(ACQUIRE_WINDOWS - 1)) begin
+            pfd_en_q   <= 1'b0;
+            vc_rst_q   <= 1'b1;
+            ring_en_q  <= 1'b0;
+            cal_fail_q <= 1'b1;
+            state      <= FAIL;
+          end else begin
+            matched <= count_near;
+          end
+        end
+
+        // Locked until the detector reports holdover
+        LOCKED: if (hold_sync[1]) begin
+          pfd_en_q  <= 1'b0;
+          comp_en_q <= 1'b0;
+          lock_q    <= 1'b0;
+          ack_q     <= 1'b1;
+          state     <= HOLD;
+        end
+
+        // Band frozen and OTA on until the reference has returned
+        HOLD: if (!hold_sync[1]) begin
+          ack_q    <= 1'b0;
+          pfd_en_q <= 1'b1;
+          fb_start <= fb_now;
+          cycles   <= '0;
+          matched  <= 1'b0;
+          windows  <= '0;
+          state    <= RELOCK;
+        end
+
+        // Search or ratio failed, ring off
+        default: begin
+          ring_en_q <= 1'b0;
+          kick_q    <= 1'b0;
+          state     <= FAIL;
+        end
+      endcase
+    end
+
+  // Outputs
+  // Holdover gates the pumps and lock at once, because the reference
+  // domain has no clock while the reference is missing. The PFD is enabled
+  // only after an fb falling edge, so its first edge is never an fb edge
+  // whose reference edge has just passed, which would slip a cycle.
+  assign band     = band_q;
+  assign icp      = icp_q;
+  assign ring_en  = ring_en_q;
+  assign kick     = kick_q;
+  assign pfd_en   = pfd_en_q & pfd_sync[1] & ~hold;
+  assign comp_en  = comp_en_q & ~hold;
+  assign ota_en   = ota_en_q;
+  assign comp_rst = comp_rst_q;
+  assign vc_rst   = vc_rst_q;
+  assign lock     = lock_q & ~hold;
+  assign lim      = lock;
+  assign holdover = hold;
+  assign cal_fail = cal_fail_q;
+
+endmodule

@@ -1,0 +1,361 @@
+// Stohold controller testbench
+`timescale 1ns/1fs
+
+module stohold_tb;
+
+  `include "params.svh"
+  `include "icp_table.svh"
+
+  localparam int WINDOW = 32;
+
+  logic       ref_clk = 1'b0, rst_n = 1'b1;
+  logic [4:0] n = 5'd25;
+  wire        fb;
+
+  stohold_model model (.ref_clk, .rst_n, .n, .fb);
+
+  // Reference with a missing edge or a stop on request
+  realtime period = 40.0, missing_time = -1;
+  bit      ref_stopped = 1'b0, skip_next = 1'b0, stop_next = 1'b0;
+  int      ref_slots = 0;
+
+  always begin : reference
+    if (ref_stopped) @(ref_stopped);
+    else begin
+      ref_slots++;
+      if (skip_next || stop_next) begin
+        missing_time = $realtime;
+        ref_stopped = stop_next;
+        skip_next = 1'b0;
+        stop_next = 1'b0;
+        if (!ref_stopped) #(period);
+      end else begin
+        ref_clk = 1'b1;
+        #(period / 2.0) ref_clk = 1'b0;
+        #(period / 2.0);
+      end
+    end
+  end
+
+  // Monitors
+  int      kicks, ring_stops, presets, fb_rises, lock_rises, lock_drops, band_changes;
+  realtime pfd_off_time = -1, ref_rise = 0, fb_last = 0, fb_before = 0;
+
+  always @(posedge model.kick) kicks++;
+  always @(negedge model.ring_en) ring_stops++;
+  always @(posedge model.vc_rst) presets++;
+  always @(posedge model.lock) lock_rises++;
+  always @(negedge model.lock) lock_drops++;
+  always @(model.band) band_changes++;
+  always @(negedge model.pfd_en) pfd_off_time = $realtime;
+  always @(posedge ref_clk) ref_rise = $realtime;
+
+  always @(posedge fb) begin
+    fb_rises++;
+    fb_before = fb_last;
+    fb_last = $realtime;
+  end
+
+  task automatic clear_monitors();
+    kicks = 0;
+    ring_stops = 0;
+    presets = 0;
+    lock_rises = 0;
+    lock_drops = 0;
+    band_changes = 0;
+  endtask
+
+  // fb minus the last reference edge, from the nearer of the last two fb edges
+  function automatic real phase_error_ns();
+    return ($abs(fb_before - ref_rise) < $abs(fb_last - ref_rise)) ? fb_before - ref_rise : fb_last - ref_rise;
+  endfunction
+
+  // Case bookkeeping
+  int      failures = 0, case_failures, assert_base;
+  real     worst_entry = 0.0;
+  bit      relocked_single = 1'b0, relocked_stop = 1'b0, cal_fail_flagged = 1'b0;
+  realtime case_start;
+
+  function automatic void check(input bit ok, input string what);
+    if (!ok) begin
+      case_failures++;
+      $display("  check failed: %s", what);
+    end
+  endfunction
+
+  task automatic begin_case(input string name);
+    case_failures = 0;
+    assert_base = model.assert_failures;
+    $display("case %s: running", name);
+  endtask
+
+  task automatic end_case(input string name, input string detail);
+    check(model.assert_failures == assert_base,
+          $sformatf("%0d model assertions failed", model.assert_failures - assert_base));
+    if (case_failures != 0) failures++;
+    $display("case %s: %s (%s)", name, case_failures == 0 ? "pass" : "FAIL", detail);
+  endtask
+
+  // Reset, then release with a given ratio and reference
+  task automatic start(input int ratio, input realtime ref_period, input int failing_kicks);
+    rst_n = 1'b0;
+    n = 5'(ratio);
+    period = ref_period;
+    skip_next = 1'b0;
+    stop_next = 1'b0;
+    ref_stopped = 1'b0;
+    model.failing_kicks = failing_kicks;
+    repeat (4) @(posedge ref_clk);
+    clear_monitors();
+    rst_n = 1'b1;
+    case_start = $realtime;
+  endtask
+
+  // Wait for lock, cal_fail or holdover with a time limit
+  localparam int LOCK = 0, CAL_FAIL = 1, HOLDOVER = 2;
+
+  function automatic bit status(input int what);
+    if (what == LOCK) return model.lock;
+    if (what == CAL_FAIL) return model.cal_fail;
+    return model.holdover;
+  endfunction
+
+  task automatic wait_for(input int what, input real limit_us, output bit seen);
+    fork
+      wait ((what == LOCK && model.lock) || (what == CAL_FAIL && model.cal_fail) ||
+            (what == HOLDOVER && model.holdover));
+      #(limit_us * 1e3);
+    join_any
+    disable fork;
+
+    // let the controller's gating settle before anything is sampled
+    #0.001;
+    seen = status(what);
+  endtask
+
+  // Nearest band at vcm, allowing for the count's quantization
+  function automatic bit band_is_nearest(input int band, input real target_hz);
+    real best = 1e9, error;
+    for (int b = 0; b < 8; b++) begin
+      error = $abs($ln(tune_hz(b, P_VCM) / target_hz));
+      if (error < best) best = error;
+    end
+    return $abs($ln(tune_hz(band, P_VCM) / target_hz)) <= best + 1.5 / WINDOW;
+  endfunction
+
+  // Cold start to lock, with the checks every locked start shares
+  task automatic cold_lock(input int ratio, input realtime ref_period, input int failing_kicks,
+                           output realtime lock_us, output real lock_vctrl);
+    bit locked;
+    start(ratio, ref_period, failing_kicks);
+    wait_for(LOCK, 15.0, locked);
+    lock_us = ($realtime - case_start) / 1e3;
+    lock_vctrl = model.v_ctrl;
+    check(locked, "no lock within 15 us");
+    check(!model.cal_fail, "cal_fail raised");
+    check(band_is_nearest(model.band, ratio * 1e9 / ref_period), $sformatf("band %0d is not the nearest", model.band));
+    check(model.icp == icp_lookup(5'(ratio), model.band), $sformatf("icp %0d is not the table's", model.icp));
+    check(lock_vctrl >= 0.6 && lock_vctrl <= 1.1, $sformatf("vctrl %.3f V at lock outside 0.6 to 1.1 V", lock_vctrl));
+  endtask
+
+  // Hold lock and count exactly W fb edges in a window
+  task automatic check_held(input real hold_us);
+    int start_count;
+    lock_drops = 0;
+    #(hold_us * 1e3);
+    @(negedge ref_clk);
+    check(lock_drops == 0 && model.lock, "lock dropped");
+    check($abs(phase_error_ns()) < 1.0, $sformatf("phase error %.3f ns", phase_error_ns()));
+    start_count = fb_rises;
+    repeat (WINDOW) @(negedge ref_clk);
+    check(fb_rises - start_count == WINDOW, $sformatf("%0d fb edges in %0d reference cycles", fb_rises - start_count, WINDOW));
+  endtask
+
+  // Missing edge to pumps gated, in reference periods
+  task automatic check_entry(output real entry);
+    bit entered;
+    wait_for(HOLDOVER, 5 * period / 1e3, entered);
+    entry = entered ? (pfd_off_time - missing_time) / period : 99.0;
+    check(entered, "holdover not entered");
+    check(entry <= 2.0, $sformatf("holdover entered %.2f reference periods after the missing edge", entry));
+    check(!model.pfd_en && !model.comp_en && model.ota_en, "pumps not gated or OTA off in holdover");
+    check(!model.lock && !model.lim, "lock or lim high in holdover");
+    if (entry > worst_entry) worst_entry = entry;
+  endtask
+
+  task automatic check_relock(input int band, output bit relocked);
+    wait_for(LOCK, 20.0, relocked);
+    check(relocked, "no relock within 20 us");
+    check(presets == 0 && ring_stops == 0 && kicks == 0 && band_changes == 0 && model.band == band,
+          "relock ran a new search");
+    relocked = relocked && lock_drops > 0 && presets == 0 && ring_stops == 0 && kicks == 0 && band_changes == 0;
+  endtask
+
+  // Cases
+  task automatic case_cold(input int ratio);
+    realtime lock_us;
+    real vctrl;
+    string name = $sformatf("cold_n%0d", ratio);
+    begin_case(name);
+    cold_lock(ratio, 1e9 / P_FREF, 0, lock_us, vctrl);
+    check(kicks == 1, $sformatf("%0d kicks", kicks));
+    check_held(5.0);
+    end_case(name, $sformatf("band %0d, icp %0d, lock %.2f us, vctrl %.3f V", model.band, model.icp, lock_us, vctrl));
+  endtask
+
+  task automatic case_between_bands();
+    realtime lock_us, ref_period;
+    real vctrl, target;
+    begin_case("between_bands");
+    target = $sqrt(tune_hz(2, P_VCM) * tune_hz(3, P_VCM));
+    ref_period = 22 * 1e9 / target;
+    cold_lock(22, ref_period, 0, lock_us, vctrl);
+    check(model.band == 2 || model.band == 3, $sformatf("band %0d", model.band));
+    check_held(3.0);
+    end_case("between_bands", $sformatf("N = 22 at %.2f MHz, band %0d, lock %.2f us, vctrl %.3f V",
+                                        1e3 / ref_period, model.band, lock_us, vctrl));
+  endtask
+
+  task automatic case_too_slow();
+    bit failed;
+    real target = 0.7 * tune_hz(0, 0.5);
+    begin_case("too_slow");
+    start(25, 25 * 1e9 / target, 0);
+    wait_for(CAL_FAIL, 30.0, failed);
+    #5000;
+    check(failed, "cal_fail not raised");
+    check(lock_rises == 0, "lock raised");
+    check(!model.ring_en && !model.pfd_en, "ring or PFD left on");
+    cal_fail_flagged = failed && lock_rises == 0;
+    end_case("too_slow", $sformatf("target %.1f MHz, cal_fail %b, band %0d", target / 1e6, model.cal_fail, model.band));
+  endtask
+
+  task automatic case_kick_fails();
+    realtime lock_us;
+    real vctrl;
+    begin_case("kick_fails");
+    cold_lock(25, 1e9 / P_FREF, 1, lock_us, vctrl);
+    check(kicks == 2 && ring_stops == 1, $sformatf("%0d kicks, %0d ring stops", kicks, ring_stops));
+    check_held(2.0);
+    end_case("kick_fails", $sformatf("%0d kicks, band %0d, lock %.2f us", kicks, model.band, lock_us));
+  endtask
+
+  task automatic case_missing_edge();
+    realtime lock_us;
+    real vctrl, entry;
+    int band, offset;
+    begin_case("missing_edge");
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    #5000;
+    @(negedge ref_clk);
+    band = model.band;
+    offset = fb_rises - ref_slots;
+    clear_monitors();
+    skip_next = 1'b1;
+    check_entry(entry);
+    check_relock(band, relocked_single);
+    #2000;
+    @(negedge ref_clk);
+    check(fb_rises - ref_slots == offset, $sformatf("slip of %0d cycles", fb_rises - ref_slots - offset));
+    end_case("missing_edge", $sformatf("entry %.3f reference periods, relock %b, slip %0d", entry,
+                                       relocked_single, fb_rises - ref_slots - offset));
+  endtask
+
+  task automatic case_reference_stop();
+    realtime lock_us, settled_at = -1;
+    real vctrl, entry, fb_hz, drift;
+    int band;
+    begin_case("reference_stop");
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+
+    // let compensation settle before the stop
+    repeat (1500) begin
+      @(negedge ref_clk);
+      if ($abs(ota_amps(model.v_cl) - P_LEAK) <= 0.02 * P_LEAK) begin
+        settled_at = $realtime;
+        break;
+      end
+    end
+    check(settled_at >= 0, "compensation not settled within 60 us");
+    #2000;
+    @(negedge ref_clk);
+    band = model.band;
+    fb_hz = 1e9 / (fb_last - fb_before);
+    clear_monitors();
+    stop_next = 1'b1;
+    check_entry(entry);
+
+    // hold 10 us, then return in another phase
+    #10000;
+    check(model.holdover && model.ota_en && !model.pfd_en, "holdover not held with the OTA on");
+    drift = (1e9 / (fb_last - fb_before)) / fb_hz - 1.0;
+    check($abs(drift) < 0.01, $sformatf("frequency drift %.3f %% over 10 us", 100 * drift));
+    #13.7 ref_stopped = 1'b0;
+    check_relock(band, relocked_stop);
+    check_held(2.0);
+    end_case("reference_stop", $sformatf("entry %.3f reference periods, drift %.4f %%, relock %b", entry,
+                                         100 * drift, relocked_stop));
+  endtask
+
+  task automatic case_reset_in_lock();
+    realtime lock_us;
+    real vctrl;
+    bit locked;
+    begin_case("reset_in_lock");
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    #3000 rst_n = 1'b0;
+    repeat (3) @(posedge ref_clk);
+    check(!model.lock && !model.pfd_en && !model.comp_en && !model.ota_en && !model.ring_en && !model.kick,
+          "loop not stopped in reset");
+    check(model.vc_rst && model.comp_rst && !model.holdover && !model.cal_fail, "presets not held in reset");
+    clear_monitors();
+    rst_n = 1'b1;
+    case_start = $realtime;
+    wait_for(LOCK, 15.0, locked);
+    check(locked, "no lock after reset");
+    check(kicks == 1 && band_is_nearest(model.band, 25 * P_FREF), "no new search after reset");
+    end_case("reset_in_lock", $sformatf("relock %.2f us after reset, band %0d", ($realtime - case_start) / 1e3,
+                                        model.band));
+  endtask
+
+  task automatic case_bad_ratio(input int ratio);
+    string name = $sformatf("ratio_%0d", ratio);
+    begin_case(name);
+    start(ratio, 1e9 / P_FREF, 0);
+    #2000;
+    check(model.cal_fail, "cal_fail not raised");
+    check(lock_rises == 0 && kicks == 0 && !model.ring_en, "ring started or lock raised");
+    end_case(name, $sformatf("cal_fail %b", model.cal_fail));
+  endtask
+
+  initial begin
+    #1 rst_n = 1'b0;
+    case_cold(20);
+    case_cold(25);
+    case_cold(28);
+    case_between_bands();
+    case_too_slow();
+    case_kick_fails();
+    case_missing_edge();
+    case_reference_stop();
+    case_reset_in_lock();
+    case_bad_ratio(19);
+    case_bad_ratio(29);
+    case_bad_ratio(0);
+    case_bad_ratio(31);
+
+    $display("failures = %0d", failures);
+    $display("holdover_entry_ref = %.4f", worst_entry);
+    $display("relock = %0d", relocked_single && relocked_stop);
+    $display("cal_fail_flagged = %0d", cal_fail_flagged);
+    $display("assert_failures = %0d", model.assert_failures);
+    $finish;
+  end
+
+  // Watchdog
+  initial begin
+    #2e6;
+    $fatal(1, "stohold_tb: watchdog at 2 ms");
+  end
+
+endmodule

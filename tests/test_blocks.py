@@ -1,0 +1,143 @@
+"""Block measurements of the benches against inputs with known answers"""
+
+import numpy as np
+import pytest
+
+import blocks
+
+
+# OTA null and gain
+def test_vcl_for_the_leakage():
+    sweep = np.linspace(0.6, 1.3, 141)
+    current = np.clip(8e-6 * (sweep - 0.85), -2e-6, 2e-6)
+    assert blocks.ota_null(sweep, current, 1e-6) == pytest.approx(0.975, abs=1e-3)
+    assert blocks.ota_null(sweep[::-1], current[::-1], -1e-6) == pytest.approx(0.725, abs=1e-3)
+
+
+def test_vcl_out_of_the_ota_range_fails():
+    sweep = np.linspace(0.6, 1.3, 141)
+    current = np.clip(8e-6 * (sweep - 0.85), -0.5e-6, 0.5e-6)
+    with pytest.raises(blocks.BenchError):
+        blocks.ota_null(sweep, current, 1e-6)
+
+
+def test_transconductance_of_a_line():
+    sweep = np.linspace(0.6, 1.3, 141)
+    assert blocks.transconductance(sweep, 8e-6 * (sweep - 0.85), 0.95) == pytest.approx(8e-6, rel=1e-6)
+    assert blocks.transconductance(sweep, -4e-6 * sweep, 0.95) == pytest.approx(-4e-6, rel=1e-6)
+
+
+# compensation null
+def test_comp_null_with_balanced_pumps():
+    lag, net = blocks.comp_null((0.0, 100e-6), (0.0, 25e-6))
+    assert lag == pytest.approx(0.0)
+    assert net == pytest.approx(0.0)
+
+
+def test_comp_null_follows_the_compensation_pump():
+    # A compensation pump that loses 0.5 fC a cycle nulls with fb 20 ps late, where
+    # a main pump of 100 uA with no loss of its own nets 2 fC a cycle, 50 nA.
+    lag, net = blocks.comp_null((0.0, 100e-6), (-0.5e-15, 25e-6))
+    assert lag == pytest.approx(20e-12)
+    assert net == pytest.approx(50e-9)
+    lag, net = blocks.comp_null((0.0, 100e-6), (0.5e-15, 25e-6))
+    assert lag == pytest.approx(-20e-12)
+    assert net == pytest.approx(-50e-9)
+
+
+def test_comp_null_of_a_quarter_replica_is_zero():
+    lag, net = blocks.comp_null((-8e-15, 100e-6), (-2e-15, 25e-6))
+    assert lag == pytest.approx(80e-12)
+    assert net == pytest.approx(0.0, abs=1e-15)
+
+
+def test_comp_null_needs_a_rising_compensation_charge():
+    with pytest.raises(blocks.BenchError):
+        blocks.comp_null((0.0, 100e-6), (0.0, -25e-6))
+
+
+# filter and integrator values
+def filter_impedance(freq, r1, c1, c2):
+    s = 2j * np.pi * freq
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def test_filter_values_of_a_known_network():
+    freq = np.logspace(3, 10, 141)
+    found = blocks.fit_filter(freq, filter_impedance(freq, 6.8e3, 100e-12, 4.2e-12))
+    assert found["r1"] == pytest.approx(6.8e3, rel=1e-3)
+    assert found["c1"] == pytest.approx(100e-12, rel=1e-3)
+    assert found["c2"] == pytest.approx(4.2e-12, rel=1e-2)
+
+
+def test_filter_values_tell_r1_from_a_doubled_one():
+    freq = np.logspace(3, 10, 141)
+    found = blocks.fit_filter(freq, filter_impedance(freq, 13.6e3, 100e-12, 4.2e-12))
+    assert found["r1"] == pytest.approx(13.6e3, rel=1e-3)
+
+
+def test_capacitor_value():
+    freq = np.logspace(3, 10, 141)
+    assert blocks.fit_capacitor(freq, 1 / (2j * np.pi * freq * 12e-12)) == pytest.approx(12e-12, rel=1e-6)
+
+
+def test_garbled_filter_fails():
+    freq = np.logspace(3, 10, 141)
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_filter(freq, -filter_impedance(freq, 6.8e3, 100e-12, 4.2e-12))
+    with pytest.raises(blocks.BenchError):
+        blocks.fit_capacitor(np.logspace(7, 10, 20), np.ones(20) * 1j)
+
+
+# tuning curve
+def test_locked_vctrl_on_a_line():
+    volts = np.array([0.5, 0.75, 1.0, 1.2])
+    freqs = 500e6 + 300e6 * (volts - 0.5)
+    level, gain, _ = blocks.locked_vctrl(volts, freqs, 625e6)
+    assert level == pytest.approx(0.9167, abs=1e-4)
+    assert gain == pytest.approx(300e6, rel=1e-6)
+
+
+def test_locked_vctrl_needs_a_rising_band_that_reaches():
+    volts = np.array([0.5, 0.75, 1.0, 1.2])
+    with pytest.raises(blocks.BenchError):
+        blocks.locked_vctrl(volts, 700e6 - 300e6 * (volts - 0.5), 625e6)
+    with pytest.raises(blocks.BenchError):
+        blocks.locked_vctrl(volts, 400e6 + 100e6 * (volts - 0.5), 625e6)
+
+
+# divider delay
+def test_divider_delay_from_the_last_clock_edge():
+    clock = np.arange(100) * 1.6e-9
+    fb = clock[[10, 35, 60, 85]] + 0.3e-9
+    assert blocks.measure_divider_delay(clock, fb) == pytest.approx(0.3e-9, rel=1e-9)
+
+
+def test_divider_delay_needs_two_fb_edges():
+    with pytest.raises(blocks.BenchError):
+        blocks.measure_divider_delay(np.arange(10) * 1e-9, [3.5e-9])
+
+
+# printed values and tables
+def test_printed_values_are_counted():
+    text = "i(vout) = 1.5e-05\ni(vout) = -2e-05\nv(x) = 0.85\n"
+    assert blocks.printed(text, "i(vout)", 2) == [1.5e-05, -2e-05]
+    with pytest.raises(blocks.BenchError):
+        blocks.printed(text, "i(vout)", 1)
+    with pytest.raises(blocks.BenchError):
+        blocks.printed(text, "v(y)")
+
+
+def test_static_logic_level_goes_through_an_inverter():
+    text = blocks.logic_level("band[2]", 1)
+    assert "sky130_fd_sc_hd__inv_1" in text
+    assert "{vdd*0}" in text
+
+
+def test_read_table_rejects_a_short_file(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("0 1\n1 2\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(path, 1)
+    with pytest.raises(blocks.BenchError):
+        blocks.read_table(tmp_path / "missing.txt", 1)

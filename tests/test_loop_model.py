@@ -1,0 +1,195 @@
+"""Linear loop model against loops with known answers"""
+
+import copy
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import control
+import numpy as np
+import pytest
+
+# The whole-loop bench has a module of the same name, so the model's loop is loaded
+# by path and its folder goes behind the bench's on the path.
+MODEL = Path(__file__).resolve().parent.parent / "model"
+sys.path.append(str(MODEL))
+_spec = importlib.util.spec_from_file_location("model_loop", MODEL / "loop.py")
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
+
+VOLTS = [round(0.4 + 0.1 * step, 2) for step in range(10)]
+
+
+def nominal():
+    """The architecture's nominal loop: 615 MHz × 1.09 per band at 0.85 V, 0.54 /V of tuning."""
+    return {
+        "corner": "tt", "vdd": 1.8, "temp": 27.0, "fref": 25e6,
+        "r1": 6.8e3, "c1": 100e-12, "c2": 4.2e-12, "ccl": 12e-12,
+        "icp": [(5 + code) * 10e-6 for code in range(8)], "alpha": 4.0, "q_main": 0.0, "q_comp": 0.0,
+        "t_reset": 200e-12, "t_cut": 3e-9, "gcl": 8e-6,
+        "ota": {"vcl": [0.6, 0.85, 1.1625, 1.3], "amps": [-2e-6, 0.0, 2.5e-6, 2.5e-6]},
+        "leak": 1e-6, "vcm": 0.85, "div_delay": 300e-12,
+        "bands": [{"volts": VOLTS, "hz": [615e6 * 1.09 ** (band - 4) * (1 + 0.54 * (volts - 0.85)) for volts in VOLTS]}
+                  for band in range(8)],
+    }
+
+
+def linear_bands(kvco, centre=625e6):
+    """Every band crosses the centre frequency at 0.85 V with the same slope."""
+    return [{"volts": VOLTS, "hz": [centre + kvco * (volts - 0.85) for volts in VOLTS]} for _ in range(8)]
+
+
+# locked point
+def test_locked_point_of_the_nominal_band():
+    vctrl, kvco = loop.locked_point(nominal(), 25, 4)
+    assert vctrl == pytest.approx(0.85 + (625 / 615 - 1) / 0.54, abs=1e-9)
+    assert kvco == pytest.approx(615e6 * 0.54, rel=1e-9)
+
+
+def test_gain_follows_the_band():
+    assert loop.locked_point(nominal(), 28, 6)[1] == pytest.approx(615e6 * 1.09 ** 2 * 0.54, rel=1e-9)
+    assert loop.locked_point(nominal(), 20, 2)[1] == pytest.approx(615e6 / 1.09 ** 2 * 0.54, rel=1e-9)
+
+
+def test_breakpoint_takes_the_mean_slope():
+    params = nominal()
+    params["bands"][0] = {"volts": [0.5, 1.0, 1.5], "hz": [400e6, 500e6, 700e6]}
+    vctrl, kvco = loop.locked_point(params, 20, 0)
+    assert vctrl == pytest.approx(1.0)
+    assert kvco == pytest.approx(300e6)
+
+
+def test_nearest_band():
+    assert [loop.nearest_band(nominal(), n) for n in (20, 25, 28)] == [2, 4, 6]
+
+
+@pytest.mark.parametrize("n, band", [(28, 0), (20, 7)])
+def test_band_that_never_reaches_the_target_raises(n, band):
+    with pytest.raises(loop.LoopError):
+        loop.locked_point(nominal(), n, band)
+
+
+def test_falling_curve_raises():
+    params = nominal()
+    params["bands"][4]["hz"] = params["bands"][4]["hz"][::-1]
+    with pytest.raises(loop.LoopError):
+        loop.locked_point(params, 25, 4)
+
+
+# second-order loop
+def test_second_order_crossover_and_margin():
+    params = nominal() | {"c2": 1e-21, "bands": linear_bands(300e6)}
+    icp, kvco, n = params["icp"][3], 300e6, 25
+    gain = icp * kvco / (n * params["c1"])
+    tau = params["r1"] * params["c1"]
+    omega = math.sqrt((gain ** 2 * tau ** 2 + math.sqrt(gain ** 4 * tau ** 4 + 4 * gain ** 2)) / 2)
+    result = loop.margins(params, n, 4, 3, compensation=False, delay=False)
+    assert result["fc_hz"] == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert result["phase_margin_deg"] == pytest.approx(math.degrees(math.atan(omega * tau)), abs=1e-4)
+
+
+# third-order loop at its peak margin
+def test_third_order_peak_margin():
+    params = nominal() | {"bands": linear_bands(300e6)}
+    r1, c1, c2, n, kvco = params["r1"], params["c1"], params["c2"], 25, 300e6
+    tau_zero, tau_pole = r1 * c1, r1 * c1 * c2 / (c1 + c2)
+    omega = 1 / math.sqrt(tau_zero * tau_pole)
+
+    # set the code 3 current so that the gain is one at the peak of the phase
+    shape = math.sqrt(1 + (omega * tau_zero) ** 2) / (omega ** 2 * math.sqrt(1 + (omega * tau_pole) ** 2))
+    params["icp"][3] = n * (c1 + c2) / (kvco * shape)
+    result = loop.margins(params, n, 4, 3, compensation=False, delay=False)
+    ratio = tau_zero / tau_pole
+    assert result["fc_hz"] == pytest.approx(omega / (2 * math.pi), rel=1e-6)
+    assert result["phase_margin_deg"] == pytest.approx(math.degrees(math.atan((ratio - 1) / (2 * math.sqrt(ratio)))), abs=1e-4)
+
+
+# direction of each term
+def test_compensation_adds_the_zero_and_costs_margin():
+    params = nominal()
+    with_path = loop.margins(params, 25, 4, 3, delay=False)
+    without = loop.margins(params, 25, 4, 3, compensation=False, delay=False)
+    assert with_path["fz_hz"] == pytest.approx(8e-6 / (2 * math.pi * 4 * 12e-12), rel=1e-9)
+    assert without["fz_hz"] is None
+    assert without["phase_margin_deg"] > with_path["phase_margin_deg"] + 0.5
+    omega_z = 2 * math.pi * with_path["fz_hz"]
+    assert np.min(np.abs(loop.open_loop(params, 25, 4, 3, delay=False).zeros() + omega_z)) < 1e-6 * omega_z
+    assert np.min(np.abs(loop.open_loop(params, 25, 4, 3, compensation=False, delay=False).zeros() + omega_z)) > 0.5 * omega_z
+
+
+def test_doubling_the_pump_raises_the_crossover():
+    params = nominal()
+    doubled = copy.deepcopy(params)
+    doubled["icp"] = [2 * amps for amps in params["icp"]]
+    base = loop.margins(params, 25, 4, 3)["fc_hz"]
+    assert 1.4 * base < loop.margins(doubled, 25, 4, 3)["fc_hz"] < 2.1 * base
+
+
+def test_delay_costs_half_a_reference_period():
+    with_delay = loop.margins(nominal(), 25, 4, 3)
+    without = loop.margins(nominal(), 25, 4, 3, delay=False)
+    assert with_delay["fc_hz"] == pytest.approx(without["fc_hz"], rel=1e-9)
+    cost = 360 * with_delay["fc_hz"] * 0.5 / 25e6
+    assert without["phase_margin_deg"] - with_delay["phase_margin_deg"] == pytest.approx(cost, rel=1e-6)
+
+
+def test_pade_transfer_function_matches_the_exact_delay():
+    exact = loop.margins(nominal(), 25, 4, 3)
+    _, margin, _, crossing = control.margin(loop.open_loop(nominal(), 25, 4, 3))
+    assert crossing / (2 * math.pi) == pytest.approx(exact["fc_hz"], rel=1e-4)
+    assert margin == pytest.approx(exact["phase_margin_deg"], abs=0.05)
+
+
+# compensation settling
+def test_settling_follows_the_slow_pole():
+    result = loop.margins(nominal(), 25, 4, 3)
+    first_order = math.log(1 / 0.02) * 4 * 12e-12 / 8e-6
+    assert result["comp_settle_s"] == pytest.approx(first_order, rel=0.03)
+
+
+def test_settling_scales_with_the_integrator():
+    base = loop.margins(nominal(), 25, 4, 3)["comp_settle_s"]
+    doubled = loop.margins(nominal() | {"ccl": 24e-12}, 25, 4, 3)["comp_settle_s"]
+    assert doubled == pytest.approx(2 * base, rel=0.05)
+
+
+# garbled inputs
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("r1"),
+    lambda p: p.update(c1=float("nan")),
+    lambda p: p.update(gcl="8u"),
+    lambda p: p.update(icp=p["icp"][:5]),
+    lambda p: p["bands"][4].update(volts=VOLTS[::-1]),
+])
+def test_garbled_parameters_raise(change):
+    params = nominal()
+    change(params)
+    with pytest.raises(loop.LoopError):
+        loop.margins(params, 25, 4, 3)
+
+
+@pytest.mark.parametrize("n, band, code", [(0, 4, 3), (25, 8, 3), (25, -1, 3), (25, 4, 8), (25, 4, -1), (25.0, 4, 3)])
+def test_out_of_range_arguments_raise(n, band, code):
+    with pytest.raises(loop.LoopError):
+        loop.margins(nominal(), n, band, code)
+
+
+# command line
+NAMES = ["fc_mhz", "phase_margin_deg", "fz_khz", "comp_ratio", "comp_settle_est_us", "kvco_mhz_v", "icp_ua", "vctrl_v"]
+
+
+def test_command_line_prints_every_figure():
+    done = subprocess.run([sys.executable, MODEL / "loop.py", MODEL / "params_tt.json", "25", "nearest", "3"],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert list(figures) == NAMES
+    assert all(math.isfinite(float(value)) for value in figures.values())
+
+
+def test_command_line_fails_on_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, MODEL / "loop.py", tmp_path / "absent.json", "25", "4", "3"],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0 and "absent.json" in done.stderr
