@@ -1,6 +1,6 @@
 # Stohold build and checks
 
-CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf vco_tail vco_ring phase_buf sampler_load divider bias
+CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf vco_tail vco_ring phase_buf sampler_load divider divider_dummy bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv
@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 # The benches that signoff starts call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lock test unit signoff pending clean
+.PHONY: all venv netlists lock lock-full test unit signoff pending clean
 
 all: netlists
 
@@ -36,6 +36,11 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 lock: venv netlists
 	signoff sim signoff/stohold.toml loop --corner tt
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
+
+# The whole loop on transistors from the 0.5 ns step until it settles, at tt: about
+# two hours of CPU, so it runs outside CI and its result is recorded in the README.
+lock-full: venv netlists
+	signoff sim bench/lock_full.toml full --corner tt
 
 unit: venv
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,8 @@ KICK_OFF = 5e-9
 BANDS = range(8)
 CODES = range(8)
 TUNE_VOLTS = (0.5, 0.75, 1.0, 1.2)
-CHARGE_STEP = float(os.environ.get("CHARGE_STEP", "1e-9"))
+# The charge per cycle must resolve 0.1 fC, which holds at a 10 ps step and not at 20 ps.
+CHARGE_STEP = 10e-12
 
 # The maximum step holds the step count, so the truncation-error test can be relaxed.
 # trtol=10 and a smaller chgtol halve the run time at the same step count.
@@ -246,22 +247,27 @@ def locked_vctrl(volts, freqs, target):
 # Pumps, OTA and leakage at one vctrl
 
 def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True):
-    """cp_main, and cp_comp if asked, with static up/dn levels into sources at vctrl and vcl."""
-    lines = [logic_level(f"{name}_up", up), logic_level(f"{name}_upb", 1 - up),
+    """cp_main, and cp_comp if asked, on a bias block of their own, with static up/dn levels
+    into sources at vctrl and vcl."""
+    lines = [f"iiref_{name} vddb iref_{name} {IREF}\n"
+             f"xbias_{name} iref_{name} vcm_{name} ibias_cp_{name} ibias_cc_{name} ibias_amp_{name} "
+             f"ibias_ota_{name} ibias_tail_{name} vdd 0 bias\n",
+             logic_level(f"{name}_up", up), logic_level(f"{name}_upb", 1 - up),
              logic_level(f"{name}_dn", dn), logic_level(f"{name}_dnb", 1 - dn),
-             f"xcp_{name} {name}_up {name}_upb {name}_dn {name}_dnb {' '.join(code_nodes)} ibias_cp out_{name} vdd 0 cp_main\n",
+             f"xcp_{name} {name}_up {name}_upb {name}_dn {name}_dnb {' '.join(code_nodes)} ibias_cp_{name} out_{name} vdd 0 cp_main\n",
              f"vout_{name} out_{name} 0 {vctrl}\n"]
     if comp:
-        lines.append(f"{comp_instance(env, f'xcc_{name}', f'{name}_up {name}_upb {name}_dn {name}_dnb', 'logic_high', code_nodes, f'cl_{name}')}\n"
+        lines.append(f"{comp_instance(env, f'xcc_{name}', f'{name}_up {name}_upb {name}_dn {name}_dnb', 'logic_high', code_nodes, f'cl_{name}', f'_{name}')}\n"
                      f"vcl_{name} cl_{name} 0 0.85\n")
     return "".join(lines)
 
 
-def comp_instance(env, name, drives, enable, code_nodes, vcl):
-    """A cp_comp instance, with the code pins when its port list has them."""
+def comp_instance(env, name, drives, enable, code_nodes, vcl, suffix=""):
+    """A cp_comp instance, its bias from the bias block whose node names end in suffix."""
     ports = subckt_ports(env, "cp_comp")
-    values = {"up": drives.split()[0], "upb": drives.split()[1], "dn": drives.split()[2], "dnb": drives.split()[3],
-              "en": enable, "ibias": "ibias_cc", "vcl": vcl, "vdd": "vdd", "vss": "0"}
+    up, upb, dn, dnb = drives.split()
+    values = {"up": up, "upb": upb, "dn": dn, "dnb": dnb, "en": enable, "ibias": f"ibias_cc{suffix}",
+              "ibias_amp": f"ibias_amp{suffix}", "vcl": vcl, "vdd": "vdd", "vss": "0"}
     for index, node in enumerate(code_nodes):
         values[f"icp[{2 - index}]"] = node
     missing = [port for port in ports if port not in values]
@@ -351,7 +357,7 @@ def pump_charge(env, code, vctrl, vcl, skew=200e-12):
         deck.append(f"xpfd_{copy} ref_{copy} fb_{copy} logic_high logic_high up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n")
         deck.append(f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} {' '.join(code_nodes)} ibias_cp_{copy} vctrl_{copy} vdd 0 cp_main\n")
         deck.append(comp_instance(env, f"xcpc_{copy}", f"up_{copy} upb_{copy} dn_{copy} dnb_{copy}", "logic_high",
-                                  code_nodes, f"vcl_{copy}").replace("ibias_cc", f"ibias_cc_{copy}") + "\n")
+                                  code_nodes, f"vcl_{copy}", f"_{copy}") + "\n")
         deck.append(f"vvctrl_{copy} vctrl_{copy} 0 {vctrl}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n")
     # a lone PFD with no fb and the limit on, whose up pulse is the limit's cut
     deck.append(f"xri_c rs_a 0 0 vddb vddb ref_c sky130_fd_sc_hd__inv_2\n"
@@ -359,7 +365,7 @@ def pump_charge(env, code, vctrl, vcl, skew=200e-12):
                 f"xpfd_c ref_c fb_c logic_high logic_high up_c upb_c dn_c dnb_c vdd 0 pfd\n")
     start, stop = 10e-9 + 0.75 * PERIOD, 10e-9 + 1.75 * PERIOD
     vdd = float(env["vdd"])
-    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 20p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
+    control = [OPTIONS, ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
     for copy in "ab":
         for node in ("vctrl", "vcl"):
             control.append(f"meas tran q_{node}_{copy} integ i(v{node}_{copy}) from={start:.4e} to={stop:.4e}")
@@ -452,7 +458,7 @@ def fit_filter(freq, impedance):
 def divider_delay(env, band=4, level=0.85, ratio=25, stop=None):
     """Delay from the ck0 edge that completes a count to the fb edge, in one oscillator run."""
     vdd = float(env["vdd"])
-    stop = stop or KICK_OFF + 2.2 * ratio / 600e6 + 10e-9
+    stop = stop or KICK_OFF + 1.3 * ratio / 450e6 + 5e-9
     n_nodes = ["logic_high" if bit else "logic_low" for bit in bits(ratio, 5)]
     band_nodes = ["logic_high" if bit else "logic_low" for bit in bits(band, 3)]
     deck = [preamble(env, "Stohold divider delay"), bias_block(), static_levels(),
@@ -461,19 +467,19 @@ def divider_delay(env, band=4, level=0.85, ratio=25, stop=None):
             logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
             f"vvctrl vctrl 0 {level}\n", OPTIONS,
             ".control\nset num_threads=1\nsave v(ck0) v(fb)\n",
-            f"tran 10p {stop:.4e} 0 {1 / 1.2e9 / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
+            f"tran 10p {stop:.4e} 0 {1 / 0.9e9 / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
     _, seconds = run_ngspice(env, "divider_delay", "".join(deck))
     time, (clock, fb) = read_table(Path(env["dir"]) / "divider.txt", 2)
     return measure_divider_delay(measure.crossings(time, clock, vdd / 2), measure.crossings(time, fb, vdd / 2)), seconds
 
 
 def measure_divider_delay(clock_edges, fb_edges):
-    """Delay from the latest clock edge before each fb edge after the first, averaged."""
+    """Delay from the latest clock edge before each fb edge, averaged."""
     clock_edges, fb_edges = np.asarray(clock_edges, float), np.asarray(fb_edges, float)
-    if fb_edges.size < 2:
-        raise BenchError(f"the divider gave {fb_edges.size} fb edges, fewer than two")
+    if fb_edges.size < 1:
+        raise BenchError("the divider gave no fb edge")
     delays = []
-    for edge in fb_edges[1:]:
+    for edge in fb_edges:
         before = clock_edges[clock_edges < edge]
         if before.size == 0:
             raise BenchError("an fb edge has no clock edge before it")

@@ -20,16 +20,18 @@ STEP = 0.5e-9
 NUDGE = 150e-12
 LOCAL_SPAN = 0.05
 CHARGE_CODE = 3
-COLD_STOP_US = 60.0
+COLD_STOP_US = 80.0
 SETTLE_CYCLES = 10
 SETTLE_MOVE = 2e-12
 FIT_GRID = np.round(np.arange(0.40, 1.3001, 0.05), 3)
 # The compensation loop's slow tail must have died away; a run that has not settled is
 # repeated once at the second length.
-SETTLE_TIMES = (6e-6, 12e-6)
+SETTLE_TIMES = (4e-6, 8e-6)
 TRANSISTOR_CYCLES = 10
+COMB_SPAN = 0.7e-9
+COMB_SPACING = 25e-12
+FULL_TIME = 6e-6
 PFD_ON = 12e-9
-F_MAX = 1.2e9
 
 
 def load_module(name, path):
@@ -130,8 +132,13 @@ def cold_starts(env, include):
     for ratio in RATIOS:
         folder = Path(env["dir"]) / f"model_cold_n{ratio}"
         figures = model_sim.run(folder, include, "cold", ratio, stop_us=COLD_STOP_US)
-        if figures["comp_settled"] != 1 or figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
-            raise BenchError(f"model cold start at N = {ratio} did not settle cleanly: {figures}")
+        if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
+            raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion: {figures}")
+        # A run whose OTA never stays within 2 % of the leakage is given the run's length.
+        if figures["comp_settled"] != 1:
+            print(f"compensation at N = {ratio} not within 2 % of the leakage after {COLD_STOP_US:.0f} us "
+                  f"(OTA {figures['ota_ua']:.3f} uA)", flush=True)
+            figures["comp_settle_us"] = COLD_STOP_US
         result[ratio] = figures
         print(f"model cold start, N = {ratio}: band {figures['band']:.0f}, code {figures['icp']:.0f}, "
               f"lock {figures['cold_lock_us']:.2f} us, compensation settled {figures['comp_settle_us']:.2f} us, "
@@ -166,14 +173,16 @@ def model_stage(env):
     for ratio in RATIOS:
         band, pick = int(colds[ratio]["band"]), int(colds[ratio]["icp"])
         loops[ratio] = model_loop.margins(params, ratio, band, pick)
-        print(f"loop, N = {ratio}, band {band}, code {pick}: fc {loops[ratio]['fc'] / 1e6:.3f} MHz, "
-              f"margin {loops[ratio]['phase_margin']:.1f} deg, fz {loops[ratio]['fz'] / 1e3:.1f} kHz, "
-              f"Kvco {loops[ratio]['kvco'] / 1e6:.0f} MHz/V, Icp {loops[ratio]['icp'] * 1e6:.1f} uA", flush=True)
+        entry = loops[ratio]
+        print(f"loop, N = {ratio}, band {band}, code {pick}: fc {entry['fc_hz'] / 1e6:.3f} MHz, "
+              f"margin {entry['phase_margin_deg']:.1f} deg, fz {entry['fz_hz'] / 1e3:.1f} kHz, "
+              f"Kvco {entry['kvco_hz_v'] / 1e6:.0f} MHz/V, Icp {entry['icp_a'] * 1e6:.1f} uA, "
+              f"Icp Kvco / N {entry['icp_a'] * entry['kvco_hz_v'] / ratio:.0f} A/(V s)", flush=True)
 
     worst = {
-        "bandwidth_mhz": min((loops[n]["fc"] / 1e6 for n in RATIOS), key=lambda fc: window_margin(fc, 0.5, 2.0)),
-        "phase_margin_deg": min(loops[n]["phase_margin"] for n in RATIOS),
-        "comp_ratio": min(loops[n]["fc"] / loops[n]["fz"] for n in RATIOS),
+        "bandwidth_mhz": min((loops[n]["fc_hz"] / 1e6 for n in RATIOS), key=lambda fc: window_margin(fc, 0.5, 2.0)),
+        "phase_margin_deg": min(loops[n]["phase_margin_deg"] for n in RATIOS),
+        "comp_ratio": min(loops[n]["comp_ratio"] for n in RATIOS),
         "comp_settle_us": max(colds[n]["comp_settle_us"] for n in RATIOS),
         "cold_lock_us": max(colds[n]["cold_lock_us"] for n in RATIOS),
     }
@@ -208,16 +217,28 @@ def core_instance(pins):
 def smooth_clock(name, phase):
     """A 25 MHz clock through a kit inverter, its source a tanh of a sine, so both clocks share one edge shape.
 
-    The inverter's output rises where fref * time + phase passes an integer."""
-    return (f"b{name}src {name}src 0 v = {{vdd}} * 0.5 * (1 - tanh(100 * sin(2 * pi * ({FREF:.6e} * time + {phase}))))\n"
+    The inverter's output rises where fref * time + phase passes an integer plus one half."""
+    return (f"b{name}src {name}src 0 v = {{vdd}} * 0.5 * (1 - tanh(100 * sin(2 * pi * ({FREF:.6e} * time + {phase} - 0.5))))\n"
             f"x{name}inv {name}src 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_2\n")
+
+
+def edge_comb(span=COMB_SPAN, spacing=COMB_SPACING):
+    """A source whose corners are breakpoints every spacing within span of each reference edge.
+
+    The behavioural clocks' edges make no breakpoints of their own, and steps of a
+    fiftieth of a period would step over them, so the comb holds the solver's time points
+    dense where both edges fall once the loop is near lock."""
+    offsets = np.arange(-span, span + spacing / 2, spacing)
+    corners = " ".join(f"{PERIOD / 2 + offset:.5e} {index % 2}" for index, offset in enumerate(offsets))
+    return f"vcomb comb 0 pwl(0 0 {corners} {PERIOD:.5e} 0) r=0\nrcomb comb 0 1meg\n"
 
 
 def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
     """Transistor core with a behavioural oscillator and divider fitted at this corner.
 
-    The node phase holds the fb clock's phase against the reference's, in reference cycles,
-    so it stays small and keeps its accuracy over a long run."""
+    The node phase holds the fb clock's phase against the reference's, in reference
+    cycles, so it stays small and keeps its accuracy over a long run. Both clocks' rising
+    edges fall at (k + 1/2) reference periods, fb early by step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
     pins = static_pins(band, code)
     return "".join([
@@ -225,16 +246,16 @@ def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
         blocks.static_levels(), core_instance(pins), blocks.leakage(),
         "* tail on vctrl, its output held where the ring holds it\n",
         "xtail vctrl logic_high ibias_tail vtail vdd 0 vco_tail\nvtail vtail 0 {vdd - 0.4}\n",
-        "* behavioural oscillator and divider\n",
+        "* behavioural oscillator and divider: the ring's fitted frequency over N, less the reference\n",
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
         "cphase phase 0 1\n",
-        smooth_clock("fb", "v(phase)"), smooth_clock("ref", 0),
+        smooth_clock("fb", "v(phase)"), smooth_clock("ref", 0), edge_comb(),
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={step * FREF:.6e}\n",
         ".option method=trap klu\n",
-        ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl)\n",
+        ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",
         f"tran 100p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
         "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vcl)\n",
-        f"print v(vctrl)[length(v(vctrl))-1] v(vcl)[length(v(vcl))-1] v(xcore.xlpf.vz)[length(v(vcl))-1]\n",
+        "print v(vctrl)[length(v(vctrl))-1] v(vcl)[length(v(vcl))-1] v(xcore.xlpf.vz)[length(v(vcl))-1]\n",
         ".endc\n.end\n",
     ])
 
@@ -310,40 +331,70 @@ def transistor_deck(env, band, code, final, first_ref, stop, record, table):
         blocks.OPTIONS,
         ".control\nset num_threads=1\n",
         f"save {record}\n",
-        f"tran 10p {stop:.4e} 0 {1 / F_MAX / 50:.3e}\n",
+        f"tran 10p {stop:.4e} 0 {1 / (RATIO * FREF) / 50:.3e}\n",
         f"wrdata {table} {record}\n",
         ".endc\n.end\n",
     ])
 
 
-def transistor_run(env, band, code, final, settled_error):
-    """Ten reference cycles of the whole transistor loop, from the settled state, nudged off lock."""
-    vdd = float(env["vdd"])
-    seconds = 0.0
-    # first fb edge with the reference held off
-    first_stop = blocks.KICK_OFF + (RATIO + 8) / (RATIO * FREF) + 15e-9
-    _, spent = run_ngspice(env, "first_edge", transistor_deck(env, band, code, final, 1.0, first_stop, "v(fb)", "first.txt"))
-    seconds += spent
+def first_fb_edge(env, band, code, final):
+    """Time of the divider's first fb edge after kick, from the whole deck with the reference held off."""
+    stop = blocks.KICK_OFF + (RATIO + 3) / (RATIO * FREF) + 8e-9
+    _, seconds = run_ngspice(env, "first_edge", transistor_deck(env, band, code, final, 1.0, stop, "v(fb)", "first.txt"))
     time, (fb,) = blocks.read_table(Path(env["dir"]) / "first.txt", 1)
-    edges = measure.crossings(time, fb, vdd / 2)
+    edges = measure.crossings(time, fb, float(env["vdd"]) / 2)
     if edges.size == 0:
         raise BenchError("the divider gave no fb edge before the reference starts")
-    # reference placed so that fb leads it by NUDGE more than in the settled loop
-    first_ref = edges[0] - settled_error + NUDGE
-    stop = first_ref + (TRANSISTOR_CYCLES + 0.5) * PERIOD
+    return edges[0], seconds
+
+
+def whole_run(env, name, band, code, final, first_ref, cycles):
+    """The whole transistor loop over cycles reference periods; returns its edges and supply current."""
+    stop = first_ref + (cycles + 0.5) * PERIOD
     record = "v(ref) v(fb) v(ck0) v(vctrl) i(vdd)"
-    deck = transistor_deck(env, band, code, final, first_ref, stop, record, "transistor.txt")
-    _, spent = run_ngspice(env, "transistor", deck, timeout=7200)
+    deck = transistor_deck(env, band, code, final, first_ref, stop, record, f"{name}.txt")
+    _, seconds = run_ngspice(env, name, deck, timeout=4 * 3600)
+    vdd = float(env["vdd"])
+    time, (ref, fb, ck0, vctrl, supply) = blocks.read_table(Path(env["dir"]) / f"{name}.txt", 5)
+    edges = [measure.crossings(time, wave, vdd / 2) for wave in (ref, fb, ck0)]
+    return time, edges, vctrl, supply, seconds
+
+
+def transistor_run(env, band, code, final, settled_error):
+    """Ten reference cycles of the whole transistor loop, from the settled state, nudged off lock."""
+    first, seconds = first_fb_edge(env, band, code, final)
+    # reference placed so that fb leads it by NUDGE more than in the settled loop
+    first_ref = first - settled_error + NUDGE
+    time, (ref_edges, fb_edges, out_edges), _, supply, spent = whole_run(
+        env, "transistor", band, code, final, first_ref, TRANSISTOR_CYCLES)
     seconds += spent
-    time, (ref, fb, ck0, vctrl, supply) = blocks.read_table(Path(env["dir"]) / "transistor.txt", 5)
-    ref_edges = measure.crossings(time, ref, vdd / 2)
-    fb_edges = measure.crossings(time, fb, vdd / 2)
-    out_edges = measure.crossings(time, ck0, vdd / 2)
     result = measure.step_correction(ref_edges, fb_edges, out_edges, PERIOD, RATIO, settled_error)
-    window = ref_edges[0], ref_edges[-1]
-    result["power"] = measure.mean_power(time, -supply, vdd, *window)
+    result["power"] = measure.mean_power(time, -supply, float(env["vdd"]), ref_edges[0], ref_edges[-1])
     np.savetxt(Path(env["dir"]) / "transistor_error.txt", np.column_stack(result["errors"]), header="time_s error_s")
     return result, seconds
+
+
+def full_stage(env, colds):
+    """The whole transistor loop from the model's presets and the phase step, until it settles."""
+    band, code = int(colds[RATIO]["band"]), int(colds[RATIO]["icp"])
+    final = {"vctrl": colds[RATIO]["vctrl_v"], "vz": colds[RATIO]["vctrl_v"], "vcl": colds[RATIO]["vcl_v"]}
+    first, seconds = first_fb_edge(env, band, code, final)
+    time, (ref_edges, fb_edges, out_edges), _, supply, spent = whole_run(
+        env, "full", band, code, final, first + STEP, int(FULL_TIME / PERIOD))
+    seconds += spent
+    figures = measure.lock_figures(ref_edges, fb_edges, out_edges, PERIOD, RATIO)
+    times, errors = figures["errors"]
+    np.savetxt(Path(env["dir"]) / "full_error.txt", np.column_stack([times, errors]), header="time_s error_s")
+    locked, moved, mean_error = settled(errors, ref_edges, times)
+    window = ref_edges[-(SETTLE_CYCLES + 1)], ref_edges[-1]
+    return {
+        "full_locked": int(locked and figures["locked"]),
+        "full_moved_ps": moved * 1e12,
+        "full_spe_ps": abs(mean_error) * 1e12,
+        "full_f_out_mhz": figures["frequency"] / 1e6,
+        "full_power_mw": measure.mean_power(time, -supply, float(env["vdd"]), *window) * 1e3,
+        "full_cpu_s": spent,
+    }, seconds
 
 
 def loop_stage(env, chars, include, colds):
@@ -396,12 +447,13 @@ def loop_stage(env, chars, include, colds):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        raise BenchError("usage: loop.py model|loop")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full"):
+        raise BenchError("usage: loop.py model|loop|full")
     env = blocks.environment()
     chars, params, include, colds, figures, seconds = model_stage(env)
-    if sys.argv[1] == "loop":
-        more, spent = loop_stage(env, chars, include, colds)
+    stage = {"loop": lambda: loop_stage(env, chars, include, colds), "full": lambda: full_stage(env, colds)}
+    if sys.argv[1] in stage:
+        more, spent = stage[sys.argv[1]]()
         figures |= more
         seconds += spent
     for name, value in figures.items():

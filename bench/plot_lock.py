@@ -10,25 +10,43 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 
+def figures_of(log):
+    found = {}
+    for line in log.read_text().splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.isidentifier():
+            found[name] = value
+    return found
+
+
 def main(run, out):
     run = Path(run)
-    wave = np.loadtxt(run / "loop.txt", ndmin=2)
-    errors = np.loadtxt(run / "phase_error.txt", ndmin=2)
-    figures = dict(line.split(" = ") for line in (run / "command.log").read_text().splitlines() if " = " in line)
+    wave = np.loadtxt(run / "settle.txt", ndmin=2)
+    settle = np.loadtxt(run / "settle_error.txt", ndmin=2)
+    transistor = np.loadtxt(run / "transistor_error.txt", ndmin=2)
+    figures = figures_of(run / "command.log")
 
-    # control voltage and phase error against time
+    # control voltage, and phase error of both runs, against time
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
-    top.plot(wave[:, 0] * 1e6, wave[:, 7], lw=0.6)
-    top.set_ylabel("vctrl (V)")
+    top.plot(wave[:, 0] * 1e6, wave[:, 5], lw=0.6, label="vctrl")
+    top.plot(wave[:, 0] * 1e6, wave[:, 7], lw=0.6, label="vcl")
+    top.set_ylabel("volts")
+    top.legend(fontsize=8)
     top.grid(alpha=0.3)
-    bottom.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", ms=3, lw=0.8)
+    bottom.plot(settle[:, 0] * 1e6, settle[:, 1] * 1e12, ".-", ms=2, lw=0.6, label="settling run")
+    shift = settle[-1, 0] - transistor[0, 0] + 0.2e-6
+    bottom.plot((transistor[:, 0] + shift) * 1e6, transistor[:, 1] * 1e12, "o-", ms=3, lw=0.8,
+                label="ten cycles on transistors (shifted in time)")
     bottom.set_ylabel("fb − ref (ps)")
     bottom.set_xlabel("time (µs)")
+    bottom.set_ylim(-550, 150)
+    bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title(f"Whole loop on transistors (schematic), tt, N = 25, 1 µA leakage: "
-                  f"locked = {figures.get('locked', '?')}, |SPE| = {figures.get('spe_ps', '?')} ps", fontsize=9)
+    top.set_title("Loop bench at tt, N = 25, 1 µA leakage (schematic, behavioural oscillator in the settling run)\n"
+                  f"locked = {figures.get('locked', '?')}, |SPE| = {figures.get('spe_ps', '?')} ps, "
+                  f"model agreement {figures.get('agreement_pct', '?')} %", fontsize=8)
     figure.tight_layout()
-    figure.savefig(out, dpi=110)
+    figure.savefig(out, dpi=100)
     print(f"wrote {out}")
 
 

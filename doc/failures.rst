@@ -63,6 +63,24 @@ Disabled compensation pump still pumping
 Time step too small at a pulse edge
    ngspice stopped with "timestep too small" at a 50 ns pulse edge in the charge bench with a 4 ps maximum step. A 3 ps maximum step avoids it.
 
+Compensation pump sharing none of the main pump's error
+   The main pump lost 7 to 13 fC a cycle through the real PFD, while the compensation pump steered always-on sources and lost 0.3 to 0.5 fC. The compensation loop nulls its own pump, so the OTA settled 144 to 184 nA above the leakage. Both pumps are now built from one 2.5 µA source-switched cell (four per unit in cp_main, one in cp_comp), so the compensation pump carries a quarter of the main pump's error and follows the pump code (α = 4.00 to 4.02).
+
+Phase error of a quarter-scale replica
+   A compensation pump that copies the main pump's error nulls at a phase error of the main pump's charge over Icp. With the first cell that was 46 ps at tt. Sizing the NMOS source device at W/L = 0.7/0.875 balanced the up and down charge, from −4.1 to −0.5 fC.
+
+Charge error following the output voltage
+   The residual moved 3.5 fC/V with vctrl − vcl, because the source-switched tails depend on their drain voltage. Balanced devices and L = 0.5 cascodes brought it to about 0.6 fC/V.
+
+Pump leakage from wider cascodes
+   The wider cascode drains raised the off leakage to 1.2 nA at ss. A two-finger cascode brought it to 0.71 nA.
+
+Narrow-width mirror error
+   A W = 10 mirror against W = 2.5 fingers gave 12.9 µA for 10 µA. Equal fingers throughout the mirror fixed it.
+
+Net static current at ss
+   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 16 nA at code 7 at ss (0.3 to 0.4 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. Three attempts are recorded in the design review (L2). The row itself allows 20 nA, so compensation settling is not lost.
+
 Symbol path of the buffer
    xschem resolves a symbol path from the working folder, not from the schematic. cp_comp therefore names ``xschem/cp_amp.sym``, and the Makefile netlists from the project's root.
 
@@ -84,8 +102,32 @@ Slow ramp at the output gates
 Short pulse limit
    Four kit delay cells cut a pulse at only 1.9 ns. Seven are used, which cut at 3.1 ns at tt.
 
+Pulse limit on a model that fails its own check
+   The seven kit delay cells of the pulse limit hold an hvt PMOS whose ss model fails BSIM4's parameter check, and with the check off their ss cut (2.38 to 2.78 ns) came out shorter than tt's (3.1 ns). The cut is now a nor2 into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold. It cuts at 2.32 to 4.24 ns over every corner and both temperature ends, and the PFD passes the check in plain ngspice.
+
+Reset overlap over its limit at ss
+   With the new pump loads the overlap reached 301 ps at ss, 125 °C. A smaller reset-delay capacitor (1.2 µm a side) gives 281 ps at ss and 158 ps at ff. At ss and −40 °C it is 314 ps, because this one overlap spreads 2:1 between the slow-cold and fast-cold ends, which the capacitor alone cannot close.
+
+PFD bench read high at ff
+   A 50 ps maximum step with the default truncation tolerance read the ff overlap 20 ps high. trtol = 1 agrees with a 5 ps step.
+
 Divider stuck in a wrong ring cycle
    At ss and 300 MHz with N = 28 the divider settled into periods of 4, 12 and 12 cycles. rst cleared only the first flip-flop of the twisted ring, which needed seven prescaler edges to flush while the bench held rst for four and a half, and a twisted ring does not correct itself. rst now clears the odd flip-flops, and the start state is reached within two edges.
+
+Controller
+----------
+
+Cycle slip on relock
+   After a single missing reference edge the loop lost one output cycle, because the PFD was enabled just after a reference edge, so its first edge was the late fb edge, which held dn for a whole period. The PFD enable now rises only after two fb falling edges, and still drops at once.
+
+Short first search count
+   The first search window counted 30 instead of 31 or 32 at band 4, because the fb-side counter leaves reset two fb edges after the kick and the window's start had already been sampled. The search now waits eight reference cycles after the kick.
+
+Slow holdover entry
+   With the missing-edge flag passed through two flip-flops, holdover came 1.5 reference periods after the missing edge, two 3 ns cut pulses reached the pumps, and the model's holdover drift reached 0.76 %. Entry now compares the live reference toggle at the first fb falling edge, which is allowed only in lock, where the divider's duty keeps that edge clear of the reference edge. The drift fell to 0.42 %.
+
+Unknown test on a joined group of wires
+   Icarus' ``$isunknown`` on a concatenation returned 1 with every bit known. The model's unknown-output assertion uses a reduction parity against x instead.
 
 Oscillator
 ----------
@@ -116,6 +158,15 @@ Whole loop
 
 Loop run too slow
    The first whole-loop run took about 1.3 s of CPU per nanosecond at 625 MHz, which put a 3 µs run near 65 minutes. Newton iterations, at about 4.5 a step, dominated. Since the maximum step already holds 50 steps a cycle, trtol = 10 with chgtol = 1e-13 (and KLU) halved the cost at the same step count.
+
+Behavioural clocks stepped over
+   The first settling run made fb from a tanh of the oscillator's phase, with steps of up to a fiftieth of a reference period. Its edges create no breakpoints, so the solver stepped across them and the reference period read 39.7 to 40.3 ns. A comb of breakpoints every 25 ps within 0.7 ns of each reference edge resolves both clocks to 0.1 ps.
+
+XSPICE oscillator without phase memory
+   An XSPICE d_osc in place of the divided ring responded at only half the model's rate to a phase step, and the model disagreed by 28 %. A short pulse on its control input showed why: it times each half period from its last edge at the present frequency, so it forgets the proportional path's pulse. The settling run now integrates the phase on a capacitor.
+
+Pump currents halved in the preset run
+   The pump-current run fed the up-only and down-only copies of each pump from one bias output, so each mirror received half the unit current and code 0 read 37 µA instead of 75 µA. Each copy now has its own bias block.
 
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.

@@ -111,11 +111,14 @@ def test_divider_delay_from_the_last_clock_edge():
     clock = np.arange(100) * 1.6e-9
     fb = clock[[10, 35, 60, 85]] + 0.3e-9
     assert blocks.measure_divider_delay(clock, fb) == pytest.approx(0.3e-9, rel=1e-9)
+    assert blocks.measure_divider_delay(clock, fb[:1] + 0.1e-9) == pytest.approx(0.4e-9, rel=1e-9)
 
 
-def test_divider_delay_needs_two_fb_edges():
+def test_divider_delay_needs_an_fb_edge_after_a_clock_edge():
     with pytest.raises(blocks.BenchError):
-        blocks.measure_divider_delay(np.arange(10) * 1e-9, [3.5e-9])
+        blocks.measure_divider_delay(np.arange(10) * 1e-9, [])
+    with pytest.raises(blocks.BenchError):
+        blocks.measure_divider_delay(np.arange(1, 10) * 1e-9, [0.5e-9])
 
 
 # printed values and tables

@@ -163,29 +163,29 @@ C {lab_pin.sym} 1680 300 0 0 {name=l110 sig_type=std_logic lab=vgi}
 C {lab_pin.sym} 1640 270 0 0 {name=l111 sig_type=std_logic lab=amp_d}
 C {lab_pin.sym} 1680 270 0 0 {name=l112 sig_type=std_logic lab=vdd}
 T {mirror load} 1700 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1920 270 0 0 {name=MPVI L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1920 270 0 0 {name=MPVI L=1 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1940 240 0 0 {name=l113 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1940 300 0 0 {name=l114 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1900 270 0 0 {name=l115 sig_type=std_logic lab=vgi}
 C {lab_pin.sym} 1940 270 0 0 {name=l116 sig_type=std_logic lab=vdd}
-T {drain near output level} 1960 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 780 0 0 {name=RUNIT L=68 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {drain near output level; 2.5 um fingers as MPCP and MPCC} 1960 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1920 780 0 0 {name=RUNIT L=85 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1920 750 0 0 {name=l117 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1920 810 0 0 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 780 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {68k: tracks the filter R1} 1940 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 270 0 0 {name=MPCP L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {85k: tracks the filter R1} 1940 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 270 0 0 {name=MPCP L=1 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 240 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2200 300 0 0 {name=l121 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 2160 270 0 0 {name=l122 sig_type=std_logic lab=vgi}
 C {lab_pin.sym} 2200 270 0 0 {name=l123 sig_type=std_logic lab=vdd}
-T {12.5 uA} 2220 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2440 270 0 0 {name=MPCC L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 uA, four units for cp_main} 2220 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2440 270 0 0 {name=MPCC L=1 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2460 240 0 0 {name=l124 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2460 300 0 0 {name=l125 sig_type=std_logic lab=ibias_cc}
 C {lab_pin.sym} 2420 270 0 0 {name=l126 sig_type=std_logic lab=vgi}
 C {lab_pin.sym} 2460 270 0 0 {name=l127 sig_type=std_logic lab=vdd}
-T {12.5 uA} 2480 250 0 0 0.2 0.2 {}
+T {2.5 uA, one unit for cp_comp} 2480 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 610 0 0 {name=CC model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2180 580 0 0 {name=l128 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2180 640 0 0 {name=l129 sig_type=std_logic lab=vgi}

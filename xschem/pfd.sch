@@ -35,7 +35,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 700 300 0 0 {name=R1 L=0.75 model=res_high
 C {lab_pin.sym} 700 270 0 0 {name=l28 lab=both_n}
 C {lab_pin.sym} 700 330 0 0 {name=l29 lab=both_rc}
 C {lab_pin.sym} 680 300 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C1 model=cap_mim_m3_1 W=1.35 L=1.35 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 300 0 0 {name=C1 model=cap_mim_m3_1 W=1.2 L=1.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 270 0 0 {name=l32 lab=both_rc}
 C {lab_pin.sym} 900 330 0 0 {name=l33 lab=vss}
 T {R1 and C1 set most of the overlap. A weak nand into a fixed MIM load} 700 380 0 0 0.2 0.2 {}
@@ -113,35 +113,78 @@ C {sky130_stdcells/inv_4.sym} 2400 -600 0 0 {name=x_dnb_drv VGND=vss VNB=vss VPB
 C {lab_pin.sym} 2360 -600 0 0 {name=l106 lab=dnb_i}
 C {lab_pin.sym} 2440 -600 0 0 {name=l107 lab=dnb}
 T {cut long pulses} 0 1280 0 0 0.3 0.3 {}
-C {sky130_stdcells/or2_1.sym} 0 1400 0 0 {name=x_any VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} -60 1380 0 0 {name=l110 lab=qup}
-C {lab_pin.sym} -60 1420 0 0 {name=l111 lab=qdn}
-C {lab_pin.sym} 60 1400 0 0 {name=l112 lab=any}
-C {sky130_stdcells/dlygate4sd3_1.sym} 300 1400 0 0 {name=x_cut0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 260 1400 0 0 {name=l114 lab=any}
-C {lab_pin.sym} 340 1400 0 0 {name=l115 lab=any_d1}
-C {sky130_stdcells/dlygate4sd3_1.sym} 550 1400 0 0 {name=x_cut1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 510 1400 0 0 {name=l117 lab=any_d1}
-C {lab_pin.sym} 590 1400 0 0 {name=l118 lab=any_d2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 800 1400 0 0 {name=x_cut2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 760 1400 0 0 {name=l120 lab=any_d2}
-C {lab_pin.sym} 840 1400 0 0 {name=l121 lab=any_d3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1050 1400 0 0 {name=x_cut3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1010 1400 0 0 {name=l123 lab=any_d3}
-C {lab_pin.sym} 1090 1400 0 0 {name=l124 lab=any_d4}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1300 1400 0 0 {name=x_cut4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1260 1400 0 0 {name=l126 lab=any_d4}
-C {lab_pin.sym} 1340 1400 0 0 {name=l127 lab=any_d5}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1550 1400 0 0 {name=x_cut5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1510 1400 0 0 {name=l129 lab=any_d5}
-C {lab_pin.sym} 1590 1400 0 0 {name=l130 lab=any_d6}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1800 1400 0 0 {name=x_cut6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1760 1400 0 0 {name=l132 lab=any_d6}
-C {lab_pin.sym} 1840 1400 0 0 {name=l133 lab=any_d7}
-T {7 x dlygate4sd3 for a 3 ns cut at tt} 300 1330 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand3_1.sym} 2150 1400 0 0 {name=x_cut VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 2090 1360 0 0 {name=l136 lab=lim}
-C {lab_pin.sym} 2090 1400 0 0 {name=l137 lab=any}
-C {lab_pin.sym} 2090 1440 0 0 {name=l138 lab=any_d7}
-C {lab_pin.sym} 2210 1400 0 0 {name=l139 lab=cut_n}
-T {cut only while the pulse is still on} 2190 1380 0 0 0.2 0.2 {}
+T {either flop set} 0 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=Many_pu L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 0 {name=lc1 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=lc2 lab=qup}
+C {lab_pin.sym} 20 1430 0 0 {name=lc3 lab=any_p}
+C {lab_pin.sym} 20 1400 0 0 {name=lc4 lab=vdd}
+T {series pair: only recharges C2 between pulses} 40 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=Many_pd L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=lc5 lab=any_p}
+C {lab_pin.sym} -20 1500 0 0 {name=lc6 lab=qdn}
+C {lab_pin.sym} 20 1530 0 0 {name=lc7 lab=any_n}
+C {lab_pin.sym} 20 1500 0 0 {name=lc8 lab=vdd}
+T {as Many_pu} 40 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1620 0 0 {name=Many_nu L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 0 {name=lc9 lab=any_n}
+C {lab_pin.sym} -20 1620 0 0 {name=lc10 lab=qup}
+C {lab_pin.sym} 20 1650 0 0 {name=lc11 lab=vss}
+C {lab_pin.sym} 20 1620 0 0 {name=lc12 lab=vss}
+T {few kohm: small beside R2} 40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1620 0 0 {name=Many_nd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1590 0 0 {name=lc13 lab=any_n}
+C {lab_pin.sym} 280 1620 0 0 {name=lc14 lab=qdn}
+C {lab_pin.sym} 320 1650 0 0 {name=lc15 lab=vss}
+C {lab_pin.sym} 320 1620 0 0 {name=lc16 lab=vss}
+T {as Many_nu} 340 1600 0 0 0.2 0.2 {}
+T {ramp} 700 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1500 0 0 {name=R2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1470 0 0 {name=lc17 lab=any_n}
+C {lab_pin.sym} 700 1530 0 0 {name=lc18 lab=cut_rc}
+C {lab_pin.sym} 680 1500 0 0 {name=lc19 lab=vss}
+T {about 20 kohm: R2 and C2 set most of the cut} 740 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1620 0 0 {name=C2 model=cap_mim_m3_1 W=8.2 L=8.2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 1590 0 0 {name=lc20 lab=cut_rc}
+C {lab_pin.sym} 900 1650 0 0 {name=lc21 lab=vss}
+T {about 135 fF: cut 2.3 to 4.2 ns over corners and temperature ends} 940 1610 0 0 0.2 0.2 {}
+T {Standard-Vt devices throughout, because the hvt PMOS of the kit's delay cells} 700 1700 0 0 0.2 0.2 {}
+T {fails BSIM4's parameter check at ss. Passive corners move with the transistors.} 700 1720 0 0 0.2 0.2 {}
+T {sharpen the ramp} 1300 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1400 0 0 {name=Msharp_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 0 {name=lc22 lab=vdd}
+C {lab_pin.sym} 1280 1400 0 0 {name=lc23 lab=cut_rc}
+C {lab_pin.sym} 1320 1430 0 0 {name=lc24 lab=cut_del}
+C {lab_pin.sym} 1320 1400 0 0 {name=lc25 lab=vdd}
+T {twice the NMOS: trips near mid-supply} 1340 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1550 0 0 {name=Msharp_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1520 0 0 {name=lc26 lab=cut_del}
+C {lab_pin.sym} 1280 1550 0 0 {name=lc27 lab=cut_rc}
+C {lab_pin.sym} 1320 1580 0 0 {name=lc28 lab=vss}
+C {lab_pin.sym} 1320 1550 0 0 {name=lc29 lab=vss}
+T {small: low crowbar current on the slow ramp} 1340 1530 0 0 0.2 0.2 {}
+T {cut only while lim is high} 1800 1330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1400 0 0 {name=Mcut_pl L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1370 0 0 {name=lc30 lab=vdd}
+C {lab_pin.sym} 1780 1400 0 0 {name=lc31 lab=lim}
+C {lab_pin.sym} 1820 1430 0 0 {name=lc32 lab=cut_n}
+C {lab_pin.sym} 1820 1400 0 0 {name=lc33 lab=vdd}
+T {drives one and3 input} 1840 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 1400 0 0 {name=Mcut_pd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 1370 0 0 {name=lc34 lab=vdd}
+C {lab_pin.sym} 2080 1400 0 0 {name=lc35 lab=cut_del}
+C {lab_pin.sym} 2120 1430 0 0 {name=lc36 lab=cut_n}
+C {lab_pin.sym} 2120 1400 0 0 {name=lc37 lab=vdd}
+T {as Mcut_pl} 2140 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1550 0 0 {name=Mcut_nl L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1520 0 0 {name=lc38 lab=cut_n}
+C {lab_pin.sym} 1780 1550 0 0 {name=lc39 lab=lim}
+C {lab_pin.sym} 1820 1580 0 0 {name=lc40 lab=cut_s}
+C {lab_pin.sym} 1820 1550 0 0 {name=lc41 lab=vss}
+T {series pair: 1.5 times the PMOS} 1840 1530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1700 0 0 {name=Mcut_nd L=0.15 W=0.64 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1670 0 0 {name=lc42 lab=cut_s}
+C {lab_pin.sym} 1780 1700 0 0 {name=lc43 lab=cut_del}
+C {lab_pin.sym} 1820 1730 0 0 {name=lc44 lab=vss}
+C {lab_pin.sym} 1820 1700 0 0 {name=lc45 lab=vss}
+T {as Mcut_nl} 1840 1680 0 0 0.2 0.2 {}
