@@ -29,7 +29,7 @@ xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
 * phase detector and pumps
 xpfd ref fb pfd_en lim up upb dn dnb vdd vss pfd
 xcp_main up upb dn dnb icp[2] icp[1] icp[0] ibias_cp vctrl vdd vss cp_main
-xcp_comp up upb dn dnb comp_en ibias_cc vcl vdd vss cp_comp
+xcp_comp up upb dn dnb icp[2] icp[1] icp[0] comp_en ibias_cc ibias_amp vcl vdd vss cp_comp
 
 * filter, integrator and OTA
 xlpf vctrl vcm vc_rst vc_rstb vss lpf
@@ -57,14 +57,13 @@ xbuf6 p6 ck6 vdd vss phase_buf
 xbuf7 p7 ck7 vdd vss phase_buf
 
 * divider input dummies on the other seven phases
-* Basis: the divider's clock input, simulated as a gate load of about 6 fF.
-cw_div1 ck1 vss 6f
-cw_div2 ck2 vss 6f
-cw_div3 ck3 vss 6f
-cw_div4 ck4 vss 6f
-cw_div5 ck5 vss 6f
-cw_div6 ck6 vss 6f
-cw_div7 ck7 vss 6f
+xdiv_dummy1 ck1 vdd vss divider_dummy
+xdiv_dummy2 ck2 vdd vss divider_dummy
+xdiv_dummy3 ck3 vdd vss divider_dummy
+xdiv_dummy4 ck4 vdd vss divider_dummy
+xdiv_dummy5 ck5 vdd vss divider_dummy
+xdiv_dummy6 ck6 vdd vss divider_dummy
+xdiv_dummy7 ck7 vdd vss divider_dummy
 .ends stohold_osc
 
 * Lane clock load of one phase: four samplers and the route to them
