@@ -151,8 +151,10 @@ def test_initial_state_forces_every_named_node():
     assert len(lines) == 8
 
 
-def test_every_run_clocks_its_first_copy_from_ck0_of_the_oscillator():
-    env = {"header": "h.spice", "netlist": "n.spice", "corner": "tt", "vdd": "1.8", "dir": "."}
+def test_every_run_clocks_its_first_copy_from_ck0_of_the_oscillator(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt sampler_load clk vdd vss\nXM1 x clk vss vss nfet W=1 L=0.15 mult=2 m=2\n.ends\n")
+    env = {"header": "h.spice", "netlist": str(netlist), "corner": "tt", "vdd": "1.8", "dir": str(tmp_path)}
     for run in divider.RUNS:
         lines = divider.deck(env, run, 1.8).splitlines()
         assert sum(line.endswith(" stohold_osc") for line in lines) == 1
