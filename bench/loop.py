@@ -129,15 +129,17 @@ def write_params(env, params, name):
 def cold_starts(env, include):
     """The controller's cold start through the model at every ratio."""
     result = {}
+    leak = json.loads((include / "params.json").read_text())["leak"]
     for ratio in RATIOS:
         folder = Path(env["dir"]) / f"model_cold_n{ratio}"
         figures = model_sim.run(folder, include, "cold", ratio, stop_us=COLD_STOP_US)
         if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
-            raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion: {figures}")
+            raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion")
         # A run whose OTA never stays within 2 % of the leakage is given the run's length.
-        if figures["comp_settled"] != 1:
-            print(f"compensation at N = {ratio} not within 2 % of the leakage after {COLD_STOP_US:.0f} us "
-                  f"(OTA {figures['ota_ua']:.3f} uA)", flush=True)
+        try:
+            figures["comp_settle_us"] = measure.settle_time(figures["ota_time_s"], figures["ota_amps"], leak) * 1e6
+        except measure.MeasureError as error:
+            print(f"compensation at N = {ratio} not settled in {COLD_STOP_US:.0f} us: {error}", flush=True)
             figures["comp_settle_us"] = COLD_STOP_US
         result[ratio] = figures
         print(f"model cold start, N = {ratio}: band {figures['band']:.0f}, code {figures['icp']:.0f}, "

@@ -124,3 +124,18 @@ def step_correction(ref_edges, fb_edges, out_edges, period, ratio, settled, freq
     counts = [int(np.sum((out_edges >= start) & (out_edges < stop))) for start, stop in zip(ref_edges[:-1], ref_edges[1:])]
     return {"count_ok": count_ok, "right_sign": right_sign, "first": float(errors[0]), "last": float(errors[-1]),
             "frequency": frequency, "counts": counts, "errors": (times, errors)}
+
+
+def settle_time(time, value, target, share=0.02):
+    """Time from the first sample until value stays within share of target to the end.
+
+    A record that ends outside the band has not settled and raises."""
+    time, value = _checked(time, value)
+    if target == 0 or share <= 0:
+        raise MeasureError("settling needs a nonzero target and a positive band")
+    outside = np.nonzero(np.abs(value - target) > share * abs(target))[0]
+    if outside.size and outside[-1] == value.size - 1:
+        raise MeasureError(f"the record ends {value[-1] / target - 1:+.2%} from its target, outside the band")
+    if outside.size == 0:
+        return 0.0
+    return float(time[outside[-1] + 1] - time[0])

@@ -93,11 +93,9 @@ def run(folder, params_dir, mode, n, stop_us, timeout=600, **options):
     folder = Path(folder).resolve()
     image = compile_model(folder, params_dir)
     arguments = [f"+mode={mode}", f"+n={int(n)}", f"+stop_us={stop_us:g}"]
-    log = None
-    if mode == "step":
-        log = folder / "phase_error.txt"
-        log.unlink(missing_ok=True)
-        options["log"] = str(log)
+    log = folder / ("phase_error.txt" if mode == "step" else "ota_current.txt")
+    log.unlink(missing_ok=True)
+    options["log"] = str(log)
     for name, value in options.items():
         arguments.append(f"+{name}={value:g}" if isinstance(value, float) else f"+{name}={value}")
     print(f"sim: {mode} run, N = {n}, " + " ".join(arguments[3:]), flush=True)
@@ -108,6 +106,8 @@ def run(folder, params_dir, mode, n, stop_us, timeout=600, **options):
     figures = parse_figures(result.stdout, FIGURES[mode])
     if mode == "step":
         figures["time_s"], figures["error_s"] = read_phase_log(log, int(figures["cycles_logged"]))
+    else:
+        figures["ota_time_s"], figures["ota_amps"] = read_phase_log(log)
     return figures
 
 

@@ -43,6 +43,13 @@ module stohold_run;
   task automatic run_cold();
     realtime reset_end, lock_time = -1, comp_time = -1, last_outside = -1;
     int lock_losses = 0;
+    int file = 0;
+
+    // OTA current once a reference cycle from comp_en, for the bench's own settling measurement
+    if ($value$plusargs("log=%s", log_path)) begin
+      file = $fopen(log_path, "w");
+      if (file == 0) $fatal(1, "stohold_run: cannot write %s", log_path);
+    end
     n = 5'(ratio);
     model.failing_kicks = kick_fails;
     reference_start = period / 2.0;
@@ -63,11 +70,13 @@ module stohold_run;
       end
       if (lock_time >= 0 && !model.lock) lock_losses++;
       if (model.comp_en && comp_time < 0) comp_time = $realtime;
+      if (comp_time >= 0 && file != 0) $fdisplay(file, "%.12e %.9e", ($realtime - comp_time) * 1e-9, ota_now());
       if (comp_time >= 0 && (ota_now() - P_LEAK > 0.02 * P_LEAK || P_LEAK - ota_now() > 0.02 * P_LEAK))
         last_outside = $realtime;
       if (model.cal_fail) break;
     end
 
+    if (file != 0) $fclose(file);
     if (lock_time < 0) $fatal(1, "stohold_run: no lock by %.1f us (cal_fail %b)", $realtime / 1e3, model.cal_fail);
     $display("band = %0d", model.band);
     $display("icp = %0d", model.icp);

@@ -200,3 +200,27 @@ def test_correction_needs_an_offset_and_edges():
         measure.step_correction(ref, fb, out, PERIOD, 25, 0.0)
     with pytest.raises(measure.MeasureError):
         measure.step_correction(ref[:2], fb[:2], out, PERIOD, 25, 0.0)
+
+
+# settling time
+def test_settling_of_a_known_exponential():
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1e-6 * (1 - np.exp(-time / 6e-6))
+    assert measure.settle_time(time, value, 1e-6) == pytest.approx(6e-6 * np.log(50), abs=0.02e-6)
+    assert measure.settle_time(time, value, 1e-6, share=0.04) == pytest.approx(6e-6 * np.log(25), abs=0.02e-6)
+
+
+def test_settling_from_above_and_below_alike():
+    time = np.linspace(0, 100e-6, 10001)
+    above = 1e-6 * (1 + 0.5 * np.exp(-time / 6e-6))
+    below = 1e-6 * (1 - 0.5 * np.exp(-time / 6e-6))
+    assert measure.settle_time(time, above, 1e-6) == pytest.approx(measure.settle_time(time, below, 1e-6))
+    assert measure.settle_time(time, above, 1e-6) == pytest.approx(6e-6 * np.log(25), abs=0.02e-6)
+
+
+def test_record_that_ends_outside_the_band_fails():
+    time = np.linspace(0, 10e-6, 1001)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, 1.05e-6 * np.ones(1001), 1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, np.ones(1001), 0.0)
