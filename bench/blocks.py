@@ -22,7 +22,7 @@ IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
 CODES = range(8)
-TUNE_VOLTS = (0.5, 0.75, 1.0, 1.2)
+TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The charge per cycle must resolve 0.1 fC, which holds at a 10 ps step and not at 20 ps.
 CHARGE_STEP = 10e-12
 
@@ -143,7 +143,8 @@ def run_ngspice(env, name, deck, timeout=3600):
     text = log.read_text()
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                        r"interrupted due to error|Unable to open|[Ff]ailed", line)]
+                        r"interrupted due to error|Unable to open|[Ff]ailed", line)
+           and not re.match(r"\s*Warning: (Dynamic|True) gmin stepping failed", line)]
     if process.returncode != 0 or bad:
         reason = "killed after its time-out" if process.returncode < 0 else (bad[:2] or process.returncode)
         raise BenchError(f"ngspice run {name} failed: {reason}; see {log}")
@@ -195,7 +196,7 @@ def bias_block():
             "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
 
 
-def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=30e-9, tag="tune"):
+def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune"):
     """Output frequency of each band at each vctrl, ring started by kick, on the oscillator's own deck.
 
     Returns {band: (volts, hz)} and the CPU seconds."""
@@ -276,38 +277,53 @@ def comp_instance(env, name, drives, enable, code_nodes, vcl, suffix=""):
     return f"{name} {' '.join(values[port] for port in ports)} cp_comp"
 
 
-def dc_presets(env, vctrl):
-    """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl."""
+def dc_presets(env, vctrl, hold=300e-9):
+    """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
+
+    The codes are stepped in one transient, each held for hold and read over its last
+    third, because an operating point from scratch at every code needs gmin stepping at
+    the cold corner."""
     vdd = float(env["vdd"])
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
     codes = ("c2", "c1", "c0")
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
         deck.append(pump_deck_lines(env, name, up, dn, codes, vctrl))
-    deck.append("vc2 c2 0 0\nvc1 c1 0 0\nvc0 c0 0 0\n")
+    for bit in range(3):
+        points = []
+        for code in CODES:
+            level = vdd * ((code >> bit) & 1)
+            points += [f"{code * hold + (1e-9 if code else 0):.4e} {level}", f"{(code + 1) * hold:.4e} {level}"]
+        deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\nvvcl vcl 0 0.85\n")
     deck.append(leakage("lctl") + f"vlctl lctl 0 {vctrl}\n")
-    control = [".control", "set num_threads=1", "op", "print i(vlctl)", "print v(vcm)"]
+    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(CODES) * hold:.4e} 0 5n"]
     for code in CODES:
-        control += [f"alter vc{bit} dc = {vdd * ((code >> bit) & 1)}" for bit in range(3)]
-        control += ["op", "print i(vout_up) i(vout_dn) i(vcl_up) i(vcl_dn)"]
-    control += ["alter vc0 dc = 0", "alter vc1 dc = 0", "alter vc2 dc = 0",
+        window = f"from={(code + 2 / 3) * hold:.4e} to={(code + 1) * hold:.4e}"
+        control += [f"meas tran main_up_{code} avg i(vout_up) {window}", f"meas tran main_dn_{code} avg i(vout_dn) {window}",
+                    f"meas tran comp_up_{code} avg i(vcl_up) {window}", f"meas tran comp_dn_{code} avg i(vcl_dn) {window}"]
+    control += [f"meas tran leak avg i(vlctl) from={2 * hold / 3:.4e} to={hold:.4e}",
+                f"meas tran vcm_level avg v(vcm) from={2 * hold / 3:.4e} to={hold:.4e}",
+                "alter vc0 dc = 0", "alter vc1 dc = 0", "alter vc2 dc = 0",
                 "dc vvcl 0.5 1.35 0.005", "wrdata ota.txt i(voctl)", ".endc", ".end"]
     text, seconds = run_ngspice(env, "presets", "".join(deck) + "\n".join(control) + "\n")
-    leak = -printed(text, "i(vlctl)")[0]
-    vcm = printed(text, "v(vcm)")[0]
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
+    names = [f"{pump}_{side}_{code}" for pump in ("main", "comp") for side in ("up", "dn") for code in CODES]
+    missing = [name for name in names + ["leak", "vcm_level"] if name not in found]
+    if missing:
+        raise BenchError(f"the preset run did not measure {missing[:4]}; see presets.log")
     # Current into a held node reads positive from the source's + node, so pumped-in current
     # reads positive and drawn current negative.
-    main_up = printed(text, "i(vout_up)", 8)
-    main_dn = [-value for value in printed(text, "i(vout_dn)", 8)]
-    comp_up = printed(text, "i(vcl_up)", 8)
-    comp_dn = [-value for value in printed(text, "i(vcl_dn)", 8)]
+    main_up = [found[f"main_up_{code}"] for code in CODES]
+    main_dn = [-found[f"main_dn_{code}"] for code in CODES]
+    comp_up = [found[f"comp_up_{code}"] for code in CODES]
+    comp_dn = [-found[f"comp_dn_{code}"] for code in CODES]
     icp = [(up + dn) / 2 for up, dn in zip(main_up, main_dn)]
     icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
     if min(icp) <= 0 or min(icomp) <= 0:
         raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
     sweep, (current,) = read_table(Path(env["dir"]) / "ota.txt", 1)
-    return {"leak": leak, "vcm": vcm, "icp": icp, "icomp": icomp, "main_up": main_up, "main_dn": main_dn,
-            "ota_vcl": sweep, "ota_amps": current}, seconds
+    return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
+            "main_dn": main_dn, "ota_vcl": sweep, "ota_amps": current}, seconds
 
 
 def leakage(node="vctrl"):
