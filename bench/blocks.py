@@ -281,8 +281,8 @@ def dc_presets(env, vctrl, hold=300e-9):
     """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
 
     The codes are stepped in one transient, each held for hold and read over its last
-    third, because an operating point from scratch at every code needs gmin stepping at
-    the cold corner."""
+    third, and the OTA's vcl is ramped slowly in the same run, because an operating point
+    from scratch at every code or sweep point needs gmin stepping at the cold corner."""
     vdd = float(env["vdd"])
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
     codes = ("c2", "c1", "c0")
@@ -294,7 +294,8 @@ def dc_presets(env, vctrl, hold=300e-9):
             level = vdd * ((code >> bit) & 1)
             points += [f"{code * hold + (1e-9 if code else 0):.4e} {level}", f"{(code + 1) * hold:.4e} {level}"]
         deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
-    deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\nvvcl vcl 0 0.85\n")
+    deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
+                f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {len(CODES) * hold:.4e} 1.35)\n")
     deck.append(leakage("lctl") + f"vlctl lctl 0 {vctrl}\n")
     control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(CODES) * hold:.4e} 0 5n"]
     for code in CODES:
@@ -303,8 +304,7 @@ def dc_presets(env, vctrl, hold=300e-9):
                     f"meas tran comp_up_{code} avg i(vcl_up) {window}", f"meas tran comp_dn_{code} avg i(vcl_dn) {window}"]
     control += [f"meas tran leak avg i(vlctl) from={2 * hold / 3:.4e} to={hold:.4e}",
                 f"meas tran vcm_level avg v(vcm) from={2 * hold / 3:.4e} to={hold:.4e}",
-                "alter vc0 dc = 0", "alter vc1 dc = 0", "alter vc2 dc = 0",
-                "dc vvcl 0.5 1.35 0.005", "wrdata ota.txt i(voctl)", ".endc", ".end"]
+                "wrdata ota.txt v(vcl) i(voctl)", ".endc", ".end"]
     text, seconds = run_ngspice(env, "presets", "".join(deck) + "\n".join(control) + "\n")
     found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
     names = [f"{pump}_{side}_{code}" for pump in ("main", "comp") for side in ("up", "dn") for code in CODES]
@@ -321,7 +321,9 @@ def dc_presets(env, vctrl, hold=300e-9):
     icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
     if min(icp) <= 0 or min(icomp) <= 0:
         raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
-    sweep, (current,) = read_table(Path(env["dir"]) / "ota.txt", 1)
+    _, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
+    keep = sweep > 0.505
+    sweep, current = sweep[keep], current[keep]
     return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
             "main_dn": main_dn, "ota_vcl": sweep, "ota_amps": current}, seconds
 

@@ -70,15 +70,29 @@ def interpolate(speeds, values, speed):
     return values[speeds[-1][1]]
 
 
+def corner_error(data, corner, ratio, band, code):
+    """Icp * Kvco / N error of one code at one corner, the gain scaled to the target."""
+    target = ratio * REFERENCE_HZ
+    gain = data["gain_hz_per_v"][corner][band] * target / data["band_hz"][corner][band]
+    return data["pump_a"][corner][code] * gain / ratio / TARGET_PRODUCT - 1
+
+
 def entry(data, speeds, ratio, band):
     """Pump code and its Icp * Kvco / N error for one (N, band) entry.
 
     The controller knows the process only through the band that the search
-    chose for N, so the ring's speed is inferred from the target and the
-    band's typical frequency, and the gain and pump currents are interpolated
-    between the corners at that speed.
+    chose for N. Where measured corners choose this band for N, the code is the
+    one whose worst error over those corners is least. Elsewhere the ring's
+    speed is inferred from the target and the band's typical frequency, and the
+    gain and pump currents are interpolated between the corners at that speed.
     """
     target = ratio * REFERENCE_HZ
+    choosers = [corner for _, corner in speeds if nearest_band(data["band_hz"][corner], target) == band]
+    if choosers:
+        def worst(code):
+            return max(abs(math.log1p(corner_error(data, corner, ratio, band, code))) for corner in choosers)
+        code = min(CODES, key=worst)
+        return code, max((corner_error(data, corner, ratio, band, code) for corner in choosers), key=abs)
     speed = target / data["band_hz"]["tt"][band]
     slope = {corner: data["gain_hz_per_v"][corner][band] / data["band_hz"][corner][band] for _, corner in speeds}
     gain = interpolate(speeds, slope, speed) * target

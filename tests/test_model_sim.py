@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import params  # noqa: E402
 import sim  # noqa: E402
 
 COLD = """stohold_run: lock at 8.260 us, band 4, icp 3, vctrl 0.8765 V
@@ -89,8 +90,8 @@ def test_unknown_mode_fails(tmp_path):
 # A late fb is placed against its second edge, so the fb period enters the first error.
 @pytest.mark.parametrize("step_ps, tolerance", [(500.0, 1e-15), (-300.0, 5e-12)])
 def test_step_run_starts_at_the_requested_error(tmp_path, step_ps, tolerance):
-    params = Path(sim.MODEL) / "params_tt.svh"
-    (tmp_path / "params.svh").write_text(params.read_text())
+    stand_in = Path(__file__).resolve().parent / "cases" / "params_stand_in.json"
+    params.write_svh(params.load(stand_in), tmp_path / "params.svh")
     figures = sim.run(tmp_path / "run", tmp_path, "step", 25, 20, band=4, icp=3, vctrl=0.88, vcl=0.975,
                       step_ps=step_ps, cycles=40)
     assert figures["error_s"][0] == pytest.approx(-step_ps * 1e-12, abs=tolerance)

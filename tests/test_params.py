@@ -13,7 +13,8 @@ MODEL = Path(__file__).resolve().parent.parent / "model"
 sys.path.append(str(MODEL))
 import params  # noqa: E402
 
-STAND_IN = MODEL / "params_tt.json"
+STAND_IN = Path(__file__).resolve().parent / "cases" / "params_stand_in.json"
+TYPICAL = MODEL / "params_tt.json"
 
 
 def simple():
@@ -57,7 +58,7 @@ def test_stand_in_loads():
 
 
 def test_committed_include_is_current():
-    rendered = params.render(params.load(STAND_IN))
+    rendered = params.render(params.load(TYPICAL))
     assert (MODEL / "params_tt.svh").read_text() == rendered
 
 
@@ -120,7 +121,7 @@ def test_unreadable_files_raise(tmp_path):
 # command line
 def test_command_line(tmp_path):
     script = MODEL / "params.py"
-    done = subprocess.run([sys.executable, script, STAND_IN, tmp_path / "out.svh"], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, script, TYPICAL, tmp_path / "out.svh"], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert (tmp_path / "out.svh").read_text() == (MODEL / "params_tt.svh").read_text()
     (tmp_path / "bad.json").write_text(json.dumps(broken(lambda s: s.pop("leak"))))
