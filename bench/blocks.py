@@ -42,7 +42,7 @@ def environment():
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
     env = {name[8:].lower(): os.environ[name] for name in names}
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
-    env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "3")))
+    env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
     return env
 
 
@@ -473,19 +473,25 @@ def fit_filter(freq, impedance):
 
 # Divider delay
 
-def divider_delay(env, band=4, level=0.85, ratio=25, stop=None):
-    """Delay from the ck0 edge that completes a count to the fb edge, in one oscillator run."""
+def divider_delay(env, frequency=625e6, ratio=25):
+    """Delay from the clock edge that completes a count to the fb edge.
+
+    The divider is clocked through a phase buffer from a kit inverter at the locked
+    frequency, with its lane load, so its input edge is the one that ck0 gives it."""
     vdd = float(env["vdd"])
-    stop = stop or KICK_OFF + 1.3 * ratio / 450e6 + 5e-9
+    period = 1 / frequency
+    stop = KICK_OFF + (ratio + 3) * period
     n_nodes = ["logic_high" if bit else "logic_low" for bit in bits(ratio, 5)]
-    band_nodes = ["logic_high" if bit else "logic_low" for bit in bits(band, 3)]
-    deck = [preamble(env, "Stohold divider delay"), bias_block(), static_levels(),
-            oscillator(band_nodes=band_nodes, load_ck0=False),
-            f"xdiv ck0 {' '.join(n_nodes)} kick fb vdd 0 divider\n",
-            logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
-            f"vvctrl vctrl 0 {level}\n", OPTIONS,
+    deck = [preamble(env, "Stohold divider delay"), static_levels(),
+            f"vsrc src 0 pulse(0 {{vdd}} 1n 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})\n",
+            "xdrive src 0 0 vddb vddb tap sky130_fd_sc_hd__inv_4\n",
+            "xbuffer tap ck0 vdd 0 phase_buf\n",
+            "xload ck0 vdd 0 stohold_phase_load_merged\n",
+            f"xdiv ck0 {' '.join(n_nodes)} rst fb vdd 0 divider\n",
+            logic_pwl("rst", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
+            OPTIONS,
             ".control\nset num_threads=1\nsave v(ck0) v(fb)\n",
-            f"tran 10p {stop:.4e} 0 {1 / 0.9e9 / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
+            f"tran 10p {stop:.4e} 0 {period / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
     _, seconds = run_ngspice(env, "divider_delay", "".join(deck))
     time, (clock, fb) = read_table(Path(env["dir"]) / "divider.txt", 2)
     return measure_divider_delay(measure.crossings(time, clock, vdd / 2), measure.crossings(time, fb, vdd / 2)), seconds

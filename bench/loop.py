@@ -5,6 +5,7 @@ import importlib.util
 import json
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,6 @@ RATIO = 25
 STEP = 0.5e-9
 NUDGE = 150e-12
 LOCAL_SPAN = 0.05
-CHARGE_CODE = 3
 COLD_STOP_US = 80.0
 SETTLE_CYCLES = 10
 SETTLE_MOVE = 2e-12
@@ -49,25 +49,24 @@ model_sim = load_module("model_sim", ROOT / "model" / "sim.py")
 # Block characterisation
 
 def characterise(env):
-    """Every block figure that the model needs, simulated at this corner."""
-    seconds = 0.0
-    tuning, spent = blocks.ring_tuning(env)
-    seconds += spent
+    """Every block figure that the model needs but the pumps' charge, simulated at this corner.
+
+    The ring's bands run side by side with the pump and OTA run and the filter and
+    divider runs, each ngspice run in one thread."""
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ring = pool.submit(blocks.ring_tuning, env)
+        chain = pool.submit(blocks.dc_presets, env, 0.85)
+        passive = pool.submit(blocks.passives, env)
+        delay = pool.submit(blocks.divider_delay, env)
+        (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
+        (passives, spent_passives), (div_delay, spent_delay) = passive.result(), delay.result()
+
     print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.2f}" for level in blocks.TUNE_VOLTS) + ":", flush=True)
     for band, (_, freqs) in tuning.items():
         print(f"  band {band}: " + " ".join(f"{value / 1e6:7.1f}" for value in freqs), flush=True)
-
-    dc, spent = blocks.dc_presets(env, 0.85)
-    seconds += spent
-    passive, spent = blocks.passives(env)
-    seconds += spent
-    delay, spent = blocks.divider_delay(env)
-    seconds += spent
-    vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
-    charge = {}
-    spent = pump_charges(env, charge, [CHARGE_CODE], 0.85, vcl)
-    seconds += spent
-    return {"tuning": tuning, "dc": dc, "passives": passive, "div_delay": delay, "charge": charge}, seconds
+    print(f"divider delay {div_delay * 1e12:.0f} ps", flush=True)
+    seconds = spent_ring + spent_pumps + spent_passives + spent_delay
+    return {"tuning": tuning, "dc": dc, "passives": passives, "div_delay": div_delay, "charge": {}}, seconds
 
 
 def pump_charges(env, charge, codes, vctrl, vcl):
@@ -90,8 +89,12 @@ def tuning_table(volts, freqs):
     return {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}
 
 
-def parameter_set(env, chars, code):
-    dc, charge = chars["dc"], chars["charge"][code]
+def parameter_set(env, chars, code=None):
+    """The model's parameters; without a code, the pumps' charge and PFD timing are left at
+    nominal values, which is enough for the band search and the code it leads to."""
+    dc = chars["dc"]
+    charge = chars["charge"][code] if code is not None else {
+        "main": (0.0, 0.0), "comp": (0.0, 0.0), "timing": {"t_reset": 200e-12, "t_cut": 3e-9}}
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
     return {
@@ -102,7 +105,7 @@ def parameter_set(env, chars, code):
         "fref": FREF,
         **chars["passives"],
         "icp": list(dc["icp"]),
-        "alpha": float(alphas[code]),
+        "alpha": float(alphas[code] if code is not None else np.mean(alphas)),
         "q_main": charge["main"][0],
         "q_comp": charge["comp"][0],
         "t_reset": charge["timing"]["t_reset"],
@@ -126,11 +129,11 @@ def write_params(env, params, name):
     return folder
 
 
-def cold_starts(env, include):
-    """The controller's cold start through the model at every ratio."""
+def cold_starts(env, include, ratios=RATIOS):
+    """The controller's cold start through the model at each ratio."""
     result = {}
     leak = json.loads((include / "params.json").read_text())["leak"]
-    for ratio in RATIOS:
+    for ratio in ratios:
         folder = Path(env["dir"]) / f"model_cold_n{ratio}"
         figures = model_sim.run(folder, include, "cold", ratio, stop_us=COLD_STOP_US)
         if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
@@ -160,16 +163,13 @@ def model_stage(env):
     print("pump currents (uA) by code: " + " ".join(f"{value * 1e6:.1f}" for value in dc["icp"]), flush=True)
     print("alpha by code: " + " ".join(f"{value:.3f}" for value in alphas), flush=True)
 
-    # the model at the code that N = 25 picks, with that code's charge
-    params = parameter_set(env, chars, CHARGE_CODE)
-    include = write_params(env, params, "params_first")
+    # the code that N = 25 leads to, then the model with that code's charge
+    first = cold_starts(env, write_params(env, parameter_set(env, chars), "params_first"), ratios=[RATIO])
+    code = int(first[RATIO]["icp"])
+    seconds += pump_charges(env, chars["charge"], [code], first[RATIO]["vctrl_v"], first[RATIO]["vcl_v"])
+    params = parameter_set(env, chars, code)
+    include = write_params(env, params, "params")
     colds = cold_starts(env, include)
-    code = int(colds[RATIO]["icp"])
-    if code != CHARGE_CODE:
-        seconds += pump_charges(env, chars["charge"], [code], colds[RATIO]["vctrl_v"], colds[RATIO]["vcl_v"])
-        params = parameter_set(env, chars, code)
-        include = write_params(env, params, "params")
-        colds = cold_starts(env, include)
 
     loops = {}
     for ratio in RATIOS:
@@ -243,6 +243,11 @@ def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
     edges fall at (k + 1/2) reference periods, fb early by step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
     pins = static_pins(band, code)
+
+    # start phase that puts the first fb edge exactly step ahead of the first reference
+    # edge, although the preset vctrl leaves the oscillator a little off frequency
+    drift = np.polyval(fit, vctrl) / RATIO / FREF - 1
+    phase = step * FREF - drift * (0.5 - step * FREF)
     return "".join([
         blocks.preamble(env, "Stohold settling run: transistor core, behavioural oscillator and divider"),
         blocks.static_levels(), core_instance(pins), blocks.leakage(),
@@ -252,7 +257,7 @@ def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
         "cphase phase 0 1\n",
         smooth_clock("fb", "v(phase)"), smooth_clock("ref", 0), edge_comb(),
-        f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={step * FREF:.6e}\n",
+        f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={phase:.8e}\n",
         ".option method=trap klu\n",
         ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",
         f"tran 100p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
@@ -362,9 +367,12 @@ def whole_run(env, name, band, code, final, first_ref, cycles):
     return time, edges, vctrl, supply, seconds
 
 
-def transistor_run(env, band, code, final, settled_error):
-    """Ten reference cycles of the whole transistor loop, from the settled state, nudged off lock."""
-    first, seconds = first_fb_edge(env, band, code, final)
+def transistor_run(env, band, code, final, settled_error, first):
+    """Ten reference cycles of the whole transistor loop, from the settled state, nudged off lock.
+
+    first is the divider's first fb edge in a run from the model's presets, made while the
+    settling run ran; the settled state moves it by well under the nudge."""
+    seconds = 0.0
     # reference placed so that fb leads it by NUDGE more than in the settled loop
     first_ref = first - settled_error + NUDGE
     time, (ref_edges, fb_edges, out_edges), _, supply, spent = whole_run(
@@ -406,12 +414,16 @@ def loop_stage(env, chars, include, colds):
 
     fit, spent = local_fit(env, band, vctrl)
     seconds += spent
-    for stop in SETTLE_TIMES:
-        times, errors, ref_edges, final, spent = settling_run(env, fit, band, code, vctrl, vcl, stop)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        early = pool.submit(first_fb_edge, env, band, code, {"vctrl": vctrl, "vz": vctrl, "vcl": vcl})
+        for stop in SETTLE_TIMES:
+            times, errors, ref_edges, final, spent = settling_run(env, fit, band, code, vctrl, vcl, stop)
+            seconds += spent
+            locked, moved, mean_error = settled(errors, ref_edges, times)
+            if locked:
+                break
+        first, spent = early.result()
         seconds += spent
-        locked, moved, mean_error = settled(errors, ref_edges, times)
-        if locked:
-            break
     print(f"settling run: {times.size} cycles, error {errors[0] * 1e12:+.1f} ps first, {mean_error * 1e12:+.2f} ps last, "
           f"moved {moved * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles, vctrl {final['vctrl']:.4f} V, "
           f"vcl {final['vcl']:.4f} V", flush=True)
@@ -430,7 +442,7 @@ def loop_stage(env, chars, include, colds):
     agree = agreement(errors, model_errors, STEP, compare)
     print(f"model against the settling run over {compare} cycles: largest difference {agree:.1f} % of the step", flush=True)
 
-    step, spent = transistor_run(env, band, code, final, mean_error)
+    step, spent = transistor_run(env, band, code, final, mean_error, first)
     seconds += spent
     print(f"transistor run: counts {step['counts']}, error {step['first'] * 1e12:+.1f} ps to {step['last'] * 1e12:+.1f} ps "
           f"against {mean_error * 1e12:+.1f} ps settled, correction {'right' if step['right_sign'] else 'wrong'}", flush=True)

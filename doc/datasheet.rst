@@ -1,12 +1,12 @@
 Stohold datasheet
 =================
 
-Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases of 500 to 700 MHz (625 MHz at N = 25) to the samplers of four 2.5 Gb/s lanes. A leakage-compensation loop returns the charge that the loop filter loses, so the main pump no longer has to restore it each reference cycle.
+Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases of 500 to 700 MHz (625 MHz at N = 25) to the samplers of four 2.5 Gb/s lanes. A leakage-compensation loop returns the charge that the loop filter loses, so the main pump no longer has to restore it each reference cycle. A controller on the reference clock calibrates the ring's band, sets the pump current for N and the band, closes the loop and watches for a missing reference.
 
 Status
 ------
 
-This is a first cut. The whole loop is closed on transistors at the typical and slow corners, from schematics with junction areas and estimated wire loads. At the fast corner (1.89 V, −40 °C) the divider leaves its reset in a wrong state inside the loop, because its reset needs clock edges while the ring is held by ``kick``, and the loop does not lock. The controller, the model, the corner sweeps and the layout come next, and every open item stands in ``signoff/pending``.
+The loop is closed on the schematic at every corner in the two-run form, and the model, the controller and the PFD, divider and logic benches run in CI. The ring, holdover, spur and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
 
 Operating conditions
 --------------------
@@ -30,7 +30,7 @@ Operating conditions
 Pins of the top level
 ---------------------
 
-The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logic inputs are the controller's outputs. They are held static in lock, except ``kick`` and ``pfd_en`` at the end of calibration.
+The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logic inputs are the controller's outputs, and they are static in lock.
 
 .. list-table::
    :header-rows: 1
@@ -49,19 +49,19 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
      - Capacitor bank code of the ring; frequency rises with the code
    * - ``icp[2:0]``
      - in
-     - Main pump current, (6 + code) × 12.5 µA
+     - Main pump current, (5 + code) × 10 µA at tt; the compensation pump follows at a quarter
    * - ``ring_en``
      - in
      - Ring bias enable
    * - ``kick``
      - in
-     - Ring start preset (p0 low, p4 high); also holds the divider in reset
+     - Ring start preset (p0 low, p4 high); also sets every divider flip-flop to its start state
    * - ``pfd_en``, ``comp_en``, ``ota_en``
      - in
      - PFD, compensation pump and OTA enables
    * - ``lim``
      - in
-     - Cuts any pump pulse at about 3 ns while high (in lock)
+     - Cuts any pump pulse at 2.3 to 4.3 ns while high (in lock)
    * - ``comp_rst``, ``vc_rst``
      - in
      - Integrator reset and vctrl preset, both to vcm
@@ -78,89 +78,33 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
      - supply
      - 1.8 V and ground
 
-Whole loop at the typical corner
---------------------------------
+Controller
+----------
 
-.. list-table::
-   :header-rows: 1
+``stohold_ctrl`` (``rtl/stohold_ctrl.sv``) runs on the reference clock. Its only input besides the clocks and reset is ``n[4:0]``, and its outputs drive the pins above.
 
-   * - Figure
-     - Value
-     - Limit
-   * - Lock on transistors, N = 25, 1 µA leakage
-     - locked
-     - locked
-   * - Static phase error
-     - 9.1 ps
-     - 100 ps
-   * - Output frequency over the last ten reference cycles
-     - 624.997 MHz
-     -
-   * - Band, pump code, locked vctrl
-     - 4, 0 (74.5 µA), 0.902 V
-     -
-   * - Oscillator gain at lock
-     - 332 MHz/V
-     -
-   * - Integrator preset, OTA current
-     - 1.001 V, 1.186 µA
-     -
-   * - Power from the supply, with 32 sampler loads
-     - 10.5 mW
-     - 40 mW
+After reset it holds the integrator at vcm (``comp_rst``) and vctrl at vcm (``vc_rst``), enables the ring and kicks it for one reference cycle. The band search then sets the band bits from the top down. Each step counts divided-clock edges over W = 32 reference cycles and keeps the bit when the count is at most floor(W √s), with the band step s = 1.09, so the search ends on the nearest band. A count of zero restarts the ring once. If the final count is more than ceil(W (√s − 1)) + 1 from W, or N lies outside 20 to 28, ``cal_fail`` is raised and lock never follows.
 
-All figures of this table come from the ``loop`` bench at tt on the schematic, in the ``signoff run`` of commit 83e324c, which took 1650 s of CPU in one thread.
+Otherwise the pump code is read from the (N, band) table, vctrl is released and the PFD is enabled after two fb falling edges. Once the count is within W ± 1 in two windows in a row, the integrator is released, ``comp_en`` and ``ota_en`` rise, and ``lock`` and ``lim`` follow. A cold start whose count does not match within 16 windows raises ``cal_fail``.
+
+In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+
+The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
+
+PERFORMANCE
 
 Blocks
 ------
 
-The figures below come from development runs of each block's schematic outside CI, with its real load, and are given for orientation. CI judges only the whole-loop figures above so far.
+The figures below come from the block benches or from development runs of each block's schematic with its real load, as the last column says.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 14 46 40
-
-   * - Block
-     - Design
-     - Measured on the schematic (tt unless named)
-   * - ``pfd``
-     - Two kit flip-flops. A weak NAND into a fixed MIM load times the overlap, and gates the outputs, so the flip-flops' reset time drops out. Seven kit delay cells set the pulse limit, whose cut also clears both flip-flops.
-     - Both outputs on for 218 ps (ss 275 ps, ff 178 ps). Up and dn edges within 1 ps. Cut at 3.11 ns (ss 2.74 ns, ff 2.26 ns). One missing reference edge gives one cut dn pulse, and the next cycle is normal.
-   * - ``cp_main``
-     - Cascoded, source-switched unit of 12.5 µA, repeated: six always on and 1, 2 and 4 gated by ``icp``.
-     - 99.8 µA up and 100.0 µA down at code 2, vctrl 0.85 V. Mismatch within 0.34 % over 0.5 to 1.2 V (ss 1.12 %). Off leakage 0.3 pA (ss 0.61 nA).
-   * - ``cp_comp``, ``cp_amp``
-     - Two units of cp_main's source and cascode, with transmission-gate steering to vcl or to a dummy node held at vcl by cp_amp and 1 pF.
-     - 24.95 µA up, 25.00 µA down. Buffer offset 5.3 mV or less.
-   * - ``bias``
-     - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
-     - vcm 0.853 V (ss 0.810 V, ff 0.895 V). Unit current 12.48 µA (ss 11.54 µA, ff 13.05 µA).
-   * - ``ota``
-     - Complementary lvt input pairs in weak inversion, degenerated by 469 kΩ of res_high_po, folded-cascode output.
-     - Gcl 8.00 µS (ss 6.89 µS, ff 9.27 µS), with Gcl·R within 0.6 % over the corners. ±2 µA at ±250 mV of input (ss ±1.73 µA). Output leakage with ``en`` low 1.2 pA.
-   * - ``lpf``, ``comp_int``
-     - R1 6.80 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 12 pF (cap_mim_m3_1), lvt transmission-gate preset and reset switches.
-     - Switch leakage 1 pA or less (ss 40 pA).
-   * - ``vco_tail``
-     - 20 µA fixed part and an lvt V-I converter, mirrored 1:50 into vtail.
-     - 0.95 to 1.55 mA into the ring.
-   * - ``vco_ring``
-     - Four pseudo-differential stages with cross-coupled latches, a 14, 29 and 58 fF bank on every phase node, and ``kick`` pull-downs on p0 and p7 with matching off devices on the other nodes.
-     - Band 4 gives 615 MHz at 0.85 V, and each band tunes 1.41 to 1.43× over 0.5 to 1.2 V in steps of 1.07 to 1.11×. Top band 866 MHz at ss 125 °C and 1.1 V. Bottom band 383 MHz at ff −40 °C and 0.6 V.
-   * - ``phase_buf``, ``sampler_load``
-     - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - 20–80 % edges of 51 ps with four samplers and 150 fF. 7.4 mW for all eight phases with their loads.
-   * - ``divider``
-     - TSPC ÷2/3 prescaler and a seven-stage twisted ring, with fb taken from the ring so that it is near half duty.
-     - Counts correctly to 1.9 GHz at ss and 2.2 GHz at tt, driven by a kit inverter. fb duty 45 to 52 % over every N and corner. Clock input 6.3 to 7.1 fF. Inside the whole loop at ff it gives an fb edge every 8 to 12 ns instead of every 40 ns.
+BLOCKS
 
 Rules for parts not built yet
 -----------------------------
 
-These rules come from the second review of the plan, and each stands in ``signoff/pending`` until its bench exists.
+These rules come from the reviews of the plan, and each stands in ``signoff/pending`` until its bench exists.
 
-* The holdover detector enters holdover at the first fb falling edge that finds no new reference edge, and ``pfd_en`` low clears both PFD flip-flops.
-* Every band that the band search can choose at one temperature end reaches the same frequency at the other end within vctrl 0.5 to 1.2 V. The ring bench checks it.
-* fb is high for 40 to 60 % of its period at every N and corner. The divider bench, the timing constraints and the model use the same limits.
-* A short whole-loop run starts with vcl 12 mV (0.1 µA) from its settled value and requires vcl to move back at about the model's rate.
-* The divider counts correctly at every corner with the ring in its top band and vctrl at the supply.
+* Every band that the band search can choose at one temperature end reaches the same frequency at the other end within vctrl 0.5 to 1.2 V. The ring bench will check it.
+* A settling run starts with vcl 12 mV (0.1 µA) from its settled value and requires vcl to move back at about the model's rate.
+* Every band tunes at least 1.35× over vctrl 0.5 to 1.2 V at every corner and temperature end.

@@ -78,8 +78,8 @@ Pump leakage from wider cascodes
 Narrow-width mirror error
    A W = 10 mirror against W = 2.5 fingers gave 12.9 µA for 10 µA. Equal fingers throughout the mirror fixed it.
 
-Net static current at ss
-   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 16 nA at code 7 at ss (0.3 to 0.4 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. Three attempts are recorded in the design review (L2). The row itself allows 20 nA, so compensation settling is not lost.
+Net static current at ss, and compensation settling there
+   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 18 nA at code 7 at ss (0.3 to 0.7 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. The ss pump code is 7 at N = 20 and 25, and the OTA then settles only 18 nA from the leakage, inside the 2 % band by 2 nA, so the model needs 48.9 µs to stay within it against the specification's 40 µs. Three attempts were made on the pumps: a quarter-scale copy of the main pump's switching (tt code 3: −7.8 nA), a balanced NMOS source device with L = 0.5 cascodes (tt code 3: 0 to +5.6 nA over vctrl 0.7 to 1.1 V, ff 0.3 nA), and two-finger cascodes (ss code 3: 5.0 nA, ss code 7: 11 to 18 nA). The row stays open with its best ss figure.
 
 Symbol path of the buffer
    xschem resolves a symbol path from the working folder, not from the schematic. cp_comp therefore names ``xschem/cp_amp.sym``, and the Makefile netlists from the project's root.
@@ -107,6 +107,9 @@ Pulse limit on a model that fails its own check
 
 Reset overlap over its limit at ss
    With the new pump loads the overlap reached 301 ps at ss, 125 °C. A smaller reset-delay capacitor (1.2 µm a side) gives 281 ps at ss and 158 ps at ff. At ss and −40 °C it is 314 ps, because this one overlap spreads 2:1 between the slow-cold and fast-cold ends, which the capacitor alone cannot close.
+
+Reset overlap under its limit at ff with the new pumps
+   With the quarter-scale pumps' gate loads the overlap fell to 136 ps at ff, against 150 ps, while ss gave 262 ps, a spread of 1.93 against the window's 2.0. A larger C1 alone raised both (146 and 287 ps). A longer R1 lets the RC, which spreads less than the gates, take more of the overlap: R1 at L = 3.4 µm with C1 at 1.2 µm a side gives 152 ps at ff, 209 ps at tt and 289 ps at ss.
 
 PFD bench read high at ff
    A 50 ps maximum step with the default truncation tolerance read the ff overlap 20 ps high. trtol = 1 agrees with a 5 ps step.
@@ -164,6 +167,9 @@ Behavioural clocks stepped over
 
 XSPICE oscillator without phase memory
    An XSPICE d_osc in place of the divided ring responded at only half the model's rate to a phase step, and the model disagreed by 28 %. A short pulse on its control input showed why: it times each half period from its last edge at the present frequency, so it forgets the proportional path's pulse. The settling run now integrates the phase on a capacitor.
+
+Operating points that would not converge cold
+   At ff, −40 °C, with signoff's HSPICE-compatible ngspice settings, every operating point of the pump-current run and every point of the OTA's DC sweep went through gmin stepping, and the run took over six minutes. The codes are now stepped in one transient, each held 300 ns, and the OTA's vcl is ramped in the same run, so each point starts from the last. The run takes 10 to 20 s at every corner.
 
 Pump currents halved in the preset run
    The pump-current run fed the up-only and down-only copies of each pump from one bias output, so each mirror received half the unit current and code 0 read 37 µA instead of 75 µA. Each copy now has its own bias block.

@@ -12,63 +12,71 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
   │                    comp_int ═╧═┤ ota │◄─ vcm (bias)                                │
   │                        vcl     └─────┘                                             │
   └────────────────────── fb ◄──── divider (TSPC, ÷N) ◄────────────────────────────────┘
+              stohold_ctrl (SystemVerilog, on the reference): band, icp, enables, kick, lim, lock, holdover, cal_fail
 ```
 
 ## Results
 
-Every figure below names the run that made it and whether it comes from the schematic, the model or an extracted layout. The loop locks at tt and ss. At ff it does not, because the divider leaves its reset in a wrong state there (see `doc/failures.rst`). Everything not met or not built stands in `signoff/pending`, which `make test` prints.
-
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| Lock, whole loop on transistors, tt | locked (1) | 1 | `loop` bench at tt in `signoff run`, commits 83e324c and 871d85a (same result) | schematic |
-| Static phase error, tt, 1 µA leakage | 9.1 ps | ≤ 100 ps | same | schematic |
-| Power at tt, with the 32 sampler loads | 10.5 mW | ≤ 40 mW | same | schematic |
-| CPU time of the tt `loop` bench, one thread | 1650 s in the run of 83e324c, 2010 s in the run of 871d85a, 1842 s in the run of the next commit | 30 min | same | schematic |
-| Lock and static phase error, ss (1.71 V, 125 °C) | locked, 16.1 ps | locked, ≤ 100 ps | `loop` bench at ss, 2.5 µs, commit 871d85a (1893 s CPU) | schematic |
-| Lock, ff (1.89 V, −40 °C) | **not locked**: the divider leaves reset in a wrong state, gives an fb edge every 8 to 12 ns, and the output ends at 474 MHz | locked, ≤ 100 ps | `loop` bench at ff, 2 µs, commit 871d85a (3173 s CPU) | schematic |
-
-The tt run chose band 4, pump code 0 (74.5 µA) and a locked vctrl of 0.902 V, where the measured oscillator gain is 332 MHz/V. vcl was preset to 1.001 V, where the OTA returns 1.186 µA. That is the bench leakage of 1.006 µA plus the net charge that the main pump loses each cycle through the real PFD (8.3 fC with the edges together) at the phase error where the compensation pump's charge nets to zero (13.7 ps, predicted). The loop started 0.546 ns from lock (fb early), settled within about 1 µs, and held the output at 624.997 MHz with a phase-error spread of 1.0 ps over the last ten reference cycles.
-
-![Lock transient at tt](doc/plots/lock_tt.png)
-
-The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from that run. `make lock` makes it again.
-
-The tt bench fits in 30 minutes of CPU in one run and misses it in two. The runs differ only in what else the machine was running, so the tt bench sits at the limit. The whole-loop run at tt lasts 2.5 µs, at ss 2.5 µs and at ff 2 µs, because the ff simulation runs about twice as slowly per microsecond as tt, and the ff bench (53 minutes of CPU) is over the 30 minutes that a corner may take.
+RESULTS_TABLE
 
 ## Using it
 
-You need the tools of this machine's image: `signoff` (the project's sign-off command, at `/usr/local/bin/signoff`), ngspice 45, xschem and the sky130A kit under `$PDK_ROOT`. Python packages (numpy, scipy, control, matplotlib, pytest) are installed by `.ci/run`.
+You need the tools of this machine's image: `signoff` (the project's sign-off command, at `/usr/local/bin/signoff`), ngspice 45, xschem, Icarus Verilog, Verilator, Yosys and the sky130A kit under `$PDK_ROOT`. Both commands below first build `build/venv` from `requirements.txt` (numpy, scipy, control, matplotlib, pytest), so they work on a fresh machine.
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. Netlists every block from xschem, runs the whole-loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
+| `make lock` | The main job. Netlists every block from xschem, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
 | `make test` | The unit tests, then `signoff run signoff/stohold.toml` whole, then the pending list. |
+| `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
-`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
-## The whole-loop bench
+## Benches
 
-`bench/loop.py` is the `loop` bench of `signoff/stohold.toml`. At each corner it works through these ngspice runs, each in one thread:
+Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run.
 
-1. The top level with vctrl held by a source gives the output frequency of bands 3 and 4 at 0.85 V. Their ratio predicts the band nearest 625 MHz, which is simulated too if it is another. The nearest band is kept, and two more points at 0.75 and 0.95 V give the locked vctrl and the oscillator gain there.
-2. A DC run at the locked vctrl gives the main pump's current at each code, the OTA's current against vcl, and the bench leakage. The pump code nearest 100 µA × 260 MHz/V divided by the measured gain is kept.
-3. Two copies of the PFD and both pumps, one with ref and fb edges together and one with fb 200 ps late, give each pump's charge per cycle and its gain. From them comes the phase error at which the compensation pump delivers no net charge, the current that the OTA must then return, and so the vcl preset.
-4. A short run of the whole deck, with the reference held off, finds the first fb edge after the ring is released from `kick`.
-5. The whole deck then runs with the reference's first edge 0.5 ns after that fb edge, with 1 µA drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference.
+| Bench | Script | What it runs |
+|---|---|---|
+| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, both pumps' charge through the real PFD, filter and integrator impedance, divider delay), the parameter set and include of the model, the real-number model's cold start at N = 20, 25 and 28 through the real controller, and `model/loop.py` at the band and code that the controller picks. |
+| `loop` | `bench/loop.py loop` | The same, then the two runs of the specification (below) and the comparison with the model. |
+| `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
+| `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
+| `logic` | `bench/logic.py` | The controller's self-checking testbench around the model, the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
 
-The reference and every controller output enter through kit inverters. `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the sequencer does at the end of calibration. All other controller outputs are static. The integration is trapezoidal with at least 50 time steps per output cycle.
+The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
 
-The loop counts as locked when, over the last ten reference cycles, every reference edge has an fb edge within half a period, the output's mean frequency is N × 25 MHz within 0.1 %, and the phase error (fb edge minus reference edge) spans less than 20 ps. The static phase error is the magnitude of its mean over those cycles, and power is the mean power of the IP's supply (with the lane samplers) over the same cycles.
+1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, fitted to three runs of the ring's own deck within 50 mV of the locked vctrl, less the reference frequency. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early, lasts 4 µs (8 µs if it has not settled), and counts as settled when the phase error moves less than 2 ps over its last ten reference cycles. The static phase error is the magnitude of its mean there.
+2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
+3. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
+
+In the transistor run the reference and every controller output enter through kit inverters, `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the controller does after calibration. Each phase's four sampler loads are merged into one with its kit devices at m = 4, which simulates exactly as four without mismatch.
+
+## Controller
+
+`rtl/stohold_ctrl.sv` runs on the reference clock, with its holdover detector on the divided clock. The real-number model `model/stohold_model.sv` instantiates it unchanged.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| `clk_ref`, `clk_fb`, `rst_n` | in | Reference, divided clock, reset (active low) |
+| `n[4:0]` | in | Divide ratio, 20 to 28 |
+| `band[2:0]` | out | Capacitor bank code, found by the band search |
+| `icp[2:0]` | out | Main pump code, from the (N, band) table `rtl/icp_table.svh` |
+| `ring_en`, `kick` | out | Ring bias enable, and the ring start preset for one reference cycle after it |
+| `pfd_en`, `comp_en`, `ota_en` | out | PFD, compensation pump and OTA enables |
+| `lim` | out | PFD pulse limit, raised with lock |
+| `comp_rst`, `vc_rst` | out | Integrator reset and vctrl preset, both to vcm |
+| `lock`, `holdover`, `cal_fail` | out | Status |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | One schematic for each leaf block |
-| `spice/stohold.spice` | The top level, joining the blocks |
-| `bench/` | The whole-loop bench, its measurements, and the behavioural loop deck |
+| `spice/stohold.spice` | The top level, its loop core and its oscillator level |
+| `rtl/` | The controller and its generated pump code table |
+| `model/` | The real-number model, its parameter include writer and the linear loop model |
+| `tb/` | The controller's self-checking testbench and reset test |
+| `bench/` | The benches, their shared block runs and measurements |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests of the measurements |
+| `tests/` | Unit tests of the measurements, planted faults, and test inputs |
 | `doc/` | Design review, design failures, datasheet and plots |
-
-The behavioural loop deck `bench/loop_behavioural.spice` closes the loop with behavioural PFD, pumps, VCO and divider. It was the first step towards the transistor loop and is not part of the IP.
