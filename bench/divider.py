@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+from blocks import logic_level, logic_pwl  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,19 +138,6 @@ def figures(nominal, top):
 
 
 # Deck
-
-def logic_level(pin, level):
-    name = re.sub(r"\W", "", pin)
-    return (f"vlv_{name} lv_{name} 0 {{vdd*{1 - level}}}\n"
-            f"xlv_{name} lv_{name} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1\n")
-
-
-def logic_pwl(pin, points):
-    name = re.sub(r"\W", "", pin)
-    pairs = " ".join(f"{time:.4e} {{vdd*{1 - level}}}" for time, level in points)
-    return (f"vlv_{name} lv_{name} 0 pwl({pairs})\n"
-            f"xlv_{name} lv_{name} 0 0 vddb vddb {pin} sky130_fd_sc_hd__inv_1\n")
-
 
 def initial_state(index, state, vdd):
     """.ic lines that force a divider copy's flip-flops to a state."""
@@ -289,6 +277,9 @@ def judge(env, run, vdd):
 
 def main():
     env = environment()
+
+    # Leave the cores to the loop bench's transistor runs, the longest path of a sign-off
+    os.nice(5)
     vdd = float(env["vdd"])
     total = 0.0
     found = {}

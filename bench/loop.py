@@ -3,6 +3,7 @@
 
 import importlib.util
 import json
+import os
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -464,6 +465,11 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full"):
         raise BenchError("usage: loop.py model|loop|full")
     env = blocks.environment()
+
+    # Yield the cores to the loop bench, whose transistor runs are the longest path of a
+    # full sign-off; the model bench's runs fill what is left.
+    if sys.argv[1] == "model":
+        os.nice(10)
     chars, params, include, colds, figures, seconds = model_stage(env)
     stage = {"loop": lambda: loop_stage(env, chars, include, colds), "full": lambda: full_stage(env, colds)}
     if sys.argv[1] in stage:

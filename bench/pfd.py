@@ -453,6 +453,9 @@ def judge(time, waves, vdd):
 
 def main():
     env = environment()
+
+    # Leave the cores to the loop bench's transistor runs, the longest path of a sign-off
+    os.nice(5)
     folder = Path(env["dir"])
     vdd = float(env["vdd"])
     temps = temperatures(env["temp"])

@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The loop is closed on the schematic at every corner in the two-run form, and the model, the controller and the PFD, divider and logic benches run in CI. The ring, holdover, spur and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
+The loop locks on the schematic at tt and ff in the two-run form. At ss its ten transistor cycles count right and correct with the right sign, but the settling run still creeps 4.6 ps over ten cycles after 8 µs, and compensation does not settle within 2 % of the leakage, because the main pump's residual charge at the top code is about 21 nA there. The model, the controller and the PFD, divider and logic benches run in CI. The ring, holdover, spur and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
 
 Operating conditions
 --------------------
@@ -91,14 +91,125 @@ In lock, each reference edge flips a toggle that fb's falling edge samples. The 
 
 The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
 
-PERFORMANCE
+Performance
+-----------
+
+All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+     - Source
+   * - Lock, N = 25, 1 µA leakage (settling run settled, ten transistor cycles right)
+     - locked
+     - not settled in 8 µs (4.6 ps over ten cycles); transistor cycles right
+     - locked
+     - locked
+     - loop bench, schematic
+   * - Static phase error
+     - 16.8 ps
+     - 22.6 ps
+     - 14.6 ps
+     - 100 ps
+     - loop bench settling run, schematic
+   * - Model against the settling run, phase step of 0.5 ns
+     - 7.6 %
+     - 15.0 %
+     - 7.5 %
+     - 20 %
+     - loop bench
+   * - Power with 32 sampler loads
+     - 10.3 mW
+     -
+     -
+     - 40 mW
+     - loop bench transistor run, schematic
+   * - Crossover, worst of N = 20, 25, 28
+     - 1.47 MHz
+     - 1.14 MHz
+     - 0.88 MHz
+     - 0.5 to 2.0 MHz
+     - model
+   * - Phase margin, worst of N = 20, 25, 28
+     - 55.2°
+     - 57.3°
+     - 55.2°
+     - 50°
+     - model
+   * - Crossover over the compensation zero
+     - 39.5
+     - 47.1
+     - 25.5
+     - 20
+     - model
+   * - Compensation within 2 % of the leakage
+     - 23.4 µs
+     - not within 80 µs
+     - 18.1 µs
+     - 40 µs
+     - model
+   * - Cold start to lock
+     - 8.3 µs
+     - 8.3 µs
+     - 8.3 µs
+     - 15 µs (stretch)
+     - model
+   * - Main pump's net current with the compensation pump nulled
+     - 2 nA (code 3)
+     - 21 nA (code 7)
+     - 0.02 nA (code 0)
+     - 5 nA (plan)
+     - model bench block runs, schematic
+   * - Band and pump code at N = 25
+     - 4, 3
+     - 5, 7
+     - 3, 0
+     -
+     - model bench
+
+The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
 Blocks
 ------
 
 The figures below come from the block benches or from development runs of each block's schematic with its real load, as the last column says.
 
-BLOCKS
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - Block
+     - Design
+     - Measured on the schematic
+   * - ``pfd``
+     - Two kit flip-flops. A weak NAND through R1 into a MIM load times the overlap and gates the outputs. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
+     - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
+   * - ``cp_main``, ``cp_comp``, ``cp_amp``
+     - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. cp_amp holds cp_comp's idle output at vcl.
+     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.0000 to 4.0003 at every code and corner. Net current with cp_comp nulled as in the table above.
+   * - ``bias``
+     - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
+     - vcm 0.853 V (ff 0.895 V). Unit current 10.0 µA at tt.
+   * - ``ota``
+     - Complementary lvt input pairs in weak inversion, degenerated by res_high_po, folded-cascode output.
+     - Gcl 8.0 µS at tt. Compensation zero 26.4 kHz (ss 20.3 kHz, ff 34.6 kHz).
+   * - ``lpf``, ``comp_int``
+     - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 12 pF (cap_mim_m3_1), lvt transmission-gate preset and reset switches.
+     - Model bench impedance fit at tt: R1 6.80 kΩ, C1 100 pF, C2 4.21 pF, Ccl 12.0 pF.
+   * - ``vco_tail``, ``vco_ring``
+     - Fixed part and an lvt V-I converter into a PMOS tail. Four pseudo-differential stages with cross-coupled latches and a 3-bit bank on every phase node, started by ``kick``.
+     - Model bench, band at vctrl 0.5, 0.85 and 1.2 V: band 4 gives 502 to 718 MHz at tt, steps of 1.07 to 1.11×. The ring and its range rows are not yet judged by a ring bench.
+   * - ``phase_buf``, ``sampler_load``
+     - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
+     - Part of the 10.3 mW at tt.
+   * - ``divider``, ``divider_dummy``
+     - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device copy of its clocked input stage.
+     - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (1014 MHz at tt, 884 MHz at ss, 1136 MHz at ff) and from five forced bad states at every corner. fb high 45.7 to 52.2 %. Delay from ck0 to fb 398 ps at tt (ss 510 ps, ff 307 ps).
 
 Rules for parts not built yet
 -----------------------------

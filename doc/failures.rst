@@ -87,6 +87,12 @@ Symbol path of the buffer
 PFD and divider
 ---------------
 
+Divider bench too slow
+   Five divider copies on one clock with a fixed step limit took 421 s of CPU at tt. Two runs, shared logic inverters, a step limit from each corner's clock range and merged lane loads brought it to 130 to 300 s.
+
+Last fb period rejected
+   The divider bench's period check rejected a valid last period, because fb lags its clock edge and its last edge came after the last clock edge. Periods that end after the last clock edge are now left out.
+
 Reset pulse spread over corners
    The first PFD (dfrtp flip-flops with an a21oi reset) kept both outputs on for 231 ps at tt, 345 ps at ss and 157 ps at ff. The flip-flops' own reset loop spreads 2.2:1 over corners, wider than the 150 to 300 ps window. The outputs are now gated by a delayed copy of the overlap (a weak NAND into a fixed MIM load), so the flip-flop reset time drops out, and the spread is 1.55:1.
 
@@ -174,8 +180,11 @@ Operating points that would not converge cold
 Pump currents halved in the preset run
    The pump-current run fed the up-only and down-only copies of each pump from one bias output, so each mirror received half the unit current and code 0 read 37 µA instead of 75 µA. Each copy now has its own bias block.
 
+Settling run creeping at ss
+   With the pumps' charge measured at the model's locked vctrl and vcl, the ss settling run still moved 4.6 ps over its last ten cycles after 8 µs, against 2 ps. The main pump nets about 21 nA with the compensation pump nulled at ss and code 7, and the charge run resolves that residual only to a few nA, so the model's settled vcl differs from the transistors' own balance and the compensation loop creeps between them with its time constant of about 7 µs. An earlier run, with the charge measured at vctrl 0.85 V, settled at ss in 4 µs. The repair is the pump residual at ss (see above), and the row stays open until then.
+
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.
 
 Divider starts in a wrong ring state at ff
-   At ff (1.89 V, −40 °C) the whole-loop run gave an fb edge every 8 to 12 ns instead of every 40 ns from the first edge on, so the PFD pumped down and the output ended at 474 MHz. The top level holds the divider in reset with ``kick``, while the ring is stopped. The divider's reset clears only the odd flip-flops of its twisted ring and needs two prescaler edges to reach its start state, so with no clock during reset the ring keeps whatever state the operating point gave it. At tt and ss that state was a valid one, and at ff it was not, and a twisted ring does not correct itself. The fix is a reset that sets every flip-flop of the ring without a clock, or a self-correcting ring. Until then the row stays pending.
+   At ff (1.89 V, −40 °C) the whole-loop run gave an fb edge every 8 to 12 ns instead of every 40 ns from the first edge on, so the PFD pumped down and the output ended at 474 MHz. The top level holds the divider in reset with ``kick``, while the ring is stopped. The divider's reset clears only the odd flip-flops of its twisted ring and needs two prescaler edges to reach its start state, so with no clock during reset the ring keeps whatever state the operating point gave it. At tt and ss that state was a valid one, and at ff it was not, and a twisted ring does not correct itself. ``rst`` now holds the prescaler's clock nodes low and sets every flip-flop of the ring directly, with no clock, and the divider bench starts five copies from forced bad states at every corner. All three corners lock.

@@ -17,7 +17,61 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit eaecf36, with `signoff run signoff/stohold.toml` whole. Every loop, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. Nothing is drawn yet, so no figure comes from an extracted layout.
+
+| Row | Limit | tt | ss | ff | Bench | Source |
+|---|---|---|---|---|---|---|
+| lock_typical | ≥ 1  | 1 |  |  | loop | schematic |
+| lock_corners | ≥ 1  | 1 | 0 | 1 | loop | schematic |
+| static_phase_error | ≤ 100 ps | 16.8 | 22.65 | 14.63 | loop (settling run) | schematic |
+| model_agreement | ≤ 20 % | 7.583 | 15.04 | 7.502 | loop (settling run against the model) | schematic |
+| power | ≤ 40 mW | 10.27 |  |  | loop (ten cycles on transistors) | schematic |
+| comp_settling | ≤ 40 us | 23.44 | 80 | 18.12 | model | model, from schematic block runs |
+| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.465 | 1.141 | 0.8825 | model | model, from schematic block runs |
+| phase_margin | ≥ 50 deg | 55.16 | 57.26 | 55.24 | model | model, from schematic block runs |
+| comp_ratio | ≥ 20  | 39.5 | 47.07 | 25.49 | model | model, from schematic block runs |
+| cold_start | ≤ 15 (stretch) us | 8.299 | 8.299 | 8.299 | model | model, from schematic block runs |
+| logic_bench | ≤ 0  | 0 |  |  | logic | model (RTL) |
+| reset_unknowns | ≤ 0  | 0 |  |  | logic | model (RTL) |
+| cal_failure_flagged | ≥ 1  | 1 |  |  | logic | model (RTL) |
+| holdover_entry | ≤ 2 reference periods | 0.4962 |  |  | logic | model (RTL) |
+| relock | ≥ 1  | 1 |  |  | logic | model (RTL) |
+| pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd | schematic |
+| pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd | schematic |
+| pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd | schematic |
+| pfd_edge_match | ≤ 20 ps | 5 | 4.4 | 2.5 | pfd | schematic |
+| pfd_cut_clears | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
+| pfd_enable_clears | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
+| pfd_uncut_in_acquisition | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
+| pfd_model_check | ≤ 0  | 0 | 0 | 0 | pfd | schematic |
+| pfd_reset_ends | ≤ 300 (stretch) ps | 216.7 | 321.1 | 152.2 | pfd | schematic |
+| divider_count | ≤ 0  | 0 | 0 | 0 | divider | schematic |
+| divider_duty_low | ≥ 40 % | 45.72 | 45.72 | 45.7 | divider | schematic |
+| divider_duty_high | ≤ 60 % | 52.15 | 52.16 | 52.14 | divider | schematic |
+| divider_bad_start | ≤ 0  | 0 | 0 | 0 | divider | schematic |
+| divider_top_band | ≤ 0  | 0 | 0 | 0 | divider | schematic |
+
+The loop locks on transistors at tt and ff. At ss the ten transistor cycles count right and correct with the right sign, but the settling run still moves 4.6 ps over its last ten cycles after 8 µs, against 2 ps, and compensation settling misses its 40 µs there. Both trace back to the main pump's residual charge at ss with the top pump code (about 21 nA with the compensation pump nulled), and both stand in `signoff/pending` with that reason. The earlier run of commit 2ee6f83, whose charge run sat at vctrl 0.85 V, settled at ss in 4 µs with a static phase error of 14.1 ps and gave 48.9 µs of compensation settling.
+
+Rows of the specification with no bench yet (ring range and overlap, phase spacing, holdover drift, reference spur, random jitter and the controller's flow) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
+
+![Lock transient at tt](doc/plots/lock_tt.png)
+
+The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the same CI run. `make lock` makes it again.
+
+### CPU time
+
+CPU time of each bench in that run, one thread per ngspice run, summed over the bench's runs:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| `loop` | 1510 s | 1913 s | 2455 s |
+| `model` | 654 s | 660 s | 956 s |
+| `divider` | 142 s | 121 s | 307 s |
+| `pfd` | 104 s | 74 s | 55 s |
+| `logic` (no corner) | 18 s | | |
+
+That clean-clone run of `.ci/run` took 2761 s of wall time on 8 cores (46 minutes): 34 minutes for the benches, whose longest path is the ff loop bench and its ten transistor cycles (1150 s of CPU alone), and 11 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the ss lock row was not yet in `signoff/pending`, which the next commit added. That commit also runs the model, divider and PFD benches at a lower scheduling priority, so that the loop benches' transistor runs take the cores first. It has not had a full run of its own.
 
 ## Using it
 
@@ -47,7 +101,7 @@ The loop bench uses the two-run form at every corner, because the whole transist
 
 1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, fitted to three runs of the ring's own deck within 50 mV of the locked vctrl, less the reference frequency. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early, lasts 4 µs (8 µs if it has not settled), and counts as settled when the phase error moves less than 2 ps over its last ten reference cycles. The static phase error is the magnitude of its mean there.
 2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
-3. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
+3. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the same deck from the model's presets, made beside the settling run. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
 
 In the transistor run the reference and every controller output enter through kit inverters, `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the controller does after calibration. Each phase's four sampler loads are merged into one with its kit devices at m = 4, which simulates exactly as four without mismatch.
 
