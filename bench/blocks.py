@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
