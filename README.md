@@ -71,7 +71,7 @@ CPU time of each bench in that run, one thread per ngspice run, summed over the 
 | `pfd` | 104 s | 74 s | 55 s |
 | `logic` (no corner) | 18 s | | |
 
-That clean-clone run of `.ci/run` took 2761 s of wall time on 8 cores (46 minutes): 34 minutes for the benches, whose longest path is the ff loop bench and its ten transistor cycles (1150 s of CPU alone), and 11 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the ss lock row was not yet in `signoff/pending`, which the next commit added. That commit also runs the model, divider and PFD benches at a lower scheduling priority, so that the loop benches' transistor runs take the cores first. It has not had a full run of its own.
+That clean-clone run of `.ci/run` took 2761 s of wall time on 8 cores (46 minutes): 34 minutes for the benches, whose longest path is the ff loop bench and its ten transistor cycles (1150 s of CPU alone), and 11 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the ss lock row was not yet in `signoff/pending`, which commit 7f36a10 added, together with a lower scheduling priority for the model, divider and PFD benches. A clean-clone run of 7f36a10 gave the same figures, ended SIGNOFF OPEN with `.ci/run` passing, and took 2920 s of wall time (49 minutes: 33 minutes of benches, 14 minutes of faults), still over the 45 minutes that CI must stay under. Its bench CPU times were within 10 % of the table above (loop ff 2636 s, loop ss 2096 s).
 
 ## Using it
 
