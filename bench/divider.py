@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-from blocks import logic_level, logic_pwl  # noqa: E402
+from blocks import BenchError, environment, logic_level, logic_pwl  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,18 +56,6 @@ CLOCK_MHZ = {
     "ff": {"nominal": (610, 700), "top_band": (1060, 1220)},
 }
 FIRST_EDGE_CYCLES = 6
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")
-    return {name[8:].lower(): os.environ[name] for name in names}
 
 
 # Measurements
