@@ -26,8 +26,15 @@ TUNE_VOLTS = (0.5, 0.85, 1.2)
 CHARGE_STEP = 10e-12
 
 # The maximum step holds the step count, so the truncation-error test can be relaxed.
-# trtol=10 and a smaller chgtol halve the run time at the same step count.
-OPTIONS = ".option method=trap klu trtol=10 chgtol=1e-13\n"
+# trtol=10 and a smaller chgtol halve the run time at the same step count at tt. At ff and
+# -40 C the relaxed test lets steps grow until Newton needs ten iterations a point: 40 ns
+# of the whole deck took 124 s of CPU at trtol=10 and 97 s at the default 7, where tt
+# took 46 s and 57 s and ss 39 s either way, and the ring's own deck shows the same.
+TRTOL = {"ff": 7}
+
+
+def options(env):
+    return f".option method=trap klu trtol={TRTOL.get(env['corner'], 10)} chgtol=1e-13\n"
 
 
 class BenchError(RuntimeError):
@@ -67,8 +74,17 @@ def merged_loads(env):
     Without mismatch, four identical samplers on one net simulate exactly as one whose
     kit devices carry m = 4, at a fifth of the device count."""
     path = Path(env["dir"]) / "merged_loads.spice"
-    if path.exists():
-        return path
+    with _MERGED_LOCK:
+        if not path.exists():
+            _write_merged_loads(env, path)
+    return path
+
+
+_MERGED_LOCK = threading.Lock()
+
+
+def _write_merged_loads(env, path):
+    """Written once, whole, before any deck or run key reads it."""
     text = Path(env["netlist"]).read_text()
     found = re.search(r"^\.subckt sampler_load .*?^\.ends", text, re.M | re.S | re.I)
     if not found:
@@ -81,12 +97,13 @@ def merged_loads(env):
     route = re.search(r"^cw_route .*$", TOP.read_text(), re.M)
     if not route:
         raise BenchError("the top level lost its lane route estimate cw_route")
-    path.write_text("* Lane load of one phase, four samplers merged (written by the bench)\n" + body + "\n"
-                    ".subckt stohold_phase_load_merged ck vdd vss\n"
-                    "xs ck vdd vss sampler_load_x4\n"
-                    f"{route.group(0)}\n"
-                    ".ends stohold_phase_load_merged\n")
-    return path
+    partial = path.with_suffix(".partial")
+    partial.write_text("* Lane load of one phase, four samplers merged (written by the bench)\n" + body + "\n"
+                       ".subckt stohold_phase_load_merged ck vdd vss\n"
+                       "xs ck vdd vss sampler_load_x4\n"
+                       f"{route.group(0)}\n"
+                       ".ends stohold_phase_load_merged\n")
+    partial.rename(path)
 
 
 def subckt_ports(env, name):
@@ -122,8 +139,10 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def run_ngspice(env, name, deck, timeout=3600):
-    """One ngspice run in the bench's folder; returns its output and CPU seconds."""
+def run_ngspice(env, name, deck, timeout=3600, allowed=None):
+    """One ngspice run in the bench's folder; returns its output and CPU seconds.
+
+    allowed names the measures that may fail, such as a judge of a run still settling."""
     folder = Path(env["dir"])
     path = folder / f"{name}.spice"
     path.write_text(deck)
@@ -143,7 +162,8 @@ def run_ngspice(env, name, deck, timeout=3600):
     bad = [line for line in text.splitlines()
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                         r"interrupted due to error|Unable to open|[Ff]ailed", line)
-           and not re.match(r"\s*Warning: (Dynamic|True) gmin stepping failed", line)]
+           and not re.match(r"\s*Warning: (Dynamic|True) gmin stepping failed", line)
+           and not (allowed and re.search(rf"\b{allowed}\w*\b", line))]
     if process.returncode != 0 or bad:
         reason = "killed after its time-out" if process.returncode < 0 else (bad[:2] or process.returncode)
         raise BenchError(f"ngspice run {name} failed: {reason}; see {log}")
@@ -195,7 +215,7 @@ def bias_block():
             "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
 
 
-def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune"):
+def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=1 / 1.2e9 / 50):
     """Output frequency of each band at each vctrl, ring started by kick, on the oscillator's own deck.
 
     Returns {band: (volts, hz)} and the CPU seconds."""
@@ -206,11 +226,11 @@ def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune"):
         lines = [preamble(env, f"Stohold ring tuning, band {band}"), bias_block(), static_levels(),
                  oscillator(band_nodes=band_nodes),
                  logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
-                 f"vvctrl vctrl 0 {volts[0]}\n", OPTIONS]
+                 f"vvctrl vctrl 0 {volts[0]}\n", options(env)]
         control = [".control", "set num_threads=1", "save v(ck0)"]
         for index, level in enumerate(volts):
             control += [f"alter vvctrl dc = {level}",
-                        f"tran 10p {stop:.4e} 0 {1 / 1.2e9 / 50:.3e}",
+                        f"tran 10p {stop:.4e} 0 {max_step:.3e}",
                         f"wrdata {tag}_b{band}_{index}.txt v(ck0)", "destroy all"]
         control += [".endc", ".end"]
         jobs.append((f"{tag}_b{band}", "".join(lines) + "\n".join(control) + "\n"))
@@ -280,8 +300,9 @@ def dc_presets(env, vctrl, hold=300e-9):
     """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
 
     The codes are stepped in one transient, each held for hold and read over its last
-    third, and the OTA's vcl is ramped slowly in the same run, because an operating point
-    from scratch at every code or sweep point needs gmin stepping at the cold corner."""
+    third, and the OTA's vcl is ramped up and back down in the same run, because an
+    operating point from scratch at every code or sweep point needs gmin stepping at the
+    cold corner."""
     vdd = float(env["vdd"])
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
     codes = ("c2", "c1", "c0")
@@ -293,8 +314,9 @@ def dc_presets(env, vctrl, hold=300e-9):
             level = vdd * ((code >> bit) & 1)
             points += [f"{code * hold + (1e-9 if code else 0):.4e} {level}", f"{(code + 1) * hold:.4e} {level}"]
         deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
+    span = len(CODES) * hold
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
-                f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {len(CODES) * hold:.4e} 1.35)\n")
+                f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {span / 2:.4e} 1.35 {span:.4e} 0.5)\n")
     deck.append(leakage("lctl") + f"vlctl lctl 0 {vctrl}\n")
     control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(CODES) * hold:.4e} 0 5n"]
     for code in CODES:
@@ -320,11 +342,31 @@ def dc_presets(env, vctrl, hold=300e-9):
     icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
     if min(icp) <= 0 or min(icomp) <= 0:
         raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
-    _, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
-    keep = sweep > 0.505
-    sweep, current = sweep[keep], current[keep]
+    time, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
+    sweep, current = ota_both_ways(time, sweep, current, span / 2)
     return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
             "main_dn": main_dn, "ota_vcl": sweep, "ota_amps": current}, seconds
+
+
+def ota_both_ways(time, sweep, current, turn, low=0.51, high=1.34, points=167):
+    """The OTA's current against vcl from a ramp up and back down, the two branches averaged.
+
+    The OTA lags a ramp, which on one branch alone reads its current about 17 nA low at
+    tt (vcl 2 mV high); the lag has opposite signs on the two branches and cancels."""
+    time, sweep, current = (np.asarray(values, float) for values in (time, sweep, current))
+    rising, falling = time <= turn, time >= turn
+    if rising.sum() < 10 or falling.sum() < 10:
+        raise BenchError("the OTA sweep lacks one of its two branches")
+    grid = np.linspace(low, high, points)
+    branches = []
+    for part in (rising, falling):
+        volts, amps = sweep[part], current[part]
+        order = np.argsort(volts)
+        volts, amps = volts[order], amps[order]
+        if volts[0] > low or volts[-1] < high:
+            raise BenchError(f"an OTA branch covers {volts[0]:.3f} to {volts[-1]:.3f} V, not {low} to {high} V")
+        branches.append(np.interp(grid, volts, amps))
+    return grid, (branches[0] + branches[1]) / 2
 
 
 def leakage(node="vctrl"):
@@ -359,45 +401,56 @@ def pump_charge(env, code, vctrl, vcl, skew=200e-12):
 
     Copy a has ref and fb edges together, copy b has fb late by skew, so their difference
     gives each pump's charge per second of phase error. A third PFD sees no fb at all, with
-    the pulse limit on, so its up pulse is the limit's cut."""
-    deck = [preamble(env, "Stohold pump charge through the PFD"), static_levels()]
+    the pulse limit on, so its up pulse is the limit's cut. The three are independent
+    circuits and run side by side, each in one thread."""
     code_nodes = ["logic_high" if bit else "logic_low" for bit in bits(code, 3)]
     high = PERIOD / 2 - 100e-12
-    for copy, delay in (("a", 0.0), ("b", skew)):
-        deck.append(f"iiref_{copy} vddb iref_{copy} {IREF}\n"
-                    f"xbias_{copy} iref_{copy} vcm_{copy} ibias_cp_{copy} ibias_cc_{copy} ibias_amp_{copy} "
-                    f"ibias_ota_{copy} ibias_tail_{copy} vdd 0 bias\n")
-        deck.append(f"vrs_{copy} rs_{copy} 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
-                    f"xri_{copy} rs_{copy} 0 0 vddb vddb ref_{copy} sky130_fd_sc_hd__inv_2\n")
-        deck.append(f"vfs_{copy} fs_{copy} 0 pulse({{vdd}} 0 {10e-9 + delay:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n"
-                    f"xfi_{copy} fs_{copy} 0 0 vddb vddb fb_{copy} sky130_fd_sc_hd__inv_2\n")
-        deck.append(f"xpfd_{copy} ref_{copy} fb_{copy} logic_high logic_high up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n")
-        deck.append(f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} {' '.join(code_nodes)} ibias_cp_{copy} vctrl_{copy} vdd 0 cp_main\n")
-        deck.append(comp_instance(env, f"xcpc_{copy}", f"up_{copy} upb_{copy} dn_{copy} dnb_{copy}", "logic_high",
-                                  code_nodes, f"vcl_{copy}", f"_{copy}") + "\n")
-        deck.append(f"vvctrl_{copy} vctrl_{copy} 0 {vctrl}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n")
-    # a lone PFD with no fb and the limit on, whose up pulse is the limit's cut
-    deck.append(f"xri_c rs_a 0 0 vddb vddb ref_c sky130_fd_sc_hd__inv_2\n"
-                f"xfi_c logic_high 0 0 vddb vddb fb_c sky130_fd_sc_hd__inv_2\n"
-                f"xpfd_c ref_c fb_c logic_high logic_high up_c upb_c dn_c dnb_c vdd 0 pfd\n")
     start, stop = 10e-9 + 0.75 * PERIOD, 10e-9 + 1.75 * PERIOD
     vdd = float(env["vdd"])
-    control = [OPTIONS, ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
-    for copy in "ab":
+    edge = 10e-9 + PERIOD
+    jobs = []
+    for copy, delay in (("a", 0.0), ("b", skew)):
+        deck = [preamble(env, f"Stohold pump charge through the PFD, copy {copy}"), static_levels(),
+                f"iiref_{copy} vddb iref_{copy} {IREF}\n"
+                f"xbias_{copy} iref_{copy} vcm_{copy} ibias_cp_{copy} ibias_cc_{copy} ibias_amp_{copy} "
+                f"ibias_ota_{copy} ibias_tail_{copy} vdd 0 bias\n",
+                f"vrs_{copy} rs_{copy} 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
+                f"xri_{copy} rs_{copy} 0 0 vddb vddb ref_{copy} sky130_fd_sc_hd__inv_2\n",
+                f"vfs_{copy} fs_{copy} 0 pulse({{vdd}} 0 {10e-9 + delay:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n"
+                f"xfi_{copy} fs_{copy} 0 0 vddb vddb fb_{copy} sky130_fd_sc_hd__inv_2\n",
+                f"xpfd_{copy} ref_{copy} fb_{copy} logic_high logic_high up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n",
+                f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} {' '.join(code_nodes)} ibias_cp_{copy} vctrl_{copy} vdd 0 cp_main\n",
+                comp_instance(env, f"xcpc_{copy}", f"up_{copy} upb_{copy} dn_{copy} dnb_{copy}", "logic_high",
+                              code_nodes, f"vcl_{copy}", f"_{copy}") + "\n",
+                f"vvctrl_{copy} vctrl_{copy} 0 {vctrl}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n"]
+        control = [options(env), ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
         for node in ("vctrl", "vcl"):
             control.append(f"meas tran q_{node}_{copy} integ i(v{node}_{copy}) from={start:.4e} to={stop:.4e}")
-    # overlap of up and dn with the edges together, and the cut of a lone up pulse
-    edge = 10e-9 + PERIOD
-    control += [f"meas tran reset_on when v(dn_a)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
-                f"meas tran reset_off when v(up_a)={vdd / 2} fall=1 from={edge - 1e-9:.4e}",
-                f"meas tran cut_on when v(up_c)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
-                f"meas tran cut_off when v(up_c)={vdd / 2} fall=1 from={edge - 1e-9:.4e}"]
-    control += [".endc", ".end"]
-    text, seconds = run_ngspice(env, f"charge_{code}", "".join(deck) + "\n".join(control) + "\n")
-    found = {name: float(value) for name, value in re.findall(r"^(q_\w+|reset_\w+|cut_\w+)\s*=\s*(\S+)", text, re.M)}
+        if copy == "a":
+            # overlap of up and dn with the edges together
+            control += [f"meas tran reset_on when v(dn_a)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
+                        f"meas tran reset_off when v(up_a)={vdd / 2} fall=1 from={edge - 1e-9:.4e}"]
+        control += [".endc", ".end"]
+        jobs.append((f"charge_{code}_{copy}", "".join(deck) + "\n".join(control) + "\n"))
+
+    # a lone PFD with no fb and the limit on, whose up pulse is the limit's cut
+    deck = [preamble(env, "Stohold pulse-limit cut of a lone PFD"), static_levels(),
+            f"vrs_c rs_c 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
+            "xri_c rs_c 0 0 vddb vddb ref_c sky130_fd_sc_hd__inv_2\n"
+            "xfi_c logic_high 0 0 vddb vddb fb_c sky130_fd_sc_hd__inv_2\n"
+            "xpfd_c ref_c fb_c logic_high logic_high up_c upb_c dn_c dnb_c vdd 0 pfd\n",
+            options(env), ".control\nset num_threads=1\n",
+            f"tran 2p {edge + 8e-9:.4e} 0 {CHARGE_STEP:.3e}\n",
+            f"meas tran cut_on when v(up_c)={vdd / 2} rise=1 from={edge - 1e-9:.4e}\n",
+            f"meas tran cut_off when v(up_c)={vdd / 2} fall=1 from={edge - 1e-9:.4e}\n",
+            ".endc\n.end\n"]
+    jobs.append((f"charge_{code}_cut", "".join(deck)))
+    texts, seconds = run_many(env, jobs)
+    found = {name: float(value) for text in texts
+             for name, value in re.findall(r"^(q_\w+|reset_\w+|cut_\w+)\s*=\s*(\S+)", text, re.M)}
     names = [f"q_{node}_{copy}" for node in ("vctrl", "vcl") for copy in "ab"] + ["reset_on", "reset_off", "cut_on", "cut_off"]
     if sorted(found) != sorted(names):
-        raise BenchError(f"the charge run did not measure {sorted(set(names) - set(found))}; see charge_{code}.log")
+        raise BenchError(f"the charge runs did not measure {sorted(set(names) - set(found))}; see charge_{code}_a.log")
     # Current into a held node reads positive through its source, so the integral is the charge delivered.
     main = (found["q_vctrl_a"], (found["q_vctrl_b"] - found["q_vctrl_a"]) / skew)
     comp = (found["q_vcl_a"], (found["q_vcl_b"] - found["q_vcl_a"]) / skew)
@@ -488,7 +541,7 @@ def divider_delay(env, frequency=625e6, ratio=25):
             "xload ck0 vdd 0 stohold_phase_load_merged\n",
             f"xdiv ck0 {' '.join(n_nodes)} rst fb vdd 0 divider\n",
             logic_pwl("rst", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
-            OPTIONS,
+            options(env),
             ".control\nset num_threads=1\nsave v(ck0) v(fb)\n",
             f"tran 10p {stop:.4e} 0 {period / 50:.3e}\nwrdata divider.txt v(ck0) v(fb)\n.endc\n.end\n"]
     _, seconds = run_ngspice(env, "divider_delay", "".join(deck))

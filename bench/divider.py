@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-from blocks import BenchError, environment, logic_level, logic_pwl  # noqa: E402
+from blocks import BenchError, environment, logic_level, logic_pwl, options  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +22,6 @@ IREF = 20e-6
 KICK_OFF = 2e-9
 TIMEOUT_S = 900
 STEPS_PER_CYCLE = 50
-OPTIONS = ".option method=trap klu trtol=10 chgtol=1e-13\n"
 
 # Every copy starts from a forced bad state of its flip-flops (p1 to p7, and in some the
 # prescaler), and a run lasts `cycles` clock cycles after rst falls. N = 22 gives the
@@ -187,7 +186,7 @@ def deck(env, run, vdd):
         text += initial_state(index, copy["state"], vdd)
     record = [f"v({clock})" for clock in clocks(run)] + [f"v(fb{index})" for index in range(len(copies))]
     stop, step = window(env, run)
-    text += OPTIONS
+    text += options(env)
     text += "\n".join([".control", "set num_threads=1", "save " + " ".join(record),
                        f"tran 10p {stop:.4e} 0 {step:.4e}",
                        f"wrdata {run}.txt " + " ".join(record), ".endc", ".end", ""])

@@ -25,14 +25,29 @@ COLD_STOP_US = 80.0
 SETTLE_CYCLES = 10
 SETTLE_MOVE = 2e-12
 FIT_GRID = np.round(np.arange(0.40, 1.3001, 0.05), 3)
-# The compensation loop's slow tail must have died away; a run that has not settled is
-# repeated once at the second length.
-SETTLE_TIMES = (4e-6, 8e-6)
+# The settling run pauses after the 3 us that the model is compared over, and then every
+# ten reference cycles, judges the phase error as settled() does, and goes on until it has
+# settled or reached the limit.
+SETTLE_FIRST = 3e-6
+SETTLE_EVERY = 10 * PERIOD
+SETTLE_LIMIT = 8e-6
+# ngspice's meas and the bench's edge finder differ by a few tenths of a picosecond, so the
+# run goes on until the error has moved less than three quarters of the bench's limit.
+JUDGE_MOVE = 0.75 * SETTLE_MOVE
 TRANSISTOR_CYCLES = 10
 COMB_SPAN = 0.7e-9
 COMB_SPACING = 25e-12
 FULL_TIME = 6e-6
 PFD_ON = 12e-9
+# The model's band tables read each frequency over 10 to 20 ns into the run, 0.1 to 0.2 %
+# below its value over 12.5 to 25 ns. The settling run's oscillator follows its own fit.
+TABLE_STOP = 20e-9
+# The whole deck's maximum step, a fiftieth of an output cycle. The ring's simulated
+# frequency moves by about 0.1 % with the step and trtol, so the local fit that the
+# settling run's oscillator follows uses the whole deck's step and options, and reads the
+# frequency over 20 to 40 ns, where the ring's start-up has died away to 0.01 %.
+WHOLE_STEP = 1 / (RATIO * FREF) / 50
+LOCAL_STOP = 40e-9
 
 
 def load_module(name, path):
@@ -55,7 +70,7 @@ def characterise(env):
     The ring's bands run side by side with the pump and OTA run and the filter and
     divider runs, each ngspice run in one thread."""
     with ThreadPoolExecutor(max_workers=3) as pool:
-        ring = pool.submit(blocks.ring_tuning, env)
+        ring = pool.submit(blocks.ring_tuning, env, stop=TABLE_STOP)
         chain = pool.submit(blocks.dc_presets, env, 0.85)
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
@@ -134,9 +149,11 @@ def cold_starts(env, include, ratios=RATIOS):
     """The controller's cold start through the model at each ratio."""
     result = {}
     leak = json.loads((include / "params.json").read_text())["leak"]
-    for ratio in ratios:
-        folder = Path(env["dir"]) / f"model_cold_n{ratio}"
-        figures = model_sim.run(folder, include, "cold", ratio, stop_us=COLD_STOP_US)
+    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
+        runs = [pool.submit(model_sim.run, Path(env["dir"]) / f"model_cold_n{ratio}", include, "cold", ratio,
+                            stop_us=COLD_STOP_US) for ratio in ratios]
+    for ratio, run in zip(ratios, runs):
+        figures = run.result()
         if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
             raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion")
         # A run whose OTA never stays within 2 % of the leakage is given the run's length.
@@ -157,7 +174,9 @@ def window_margin(value, low, high):
     return min(np.log(value / low), np.log(high / value))
 
 
-def model_stage(env):
+def model_stage(env, after_first=None):
+    """The model's parameters and runs. after_first, if given, starts beside the charge run
+    with the first cold start's figures at N = 25, and its future is returned."""
     chars, seconds = characterise(env)
     dc = chars["dc"]
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
@@ -167,7 +186,10 @@ def model_stage(env):
     # the code that N = 25 leads to, then the model with that code's charge
     first = cold_starts(env, write_params(env, parameter_set(env, chars), "params_first"), ratios=[RATIO])
     code = int(first[RATIO]["icp"])
+    pool = ThreadPoolExecutor(max_workers=1)
+    early = pool.submit(after_first, first[RATIO]) if after_first else None
     seconds += pump_charges(env, chars["charge"], [code], first[RATIO]["vctrl_v"], first[RATIO]["vcl_v"])
+    pool.shutdown(wait=False)
     params = parameter_set(env, chars, code)
     include = write_params(env, params, "params")
     colds = cold_starts(env, include)
@@ -197,7 +219,7 @@ def model_stage(env):
         "icp_code_n25": code,
         "band_n25": int(colds[RATIO]["band"]),
     }
-    return chars, params, include, colds, worst | report, seconds
+    return chars, params, include, colds, worst | report, seconds, early
 
 
 # Settling run: transistor core, behavioural oscillator and divider
@@ -236,19 +258,70 @@ def edge_comb(span=COMB_SPAN, spacing=COMB_SPACING):
     return f"vcomb comb 0 pwl(0 0 {corners} {PERIOD:.5e} 0) r=0\nrcomb comb 0 1meg\n"
 
 
-def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
+def start_phase(fit, vctrl, step):
+    """Oscillator phase that puts the first fb edge exactly step ahead of the first reference
+    edge, although the preset vctrl leaves the oscillator a little off frequency."""
+    drift = np.polyval(fit, vctrl) / RATIO / FREF - 1
+    return step * FREF - drift * (0.5 - step * FREF)
+
+
+def settle_judge(vdd):
+    """Control lines that run the settling transient with pauses, pair the last reference
+    edges with their fb edges at each pause, and stop once the error has stopped moving.
+
+    Pausing and resuming keeps the whole state, where a second run from preset voltages
+    kicked the phase error by 15 ps. Each error is one trig-targ measure, because a measured
+    time is kept to seven digits, which is a picosecond at 3 us. The bench judges the
+    finished record again itself, and its verdict is the one reported."""
+    count = SETTLE_CYCLES + 1
+    return f"""let half = {vdd / 2}
+let period = {PERIOD:.6e}
+let next = {SETTLE_FIRST:.6e}
+let done = 0
+stop when time > {SETTLE_FIRST:.6e}
+tran 100p {SETTLE_LIMIT:.6e} 0 {PERIOD / 50:.4e}
+while done = 0
+  let errs = vector({count}) * 0
+  let last = floor(next / period + 0.01) - 1
+  let i = 0
+  while i < {count}
+    let from_ref = (last - {count - 1} + i + 0.5) * period - 5e-9
+    let from_fb = (last - {count - 1} + i) * period
+    meas tran judge_error trig v(ref) val=$&half rise=1 td=$&from_ref targ v(fb) val=$&half rise=1 td=$&from_fb
+    let errs[i] = judge_error
+    let i = i + 1
+  end
+  let moved = maximum(errs) - minimum(errs)
+  echo judge at $&next s: moved $&moved s
+  if moved < {JUDGE_MOVE:.3e}
+    let done = 1
+  else
+    if next > {SETTLE_LIMIT - PERIOD / 2:.6e}
+      let done = 1
+    else
+      let next = next + {SETTLE_EVERY:.6e}
+      if next > {SETTLE_LIMIT:.6e}
+        let next = {SETTLE_LIMIT:.6e}
+      end
+      delete all
+      stop when time > $&next
+      resume
+    end
+  end
+end
+"""
+
+
+def settling_deck(env, fit, band, code, vctrl, vcl):
     """Transistor core with a behavioural oscillator and divider fitted at this corner.
 
     The node phase holds the fb clock's phase against the reference's, in reference
     cycles, so it stays small and keeps its accuracy over a long run. Both clocks' rising
-    edges fall at (k + 1/2) reference periods, fb early by step."""
+    edges fall at (k + 1/2) reference periods, fb early by the phase step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
     pins = static_pins(band, code)
-
-    # start phase that puts the first fb edge exactly step ahead of the first reference
-    # edge, although the preset vctrl leaves the oscillator a little off frequency
-    drift = np.polyval(fit, vctrl) / RATIO / FREF - 1
-    phase = step * FREF - drift * (0.5 - step * FREF)
+    phase = start_phase(fit, vctrl, STEP)
+    ends = " ".join(f"v({node})[length(v(vctrl))-1]" for node in ("vctrl", "vcl", "xcore.xlpf.vz"))
     return "".join([
         blocks.preamble(env, "Stohold settling run: transistor core, behavioural oscillator and divider"),
         blocks.static_levels(), core_instance(pins), blocks.leakage(),
@@ -261,9 +334,9 @@ def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={phase:.8e}\n",
         ".option method=trap klu\n",
         ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",
-        f"tran 100p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
+        settle_judge(float(env["vdd"])),
         "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vcl)\n",
-        "print v(vctrl)[length(v(vctrl))-1] v(vcl)[length(v(vcl))-1] v(xcore.xlpf.vz)[length(v(vcl))-1]\n",
+        f"print {ends}\n",
         ".endc\n.end\n",
     ])
 
@@ -271,15 +344,20 @@ def settling_deck(env, fit, band, code, vctrl, vcl, step, stop):
 def local_fit(env, band, vctrl):
     """The chosen band's tuning near the locked vctrl, for the behavioural oscillator."""
     volts = (vctrl - LOCAL_SPAN, vctrl, vctrl + LOCAL_SPAN)
-    tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, tag="local")
+    tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, stop=LOCAL_STOP, tag="local",
+                                         max_step=WHOLE_STEP)
     fit = np.polyfit(*tuning[band], 2)
     print(f"band {band} near {vctrl:.3f} V: " + ", ".join(f"{value / 1e6:.2f}" for value in tuning[band][1])
           + f" MHz, gain {np.polyval(np.polyder(fit), vctrl) / 1e6:.1f} MHz/V", flush=True)
     return fit, seconds
 
 
-def settling_run(env, fit, band, code, vctrl, vcl, stop):
-    text, seconds = run_ngspice(env, "settle", settling_deck(env, fit, band, code, vctrl, vcl, STEP, stop), timeout=7200)
+def settling_run(env, fit, band, code, vctrl, vcl):
+    text, seconds = run_ngspice(env, "settle", settling_deck(env, fit, band, code, vctrl, vcl), timeout=7200,
+                                allowed="judge_")
+    for line in text.splitlines():
+        if line.startswith("judge at"):
+            print(f"settling run, {line}", flush=True)
     vdd = float(env["vdd"])
     time, (ref, fb, vctrl_wave, vcl_wave) = blocks.read_table(Path(env["dir"]) / "settle.txt", 4)
     ref_edges = measure.crossings(time, ref, vdd / 2)
@@ -287,8 +365,8 @@ def settling_run(env, fit, band, code, vctrl, vcl, stop):
     times, errors = measure.phase_errors(ref_edges, fb_edges, PERIOD)
     np.savetxt(Path(env["dir"]) / "settle_error.txt", np.column_stack([times, errors]), header="time_s error_s")
     final = {"vctrl": float(vctrl_wave[-1]), "vcl": float(vcl_wave[-1]),
-             "vz": blocks.printed(text, "v(xcore.xlpf.vz)[length(v(vcl))-1]")[0]}
-    return times, errors, ref_edges, final, seconds
+             "vz": blocks.printed(text, "v(xcore.xlpf.vz)[length(v(vctrl))-1]")[0]}
+    return times, errors, ref_edges, final, settled(errors, ref_edges, times), seconds
 
 
 def settled(errors, ref_edges, times):
@@ -336,10 +414,10 @@ def transistor_deck(env, band, code, final, first_ref, stop, record, table):
         blocks.logic_pwl("kick", [(0, 1), (blocks.KICK_OFF, 1), (blocks.KICK_OFF + 100e-12, 0)]),
         blocks.logic_pwl("pfd_en", [(0, 0), (PFD_ON, 0), (PFD_ON + 100e-12, 1)]),
         f".ic v(vctrl)={final['vctrl']:.5f} v(xdut.xcore.xlpf.vz)={final['vz']:.5f} v(vcl)={final['vcl']:.5f}\n",
-        blocks.OPTIONS,
+        blocks.options(env),
         ".control\nset num_threads=1\n",
         f"save {record}\n",
-        f"tran 10p {stop:.4e} 0 {1 / (RATIO * FREF) / 50:.3e}\n",
+        f"tran 10p {stop:.4e} 0 {WHOLE_STEP:.3e}\n",
         f"wrdata {table} {record}\n",
         ".endc\n.end\n",
     ])
@@ -408,21 +486,47 @@ def full_stage(env, colds):
     }, seconds
 
 
-def loop_stage(env, chars, include, colds):
+def fit_lock(fit, near):
+    """vctrl at which a fitted tuning curve gives N fref, the root nearest to near."""
+    roots = np.roots(np.polysub(fit, [RATIO * FREF]))
+    found = [root.real for root in roots if abs(root.imag) < 1e-9 and abs(root.real - near) < 2 * LOCAL_SPAN]
+    if not found:
+        raise BenchError(f"the local fit does not reach {RATIO * FREF / 1e6:.0f} MHz near {near:.3f} V")
+    return float(min(found, key=lambda root: abs(root - near)))
+
+
+def early_fit(env, first):
+    """The local fit at the band and vctrl of the first cold start, made beside the charge run."""
+    band = int(first["band"])
+    fit, seconds = local_fit(env, band, first["vctrl_v"])
+    return band, first["vctrl_v"], fit, seconds
+
+
+def loop_stage(env, chars, include, colds, early_local):
     band, code = int(colds[RATIO]["band"]), int(colds[RATIO]["icp"])
     vctrl, vcl = colds[RATIO]["vctrl_v"], colds[RATIO]["vcl_v"]
     seconds = 0.0
 
-    fit, spent = local_fit(env, band, vctrl)
+    # The fit made beside the charge run serves if the pumps' charge left the band alone
+    # and moved the locked vctrl by well under the fit's span.
+    fit_band, fit_vctrl, fit, spent = early_local.result()
     seconds += spent
+    if fit_band != band or abs(fit_vctrl - vctrl) > LOCAL_SPAN / 5:
+        print(f"the charge moved the lock to band {band} at {vctrl:.3f} V; fitting again", flush=True)
+        fit, spent = local_fit(env, band, vctrl)
+        seconds += spent
+
+    # Start where the fitted ring gives N fref, so the step is the run's only disturbance.
+    # The model's band tables, read on the ring deck's finer step and earlier, put it a
+    # few millivolts off.
+    model_vctrl, vctrl = vctrl, fit_lock(fit, vctrl)
+    print(f"the local fit gives {RATIO} x fref at vctrl {vctrl:.4f} V, the model's tables at {model_vctrl:.4f} V",
+          flush=True)
     with ThreadPoolExecutor(max_workers=1) as pool:
         early = pool.submit(first_fb_edge, env, band, code, {"vctrl": vctrl, "vz": vctrl, "vcl": vcl})
-        for stop in SETTLE_TIMES:
-            times, errors, ref_edges, final, spent = settling_run(env, fit, band, code, vctrl, vcl, stop)
-            seconds += spent
-            locked, moved, mean_error = settled(errors, ref_edges, times)
-            if locked:
-                break
+        times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
+            env, fit, band, code, vctrl, vcl)
+        seconds += spent
         first, spent = early.result()
         seconds += spent
     print(f"settling run: {times.size} cycles, error {errors[0] * 1e12:+.1f} ps first, {mean_error * 1e12:+.2f} ps last, "
@@ -470,8 +574,9 @@ def main():
     # full sign-off; the model bench's runs fill what is left.
     if sys.argv[1] == "model":
         os.nice(10)
-    chars, params, include, colds, figures, seconds = model_stage(env)
-    stage = {"loop": lambda: loop_stage(env, chars, include, colds), "full": lambda: full_stage(env, colds)}
+    after_first = (lambda first: early_fit(env, first)) if sys.argv[1] == "loop" else None
+    chars, params, include, colds, figures, seconds, early = model_stage(env, after_first)
+    stage = {"loop": lambda: loop_stage(env, chars, include, colds, early), "full": lambda: full_stage(env, colds)}
     if sys.argv[1] in stage:
         more, spent = stage[sys.argv[1]]()
         figures |= more

@@ -181,7 +181,19 @@ Pump currents halved in the preset run
    The pump-current run fed the up-only and down-only copies of each pump from one bias output, so each mirror received half the unit current and code 0 read 37 µA instead of 75 µA. Each copy now has its own bias block.
 
 Settling run creeping at ss
-   With the pumps' charge measured at the model's locked vctrl and vcl, the ss settling run still moved 4.6 ps over its last ten cycles after 8 µs, against 2 ps. The main pump nets about 21 nA with the compensation pump nulled at ss and code 7, and the charge run resolves that residual only to a few nA, so the model's settled vcl differs from the transistors' own balance and the compensation loop creeps between them with its time constant of about 7 µs. An earlier run, with the charge measured at vctrl 0.85 V, settled at ss in 4 µs. The repair is the pump residual at ss (see above), and the row stays open until then.
+   The ss settling run still moved 4.6 ps over its last ten cycles after 8 µs, against 2 ps. The 0.5 ns phase step that the run starts from also drives the compensation pump, which moves vcl 4 to 9 mV away from its settled value within the first 0.5 µs at every corner. vcl then returns at the compensation loop's own rate, which is slowest at ss, where the model's OTA takes longer than its 80 µs run to come within 2 % of the leakage. At tt and ff the phase error moves less for the same vcl error and the run settles in 3 to 4 µs. The ss row stays open.
+
+Settling run restarted from preset voltages
+   To stop the settling run as soon as it had settled, it was first split into 1 µs pieces, each started from the last one's vctrl, vz, vcl and oscillator phase. Every restart kicked the phase error by about 15 ps and moved its settled value by 8 ps at ff, because the pumps' and OTA's inner nodes restarted from their operating point. The run is now one transient that pauses every ten reference cycles after 3 µs, judges the last eleven edges in ngspice, and resumes.
+
+Whole loop slow at ff
+   The ten transistor cycles took 1065 s of CPU at ff, against 414 s at tt, with about the same number of steps. The ring's latches at −40 °C needed ten Newton iterations a step, twice as many as at tt, because trtol = 10 let the steps grow until Newton struggled. 40 ns of the whole deck took 124 s at trtol = 10 and 97 s at the default of 7, while tt went the other way (46 s and 57 s) and ss was unchanged (39 s), so the benches use trtol = 7 at ff. Device bypass cut the ring's own deck by a third as well, but it moved the ring from 626 to 581 MHz and is not used.
+
+Oscillator fit off the whole deck's ring
+   With trtol = 7 at ff, the ten transistor cycles drifted away from lock for five cycles before turning back, and the correction read as wrong. The ring's simulated frequency moves by about 0.1 % with the maximum step and trtol, and the local fit for the settling run's oscillator used the ring deck's 17 ps step while the whole deck uses 32 ps, so at the settled vctrl the transistor ring ran 0.6 MHz faster than the fit. The local fit now uses the whole deck's step and options, and reads 20 to 40 ns after the kick, where the ring's start-up has died away to 0.01 %.
+
+Sign-off run over its time
+   Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, and the settling run stops as soon as it has settled.
 
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.

@@ -164,3 +164,27 @@ def test_merged_load_needs_a_sampler(tmp_path):
     netlist.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(blocks.BenchError):
         blocks.merged_loads({"netlist": str(netlist), "dir": str(tmp_path)})
+
+
+
+# OTA sweep up and back down
+def ota_ramp(lag, turn=1.2e-6, gm=8e-6):
+    time = np.linspace(0, 2 * turn, 4801)
+    ramp = lambda t: np.where(t <= turn, 0.5 + 0.85 * t / turn, 1.35 - 0.85 * (t - turn) / turn)  # noqa: E731
+    return time, ramp(time), gm * (ramp(np.clip(time - lag, 0, None)) - 0.85)
+
+
+def test_ota_lag_cancels_over_both_branches():
+    time, sweep, current = ota_ramp(3e-9)
+    grid, amps = blocks.ota_both_ways(time, sweep, current, 1.2e-6)
+    assert np.max(np.abs(amps - 8e-6 * (grid - 0.85))) < 0.2e-9
+    # one branch alone reads the lag: 8 uS x 0.71 V/us x 3 ns = 17 nA
+    rising = time <= 1.2e-6
+    assert np.interp(0.9, sweep[rising], current[rising]) - 8e-6 * 0.05 == pytest.approx(-17e-9, rel=0.05)
+
+
+def test_ota_sweep_without_its_down_branch_fails():
+    time, sweep, current = ota_ramp(3e-9)
+    half = time <= 1.2e-6
+    with pytest.raises(blocks.BenchError):
+        blocks.ota_both_ways(time[half], sweep[half], current[half], 1.2e-6)

@@ -1,5 +1,7 @@
 """Figures of the model and loop bench against inputs with known answers"""
 
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -81,3 +83,61 @@ def test_tuning_table_follows_a_cubic():
     table = loop.tuning_table(volts, 600e6 + 300e6 * (volts - 0.85) + 50e6 * (volts - 0.85) ** 3)
     level = table["volts"].index(0.9)
     assert table["hz"][level] == pytest.approx(600e6 + 15e6 + 50e6 * 0.05 ** 3, rel=1e-9)
+
+
+# ngspice's own judge of the settling run
+def judged_run(tmp_path, fb_period):
+    """Ideal clocks through the settling run's pauses; returns the judged times and the run's end."""
+    deck = "\n".join([
+        "settling judge",
+        f"vref ref 0 pulse(0 1 {loop.PERIOD / 2 - 0.5e-9:.6e} 1n 1n {loop.PERIOD / 2:.6e} {loop.PERIOD:.6e})",
+        f"vfb fb 0 pulse(0 1 {loop.PERIOD / 2 - 0.5e-9 + 20e-12:.6e} 1n 1n {fb_period / 2:.6e} {fb_period:.6e})",
+        ".control", "set num_threads=1",
+        loop.settle_judge(1.0).replace(f"0 {loop.PERIOD / 50:.4e}", "0 1n"),
+        "print time[length(time)-1]", ".endc", ".end", ""])
+    (tmp_path / "judge.spice").write_text(deck)
+    text = subprocess.run(["ngspice", "-b", "judge.spice"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=120).stdout
+    judged = [float(line.split()[2]) for line in text.splitlines() if line.startswith("judge at")]
+    assert judged, text[-2000:]
+    return judged, float(text.split("time[length(time)-1] = ")[1].split()[0])
+
+
+def test_judge_stops_at_the_first_pause_of_a_steady_error(tmp_path):
+    judged, end = judged_run(tmp_path, loop.PERIOD)
+    assert judged == pytest.approx([loop.SETTLE_FIRST])
+    assert loop.SETTLE_FIRST <= end < loop.SETTLE_FIRST + 5e-9
+
+
+def test_judge_resolves_a_fraction_of_a_picosecond(tmp_path):
+    # 1.2 ps over ten cycles stops at once, 2 ps does not
+    judged, _ = judged_run(tmp_path, loop.PERIOD + 0.12e-12)
+    assert judged == pytest.approx([loop.SETTLE_FIRST])
+    judged, _ = judged_run(tmp_path, loop.PERIOD + 0.2e-12)
+    assert len(judged) > 1
+
+
+def test_judge_runs_a_drifting_error_to_the_limit(tmp_path):
+    # fb 0.3 ps a cycle slower: 3 ps over ten cycles
+    judged, end = judged_run(tmp_path, loop.PERIOD + 0.3e-12)
+    assert judged[0] == pytest.approx(loop.SETTLE_FIRST)
+    assert judged[-1] == pytest.approx(loop.SETTLE_LIMIT)
+    assert np.all(np.diff(judged) <= loop.SETTLE_EVERY + 1e-12)
+    assert np.allclose(np.diff(judged)[:-1], loop.SETTLE_EVERY)
+    assert end == pytest.approx(loop.SETTLE_LIMIT, abs=5e-9)
+
+
+# start of the settling run on the local fit
+def test_fit_lock_finds_the_nearest_root():
+    target = loop.RATIO * loop.FREF
+    fit = np.polyfit([0.85, 0.90, 0.95], [target - 20e6, target, target + 21e6], 2)
+    assert loop.fit_lock(fit, 0.91) == pytest.approx(0.90, abs=1e-6)
+    steeper = np.polyfit([0.85, 0.90, 0.95], [target - 42e6, target - 21e6, target], 2)
+    assert loop.fit_lock(steeper, 0.91) == pytest.approx(0.95, abs=1e-6)
+
+
+def test_fit_lock_far_from_the_fit_fails():
+    target = loop.RATIO * loop.FREF
+    fit = np.polyfit([0.85, 0.90, 0.95], [target + 100e6, target + 120e6, target + 140e6], 2)
+    with pytest.raises(loop.BenchError):
+        loop.fit_lock(fit, 0.90)

@@ -38,3 +38,25 @@ C {lab_pin.sym} 720 670 0 1 {name=l25 lab=rstb}
 C {lab_pin.sym} 680 700 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 720 730 0 1 {name=l27 lab=nw}
 C {lab_pin.sym} 720 700 0 1 {name=l28 lab=nw}
+T {wire loads} 1050 -450 0 0 0.3 0.3 {}
+T {Lengths assume a block of about 140 by 90 um, set by the seven plates of C1 in two rows.} 1050 -420 0 0 0.25 0.25 {}
+C {capa.sym} 1300 -330 0 0 {name=cw_vcl m=1 value=20f}
+C {lab_pin.sym} 1300 -360 0 0 {name=lw0 lab=vcl}
+C {lab_pin.sym} 1300 -300 0 0 {name=lw1 lab=vss}
+T {100 um M2 across the C1 plates to the switch at 0.2 fF/um} 1320 -350 0 0 0.2 0.2 {}
+C {capa.sym} 1720 -330 0 0 {name=cw_vcm m=1 value=4f}
+C {lab_pin.sym} 1720 -360 0 0 {name=lw2 lab=vcm}
+C {lab_pin.sym} 1720 -300 0 0 {name=lw3 lab=vss}
+T {20 um M1 to the switch at 0.2 fF/um} 1740 -350 0 0 0.2 0.2 {}
+C {capa.sym} 2140 -330 0 0 {name=cw_rst m=1 value=4f}
+C {lab_pin.sym} 2140 -360 0 0 {name=lw4 lab=rst}
+C {lab_pin.sym} 2140 -300 0 0 {name=lw5 lab=vss}
+T {20 um M1 to MS1, MW1 and MW2 at 0.2 fF/um} 2160 -350 0 0 0.2 0.2 {}
+C {capa.sym} 2560 -330 0 0 {name=cw_rstb m=1 value=4f}
+C {lab_pin.sym} 2560 -360 0 0 {name=lw6 lab=rstb}
+C {lab_pin.sym} 2560 -300 0 0 {name=lw7 lab=vss}
+T {20 um M1 to MS2, MW1 and MW2 at 0.2 fF/um} 2580 -350 0 0 0.2 0.2 {}
+C {capa.sym} 2980 -330 0 0 {name=cw_nw m=1 value=3f}
+C {lab_pin.sym} 2980 -360 0 0 {name=lw8 lab=nw}
+C {lab_pin.sym} 2980 -300 0 0 {name=lw9 lab=vss}
+T {15 um M1 to the MS2 well at 0.2 fF/um} 3000 -350 0 0 0.2 0.2 {}

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Stohold reference spur bench"""
+
+import math
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import holdover  # noqa: E402
+import measure  # noqa: E402
+from blocks import BenchError, FREF, PERIOD, run_ngspice  # noqa: E402
+
+CYCLES = 30
+READ_CYCLES = 24
+HARMONICS = 4
+POINTS_PER_CYCLE = 1000
+
+
+def spur_deck(env, point, stop, table):
+    pins = holdover.core_pins(point["code"], moving={"pfd_en", "comp_en"})
+    edges = holdover.FIRST_EDGE + PERIOD * np.arange(CYCLES + 1)
+    enable = [(0, 0), (holdover.ENABLE_ON, 0), (holdover.ENABLE_ON + 100e-12, 1)]
+    return "".join([
+        blocks.preamble(env, "Stohold reference spur: core in lock at the compensation null"),
+        blocks.static_levels(), holdover.core_lines(pins, point),
+        "* clocks: inv_2 as in the pump charge runs, fb late by the compensation null\n",
+        holdover.clock("ref", 0.0), holdover.clock("fb", -point["lag"] * FREF),
+        "* pfd_en and comp_en open just before the first edges, so the PFD starts cleared\n",
+        blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable),
+        holdover.step_comb([(edge - 0.5e-9, edge + holdover.RESET_WINDOW) for edge in edges]), blocks.options(env),
+        ".control\nset num_threads=1\nsave v(vctrl) v(vcl)\n",
+        f"tran 10p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
+        f"wrdata {table} v(vctrl) v(vcl)\n",
+        ".endc\n.end\n",
+    ])
+
+
+def tone_amplitudes(time, value, freq, start, cycles, harmonics=HARMONICS, points=POINTS_PER_CYCLE):
+    """Amplitudes of the first harmonics of freq in value over whole cycles from start.
+
+    The waveform is resampled on a uniform grid and its straight-line fit removed first,
+    because a slow ramp over whole cycles has components at every harmonic."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 10:
+        raise BenchError("a tone needs matching time and value records")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) < 0):
+        raise BenchError("the record holds a value that is not finite or a time that runs backwards")
+    if freq <= 0 or cycles < 1 or harmonics < 1:
+        raise BenchError("a tone needs a positive frequency, cycles and harmonics")
+    stop = start + cycles / freq
+    if not time[0] <= start < stop <= time[-1]:
+        raise BenchError(f"the window {start:g} to {stop:g} s lies outside the record")
+    count = int(cycles * points)
+    grid = start + np.arange(count) / (freq * points)
+    samples = np.interp(grid, time, value)
+    samples = samples - np.polyval(np.polyfit(grid - start, samples, 1), grid - start)
+    return np.array([2 * abs(np.mean(samples * np.exp(-2j * np.pi * order * freq * (grid - start))))
+                     for order in range(1, harmonics + 1)])
+
+
+def spur_dbc(amplitude, gain, fref=FREF):
+    """Sideband of a narrow-band FM at fref, from the control ripple's amplitude and the ring's gain."""
+    if not amplitude > 0 or not gain > 0 or not fref > 0:
+        raise BenchError(f"a spur needs a positive amplitude, gain and reference, not {amplitude}, {gain}, {fref}")
+    return 20 * math.log10(gain * amplitude / (2 * fref))
+
+
+def main():
+    env = blocks.environment()
+    point, seconds = holdover.lock_point(env, null=True)
+
+    # run the core in lock
+    stop = holdover.FIRST_EDGE + (CYCLES + 0.5) * PERIOD
+    _, spent = run_ngspice(env, "spur", spur_deck(env, point, stop, "spur.txt"), timeout=1800)
+    seconds += spent
+    time, (vctrl, vcl) = blocks.read_table(Path(env["dir"]) / "spur.txt", 2)
+
+    # read the ripple over the last cycles
+    start = stop - PERIOD / 2 - READ_CYCLES * PERIOD
+    amplitudes = tone_amplitudes(time, vctrl, FREF, start, READ_CYCLES)
+    late = time >= start
+    slopes = [np.polyfit(time[late], wave[late], 1)[0] for wave in (vctrl, vcl)]
+    print("vctrl components (uV) at " + ", ".join(f"{order * FREF / 1e6:.0f}" for order in range(1, HARMONICS + 1))
+          + " MHz: " + ", ".join(f"{value * 1e6:.2f}" for value in amplitudes), flush=True)
+    print(f"slopes over the window: vctrl {slopes[0] * 1e-3:+.3f} mV/us, vcl {slopes[1] * 1e-3:+.3f} mV/us", flush=True)
+
+    results = {
+        "ref_spur_dbc": spur_dbc(amplitudes[0], point["gain"]),
+        "ripple_25mhz_uv": amplitudes[0] * 1e6,
+        "ripple_50mhz_uv": amplitudes[1] * 1e6,
+        "gain_mhz_v": point["gain"] / 1e6,
+        "vctrl_v": point["vctrl"],
+        "vcl_v": point["vcl"],
+        "fb_lag_ps": point["lag"] * 1e12,
+        "band": point["band"],
+        "icp_code": point["code"],
+    }
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {seconds:.0f}")
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"spur bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -93,13 +93,15 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 |---|---|---|
 | `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, both pumps' charge through the real PFD, filter and integrator impedance, divider delay), the parameter set and include of the model, the real-number model's cold start at N = 20, 25 and 28 through the real controller, and `model/loop.py` at the band and code that the controller picks. |
 | `loop` | `bench/loop.py loop` | The same, then the two runs of the specification (below) and the comparison with the model. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (band search at vcm, pump code from the table, local tuning, OTA swept statically), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over 24 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
 | `logic` | `bench/logic.py` | The controller's self-checking testbench around the model, the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
 
 The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
 
-1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, fitted to three runs of the ring's own deck within 50 mV of the locked vctrl, less the reference frequency. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early, lasts 4 µs (8 µs if it has not settled), and counts as settled when the phase error moves less than 2 ps over its last ten reference cycles. The static phase error is the magnitude of its mean there.
+1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, less the reference frequency. The frequency is a quadratic fit to three runs of the ring's own deck within 50 mV of the locked vctrl, made with the whole deck's maximum step and options and read over 20 to 40 ns after the kick, because the ring's simulated frequency moves by about 0.1 % with the step. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early. After 3 µs, and then every ten reference cycles, it pauses, pairs the last eleven reference edges with their fb edges in ngspice, and goes on until the phase error has moved less than 1.5 ps over them, or until 8 µs. The bench then judges the whole record itself: the run has settled when the phase error moves less than 2 ps over its last ten reference cycles, and the static phase error is the magnitude of its mean there.
 2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
 3. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the same deck from the model's presets, made beside the settling run. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
 
