@@ -2,7 +2,9 @@
 
 import os
 import re
+import resource
 import subprocess
+import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -39,6 +41,24 @@ def options(env):
 
 class BenchError(RuntimeError):
     pass
+
+
+def report(figures, seconds):
+    """Figures as "name = value", then the CPU seconds of ngspice and of the whole bench."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {seconds:.0f}")
+    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+
+
+def run_bench(main, name):
+    """main() with any bench failure reported on stderr and a non-zero exit."""
+    try:
+        main()
+    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment():
@@ -215,10 +235,11 @@ def bias_block():
             "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
 
 
-def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=1 / 1.2e9 / 50):
+def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=1 / 1.2e9 / 50, split=False):
     """Output frequency of each band at each vctrl, ring started by kick, on the oscillator's own deck.
 
-    Returns {band: (volts, hz)} and the CPU seconds."""
+    Each band is one run through its vctrl points, or with split one run for each point, so
+    that a single band's points run side by side. Returns {band: (volts, hz)} and the CPU seconds."""
     vdd = float(env["vdd"])
     jobs = []
     for band in bands:
@@ -227,13 +248,16 @@ def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_
                  oscillator(band_nodes=band_nodes),
                  logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
                  f"vvctrl vctrl 0 {volts[0]}\n", options(env)]
-        control = [".control", "set num_threads=1", "save v(ck0)"]
-        for index, level in enumerate(volts):
-            control += [f"alter vvctrl dc = {level}",
-                        f"tran 10p {stop:.4e} 0 {max_step:.3e}",
-                        f"wrdata {tag}_b{band}_{index}.txt v(ck0)", "destroy all"]
-        control += [".endc", ".end"]
-        jobs.append((f"{tag}_b{band}", "".join(lines) + "\n".join(control) + "\n"))
+        runs = [list(enumerate(volts))] if not split else [[point] for point in enumerate(volts)]
+        for run in runs:
+            control = [".control", "set num_threads=1", "save v(ck0)"]
+            for index, level in run:
+                control += [f"alter vvctrl dc = {level}",
+                            f"tran 10p {stop:.4e} 0 {max_step:.3e}",
+                            f"wrdata {tag}_b{band}_{index}.txt v(ck0)", "destroy all"]
+            control += [".endc", ".end"]
+            name = f"{tag}_b{band}" if not split else f"{tag}_b{band}_{run[0][0]}"
+            jobs.append((name, "".join(lines) + "\n".join(control) + "\n"))
     _, seconds = run_many(env, jobs)
     result = {}
     for band in bands:

@@ -2,8 +2,8 @@
 """Stohold holdover bench"""
 
 import math
+import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -325,6 +325,9 @@ def pulses(time, value, level, start, stop):
 
 def main():
     env = blocks.environment()
+
+    # yield the cores to the loop benches, the longest path of a sign-off run
+    os.nice(10)
     vdd = float(env["vdd"])
 
     # lock with the edges together and the OTA returning the leakage
@@ -358,16 +361,8 @@ def main():
         "icp_code": point["code"],
         "cut_pulses": len(cuts),
     }
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {seconds:.0f}")
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    blocks.report(results, seconds)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"holdover bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "holdover")

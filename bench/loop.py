@@ -4,7 +4,6 @@
 import importlib.util
 import json
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -345,7 +344,7 @@ def local_fit(env, band, vctrl):
     """The chosen band's tuning near the locked vctrl, for the behavioural oscillator."""
     volts = (vctrl - LOCAL_SPAN, vctrl, vctrl + LOCAL_SPAN)
     tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, stop=LOCAL_STOP, tag="local",
-                                         max_step=WHOLE_STEP)
+                                         max_step=WHOLE_STEP, split=True)
     fit = np.polyfit(*tuning[band], 2)
     print(f"band {band} near {vctrl:.3f} V: " + ", ".join(f"{value / 1e6:.2f}" for value in tuning[band][1])
           + f" MHz, gain {np.polyval(np.polyder(fit), vctrl) / 1e6:.1f} MHz/V", flush=True)
@@ -570,10 +569,13 @@ def main():
         raise BenchError("usage: loop.py model|loop|full")
     env = blocks.environment()
 
-    # Yield the cores to the loop bench, whose transistor runs are the longest path of a
-    # full sign-off; the model bench's runs fill what is left.
+    # The ff loop bench is the longest path of a sign-off run (2230 s of CPU against 1390
+    # and 1490 s at ss and tt in the run that the README records). The model bench yields
+    # the cores to the loop benches, and the other loop corners yield a little to ff.
     if sys.argv[1] == "model":
         os.nice(10)
+    elif env["corner"] != "ff":
+        os.nice(3)
     after_first = (lambda first: early_fit(env, first)) if sys.argv[1] == "loop" else None
     chars, params, include, colds, figures, seconds, early = model_stage(env, after_first)
     stage = {"loop": lambda: loop_stage(env, chars, include, colds, early), "full": lambda: full_stage(env, colds)}
@@ -581,16 +583,8 @@ def main():
         more, spent = stage[sys.argv[1]]()
         figures |= more
         seconds += spent
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {seconds:.0f}")
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    blocks.report(figures, seconds)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "loop")

@@ -2,7 +2,7 @@
 """Stohold reference spur bench"""
 
 import math
-import resource
+import os
 import sys
 from pathlib import Path
 
@@ -11,7 +11,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import holdover  # noqa: E402
-import measure  # noqa: E402
 from blocks import BenchError, FREF, PERIOD, run_ngspice  # noqa: E402
 
 CYCLES = 30
@@ -72,6 +71,9 @@ def spur_dbc(amplitude, gain, fref=FREF):
 
 def main():
     env = blocks.environment()
+
+    # yield the cores to the loop benches, the longest path of a sign-off run
+    os.nice(10)
     point, seconds = holdover.lock_point(env, null=True)
 
     # run the core in lock
@@ -100,16 +102,8 @@ def main():
         "band": point["band"],
         "icp_code": point["code"],
     }
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice_cpu_s = {seconds:.0f}")
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f}")
+    blocks.report(results, seconds)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, measure.MeasureError, RuntimeError, ValueError, KeyError, OSError) as error:
-        print(f"spur bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    blocks.run_bench(main, "spur")

@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The loop locks on the schematic at tt and ff in the two-run form. At ss its ten transistor cycles count right and correct with the right sign, but the settling run still creeps 4.6 ps over ten cycles after 8 µs, and compensation does not settle within 2 % of the leakage, because the main pump's residual charge at the top code is about 21 nA there. The model, the controller and the PFD, divider and logic benches run in CI. The ring, holdover, spur and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
+The loop locks on the schematic at tt, ss and ff in the two-run form, and the holdover drift and reference spur meet their limits at every corner. Compensation settling misses its 40 µs at ss (50.5 µs in the model), because the main pump's residual current at the top code is about 18 nA there. The ring, phases and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
 
 Operating conditions
 --------------------
@@ -89,12 +89,12 @@ Otherwise the pump code is read from the (N, band) table, vctrl is released and 
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
-The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
+The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. In the CI run of commit 42f9ebf the tt model chose band 6 rather than 5 at N = 28, which lies almost halfway between them, and code 6 there gives Icp·Kvco/N 44 % above its N = 25 value. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
 
 Performance
 -----------
 
-All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
+All figures come from the clean-clone CI run of commit 42f9ebf. Loop, holdover, spur, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -107,20 +107,20 @@ All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and di
      - Source
    * - Lock, N = 25, 1 µA leakage (settling run settled, ten transistor cycles right)
      - locked
-     - not settled in 8 µs (4.6 ps over ten cycles); transistor cycles right
+     - locked
      - locked
      - locked
      - loop bench, schematic
    * - Static phase error
-     - 16.8 ps
-     - 22.6 ps
-     - 14.6 ps
+     - 7.2 ps
+     - 27.1 ps
+     - 1.8 ps
      - 100 ps
      - loop bench settling run, schematic
    * - Model against the settling run, phase step of 0.5 ns
-     - 7.6 %
-     - 15.0 %
-     - 7.5 %
+     - 3.5 %
+     - 12.4 %
+     - 4.3 %
      - 20 %
      - loop bench
    * - Power with 32 sampler loads
@@ -129,6 +129,24 @@ All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and di
      -
      - 40 mW
      - loop bench transistor run, schematic
+   * - Output drift over 10 µs of holdover
+     - 0.39 %
+     - 0.29 %
+     - 0.45 %
+     - 1 %
+     - holdover bench, schematic
+   * - Output step at pump gating
+     - 0.26 %
+     - 0.27 %
+     - 0.24 %
+     - none (stretch)
+     - holdover bench, schematic
+   * - Reference spur
+     - −46.4 dBc
+     - −50.7 dBc
+     - −47.5 dBc
+     - −35 dBc
+     - spur bench, schematic
    * - Crossover, worst of N = 20, 25, 28
      - 1.47 MHz
      - 1.14 MHz
@@ -136,21 +154,21 @@ All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and di
      - 0.5 to 2.0 MHz
      - model
    * - Phase margin, worst of N = 20, 25, 28
-     - 55.2°
-     - 57.3°
+     - 55.1°
+     - 57.2°
      - 55.2°
      - 50°
      - model
    * - Crossover over the compensation zero
-     - 39.5
-     - 47.1
-     - 25.5
+     - 39.6
+     - 47.2
+     - 25.6
      - 20
      - model
    * - Compensation within 2 % of the leakage
-     - 23.4 µs
-     - not within 80 µs
-     - 18.1 µs
+     - 24.1 µs
+     - 50.5 µs
+     - 18.2 µs
      - 40 µs
      - model
    * - Cold start to lock
@@ -160,9 +178,9 @@ All figures come from the clean-clone CI run of commit eaecf36. Loop, PFD and di
      - 15 µs (stretch)
      - model
    * - Main pump's net current with the compensation pump nulled
-     - 2 nA (code 3)
-     - 21 nA (code 7)
-     - 0.02 nA (code 0)
+     - 0.9 nA (code 3)
+     - 18 nA (code 7)
+     - 0.5 nA (code 0)
      - 5 nA (plan)
      - model bench block runs, schematic
    * - Band and pump code at N = 25
@@ -177,7 +195,7 @@ The controller's bench around the model (typical parameters) passes all of its c
 Blocks
 ------
 
-The figures below come from the same CI run, on the schematics: the PFD and divider benches, and the block runs of the model bench (pumps, bias, OTA, filter, ring) at each corner, as the last column says.
+The figures below come from the same CI run, on the schematics: the PFD, divider and spur benches, and the block runs of the model bench (pumps, bias, OTA, filter, ring) at each corner, as the last column says.
 
 .. list-table::
    :header-rows: 1
@@ -191,19 +209,19 @@ The figures below come from the same CI run, on the schematics: the PFD and divi
      - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
      - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. cp_amp holds cp_comp's idle output at vcl.
-     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.0000 to 4.0003 at every code and corner. Net current with cp_comp nulled as in the table above.
+     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.000 at every code and corner. Net current with cp_comp nulled as in the table above. After each pulse cp_main draws about 13 fC from vctrl within 1.5 ns and returns it over about 35 ns, which sets the reference spur (spur bench at tt).
    * - ``bias``
      - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
-     - Model bench: vcm 0.853 V at tt (ff 0.895 V). Unit current 10.0 µA at tt.
+     - Model bench: vcm 0.853 V at tt (ss 0.810 V, ff 0.895 V). Unit current 10.0 µA at tt.
    * - ``ota``
      - Complementary lvt input pairs in weak inversion, degenerated by res_high_po, folded-cascode output.
-     - Model bench: Gcl 8.0 µS at tt. Compensation zero 26.4 kHz (ss 20.3 kHz, ff 34.6 kHz).
+     - Model bench, OTA swept up and back down: Gcl 7.98 µS at tt (ss 6.88 µS, ff 9.24 µS). Compensation zero 26.4 kHz (ss 20.3 kHz, ff 34.6 kHz).
    * - ``lpf``, ``comp_int``
      - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 12 pF (cap_mim_m3_1), lvt transmission-gate preset and reset switches.
-     - Model bench impedance fit at tt: R1 6.80 kΩ, C1 100 pF, C2 4.21 pF, Ccl 12.0 pF.
+     - Model bench impedance fit at tt, with the wire loads: R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 12.0 pF.
    * - ``vco_tail``, ``vco_ring``
      - Fixed part and an lvt V-I converter into a PMOS tail. Four pseudo-differential stages with cross-coupled latches and a 3-bit bank on every phase node, started by ``kick``.
-     - Model bench, band at vctrl 0.5, 0.85 and 1.2 V: band 4 gives 502 to 718 MHz at tt, steps of 1.07 to 1.11×. The ring and its range rows are not yet judged by a ring bench.
+     - Model bench, band at vctrl 0.5, 0.85 and 1.2 V, read 10 to 20 ns into each run: band 4 gives 501 to 718 MHz at tt, steps of 1.07 to 1.11×. The ring and its range rows are not yet judged by a ring bench.
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
      - Loop bench: part of the 10.3 mW at tt.

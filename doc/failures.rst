@@ -79,7 +79,7 @@ Narrow-width mirror error
    A W = 10 mirror against W = 2.5 fingers gave 12.9 µA for 10 µA. Equal fingers throughout the mirror fixed it.
 
 Net static current at ss, and compensation settling there
-   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 18 nA at code 7 at ss (0.3 to 0.7 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. The ss pump code is 7 at N = 20 and 25, and the OTA then settles only 18 nA from the leakage, inside the 2 % band by 2 nA, so the model needs 48.9 µs to stay within it against the specification's 40 µs. Three attempts were made on the pumps: a quarter-scale copy of the main pump's switching (tt code 3: −7.8 nA), a balanced NMOS source device with L = 0.5 cascodes (tt code 3: 0 to +5.6 nA over vctrl 0.7 to 1.1 V, ff 0.3 nA), and two-finger cascodes (ss code 3: 5.0 nA, ss code 7: 11 to 18 nA). The row stays open with its best ss figure.
+   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 18 nA at code 7 at ss (0.3 to 0.7 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. The ss pump code is 7 at N = 20 and 25, and the OTA then settles only 18 nA from the leakage, inside the 2 % band by 2 nA, so the model needs 48.9 µs to stay within it against the specification's 40 µs (50.5 µs in the run of commit 42f9ebf). Three attempts were made on the pumps: a quarter-scale copy of the main pump's switching (tt code 3: −7.8 nA), a balanced NMOS source device with L = 0.5 cascodes (tt code 3: 0 to +5.6 nA over vctrl 0.7 to 1.1 V, ff 0.3 nA), and two-finger cascodes (ss code 3: 5.0 nA, ss code 7: 11 to 18 nA). The row stays open with its best ss figure.
 
 Symbol path of the buffer
    xschem resolves a symbol path from the working folder, not from the schematic. cp_comp therefore names ``xschem/cp_amp.sym``, and the Makefile netlists from the project's root.
@@ -181,7 +181,7 @@ Pump currents halved in the preset run
    The pump-current run fed the up-only and down-only copies of each pump from one bias output, so each mirror received half the unit current and code 0 read 37 µA instead of 75 µA. Each copy now has its own bias block.
 
 Settling run creeping at ss
-   The ss settling run still moved 4.6 ps over its last ten cycles after 8 µs, against 2 ps. The 0.5 ns phase step that the run starts from also drives the compensation pump, which moves vcl 4 to 9 mV away from its settled value within the first 0.5 µs at every corner. vcl then returns at the compensation loop's own rate, which is slowest at ss, where the model's OTA takes longer than its 80 µs run to come within 2 % of the leakage. At tt and ff the phase error moves less for the same vcl error and the run settles in 3 to 4 µs. The ss row stays open.
+   The ss settling run still moved 4.6 ps over its last ten cycles after 8 µs, against 2 ps. It started from the model's vcl, which came from an OTA sweep that ramped vcl upwards only, and the OTA's lag behind the ramp read its current about 17 nA low, so vcl started 2 mV high. It also started from the model's vctrl, a few millivolts from where the oscillator's local fit gives 625 MHz. The compensation loop then had to move vcl at its own rate, which is slowest at ss. The OTA is now swept up and back down in the same run, with the two branches averaged, and the settling run starts at the local fit's lock point. The ss run settles within 3 µs and the loop locks at every corner.
 
 Settling run restarted from preset voltages
    To stop the settling run as soon as it had settled, it was first split into 1 µs pieces, each started from the last one's vctrl, vz, vcl and oscillator phase. Every restart kicked the phase error by about 15 ps and moved its settled value by 8 ps at ff, because the pumps' and OTA's inner nodes restarted from their operating point. The run is now one transient that pauses every ten reference cycles after 3 µs, judges the last eleven edges in ngspice, and resumes.
@@ -193,7 +193,7 @@ Oscillator fit off the whole deck's ring
    With trtol = 7 at ff, the ten transistor cycles drifted away from lock for five cycles before turning back, and the correction read as wrong. The ring's simulated frequency moves by about 0.1 % with the maximum step and trtol, and the local fit for the settling run's oscillator used the ring deck's 17 ps step while the whole deck uses 32 ps, so at the settled vctrl the transistor ring ran 0.6 MHz faster than the fit. The local fit now uses the whole deck's step and options, and reads 20 to 40 ns after the kick, where the ring's start-up has died away to 0.01 %.
 
 Sign-off run over its time
-   Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, and the settling run stops as soon as it has settled.
+   Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, the model's three cold starts run side by side, and the settling run stops as soon as it has settled. With trtol = 7 at ff, the clean-clone run of commit 42f9ebf took 36 minutes.
 
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.

@@ -17,43 +17,46 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit eaecf36, with `signoff run signoff/stohold.toml` whole. Every loop, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. Nothing is drawn yet, so no figure comes from an extracted layout.
+The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit 42f9ebf, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. Nothing is drawn yet, so no figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
-| lock_typical | ≥ 1  | 1 |  |  | loop | schematic |
-| lock_corners | ≥ 1  | 1 | 0 | 1 | loop | schematic |
-| static_phase_error | ≤ 100 ps | 16.8 | 22.65 | 14.63 | loop (settling run) | schematic |
-| model_agreement | ≤ 20 % | 7.583 | 15.04 | 7.502 | loop (settling run against the model) | schematic |
+| lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic |
+| static_phase_error | ≤ 100 ps | 7.199 | 27.07 | 1.767 | loop (settling run) | schematic |
+| model_agreement | ≤ 20 % | 3.47 | 12.39 | 4.292 | loop (settling run against the model) | schematic |
 | power | ≤ 40 mW | 10.27 |  |  | loop (ten cycles on transistors) | schematic |
-| comp_settling | ≤ 40 us | 23.44 | 80 | 18.12 | model | model, from schematic block runs |
-| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.465 | 1.141 | 0.8825 | model | model, from schematic block runs |
-| phase_margin | ≥ 50 deg | 55.16 | 57.26 | 55.24 | model | model, from schematic block runs |
-| comp_ratio | ≥ 20  | 39.5 | 47.07 | 25.49 | model | model, from schematic block runs |
+| holdover_drift | ≤ 1 % | 0.3882 | 0.289 | 0.4521 | holdover | schematic |
+| holdover_step | none (stretch) % | 0.2625 | 0.2696 | 0.2351 | holdover | schematic |
+| ref_spur | ≤ −35 dBc | -46.37 | -50.72 | -47.47 | spur | schematic |
+| comp_settling | ≤ 40 us | 24.12 | 50.52 | 18.16 | model | model, from schematic block runs |
+| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.466 | 1.144 | 0.8838 | model | model, from schematic block runs |
+| phase_margin | ≥ 50 deg | 55.09 | 57.18 | 55.23 | model | model, from schematic block runs |
+| comp_ratio | ≥ 20 | 39.58 | 47.19 | 25.55 | model | model, from schematic block runs |
 | cold_start | ≤ 15 (stretch) us | 8.299 | 8.299 | 8.299 | model | model, from schematic block runs |
-| logic_bench | ≤ 0  | 0 |  |  | logic | model (RTL) |
-| reset_unknowns | ≤ 0  | 0 |  |  | logic | model (RTL) |
-| cal_failure_flagged | ≥ 1  | 1 |  |  | logic | model (RTL) |
+| logic_bench | ≤ 0 | 0 |  |  | logic | model (RTL) |
+| reset_unknowns | ≤ 0 | 0 |  |  | logic | model (RTL) |
+| cal_failure_flagged | ≥ 1 | 1 |  |  | logic | model (RTL) |
 | holdover_entry | ≤ 2 reference periods | 0.4962 |  |  | logic | model (RTL) |
-| relock | ≥ 1  | 1 |  |  | logic | model (RTL) |
+| relock | ≥ 1 | 1 |  |  | logic | model (RTL) |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd | schematic |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd | schematic |
 | pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd | schematic |
 | pfd_edge_match | ≤ 20 ps | 5 | 4.4 | 2.5 | pfd | schematic |
-| pfd_cut_clears | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
-| pfd_enable_clears | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
-| pfd_uncut_in_acquisition | ≥ 1  | 1 | 1 | 1 | pfd | schematic |
-| pfd_model_check | ≤ 0  | 0 | 0 | 0 | pfd | schematic |
+| pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
+| pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
+| pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
+| pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd | schematic |
 | pfd_reset_ends | ≤ 300 (stretch) ps | 216.7 | 321.1 | 152.2 | pfd | schematic |
-| divider_count | ≤ 0  | 0 | 0 | 0 | divider | schematic |
+| divider_count | ≤ 0 | 0 | 0 | 0 | divider | schematic |
 | divider_duty_low | ≥ 40 % | 45.72 | 45.72 | 45.7 | divider | schematic |
 | divider_duty_high | ≤ 60 % | 52.15 | 52.16 | 52.14 | divider | schematic |
-| divider_bad_start | ≤ 0  | 0 | 0 | 0 | divider | schematic |
-| divider_top_band | ≤ 0  | 0 | 0 | 0 | divider | schematic |
+| divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider | schematic |
+| divider_top_band | ≤ 0 | 0 | 0 | 0 | divider | schematic |
 
-The loop locks on transistors at tt and ff. At ss the ten transistor cycles count right and correct with the right sign, but the settling run still moves 4.6 ps over its last ten cycles after 8 µs, against 2 ps, and compensation settling misses its 40 µs there. Both trace back to the main pump's residual charge at ss with the top pump code (about 21 nA with the compensation pump nulled), and both stand in `signoff/pending` with that reason. The earlier run of commit 2ee6f83, whose charge run sat at vctrl 0.85 V, settled at ss in 4 µs with a static phase error of 14.1 ps and gave 48.9 µs of compensation settling.
+The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: cp_main draws about 13 fC from vctrl within 1.5 ns after each pulse and returns it over about 35 ns, which sets the 25 MHz ripple.
 
-Rows of the specification with no bench yet (ring range and overlap, phase spacing, holdover drift, reference spur, random jitter and the controller's flow) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
+Rows of the specification with no bench yet (ring range and overlap, phase spacing, random jitter and the controller's flow) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -65,13 +68,15 @@ CPU time of each bench in that run, one thread per ngspice run, summed over the 
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1510 s | 1913 s | 2455 s |
-| `model` | 654 s | 660 s | 956 s |
-| `divider` | 142 s | 121 s | 307 s |
-| `pfd` | 104 s | 74 s | 55 s |
-| `logic` (no corner) | 18 s | | |
+| `loop` | 1492 s | 1387 s | 2228 s |
+| `model` | 532 s | 499 s | 802 s |
+| `holdover` | 183 s | 167 s | 236 s |
+| `spur` | 390 s | 392 s | 412 s |
+| `divider` | 156 s | 140 s | 282 s |
+| `pfd` | 95 s | 68 s | 68 s |
+| `logic` (no corner) | 16 s | | |
 
-That clean-clone run of `.ci/run` took 2761 s of wall time on 8 cores (46 minutes): 34 minutes for the benches, whose longest path is the ff loop bench and its ten transistor cycles (1150 s of CPU alone), and 11 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the ss lock row was not yet in `signoff/pending`, which commit 7f36a10 added, together with a lower scheduling priority for the model, divider and PFD benches. A clean-clone run of 7f36a10 gave the same figures, ended SIGNOFF OPEN with `.ci/run` passing, and took 2920 s of wall time (49 minutes: 33 minutes of benches, 14 minutes of faults), still over the 45 minutes that CI must stay under. Its bench CPU times were within 10 % of the table above (loop ff 2636 s, loop ss 2096 s).
+That clean-clone run of `.ci/run` took 2149 s of wall time on 8 cores (36 minutes): 27 minutes for the benches, whose longest path is the ff loop bench (its ten transistor cycles took 807 s of CPU), and 8 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the lock_corners row, now met at ss, still stood in `signoff/pending`; the next commit removes it. That commit also lowers the scheduling priority of the holdover and spur benches and of the loop bench at tt and ss, so that the ff loop bench gets the cores first, and runs the three points of the settling run's local fit side by side. It also moves the figure printing and error exit that the loop, holdover and spur benches shared into the block module. These changes were checked with the unit tests, one loop bench run at ff and one spur bench run at tt, not with a whole CI run.
 
 ## Using it
 
