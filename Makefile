@@ -57,5 +57,11 @@ test: venv netlists
 	$(MAKE) unit
 	@status=0; $(MAKE) signoff || status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
+# The controller through the stock OpenROAD flow on one thread, into build/flow
+FLOW_HOME ?= /opt/orfs/flow
+.PHONY: flow
+flow:
+	FLOW_HOME=$(FLOW_HOME) flow/stohold_ctrl.sh
+
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The loop locks on the schematic at tt, ss and ff in the two-run form, and the holdover drift and reference spur meet their limits at every corner. Compensation settling misses its 40 µs at ss (50.5 µs in the model), because the main pump's residual current at the top code is about 18 nA there. The ring, phases and jitter benches, the drawn ring and the controller's OpenROAD flow are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
+The loop locks on the schematic at tt, ss and ff in the two-run form, and the holdover drift and reference spur meet their limits at every corner. Compensation settling misses its 40 µs at ss (50.5 µs in the model), because the main pump's residual current at the top code is about 18 nA there. The controller passes the stock OpenROAD flow. The ring, phases and jitter benches and the drawn ring are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
 
 Operating conditions
 --------------------
@@ -191,6 +191,8 @@ All figures come from the clean-clone CI run of commit 42f9ebf. Loop, holdover, 
      - model bench
 
 The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.35 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.107 ns at the fast view, with no routing or antenna violation. These figures come from one run of the flow bench with ``signoff sim``, not from the CI run of the table above. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Blocks
 ------

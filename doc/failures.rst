@@ -138,6 +138,9 @@ Slow holdover entry
 Unknown test on a joined group of wires
    Icarus' ``$isunknown`` on a concatenation returned 1 with every bit known. The model's unknown-output assertion uses a reduction parity against x instead.
 
+Pins beside the grid's edge strap
+   The controller's first run through the stock flow left six met3 spacing violations between pins on the right edge and the via stacks of the met4 power strap on the core's edge, and each detailed-routing repair pass spent five minutes without clearing them. A core margin of 5 µm instead of the default 1 µm moves the strap away from the pins, and the block routes clean.
+
 Oscillator
 ----------
 

@@ -17,7 +17,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit 42f9ebf, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. Nothing is drawn yet, so no figure comes from an extracted layout.
+The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit 42f9ebf, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. No analog block is drawn yet, so no analog figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -39,6 +39,9 @@ The figures below come from one clean-clone run of `.ci/run` on 8 cores, of comm
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic | model (RTL) |
 | holdover_entry | ≤ 2 reference periods | 0.4962 |  |  | logic | model (RTL) |
 | relock | ≥ 1 | 1 |  |  | logic | model (RTL) |
+| flow_setup | ≥ 0 ns | 5.354 |  |  | flow | layout of the controller (stock flow) |
+| flow_hold | ≥ 0 ns | 0.1071 |  |  | flow | layout of the controller (stock flow) |
+| flow_route | ≤ 0 | 0 |  |  | flow | layout of the controller (stock flow) |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd | schematic |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd | schematic |
 | pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd | schematic |
@@ -56,7 +59,9 @@ The figures below come from one clean-clone run of `.ci/run` on 8 cores, of comm
 
 The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: cp_main draws about 13 fC from vctrl within 1.5 ns after each pulse and returns it over about 35 ns, which sets the 25 MHz ripple.
 
-Rows of the specification with no bench yet (ring range and overlap, phase spacing, random jitter and the controller's flow) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
+The three flow rows come from one run of the flow bench with `signoff sim` on the commit that adds the flow (453 s of CPU on one thread), not from the CI run above. Setup and hold slack are the worst of the kit's slow (100 °C, 1.60 V) and fast (−40 °C, 1.95 V) views with a 5 % derate.
+
+Rows of the specification with no bench yet (ring range and overlap, phase spacing and random jitter) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -102,6 +107,7 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over 24 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
+| `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
 | `logic` | `bench/logic.py` | The controller's self-checking testbench around the model, the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
 
 The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
