@@ -154,6 +154,33 @@ def static_levels():
             "vlv_low lv_low 0 {vdd}\nxlv_low lv_low 0 0 vddb vddb logic_low sky130_fd_sc_hd__inv_2\n")
 
 
+def core_instance(pins):
+    """stohold_core on the given controller nodes, with its reference current."""
+    order = ["icp[2]", "icp[1]", "icp[0]", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
+    return (f"xcore ref fb {' '.join(pins[pin] for pin in order)} iref vctrl vcl ibias_tail vdd 0 stohold_core\n"
+            f"iiref vddb iref {IREF}\n")
+
+
+def held_tail():
+    """The ring's tail on vctrl, its output held where the ring holds it."""
+    return ("* tail on vctrl, its output held where the ring holds it\n"
+            "xtail vctrl logic_high ibias_tail vtail vdd 0 vco_tail\nvtail vtail 0 {vdd - 0.4}\n")
+
+
+def smooth_clock(name, phase, hold=None):
+    """A 25 MHz clock through a kit inverter, its source a tanh of a sine, so every such clock
+    shares one edge shape and sets no breakpoints of its own.
+
+    The inverter's output rises where fref * time + phase passes an integer plus one half.
+    phase is a number or an expression such as v(phase). From hold on, the output stays low."""
+    phase = phase if isinstance(phase, str) else f"{phase:.9e}"
+    wave = f"0.5 * (1 - tanh(100 * sin(2 * pi * ({FREF:.6e} * time + {phase} - 0.5))))"
+    if hold is not None:
+        wave = f"(time < {hold:.6e} ? {wave} : 1)"
+    return (f"b{name}src {name}src 0 v = {{vdd}} * {wave}\n"
+            f"x{name}inv {name}src 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_2\n")
+
+
 def bits(value, width):
     """Bits of value, most significant first."""
     return [(value >> bit) & 1 for bit in reversed(range(width))]

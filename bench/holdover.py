@@ -119,25 +119,6 @@ def local_tuning(env, band, centre):
     raise BenchError(f"band {band} misses {TARGET / 1e6:.0f} MHz near {centre:.3f} V")
 
 
-def ota_static(env, vctrl, low=0.55, high=1.35, step=10e-3):
-    """The OTA's output current against vcl, held at each point, and the leakage, at vctrl.
-
-    The block module's preset run ramps vcl, and the OTA's lag behind the ramp reads its
-    current about 17 nA low at tt (vcl 2 mV high), so the bench sweeps it statically.
-    Every point of the sweep needs gmin stepping, so the points are 10 mV apart, where
-    the OTA's current is straight to well within a nanoampere."""
-    deck = [blocks.preamble(env, "Stohold OTA and leakage, static"), blocks.bias_block(), blocks.static_levels(),
-            f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl:.6f}\nvvcl vcl 0 {low}\n",
-            blocks.leakage("lctl"), f"vlctl lctl 0 {vctrl:.6f}\n",
-            f".control\nset num_threads=1\ndc vvcl {low} {high} {step}\n",
-            "wrdata ota_static.txt i(voctl) i(vlctl)\n.endc\n.end\n"]
-    _, seconds = run_ngspice(env, "ota_static", "".join(deck))
-    sweep, (current, leak) = blocks.read_table(Path(env["dir"]) / "ota_static.txt", 2)
-    if np.ptp(leak) > 0.01 * abs(np.mean(leak)):
-        raise BenchError("the leakage moved with vcl in the static OTA sweep")
-    return sweep, current, float(-np.mean(leak)), seconds
-
-
 def lock_point(env, null=False):
     """Band, pump code, vctrl, ring gain and vcl of the loop in lock at N = 25.
 
@@ -167,8 +148,9 @@ def lock_point(env, null=False):
     seconds += spent
 
     # vcl at which the OTA returns the leakage
-    sweep, current, leak, spent = ota_static(env, level)
+    dc, spent = blocks.dc_presets(env, level)
     seconds += spent
+    sweep, current, leak = dc["ota_vcl"], dc["ota_amps"], dc["leak"]
     point = {"band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
              "lag": 0.0, "net": 0.0, "vcl": blocks.ota_null(sweep, current, leak)}
 
@@ -196,27 +178,10 @@ def core_pins(code, moving=()):
 
 def core_lines(pins, point):
     """Core, its reference current, the leakage and the ring's tail on vctrl, from the lock point."""
-    order = ["icp[2]", "icp[1]", "icp[0]", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
     return "".join([
-        f"xcore ref fb {' '.join(pins[pin] for pin in order)} iref vctrl vcl ibias_tail vdd 0 stohold_core\n",
-        f"iiref vddb iref {blocks.IREF}\n",
-        blocks.leakage(),
-        "* tail on vctrl, its output held where the ring holds it\n",
-        "xtail vctrl logic_high ibias_tail vtail vdd 0 vco_tail\nvtail vtail 0 {vdd - 0.4}\n",
+        blocks.core_instance(pins), blocks.leakage(), blocks.held_tail(),
         f".ic v(vctrl)={point['vctrl']:.6f} v(xcore.xlpf.vz)={point['vctrl']:.6f} v(vcl)={point['vcl']:.6f}\n",
     ])
-
-
-def clock(name, phase, hold=None):
-    """A 25 MHz clock through a kit inverter, its source a tanh of a sine, held low from hold on.
-
-    The inverter's output rises where fref * time + phase passes an integer plus one half.
-    The source sets no breakpoints, which clocks a few picoseconds apart would crowd."""
-    wave = f"0.5 * (1 - tanh(100 * sin(2 * pi * ({FREF:.6e} * time + {phase:.9e} - 0.5))))"
-    if hold is not None:
-        wave = f"(time < {hold:.6e} ? {wave} : 1)"
-    return (f"b{name}src {name}src 0 v = {{vdd}} * {wave}\n"
-            f"x{name}inv {name}src 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_2\n")
 
 
 def holdover_times():
@@ -257,7 +222,7 @@ def holdover_deck(env, point, times, table):
         blocks.preamble(env, "Stohold holdover: stopped reference, pumps gated two reference periods later"),
         blocks.static_levels(), core_lines(pins, point),
         "* clocks: inv_2 as in the pump charge runs, the reference stopping after its last edge\n",
-        clock("ref", 0.0, times["ref_hold"]), clock("fb", 0.0, times["fb_hold"]),
+        blocks.smooth_clock("ref", 0.0, times["ref_hold"]), blocks.smooth_clock("fb", 0.0, times["fb_hold"]),
         "* enables as the controller drives them: pfd_en and comp_en open at the start, and lim follows lock\n",
         blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable), blocks.logic_pwl("lim", limit),
         step_comb(pulse_windows(times["fb"], times["missing"], times["gate"]), times["dense"]), blocks.options(env),

@@ -232,20 +232,6 @@ def static_pins(band, code, moving=()):
     return {pin: (pin if pin in moving else ("logic_high" if level else "logic_low")) for pin, level in levels.items()}
 
 
-def core_instance(pins):
-    order = ["icp[2]", "icp[1]", "icp[0]", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
-    return (f"xcore ref fb {' '.join(pins[pin] for pin in order)} iref vctrl vcl ibias_tail vdd 0 stohold_core\n"
-            f"iiref vddb iref {blocks.IREF}\n")
-
-
-def smooth_clock(name, phase):
-    """A 25 MHz clock through a kit inverter, its source a tanh of a sine, so both clocks share one edge shape.
-
-    The inverter's output rises where fref * time + phase passes an integer plus one half."""
-    return (f"b{name}src {name}src 0 v = {{vdd}} * 0.5 * (1 - tanh(100 * sin(2 * pi * ({FREF:.6e} * time + {phase} - 0.5))))\n"
-            f"x{name}inv {name}src 0 0 vddb vddb {name} sky130_fd_sc_hd__inv_2\n")
-
-
 def edge_comb(span=COMB_SPAN, spacing=COMB_SPACING):
     """A source whose corners are breakpoints every spacing within span of each reference edge.
 
@@ -323,13 +309,11 @@ def settling_deck(env, fit, band, code, vctrl, vcl):
     ends = " ".join(f"v({node})[length(v(vctrl))-1]" for node in ("vctrl", "vcl", "xcore.xlpf.vz"))
     return "".join([
         blocks.preamble(env, "Stohold settling run: transistor core, behavioural oscillator and divider"),
-        blocks.static_levels(), core_instance(pins), blocks.leakage(),
-        "* tail on vctrl, its output held where the ring holds it\n",
-        "xtail vctrl logic_high ibias_tail vtail vdd 0 vco_tail\nvtail vtail 0 {vdd - 0.4}\n",
+        blocks.static_levels(), blocks.core_instance(pins), blocks.leakage(), blocks.held_tail(),
         "* behavioural oscillator and divider: the ring's fitted frequency over N, less the reference\n",
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
         "cphase phase 0 1\n",
-        smooth_clock("fb", "v(phase)"), smooth_clock("ref", 0), edge_comb(),
+        blocks.smooth_clock("fb", "v(phase)"), blocks.smooth_clock("ref", 0), edge_comb(),
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={phase:.8e}\n",
         ".option method=trap klu\n",
         ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",

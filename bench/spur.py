@@ -27,7 +27,7 @@ def spur_deck(env, point, stop, table):
         blocks.preamble(env, "Stohold reference spur: core in lock at the compensation null"),
         blocks.static_levels(), holdover.core_lines(pins, point),
         "* clocks: inv_2 as in the pump charge runs, fb late by the compensation null\n",
-        holdover.clock("ref", 0.0), holdover.clock("fb", -point["lag"] * FREF),
+        blocks.smooth_clock("ref", 0.0), blocks.smooth_clock("fb", -point["lag"] * FREF),
         "* pfd_en and comp_en open just before the first edges, so the PFD starts cleared\n",
         blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable),
         holdover.step_comb([(edge - 0.5e-9, edge + holdover.RESET_WINDOW) for edge in edges]), blocks.options(env),

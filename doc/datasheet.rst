@@ -211,7 +211,7 @@ The figures below come from the same CI run, on the schematics: the PFD, divider
      - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
      - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. cp_amp holds cp_comp's idle output at vcl.
-     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.000 at every code and corner. Net current with cp_comp nulled as in the table above. After each pulse cp_main draws about 13 fC from vctrl within 1.5 ns and returns it over about 35 ns, which sets the reference spur (spur bench at tt).
+     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.000 at every code and corner. Net current with cp_comp nulled as in the table above. In a probe of the spur bench's deck at tt, outside CI, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
    * - ``bias``
      - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
      - Model bench: vcm 0.853 V at tt (ss 0.810 V, ff 0.895 V). Unit current 10.0 µA at tt.

@@ -195,6 +195,18 @@ Whole loop slow at ff
 Oscillator fit off the whole deck's ring
    With trtol = 7 at ff, the ten transistor cycles drifted away from lock for five cycles before turning back, and the correction read as wrong. The ring's simulated frequency moves by about 0.1 % with the maximum step and trtol, and the local fit for the settling run's oscillator used the ring deck's 17 ps step while the whole deck uses 32 ps, so at the settled vctrl the transistor ring ran 0.6 MHz faster than the fit. The local fit now uses the whole deck's step and options, and reads 20 to 40 ns after the kick, where the ring's start-up has died away to 0.01 %.
 
+Settling judge quantized to a picosecond
+   The first judge inside the settling run measured each reference and fb edge as an absolute time with ngspice's meas and took their difference. A measured value is kept to seven digits, which at 3 µs is 1 ps, so at ff every error came out the same and the judge stopped a run that the bench then found still moving 2.08 ps. Each error is now one trig-targ measure of the difference itself, and a unit test runs the judge on clocks that drift 1.2 and 2 ps over ten cycles. The same test found that the last pause fell at 8.2 µs, past the run's end, and the pauses now end at the limit.
+
+Model against a settling run started off the fit's lock point
+   With the local fit on the whole deck's step, the fit gave 628.4 MHz at the model's preset vctrl, 0.5 % above 625 MHz, because the model's tables are read on the ring deck's finer step and earlier in the run. The settling run and the model both started there, so the loop's pull-in to the fit's lock point added to the phase step, and the two disagreed by 52.9 % of the step. The run and the model's step now start where the fit gives 625 MHz (6.9 % at ff).
+
+Holdover cut pulse shortened by coarse steps
+   The first holdover deck, with a long maximum step for the hold, read the pulse limit's cut as 2.26 ns at tt against the PFD bench's 3.04 ns. A breakpoint comb now forces 50 ps steps about each clock edge and leaves the hold coarse. Clocks from stepped sources crowded the solver's breakpoints a few picoseconds apart and stopped a reference run with "timestep too small", so the holdover and spur clocks use the same tanh-of-a-sine source as the settling run.
+
+Lane load file read while it was written
+   The lane load file that the benches write once per run folder was written by whichever thread asked first, and another thread could include it while it was half written. It is now written under a lock to a temporary name and renamed.
+
 Sign-off run over its time
    Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, the model's three cold starts run side by side, and the settling run stops as soon as it has settled. With trtol = 7 at ff, the clean-clone run of commit 42f9ebf took 36 minutes.
 

@@ -57,7 +57,7 @@ The figures below come from one clean-clone run of `.ci/run` on 8 cores, of comm
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider | schematic |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider | schematic |
 
-The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: cp_main draws about 13 fC from vctrl within 1.5 ns after each pulse and returns it over about 35 ns, which sets the 25 MHz ripple.
+The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: in a probe of the spur bench's deck at tt (schematic, outside CI), cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the 25 MHz ripple.
 
 The three flow rows come from one run of the flow bench with `signoff sim` on the commit that adds the flow (453 s of CPU on one thread), not from the CI run above. Setup and hold slack are the worst of the kit's slow (100 °C, 1.60 V) and fast (−40 °C, 1.95 V) views with a 5 % derate.
 
@@ -103,7 +103,7 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 |---|---|---|
 | `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, both pumps' charge through the real PFD, filter and integrator impedance, divider delay), the parameter set and include of the model, the real-number model's cold start at N = 20, 25 and 28 through the real controller, and `model/loop.py` at the band and code that the controller picks. |
 | `loop` | `bench/loop.py loop` | The same, then the two runs of the specification (below) and the comparison with the model. |
-| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (band search at vcm, pump code from the table, local tuning, OTA swept statically), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over 24 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
