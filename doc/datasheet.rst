@@ -89,12 +89,12 @@ Otherwise the pump code is read from the (N, band) table, vctrl is released and 
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
-The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. In the CI run of commit 42f9ebf the tt model chose band 6 rather than 5 at N = 28, which lies almost halfway between them, and code 6 there gives Icp·Kvco/N 44 % above its N = 25 value. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
+The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. In the CI run of commit df1f9f3 the tt model chose band 6 rather than 5 at N = 28, which lies almost halfway between them, and code 6 there gives Icp·Kvco/N 44 % above its N = 25 value. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
 
 Performance
 -----------
 
-All figures come from the clean-clone CI run of commit 42f9ebf. Loop, holdover, spur, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
+All figures come from the clean-clone CI run of commit df1f9f3. Loop, holdover, spur, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ All figures come from the clean-clone CI run of commit 42f9ebf. Loop, holdover, 
 
 The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.35 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.107 ns at the fast view, with no routing or antenna violation. These figures come from one run of the flow bench with ``signoff sim``, not from the CI run of the table above. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.35 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.107 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench in the same CI run. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Blocks
 ------

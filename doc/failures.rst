@@ -208,7 +208,7 @@ Lane load file read while it was written
    The lane load file that the benches write once per run folder was written by whichever thread asked first, and another thread could include it while it was half written. It is now written under a lock to a temporary name and renamed.
 
 Sign-off run over its time
-   Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, the model's three cold starts run side by side, and the settling run stops as soon as it has settled. With trtol = 7 at ff, the clean-clone run of commit 42f9ebf took 36 minutes.
+   Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, the model's three cold starts run side by side, and the settling run stops as soon as it has settled. With trtol = 7 at ff, the clean-clone run of commit 42f9ebf took 36 minutes, and with the ff loop bench given the cores first, that of commit df1f9f3 took 33.
 
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.

@@ -17,7 +17,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 8 cores, of commit 42f9ebf, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. No analog block is drawn yet, so no analog figure comes from an extracted layout.
+The figures below come from one clean-clone run of `.ci/run` on 8 cores with an empty HOME, of commit df1f9f3, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, and the flow rows come from the controller's layout by the stock flow, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. No analog block is drawn yet, so no analog figure comes from an extracted layout.
 
 | Row | Limit | tt | ss | ff | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -26,8 +26,8 @@ The figures below come from one clean-clone run of `.ci/run` on 8 cores, of comm
 | static_phase_error | ≤ 100 ps | 7.199 | 27.07 | 1.767 | loop (settling run) | schematic |
 | model_agreement | ≤ 20 % | 3.47 | 12.39 | 4.292 | loop (settling run against the model) | schematic |
 | power | ≤ 40 mW | 10.27 |  |  | loop (ten cycles on transistors) | schematic |
-| holdover_drift | ≤ 1 % | 0.3882 | 0.289 | 0.4521 | holdover | schematic |
-| holdover_step | none (stretch) % | 0.2625 | 0.2696 | 0.2351 | holdover | schematic |
+| holdover_drift | ≤ 1 % | 0.3878 | 0.2887 | 0.4517 | holdover | schematic |
+| holdover_step | none (stretch) % | 0.2625 | 0.2696 | 0.235 | holdover | schematic |
 | ref_spur | ≤ −35 dBc | -46.37 | -50.72 | -47.47 | spur | schematic |
 | comp_settling | ≤ 40 us | 24.12 | 50.52 | 18.16 | model | model, from schematic block runs |
 | bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.466 | 1.144 | 0.8838 | model | model, from schematic block runs |
@@ -59,7 +59,7 @@ The figures below come from one clean-clone run of `.ci/run` on 8 cores, of comm
 
 The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: in a probe of the spur bench's deck at tt (schematic, outside CI), cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the 25 MHz ripple.
 
-The three flow rows come from one run of the flow bench with `signoff sim` on the commit that adds the flow (453 s of CPU on one thread), not from the CI run above. Setup and hold slack are the worst of the kit's slow (100 °C, 1.60 V) and fast (−40 °C, 1.95 V) views with a 5 % derate.
+The flow rows' setup and hold slack are the worst of the kit's slow (100 °C, 1.60 V) and fast (−40 °C, 1.95 V) views with a 5 % derate.
 
 Rows of the specification with no bench yet (ring range and overlap, phase spacing and random jitter) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
 
@@ -69,19 +69,20 @@ The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt
 
 ### CPU time
 
-CPU time of each bench in that run, one thread per ngspice run, summed over the bench's runs:
+CPU time of each bench in that run, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1492 s | 1387 s | 2228 s |
-| `model` | 532 s | 499 s | 802 s |
-| `holdover` | 183 s | 167 s | 236 s |
-| `spur` | 390 s | 392 s | 412 s |
-| `divider` | 156 s | 140 s | 282 s |
-| `pfd` | 95 s | 68 s | 68 s |
-| `logic` (no corner) | 16 s | | |
+| `loop` | 1602 s | 1470 s | 2363 s |
+| `model` | 576 s | 510 s | 786 s |
+| `holdover` | 194 s | 184 s | 265 s |
+| `spur` | 425 s | 422 s | 431 s |
+| `divider` | 146 s | 130 s | 265 s |
+| `pfd` | 82 s | 45 s | 61 s |
+| `flow` (no corner) | 524 s | | |
+| `logic` (no corner) | 17 s | | |
 
-That clean-clone run of `.ci/run` took 2149 s of wall time on 8 cores (36 minutes): 27 minutes for the benches, whose longest path is the ff loop bench (its ten transistor cycles took 807 s of CPU), and 8 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. It ended SIGNOFF FAIL only because the lock_corners row, now met at ss, still stood in `signoff/pending`; the next commit removes it. That commit also lowers the scheduling priority of the holdover and spur benches and of the loop bench at tt and ss, so that the ff loop bench gets the cores first, and runs the three points of the settling run's local fit side by side. It also moves the figure printing and error exit that the loop, holdover and spur benches shared into the block module. These changes were checked with the unit tests, one loop bench run at ff and one spur bench run at tt, not with a whole CI run.
+That run of `.ci/run` passed and ended SIGNOFF OPEN. It took 1964 s of wall time on 8 cores (33 minutes): 26 minutes for the benches, whose longest path is the ff loop bench (its ten transistor cycles took 860 s of CPU), and 6 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. The model, holdover, spur and flow benches run at a lower scheduling priority, and so does the loop bench at tt and ss, so that the ff loop bench gets the cores first.
 
 ## Using it
 
