@@ -45,8 +45,10 @@ lock-full: venv netlists
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv netlists
-	signoff run signoff/stohold.toml -j $$(nproc)
+# The drawn ring is signed off on its own first, then the whole PLL with the extracted ring.
+signoff: venv netlists layout
+	@status=0; signoff run signoff/vco_ring.toml -j $$(nproc) || status=$$?; \
+	signoff run signoff/stohold.toml -j $$(nproc) || status=$$?; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -62,6 +64,17 @@ FLOW_HOME ?= /opt/orfs/flow
 .PHONY: flow
 flow:
 	FLOW_HOME=$(FLOW_HOME) flow/stohold_ctrl.sh
+
+# The ring oscillator drawn with Magic's sky130 rules, into build/layout
+# Magic exits with 0 after a script error, so success is read from the GDS it writes last.
+.PHONY: layout layout-plot
+layout:
+	rm -f build/layout/vco_ring.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_ring.tcl
+	test -s build/layout/vco_ring.gds
+
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/vco_ring.gds doc/plots/vco_ring_layout.png
 
 clean:
 	rm -rf build

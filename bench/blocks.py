@@ -24,6 +24,9 @@ KICK_OFF = 5e-9
 BANDS = range(8)
 CODES = range(8)
 TUNE_VOLTS = (0.5, 0.85, 1.2)
+# The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
+# steps a cycle with a 20 ps maximum step.
+RING_STEP = 1 / 1.0e9 / 50
 # The charge per cycle must resolve 0.1 fC, which holds at a 10 ps step and not at 20 ps.
 CHARGE_STEP = 10e-12
 
@@ -114,6 +117,7 @@ def _write_merged_loads(env, path):
                           lambda match: f"mult={4 * int(match.group(1))} m={4 * int(match.group(2))}", body)
     if count == 0:
         raise BenchError("sampler_load has no device multipliers to merge")
+    body = re.sub(r"^(cw_\S+ .* )m=(\d+)$", lambda match: f"{match.group(1)}m={4 * int(match.group(2))}", body, flags=re.M)
     route = re.search(r"^cw_route .*$", TOP.read_text(), re.M)
     if not route:
         raise BenchError("the top level lost its lane route estimate cw_route")
@@ -262,16 +266,20 @@ def bias_block():
             "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
 
 
-def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=1 / 1.2e9 / 50, split=False):
+def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=RING_STEP, split=False,
+                temp=None, start=None):
     """Output frequency of each band at each vctrl, ring started by kick, on the oscillator's own deck.
 
     Each band is one run through its vctrl points, or with split one run for each point, so
-    that a single band's points run side by side. Returns {band: (volts, hz)} and the CPU seconds."""
+    that a single band's points run side by side. temp replaces the corner's temperature.
+    The frequency is read from start, by default half the run, to its end.
+    Returns {band: (volts, hz)} and the CPU seconds."""
     vdd = float(env["vdd"])
     jobs = []
     for band in bands:
         band_nodes = ["logic_high" if bit else "logic_low" for bit in bits(band, 3)]
-        lines = [preamble(env, f"Stohold ring tuning, band {band}"), bias_block(), static_levels(),
+        lines = [preamble(env, f"Stohold ring tuning, band {band}"), "" if temp is None else f".temp {temp:g}\n",
+                 bias_block(), static_levels(),
                  oscillator(band_nodes=band_nodes),
                  logic_pwl("kick", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
                  f"vvctrl vctrl 0 {volts[0]}\n", options(env)]
@@ -292,7 +300,7 @@ def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_
         for index, _ in enumerate(volts):
             time, (clock,) = read_table(Path(env["dir"]) / f"{tag}_b{band}_{index}.txt", 1)
             edges = measure.crossings(time, clock, vdd / 2)
-            freqs.append(measure.mean_frequency(edges, stop / 2, stop))
+            freqs.append(measure.mean_frequency(edges, stop / 2 if start is None else start, stop))
         result[band] = (np.array(volts, dtype=float), np.array(freqs))
     return result, seconds
 

@@ -50,9 +50,9 @@ RUNS = {
 # the high end its maximum time step, so the bench stops when ck0 leaves the range. Move
 # the range to the printed frequency when the ring changes.
 CLOCK_MHZ = {
-    "tt": {"nominal": (565, 650), "top_band": (945, 1085)},
-    "ss": {"nominal": (520, 600), "top_band": (825, 950)},
-    "ff": {"nominal": (610, 700), "top_band": (1060, 1220)},
+    "tt": {"nominal": (520, 610), "top_band": (820, 1050)},
+    "ss": {"nominal": (490, 580), "top_band": (720, 920)},
+    "ff": {"nominal": (520, 610), "top_band": (840, 1100)},
 }
 FIRST_EDGE_CYCLES = 6
 

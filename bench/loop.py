@@ -38,15 +38,26 @@ COMB_SPAN = 0.7e-9
 COMB_SPACING = 25e-12
 FULL_TIME = 6e-6
 PFD_ON = 12e-9
-# The model's band tables read each frequency over 10 to 20 ns into the run, 0.1 to 0.2 %
-# below its value over 12.5 to 25 ns. The settling run's oscillator follows its own fit.
-TABLE_STOP = 20e-9
+# The model's band tables read each frequency over 8 to 22 ns into the run, which holds three
+# cycles down to 215 MHz and reads within 0.3 % of the value over 12.5 to 25 ns. The
+# settling run's oscillator follows its own fit.
+TABLE_START = 8e-9
+TABLE_STOP = 22e-9
 # The whole deck's maximum step, a fiftieth of an output cycle. The ring's simulated
 # frequency moves by about 0.1 % with the step and trtol, so the local fit that the
-# settling run's oscillator follows uses the whole deck's step and options, and reads the
-# frequency over 20 to 40 ns, where the ring's start-up has died away to 0.01 %.
+# settling run's oscillator follows uses the whole deck's step and options. The drawn ring
+# runs 0.1 to 0.2 % slower over 20 to 40 ns after the kick than from 40 ns on, so the fit
+# reads 40 to 100 ns.
 WHOLE_STEP = 1 / (RATIO * FREF) / 50
-LOCAL_STOP = 40e-9
+LOCAL_START = 40e-9
+LOCAL_STOP = 100e-9
+# The compensation return run starts in lock with vcl this far above its settled value,
+# about 0.1 uA of OTA current. The main loop absorbs that step within 1.5 us, and vcl's
+# slope is read after it, from the first reference edge on.
+COMP_OFFSET = 12e-3
+RETURN_START = 1.5e-6
+RETURN_STOP = 3e-6
+RETURN_CYCLES = round(RETURN_STOP / PERIOD) + 1
 
 
 def load_module(name, path):
@@ -69,7 +80,7 @@ def characterise(env):
     The ring's bands run side by side with the pump and OTA run and the filter and
     divider runs, each ngspice run in one thread."""
     with ThreadPoolExecutor(max_workers=3) as pool:
-        ring = pool.submit(blocks.ring_tuning, env, stop=TABLE_STOP)
+        ring = pool.submit(blocks.ring_tuning, env, stop=TABLE_STOP, start=TABLE_START)
         chain = pool.submit(blocks.dc_presets, env, 0.85)
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
@@ -297,18 +308,18 @@ end
 """
 
 
-def settling_deck(env, fit, band, code, vctrl, vcl):
-    """Transistor core with a behavioural oscillator and divider fitted at this corner.
+def core_deck(env, title, fit, band, code, vctrl, vcl, step):
+    """Transistor core with a behavioural oscillator and divider fitted at this corner, from
+    vctrl and vz at vctrl, vcl at vcl and fb early by step.
 
     The node phase holds the fb clock's phase against the reference's, in reference
     cycles, so it stays small and keeps its accuracy over a long run. Both clocks' rising
     edges fall at (k + 1/2) reference periods, fb early by the phase step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
     pins = static_pins(band, code)
-    phase = start_phase(fit, vctrl, STEP)
-    ends = " ".join(f"v({node})[length(v(vctrl))-1]" for node in ("vctrl", "vcl", "xcore.xlpf.vz"))
+    phase = start_phase(fit, vctrl, step)
     return "".join([
-        blocks.preamble(env, "Stohold settling run: transistor core, behavioural oscillator and divider"),
+        blocks.preamble(env, title),
         blocks.static_levels(), blocks.core_instance(pins), blocks.leakage(), blocks.held_tail(),
         "* behavioural oscillator and divider: the ring's fitted frequency over N, less the reference\n",
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
@@ -316,6 +327,14 @@ def settling_deck(env, fit, band, code, vctrl, vcl):
         blocks.smooth_clock("fb", "v(phase)"), blocks.smooth_clock("ref", 0), edge_comb(),
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={phase:.8e}\n",
         ".option method=trap klu\n",
+    ])
+
+
+def settling_deck(env, fit, band, code, vctrl, vcl):
+    ends = " ".join(f"v({node})[length(v(vctrl))-1]" for node in ("vctrl", "vcl", "xcore.xlpf.vz"))
+    return "".join([
+        core_deck(env, "Stohold settling run: transistor core, behavioural oscillator and divider",
+                  fit, band, code, vctrl, vcl, STEP),
         ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",
         settle_judge(float(env["vdd"])),
         "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vcl)\n",
@@ -327,7 +346,7 @@ def settling_deck(env, fit, band, code, vctrl, vcl):
 def local_fit(env, band, vctrl):
     """The chosen band's tuning near the locked vctrl, for the behavioural oscillator."""
     volts = (vctrl - LOCAL_SPAN, vctrl, vctrl + LOCAL_SPAN)
-    tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, stop=LOCAL_STOP, tag="local",
+    tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, start=LOCAL_START, stop=LOCAL_STOP, tag="local",
                                          max_step=WHOLE_STEP, split=True)
     fit = np.polyfit(*tuning[band], 2)
     print(f"band {band} near {vctrl:.3f} V: " + ", ".join(f"{value / 1e6:.2f}" for value in tuning[band][1])
@@ -350,6 +369,48 @@ def settling_run(env, fit, band, code, vctrl, vcl):
     final = {"vctrl": float(vctrl_wave[-1]), "vcl": float(vcl_wave[-1]),
              "vz": blocks.printed(text, "v(xcore.xlpf.vz)[length(v(vctrl))-1]")[0]}
     return times, errors, ref_edges, final, settled(errors, ref_edges, times), seconds
+
+
+def return_deck(env, fit, band, code, vctrl, vcl):
+    """The settling run's circuit in lock, with no phase step and vcl preset above settled."""
+    stop = (RETURN_CYCLES + 0.6) * PERIOD
+    return "".join([
+        core_deck(env, "Stohold compensation return run: transistor core, behavioural oscillator and divider",
+                  fit, band, code, vctrl, vcl + COMP_OFFSET, 0.0),
+        ".control\nset num_threads=1\nsave v(ref) v(vcl)\n",
+        f"tran 100p {stop:.6e} 0 {PERIOD / 50:.4e}\n",
+        "wrdata comp_return.txt v(ref) v(vcl)\n",
+        ".endc\n.end\n",
+    ])
+
+
+def mid_cycle(ref_edges, time, wave):
+    """wave half a period after each reference edge, timed from the first edge."""
+    ref_edges = np.asarray(ref_edges, float)
+    if ref_edges.size < 3:
+        raise BenchError(f"only {ref_edges.size} reference edges to sample at")
+    samples = ref_edges[ref_edges + PERIOD / 2 <= time[-1]] + PERIOD / 2
+    return samples - ref_edges[0], np.interp(samples, time, wave)
+
+
+def return_run(env, fit, band, code, vctrl, vcl):
+    """vcl's slope in the return run towards its settled value vcl, in V/s, and the run's CPU seconds."""
+    _, seconds = run_ngspice(env, "comp_return", return_deck(env, fit, band, code, vctrl, vcl), timeout=7200)
+    time, (ref, vcl_wave) = blocks.read_table(Path(env["dir"]) / "comp_return.txt", 2)
+    times, values = mid_cycle(measure.crossings(time, ref, float(env["vdd"]) / 2), time, vcl_wave)
+    np.savetxt(Path(env["dir"]) / "comp_return_vcl.txt", np.column_stack([times, values]), header="time_s vcl_v")
+    return measure.return_rate(times, values, vcl, RETURN_START, RETURN_STOP), seconds
+
+
+def model_return(env, include, band, code, vctrl, vcl):
+    """vcl's slope in the model towards its settled value vcl, from the return run's presets, in V/s."""
+    figures = model_sim.run(Path(env["dir"]) / "model_return", include, "step", RATIO,
+                            stop_us=RETURN_CYCLES * PERIOD * 1e6 + 1, band=band, icp=code, vctrl=float(vctrl),
+                            vcl=float(vcl + COMP_OFFSET), step_ps=0.0, cycles=RETURN_CYCLES)
+    if figures["assert_failures"] != 0:
+        raise BenchError(f"the model's return run broke an assertion: {figures['assert_failures']:.0f}")
+    times = figures["vcl_time_s"] - figures["time_s"][0]
+    return measure.return_rate(times, figures["vcl_volts"], vcl, RETURN_START, RETURN_STOP)
 
 
 def settled(errors, ref_edges, times):
@@ -505,21 +566,43 @@ def loop_stage(env, chars, include, colds, early_local):
     model_vctrl, vctrl = vctrl, fit_lock(fit, vctrl)
     print(f"the local fit gives {RATIO} x fref at vctrl {vctrl:.4f} V, the model's tables at {model_vctrl:.4f} V",
           flush=True)
+
+    # the model's parameters with the same oscillator curve, and its compensation return
+    params = json.loads((include / "params.json").read_text())
+    params["bands"][band] = {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}
+    step_include = write_params(env, params, "params_step")
+    model_rate = model_return(env, step_include, band, code, vctrl, vcl)
+    if model_rate <= 0:
+        raise BenchError(f"vcl leaves its settled value in the model's return run ({model_rate * 1e-3:+.3f} mV/us)")
+
+    # One worker runs the first fb edge and then the return run beside the settling and
+    # transistor runs, so the stage never holds more than two ngspice runs at once.
     with ThreadPoolExecutor(max_workers=1) as pool:
         early = pool.submit(first_fb_edge, env, band, code, {"vctrl": vctrl, "vz": vctrl, "vcl": vcl})
-        times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
-            env, fit, band, code, vctrl, vcl)
+        returning = pool.submit(return_run, env, fit, band, code, vctrl, vcl)
+        figures, spent = loop_runs(env, step_include, fit, band, code, vctrl, vcl, early)
         seconds += spent
-        first, spent = early.result()
+        rate, spent = returning.result()
         seconds += spent
+    print(f"compensation return over {RETURN_START * 1e6:.1f} to {RETURN_STOP * 1e6:.1f} us: vcl {rate * 1e-3:+.3f} mV/us "
+          f"towards settled on transistors, {model_rate * 1e-3:+.3f} mV/us in the model", flush=True)
+    return figures | {"comp_return_ratio": rate / model_rate, "comp_return_mv_per_us": rate * 1e-3}, seconds
+
+
+def loop_runs(env, step_include, fit, band, code, vctrl, vcl, early):
+    """The settling run, the model's step and the ten transistor cycles; early is the future of
+    the first fb edge."""
+    seconds = 0.0
+    times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
+        env, fit, band, code, vctrl, vcl)
+    seconds += spent
+    first, spent = early.result()
+    seconds += spent
     print(f"settling run: {times.size} cycles, error {errors[0] * 1e12:+.1f} ps first, {mean_error * 1e12:+.2f} ps last, "
           f"moved {moved * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles, vctrl {final['vctrl']:.4f} V, "
           f"vcl {final['vcl']:.4f} V", flush=True)
 
-    # the same step in the model, from the same presets and the same oscillator curve
-    params = json.loads((include / "params.json").read_text())
-    params["bands"][band] = {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}
-    step_include = write_params(env, params, "params_step")
+    # the same step in the model, from the same presets
     figures = model_sim.run(Path(env["dir"]) / "model_step", step_include, "step", RATIO,
                              stop_us=times.size * PERIOD * 1e6 + 1, band=band, icp=code, vctrl=float(vctrl),
                              vcl=float(vcl), step_ps=STEP * 1e12, cycles=int(times.size))

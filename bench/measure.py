@@ -139,3 +139,58 @@ def settle_time(time, value, target, share=0.02):
     if outside.size == 0:
         return 0.0
     return float(time[outside[-1] + 1] - time[0])
+
+
+def return_rate(time, value, settled, start, stop):
+    """Slope of value over [start, stop] by least squares, positive when it moves towards settled.
+
+    The direction towards settled is taken from the first sample, the run's preset."""
+    time, value = _checked(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"slope window {start:g} to {stop:g} s lies outside the record, {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"only {inside.sum()} samples between {start:g} and {stop:g} s")
+    offset = value[0] - settled
+    if offset == 0:
+        raise MeasureError("the record starts at its settled value, so it has no direction to return in")
+    slope = np.polyfit(time[inside], value[inside], 1)[0]
+    return float(-slope * np.sign(offset))
+
+
+def phase_spacing(edges_by_phase, start, stop):
+    """Mean spacing of adjacent phases of a multiphase clock, against an even share of its period.
+
+    edges_by_phase holds each phase's rising edges. Between start and stop the edges of
+    all phases, in time order, must visit the phases in one fixed cyclic order. Returns
+    the worst spacing error (signed, largest magnitude), the mean period and that order."""
+    phases = len(edges_by_phase)
+    if phases < 2:
+        raise MeasureError("phase spacing needs two or more phases")
+    merged = []
+    for phase, edges in enumerate(edges_by_phase):
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise MeasureError(f"phase {phase} has edges that are not a list of finite times")
+        merged += [(edge, phase) for edge in edges if start <= edge <= stop]
+    merged.sort()
+    if len(merged) < 3 * phases + 1:
+        raise MeasureError(f"only {len(merged)} edges between {start:g} and {stop:g} s, fewer than three cycles")
+
+    # one cyclic order, every phase once a cycle
+    order = [phase for _, phase in merged[:phases]]
+    if sorted(order) != list(range(phases)):
+        raise MeasureError(f"the first {phases} edges come from phases {order}, not from every phase once")
+    sequence = [phase for _, phase in merged]
+    if any(phase != order[index % phases] for index, phase in enumerate(sequence)):
+        raise MeasureError("the phases do not keep one order from cycle to cycle")
+
+    # spacing after each phase, averaged over whole cycles
+    times = np.array([time for time, _ in merged])
+    cycles = (times.size - 1) // phases
+    times = times[: cycles * phases + 1]
+    period = (times[-1] - times[0]) / cycles
+    gaps = np.diff(times).reshape(cycles, phases).mean(axis=0)
+    errors = gaps - period / phases
+    worst = errors[np.argmax(np.abs(errors))]
+    return float(worst), float(period), order

@@ -165,6 +165,45 @@ Ring bench start-up
 Edge measurement across cycles
    The 80 % crossing sometimes fell in a later cycle than the 20 % one. It is now taken after the 20 % time. A run without a maximum step stopped with "timestep too small", and a 20 ps maximum step fixed it.
 
+Hot parts short of tuning, cold parts short of reach
+   The first ring bench, on the schematic, found every band tuning only 1.28× at ss 125 °C and 1.32× at tt 125 °C over vctrl 0.5 to 1.2 V, band 0 too fast at vcm at ff 125 °C for N = 20, and four values of N at ss whose band, chosen hot, missed its frequency cold. The lvt V-I converter worked on vctrl − Vgs, and its Vgs moved by 0.15 to 0.25 V over temperature and corners, which shifted every band by 15 to 28 % at a fixed vctrl. The tail now converts vctrl − vref with a degenerated pair of native devices, where vref is a 9/19 divider of vdd as vcm is, so at vcm the tail current is the same at every corner and temperature.
+
+Pair drain without headroom
+   An lvt pair feeding the tail's PMOS diode left the pair's drain at 0.48 V at ss −40 °C, because the diode needs 1.2 V, and the top of the range was lost. The reference side's current is now folded through an lvt PMOS mirror.
+
+lvt pair cut off at ss −40 °C
+   An lvt input device needs 0.59 V of Vgs at ss −40 °C, so it cut off below about 0.65 V of vctrl. The pair now uses native devices, whose common source stays at 0.36 V or more.
+
+Mirror ratio moving with drain voltage
+   An lvt PMOS tail mirror at L = 0.5 µm moved its output ratio from 41 to 56 with vtail. The mirror is a standard PMOS at L = 0.5 µm, with the summing node's headroom coming from the fold.
+
+First pair sizing short at the hot end
+   A slope of 0.7 mA/V tuned only 1.33× at ss 125 °C, because the ring's frequency grows as about I^0.65 hot against I^0.86 cold. A smaller degeneration resistor and a 25:1 mirror give 1.47× there.
+
+Drawn ring slower than its estimate
+   Each phase node of the drawn ring carries 28.4 fF of extracted wiring against the schematic's 12 fF estimate, from the full-length shielded bus that gives every node the same wire and from the metal4 rise to the stacked bank. At ss 125 °C band 7 reached 737 MHz at 1.2 V against 860 MHz on the schematic with the old tail. With the first sizing of the new tail, the drawn ring reached only 712 MHz at ss −40 °C, and the change below brought it to 763 MHz.
+
+Search failing cold on the drawn ring
+   With the new tail and the drawn ring, band 7 ran at only 556 MHz at vcm at ss −40 °C, so the band search raised ``cal_fail`` for N = 25 to 28. The tail's fixed part was raised from 70 to 80 µA, so 55 µA instead of 45 µA reaches the output mirror at vcm, and band 7 now gives 640 MHz there. The bands' tuning ratio at ss 125 °C fell from 1.34 to 1.32 with it, under the 1.35 of the design review's L7, while the reach across temperature still holds.
+
+Oscillator fit read too early on the drawn ring
+   On the drawn ring the ten transistor cycles at tt and ss drifted away from lock (−179 to −276 ps at tt), and the correction read as wrong. A 400 ns run of the ring's own deck showed the drawn ring 0.1 to 0.2 % slower over 20 to 40 ns after the kick, where the local fit read it, than from 40 ns on. The fit now reads 40 to 100 ns after the kick.
+
+Extracted fingers slow every ring run
+   Magic extracts each 1.8 µm finger as its own device, so the ring holds 184 transistors against the schematic's 64, with 378 coupling capacitors, and a ring run takes 1.7 to 1.9 times as long. Merging each device's fingers into one instance with ``nf`` cut the time by a third but moved band 7 from 737 to 761 MHz, because the model then treats the fingers' diffusions differently, so the benches keep Magic's netlist.
+
+Ring bench window at low frequencies
+   At ss −40 °C band 0 runs near 205 MHz at vctrl 0.5 V on the drawn ring, and the bench's window over the run's second half held only two edges. The bench now reads from 4 ns after the kick ends, within 0.3 % of the later window, so three cycles fit down to 190 MHz.
+
+Phase bench's band out of the window
+   On the drawn ring with the old tail, band 4 needed more than 1.2 V for 625 MHz in 10 of 30 mismatch samples, and those samples failed. The bench now moves one band up or down when the search leaves the control window.
+
+Layout rules on the first draw
+   Magic's rules found 1380 errors on the first draw of the ring: local interconnect drawn exactly over each contact (li.5), notches where metal2 runs met their risers (met2.1), and an n-tap running to the cell's edge with no n-well overlap (diff/tap.10). Local interconnect now extends 0.08 µm past every contact, runs and risers overlap by a full width, and the taps stop 0.2 µm inside each cell, which keeps abutting taps apart (diff/tap.3). The kit's KLayout deck and LVS passed on the first run after that.
+
+Layout script failing with a clean exit
+   Magic exits with 0 after an error in its script and writes no GDS, so a broken script once passed ``make layout``. The target now deletes the GDS first and fails when none was written.
+
 Whole loop
 ----------
 

@@ -96,6 +96,10 @@ def run(folder, params_dir, mode, n, stop_us, timeout=600, **options):
     log = folder / ("phase_error.txt" if mode == "step" else "ota_current.txt")
     log.unlink(missing_ok=True)
     options["log"] = str(log)
+    if mode == "step":
+        vcl_log = folder / "vcl.txt"
+        vcl_log.unlink(missing_ok=True)
+        options["vcl_log"] = str(vcl_log)
     for name, value in options.items():
         arguments.append(f"+{name}={value:g}" if isinstance(value, float) else f"+{name}={value}")
     print(f"sim: {mode} run, N = {n}, " + " ".join(arguments[3:]), flush=True)
@@ -106,6 +110,7 @@ def run(folder, params_dir, mode, n, stop_us, timeout=600, **options):
     figures = parse_figures(result.stdout, FIGURES[mode])
     if mode == "step":
         figures["time_s"], figures["error_s"] = read_phase_log(log, int(figures["cycles_logged"]))
+        figures["vcl_time_s"], figures["vcl_volts"] = read_phase_log(vcl_log, int(figures["cycles_logged"]))
     else:
         figures["ota_time_s"], figures["ota_amps"] = read_phase_log(log)
     return figures

@@ -11,7 +11,7 @@ module stohold_run;
 
   stohold_model model (.ref_clk, .rst_n, .n, .fb);
 
-  string   mode, log_path;
+  string   mode, log_path, vcl_path;
   int      ratio = 25, cycles = 200, band_code = 4, icp_code = 3, kick_fails = 0;
   real     stop_us = 80.0, step_ps = 500.0, vctrl_start = 0.85, vcl_start = 0.85;
   realtime period, reference_start = -1;
@@ -95,7 +95,7 @@ module stohold_run;
   // A negative step puts the reference's first edge before fb's second
   // edge, and the PFD is enabled only after fb's first edge.
   task automatic run_step();
-    int file, logged = 0;
+    int file, vcl_file = 0, logged = 0;
     realtime fb_first, fb_last, fb_before, ref_edge;
     real error_s;
     n = 5'(ratio);
@@ -118,6 +118,10 @@ module stohold_run;
     model.v_cl = vcl_start;
     file = $fopen(log_path, "w");
     if (file == 0) $fatal(1, "stohold_run: cannot write %s", log_path);
+    if ($value$plusargs("vcl_log=%s", vcl_path)) begin
+      vcl_file = $fopen(vcl_path, "w");
+      if (vcl_file == 0) $fatal(1, "stohold_run: cannot write %s", vcl_path);
+    end
     $display("stohold_run: step of %.1f ps at N = %0d, band %0d, icp %0d", step_ps, ratio, band_code, icp_code);
 
     // release the ring and place the reference against fb
@@ -145,11 +149,13 @@ module stohold_run;
         if ($abs(fb_before - ref_edge) < $abs(fb_last - ref_edge)) error_s = (fb_before - ref_edge) * 1e-9;
         else error_s = (fb_last - ref_edge) * 1e-9;
         $fdisplay(file, "%.12e %.6e", ref_edge * 1e-9, error_s);
+        if (vcl_file != 0) $fdisplay(vcl_file, "%.12e %.9e", $realtime * 1e-9, model.v_cl);
         logged++;
       end
     join_any
     disable fork;
     $fclose(file);
+    if (vcl_file != 0) $fclose(vcl_file);
     $display("cycles_logged = %0d", logged);
     $display("final_error_ps = %.4f", error_s * 1e12);
     $display("vctrl_v = %.6f", model.v_ctrl);

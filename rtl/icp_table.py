@@ -12,7 +12,10 @@ REFERENCE_HZ = 25e6
 RATIOS = range(20, 29)
 BANDS = range(8)
 CODES = range(8)
-TARGET_PRODUCT = 100e-6 * 260e6 / 25     # A Hz/V per unit of N, at N = 25
+# A Hz/V per unit of N. One code per (N, band) cannot hold the drawn ring's gain spread, since
+# tt and ff now choose the same bands with gains 1.35x apart, so the target sits 15 % under
+# the plan's 100 uA x 260 MHz/V / 25 to keep the fast corner's crossover under 2 MHz.
+TARGET_PRODUCT = 0.85 * 100e-6 * 260e6 / 25
 QUANTITIES = ("band_hz", "gain_hz_per_v", "pump_a")
 
 

@@ -151,10 +151,12 @@ def test_merged_load_multiplies_every_device_by_four(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt sampler_load clk vdd vss\n"
                        "XM1 x clk vss vss nfet W=4 L=0.15 mult=1 m=1\n"
-                       "XM2 y clk vdd vdd pfet W=1 L=0.15 mult=2 m=2\n.ends\n")
+                       "XM2 y clk vdd vdd pfet W=1 L=0.15 mult=2 m=2\n"
+                       "cw_x x vss 1f m=1\n.ends\n")
     path = blocks.merged_loads({"netlist": str(netlist), "dir": str(tmp_path)})
     text = path.read_text()
     assert "mult=4 m=4" in text and "mult=8 m=8" in text
+    assert "cw_x x vss 1f m=4" in text
     assert "mult=1 m=1" not in text and "mult=2 m=2" not in text
     assert ".subckt stohold_phase_load_merged" in text
 

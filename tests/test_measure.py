@@ -224,3 +224,58 @@ def test_record_that_ends_outside_the_band_fails():
         measure.settle_time(time, 1.05e-6 * np.ones(1001), 1e-6)
     with pytest.raises(measure.MeasureError):
         measure.settle_time(time, np.ones(1001), 0.0)
+
+
+# phase spacing
+def eight_phases(period=1.6e-9, cycles=6, moved=None, shift=0.0):
+    edges = []
+    for phase in range(8):
+        times = (phase + 8 * np.arange(cycles)) * period / 8 + 1e-9
+        if phase == moved:
+            times = times + shift
+        edges.append(times)
+    return edges
+
+
+def test_even_phases_have_no_spacing_error():
+    worst, period, order = measure.phase_spacing(eight_phases(), 0, 1)
+    assert abs(worst) < 1e-15
+    assert period == pytest.approx(1.6e-9)
+    assert order == list(range(8))
+
+
+@pytest.mark.parametrize("shift", [5e-12, -5e-12])
+def test_moved_phase_gives_its_shift_in_either_direction(shift):
+    worst, _, _ = measure.phase_spacing(eight_phases(moved=3, shift=shift), 0, 1)
+    assert abs(worst) == pytest.approx(5e-12, rel=0.05)
+
+
+def test_spacing_picks_the_worst_phase_in_either_order():
+    first = eight_phases(moved=2, shift=3e-12)
+    first[6] = first[6] + 7e-12
+    second = eight_phases(moved=6, shift=3e-12)
+    second[2] = second[2] + 7e-12
+    for edges in (first, second):
+        worst, _, _ = measure.phase_spacing(edges, 0, 1)
+        assert abs(worst) == pytest.approx(7e-12, rel=0.05)
+
+
+def test_phase_order_is_read_from_the_edges():
+    edges = eight_phases()
+    shuffled = [edges[(5 * phase) % 8] for phase in range(8)]
+    worst, _, order = measure.phase_spacing(shuffled, 0, 1)
+    assert abs(worst) < 1e-15
+    assert [(5 * phase) % 8 for phase in order] == list(range(8))
+
+
+def test_missing_phase_or_broken_order_fails():
+    edges = eight_phases()
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spacing(edges[:7] + [np.array([])], 0, 1)
+    edges[4] = edges[4][::2]
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spacing(edges, 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spacing(eight_phases(cycles=2), 0, 1)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_spacing([[1e-9, float("nan")]] * 8, 0, 1)

@@ -32,3 +32,16 @@ C {lab_pin.sym} 320 130 0 0 {name=l_100320_100130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 100 0 0 {name=l_100280_100100 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 320 100 0 0 {name=l_100320_100100 sig_type=std_logic lab=vss}
 T {about 50 ps into 0.25 pF} 330 55 0 0 0.2 0.2 {}
+T {wire loads} -250 350 0 0 0.3 0.3 {}
+C {capa.sym} 0 400 0 0 {name=cw_in m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 370 0 0 {name=l_w0_top sig_type=std_logic lab=in}
+C {lab_pin.sym} 0 430 0 0 {name=l_w0_bot sig_type=std_logic lab=vss}
+T {15 um M2 from the ring's port} 20 355 0 0 0.2 0.2 {}
+C {capa.sym} 200 400 0 0 {name=cw_mid m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 370 0 0 {name=l_w1_top sig_type=std_logic lab=mid}
+C {lab_pin.sym} 200 430 0 0 {name=l_w1_bot sig_type=std_logic lab=vss}
+T {20 um M1 to six gates} 220 355 0 0 0.2 0.2 {}
+C {capa.sym} 400 400 0 0 {name=cw_out m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 370 0 0 {name=l_w2_top sig_type=std_logic lab=out}
+C {lab_pin.sym} 400 430 0 0 {name=l_w2_bot sig_type=std_logic lab=vss}
+T {15 um M2 to the lane route} 420 355 0 0 0.2 0.2 {}

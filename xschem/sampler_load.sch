@@ -37,3 +37,16 @@ C {lab_pin.sym} 320 -120 0 0 {name=l_100320_99880 sig_type=std_logic lab=out}
 C {lab_pin.sym} 280 -150 0 0 {name=l_100280_99850 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 320 -150 0 0 {name=l_100320_99850 sig_type=std_logic lab=vdd}
 T {precharge, both sides} 330 -195 0 0 0.2 0.2 {}
+T {wire loads} -250 550 0 0 0.3 0.3 {}
+C {capa.sym} 0 600 0 0 {name=cw_tail m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 570 0 0 {name=l_w0_top sig_type=std_logic lab=tail}
+C {lab_pin.sym} 0 630 0 0 {name=l_w0_bot sig_type=std_logic lab=vss}
+T {5 um M1} 20 555 0 0 0.2 0.2 {}
+C {capa.sym} 200 600 0 0 {name=cw_x m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 200 570 0 0 {name=l_w1_top sig_type=std_logic lab=x}
+C {lab_pin.sym} 200 630 0 0 {name=l_w1_bot sig_type=std_logic lab=vss}
+T {5 um M1} 220 555 0 0 0.2 0.2 {}
+C {capa.sym} 400 600 0 0 {name=cw_out m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 400 570 0 0 {name=l_w2_top sig_type=std_logic lab=out}
+C {lab_pin.sym} 400 630 0 0 {name=l_w2_bot sig_type=std_logic lab=vss}
+T {5 um M1} 420 555 0 0 0.2 0.2 {}

@@ -1,0 +1,96 @@
+"""Ring bench measurements against tuning curves with known answers"""
+
+import pytest
+
+import ring
+from blocks import BenchError, FREF
+
+STEP = 1.09
+
+
+def ladder(lowest, ratio=1.5, step=STEP, bands=8):
+    """Bands a fixed step apart, each tuning by ratio over the window."""
+    return {band: (lowest * step ** band, lowest * step ** band * ratio) for band in range(bands)}
+
+
+# window ends
+def test_spans_come_in_band_order():
+    spans = ring.band_spans({1: (420e6, 600e6), 0: (400e6, 560e6)})
+    assert spans == [(400e6, 560e6), (420e6, 600e6)]
+
+
+def test_spans_need_every_band():
+    with pytest.raises(BenchError):
+        ring.band_spans({0: (400e6, 560e6), 2: (420e6, 600e6)})
+
+
+def test_stopped_band_fails():
+    with pytest.raises(BenchError):
+        ring.band_spans({0: (0.0, 560e6), 1: (420e6, 600e6)})
+    with pytest.raises(BenchError):
+        ring.band_spans({0: (float("nan"), 560e6), 1: (420e6, 600e6)})
+
+
+# tuning ratio
+def test_tuning_ratio_is_the_least_band():
+    assert ring.tuning_ratio([(400e6, 600e6), (500e6, 650e6)]) == pytest.approx(1.3)
+    assert ring.tuning_ratio([(500e6, 650e6), (400e6, 600e6)]) == pytest.approx(1.3)
+
+
+# overlap
+def test_overlap_of_a_known_pair():
+    # bands 400-600 and 550-700: 50 MHz shared, narrower span 150 MHz
+    assert ring.overlap([(400e6, 600e6), (550e6, 700e6)]) == pytest.approx(100 * 50 / 150)
+
+
+def test_overlap_picks_the_worst_pair_in_either_order():
+    assert ring.overlap([(400e6, 600e6), (580e6, 780e6), (680e6, 880e6)]) == pytest.approx(10.0)
+    assert ring.overlap([(400e6, 600e6), (500e6, 700e6), (680e6, 880e6)]) == pytest.approx(10.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert ring.overlap([(400e6, 500e6), (550e6, 650e6)]) == pytest.approx(-50.0)
+
+
+def test_band_that_does_not_tune_fails():
+    with pytest.raises(BenchError):
+        ring.overlap([(400e6, 400e6), (450e6, 600e6)])
+
+
+# band step
+def test_band_step_is_the_largest():
+    assert ring.band_step([500e6, 550e6, 577.5e6]) == pytest.approx(1.1)
+    assert ring.band_step([500e6, 525e6, 577.5e6]) == pytest.approx(1.1)
+
+
+def test_band_step_needs_running_bands():
+    with pytest.raises(BenchError):
+        ring.band_step([500e6])
+    with pytest.raises(BenchError):
+        ring.band_step([500e6, 0.0])
+
+
+# search and reach
+def test_search_chooses_the_nearest_band_at_every_ratio():
+    at_vcm = [470e6 * STEP ** band for band in range(8)]
+    chosen, failed = ring.chosen_bands(at_vcm)
+    assert failed == []
+    for ratio, band in chosen.items():
+        assert abs(at_vcm[band] / (ratio * FREF) - 1) < 0.05
+
+
+def test_search_fails_where_the_lowest_band_is_too_fast():
+    at_vcm = [560e6 * STEP ** band for band in range(8)]
+    _, failed = ring.chosen_bands(at_vcm)
+    assert failed == [20]
+
+
+def test_reach_misses_name_the_ratios():
+    spans = {3: (500e6, 610e6), 4: (560e6, 700e6)}
+    assert ring.reach_misses({24: 3, 25: 3, 26: 4}, spans) == [25]
+    assert ring.reach_misses({24: 4, 25: 4}, spans) == []
+
+
+def test_reach_misses_at_the_bottom_too():
+    spans = {2: (520e6, 640e6)}
+    assert ring.reach_misses({20: 2, 21: 2, 22: 2}, spans) == [20]

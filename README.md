@@ -86,19 +86,20 @@ That run of `.ci/run` passed and ended SIGNOFF OPEN. It took 1964 s of wall time
 
 ## Using it
 
-You need the tools of this machine's image: `signoff` (the project's sign-off command, at `/usr/local/bin/signoff`), ngspice 45, xschem, Icarus Verilog, Verilator, Yosys and the sky130A kit under `$PDK_ROOT`. Both commands below first build `build/venv` from `requirements.txt` (numpy, scipy, control, matplotlib, pytest), so they work on a fresh machine.
+You need the tools of this machine's image: `signoff` (the project's sign-off command, at `/usr/local/bin/signoff`), ngspice 45, xschem, Magic, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. Both commands below first build `build/venv` from `requirements.txt` (numpy, scipy, control, matplotlib, pytest), so they work on a fresh machine.
 
 | Command | What it does |
 |---|---|
 | `make lock` | The main job. Netlists every block from xschem, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
-| `make test` | The unit tests, then `signoff run signoff/stohold.toml` whole, then the pending list. |
+| `make test` | The unit tests, then `signoff run signoff/vco_ring.toml` (the drawn ring alone) and `signoff run signoff/stohold.toml` whole, then the pending list. |
+| `make layout` | Draws the ring with `layout/vco_ring.tcl` in Magic into `build/layout/vco_ring.gds`. `make layout-plot` also writes `doc/plots/vco_ring_layout.png`. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Benches
 
-Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run.
+Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run. The ring is drawn, so every bench that holds it simulates the netlist that Magic extracts from `build/layout/vco_ring.gds` (capacitance only, each finger its own device). The other blocks are simulated from their schematics.
 
 | Bench | Script | What it runs |
 |---|---|---|
@@ -106,6 +107,8 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 | `loop` | `bench/loop.py loop` | The same, then the two runs of the specification (below) and the comparison with the model. |
 | `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over 24 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
+| `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. |
+| `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples (and once at ss and ff): in each sample, vctrl is searched for 625 MHz, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
 | `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
@@ -115,7 +118,8 @@ The loop bench uses the two-run form at every corner, because the whole transist
 
 1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, less the reference frequency. The frequency is a quadratic fit to three runs of the ring's own deck within 50 mV of the locked vctrl, made with the whole deck's maximum step and options and read over 20 to 40 ns after the kick, because the ring's simulated frequency moves by about 0.1 % with the step. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early. After 3 µs, and then every ten reference cycles, it pauses, pairs the last eleven reference edges with their fb edges in ngspice, and goes on until the phase error has moved less than 1.5 ps over them, or until 8 µs. The bench then judges the whole record itself: the run has settled when the phase error moves less than 2 ps over its last ten reference cycles, and the static phase error is the magnitude of its mean there.
 2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
-3. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the same deck from the model's presets, made beside the settling run. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
+3. Beside these, the return run starts the settling run's circuit in lock with no step and vcl 12 mV above its settled value, and the model does the same. vcl's slope towards its settled value from 1.5 to 3 µs on transistors, over the model's, is `comp_return_ratio`, which catches a compensation loop of the wrong sign.
+4. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the same deck from the model's presets, made beside the settling run. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
 
 In the transistor run the reference and every controller output enter through kit inverters, `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the controller does after calibration. Each phase's four sampler loads are merged into one with its kit devices at m = 4, which simulates exactly as four without mismatch.
 
@@ -141,10 +145,11 @@ In the transistor run the reference and every controller output enter through ki
 |---|---|
 | `xschem/` | One schematic for each leaf block |
 | `spice/stohold.spice` | The top level, its loop core and its oscillator level |
-| `rtl/` | The controller and its generated pump code table |
+| `rtl/` | The controller, its generated pump code table and the table's generators |
+| `layout/` | The ring's layout script for Magic, and its plot |
 | `model/` | The real-number model, its parameter include writer and the linear loop model |
 | `tb/` | The controller's self-checking testbench and reset test |
 | `bench/` | The benches, their shared block runs and measurements |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the PLL and of the drawn ring, the locked limits and the pending list |
 | `tests/` | Unit tests of the measurements, planted faults, and test inputs |
 | `doc/` | Design review, design failures, datasheet and plots |
