@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The loop locks on the schematic at tt, ss and ff in the two-run form, and the holdover drift and reference spur meet their limits at every corner. Compensation settling misses its 40 µs at ss (50.5 µs in the model), because the main pump's residual current at the top code is about 18 nA there. The controller passes the stock OpenROAD flow. The ring, phases and jitter benches and the drawn ring are not built yet, and every open item stands in ``signoff/pending``. All figures here come from schematics with junction areas and estimated wire loads, or from the model, as each table says.
+The ring is drawn, and every bench that holds it simulates its extracted netlist. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap and phase spacing meet their limits at every corner. Compensation settling misses its 40 µs at ss (45.4 µs in the model), because the main pump's residual current there is about 17 nA. At ss 125 °C the bands tune only 1.32× over the control window, under the 1.35× that the design review asks for, although every band that the search chooses still reaches its frequency at the other temperature end. The controller passes the stock OpenROAD flow. The jitter bench and the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -89,12 +89,12 @@ Otherwise the pump code is read from the (N, band) table, vctrl is released and 
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
-The pump code table holds Icp·Kvco/N at its N = 25 value. It is written by ``rtl/icp_table.py`` from the ring's band frequencies and gains and the pump currents measured by the model bench's block runs at each corner (``rtl/icp_table.csv``). Where ss and tt choose the same band for the same N (N = 26 and 28), the code that is best for both leaves Icp·Kvco/N up to 34 % from its target at one of them, so the plan's ±20 % holds only for the other ratios. In the CI run of commit df1f9f3 the tt model chose band 6 rather than 5 at N = 28, which lies almost halfway between them, and code 6 there gives Icp·Kvco/N 44 % above its N = 25 value. The bandwidth and phase margin rows hold at N = 20, 25 and 28.
+The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V / 25. It is written by ``rtl/icp_table.py`` from ``rtl/icp_table.csv``, which ``rtl/icp_data.py`` writes from the model bench's block runs on the drawn ring at tt, ss and ff (the ring's band frequencies and gains at vctrl 0.85 V, and the pump currents by code). The tail now holds the frequency at vcm nearly constant over corners and temperature, so tt and ff choose the same bands while the drawn ring's gain differs by about 1.35× between them. One code per (N, band) then leaves Icp·Kvco/N from 47 % under to 69 % over its target across the corners, against the plan's ±20 %. The target sits low enough that the fast corner's crossover stays under 2 MHz, and the bandwidth, phase margin and fc/fz rows hold at N = 20, 25 and 28 at every corner.
 
 Performance
 -----------
 
-All figures come from the clean-clone CI run of commit df1f9f3. Loop, holdover, spur, PFD and divider figures are simulated on the schematics. Model figures come from the real-number model and the linear loop model, with parameters measured on the schematics at the same corner.
+All figures come from the clean-clone run of commit 22d2bbe, except the ring at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss, which passed their time-outs there and come from the run of commit 4c4c925 (same benches, longer time-outs). Loop, holdover, spur, ring, phases and divider figures are simulated with the extracted netlist of the drawn ring and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -110,64 +110,106 @@ All figures come from the clean-clone CI run of commit df1f9f3. Loop, holdover, 
      - locked
      - locked
      - locked
-     - loop bench, schematic
+     - loop bench, extracted ring
    * - Static phase error
-     - 7.2 ps
-     - 27.1 ps
+     - 17.9 ps
+     - 28.6 ps
      - 1.8 ps
      - 100 ps
-     - loop bench settling run, schematic
+     - loop bench settling run, extracted ring
    * - Model against the settling run, phase step of 0.5 ns
-     - 3.5 %
-     - 12.4 %
-     - 4.3 %
+     - 5.9 %
+     - 6.9 %
+     - 8.8 %
      - 20 %
      - loop bench
+   * - Compensation return rate over the model's, vcl 12 mV above settled
+     - 1.00
+     - 0.94
+     - 0.90
+     - 0.7 to 1.3
+     - loop bench return run, extracted ring
    * - Power with 32 sampler loads
-     - 10.3 mW
-     -
-     -
+     - 10.9 mW
+     - 
+     - 
      - 40 mW
-     - loop bench transistor run, schematic
+     - loop bench transistor run, extracted ring
    * - Output drift over 10 µs of holdover
-     - 0.39 %
-     - 0.29 %
-     - 0.45 %
+     - 0.30 %
+     - 0.32 %
+     - 0.55 %
      - 1 %
-     - holdover bench, schematic
+     - holdover bench, extracted ring
    * - Output step at pump gating
-     - 0.26 %
-     - 0.27 %
-     - 0.24 %
+     - 0.19 %
+     - 0.28 %
+     - 0.29 %
      - none (stretch)
-     - holdover bench, schematic
+     - holdover bench, extracted ring
    * - Reference spur
-     - −46.4 dBc
-     - −50.7 dBc
-     - −47.5 dBc
+     - −49.8 dBc
+     - −49.2 dBc
+     - −45.7 dBc
      - −35 dBc
-     - spur bench, schematic
+     - spur bench, extracted ring
+   * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
+     - 359 MHz
+     - 328 MHz
+     - 384 MHz
+     - 500 MHz
+     - ring bench, extracted ring
+   * - Highest frequency of band 7 (vctrl 1.2 V), worst of −40 and 125 °C
+     - 846 MHz
+     - 763 MHz
+     - 892 MHz
+     - 700 MHz
+     - ring bench, extracted ring
+   * - Least overlap of adjacent bands
+     - 77 %
+     - 66 %
+     - 83 %
+     - 10 %
+     - ring bench, extracted ring
+   * - Least tuning of a band over vctrl 0.5 to 1.2 V
+     - 1.41×
+     - 1.32×
+     - 1.48×
+     - 1.35× (project row)
+     - ring bench, extracted ring
+   * - Bands that the search picks and that miss their frequency, here or at the other temperature end
+     - 0
+     - 0
+     - 0
+     - 0 (project rows)
+     - ring bench, extracted ring
+   * - Worst adjacent phase-spacing error at 625 MHz
+     - 6.27 ps
+     - 
+     - 
+     - 8 ps
+     - phases bench, extracted ring, 30 mismatch samples at tt
    * - Crossover, worst of N = 20, 25, 28
-     - 1.47 MHz
-     - 1.14 MHz
-     - 0.88 MHz
+     - 1.36 MHz
+     - 0.63 MHz
+     - 1.09 MHz
      - 0.5 to 2.0 MHz
      - model
    * - Phase margin, worst of N = 20, 25, 28
-     - 55.1°
-     - 57.2°
-     - 55.2°
+     - 56.1°
+     - 56.5°
+     - 56.0°
      - 50°
      - model
    * - Crossover over the compensation zero
-     - 39.6
-     - 47.2
-     - 25.6
+     - 28.6
+     - 31.0
+     - 29.1
      - 20
      - model
    * - Compensation within 2 % of the leakage
-     - 24.1 µs
-     - 50.5 µs
+     - 23.1 µs
+     - 45.4 µs
      - 18.2 µs
      - 40 µs
      - model
@@ -178,26 +220,26 @@ All figures come from the clean-clone CI run of commit df1f9f3. Loop, holdover, 
      - 15 µs (stretch)
      - model
    * - Main pump's net current with the compensation pump nulled
-     - 0.9 nA (code 3)
-     - 18 nA (code 7)
+     - 2.1 nA (code 0)
+     - 17.0 nA (code 6)
      - 0.5 nA (code 0)
      - 5 nA (plan)
      - model bench block runs, schematic
    * - Band and pump code at N = 25
-     - 4, 3
-     - 5, 7
-     - 3, 0
-     -
+     - 5, 0
+     - 6, 6
+     - 5, 0
+     - 
      - model bench
 
 The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.35 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.107 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench in the same CI run. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.34 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.103 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 22d2bbe. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Blocks
 ------
 
-The figures below come from the same CI run, on the schematics: the PFD, divider and spur benches, and the block runs of the model bench (pumps, bias, OTA, filter, ring) at each corner, as the last column says.
+The ring, phases and divider figures below come from the same runs as the performance table, and every block but the ring is simulated from its schematic. The PFD, pump, bias, OTA and filter figures come from the clean-clone run of commit df1f9f3, because those blocks have not changed since, and the later runs gave the same pump currents and PFD figures.
 
 .. list-table::
    :header-rows: 1
@@ -205,7 +247,7 @@ The figures below come from the same CI run, on the schematics: the PFD, divider
 
    * - Block
      - Design
-     - Measured on the schematic
+     - Measured
    * - ``pfd``
      - Two kit flip-flops. A weak NAND through R1 into a MIM load times the overlap and gates the outputs. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
      - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
@@ -221,21 +263,30 @@ The figures below come from the same CI run, on the schematics: the PFD, divider
    * - ``lpf``, ``comp_int``
      - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 12 pF (cap_mim_m3_1), lvt transmission-gate preset and reset switches.
      - Model bench impedance fit at tt, with the wire loads: R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 12.0 pF.
-   * - ``vco_tail``, ``vco_ring``
-     - Fixed part and an lvt V-I converter into a PMOS tail. Four pseudo-differential stages with cross-coupled latches and a 3-bit bank on every phase node, started by ``kick``.
-     - Model bench, band at vctrl 0.5, 0.85 and 1.2 V, read 10 to 20 ns into each run: band 4 gives 501 to 718 MHz at tt, steps of 1.07 to 1.11×. The ring and its range rows are not yet judged by a ring bench.
+   * - ``vco_tail``
+     - A native NMOS pair, degenerated by res_high_po, converts vctrl against vref, a 9/19 divider of the supply as vcm is. The vctrl side's current and a fixed 80 µA less the vref side's current feed a PMOS mirror of 25:1 into vtail, so at vctrl = vcm the ring gets the same current, 55 µA × 25 = 1.4 mA by design, at every corner and temperature.
+     - Ring bench, in the next row.
+   * - ``vco_ring`` (drawn)
+     - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 39 × 46 µm. Each phase node carries 28.4 fF of wiring in the extraction.
+     - Ring bench at −40 and 125 °C: band 0 at 0.5 V runs at 261 to 384 MHz and band 7 at 1.2 V at 763 to 899 MHz over the corners and temperature ends, adjacent bands overlap by 66 % or more, steps are 1.08 to 1.12× at vcm, and every band tunes 1.41× or more except at ss 125 °C (1.32×). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.88 to 1.05 ps (``signoff/vco_ring.toml``, same CI run).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Loop bench: part of the 10.3 mW at tt.
+     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 6.27 ps over 30 mismatch samples at tt (band 5). Loop bench: part of the 10.9 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device copy of its clocked input stage.
-     - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (1014 MHz at tt, 884 MHz at ss, 1136 MHz at ff) and from five forced bad states at every corner. fb high 45.7 to 52.2 %. Delay from ck0 to fb 398 ps at tt (ss 510 ps, ff 307 ps).
+     - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (905 MHz at tt, 808 MHz at ss, 931 MHz at ff) and from five forced bad states at every corner. fb high 45.8 to 52.3 %. Delay from ck0 to fb 399 ps at tt (ss 513 ps, ff 301 ps), from the model bench.
 
-Rules for parts not built yet
------------------------------
+Plots
+-----
 
-These rules come from the reviews of the plan, and each stands in ``signoff/pending`` until its bench exists.
+.. image:: plots/tuning.png
 
-* Every band that the band search can choose at one temperature end reaches the same frequency at the other end within vctrl 0.5 to 1.2 V. The ring bench will check it.
-* A settling run starts with vcl 12 mV (0.1 µA) from its settled value and requires vcl to move back at about the model's rate.
-* Every band tunes at least 1.35× over vctrl 0.5 to 1.2 V at every corner and temperature end.
+Tuning curves of the ring bench at ss, 125 °C, from two ``signoff sim`` runs of the tree of commit 22d2bbe before it was committed: the schematic without wiring (``--schematic``) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic.
+
+.. image:: plots/lock_tt.png
+
+Settling run and ten transistor cycles at tt with the drawn ring, from the loop bench of the clean-clone run of commit 22d2bbe. ``make lock`` makes it again.
+
+.. image:: plots/vco_ring_layout.png
+
+The drawn ring, from ``make layout-plot``.

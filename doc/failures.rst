@@ -249,6 +249,9 @@ Lane load file read while it was written
 Sign-off run over its time
    Two clean-clone runs took 49 and 54 minutes on 8 cores, against 45. The longest path was the ff loop bench (33 minutes), and then the filter fault, which reruns the model bench at every corner two at a time (14 minutes). The charge run is now three runs side by side, the local fit for the settling run runs beside it, the model's band tables read 20 ns runs instead of 25 ns, the model's three cold starts run side by side, and the settling run stops as soon as it has settled. With trtol = 7 at ff, the clean-clone run of commit 42f9ebf took 36 minutes, and with the ff loop bench given the cores first, that of commit df1f9f3 took 33.
 
+Sign-off run over its time with the drawn ring
+   The first clean-clone run with the drawn ring (commit 22d2bbe) spent 3230 s in the PLL's benches on 8 cores, against 26 minutes before the ring was drawn, and five bench runs passed their 20-minute time-outs: the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss. signoff starts the benches in the order of the specification's rows, so the six ring runs and the 30 phase samples, each ring run up to eight ngspice runs wide, started before the loop benches and shared the cores with them. Every run with the drawn ring also takes 1.7 to 1.9 times as long, because Magic extracts each finger as its own device. The time-outs now allow for the shared cores. The run still takes longer than the 45 minutes that CI allows, and that stays open: fewer, wider fingers in the ring's layout would halve its device count.
+
 Static phase error from the pumps' own charge
    The first tt run locked with a static phase error of 54 ps that was still drifting down at 2.5 µs. The integrator had been preset to return the leakage alone, but the main pump loses 8.3 fC a cycle through the real PFD (charge left on its source nodes), which the compensation loop must also return, with a time constant of about 6 µs. The bench now measures both pumps' charge through the real PFD and presets vcl where the compensation pump delivers no net charge.
 

@@ -17,72 +17,88 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` on 8 cores with an empty HOME, of commit df1f9f3, with `signoff run signoff/stohold.toml` whole. Every loop, holdover, spur, PFD and divider figure is simulated on the schematics, and the flow rows come from the controller's layout by the stock flow, with junction areas and estimated wire loads. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured on the schematics at the same corner. The logic rows come from the controller's RTL around the model. No analog block is drawn yet, so no analog figure comes from an extracted layout.
+The figures below come from clean-clone runs of `.ci/run` on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The run of commit 22d2bbe gave most of them. Its benches are those of commit 4c4c925, whose only change to them is longer bench time-outs, and in it the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss passed their 20-minute time-outs, so those figures come from the run of 4c4c925. Every bench run that finished in both gave the same figures. The ring is drawn: every loop, holdover, spur, ring, phases and divider figure is simulated with the netlist that Magic extracts from the ring's layout and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
-| Row | Limit | tt | ss | ff | Bench | Source |
-|---|---|---|---|---|---|---|
-| lock_typical | ≥ 1 | 1 |  |  | loop | schematic |
-| lock_corners | ≥ 1 | 1 | 1 | 1 | loop | schematic |
-| static_phase_error | ≤ 100 ps | 7.199 | 27.07 | 1.767 | loop (settling run) | schematic |
-| model_agreement | ≤ 20 % | 3.47 | 12.39 | 4.292 | loop (settling run against the model) | schematic |
-| power | ≤ 40 mW | 10.27 |  |  | loop (ten cycles on transistors) | schematic |
-| holdover_drift | ≤ 1 % | 0.3878 | 0.2887 | 0.4517 | holdover | schematic |
-| holdover_step | none (stretch) % | 0.2625 | 0.2696 | 0.235 | holdover | schematic |
-| ref_spur | ≤ −35 dBc | -46.37 | -50.72 | -47.47 | spur | schematic |
-| comp_settling | ≤ 40 us | 24.12 | 50.52 | 18.16 | model | model, from schematic block runs |
-| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.466 | 1.144 | 0.8838 | model | model, from schematic block runs |
-| phase_margin | ≥ 50 deg | 55.09 | 57.18 | 55.23 | model | model, from schematic block runs |
-| comp_ratio | ≥ 20 | 39.58 | 47.19 | 25.55 | model | model, from schematic block runs |
-| cold_start | ≤ 15 (stretch) us | 8.299 | 8.299 | 8.299 | model | model, from schematic block runs |
-| logic_bench | ≤ 0 | 0 |  |  | logic | model (RTL) |
-| reset_unknowns | ≤ 0 | 0 |  |  | logic | model (RTL) |
-| cal_failure_flagged | ≥ 1 | 1 |  |  | logic | model (RTL) |
-| holdover_entry | ≤ 2 reference periods | 0.4962 |  |  | logic | model (RTL) |
-| relock | ≥ 1 | 1 |  |  | logic | model (RTL) |
-| flow_setup | ≥ 0 ns | 5.354 |  |  | flow | layout of the controller (stock flow) |
-| flow_hold | ≥ 0 ns | 0.1071 |  |  | flow | layout of the controller (stock flow) |
-| flow_route | ≤ 0 | 0 |  |  | flow | layout of the controller (stock flow) |
-| pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd | schematic |
-| pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd | schematic |
-| pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd | schematic |
-| pfd_edge_match | ≤ 20 ps | 5 | 4.4 | 2.5 | pfd | schematic |
-| pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
-| pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
-| pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd | schematic |
-| pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd | schematic |
-| pfd_reset_ends | ≤ 300 (stretch) ps | 216.7 | 321.1 | 152.2 | pfd | schematic |
-| divider_count | ≤ 0 | 0 | 0 | 0 | divider | schematic |
-| divider_duty_low | ≥ 40 % | 45.72 | 45.72 | 45.7 | divider | schematic |
-| divider_duty_high | ≤ 60 % | 52.15 | 52.16 | 52.14 | divider | schematic |
-| divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider | schematic |
-| divider_top_band | ≤ 0 | 0 | 0 | 0 | divider | schematic |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| range_low | ≤ 500 MHz | 359.3 | 328.2 | 384.1 | ring |
+| range_high | ≥ 700 MHz | 846.4 | 762.9 | 892.1 | ring |
+| band_overlap | ≥ 10 % | 77.3 | 66.39 | 82.53 | ring |
+| phase_spacing | ≤ 8 ps | 6.271 (worst of 30) |  |  | phases |
+| lock_typical | ≥ 1 | 1 |  |  | loop |
+| lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
+| static_phase_error | ≤ 100 ps | 17.85 | 28.62 | 1.791 | loop |
+| model_agreement | ≤ 20 % | 5.916 | 6.907 | 8.839 | loop |
+| power | ≤ 40 mW | 10.9 |  |  | loop |
+| holdover_drift | ≤ 1 % | 0.2969 | 0.3218 | 0.554 | holdover |
+| holdover_step | none (stretch) | 0.1908 | 0.2838 | 0.2883 | holdover |
+| ref_spur | ≤ -35 dBc | -49.77 | -49.21 | -45.72 | spur |
+| comp_settling | ≤ 40 us | 23.12 | 45.44 | 18.16 | model |
+| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.358 | 0.6276 | 1.086 | model |
+| phase_margin | ≥ 50 deg | 56.09 | 56.53 | 55.99 | model |
+| comp_ratio | ≥ 20 | 28.56 | 30.95 | 29.13 | model |
+| cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
+| random_jitter | ≤ 15 ps |  |  |  | jitter |
+| logic_bench | ≤ 0 | 0 |  |  | logic |
+| reset_unknowns | ≤ 0 | 0 |  |  | logic |
+| cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.4956 |  |  | logic |
+| relock | ≥ 1 | 1 |  |  | logic |
+| flow_setup | ≥ 0 ns | 5.344 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.1026 |  |  | flow |
+| flow_route | ≤ 0 | 0 |  |  | flow |
+| pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
+| pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
+| pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd |
+| pfd_edge_match | ≤ 20 ps | 5 | 4.4 | 2.5 | pfd |
+| pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd |
+| pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd |
+| pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
+| pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
+| pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9997 | 0.9417 | 0.9046 | loop |
+| ring_tuning_ratio | ≥ 1.35 | 1.414 | 1.323 | 1.477 | ring |
+| ring_band_step | ≤ 1.2 | 1.102 | 1.122 | 1.088 | ring |
+| ring_search | ≤ 0 | 0 | 0 | 0 | ring |
+| ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
+| divider_count | ≤ 0 | 0 | 0 | 0 | divider |
+| divider_duty_low | ≥ 40 % | 45.85 | 45.8 | 45.78 | divider |
+| divider_duty_high | ≤ 60 % | 52.24 | 52.27 | 52.2 | divider |
+| divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
+| divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
-The loop locks on transistors at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. Compensation settling misses its 40 µs at ss (50.5 µs), because the main pump nets about 18 nA with the compensation pump nulled at ss and the top pump code, so the OTA ends close to the edge of its 2 % band. That row stands in `signoff/pending` with its reason. The reference spur meets its limit by 11 to 15 dB, although the plan expected about −59 dBc: in a probe of the spur bench's deck at tt (schematic, outside CI), cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the 25 MHz ripple.
+The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The flow rows' setup and hold slack are the worst of the kit's slow (100 °C, 1.60 V) and fast (−40 °C, 1.95 V) views with a 5 % derate.
+The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. The compensation return run brings vcl back at 0.90 to 1.00 of the model's rate, so the compensation loop has the right sign. Compensation settling misses its 40 µs at ss (45.4 µs), because the main pump nets about 17 nA with the compensation pump nulled there, so the OTA ends close to the edge of its 2 % band. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. Both rows stand in `signoff/pending` with their reasons, and so does random jitter, whose bench is not written yet.
 
-Rows of the specification with no bench yet (ring range and overlap, phase spacing and random jitter) are listed in `signoff/pending`, which `make test` prints, and so is every part that is not built.
+![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
+
+The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the commit before the CI run: the schematic without wiring (`--schematic`) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the same CI run. `make lock` makes it again.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the clean-clone run of 22d2bbe. `make lock` makes it again.
+
+![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in that run, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
+CPU time of each bench in those runs, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 1602 s | 1470 s | 2363 s |
-| `model` | 576 s | 510 s | 786 s |
-| `holdover` | 194 s | 184 s | 265 s |
-| `spur` | 425 s | 422 s | 431 s |
-| `divider` | 146 s | 130 s | 265 s |
-| `pfd` | 82 s | 45 s | 61 s |
-| `flow` (no corner) | 524 s | | |
+| `loop` | 2790 s | 2200 s | 3961 s |
+| `model` | 840 s | 698 s | 1076 s |
+| `ring` (−40 / 125 °C) | 1030 / 940 s | 776 / 872 s | 1390 / 1193 s |
+| `phases` (30 samples) | 1737 s | | |
+| `holdover` | 237 s | 224 s | 361 s |
+| `spur` | 481 s | 462 s | 484 s |
+| `divider` | 175 s | 147 s | 327 s |
+| `pfd` | 74 s | 60 s | 55 s |
+| `flow` (no corner) | 538 s | | |
 | `logic` (no corner) | 17 s | | |
 
-That run of `.ci/run` passed and ended SIGNOFF OPEN. It took 1964 s of wall time on 8 cores (33 minutes): 26 minutes for the benches, whose longest path is the ff loop bench (its ten transistor cycles took 860 s of CPU), and 6 minutes for the three planted faults, which rerun the model bench (lpf_short_resistor), the divider bench and the logic bench. The model, holdover, spur and flow benches run at a lower scheduling priority, and so does the loop bench at tt and ss, so that the ff loop bench gets the cores first.
+The benches add up to about 23,000 s of CPU, against about 10,500 s before the ring was drawn. Every run that holds the drawn ring takes 1.7 to 1.9 times as long as on the schematic, because Magic extracts each of the ring's fingers as its own device (184 transistors against 64) with 378 coupling capacitors, and the ring and phases benches are new. In the run of 22d2bbe the PLL's benches took 3230 s of wall time on 8 cores, so a whole `.ci/run` now takes about an hour, over the 45 minutes that CI allows. This stands open, and the design failures list it.
 
 ## Using it
 
