@@ -94,7 +94,7 @@ The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V 
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 22d2bbe, except the ring at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss, which passed their time-outs there and come from the run of commit 4c4c925 (same benches, longer time-outs). Loop, holdover, spur, ring, phases and divider figures are simulated with the extracted netlist of the drawn ring and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe, with the same benches and shorter time-outs, gave the same figures wherever it finished. Loop, holdover, spur, ring, phases and divider figures are simulated with the extracted netlist of the drawn ring and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -234,7 +234,7 @@ All figures come from the clean-clone run of commit 22d2bbe, except the ring at 
 
 The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.34 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.103 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 22d2bbe. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.34 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.103 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 4c4c925. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Blocks
 ------

@@ -17,7 +17,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from clean-clone runs of `.ci/run` on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The run of commit 22d2bbe gave most of them. Its benches are those of commit 4c4c925, whose only change to them is longer bench time-outs, and in it the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss passed their 20-minute time-outs, so those figures come from the run of 4c4c925. Every bench run that finished in both gave the same figures. The ring is drawn: every loop, holdover, spur, ring, phases and divider figure is simulated with the netlist that Magic extracts from the ring's layout and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from clean-clone runs of `.ci/run` on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. They come from the run of commit 4c4c925. Its benches are those of commit 22d2bbe with longer time-outs, and the run of 22d2bbe, in which the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss passed their 20-minute time-outs, gave the same figures wherever it finished. The ring is drawn: every loop, holdover, spur, ring, phases and divider figure is simulated with the netlist that Magic extracts from the ring's layout and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -77,28 +77,28 @@ The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` fro
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the clean-clone run of 22d2bbe. `make lock` makes it again.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the clean-clone run of 22d2bbe, which 4c4c925's run repeated with the same figures. `make lock` makes it again.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in those runs, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
+CPU time of each bench in the run of 4c4c925, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| `loop` | 2790 s | 2200 s | 3961 s |
-| `model` | 840 s | 698 s | 1076 s |
+| `loop` | 2408 s | 2200 s | 3526 s |
+| `model` | 840 s | 781 s | 1241 s |
 | `ring` (−40 / 125 °C) | 1030 / 940 s | 776 / 872 s | 1390 / 1193 s |
 | `phases` (30 samples) | 1737 s | | |
 | `holdover` | 237 s | 224 s | 361 s |
-| `spur` | 481 s | 462 s | 484 s |
-| `divider` | 175 s | 147 s | 327 s |
-| `pfd` | 74 s | 60 s | 55 s |
-| `flow` (no corner) | 538 s | | |
+| `spur` | 481 s | 462 s | 610 s |
+| `divider` | 218 s | 202 s | 410 s |
+| `pfd` | 106 s | 75 s | 84 s |
+| `flow` (no corner) | 598 s | | |
 | `logic` (no corner) | 17 s | | |
 
-The benches add up to about 23,000 s of CPU, against about 10,500 s before the ring was drawn. Every run that holds the drawn ring takes 1.7 to 1.9 times as long as on the schematic, because Magic extracts each of the ring's fingers as its own device (184 transistors against 64) with 378 coupling capacitors, and the ring and phases benches are new. In the run of 22d2bbe the PLL's benches took 3230 s of wall time on 8 cores, so a whole `.ci/run` now takes about an hour, over the 45 minutes that CI allows. This stands open, and the design failures list it.
+The benches add up to about 23,000 s of CPU, against about 10,500 s before the ring was drawn. Every run that holds the drawn ring takes 1.7 to 1.9 times as long as on the schematic, because Magic extracts each of the ring's fingers as its own device (184 transistors against 64) with 378 coupling capacitors, and the ring and phases benches are new. In the run of 4c4c925 the PLL's benches took 3146 s of wall time on 8 cores, before the planted faults, so a whole `.ci/run` now takes about an hour, over the 45 minutes that CI allows. In its benches only rows of `signoff/pending` failed. This stands open, and the design failures list it.
 
 ## Using it
 
