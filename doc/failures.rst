@@ -195,6 +195,12 @@ Extracted fingers slow every ring run
 Ring bench window at low frequencies
    At ss −40 °C band 0 runs near 205 MHz at vctrl 0.5 V on the drawn ring, and the bench's window over the run's second half held only two edges. The bench now reads from 4 ns after the kick ends, within 0.3 % of the later window, so three cycles fit down to 190 MHz.
 
+Model bench's band tables at low frequencies
+   With the new tail, band 0 at vctrl 0.5 V ran near 250 MHz, and the model bench's window of 10 to 20 ns held only two edges, so the bench stopped at every corner. The tables now read 8 to 22 ns, which holds three cycles down to 215 MHz.
+
+Divider bench's clock range
+   The divider bench stops when ck0 leaves the range that sets its run length and time step, and with the drawn ring and new tail band 4 at 0.85 V ran at 566 MHz at ff, under the old 610 MHz. The ranges moved to the new frequencies (nominal about 536 to 567 MHz, top band 808 to 931 MHz).
+
 Phase bench's band out of the window
    On the drawn ring with the old tail, band 4 needed more than 1.2 V for 625 MHz in 10 of 30 mismatch samples, and those samples failed. The bench now moves one band up or down when the search leaves the control window.
 
