@@ -83,9 +83,9 @@ Controller
 
 ``stohold_ctrl`` (``rtl/stohold_ctrl.sv``) runs on the reference clock. Its only input besides the clocks and reset is ``n[4:0]``, and its outputs drive the pins above.
 
-After reset it holds the integrator at vcm (``comp_rst``) and vctrl at vcm (``vc_rst``), enables the ring and kicks it for one reference cycle. The band search then sets the band bits from the top down. Each step counts divided-clock edges over W = 32 reference cycles and keeps the bit when the count is at most floor(W √s), with the band step s = 1.09, so the search ends on the nearest band. A count of zero restarts the ring once. If the final count is more than ceil(W (√s − 1)) + 1 from W, or N lies outside 20 to 28, ``cal_fail`` is raised and lock never follows.
+After reset it holds the integrator at vcm (``comp_rst``) and vctrl at vcm (``vc_rst``), enables the ring and kicks it for one reference cycle. The band search then sets the band bits from the top down. Each step counts divided-clock edges over W = 32 reference cycles and keeps the bit when the count is at most floor(W √s), with the band step s = 1.09, so the search ends on the nearest band. A count of zero restarts the ring once. If the final count is more than ceil(W (√s − 1)) + 1 from W, or N lies outside 20 to 28, ``cal_fail`` is raised and lock never follows. A short count on band 7 (other than zero) and a long count on band 0 go on to acquisition instead, because the end band of a slow or fast part can still reach its frequency within vctrl's range.
 
-Otherwise the pump code is read from the (N, band) table, vctrl is released and the PFD is enabled after two fb falling edges. Once the count is within W ± 1 in two windows in a row, the integrator is released, ``comp_en`` and ``ota_en`` rise, and ``lock`` and ``lim`` follow. A cold start whose count does not match within 16 windows raises ``cal_fail``.
+Otherwise the pump code is read from the (N, band) table, vctrl is released and the PFD is enabled after two fb falling edges. Once the count is within W ± 1 in two windows in a row, the integrator is released, ``comp_en`` and ``ota_en`` rise, and ``lock`` and ``lim`` follow. A cold start whose count does not match within 16 windows raises ``cal_fail``, and this is how a reference beyond the reach of band 0 or band 7 is flagged.
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 

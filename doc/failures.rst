@@ -141,6 +141,15 @@ Unknown test on a joined group of wires
 Pins beside the grid's edge strap
    The controller's first run through the stock flow left six met3 spacing violations between pins on the right edge and the via stacks of the met4 power strap on the core's edge, and each detailed-routing repair pass spent five minutes without clearing them. A core margin of 5 µm instead of the default 1 µm moves the strap away from the pins, and the block routes clean.
 
+End band rejected before acquisition
+   At ss −40 °C and N = 28 every band is slower than 700 MHz at vcm, so the search ends on band 7, which runs at 641.0 MHz there without mismatch against the 634.4 MHz that a count of 29 needs. Two of ten mismatch samples counted 27 or 28 and raised ``cal_fail`` at once, although one of them reaches 700 MHz near vctrl = 1.03 V. A short count on band 7 other than zero, and a long count on band 0, now go on to acquisition, and ``cal_fail`` rises only if the count does not match within its 16 windows.
+
+Model locked below ground
+   With the end bands left to acquisition, the logic bench's too-slow reference (258 MHz at N = 25) locked the model at vctrl = −0.22 V and the model's vctrl assertion failed 246 times. The model's vctrl had no bound, and the band tables are extended past their last points at 0.4 and 1.3 V, so band 0 reached any frequency. The model now holds vctrl and C1 within 0 V and vdd, where band 0 at tt runs no slower than 291 MHz, and the case fails through acquisition's limit.
+
+Gap case calibrated
+   The first case for a gap above a middle band raised band 4 alone by 1.2×, which left band 3 at a mean count of 28.5. Its final count fell within the tolerance, and the part locked instead of failing at once. Band 3 is now also lowered by 0.95×, which gives a mean count of 27.0.
+
 Oscillator
 ----------
 

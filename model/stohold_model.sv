@@ -32,6 +32,8 @@ module stohold_model (
   logic    running = 1'b0;
   logic    divider_high = 1'b0;
   int      failing_kicks = 0;     // kicks that leave the ring latched
+  real     tune_scale [8] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0};  // part over the table, by band
+  real     tune_gain = 1.0;       // part's vctrl stretch about vcm
   int      assert_failures = 0;
   logic    reset_seen = 1'b0;
 
@@ -59,6 +61,14 @@ module stohold_model (
     return pump_amps() + (ota_en_seen ? ota_amps(v_cl) : 0.0) - P_LEAK;
   endfunction
 
+  // Clamp to the supply
+  // The pumps cannot drive the filter past the rails. Without the clamp an
+  // unreachable reference walks vctrl below ground, where the band tables'
+  // extended end segments still reach it, and the model locks there.
+  function automatic real rail(input real volts);
+    return (volts < 0.0) ? 0.0 : (volts > P_VDD) ? P_VDD : volts;
+  endfunction
+
   // vctrl after s seconds at a constant current
   // The mean of the two capacitor voltages ramps and their difference
   // settles with tau, which is exact for R1-C1-C2.
@@ -68,11 +78,19 @@ module stohold_model (
     mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
     diff_end = amps * P_R1 * P_C1 / C_SUM;
     diff = diff_end + (v_ctrl - v_c1 - diff_end) * $exp(-s / TAU);
-    return mean + P_C1 / C_SUM * diff;
+    return rail(mean + P_C1 / C_SUM * diff);
+  endfunction
+
+  // Frequency of the part under test
+  // A testbench case sets tune_scale and tune_gain to stand for a part off
+  // the table, such as a slow corner with mismatch whose end band misses at
+  // vcm yet reaches its frequency at another vctrl. Both are 1 for the table.
+  function automatic real part_hz(input int band, input real volts);
+    return tune_scale[band] * tune_hz(band, P_VCM + tune_gain * (volts - P_VCM));
   endfunction
 
   function automatic real vco_hz(input real s, input real amps);
-    return running ? tune_hz(int'(band_seen), vctrl_after(s, amps)) : 0.0;
+    return running ? part_hz(int'(band_seen), vctrl_after(s, amps)) : 0.0;
   endfunction
 
   // VCO cycles over [0, s], one Simpson panel
@@ -116,8 +134,8 @@ module stohold_model (
     mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
     diff_end = amps * P_R1 * P_C1 / C_SUM;
     diff = diff_end + (v_ctrl - v_c1 - diff_end) * $exp(-s / TAU);
-    v_ctrl = mean + P_C1 / C_SUM * diff;
-    v_c1 = mean - P_C2 / C_SUM * diff;
+    v_ctrl = rail(mean + P_C1 / C_SUM * diff);
+    v_c1 = rail(mean - P_C2 / C_SUM * diff);
   endtask
 
   // Close a PFD cycle

@@ -151,6 +151,14 @@ module stohold_ctrl #(
   logic       final_window, restarted;
   logic       ring_en_q, kick_q, comp_en_q, ota_en_q, comp_rst_q, vc_rst_q, cal_fail_q;
   logic [2:0] band_q, icp_q;
+  logic       end_band_open;
+
+  // Leave a short top band or a long bottom band to acquisition
+  // A part whose end band misses at vcm can still reach its frequency inside
+  // vctrl's range, so it must not be rejected before acquisition's 16 windows.
+  // A zero count is a stopped ring, which no vctrl starts, so it fails at once.
+  assign end_band_open = (band_q == 3'b111 && count != 8'd0 && count < 8'(WINDOW - CAL_TOLERANCE)) ||
+                         (band_q == 3'b000 && count > 8'(WINDOW + CAL_TOLERANCE));
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -214,7 +222,7 @@ module stohold_ctrl #(
             ring_en_q <= 1'b0;
             state     <= RESTART;
           end else if (final_window) begin
-            if (count_calibrated) begin
+            if (count_calibrated || end_band_open) begin
               icp_q    <= icp_lookup(ratio, band_q);
               vc_rst_q <= 1'b0;
               pfd_en_q <= 1'b1;

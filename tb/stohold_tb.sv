@@ -73,7 +73,8 @@ module stohold_tb;
   // Case bookkeeping
   int      failures = 0, case_failures, assert_base;
   real     worst_entry = 0.0;
-  bit      relocked_single = 1'b0, relocked_stop = 1'b0, cal_fail_flagged = 1'b0;
+  bit      relocked_single = 1'b0, relocked_stop = 1'b0, slow_flagged = 1'b0, fast_flagged = 1'b0;
+  real     part_scale [8] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0}, part_gain = 1.0;
   realtime case_start;
 
   function automatic void check(input bit ok, input string what);
@@ -94,6 +95,8 @@ module stohold_tb;
           $sformatf("%0d model assertions failed", model.assert_failures - assert_base));
     if (case_failures != 0) failures++;
     $display("case %s: %s (%s)", name, case_failures == 0 ? "pass" : "FAIL", detail);
+    foreach (part_scale[band]) part_scale[band] = 1.0;
+    part_gain = 1.0;
   endtask
 
   // Reset, then release with a given ratio and reference
@@ -105,6 +108,8 @@ module stohold_tb;
     stop_next = 1'b0;
     ref_stopped = 1'b0;
     model.failing_kicks = failing_kicks;
+    foreach (part_scale[band]) model.tune_scale[band] = part_scale[band];
+    model.tune_gain = part_gain;
     repeat (4) @(posedge ref_clk);
     clear_monitors();
     rst_n = 1'b1;
@@ -137,11 +142,27 @@ module stohold_tb;
   function automatic bit band_is_nearest(input int band, input real target_hz);
     real best = 1e9, error;
     for (int b = 0; b < 8; b++) begin
-      error = $abs($ln(tune_hz(b, P_VCM) / target_hz));
+      error = $abs($ln(model.part_hz(b, P_VCM) / target_hz));
       if (error < best) best = error;
     end
-    return $abs($ln(tune_hz(band, P_VCM) / target_hz)) <= best + 1.5 / WINDOW;
+    return $abs($ln(model.part_hz(band, P_VCM) / target_hz)) <= best + 1.5 / WINDOW;
   endfunction
+
+  // Table's vctrl for a band's frequency, within its 0.4 to 1.3 V
+  function automatic real table_volts(input int band, input real hz);
+    real low = 0.4, high = 1.3;
+    repeat (40)
+      if (tune_hz(band, (low + high) / 2.0) < hz) low = (low + high) / 2.0;
+      else high = (low + high) / 2.0;
+    return (low + high) / 2.0;
+  endfunction
+
+  // Part whose band runs at a share of the target at vcm and reaches it at reach_volts
+  task automatic shape_part(input int band, input real target_hz, input real share, input real reach_volts);
+    real scale = share * target_hz / tune_hz(band, P_VCM);
+    foreach (part_scale[b]) part_scale[b] = scale;
+    part_gain = (table_volts(band, target_hz / scale) - P_VCM) / (reach_volts - P_VCM);
+  endtask
 
   // Cold start to lock, with the checks every locked start shares
   task automatic cold_lock(input int ratio, input realtime ref_period, input int failing_kicks,
@@ -216,18 +237,69 @@ module stohold_tb;
                                         1e3 / ref_period, model.band, lock_us, vctrl));
   endtask
 
-  task automatic case_too_slow();
+  // Reference out of every band's reach
+  // The search ends on band 0 or 7 with the count far off, so cal_fail comes
+  // from acquisition's limit. The search and 16 windows take about 680
+  // reference periods, which is 63 us for the slow reference.
+  task automatic case_out_of_reach(input string name, input int ratio, input real target, output bit flagged);
     bit failed;
-    real target = 0.7 * tune_hz(0, 0.5);
-    begin_case("too_slow");
-    start(25, 25 * 1e9 / target, 0);
-    wait_for(CAL_FAIL, 30.0, failed);
+    realtime ref_period = ratio * 1e9 / target;
+    begin_case(name);
+    start(ratio, ref_period, 0);
+    wait_for(CAL_FAIL, 800 * ref_period / 1e3, failed);
     #5000;
-    check(failed, "cal_fail not raised");
+    check(failed, "cal_fail not raised within 800 reference periods");
     check(lock_rises == 0, "lock raised");
+    check(presets == 1, "cal_fail raised without acquisition");
     check(!model.ring_en && !model.pfd_en, "ring or PFD left on");
-    cal_fail_flagged = failed && lock_rises == 0;
-    end_case("too_slow", $sformatf("target %.1f MHz, cal_fail %b, band %0d", target / 1e6, model.cal_fail, model.band));
+    flagged = failed && lock_rises == 0;
+    end_case(name, $sformatf("N = %0d, target %.1f MHz, cal_fail %b, band %0d, %.1f us", ratio, target / 1e6,
+                             model.cal_fail, model.band, ($realtime - case_start) / 1e3 - 5.0));
+  endtask
+
+  // End band short or long at vcm, reaching its frequency inside vctrl's range
+  task automatic case_end_band(input string name, input int ratio, input int band, input real share,
+                               input real reach_volts);
+    realtime lock_us;
+    real vctrl;
+    begin_case(name);
+    shape_part(band, ratio * P_FREF, share, reach_volts);
+    cold_lock(ratio, 1e9 / P_FREF, 0, lock_us, vctrl);
+    check(model.band == band, $sformatf("band %0d", model.band));
+    check($abs(vctrl - reach_volts) <= 0.05, $sformatf("vctrl %.3f V at lock, not near %.2f V", vctrl, reach_volts));
+    check_held(3.0);
+    end_case(name, $sformatf("N = %0d, band %0d at %.3f of the target at vcm, mean count %.1f, lock %.2f us, vctrl %.3f V",
+                             ratio, model.band, share, share * WINDOW, lock_us, vctrl));
+  endtask
+
+  // Gap above a middle band, which fails at once
+  task automatic case_band_gap();
+    bit failed;
+    real share;
+    begin_case("band_gap");
+    part_scale[3] = 0.95;
+    part_scale[4] = 1.2;
+    start(25, 1e9 / P_FREF, 0);
+    share = model.part_hz(3, P_VCM) / (25 * P_FREF);
+    wait_for(CAL_FAIL, 10.0, failed);
+    #2000;
+    check(failed, "cal_fail not raised within 10 us");
+    check(model.band == 3, $sformatf("band %0d", model.band));
+    check(presets == 0 && lock_rises == 0, "acquisition entered or lock raised");
+    end_case("band_gap", $sformatf("band %0d at %.3f of the target at vcm, mean count %.1f, cal_fail %b", model.band,
+                                   share, share * WINDOW, model.cal_fail));
+  endtask
+
+  // Ring that never starts, which fails at once from the top band
+  task automatic case_dead_ring();
+    bit failed;
+    begin_case("dead_ring");
+    start(25, 1e9 / P_FREF, 2);
+    wait_for(CAL_FAIL, 10.0, failed);
+    #2000;
+    check(failed, "cal_fail not raised within 10 us");
+    check(kicks == 2 && presets == 0 && lock_rises == 0, $sformatf("%0d kicks, %0d presets", kicks, presets));
+    end_case("dead_ring", $sformatf("cal_fail %b, band %0d", model.cal_fail, model.band));
   endtask
 
   task automatic case_kick_fails();
@@ -334,7 +406,12 @@ module stohold_tb;
     case_cold(25);
     case_cold(28);
     case_between_bands();
-    case_too_slow();
+    case_end_band("top_band_short", 28, 7, 0.87, 1.0);
+    case_end_band("bottom_band_long", 20, 0, 1.14, 0.65);
+    case_out_of_reach("too_slow", 25, 0.7 * tune_hz(0, 0.5), slow_flagged);
+    case_out_of_reach("too_fast", 28, tune_hz(7, 1.2) / 0.7, fast_flagged);
+    case_band_gap();
+    case_dead_ring();
     case_kick_fails();
     case_missing_edge();
     case_reference_stop();
@@ -347,7 +424,7 @@ module stohold_tb;
     $display("failures = %0d", failures);
     $display("holdover_entry_ref = %.4f", worst_entry);
     $display("relock = %0d", relocked_single && relocked_stop);
-    $display("cal_fail_flagged = %0d", cal_fail_flagged);
+    $display("cal_fail_flagged = %0d", slow_flagged && fast_flagged);
     $display("assert_failures = %0d", model.assert_failures);
     $finish;
   end
