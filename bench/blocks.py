@@ -1,5 +1,6 @@
 """Stohold block simulations shared by the benches"""
 
+import math
 import os
 import re
 import resource
@@ -404,7 +405,7 @@ def dc_presets(env, vctrl, hold=300e-9):
     time, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
     sweep, current = ota_both_ways(time, sweep, current, span / 2)
     return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
-            "main_dn": main_dn, "ota_vcl": sweep, "ota_amps": current}, seconds
+            "main_dn": main_dn, "comp_up": comp_up, "ota_vcl": sweep, "ota_amps": current}, seconds
 
 
 def ota_both_ways(time, sweep, current, turn, low=0.51, high=1.34, points=167):
@@ -455,70 +456,76 @@ def transconductance(sweep, current, vcl):
 
 # Pump charge through the real PFD
 
-def pump_charge(env, code, vctrl, vcl, skew=200e-12):
-    """Charge per reference cycle from each pump through the real PFD, and the PFD's own timing.
+def pump_charge(env, points, vcl, dc):
+    """Charge per reference cycle from each pump through the real PFD at each code of points
+    {code: vctrl}, at that code's own vctrl, and the PFD's own timing.
 
-    Copy a has ref and fb edges together, copy b has fb late by skew, so their difference
-    gives each pump's charge per second of phase error. A third PFD sees no fb at all, with
-    the pulse limit on, so its up pulse is the limit's cut. The three are independent
-    circuits and run side by side, each in one thread."""
-    code_nodes = ["logic_high" if bit else "logic_low" for bit in bits(code, 3)]
+    Each code is one run with ref and fb edges together. A late fb edge adds the up
+    current for the delay, so each pump's charge per second of phase error is its up
+    current at that code from the DC run dc. A lone PFD that sees no fb, with the pulse
+    limit on, runs beside them, and its up pulse is the limit's cut. Steps are fine only
+    about the edges, where the pulses and the reset overlap are resolved, and the slow
+    tails between them are integrated on coarse steps.
+    Returns {code: {"main": (charge, slope), "comp": (charge, slope), "timing": ...}}."""
     high = PERIOD / 2 - 100e-12
     start, stop = 10e-9 + 0.75 * PERIOD, 10e-9 + 1.75 * PERIOD
     vdd = float(env["vdd"])
     edge = 10e-9 + PERIOD
+    clocks = (f"vrs rs 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
+              "xri rs 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2\n")
+    codes = sorted(points)
+    if not codes:
+        raise BenchError("no pump code to run")
     jobs = []
-    for copy, delay in (("a", 0.0), ("b", skew)):
-        deck = [preamble(env, f"Stohold pump charge through the PFD, copy {copy}"), static_levels(),
-                f"iiref_{copy} vddb iref_{copy} {IREF}\n"
-                f"xbias_{copy} iref_{copy} vcm_{copy} ibias_cp_{copy} ibias_cc_{copy} ibias_amp_{copy} "
-                f"ibias_ota_{copy} ibias_tail_{copy} vdd 0 bias\n",
-                f"vrs_{copy} rs_{copy} 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
-                f"xri_{copy} rs_{copy} 0 0 vddb vddb ref_{copy} sky130_fd_sc_hd__inv_2\n",
-                f"vfs_{copy} fs_{copy} 0 pulse({{vdd}} 0 {10e-9 + delay:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n"
-                f"xfi_{copy} fs_{copy} 0 0 vddb vddb fb_{copy} sky130_fd_sc_hd__inv_2\n",
-                f"xpfd_{copy} ref_{copy} fb_{copy} logic_high logic_high up_{copy} upb_{copy} dn_{copy} dnb_{copy} vdd 0 pfd\n",
-                f"xcpm_{copy} up_{copy} upb_{copy} dn_{copy} dnb_{copy} {' '.join(code_nodes)} ibias_cp_{copy} vctrl_{copy} vdd 0 cp_main\n",
-                comp_instance(env, f"xcpc_{copy}", f"up_{copy} upb_{copy} dn_{copy} dnb_{copy}", "logic_high",
-                              code_nodes, f"vcl_{copy}", f"_{copy}") + "\n",
-                f"vvctrl_{copy} vctrl_{copy} 0 {vctrl}\nvvcl_{copy} vcl_{copy} 0 {vcl}\n"]
-        control = [options(env), ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {CHARGE_STEP:.3e}"]
+    for code in codes:
+        vctrl = points[code]
+        code_nodes = ["logic_high" if bit else "logic_low" for bit in bits(code, 3)]
+        comb = step_comb([(moment - 0.5e-9, moment + 2e-9) for moment in (10e-9, edge)], fine=CHARGE_STEP)
+        deck = [preamble(env, f"Stohold pump charge through the PFD, code {code}"), static_levels(), comb, bias_block(),
+                clocks, f"vfs fs 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
+                "xfi fs 0 0 vddb vddb fb sky130_fd_sc_hd__inv_2\n",
+                "xpfd ref fb logic_high logic_high up upb dn dnb vdd 0 pfd\n",
+                f"xcpm up upb dn dnb {' '.join(code_nodes)} ibias_cp vctrl vdd 0 cp_main\n",
+                comp_instance(env, "xcpc", "up upb dn dnb", "logic_high", code_nodes, "vcl") + "\n",
+                f"vvctrl vctrl 0 {vctrl}\nvvcl vcl 0 {vcl}\n"]
+        control = [options(env), ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {PERIOD / 200:.3e}"]
         for node in ("vctrl", "vcl"):
-            control.append(f"meas tran q_{node}_{copy} integ i(v{node}_{copy}) from={start:.4e} to={stop:.4e}")
-        if copy == "a":
-            # overlap of up and dn with the edges together
-            control += [f"meas tran reset_on when v(dn_a)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
-                        f"meas tran reset_off when v(up_a)={vdd / 2} fall=1 from={edge - 1e-9:.4e}"]
-        control += [".endc", ".end"]
-        jobs.append((f"charge_{code}_{copy}", "".join(deck) + "\n".join(control) + "\n"))
+            control.append(f"meas tran q_{node}_{code} integ i(v{node}) from={start:.4e} to={stop:.4e}")
+        control += [f"meas tran reset_on_{code} when v(dn)={vdd / 2} rise=1 from={edge - 1e-9:.4e}",
+                    f"meas tran reset_off_{code} when v(up)={vdd / 2} fall=1 from={edge - 1e-9:.4e}", ".endc", ".end"]
+        jobs.append((f"charge_{code}", "".join(deck) + "\n".join(control) + "\n"))
 
     # a lone PFD with no fb and the limit on, whose up pulse is the limit's cut
-    deck = [preamble(env, "Stohold pulse-limit cut of a lone PFD"), static_levels(),
-            f"vrs_c rs_c 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
-            "xri_c rs_c 0 0 vddb vddb ref_c sky130_fd_sc_hd__inv_2\n"
-            "xfi_c logic_high 0 0 vddb vddb fb_c sky130_fd_sc_hd__inv_2\n"
-            "xpfd_c ref_c fb_c logic_high logic_high up_c upb_c dn_c dnb_c vdd 0 pfd\n",
+    comb = step_comb([(edge - 0.5e-9, edge + 6e-9)], fine=CHARGE_STEP)
+    deck = [preamble(env, "Stohold pulse-limit cut of a lone PFD"), static_levels(), comb, clocks,
+            "xfi logic_high 0 0 vddb vddb fb sky130_fd_sc_hd__inv_2\n",
+            "xpfd ref fb logic_high logic_high up upb dn dnb vdd 0 pfd\n",
             options(env), ".control\nset num_threads=1\n",
-            f"tran 2p {edge + 8e-9:.4e} 0 {CHARGE_STEP:.3e}\n",
-            f"meas tran cut_on when v(up_c)={vdd / 2} rise=1 from={edge - 1e-9:.4e}\n",
-            f"meas tran cut_off when v(up_c)={vdd / 2} fall=1 from={edge - 1e-9:.4e}\n",
+            f"tran 2p {edge + 8e-9:.4e} 0 {PERIOD / 200:.3e}\n",
+            f"meas tran cut_on when v(up)={vdd / 2} rise=1 from={edge - 1e-9:.4e}\n",
+            f"meas tran cut_off when v(up)={vdd / 2} fall=1 from={edge - 1e-9:.4e}\n",
             ".endc\n.end\n"]
-    jobs.append((f"charge_{code}_cut", "".join(deck)))
+    jobs.append(("charge_cut", "".join(deck)))
     texts, seconds = run_many(env, jobs)
     found = {name: float(value) for text in texts
              for name, value in re.findall(r"^(q_\w+|reset_\w+|cut_\w+)\s*=\s*(\S+)", text, re.M)}
-    names = [f"q_{node}_{copy}" for node in ("vctrl", "vcl") for copy in "ab"] + ["reset_on", "reset_off", "cut_on", "cut_off"]
-    if sorted(found) != sorted(names):
-        raise BenchError(f"the charge runs did not measure {sorted(set(names) - set(found))}; see charge_{code}_a.log")
-    # Current into a held node reads positive through its source, so the integral is the charge delivered.
-    main = (found["q_vctrl_a"], (found["q_vctrl_b"] - found["q_vctrl_a"]) / skew)
-    comp = (found["q_vcl_a"], (found["q_vcl_b"] - found["q_vcl_a"]) / skew)
-    if main[1] <= 0 or comp[1] <= 0:
-        raise BenchError(f"a late fb edge does not add charge: main {main}, compensation {comp}")
-    timing = {"t_reset": found["reset_off"] - found["reset_on"], "t_cut": found["cut_off"] - found["cut_on"]}
-    if not 0 < timing["t_reset"] < 2e-9 or not 0 < timing["t_cut"] < 20e-9:
-        raise BenchError(f"PFD timing out of any sense: {timing}")
-    return main, comp, timing, seconds
+    names = [f"{kind}_{code}" for code in codes for kind in ("q_vctrl", "q_vcl", "reset_on", "reset_off")]
+    missing = sorted(set(names + ["cut_on", "cut_off"]) - set(found))
+    if missing:
+        raise BenchError(f"the charge runs did not measure {missing[:4]}; see their logs, charge_*.log")
+    cut = found["cut_off"] - found["cut_on"]
+    result = {}
+    for code in codes:
+        # Current into a held node reads positive through its source, so the integral is the charge delivered.
+        main = (found[f"q_vctrl_{code}"], dc["main_up"][code])
+        comp = (found[f"q_vcl_{code}"], dc["comp_up"][code])
+        timing = {"t_reset": found[f"reset_off_{code}"] - found[f"reset_on_{code}"], "t_cut": cut}
+        if not 0 < timing["t_reset"] < 2e-9 or not 0 < timing["t_cut"] < 20e-9:
+            raise BenchError(f"PFD timing out of any sense at code {code}: {timing}")
+        if main[1] <= 0 or comp[1] <= 0:
+            raise BenchError(f"a pump gives no up current at code {code}: main {main[1]}, compensation {comp[1]}")
+        result[code] = {"main": main, "comp": comp, "timing": timing}
+    return result, seconds
 
 
 def comp_null(main, comp):
@@ -620,3 +627,195 @@ def measure_divider_delay(clock_edges, fb_edges):
             raise BenchError("an fb edge has no clock edge before it")
         delays.append(edge - before[-1])
     return float(np.mean(delays))
+
+
+
+# Lock point at N = 25 and the controller's band search
+RATIO = 25
+TARGET = RATIO * FREF
+# Relative tuning per volt near 625 MHz, only to centre the local tuning (0.40 at ss to 0.66 at ff).
+TUNING_GUESS = 0.5
+LOCAL_SPAN = 0.05
+# Clock edges of the core runs, and the enables' opening before the first of them
+FIRST_EDGE = PERIOD / 2
+ENABLE_ON = 5e-9
+# Fine steps about each clock edge resolve the reset overlap and the pulse limit's cut,
+# which the coarse steps shorten by up to a quarter.
+FINE_STEP = 50e-12
+RESET_WINDOW = 1.5e-9
+
+def controller_constants(path=ROOT / "rtl" / "stohold_ctrl.sv"):
+    """Band step and search window of the controller's parameters."""
+    text = Path(path).read_text()
+    step = re.search(r"parameter\s+real\s+BAND_STEP\s*=\s*([\d.]+)", text)
+    window = re.search(r"parameter\s+int\s+WINDOW\s*=\s*(\d+)", text)
+    if not step or not window:
+        raise BenchError(f"{path} lost BAND_STEP or WINDOW")
+    return float(step.group(1)), int(window.group(1))
+
+
+def keeps_bit(freq, ratio, window, band_step):
+    """Whether the search keeps a band bit with the ring at freq.
+
+    The controller keeps it while its count is at most floor(W sqrt(s)). Its count over W
+    reference cycles is the expected count rounded up or down by the phase of the window,
+    so the bit is taken as kept when the expected count lies below that bound plus one half."""
+    if freq <= 0 or ratio <= 0:
+        raise BenchError(f"a band search needs a running ring and a ratio, not {freq} Hz and N = {ratio}")
+    expected = window * freq / (ratio * FREF)
+    return expected < math.floor(window * math.sqrt(band_step)) + 0.5
+
+
+def search_band(frequency, ratio, window, band_step):
+    """Band that the controller's binary search ends on, from the top bit down.
+
+    frequency(band) gives the ring's output frequency at vcm. Returns the band and the
+    frequencies measured on the way."""
+    band, measured = 0b100, {}
+    for bit in (2, 1, 0):
+        band |= 1 << bit
+        measured[band] = frequency(band)
+        if not keeps_bit(measured[band], ratio, window, band_step):
+            band &= ~(1 << bit)
+    return band, measured
+
+
+def calibrated(freq, ratio, window, band_step):
+    """Whether the final count lies within the controller's calibration tolerance of W."""
+    tolerance = math.ceil(window * (math.sqrt(band_step) - 1)) + 1
+    return abs(window * freq / (ratio * FREF) - window) <= tolerance
+
+
+def search_accepts(band, freq, ratio, window, band_step):
+    """Whether the controller goes on from its final search window to acquisition.
+
+    It does with a calibrated count, and on the top band with the count short or the
+    bottom band with it long, where only acquisition can tell whether the band reaches
+    the target inside the control window."""
+    if calibrated(freq, ratio, window, band_step):
+        return True
+    short = freq < ratio * FREF
+    return (band == max(BANDS) and short) or (band == min(BANDS) and not short)
+
+
+def pump_code(ratio, band, path=ROOT / "rtl" / "icp_table.svh"):
+    """Pump code of the controller's committed (N, band) table."""
+    found = re.findall(rf"\{{5'd{ratio},\s*3'd{band}\}}:\s*icp_lookup\s*=\s*3'd(\d)\s*;", Path(path).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path} holds {len(found)} entries for N = {ratio}, band {band}")
+    return int(found[0])
+
+
+def common_mode(env):
+    """vcm of the bias block on its own."""
+    deck = [preamble(env, "Stohold common-mode level"), bias_block(),
+            ".control\nset num_threads=1\nop\nprint v(vcm)\n.endc\n.end\n"]
+    text, seconds = run_ngspice(env, "vcm", "".join(deck))
+    return printed(text, "v(vcm)")[0], seconds
+
+
+def local_tuning(env, band, centre):
+    """Locked vctrl and ring gain of the band from three points about centre, recentred once if needed."""
+    seconds = 0.0
+    for attempt in range(2):
+        volts = (centre - LOCAL_SPAN, centre, centre + LOCAL_SPAN)
+        tuning, spent = ring_tuning(env, bands=[band], volts=volts, tag=f"local{attempt}")
+        seconds += spent
+        volts, freqs = tuning[band]
+        print(f"band {band} at " + ", ".join(f"{level:.3f}" for level in volts) + " V: "
+              + ", ".join(f"{value / 1e6:.1f}" for value in freqs) + " MHz", flush=True)
+        if freqs[0] <= TARGET <= freqs[-1]:
+            level, gain, _ = locked_vctrl(volts, freqs, TARGET)
+            return level, gain, seconds
+        slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
+        if slope <= 0:
+            raise BenchError(f"band {band} does not tune upwards near {centre:.3f} V")
+        centre += (TARGET - freqs[1]) / slope
+    raise BenchError(f"band {band} misses {TARGET / 1e6:.0f} MHz near {centre:.3f} V")
+
+
+def searched_band(env, vcm, band_step, window, ratio=RATIO):
+    """The band that the controller's search at vcm ends on, one ring run a band it judges,
+    and the band's frequency at vcm. Returns them and the CPU seconds."""
+    seconds = 0.0
+
+    def frequency(band):
+        nonlocal seconds
+        tuning, spent = ring_tuning(env, bands=[band], volts=(vcm,), tag="search")
+        seconds += spent
+        freq = float(tuning[band][1][0])
+        print(f"band {band} at vcm {vcm:.3f} V: {freq / 1e6:.1f} MHz", flush=True)
+        return freq
+
+    band, measured = search_band(frequency, ratio, window, band_step)
+    # band 0 is the only end of the search that it never runs, so it is estimated from band 1
+    at_vcm = measured[band] if band in measured else measured[band + 1] / band_step
+    if not search_accepts(band, at_vcm, ratio, window, band_step):
+        raise BenchError(f"band {band} gives {at_vcm / 1e6:.1f} MHz at vcm, where the controller raises cal_fail")
+    return band, at_vcm, seconds
+
+
+def lock_point(env, null=False):
+    """Band, pump code, vctrl, ring gain and vcl of the loop in lock at N = 25.
+
+    With null, fb lags by the compensation pump's null and vcl is set so that the OTA
+    returns the leakage less the main pump's net current there."""
+    band_step, window = controller_constants()
+    vcm, seconds = common_mode(env)
+    band, at_vcm, spent = searched_band(env, vcm, band_step, window)
+    seconds += spent
+    code = pump_code(RATIO, band)
+
+    # locked vctrl and gain
+    level, gain, spent = local_tuning(env, band, vcm + (TARGET / at_vcm - 1) / TUNING_GUESS)
+    seconds += spent
+
+    # vcl at which the OTA returns the leakage
+    dc, spent = dc_presets(env, level)
+    seconds += spent
+    sweep, current, leak = dc["ota_vcl"], dc["ota_amps"], dc["leak"]
+    point = {"band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
+             "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak)}
+
+    # compensation null, where the OTA also makes up the main pump's net current
+    if null:
+        charge, spent = pump_charge(env, {code: level}, point["vcl"], dc)
+        seconds += spent
+        point["lag"], point["net"] = comp_null(charge[code]["main"], charge[code]["comp"])
+        point["vcl"] = ota_null(sweep, current, leak - point["net"])
+    null_text = f"fb lag {point['lag'] * 1e12:+.1f} ps, main pump net {point['net'] * 1e9:+.2f} nA, " if null else ""
+    print(f"lock at N = {RATIO}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+          f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
+    return point, seconds
+
+
+# Transistor core
+
+def core_pins(code, moving=()):
+    """Node of every controller input of the core in lock, on the shared static drivers."""
+    levels = {f"icp[{2 - i}]": bit for i, bit in enumerate(bits(code, 3))}
+    levels |= {"pfd_en": 1, "comp_en": 1, "ota_en": 1, "lim": 1, "comp_rst": 0, "vc_rst": 0}
+    return {pin: (re.sub(r"\W", "", pin) if pin in moving else ("logic_high" if level else "logic_low"))
+            for pin, level in levels.items()}
+
+
+def core_lines(pins, point):
+    """Core, its reference current, the leakage and the ring's tail on vctrl, from the lock point."""
+    return "".join([
+        core_instance(pins), leakage(), held_tail(),
+        f".ic v(vctrl)={point['vctrl']:.6f} v(xcore.xlpf.vz)={point['vctrl']:.6f} v(vcl)={point['vcl']:.6f}\n",
+    ])
+
+
+def step_comb(windows, coarse_stop=0.0, fine=FINE_STEP, coarse=PERIOD / 50):
+    """A source whose corners are breakpoints every fine step within each (start, stop)
+    window, every coarse step until coarse_stop, and none after.
+
+    ngspice's maximum step holds for a whole run, so it is set long for the hold, and the
+    comb keeps fifty points a period while the clocks run and resolves the PFD's pulses.
+    Every corner lies on one grid, so no two breakpoints crowd each other."""
+    corners = [np.arange(coarse, coarse_stop, coarse)] + [np.arange(start, end, fine) for start, end in windows]
+    corners = np.unique(np.round(np.concatenate(corners) / fine) * fine)
+    corners = corners[corners > 0]
+    pairs = " ".join(f"{moment:.5e} {index % 2}" for index, moment in enumerate(corners, start=1))
+    return f"vcomb comb 0 pwl(0 0 {pairs})\nrcomb comb 0 1meg\n"

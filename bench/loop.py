@@ -16,6 +16,7 @@ import measure  # noqa: E402
 from blocks import BenchError, FREF, PERIOD, ROOT, run_ngspice  # noqa: E402
 
 RATIOS = (20, 25, 28)
+ALL_RATIOS = range(20, 29)
 RATIO = 25
 STEP = 0.5e-9
 NUDGE = 150e-12
@@ -45,12 +46,12 @@ TABLE_START = 8e-9
 TABLE_STOP = 22e-9
 # The whole deck's maximum step, a fiftieth of an output cycle. The ring's simulated
 # frequency moves by about 0.1 % with the step and trtol, so the local fit that the
-# settling run's oscillator follows uses the whole deck's step and options. The drawn ring
-# runs 0.1 to 0.2 % slower over 20 to 40 ns after the kick than from 40 ns on, so the fit
-# reads 40 to 100 ns.
+# settling run's oscillator follows uses the whole deck's step and options. The tail's
+# output settles after the kick with a time constant of about 6.5 ns, and the ring runs
+# 0.1 to 0.2 % slow over 20 to 40 ns, so the fit reads 40 to 70 ns, eighteen cycles.
 WHOLE_STEP = 1 / (RATIO * FREF) / 50
 LOCAL_START = 40e-9
-LOCAL_STOP = 100e-9
+LOCAL_STOP = 70e-9
 # The compensation return run starts in lock with vcl this far above its settled value,
 # about 0.1 uA of OTA current. The main loop absorbs that step within 1.5 us, and vcl's
 # slope is read after it, from the first reference edge on.
@@ -58,6 +59,12 @@ COMP_OFFSET = 12e-3
 RETURN_START = 1.5e-6
 RETURN_STOP = 3e-6
 RETURN_CYCLES = round(RETURN_STOP / PERIOD) + 1
+# The return run has no phase step: the vcl offset shifts the phase by about 80 ps at most
+# (0.1 uA over the main pump's 50 uA, for 40 ns), so its fine steps span 0.35 ns.
+RETURN_COMB_SPAN = 0.35e-9
+# vcl's slope is all that the return run reads, and the pumps act only within the comb, so
+# its steps between edges may be 2 ns.
+RETURN_STEP = PERIOD / 20
 
 
 def load_module(name, path):
@@ -92,20 +99,22 @@ def characterise(env):
         print(f"  band {band}: " + " ".join(f"{value / 1e6:7.1f}" for value in freqs), flush=True)
     print(f"divider delay {div_delay * 1e12:.0f} ps", flush=True)
     seconds = spent_ring + spent_pumps + spent_passives + spent_delay
-    return {"tuning": tuning, "dc": dc, "passives": passives, "div_delay": div_delay, "charge": {}}, seconds
+    bands = {band: tuning_table(*tuning[band]) for band in tuning}
+    return {"bands": bands, "dc": dc, "passives": passives, "div_delay": div_delay, "charge": {}}, seconds
 
 
-def pump_charges(env, charge, codes, vctrl, vcl):
-    seconds = 0.0
-    for code in codes:
-        if code in charge:
-            continue
-        main, comp, timing, spent = blocks.pump_charge(env, code, vctrl, vcl)
-        lag, net = blocks.comp_null(main, comp)
-        charge[code] = {"main": main, "comp": comp, "timing": timing, "lag": lag, "net": net}
-        print(f"code {code}: main {main[0] * 1e15:+.2f} fC, compensation {comp[0] * 1e15:+.2f} fC a cycle; "
-              f"compensation nulls at {lag * 1e12:+.1f} ps, where the main pump nets {net * 1e9:+.2f} nA", flush=True)
-        seconds += spent
+def pump_charges(env, chars, points, vcl):
+    """Both pumps' charge at each code of points {code: vctrl} that has none yet, at that code's own vctrl."""
+    missing = {code: vctrl for code, vctrl in points.items() if code not in chars["charge"]}
+    if not missing:
+        return 0.0
+    found, seconds = blocks.pump_charge(env, missing, vcl, chars["dc"])
+    for code, charge in found.items():
+        lag, net = blocks.comp_null(charge["main"], charge["comp"])
+        chars["charge"][code] = charge | {"lag": lag, "net": net, "vctrl": missing[code]}
+        print(f"code {code} at vctrl {missing[code]:.3f} V: main {charge['main'][0] * 1e15:+.2f} fC, "
+              f"compensation {charge['comp'][0] * 1e15:+.2f} fC a cycle; compensation nulls at "
+              f"{lag * 1e12:+.1f} ps, where the main pump nets {net * 1e9:+.2f} nA", flush=True)
     return seconds
 
 
@@ -117,14 +126,16 @@ def tuning_table(volts, freqs):
 
 def parameter_set(env, chars, code=None):
     """The model's parameters; without a code, the pumps' charge and PFD timing are left at
-    nominal values, which is enough for the band search and the code it leads to."""
+    nominal values, which is enough for the band search and the code it leads to.
+
+    A band that was not measured has no table, and the model stops if it selects it."""
     dc = chars["dc"]
     charge = chars["charge"][code] if code is not None else {
         "main": (0.0, 0.0), "comp": (0.0, 0.0), "timing": {"t_reset": 200e-12, "t_cut": 3e-9}}
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
     return {
-        "source": f"model bench at {env['corner']}",
+        "source": f"{env.get('bench', 'model')} bench at {env['corner']}",
         "corner": env["corner"],
         "vdd": float(env["vdd"]),
         "temp": float(env["temp"] or 27),
@@ -141,7 +152,7 @@ def parameter_set(env, chars, code=None):
         "leak": dc["leak"],
         "vcm": dc["vcm"],
         "div_delay": chars["div_delay"],
-        "bands": [tuning_table(*chars["tuning"][band]) for band in blocks.BANDS],
+        "bands": [chars["bands"].get(band) for band in blocks.BANDS],
     }
 
 
@@ -155,17 +166,46 @@ def write_params(env, params, name):
     return folder
 
 
-def cold_starts(env, include, ratios=RATIOS):
-    """The controller's cold start through the model at each ratio."""
+def search_plan(params, ratios=ALL_RATIOS):
+    """Band, pump code and locked vctrl at each N, from the controller's search at vcm on the model's tables.
+
+    Returns {N: (band, code, vctrl)}."""
+    band_step, window = blocks.controller_constants()
+    plan = {}
+    for ratio in ratios:
+        band, _ = blocks.search_band(lambda band: model_loop.tune_hz(params, band, params["vcm"]), ratio, window,
+                                     band_step)
+        at_vcm = model_loop.tune_hz(params, band, params["vcm"])
+        if not blocks.search_accepts(band, at_vcm, ratio, window, band_step):
+            raise BenchError(f"at N = {ratio} the search ends on band {band} at {at_vcm / 1e6:.1f} MHz, "
+                             "where the controller raises cal_fail")
+        try:
+            vctrl, _ = model_loop.locked_point(params, ratio, band)
+        except model_loop.LoopError as error:
+            raise BenchError(f"at N = {ratio}: {error}") from None
+        plan[ratio] = (band, blocks.pump_code(ratio, band), vctrl)
+    return plan
+
+
+def code_points(plan):
+    """Each code that the plan uses, at the mean locked vctrl of the ratios that use it."""
+    levels = {}
+    for _, code, vctrl in plan.values():
+        levels.setdefault(code, []).append(vctrl)
+    return {code: float(np.mean(volts)) for code, volts in sorted(levels.items())}
+
+
+def cold_starts(env, includes):
+    """The controller's cold start through the model at each ratio of includes {N: parameter folder}."""
     result = {}
-    leak = json.loads((include / "params.json").read_text())["leak"]
-    with ThreadPoolExecutor(max_workers=len(ratios)) as pool:
-        runs = [pool.submit(model_sim.run, Path(env["dir"]) / f"model_cold_n{ratio}", include, "cold", ratio,
-                            stop_us=COLD_STOP_US) for ratio in ratios]
-    for ratio, run in zip(ratios, runs):
+    with ThreadPoolExecutor(max_workers=len(includes)) as pool:
+        runs = {ratio: pool.submit(model_sim.run, Path(env["dir"]) / f"model_cold_n{ratio}", include, "cold", ratio,
+                                   stop_us=COLD_STOP_US) for ratio, include in includes.items()}
+    for ratio, run in runs.items():
         figures = run.result()
         if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
             raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion")
+        leak = json.loads((includes[ratio] / "params.json").read_text())["leak"]
         # A run whose OTA never stays within 2 % of the leakage is given the run's length.
         try:
             figures["comp_settle_us"] = measure.settle_time(figures["ota_time_s"], figures["ota_amps"], leak) * 1e6
@@ -184,52 +224,116 @@ def window_margin(value, low, high):
     return min(np.log(value / low), np.log(high / value))
 
 
-def model_stage(env, after_first=None):
-    """The model's parameters and runs. after_first, if given, starts beside the charge run
-    with the first cold start's figures at N = 25, and its future is returned."""
+def worst_of(figures, pick):
+    """The worst value of {N: figure} under pick (min or max, with an optional key), and its N.
+
+    Equal values go to the lowest N."""
+    if not figures:
+        raise BenchError("no figures to take the worst of")
+    if any(not np.isfinite(value) for value in figures.values()):
+        raise BenchError(f"a figure is not finite: {figures}")
+    ratio = pick(sorted(figures), key=lambda n: figures[n])
+    return figures[ratio], ratio
+
+
+def model_stage(env):
+    """The model's parameters and runs: the linear loop at every N and cold starts at N = 20, 25 and 28."""
     chars, seconds = characterise(env)
     dc = chars["dc"]
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
     print("pump currents (uA) by code: " + " ".join(f"{value * 1e6:.1f}" for value in dc["icp"]), flush=True)
     print("alpha by code: " + " ".join(f"{value:.3f}" for value in alphas), flush=True)
 
-    # the code that N = 25 leads to, then the model with that code's charge
-    first = cold_starts(env, write_params(env, parameter_set(env, chars), "params_first"), ratios=[RATIO])
-    code = int(first[RATIO]["icp"])
-    pool = ThreadPoolExecutor(max_workers=1)
-    early = pool.submit(after_first, first[RATIO]) if after_first else None
-    seconds += pump_charges(env, chars["charge"], [code], first[RATIO]["vctrl_v"], first[RATIO]["vcl_v"])
-    pool.shutdown(wait=False)
-    params = parameter_set(env, chars, code)
-    include = write_params(env, params, "params")
-    colds = cold_starts(env, include)
+    # the band and code at every N, then each code's charge at its own lock point
+    plan = search_plan(parameter_set(env, chars))
+    vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
+    seconds += pump_charges(env, chars, code_points(plan), vcl)
 
+    # cold starts, each with its own code's charge; a cold start that ends on another
+    # code than the search's copy is run again with that code's charge
+    colds = cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, plan[ratio][1]), f"params_n{ratio}")
+                              for ratio in RATIOS})
+    moved = {ratio: int(figures["icp"]) for ratio, figures in colds.items() if int(figures["icp"]) != plan[ratio][1]}
+    if moved:
+        print(f"the model's controller chose other codes than the search's copy: {moved}", flush=True)
+        seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in moved.items()}, vcl)
+        colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code), f"params_n{ratio}_again")
+                                   for ratio, code in moved.items()})
+        for ratio, code in moved.items():
+            plan[ratio] = (int(colds[ratio]["band"]), code, colds[ratio]["vctrl_v"])
+
+    # the linear loop at every N, with its own code
     loops = {}
-    for ratio in RATIOS:
-        band, pick = int(colds[ratio]["band"]), int(colds[ratio]["icp"])
-        loops[ratio] = model_loop.margins(params, ratio, band, pick)
+    for ratio, (band, code, _) in plan.items():
+        if code not in chars["charge"]:
+            seconds += pump_charges(env, chars, {code: plan[ratio][2]}, vcl)
+        loops[ratio] = model_loop.margins(parameter_set(env, chars, code), ratio, band, code)
         entry = loops[ratio]
-        print(f"loop, N = {ratio}, band {band}, code {pick}: fc {entry['fc_hz'] / 1e6:.3f} MHz, "
+        print(f"loop, N = {ratio}, band {band}, code {code}: fc {entry['fc_hz'] / 1e6:.3f} MHz, "
               f"margin {entry['phase_margin_deg']:.1f} deg, fz {entry['fz_hz'] / 1e3:.1f} kHz, "
-              f"Kvco {entry['kvco_hz_v'] / 1e6:.0f} MHz/V, Icp {entry['icp_a'] * 1e6:.1f} uA, "
-              f"Icp Kvco / N {entry['icp_a'] * entry['kvco_hz_v'] / ratio:.0f} A/(V s)", flush=True)
+              f"fc/fz {entry['comp_ratio']:.1f}, Kvco {entry['kvco_hz_v'] / 1e6:.0f} MHz/V, "
+              f"Icp {entry['icp_a'] * 1e6:.1f} uA, Icp Kvco / N {entry['icp_a'] * entry['kvco_hz_v'] / ratio:.0f} A/(V s)",
+              flush=True)
 
     worst = {
-        "bandwidth_mhz": min((loops[n]["fc_hz"] / 1e6 for n in RATIOS), key=lambda fc: window_margin(fc, 0.5, 2.0)),
-        "phase_margin_deg": min(loops[n]["phase_margin_deg"] for n in RATIOS),
-        "comp_ratio": min(loops[n]["comp_ratio"] for n in RATIOS),
-        "comp_settle_us": max(colds[n]["comp_settle_us"] for n in RATIOS),
-        "cold_lock_us": max(colds[n]["cold_lock_us"] for n in RATIOS),
+        "bandwidth_mhz": worst_of({n: loops[n]["fc_hz"] / 1e6 for n in loops},
+                                  lambda ratios, key: min(ratios, key=lambda n: window_margin(key(n), 0.5, 2.0))),
+        "phase_margin_deg": worst_of({n: loops[n]["phase_margin_deg"] for n in loops}, min),
+        "comp_ratio": worst_of({n: loops[n]["comp_ratio"] for n in loops}, min),
+        "comp_settle_us": worst_of({n: colds[n]["comp_settle_us"] for n in colds}, max),
+        "cold_lock_us": worst_of({n: colds[n]["cold_lock_us"] for n in colds}, max),
     }
+    print("worst over N: " + ", ".join(f"{name} {value:.4g} at N = {ratio}" for name, (value, ratio) in worst.items()),
+          flush=True)
     nets = [abs(entry["net"]) for entry in chars["charge"].values()]
     report = {
         "main_net_na": max(nets) * 1e9,
         "alpha_min": min(alphas),
         "alpha_max": max(alphas),
-        "icp_code_n25": code,
+        "icp_code_n25": int(colds[RATIO]["icp"]),
         "band_n25": int(colds[RATIO]["band"]),
     }
-    return chars, params, include, colds, worst | report, seconds, early
+    return colds, {name: value for name, (value, _) in worst.items()} | report, seconds
+
+
+# Lock point of the loop bench
+
+def loop_characterise(env):
+    """What the loop's runs and the model's step need at N = 25 alone.
+
+    The band comes from the controller's search at vcm on the ring's own deck and the code
+    from its table; the chosen band is then fitted near the lock on the whole deck's step,
+    and the pumps, OTA, filter, integrator and divider are measured as for the model."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        passive = pool.submit(blocks.passives, env)
+        delay = pool.submit(blocks.divider_delay, env)
+        seconds = 0.0
+
+        # band search at vcm, and the local fit about the lock
+        band_step, window = blocks.controller_constants()
+        vcm, spent = blocks.common_mode(env)
+        seconds += spent
+        band, at_vcm, spent = blocks.searched_band(env, vcm, band_step, window)
+        seconds += spent
+        code = blocks.pump_code(RATIO, band)
+        fit, vctrl, spent = local_fit(env, band, vcm + (RATIO * FREF / at_vcm - 1) / blocks.TUNING_GUESS)
+        seconds += spent
+
+        # pumps and OTA at the lock, then the pumps' charge through the PFD
+        dc, spent = blocks.dc_presets(env, vctrl)
+        seconds += spent
+        chars = {"bands": {band: {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}}, "dc": dc,
+                 "charge": {}}
+        vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
+        seconds += pump_charges(env, chars, {code: vctrl}, vcl)
+        (chars["passives"], spent_passives), (chars["div_delay"], spent_delay) = passive.result(), delay.result()
+        seconds += spent_passives + spent_delay
+
+    # the model's settled point: the fitted ring at N fref, and the OTA returning the
+    # leakage less the main pump's net current at the compensation null
+    vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"] - chars["charge"][code]["net"])
+    print(f"lock at N = {RATIO}: band {band}, code {code}, vctrl {vctrl:.4f} V, vcl {vcl:.4f} V", flush=True)
+    return chars, band, code, fit, vctrl, vcl, seconds
 
 
 # Settling run: transistor core, behavioural oscillator and divider
@@ -308,7 +412,7 @@ end
 """
 
 
-def core_deck(env, title, fit, band, code, vctrl, vcl, step):
+def core_deck(env, title, fit, band, code, vctrl, vcl, step, comb_span=COMB_SPAN):
     """Transistor core with a behavioural oscillator and divider fitted at this corner, from
     vctrl and vz at vctrl, vcl at vcl and fb early by step.
 
@@ -324,7 +428,7 @@ def core_deck(env, title, fit, band, code, vctrl, vcl, step):
         "* behavioural oscillator and divider: the ring's fitted frequency over N, less the reference\n",
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
         "cphase phase 0 1\n",
-        blocks.smooth_clock("fb", "v(phase)"), blocks.smooth_clock("ref", 0), edge_comb(),
+        blocks.smooth_clock("fb", "v(phase)"), blocks.smooth_clock("ref", 0), edge_comb(comb_span),
         f".ic v(vctrl)={vctrl:.5f} v(xcore.xlpf.vz)={vctrl:.5f} v(vcl)={vcl:.5f} v(phase)={phase:.8e}\n",
         ".option method=trap klu\n",
     ])
@@ -343,15 +447,27 @@ def settling_deck(env, fit, band, code, vctrl, vcl):
     ])
 
 
-def local_fit(env, band, vctrl):
-    """The chosen band's tuning near the locked vctrl, for the behavioural oscillator."""
-    volts = (vctrl - LOCAL_SPAN, vctrl, vctrl + LOCAL_SPAN)
-    tuning, seconds = blocks.ring_tuning(env, bands=[band], volts=volts, start=LOCAL_START, stop=LOCAL_STOP, tag="local",
-                                         max_step=WHOLE_STEP, split=True)
-    fit = np.polyfit(*tuning[band], 2)
-    print(f"band {band} near {vctrl:.3f} V: " + ", ".join(f"{value / 1e6:.2f}" for value in tuning[band][1])
-          + f" MHz, gain {np.polyval(np.polyder(fit), vctrl) / 1e6:.1f} MHz/V", flush=True)
-    return fit, seconds
+def local_fit(env, band, centre):
+    """The chosen band's tuning about centre, for the behavioural oscillator, recentred once
+    if N fref lies outside it. Returns the fit, the vctrl at which it gives N fref, and the CPU seconds."""
+    seconds = 0.0
+    for attempt in range(2):
+        volts = (centre - LOCAL_SPAN, centre, centre + LOCAL_SPAN)
+        tuning, spent = blocks.ring_tuning(env, bands=[band], volts=volts, start=LOCAL_START, stop=LOCAL_STOP,
+                                           tag=f"local{attempt}", max_step=WHOLE_STEP, split=True)
+        seconds += spent
+        freqs = tuning[band][1]
+        fit = np.polyfit(volts, freqs, 2)
+        print(f"band {band} at " + ", ".join(f"{level:.3f}" for level in volts) + " V: "
+              + ", ".join(f"{value / 1e6:.2f}" for value in freqs)
+              + f" MHz, gain {np.polyval(np.polyder(fit), centre) / 1e6:.1f} MHz/V", flush=True)
+        if freqs[0] <= RATIO * FREF <= freqs[-1]:
+            return fit, fit_lock(fit, centre), seconds
+        slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
+        if slope <= 0:
+            raise BenchError(f"band {band} does not tune upwards near {centre:.3f} V")
+        centre += (RATIO * FREF - freqs[1]) / slope
+    raise BenchError(f"band {band} misses {RATIO * FREF / 1e6:.0f} MHz near {centre:.3f} V")
 
 
 def settling_run(env, fit, band, code, vctrl, vcl):
@@ -376,9 +492,9 @@ def return_deck(env, fit, band, code, vctrl, vcl):
     stop = (RETURN_CYCLES + 0.6) * PERIOD
     return "".join([
         core_deck(env, "Stohold compensation return run: transistor core, behavioural oscillator and divider",
-                  fit, band, code, vctrl, vcl + COMP_OFFSET, 0.0),
+                  fit, band, code, vctrl, vcl + COMP_OFFSET, 0.0, RETURN_COMB_SPAN),
         ".control\nset num_threads=1\nsave v(ref) v(vcl)\n",
-        f"tran 100p {stop:.6e} 0 {PERIOD / 50:.4e}\n",
+        f"tran 100p {stop:.6e} 0 {RETURN_STEP:.4e}\n",
         "wrdata comp_return.txt v(ref) v(vcl)\n",
         ".endc\n.end\n",
     ])
@@ -467,10 +583,25 @@ def transistor_deck(env, band, code, final, first_ref, stop, record, table):
     ])
 
 
-def first_fb_edge(env, band, code, final):
-    """Time of the divider's first fb edge after kick, from the whole deck with the reference held off."""
+def first_fb_edge(env, band, final):
+    """Time of the divider's first fb edge after kick.
+
+    Until the PFD is enabled the core only holds vctrl, so the run holds the bias, the
+    oscillator with its loads and the divider of the whole deck, on the same step and
+    options, with vctrl at its preset."""
     stop = blocks.KICK_OFF + (RATIO + 3) / (RATIO * FREF) + 8e-9
-    _, seconds = run_ngspice(env, "first_edge", transistor_deck(env, band, code, final, 1.0, stop, "v(fb)", "first.txt"))
+    pins = static_pins(band, 0, moving={"kick"})
+    deck = "".join([
+        blocks.preamble(env, "Stohold first fb edge after kick"), blocks.static_levels(), blocks.bias_block(),
+        blocks.oscillator(band_nodes=[pins[f"band[{bit}]"] for bit in (2, 1, 0)], load_ck0=False),
+        f"xdiv ck0 {' '.join(pins[f'n[{bit}]'] for bit in (4, 3, 2, 1, 0))} kick fb vdd 0 divider\n",
+        blocks.logic_pwl("kick", [(0, 1), (blocks.KICK_OFF, 1), (blocks.KICK_OFF + 100e-12, 0)]),
+        f"vvctrl vctrl 0 {final['vctrl']:.5f}\n", blocks.options(env),
+        ".control\nset num_threads=1\nsave v(fb)\n",
+        f"tran 10p {stop:.4e} 0 {WHOLE_STEP:.3e}\n",
+        "wrdata first.txt v(fb)\n.endc\n.end\n",
+    ])
+    _, seconds = run_ngspice(env, "first_edge", deck)
     time, (fb,) = blocks.read_table(Path(env["dir"]) / "first.txt", 1)
     edges = measure.crossings(time, fb, float(env["vdd"]) / 2)
     if edges.size == 0:
@@ -511,7 +642,7 @@ def full_stage(env, colds):
     """The whole transistor loop from the model's presets and the phase step, until it settles."""
     band, code = int(colds[RATIO]["band"]), int(colds[RATIO]["icp"])
     final = {"vctrl": colds[RATIO]["vctrl_v"], "vz": colds[RATIO]["vctrl_v"], "vcl": colds[RATIO]["vcl_v"]}
-    first, seconds = first_fb_edge(env, band, code, final)
+    first, seconds = first_fb_edge(env, band, final)
     time, (ref_edges, fb_edges, out_edges), _, supply, spent = whole_run(
         env, "full", band, code, final, first + STEP, int(FULL_TIME / PERIOD))
     seconds += spent
@@ -539,38 +670,11 @@ def fit_lock(fit, near):
     return float(min(found, key=lambda root: abs(root - near)))
 
 
-def early_fit(env, first):
-    """The local fit at the band and vctrl of the first cold start, made beside the charge run."""
-    band = int(first["band"])
-    fit, seconds = local_fit(env, band, first["vctrl_v"])
-    return band, first["vctrl_v"], fit, seconds
+def loop_stage(env):
+    chars, band, code, fit, vctrl, vcl, seconds = loop_characterise(env)
 
-
-def loop_stage(env, chars, include, colds, early_local):
-    band, code = int(colds[RATIO]["band"]), int(colds[RATIO]["icp"])
-    vctrl, vcl = colds[RATIO]["vctrl_v"], colds[RATIO]["vcl_v"]
-    seconds = 0.0
-
-    # The fit made beside the charge run serves if the pumps' charge left the band alone
-    # and moved the locked vctrl by well under the fit's span.
-    fit_band, fit_vctrl, fit, spent = early_local.result()
-    seconds += spent
-    if fit_band != band or abs(fit_vctrl - vctrl) > LOCAL_SPAN / 5:
-        print(f"the charge moved the lock to band {band} at {vctrl:.3f} V; fitting again", flush=True)
-        fit, spent = local_fit(env, band, vctrl)
-        seconds += spent
-
-    # Start where the fitted ring gives N fref, so the step is the run's only disturbance.
-    # The model's band tables, read on the ring deck's finer step and earlier, put it a
-    # few millivolts off.
-    model_vctrl, vctrl = vctrl, fit_lock(fit, vctrl)
-    print(f"the local fit gives {RATIO} x fref at vctrl {vctrl:.4f} V, the model's tables at {model_vctrl:.4f} V",
-          flush=True)
-
-    # the model's parameters with the same oscillator curve, and its compensation return
-    params = json.loads((include / "params.json").read_text())
-    params["bands"][band] = {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}
-    step_include = write_params(env, params, "params_step")
+    # the model's parameters with the fitted oscillator curve, and its compensation return
+    step_include = write_params(env, parameter_set(env, chars, code), "params_step")
     model_rate = model_return(env, step_include, band, code, vctrl, vcl)
     if model_rate <= 0:
         raise BenchError(f"vcl leaves its settled value in the model's return run ({model_rate * 1e-3:+.3f} mV/us)")
@@ -578,7 +682,7 @@ def loop_stage(env, chars, include, colds, early_local):
     # One worker runs the first fb edge and then the return run beside the settling and
     # transistor runs, so the stage never holds more than two ngspice runs at once.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        early = pool.submit(first_fb_edge, env, band, code, {"vctrl": vctrl, "vz": vctrl, "vcl": vcl})
+        early = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
         returning = pool.submit(return_run, env, fit, band, code, vctrl, vcl)
         figures, spent = loop_runs(env, step_include, fit, band, code, vctrl, vcl, early)
         seconds += spent
@@ -586,7 +690,9 @@ def loop_stage(env, chars, include, colds, early_local):
         seconds += spent
     print(f"compensation return over {RETURN_START * 1e6:.1f} to {RETURN_STOP * 1e6:.1f} us: vcl {rate * 1e-3:+.3f} mV/us "
           f"towards settled on transistors, {model_rate * 1e-3:+.3f} mV/us in the model", flush=True)
-    return figures | {"comp_return_ratio": rate / model_rate, "comp_return_mv_per_us": rate * 1e-3}, seconds
+    figures |= {"comp_return_ratio": rate / model_rate, "comp_return_mv_per_us": rate * 1e-3,
+                "main_net_na": chars["charge"][code]["net"] * 1e9, "band_n25": band, "icp_code_n25": code}
+    return figures, seconds
 
 
 def loop_runs(env, step_include, fit, band, code, vctrl, vcl, early):
@@ -635,21 +741,22 @@ def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full"):
         raise BenchError("usage: loop.py model|loop|full")
     env = blocks.environment()
+    env["bench"] = sys.argv[1]
 
-    # The ff loop bench is the longest path of a sign-off run (2230 s of CPU against 1390
-    # and 1490 s at ss and tt in the run that the README records). The model bench yields
-    # the cores to the loop benches, and the other loop corners yield a little to ff.
+    # The loop benches are the longest path of a sign-off run, so the model bench yields
+    # the cores to them, and the other loop corners yield a little to ff, the slowest.
     if sys.argv[1] == "model":
         os.nice(10)
     elif env["corner"] != "ff":
         os.nice(3)
-    after_first = (lambda first: early_fit(env, first)) if sys.argv[1] == "loop" else None
-    chars, params, include, colds, figures, seconds, early = model_stage(env, after_first)
-    stage = {"loop": lambda: loop_stage(env, chars, include, colds, early), "full": lambda: full_stage(env, colds)}
-    if sys.argv[1] in stage:
-        more, spent = stage[sys.argv[1]]()
-        figures |= more
-        seconds += spent
+    if sys.argv[1] == "loop":
+        figures, seconds = loop_stage(env)
+    else:
+        colds, figures, seconds = model_stage(env)
+        if sys.argv[1] == "full":
+            more, spent = full_stage(env, colds)
+            figures |= more
+            seconds += spent
     blocks.report(figures, seconds)
 
 

@@ -4,8 +4,6 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
@@ -14,9 +12,11 @@ from blocks import BenchError  # noqa: E402
 TARGET = 625e6
 TOLERANCE = 0.005
 BAND = 5
-START_VCTRL = 0.85
-# Relative gain near 625 MHz, only for the second guess (0.40 to 0.66 per volt over the corners).
-GAIN_GUESS = 0.5
+# The search starts where band 5 gives 625 MHz at tt without mismatch, and steps by the
+# ring's relative gain there (370 MHz/V, 0.59 per volt, in the tt loop bench's local fit),
+# so most samples need one step.
+START_VCTRL = 0.885
+GAIN_GUESS = 0.59
 STOP = 20e-9
 WINDOW_START = 12e-9
 ATTEMPTS = 7

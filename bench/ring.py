@@ -9,17 +9,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import holdover  # noqa: E402
 from blocks import BenchError, FREF  # noqa: E402
 
 WINDOW_LOW = 0.5
 WINDOW_HIGH = 1.2
 RATIOS = range(20, 29)
 TEMPERATURE_ENDS = (-40.0, 125.0)
-# The frequency is read from 4 ns after the kick ends, within 0.3 % of its value over the
-# run's second half, and the 16 ns window holds three cycles down to 190 MHz.
-STOP = 25e-9
-START = 9e-9
+# The frequency is read over 8 to 22 ns as in the model's band tables, 3 ns after the kick
+# ends, which holds three cycles down to 215 MHz. The tail is still settling there (time
+# constant about 6.5 ns), so the figures lie up to 1 % under the settled frequency.
+STOP = 22e-9
+START = 8e-9
 
 
 def band_spans(table):
@@ -66,12 +66,12 @@ def chosen_bands(at_vcm, ratios=RATIOS):
     """Band that the controller's search ends on at each N, from each band's frequency at vcm.
 
     Returns {N: band}, and the ratios at which the search would raise cal_fail."""
-    step, window = holdover.controller_constants()
+    step, window = blocks.controller_constants()
     chosen, failed = {}, []
     for ratio in ratios:
-        band, _ = holdover.search_band(lambda band: at_vcm[band], ratio, window, step)
+        band, _ = blocks.search_band(lambda band: at_vcm[band], ratio, window, step)
         chosen[ratio] = band
-        if not holdover.calibrated(at_vcm[band], ratio, window, step):
+        if not blocks.search_accepts(band, at_vcm[band], ratio, window, step):
             failed.append(ratio)
     return chosen, failed
 
@@ -92,10 +92,10 @@ def main():
     seconds = 0.0
 
     # every band at the window's ends and at vcm
-    vcm, spent = holdover.common_mode(env)
+    vcm, spent = blocks.common_mode(env)
     seconds += spent
     volts = (WINDOW_LOW, vcm, WINDOW_HIGH)
-    tuning, spent = blocks.ring_tuning(env, volts=volts, tag="ring", split=True, stop=STOP, start=START)
+    tuning, spent = blocks.ring_tuning(env, volts=volts, tag="ring", stop=STOP, start=START)
     seconds += spent
     print(f"at {temp:g} C, MHz at vctrl {WINDOW_LOW}, vcm {vcm:.3f} and {WINDOW_HIGH} V:")
     for band, (_, freqs) in tuning.items():
@@ -107,7 +107,7 @@ def main():
     chosen, cal_fails = chosen_bands(at_vcm)
     here = reach_misses(chosen, dict(enumerate(spans)))
     bands = sorted(set(chosen.values()))
-    far, spent = blocks.ring_tuning(env, bands=bands, volts=(WINDOW_LOW, WINDOW_HIGH), tag="far", split=True,
+    far, spent = blocks.ring_tuning(env, bands=bands, volts=(WINDOW_LOW, WINDOW_HIGH), tag="far",
                                     stop=STOP, start=START, temp=other)
     seconds += spent
     far_spans = {band: tuple(float(value) for value in far[band][1]) for band in bands}

@@ -10,27 +10,28 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
-import holdover  # noqa: E402
 from blocks import BenchError, FREF, PERIOD, run_ngspice  # noqa: E402
 
-CYCLES = 30
-READ_CYCLES = 24
+# The ripple is read over the last twelve of twenty cycles, once the filter's fast pole has
+# settled from the presets; the straight-line fit removes the slow drift of C1.
+CYCLES = 20
+READ_CYCLES = 12
 HARMONICS = 4
 POINTS_PER_CYCLE = 1000
 
 
 def spur_deck(env, point, stop, table):
-    pins = holdover.core_pins(point["code"], moving={"pfd_en", "comp_en"})
-    edges = holdover.FIRST_EDGE + PERIOD * np.arange(CYCLES + 1)
-    enable = [(0, 0), (holdover.ENABLE_ON, 0), (holdover.ENABLE_ON + 100e-12, 1)]
+    pins = blocks.core_pins(point["code"], moving={"pfd_en", "comp_en"})
+    edges = blocks.FIRST_EDGE + PERIOD * np.arange(CYCLES + 1)
+    enable = [(0, 0), (blocks.ENABLE_ON, 0), (blocks.ENABLE_ON + 100e-12, 1)]
     return "".join([
         blocks.preamble(env, "Stohold reference spur: core in lock at the compensation null"),
-        blocks.static_levels(), holdover.core_lines(pins, point),
+        blocks.static_levels(), blocks.core_lines(pins, point),
         "* clocks: inv_2 as in the pump charge runs, fb late by the compensation null\n",
         blocks.smooth_clock("ref", 0.0), blocks.smooth_clock("fb", -point["lag"] * FREF),
         "* pfd_en and comp_en open just before the first edges, so the PFD starts cleared\n",
         blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable),
-        holdover.step_comb([(edge - 0.5e-9, edge + holdover.RESET_WINDOW) for edge in edges]), blocks.options(env),
+        blocks.step_comb([(edge - 0.5e-9, edge + blocks.RESET_WINDOW) for edge in edges]), blocks.options(env),
         ".control\nset num_threads=1\nsave v(vctrl) v(vcl)\n",
         f"tran 10p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
         f"wrdata {table} v(vctrl) v(vcl)\n",
@@ -74,10 +75,10 @@ def main():
 
     # yield the cores to the loop benches, the longest path of a sign-off run
     os.nice(10)
-    point, seconds = holdover.lock_point(env, null=True)
+    point, seconds = blocks.lock_point(env, null=True)
 
     # run the core in lock
-    stop = holdover.FIRST_EDGE + (CYCLES + 0.5) * PERIOD
+    stop = blocks.FIRST_EDGE + (CYCLES + 0.5) * PERIOD
     _, spent = run_ngspice(env, "spur", spur_deck(env, point, stop, "spur.txt"), timeout=1800)
     seconds += spent
     time, (vctrl, vcl) = blocks.read_table(Path(env["dir"]) / "spur.txt", 2)

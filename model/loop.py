@@ -32,6 +32,8 @@ def checked(params):
 def tune_hz(params, band, volts):
     """The band's tuning curve, straight beyond its ends and never below zero."""
     table = params["bands"][band]
+    if table is None:
+        raise LoopError(f"band {band} has no tuning table")
     x, y = table["volts"], table["hz"]
     index = int(np.clip(np.searchsorted(x, volts, side="right") - 1, 0, len(x) - 2))
     slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
@@ -57,6 +59,8 @@ def locked_point(params, n, band):
     params = checked(params)
     n, band = ratio(n), band_index(band)
     target = n * params["fref"]
+    if params["bands"][band] is None:
+        raise LoopError(f"band {band} has no tuning table")
     x, y = params["bands"][band]["volts"], params["bands"][band]["hz"]
     for index in range(len(x) - 1):
         low, high = y[index], y[index + 1]

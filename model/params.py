@@ -111,11 +111,15 @@ def validate(params):
 
     # check the OTA and tuning tables
     result["ota"] = curve(params["ota"], "vcl", "amps", "ota")
+    # A band that was not measured is null, and at least one band must be there.
     if not isinstance(params["bands"], list) or len(params["bands"]) != BANDS:
         raise ParamsError(f"bands is not a list of {BANDS} tables")
-    result["bands"] = [curve(table, "volts", "hz", f"bands[{band}]") for band, table in enumerate(params["bands"])]
+    result["bands"] = [None if table is None else curve(table, "volts", "hz", f"bands[{band}]")
+                       for band, table in enumerate(params["bands"])]
+    if all(table is None for table in result["bands"]):
+        raise ParamsError("bands holds no table")
     for band, table in enumerate(result["bands"]):
-        if any(value <= 0 for value in table["hz"]):
+        if table is not None and any(value <= 0 for value in table["hz"]):
             raise ParamsError(f"bands[{band}].hz holds a frequency that is not positive")
     return result
 
@@ -189,7 +193,11 @@ def render(params):
               "    case (band)"]
     for band, table in enumerate(params["bands"]):
         lines.append(f"      {band}: begin")
-        lines += segments(table["volts"], table["hz"], "hz", "        ")
+        if table is None:
+            lines += ["        hz = 0.0;",
+                      f'        $fatal(1, "band {band} has no tuning table in this parameter set");']
+        else:
+            lines += segments(table["volts"], table["hz"], "hz", "        ")
         lines.append("      end")
     lines += ["      default: hz = 0.0;",
               "    endcase",

@@ -5,6 +5,7 @@ import math
 import numpy as np
 import pytest
 
+import blocks
 import holdover
 import spur
 from blocks import BenchError, FREF, PERIOD
@@ -16,15 +17,15 @@ WINDOW = 32
 # band search
 def test_keeps_a_bit_up_to_the_nearest_band_bound():
     # floor(32 sqrt(1.09)) = 33, so the expected count may reach 33.5 at N = 25
-    assert holdover.keeps_bit(625e6 * 33.4 / 32, 25, WINDOW, STEP)
-    assert not holdover.keeps_bit(625e6 * 33.6 / 32, 25, WINDOW, STEP)
-    assert holdover.keeps_bit(500e6 * 33.4 / 32, 20, WINDOW, STEP)
-    assert not holdover.keeps_bit(500e6 * 33.6 / 32, 20, WINDOW, STEP)
+    assert blocks.keeps_bit(625e6 * 33.4 / 32, 25, WINDOW, STEP)
+    assert not blocks.keeps_bit(625e6 * 33.6 / 32, 25, WINDOW, STEP)
+    assert blocks.keeps_bit(500e6 * 33.4 / 32, 20, WINDOW, STEP)
+    assert not blocks.keeps_bit(500e6 * 33.6 / 32, 20, WINDOW, STEP)
 
 
 def test_stopped_ring_fails_the_search():
     with pytest.raises(BenchError):
-        holdover.keeps_bit(0.0, 25, WINDOW, STEP)
+        blocks.keeps_bit(0.0, 25, WINDOW, STEP)
 
 
 def ladder(lowest):
@@ -33,42 +34,42 @@ def ladder(lowest):
 
 def test_search_ends_on_the_nearest_band():
     # 540 MHz x 1.09^b: band 2 gives 641.6 MHz, 2.7 % above 625, band 1 5.8 % below
-    band, measured = holdover.search_band(ladder(540e6), 25, WINDOW, STEP)
+    band, measured = blocks.search_band(ladder(540e6), 25, WINDOW, STEP)
     assert band == 2
     assert sorted(measured) == [2, 3, 4]
 
 
 def test_search_ends_on_the_lower_band_when_it_is_nearer():
     # 560 MHz x 1.09^b: band 1 gives 610 MHz, 2.4 % below, band 2 665 MHz, 6.4 % above
-    band, _ = holdover.search_band(ladder(560e6), 25, WINDOW, STEP)
+    band, _ = blocks.search_band(ladder(560e6), 25, WINDOW, STEP)
     assert band == 1
 
 
 def test_search_at_the_ends_of_the_range():
-    band, measured = holdover.search_band(ladder(800e6), 25, WINDOW, STEP)
+    band, measured = blocks.search_band(ladder(800e6), 25, WINDOW, STEP)
     assert band == 0
     assert sorted(measured) == [1, 2, 4]
-    band, _ = holdover.search_band(ladder(300e6), 25, WINDOW, STEP)
+    band, _ = blocks.search_band(ladder(300e6), 25, WINDOW, STEP)
     assert band == 7
 
 
 def test_calibration_tolerance():
     # ceil(32 (sqrt(1.09) - 1)) + 1 = 3 counts
-    assert holdover.calibrated(625e6 * 34.9 / 32, 25, WINDOW, STEP)
-    assert not holdover.calibrated(625e6 * 35.1 / 32, 25, WINDOW, STEP)
-    assert holdover.calibrated(625e6 * 29.1 / 32, 25, WINDOW, STEP)
-    assert not holdover.calibrated(625e6 * 28.9 / 32, 25, WINDOW, STEP)
+    assert blocks.calibrated(625e6 * 34.9 / 32, 25, WINDOW, STEP)
+    assert not blocks.calibrated(625e6 * 35.1 / 32, 25, WINDOW, STEP)
+    assert blocks.calibrated(625e6 * 29.1 / 32, 25, WINDOW, STEP)
+    assert not blocks.calibrated(625e6 * 28.9 / 32, 25, WINDOW, STEP)
 
 
 def test_controller_constants_of_the_design():
-    assert holdover.controller_constants() == (pytest.approx(1.09), 32)
+    assert blocks.controller_constants() == (pytest.approx(1.09), 32)
 
 
 def test_garbled_controller_fails(tmp_path):
     path = tmp_path / "ctrl.sv"
     path.write_text("module stohold_ctrl #(parameter int WINDOW = 32) ();\nendmodule\n")
     with pytest.raises(BenchError):
-        holdover.controller_constants(path)
+        blocks.controller_constants(path)
 
 
 # pump code table
@@ -86,22 +87,22 @@ endfunction
 def test_pump_code_from_the_table(tmp_path):
     path = tmp_path / "table.svh"
     path.write_text(TABLE)
-    assert holdover.pump_code(25, 4, path) == 3
-    assert holdover.pump_code(26, 4, path) == 6
-    assert holdover.pump_code(25, 3, path) == 0
+    assert blocks.pump_code(25, 4, path) == 3
+    assert blocks.pump_code(26, 4, path) == 6
+    assert blocks.pump_code(25, 3, path) == 0
 
 
 def test_missing_pump_code_fails(tmp_path):
     path = tmp_path / "table.svh"
     path.write_text(TABLE)
     with pytest.raises(BenchError):
-        holdover.pump_code(25, 5, path)
+        blocks.pump_code(25, 5, path)
     with pytest.raises(OSError):
-        holdover.pump_code(25, 4, tmp_path / "absent.svh")
+        blocks.pump_code(25, 4, tmp_path / "absent.svh")
 
 
 def test_pump_code_of_the_committed_table():
-    assert holdover.pump_code(25, 4) in range(8)
+    assert blocks.pump_code(25, 4) in range(8)
 
 
 # holdover figures
@@ -165,7 +166,7 @@ def test_pulse_widths():
 
 
 def test_step_comb_is_rising_and_ends_at_its_stop():
-    text = holdover.step_comb([(10e-9, 12e-9)], 100e-9)
+    text = blocks.step_comb([(10e-9, 12e-9)], 100e-9)
     values = [float(item) for item in text.split("pwl(")[1].split(")")[0].split()]
     corners = np.array(values[0::2])
     assert np.all(np.diff(corners) > 0)
@@ -217,3 +218,16 @@ def test_spur_refuses_bad_inputs():
     for amplitude, gain in ((0.0, 300e6), (1e-3, -300e6), (float("nan"), 300e6)):
         with pytest.raises(BenchError):
             spur.spur_dbc(amplitude, gain)
+
+
+def test_end_bands_go_on_to_acquisition():
+    # a count of 28.9 is short of the 29 to 35 that the controller calibrates
+    short, long = 625e6 * 28.9 / 32, 625e6 * 35.1 / 32
+    assert blocks.search_accepts(7, short, 25, WINDOW, STEP)
+    assert not blocks.search_accepts(7, long, 25, WINDOW, STEP)
+    assert blocks.search_accepts(0, long, 25, WINDOW, STEP)
+    assert not blocks.search_accepts(0, short, 25, WINDOW, STEP)
+    for band in range(1, 7):
+        assert not blocks.search_accepts(band, short, 25, WINDOW, STEP)
+        assert not blocks.search_accepts(band, long, 25, WINDOW, STEP)
+        assert blocks.search_accepts(band, 625e6, 25, WINDOW, STEP)

@@ -1,6 +1,8 @@
 """Figures of the model and loop bench against inputs with known answers"""
 
+import json
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -141,3 +143,46 @@ def test_fit_lock_far_from_the_fit_fails():
     fit = np.polyfit([0.85, 0.90, 0.95], [target + 100e6, target + 120e6, target + 140e6], 2)
     with pytest.raises(loop.BenchError):
         loop.fit_lock(fit, 0.90)
+
+
+# worst over N
+def test_worst_of_takes_the_least_or_most_in_either_order():
+    assert loop.worst_of({20: 56.1, 25: 54.0, 28: 58.2}, min) == (54.0, 25)
+    assert loop.worst_of({20: 54.0, 25: 56.1, 28: 58.2}, min) == (54.0, 20)
+    assert loop.worst_of({20: 23.0, 25: 36.5, 28: 30.0}, max) == (36.5, 25)
+    assert loop.worst_of({20: 36.5, 25: 23.0, 28: 30.0}, max) == (36.5, 20)
+
+
+def test_worst_bandwidth_is_the_nearest_to_either_limit():
+    def pick(ratios, key):
+        return min(ratios, key=lambda n: loop.window_margin(key(n), 0.5, 2.0))
+    assert loop.worst_of({20: 1.36, 21: 0.59, 27: 1.6}, pick) == (0.59, 21)
+    assert loop.worst_of({20: 1.36, 21: 0.9, 27: 1.9}, pick) == (1.9, 27)
+
+
+def test_worst_of_nothing_or_of_a_garbled_figure_fails():
+    with pytest.raises(loop.BenchError):
+        loop.worst_of({}, min)
+    with pytest.raises(loop.BenchError):
+        loop.worst_of({20: 1.0, 21: float("nan")}, min)
+
+
+def test_code_points_average_the_ratios_of_each_code():
+    plan = {20: (3, 3, 0.80), 21: (3, 4, 0.90), 22: (4, 3, 0.70), 25: (5, 0, 0.88)}
+    assert loop.code_points(plan) == {0: pytest.approx(0.88), 3: pytest.approx(0.75), 4: pytest.approx(0.90)}
+
+
+def test_search_plan_on_the_stand_in_set():
+    stand_in = json.loads((Path(__file__).resolve().parent / "cases" / "params_stand_in.json").read_text())
+    plan = loop.search_plan(stand_in, ratios=[20, 25, 28])
+    for ratio, (band, code, vctrl) in plan.items():
+        assert 0 <= band <= 7 and 0 <= code <= 7 and 0.4 < vctrl < 1.3
+        assert loop.model_loop.tune_hz(stand_in, band, vctrl) == pytest.approx(ratio * 25e6, rel=1e-6)
+    assert plan[20][0] < plan[25][0] < plan[28][0]
+
+
+def test_search_plan_needs_its_bands():
+    stand_in = json.loads((Path(__file__).resolve().parent / "cases" / "params_stand_in.json").read_text())
+    stand_in["bands"][4] = None
+    with pytest.raises(loop.model_loop.LoopError):
+        loop.search_plan(stand_in, ratios=[25])

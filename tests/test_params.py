@@ -101,6 +101,8 @@ def broken(change):
     lambda s: s.update(c2=0.0),
     lambda s: s.update(corner=3),
     lambda s: s["icp"].__setitem__(0, -10e-6),
+    lambda s: s.update(bands=[None] * 8),
+    lambda s: s["bands"].__setitem__(2, {}),
 ])
 def test_garbled_set_raises(change):
     with pytest.raises(params.ParamsError):
@@ -160,3 +162,25 @@ def test_include_ota_curve(tmp_path):
 def test_stand_in_include_compiles(tmp_path):
     values = run_include(tmp_path, params.load(STAND_IN), ["tune_hz(4, 0.85)", "ota_amps(0.85)", "icp_amps(3)"])
     assert values == pytest.approx([615e6, 0.0, 80e-6], rel=1e-6, abs=1e-15)
+
+
+# parameter sets that hold some bands only
+def test_missing_bands_are_accepted():
+    set_ = simple()
+    set_["bands"] = [None] * 5 + [set_["bands"][5]] + [None] * 2
+    loaded = params.validate(set_)
+    assert loaded["bands"][0] is None and loaded["bands"][5]["hz"][1] == pytest.approx(1200e6)
+
+
+def test_include_stops_on_a_missing_band(tmp_path):
+    set_ = simple()
+    set_["bands"][2] = None
+    assert run_include(tmp_path, set_, ["tune_hz(3, 1.0)"]) == pytest.approx([800e6])
+    params.write_svh(set_, tmp_path / "params.svh")
+    (tmp_path / "top.sv").write_text(
+        "module top;\n`include \"params.svh\"\n  initial begin\n    $display(\"%0.9e\", tune_hz(2, 1.0));\n"
+        "    $finish;\n  end\nendmodule\n")
+    subprocess.run(["iverilog", "-g2012", "-o", "top.vvp", "top.sv"], cwd=tmp_path, check=True)
+    ran = subprocess.run(["vvp", "-n", "top.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert "band 2 has no tuning table" in ran.stdout + ran.stderr
+    assert ran.returncode != 0

@@ -79,10 +79,21 @@ def test_search_chooses_the_nearest_band_at_every_ratio():
         assert abs(at_vcm[band] / (ratio * FREF) - 1) < 0.05
 
 
-def test_search_fails_where_the_lowest_band_is_too_fast():
-    at_vcm = [560e6 * STEP ** band for band in range(8)]
-    _, failed = ring.chosen_bands(at_vcm)
-    assert failed == [20]
+def test_an_end_band_goes_on_to_acquisition():
+    # band 0 at 560 MHz counts 35.8 at N = 20, long, and band 7 at 330 x 1.09^7 = 603 MHz
+    # counts 27.6 at N = 28, short: neither fails at the search, and reach decides
+    chosen, failed = ring.chosen_bands([560e6 * STEP ** band for band in range(8)])
+    assert chosen[20] == 0 and 20 not in failed
+    chosen, failed = ring.chosen_bands([330e6 * STEP ** band for band in range(8)])
+    assert chosen[28] == 7 and 28 not in failed
+
+
+def test_search_fails_between_bands_out_of_tolerance():
+    # a gap of 1.3x between bands 3 (543.9 MHz) and 4 (707.1 MHz) leaves N = 25 counting
+    # 27.8 on band 3, which is no end band
+    at_vcm = [420e6 * STEP ** band * (1.3 / STEP if band >= 4 else 1.0) for band in range(8)]
+    chosen, failed = ring.chosen_bands(at_vcm, ratios=[25])
+    assert chosen[25] == 3 and failed == [25]
 
 
 def test_reach_misses_name_the_ratios():
