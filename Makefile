@@ -33,20 +33,20 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	  $(@D)/$*.full.spice > $@
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-lock: venv netlists
+lock: venv netlists extract
 	signoff sim signoff/stohold.toml loop --corner tt
 	$(PYTHON) bench/plot_lock.py $(LOOP_RUN) doc/plots/lock_tt.png
 
 # The whole loop on transistors from the 0.5 ns step until it settles, at tt: about
 # two hours of CPU, so it runs outside CI and its result is recorded in the README.
-lock-full: venv netlists
+lock-full: venv netlists extract
 	signoff sim bench/lock_full.toml full --corner tt
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # The drawn ring is signed off on its own first, then the whole PLL with the extracted ring.
-signoff: venv netlists layout
+signoff: venv netlists extract
 	@status=0; signoff run signoff/vco_ring.toml -j $$(nproc) || status=$$?; \
 	signoff run signoff/stohold.toml -j $$(nproc) || status=$$?; exit $$status
 
@@ -72,6 +72,15 @@ layout:
 	rm -f build/layout/vco_ring.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_ring.tcl
 	test -s build/layout/vco_ring.gds
+
+# The drawn ring extracted with coupling capacitance and its parallel fingers merged
+.PHONY: extract
+extract: layout build/netlist/vco_ring.spice
+	rm -f build/layout/vco_ring_merged.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_ring_extract.tcl
+	test -s build/layout/extract/vco_ring.spice
+	python3 layout/merge_fingers.py build/layout/extract/vco_ring.spice build/netlist/vco_ring.spice \
+	  build/layout/vco_ring_merged.spice
 
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/plot_layout.py build/layout/vco_ring.gds doc/plots/vco_ring_layout.png
