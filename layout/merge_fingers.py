@@ -89,7 +89,7 @@ def transistor_line(device):
     return (f"{device['name']} {device['drain']} {device['gate']} {device['source']} "
             f"{device['bulk']} {device['model']} ad={value(device['ad'])} pd={value(device['pd'])} "
             f"as={value(device['as'])} ps={value(device['ps'])} w={value(device['w'])} "
-            f"l={value(device['l'])}")
+            f"l={value(device['l'])} nf={device['nf']}")
 
 
 def merge(text, ports, path="netlist"):
@@ -132,6 +132,8 @@ def merge(text, ports, path="netlist"):
         # Widths are summed rather than written as Magic's M=k because the kit draws mismatch
         # as 1/sqrt(l*w*mult), and k fingers under one multiplier would share one finger's
         # draw and overstate mismatch by sqrt(k). Areas follow each finger's own orientation.
+        # nf keeps the finger count because the models are binned on w/nf. With nf=1 a 9 um
+        # device falls in a wider bin than its 1.8 um fingers, and the ring ran 2 % fast.
         if keyword.startswith("x") and len(words) >= 6 and TRANSISTOR.match(words[5]):
             finger = parse_transistor(words, where)
             counts["fingers"] += 1
@@ -140,10 +142,12 @@ def merge(text, ports, path="netlist"):
                    frozenset((finger["drain"], finger["source"])))
             device = groups.get(key)
             if device is None:
+                finger["nf"] = 1
                 groups[key] = finger
                 body.append(finger)
                 continue
             device["w"] += finger["w"]
+            device["nf"] += 1
             if finger["drain"] == device["drain"]:
                 device["ad"] += finger["ad"]
                 device["pd"] += finger["pd"]

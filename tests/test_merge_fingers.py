@@ -39,22 +39,22 @@ def devices(text):
 def test_fingers_in_parallel_sum_at_each_node():
     text, counts = merge(netlist(["X0", "X1", "X2", "X3", "X4"]), PORTS)
     found = devices(text)
-    assert found["X0"] == f"X0 a g b vss {NFET} ad=0.65 pd=5.5 as=1.8 ps=13.9 w=4.5 l=0.15"
+    assert found["X0"] == f"X0 a g b vss {NFET} ad=0.65 pd=5.5 as=1.8 ps=13.9 w=4.5 l=0.15 nf=3"
     assert "X1" not in found and "X2" not in found
     assert counts == {"fingers": 5, "transistors": 3, "kept": 1, "capacitors": 2}
 
 
 def test_swapped_finger_first_keeps_its_orientation():
     found = devices(merge(netlist(["X2", "X0", "X1"]), PORTS)[0])
-    assert found["X2"] == f"X2 b g a vss {NFET} ad=1.8 pd=13.9 as=0.65 ps=5.5 w=4.5 l=0.15"
+    assert found["X2"] == f"X2 b g a vss {NFET} ad=1.8 pd=13.9 as=0.65 ps=5.5 w=4.5 l=0.15 nf=3"
     assert set(found) == {"X2", "X5", "C0", "C1"}
 
 
 def test_other_nodes_and_lengths_stay_apart():
     found = devices(merge(netlist(["X0", "X3", "X4"]), PORTS)[0])
-    assert found["X0"] == FINGERS["X0"]
-    assert found["X3"] == FINGERS["X3"]
-    assert found["X4"] == FINGERS["X4"]
+    assert found["X0"] == FINGERS["X0"] + " nf=1"
+    assert found["X3"] == FINGERS["X3"] + " nf=1"
+    assert found["X4"] == FINGERS["X4"] + " nf=1"
 
 
 def test_capacitors_are_kept_and_ports_follow_the_schematic():
@@ -76,7 +76,7 @@ def test_wiring_capacitors_come_out_in_one_order():
 
 def test_continuation_lines_are_joined():
     text = netlist(["X1"]).replace(" w=1.5", "\n+ w=1.5")
-    assert devices(merge(text, PORTS)[0])["X1"] == FINGERS["X1"]
+    assert devices(merge(text, PORTS)[0])["X1"] == FINGERS["X1"] + " nf=1"
 
 
 # garbled input
@@ -87,6 +87,7 @@ def test_continuation_lines_are_joined():
     netlist(["X0"]).replace("w=2", "w=two"),
     netlist(["X0"]).replace(" ad=0.3", ""),
     netlist(["X0"]).replace("ps=4.6", "ps=4.6 m=2"),
+    netlist(["X0"]).replace("ps=4.6", "ps=4.6 nf=2"),
     netlist(["X0"], others=["X9 a b sky130_fd_pr__res_high_po_0p35 l=3"]),
     netlist(["X0"], others=["C0 a b"]),
     netlist(["X0"], others=["R0 a b 12"]),
