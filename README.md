@@ -106,25 +106,27 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. Netlists every block from xschem, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
+| `make lock` | The main job. Netlists every block from xschem, draws and extracts the ring, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
 | `make test` | The unit tests, then `signoff run signoff/vco_ring.toml` (the drawn ring alone) and `signoff run signoff/stohold.toml` whole, then the pending list. |
 | `make layout` | Draws the ring with `layout/vco_ring.tcl` in Magic into `build/layout/vco_ring.gds`. `make layout-plot` also writes `doc/plots/vco_ring_layout.png`. |
+| `make extract` | Draws the ring and writes its merged extraction, `build/layout/vco_ring_merged.spice`, which every bench simulates. Every target that simulates the ring builds it first. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Benches
 
-Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run. The ring is drawn, so every bench that holds it simulates the netlist that Magic extracts from `build/layout/vco_ring.gds` (capacitance only, each finger its own device). The other blocks are simulated from their schematics.
+Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run. The ring is drawn, so every bench that holds it simulates `build/layout/vco_ring_merged.spice`, which `make extract` writes from `build/layout/vco_ring.gds`: Magic's extraction with coupling capacitance (no resistance), with each group of parallel fingers merged into one device of their summed width and junctions. signoff matches that netlist against the schematic in LVS and checks its capacitance against its own extraction. The other blocks are simulated from their schematics.
 
 | Bench | Script | What it runs |
 |---|---|---|
-| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, both pumps' charge through the real PFD, filter and integrator impedance, divider delay), the parameter set and include of the model, the real-number model's cold start at N = 20, 25 and 28 through the real controller, and `model/loop.py` at the band and code that the controller picks. |
-| `loop` | `bench/loop.py loop` | The same, then the two runs of the specification (below) and the comparison with the model. |
-| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
-| `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over 24 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
+| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, filter and integrator impedance, divider delay). The controller's search is copied on the model's band tables at every N from 20 to 28, and both pumps' charge through the real PFD is measured at every code that the table then uses, each at its own lock point. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and `model/loop.py` runs at every N from 20 to 28. Each figure is the worst over the N that it covers. |
+| `loop` | `bench/loop.py loop` | The lock point at N = 25 alone (band search at vcm on the ring's own deck, pump code from the table, the band fitted near the lock, and the pumps, OTA, filter, integrator and divider as in the model bench), then the two runs of the specification (below) and the comparison with the model. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. |
-| `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples (and once at ss and ff): in each sample, vctrl is searched for 625 MHz, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
+| `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples: in each sample, vctrl is searched for 625 MHz from the tt lock point with the ring's measured gain, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
+| `search` | `bench/search.py` | The same oscillator at ss and ff with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
 | `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
@@ -132,10 +134,10 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 
 The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
 
-1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, less the reference frequency. The frequency is a quadratic fit to three runs of the ring's own deck within 50 mV of the locked vctrl, made with the whole deck's maximum step and options and read over 20 to 40 ns after the kick, because the ring's simulated frequency moves by about 0.1 % with the step. Both clocks reach the PFD through kit inverters. The run starts from the model's settled vctrl and vcl with fb 0.5 ns early. After 3 µs, and then every ten reference cycles, it pauses, pairs the last eleven reference edges with their fb edges in ngspice, and goes on until the phase error has moved less than 1.5 ps over them, or until 8 µs. The bench then judges the whole record itself: the run has settled when the phase error moves less than 2 ps over its last ten reference cycles, and the static phase error is the magnitude of its mean there.
+1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, less the reference frequency. The frequency is a quadratic fit to three runs of the ring's own deck within 50 mV of the locked vctrl, made with the whole deck's maximum step and options and read over 40 to 70 ns, because the ring's simulated frequency moves by about 0.1 % with the step and the tail settles after the kick with a time constant of about 6.5 ns. Both clocks reach the PFD through kit inverters. The run starts from the model's settled point with fb 0.5 ns early: vctrl where the fitted ring gives N × 25 MHz, and vcl where the OTA returns the leakage less the main pump's net current at the compensation pump's null. After 3 µs, and then every ten reference cycles, it pauses, pairs the last eleven reference edges with their fb edges in ngspice, and goes on until the phase error has moved less than 1.5 ps over them, or until 8 µs. The bench then judges the whole record itself: the run has settled when the phase error moves less than 2 ps over its last ten reference cycles, and the static phase error is the magnitude of its mean there.
 2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
 3. Beside these, the return run starts the settling run's circuit in lock with no step and vcl 12 mV above its settled value, and the model does the same. vcl's slope towards its settled value from 1.5 to 3 µs on transistors, over the model's, is `comp_return_ratio`, which catches a compensation loop of the wrong sign.
-4. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the same deck from the model's presets, made beside the settling run. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
+4. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the deck's bias, oscillator and divider with vctrl at its preset, made beside the settling run, since the core only holds vctrl until the PFD is enabled. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
 
 In the transistor run the reference and every controller output enter through kit inverters, `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the controller does after calibration. Each phase's four sampler loads are merged into one with its kit devices at m = 4, which simulates exactly as four without mismatch.
 
