@@ -276,6 +276,125 @@ The ring, phases and divider figures below come from the same runs as the perfor
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device copy of its clocked input stage.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (905 MHz at tt, 808 MHz at ss, 931 MHz at ff) and from five forced bad states at every corner. fb high 45.8 to 52.3 %. Delay from ck0 to fb 399 ps at tt (ss 513 ps, ff 301 ps), from the model bench.
 
+Extracted ring netlist
+----------------------
+
+Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device has the summed width of its fingers, the junction areas and perimeters summed at each of its two diffusion nodes, and ``nf`` set to its finger count, because the kit's models are binned on w/nf. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) are kept as Magic writes them, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
+
+Note that the kit scales every NMOS threshold shift by a narrow-width factor of the instance's w, for the corner shift and the mismatch draw alike. A merged NMOS therefore draws 11 to 17 % less threshold mismatch than its fingers would, and at ss and ff its corner shift is about 4 mV smaller. In a probe outside CI, 300 groups of five NMOS fingers of 1.8/0.3 µm at tt, with 0.9 V on gate and drain, spread their current by 2.20 %, and 300 merged devices by 1.90 %. You should keep this in mind when you read the mismatch rows with the drawn ring.
+
+The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tail, without mismatch. Its first run at a tail gate of 0.72 V shows what the merge does to the ring's speed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Magic's netlist at 0.72 V
+     - Merged at 0.72 V
+     - Magic's netlist, spacing error
+     - Merged, spacing error
+     - Magic's netlist, bench CPU
+     - Merged, bench CPU
+   * - tt
+     - 588.4 MHz
+     - 588.4 MHz
+     - 0.96 ps
+     - 0.96 ps
+     - 29 s
+     - 11 s
+   * - ss
+     - 663.4 MHz
+     - 666.2 MHz
+     - 0.88 ps
+     - 0.90 ps
+     - 42 s
+     - 14 s
+   * - ff
+     - 641.2 MHz
+     - 639.1 MHz
+     - 1.05 ps
+     - 1.04 ps
+     - 31 s
+     - 11 s
+
+The phases bench was run once at tt with 30 mismatch samples on each netlist, with the same seeds (1 to 30). Both runs simulate the extracted layout of the ring and the schematics of the other blocks, and they were made outside CI on three cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Magic's netlist
+     - Merged
+   * - Ring transistors
+     - 184
+     - 64
+   * - Frequency, mean and range
+     - 626.09 MHz (622.78 to 628.09)
+     - 626.04 MHz (623.29 to 627.82)
+   * - vctrl, mean
+     - 0.887 V
+     - 0.886 V
+   * - Worst spacing error
+     - 6.27 ps (sample 25)
+     - 6.90 ps (sample 21)
+   * - Least spacing error
+     - 1.93 ps
+     - 1.64 ps
+   * - Mean and sigma of the spacing error
+     - 3.95 ps, 1.17 ps
+     - 4.21 ps, 1.42 ps
+   * - ngspice runs of the search
+     - 68
+     - 70
+   * - Bench CPU, all 30 samples
+     - 1110 s
+     - 757 s
+
+Sample by sample, vctrl agrees within 0.011 V (correlation 0.99), because the tail and buffers draw the same mismatch in both runs. The ring's own draws fall on different devices (184 against 64), so the spacing errors of one sample are not related (correlation −0.05), and only their spread can be compared. The means differ by 0.27 ps, within the 0.34 ps standard error of two sets of 30 samples.
+
+.. csv-table:: Phases bench at tt, per sample
+   :header: "Sample", "vctrl, Magic's (V)", "MHz, Magic's", "Error, Magic's (ps)", "vctrl, merged (V)", "MHz, merged", "Error, merged (ps)"
+
+   1, 0.8764, 626.76, 4.33, 0.8708, 626.44, 3.75
+   2, 0.9713, 625.33, 6.15, 0.9725, 625.31, 5.47
+   3, 0.8877, 627.46, 3.00, 0.8863, 627.40, 2.89
+   4, 0.8979, 625.07, 5.05, 0.8929, 625.07, 4.90
+   5, 0.9133, 624.79, 4.67, 0.9157, 624.84, 3.92
+   6, 0.8900, 628.09, 3.85, 0.8843, 625.07, 5.06
+   7, 0.8850, 627.36, 3.31, 0.8759, 626.80, 6.11
+   8, 0.8835, 627.51, 3.94, 0.8778, 627.16, 4.61
+   9, 0.9051, 624.79, 3.49, 0.9106, 624.83, 6.43
+   10, 0.9213, 624.85, 4.42, 0.9207, 624.83, 3.42
+   11, 0.8713, 626.26, 5.27, 0.8706, 626.23, 5.35
+   12, 0.9359, 625.00, 3.90, 0.9357, 624.98, 2.91
+   13, 0.9242, 624.98, 3.15, 0.9264, 625.00, 3.21
+   14, 0.8889, 627.77, 3.32, 0.8865, 627.64, 2.45
+   15, 0.8804, 627.47, 4.95, 0.8811, 627.54, 4.41
+   16, 0.8844, 627.40, 2.07, 0.8843, 627.40, 6.32
+   17, 0.8963, 628.04, 1.93, 0.8921, 627.82, 3.18
+   18, 0.8306, 623.48, 3.38, 0.8271, 623.29, 2.60
+   19, 0.8631, 625.75, 2.72, 0.8633, 625.78, 2.92
+   20, 0.8886, 627.73, 3.52, 0.8879, 627.68, 4.32
+   21, 0.8500, 622.78, 2.70, 0.8606, 625.72, 6.90
+   22, 0.8765, 626.63, 4.10, 0.8778, 626.70, 3.43
+   23, 0.9007, 628.00, 4.56, 0.8974, 627.82, 3.91
+   24, 0.8833, 627.60, 3.25, 0.8827, 627.60, 6.81
+   25, 0.8868, 625.09, 6.27, 0.8910, 625.09, 3.61
+   26, 0.8784, 627.03, 5.37, 0.8781, 627.03, 1.64
+   27, 0.8016, 624.94, 5.07, 0.8010, 624.94, 2.70
+   28, 0.8500, 623.41, 5.56, 0.8500, 623.71, 5.84
+   29, 0.8718, 626.50, 2.56, 0.8761, 626.75, 3.44
+   30, 0.9135, 624.79, 2.49, 0.9133, 624.77, 3.91
+
+The runs were made from the worktree of commits 15a4bd5 (Magic's netlist, with the ``extracted`` key taken out of ``signoff/stohold.toml``) and 4160a24 (merged), which differ only in the merge script, with ``STOHOLD_JOBS=3``:
+
+.. code-block:: sh
+
+   make extract
+   signoff sim signoff/stohold.toml phases --corner tt --samples 30 --out /tmp/phases_signoff -j 3
+   signoff sim signoff/stohold.toml phases --corner tt --samples 30 --out /tmp/phases_merged -j 3
+   signoff run signoff/vco_ring.toml -j 3
+
 Plots
 -----
 

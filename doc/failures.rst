@@ -210,6 +210,15 @@ Layout rules on the first draw
 Layout script failing with a clean exit
    Magic exits with 0 after an error in its script and writes no GDS, so a broken script once passed ``make layout``. The target now deletes the GDS first and fails when none was written.
 
+Merge stopped by Magic's remarks
+   The first merge of the ring's fingers stopped on a capacitor line, because Magic ends the line of every capacitor to a node that it finds floating with ``$ **FLOATING``. The merge now drops inline comments before it reads a line, and still refuses any line it cannot read.
+
+Wiring capacitors in a new order on every run
+   Two extractions of the same GDS wrote the same wiring capacitors in a different order, so the merged netlist changed from run to run. The merge now sorts them by their nodes and numbers them again.
+
+Merged ring fast with nf left at 1
+   With the fingers merged into one device of the summed width and nf = 1, the ring ran 2.1 % faster at tt than Magic's netlist at the same tail gate (600.9 against 588.4 MHz at 0.72 V) and 4.3 % faster at ss, and the phases bench found 625 MHz at a vctrl 0.04 V lower. The kit's models are binned on w/nf, so a 9 µm device with nf = 1 took the bin of a 9 µm finger instead of that of the 1.8 µm fingers that are drawn. The merge now sets nf to the finger count, which gives Magic's figures at tt exactly and within 0.5 % at ss and ff. With the areas summed at each node in this way, band 7 at ss 125 °C moved by 0.5 %, in a probe deck built from the spacing bench's own (1097.3 against 1092.1 MHz at 0.70 V).
+
 Whole loop
 ----------
 

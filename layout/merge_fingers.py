@@ -134,6 +134,8 @@ def merge(text, ports, path="netlist"):
         # draw and overstate mismatch by sqrt(k). Areas follow each finger's own orientation.
         # nf keeps the finger count because the models are binned on w/nf. With nf=1 a 9 um
         # device falls in a wider bin than its 1.8 um fingers, and the ring ran 2 % fast.
+        # The kit scales an NMOS threshold shift, mismatch included, by a narrow-width factor
+        # of the whole w, so a merged NMOS draws 11 to 17 % less mismatch than its fingers.
         if keyword.startswith("x") and len(words) >= 6 and TRANSISTOR.match(words[5]):
             finger = parse_transistor(words, where)
             counts["fingers"] += 1

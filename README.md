@@ -109,13 +109,14 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make lock` | The main job. Netlists every block from xschem, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
 | `make test` | The unit tests, then `signoff run signoff/vco_ring.toml` (the drawn ring alone) and `signoff run signoff/stohold.toml` whole, then the pending list. |
 | `make layout` | Draws the ring with `layout/vco_ring.tcl` in Magic into `build/layout/vco_ring.gds`. `make layout-plot` also writes `doc/plots/vco_ring_layout.png`. |
+| `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
 
 ## Benches
 
-Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run. The ring is drawn, so every bench that holds it simulates the netlist that Magic extracts from `build/layout/vco_ring.gds` (capacitance only, each finger its own device). The other blocks are simulated from their schematics.
+Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, res and cap high) and ff (1.89 V, −40 °C, res and cap low), one thread per ngspice run. The ring is drawn, so every bench that holds it simulates the netlist that Magic extracts from `build/layout/vco_ring.gds` (capacitance only), with each device's fingers merged by `make extract` as the datasheet describes. The other blocks are simulated from their schematics.
 
 | Bench | Script | What it runs |
 |---|---|---|
@@ -162,7 +163,7 @@ In the transistor run the reference and every controller output enter through ki
 | `xschem/` | One schematic for each leaf block |
 | `spice/stohold.spice` | The top level, its loop core and its oscillator level |
 | `rtl/` | The controller, its generated pump code table and the table's generators |
-| `layout/` | The ring's layout script for Magic, and its plot |
+| `layout/` | The ring's layout and extraction scripts for Magic, the finger merge, and the layout plot |
 | `model/` | The real-number model, its parameter include writer and the linear loop model |
 | `tb/` | The controller's self-checking testbench and reset test |
 | `bench/` | The benches, their shared block runs and measurements |
