@@ -279,9 +279,9 @@ The ring, phases and divider figures below come from the same runs as the perfor
 Extracted ring netlist
 ----------------------
 
-Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device has the summed width of its fingers, the junction areas and perimeters summed at each of its two diffusion nodes, and ``nf`` set to its finger count, because the kit's models are binned on w/nf. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) are kept as Magic writes them, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
+Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device has the summed width of its fingers, the junction areas and perimeters summed at each of its two diffusion nodes, and ``nf`` set to its finger count, because the kit's models are binned on w/nf. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) keep Magic's values, the wiring capacitors sorted by their nodes, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
 
-Note that the kit scales every NMOS threshold shift by a narrow-width factor of the instance's w, for the corner shift and the mismatch draw alike. A merged NMOS therefore draws 11 to 17 % less threshold mismatch than its fingers would, and at ss and ff its corner shift is about 4 mV smaller. In a probe outside CI, 300 groups of five NMOS fingers of 1.8/0.3 µm at tt, with 0.9 V on gate and drain, spread their current by 2.20 %, and 300 merged devices by 1.90 %. You should keep this in mind when you read the mismatch rows with the drawn ring.
+Note that the kit scales each transistor's corner threshold shift, and for an NMOS its mismatch draw as well, by a narrow-width factor of the instance's w. A merged NMOS therefore draws 11 to 17 % less threshold mismatch than its fingers would, and at ss and ff the corner shift of a merged device is about 4 mV smaller. In a probe outside CI, 300 groups of five NMOS fingers of 1.8/0.3 µm at tt, with 0.9 V on gate and drain, spread their current by 2.20 %, and 300 merged devices by 1.90 %. You should keep this in mind when you read the mismatch rows with the drawn ring.
 
 The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tail, without mismatch. Its first run at a tail gate of 0.72 V shows what the merge does to the ring's speed.
 
@@ -300,22 +300,24 @@ The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tai
      - 588.4 MHz
      - 0.96 ps
      - 0.96 ps
-     - 29 s
-     - 11 s
+     - 22 s
+     - 9 s
    * - ss
      - 663.4 MHz
      - 666.2 MHz
      - 0.88 ps
      - 0.90 ps
-     - 42 s
-     - 14 s
+     - 36 s
+     - 13 s
    * - ff
      - 641.2 MHz
      - 639.1 MHz
      - 1.05 ps
      - 1.04 ps
-     - 31 s
-     - 11 s
+     - 28 s
+     - 7 s
+
+These figures come from the extracted layout, outside CI, on the tree of commit 48ef5d5: ``signoff run signoff/vco_ring.toml -j 3`` for the merged netlist (SIGNOFF PASS, with the bank fault caught by LVS), and ``signoff sim signoff/vco_ring.toml spacing --corner tt`` (then ss and ff) with the ``extracted`` key taken out for Magic's netlist. CPU times move by a few seconds with the machine's load, and earlier runs of the same trees took 29, 42 and 31 s against 11, 14 and 11 s.
 
 The phases bench was run once at tt with 30 mismatch samples on each netlist, with the same seeds (1 to 30). Both runs simulate the extracted layout of the ring and the schematics of the other blocks, and they were made outside CI on three cores.
 
