@@ -86,10 +86,12 @@ def value(x):
 
 
 def transistor_line(device):
+    """One device for k equal fingers, each finger's junctions the group's mean."""
+    count = device["fingers"]
     return (f"{device['name']} {device['drain']} {device['gate']} {device['source']} "
-            f"{device['bulk']} {device['model']} ad={value(device['ad'])} pd={value(device['pd'])} "
-            f"as={value(device['as'])} ps={value(device['ps'])} w={value(device['w'])} "
-            f"l={value(device['l'])} nf={device['nf']}")
+            f"{device['bulk']} {device['model']} ad={value(device['ad'] / count)} pd={value(device['pd'] / count)} "
+            f"as={value(device['as'] / count)} ps={value(device['ps'] / count)} w={value(device['w'])} "
+            f"l={value(device['l'])} mult={count} m={count}")
 
 
 def merge(text, ports, path="netlist"):
@@ -128,28 +130,27 @@ def merge(text, ports, path="netlist"):
             ended = True
             continue
 
-        # Merge parallel fingers into one transistor
-        # Widths are summed rather than written as Magic's M=k because the kit draws mismatch
-        # as 1/sqrt(l*w*mult), and k fingers under one multiplier would share one finger's
-        # draw and overstate mismatch by sqrt(k). Areas follow each finger's own orientation.
-        # nf keeps the finger count because the models are binned on w/nf. With nf=1 a 9 um
-        # device falls in a wider bin than its 1.8 um fingers, and the ring ran 2 % fast.
-        # The kit scales an NMOS threshold shift, mismatch included, by a narrow-width factor
-        # of the whole w, so a merged NMOS draws 11 to 17 % less mismatch than its fingers.
+        # Merge equal parallel fingers into one transistor
+        # The group is written as one finger with m = mult = k, and its junctions are each
+        # finger's mean, taken at the node of each finger's own orientation. The models are
+        # binned on the finger's width, and the kit draws mismatch as 1/sqrt(l*w*mult), so
+        # this keeps both the fingers' speed and their combined mismatch. Summed widths were
+        # binned as one wide finger and ran the ring 2 % fast (nf = 1), or drew 11 to 17 %
+        # less NMOS threshold mismatch (nf = k); m = k alone shares one finger's draw and
+        # overstates mismatch by sqrt(k).
         if keyword.startswith("x") and len(words) >= 6 and TRANSISTOR.match(words[5]):
             finger = parse_transistor(words, where)
             counts["fingers"] += 1
             nodes.update(finger[node] for node in ("drain", "gate", "source", "bulk"))
-            key = (finger["model"], finger["l"], finger["gate"], finger["bulk"],
+            key = (finger["model"], finger["l"], finger["w"], finger["gate"], finger["bulk"],
                    frozenset((finger["drain"], finger["source"])))
             device = groups.get(key)
             if device is None:
-                finger["nf"] = 1
+                finger["fingers"] = 1
                 groups[key] = finger
                 body.append(finger)
                 continue
-            device["w"] += finger["w"]
-            device["nf"] += 1
+            device["fingers"] += 1
             if finger["drain"] == device["drain"]:
                 device["ad"] += finger["ad"]
                 device["pd"] += finger["pd"]

@@ -13,10 +13,11 @@ NFET = "sky130_fd_pr__nfet_01v8"
 
 FINGERS = {
     "X0": f"X0 a g b vss {NFET} ad=0.3 pd=2.3 as=0.6 ps=4.6 w=2 l=0.15",
-    "X1": f"X1 a g b vss {NFET} ad=0.25 pd=2.1 as=0.5 ps=4.2 w=1.5 l=0.15",
-    "X2": f"X2 b g a vss {NFET} ad=0.7 pd=5.1 as=0.1 ps=1.1 w=1 l=0.15",
+    "X1": f"X1 a g b vss {NFET} ad=0.25 pd=2.1 as=0.5 ps=4.2 w=2 l=0.15",
+    "X2": f"X2 b g a vss {NFET} ad=0.7 pd=5.1 as=0.1 ps=1.1 w=2 l=0.15",
     "X3": f"X3 a g c vss {NFET} ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15",
     "X4": f"X4 a g b vss {NFET} ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.3",
+    "X6": f"X6 a g b vss {NFET} ad=0.2 pd=1.8 as=0.2 ps=1.8 w=1 l=0.15",
 }
 OTHERS = [
     "X5 a c sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5",
@@ -36,25 +37,27 @@ def devices(text):
 
 
 # merged fingers
-def test_fingers_in_parallel_sum_at_each_node():
+def test_fingers_in_parallel_average_at_each_node():
+    # node a gets 0.3 + 0.25 + 0.1 = 0.65 um2 over three fingers, node b 0.6 + 0.5 + 0.7 = 1.8
     text, counts = merge(netlist(["X0", "X1", "X2", "X3", "X4"]), PORTS)
     found = devices(text)
-    assert found["X0"] == f"X0 a g b vss {NFET} ad=0.65 pd=5.5 as=1.8 ps=13.9 w=4.5 l=0.15 nf=3"
+    assert found["X0"] == (f"X0 a g b vss {NFET} ad=0.216666667 pd=1.833333333 as=0.6 ps=4.633333333 "
+                           "w=2 l=0.15 mult=3 m=3")
     assert "X1" not in found and "X2" not in found
     assert counts == {"fingers": 5, "transistors": 3, "kept": 1, "capacitors": 2}
 
 
 def test_swapped_finger_first_keeps_its_orientation():
     found = devices(merge(netlist(["X2", "X0", "X1"]), PORTS)[0])
-    assert found["X2"] == f"X2 b g a vss {NFET} ad=1.8 pd=13.9 as=0.65 ps=5.5 w=4.5 l=0.15 nf=3"
+    assert found["X2"] == (f"X2 b g a vss {NFET} ad=0.6 pd=4.633333333 as=0.216666667 ps=1.833333333 "
+                           "w=2 l=0.15 mult=3 m=3")
     assert set(found) == {"X2", "X5", "C0", "C1"}
 
 
-def test_other_nodes_and_lengths_stay_apart():
-    found = devices(merge(netlist(["X0", "X3", "X4"]), PORTS)[0])
-    assert found["X0"] == FINGERS["X0"] + " nf=1"
-    assert found["X3"] == FINGERS["X3"] + " nf=1"
-    assert found["X4"] == FINGERS["X4"] + " nf=1"
+def test_other_nodes_lengths_and_widths_stay_apart():
+    found = devices(merge(netlist(["X0", "X3", "X4", "X6"]), PORTS)[0])
+    for name in ("X0", "X3", "X4", "X6"):
+        assert found[name] == FINGERS[name] + " mult=1 m=1"
 
 
 def test_capacitors_are_kept_and_ports_follow_the_schematic():
@@ -75,8 +78,8 @@ def test_wiring_capacitors_come_out_in_one_order():
 
 
 def test_continuation_lines_are_joined():
-    text = netlist(["X1"]).replace(" w=1.5", "\n+ w=1.5")
-    assert devices(merge(text, PORTS)[0])["X1"] == FINGERS["X1"] + " nf=1"
+    text = netlist(["X1"]).replace(" w=2", "\n+ w=2")
+    assert devices(merge(text, PORTS)[0])["X1"] == FINGERS["X1"] + " mult=1 m=1"
 
 
 # garbled input
