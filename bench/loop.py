@@ -31,6 +31,10 @@ FIT_GRID = np.round(np.arange(0.40, 1.3001, 0.05), 3)
 SETTLE_FIRST = 3e-6
 SETTLE_EVERY = 10 * PERIOD
 SETTLE_LIMIT = 8e-6
+# The core's pumps act only within the comb about each reference edge, and between edges
+# the filter's fastest pole (R1 C2, about 28 ns) and the behavioural phase move smoothly,
+# so the settling run's steps there may be 1.6 ns.
+SETTLE_STEP = PERIOD / 25
 # ngspice's meas and the bench's edge finder differ by a few tenths of a picosecond, so the
 # run goes on until the error has moved less than three quarters of the bench's limit.
 JUDGE_MOVE = 0.75 * SETTLE_MOVE
@@ -379,7 +383,7 @@ let period = {PERIOD:.6e}
 let next = {SETTLE_FIRST:.6e}
 let done = 0
 stop when time > {SETTLE_FIRST:.6e}
-tran 100p {SETTLE_LIMIT:.6e} 0 {PERIOD / 50:.4e}
+tran 100p {SETTLE_LIMIT:.6e} 0 {SETTLE_STEP:.4e}
 while done = 0
   let errs = vector({count}) * 0
   let last = floor(next / period + 0.01) - 1

@@ -279,11 +279,11 @@ The ring, phases and divider figures below come from the same runs as the perfor
 Extracted ring netlist
 ----------------------
 
-Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device has the summed width of its fingers, the junction areas and perimeters summed at each of its two diffusion nodes, and ``nf`` set to its finger count, because the kit's models are binned on w/nf. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) keep Magic's values, the wiring capacitors sorted by their nodes, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
+Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the equal parallel fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device is one finger of the drawn width with ``m`` and ``mult`` set to the finger count, and its junction areas and perimeters are the fingers' mean at each of its two diffusion nodes. The kit's models are binned on the finger's width and draw mismatch as 1/sqrt(l·w·mult), so the merged device keeps both the fingers' speed and their combined mismatch. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) keep Magic's values, the wiring capacitors sorted by their nodes, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
 
-Note that the kit scales each transistor's corner threshold shift, and for an NMOS its mismatch draw as well, by a narrow-width factor of the instance's w. A merged NMOS therefore draws 11 to 17 % less threshold mismatch than its fingers would, and at ss and ff the corner shift of a merged device is about 4 mV smaller. In a probe outside CI, 300 groups of five NMOS fingers of 1.8/0.3 µm at tt, with 0.9 V on gate and drain, spread their current by 2.20 %, and 300 merged devices by 1.90 %. You should keep this in mind when you read the mismatch rows with the drawn ring.
+Two other forms were tried and dropped. One device of the summed width with nf = 1 took a wide finger's model bin and ran 2 to 4 % fast. With nf set to the finger count the speed matched, but the kit scales an NMOS's threshold mismatch by a narrow-width factor of the instance's w, and a merged NMOS drew 11 to 17 % less mismatch than its fingers (a 1.90 % current spread against 2.20 % over 300 probes of 5 × 1.8/0.3 µm at tt, against 2.08 % with m = mult = 5).
 
-The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tail, without mismatch. Its first run at a tail gate of 0.72 V shows what the merge does to the ring's speed.
+The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tail, without mismatch. Its first run at a tail gate of 0.72 V shows what the merge does to the ring's speed: the merged netlist gives Magic's netlist's frequency at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -291,35 +291,27 @@ The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tai
    * - Corner
      - Magic's netlist at 0.72 V
      - Merged at 0.72 V
-     - Magic's netlist, spacing error
-     - Merged, spacing error
-     - Magic's netlist, bench CPU
+     - Merged, spacing error at 625 MHz
      - Merged, bench CPU
    * - tt
      - 588.4 MHz
      - 588.4 MHz
      - 0.96 ps
-     - 0.96 ps
-     - 22 s
-     - 9 s
+     - 11 s
    * - ss
      - 663.4 MHz
-     - 666.2 MHz
+     - 663.4 MHz
      - 0.88 ps
-     - 0.90 ps
-     - 36 s
-     - 13 s
+     - 15 s
    * - ff
      - 641.2 MHz
-     - 639.1 MHz
+     - 641.2 MHz
      - 1.05 ps
-     - 1.04 ps
-     - 28 s
-     - 7 s
+     - 12 s
 
-These figures come from the extracted layout, outside CI, on the tree of commit 48ef5d5: ``signoff run signoff/vco_ring.toml -j 3`` for the merged netlist (SIGNOFF PASS, with the bank fault caught by LVS), and ``signoff sim signoff/vco_ring.toml spacing --corner tt`` (then ss and ff) with the ``extracted`` key taken out for Magic's netlist. CPU times move by a few seconds with the machine's load, and earlier runs of the same trees took 29, 42 and 31 s against 11, 14 and 11 s.
+These figures come from the extracted layout, outside CI: ``signoff run signoff/vco_ring.toml -j 2`` on the tree of commit e7b5f69 for the merged netlist (SIGNOFF PASS, with the bank fault caught by LVS), and the same bench with the ``extracted`` key taken out, on the tree of commit 48ef5d5, for Magic's netlist. CPU times move by a few seconds with the machine's load.
 
-The phases bench was run once at tt with 30 mismatch samples on each netlist, with the same seeds (1 to 30). Both runs simulate the extracted layout of the ring and the schematics of the other blocks, and they were made outside CI on three cores.
+The phases bench was run once at tt with 30 mismatch samples on each netlist, with the same seeds (1 to 30), on the tree of commit e7b5f69 (the ``extracted`` key taken out of a copy of ``signoff/stohold.toml`` for Magic's netlist): ``signoff sim signoff/stohold.toml phases --corner tt --samples 30 -j 3``. Both runs simulate the extracted layout of the ring and the schematics of the other blocks, and they were made outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -331,71 +323,70 @@ The phases bench was run once at tt with 30 mismatch samples on each netlist, wi
      - 184
      - 64
    * - Frequency, mean and range
-     - 626.09 MHz (622.78 to 628.09)
-     - 626.04 MHz (623.29 to 627.82)
+     - 625.51 MHz (622.40 to 628.07)
+     - 625.30 MHz (622.40 to 627.72)
    * - vctrl, mean
-     - 0.887 V
-     - 0.886 V
+     - 0.885 V
+     - 0.884 V
    * - Worst spacing error
-     - 6.27 ps (sample 25)
-     - 6.90 ps (sample 21)
+     - 6.29 ps (sample 25)
+     - 7.03 ps (sample 21)
    * - Least spacing error
-     - 1.93 ps
-     - 1.64 ps
+     - 1.96 ps
+     - 1.63 ps
    * - Mean and sigma of the spacing error
-     - 3.95 ps, 1.17 ps
-     - 4.21 ps, 1.42 ps
+     - 3.96 ps, 1.18 ps
+     - 4.27 ps, 1.45 ps
    * - ngspice runs of the search
-     - 68
-     - 70
+     - 50
+     - 51
    * - Bench CPU, all 30 samples
-     - 1110 s
-     - 757 s
+     - 772 s
+     - 447 s
 
-Sample by sample, vctrl agrees within 0.011 V (correlation 0.99), because the tail and buffers draw the same mismatch in both runs. The ring's own draws fall on different devices (184 against 64), so the spacing errors of one sample are not related (correlation −0.05), and only their spread can be compared. The means differ by 0.27 ps, within the 0.34 ps standard error of two sets of 30 samples.
+Sample by sample, vctrl agrees within 0.014 V (correlation 0.99), because the tail and buffers draw the same mismatch in both runs. The ring's own draws fall on different devices (184 against 64), so the spacing errors of one sample are not related (correlation −0.02), and only their spread can be compared. The means differ by 0.31 ps, within the 0.34 ps standard error of two sets of 30 samples.
 
 .. csv-table:: Phases bench at tt, per sample
    :header: "Sample", "vctrl, Magic's (V)", "MHz, Magic's", "Error, Magic's (ps)", "vctrl, merged (V)", "MHz, merged", "Error, merged (ps)"
 
-   1, 0.8764, 626.76, 4.33, 0.8708, 626.44, 3.75
-   2, 0.9713, 625.33, 6.15, 0.9725, 625.31, 5.47
-   3, 0.8877, 627.46, 3.00, 0.8863, 627.40, 2.89
-   4, 0.8979, 625.07, 5.05, 0.8929, 625.07, 4.90
-   5, 0.9133, 624.79, 4.67, 0.9157, 624.84, 3.92
-   6, 0.8900, 628.09, 3.85, 0.8843, 625.07, 5.06
-   7, 0.8850, 627.36, 3.31, 0.8759, 626.80, 6.11
-   8, 0.8835, 627.51, 3.94, 0.8778, 627.16, 4.61
-   9, 0.9051, 624.79, 3.49, 0.9106, 624.83, 6.43
-   10, 0.9213, 624.85, 4.42, 0.9207, 624.83, 3.42
-   11, 0.8713, 626.26, 5.27, 0.8706, 626.23, 5.35
-   12, 0.9359, 625.00, 3.90, 0.9357, 624.98, 2.91
-   13, 0.9242, 624.98, 3.15, 0.9264, 625.00, 3.21
-   14, 0.8889, 627.77, 3.32, 0.8865, 627.64, 2.45
-   15, 0.8804, 627.47, 4.95, 0.8811, 627.54, 4.41
-   16, 0.8844, 627.40, 2.07, 0.8843, 627.40, 6.32
-   17, 0.8963, 628.04, 1.93, 0.8921, 627.82, 3.18
-   18, 0.8306, 623.48, 3.38, 0.8271, 623.29, 2.60
-   19, 0.8631, 625.75, 2.72, 0.8633, 625.78, 2.92
-   20, 0.8886, 627.73, 3.52, 0.8879, 627.68, 4.32
-   21, 0.8500, 622.78, 2.70, 0.8606, 625.72, 6.90
-   22, 0.8765, 626.63, 4.10, 0.8778, 626.70, 3.43
-   23, 0.9007, 628.00, 4.56, 0.8974, 627.82, 3.91
-   24, 0.8833, 627.60, 3.25, 0.8827, 627.60, 6.81
-   25, 0.8868, 625.09, 6.27, 0.8910, 625.09, 3.61
-   26, 0.8784, 627.03, 5.37, 0.8781, 627.03, 1.64
-   27, 0.8016, 624.94, 5.07, 0.8010, 624.94, 2.70
-   28, 0.8500, 623.41, 5.56, 0.8500, 623.71, 5.84
-   29, 0.8718, 626.50, 2.56, 0.8761, 626.75, 3.44
-   30, 0.9135, 624.79, 2.49, 0.9133, 624.77, 3.91
+   1, 0.8718, 625.09, 4.43, 0.8657, 624.65, 3.87
+   2, 0.9774, 627.51, 5.99, 0.9787, 627.50, 5.74
+   3, 0.8850, 626.51, 3.00, 0.8850, 626.88, 2.98
+   4, 0.8976, 624.96, 5.02, 0.8850, 622.40, 4.89
+   5, 0.9149, 625.37, 4.52, 0.9173, 625.37, 3.77
+   6, 0.8850, 626.23, 3.87, 0.8850, 625.33, 5.36
+   7, 0.8850, 627.34, 3.28, 0.8708, 625.04, 6.18
+   8, 0.8850, 628.07, 4.02, 0.8716, 624.93, 4.72
+   9, 0.9075, 625.72, 3.45, 0.9139, 625.85, 6.50
+   10, 0.9225, 625.29, 4.35, 0.9221, 625.29, 3.33
+   11, 0.8671, 624.78, 5.30, 0.8665, 624.79, 5.29
+   12, 0.9388, 626.03, 3.80, 0.9384, 626.02, 2.76
+   13, 0.9277, 626.34, 3.15, 0.9300, 626.36, 3.30
+   14, 0.8850, 626.32, 3.32, 0.8850, 627.17, 2.39
+   15, 0.8737, 624.91, 5.14, 0.8742, 624.91, 4.53
+   16, 0.8850, 627.63, 2.10, 0.8850, 627.72, 6.12
+   17, 0.8850, 623.92, 1.96, 0.8850, 625.33, 3.22
+   18, 0.8352, 625.17, 3.45, 0.8321, 625.20, 2.71
+   19, 0.8604, 624.75, 2.77, 0.8605, 624.74, 2.95
+   20, 0.8850, 626.41, 3.61, 0.8850, 626.62, 4.44
+   21, 0.8544, 624.47, 2.55, 0.8571, 624.45, 7.03
+   22, 0.8724, 625.14, 4.11, 0.8733, 625.12, 3.47
+   23, 0.8850, 622.40, 4.65, 0.8850, 623.52, 4.07
+   24, 0.8763, 624.94, 3.36, 0.8757, 624.91, 6.98
+   25, 0.8850, 624.39, 6.29, 0.8850, 622.74, 3.72
+   26, 0.8729, 625.00, 5.54, 0.8727, 624.99, 1.63
+   27, 0.8044, 626.00, 4.99, 0.8036, 626.01, 2.87
+   28, 0.8538, 624.82, 5.65, 0.8530, 624.79, 6.08
+   29, 0.8667, 624.61, 2.66, 0.8718, 625.09, 3.41
+   30, 0.9150, 625.32, 2.37, 0.9149, 625.35, 3.72
 
-The runs were made from the worktree of commits 15a4bd5 (Magic's netlist, with the ``extracted`` key taken out of ``signoff/stohold.toml``) and 4160a24 (merged), which differ only in the merge script, with ``STOHOLD_JOBS=3``:
+The phases runs used ``STOHOLD_JOBS=1``:
 
 .. code-block:: sh
 
    make extract
-   signoff sim signoff/stohold.toml phases --corner tt --samples 30 --out /tmp/phases_signoff -j 3
-   signoff sim signoff/stohold.toml phases --corner tt --samples 30 --out /tmp/phases_merged -j 3
-   signoff run signoff/vco_ring.toml -j 3
+   signoff sim signoff/stohold.toml phases --corner tt --samples 30 -j 3
+   signoff run signoff/vco_ring.toml -j 2
 
 Plots
 -----

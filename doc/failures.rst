@@ -226,7 +226,10 @@ Wiring capacitors in a new order on every run
    Two extractions of the same GDS wrote the same wiring capacitors in a different order, so the merged netlist changed from run to run. The merge now sorts them by their nodes and numbers them again.
 
 Merged ring fast with nf left at 1
-   With the fingers merged into one device of the summed width and nf = 1, the ring ran 2.1 % faster at tt than Magic's netlist at the same tail gate (600.9 against 588.4 MHz at 0.72 V) and 4.3 % faster at ss, and the phases bench found 625 MHz at a vctrl 0.04 V lower. The kit's models are binned on w/nf, so a 9 µm device with nf = 1 took the bin of a 9 µm finger instead of that of the 1.8 µm fingers that are drawn. The merge now sets nf to the finger count, which gives Magic's figures at tt exactly and within 0.5 % at ss and ff. With the areas summed at each node in this way, band 7 at ss 125 °C moved by 0.5 %, in a probe deck built from the spacing bench's own (1097.3 against 1092.1 MHz at 0.70 V).
+   With the fingers merged into one device of the summed width and nf = 1, the ring ran 2.1 % faster at tt than Magic's netlist at the same tail gate (600.9 against 588.4 MHz at 0.72 V) and 4.3 % faster at ss, and the phases bench found 625 MHz at a vctrl 0.04 V lower. The kit's models are binned on w/nf, so a 9 µm device with nf = 1 took the bin of a 9 µm finger instead of that of the 1.8 µm fingers that are drawn.
+
+Merged NMOS with too little mismatch
+   Setting nf to the finger count gave Magic's frequencies at tt and within 0.5 % at ss and ff, but the kit scales an NMOS's threshold mismatch and its corner shift by a narrow-width factor of the instance's w. 300 merged NMOS of 5 × 1.8/0.3 µm at tt spread their current by 1.90 % against 2.20 % for the fingers, an 11 to 17 % smaller draw. The merge now writes each group as one finger with m = mult = k and the fingers' mean junctions. The kit draws mismatch as 1/sqrt(l·w·mult), so the group keeps the fingers' combined mismatch (2.08 % in the same probe), and the spacing bench gives Magic's netlist's frequency at all three corners (588.4, 663.4 and 641.2 MHz at a tail gate of 0.72 V).
 
 Whole loop
 ----------
