@@ -86,12 +86,12 @@ C {lab_pin.sym} 380 440 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 360 610 0 0 {name=MPK0 L=0.5 W=2.0 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 580 0 0 {name=l54 sig_type=std_logic lab=p0_c}
 C {lab_pin.sym} 380 640 0 0 {name=l55 sig_type=std_logic lab=pump}
-C {lab_pin.sym} 340 610 0 0 {name=l56 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 340 610 0 0 {name=l56 sig_type=std_logic lab=vbpc0}
 C {lab_pin.sym} 380 610 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNK0 L=0.5 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 750 0 0 {name=l58 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 380 810 0 0 {name=l59 sig_type=std_logic lab=n0_c}
-C {lab_pin.sym} 340 780 0 0 {name=l60 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 340 780 0 0 {name=l60 sig_type=std_logic lab=vbnc0}
 C {lab_pin.sym} 380 780 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 360 950 0 0 {name=MNI0 L=0.875 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 920 0 0 {name=l62 sig_type=std_logic lab=n0_c}
@@ -127,12 +127,12 @@ C {lab_pin.sym} 640 440 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 620 610 0 0 {name=MPK1 L=0.5 W=2.0 nf=2 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 580 0 0 {name=l86 sig_type=std_logic lab=p1_c}
 C {lab_pin.sym} 640 640 0 0 {name=l87 sig_type=std_logic lab=pump}
-C {lab_pin.sym} 600 610 0 0 {name=l88 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 600 610 0 0 {name=l88 sig_type=std_logic lab=vbpc1}
 C {lab_pin.sym} 640 610 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=MNK1 L=0.5 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l90 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 640 810 0 0 {name=l91 sig_type=std_logic lab=n1_c}
-C {lab_pin.sym} 600 780 0 0 {name=l92 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 600 780 0 0 {name=l92 sig_type=std_logic lab=vbnc1}
 C {lab_pin.sym} 640 780 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 950 0 0 {name=MNI1 L=0.875 W=0.7 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 920 0 0 {name=l94 sig_type=std_logic lab=n1_c}
@@ -168,12 +168,12 @@ C {lab_pin.sym} 900 440 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 880 610 0 0 {name=MPK2 L=0.5 W=2.0 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 580 0 0 {name=l118 sig_type=std_logic lab=p2_c}
 C {lab_pin.sym} 900 640 0 0 {name=l119 sig_type=std_logic lab=pump}
-C {lab_pin.sym} 860 610 0 0 {name=l120 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 860 610 0 0 {name=l120 sig_type=std_logic lab=vbpc2}
 C {lab_pin.sym} 900 610 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 780 0 0 {name=MNK2 L=0.5 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 750 0 0 {name=l122 sig_type=std_logic lab=pump}
 C {lab_pin.sym} 900 810 0 0 {name=l123 sig_type=std_logic lab=n2_c}
-C {lab_pin.sym} 860 780 0 0 {name=l124 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 860 780 0 0 {name=l124 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 900 780 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 950 0 0 {name=MNI2 L=0.875 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 920 0 0 {name=l126 sig_type=std_logic lab=n2_c}
@@ -339,13 +339,13 @@ C {lab_pin.sym} 2940 780 0 0 {name=l232 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2980 780 0 0 {name=l233 sig_type=std_logic lab=vdd}
 T {as unit cascode} 3000 760 0 0 0.2 0.2 {}
 T {cascode gates} 3160 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3220 610 0 0 {name=MPB L=1.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 610 0 0 {name=MPB L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3240 580 0 0 {name=l234 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3240 640 0 0 {name=l235 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3200 610 0 0 {name=l236 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3240 610 0 0 {name=l237 sig_type=std_logic lab=vdd}
-T {weak diode sets vbpc} 3260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 610 0 0 {name=MPB2 L=1.75 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1.2: vbpc near 0.4 V at ss, so pa_c idles above 1 V} 3260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 610 0 0 {name=MPB2 L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3500 580 0 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3500 640 0 0 {name=l239 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3460 610 0 0 {name=l240 sig_type=std_logic lab=vbpc}
@@ -408,3 +408,77 @@ C {capa.sym} 4260 1460 0 0 {name=cw_dnb m=1 value=2f}
 C {lab_pin.sym} 4260 1430 0 0 {name=l270 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 4260 1490 0 0 {name=l271 sig_type=std_logic lab=vss}
 T {10 um M1 at 0.2 fF/um} 4280 1440 0 0 0.2 0.2 {}
+T {cascode gates of the code units} 300 1420 0 0 0.2 0.2 {}
+T {An off unit's cascodes are held off, so the floating nodes of its cells trade no charge with the output.} 300 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1560 0 0 {name=MPKS0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1530 0 0 {name=lq1 sig_type=std_logic lab=vbpc0}
+C {lab_pin.sym} 340 1560 0 0 {name=lq2 sig_type=std_logic lab=cp0}
+C {lab_pin.sym} 380 1590 0 0 {name=lq3 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 380 1560 0 0 {name=lq4 sig_type=std_logic lab=vss}
+T {static, minimum: vbpc while the unit is on; one per sub-cell} 400 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1730 0 0 {name=MPKO0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1700 0 0 {name=lq5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1730 0 0 {name=lq6 sig_type=std_logic lab=cp0}
+C {lab_pin.sym} 380 1760 0 0 {name=lq7 sig_type=std_logic lab=vbpc0}
+C {lab_pin.sym} 380 1730 0 0 {name=lq8 sig_type=std_logic lab=vdd}
+T {static, minimum: MPK off while the unit is off} 400 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1900 0 0 {name=MNKS0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1870 0 0 {name=lq9 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 340 1900 0 0 {name=lq10 sig_type=std_logic lab=cpb0}
+C {lab_pin.sym} 380 1930 0 0 {name=lq11 sig_type=std_logic lab=vbnc0}
+C {lab_pin.sym} 380 1900 0 0 {name=lq12 sig_type=std_logic lab=vdd}
+T {static, minimum: vbnc while the unit is on} 400 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2070 0 0 {name=MNKO0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2040 0 0 {name=lq13 sig_type=std_logic lab=vbnc0}
+C {lab_pin.sym} 340 2070 0 0 {name=lq14 sig_type=std_logic lab=cpb0}
+C {lab_pin.sym} 380 2100 0 0 {name=lq15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2070 0 0 {name=lq16 sig_type=std_logic lab=vss}
+T {static, minimum: MNK off while the unit is off} 400 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1560 0 0 {name=MPKS1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=lq17 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 600 1560 0 0 {name=lq18 sig_type=std_logic lab=cp1}
+C {lab_pin.sym} 640 1590 0 0 {name=lq19 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 640 1560 0 0 {name=lq20 sig_type=std_logic lab=vss}
+T {as MPKS0} 660 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1730 0 0 {name=MPKO1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1700 0 0 {name=lq21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1730 0 0 {name=lq22 sig_type=std_logic lab=cp1}
+C {lab_pin.sym} 640 1760 0 0 {name=lq23 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 640 1730 0 0 {name=lq24 sig_type=std_logic lab=vdd}
+T {as MPKO0} 660 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1900 0 0 {name=MNKS1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1870 0 0 {name=lq25 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 600 1900 0 0 {name=lq26 sig_type=std_logic lab=cpb1}
+C {lab_pin.sym} 640 1930 0 0 {name=lq27 sig_type=std_logic lab=vbnc1}
+C {lab_pin.sym} 640 1900 0 0 {name=lq28 sig_type=std_logic lab=vdd}
+T {as MNKS0} 660 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2070 0 0 {name=MNKO1 L=0.15 W=0.42 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2040 0 0 {name=lq29 sig_type=std_logic lab=vbnc1}
+C {lab_pin.sym} 600 2070 0 0 {name=lq30 sig_type=std_logic lab=cpb1}
+C {lab_pin.sym} 640 2100 0 0 {name=lq31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 2070 0 0 {name=lq32 sig_type=std_logic lab=vss}
+T {as MNKO0} 660 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1560 0 0 {name=MPKS2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1530 0 0 {name=lq33 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 860 1560 0 0 {name=lq34 sig_type=std_logic lab=cp2}
+C {lab_pin.sym} 900 1590 0 0 {name=lq35 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 900 1560 0 0 {name=lq36 sig_type=std_logic lab=vss}
+T {as MPKS0} 920 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1730 0 0 {name=MPKO2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1700 0 0 {name=lq37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1730 0 0 {name=lq38 sig_type=std_logic lab=cp2}
+C {lab_pin.sym} 900 1760 0 0 {name=lq39 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 900 1730 0 0 {name=lq40 sig_type=std_logic lab=vdd}
+T {as MPKO0} 920 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1900 0 0 {name=MNKS2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1870 0 0 {name=lq41 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 860 1900 0 0 {name=lq42 sig_type=std_logic lab=cpb2}
+C {lab_pin.sym} 900 1930 0 0 {name=lq43 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 900 1900 0 0 {name=lq44 sig_type=std_logic lab=vdd}
+T {as MNKS0} 920 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2070 0 0 {name=MNKO2 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2040 0 0 {name=lq45 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 860 2070 0 0 {name=lq46 sig_type=std_logic lab=cpb2}
+C {lab_pin.sym} 900 2100 0 0 {name=lq47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 2070 0 0 {name=lq48 sig_type=std_logic lab=vss}
+T {as MNKO0} 920 2050 0 0 0.2 0.2 {}

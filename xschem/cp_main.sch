@@ -83,12 +83,12 @@ C {lab_pin.sym} 380 440 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 360 610 0 0 {name=MPK0 L=0.5 W=2.0 nf=2 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 580 0 0 {name=l54 sig_type=std_logic lab=p0_c}
 C {lab_pin.sym} 380 640 0 0 {name=l55 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 340 610 0 0 {name=l56 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 340 610 0 0 {name=l56 sig_type=std_logic lab=vbpc0}
 C {lab_pin.sym} 380 610 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 360 780 0 0 {name=MNK0 L=0.5 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 750 0 0 {name=l58 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 380 810 0 0 {name=l59 sig_type=std_logic lab=n0_c}
-C {lab_pin.sym} 340 780 0 0 {name=l60 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 340 780 0 0 {name=l60 sig_type=std_logic lab=vbnc0}
 C {lab_pin.sym} 380 780 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 360 950 0 0 {name=MNI0 L=0.875 W=0.7 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 920 0 0 {name=l62 sig_type=std_logic lab=n0_c}
@@ -124,12 +124,12 @@ C {lab_pin.sym} 640 440 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 620 610 0 0 {name=MPK1 L=0.5 W=2.0 nf=2 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 580 0 0 {name=l86 sig_type=std_logic lab=p1_c}
 C {lab_pin.sym} 640 640 0 0 {name=l87 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 600 610 0 0 {name=l88 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 600 610 0 0 {name=l88 sig_type=std_logic lab=vbpc1}
 C {lab_pin.sym} 640 610 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 620 780 0 0 {name=MNK1 L=0.5 W=0.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 750 0 0 {name=l90 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 640 810 0 0 {name=l91 sig_type=std_logic lab=n1_c}
-C {lab_pin.sym} 600 780 0 0 {name=l92 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 600 780 0 0 {name=l92 sig_type=std_logic lab=vbnc1}
 C {lab_pin.sym} 640 780 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 620 950 0 0 {name=MNI1 L=0.875 W=0.7 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 920 0 0 {name=l94 sig_type=std_logic lab=n1_c}
@@ -165,12 +165,12 @@ C {lab_pin.sym} 900 440 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 880 610 0 0 {name=MPK2 L=0.5 W=2.0 nf=2 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 580 0 0 {name=l118 sig_type=std_logic lab=p2_c}
 C {lab_pin.sym} 900 640 0 0 {name=l119 sig_type=std_logic lab=vctrl}
-C {lab_pin.sym} 860 610 0 0 {name=l120 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 860 610 0 0 {name=l120 sig_type=std_logic lab=vbpc2}
 C {lab_pin.sym} 900 610 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 780 0 0 {name=MNK2 L=0.5 W=0.7 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 750 0 0 {name=l122 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 900 810 0 0 {name=l123 sig_type=std_logic lab=n2_c}
-C {lab_pin.sym} 860 780 0 0 {name=l124 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 860 780 0 0 {name=l124 sig_type=std_logic lab=vbnc2}
 C {lab_pin.sym} 900 780 0 0 {name=l125 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 880 950 0 0 {name=MNI2 L=0.875 W=0.7 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 920 0 0 {name=l126 sig_type=std_logic lab=n2_c}
@@ -285,13 +285,13 @@ C {lab_pin.sym} 2420 780 0 0 {name=l198 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2460 780 0 0 {name=l199 sig_type=std_logic lab=vdd}
 T {as unit cascode} 2480 760 0 0 0.2 0.2 {}
 T {cascode gates} 2640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 610 0 0 {name=MPB L=1.75 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 610 0 0 {name=MPB L=1.2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 580 0 0 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 640 0 0 {name=l201 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2680 610 0 0 {name=l202 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2720 610 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {weak diode sets vbpc} 2740 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 610 0 0 {name=MPB2 L=1.75 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=1.2: vbpc near 0.4 V at ss, so pa_c idles above 1 V} 2740 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 610 0 0 {name=MPB2 L=1.2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 580 0 0 {name=l204 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 640 0 0 {name=l205 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2940 610 0 0 {name=l206 sig_type=std_logic lab=vbpc}
@@ -310,19 +310,19 @@ C {lab_pin.sym} 2940 950 0 0 {name=l214 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2980 950 0 0 {name=l215 sig_type=std_logic lab=vss}
 T {weak diode sets vbnc} 3000 930 0 0 0.2 0.2 {}
 T {bias decoupling} 3160 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 440 0 0 {name=CBP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 440 0 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3220 410 0 0 {name=l216 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3220 470 0 0 {name=l217 sig_type=std_logic lab=vbp}
-T {holds vbp against switching kick} 3240 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 440 0 0 {name=CBPC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {four of cp_comp's: the MIM edge term does not scale with area} 3240 420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 440 0 0 {name=CBPC model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3480 410 0 0 {name=l218 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3480 470 0 0 {name=l219 sig_type=std_logic lab=vbpc}
 T {as CBP} 3500 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 1120 0 0 {name=CBN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 1120 0 0 {name=CBN model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3220 1090 0 0 {name=l220 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3220 1150 0 0 {name=l221 sig_type=std_logic lab=vss}
 T {as CBP} 3240 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 1120 0 0 {name=CBNC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3480 1120 0 0 {name=CBNC model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3480 1090 0 0 {name=l222 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3480 1150 0 0 {name=l223 sig_type=std_logic lab=vss}
 T {as CBP} 3500 1100 0 0 0.2 0.2 {}
@@ -346,3 +346,81 @@ C {capa.sym} 3740 1120 0 0 {name=cw_dnb m=1 value=3f}
 C {lab_pin.sym} 3740 1090 0 0 {name=l232 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 3740 1150 0 0 {name=l233 sig_type=std_logic lab=vss}
 T {15 um M1 at 0.2 fF/um} 3760 1100 0 0 0.2 0.2 {}
+T {cascode gates of the code units} 300 1420 0 0 0.2 0.2 {}
+T {An off unit's cascodes are held off, so the floating nodes of its cells trade no charge with the output.} 300 1450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 1560 0 0 {name=MPKS0 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1530 0 0 {name=lq1 sig_type=std_logic lab=vbpc0}
+C {lab_pin.sym} 340 1560 0 0 {name=lq2 sig_type=std_logic lab=icp[0]}
+C {lab_pin.sym} 380 1590 0 0 {name=lq3 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 380 1560 0 0 {name=lq4 sig_type=std_logic lab=vss}
+T {static, minimum: vbpc while the unit is on; one per sub-cell} 400 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1730 0 0 {name=MPKO0 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1700 0 0 {name=lq5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1730 0 0 {name=lq6 sig_type=std_logic lab=icp[0]}
+C {lab_pin.sym} 380 1760 0 0 {name=lq7 sig_type=std_logic lab=vbpc0}
+C {lab_pin.sym} 380 1730 0 0 {name=lq8 sig_type=std_logic lab=vdd}
+T {static, minimum: MPK off while the unit is off} 400 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 360 1900 0 0 {name=MNKS0 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 1870 0 0 {name=lq9 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 340 1900 0 0 {name=lq10 sig_type=std_logic lab=icpb0}
+C {lab_pin.sym} 380 1930 0 0 {name=lq11 sig_type=std_logic lab=vbnc0}
+C {lab_pin.sym} 380 1900 0 0 {name=lq12 sig_type=std_logic lab=vdd}
+T {static, minimum: vbnc while the unit is on} 400 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2070 0 0 {name=MNKO0 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 380 2040 0 0 {name=lq13 sig_type=std_logic lab=vbnc0}
+C {lab_pin.sym} 340 2070 0 0 {name=lq14 sig_type=std_logic lab=icpb0}
+C {lab_pin.sym} 380 2100 0 0 {name=lq15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2070 0 0 {name=lq16 sig_type=std_logic lab=vss}
+T {static, minimum: MNK off while the unit is off} 400 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1560 0 0 {name=MPKS1 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1530 0 0 {name=lq17 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 600 1560 0 0 {name=lq18 sig_type=std_logic lab=icp[1]}
+C {lab_pin.sym} 640 1590 0 0 {name=lq19 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 640 1560 0 0 {name=lq20 sig_type=std_logic lab=vss}
+T {as MPKS0} 660 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1730 0 0 {name=MPKO1 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1700 0 0 {name=lq21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 600 1730 0 0 {name=lq22 sig_type=std_logic lab=icp[1]}
+C {lab_pin.sym} 640 1760 0 0 {name=lq23 sig_type=std_logic lab=vbpc1}
+C {lab_pin.sym} 640 1730 0 0 {name=lq24 sig_type=std_logic lab=vdd}
+T {as MPKO0} 660 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1900 0 0 {name=MNKS1 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 1870 0 0 {name=lq25 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 600 1900 0 0 {name=lq26 sig_type=std_logic lab=icpb1}
+C {lab_pin.sym} 640 1930 0 0 {name=lq27 sig_type=std_logic lab=vbnc1}
+C {lab_pin.sym} 640 1900 0 0 {name=lq28 sig_type=std_logic lab=vdd}
+T {as MNKS0} 660 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2070 0 0 {name=MNKO1 L=0.15 W=0.42 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 2040 0 0 {name=lq29 sig_type=std_logic lab=vbnc1}
+C {lab_pin.sym} 600 2070 0 0 {name=lq30 sig_type=std_logic lab=icpb1}
+C {lab_pin.sym} 640 2100 0 0 {name=lq31 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 2070 0 0 {name=lq32 sig_type=std_logic lab=vss}
+T {as MNKO0} 660 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1560 0 0 {name=MPKS2 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1530 0 0 {name=lq33 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 860 1560 0 0 {name=lq34 sig_type=std_logic lab=icp[2]}
+C {lab_pin.sym} 900 1590 0 0 {name=lq35 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 900 1560 0 0 {name=lq36 sig_type=std_logic lab=vss}
+T {as MPKS0} 920 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1730 0 0 {name=MPKO2 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1700 0 0 {name=lq37 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 1730 0 0 {name=lq38 sig_type=std_logic lab=icp[2]}
+C {lab_pin.sym} 900 1760 0 0 {name=lq39 sig_type=std_logic lab=vbpc2}
+C {lab_pin.sym} 900 1730 0 0 {name=lq40 sig_type=std_logic lab=vdd}
+T {as MPKO0} 920 1710 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 880 1900 0 0 {name=MNKS2 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 1870 0 0 {name=lq41 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 860 1900 0 0 {name=lq42 sig_type=std_logic lab=icpb2}
+C {lab_pin.sym} 900 1930 0 0 {name=lq43 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 900 1900 0 0 {name=lq44 sig_type=std_logic lab=vdd}
+T {as MNKS0} 920 1880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 880 2070 0 0 {name=MNKO2 L=0.15 W=0.42 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 900 2040 0 0 {name=lq45 sig_type=std_logic lab=vbnc2}
+C {lab_pin.sym} 860 2070 0 0 {name=lq46 sig_type=std_logic lab=icpb2}
+C {lab_pin.sym} 900 2100 0 0 {name=lq47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 2070 0 0 {name=lq48 sig_type=std_logic lab=vss}
+T {as MNKO0} 920 2050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 1290 0 0 {name=CBNW model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3740 1260 0 0 {name=lq900 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 3740 1320 0 0 {name=lq901 sig_type=std_logic lab=vss}
+T {24 fF, three of cw_ibias_cc in bias: cp_comp's ibias route is as long as this one} 3760 1270 0 0 0.2 0.2 {}

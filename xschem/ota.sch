@@ -97,13 +97,13 @@ C {lab_pin.sym} 1720 -230 0 1 {name=l77 lab=f1}
 C {lab_pin.sym} 1680 -200 0 0 {name=l78 lab=inp}
 C {lab_pin.sym} 1720 -170 0 1 {name=l79 lab=sn1}
 C {lab_pin.sym} 1720 -200 0 1 {name=l80 lab=sn1}
-T {lvt, weak inversion: gm R near 30} 1760 -220 0 0 0.2 0.2 {}
+T {lvt, weak inversion: gm R near 22} 1760 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l83 lab=f2}
 C {lab_pin.sym} 1980 -200 0 0 {name=l84 lab=inn}
 C {lab_pin.sym} 2020 -170 0 1 {name=l85 lab=sn2}
 C {lab_pin.sym} 2020 -200 0 1 {name=l86 lab=sn2}
-T {lvt, matched to M1: gm R near 30} 2060 -220 0 0 0.2 0.2 {}
+T {lvt, matched to M1: gm R near 22} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l88 lab=sn1}
 C {lab_pin.sym} 1680 300 0 0 {name=l89 lab=nb}
@@ -120,42 +120,32 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2300 50 0 0 {name=RN1 L=56.2 model=res_hig
 C {lab_pin.sym} 2300 20 0 1 {name=l99 lab=sn1}
 C {lab_pin.sym} 2300 80 0 1 {name=l100 lab=rn1}
 C {lab_pin.sym} 2280 50 0 0 {name=l101 lab=vss}
-T {8 x 56.2 um, 469 kOhm: Gcl 8 uS} 2330 30 0 0 0.2 0.2 {}
+T {6 x 56.2 um, 352 kOhm: Gcl 10 uS} 2330 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2420 50 0 0 {name=RN2 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2420 20 0 1 {name=l104 lab=rn1}
 C {lab_pin.sym} 2420 80 0 1 {name=l105 lab=rn2}
 C {lab_pin.sym} 2400 50 0 0 {name=l106 lab=vss}
-T {2 of 8 in series: Gcl} 2380 110 0 0 0.2 0.2 {}
+T {2 of 6 in series: Gcl} 2380 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2540 50 0 0 {name=RN3 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2540 20 0 1 {name=l108 lab=rn2}
 C {lab_pin.sym} 2540 80 0 1 {name=l109 lab=rn3}
 C {lab_pin.sym} 2520 50 0 0 {name=l110 lab=vss}
-T {3 of 8 in series: Gcl} 2500 135 0 0 0.2 0.2 {}
+T {3 of 6 in series: Gcl} 2500 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2660 50 0 0 {name=RN4 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2660 20 0 1 {name=l112 lab=rn3}
 C {lab_pin.sym} 2660 80 0 1 {name=l113 lab=rn4}
 C {lab_pin.sym} 2640 50 0 0 {name=l114 lab=vss}
-T {4 of 8 in series: Gcl} 2620 110 0 0 0.2 0.2 {}
+T {4 of 6 in series: Gcl} 2620 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2780 50 0 0 {name=RN5 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2780 20 0 1 {name=l116 lab=rn4}
 C {lab_pin.sym} 2780 80 0 1 {name=l117 lab=rn5}
 C {lab_pin.sym} 2760 50 0 0 {name=l118 lab=vss}
-T {5 of 8 in series: Gcl} 2740 135 0 0 0.2 0.2 {}
+T {5 of 6 in series: Gcl} 2740 135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 50 0 0 {name=RN6 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 20 0 1 {name=l120 lab=rn5}
-C {lab_pin.sym} 2900 80 0 1 {name=l121 lab=rn6}
+C {lab_pin.sym} 2900 80 0 1 {name=l121 lab=sn2}
 C {lab_pin.sym} 2880 50 0 0 {name=l122 lab=vss}
-T {6 of 8 in series: Gcl} 2860 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3020 50 0 0 {name=RN7 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3020 20 0 1 {name=l124 lab=rn6}
-C {lab_pin.sym} 3020 80 0 1 {name=l125 lab=rn7}
-C {lab_pin.sym} 3000 50 0 0 {name=l126 lab=vss}
-T {7 of 8 in series: Gcl} 2980 135 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3140 50 0 0 {name=RN8 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3140 20 0 1 {name=l128 lab=rn7}
-C {lab_pin.sym} 3140 80 0 1 {name=l129 lab=sn2}
-C {lab_pin.sym} 3120 50 0 0 {name=l130 lab=vss}
-T {8 of 8 in series: Gcl} 3100 110 0 0 0.2 0.2 {}
+T {6 of 6 in series: Gcl} 2860 110 0 0 0.2 0.2 {}
 T {PMOS pair} 1600 600 0 0 0.3 0.3 {}
 T {Each device sits in its own n-well tied to its source.} 1600 650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MT3 L=2 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -186,42 +176,32 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2300 1000 0 0 {name=RP1 L=56.2 model=res_h
 C {lab_pin.sym} 2300 970 0 1 {name=l156 lab=sp1}
 C {lab_pin.sym} 2300 1030 0 1 {name=l157 lab=rp1}
 C {lab_pin.sym} 2280 1000 0 0 {name=l158 lab=vss}
-T {8 x 56.2 um, 469 kOhm: Gcl 8 uS} 2330 980 0 0 0.2 0.2 {}
+T {6 x 56.2 um, 352 kOhm: Gcl 10 uS} 2330 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2420 1000 0 0 {name=RP2 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2420 970 0 1 {name=l161 lab=rp1}
 C {lab_pin.sym} 2420 1030 0 1 {name=l162 lab=rp2}
 C {lab_pin.sym} 2400 1000 0 0 {name=l163 lab=vss}
-T {2 of 8 in series: Gcl} 2380 1060 0 0 0.2 0.2 {}
+T {2 of 6 in series: Gcl} 2380 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2540 1000 0 0 {name=RP3 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2540 970 0 1 {name=l165 lab=rp2}
 C {lab_pin.sym} 2540 1030 0 1 {name=l166 lab=rp3}
 C {lab_pin.sym} 2520 1000 0 0 {name=l167 lab=vss}
-T {3 of 8 in series: Gcl} 2500 1085 0 0 0.2 0.2 {}
+T {3 of 6 in series: Gcl} 2500 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2660 1000 0 0 {name=RP4 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2660 970 0 1 {name=l169 lab=rp3}
 C {lab_pin.sym} 2660 1030 0 1 {name=l170 lab=rp4}
 C {lab_pin.sym} 2640 1000 0 0 {name=l171 lab=vss}
-T {4 of 8 in series: Gcl} 2620 1060 0 0 0.2 0.2 {}
+T {4 of 6 in series: Gcl} 2620 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2780 1000 0 0 {name=RP5 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2780 970 0 1 {name=l173 lab=rp4}
 C {lab_pin.sym} 2780 1030 0 1 {name=l174 lab=rp5}
 C {lab_pin.sym} 2760 1000 0 0 {name=l175 lab=vss}
-T {5 of 8 in series: Gcl} 2740 1085 0 0 0.2 0.2 {}
+T {5 of 6 in series: Gcl} 2740 1085 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2900 1000 0 0 {name=RP6 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2900 970 0 1 {name=l177 lab=rp5}
-C {lab_pin.sym} 2900 1030 0 1 {name=l178 lab=rp6}
+C {lab_pin.sym} 2900 1030 0 1 {name=l178 lab=sp2}
 C {lab_pin.sym} 2880 1000 0 0 {name=l179 lab=vss}
-T {6 of 8 in series: Gcl} 2860 1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3020 1000 0 0 {name=RP7 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3020 970 0 1 {name=l181 lab=rp6}
-C {lab_pin.sym} 3020 1030 0 1 {name=l182 lab=rp7}
-C {lab_pin.sym} 3000 1000 0 0 {name=l183 lab=vss}
-T {7 of 8 in series: Gcl} 2980 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3140 1000 0 0 {name=RP8 L=56.2 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3140 970 0 1 {name=l185 lab=rp7}
-C {lab_pin.sym} 3140 1030 0 1 {name=l186 lab=sp2}
-C {lab_pin.sym} 3120 1000 0 0 {name=l187 lab=vss}
-T {8 of 8 in series: Gcl} 3100 1060 0 0 0.2 0.2 {}
+T {6 of 6 in series: Gcl} 2860 1060 0 0 0.2 0.2 {}
 T {folded cascode summing and output} 300 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MP3 L=2 W=8 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l190 lab=f1}
@@ -273,7 +253,7 @@ C {lab_pin.sym} 720 1700 0 1 {name=l232 lab=vss}
 T {W=8: low Vdsat at 0.5 V out} 760 1680 0 0 0.2 0.2 {}
 T {wire loads} 150 2050 0 0 0.3 0.3 {}
 T {Lengths assume a block of about 120 by 100 um, set by the two resistor strings and the pairs' wells.} 150 2080 0 0 0.25 0.25 {}
-T {The straps between resistor units (rn1 to rn7, rp1 to rp7) are a few microns and carry no estimate.} 150 2110 0 0 0.25 0.25 {}
+T {The straps between resistor units (rn1 to rn5, rp1 to rp5) are a few microns and carry no estimate.} 150 2110 0 0 0.25 0.25 {}
 C {capa.sym} 400 2200 0 0 {name=cw_out m=1 value=6f}
 C {lab_pin.sym} 400 2170 0 0 {name=lw0 lab=out}
 C {lab_pin.sym} 400 2230 0 0 {name=lw1 lab=vss}
@@ -313,7 +293,7 @@ T {30 um M1 from M1 to MT1 and RN1 at 0.2 fF/um} 1260 2350 0 0 0.2 0.2 {}
 C {capa.sym} 1660 2370 0 0 {name=cw_sn2 m=1 value=6f}
 C {lab_pin.sym} 1660 2340 0 0 {name=lw18 lab=sn2}
 C {lab_pin.sym} 1660 2400 0 0 {name=lw19 lab=vss}
-T {30 um M1 from M2 to MT2 and RN8 at 0.2 fF/um} 1680 2350 0 0 0.2 0.2 {}
+T {30 um M1 from M2 to MT2 and RN6 at 0.2 fF/um} 1680 2350 0 0 0.2 0.2 {}
 C {capa.sym} 2080 2370 0 0 {name=cw_sp1 m=1 value=6f}
 C {lab_pin.sym} 2080 2340 0 0 {name=lw20 lab=sp1}
 C {lab_pin.sym} 2080 2400 0 0 {name=lw21 lab=vss}
@@ -321,7 +301,7 @@ T {30 um M1 from M3 to MT3 and RP1 at 0.2 fF/um} 2100 2350 0 0 0.2 0.2 {}
 C {capa.sym} 2500 2370 0 0 {name=cw_sp2 m=1 value=6f}
 C {lab_pin.sym} 2500 2340 0 0 {name=lw22 lab=sp2}
 C {lab_pin.sym} 2500 2400 0 0 {name=lw23 lab=vss}
-T {30 um M1 from M4 to MT4 and RP8 at 0.2 fF/um} 2520 2350 0 0 0.2 0.2 {}
+T {30 um M1 from M4 to MT4 and RP6 at 0.2 fF/um} 2520 2350 0 0 0.2 0.2 {}
 C {capa.sym} 400 2540 0 0 {name=cw_pb m=1 value=16f}
 C {lab_pin.sym} 400 2510 0 0 {name=lw24 lab=pb}
 C {lab_pin.sym} 400 2570 0 0 {name=lw25 lab=vss}
