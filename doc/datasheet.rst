@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap and phase spacing meet their limits at every corner. Compensation settling misses its 40 µs at ss (45.4 µs in the model), because the main pump's residual current there is about 17 nA. At ss 125 °C the bands tune only 1.32× over the control window, under the 1.35× that the design review asks for, although every band that the search chooses still reaches its frequency at the other temperature end. The controller passes the stock OpenROAD flow. The jitter bench and the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. At ss 125 °C the bands tune only 1.32× over the control window, under the 1.35× that the design review asks for, although every band that the search chooses still reaches its frequency at the other temperature end. The controller passes the stock OpenROAD flow. The jitter bench, the ring's supply-pushing row and the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
