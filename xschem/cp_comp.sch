@@ -339,13 +339,13 @@ C {lab_pin.sym} 2940 780 0 0 {name=l232 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2980 780 0 0 {name=l233 sig_type=std_logic lab=vdd}
 T {as unit cascode} 3000 760 0 0 0.2 0.2 {}
 T {cascode gates} 3160 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3220 610 0 0 {name=MPB L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3220 610 0 0 {name=MPB L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3240 580 0 0 {name=l234 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3240 640 0 0 {name=l235 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3200 610 0 0 {name=l236 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 3240 610 0 0 {name=l237 sig_type=std_logic lab=vdd}
-T {L=1.2: vbpc near 0.4 V at ss, so pa_c idles above 1 V} 3260 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3480 610 0 0 {name=MPB2 L=1.2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.8: vbpc near 0.5 V, so pa_c idles above 1.1 V, over vctrl and vcl} 3260 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3480 610 0 0 {name=MPB2 L=0.8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3500 580 0 0 {name=l238 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 3500 640 0 0 {name=l239 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3460 610 0 0 {name=l240 sig_type=std_logic lab=vbpc}
@@ -357,12 +357,12 @@ C {lab_pin.sym} 3240 980 0 0 {name=l243 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3200 950 0 0 {name=l244 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 3240 950 0 0 {name=l245 sig_type=std_logic lab=vss}
 T {unit mirror, no cascode needed} 3260 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3480 950 0 0 {name=MNB2 L=5.0 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3480 950 0 0 {name=MNB2 L=3 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3500 920 0 0 {name=l246 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3500 980 0 0 {name=l247 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3460 950 0 0 {name=l248 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 3500 950 0 0 {name=l249 sig_type=std_logic lab=vss}
-T {weak diode sets vbnc} 3520 930 0 0 0.2 0.2 {}
+T {L=3: vbnc near 1.0 V, so na_c idles below 0.56 V, under vctrl and vcl} 3520 930 0 0 0.2 0.2 {}
 T {bias decoupling} 3680 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3740 440 0 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3740 410 0 0 {name=l250 sig_type=std_logic lab=vdd}
@@ -415,7 +415,7 @@ C {lab_pin.sym} 380 1530 0 0 {name=lq1 sig_type=std_logic lab=vbpc0}
 C {lab_pin.sym} 340 1560 0 0 {name=lq2 sig_type=std_logic lab=cp0}
 C {lab_pin.sym} 380 1590 0 0 {name=lq3 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 380 1560 0 0 {name=lq4 sig_type=std_logic lab=vss}
-T {static, minimum: vbpc while the unit is on; one per sub-cell} 400 1540 0 0 0.2 0.2 {}
+T {static, minimum: vbpc while the unit is on, one per sub-cell} 400 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1730 0 0 {name=MPKO0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1700 0 0 {name=lq5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1730 0 0 {name=lq6 sig_type=std_logic lab=cp0}

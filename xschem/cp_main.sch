@@ -285,13 +285,13 @@ C {lab_pin.sym} 2420 780 0 0 {name=l198 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2460 780 0 0 {name=l199 sig_type=std_logic lab=vdd}
 T {as unit cascode} 2480 760 0 0 0.2 0.2 {}
 T {cascode gates} 2640 520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 610 0 0 {name=MPB L=1.2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 610 0 0 {name=MPB L=0.8 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 580 0 0 {name=l200 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2720 640 0 0 {name=l201 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2680 610 0 0 {name=l202 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2720 610 0 0 {name=l203 sig_type=std_logic lab=vdd}
-T {L=1.2: vbpc near 0.4 V at ss, so pa_c idles above 1 V} 2740 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 610 0 0 {name=MPB2 L=1.2 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {L=0.8: vbpc near 0.5 V, so pa_c idles above 1.1 V, over vctrl and vcl} 2740 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 610 0 0 {name=MPB2 L=0.8 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 580 0 0 {name=l204 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2980 640 0 0 {name=l205 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2940 610 0 0 {name=l206 sig_type=std_logic lab=vbpc}
@@ -303,12 +303,12 @@ C {lab_pin.sym} 2720 980 0 0 {name=l209 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2680 950 0 0 {name=l210 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2720 950 0 0 {name=l211 sig_type=std_logic lab=vss}
 T {unit mirror, no cascode needed} 2740 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 950 0 0 {name=MNB2 L=5.0 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2960 950 0 0 {name=MNB2 L=3 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2980 920 0 0 {name=l212 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2980 980 0 0 {name=l213 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2940 950 0 0 {name=l214 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 2980 950 0 0 {name=l215 sig_type=std_logic lab=vss}
-T {weak diode sets vbnc} 3000 930 0 0 0.2 0.2 {}
+T {L=3: vbnc near 1.0 V, so na_c idles below 0.56 V, under vctrl and vcl} 3000 930 0 0 0.2 0.2 {}
 T {bias decoupling} 3160 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3220 440 0 0 {name=CBP model=cap_mim_m3_1 W=10 L=10 MF=4 spiceprefix=X}
 C {lab_pin.sym} 3220 410 0 0 {name=l216 sig_type=std_logic lab=vdd}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 380 1530 0 0 {name=lq1 sig_type=std_logic lab=vbpc0}
 C {lab_pin.sym} 340 1560 0 0 {name=lq2 sig_type=std_logic lab=icp[0]}
 C {lab_pin.sym} 380 1590 0 0 {name=lq3 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 380 1560 0 0 {name=lq4 sig_type=std_logic lab=vss}
-T {static, minimum: vbpc while the unit is on; one per sub-cell} 400 1540 0 0 0.2 0.2 {}
+T {static, minimum: vbpc while the unit is on, one per sub-cell} 400 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 360 1730 0 0 {name=MPKO0 L=0.15 W=0.42 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 1700 0 0 {name=lq5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 1730 0 0 {name=lq6 sig_type=std_logic lab=icp[0]}
