@@ -625,21 +625,24 @@ def whole_run(env, name, band, code, final, first_ref, cycles):
     return time, edges, vctrl, supply, seconds
 
 
-def transistor_run(env, band, code, final, settled_error, first):
-    """Ten reference cycles of the whole transistor loop, from the settled state, nudged off lock.
+def transistor_run(env, band, code, start):
+    """Ten reference cycles of the whole transistor loop from the model's settled point, nudged off lock.
 
-    first is the divider's first fb edge in a run from the model's presets, made while the
-    settling run ran; the settled state moves it by well under the nudge."""
-    seconds = 0.0
-    # reference placed so that fb leads it by NUDGE more than in the settled loop
-    first_ref = first - settled_error + NUDGE
-    time, (ref_edges, fb_edges, out_edges), _, supply, spent = whole_run(
-        env, "transistor", band, code, final, first_ref, TRANSISTOR_CYCLES)
-    seconds += spent
-    result = measure.step_correction(ref_edges, fb_edges, out_edges, PERIOD, RATIO, settled_error)
-    result["power"] = measure.mean_power(time, -supply, float(env["vdd"]), ref_edges[0], ref_edges[-1])
+    The reference is placed NUDGE later than the divider's first fb edge, which a short run
+    finds first. The settling run ends less than a millivolt from the same point, so the
+    ten cycles run beside it rather than after it, and are judged against its settled error."""
+    first, seconds = first_fb_edge(env, band, start)
+    time, edges, _, supply, spent = whole_run(env, "transistor", band, code, start, first + NUDGE, TRANSISTOR_CYCLES)
+    return {"time": time, "edges": edges, "supply": supply}, seconds + spent
+
+
+def judge_transistor(env, run, settled_error):
+    """Count, direction of correction against the settled error, and power of the transistor run."""
+    result = measure.step_correction(*run["edges"], PERIOD, RATIO, settled_error)
+    result["power"] = measure.mean_power(run["time"], -run["supply"], float(env["vdd"]), run["edges"][0][0],
+                                         run["edges"][0][-1])
     np.savetxt(Path(env["dir"]) / "transistor_error.txt", np.column_stack(result["errors"]), header="time_s error_s")
-    return result, seconds
+    return result
 
 
 def full_stage(env, colds):
@@ -683,12 +686,13 @@ def loop_stage(env):
     if model_rate <= 0:
         raise BenchError(f"vcl leaves its settled value in the model's return run ({model_rate * 1e-3:+.3f} mV/us)")
 
-    # One worker runs the first fb edge and then the return run beside the settling and
-    # transistor runs, so the stage never holds more than two ngspice runs at once.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        early = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
+    # The ten transistor cycles and the return run go beside the settling run, each in a
+    # thread of its own, so the stage holds three ngspice runs at once.
+    start = {"vctrl": vctrl, "vz": vctrl, "vcl": vcl}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        transistor = pool.submit(transistor_run, env, band, code, start)
         returning = pool.submit(return_run, env, fit, band, code, vctrl, vcl)
-        figures, spent = loop_runs(env, step_include, fit, band, code, vctrl, vcl, early)
+        figures, spent = loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor)
         seconds += spent
         rate, spent = returning.result()
         seconds += spent
@@ -699,14 +703,12 @@ def loop_stage(env):
     return figures, seconds
 
 
-def loop_runs(env, step_include, fit, band, code, vctrl, vcl, early):
-    """The settling run, the model's step and the ten transistor cycles; early is the future of
-    the first fb edge."""
+def loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor):
+    """The settling run, the model's step, and the judgement of the ten transistor cycles,
+    whose run is the future transistor."""
     seconds = 0.0
     times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
         env, fit, band, code, vctrl, vcl)
-    seconds += spent
-    first, spent = early.result()
     seconds += spent
     print(f"settling run: {times.size} cycles, error {errors[0] * 1e12:+.1f} ps first, {mean_error * 1e12:+.2f} ps last, "
           f"moved {moved * 1e12:.2f} ps over the last {SETTLE_CYCLES} cycles, vctrl {final['vctrl']:.4f} V, "
@@ -723,8 +725,9 @@ def loop_runs(env, step_include, fit, band, code, vctrl, vcl, early):
     agree = agreement(errors, model_errors, STEP, compare)
     print(f"model against the settling run over {compare} cycles: largest difference {agree:.1f} % of the step", flush=True)
 
-    step, spent = transistor_run(env, band, code, final, mean_error, first)
+    run, spent = transistor.result()
     seconds += spent
+    step = judge_transistor(env, run, mean_error)
     print(f"transistor run: counts {step['counts']}, error {step['first'] * 1e12:+.1f} ps to {step['last'] * 1e12:+.1f} ps "
           f"against {mean_error * 1e12:+.1f} ps settled, correction {'right' if step['right_sign'] else 'wrong'}", flush=True)
     return {

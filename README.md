@@ -137,7 +137,7 @@ The loop bench uses the two-run form at every corner, because the whole transist
 1. The settling run holds the transistor PFD, pumps, filter, integrator, OTA, bias and tail, with 1 µA of leakage drawn from vctrl by an nfet_01v8 mirrored from a 1 µA reference. A behavioural oscillator and divider stand in for the ring: a capacitor integrates the ring's frequency over N, less the reference frequency. The frequency is a quadratic fit to three runs of the ring's own deck within 50 mV of the locked vctrl, made with the whole deck's maximum step and options and read over 40 to 70 ns, because the ring's simulated frequency moves by about 0.1 % with the step and the tail settles after the kick with a time constant of about 6.5 ns. Both clocks reach the PFD through kit inverters. The run starts from the model's settled point with fb 0.5 ns early: vctrl where the fitted ring gives N × 25 MHz, and vcl where the OTA returns the leakage less the main pump's net current at the compensation pump's null. After 3 µs, and then every ten reference cycles, it pauses, pairs the last eleven reference edges with their fb edges in ngspice, and goes on until the phase error has moved less than 1.5 ps over them, or until 8 µs. The bench then judges the whole record itself: the run has settled when the phase error moves less than 2 ps over its last ten reference cycles, and the static phase error is the magnitude of its mean there.
 2. The real-number model runs the same step from the same presets, and the agreement is the largest difference between the two phase errors, cycle by cycle over the first 3 µs, as a percentage of the step.
 3. Beside these, the return run starts the settling run's circuit in lock with no step and vcl 12 mV above its settled value, and the model does the same. vcl's slope towards its settled value from 1.5 to 3 µs on transistors, over the model's, is `comp_return_ratio`, which catches a compensation loop of the wrong sign.
-4. The whole loop on transistors then runs for ten reference cycles from the settling run's final vctrl, vcl and C1 voltage, with the reference placed 150 ps later against fb than in the settled loop. The first fb edge after `kick` is found by a short run of the deck's bias, oscillator and divider with vctrl at its preset, made beside the settling run, since the core only holds vctrl until the PFD is enabled. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards its settled value by more than a third of the offset. Power is the supply's mean over these cycles, with the 32 sampler loads.
+4. Beside the settling run, the whole loop on transistors runs for ten reference cycles from the model's settled point, the same presets, with the reference placed 150 ps later than the divider's first fb edge after `kick`. That edge is found first by a short run of the deck's bias, oscillator and divider with vctrl at its preset, since the core only holds vctrl until the PFD is enabled. The settling run ends less than a millivolt from the presets, so the ten cycles need not wait for it. Locked means that the settling run has settled, every reference edge of this run has its fb edge, the output runs at N × 25 MHz within 0.1 %, and the phase error moves towards the settling run's settled error by more than a third of its first offset from it. Power is the supply's mean over these cycles, with the 32 sampler loads.
 
 In the transistor run the reference and every controller output enter through kit inverters, `kick` is released at 5 ns and `pfd_en` rises at 12 ns, as the controller does after calibration. Each phase's four sampler loads are merged into one with its kit devices at m = 4, which simulates exactly as four without mismatch.
 
