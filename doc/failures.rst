@@ -30,6 +30,9 @@ Switch well tied to a logic level
 Current read from a ringing node
    In the OTA's transient bench the current through the sense source changed sign on every step, from trapezoidal ringing at the high-impedance output, with no maximum step set. The bench now sets a 5 ns maximum step and reads current as charge averaged over windows.
 
+Compensation zero low at ss
+   With res_high_po and the MIM both high at ss, Gcl fell to 6.9 µS and the compensation zero to 20.3 kHz, so the model needed 31.2 µs to settle at ss even with no net pump current (commit 7f101ab). Six degeneration units instead of eight raise Gcl by 1.28× at every corner (8.8 µS at ss, 10.3 µS at tt, 11.9 µS at ff) and fz at ss to 26.0 kHz, where fc/fz stays at 21.6 or more over N = 20 to 28. The output still moves 3.9 nA over vctrl 0.5 to 1.2 V at tt, its range at ss is −3.0 to +5.1 µA, and it stays within 27 pA with ota_en low.
+
 Bias and pumps
 --------------
 
@@ -79,7 +82,19 @@ Narrow-width mirror error
    A W = 10 mirror against W = 2.5 fingers gave 12.9 µA for 10 µA. Equal fingers throughout the mirror fixed it.
 
 Net static current at ss, and compensation settling there
-   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 18 nA at code 7 at ss (0.3 to 0.7 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. The ss pump code is 7 at N = 20 and 25, and the OTA then settles only 18 nA from the leakage, inside the 2 % band by 2 nA, so the model needs 48.9 µs to stay within it against the specification's 40 µs (50.5 µs in the run of commit 42f9ebf). Three attempts were made on the pumps: a quarter-scale copy of the main pump's switching (tt code 3: −7.8 nA), a balanced NMOS source device with L = 0.5 cascodes (tt code 3: 0 to +5.6 nA over vctrl 0.7 to 1.1 V, ff 0.3 nA), and two-finger cascodes (ss code 3: 5.0 nA, ss code 7: 11 to 18 nA). The row stays open with its best ss figure.
+   With the compensation pump nulled, the main pump still nets 5 to 8 nA at code 3 and 11 to 18 nA at code 7 at ss (0.3 to 0.7 fC a cycle), against the plan's 5 nA. tt and ff stay under 5 nA. The ss pump code is 7 at N = 20 and 25, and the OTA then settles only 18 nA from the leakage, inside the 2 % band by 2 nA, so the model needs 48.9 µs to stay within it against the specification's 40 µs (50.5 µs in the run of commit 42f9ebf). Three attempts were made on the pumps: a quarter-scale copy of the main pump's switching (tt code 3: −7.8 nA), a balanced NMOS source device with L = 0.5 cascodes (tt code 3: 0 to +5.6 nA over vctrl 0.7 to 1.1 V, ff 0.3 nA), and two-finger cascodes (ss code 3: 5.0 nA, ss code 7: 11 to 18 nA). The row stayed open with its best ss figure until the cause in the next entry was found.
+
+Cascode source node following the output at ss
+   In the run of commit 7f101ab the main pump still netted 16.9 nA at ss at code 6, and the model needed 45.4 µs. The PMOS cascode of every cell (MPK) is biased so low that its source node pa_c idles at the higher of the output and vbpc plus the gate voltage of a nearly off MPK, which is 0.925 V at ss. vcl sat at 0.954 V, above that level, and vctrl at lock at 0.78 V, below it. Each cp_comp cell therefore started its up pulse with pa_c about 30 mV higher than a cp_main cell and delivered less up charge. At code 6 the net current was 0.65 nA with both outputs at 0.98 V, and 16.1, 13.0 and −1.4 nA with vctrl at 0.80, 0.90 and 1.00 V against vcl at 0.98 V. tt and ff stayed under 5 nA. The cascode-bias diodes MPB and MPB2 went from L = 1.75 to 1.2, which lifted vbpc at ss from 0.27 to 0.40 V and the idle level of pa_c to 1.03 V, above vctrl and vcl.
+
+Bias decoupling not four times cp_comp's
+   With the higher vbpc, pa_c idles at a level set by vbpc rather than by the output, so the kick that the switch edges leave on the bias nodes reaches the charge. With both outputs at 0.954 V the net current at code 7 rose from 1.5 to 4.6 nA. The kick per cell is divided by the node's capacitance, which was not four times cp_comp's on two counts. The MIM model widens each side of a plate by 0.245 µm at ss, so a 20 µm plate is 3.9 times a 10 µm plate, and the 8 fF ibias route in bias is the same for both pumps. cp_main's four decoupling capacitors are now four 10 µm plates each, which brought code 7 to 3.1 nA. CBNW (3.3 µm, 24 fF) gives cp_main's ibias node three more routes, and a test with the route matched in bias gave 0.2 nA.
+
+Off code units trading charge with the output
+   At code 0 the net current then moved from −24 to +25 nA between vctrl 0.8 and 1.0 V, with vcl at 0.924 V. The cells of an off code unit kept their cascodes on vbpc and vbnc while their source nodes, cut from the supplies by the code switches, floated. The switch edges and the slow settling of those nodes from the operating point moved charge between them and the output, and the charge run, whose window ends 70 ns after its first edge, counts it. The error grows with the number of off cells (unit 0 alone gave ±3.5 nA at code 6). The cascode gates of each code unit are now switched by static minimum devices, to vbpc and vbnc while the unit is on and to vdd and vss while it is off. Code 0 then netted 1.9 and 1.8 nA at vctrl 0.8 and 1.0 V.
+
+NMOS cascode source node at the low end of lock
+   The model's cold starts at N = 20 to 28 lock at ss with vctrl from 0.72 to 0.93 V, and at vctrl 0.72 V the net current was 5.2 to 7.7 nA at codes 2 to 7. na_c idled at 0.68 V (vbnc 1.18 V) and is pushed to about 0.84 V at each dn edge, above a lower output, so the dn side's charge followed the output below about 0.8 V. MNB2 at L = 3 instead of 5 lowers vbnc to 1.03 V and the idle level of na_c to 0.56 V, which brought code 6 at 0.72 V to 2.0 nA. It also moved code 6 at 1.0 V, close to pa_c's idle level of 1.03 V, from −1.0 to −6.7 nA. MPB and MPB2 at L = 1.0 gave −2.7 nA there, and at L = 0.8 (vbpc 0.51 V, pa_c idling at 1.12 V at ss) code 7 gave 0.8 and −1.1 nA at 0.72 and 1.0 V. Up and down still match within 0.8 % over vctrl 0.5 to 1.2 V at every corner (0.5 % before), and the currents per code are unchanged. With all of these changes the main pump nets at most 1.1 nA at ss over vctrl 0.72 to 1.0 V and codes 0 to 7 (0.5 nA at tt and ff), and the model settles in 24.5 µs at ss (commit 1cae4d3).
 
 Symbol path of the buffer
    xschem resolves a symbol path from the working folder, not from the schematic. cp_comp therefore names ``xschem/cp_amp.sym``, and the Makefile netlists from the project's root.
