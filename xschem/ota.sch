@@ -97,13 +97,13 @@ C {lab_pin.sym} 1720 -230 0 1 {name=l77 lab=f1}
 C {lab_pin.sym} 1680 -200 0 0 {name=l78 lab=inp}
 C {lab_pin.sym} 1720 -170 0 1 {name=l79 lab=sn1}
 C {lab_pin.sym} 1720 -200 0 1 {name=l80 lab=sn1}
-T {lvt, weak inversion: gm R near 22} 1760 -220 0 0 0.2 0.2 {}
+T {lvt, weak inversion: gm R near 20} 1760 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 -200 0 0 {name=M2 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 1 {name=l83 lab=f2}
 C {lab_pin.sym} 1980 -200 0 0 {name=l84 lab=inn}
 C {lab_pin.sym} 2020 -170 0 1 {name=l85 lab=sn2}
 C {lab_pin.sym} 2020 -200 0 1 {name=l86 lab=sn2}
-T {lvt, matched to M1: gm R near 22} 2060 -220 0 0 0.2 0.2 {}
+T {lvt, matched to M1: gm R near 20} 2060 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 300 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 270 0 1 {name=l88 lab=sn1}
 C {lab_pin.sym} 1680 300 0 0 {name=l89 lab=nb}
