@@ -94,7 +94,7 @@ The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V 
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe, with the same benches and shorter time-outs, gave the same figures wherever it finished. Loop, holdover, spur, ring, phases and divider figures are simulated with the extracted netlist of the drawn ring and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit 2f079c1. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -112,21 +112,21 @@ All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe,
      - locked
      - loop bench, extracted ring
    * - Static phase error
-     - 17.9 ps
-     - 28.6 ps
-     - 1.8 ps
+     - 8.3 ps
+     - 21.9 ps
+     - 11.5 ps
      - 100 ps
      - loop bench settling run, extracted ring
    * - Model against the settling run, phase step of 0.5 ns
-     - 5.9 %
-     - 6.9 %
-     - 8.8 %
+     - 8.4 %
+     - 7.2 %
+     - 9.5 %
      - 20 %
      - loop bench
    * - Compensation return rate over the model's, vcl 12 mV above settled
-     - 1.00
-     - 0.94
-     - 0.90
+     - 0.98
+     - 1.02
+     - 0.92
      - 0.7 to 1.3
      - loop bench return run, extracted ring
    * - Power with 32 sampler loads
@@ -136,81 +136,87 @@ All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe,
      - 40 mW
      - loop bench transistor run, extracted ring
    * - Output drift over 10 µs of holdover
-     - 0.30 %
-     - 0.32 %
-     - 0.55 %
+     - 0.40 %
+     - 0.42 %
+     - 0.75 %
      - 1 %
      - holdover bench, extracted ring
    * - Output step at pump gating
-     - 0.19 %
-     - 0.28 %
-     - 0.29 %
-     - none (stretch)
+     - 0.22 %
+     - 0.30 %
+     - 0.33 %
+     - reported
      - holdover bench, extracted ring
    * - Reference spur
-     - −49.8 dBc
-     - −49.2 dBc
-     - −45.7 dBc
+     - -49.5 dBc
+     - -48.7 dBc
+     - -45.5 dBc
      - −35 dBc
      - spur bench, extracted ring
    * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
-     - 359 MHz
+     - 358 MHz
      - 328 MHz
-     - 384 MHz
+     - 382 MHz
      - 500 MHz
      - ring bench, extracted ring
    * - Highest frequency of band 7 (vctrl 1.2 V), worst of −40 and 125 °C
-     - 846 MHz
-     - 763 MHz
-     - 892 MHz
+     - 845 MHz
+     - 761 MHz
+     - 890 MHz
      - 700 MHz
      - ring bench, extracted ring
    * - Least overlap of adjacent bands
      - 77 %
      - 66 %
-     - 83 %
+     - 82 %
      - 10 %
      - ring bench, extracted ring
    * - Least tuning of a band over vctrl 0.5 to 1.2 V
-     - 1.41×
+     - 1.42×
      - 1.32×
      - 1.48×
-     - 1.35× (project row)
+     - 1.35×
      - ring bench, extracted ring
    * - Bands that the search picks and that miss their frequency, here or at the other temperature end
      - 0
      - 0
      - 0
-     - 0 (project rows)
+     - 0
      - ring bench, extracted ring
+   * - Mismatch samples whose end band the search rejects although it reaches its frequency
+     - 
+     - 0 of 4
+     - 0 of 4
+     - 0
+     - search bench, extracted ring, band 7 at −40 °C and band 0 at 125 °C
    * - Worst adjacent phase-spacing error at 625 MHz
-     - 6.27 ps
+     - 7.03 ps
      - 
      - 
      - 8 ps
      - phases bench, extracted ring, 30 mismatch samples at tt
-   * - Crossover, worst of N = 20, 25, 28
+   * - Crossover, worst of N = 20 to 28
      - 1.36 MHz
-     - 0.63 MHz
-     - 1.09 MHz
-     - 0.5 to 2.0 MHz
+     - 0.56 MHz
+     - 1.33 MHz
+     - 0.5 to 2 MHz
      - model
-   * - Phase margin, worst of N = 20, 25, 28
-     - 56.1°
-     - 56.5°
-     - 56.0°
+   * - Phase margin, worst of N = 20 to 28
+     - 55.8°
+     - 55.0°
+     - 55.4°
      - 50°
      - model
-   * - Crossover over the compensation zero
-     - 28.6
-     - 31.0
-     - 29.1
+   * - Crossover over the compensation zero, worst of N = 20 to 28
+     - 22.2
+     - 21.6
+     - 22.6
      - 20
      - model
-   * - Compensation within 2 % of the leakage
-     - 23.1 µs
-     - 45.4 µs
-     - 18.2 µs
+   * - Compensation within 2 % of the leakage, worst of N = 20, 25, 28
+     - 18.5 µs
+     - 24.5 µs
+     - 14.1 µs
      - 40 µs
      - model
    * - Cold start to lock
@@ -219,10 +225,10 @@ All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe,
      - 8.3 µs
      - 15 µs (stretch)
      - model
-   * - Main pump's net current with the compensation pump nulled
-     - 2.1 nA (code 0)
-     - 17.0 nA (code 6)
-     - 0.5 nA (code 0)
+   * - Main pump's net current with the compensation pump nulled, worst code that the table uses
+     - 0.10 nA
+     - 0.12 nA
+     - 0.24 nA
      - 5 nA (plan)
      - model bench block runs, schematic
    * - Band and pump code at N = 25
@@ -232,14 +238,14 @@ All figures come from the clean-clone run of commit 4c4c925. The run of 22d2bbe,
      - 
      - model bench
 
-The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow for any band, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition, locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.34 ns, in clk_fb's 16 ns low phase from the holdover register to the ``lock`` output, and its worst hold slack is 0.103 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 4c4c925. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.37 ns at the slow view and its worst hold slack 0.110 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 2f079c1. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Blocks
 ------
 
-The ring, phases and divider figures below come from the same runs as the performance table, and every block but the ring is simulated from its schematic. The PFD, pump, bias, OTA and filter figures come from the clean-clone run of commit df1f9f3, because those blocks have not changed since, and the later runs gave the same pump currents and PFD figures.
+The figures below come from the same run as the performance table, and every block but the ring is simulated from its schematic. The filter's impedance fit comes from the clean-clone run of commit df1f9f3, because the filter has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -252,14 +258,14 @@ The ring, phases and divider figures below come from the same runs as the perfor
      - Two kit flip-flops. A weak NAND through R1 into a MIM load times the overlap and gates the outputs. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
      - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
-     - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. cp_amp holds cp_comp's idle output at vcl.
-     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.8 µA), ss 40.6 to 97.4 µA, ff 61.2 to 146.8 µA. α = 4.000 at every code and corner. Net current with cp_comp nulled as in the table above. In a probe of the spur bench's deck at tt, outside CI, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
+     - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. The cascode bias keeps both cascode source nodes outside vctrl and vcl over the lock range, the cascodes of a code unit that is off are switched off with it, and cp_main's bias decoupling is four times cp_comp's. cp_amp holds cp_comp's idle output at vcl.
+     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.7 µA), ss 40.6 to 97.4 µA, ff 61.1 to 146.6 µA. α = 4.00 at every code and corner. Net current with cp_comp nulled as in the table above, and at most 1.1 nA over every code and vctrl 0.72 to 1.0 V at ss in block runs outside CI. Up and down match within 0.8 % over vctrl 0.5 to 1.2 V. In a probe of the spur bench's deck at tt, outside CI and before the cascode bias changed, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
    * - ``bias``
      - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
      - Model bench: vcm 0.853 V at tt (ss 0.810 V, ff 0.895 V). Unit current 10.0 µA at tt.
    * - ``ota``
-     - Complementary lvt input pairs in weak inversion, degenerated by res_high_po, folded-cascode output.
-     - Model bench, OTA swept up and back down: Gcl 7.98 µS at tt (ss 6.88 µS, ff 9.24 µS). Compensation zero 26.4 kHz (ss 20.3 kHz, ff 34.6 kHz).
+     - Complementary lvt input pairs in weak inversion, each degenerated by six res_high_po units (352 kΩ), folded-cascode output.
+     - Model bench, OTA swept up and back down: Gcl 10.3 µS at tt (ss 8.8 µS, ff 11.9 µS). Compensation zero 33.9 kHz (ss 26.0 kHz, ff 44.5 kHz), above the plan's 17.5 to 34 kHz at ff, where the crossover over the zero is still 22.7 or more. The output range at ss is −3.0 to +5.1 µA, and with ``ota_en`` low the output stays within 27 pA (block runs outside CI).
    * - ``lpf``, ``comp_int``
      - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 12 pF (cap_mim_m3_1), lvt transmission-gate preset and reset switches.
      - Model bench impedance fit at tt, with the wire loads: R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 12.0 pF.
@@ -268,12 +274,12 @@ The ring, phases and divider figures below come from the same runs as the perfor
      - Ring bench, in the next row.
    * - ``vco_ring`` (drawn)
      - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 39 × 46 µm. Each phase node carries 28.4 fF of wiring in the extraction.
-     - Ring bench at −40 and 125 °C: band 0 at 0.5 V runs at 261 to 384 MHz and band 7 at 1.2 V at 763 to 899 MHz over the corners and temperature ends, adjacent bands overlap by 66 % or more, steps are 1.08 to 1.12× at vcm, and every band tunes 1.41× or more except at ss 125 °C (1.32×). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.88 to 1.05 ps (``signoff/vco_ring.toml``, same CI run).
+     - Ring bench at −40 and 125 °C: band 0 at 0.5 V runs at 261 to 382 MHz and band 7 at 1.2 V at 761 to 897 MHz over the corners and temperature ends, adjacent bands overlap by 66 % or more, steps are 1.08 to 1.12× at vcm, and every band tunes 1.41× or more except at ss 125 °C (1.32×). These frequencies are read over 8 to 22 ns after ``kick``, while the tail still settles (time constant about 6.5 ns), and lie up to 1 % under the settled ones. The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.88 to 1.05 ps (``signoff/vco_ring.toml``, same CI run).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 6.27 ps over 30 mismatch samples at tt (band 5). Loop bench: part of the 10.9 mW at tt.
+     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 7.03 ps over 30 mismatch samples at tt (band 5). Loop bench: part of the 10.9 mW at tt.
    * - ``divider``, ``divider_dummy``
-     - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device copy of its clocked input stage.
+     - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (905 MHz at tt, 808 MHz at ss, 931 MHz at ff) and from five forced bad states at every corner. fb high 45.8 to 52.3 %. Delay from ck0 to fb 399 ps at tt (ss 513 ps, ff 301 ps), from the model bench.
 
 Extracted ring netlist

@@ -295,7 +295,7 @@ Sign-off run over its time with the drawn ring
    The first clean-clone run with the drawn ring (commit 22d2bbe) spent 3230 s in the PLL's benches on 8 cores, against 26 minutes before the ring was drawn, and five bench runs passed their 20-minute time-outs: the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss. signoff starts the benches in the order of the specification's rows, so the six ring runs and the 30 phase samples, each ring run up to eight ngspice runs wide, started before the loop benches and shared the cores with them. Every run with the drawn ring also takes 1.7 to 1.9 times as long, because Magic extracts each finger as its own device. The time-outs now allow for the shared cores. The run still takes longer than the 45 minutes that CI allows, and that stays open: fewer, wider fingers in the ring's layout would halve its device count.
 
 Sign-off over its CPU budget with the drawn ring
-   A clean clone's run of commit 7f101ab spent 16,600 s of CPU in the benches and 2,800 s more in the planted faults, and took 50 minutes on 8 cores. Much of it went into work that the rows do not need. Magic's extraction gave every finger its own device, and each device costs about 27 ms of set-up in every ngspice run and a share of every time step. The loop bench repeated the model bench's eight-band tables and cold starts to reach one lock point. The ring bench paid the set-up again for every point. Each pump code took three charge runs on 10 ps steps throughout, and the return and first-edge runs held the whole core or deck. The ring is now simulated with its fingers merged, the loop bench measures its own band alone, a code's charge is one run with fine steps only about the edges, each band's points share one run, the divider's input dummies are one device a type, and the return, settling and spur runs are shorter or coarser where their figures allow. The clean-clone run of commit aadb341 spent 8,412 s in the benches and 1,408 s in the faults, and passed in 31.6 minutes, with the ff loop bench on the longest path. Its ten transistor cycles, which waited for the settling run, now run beside it.
+   A clean clone's run of commit 7f101ab spent 16,600 s of CPU in the benches and 2,800 s more in the planted faults, and took 50 minutes on 8 cores. Much of it went into work that the rows do not need. Magic's extraction gave every finger its own device, and each device costs about 27 ms of set-up in every ngspice run and a share of every time step. The loop bench repeated the model bench's eight-band tables and cold starts to reach one lock point. The ring bench paid the set-up again for every point. Each pump code took three charge runs on 10 ps steps throughout, and the return and first-edge runs held the whole core or deck. The ring is now simulated with its fingers merged, the loop bench measures its own band alone, a code's charge is one run with fine steps only about the edges, each band's points share one run, the divider's input dummies are one device a type, and the return, settling and spur runs are shorter or coarser where their figures allow. The clean-clone run of commit aadb341 spent 8,412 s in the benches and 1,408 s in the faults, and passed in 31.6 minutes, with the ff loop bench on the longest path. Its ten transistor cycles, which waited for the settling run, now run beside it, and signoff gets twice as many slots as cores so that the loop benches start at once. The run of commit 2f079c1 spent 8,546 s in the benches and 1,621 s in the faults, and passed in 26 minutes.
 
 Charge run with a shared reference
    With the pulse limit's lone PFD in the same deck as the first code's pumps, both PFDs hung on one reference inverter, whose heavier load delayed ref against fb, and code 0's main charge read −1.87 fC against −1.24 fC with its own inverter. The lone PFD runs on a deck of its own again.

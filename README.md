@@ -17,35 +17,35 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from clean-clone runs of `.ci/run` on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. They come from the run of commit 4c4c925. Its benches are those of commit 22d2bbe with longer time-outs, and the run of 22d2bbe, in which the ring bench at ff −40 °C, the holdover bench at ff and the spur bench at tt and ss passed their 20-minute time-outs, gave the same figures wherever it finished. The ring is drawn: every loop, holdover, spur, ring, phases and divider figure is simulated with the netlist that Magic extracts from the ring's layout and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from a clean-clone run of `.ci/run` of commit 2f079c1 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 500 MHz | 359.3 | 328.2 | 384.1 | ring |
-| range_high | ≥ 700 MHz | 846.4 | 762.9 | 892.1 | ring |
-| band_overlap | ≥ 10 % | 77.3 | 66.39 | 82.53 | ring |
-| phase_spacing | ≤ 8 ps | 6.271 (worst of 30) |  |  | phases |
+| range_low | ≤ 500 MHz | 357.6 | 327.6 | 382.4 | ring |
+| range_high | ≥ 700 MHz | 845.3 | 761.1 | 890.3 | ring |
+| band_overlap | ≥ 10 % | 77.33 | 66.32 | 82.44 | ring |
+| phase_spacing | ≤ 8 ps | 7.03 (worst of 30) |  |  | phases |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 17.85 | 28.62 | 1.791 | loop |
-| model_agreement | ≤ 20 % | 5.916 | 6.907 | 8.839 | loop |
+| static_phase_error | ≤ 100 ps | 8.276 | 21.85 | 11.46 | loop |
+| model_agreement | ≤ 20 % | 8.427 | 7.2 | 9.516 | loop |
 | power | ≤ 40 mW | 10.9 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.2969 | 0.3218 | 0.554 | holdover |
-| holdover_step | none (stretch) | 0.1908 | 0.2838 | 0.2883 | holdover |
-| ref_spur | ≤ -35 dBc | -49.77 | -49.21 | -45.72 | spur |
-| comp_settling | ≤ 40 us | 23.12 | 45.44 | 18.16 | model |
-| bandwidth | ≥ 0.5 and ≤ 2.0 MHz | 1.358 | 0.6276 | 1.086 | model |
-| phase_margin | ≥ 50 deg | 56.09 | 56.53 | 55.99 | model |
-| comp_ratio | ≥ 20 | 28.56 | 30.95 | 29.13 | model |
+| holdover_drift | ≤ 1 % | 0.4028 | 0.4173 | 0.7506 | holdover |
+| holdover_step | none (stretch) | 0.2157 | 0.3004 | 0.3313 | holdover |
+| ref_spur | ≤ -35 dBc | -49.45 | -48.66 | -45.46 | spur |
+| comp_settling | ≤ 40 us | 18.48 | 24.48 | 14.08 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.357 | 0.5627 | 1.33 | model |
+| phase_margin | ≥ 50 deg | 55.78 | 54.99 | 55.42 | model |
+| comp_ratio | ≥ 20 | 22.22 | 21.63 | 22.65 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps |  |  |  | jitter |
+| random_jitter | ≤ 15 ps |  |  |  | jitter (not built) |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
 | holdover_entry | ≤ 2 reference periods | 0.4956 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.344 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.1026 |  |  | flow |
+| flow_setup | ≥ 0 ns | 5.37 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.1099 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
@@ -56,49 +56,51 @@ The figures below come from clean-clone runs of `.ci/run` on 8 cores with an emp
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
 | pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9997 | 0.9417 | 0.9046 | loop |
-| ring_tuning_ratio | ≥ 1.35 | 1.414 | 1.323 | 1.477 | ring |
-| ring_band_step | ≤ 1.2 | 1.102 | 1.122 | 1.088 | ring |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9774 | 1.019 | 0.9201 | loop |
+| ring_tuning_ratio | ≥ 1.35 | 1.416 | 1.322 | 1.477 | ring |
+| ring_band_step | ≤ 1.2 | 1.101 | 1.12 | 1.088 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
+| ring_search_mismatch | ≤ 0 |  | 0 (worst of 4) | 0 (worst of 4) | search |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_duty_low | ≥ 40 % | 45.85 | 45.8 | 45.78 | divider |
 | divider_duty_high | ≤ 60 % | 52.24 | 52.27 | 52.2 | divider |
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
-The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
+The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt, ss and ff, and the ten transistor cycles count right and correct with the right sign. The compensation return run brings vcl back at 0.90 to 1.00 of the model's rate, so the compensation loop has the right sign. Compensation settling misses its 40 µs at ss (45.4 µs), because the main pump nets about 17 nA with the compensation pump nulled there, so the OTA ends close to the edge of its 2 % band. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. Both rows stand in `signoff/pending` with their reasons, and so does random jitter, whose bench is not written yet.
+The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter, whose bench is not written yet.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
-The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the commit before the CI run: the schematic without wiring (`--schematic`) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic.
+The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the tree of commit 22d2bbe: the schematic without wiring (`--schematic`) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the tt loop run of the clean-clone run of 22d2bbe, which 4c4c925's run repeated with the same figures. `make lock` makes it again.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` by `make lock` in a fresh clone of commit LOCKCOMMIT.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in the run of 4c4c925, one thread per ngspice run (the flow on one thread), summed over the bench's runs:
+CPU time of each bench in the run of 2f079c1, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| `loop` | 2408 s | 2200 s | 3526 s |
-| `model` | 840 s | 781 s | 1241 s |
-| `ring` (−40 / 125 °C) | 1030 / 940 s | 776 / 872 s | 1390 / 1193 s |
-| `phases` (30 samples) | 1737 s | | |
-| `holdover` | 237 s | 224 s | 361 s |
-| `spur` | 481 s | 462 s | 610 s |
-| `divider` | 218 s | 202 s | 410 s |
-| `pfd` | 106 s | 75 s | 84 s |
-| `flow` (no corner) | 598 s | | |
-| `logic` (no corner) | 17 s | | |
+| Bench | tt | ss | ff | All |
+|---|---|---|---|---|
+| `loop` | 935 s | 902 s | 1295 s | 3132 s |
+| `model` | 300 s | 274 s | 407 s | 981 s |
+| `ring` (−40 / 125 °C) | 286 / 259 s | 213 / 238 s | 387 / 336 s | 1719 s |
+| `phases` | 462 s (30 samples) |  |  | 462 s |
+| `search` |  | 106 s (4 samples) | 161 s (4 samples) | 267 s |
+| `holdover` | 118 s | 117 s | 153 s | 388 s |
+| `spur` | 147 s | 149 s | 192 s | 488 s |
+| `divider` | 111 s | 105 s | 223 s | 439 s |
+| `pfd` | 62 s | 47 s | 45 s | 154 s |
+| `flow` | 493 s |  |  | 493 s |
+| `logic` | 23 s |  |  | 23 s |
 
-The benches add up to about 23,000 s of CPU, against about 10,500 s before the ring was drawn. Every run that holds the drawn ring takes 1.7 to 1.9 times as long as on the schematic, because Magic extracts each of the ring's fingers as its own device (184 transistors against 64) with 378 coupling capacitors, and the ring and phases benches are new. In the run of 4c4c925 the PLL's benches took 3146 s of wall time on 8 cores, before the planted faults, so a whole `.ci/run` now takes about an hour, over the 45 minutes that CI allows. In its benches only rows of `signoff/pending` failed. This stands open, and the design failures list it.
+The benches took 8,546 s of CPU and the planted faults 1,621 s more (divider_even_flops_not_set 465 s, lpf_short_resistor 1,134 s, holdover_two_misses 22 s), and the drawn ring's own spacing bench 32 s: about 10,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 85 minutes. The `.ci/run` took 1532 s (26 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The commits after 2f079c1 change only documents and schematic labels, and give the same netlists.
 
 ## Using it
 
