@@ -128,7 +128,7 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. |
 | `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples: in each sample, vctrl is searched for 625 MHz from the tt lock point with the ring's measured gain, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
-| `search` | `bench/search.py` | The same oscillator at ss and ff with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
+| `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
 | `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
