@@ -403,7 +403,7 @@ Tuning curves of the ring bench at ss, 125 °C, from two ``signoff sim`` runs of
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt with the drawn ring, from the loop bench of the clean-clone run of commit 22d2bbe. ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt with the drawn ring (merged extraction), from the loop bench of ``make lock`` in a fresh clone of commit 9737326. ``make lock`` makes it again.
 
 .. image:: plots/vco_ring_layout.png
 

@@ -78,7 +78,7 @@ The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` fro
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` by `make lock` in a fresh clone of commit LOCKCOMMIT.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` by `make lock` in a fresh clone of commit 9737326 (empty HOME), whose last line was `wrote doc/plots/lock_tt.png`; the loop bench at tt printed 8.3 ps static phase error and 10.9 mW on the schematic with the merged drawn ring.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
