@@ -94,7 +94,7 @@ The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V 
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 2f079c1. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +184,7 @@ All figures come from the clean-clone run of commit 2f079c1. Loop, holdover, spu
      - 0
      - ring bench, extracted ring
    * - Mismatch samples whose end band the search rejects although it reaches its frequency
-     - 
+     - 0 of 4
      - 0 of 4
      - 0 of 4
      - 0

@@ -17,7 +17,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of commit 2f079c1 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 2f079c1 on 
 | ring_band_step | ≤ 1.2 | 1.101 | 1.12 | 1.088 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
-| ring_search_mismatch | ≤ 0 |  | 0 (worst of 4) | 0 (worst of 4) | search |
+| ring_search_mismatch | ≤ 0 | 0 (worst of 4) | 0 (worst of 4) | 0 (worst of 4) | search |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_duty_low | ≥ 40 % | 45.85 | 45.8 | 45.78 | divider |
 | divider_duty_high | ≤ 60 % | 52.24 | 52.27 | 52.2 | divider |
@@ -84,23 +84,23 @@ The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` by `ma
 
 ### CPU time
 
-CPU time of each bench in the run of 2f079c1, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the run of 42dab40, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 935 s | 902 s | 1295 s | 3132 s |
-| `model` | 300 s | 274 s | 407 s | 981 s |
-| `ring` (−40 / 125 °C) | 286 / 259 s | 213 / 238 s | 387 / 336 s | 1719 s |
-| `phases` | 462 s (30 samples) |  |  | 462 s |
-| `search` |  | 106 s (4 samples) | 161 s (4 samples) | 267 s |
-| `holdover` | 118 s | 117 s | 153 s | 388 s |
-| `spur` | 147 s | 149 s | 192 s | 488 s |
-| `divider` | 111 s | 105 s | 223 s | 439 s |
-| `pfd` | 62 s | 47 s | 45 s | 154 s |
-| `flow` | 493 s |  |  | 493 s |
-| `logic` | 23 s |  |  | 23 s |
+| `loop` | 781 s | 758 s | 1064 s | 2603 s |
+| `model` | 237 s | 223 s | 314 s | 774 s |
+| `ring` (−40 / 125 °C) | 221 / 203 s | 163 / 187 s | 290 / 256 s | 1320 s |
+| `phases` | 436 s (30 samples) |  |  | 436 s |
+| `search` | 88 s (4 samples) | 76 s (4 samples) | 109 s (4 samples) | 273 s |
+| `holdover` | 94 s | 93 s | 116 s | 303 s |
+| `spur` | 115 s | 115 s | 136 s | 366 s |
+| `divider` | 94 s | 84 s | 165 s | 343 s |
+| `pfd` | 57 s | 41 s | 38 s | 136 s |
+| `flow` | 382 s |  |  | 382 s |
+| `logic` | 17 s |  |  | 17 s |
 
-The benches took 8,546 s of CPU and the planted faults 1,621 s more (divider_even_flops_not_set 465 s, lpf_short_resistor 1,134 s, holdover_two_misses 22 s), and the drawn ring's own spacing bench 32 s: about 10,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 85 minutes. The `.ci/run` took 1532 s (26 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The commits after 2f079c1 change only documents and schematic labels, and give the same netlists.
+The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs.
 
 ## Using it
 
