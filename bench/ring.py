@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import measure  # noqa: E402
 from blocks import BenchError, FREF  # noqa: E402
 
 WINDOW_LOW = 0.5
@@ -20,6 +21,18 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 # constant about 6.5 ns), so the figures lie up to 1 % under the settled frequency.
 STOP = 22e-9
 START = 8e-9
+
+# Supply pushing at the lock points: vdd steps down 30 mV with a 0.5 ns edge once the ring has
+# settled, and the frequency after the step is compared with the frequency before it. vref and
+# ibias are filtered within the tail with time constants near 1 us and 0.6 us, so a read over
+# 30 ns after the step stands for 25 MHz ripple, which those filters also keep out.
+PUSH_RATIOS = (20, 28)
+PUSH_STEP = -0.03
+PUSH_AT = 50e-9
+PUSH_EDGE = 0.5e-9
+PUSH_BEFORE = (30e-9, 50e-9)
+PUSH_AFTER = (52e-9, 82e-9)
+TAIL_DEVICES = {"output": "xmt", "cascode": "xmc"}
 
 
 def band_spans(table):
@@ -82,6 +95,105 @@ def reach_misses(chosen, spans):
             if not spans[band][0] <= ratio * FREF <= spans[band][1]]
 
 
+def lock_points(chosen, tuning, ratios=PUSH_RATIOS):
+    """Band and vctrl of the lock point at each ratio, from the chosen band's own tuning points.
+
+    tuning is {band: (volts, hz)}. Returns {N: (band, vctrl)}."""
+    points = {}
+    for ratio in ratios:
+        if ratio not in chosen:
+            raise BenchError(f"the search chose no band for N = {ratio}")
+        band = chosen[ratio]
+        volts, freqs = tuning[band]
+        level, _, _ = blocks.locked_vctrl(volts, freqs, ratio * FREF)
+        points[ratio] = (band, level)
+    return points
+
+
+def supply_pushing(step_edges, reference_edges, step=PUSH_STEP, at=PUSH_AT, before=PUSH_BEFORE, after=PUSH_AFTER):
+    """Frequency change per volt of supply, from the rising edges of a run with the step and of one without.
+
+    The ring's own drift between the two windows, read from the run without the step, is taken off.
+    Returns the four frequencies and the change in MHz/V."""
+    if not step or not np.isfinite(step):
+        raise BenchError(f"the supply step must be a finite, non-zero voltage, not {step}")
+    if not before[0] < before[1] <= at < after[0] < after[1]:
+        raise BenchError(f"the windows {before} and {after} do not lie before and after the step at {at:g} s")
+    runs = {}
+    for name, edges in (("step", step_edges), ("reference", reference_edges)):
+        edges = np.asarray(edges, float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise BenchError(f"the {name} run's edges are not a rising list of finite times")
+        runs[name] = [measure.mean_frequency(edges, *window) for window in (before, after)]
+    (step_before, step_after), (reference_before, reference_after) = runs["step"], runs["reference"]
+    change = (step_after - step_before) - (reference_after - reference_before)
+    return {"before": step_before, "after": step_after, "reference_before": reference_before,
+            "reference_after": reference_after, "mhz_per_v": change / 1e6 / step}
+
+
+def worst_pushing(values):
+    """Largest magnitude of the points' pushing figures."""
+    values = np.asarray(list(values), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError(f"pushing figures missing or not finite: {values}")
+    return float(np.max(np.abs(values)))
+
+
+def pushing_deck(env, name, band, vctrl, step):
+    """The oscillator at one band and vctrl, with vdd stepped by step at PUSH_AT (none if step is 0)."""
+    vdd = float(env["vdd"])
+    band_nodes = ["logic_high" if bit else "logic_low" for bit in blocks.bits(band, 3)]
+    source = (f"vdd vdd 0 pwl(0 {vdd} {PUSH_AT:.4e} {vdd} {PUSH_AT + PUSH_EDGE:.4e} {vdd + step:.4f})"
+              if step else f"vdd vdd 0 {vdd}")
+    head = blocks.preamble(env, f"Stohold ring supply pushing, band {band}, vctrl {vctrl:.4f} V")
+    if "vdd vdd 0 {vdd}\n" not in head:
+        raise BenchError("the preamble's supply line changed, so the step cannot replace it")
+    head = head.replace("vdd vdd 0 {vdd}\n", source + "\n")
+    probes = " ".join(f"@m.xosc.xtail.{device}.msky130_fd_pr__pfet_01v8[{quantity}]"
+                      for device in TAIL_DEVICES.values() for quantity in ("vds", "vdsat"))
+    return "".join([
+        head, blocks.bias_block(), blocks.static_levels(), blocks.oscillator(band_nodes=band_nodes),
+        blocks.logic_pwl("kick", [(0, 1), (blocks.KICK_OFF, 1), (blocks.KICK_OFF + 100e-12, 0)]),
+        f"vvctrl vctrl 0 {vctrl:.5f}\n", blocks.options(env),
+        ".control\nset num_threads=1\n",
+        f"save v(ck0) v(xosc.vtail) v(vdd) {probes}\n",
+        f"tran 10p {PUSH_AFTER[1]:.4e} 0 {blocks.RING_STEP:.3e}\n",
+        f"wrdata {name}.txt v(ck0) v(xosc.vtail) v(vdd) {probes}\n",
+        ".endc\n.end\n"])
+
+
+def headroom(time, columns, window=PUSH_BEFORE):
+    """Mean vdd - vtail and each tail device's |Vds| and Vdsat over the window before the step."""
+    inside = (time >= window[0]) & (time <= window[1])
+    if inside.sum() < 10:
+        raise BenchError("too few points before the step to read the tail's headroom")
+    vtail, vdd = columns[1][inside], columns[2][inside]
+    result = {"headroom": float(np.mean(vdd - vtail))}
+    for k, name in enumerate(TAIL_DEVICES):
+        result[name] = (float(np.mean(np.abs(columns[3 + 2 * k][inside]))), float(np.mean(np.abs(columns[4 + 2 * k][inside]))))
+    return result
+
+
+def pushing_runs(env, points):
+    """Pushing figure and tail headroom at each lock point: a run with the step and one without."""
+    vdd = float(env["vdd"])
+    jobs = [(f"push_n{ratio}_{kind}", pushing_deck(env, f"push_n{ratio}_{kind}", band, level,
+                                                     PUSH_STEP if kind == "step" else 0.0))
+            for ratio, (band, level) in points.items() for kind in ("step", "reference")]
+    _, seconds = blocks.run_many(env, jobs)
+    results = {}
+    for ratio, (band, level) in points.items():
+        edges, columns = {}, None
+        for kind in ("step", "reference"):
+            time, waves = blocks.read_table(Path(env["dir"]) / f"push_n{ratio}_{kind}.txt", 3 + 2 * len(TAIL_DEVICES))
+            edges[kind] = measure.crossings(time, waves[0], vdd / 2)
+            if kind == "reference":
+                columns = (time, waves)
+        result = supply_pushing(edges["step"], edges["reference"])
+        results[ratio] = result | headroom(*columns) | {"band": band, "vctrl": level}
+    return results, seconds
+
+
 def main():
     env = blocks.environment()
     os.nice(5)
@@ -118,6 +230,18 @@ def main():
     print(f"cal_fail at N = {cal_fails or 'none'}; missed here at N = {here or 'none'}, "
           f"at {other:g} C at N = {there or 'none'}", flush=True)
 
+    # supply pushing at the lock points of the end ratios
+    points = lock_points(chosen, tuning)
+    pushed, spent = pushing_runs(env, points)
+    seconds += spent
+    for ratio, result in pushed.items():
+        devices = ", ".join(f"{name} Vds {vds * 1e3:.0f} mV against Vdsat {vdsat * 1e3:.0f} mV"
+                            for name, (vds, vdsat) in ((name, result[name]) for name in TAIL_DEVICES))
+        print(f"N={ratio} band {result['band']} at vctrl {result['vctrl']:.4f} V: {result['before'] / 1e6:.2f} MHz, "
+              f"{result['after'] / 1e6:.2f} MHz after {PUSH_STEP * 1e3:+.0f} mV (reference {result['reference_before'] / 1e6:.2f} "
+              f"to {result['reference_after'] / 1e6:.2f}), {result['mhz_per_v']:+.1f} MHz/V; vdd - vtail "
+              f"{result['headroom'] * 1e3:.0f} mV, {devices}", flush=True)
+
     blocks.report({
         "f_low_mhz": spans[0][0] / 1e6,
         "f_high_mhz": spans[-1][1] / 1e6,
@@ -126,6 +250,7 @@ def main():
         "band_step": band_step(at_vcm),
         "search_misses": len(set(cal_fails) | set(here)),
         "reach_misses": len(there),
+        "pushing_mhz_per_v": worst_pushing(result["mhz_per_v"] for result in pushed.values()),
         "vcm_v": vcm,
     }, seconds)
 

@@ -1,7 +1,7 @@
 # Ring oscillator layout
 
 # Phase cell pitch, cell row shift and bus geometry (um)
-set width 8.2
+set width 12.4
 set shift 1.3
 set row_x 1.0
 set track_pitch 0.42
@@ -60,7 +60,7 @@ proc licontact {x y} {
 
 # Draw the cell of one phase node
 # Column x of the stubs, in the cell's own frame: main input, node, latch input, kick.
-set stub_x {1.85 2.45 4.25 6.45}
+set stub_x {1.85 2.45 7.85 10.65}
 set stub_top 3.35
 
 proc phase_cell {} {
@@ -81,17 +81,17 @@ proc phase_cell {} {
     r viali 0.3 6.285 [expr {$width - 0.3}] 6.455
     r metal1 0 6.23 $width 6.51
 
-    # Main and latch inverters: 7 fingers of 1.8 um sharing one gate column each
-    # Gates 0-4 are the main inverter, 5-6 the latch inverter.
-    r ndiff 0.5 1.0 5.0 2.8
-    r pdiff 0.5 3.9 5.0 5.7
-    for {set g 0} {$g < 7} {incr g} {
+    # Main and latch inverters: 14 fingers of 1.8 um sharing one gate column each
+    # Gates 0-10 are the main inverter, 11-13 the latch inverter.
+    r ndiff 0.5 1.0 9.2 2.8
+    r pdiff 0.5 3.9 9.2 5.7
+    for {set g 0} {$g < 14} {incr g} {
         set c [expr {0.95 + 0.6 * $g}]
         r poly [expr {$c - 0.15}] 0.87 [expr {$c + 0.15}] 3.515
         r poly [expr {$c - 0.075}] 3.185 [expr {$c + 0.075}] 5.83
         polycontact $c 3.35
     }
-    for {set k 0} {$k < 8} {incr k} {
+    for {set k 0} {$k < 15} {incr k} {
         set c [expr {0.65 + 0.6 * $k}]
         stripe ndiffc $c 1.065 2.735
         stripe pdiffc $c 3.965 5.635
@@ -103,36 +103,36 @@ proc phase_cell {} {
             r metal1 [expr {$c - 0.115}] 3.9 [expr {$c + 0.115}] 6.51
         }
     }
-    r locali 0.865 3.185 3.485 3.515
-    r locali 3.865 3.185 4.635 3.515
+    r locali 0.865 3.185 7.085 3.515
+    r locali 7.465 3.185 8.835 3.515
 
     # Kick switch: 2 fingers of 2 um
-    r ndiff 5.4 0.8 6.6 2.8
-    foreach c {5.775 6.225} {
+    r ndiff 9.6 0.8 10.8 2.8
+    foreach c {9.975 10.425} {
         r poly [expr {$c - 0.075}] 0.67 [expr {$c + 0.075}] 3.185
     }
-    r poly 5.64 3.185 6.36 3.515
-    polycontact 6.0 3.35
-    r locali 5.915 3.185 6.615 3.515
-    foreach c {5.55 6.45} {
+    r poly 9.84 3.185 10.56 3.515
+    polycontact 10.2 3.35
+    r locali 10.115 3.185 10.815 3.515
+    foreach c {9.75 10.65} {
         stripe ndiffc $c 0.865 2.735
         r metal1 [expr {$c - 0.115}] 0.13 [expr {$c + 0.115}] 2.8
     }
-    stripe ndiffc 6.0 0.865 2.735
-    r metal1 5.885 0.8 6.115 4.97
-    via via1 6.0 4.8
+    stripe ndiffc 10.2 0.865 2.735
+    r metal1 10.085 0.8 10.315 4.97
+    via via1 10.2 4.8
 
     # Node strap over the PMOS drains
-    r metal2 1.08 4.63 6.17 4.97
+    r metal2 1.08 4.63 10.37 4.97
 
     # Gate and node pins, from which the stubs run down into the bus
     licontact 1.85 3.35
     via via1 1.85 3.35
     via via1 2.45 3.35
-    licontact 4.25 3.35
-    via via1 4.25 3.35
-    licontact 6.45 3.35
-    via via1 6.45 3.35
+    licontact 7.85 3.35
+    via via1 7.85 3.35
+    licontact 10.65 3.35
+    via via1 10.65 3.35
 
     # Node up to the capacitor top plates
     via via2 2.45 1.5

@@ -1,5 +1,6 @@
 """Ring bench measurements against tuning curves with known answers"""
 
+import numpy as np
 import pytest
 
 import ring
@@ -105,3 +106,94 @@ def test_reach_misses_name_the_ratios():
 def test_reach_misses_at_the_bottom_too():
     spans = {2: (520e6, 640e6)}
     assert ring.reach_misses({20: 2, 21: 2, 22: 2}, spans) == [20]
+
+
+# supply pushing
+def edges(segments, start=20e-9):
+    """Rising edges from a list of (until, frequency) pieces."""
+    times, now = [], start
+    for until, freq in segments:
+        while now < until:
+            times.append(now)
+            now += 1 / freq
+    return times
+
+
+def steady(freq, stop=90e-9):
+    return edges([(stop, freq)])
+
+
+def test_pushing_known_answer_under_the_limit():
+    # 700 MHz falling to 698.5 MHz after a 30 mV drop: 50 MHz/V
+    step = edges([(ring.PUSH_AT, 700e6), (90e-9, 698.5e6)])
+    result = ring.supply_pushing(step, steady(700e6))
+    assert result["mhz_per_v"] == pytest.approx(50, abs=0.5)
+    assert ring.worst_pushing([result["mhz_per_v"]]) < 60
+
+
+def test_pushing_known_answer_over_the_limit():
+    # 700 MHz falling to 697.9 MHz: 70 MHz/V
+    step = edges([(ring.PUSH_AT, 700e6), (90e-9, 697.9e6)])
+    result = ring.supply_pushing(step, steady(700e6))
+    assert result["mhz_per_v"] == pytest.approx(70, abs=0.5)
+    assert ring.worst_pushing([10.0, result["mhz_per_v"]]) > 60
+
+
+def test_pushing_takes_off_the_ring_drift():
+    # the same 1.2 MHz rise in both runs is drift, not pushing
+    step = edges([(ring.PUSH_AT, 700e6), (90e-9, 701.2e6)])
+    reference = edges([(ring.PUSH_AT, 700e6), (90e-9, 701.2e6)])
+    assert ring.supply_pushing(step, reference)["mhz_per_v"] == pytest.approx(0, abs=0.5)
+
+
+def test_pushing_flipped_sign_counts_by_magnitude():
+    # frequency rising as vdd falls gives a negative figure, and the row judges its magnitude
+    step = edges([(ring.PUSH_AT, 700e6), (90e-9, 702.1e6)])
+    value = ring.supply_pushing(step, steady(700e6))["mhz_per_v"]
+    assert value == pytest.approx(-70, abs=0.5)
+    assert ring.worst_pushing([value, 20.0]) == pytest.approx(70, abs=0.5)
+
+
+def test_pushing_needs_edges_after_the_step():
+    # the ring stopped at the step
+    step = edges([(ring.PUSH_AT, 700e6)])
+    with pytest.raises(ValueError):
+        ring.supply_pushing(step, steady(700e6))
+
+
+def test_pushing_refuses_garbled_edges():
+    garbled = steady(700e6)
+    garbled[40] = float("nan")
+    with pytest.raises(BenchError):
+        ring.supply_pushing(garbled, steady(700e6))
+    with pytest.raises(BenchError):
+        ring.supply_pushing(steady(700e6)[::-1], steady(700e6))
+
+
+def test_pushing_refuses_a_missing_step_or_windows_out_of_order():
+    with pytest.raises(BenchError):
+        ring.supply_pushing(steady(700e6), steady(700e6), step=0.0)
+    with pytest.raises(BenchError):
+        ring.supply_pushing(steady(700e6), steady(700e6), after=(45e-9, 80e-9))
+
+
+def test_worst_pushing_needs_figures():
+    with pytest.raises(BenchError):
+        ring.worst_pushing([])
+    with pytest.raises(BenchError):
+        ring.worst_pushing([12.0, float("nan")])
+
+
+# lock points
+def test_lock_point_lies_on_the_chosen_band():
+    volts = np.array([0.5, 0.85, 1.2])
+    tuning = {3: (volts, np.array([450e6, 520e6, 600e6])), 7: (volts, np.array([600e6, 690e6, 790e6]))}
+    points = ring.lock_points({20: 3, 28: 7}, tuning)
+    assert points[20][0] == 3 and 0.5 < points[20][1] < 0.85
+    assert points[28][0] == 7 and 0.85 < points[28][1] < 1.2
+
+
+def test_lock_point_outside_the_window_fails():
+    volts = np.array([0.5, 0.85, 1.2])
+    with pytest.raises(BenchError):
+        ring.lock_points({20: 3, 28: 3}, {3: (volts, np.array([450e6, 520e6, 600e6]))})

@@ -11,217 +11,312 @@ C {opin.sym} -400 -210 0 0 {name=p3 lab=vtail}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p5 lab=vss}
 T {Ring tail} -400 -400 0 0 0.5 0.5 {}
-T {ibias mirror, 5 uA units} -150 80 0 0 0.3 0.3 {}
+T {ibias mirror, 5 uA units, and its filter} -150 80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB0 L=1 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l_100020_100170 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 170 0 0 {name=l_100020_100170 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 230 0 0 {name=l_100020_100230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l_99980_100200 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 200 0 0 {name=l_100020_100200 sig_type=std_logic lab=vss}
 T {20 uA in: four units, L 1} 30 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MK L=1 W=2.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 170 0 0 {name=l_100280_100170 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 280 230 0 0 {name=l_100280_100230 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 240 200 0 0 {name=l_100240_100200 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 280 200 0 0 {name=l_100280_100200 sig_type=std_logic lab=vss}
-T {80 uA: 55 uA in MD at vcm} 290 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=MS1 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 540 170 0 0 {name=l_100540_100170 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 540 230 0 0 {name=l_100540_100230 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 500 200 0 0 {name=l_100500_100200 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 540 200 0 0 {name=l_100540_100200 sig_type=std_logic lab=vss}
-T {25 uA: half the pair's tail} 550 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MS2 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 170 0 0 {name=l_100800_100170 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 800 230 0 0 {name=l_100800_100230 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 200 0 0 {name=l_100760_100200 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 800 200 0 0 {name=l_100800_100200 sig_type=std_logic lab=vss}
-T {25 uA, matched to MS1} 810 155 0 0 0.2 0.2 {}
-T {control pair, split tail} -150 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 450 0 0 {name=MI1 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 540 420 0 0 {name=l_100540_100420 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 480 0 0 {name=l_100540_100480 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 500 450 0 0 {name=l_100500_100450 sig_type=std_logic lab=vctrl}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MBC L=0.5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l_100020_99970 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 30 0 0 {name=l_100020_100030 sig_type=std_logic lab=b0}
+C {lab_pin.sym} -20 0 0 0 {name=l_99980_100000 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 20 0 0 0 {name=l_100020_100000 sig_type=std_logic lab=vss}
+T {MKC's density: MB0's drain sits at MK's, so MK copies it at ss -40 C too} 30 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 200 0 0 {name=RF0 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 260 170 0 0 {name=l_100260_100170 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 260 230 0 0 {name=l_100260_100230 sig_type=std_logic lab=rf1}
+C {lab_pin.sym} 240 200 0 0 {name=l_100240_100200 sig_type=std_logic lab=vss}
+T {105 kOhm} 280 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 460 200 0 0 {name=RF1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 460 170 0 0 {name=l_100460_100170 sig_type=std_logic lab=rf1}
+C {lab_pin.sym} 460 230 0 0 {name=l_100460_100230 sig_type=std_logic lab=rf2}
+C {lab_pin.sym} 440 200 0 0 {name=l_100440_100200 sig_type=std_logic lab=vss}
+T {105 kOhm} 480 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 660 200 0 0 {name=RF2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 660 170 0 0 {name=l_100660_100170 sig_type=std_logic lab=rf2}
+C {lab_pin.sym} 660 230 0 0 {name=l_100660_100230 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 640 200 0 0 {name=l_100640_100200 sig_type=std_logic lab=vss}
+T {315 kOhm in all: 0.6 us with CF, so ripple on ibias stays out of MK} 680 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CF model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 170 0 0 {name=l_100900_100170 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 900 230 0 0 {name=l_100900_100230 sig_type=std_logic lab=vss}
+T {1.25 pF} 920 155 0 0 0.2 0.2 {}
+T {fixed sink, cascoded, and the enable switch} -150 330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MK L=1 W=2.5 nf=1 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 420 0 0 {name=l_100020_100420 sig_type=std_logic lab=k}
+C {lab_pin.sym} 20 480 0 0 {name=l_100020_100480 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 450 0 0 {name=l_99980_100450 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 20 450 0 0 {name=l_100020_100450 sig_type=std_logic lab=vss}
+T {85 uA: 55 uA in MD at vcm} 30 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 450 0 0 {name=MKC L=0.5 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 420 0 0 {name=l_100280_100420 sig_type=std_logic lab=kc}
+C {lab_pin.sym} 280 480 0 0 {name=l_100280_100480 sig_type=std_logic lab=k}
+C {lab_pin.sym} 240 450 0 0 {name=l_100240_100450 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 280 450 0 0 {name=l_100280_100450 sig_type=std_logic lab=vss}
+T {lvt on vref: MK keeps 0.17 V at ss -40 C, so pg's motion stays out of it} 290 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MEN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 420 0 0 {name=l_100540_100420 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 540 480 0 0 {name=l_100540_100480 sig_type=std_logic lab=kc}
+C {lab_pin.sym} 500 450 0 0 {name=l_100500_100450 sig_type=std_logic lab=en}
 C {lab_pin.sym} 540 450 0 0 {name=l_100540_100450 sig_type=std_logic lab=vss}
-T {native: source at 0.36 V or more at vctrl 0.5 V, MS1 keeps headroom} 550 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 780 450 0 0 {name=MI2 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
-C {lab_pin.sym} 800 420 0 0 {name=l_100800_100420 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 800 480 0 0 {name=l_100800_100480 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 760 450 0 0 {name=l_100760_100450 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 800 450 0 0 {name=l_100800_100450 sig_type=std_logic lab=vss}
-T {native, matched to MI1} 810 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 650 600 0 0 {name=RS L=10 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 650 570 0 0 {name=l_100650_100570 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 650 630 0 0 {name=l_100650_100630 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 630 600 0 0 {name=l_100630_100600 sig_type=std_logic lab=vss}
-T {10.9 kOhm: sets the gain, 1.2 mA/V in MT at tt} 670 555 0 0 0.2 0.2 {}
-T {fold and tail mirror} -150 -500 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 -400 0 0 {name=MPA L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 0 {name=l_100800_99570 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 800 -370 0 0 {name=l_100800_99630 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 760 -400 0 0 {name=l_100760_99600 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 800 -400 0 0 {name=l_100800_99600 sig_type=std_logic lab=vdd}
-T {lvt: keeps d2 above s2 at ss} 810 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -400 0 0 {name=MPB L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 -430 0 0 {name=l_101060_99570 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 -370 0 0 {name=l_101060_99630 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1020 -400 0 0 {name=l_101020_99600 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1060 -400 0 0 {name=l_101060_99600 sig_type=std_logic lab=vdd}
-T {takes MI2's current out of sum, 1:1} 1070 -445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MEN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l_100220_99970 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 220 30 0 0 {name=l_100220_100030 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 180 0 0 0 {name=l_100180_100000 sig_type=std_logic lab=en}
-C {lab_pin.sym} 220 0 0 0 {name=l_100220_100000 sig_type=std_logic lab=vss}
-T {cuts the diode leg when off} 230 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 -230 0 0 {name=l_100420_99770 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 420 -170 0 0 {name=l_100420_99830 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 380 -200 0 0 {name=l_100380_99800 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 -200 0 0 {name=l_100420_99800 sig_type=std_logic lab=vdd}
-T {parks pg at vdd when off} 430 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=MD L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l_100020_99770 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 -170 0 0 {name=l_100020_99830 sig_type=std_logic lab=pg}
-C {lab_pin.sym} -20 -200 0 0 {name=l_99980_99800 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 -200 0 0 {name=l_100020_99800 sig_type=std_logic lab=vdd}
-T {mirror unit of MT, L 0.5: output resistance} 30 -245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MT L=0.5 W=60 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 -230 0 0 {name=l_101320_99770 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1320 -170 0 0 {name=l_101320_99830 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} 1280 -200 0 0 {name=l_101280_99800 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 1320 -200 0 0 {name=l_101320_99800 sig_type=std_logic lab=vdd}
-T {25 units, W 60: 0.55 to 1.5 mA, saturated down to 0.15 V} 1330 -245 0 0 0.2 0.2 {}
-T {vref divider: 9/19 of vdd, the ratio of vcm} -150 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 950 0 0 {name=RR0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 100 920 0 0 {name=l_100100_100920 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 980 0 0 {name=l_100100_100980 sig_type=std_logic lab=rt1}
-C {lab_pin.sym} 80 950 0 0 {name=l_100080_100950 sig_type=std_logic lab=vss}
-T {upper 1 of 10, 20.9 kOhm: 4.5 uA} 120 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 950 0 0 {name=RR1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 920 0 0 {name=l_100300_100920 sig_type=std_logic lab=rt1}
-C {lab_pin.sym} 300 980 0 0 {name=l_100300_100980 sig_type=std_logic lab=rt2}
-C {lab_pin.sym} 280 950 0 0 {name=l_100280_100950 sig_type=std_logic lab=vss}
-T {upper 2 of 10: 9/19 ratio} 320 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 950 0 0 {name=RR2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 920 0 0 {name=l_100500_100920 sig_type=std_logic lab=rt2}
-C {lab_pin.sym} 500 980 0 0 {name=l_100500_100980 sig_type=std_logic lab=rt3}
-C {lab_pin.sym} 480 950 0 0 {name=l_100480_100950 sig_type=std_logic lab=vss}
-T {upper 3 of 10: 9/19 ratio} 520 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 950 0 0 {name=RR3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 700 920 0 0 {name=l_100700_100920 sig_type=std_logic lab=rt3}
-C {lab_pin.sym} 700 980 0 0 {name=l_100700_100980 sig_type=std_logic lab=rt4}
-C {lab_pin.sym} 680 950 0 0 {name=l_100680_100950 sig_type=std_logic lab=vss}
-T {upper 4 of 10: 9/19 ratio} 720 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 950 0 0 {name=RR4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 920 0 0 {name=l_100900_100920 sig_type=std_logic lab=rt4}
-C {lab_pin.sym} 900 980 0 0 {name=l_100900_100980 sig_type=std_logic lab=rt5}
-C {lab_pin.sym} 880 950 0 0 {name=l_100880_100950 sig_type=std_logic lab=vss}
-T {upper 5 of 10: 9/19 ratio} 920 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 950 0 0 {name=RR5 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 920 0 0 {name=l_101100_100920 sig_type=std_logic lab=rt5}
-C {lab_pin.sym} 1100 980 0 0 {name=l_101100_100980 sig_type=std_logic lab=rt6}
-C {lab_pin.sym} 1080 950 0 0 {name=l_101080_100950 sig_type=std_logic lab=vss}
-T {upper 6 of 10: 9/19 ratio} 1120 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 950 0 0 {name=RR6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 920 0 0 {name=l_101300_100920 sig_type=std_logic lab=rt6}
-C {lab_pin.sym} 1300 980 0 0 {name=l_101300_100980 sig_type=std_logic lab=rt7}
-C {lab_pin.sym} 1280 950 0 0 {name=l_101280_100950 sig_type=std_logic lab=vss}
-T {upper 7 of 10: 9/19 ratio} 1320 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 950 0 0 {name=RR7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 920 0 0 {name=l_101500_100920 sig_type=std_logic lab=rt7}
-C {lab_pin.sym} 1500 980 0 0 {name=l_101500_100980 sig_type=std_logic lab=rt8}
-C {lab_pin.sym} 1480 950 0 0 {name=l_101480_100950 sig_type=std_logic lab=vss}
-T {upper 8 of 10: 9/19 ratio} 1520 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 950 0 0 {name=RR8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 920 0 0 {name=l_101700_100920 sig_type=std_logic lab=rt8}
-C {lab_pin.sym} 1700 980 0 0 {name=l_101700_100980 sig_type=std_logic lab=rt9}
-C {lab_pin.sym} 1680 950 0 0 {name=l_101680_100950 sig_type=std_logic lab=vss}
-T {upper 9 of 10: 9/19 ratio} 1720 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1900 950 0 0 {name=RR9 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1900 920 0 0 {name=l_101900_100920 sig_type=std_logic lab=rt9}
-C {lab_pin.sym} 1900 980 0 0 {name=l_101900_100980 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 1880 950 0 0 {name=l_101880_100950 sig_type=std_logic lab=vss}
-T {upper 10 of 10: 9/19 ratio} 1920 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 1150 0 0 {name=RR10 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1120 0 0 {name=l_100100_101120 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 100 1180 0 0 {name=l_100100_101180 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 80 1150 0 0 {name=l_100080_101150 sig_type=std_logic lab=vss}
-T {lower 1 of 9: 9/19 ratio} 120 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1150 0 0 {name=RR11 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1120 0 0 {name=l_100300_101120 sig_type=std_logic lab=rb1}
-C {lab_pin.sym} 300 1180 0 0 {name=l_100300_101180 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 280 1150 0 0 {name=l_100280_101150 sig_type=std_logic lab=vss}
-T {lower 2 of 9: 9/19 ratio} 320 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 500 1150 0 0 {name=RR12 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 500 1120 0 0 {name=l_100500_101120 sig_type=std_logic lab=rb2}
-C {lab_pin.sym} 500 1180 0 0 {name=l_100500_101180 sig_type=std_logic lab=rb3}
-C {lab_pin.sym} 480 1150 0 0 {name=l_100480_101150 sig_type=std_logic lab=vss}
-T {lower 3 of 9: 9/19 ratio} 520 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 1150 0 0 {name=RR13 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 700 1120 0 0 {name=l_100700_101120 sig_type=std_logic lab=rb3}
-C {lab_pin.sym} 700 1180 0 0 {name=l_100700_101180 sig_type=std_logic lab=rb4}
-C {lab_pin.sym} 680 1150 0 0 {name=l_100680_101150 sig_type=std_logic lab=vss}
-T {lower 4 of 9: 9/19 ratio} 720 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 1150 0 0 {name=RR14 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1120 0 0 {name=l_100900_101120 sig_type=std_logic lab=rb4}
-C {lab_pin.sym} 900 1180 0 0 {name=l_100900_101180 sig_type=std_logic lab=rb5}
-C {lab_pin.sym} 880 1150 0 0 {name=l_100880_101150 sig_type=std_logic lab=vss}
-T {lower 5 of 9: 9/19 ratio} 920 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1150 0 0 {name=RR15 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1100 1120 0 0 {name=l_101100_101120 sig_type=std_logic lab=rb5}
-C {lab_pin.sym} 1100 1180 0 0 {name=l_101100_101180 sig_type=std_logic lab=rb6}
-C {lab_pin.sym} 1080 1150 0 0 {name=l_101080_101150 sig_type=std_logic lab=vss}
-T {lower 6 of 9: 9/19 ratio} 1120 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1150 0 0 {name=RR16 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1300 1120 0 0 {name=l_101300_101120 sig_type=std_logic lab=rb6}
-C {lab_pin.sym} 1300 1180 0 0 {name=l_101300_101180 sig_type=std_logic lab=rb7}
-C {lab_pin.sym} 1280 1150 0 0 {name=l_101280_101150 sig_type=std_logic lab=vss}
-T {lower 7 of 9: 9/19 ratio} 1320 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1150 0 0 {name=RR17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1120 0 0 {name=l_101500_101120 sig_type=std_logic lab=rb7}
-C {lab_pin.sym} 1500 1180 0 0 {name=l_101500_101180 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 1480 1150 0 0 {name=l_101480_101150 sig_type=std_logic lab=vss}
-T {lower 8 of 9: 9/19 ratio} 1520 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1150 0 0 {name=RR18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 1120 0 0 {name=l_101700_101120 sig_type=std_logic lab=rb8}
-C {lab_pin.sym} 1700 1180 0 0 {name=l_101700_101180 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1680 1150 0 0 {name=l_101680_101150 sig_type=std_logic lab=vss}
-T {lower 9 of 9: 9/19 ratio} 1720 1105 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 950 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2200 920 0 0 {name=l_102200_100920 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 2200 980 0 0 {name=l_102200_100980 sig_type=std_logic lab=vss}
-T {1.8 pF: pole at 0.9 MHz on the divider's noise} 2220 905 0 0 0.2 0.2 {}
-T {wire loads} -150 1450 0 0 0.3 0.3 {}
-T {Lengths assume a block of about 120 by 90 um, set by the 25 MT units and the divider.} -150 1480 0 0 0.25 0.25 {}
-C {capa.sym} 100 1570 0 0 {name=cw_pg m=1 value=18f}
-C {lab_pin.sym} 100 1540 0 0 {name=l_100100_101540 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 100 1600 0 0 {name=l_100100_101600 sig_type=std_logic lab=vss}
-T {90 um M1 along the MT gates at 0.2 fF/um} 120 1525 0 0 0.2 0.2 {}
-C {capa.sym} 520 1570 0 0 {name=cw_vtail m=1 value=18f}
-C {lab_pin.sym} 520 1540 0 0 {name=l_100520_101540 sig_type=std_logic lab=vtail}
-C {lab_pin.sym} 520 1600 0 0 {name=l_100520_101600 sig_type=std_logic lab=vss}
-T {90 um M2 drain strap along MT at 0.2 fF/um} 540 1525 0 0 0.2 0.2 {}
-C {capa.sym} 940 1570 0 0 {name=cw_sum m=1 value=8f}
-C {lab_pin.sym} 940 1540 0 0 {name=l_100940_101540 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 940 1600 0 0 {name=l_100940_101600 sig_type=std_logic lab=vss}
-T {40 um M1 from MK to MEN and MPB at 0.2 fF/um} 960 1525 0 0 0.2 0.2 {}
-C {capa.sym} 1360 1570 0 0 {name=cw_d2 m=1 value=6f}
-C {lab_pin.sym} 1360 1540 0 0 {name=l_101360_101540 sig_type=std_logic lab=d2}
-C {lab_pin.sym} 1360 1600 0 0 {name=l_101360_101600 sig_type=std_logic lab=vss}
-T {30 um M1 from MI2 to MPA and MPB at 0.2 fF/um} 1380 1525 0 0 0.2 0.2 {}
-C {capa.sym} 100 1740 0 0 {name=cw_s1 m=1 value=3f}
-C {lab_pin.sym} 100 1710 0 0 {name=l_100100_101710 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 100 1770 0 0 {name=l_100100_101770 sig_type=std_logic lab=vss}
-T {15 um M1 from MI1 to RS and MS1 at 0.2 fF/um} 120 1695 0 0 0.2 0.2 {}
-C {capa.sym} 520 1740 0 0 {name=cw_s2 m=1 value=3f}
-C {lab_pin.sym} 520 1710 0 0 {name=l_100520_101710 sig_type=std_logic lab=s2}
-C {lab_pin.sym} 520 1770 0 0 {name=l_100520_101770 sig_type=std_logic lab=vss}
-T {15 um M1 from MI2 to RS and MS2 at 0.2 fF/um} 540 1695 0 0 0.2 0.2 {}
-C {capa.sym} 940 1740 0 0 {name=cw_vref m=1 value=12f}
-C {lab_pin.sym} 940 1710 0 0 {name=l_100940_101710 sig_type=std_logic lab=vref}
-C {lab_pin.sym} 940 1770 0 0 {name=l_100940_101770 sig_type=std_logic lab=vss}
-T {60 um M1 from the divider to CREF and MI2 at 0.2 fF/um} 960 1695 0 0 0.2 0.2 {}
-C {capa.sym} 1360 1740 0 0 {name=cw_ibias m=1 value=6f}
-C {lab_pin.sym} 1360 1710 0 0 {name=l_101360_101710 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1360 1770 0 0 {name=l_101360_101770 sig_type=std_logic lab=vss}
-T {30 um M1 to the 28 mirror gates at 0.2 fF/um} 1380 1695 0 0 0.2 0.2 {}
+T {cuts the sink when off} 550 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 450 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 420 0 0 {name=l_100800_100420 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 800 480 0 0 {name=l_100800_100480 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 760 450 0 0 {name=l_100760_100450 sig_type=std_logic lab=en}
+C {lab_pin.sym} 800 450 0 0 {name=l_100800_100450 sig_type=std_logic lab=vdd}
+T {parks pg at vdd when off} 810 405 0 0 0.2 0.2 {}
+T {control pair, split tail} -150 580 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS1 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l_100020_100670 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 730 0 0 {name=l_100020_100730 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 700 0 0 {name=l_99980_100700 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 20 700 0 0 {name=l_100020_100700 sig_type=std_logic lab=vss}
+T {25 uA: half the pair's tail} 30 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 700 0 0 {name=MS2 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 670 0 0 {name=l_100280_100670 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 280 730 0 0 {name=l_100280_100730 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 700 0 0 {name=l_100240_100700 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 280 700 0 0 {name=l_100280_100700 sig_type=std_logic lab=vss}
+T {25 uA, matched to MS1} 290 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 700 0 0 {name=MI1 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 540 670 0 0 {name=l_100540_100670 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 540 730 0 0 {name=l_100540_100730 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 500 700 0 0 {name=l_100500_100700 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 540 700 0 0 {name=l_100540_100700 sig_type=std_logic lab=vss}
+T {native: source at 0.36 V or more at vctrl 0.5 V, MS1 keeps headroom} 550 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 780 700 0 0 {name=MI2 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 800 670 0 0 {name=l_100800_100670 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 800 730 0 0 {name=l_100800_100730 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 760 700 0 0 {name=l_100760_100700 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 800 700 0 0 {name=l_100800_100700 sig_type=std_logic lab=vss}
+T {native, matched to MI1} 810 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1040 700 0 0 {name=RS L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 670 0 0 {name=l_101040_100670 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1040 730 0 0 {name=l_101040_100730 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1020 700 0 0 {name=l_101020_100700 sig_type=std_logic lab=vss}
+T {9.4 kOhm: sets the gain and the hot parts' reach below vcm} 1060 655 0 0 0.2 0.2 {}
+T {fold} -150 830 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 950 0 0 {name=MPA L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 920 0 0 {name=l_100020_100920 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 980 0 0 {name=l_100020_100980 sig_type=std_logic lab=d2}
+C {lab_pin.sym} -20 950 0 0 {name=l_99980_100950 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 20 950 0 0 {name=l_100020_100950 sig_type=std_logic lab=vdd}
+T {lvt: keeps d2 above s2 at ss} 30 905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 950 0 0 {name=MPB L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 920 0 0 {name=l_100280_100920 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 280 980 0 0 {name=l_100280_100980 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 240 950 0 0 {name=l_100240_100950 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 280 950 0 0 {name=l_100280_100950 sig_type=std_logic lab=vdd}
+T {takes MI2's current out of pg, 1:1} 290 905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 950 0 0 {name=MPA1 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 920 0 0 {name=l_100540_100920 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 980 0 0 {name=l_100540_100980 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 500 950 0 0 {name=l_100500_100950 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 540 950 0 0 {name=l_100540_100950 sig_type=std_logic lab=vdd}
+T {MI1's drain follows vdd as MI2's does, so their drain currents cancel; wide for MI1's headroom at 1.2 V} 550 905 0 0 0.2 0.2 {}
+T {cascoded mirror into vtail} -150 1080 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MD L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l_100020_101170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 1230 0 0 {name=l_100020_101230 sig_type=std_logic lab=m}
+C {lab_pin.sym} -20 1200 0 0 {name=l_99980_101200 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 20 1200 0 0 {name=l_100020_101200 sig_type=std_logic lab=vdd}
+T {mirror unit of MT} 30 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MDC L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 0 {name=l_100280_101170 sig_type=std_logic lab=m}
+C {lab_pin.sym} 280 1230 0 0 {name=l_100280_101230 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 240 1200 0 0 {name=l_100240_101200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 280 1200 0 0 {name=l_100280_101200 sig_type=std_logic lab=vdd}
+T {cascode unit of MC: MD sits at MT's drain voltage} 290 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MT L=0.5 W=60 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 0 {name=l_100540_101170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 540 1230 0 0 {name=l_100540_101230 sig_type=std_logic lab=x}
+C {lab_pin.sym} 500 1200 0 0 {name=l_100500_101200 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 540 1200 0 0 {name=l_100540_101200 sig_type=std_logic lab=vdd}
+T {25 units: 0.75 to 2 mA} 550 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MC L=0.5 W=60 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 0 {name=l_100800_101170 sig_type=std_logic lab=x}
+C {lab_pin.sym} 800 1230 0 0 {name=l_100800_101230 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 760 1200 0 0 {name=l_100760_101200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 800 1200 0 0 {name=l_100800_101200 sig_type=std_logic lab=vdd}
+T {cascode: output resistance with 0.3 V of headroom} 810 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=MCB L=0.5 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 0 {name=l_101060_101170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1230 0 0 {name=l_101060_101230 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1020 1200 0 0 {name=l_101020_101200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1060 1200 0 0 {name=l_101060_101200 sig_type=std_logic lab=vdd}
+T {replica of an MC unit at 100x its density: MT gets 0.13 to 0.23 V} 1070 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=1 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 0 {name=l_101320_101170 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1320 1230 0 0 {name=l_101320_101230 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1280 1200 0 0 {name=l_101280_101200 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1320 1200 0 0 {name=l_101320_101200 sig_type=std_logic lab=vss}
+T {10 uA, on ibias so its drain swing stays off ibf} 1330 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MCV L=10 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1170 0 0 {name=l_101580_101170 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 1230 0 0 {name=l_101580_101230 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1540 1200 0 0 {name=l_101540_101200 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1580 1200 0 0 {name=l_101580_101200 sig_type=std_logic lab=vdd}
+T {6.8 pF to vdd: vcas follows a supply step} 1590 1155 0 0 0.2 0.2 {}
+T {vref divider: 9/19 of vdd, the ratio of vcm} -150 1330 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1450 0 0 {name=RR0 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1420 0 0 {name=l_100100_101420 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 1480 0 0 {name=l_100100_101480 sig_type=std_logic lab=rt1}
+C {lab_pin.sym} 80 1450 0 0 {name=l_100080_101450 sig_type=std_logic lab=vss}
+T {upper 1 of 10, 62.7 kOhm: 1.5 uA} 120 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1450 0 0 {name=RR1 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1420 0 0 {name=l_100300_101420 sig_type=std_logic lab=rt1}
+C {lab_pin.sym} 300 1480 0 0 {name=l_100300_101480 sig_type=std_logic lab=rt2}
+C {lab_pin.sym} 280 1450 0 0 {name=l_100280_101450 sig_type=std_logic lab=vss}
+T {upper 2 of 10: 9/19 ratio} 320 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1450 0 0 {name=RR2 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1420 0 0 {name=l_100500_101420 sig_type=std_logic lab=rt2}
+C {lab_pin.sym} 500 1480 0 0 {name=l_100500_101480 sig_type=std_logic lab=rt3}
+C {lab_pin.sym} 480 1450 0 0 {name=l_100480_101450 sig_type=std_logic lab=vss}
+T {upper 3 of 10: 9/19 ratio} 520 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1450 0 0 {name=RR3 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1420 0 0 {name=l_100700_101420 sig_type=std_logic lab=rt3}
+C {lab_pin.sym} 700 1480 0 0 {name=l_100700_101480 sig_type=std_logic lab=rt4}
+C {lab_pin.sym} 680 1450 0 0 {name=l_100680_101450 sig_type=std_logic lab=vss}
+T {upper 4 of 10: 9/19 ratio} 720 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1450 0 0 {name=RR4 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1420 0 0 {name=l_100900_101420 sig_type=std_logic lab=rt4}
+C {lab_pin.sym} 900 1480 0 0 {name=l_100900_101480 sig_type=std_logic lab=rt5}
+C {lab_pin.sym} 880 1450 0 0 {name=l_100880_101450 sig_type=std_logic lab=vss}
+T {upper 5 of 10: 9/19 ratio} 920 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1450 0 0 {name=RR5 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 1420 0 0 {name=l_101100_101420 sig_type=std_logic lab=rt5}
+C {lab_pin.sym} 1100 1480 0 0 {name=l_101100_101480 sig_type=std_logic lab=rt6}
+C {lab_pin.sym} 1080 1450 0 0 {name=l_101080_101450 sig_type=std_logic lab=vss}
+T {upper 6 of 10: 9/19 ratio} 1120 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1450 0 0 {name=RR6 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1420 0 0 {name=l_101300_101420 sig_type=std_logic lab=rt6}
+C {lab_pin.sym} 1300 1480 0 0 {name=l_101300_101480 sig_type=std_logic lab=rt7}
+C {lab_pin.sym} 1280 1450 0 0 {name=l_101280_101450 sig_type=std_logic lab=vss}
+T {upper 7 of 10: 9/19 ratio} 1320 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1450 0 0 {name=RR7 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1420 0 0 {name=l_101500_101420 sig_type=std_logic lab=rt7}
+C {lab_pin.sym} 1500 1480 0 0 {name=l_101500_101480 sig_type=std_logic lab=rt8}
+C {lab_pin.sym} 1480 1450 0 0 {name=l_101480_101450 sig_type=std_logic lab=vss}
+T {upper 8 of 10: 9/19 ratio} 1520 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1450 0 0 {name=RR8 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1420 0 0 {name=l_101700_101420 sig_type=std_logic lab=rt8}
+C {lab_pin.sym} 1700 1480 0 0 {name=l_101700_101480 sig_type=std_logic lab=rt9}
+C {lab_pin.sym} 1680 1450 0 0 {name=l_101680_101450 sig_type=std_logic lab=vss}
+T {upper 9 of 10: 9/19 ratio} 1720 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1900 1450 0 0 {name=RR9 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 1420 0 0 {name=l_101900_101420 sig_type=std_logic lab=rt9}
+C {lab_pin.sym} 1900 1480 0 0 {name=l_101900_101480 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 1880 1450 0 0 {name=l_101880_101450 sig_type=std_logic lab=vss}
+T {upper 10 of 10: 9/19 ratio} 1920 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 100 1650 0 0 {name=RR10 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1620 0 0 {name=l_100100_101620 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 100 1680 0 0 {name=l_100100_101680 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 80 1650 0 0 {name=l_100080_101650 sig_type=std_logic lab=vss}
+T {lower 1 of 9: 9/19 ratio} 120 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 1650 0 0 {name=RR11 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1620 0 0 {name=l_100300_101620 sig_type=std_logic lab=rb1}
+C {lab_pin.sym} 300 1680 0 0 {name=l_100300_101680 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 280 1650 0 0 {name=l_100280_101650 sig_type=std_logic lab=vss}
+T {lower 2 of 9: 9/19 ratio} 320 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 500 1650 0 0 {name=RR12 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 500 1620 0 0 {name=l_100500_101620 sig_type=std_logic lab=rb2}
+C {lab_pin.sym} 500 1680 0 0 {name=l_100500_101680 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 480 1650 0 0 {name=l_100480_101650 sig_type=std_logic lab=vss}
+T {lower 3 of 9: 9/19 ratio} 520 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 700 1650 0 0 {name=RR13 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 700 1620 0 0 {name=l_100700_101620 sig_type=std_logic lab=rb3}
+C {lab_pin.sym} 700 1680 0 0 {name=l_100700_101680 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 680 1650 0 0 {name=l_100680_101650 sig_type=std_logic lab=vss}
+T {lower 4 of 9: 9/19 ratio} 720 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 900 1650 0 0 {name=RR14 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 900 1620 0 0 {name=l_100900_101620 sig_type=std_logic lab=rb4}
+C {lab_pin.sym} 900 1680 0 0 {name=l_100900_101680 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 880 1650 0 0 {name=l_100880_101650 sig_type=std_logic lab=vss}
+T {lower 5 of 9: 9/19 ratio} 920 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1100 1650 0 0 {name=RR15 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 1620 0 0 {name=l_101100_101620 sig_type=std_logic lab=rb5}
+C {lab_pin.sym} 1100 1680 0 0 {name=l_101100_101680 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 1080 1650 0 0 {name=l_101080_101650 sig_type=std_logic lab=vss}
+T {lower 6 of 9: 9/19 ratio} 1120 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 1650 0 0 {name=RR16 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1620 0 0 {name=l_101300_101620 sig_type=std_logic lab=rb6}
+C {lab_pin.sym} 1300 1680 0 0 {name=l_101300_101680 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 1280 1650 0 0 {name=l_101280_101650 sig_type=std_logic lab=vss}
+T {lower 7 of 9: 9/19 ratio} 1320 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1650 0 0 {name=RR17 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 1620 0 0 {name=l_101500_101620 sig_type=std_logic lab=rb7}
+C {lab_pin.sym} 1500 1680 0 0 {name=l_101500_101680 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 1480 1650 0 0 {name=l_101480_101650 sig_type=std_logic lab=vss}
+T {lower 8 of 9: 9/19 ratio} 1520 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1650 0 0 {name=RR18 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1700 1620 0 0 {name=l_101700_101620 sig_type=std_logic lab=rb8}
+C {lab_pin.sym} 1700 1680 0 0 {name=l_101700_101680 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1680 1650 0 0 {name=l_101680_101650 sig_type=std_logic lab=vss}
+T {lower 9 of 9: 9/19 ratio} 1720 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 1450 0 0 {name=CREF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1420 0 0 {name=l_102200_101420 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2200 1480 0 0 {name=l_102200_101480 sig_type=std_logic lab=vss}
+T {1.8 pF} 2220 1405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1650 0 0 {name=MCREF L=10 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1620 0 0 {name=l_102220_101620 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2220 1680 0 0 {name=l_102220_101680 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2180 1650 0 0 {name=l_102180_101650 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2220 1650 0 0 {name=l_102220_101650 sig_type=std_logic lab=vss}
+T {1.7 pF more: 1 us with the divider} 2230 1605 0 0 0.2 0.2 {}
+T {wire loads} -150 1900 0 0 0.3 0.3 {}
+T {Lengths assume a block of about 150 by 120 um, set by the 25 MT and MC units and the divider.} -150 1930 0 0 0.25 0.25 {}
+C {capa.sym} 100 2020 0 0 {name=cw_pg m=1 value=18f}
+C {lab_pin.sym} 100 1990 0 0 {name=l_100100_101990 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 100 2050 0 0 {name=l_100100_102050 sig_type=std_logic lab=vss}
+T {90 um M1 along the MT gates at 0.2 fF/um} 120 1975 0 0 0.2 0.2 {}
+C {capa.sym} 520 2020 0 0 {name=cw_vtail m=1 value=18f}
+C {lab_pin.sym} 520 1990 0 0 {name=l_100520_101990 sig_type=std_logic lab=vtail}
+C {lab_pin.sym} 520 2050 0 0 {name=l_100520_102050 sig_type=std_logic lab=vss}
+T {90 um M2 drain strap along MC at 0.2 fF/um} 540 1975 0 0 0.2 0.2 {}
+C {capa.sym} 940 2020 0 0 {name=cw_x m=1 value=18f}
+C {lab_pin.sym} 940 1990 0 0 {name=l_100940_101990 sig_type=std_logic lab=x}
+C {lab_pin.sym} 940 2050 0 0 {name=l_100940_102050 sig_type=std_logic lab=vss}
+T {90 um M2 between MT and MC at 0.2 fF/um} 960 1975 0 0 0.2 0.2 {}
+C {capa.sym} 1360 2020 0 0 {name=cw_vcas m=1 value=18f}
+C {lab_pin.sym} 1360 1990 0 0 {name=l_101360_101990 sig_type=std_logic lab=vcas}
+C {lab_pin.sym} 1360 2050 0 0 {name=l_101360_102050 sig_type=std_logic lab=vss}
+T {90 um M1 along the MC gates at 0.2 fF/um} 1380 1975 0 0 0.2 0.2 {}
+C {capa.sym} 100 2190 0 0 {name=cw_kc m=1 value=4f}
+C {lab_pin.sym} 100 2160 0 0 {name=l_100100_102160 sig_type=std_logic lab=kc}
+C {lab_pin.sym} 100 2220 0 0 {name=l_100100_102220 sig_type=std_logic lab=vss}
+T {20 um M1 from MKC to MEN at 0.2 fF/um} 120 2145 0 0 0.2 0.2 {}
+C {capa.sym} 520 2190 0 0 {name=cw_d2 m=1 value=6f}
+C {lab_pin.sym} 520 2160 0 0 {name=l_100520_102160 sig_type=std_logic lab=d2}
+C {lab_pin.sym} 520 2220 0 0 {name=l_100520_102220 sig_type=std_logic lab=vss}
+T {30 um M1 from MI2 to MPA and MPB at 0.2 fF/um} 540 2145 0 0 0.2 0.2 {}
+C {capa.sym} 940 2190 0 0 {name=cw_d1 m=1 value=3f}
+C {lab_pin.sym} 940 2160 0 0 {name=l_100940_102160 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 940 2220 0 0 {name=l_100940_102220 sig_type=std_logic lab=vss}
+T {15 um M1 from MI1 to MPA1 at 0.2 fF/um} 960 2145 0 0 0.2 0.2 {}
+C {capa.sym} 1360 2190 0 0 {name=cw_s1 m=1 value=3f}
+C {lab_pin.sym} 1360 2160 0 0 {name=l_101360_102160 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1360 2220 0 0 {name=l_101360_102220 sig_type=std_logic lab=vss}
+T {15 um M1 from MI1 to RS and MS1 at 0.2 fF/um} 1380 2145 0 0 0.2 0.2 {}
+C {capa.sym} 100 2360 0 0 {name=cw_s2 m=1 value=3f}
+C {lab_pin.sym} 100 2330 0 0 {name=l_100100_102330 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 100 2390 0 0 {name=l_100100_102390 sig_type=std_logic lab=vss}
+T {15 um M1 from MI2 to RS and MS2 at 0.2 fF/um} 120 2315 0 0 0.2 0.2 {}
+C {capa.sym} 520 2360 0 0 {name=cw_vref m=1 value=12f}
+C {lab_pin.sym} 520 2330 0 0 {name=l_100520_102330 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 520 2390 0 0 {name=l_100520_102390 sig_type=std_logic lab=vss}
+T {60 um M1 from the divider to CREF, MI2 and MKC at 0.2 fF/um} 540 2315 0 0 0.2 0.2 {}
+C {capa.sym} 940 2360 0 0 {name=cw_ibias m=1 value=6f}
+C {lab_pin.sym} 940 2330 0 0 {name=l_100940_102330 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 940 2390 0 0 {name=l_100940_102390 sig_type=std_logic lab=vss}
+T {30 um M1 from the pin to MBC, MB0, MNB and RF0 at 0.2 fF/um} 960 2315 0 0 0.2 0.2 {}
+C {capa.sym} 1360 2360 0 0 {name=cw_b0 m=1 value=2f}
+C {lab_pin.sym} 1360 2330 0 0 {name=l_101360_102330 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 1360 2390 0 0 {name=l_101360_102390 sig_type=std_logic lab=vss}
+T {10 um M1 from MB0 to MBC at 0.2 fF/um} 1380 2315 0 0 0.2 0.2 {}
+C {capa.sym} 100 2530 0 0 {name=cw_ibf m=1 value=6f}
+C {lab_pin.sym} 100 2500 0 0 {name=l_100100_102500 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 100 2560 0 0 {name=l_100100_102560 sig_type=std_logic lab=vss}
+T {30 um M1 to the 27 mirror gates at 0.2 fF/um} 120 2485 0 0 0.2 0.2 {}
