@@ -246,6 +246,36 @@ Merged ring fast with nf left at 1
 Merged NMOS with too little mismatch
    Setting nf to the finger count gave Magic's frequencies at tt and within 0.5 % at ss and ff, but the kit scales an NMOS's threshold mismatch and its corner shift by a narrow-width factor of the instance's w. 300 merged NMOS of 5 × 1.8/0.3 µm at tt spread their current by 1.90 % against 2.20 % for the fingers, an 11 to 17 % smaller draw. The merge now writes each group as one finger with m = mult = k and the fingers' mean junctions. The kit draws mismatch as 1/sqrt(l·w·mult), so the group keeps the fingers' combined mismatch (2.08 % in the same probe), and the spacing bench gives Magic's netlist's frequency at all three corners (588.4, 663.4 and 641.2 MHz at a tail gate of 0.72 V).
 
+Tail out of saturation in the upper half of the window
+   The single PMOS output of the tail had 155 mV across it at ss 125 °C, band 7, vctrl 1.2 V, against a Vdsat of 154 mV, so a −30 mV supply step moved the ring by 277 MHz/V (design review, X2). Step runs of the old tail and ring outside CI gave about 190 MHz/V near N = 28's lock point at ss 125 °C and 160 MHz/V near N = 25 at tt. With vtail and vref held, the output device's own conductance carried 11 µA of the 15 µA that 30 mV moved at ss 125 °C, and XMK's drain on the summing node, which follows vdd, most of the rest. The entries below led to the repair.
+
+Low-Vt NMOS alone too little for a cascode
+   Swapping the ring's NMOS for nfet_01v8_lvt at L = 0.3 µm in a copy of the extracted netlist lowered vtail by only 50 to 60 mV at the same current. At ss −40 °C band 7 still needed 1.49 V for 700 MHz with an ideal current source (1.54 V before), which leaves 0.22 V for a two-device output. Wider main inverters do more: with 10 fingers of 1.8 µm and the latch at 2, band 7 reached 700 MHz at 1.32 V there at about the same current.
+
+Low-Vt ring spreading the phases
+   The drawn ring with low-Vt NMOS, 11 main fingers and a 2-finger latch spread the buffered phases by 7.9 to 13.4 ps in four mismatch samples at tt (phases bench, limit 8 ps), because it ran at a lower vtail with weaker latches and the low-Vt devices draw more threshold mismatch. In copies of its netlist a 4-finger latch gave 8.3 and 9.1 ps in the two worst samples and standard NMOS with a 3-finger latch 4.0 and 4.1 ps. The ring is now drawn with standard NMOS, 11 main fingers and a 3-finger latch, which needs 1.37 V for 700 MHz at ss −40 °C with an ideal current source. The drawn ring gave 3.7 to 8.0 ps in the four samples (mean 5.7 ps, against 4.4 ps for the old ring in its first four), so the 30-sample row has little margin left.
+
+Cascode gated from the mirror node
+   A low-Vt cascode whose gate shared pg with a longer output device left the output device at 0.14 to 0.18 V against a Vdsat of 0.13 to 0.22 V, and a low-Vt output pair had so little output resistance that 30 mV of supply still moved the output by 4 to 18 µA. The output is now a standard PMOS pair at L = 0.5 µm, with the cascode gate held by a replica diode (MCB) that follows vdd.
+
+Cascode bias current through the mirror input
+   A resistor from pg to the cascode gate, fed by a current sink, put the sink's current into MD's branch, so the sink's drain swing and its gate coupling onto the filtered bias node reached the output 25 times over (7 µA of output change for 30 mV at ss −40 °C in a step run, against 1.2 µA at DC). The replica diode now carries its own 10 µA from vdd, and its sink's gate is on ibias, outside the filter.
+
+Cascode gate slow after a step
+   With 5 µA in the replica diode and nothing else on vcas, vcas followed a supply step with a time constant of about 40 ns, and the ring moved by 100 to 156 MHz/V in the first 10 ns after the step at ss −40 °C. The diode now carries 10 µA and MCV ties vcas to vdd with 6.8 pF.
+
+Decoupling vtail made the step worse
+   A 5 pF MOS capacitor from vtail to vss raised the first 10 ns after a step from 70 to 81 MHz/V at ss −40 °C. The supply step injects a fixed charge into the tail's mirror and vtail, and the ring's phase loss is that charge times the frequency's slope with current, whatever the capacitance, while the capacitor only stretches it. It was left out.
+
+vref filter faster than assumed
+   The 9/19 divider's Thevenin resistance (100 kΩ) and its 1.8 pF MIM gave a time constant of 0.18 µs, not the 1 µs that was assumed, so within 30 ns of a step vref had moved by 2 mV at ss −40 °C and the converter answered. The divider's units are now 60 µm long (1.5 µA, 300 kΩ) and a 1.7 pF MOS capacitor sits beside the MIM, about 1 µs in all.
+
+Cascoded sink low at ss −40 °C
+   With MK's drain held at 0.17 V by its cascode and MB0 diode-connected at 0.75 V, MK carried 6 % less than its ratio at ss −40 °C, the tail current at vcm rose by 8.6 % from −40 to 125 °C, and band choices made cold missed their frequency hot at N = 20 to 23. MBC now holds MB0's drain where MKC holds MK's, which brought the rise to 4.8 %, most of it from ibias itself.
+
+Hot parts short of reach below vcm
+   The wider, low-Vt ring ran about 9 % faster at 125 °C than at −40 °C at the same current (1 % for the old ring, whose higher vtail left it mobility-bound). With RS at 14.6 kΩ band 7 tuned only 1.35× at ss 125 °C, and at 10.5 kΩ band 5, chosen cold for N = 21 at ss, still ran at 525.0 MHz at vctrl 0.5 V hot. RS is 9.4 kΩ.
+
 Whole loop
 ----------
 
