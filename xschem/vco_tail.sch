@@ -135,7 +135,7 @@ C {lab_pin.sym} 540 1170 0 0 {name=l_100540_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1230 0 0 {name=l_100540_101230 sig_type=std_logic lab=x}
 C {lab_pin.sym} 500 1200 0 0 {name=l_100500_101200 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 540 1200 0 0 {name=l_100540_101200 sig_type=std_logic lab=vdd}
-T {25 units: 0.75 to 2 mA} 550 1155 0 0 0.2 0.2 {}
+T {25 units: 0.75 to 2.1 mA} 550 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 1200 0 0 {name=MC L=0.5 W=60 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1170 0 0 {name=l_100800_101170 sig_type=std_logic lab=x}
 C {lab_pin.sym} 800 1230 0 0 {name=l_100800_101230 sig_type=std_logic lab=vtail}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1060 1170 0 0 {name=l_101060_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1230 0 0 {name=l_101060_101230 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 1200 0 0 {name=l_101020_101200 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1060 1200 0 0 {name=l_101060_101200 sig_type=std_logic lab=vdd}
-T {replica of an MC unit at 100x its density: MT gets 0.13 to 0.23 V} 1070 1155 0 0 0.2 0.2 {}
+T {replica of an MC unit at 100x its density: MT gets 0.13 to 0.21 V} 1070 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=1 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l_101320_101170 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1320 1230 0 0 {name=l_101320_101230 sig_type=std_logic lab=vss}
