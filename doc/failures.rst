@@ -271,7 +271,7 @@ vref filter faster than assumed
    The 9/19 divider's Thevenin resistance (100 kΩ) and its 1.8 pF MIM gave a time constant of 0.18 µs, not the 1 µs that was assumed, so within 30 ns of a step vref had moved by 2 mV at ss −40 °C and the converter answered. The divider's units are now 60 µm long (1.5 µA, 300 kΩ) and a 1.7 pF MOS capacitor sits beside the MIM, about 1 µs in all.
 
 Cascoded sink low at ss −40 °C
-   With MK's drain held at 0.17 V by its cascode and MB0 diode-connected at 0.75 V, MK carried 6 % less than its ratio at ss −40 °C, the tail current at vcm rose by 8.6 % from −40 to 125 °C, and band choices made cold missed their frequency hot at N = 20 to 23. MBC now holds MB0's drain where MKC holds MK's, which brought the rise to 4.8 %, most of it from ibias itself.
+   With MK's drain held at 0.17 V by its cascode and MB0 diode-connected at 0.75 V, MK carried 10 % less than 4.25 times MB0's current at ss −40 °C, the tail current at vcm rose by 8.6 % from −40 to 125 °C, and band choices made cold missed their frequency hot at N = 20 to 23. MBC now holds MB0's drain where MKC holds MK's, which brought the rise to 4.8 %, most of it from ibias itself.
 
 Hot parts short of reach below vcm
    The wider, low-Vt ring ran about 9 % faster at 125 °C than at −40 °C at the same current (1 % for the old ring, whose higher vtail left it mobility-bound). With RS at 14.6 kΩ band 7 tuned only 1.35× at ss 125 °C, and at 10.5 kΩ band 5, chosen cold for N = 21 at ss, still ran at 525.0 MHz at vctrl 0.5 V hot. RS is 9.4 kΩ.
