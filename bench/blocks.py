@@ -262,6 +262,27 @@ def oscillator(band_nodes=("band[2]", "band[1]", "band[0]"), kick="kick", load_c
     return "".join(lines)
 
 
+def probed_oscillator(env, band_nodes, kick="kick"):
+    """The oscillator with vtail and the ring's phase nodes brought out as ports, so a bench
+    can inject into them. The same lane loads and dummies as oscillator() hang on it."""
+    path = Path(env["dir"]) / "stohold_osc_probed.spice"
+    found = re.search(r"^\.subckt stohold_osc\b.*?^\.ends stohold_osc", TOP.read_text(), re.M | re.S)
+    if not found:
+        raise BenchError(f"{TOP} holds no stohold_osc")
+    body = re.sub(r"\n\+", " ", found.group(0))
+    header, rest = body.split("\n", 1)
+    path.write_text("* Oscillator with its ring nodes as ports (written by the bench)\n"
+                    + header.replace("stohold_osc", "stohold_osc_probed", 1) + " vtail " + " ".join(f"p{k}" for k in range(8))
+                    + "\n" + rest.replace(".ends stohold_osc", ".ends stohold_osc_probed") + "\n")
+    phases = " ".join(f"ck{k}" for k in range(8))
+    ring = " ".join(f"p{k}" for k in range(8))
+    lines = [f".include \"{path}\"\n",
+             f"xosc vctrl logic_high ibias_tail {' '.join(band_nodes)} {kick} {phases} vdd 0 vtail {ring} stohold_osc_probed\n"]
+    lines += [f"xload{k} ck{k} vdd vss_load stohold_phase_load_merged\n" for k in range(8)]
+    lines += ["xdummy0 ck0 vdd 0 divider_dummy\n", "vvss_load vss_load 0 0\n"]
+    return "".join(lines)
+
+
 def bias_block():
     return (f"iiref vddb iref {IREF}\n"
             "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
@@ -756,7 +777,8 @@ def searched_band(env, vcm, band_step, window, ratio=RATIO):
 
 
 def lock_point(env, null=False):
-    """Band, pump code, vctrl, ring gain and vcl of the loop in lock at N = 25.
+    """Band, pump code, vctrl, ring gain and vcl of the loop in lock at N = 25, with both pumps'
+    currents at the code and the OTA's transconductance at vcl.
 
     With null, fb lags by the compensation pump's null and vcl is set so that the OTA
     returns the leakage less the main pump's net current there."""
@@ -775,7 +797,8 @@ def lock_point(env, null=False):
     seconds += spent
     sweep, current, leak = dc["ota_vcl"], dc["ota_amps"], dc["leak"]
     point = {"band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
-             "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak)}
+             "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak),
+             "icp": dc["icp"][code], "icomp": dc["icomp"][code]}
 
     # compensation null, where the OTA also makes up the main pump's net current
     if null:
@@ -783,6 +806,7 @@ def lock_point(env, null=False):
         seconds += spent
         point["lag"], point["net"] = comp_null(charge[code]["main"], charge[code]["comp"])
         point["vcl"] = ota_null(sweep, current, leak - point["net"])
+    point["gcl"] = transconductance(sweep, current, point["vcl"])
     null_text = f"fb lag {point['lag'] * 1e12:+.1f} ps, main pump net {point['net'] * 1e9:+.2f} nA, " if null else ""
     print(f"lock at N = {RATIO}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)

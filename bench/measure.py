@@ -194,3 +194,150 @@ def phase_spacing(edges_by_phase, start, stop):
     errors = gaps - period / phases
     worst = errors[np.argmax(np.abs(errors))]
     return float(worst), float(period), order
+
+
+# Phase noise of an oscillator from its impulse sensitivity
+
+def fine_crossings(time, value, level, rising=True):
+    """Crossing times as in crossings(), each refined on the cubic through the four samples about it.
+
+    Linear interpolation misplaces a ring's edge by up to a quarter of a picosecond at 200
+    steps a cycle, which is as large as the shift of a small charge kick."""
+    time, value = _checked(time, value)
+    coarse = crossings(time, value, level, rising)
+    refined = []
+    for edge in coarse:
+        index = int(np.searchsorted(time, edge)) - 1
+        if index < 1 or index + 2 >= time.size:
+            refined.append(edge)
+            continue
+        span = time[index - 1:index + 3] - time[index]
+        fit = np.polyfit(span, value[index - 1:index + 3] - level, 3)
+        width = time[index + 1] - time[index]
+        roots = [root.real for root in np.roots(fit) if abs(root.imag) <= 1e-6 * width and -1e-9 * width <= root.real <= width * (1 + 1e-9)]
+        refined.append(time[index] + min(roots, key=lambda root: abs(time[index] + root - edge)) if roots else edge)
+    return np.array(refined)
+
+
+def kick_shift(edges, kick, start, stop, period, settle=1.5, guard=0.0):
+    """Shift of one edge train across a kick at time kick, later edges positive.
+
+    The edges in (start, kick - guard) and in (kick + settle periods, stop) take one smooth
+    drift (a quadratic in the cycle count) and a step at the kick, fitted together, so a
+    slow settling of the frequency is not read as a shift. guard keeps out an edge that
+    the kick's own pulse overlaps."""
+    edges = np.asarray(edges, dtype=float)
+    if period <= 0 or not start < kick < stop:
+        raise MeasureError("a kick needs a positive period and a window about it")
+    before = edges[(edges > start) & (edges < kick - guard)]
+    after = edges[(edges > kick + settle * period) & (edges < stop)]
+    if before.size < 2 or after.size < 2:
+        raise MeasureError(f"too few edges about the kick at {kick:g} s: {before.size} before, {after.size} after")
+    times = np.concatenate([before, after])
+    cycles = np.round((times - before[-1]) / period)
+    if np.unique(cycles).size != cycles.size:
+        raise MeasureError(f"two edges fall in one cycle about the kick at {kick:g} s")
+    step = np.concatenate([np.zeros(before.size), np.ones(after.size)])
+    columns = [np.ones_like(cycles), cycles, step] + ([cycles ** 2] if times.size >= 5 else [])
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), times, rcond=None)
+    return float(solution[2])
+
+
+def isf_from_kicks(edge_trains, origins, kicks, charge, period, windows, guard=0.0):
+    """Impulse sensitivity per unit charge, h(x) = 2 pi dt / (T dq), at each kick's place x in the cycle.
+
+    dt is the advance of the edges that a kick of charge dq into the node gives, the median
+    over the edge trains, and x is the kick's delay after the last origin edge before it,
+    as a fraction of the period. windows holds each kick's (start, stop) for kick_shift.
+    The impulse sensitivity function is h times the node's charge swing q_max."""
+    if charge == 0 or period <= 0:
+        raise MeasureError("kicks need a charge and a period")
+    origins = np.asarray(origins, dtype=float)
+    if not edge_trains:
+        raise MeasureError("no edge trains to read the kicks from")
+    places, values = [], []
+    for kick, (start, stop) in zip(kicks, windows):
+        earlier = origins[origins <= kick]
+        if earlier.size == 0:
+            raise MeasureError(f"no origin edge before the kick at {kick:g} s")
+        places.append(((kick - earlier[-1]) / period) % 1.0)
+        delay = np.median([kick_shift(edges, kick, start, stop, period, guard=guard) for edges in edge_trains])
+        values.append(-2 * np.pi * delay / (period * charge))
+    order = np.argsort(places)
+    return np.array(places)[order], np.array(values)[order]
+
+
+def periodic_interp(places, values, grid):
+    """Linear interpolation of samples of a function of period 1, at any points of grid."""
+    places, values = np.asarray(places, dtype=float), np.asarray(values, dtype=float)
+    if places.ndim != 1 or places.shape != values.shape or places.size < 2:
+        raise MeasureError("periodic samples need two or more places with one value each")
+    if not (np.all(np.isfinite(places)) and np.all(np.isfinite(values))):
+        raise MeasureError("periodic samples hold a value that is not finite")
+    places = places % 1.0
+    order = np.argsort(places)
+    places, values = places[order], values[order]
+    return np.interp(np.asarray(grid, dtype=float) % 1.0, places, values, period=1.0)
+
+
+def white_term(sensitivity, density):
+    """Mean of h^2 S over one cycle, on an even grid: S is a white current density (A^2/Hz, one-sided)."""
+    sensitivity, density = np.asarray(sensitivity, float), np.asarray(density, float)
+    if sensitivity.shape != density.shape or sensitivity.size < 2 or np.any(density < 0):
+        raise MeasureError("a white term needs a sensitivity and a non-negative density on one grid")
+    return float(np.mean(sensitivity ** 2 * density))
+
+
+def flicker_term(sensitivity, density):
+    """Square of the mean of h sqrt(S) over one cycle: only the cycle's mean of the effective
+    sensitivity turns low-frequency noise into phase noise."""
+    sensitivity, density = np.asarray(sensitivity, float), np.asarray(density, float)
+    if sensitivity.shape != density.shape or sensitivity.size < 2 or np.any(density < 0):
+        raise MeasureError("a flicker term needs a sensitivity and a non-negative density on one grid")
+    return float(np.mean(sensitivity * np.sqrt(density)) ** 2)
+
+
+def current_phase_noise(term, offsets):
+    """Single-sideband phase noise L(f) of a term from white_term or flicker_term (rad^2/C^2 A^2/Hz)."""
+    offsets = np.asarray(offsets, dtype=float)
+    if np.any(offsets <= 0) or np.any(np.asarray(term) < 0):
+        raise MeasureError("phase noise needs positive offsets and a non-negative term")
+    return np.asarray(term) / (2 * (2 * np.pi * offsets) ** 2)
+
+
+def integrated_jitter(offsets, ssb, low, high, carrier, points=2000):
+    """rms phase (rad) and time (s) jitter of a single-sideband phase noise L(f), integrated from low to high.
+
+    sigma_phi^2 = 2 times the integral of L(f), interpolated log-log between the given offsets."""
+    offsets, ssb = np.asarray(offsets, dtype=float), np.asarray(ssb, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != ssb.shape or offsets.size < 2:
+        raise MeasureError("phase noise needs offsets and values of one length, two or more")
+    if not (np.all(np.isfinite(ssb)) and np.all(ssb > 0)) or np.any(np.diff(offsets) <= 0):
+        raise MeasureError("phase noise must be positive and finite, on rising offsets")
+    if not 0 < low < high or offsets[0] > low * (1 + 1e-9) or offsets[-1] < high * (1 - 1e-9) or carrier <= 0:
+        raise MeasureError(f"the offsets {offsets[0]:g} to {offsets[-1]:g} Hz do not cover {low:g} to {high:g} Hz")
+    grid = np.geomspace(low, high, points)
+    values = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(ssb)))
+    phase = float(np.sqrt(2 * np.trapezoid(values, grid)))
+    return phase, phase / (2 * np.pi * carrier)
+
+
+def read_ascii_raw(text):
+    """Vectors of an ngspice ASCII raw file with one real plot, by name."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError("not an ngspice ASCII raw file") from None
+    names = [line.split()[1] for line in lines[start:start + count]]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(names) != count or count < 1 or points < 1 or len(numbers) != points * (count + 1):
+        raise MeasureError(f"the raw file holds {len(numbers)} numbers, not {points} points of {count} vectors")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise MeasureError("the raw file holds a value that is not a number") from None
+    return {name: table[:, index] for index, name in enumerate(names)}

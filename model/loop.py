@@ -94,17 +94,51 @@ def terms(params, n, band, code, compensation=True, delay=True):
     """The loop's constants: Icp, Kvco, vctrl, filter time constants, ωz and the PFD delay."""
     params = checked(params)
     vctrl, kvco = locked_point(params, n, band)
-    r1, c1, c2 = params["r1"], params["c1"], params["c2"]
+    k = loop_terms(pump_amps(params, code), kvco, params["r1"], params["c1"], params["c2"], params["gcl"],
+                   params["alpha"], params["ccl"], n, params["fref"], compensation, delay)
+    return k | {"vctrl": vctrl}
+
+
+def loop_terms(icp, kvco, r1, c1, c2, gcl, alpha, ccl, n, fref, compensation=True, delay=True):
+    """The loop's constants from measured values alone, as terms() gives them."""
+    if min(icp, kvco, r1, c1, c2, fref) <= 0 or (compensation and min(gcl, alpha, ccl) <= 0):
+        raise LoopError("the loop needs positive pump current, gain, filter, OTA and reference values")
     return {
-        "icp": pump_amps(params, code),
+        "icp": icp,
         "kvco": kvco,
-        "vctrl": vctrl,
         "n": ratio(n),
+        "r1": r1,
+        "c1": c1,
         "c_total": c1 + c2,
         "tau_zero": r1 * c1,
         "tau_pole": r1 * c1 * c2 / (c1 + c2),
-        "omega_z": params["gcl"] / (params["alpha"] * params["ccl"]) if compensation else 0.0,
-        "delay": 0.5 / params["fref"] if delay else 0.0,
+        "omega_z": gcl / (alpha * ccl) if compensation else 0.0,
+        "delay": 0.5 / fref if delay else 0.0,
+    }
+
+
+def noise_transfers(k, frequency):
+    """Closed-loop transfers to the output phase (rad) at the frequencies, from the open loop of k.
+
+    "vco": from the oscillator's own phase; "reference": from the reference's phase;
+    "current": from a current (A) into vctrl, such as the pump's, the OTA's or the
+    leakage's noise; "resistor": from a voltage (V) in series with R1; "open": the open loop
+    itself. The delay is exact."""
+    omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+    if np.any(omega <= 0):
+        raise LoopError("noise transfers need positive frequencies")
+    s = 1j * omega
+    impedance = (1 + s * k["tau_zero"]) / (s * k["c_total"] * (1 + s * k["tau_pole"]))
+    oscillator = 2 * np.pi * k["kvco"] / s
+    detector = k["icp"] / (2 * np.pi) * (1 + k["omega_z"] / s)
+    loop = detector * impedance * oscillator / k["n"] * np.exp(-s * k["delay"])
+    current = impedance * oscillator / (1 + loop)
+    return {
+        "vco": 1 / (1 + loop),
+        "reference": k["n"] * loop / (1 + loop),
+        "current": current,
+        "resistor": current / (k["r1"] + 1 / (s * k["c1"])),
+        "open": loop,
     }
 
 

@@ -1,0 +1,156 @@
+"""Jitter measurements against inputs with known answers"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import jitter
+import measure
+from measure import MeasureError
+
+CASES = Path(__file__).resolve().parent / "cases"
+CARRIER = 625e6
+PERIOD = 1 / CARRIER
+
+
+def kicked_cosine(places, charge, swing, sign=1.0, cycles_apart=4, points=200):
+    """A cosine oscillator kicked once every few cycles; each kick moves its phase by
+    -sin(x) dq / q_max, as an ideal LC tank's does. Returns the record, kick times and peaks."""
+    kicks = [(8 + index * cycles_apart + place) * PERIOD for index, place in enumerate(places)]
+    steps = [-sign * math.sin(2 * math.pi * place) * charge / swing for place in places]
+    time = np.arange(0, (12 + len(places) * cycles_apart) * points) * PERIOD / points
+    phase = np.zeros_like(time)
+    for kick, step in zip(kicks, steps):
+        phase[time >= kick] += step
+    wave = np.cos(2 * np.pi * CARRIER * time + phase)
+    # peaks of the cosine: the phase is zero there, shifted by the kicks before them
+    peaks = np.arange(0, 12 + len(places) * cycles_apart) * PERIOD
+    return time, wave, kicks, peaks
+
+
+def isf_of(time, wave, kicks, peaks, charge, swing):
+    trains = [measure.fine_crossings(time, wave, 0.0, rising) for rising in (True, False)]
+    windows = [(kicks[0] - 3.5 * PERIOD, kicks[1])] + [(previous + 1.5 * PERIOD, following) for previous, following
+                                                       in zip(kicks[:-1], kicks[2:] + [kicks[-1] + 3.9 * PERIOD])]
+    places, values = measure.isf_from_kicks(trains, peaks, kicks, charge, PERIOD, windows)
+    return places, values * swing
+
+
+# impulse sensitivity
+def test_cosine_isf_is_minus_sine():
+    print("kicking a cosine at 24 places", flush=True)
+    places = (np.arange(24) + 0.5) / 24
+    time, wave, kicks, peaks = kicked_cosine(places, 1e-15, 100e-15)
+    found, isf = isf_of(time, wave, kicks, peaks, 1e-15, 100e-15)
+    assert np.allclose(found, places, atol=1e-6)
+    assert np.max(np.abs(isf + np.sin(2 * np.pi * found))) < 0.01
+
+
+def test_isf_catches_factor_of_two_and_sign():
+    places = (np.arange(8) + 0.5) / 8
+    time, wave, kicks, peaks = kicked_cosine(places, 1e-15, 100e-15, sign=-2.0)
+    _, isf = isf_of(time, wave, kicks, peaks, 1e-15, 100e-15)
+    assert np.max(np.abs(isf - 2 * np.sin(2 * np.pi * places))) < 0.02
+    assert np.max(np.abs(isf + np.sin(2 * np.pi * places))) > 1.0
+
+
+def test_kick_with_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        measure.kick_shift(np.array([1e-9, 2e-9]), 2.5e-9, 0.5e-9, 3e-9, 1e-9)
+
+
+def test_fine_crossing_of_a_sine_on_a_coarse_grid():
+    time = np.arange(0, 400) * PERIOD / 50
+    edges = measure.fine_crossings(time, np.sin(2 * np.pi * CARRIER * time + 0.3), 0.0)
+    exact = (np.arange(1, edges.size + 1) - 0.3 / (2 * np.pi)) * PERIOD
+    assert np.max(np.abs(edges - exact)) < 1e-15
+
+
+# linear time-variant phase noise
+def test_white_noise_of_a_sine_isf():
+    grid = np.arange(1000) / 1000
+    isf = -np.sin(2 * np.pi * grid)
+    swing, density, offset = 100e-15, 1e-22, 1e6
+    level = measure.current_phase_noise(measure.white_term(isf / swing, np.full(1000, density)), offset)
+    # L = Gamma_rms^2 S / (2 q_max^2 (2 pi f)^2), with Gamma_rms^2 = 1/2
+    assert level == pytest.approx(0.5 * density / (2 * swing ** 2 * (2 * np.pi * offset) ** 2), rel=1e-9)
+
+
+def test_flicker_term_keeps_only_the_mean():
+    grid = np.arange(1000) / 1000
+    assert measure.flicker_term(-np.sin(2 * np.pi * grid), np.full(1000, 4.0)) == pytest.approx(0.0, abs=1e-20)
+    assert measure.flicker_term(0.5 - np.sin(2 * np.pi * grid), np.full(1000, 4.0)) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_periodic_interpolation_wraps():
+    assert measure.periodic_interp([0.1, 0.9], [1.0, 3.0], [0.05, 1.5])[0] == pytest.approx(1.5)
+    assert measure.periodic_interp([0.1, 0.9], [1.0, 3.0], [0.05, 1.5])[1] == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        measure.periodic_interp([0.1], [1.0], [0.0])
+
+
+# integration
+def test_flat_profile_integrates_to_known_jitter():
+    print("integrating a flat -100 dBc/Hz", flush=True)
+    offsets = np.geomspace(1e3, 1e8, 51)
+    phase, seconds = measure.integrated_jitter(offsets, np.full(offsets.size, 1e-10), 10e3, 12.5e6, CARRIER)
+    assert phase == pytest.approx(math.sqrt(2 * 1e-10 * 12.49e6), rel=1e-6)
+    assert phase == pytest.approx(0.04998, abs=1e-5)
+    assert seconds * 1e12 == pytest.approx(12.73, abs=0.01)
+
+
+def test_falling_profile_integrates_log_log():
+    offsets = np.geomspace(1e3, 1e8, 11)
+    level = 1e-8 * (1e4 / offsets) ** 2
+    phase, _ = measure.integrated_jitter(offsets, level, 10e3, 12.5e6, CARRIER)
+    assert phase ** 2 == pytest.approx(2 * 1e-8 * 1e8 * (1 / 10e3 - 1 / 12.5e6), rel=1e-4)
+
+
+def test_profile_short_of_the_band_fails():
+    offsets = np.geomspace(1e3, 1e7, 11)
+    with pytest.raises(MeasureError):
+        measure.integrated_jitter(offsets, np.full(11, 1e-10), 10e3, 12.5e6, CARRIER)
+    with pytest.raises(MeasureError):
+        measure.integrated_jitter(np.geomspace(1e3, 1e8, 11), np.full(11, -1e-10), 10e3, 12.5e6, CARRIER)
+
+
+# noise runs
+def test_raw_file_is_read():
+    raw = measure.read_ascii_raw((CASES / "noise_small_raw.txt").read_text())
+    frequency, white, flicker = jitter.ring_densities(raw, 1, [3])
+    assert list(frequency) == [1e3, 1e4]
+    assert white[0, 3] == pytest.approx(4e-24)
+    assert flicker[0, 3][0] == pytest.approx(9e-20)
+
+
+def test_garbled_raw_file_fails():
+    text = (CASES / "noise_small_raw.txt").read_text()
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(text.replace("Values:", "Numbers:"))
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(text.replace("3.000000000000000e-10", "3.0e-1x"))
+    with pytest.raises(MeasureError):
+        measure.read_ascii_raw(text.rsplit("\n", 3)[0])
+
+
+def test_device_missing_from_the_noise_run_fails():
+    raw = measure.read_ascii_raw((CASES / "noise_small_raw.txt").read_text())
+    with pytest.raises(jitter.BenchError):
+        jitter.ring_densities(raw, 2, [3])
+
+
+def test_ring_devices_are_read_from_the_netlist():
+    text = (".subckt vco_ring vtail band[0] p0 p1 vss\n"
+            "X1 p0 p1 vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=0.3 mult=2 m=2\n"
+            "X2 vtail band[0] a_1# vtail sky130_fd_pr__pfet_01v8 w=1.5\n+ l=0.15 mult=1 m=1\n"
+            "X3 p0 a_1# sky130_fd_pr__cap_mim_m3_1 l=2.5 w=2.5\n"
+            "C1 p0 vss 1f\n.ends\n")
+    ports, transistors, capacitors = jitter.ring_devices(text)
+    assert ports == ["vtail", "band[0]", "p0", "p1", "vss"]
+    assert [device["nodes"] for device in transistors] == [["p0", "p1", "vss", "vss"], ["vtail", "band[0]", "a_1#", "vtail"]]
+    assert transistors[1]["params"] == ["w=1.5", "l=0.15", "mult=1", "m=1"]
+    assert capacitors == [["p0", "a_1#"]]
+    with pytest.raises(jitter.BenchError):
+        jitter.ring_devices(text.replace("vco_ring", "other"))
