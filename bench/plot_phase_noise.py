@@ -31,11 +31,12 @@ def main(table, title, out):
     offsets, levels = read_table(table)
     figure, (free, locked) = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
     for axes, prefix in ((free, "free "), (locked, "locked ")):
+        # draw the total first and wide, so a source that makes most of it shows on top
+        axes.semilogx(offsets, levels[prefix + "total"], color="0.75", lw=4, label="total")
         names = [name for name in levels if name.startswith(prefix) and not name.endswith("total")]
         for index, name in enumerate(names):
             if max(levels[name]) > -200:
                 axes.semilogx(offsets, levels[name], lw=1, color=plt.cm.tab10(index), label=name[len(prefix):])
-        axes.semilogx(offsets, levels[prefix + "total"], "k--", lw=1.5, label="total")
         axes.axvspan(*BAND, color="grey", alpha=0.1)
         axes.set_xlabel("offset (Hz)")
         axes.grid(alpha=0.3, which="both")

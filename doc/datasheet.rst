@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. At ss 125 °C the bands tune only 1.32× over the control window, under the 1.35× that the design review asks for, although every band that the search chooses still reaches its frequency at the other temperature end. The controller passes the stock OpenROAD flow. The jitter bench, the ring's supply-pushing row and the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. At ss 125 °C the bands tune only 1.32× over the control window, under the 1.35× that the design review asks for, although every band that the search chooses still reaches its frequency at the other temperature end. The controller passes the stock OpenROAD flow. The jitter bench estimates 79 ps of random jitter at tt, far over the 15 ps limit, almost all of it from the noise of the ring's tail (see Random jitter). The ring's supply-pushing row and the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -241,6 +241,99 @@ All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spu
 The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition, locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
 The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.37 ns at the slow view and its worst hold slack 0.110 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 2f079c1. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+
+Random jitter
+-------------
+
+The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and its tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
+
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt that is band 5, pump code 0, vctrl 0.891 V and 375.6 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+
+* The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.3 % of the node's charge swing of 325 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
+* The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 2.4 % of its peak. The bench stops if they differ by more than 30 %.
+* The ring's gain per tail current, 0.302 MHz/µA, from a 20 µA step into vtail at the end of the run.
+
+Every ring transistor is then copied with its terminals held at the transient's voltages at 15 instants of the cycle before the first kick, and one ``.noise`` (on the default solver, because KLU breaks ``.noise``) gives each copy's drain-current noise, thermal and flicker, from 1 kHz to 100 MHz. Devices that differ only by the phase node that they sit on share one noise waveform, so together they sample it 120 times a cycle. A device's noise enters the phase node on its drain or source with the effective ISF Γ·α, where α follows its noise over the cycle. A band switch's noise is taken into the phase node behind its bank capacitor in full, which overstates it. For a device whose one-sided noise density is S(x) over the cycle, the single-sideband phase noise is
+
+* L(f) = ⟨Γ² S⟩ / (2 q_max² (2πf)²) for thermal noise, and
+* L(f) = ⟨Γ √S(f)⟩² / (2 q_max² (2πf)²) for flicker noise, which gives the 1/f³ region from the ISF's mean,
+
+where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
+
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.9 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+
+The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit 15fe09e, with ``STOHOLD_JOBS=3``. The bench took 193 s of CPU (189 s in ngspice, of which 130 s in the kick run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Free-running L at 1 MHz
+     - Locked L at 1 MHz
+     - Share of the integrated phase variance
+   * - Ring NMOS
+     - −112.2 dBc/Hz
+     - −111.1 dBc/Hz
+     - 0.04 %
+   * - Ring PMOS
+     - −109.0 dBc/Hz
+     - −107.9 dBc/Hz
+     - 0.08 %
+   * - Latches
+     - −111.4 dBc/Hz
+     - −110.4 dBc/Hz
+     - 0.05 %
+   * - Band switches (upper bound)
+     - −115.4 dBc/Hz
+     - −114.3 dBc/Hz
+     - 0.02 %
+   * - Tail and its bias
+     - −78.3 dBc/Hz
+     - −77.2 dBc/Hz
+     - 99.43 %
+   * - Main pump
+     - 
+     - −111.9 dBc/Hz
+     - 0.05 %
+   * - OTA
+     - 
+     - −102.6 dBc/Hz
+     - 0.29 %
+   * - R1
+     - 
+     - −110.4 dBc/Hz
+     - 0.04 %
+   * - Reference (assumed)
+     - 
+     - −133.0 dBc/Hz
+     - 0.0004 %
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Limit
+   * - Random jitter, 10 kHz to 12.5 MHz
+     - 79.2 ps (0.311 rad)
+     - 15 ps
+   * - Locked phase noise at 100 kHz
+     - −77.9 dBc/Hz
+     - 
+   * - Crossover of the loop at N = 25
+     - 0.80 MHz
+     - 
+   * - ISF, rms and mean
+     - 0.556, 0.281
+     - 
+
+The kick devices add nothing that counts. The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. When the run's table is recomputed with ``model/loop.py``, the jitter without the tail is 6.0 ps. With today's tail, a crossover raised to 2 MHz (the limit) still leaves 48 ps. 15 ps needs the tail's noise about 15 dB lower at today's crossover, or 10 dB lower with a 2 MHz crossover. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
+
+The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, and the ring's own noise current drawn through vtail. It takes the ISF at 628.7 MHz, because the ring runs 0.6 % fast at the lock point's vctrl once its tail has settled (the lock point's tuning reads the frequency over 12.5 to 25 ns).
+
+.. image:: plots/phase_noise.png
+
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit 15fe09e wrote in its run folder.
 
 Blocks
 ------

@@ -38,7 +38,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 
 | phase_margin | ≥ 50 deg | 55.78 | 54.99 | 55.42 | model |
 | comp_ratio | ≥ 20 | 22.22 | 21.63 | 22.65 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps |  |  |  | jitter (not built) |
+| random_jitter | ≤ 15 ps | 79.2 (estimate, run of 15fe09e) |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
@@ -70,7 +70,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 
 
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter, whose bench is not written yet.
+The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter. The jitter bench came after the clean-clone run: `signoff sim` of commit 15fe09e at tt estimates 79.2 ps, 99.4 % of it from the noise of the ring's tail and its bias (datasheet, Random jitter).
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
@@ -100,7 +100,7 @@ CPU time of each bench in the run of 42dab40, summed over the bench's runs as ea
 | `flow` | 382 s |  |  | 382 s |
 | `logic` | 17 s |  |  | 17 s |
 
-The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs.
+The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs. The jitter bench, added after that run, took 193 s at tt in its own run, which brings the sign-off to about 8,400 s.
 
 ## Using it
 
@@ -127,6 +127,7 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 | `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. |
+| `jitter` | `bench/jitter.py` | At tt only, the same lock point, then the oscillator from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
 | `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples: in each sample, vctrl is searched for 625 MHz from the tt lock point with the ring's measured gain, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
