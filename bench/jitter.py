@@ -21,9 +21,9 @@ CYCLE = 1 / CARRIER
 BAND_LOW, BAND_HIGH = 10e3, 12.5e6
 BOLTZMANN = 1.380649e-23
 
-# Kicks: 1 fC is about 1 % of a phase node's charge swing. The ring settles from a kick
-# within one and a half cycles, so four cycles apart leave two or three clean edges of
-# every train on each side of each kick.
+# Kicks: 1 fC is about 0.3 % of a phase node's charge swing (325 fC at tt). The ring settles
+# from a kick within one and a half cycles, so four cycles apart leave two or three clean
+# edges of every train on each side of each kick.
 KICKS = 32
 KICK_CYCLES = 4
 KICK_CHARGE = 1e-15
@@ -39,6 +39,8 @@ SYMMETRY_LIMIT = 0.3
 TAIL_STEP = 20e-6
 TAIL_SETTLE_CYCLES = 6
 TAIL_READ_CYCLES = 8
+# Fifteen bias points T/15 apart fall between the phase nodes' T/8 offsets, so the eight
+# copies of a device sample its noise at 120 distinct places of the cycle.
 BIAS_INSTANTS = 15
 GRID = 960
 
@@ -486,7 +488,7 @@ def main():
     vco, type_count = ring_phase_noise(kicks, transistors, capacitors, outer, vectors, frequency, white, flicker)
     tail_frequency, tail_density = read_output_noise(Path(env["dir"]) / "tail_noise.raw", report=6)
     tail_at = np.exp(np.interp(np.log(OFFSETS), np.log(tail_frequency), np.log(tail_density)))
-    vco["tail"] = kicks["tail_gain"] ** 2 * tail_at / (2 * OFFSETS ** 2)
+    vco["tail"] = measure.frequency_phase_noise(kicks["tail_gain"], tail_at, OFFSETS)
     print(f"{type_count} device types over {BIAS_INSTANTS} bias points; tail gain "
           f"{kicks['tail_gain'] * 1e-6 * 1e-6:.3f} MHz/uA", flush=True)
 

@@ -305,6 +305,15 @@ def current_phase_noise(term, offsets):
     return np.asarray(term) / (2 * (2 * np.pi * offsets) ** 2)
 
 
+def frequency_phase_noise(gain, density, offsets):
+    """Single-sideband phase noise L(f) of a current that moves the frequency by gain (Hz/A),
+    from its one-sided density (A^2/Hz): L = gain^2 S / (2 f^2)."""
+    offsets, density = np.asarray(offsets, dtype=float), np.asarray(density, dtype=float)
+    if np.any(offsets <= 0) or np.any(density < 0):
+        raise MeasureError("frequency noise needs positive offsets and a non-negative density")
+    return gain ** 2 * density / (2 * offsets ** 2)
+
+
 def integrated_jitter(offsets, ssb, low, high, carrier, points=2000):
     """rms phase (rad) and time (s) jitter of a single-sideband phase noise L(f), integrated from low to high.
 

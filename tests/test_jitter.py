@@ -8,6 +8,7 @@ import pytest
 
 import jitter
 import measure
+from jitter import model_loop
 from measure import MeasureError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -154,3 +155,49 @@ def test_ring_devices_are_read_from_the_netlist():
     assert capacitors == [["p0", "a_1#"]]
     with pytest.raises(jitter.BenchError):
         jitter.ring_devices(text.replace("vco_ring", "other"))
+
+
+def test_tail_current_noise_becomes_frequency_noise():
+    # 1e11 Hz/A on 1e-22 A^2/Hz is 1 Hz^2/Hz of frequency noise, so L(1 MHz) = 1 / (2e12)
+    assert measure.frequency_phase_noise(1e11, 1e-22, 1e6) == pytest.approx(5e-13, rel=1e-12)
+    with pytest.raises(MeasureError):
+        measure.frequency_phase_noise(1e11, -1e-22, 1e6)
+
+
+# loop noise transfers
+def loop_terms():
+    return model_loop.loop_terms(50e-6, 375e6, 6.8e3, 100e-12, 4.2e-12, 10.3e-6, 4.0, 12e-12, 25, 25e6)
+
+
+def test_reference_gains_n_in_band_and_vco_passes_out_of_band():
+    print("closing the loop at N = 25", flush=True)
+    transfer = model_loop.noise_transfers(loop_terms(), [1e3, 1e8])
+    assert abs(transfer["reference"][0]) == pytest.approx(25, rel=1e-3)
+    assert abs(transfer["vco"][0]) < 1e-3
+    assert abs(transfer["vco"][1]) == pytest.approx(1, rel=1e-2)
+    assert abs(transfer["reference"][1]) < 0.1
+
+
+def test_current_and_resistor_transfers_follow_the_filter():
+    terms = loop_terms()
+    frequency = 1e8
+    transfer = model_loop.noise_transfers(terms, [frequency])
+    s = 2j * np.pi * frequency
+    impedance = (1 + s * terms["tau_zero"]) / (s * terms["c_total"] * (1 + s * terms["tau_pole"]))
+    open_current = impedance * 2 * np.pi * terms["kvco"] / s
+    assert transfer["current"][0] == pytest.approx(open_current * transfer["vco"][0], rel=1e-9)
+    assert transfer["resistor"][0] == pytest.approx(transfer["current"][0] / (6.8e3 + 1 / (s * 100e-12)), rel=1e-9)
+
+
+def test_loop_crossover_matches_the_model():
+    terms = loop_terms()
+    offsets = np.geomspace(1e5, 1e7, 2001)
+    magnitude = np.abs(model_loop.noise_transfers(terms, offsets)["open"])
+    crossing = offsets[np.argmin(np.abs(np.log(magnitude)))]
+    # above the zero, |L| is about Icp R1 Kvco / (N 2 pi f)
+    assert crossing == pytest.approx(50e-6 * 6.8e3 * 375e6 / 25 / (2 * np.pi), rel=0.1)
+
+
+def test_loop_with_no_pump_fails():
+    with pytest.raises(model_loop.LoopError):
+        model_loop.loop_terms(0.0, 375e6, 6.8e3, 100e-12, 4.2e-12, 10.3e-6, 4.0, 12e-12, 25, 25e6)
