@@ -262,7 +262,7 @@ where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary sourc
 
 The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.9 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit 15fe09e, with ``STOHOLD_JOBS=3``. The bench took 193 s of CPU (189 s in ngspice, of which 130 s in the kick run).
+The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit 3c0233f, with ``STOHOLD_JOBS=3``. The bench took 169 s of CPU (164 s in ngspice, of which 105 s in the kick run). The same bench of commit 15fe09e gave the same table and took 193 s. With ``--schematic`` (the ring's schematic in place of its extraction), the bench of commit d343d61 ran unchanged and gave 80.5 ps, 99.4 % of it from the tail.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,7 @@ The estimate leaves out the noise of the phase buffers, divider, PFD and compens
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit 15fe09e wrote in its run folder.
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit 3c0233f wrote in its run folder.
 
 Blocks
 ------
