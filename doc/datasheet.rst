@@ -245,7 +245,7 @@ The controller goes through the stock OpenROAD flow on sky130hd with both kit vi
 Random jitter
 -------------
 
-The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and its tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
+The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
 The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt that is band 5, pump code 0, vctrl 0.891 V and 375.6 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
@@ -327,9 +327,9 @@ The following figures come from ``signoff sim signoff/stohold.toml jitter --corn
      - 0.556, 0.281
      - 
 
-The kick devices add nothing that counts. The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. When the run's table is recomputed with ``model/loop.py``, the jitter without the tail is 6.0 ps. With today's tail, a crossover raised to 2 MHz (the limit) still leaves 48 ps. 15 ps needs the tail's noise about 15 dB lower at today's crossover, or 10 dB lower with a 2 MHz crossover. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
+The kick devices, which are off in lock, add nothing measurable (−207 dBc/Hz at 1 MHz). The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. When the run's table is recomputed with ``model/loop.py``, the jitter without the tail is 6.0 ps. With today's tail, a crossover raised to 2 MHz (the limit) still leaves 48 ps. 15 ps needs the tail's noise about 15 dB lower at today's crossover, or 10 dB lower with a 2 MHz crossover. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
 
-The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, and the ring's own noise current drawn through vtail. It takes the ISF at 628.7 MHz, because the ring runs 0.6 % fast at the lock point's vctrl once its tail has settled (the lock point's tuning reads the frequency over 12.5 to 25 ns).
+The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 628.7 MHz, because the ring runs 0.6 % fast at the lock point's vctrl once its tail has settled (the lock point's tuning reads the frequency over 12.5 to 25 ns).
 
 .. image:: plots/phase_noise.png
 
