@@ -50,6 +50,9 @@ OFFSETS = np.geomspace(1e3, 1e8, 151)
 # Reference phase noise, assumed: a 25 MHz crystal oscillator (dBc/Hz at offset in Hz).
 REFERENCE_PROFILE = ((1e3, -130.0), (1e4, -145.0), (1e5, -155.0), (1e6, -160.0), (1e8, -160.0))
 
+LIMIT_PS = 15.0
+WIDE_CROSSOVER = 2e6
+
 GROUPS = ("ring NMOS", "ring PMOS", "latch", "band switches", "kick devices")
 
 
@@ -496,21 +499,15 @@ def main():
     alpha = point["icp"] / point["icomp"]
     terms = model_loop.loop_terms(point["icp"], point["gain"], filters["r1"], filters["c1"], filters["c2"], point["gcl"],
                                   alpha, filters["ccl"], blocks.RATIO, FREF)
-    transfer = model_loop.noise_transfers(terms, OFFSETS)
-    closed = {name: np.abs(transfer["vco"]) ** 2 * level for name, level in vco.items()}
-
     pump_frequency, pump_density = read_output_noise(Path(env["dir"]) / "pump_noise.raw")
     ota_frequency, ota_density = read_output_noise(Path(env["dir"]) / "ota_noise.raw")
-    duty = on_time / PERIOD
-    pump_at = duty * np.exp(np.interp(np.log(OFFSETS), np.log(pump_frequency), np.log(pump_density)))
-    ota_at = np.exp(np.interp(np.log(OFFSETS), np.log(ota_frequency), np.log(ota_density)))
     kelvin = float(env["temp"] or 27) + 273.15
-    closed["pump"] = np.abs(transfer["current"]) ** 2 * pump_at / 2
-    closed["OTA"] = np.abs(transfer["current"]) ** 2 * ota_at / 2
-    closed["R1"] = np.abs(transfer["resistor"]) ** 2 * 4 * BOLTZMANN * kelvin * filters["r1"] / 2
-    profile = np.array(REFERENCE_PROFILE)
-    reference = 10 ** (np.interp(np.log10(OFFSETS), np.log10(profile[:, 0]), profile[:, 1]) / 10)
-    closed["reference"] = np.abs(transfer["reference"]) ** 2 * reference
+    sources = {
+        "pump": on_time / PERIOD * np.exp(np.interp(np.log(OFFSETS), np.log(pump_frequency), np.log(pump_density))),
+        "OTA": np.exp(np.interp(np.log(OFFSETS), np.log(ota_frequency), np.log(ota_density))),
+        "R1": np.full(OFFSETS.size, 4 * BOLTZMANN * kelvin * filters["r1"]),
+    }
+    transfer, closed = locked_noise(terms, vco, sources)
     total = sum(closed.values())
     free = sum(vco.values())
 
@@ -544,6 +541,7 @@ def main():
         "locked_100khz_dbc": at(total, 1e5),
     }
     figures |= {f"share_{slug(name)}_pct": value for name, value in shares.items()}
+    figures |= remedies(terms, vco, sources, closed, phase)
     figures |= {
         "isf_rms": float(np.sqrt(np.mean(isf ** 2))),
         "isf_dc": float(np.mean(measure.periodic_interp(kicks["places"], isf, np.arange(GRID) / GRID))),
@@ -561,6 +559,57 @@ def main():
         "vctrl_v": point["vctrl"],
     }
     blocks.report(figures, seconds)
+
+
+def locked_noise(terms, vco, sources):
+    """Each source's phase noise at the locked output: the ring's through the loop's high pass,
+    the pump's, OTA's and R1's densities through vctrl, and the assumed reference."""
+    transfer = model_loop.noise_transfers(terms, OFFSETS)
+    closed = {name: np.abs(transfer["vco"]) ** 2 * level for name, level in vco.items()}
+    closed["pump"] = np.abs(transfer["current"]) ** 2 * sources["pump"] / 2
+    closed["OTA"] = np.abs(transfer["current"]) ** 2 * sources["OTA"] / 2
+    closed["R1"] = np.abs(transfer["resistor"]) ** 2 * sources["R1"] / 2
+    profile = np.array(REFERENCE_PROFILE)
+    reference = 10 ** (np.interp(np.log10(OFFSETS), np.log10(profile[:, 0]), profile[:, 1]) / 10)
+    closed["reference"] = np.abs(transfer["reference"]) ** 2 * reference
+    return transfer, closed
+
+
+def remedies(terms, vco, sources, closed, phase):
+    """What the largest source would have to give up for the limit, from the same densities.
+
+    The jitter without the tail; the cut in the tail's noise that meets the limit at this
+    loop; and the jitter with the pump current raised until the crossover reaches the
+    bandwidth row's 2 MHz, the pump's noise raised with its current."""
+    def jitter_of(levels):
+        return measure.integrated_jitter(OFFSETS, sum(levels.values()), BAND_LOW, BAND_HIGH, CARRIER)[1] * 1e12
+
+    without = math.sqrt(max(phase ** 2 - measure.integrated_jitter(OFFSETS, closed["tail"], BAND_LOW, BAND_HIGH,
+                                                                   CARRIER)[0] ** 2, 0.0)) / (2 * math.pi * CARRIER) * 1e12
+    figures = {"rj_without_tail_ps": without}
+    low, high = 0.0, 60.0
+    if jitter_of(closed) <= LIMIT_PS:
+        high = 0.0
+    if without < LIMIT_PS:
+        for _ in range(40 if high > 0 else 0):
+            middle = (low + high) / 2
+            cut = closed | {"tail": closed["tail"] * 10 ** (-middle / 10)}
+            low, high = (middle, high) if jitter_of(cut) > LIMIT_PS else (low, middle)
+        figures["tail_cut_for_limit_db"] = high
+    else:
+        print("the limit is out of reach even without the tail's noise", flush=True)
+
+    def crossing(scale):
+        return crossover(model_loop.noise_transfers(terms | {"icp": terms["icp"] * scale}, OFFSETS)["open"])
+
+    small, large = 1.0, 20.0
+    if crossing(large) < WIDE_CROSSOVER:
+        raise BenchError("no pump current within 20 times today's brings the crossover to 2 MHz")
+    for _ in range(40):
+        middle = math.sqrt(small * large)
+        small, large = (middle, large) if crossing(middle) < WIDE_CROSSOVER else (small, middle)
+    _, wide = locked_noise(terms | {"icp": terms["icp"] * large}, vco, sources | {"pump": sources["pump"] * large})
+    return figures | {"rj_2mhz_crossover_ps": jitter_of(wide), "icp_for_2mhz_ua": terms["icp"] * large * 1e6}
 
 
 def crossover(open_loop):

@@ -201,3 +201,18 @@ def test_loop_crossover_matches_the_model():
 def test_loop_with_no_pump_fails():
     with pytest.raises(model_loop.LoopError):
         model_loop.loop_terms(0.0, 375e6, 6.8e3, 100e-12, 4.2e-12, 10.3e-6, 4.0, 12e-12, 25, 25e6)
+
+
+def test_tail_cut_meets_the_limit_exactly():
+    print("sizing the tail's cut for 15 ps", flush=True)
+    offsets = jitter.OFFSETS
+    # flat levels of 30 ps from the tail and 5 ps from the rest over 10 kHz to 12.5 MHz
+    per_ps2 = (2 * np.pi * CARRIER * 1e-12) ** 2 / (2 * (12.5e6 - 10e3))
+    closed = {"tail": np.full(offsets.size, 900 * per_ps2), "other": np.full(offsets.size, 25 * per_ps2)}
+    phase = math.sqrt(925) * 2 * np.pi * CARRIER * 1e-12
+    zeros = np.zeros(offsets.size)
+    figures = jitter.remedies(loop_terms(), {"tail": np.full(offsets.size, 1e-10)}, {"pump": zeros, "OTA": zeros, "R1": zeros},
+                              closed, phase)
+    assert figures["rj_without_tail_ps"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["tail_cut_for_limit_db"] == pytest.approx(10 * math.log10(900 / 200), abs=0.01)
+    assert figures["icp_for_2mhz_ua"] > 50
