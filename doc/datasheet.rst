@@ -262,7 +262,7 @@ where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary sourc
 
 The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.9 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit 3c0233f, with ``STOHOLD_JOBS=3``. The bench took 169 s of CPU (164 s in ngspice, of which 105 s in the kick run). The same bench of commit 15fe09e gave the same table and took 193 s. With ``--schematic`` (the ring's schematic in place of its extraction), the bench of commit d343d61 ran unchanged and gave 80.5 ps, 99.4 % of it from the tail.
+The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit e906223, with ``STOHOLD_JOBS=3``. The bench took 174 s of CPU (169 s in ngspice, of which 103 s in the kick run). The same bench of commits 15fe09e and 3c0233f gave the same table and took 193 s and 169 s. With ``--schematic`` (the ring's schematic in place of its extraction), the bench of commit d343d61 ran unchanged and gave 80.5 ps, 99.4 % of it from the tail.
 
 .. list-table::
    :header-rows: 1
@@ -327,13 +327,13 @@ The following figures come from ``signoff sim signoff/stohold.toml jitter --corn
      - 0.556, 0.281
      - 
 
-The kick devices, which are off in lock, add nothing measurable (−207 dBc/Hz at 1 MHz). The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. When the run's table is recomputed with ``model/loop.py``, the jitter without the tail is 6.0 ps. With today's tail, a crossover raised to 2 MHz (the limit) still leaves 48 ps. 15 ps needs the tail's noise about 15 dB lower at today's crossover, or 10 dB lower with a 2 MHz crossover. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
+The kick devices, which are off in lock, add nothing measurable (−207 dBc/Hz at 1 MHz). The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. The bench also works out what the limit asks of the tail from the same densities. Without the tail's noise the jitter would be 6.0 ps. 15 ps needs the tail's noise 15.2 dB lower at today's loop. A pump current of 134.8 µA would raise the crossover to 2 MHz, the bandwidth row's limit, and would still leave 46.8 ps with today's tail. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
 
 The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 628.7 MHz, because the ring runs 0.6 % fast at the lock point's vctrl once its tail has settled (the lock point's tuning reads the frequency over 12.5 to 25 ns).
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit 3c0233f wrote in its run folder.
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit e906223 wrote in its run folder.
 
 Blocks
 ------

@@ -247,7 +247,7 @@ Merged NMOS with too little mismatch
    Setting nf to the finger count gave Magic's frequencies at tt and within 0.5 % at ss and ff, but the kit scales an NMOS's threshold mismatch and its corner shift by a narrow-width factor of the instance's w. 300 merged NMOS of 5 × 1.8/0.3 µm at tt spread their current by 1.90 % against 2.20 % for the fingers, an 11 to 17 % smaller draw. The merge now writes each group as one finger with m = mult = k and the fingers' mean junctions. The kit draws mismatch as 1/sqrt(l·w·mult), so the group keeps the fingers' combined mismatch (2.08 % in the same probe), and the spacing bench gives Magic's netlist's frequency at all three corners (588.4, 663.4 and 641.2 MHz at a tail gate of 0.72 V).
 
 Random jitter far over its limit
-   The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. About 15 dB less tail noise is needed at today's crossover of 0.80 MHz.
+   The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. The bench finds that 15.2 dB less tail noise is needed at today's crossover of 0.80 MHz.
 
 Whole loop
 ----------

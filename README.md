@@ -38,7 +38,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 
 | phase_margin | ≥ 50 deg | 55.78 | 54.99 | 55.42 | model |
 | comp_ratio | ≥ 20 | 22.22 | 21.63 | 22.65 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 79.2 (estimate, run of 3c0233f) |  |  | jitter |
+| random_jitter | ≤ 15 ps | 79.2 (estimate, run of e906223) |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
@@ -70,7 +70,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 
 
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter. The jitter bench came after the clean-clone run: `signoff sim` of commit 3c0233f at tt estimates 79.2 ps, 99.4 % of it from the noise of the ring's tail and its bias (datasheet, Random jitter).
+The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter. The jitter bench came after the clean-clone run: `signoff sim` of commit e906223 at tt estimates 79.2 ps, 99.4 % of it from the noise of the ring's tail and its bias (datasheet, Random jitter).
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
@@ -100,7 +100,7 @@ CPU time of each bench in the run of 42dab40, summed over the bench's runs as ea
 | `flow` | 382 s |  |  | 382 s |
 | `logic` | 17 s |  |  | 17 s |
 
-The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs. The jitter bench, added after that run, took 169 s at tt in its own run (193 s in an earlier one), which brings the sign-off to about 8,400 s.
+The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs. The jitter bench, added after that run, took 174 s at tt in its own run (169 and 193 s in earlier ones), which brings the sign-off to about 8,400 s.
 
 ## Using it
 
