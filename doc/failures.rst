@@ -276,6 +276,9 @@ Cascoded sink low at ss −40 °C
 Hot parts short of reach below vcm
    The wider, low-Vt ring ran about 9 % faster at 125 °C than at −40 °C at the same current (1 % for the old ring, whose higher vtail left it mobility-bound). With RS at 14.6 kΩ band 7 tuned only 1.35× at ss 125 °C, and at 10.5 kΩ band 5, chosen cold for N = 21 at ss, still ran at 525.0 MHz at vctrl 0.5 V hot. RS is 9.4 kΩ.
 
+Random jitter far over its limit
+   The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. The bench finds that 15.2 dB less tail noise is needed at today's crossover of 0.80 MHz.
+
 Whole loop
 ----------
 
