@@ -279,6 +279,18 @@ Hot parts short of reach below vcm
 Random jitter far over its limit
    The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. The bench finds that 15.2 dB less tail noise is needed at today's crossover of 0.80 MHz.
 
+Cascoded ring spreading the phases
+   With the cascoded tail and the 11-finger ring, the phases bench spread the buffered phases by up to 8.31 ps at tt, over the 8 ps limit in 2 of its 30 samples, against 7.03 ps before, because the ring runs at a lower vtail at 625 MHz. Doubling the phase buffer's input devices brought the worst sample to 5.83 ps but slowed the ring by about 5 %, and 1.5 times gave 6.56 ps with band 7 at only 707.6 MHz at 1.2 V and 88.6 MHz/V of supply pushing at ss −40 °C, N = 28, where the tail's output device reached its Vdsat. The bench times the rising edges of the phases, which the buffer's first NMOS sets. That NMOS is now 13 µm wide and the hvt PMOS, which only sets the falling edge, 5 µm, so the ring sees the same load: 6.75 ps in the worst of 30 samples, and 46.8 MHz/V at ss −40 °C.
+
+Pump codes from the old ring's gain
+   With the cascoded tail the ring's gain at lock rose by about a quarter, and the old code table put tt and ff at code 6 for N = 23 to 27, with the crossover at 2.0 MHz and 48 to 50° of margin at tt, and 2.6 MHz and 44° at ff (model bench). The table is now written from the model bench's block runs on the new ring, and its target is the plan's 100 µA × 260 MHz/V / 25 instead of 85 % of it. tt and ss choose the same bands with gains about 1.3× apart, and R1 is higher where the gain is lower, so the crossover spreads less than the product: 0.75 to 1.74 MHz over N and corners, with 53° or more of margin, and tt at N = 25 sits at code 2.
+
+Holdover drift at ff with the new codes
+   With the new code table, ff at N = 25 runs at code 2 instead of 0, and the two cut pulses at holdover entry take 9.3 mV from the integrator instead of about 7 mV, because the compensation pump's current follows the code. With the ring's gain a quarter higher, vctrl's drift over 10 µs gave 1.15 % at ff (holdover bench), over the 1 % limit. Ccl is now 15.3 pF (nine plates instead of seven), which gives 0.90 % at ff and slows compensation settling at ss from 24.4 to 31.2 µs (limit 40 µs).
+
+Quieter fixed part on the cascoded tail
+   A tail with the fixed part filtered through 5.2 MΩ and 10 pF (bypassed while ``en`` is low) and its sinks at 10/2 µm on 0.28 V of source degeneration cut the jitter estimate from 79.2 to 16.7 ps on the old single-device output (jitter bench, tt), where the output mirror's diode then made most of the rest. On the cascoded tail the same degeneration left MK with 0.09 V across it, because the drop from its cascode's source to its own source is the difference of the two devices' gate-source voltages whatever the degeneration, and the bands fell by about 5 %. That tail was not kept. A cascode bias that leaves room for the degeneration, and a quieter output mirror, remain to be designed.
+
 Whole loop
 ----------
 

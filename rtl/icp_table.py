@@ -12,10 +12,10 @@ REFERENCE_HZ = 25e6
 RATIOS = range(20, 29)
 BANDS = range(8)
 CODES = range(8)
-# A Hz/V per unit of N. One code per (N, band) cannot hold the drawn ring's gain spread, since
-# tt and ff now choose the same bands with gains 1.35x apart, so the target sits 15 % under
-# the plan's 100 uA x 260 MHz/V / 25 to keep the fast corner's crossover under 2 MHz.
-TARGET_PRODUCT = 0.85 * 100e-6 * 260e6 / 25
+# A Hz/V per unit of N: the plan's 100 uA x 260 MHz/V / 25. tt and ss choose the same bands
+# with gains about 1.3x apart, so one code per (N, band) leaves the product 20 to 30 % off
+# at those corners; the crossover moves less, because R1 is high where the gain is low.
+TARGET_PRODUCT = 100e-6 * 260e6 / 25
 QUANTITIES = ("band_hz", "gain_hz_per_v", "pump_a")
 
 
