@@ -47,12 +47,12 @@ unit: venv
 
 # The drawn ring is signed off on its own first, then the whole PLL with the extracted ring.
 # signoff starts the runs in the order of the specification's rows, which puts the six ring
-# runs and the thirty phase samples ahead of the loop benches, the longest path. Twice as
-# many slots as cores let the loop benches start at once, and four ngspice runs a bench
-# keep the load near the one that eight slots of eight gave.
+# runs and the thirty phase samples ahead of the loop benches, the longest path. One slot a
+# core with two ngspice runs a bench keeps the load near the core count: twice as many slots
+# with four runs each held about 25 processes on 8 cores, and every run's CPU time doubled.
 signoff: venv netlists extract
 	@status=0; signoff run signoff/vco_ring.toml -j $$(nproc) || status=$$?; \
-	STOHOLD_JOBS=4 signoff run signoff/stohold.toml -j $$((2 * $$(nproc))) || status=$$?; exit $$status
+	STOHOLD_JOBS=2 signoff run signoff/stohold.toml -j $$(nproc) || status=$$?; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
