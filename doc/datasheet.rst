@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. After that run the tail was cascoded and the ring's inverters widened (design review, X2). In ``signoff sim`` runs of the ring bench on the tree of commit d2b3a74, with the extracted ring, every band tunes 1.47× or more over the control window at every corner and temperature end, and a 30 mV supply step moves the ring by at most 51.5 MHz/V at the lock points of N = 20 and 28 (ss −40 °C, N = 28). The pump code table, the model parameters and the loop, holdover and spur figures below still come from the old tail and ring, and the ring's gain at the N = 25 lock point is now about a quarter higher. The phases bench with four mismatch samples at tt gave 3.7 to 8.0 ps on the new ring, against the 8 ps limit. The controller passes the stock OpenROAD flow. The jitter bench estimated 79 ps of random jitter at tt on the old tail, far over the 15 ps limit (see Random jitter), the crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The tail's output is cascoded and the ring's inverters are wider, so a 30 mV supply step moves the ring by at most 46.8 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.47× over the control window, at every corner and temperature end. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The controller passes the stock OpenROAD flow. The jitter bench estimates 60.4 ps of random jitter at tt, far over the 15 ps limit, almost all of it from the tail's noise (see Random jitter). The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -94,7 +94,7 @@ The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V 
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit 3221630. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -112,83 +112,83 @@ All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spu
      - locked
      - loop bench, extracted ring
    * - Static phase error
-     - 8.3 ps
-     - 21.9 ps
-     - 11.5 ps
+     - 4.0 ps
+     - 38.0 ps
+     - 15.8 ps
      - 100 ps
      - loop bench settling run, extracted ring
    * - Model against the settling run, phase step of 0.5 ns
-     - 8.4 %
-     - 7.2 %
-     - 9.5 %
+     - 5.5 %
+     - 7.3 %
+     - 6.6 %
      - 20 %
      - loop bench
    * - Compensation return rate over the model's, vcl 12 mV above settled
      - 0.98
-     - 1.02
-     - 0.92
+     - 1.00
+     - 1.00
      - 0.7 to 1.3
      - loop bench return run, extracted ring
    * - Power with 32 sampler loads
-     - 10.9 mW
+     - 11.2 mW
      - 
      - 
      - 40 mW
      - loop bench transistor run, extracted ring
    * - Output drift over 10 µs of holdover
-     - 0.40 %
-     - 0.42 %
-     - 0.75 %
+     - 0.51 %
+     - 0.28 %
+     - 0.90 %
      - 1 %
      - holdover bench, extracted ring
    * - Output step at pump gating
-     - 0.22 %
-     - 0.30 %
-     - 0.33 %
+     - 0.35 %
+     - 0.24 %
+     - 0.51 %
      - reported
      - holdover bench, extracted ring
    * - Reference spur
-     - -49.5 dBc
-     - -48.7 dBc
-     - -45.5 dBc
+     - -44.2 dBc
+     - -51.3 dBc
+     - -40.8 dBc
      - −35 dBc
      - spur bench, extracted ring
    * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
-     - 370 MHz
-     - 350 MHz
+     - 369 MHz
+     - 349 MHz
      - 382 MHz
      - 500 MHz
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
+     - ring bench, extracted ring
    * - Highest frequency of band 7 (vctrl 1.2 V), worst of −40 and 125 °C
-     - 790 MHz
-     - 748 MHz
-     - 824 MHz
+     - 786 MHz
+     - 745 MHz
+     - 831 MHz
      - 700 MHz
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
+     - ring bench, extracted ring
    * - Least overlap of adjacent bands
      - 88 %
      - 85 %
      - 91 %
      - 10 %
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
+     - ring bench, extracted ring
    * - Least tuning of a band over vctrl 0.5 to 1.2 V
      - 1.53×
      - 1.47×
-     - 1.61×
+     - 1.62×
      - 1.35×
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
-   * - Frequency change per volt of a 30 mV supply step, lock points of N = 20 and 28
-     - 7.0 MHz/V
-     - 51.5 MHz/V
-     - 14.6 MHz/V
+     - ring bench, extracted ring
+   * - Frequency change per volt of a 30 mV supply step, lock points of N = 20 and 28, worst of −40 and 125 °C
+     - 10.4 MHz/V
+     - 46.8 MHz/V
+     - 9.4 MHz/V
      - 60 MHz/V
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
+     - ring bench, extracted ring
    * - Bands that the search picks and that miss their frequency, here or at the other temperature end
      - 0
      - 0
      - 0
      - 0
-     - ring bench, extracted ring, ``signoff sim`` of commit d2b3a74
+     - ring bench, extracted ring
    * - Mismatch samples whose end band the search rejects although it reaches its frequency
      - 0 of 4
      - 0 of 4
@@ -196,33 +196,39 @@ All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spu
      - 0
      - search bench, extracted ring, band 7 at −40 °C and band 0 at 125 °C
    * - Worst adjacent phase-spacing error at 625 MHz
-     - 7.03 ps
+     - 6.75 ps
      - 
      - 
      - 8 ps
      - phases bench, extracted ring, 30 mismatch samples at tt
+   * - Random jitter, 10 kHz to 12.5 MHz (estimate)
+     - 60.4 ps
+     - 
+     - 
+     - 15 ps
+     - jitter bench, extracted ring with schematics, ISF and .noise through the linear loop model
    * - Crossover, worst of N = 20 to 28
-     - 1.36 MHz
-     - 0.56 MHz
-     - 1.33 MHz
+     - 1.34 MHz
+     - 0.75 MHz
+     - 1.74 MHz
      - 0.5 to 2 MHz
      - model
    * - Phase margin, worst of N = 20 to 28
-     - 55.8°
-     - 55.0°
-     - 55.4°
+     - 56.2°
+     - 58.8°
+     - 53.4°
      - 50°
      - model
    * - Crossover over the compensation zero, worst of N = 20 to 28
-     - 22.2
-     - 21.6
-     - 22.6
+     - 37.8
+     - 37.1
+     - 37.3
      - 20
      - model
    * - Compensation within 2 % of the leakage, worst of N = 20, 25, 28
-     - 18.5 µs
-     - 24.5 µs
-     - 14.1 µs
+     - 23.6 µs
+     - 31.2 µs
+     - 18.1 µs
      - 40 µs
      - model
    * - Cold start to lock
@@ -232,15 +238,15 @@ All figures come from the clean-clone run of commit 42dab40. Loop, holdover, spu
      - 15 µs (stretch)
      - model
    * - Main pump's net current with the compensation pump nulled, worst code that the table uses
-     - 0.10 nA
-     - 0.12 nA
-     - 0.24 nA
+     - 0.04 nA
+     - 0.25 nA
+     - 0.30 nA
      - 5 nA (plan)
      - model bench block runs, schematic
    * - Band and pump code at N = 25
-     - 5, 0
-     - 6, 6
-     - 5, 0
+     - 6, 2
+     - 6, 2
+     - 6, 2
      - 
      - model bench
 
@@ -248,16 +254,82 @@ The controller's bench around the model (typical parameters) passes all of its c
 
 The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.37 ns at the slow view and its worst hold slack 0.110 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 2f079c1. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
+Tail headroom and supply pushing
+--------------------------------
+
+The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge, and compares the frequency over 30 ns after the step with a run without the step. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 9645ba1, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where the tail's output device sits at its Vdsat and the pushing is highest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - N = 20: band, vctrl
+     - vdd − vtail
+     - Pushing
+     - N = 28: band, vctrl
+     - vdd − vtail
+     - Output device Vds / Vdsat
+     - Pushing
+   * - tt, −40 °C
+     - 4, 0.840 V
+     - 540 mV
+     - +5.1 MHz/V
+     - 7, 1.022 V
+     - 488 mV
+     - 128 / 118 mV
+     - +10.4 MHz/V
+   * - tt, 125 °C
+     - 2, 0.780 V
+     - 672 mV
+     - −2.3 MHz/V
+     - 7, 0.873 V
+     - 636 mV
+     - 191 / 148 mV
+     - −6.4 MHz/V
+   * - ss, −40 °C
+     - 5, 0.833 V
+     - 388 mV
+     - +11.7 MHz/V
+     - 7, 1.090 V
+     - 321 mV
+     - 129 / 122 mV
+     - +46.8 MHz/V
+   * - ss, 125 °C
+     - 3, 0.789 V
+     - 513 mV
+     - −0.7 MHz/V
+     - 7, 0.928 V
+     - 464 mV
+     - 193 / 153 mV
+     - −2.4 MHz/V
+   * - ff, −40 °C
+     - 2, 0.893 V
+     - 681 mV
+     - −4.9 MHz/V
+     - 7, 0.968 V
+     - 653 mV
+     - 127 / 114 mV
+     - −5.2 MHz/V
+   * - ff, 125 °C
+     - 0, 0.819 V
+     - 817 mV
+     - −6.1 MHz/V
+     - 7, 0.835 V
+     - 804 mV
+     - 190 / 143 mV
+     - −9.4 MHz/V
+
+
 Random jitter
 -------------
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt that is band 5, pump code 0, vctrl 0.891 V and 375.6 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt that is band 6, pump code 2, vctrl 0.858 V and 473.8 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
-* The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.3 % of the node's charge swing of 325 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
-* The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 2.4 % of its peak. The bench stops if they differ by more than 30 %.
-* The ring's gain per tail current, 0.302 MHz/µA, from a 20 µA step into vtail at the end of the run.
+* The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 407 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
+* The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 2.9 % of its peak. The bench stops if they differ by more than 30 %.
+* The ring's gain per tail current, 0.329 MHz/µA, from a 20 µA step into vtail at the end of the run.
 
 Every ring transistor is then copied with its terminals held at the transient's voltages at 15 instants of the cycle before the first kick, and one ``.noise`` (on the default solver, because KLU breaks ``.noise``) gives each copy's drain-current noise, thermal and flicker, from 1 kHz to 100 MHz. Devices that differ only by the phase node that they sit on share one noise waveform, so together they sample it 120 times a cycle. A device's noise enters the phase node on its drain or source with the effective ISF Γ·α, where α follows its noise over the cycle. A band switch's noise is taken into the phase node behind its bank capacitor in full, which overstates it. For a device whose one-sided noise density is S(x) over the cycle, the single-sideband phase noise is
 
@@ -266,9 +338,9 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.9 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 69.8 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.6 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from ``signoff sim signoff/stohold.toml jitter --corner tt`` of commit e906223, with ``STOHOLD_JOBS=3``. The bench took 174 s of CPU (169 s in ngspice, of which 103 s in the kick run). The same bench of commits 15fe09e and 3c0233f gave the same table and took 193 s and 169 s. With ``--schematic`` (the ring's schematic in place of its extraction), the bench of commit d343d61 ran unchanged and gave 80.5 ps, 99.4 % of it from the tail.
+The following figures come from the jitter bench of the clean-clone run of commit 9645ba1, on the cascoded tail and the 11-finger ring. The bench took 346 s of CPU there, under the load of the whole sign-off. Before the tail was cascoded, the same bench gave 79.2 ps (commit e906223), 99.4 % of it from the tail.
 
 .. list-table::
    :header-rows: 1
@@ -278,41 +350,41 @@ The following figures come from ``signoff sim signoff/stohold.toml jitter --corn
      - Locked L at 1 MHz
      - Share of the integrated phase variance
    * - Ring NMOS
-     - −112.2 dBc/Hz
-     - −111.1 dBc/Hz
-     - 0.04 %
-   * - Ring PMOS
-     - −109.0 dBc/Hz
-     - −107.9 dBc/Hz
-     - 0.08 %
-   * - Latches
-     - −111.4 dBc/Hz
-     - −110.4 dBc/Hz
-     - 0.05 %
-   * - Band switches (upper bound)
-     - −115.4 dBc/Hz
-     - −114.3 dBc/Hz
+     - −115.8 dBc/Hz
+     - −117.5 dBc/Hz
      - 0.02 %
+   * - Ring PMOS
+     - −107.9 dBc/Hz
+     - −109.6 dBc/Hz
+     - 0.10 %
+   * - Latches
+     - −111.9 dBc/Hz
+     - −113.5 dBc/Hz
+     - 0.04 %
+   * - Band switches (upper bound)
+     - −119.5 dBc/Hz
+     - −121.2 dBc/Hz
+     - 0.007 %
    * - Tail and its bias
      - −78.3 dBc/Hz
-     - −77.2 dBc/Hz
-     - 99.43 %
+     - −80.0 dBc/Hz
+     - 99.24 %
    * - Main pump
      - 
-     - −111.9 dBc/Hz
-     - 0.05 %
+     - −109.9 dBc/Hz
+     - 0.11 %
    * - OTA
      - 
-     - −102.6 dBc/Hz
-     - 0.29 %
+     - −103.4 dBc/Hz
+     - 0.42 %
    * - R1
      - 
-     - −110.4 dBc/Hz
-     - 0.04 %
+     - −111.1 dBc/Hz
+     - 0.06 %
    * - Reference (assumed)
      - 
-     - −133.0 dBc/Hz
-     - 0.0004 %
+     - −130.9 dBc/Hz
+     - 0.001 %
 
 .. list-table::
    :header-rows: 1
@@ -321,25 +393,25 @@ The following figures come from ``signoff sim signoff/stohold.toml jitter --corn
      - tt
      - Limit
    * - Random jitter, 10 kHz to 12.5 MHz
-     - 79.2 ps (0.311 rad)
+     - 60.4 ps (0.237 rad)
      - 15 ps
    * - Locked phase noise at 100 kHz
-     - −77.9 dBc/Hz
+     - −78.6 dBc/Hz
      - 
    * - Crossover of the loop at N = 25
-     - 0.80 MHz
+     - 1.36 MHz
      - 
    * - ISF, rms and mean
-     - 0.556, 0.281
-     - 
+     - 0.601, 0.385
+     -
 
-The kick devices, which are off in lock, add nothing measurable (−207 dBc/Hz at 1 MHz). The ring's own devices give −105.4 dBc/Hz at 1 MHz together, falling by 26 dB a decade from 100 kHz to 1 MHz. p0 rises more slowly than it falls (5.0 against 8.4 V/ns at mid-swing in the kick run), so the ISF is larger about its rising edge, and its mean of 0.28 turns the devices' flicker noise into 1/f³ phase noise. The row is missed because of the tail. At 100 kHz its output noise comes from the fixed part's mirror (MB0 40 %, MK 21 %), the bias block's reference (MNREF and MNP, 30 % together) and MS2 (4 %). These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. The bench also works out what the limit asks of the tail from the same densities. Without the tail's noise the jitter would be 6.0 ps. 15 ps needs the tail's noise 15.2 dB lower at today's loop. A pump current of 134.8 µA would raise the crossover to 2 MHz, the bandwidth row's limit, and would still leave 46.8 ps with today's tail. The fixed part does not carry vctrl, so its gate (``ibias``) can be filtered without adding a pole to the loop, which would remove the shares of MB0 and the bias block (about 5 dB). The rest must come from MK and MS2 themselves, for example larger or degenerated devices, since their flicker noise falls with gate area. A less starved ring would lower the gain per tail current, but the bands' tuning of 1.35× over the control window limits how far.
+The kick devices, which are off in lock, add nothing measurable. Each group of the ring's own devices lies 22 to 36 dB under the tail from 10 kHz to 10 MHz (free-running). The row is missed because of the tail, whose noise the loop passes around its crossover of 1.36 MHz. At 100 kHz the six largest shares of the tail's output noise are MB0 (18 %), MK (10 %), the bias block's MNREF and MNP (8 % each), MS2 (3 %) and the bias block's MPTAIL (1 %), and the rest is spread over the other devices and resistors of the tail and the bias block, none of them over 1 %. These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. Without the tail's noise the jitter would be 5.3 ps, and 15 ps needs the tail's noise 12.6 dB lower at today's loop. A pump current of 107 µA would raise the crossover to 2 MHz, the bandwidth row's limit, and would still leave 43.6 ps. A fixed part filtered through 5.2 MΩ and 10 pF and degenerated by 0.28 V brought the estimate to 16.7 ps on the earlier single-device output, where the output mirror's diode then made most of the rest, but on the cascoded tail the degeneration leaves MK no headroom (design failures, Oscillator).
 
-The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 628.7 MHz, because the ring runs 0.6 % fast at the lock point's vctrl once its tail has settled (the lock point's tuning reads the frequency over 12.5 to 25 ns).
+The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.9 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of commit e906223 wrote in its run folder.
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 9645ba1 wrote in its run folder.
 
 Blocks
 ------
@@ -373,10 +445,10 @@ The figures below come from the same run as the performance table, and every blo
      - Ring bench, in the next row.
    * - ``vco_ring`` (drawn)
      - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. The main inverters are 19.8 µm wide (11 fingers of 1.8 µm), PMOS at minimum length and NMOS at 0.3 µm, and the latches 5.4 µm. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 2500 µm². Each phase node carries 37 fF of coupling and wiring capacitance in the extraction.
-     - Ring bench at −40 and 125 °C (``signoff sim`` of the tree of commit d2b3a74, one corner and temperature end a run): band 0 at 0.5 V runs at 259 to 382 MHz and band 7 at 1.2 V at 748 to 853 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.47× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 323 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 130 and 192 mV against 122 and 120 mV of Vdsat, and a 30 mV supply step moves the ring by at most 51.5 MHz/V there and 15 MHz/V or less at every other point. The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The ring and tail draw 2.81 mW at tt at 625 MHz (2.61 mW before, same deck). The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same tree, SIGNOFF PASS).
+     - Ring bench at −40 and 125 °C (clean-clone run of commit 9645ba1): band 0 at 0.5 V runs at 258 to 382 MHz and band 7 at 1.2 V at 745 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.47× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 321 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 129 and 190 mV against 122 and 121 mV of Vdsat, and a 30 mV supply step moves the ring by at most 46.8 MHz/V there and 11.7 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The ring and tail draw 2.81 mW at tt at 625 MHz (loop bench deck of the tree of commit d2b3a74; 2.61 mW before the tail was cascoded). The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
-     - Inverter pair from the vtail swing to full swing. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 7.03 ps over 30 mismatch samples at tt (band 5). Loop bench: part of the 10.9 mW at tt.
+     - Inverter pair from the vtail swing to full swing. The first inverter's NMOS is 13 µm wide, because its threshold mismatch sets the spacing of the rising edges, and its hvt PMOS 5 µm, so the ring sees the same load as before. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
+     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 6.75 ps over 30 mismatch samples at tt (clean-clone run of commit 9645ba1). Loop bench: part of the 11.2 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (905 MHz at tt, 808 MHz at ss, 931 MHz at ff) and from five forced bad states at every corner. fb high 45.8 to 52.3 %. Delay from ck0 to fb 399 ps at tt (ss 513 ps, ff 301 ps), from the model bench.
@@ -502,7 +574,7 @@ Tuning curves of the ring bench at ss, 125 °C, from two ``signoff sim`` runs of
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt with the drawn ring (merged extraction), from the loop bench of ``make lock`` in a fresh clone of commit 9737326. ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the cascoded tail, from the loop bench of the clean-clone run of commit 9645ba1. ``make lock`` makes it again.
 
 .. image:: plots/vco_ring_layout.png
 

@@ -17,35 +17,35 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from a clean-clone run of `.ci/run` of commit 3221630 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 500 MHz | 357.6 | 327.6 | 382.4 | ring |
-| range_high | ≥ 700 MHz | 845.3 | 761.1 | 890.3 | ring |
-| band_overlap | ≥ 10 % | 77.33 | 66.32 | 82.44 | ring |
-| phase_spacing | ≤ 8 ps | 7.03 (worst of 30) |  |  | phases |
+| range_low | ≤ 500 MHz | 369.1 | 349.3 | 382.4 | ring |
+| range_high | ≥ 700 MHz | 786.4 | 745.3 | 831.3 | ring |
+| band_overlap | ≥ 10 % | 87.98 | 84.72 | 90.7 | ring |
+| phase_spacing | ≤ 8 ps | 6.745 (worst of 30) |  |  | phases |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 8.276 | 21.85 | 11.46 | loop |
-| model_agreement | ≤ 20 % | 8.427 | 7.2 | 9.516 | loop |
-| power | ≤ 40 mW | 10.9 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.4028 | 0.4173 | 0.7506 | holdover |
-| holdover_step | none (stretch) | 0.2157 | 0.3004 | 0.3313 | holdover |
-| ref_spur | ≤ -35 dBc | -49.45 | -48.66 | -45.46 | spur |
-| comp_settling | ≤ 40 us | 18.48 | 24.48 | 14.08 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.357 | 0.5627 | 1.33 | model |
-| phase_margin | ≥ 50 deg | 55.78 | 54.99 | 55.42 | model |
-| comp_ratio | ≥ 20 | 22.22 | 21.63 | 22.65 | model |
+| static_phase_error | ≤ 100 ps | 3.992 | 38.03 | 15.79 | loop |
+| model_agreement | ≤ 20 % | 5.526 | 7.298 | 6.638 | loop |
+| power | ≤ 40 mW | 11.18 |  |  | loop |
+| holdover_drift | ≤ 1 % | 0.511 | 0.2819 | 0.8966 | holdover |
+| holdover_step | none (stretch) | 0.3528 | 0.2371 | 0.5115 | holdover |
+| ref_spur | ≤ -35 dBc | -44.16 | -51.26 | -40.77 | spur |
+| comp_settling | ≤ 40 us | 23.64 | 31.2 | 18.08 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.342 | 0.7512 | 1.744 | model |
+| phase_margin | ≥ 50 deg | 56.23 | 58.77 | 53.43 | model |
+| comp_ratio | ≥ 20 | 37.77 | 37.1 | 37.25 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 79.2 (estimate, run of e906223) |  |  | jitter |
+| random_jitter | ≤ 15 ps | 60.37 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.4956 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.4954 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.37 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.1099 |  |  | flow |
+| flow_setup | ≥ 0 ns | 5.312 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.1094 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
@@ -56,51 +56,55 @@ The figures below come from a clean-clone run of `.ci/run` of commit 42dab40 on 
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
 | pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9774 | 1.019 | 0.9201 | loop |
-| ring_tuning_ratio | ≥ 1.35 | 1.416 | 1.322 | 1.477 | ring |
-| ring_band_step | ≤ 1.2 | 1.101 | 1.12 | 1.088 | ring |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9849 | 1.003 | 1.003 | loop |
+| ring_tuning_ratio | ≥ 1.35 | 1.535 | 1.474 | 1.616 | ring |
+| ring_band_step | ≤ 1.2 | 1.071 | 1.081 | 1.063 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
+| ring_supply_pushing | ≤ 60 MHz/V | 10.36 | 46.77 | 9.398 | ring |
 | ring_search_mismatch | ≤ 0 | 0 (worst of 4) | 0 (worst of 4) | 0 (worst of 4) | search |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
-| divider_duty_low | ≥ 40 % | 45.85 | 45.8 | 45.78 | divider |
-| divider_duty_high | ≤ 60 % | 52.24 | 52.27 | 52.2 | divider |
+| divider_duty_low | ≥ 40 % | 45.67 | 45.71 | 45.65 | divider |
+| divider_duty_high | ≤ 60 % | 52.11 | 52.13 | 52.1 | divider |
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles within its first 3 µs at tt and ff and within 3.4 µs at ss, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign. Compensation settles within 2 % of the leakage in 25 µs or less at every corner (cold starts at N = 20, 25 and 28), because the OTA's transconductance is 1.28 times higher and the main pump nets under 0.3 nA with the compensation pump nulled at every code that the table uses there. The higher transconductance costs holdover drift at ff (0.75 % against 0.55 % before), where the two cut pulses at holdover entry take about 7 mV from the integrator. At ss 125 °C the bands tune only 1.32× over vctrl 0.5 to 1.2 V, under the 1.35× of the design review's L7, although every band that the search picks reaches its frequency at the other temperature end. That row stands in `signoff/pending` with its reason, and so does random jitter. The jitter bench came after the clean-clone run: `signoff sim` of commit e906223 at tt estimates 79.2 ps, 99.4 % of it from the noise of the ring's tail and its bias (datasheet, Random jitter).
+The loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 31.2 µs or less at every corner and N. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 46.8 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.47× or more over the control window, at every corner and temperature end. The pump code table aims at the plan's Icp·Kvco/N on the new ring's gain, which puts tt at N = 25 on code 2 and the crossover at 0.75 to 1.74 MHz over N and corners. Ccl grew to 15.3 pF, so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.90 %. Random jitter is estimated at 60.4 ps at tt, almost all of it from the tail's noise, and stands in `signoff/pending` with its reason.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
-The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the tree of commit 22d2bbe: the schematic without wiring (`--schematic`) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
+The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the tree of commit 22d2bbe: the schematic without wiring (`--schematic`) and the drawn ring. It shows the ring and tail before the tail was cascoded and the inverters widened, and has not been made again since. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` by `make lock` in a fresh clone of commit 9737326 (empty HOME), whose last line was `wrote doc/plots/lock_tt.png`; the loop bench at tt printed 8.3 ps static phase error and 10.9 mW on the schematic with the merged drawn ring.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit 9645ba1 (the same netlists as the run below); `make lock` makes it again.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in the run of 42dab40, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the run of 3221630, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 781 s | 758 s | 1064 s | 2603 s |
-| `model` | 237 s | 223 s | 314 s | 774 s |
-| `ring` (−40 / 125 °C) | 221 / 203 s | 163 / 187 s | 290 / 256 s | 1320 s |
-| `phases` | 436 s (30 samples) |  |  | 436 s |
-| `search` | 88 s (4 samples) | 76 s (4 samples) | 109 s (4 samples) | 273 s |
-| `holdover` | 94 s | 93 s | 116 s | 303 s |
-| `spur` | 115 s | 115 s | 136 s | 366 s |
-| `divider` | 94 s | 84 s | 165 s | 343 s |
-| `pfd` | 57 s | 41 s | 38 s | 136 s |
-| `flow` | 382 s |  |  | 382 s |
-| `logic` | 17 s |  |  | 17 s |
+| `loop` | 994 s | 937 s | 1540 s | 3471 s |
+| `model` | 320 s | 310 s | 498 s | 1128 s |
+| `ring` (−40 / 125 °C) | 475 / 444 s | 399 / 398 s | 744 / 590 s | 3050 s |
+| `phases` | 648 s (30 samples) |  |  | 648 s |
+| `search` | 139 s (4 samples) | 104 s (4 samples) | 160 s (4 samples) | 403 s |
+| `jitter` | 256 s |  |  | 256 s |
+| `holdover` | 119 s | 125 s | 162 s | 406 s |
+| `spur` | 152 s | 148 s | 208 s | 508 s |
+| `divider` | 118 s | 108 s | 202 s | 428 s |
+| `pfd` | 62 s | 43 s | 49 s | 154 s |
+| `flow` | 519 s |  |  | 519 s |
+| `logic` | 23 s |  |  | 23 s |
 
-The benches took 6,953 s of CPU and the planted faults 1,193 s more (divider_even_flops_not_set 361 s, lpf_short_resistor 814 s, holdover_two_misses 18 s), and the drawn ring's own spacing bench 32 s: about 8,200 s in all, against 16,600 s and 2,800 s in the run of commit 7f101ab. On 2 cores that is about 70 minutes. The `.ci/run` took 1209 s (20 minutes) of wall time on 8 cores. signoff starts its runs in the order of the specification's rows, which puts the six ring runs and the thirty phase samples first. `make signoff` gives it twice as many slots as cores, with four ngspice runs a bench, so the loop benches start at once, and the ff loop bench is the longest path. The same netlists took 8,546 s and 1,621 s in the run of commit 2f079c1, so a bench's CPU time varied by about 20 % between the two runs. The jitter bench, added after that run, took 174 s at tt in its own run (169 and 193 s in earlier ones), which brings the sign-off to about 8,400 s.
+The benches took 10,994 s of CPU and the planted faults 1,552 s more (divider_even_flops_not_set 457 s, lpf_short_resistor 1,076 s, holdover_two_misses 19 s), and the drawn ring's own spacing bench 36 s: about 12,600 s in all. The `.ci/run` took 2012 s (34 minutes) of wall time on 8 cores.
+
+This is over the CI budget of 12,000 s and 30 minutes, and that stays open. The cascoded tail and the wider ring doubled the ring bench's cost (3,050 s against 1,320 s in the run of commit 42dab40), because each of its six runs now also steps the supply at two lock points against a run without the step, and the larger ring and loads cost more per time step in every bench that holds them. The run of commit 9645ba1, with twice as many slots as cores and four ngspice runs a bench, took 1984 s of wall time and 12,184 s of bench CPU, so one slot a core cut the CPU by about 10 % but not the wall time, which the ff loop bench and the divider benches that signoff starts after it set.
 
 ## Using it
 
