@@ -325,7 +325,7 @@ Random jitter
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt that is band 6, pump code 2, vctrl 0.858 V and 473.8 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 9645ba1 (extracted ring, schematics of the other blocks), that is band 6, pump code 2, vctrl 0.858 V and 473.8 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
 * The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 407 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
 * The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 2.9 % of its peak. The bench stops if they differ by more than 30 %.

@@ -13,7 +13,7 @@ C {lab_pin.sym} 20 -130 0 0 {name=l_100020_99870 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l_100020_99930 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l_99980_99900 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -100 0 0 {name=l_100020_99900 sig_type=std_logic lab=vdd}
-T {hvt: off with input at vtail} 30 -145 0 0 0.2 0.2 {}
+T {hvt: off with input at vtail; W 5, since it sets only the falling edge} 30 -145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l_100020_100070 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 130 0 0 {name=l_100020_100130 sig_type=std_logic lab=vss}
