@@ -47,12 +47,16 @@ unit: venv
 
 # The drawn ring is signed off on its own first, then the whole PLL with the extracted ring.
 # signoff starts the runs in the order of the specification's rows, which puts the six ring
-# runs and the thirty phase samples ahead of the loop benches, the longest path. One slot a
-# core with two ngspice runs a bench keeps the load near the core count: twice as many slots
-# with four runs each held about 25 processes on 8 cores, and every run's CPU time doubled.
+# runs and the thirty phase samples ahead of the loop benches, the longest path, so it gets
+# two slots a core. Every simulation then waits for one of the core tokens in build/tokens,
+# so no more run at once than there are cores: with about two runs a core, every run's CPU
+# time rose by half to four fifths.
+CORES := $(shell nproc)
 signoff: venv netlists extract
-	@status=0; signoff run signoff/vco_ring.toml -j $$(nproc) || status=$$?; \
-	STOHOLD_JOBS=2 signoff run signoff/stohold.toml -j $$(nproc) || status=$$?; exit $$status
+	@rm -rf build/tokens; status=0; \
+	signoff run signoff/vco_ring.toml -j $(CORES) || status=$$?; \
+	STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES) STOHOLD_JOBS=3 \
+	  signoff run signoff/stohold.toml -j $$(( 2 * $(CORES) )) || status=$$?; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -1,5 +1,8 @@
 """Stohold block simulations shared by the benches"""
 
+import contextlib
+import fcntl
+import importlib.util
 import math
 import os
 import re
@@ -7,6 +10,7 @@ import resource
 import subprocess
 import sys
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -47,6 +51,14 @@ class BenchError(RuntimeError):
     pass
 
 
+def load_module(name, path):
+    """A module of the project outside bench/, such as the model's, by its path."""
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def report(figures, seconds):
     """Figures as "name = value", then the CPU seconds of ngspice and of the whole bench."""
     for name, value in figures.items():
@@ -73,7 +85,37 @@ def environment():
     env = {name[8:].lower(): os.environ[name] for name in names}
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
     env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
+    env["urgent"] = False
     return env
+
+
+# Every bench of a sign-off run draws from one pool of run tokens, a locked file each, so
+# that no more simulations run at once than there are cores. Runs that share a core took
+# up to 1.8 times the CPU time of a run alone. The pool is used only where STOHOLD_TOKENS
+# names its folder, and urgent runs (the longest chain) ask for a token ten times as often.
+@contextlib.contextmanager
+def core_token(urgent=False):
+    folder = os.environ.get("STOHOLD_TOKENS")
+    if not folder:
+        yield
+        return
+    count = max(1, int(os.environ.get("STOHOLD_CORES") or len(os.sched_getaffinity(0))))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    pause = 0.05 if urgent else 0.5
+    while True:
+        for index in range(count):
+            handle = os.open(Path(folder) / f"core{(index + os.getpid()) % count}", os.O_RDWR | os.O_CREAT, 0o644)
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(handle)
+                continue
+            try:
+                yield
+            finally:
+                os.close(handle)
+            return
+        time.sleep(pause)
 
 
 def preamble(env, title):
@@ -200,7 +242,7 @@ def run_ngspice(env, name, deck, timeout=3600, allowed=None):
     path.write_text(deck)
     log = folder / f"{name}.log"
     print(f"running {name}", flush=True)
-    with open(log, "w") as out:
+    with core_token(env.get("urgent", False)), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill)
         timer.start()

@@ -204,7 +204,9 @@ def run_ngspice(env, name, text):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     (folder / f"{name}.txt").unlink(missing_ok=True)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
+        with blocks.core_token():
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                                  timeout=TIMEOUT_S)
     except subprocess.TimeoutExpired as error:
         partial = error.stdout or b""
         log.write_text(partial.decode(errors="replace") if isinstance(partial, bytes) else partial)
@@ -221,22 +223,11 @@ def run_ngspice(env, name, text):
     return seconds
 
 
-def read_table(path, columns):
-    """wrdata output: pairs of time and value columns."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 10:
-        raise BenchError(f"{path} has shape {data.shape}, not {columns} waveforms")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
 def judge(env, run, vdd):
     """Counts and duty of every copy in one run."""
     copies = RUNS[run]["copies"]
     names = clocks(run)
-    time, waves = read_table(Path(env["dir"]) / f"{run}.txt", len(names) + len(copies))
+    time, waves = blocks.read_table(Path(env["dir"]) / f"{run}.txt", len(names) + len(copies))
     start, stop = KICK_OFF, time[-1]
     edges = {name: measure.crossings(time, wave, vdd / 2) for name, wave in zip(names, waves)}
     frequency = measure.mean_frequency(edges["ck0"], start, stop)

@@ -122,9 +122,10 @@ def main():
     # yield the cores to the loop benches, the longest path of a sign-off run
     os.nice(10)
     work = Path(os.environ["SIGNOFF_DIR"]) / "flow" if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
-    start = time.monotonic()
-    run_flow(work)
-    wall = time.monotonic() - start
+    with blocks.core_token():
+        start = time.monotonic()
+        run_flow(work)
+        wall = time.monotonic() - start
 
     # Slack at each corner
     reports, logs = work / "reports" / STAGES, work / "logs" / STAGES

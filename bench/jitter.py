@@ -2,7 +2,6 @@
 """Stohold random jitter bench"""
 
 import csv
-import importlib.util
 import math
 import os
 import re
@@ -56,14 +55,7 @@ WIDE_CROSSOVER = 2e6
 GROUPS = ("ring NMOS", "ring PMOS", "latch", "band switches", "kick devices")
 
 
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_loop = load_module("model_loop", ROOT / "model" / "loop.py")
+model_loop = blocks.load_module("model_loop", ROOT / "model" / "loop.py")
 
 
 def slug(name):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Stohold model and whole-loop bench"""
 
-import importlib.util
 import json
 import os
 import sys
@@ -71,16 +70,9 @@ RETURN_COMB_SPAN = 0.35e-9
 RETURN_STEP = PERIOD / 20
 
 
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-model_params = load_module("model_params", ROOT / "model" / "params.py")
-model_loop = load_module("model_loop", ROOT / "model" / "loop.py")
-model_sim = load_module("model_sim", ROOT / "model" / "sim.py")
+model_params = blocks.load_module("model_params", ROOT / "model" / "params.py")
+model_loop = blocks.load_module("model_loop", ROOT / "model" / "loop.py")
+model_sim = blocks.load_module("model_sim", ROOT / "model" / "sim.py")
 
 
 # Block characterisation
@@ -750,12 +742,14 @@ def main():
     env = blocks.environment()
     env["bench"] = sys.argv[1]
 
-    # The loop benches are the longest path of a sign-off run, so the model bench yields
-    # the cores to them, and the other loop corners yield a little to ff, the slowest.
+    # The loop benches are the longest path of a sign-off run, so their runs take the free
+    # cores first, the model bench yields to them, and the other loop corners yield a little
+    # to ff, the slowest.
     if sys.argv[1] == "model":
         os.nice(10)
     elif env["corner"] != "ff":
         os.nice(3)
+    env["urgent"] = sys.argv[1] != "model"
     if sys.argv[1] == "loop":
         figures, seconds = loop_stage(env)
     else:

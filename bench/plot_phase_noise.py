@@ -3,7 +3,6 @@
 
 import csv
 import sys
-from pathlib import Path
 
 import matplotlib
 matplotlib.use("Agg")

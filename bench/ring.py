@@ -22,16 +22,17 @@ TEMPERATURE_ENDS = (-40.0, 125.0)
 STOP = 22e-9
 START = 8e-9
 
-# Supply pushing at the lock points: vdd steps down 30 mV with a 0.5 ns edge once the ring has
-# settled, and the frequency after the step is compared with the frequency before it. vref and
-# ibias are filtered within the tail with time constants near 1 us and 0.6 us, so a read over
-# 30 ns after the step stands for 25 MHz ripple, which those filters also keep out.
+# Supply pushing at the lock points: vdd steps down 30 mV with a 0.5 ns edge, and the frequency
+# over 30 ns after the step is compared with a run without the step. vref and ibias are filtered
+# within the tail with time constants near 1 us and 0.6 us, so that read stands for 25 MHz
+# ripple, which those filters also keep out. Both runs drift alike as the slow nodes recover
+# from the kick, so the step comes 20 ns after it, where the tail's fast settling is over.
 PUSH_RATIOS = (20, 28)
 PUSH_STEP = -0.03
-PUSH_AT = 50e-9
+PUSH_AT = 25e-9
 PUSH_EDGE = 0.5e-9
-PUSH_BEFORE = (30e-9, 50e-9)
-PUSH_AFTER = (52e-9, 82e-9)
+PUSH_BEFORE = (15e-9, 25e-9)
+PUSH_AFTER = (27e-9, 57e-9)
 TAIL_DEVICES = {"output": "xmt", "cascode": "xmc"}
 
 
@@ -162,11 +163,11 @@ def pushing_deck(env, name, band, vctrl, step):
         ".endc\n.end\n"])
 
 
-def headroom(time, columns, window=PUSH_BEFORE):
-    """Mean vdd - vtail and each tail device's |Vds| and Vdsat over the window before the step."""
+def headroom(time, columns, window=PUSH_AFTER):
+    """Mean vdd - vtail and each tail device's |Vds| and Vdsat over the window, in the run without the step."""
     inside = (time >= window[0]) & (time <= window[1])
     if inside.sum() < 10:
-        raise BenchError("too few points before the step to read the tail's headroom")
+        raise BenchError("too few points in the window to read the tail's headroom")
     vtail, vdd = columns[1][inside], columns[2][inside]
     result = {"headroom": float(np.mean(vdd - vtail))}
     for k, name in enumerate(TAIL_DEVICES):

@@ -408,7 +408,9 @@ module stohold_tb;
     case_between_bands();
     case_end_band("top_band_short", 28, 7, 0.87, 1.0);
     case_end_band("bottom_band_long", 20, 0, 1.14, 0.65);
-    case_out_of_reach("too_slow", 25, 0.7 * tune_hz(0, 0.5), slow_flagged);
+    // Below band 0 with vctrl at ground, where the pumps stop: the band tables run on in
+    // a straight line below the control window, so any target above that stays in reach.
+    case_out_of_reach("too_slow", 25, 0.9 * tune_hz(0, 0.0), slow_flagged);
     case_out_of_reach("too_fast", 28, tune_hz(7, 1.2) / 0.7, fast_flagged);
     case_band_gap();
     case_dead_ring();

@@ -109,7 +109,7 @@ def test_reach_misses_at_the_bottom_too():
 
 
 # supply pushing
-def edges(segments, start=20e-9):
+def edges(segments, start=5e-9):
     """Rising edges from a list of (until, frequency) pieces."""
     times, now = [], start
     for until, freq in segments:
@@ -174,7 +174,7 @@ def test_pushing_refuses_a_missing_step_or_windows_out_of_order():
     with pytest.raises(BenchError):
         ring.supply_pushing(steady(700e6), steady(700e6), step=0.0)
     with pytest.raises(BenchError):
-        ring.supply_pushing(steady(700e6), steady(700e6), after=(45e-9, 80e-9))
+        ring.supply_pushing(steady(700e6), steady(700e6), after=(ring.PUSH_AT - 5e-9, ring.PUSH_AT + 30e-9))
 
 
 def test_worst_pushing_needs_figures():
