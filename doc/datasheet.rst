@@ -250,14 +250,14 @@ All figures come from the clean-clone run of commit 3221630. Loop, holdover, spu
      - 
      - model bench
 
-The controller's bench around the model (typical parameters) passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition, locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+The controller's bench around the model runs on the typical parameters that the model bench measured on the cascoded tail and the drawn ring in the clean-clone run of commit 3221630 (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
 The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.37 ns at the slow view and its worst hold slack 0.110 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 2f079c1. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Tail headroom and supply pushing
 --------------------------------
 
-The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge, and compares the frequency over 30 ns after the step with a run without the step. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 9645ba1, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where the tail's output device sits at its Vdsat and the pushing is highest.
+The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge 20 ns after the kick, and compares the frequency over 30 ns after the step with a run without the step over the same time. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 9645ba1, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where the tail's output device sits at its Vdsat and the pushing is highest.
 
 .. list-table::
    :header-rows: 1

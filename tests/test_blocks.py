@@ -190,3 +190,37 @@ def test_ota_sweep_without_its_down_branch_fails():
     half = time <= 1.2e-6
     with pytest.raises(blocks.BenchError):
         blocks.ota_both_ways(time[half], sweep[half], current[half], 1.2e-6)
+
+
+# core tokens
+def test_tokens_hold_runs_to_the_core_count(tmp_path, monkeypatch):
+    import threading
+    import time
+
+    monkeypatch.setenv("STOHOLD_TOKENS", str(tmp_path / "tokens"))
+    monkeypatch.setenv("STOHOLD_CORES", "2")
+    guard, running, peak, done = threading.Lock(), [0], [0], []
+
+    def run(index):
+        with blocks.core_token(urgent=index % 2 == 0):
+            with guard:
+                running[0] += 1
+                peak[0] = max(peak[0], running[0])
+            time.sleep(0.2)
+            with guard:
+                running[0] -= 1
+        done.append(index)
+
+    threads = [threading.Thread(target=run, args=(index,)) for index in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(timeout=30)
+    assert sorted(done) == list(range(6))
+    assert peak[0] == 2
+
+
+def test_no_token_folder_runs_at_once(monkeypatch):
+    monkeypatch.delenv("STOHOLD_TOKENS", raising=False)
+    with blocks.core_token():
+        pass
