@@ -11,57 +11,68 @@ C {opin.sym} -400 -210 0 0 {name=p3 lab=vtail}
 C {iopin.sym} -400 -180 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -150 0 0 {name=p5 lab=vss}
 T {Ring tail} -400 -400 0 0 0.5 0.5 {}
-T {ibias mirror, 5 uA units, and its filter} -150 80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB0 L=1 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ibias mirror, 5 uA units, and its filter with a bypass} -150 80 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MB0 L=4 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l_100020_100170 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 20 230 0 0 {name=l_100020_100230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 200 0 0 {name=l_99980_100200 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 200 0 0 {name=l_100020_100200 sig_type=std_logic lab=vss}
-T {20 uA in: four units, L 1} 30 155 0 0 0.2 0.2 {}
+T {20 uA in: four 5 uA units, 2.5/4 as every sink unit} 30 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MBC L=0.5 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l_100020_99970 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l_100020_100030 sig_type=std_logic lab=b0}
-C {lab_pin.sym} -20 0 0 0 {name=l_99980_100000 sig_type=std_logic lab=vref}
+C {lab_pin.sym} -20 0 0 0 {name=l_99980_100000 sig_type=std_logic lab=vkc}
 C {lab_pin.sym} 20 0 0 0 {name=l_100020_100000 sig_type=std_logic lab=vss}
 T {MKC's density: MB0's drain sits at MK's, so MK copies it at ss -40 C too} 30 -45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 260 200 0 0 {name=RF0 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 260 200 0 0 {name=RF0 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 260 170 0 0 {name=l_100260_100170 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 260 230 0 0 {name=l_100260_100230 sig_type=std_logic lab=rf1}
 C {lab_pin.sym} 240 200 0 0 {name=l_100240_100200 sig_type=std_logic lab=vss}
-T {105 kOhm} 280 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 460 200 0 0 {name=RF1 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {1.29 MOhm} 280 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 200 0 0 {name=RF1 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 460 170 0 0 {name=l_100460_100170 sig_type=std_logic lab=rf1}
 C {lab_pin.sym} 460 230 0 0 {name=l_100460_100230 sig_type=std_logic lab=rf2}
 C {lab_pin.sym} 440 200 0 0 {name=l_100440_100200 sig_type=std_logic lab=vss}
-T {105 kOhm} 480 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 660 200 0 0 {name=RF2 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {1.29 MOhm} 480 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 200 0 0 {name=RF2 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 660 170 0 0 {name=l_100660_100170 sig_type=std_logic lab=rf2}
-C {lab_pin.sym} 660 230 0 0 {name=l_100660_100230 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 660 230 0 0 {name=l_100660_100230 sig_type=std_logic lab=rf3}
 C {lab_pin.sym} 640 200 0 0 {name=l_100640_100200 sig_type=std_logic lab=vss}
-T {315 kOhm in all: 0.6 us with CF, so ripple on ibias stays out of MK} 680 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CF model=cap_mim_m3_1 W=25 L=25 MF=1 spiceprefix=X}
+T {1.29 MOhm} 680 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 200 0 0 {name=RF3 L=175 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 760 170 0 0 {name=l_100760_100170 sig_type=std_logic lab=rf3}
+C {lab_pin.sym} 760 230 0 0 {name=l_100760_100230 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 740 200 0 0 {name=l_100740_100200 sig_type=std_logic lab=vss}
+T {5.2 MOhm in all: with CF and the gates a corner near 2 kHz, so the noise of MB0, the bias block and these resistors stays out of the sinks} 780 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=CF model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 170 0 0 {name=l_100900_100170 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 900 230 0 0 {name=l_100900_100230 sig_type=std_logic lab=vss}
-T {1.25 pF} 920 155 0 0 0.2 0.2 {}
+T {two 50 um plates, 10 pF} 920 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=MBY L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 0 {name=l_101120_100170 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1120 230 0 0 {name=l_101120_100230 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1080 200 0 0 {name=l_101080_100200 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1120 200 0 0 {name=l_101120_100200 sig_type=std_logic lab=ibias}
+T {shorts the filter while en is low, so ibf starts from MB0's gate; lvt in its own well on ibias, so it conducts at ss -40 C} 1130 155 0 0 0.2 0.2 {}
 T {fixed sink, cascoded, and the enable switch} -150 330 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MK L=1 W=2.5 nf=1 mult=17 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 450 0 0 {name=MK L=4 W=2.5 nf=1 mult=68 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l_100020_100420 sig_type=std_logic lab=k}
 C {lab_pin.sym} 20 480 0 0 {name=l_100020_100480 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 450 0 0 {name=l_99980_100450 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 20 450 0 0 {name=l_100020_100450 sig_type=std_logic lab=vss}
-T {85 uA: 55 uA in MD at vcm} 30 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 450 0 0 {name=MKC L=0.5 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {340 uA, four times the old sink, so its noise relative to MD's current is a quarter; L 4 for flicker, 2.5/4 for a low gm} 30 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 450 0 0 {name=MKC L=0.5 W=5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 420 0 0 {name=l_100280_100420 sig_type=std_logic lab=kc}
 C {lab_pin.sym} 280 480 0 0 {name=l_100280_100480 sig_type=std_logic lab=k}
-C {lab_pin.sym} 240 450 0 0 {name=l_100240_100450 sig_type=std_logic lab=vref}
+C {lab_pin.sym} 240 450 0 0 {name=l_100240_100450 sig_type=std_logic lab=vkc}
 C {lab_pin.sym} 280 450 0 0 {name=l_100280_100450 sig_type=std_logic lab=vss}
-T {lvt on vref: MK keeps 0.17 V at ss -40 C, so pg's motion stays out of it} 290 405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MEN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt on vkc, 11/19 of vdd: MK keeps 0.32 V at ss -40 C for its Vdsat of 0.19 V, so pg's motion stays out of it} 290 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MEN L=0.15 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 420 0 0 {name=l_100540_100420 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 540 480 0 0 {name=l_100540_100480 sig_type=std_logic lab=kc}
 C {lab_pin.sym} 500 450 0 0 {name=l_100500_100450 sig_type=std_logic lab=en}
 C {lab_pin.sym} 540 450 0 0 {name=l_100540_100450 sig_type=std_logic lab=vss}
-T {cuts the sink when off} 550 405 0 0 0.2 0.2 {}
+T {cuts the sink when off; a unit for each 85 uA} 550 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 450 0 0 {name=MEP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 420 0 0 {name=l_100800_100420 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 480 0 0 {name=l_100800_100480 sig_type=std_logic lab=pg}
@@ -69,67 +80,67 @@ C {lab_pin.sym} 760 450 0 0 {name=l_100760_100450 sig_type=std_logic lab=en}
 C {lab_pin.sym} 800 450 0 0 {name=l_100800_100450 sig_type=std_logic lab=vdd}
 T {parks pg at vdd when off} 810 405 0 0 0.2 0.2 {}
 T {control pair, split tail} -150 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS1 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS1 L=4 W=2.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l_100020_100670 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 730 0 0 {name=l_100020_100730 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 700 0 0 {name=l_99980_100700 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 20 700 0 0 {name=l_100020_100700 sig_type=std_logic lab=vss}
-T {25 uA: half the pair's tail} 30 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 700 0 0 {name=MS2 L=1 W=2.5 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {100 uA: half the pair's tail, in MK's units} 30 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 700 0 0 {name=MS2 L=4 W=2.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 670 0 0 {name=l_100280_100670 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 280 730 0 0 {name=l_100280_100730 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 700 0 0 {name=l_100240_100700 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 280 700 0 0 {name=l_100280_100700 sig_type=std_logic lab=vss}
-T {25 uA, matched to MS1} 290 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 700 0 0 {name=MI1 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {100 uA, matched to MS1} 290 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 520 700 0 0 {name=MI1 L=0.9 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 540 670 0 0 {name=l_100540_100670 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 540 730 0 0 {name=l_100540_100730 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 500 700 0 0 {name=l_100500_100700 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 540 700 0 0 {name=l_100540_100700 sig_type=std_logic lab=vss}
-T {native: source at 0.36 V or more at vctrl 0.5 V, MS1 keeps headroom} 550 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 780 700 0 0 {name=MI2 L=0.9 W=5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+T {native: source at 0.36 V or more at vctrl 0.5 V, MS1 keeps headroom; four units for each 25 uA} 550 655 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 780 700 0 0 {name=MI2 L=0.9 W=5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 800 670 0 0 {name=l_100800_100670 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 800 730 0 0 {name=l_100800_100730 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 760 700 0 0 {name=l_100760_100700 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 800 700 0 0 {name=l_100800_100700 sig_type=std_logic lab=vss}
 T {native, matched to MI1} 810 655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1040 700 0 0 {name=RS L=9 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1040 700 0 0 {name=RS L=9.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 1040 670 0 0 {name=l_101040_100670 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1040 730 0 0 {name=l_101040_100730 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1020 700 0 0 {name=l_101020_100700 sig_type=std_logic lab=vss}
-T {9.4 kOhm: sets the gain and the hot parts' reach below vcm} 1060 655 0 0 0.2 0.2 {}
+T {2.5 kOhm, a quarter of the old 9.9 kOhm for four times the pair's current: sets the gain and the hot parts' reach below vcm} 1060 655 0 0 0.2 0.2 {}
 T {fold} -150 830 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 950 0 0 {name=MPA L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 950 0 0 {name=MPA L=1 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l_100020_100920 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 980 0 0 {name=l_100020_100980 sig_type=std_logic lab=d2}
 C {lab_pin.sym} -20 950 0 0 {name=l_99980_100950 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 20 950 0 0 {name=l_100020_100950 sig_type=std_logic lab=vdd}
-T {lvt: keeps d2 above s2 at ss} 30 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 950 0 0 {name=MPB L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: keeps d2 above s2 at ss; a unit for each 25 uA} 30 905 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 260 950 0 0 {name=MPB L=1 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 920 0 0 {name=l_100280_100920 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 980 0 0 {name=l_100280_100980 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 950 0 0 {name=l_100240_100950 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 950 0 0 {name=l_100280_100950 sig_type=std_logic lab=vdd}
 T {takes MI2's current out of pg, 1:1} 290 905 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 950 0 0 {name=MPA1 L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 950 0 0 {name=MPA1 L=0.5 W=40 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 920 0 0 {name=l_100540_100920 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 980 0 0 {name=l_100540_100980 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 500 950 0 0 {name=l_100500_100950 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 540 950 0 0 {name=l_100540_100950 sig_type=std_logic lab=vdd}
 T {MI1's drain follows vdd as MI2's does, so their drain currents cancel; wide for MI1's headroom at 1.2 V} 550 905 0 0 0.2 0.2 {}
 T {cascoded mirror into vtail} -150 1080 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MD L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MD L=0.5 W=60 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l_100020_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 1230 0 0 {name=l_100020_101230 sig_type=std_logic lab=m}
 C {lab_pin.sym} -20 1200 0 0 {name=l_99980_101200 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 1200 0 0 {name=l_100020_101200 sig_type=std_logic lab=vdd}
-T {mirror unit of MT} 30 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MDC L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four mirror units of MT: 25:4, 230 uA at vcm} 30 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=MDC L=0.5 W=60 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1170 0 0 {name=l_100280_101170 sig_type=std_logic lab=m}
 C {lab_pin.sym} 280 1230 0 0 {name=l_100280_101230 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 1200 0 0 {name=l_100240_101200 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 280 1200 0 0 {name=l_100280_101200 sig_type=std_logic lab=vdd}
-T {cascode unit of MC: MD sits at MT's drain voltage} 290 1155 0 0 0.2 0.2 {}
+T {cascode units of MC: MD sits at MT's drain voltage} 290 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=MT L=0.5 W=60 nf=1 mult=25 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1170 0 0 {name=l_100540_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 1230 0 0 {name=l_100540_101230 sig_type=std_logic lab=x}
@@ -148,12 +159,12 @@ C {lab_pin.sym} 1060 1230 0 0 {name=l_101060_101230 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 1200 0 0 {name=l_101020_101200 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1060 1200 0 0 {name=l_101060_101200 sig_type=std_logic lab=vdd}
 T {replica of an MC unit at 100x its density: MT gets 0.13 to 0.21 V} 1070 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=1 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=4 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l_101320_101170 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1320 1230 0 0 {name=l_101320_101230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1200 0 0 {name=l_101280_101200 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1320 1200 0 0 {name=l_101320_101200 sig_type=std_logic lab=vss}
-T {10 uA, on ibias so its drain swing stays off ibf} 1330 1155 0 0 0.2 0.2 {}
+T {10 uA in MB0's units, on ibias so its drain swing stays off ibf} 1330 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MCV L=10 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 0 {name=l_101580_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1230 0 0 {name=l_101580_101230 sig_type=std_logic lab=vdd}
@@ -198,11 +209,11 @@ C {lab_pin.sym} 1280 1450 0 0 {name=l_101280_101450 sig_type=std_logic lab=vss}
 T {upper 7 of 10: 9/19 ratio} 1320 1405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 1450 0 0 {name=RR7 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 1420 0 0 {name=l_101500_101420 sig_type=std_logic lab=rt7}
-C {lab_pin.sym} 1500 1480 0 0 {name=l_101500_101480 sig_type=std_logic lab=rt8}
+C {lab_pin.sym} 1500 1480 0 0 {name=l_101500_101480 sig_type=std_logic lab=vkc}
 C {lab_pin.sym} 1480 1450 0 0 {name=l_101480_101450 sig_type=std_logic lab=vss}
-T {upper 8 of 10: 9/19 ratio} 1520 1405 0 0 0.2 0.2 {}
+T {upper 8 of 10: vkc below it, 11/19 of vdd for MKC and MBC} 1520 1405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 1450 0 0 {name=RR8 L=60 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1700 1420 0 0 {name=l_101700_101420 sig_type=std_logic lab=rt8}
+C {lab_pin.sym} 1700 1420 0 0 {name=l_101700_101420 sig_type=std_logic lab=vkc}
 C {lab_pin.sym} 1700 1480 0 0 {name=l_101700_101480 sig_type=std_logic lab=rt9}
 C {lab_pin.sym} 1680 1450 0 0 {name=l_101680_101450 sig_type=std_logic lab=vss}
 T {upper 9 of 10: 9/19 ratio} 1720 1405 0 0 0.2 0.2 {}
@@ -319,4 +330,4 @@ T {10 um M1 from MB0 to MBC at 0.2 fF/um} 1380 2315 0 0 0.2 0.2 {}
 C {capa.sym} 100 2530 0 0 {name=cw_ibf m=1 value=6f}
 C {lab_pin.sym} 100 2500 0 0 {name=l_100100_102500 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 100 2560 0 0 {name=l_100100_102560 sig_type=std_logic lab=vss}
-T {30 um M1 to the 27 mirror gates at 0.2 fF/um} 120 2485 0 0 0.2 0.2 {}
+T {30 um M1 to the mirror gates at 0.2 fF/um} 120 2485 0 0 0.2 0.2 {}
