@@ -79,6 +79,12 @@ C {lab_pin.sym} 800 480 0 0 {name=l_100800_100480 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 760 450 0 0 {name=l_100760_100450 sig_type=std_logic lab=en}
 C {lab_pin.sym} 800 450 0 0 {name=l_100800_100450 sig_type=std_logic lab=vdd}
 T {parks pg at vdd when off} 810 405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 450 0 0 {name=MEK L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 420 0 0 {name=l_101060_100420 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 480 0 0 {name=l_101060_100480 sig_type=std_logic lab=kc}
+C {lab_pin.sym} 1020 450 0 0 {name=l_101020_100450 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1060 450 0 0 {name=l_101060_100450 sig_type=std_logic lab=vdd}
+T {keeps MK's current flowing into vdd while en is low. Without it MK's drain falls to vss, and when en rises the charge of MK's channel lifts ibf by 29 mV at tt, which the filter holds for over 100 us} 1070 405 0 0 0.2 0.2 {}
 T {control pair, split tail} -150 580 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MS1 L=4 W=2.5 nf=1 mult=20 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 670 0 0 {name=l_100020_100670 sig_type=std_logic lab=s1}
