@@ -283,6 +283,12 @@ C {lab_pin.sym} 2220 1680 0 0 {name=l_102220_101680 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2180 1650 0 0 {name=l_102180_101650 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 2220 1650 0 0 {name=l_102220_101650 sig_type=std_logic lab=vss}
 T {1.7 pF more: 1 us with the divider} 2230 1605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1650 0 0 {name=MCK L=10 W=10 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 1620 0 0 {name=l_102520_101620 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2520 1680 0 0 {name=l_102520_101680 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2480 1650 0 0 {name=l_102480_101650 sig_type=std_logic lab=vkc}
+C {lab_pin.sym} 2520 1650 0 0 {name=l_102520_101650 sig_type=std_logic lab=vss}
+T {1.7 pF on vkc: about 0.5 us with the divider. Without it vkc follows a supply step at once and moves k and MK's current with it, and the ring's supply pushing at ss -40 C rose to 57 MHz/V} 2530 1605 0 0 0.2 0.2 {}
 T {wire loads} -150 1900 0 0 0.3 0.3 {}
 T {Lengths assume a block of about 150 by 120 um, set by the 25 MT and MC units and the divider.} -150 1930 0 0 0.25 0.25 {}
 C {capa.sym} 100 2020 0 0 {name=cw_pg m=1 value=18f}
