@@ -277,7 +277,7 @@ Hot parts short of reach below vcm
    The wider, low-Vt ring ran about 9 % faster at 125 °C than at −40 °C at the same current (1 % for the old ring, whose higher vtail left it mobility-bound). With RS at 14.6 kΩ band 7 tuned only 1.35× at ss 125 °C, and at 10.5 kΩ band 5, chosen cold for N = 21 at ss, still ran at 525.0 MHz at vctrl 0.5 V hot. RS is 9.4 kΩ.
 
 Random jitter far over its limit
-   The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. The bench finds that 15.2 dB less tail noise is needed at today's crossover of 0.80 MHz.
+   The first run of the jitter bench estimated 79.2 ps at tt against 15 ps, and 99.4 % of the phase variance came from the tail's output noise. At 100 kHz that noise comes from the fixed part's mirror (MB0 and MK, 61 %) and the bias block's reference (30 %), small currents whose relative noise the 25:1 mirror copies into the ring's 1.4 mA. No fix has gone in yet. The fixed part does not carry vctrl, so its gate can be filtered without a pole in the loop, and MK and MS2 need more gate area or degeneration. The bench finds that 15.2 dB less tail noise is needed at today's crossover of 0.80 MHz. The fix that went in is under Tail noise from the filter resistors and the fixed part's small currents.
 
 Cascoded ring spreading the phases
    With the cascoded tail and the 11-finger ring, the phases bench spread the buffered phases by up to 8.31 ps at tt, over the 8 ps limit in 2 of its 30 samples, against 7.03 ps before, because the ring runs at a lower vtail at 625 MHz. Doubling the phase buffer's input devices brought the worst sample to 5.83 ps but slowed the ring by about 5 %, and 1.5 times gave 6.56 ps with band 7 at only 707.6 MHz at 1.2 V and 88.6 MHz/V of supply pushing at ss −40 °C, N = 28, where the tail's output device reached its Vdsat. The bench times the rising edges of the phases, which the buffer's first NMOS sets. That NMOS is now 13 µm wide and the hvt PMOS, which only sets the falling edge, 5 µm, so the ring sees the same load: 6.75 ps in the worst of 30 samples, and 46.8 MHz/V at ss −40 °C.
@@ -290,6 +290,15 @@ Holdover drift at ff with the new codes
 
 Quieter fixed part on the cascoded tail
    A tail with the fixed part filtered through 5.2 MΩ and 10 pF (bypassed while ``en`` is low) and its sinks at 10/2 µm on 0.28 V of source degeneration cut the jitter estimate from 79.2 to 16.7 ps on the old single-device output (jitter bench at tt, commit a8cf4cb on the branch noise, extracted ring with schematics), where the output mirror's diode then made most of the rest. On the cascoded tail the same degeneration left MK with 0.09 V across it, because the drop from its cascode's source to its own source is the difference of the two devices' gate-source voltages whatever the degeneration, and the bands fell by about 5 %. That tail was not kept. A cascode bias that leaves room for the degeneration, and a quieter output mirror, remain to be designed.
+
+Tail noise from the filter resistors and the fixed part's small currents
+   A noise run of the tail and bias block alone at the jitter bench's lock point at tt (commit 3f8127c) showed that the three 105 kΩ resistors that filtered ibf made about half of the tail's output noise at 100 kHz and 56 % at 1 MHz, by their thermal noise. The bench's list of the largest shares names transistors only, so it left them out. Most of the rest at 1 MHz came from MK (23 %), flicker and thermal noise alike, and from MS2 (6 %). The fixed part now runs at four times the current (340 µA in MK, 100 µA in MS1 and MS2, about 230 µA in MD at vcm and 25:4 into MT), so each device's noise is smaller against MD's current. The sinks are 2.5/4 µm units for flicker and a low gm, MKC and MBC take their gate from a tap at 11/19 of vdd so that MK keeps 0.32 V at ss −40 °C for its Vdsat of 0.19 V, and ibf is filtered through 5.2 MΩ and 10 pF, shorted while ``en`` is low. The jitter bench at tt gave 11.9 ps against 60.4 ps, with the tail at 80.5 % of the phase variance, the ring's gain at 473 MHz/V and the crossover at 1.36 MHz as before (commit a4c3321, extracted ring with schematics). The ring bench met every row at tt, ss and ff at −40 and 125 °C (commit 5979160, extracted ring with schematics), but the supply pushing at ss −40 °C rose from 46.8 to 57.1 MHz/V. The tail was kept with the two fixes below. MK, MD and MS2 now make most of the tail's noise.
+
+Filter node kicked when en rises
+   With the filtered fixed part, MK's drain fell to vss while ``en`` was low, and when ``en`` rose the charge of MK's channel lifted ibf by 29 mV. The ring's current ran 17 % high 1 µs after ``en`` rose and was still 8 % high 80 µs later (a transient of the tail and bias block alone at tt with vtail held, commit a4c3321). MEK now keeps MK's current flowing into vdd while ``en`` is low, and the current stays within 0.3 % of its settled value from 1 µs after ``en`` rises.
+
+Supply pushing through the cascodes' tap
+   The new tap for MKC's gate had no capacitor, so it followed a supply step at once, and k and MK's current followed it. The ring bench found 57.1 MHz/V at ss −40 °C, N = 28 (commit 5979160), against 46.8 MHz/V on the old tail, where the cascode's gate was on the filtered vref. A 1.7 pF MOS capacitor on vkc, about 0.5 µs with the divider, brings it to 32.5 MHz/V (ring bench at ss −40 °C, commit 4893edb, extracted ring with schematics). On the same commit the ring bench meets every row at tt, ss and ff at −40 and 125 °C, with 8.1 to 22.1 MHz/V of pushing at the other five points and band 7 at 755.6 MHz or more at 1.2 V, and the jitter bench at tt gives 11.9 ps. Kept.
 
 Whole loop
 ----------
