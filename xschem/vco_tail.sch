@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 420 0 0 {name=l_100020_100420 sig_type=std_logic lab=k}
 C {lab_pin.sym} 20 480 0 0 {name=l_100020_100480 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 450 0 0 {name=l_99980_100450 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 20 450 0 0 {name=l_100020_100450 sig_type=std_logic lab=vss}
-T {340 uA, four times the old sink, so its noise relative to MD's current is a quarter; L 4 for flicker, 2.5/4 for a low gm} 30 405 0 0 0.2 0.2 {}
+T {340 uA, four times the old sink, so its noise weighs less against MD's current; L 4 for flicker, 2.5/4 for a low gm} 30 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 450 0 0 {name=MKC L=0.5 W=5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 280 420 0 0 {name=l_100280_100420 sig_type=std_logic lab=kc}
 C {lab_pin.sym} 280 480 0 0 {name=l_100280_100480 sig_type=std_logic lab=k}
