@@ -32,6 +32,15 @@ TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
 # steps a cycle with a 20 ps maximum step.
 RING_STEP = 1 / 1.0e9 / 50
+
+
+def run_end(stop, max_step):
+    """A run's end a third of a step past stop.
+
+    With the kick's corners on the maximum step's grid, a run whose end also lies on it can
+    reach its last point a rounding error short of the end, and ngspice then stops with
+    "Timestep too small" (ring deck at ff, -40 C, 25 ns at 20 ps). Figures are read up to stop."""
+    return stop + max_step / 3
 # The charge per cycle must resolve 0.1 fC, which holds at a 10 ps step and not at 20 ps.
 CHARGE_STEP = 10e-12
 
@@ -352,7 +361,7 @@ def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_
             control = [".control", "set num_threads=1", "save v(ck0)"]
             for index, level in run:
                 control += [f"alter vvctrl dc = {level}",
-                            f"tran 10p {stop:.4e} 0 {max_step:.3e}",
+                            f"tran 10p {run_end(stop, max_step):.5e} 0 {max_step:.3e}",
                             f"wrdata {tag}_b{band}_{index}.txt v(ck0)", "destroy all"]
             control += [".endc", ".end"]
             name = f"{tag}_b{band}" if not split else f"{tag}_b{band}_{run[0][0]}"

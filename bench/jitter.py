@@ -297,6 +297,23 @@ def stage_noise_deck(env, title, body, output_source, raw):
 SUFFIXES = {"id", "1overf", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal"}
 
 
+def noise_sources(raw, index):
+    """Output noise density (A^2/Hz) of each device and resistor at one frequency point.
+
+    A kit resistor is a subcircuit whose body and heads each list a total, a flicker and a
+    thermal part, so its totals are summed under the instance's name."""
+    sources = {}
+    for name, values in raw.items():
+        if name.startswith("onoise.") and name.rsplit(".", 1)[-1] not in SUFFIXES:
+            key = name[len("onoise."):]
+        elif name.startswith("onoise_r.") and not name.endswith(("_1overf", "_thermal")):
+            key = name[len("onoise_r."):].rsplit(".", 2)[0]
+        else:
+            continue
+        sources[key] = sources.get(key, 0.0) + float(values[index] ** 2)
+    return sources
+
+
 def read_output_noise(path, report=0, at=1e5):
     """Output noise density (A^2/Hz) of a block's run; with report, its largest device shares at the offset at."""
     raw = measure.read_ascii_raw(Path(path).read_text())
@@ -305,9 +322,7 @@ def read_output_noise(path, report=0, at=1e5):
     frequency, density = np.asarray(raw["frequency"], float), np.asarray(raw["onoise_spectrum"], float) ** 2
     if report:
         index = int(np.argmin(np.abs(np.log(frequency / at))))
-        devices = {name[len("onoise."):]: float(values[index] ** 2) for name, values in raw.items()
-                   if name.startswith("onoise.") and name.rsplit(".", 1)[-1] not in SUFFIXES}
-        largest = sorted(devices.items(), key=lambda item: -item[1])[:report]
+        largest = sorted(noise_sources(raw, index).items(), key=lambda item: -item[1])[:report]
         print(f"{Path(path).stem} at {frequency[index]:.3g} Hz: " + ", ".join(
             f"{name} {100 * value / density[index]:.0f} %" for name, value in largest), flush=True)
     return frequency, density

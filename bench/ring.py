@@ -158,7 +158,7 @@ def pushing_deck(env, name, band, vctrl, step):
         f"vvctrl vctrl 0 {vctrl:.5f}\n", blocks.options(env),
         ".control\nset num_threads=1\n",
         f"save v(ck0) v(xosc.vtail) v(vdd) {probes}\n",
-        f"tran 10p {PUSH_AFTER[1]:.4e} 0 {blocks.RING_STEP:.3e}\n",
+        f"tran 10p {blocks.run_end(PUSH_AFTER[1], blocks.RING_STEP):.5e} 0 {blocks.RING_STEP:.3e}\n",
         f"wrdata {name}.txt v(ck0) v(xosc.vtail) v(vdd) {probes}\n",
         ".endc\n.end\n"])
 

@@ -136,6 +136,18 @@ def test_garbled_raw_file_fails():
         measure.read_ascii_raw(text.rsplit("\n", 3)[0])
 
 
+def test_resistor_noise_is_listed_by_instance():
+    raw = {"frequency": np.array([1e5]),
+           "onoise.m.xtail.xmk.msky130_fd_pr__nfet_01v8": np.array([2e-12]),
+           "onoise.m.xtail.xmk.msky130_fd_pr__nfet_01v8.id": np.array([1e-12]),
+           "onoise_r.xtail.xrf0.x0.rbody": np.array([3e-12]),
+           "onoise_r.xtail.xrf0.x0.rbody_thermal": np.array([3e-12]),
+           "onoise_r.xtail.xrf0.x0.rhead": np.array([1e-12]),
+           "onoise_r.xtail.xrf0.x0.rhead_1overf": np.array([1e-12])}
+    sources = jitter.noise_sources(raw, 0)
+    assert sources == pytest.approx({"m.xtail.xmk.msky130_fd_pr__nfet_01v8": 4e-24, "xtail.xrf0": 10e-24})
+
+
 def test_device_missing_from_the_noise_run_fails():
     raw = measure.read_ascii_raw((CASES / "noise_small_raw.txt").read_text())
     with pytest.raises(jitter.BenchError):
