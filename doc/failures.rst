@@ -288,6 +288,9 @@ Pump codes from the old ring's gain
 Holdover drift at ff with the new codes
    With the new code table, ff at N = 25 runs at code 2 instead of 0, and the two cut pulses at holdover entry take 9.3 mV from the integrator instead of about 7 mV, because the compensation pump's current follows the code. With the ring's gain a quarter higher, vctrl's drift over 10 µs gave 1.15 % at ff (holdover bench), over the 1 % limit. Ccl is now 15.3 pF (nine plates instead of seven), which gives 0.90 % at ff and slows compensation settling at ss from 24.4 to 31.2 µs (limit 40 µs).
 
+Holdover drift at ff with the quieter tail's code table
+   The pump code table made again from the model bench on the quieter tail puts (N = 25, band 6) on code 3 instead of 2, and ff's search at N = 25 ends on band 6. The compensation pump's current follows the code, so the two cut pulses at holdover entry took more from the integrator, and the holdover bench gave 0.989 % at ff against the 1 % limit (signoff sim at ff, commit 4862ef6, extracted ring with schematics). Ccl is now ten plates, 17.2 pF from the model bench's fit at tt, which gives 0.891 % at ff and slows compensation settling at ss from 31.1 to 34.6 µs against its 40 µs limit (model bench on the same tree).
+
 Quieter fixed part on the cascoded tail
    A tail with the fixed part filtered through 5.2 MΩ and 10 pF (bypassed while ``en`` is low) and its sinks at 10/2 µm on 0.28 V of source degeneration cut the jitter estimate from 79.2 to 16.7 ps on the old single-device output (jitter bench at tt, commit a8cf4cb on the branch noise, extracted ring with schematics), where the output mirror's diode then made most of the rest. On the cascoded tail the same degeneration left MK with 0.09 V across it, because the drop from its cascode's source to its own source is the difference of the two devices' gate-source voltages whatever the degeneration, and the bands fell by about 5 %. That tail was not kept. A cascode bias that leaves room for the degeneration, and a quieter output mirror, remain to be designed.
 

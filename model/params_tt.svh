@@ -4,10 +4,10 @@
 
 localparam real P_FREF = 25000000.0;
 localparam real P_VDD = 1.8;
-localparam real P_R1 = 6795.58048527;
-localparam real P_C1 = 1.00041064989e-10;
-localparam real P_C2 = 4.22731649498e-12;
-localparam real P_CCL = 1.54528206609e-11;
+localparam real P_R1 = 6795.58049211;
+localparam real P_C1 = 1.00041064958e-10;
+localparam real P_C2 = 4.22731652567e-12;
+localparam real P_CCL = 1.71674574609e-11;
 localparam real P_ALPHA = 4.0004313574;
 localparam real P_Q_MAIN = (-1.57012e-16);
 localparam real P_Q_COMP = (-3.96841e-17);
