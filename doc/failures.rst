@@ -282,6 +282,12 @@ Random jitter far over its limit
 Cascoded ring spreading the phases
    With the cascoded tail and the 11-finger ring, the phases bench spread the buffered phases by up to 8.31 ps at tt, over the 8 ps limit in 2 of its 30 samples, against 7.03 ps before, because the ring runs at a lower vtail at 625 MHz. Doubling the phase buffer's input devices brought the worst sample to 5.83 ps but slowed the ring by about 5 %, and 1.5 times gave 6.56 ps with band 7 at only 707.6 MHz at 1.2 V and 88.6 MHz/V of supply pushing at ss −40 °C, N = 28, where the tail's output device reached its Vdsat. The bench times the rising edges of the phases, which the buffer's first NMOS sets. That NMOS is now 13 µm wide and the hvt PMOS, which only sets the falling edge, 5 µm, so the ring sees the same load: 6.75 ps in the worst of 30 samples, and 46.8 MHz/V at ss −40 °C.
 
+Phase spacing on new mismatch draws
+   With the quieter tail the netlist holds more devices, so the 30 fixed seeds draw other mismatch for the ring and the buffers, and the phases bench gave 8.63 ps in sample 16 against the 8 ps limit (clean-clone run of commit b7e8089). The mean over the samples was 4.6 ps as before, so the old draws had been lucky. In that sample the ring's own nodes were spaced within 4.1 ps at 0.45 V, and the buffers' first stage spread its 175 ps delay by 5.5 ps over the phases, against 1.2 ps for the second stage. The first stage is ratioed while the ring's rising node turns off the hvt PMOS, so the mismatch of both devices moves its trip point on a slow edge. On the same draws (each sample's last deck, outside signoff), halving the second stage brought the four worst samples to 7.5 ps at most but would break the buffer's 60 ps edge budget, and MN1 at 15 µm with MP1 at 3 µm made sample 17 worse (8.17 ps). MN1 at 16 µm with MP1 at 4 µm gives 7.51 ps in the worst of the 30 samples and a mean of 4.29 ps, for about 1 % of the ring's speed, and is kept.
+
+Tail output device at its edge after the buffer change
+   The wider buffer input slows the ring by about 1 %, so band 7 locks N = 28 at ss −40 °C at vctrl 1.082 V instead of 1.059 V, where MT had 121 mV against a Vdsat of 124 mV and the supply pushing rose from 26.3 to 50.1 MHz/V (ring bench at ss −40 °C, signoff sim of the tree of commit b7e8089 with the buffer change). MNB now sinks 15 µA instead of 10 µA into the cascode's replica diode, which lowers the cascode's gate and splits the 317 mV between MT (178 mV) and MC (136 mV, Vdsat 124 mV). The pushing there is 41.7 MHz/V and band 7 reaches 751.5 MHz at 1.2 V (same bench and tree with MNB).
+
 Pump codes from the old ring's gain
    With the cascoded tail the ring's gain at lock rose by about a quarter, and the old code table put tt and ff at code 6 for N = 23 to 27, with the crossover at 2.0 MHz and 48 to 50° of margin at tt, and 2.6 MHz and 44° at ff (model bench). The table is now written from the model bench's block runs on the new ring, and its target is the plan's 100 µA × 260 MHz/V / 25 instead of 85 % of it. tt and ss choose the same bands with gains about 1.3× apart, and R1 is higher where the gain is lower, so the crossover spreads less than the product: 0.75 to 1.74 MHz over N and corners, with 53° or more of margin, and tt at N = 25 sits at code 2.
 

@@ -12,7 +12,7 @@ function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic 
     {5'd21, 3'd0}: icp_lookup = 3'd1;
     {5'd21, 3'd1}: icp_lookup = 3'd1;
     {5'd21, 3'd2}: icp_lookup = 3'd1;
-    {5'd21, 3'd3}: icp_lookup = 3'd1;
+    {5'd21, 3'd3}: icp_lookup = 3'd2;
     {5'd21, 3'd4}: icp_lookup = 3'd0;
     {5'd21, 3'd5}: icp_lookup = 3'd0;
     {5'd21, 3'd6}: icp_lookup = 3'd0;
@@ -21,7 +21,7 @@ function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic 
     {5'd22, 3'd1}: icp_lookup = 3'd1;
     {5'd22, 3'd2}: icp_lookup = 3'd1;
     {5'd22, 3'd3}: icp_lookup = 3'd1;
-    {5'd22, 3'd4}: icp_lookup = 3'd1;
+    {5'd22, 3'd4}: icp_lookup = 3'd2;
     {5'd22, 3'd5}: icp_lookup = 3'd0;
     {5'd22, 3'd6}: icp_lookup = 3'd0;
     {5'd22, 3'd7}: icp_lookup = 3'd0;
@@ -29,8 +29,8 @@ function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic 
     {5'd23, 3'd1}: icp_lookup = 3'd1;
     {5'd23, 3'd2}: icp_lookup = 3'd1;
     {5'd23, 3'd3}: icp_lookup = 3'd1;
-    {5'd23, 3'd4}: icp_lookup = 3'd3;
-    {5'd23, 3'd5}: icp_lookup = 3'd0;
+    {5'd23, 3'd4}: icp_lookup = 3'd1;
+    {5'd23, 3'd5}: icp_lookup = 3'd1;
     {5'd23, 3'd6}: icp_lookup = 3'd0;
     {5'd23, 3'd7}: icp_lookup = 3'd0;
     {5'd24, 3'd0}: icp_lookup = 3'd1;
@@ -38,7 +38,7 @@ function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic 
     {5'd24, 3'd2}: icp_lookup = 3'd1;
     {5'd24, 3'd3}: icp_lookup = 3'd1;
     {5'd24, 3'd4}: icp_lookup = 3'd1;
-    {5'd24, 3'd5}: icp_lookup = 3'd3;
+    {5'd24, 3'd5}: icp_lookup = 3'd2;
     {5'd24, 3'd6}: icp_lookup = 3'd0;
     {5'd24, 3'd7}: icp_lookup = 3'd0;
     {5'd25, 3'd0}: icp_lookup = 3'd1;
@@ -55,7 +55,7 @@ function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic 
     {5'd26, 3'd3}: icp_lookup = 3'd1;
     {5'd26, 3'd4}: icp_lookup = 3'd1;
     {5'd26, 3'd5}: icp_lookup = 3'd1;
-    {5'd26, 3'd6}: icp_lookup = 3'd3;
+    {5'd26, 3'd6}: icp_lookup = 3'd5;
     {5'd26, 3'd7}: icp_lookup = 3'd0;
     {5'd27, 3'd0}: icp_lookup = 3'd1;
     {5'd27, 3'd1}: icp_lookup = 3'd1;

@@ -8,18 +8,18 @@ C {ipin.sym} -400 -300 0 0 {name=p0 lab=in}
 C {opin.sym} -400 -270 0 0 {name=p1 lab=out}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vdd}
 C {iopin.sym} -400 -210 0 0 {name=p3 lab=vss}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MP1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MP1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 -130 0 0 {name=l_100020_99870 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l_100020_99930 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -20 -100 0 0 {name=l_99980_99900 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 -100 0 0 {name=l_100020_99900 sig_type=std_logic lab=vdd}
-T {hvt: off with input at vtail; W 5, since it sets only the falling edge} 30 -145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=13 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {hvt: off with input at vtail; W 4, since it sets only the falling edge and trims the trip point} 30 -145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1 L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 0 {name=l_100020_100070 sig_type=std_logic lab=mid}
 C {lab_pin.sym} 20 130 0 0 {name=l_100020_100130 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 100 0 0 {name=l_99980_100100 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 100 0 0 {name=l_100020_100100 sig_type=std_logic lab=vss}
-T {W 13: its threshold mismatch sets the rising edges spacing; MP1 narrower keeps the load} 30 55 0 0 0.2 0.2 {}
+T {W 16: with MP1's, its threshold mismatch sets the spacing of the rising edges} 30 55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2 L=0.15 W=16 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -130 0 0 {name=l_100320_99870 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 -70 0 0 {name=l_100320_99930 sig_type=std_logic lab=out}

@@ -164,13 +164,13 @@ C {lab_pin.sym} 1060 1170 0 0 {name=l_101060_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 1230 0 0 {name=l_101060_101230 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1020 1200 0 0 {name=l_101020_101200 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1060 1200 0 0 {name=l_101060_101200 sig_type=std_logic lab=vdd}
-T {replica of an MC unit at 100x its density: MT gets 0.13 to 0.21 V} 1070 1155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=4 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica of an MC unit at 150x its density: MT gets 0.18 V or more at ss -40 C} 1070 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=MNB L=4 W=2.5 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l_101320_101170 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 1320 1230 0 0 {name=l_101320_101230 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1280 1200 0 0 {name=l_101280_101200 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1320 1200 0 0 {name=l_101320_101200 sig_type=std_logic lab=vss}
-T {10 uA in MB0's units, on ibias so its drain swing stays off ibf} 1330 1155 0 0 0.2 0.2 {}
+T {15 uA in MB0's units, on ibias so its drain swing stays off ibf; splits the headroom between MT and MC at ss -40 C} 1330 1155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 1200 0 0 {name=MCV L=10 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 1170 0 0 {name=l_101580_101170 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 1230 0 0 {name=l_101580_101230 sig_type=std_logic lab=vdd}
