@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The tail's output is cascoded and the ring's inverters are wider, so a 30 mV supply step moves the ring by at most 46.8 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.47× over the control window, at every corner and temperature end. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The controller passes the stock OpenROAD flow. The jitter bench estimates 60.4 ps of random jitter at tt, far over the 15 ps limit, almost all of it from the tail's noise (see Random jitter). The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. The tail's output is cascoded and the ring's inverters are wider, so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.45× over the control window, at every corner and temperature end. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The controller passes the stock OpenROAD flow. The jitter bench estimates 11.4 ps of random jitter at tt against the 15 ps limit, 80 % of it from the tail's noise (see Random jitter). Both sign-off configurations end SIGNOFF PASS in the clean-clone run of commit 364ea25. The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -89,12 +89,12 @@ Otherwise the pump code is read from the (N, band) table, vctrl is released and 
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
-The pump code table aims Icp·Kvco/N at 85 % of the plan's 100 µA × 260 MHz/V / 25. It is written by ``rtl/icp_table.py`` from ``rtl/icp_table.csv``, which ``rtl/icp_data.py`` writes from the model bench's block runs on the drawn ring at tt, ss and ff (the ring's band frequencies and gains at vctrl 0.85 V, and the pump currents by code). The tail now holds the frequency at vcm nearly constant over corners and temperature, so tt and ff choose the same bands while the drawn ring's gain differs by about 1.35× between them. One code per (N, band) then leaves Icp·Kvco/N from 47 % under to 69 % over its target across the corners, against the plan's ±20 %. The target sits low enough that the fast corner's crossover stays under 2 MHz, and the bandwidth, phase margin and fc/fz rows hold at N = 20, 25 and 28 at every corner.
+The pump code table aims Icp·Kvco/N at the plan's 100 µA × 260 MHz/V / 25. It is written by ``rtl/icp_table.py`` from ``rtl/icp_table.csv``, which ``rtl/icp_data.py`` writes from the model bench's block runs on the drawn ring, the quieter tail and the phase buffers at tt, ss and ff (the ring's band frequencies and gains at vctrl 0.85 V, and the pump currents by code). The tail holds the frequency at vcm nearly constant over corners and temperature, so the corners choose nearly the same bands while the drawn ring's gain differs by about 1.3× between tt and ss. One code per (N, band) then leaves Icp·Kvco/N from 39 % under to 70 % over its target across the corners, against the plan's ±20 %. The crossover spreads less, from 0.72 to 1.89 MHz over N and corners, because R1 is higher where the gain is lower, and the bandwidth, phase margin and fc/fz rows hold at every N from 20 to 28 at every corner. tt at N = 25 runs on code 3.
 
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 3221630. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -112,75 +112,75 @@ All figures come from the clean-clone run of commit 3221630. Loop, holdover, spu
      - locked
      - loop bench, extracted ring
    * - Static phase error
-     - 4.0 ps
-     - 38.0 ps
-     - 15.8 ps
+     - 1.8 ps
+     - 33.8 ps
+     - 18.3 ps
      - 100 ps
      - loop bench settling run, extracted ring
    * - Model against the settling run, phase step of 0.5 ns
-     - 5.5 %
-     - 7.3 %
-     - 6.6 %
+     - 4.5 %
+     - 7.6 %
+     - 4.8 %
      - 20 %
      - loop bench
    * - Compensation return rate over the model's, vcl 12 mV above settled
-     - 0.98
+     - 0.99
      - 1.00
      - 1.00
      - 0.7 to 1.3
      - loop bench return run, extracted ring
    * - Power with 32 sampler loads
-     - 11.2 mW
+     - 12.0 mW
      - 
      - 
      - 40 mW
      - loop bench transistor run, extracted ring
    * - Output drift over 10 µs of holdover
-     - 0.51 %
-     - 0.28 %
-     - 0.90 %
+     - 0.50 %
+     - 0.27 %
+     - 0.88 %
      - 1 %
      - holdover bench, extracted ring
    * - Output step at pump gating
-     - 0.35 %
-     - 0.24 %
-     - 0.51 %
+     - 0.39 %
+     - 0.26 %
+     - 0.57 %
      - reported
      - holdover bench, extracted ring
    * - Reference spur
-     - -44.2 dBc
-     - -51.3 dBc
-     - -40.8 dBc
+     - -43.1 dBc
+     - -50.2 dBc
+     - -39.4 dBc
      - −35 dBc
      - spur bench, extracted ring
    * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
-     - 369 MHz
-     - 349 MHz
-     - 382 MHz
+     - 373 MHz
+     - 355 MHz
+     - 384 MHz
      - 500 MHz
      - ring bench, extracted ring
    * - Highest frequency of band 7 (vctrl 1.2 V), worst of −40 and 125 °C
-     - 786 MHz
-     - 745 MHz
-     - 831 MHz
+     - 793 MHz
+     - 752 MHz
+     - 833 MHz
      - 700 MHz
      - ring bench, extracted ring
    * - Least overlap of adjacent bands
      - 88 %
-     - 85 %
+     - 84 %
      - 91 %
      - 10 %
      - ring bench, extracted ring
    * - Least tuning of a band over vctrl 0.5 to 1.2 V
-     - 1.53×
-     - 1.47×
-     - 1.62×
+     - 1.52×
+     - 1.45×
+     - 1.61×
      - 1.35×
      - ring bench, extracted ring
    * - Frequency change per volt of a 30 mV supply step, lock points of N = 20 and 28, worst of −40 and 125 °C
-     - 10.4 MHz/V
-     - 46.8 MHz/V
-     - 9.4 MHz/V
+     - 25.1 MHz/V
+     - 41.7 MHz/V
+     - 29.2 MHz/V
      - 60 MHz/V
      - ring bench, extracted ring
    * - Bands that the search picks and that miss their frequency, here or at the other temperature end
@@ -196,39 +196,39 @@ All figures come from the clean-clone run of commit 3221630. Loop, holdover, spu
      - 0
      - search bench, extracted ring, band 7 at −40 °C and band 0 at 125 °C
    * - Worst adjacent phase-spacing error at 625 MHz
-     - 6.75 ps
+     - 7.40 ps
      - 
      - 
      - 8 ps
      - phases bench, extracted ring, 30 mismatch samples at tt
    * - Random jitter, 10 kHz to 12.5 MHz (estimate)
-     - 60.4 ps
+     - 11.4 ps
      - 
      - 
      - 15 ps
      - jitter bench, extracted ring with schematics, ISF and .noise through the linear loop model
    * - Crossover, worst of N = 20 to 28
-     - 1.34 MHz
-     - 0.75 MHz
-     - 1.74 MHz
+     - 1.44 MHz
+     - 0.72 MHz
+     - 1.89 MHz
      - 0.5 to 2 MHz
      - model
    * - Phase margin, worst of N = 20 to 28
-     - 56.2°
-     - 58.8°
-     - 53.4°
+     - 55.4°
+     - 59.2°
+     - 52.4°
      - 50°
      - model
    * - Crossover over the compensation zero, worst of N = 20 to 28
-     - 37.8
-     - 37.1
-     - 37.3
+     - 40.5
+     - 39.3
+     - 39.7
      - 20
      - model
    * - Compensation within 2 % of the leakage, worst of N = 20, 25, 28
-     - 23.6 µs
-     - 31.2 µs
-     - 18.1 µs
+     - 26.3 µs
+     - 34.6 µs
+     - 20.1 µs
      - 40 µs
      - model
    * - Cold start to lock
@@ -239,25 +239,25 @@ All figures come from the clean-clone run of commit 3221630. Loop, holdover, spu
      - model
    * - Main pump's net current with the compensation pump nulled, worst code that the table uses
      - 0.04 nA
-     - 0.25 nA
-     - 0.30 nA
+     - 0.26 nA
+     - 0.37 nA
      - 5 nA (plan)
      - model bench block runs, schematic
    * - Band and pump code at N = 25
-     - 6, 2
-     - 6, 2
-     - 6, 2
+     - 6, 3
+     - 7, 0
+     - 6, 3
      - 
      - model bench
 
-The controller's bench around the model runs on the typical parameters that the model bench measured on the cascoded tail and the drawn ring in the clean-clone run of commit 3221630 (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+The controller's bench around the model runs on the typical parameters that the model bench measured at tt on the ring, tail and buffers of commit 364ea25, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.37 ns at the slow view and its worst hold slack 0.110 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the run of 2f079c1. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.38 ns at the slow view and its worst hold slack 0.091 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the clean-clone run of commit 364ea25. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Tail headroom and supply pushing
 --------------------------------
 
-The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge 20 ns after the kick, and compares the frequency over 30 ns after the step with a run without the step over the same time. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 9645ba1, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where the tail's output device sits at its Vdsat and the pushing is highest.
+The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge 20 ns after the kick, and compares the frequency over 30 ns after the step with a run without the step over the same time. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 364ea25, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where both tail devices stay saturated (MT 178 mV against 121 mV of Vdsat, MC 136 mV against 124 mV) and the pushing is highest.
 
 .. list-table::
    :header-rows: 1
@@ -271,65 +271,64 @@ The ring bench finds the band that the search picks for N = 20 and 28 and the vc
      - Output device Vds / Vdsat
      - Pushing
    * - tt, −40 °C
-     - 4, 0.840 V
-     - 540 mV
-     - +5.1 MHz/V
-     - 7, 1.022 V
-     - 488 mV
-     - 128 / 118 mV
-     - +10.4 MHz/V
+     - 4, 0.826 V
+     - 537 mV
+     - −11.0 MHz/V
+     - 7, 1.010 V
+     - 483 mV
+     - 182 / 117 mV
+     - −25.1 MHz/V
    * - tt, 125 °C
-     - 2, 0.780 V
-     - 672 mV
-     - −2.3 MHz/V
-     - 7, 0.873 V
-     - 636 mV
-     - 191 / 148 mV
-     - −6.4 MHz/V
+     - 1, 0.846 V
+     - 647 mV
+     - −10.0 MHz/V
+     - 7, 0.869 V
+     - 630 mV
+     - 259 / 148 mV
+     - −19.7 MHz/V
    * - ss, −40 °C
-     - 5, 0.833 V
-     - 388 mV
-     - +11.7 MHz/V
-     - 7, 1.090 V
-     - 321 mV
-     - 129 / 122 mV
-     - +46.8 MHz/V
+     - 5, 0.808 V
+     - 384 mV
+     - −7.9 MHz/V
+     - 7, 1.071 V
+     - 317 mV
+     - 178 / 121 mV
+     - +41.7 MHz/V
    * - ss, 125 °C
-     - 3, 0.789 V
-     - 513 mV
-     - −0.7 MHz/V
-     - 7, 0.928 V
-     - 464 mV
-     - 193 / 153 mV
-     - −2.4 MHz/V
+     - 3, 0.776 V
+     - 508 mV
+     - −9.8 MHz/V
+     - 7, 0.921 V
+     - 458 mV
+     - 259 / 153 mV
+     - −5.4 MHz/V
    * - ff, −40 °C
-     - 2, 0.893 V
-     - 681 mV
-     - −4.9 MHz/V
-     - 7, 0.968 V
-     - 653 mV
-     - 127 / 114 mV
-     - −5.2 MHz/V
+     - 2, 0.886 V
+     - 677 mV
+     - −18.0 MHz/V
+     - 7, 0.966 V
+     - 647 mV
+     - 180 / 113 mV
+     - −29.2 MHz/V
    * - ff, 125 °C
-     - 0, 0.819 V
-     - 817 mV
-     - −6.1 MHz/V
-     - 7, 0.835 V
-     - 804 mV
-     - 190 / 143 mV
-     - −9.4 MHz/V
-
+     - 0, 0.817 V
+     - 812 mV
+     - −15.3 MHz/V
+     - 7, 0.840 V
+     - 797 mV
+     - 256 / 143 mV
+     - −22.4 MHz/V
 
 Random jitter
 -------------
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 9645ba1 (extracted ring, schematics of the other blocks), that is band 6, pump code 2, vctrl 0.858 V and 473.8 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 364ea25 (extracted ring, schematics of the other blocks), that is band 6, pump code 3, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
-* The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 407 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
-* The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 2.9 % of its peak. The bench stops if they differ by more than 30 %.
-* The ring's gain per tail current, 0.329 MHz/µA, from a 20 µA step into vtail at the end of the run.
+* The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 410 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
+* The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 3.6 % of its peak. The bench stops if they differ by more than 30 %.
+* The ring's gain per tail current, 0.327 MHz/µA, from a 20 µA step into vtail at the end of the run.
 
 Every ring transistor is then copied with its terminals held at the transient's voltages at 15 instants of the cycle before the first kick, and one ``.noise`` (on the default solver, because KLU breaks ``.noise``) gives each copy's drain-current noise, thermal and flicker, from 1 kHz to 100 MHz. Devices that differ only by the phase node that they sit on share one noise waveform, so together they sample it 120 times a cycle. A device's noise enters the phase node on its drain or source with the effective ISF Γ·α, where α follows its noise over the cycle. A band switch's noise is taken into the phase node behind its bank capacitor in full, which overstates it. For a device whose one-sided noise density is S(x) over the cycle, the single-sideband phase noise is
 
@@ -338,9 +337,9 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 69.8 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.6 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 79.8 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.5 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the clean-clone run of commit 9645ba1, on the cascoded tail and the 11-finger ring. The bench took 346 s of CPU there, under the load of the whole sign-off. Before the tail was cascoded, the same bench gave 79.2 ps (commit e906223), 99.4 % of it from the tail.
+The following figures come from the jitter bench of the clean-clone run of commit 364ea25, on the quieter tail and the 11-finger ring. The bench took 215 s of CPU there. On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
 
 .. list-table::
    :header-rows: 1
@@ -350,41 +349,41 @@ The following figures come from the jitter bench of the clean-clone run of commi
      - Locked L at 1 MHz
      - Share of the integrated phase variance
    * - Ring NMOS
-     - −115.8 dBc/Hz
-     - −117.5 dBc/Hz
-     - 0.02 %
+     - −115.9 dBc/Hz
+     - −118.5 dBc/Hz
+     - 0.36 %
    * - Ring PMOS
      - −107.9 dBc/Hz
-     - −109.6 dBc/Hz
-     - 0.10 %
+     - −110.5 dBc/Hz
+     - 2.58 %
    * - Latches
-     - −111.9 dBc/Hz
-     - −113.5 dBc/Hz
-     - 0.04 %
+     - −111.8 dBc/Hz
+     - −114.4 dBc/Hz
+     - 1.00 %
    * - Band switches (upper bound)
      - −119.5 dBc/Hz
-     - −121.2 dBc/Hz
-     - 0.007 %
+     - −122.2 dBc/Hz
+     - 0.18 %
    * - Tail and its bias
-     - −78.3 dBc/Hz
-     - −80.0 dBc/Hz
-     - 99.24 %
+     - −92.9 dBc/Hz
+     - −95.5 dBc/Hz
+     - 80.52 %
    * - Main pump
      - 
      - −109.9 dBc/Hz
-     - 0.11 %
+     - 3.34 %
    * - OTA
      - 
-     - −103.4 dBc/Hz
-     - 0.42 %
+     - −104.4 dBc/Hz
+     - 10.39 %
    * - R1
      - 
-     - −111.1 dBc/Hz
-     - 0.06 %
+     - −112.2 dBc/Hz
+     - 1.59 %
    * - Reference (assumed)
      - 
-     - −130.9 dBc/Hz
-     - 0.001 %
+     - −130.7 dBc/Hz
+     - 0.03 %
 
 .. list-table::
    :header-rows: 1
@@ -393,25 +392,25 @@ The following figures come from the jitter bench of the clean-clone run of commi
      - tt
      - Limit
    * - Random jitter, 10 kHz to 12.5 MHz
-     - 60.4 ps (0.237 rad)
+     - 11.4 ps (0.045 rad)
      - 15 ps
    * - Locked phase noise at 100 kHz
-     - −78.6 dBc/Hz
+     - −97.7 dBc/Hz
      - 
    * - Crossover of the loop at N = 25
-     - 1.36 MHz
+     - 1.53 MHz
      - 
    * - ISF, rms and mean
-     - 0.601, 0.385
+     - 0.616, 0.383
      -
 
-The kick devices, which are off in lock, add nothing measurable. Each group of the ring's own devices lies 22 to 36 dB under the tail from 10 kHz to 10 MHz (free-running). The row is missed because of the tail, whose noise the loop passes around its crossover of 1.36 MHz. At 100 kHz the six largest shares of the tail's output noise are MB0 (18 %), MK (10 %), the bias block's MNREF and MNP (8 % each), MS2 (3 %) and the bias block's MPTAIL (1 %), and the rest is spread over the other devices and resistors of the tail and the bias block, none of them over 1 %. These devices carry tens of microamperes, and the 25:1 output mirror copies their relative noise into the ring's 1.4 mA. Without the tail's noise the jitter would be 5.3 ps, and 15 ps needs the tail's noise 12.6 dB lower at today's loop. A pump current of 107 µA would raise the crossover to 2 MHz, the bandwidth row's limit, and would still leave 43.6 ps. A fixed part filtered through 5.2 MΩ and 10 pF and degenerated by 0.28 V brought the estimate to 16.7 ps on the earlier single-device output, where the output mirror's diode then made most of the rest, but on the cascoded tail the degeneration leaves MK no headroom (design failures, Oscillator).
+The kick devices, which are off in lock, add nothing measurable. The tail still makes 80.5 % of the phase variance, the OTA 10.4 % and the main pump 3.3 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.0 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.3 ps.
 
-The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.9 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
+The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 9645ba1 wrote in its run folder.
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 364ea25 wrote in its run folder.
 
 Blocks
 ------
@@ -438,17 +437,17 @@ The figures below come from the same run as the performance table, and every blo
      - Complementary lvt input pairs in weak inversion, each degenerated by six res_high_po units (352 kΩ), folded-cascode output.
      - Model bench, OTA swept up and back down: Gcl 10.3 µS at tt (ss 8.8 µS, ff 11.9 µS). Compensation zero 33.9 kHz (ss 26.0 kHz, ff 44.5 kHz), above the plan's 17.5 to 34 kHz at ff, where the crossover over the zero is still 22.7 or more. The output range at ss is −3.0 to +5.1 µA, and with ``ota_en`` low the output stays within 27 pA (block runs outside CI).
    * - ``lpf``, ``comp_int``
-     - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 15.3 pF (cap_mim_m3_1, nine plates), lvt transmission-gate preset and reset switches.
-     - Model bench impedance fit at tt, with the wire loads: R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 15.5 pF.
+     - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 17 pF (cap_mim_m3_1, ten plates), lvt transmission-gate preset and reset switches.
+     - Model bench impedance fit at tt, with the wire loads (clean-clone run of commit 364ea25): R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 17.2 pF.
    * - ``vco_tail``
      - A native NMOS pair, degenerated by a res_high_po_1p41 of about 2.5 kΩ, converts vctrl against vref, a 9/19 divider of the supply as vcm is, filtered to about 1 µs. A fixed 340 µA sink of long devices (2.5/4 µm units), cascoded by a low-Vt device on an 11/19 tap of the same divider, less the vref side's current folds into a cascoded PMOS mirror of 25:4 into vtail (MT and MC, 60/0.5 µm units), so at vctrl = vcm the ring gets about the same current at every corner and temperature. The sinks' gate is filtered through 5.2 MΩ and 10 pF (a corner near 2 kHz), which keeps the noise of the reference mirror, the bias block and the filter's own resistors out of the ring, and the filter is shorted while ``en`` is low so that the ring starts at once. The cascode gate comes from a replica diode that follows vdd, the cascodes' tap has 1.7 pF of its own, and the vctrl side's drain sits on a diode like the vref side's, so a supply step reaches the output current only through the devices' second-order conductances.
      - Ring bench, in the next row.
    * - ``vco_ring`` (drawn)
      - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. The main inverters are 19.8 µm wide (11 fingers of 1.8 µm), PMOS at minimum length and NMOS at 0.3 µm, and the latches 5.4 µm. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 2500 µm². Each phase node carries 37 fF of coupling and wiring capacitance in the extraction.
-     - Ring bench at −40 and 125 °C (clean-clone run of commit 9645ba1): band 0 at 0.5 V runs at 258 to 382 MHz and band 7 at 1.2 V at 745 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.47× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 321 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 129 and 190 mV against 122 and 121 mV of Vdsat, and a 30 mV supply step moves the ring by at most 46.8 MHz/V there and 11.7 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The ring and tail draw 2.81 mW at tt at 625 MHz (loop bench deck of the tree of commit d2b3a74; 2.61 mW before the tail was cascoded). The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
+     - Ring bench at −40 and 125 °C (clean-clone run of commit 364ea25): band 0 at 0.5 V runs at 270 to 384 MHz and band 7 at 1.2 V at 752 to 858 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.45× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 178 and 136 mV against 121 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 41.7 MHz/V there and 29.2 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 12.0 mW at tt at 625 MHz with its 32 sampler loads (loop bench), 0.8 mW more than on the first cascoded tail, whose fixed part drew a quarter of today's 340 µA. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
-     - Inverter pair from the vtail swing to full swing. The first inverter's NMOS is 13 µm wide, because its threshold mismatch sets the spacing of the rising edges, and its hvt PMOS 5 µm, so the ring sees the same load as before. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 6.75 ps over 30 mismatch samples at tt (clean-clone run of commit 9645ba1). Loop bench: part of the 11.2 mW at tt.
+     - Inverter pair from the vtail swing to full swing. The first inverter is ratioed while the ring's rising node turns its hvt PMOS off, so the threshold mismatch of both devices sets the spacing of the rising edges. Its NMOS is 16 µm wide and its hvt PMOS 4 µm. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
+     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 7.40 ps over 30 mismatch samples at tt (clean-clone run of commit 364ea25). Loop bench: part of the 12.0 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply (905 MHz at tt, 808 MHz at ss, 931 MHz at ff) and from five forced bad states at every corner. fb high 45.8 to 52.3 %. Delay from ck0 to fb 399 ps at tt (ss 513 ps, ff 301 ps), from the model bench.
@@ -570,11 +569,11 @@ Plots
 
 .. image:: plots/tuning.png
 
-Tuning curves of the ring bench at ss, 125 °C, from two ``signoff sim`` runs of the tree of commit 22d2bbe before it was committed: the schematic without wiring (``--schematic``) and the drawn ring. The drawn ring runs at about 0.8 of the bare schematic.
+Tuning curves of every band from the ring bench at ss, 125 °C: the schematic without wiring (``signoff sim ... --schematic`` on the tree of commit 364ea25) and the drawn ring (clean-clone run of commit 364ea25). The drawn ring runs at about 0.85 of the bare schematic. The bench reads each band at three points (0.5 V, vcm and 1.2 V).
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the cascoded tail, from the loop bench of the clean-clone run of commit 9645ba1. ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the quieter tail, from the loop bench of the clean-clone run of commit 364ea25. ``make lock`` makes it again.
 
 .. image:: plots/vco_ring_layout.png
 

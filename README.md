@@ -17,35 +17,35 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of commit 3221630 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 500 MHz | 369.1 | 349.3 | 382.4 | ring |
-| range_high | ≥ 700 MHz | 786.4 | 745.3 | 831.3 | ring |
-| band_overlap | ≥ 10 % | 87.98 | 84.72 | 90.7 | ring |
-| phase_spacing | ≤ 8 ps | 6.745 (worst of 30) |  |  | phases |
+| range_low | ≤ 500 MHz | 373.2 | 355.4 | 384.5 | ring |
+| range_high | ≥ 700 MHz | 792.7 | 751.5 | 833.2 | ring |
+| band_overlap | ≥ 10 % | 87.86 | 84.13 | 90.76 | ring |
+| phase_spacing | ≤ 8 ps | 7.398 (worst of 30) |  |  | phases |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 3.992 | 38.03 | 15.79 | loop |
-| model_agreement | ≤ 20 % | 5.526 | 7.298 | 6.638 | loop |
-| power | ≤ 40 mW | 11.18 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.511 | 0.2819 | 0.8966 | holdover |
-| holdover_step | none (stretch) | 0.3528 | 0.2371 | 0.5115 | holdover |
-| ref_spur | ≤ -35 dBc | -44.16 | -51.26 | -40.77 | spur |
-| comp_settling | ≤ 40 us | 23.64 | 31.2 | 18.08 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.342 | 0.7512 | 1.744 | model |
-| phase_margin | ≥ 50 deg | 56.23 | 58.77 | 53.43 | model |
-| comp_ratio | ≥ 20 | 37.77 | 37.1 | 37.25 | model |
+| static_phase_error | ≤ 100 ps | 1.815 | 33.78 | 18.34 | loop |
+| model_agreement | ≤ 20 % | 4.527 | 7.562 | 4.799 | loop |
+| power | ≤ 40 mW | 12.01 |  |  | loop |
+| holdover_drift | ≤ 1 % | 0.504 | 0.2743 | 0.8848 | holdover |
+| holdover_step | none (stretch) | 0.3888 | 0.2578 | 0.5651 | holdover |
+| ref_spur | ≤ -35 dBc | -43.06 | -50.2 | -39.41 | spur |
+| comp_settling | ≤ 40 us | 26.28 | 34.64 | 20.08 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.444 | 0.7157 | 1.888 | model |
+| phase_margin | ≥ 50 deg | 55.41 | 59.17 | 52.35 | model |
+| comp_ratio | ≥ 20 | 40.5 | 39.27 | 39.71 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 60.37 |  |  | jitter |
+| random_jitter | ≤ 15 ps | 11.39 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.4954 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.5005 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.312 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.1094 |  |  | flow |
+| flow_setup | ≥ 0 ns | 5.376 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.0912 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
@@ -56,55 +56,55 @@ The figures below come from a clean-clone run of `.ci/run` of commit 3221630 on 
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
 | pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9849 | 1.003 | 1.003 | loop |
-| ring_tuning_ratio | ≥ 1.35 | 1.535 | 1.474 | 1.616 | ring |
-| ring_band_step | ≤ 1.2 | 1.071 | 1.081 | 1.063 | ring |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9886 | 1.003 | 0.9975 | loop |
+| ring_tuning_ratio | ≥ 1.35 | 1.524 | 1.453 | 1.611 | ring |
+| ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
-| ring_supply_pushing | ≤ 60 MHz/V | 10.36 | 46.77 | 9.398 | ring |
+| ring_supply_pushing | ≤ 60 MHz/V | 25.1 | 41.65 | 29.19 | ring |
 | ring_search_mismatch | ≤ 0 | 0 (worst of 4) | 0 (worst of 4) | 0 (worst of 4) | search |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
-| divider_duty_low | ≥ 40 % | 45.67 | 45.71 | 45.65 | divider |
-| divider_duty_high | ≤ 60 % | 52.11 | 52.13 | 52.1 | divider |
+| divider_duty_low | ≥ 40 % | 45.63 | 45.66 | 45.59 | divider |
+| divider_duty_high | ≤ 60 % | 52.11 | 52.13 | 52.09 | divider |
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
-The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.88 to 1.05 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
+The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.25 to 0.36 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 31.2 µs or less at every corner and N. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 46.8 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.47× or more over the control window, at every corner and temperature end. The pump code table aims at the plan's Icp·Kvco/N on the new ring's gain, which puts tt at N = 25 on code 2 and the crossover at 0.75 to 1.74 MHz over N and corners. Ccl grew to 15.3 pF, so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.90 %. Random jitter is estimated at 60.4 ps at tt, almost all of it from the tail's noise, and stands in `signoff/pending` with its reason.
+The loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The tail's fixed part runs at four times its old current in long devices, with its gate filtered at about 2 kHz, and the random-jitter estimate at tt is 11.4 ps, against 60.4 ps on the first cascoded tail. The pump code table is written from the model bench's block runs on this tail, which puts tt at N = 25 on code 3 and the crossover at 0.72 to 1.89 MHz over N and corners. Ccl is 17 pF (ten plates), so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.88 %. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
-The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two `signoff sim` runs of the ring bench at ss, 125 °C, of the tree of commit 22d2bbe: the schematic without wiring (`--schematic`) and the drawn ring. It shows the ring and tail before the tail was cascoded and the inverters widened, and has not been made again since. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
+The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two runs of the ring bench at ss, 125 °C: the schematic without wiring (`signoff sim ... --schematic` on the tree of commit 364ea25) and the drawn ring (the clean-clone run of commit 364ea25). The drawn ring runs at about 0.85 of the bare schematic. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit 9645ba1 (the same netlists as the run below); `make lock` makes it again.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit 364ea25; `make lock` makes it again.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in the run of 3221630, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the run of 364ea25, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 994 s | 937 s | 1540 s | 3471 s |
-| `model` | 320 s | 310 s | 498 s | 1128 s |
-| `ring` (−40 / 125 °C) | 475 / 444 s | 399 / 398 s | 744 / 590 s | 3050 s |
-| `phases` | 648 s (30 samples) |  |  | 648 s |
-| `search` | 139 s (4 samples) | 104 s (4 samples) | 160 s (4 samples) | 403 s |
-| `jitter` | 256 s |  |  | 256 s |
-| `holdover` | 119 s | 125 s | 162 s | 406 s |
-| `spur` | 152 s | 148 s | 208 s | 508 s |
-| `divider` | 118 s | 108 s | 202 s | 428 s |
-| `pfd` | 62 s | 43 s | 49 s | 154 s |
-| `flow` | 519 s |  |  | 519 s |
-| `logic` | 23 s |  |  | 23 s |
+| `loop` | 857 s | 797 s | 1443 s | 3097 s |
+| `model` | 270 s | 252 s | 397 s | 919 s |
+| `ring` (−40 / 125 °C) | 312 / 312 s | 276 / 271 s | 467 / 399 s | 2037 s |
+| `phases` | 601 s (30 samples) |  |  | 601 s |
+| `search` | 105 s (4 samples) | 81 s (4 samples) | 117 s (4 samples) | 303 s |
+| `jitter` | 215 s |  |  | 215 s |
+| `holdover` | 103 s | 98 s | 108 s | 309 s |
+| `spur` | 135 s | 118 s | 153 s | 406 s |
+| `divider` | 96 s | 94 s | 182 s | 372 s |
+| `pfd` | 54 s | 36 s | 36 s | 126 s |
+| `flow` | 443 s |  |  | 443 s |
+| `logic` | 26 s |  |  | 26 s |
 
-The benches took 10,994 s of CPU and the planted faults 1,552 s more (divider_even_flops_not_set 457 s, lpf_short_resistor 1,076 s, holdover_two_misses 19 s), and the drawn ring's own spacing bench 36 s: about 12,600 s in all. The `.ci/run` took 2012 s (34 minutes) of wall time on 8 cores.
+The benches took 8,854 s of CPU and the planted faults 1,529 s more (divider_even_flops_not_set 413 s, lpf_short_resistor 1,089 s, holdover_two_misses 27 s), and the drawn ring's own spacing bench 26 s: about 10,400 s in all. The `.ci/run` took 1655 s (28 minutes) of wall time on 8 cores.
 
-This is over the CI budget of 12,000 s and 30 minutes, and that stays open. The cascoded tail and the wider ring doubled the ring bench's cost (3,050 s against 1,320 s in the run of commit 42dab40), because each of its six runs now also steps the supply at two lock points against a run without the step, and the larger ring and loads cost more per time step in every bench that holds them. The run of commit 9645ba1, with twice as many slots as cores and four ngspice runs a bench, took 1984 s of wall time and 12,184 s of bench CPU, so one slot a core cut the CPU by about 10 % but not the wall time, which the ff loop bench and the divider benches that signoff starts after it set.
+This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path: it ran from 352 s to 1432 s of the sign-off, and the faults followed from 1436 s. In the run of commit 3221630, with up to two runs a core, the model bench's band 0 deck at ff took 42 s of CPU, against 23 s alone and 28 s each for 8 copies at once on the 8 cores. The ring bench's supply step also comes 20 ns after the kick instead of 45 ns, which shortens its four pushing runs by 30 %. Spread over 2 cores, the 10,400 s would take about 87 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
