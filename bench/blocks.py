@@ -33,14 +33,6 @@ TUNE_VOLTS = (0.5, 0.85, 1.2)
 # steps a cycle with a 20 ps maximum step.
 RING_STEP = 1 / 1.0e9 / 50
 
-
-def run_end(stop, max_step):
-    """A run's end a third of a step past stop.
-
-    With the kick's corners on the maximum step's grid, a run whose end also lies on it can
-    reach its last point a rounding error short of the end, and ngspice then stops with
-    "Timestep too small" (ring deck at ff, -40 C, 25 ns at 20 ps). Figures are read up to stop."""
-    return stop + max_step / 3
 # The charge per cycle must resolve 0.1 fC, which holds at a 10 ps step and not at 20 ps.
 CHARGE_STEP = 10e-12
 
@@ -58,6 +50,15 @@ def options(env):
 
 class BenchError(RuntimeError):
     pass
+
+
+def run_end(stop, max_step):
+    """A run's end a third of a step past stop.
+
+    With the kick's corners on the maximum step's grid, a run whose end also lies on it can
+    reach its last point a rounding error short of the end, and ngspice then stops with
+    "Timestep too small" (ring deck at ff, -40 C, 25 ns at 20 ps). Figures are read up to stop."""
+    return stop + max_step / 3
 
 
 def load_module(name, path):

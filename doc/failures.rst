@@ -361,7 +361,10 @@ Sign-off over its CPU budget with the drawn ring
    A clean clone's run of commit 7f101ab spent 16,600 s of CPU in the benches and 2,800 s more in the planted faults, and took 50 minutes on 8 cores. Much of it went into work that the rows do not need. Magic's extraction gave every finger its own device, and each device costs about 27 ms of set-up in every ngspice run and a share of every time step. The loop bench repeated the model bench's eight-band tables and cold starts to reach one lock point. The ring bench paid the set-up again for every point. Each pump code took three charge runs on 10 ps steps throughout, and the return and first-edge runs held the whole core or deck. The ring is now simulated with its fingers merged, the loop bench measures its own band alone, a code's charge is one run with fine steps only about the edges, each band's points share one run, the divider's input dummies are one device a type, and the return, settling and spur runs are shorter or coarser where their figures allow. The clean-clone run of commit aadb341 spent 8,412 s in the benches and 1,408 s in the faults, and passed in 31.6 minutes, with the ff loop bench on the longest path. Its ten transistor cycles, which waited for the settling run, now run beside it, and signoff gets twice as many slots as cores so that the loop benches start at once. The run of commit 2f079c1 spent 8,546 s in the benches and 1,621 s in the faults, and passed in 26 minutes.
 
 Sign-off over its time and CPU with the cascoded tail
-   The clean-clone run of commit 9645ba1 took 1984 s of wall time and 12,184 s of bench CPU with 1,644 s more for the planted faults, against 30 minutes and 12,000 s. The ring bench cost 3,094 s against 1,320 s, because every run now steps the supply at the lock points of N = 20 and 28 against a run without the step, and the wider ring costs more in every bench that holds it. Twice as many slots as cores held about 25 processes on the 8 cores and doubled the CPU time of the phases bench. One slot a core with two ngspice runs a bench (commit 3221630) gave 10,994 s and 1,552 s in 2012 s of wall time, so the budget stays missed and open.
+   The clean-clone run of commit 9645ba1 took 1984 s of wall time and 12,184 s of bench CPU with 1,644 s more for the planted faults, against 30 minutes and 12,000 s. The ring bench cost 3,094 s against 1,320 s, because every run now steps the supply at the lock points of N = 20 and 28 against a run without the step, and the wider ring costs more in every bench that holds it. Twice as many slots as cores held about 25 processes on the 8 cores and doubled the CPU time of the phases bench. One slot a core with two ngspice runs a bench (commit 3221630) gave 10,994 s and 1,552 s in 2012 s of wall time. The cause was the load, not the benches: the model bench's band 0 deck at ff took 42 s of CPU in that run, 23 s alone and 28 s each with 8 copies on the 8 cores. Every simulation of the sign-off now waits for one of the core tokens (one a core), with two signoff slots a core and the loop benches asking first, and the ring bench's supply step comes 20 ns after the kick. The clean-clone run of commit 364ea25 took 1655 s of wall time, 8,854 s of bench CPU and 1,529 s for the faults.
+
+Ring run stopped at its last point
+   The holdover bench at ff stopped in its band search with "Timestep too small" at exactly 25 ns, the run's end (signoff sim at ff of the tree of commit fb14e0e with the regenerated code table). The kick's corners and the end lay on the 20 ps grid of the maximum step, so the last step was left a rounding error short. Outside signoff, without its start-up file, the same deck ended cleanly at 25 ns and failed at 26 and 25.5 ns, and every end off the grid passed. Ring runs now end a third of a maximum step past the last point that they read.
 
 Charge run with a shared reference
    With the pulse limit's lone PFD in the same deck as the first code's pumps, both PFDs hung on one reference inverter, whose heavier load delayed ref against fb, and code 0's main charge read −1.87 fC against −1.24 fC with its own inverter. The lone PFD runs on a deck of its own again.

@@ -66,7 +66,7 @@ C {lab_pin.sym} 280 420 0 0 {name=l_100280_100420 sig_type=std_logic lab=kc}
 C {lab_pin.sym} 280 480 0 0 {name=l_100280_100480 sig_type=std_logic lab=k}
 C {lab_pin.sym} 240 450 0 0 {name=l_100240_100450 sig_type=std_logic lab=vkc}
 C {lab_pin.sym} 280 450 0 0 {name=l_100280_100450 sig_type=std_logic lab=vss}
-T {lvt on vkc, 11/19 of vdd: MK keeps 0.32 V at ss -40 C for its Vdsat of 0.19 V, so pg's motion stays out of it} 290 405 0 0 0.2 0.2 {}
+T {lvt on vkc, 11/19 of vdd: MK keeps 0.32 V at ss -40 C for its Vdsat of 0.19 V, so pg's motion stays out of it; 64 units carry MK's 340 uA at MBC's density} 290 405 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 450 0 0 {name=MEN L=0.15 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 420 0 0 {name=l_100540_100420 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 540 480 0 0 {name=l_100540_100480 sig_type=std_logic lab=kc}
@@ -114,7 +114,7 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1040 700 0 0 {name=RS L=9.5 model=res_high
 C {lab_pin.sym} 1040 670 0 0 {name=l_101040_100670 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1040 730 0 0 {name=l_101040_100730 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1020 700 0 0 {name=l_101020_100700 sig_type=std_logic lab=vss}
-T {2.5 kOhm, a quarter of the old 9.9 kOhm for four times the pair's current: sets the gain and the hot parts' reach below vcm} 1060 655 0 0 0.2 0.2 {}
+T {2.5 kOhm, about a quarter of the old value for four times the pair's current: sets the gain and the hot parts' reach below vcm} 1060 655 0 0 0.2 0.2 {}
 T {fold} -150 830 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 950 0 0 {name=MPA L=1 W=20 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 920 0 0 {name=l_100020_100920 sig_type=std_logic lab=vdd}
@@ -127,13 +127,13 @@ C {lab_pin.sym} 280 920 0 0 {name=l_100280_100920 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 980 0 0 {name=l_100280_100980 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 240 950 0 0 {name=l_100240_100950 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 280 950 0 0 {name=l_100280_100950 sig_type=std_logic lab=vdd}
-T {takes MI2's current out of pg, 1:1} 290 905 0 0 0.2 0.2 {}
+T {takes MI2's current out of pg, 1:1; four units, as MPA} 290 905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 950 0 0 {name=MPA1 L=0.5 W=40 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 540 920 0 0 {name=l_100540_100920 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 540 980 0 0 {name=l_100540_100980 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 500 950 0 0 {name=l_100500_100950 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 540 950 0 0 {name=l_100540_100950 sig_type=std_logic lab=vdd}
-T {MI1's drain follows vdd as MI2's does, so their drain currents cancel; wide for MI1's headroom at 1.2 V} 550 905 0 0 0.2 0.2 {}
+T {MI1's drain follows vdd as MI2's does, so their drain currents cancel; wide for MI1's headroom at 1.2 V; four units for the 100 uA pair} 550 905 0 0 0.2 0.2 {}
 T {cascoded mirror into vtail} -150 1080 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MD L=0.5 W=60 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l_100020_101170 sig_type=std_logic lab=vdd}

@@ -71,7 +71,7 @@ The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 
 
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.25 to 0.36 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-The loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The tail's fixed part runs at four times its old current in long devices, with its gate filtered at about 2 kHz, and the random-jitter estimate at tt is 11.4 ps, against 60.4 ps on the first cascoded tail. The pump code table is written from the model bench's block runs on this tail, which puts tt at N = 25 on code 3 and the crossover at 0.72 to 1.89 MHz over N and corners. Ccl is 17 pF (ten plates), so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.88 %. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
+In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The tail's fixed part runs at four times its old current in long devices, with its gate filtered at about 2 kHz, and the random-jitter estimate at tt is 11.4 ps (jitter bench, extracted ring with schematics), against 60.4 ps on the first cascoded tail. The pump code table is written from the model bench's block runs on this tail, which puts tt at N = 25 on code 3 and the crossover at 0.72 to 1.89 MHz over N and corners (model). Ccl is 17 pF (ten plates), so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.88 %. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
