@@ -95,8 +95,22 @@ def environment():
     env = {name[8:].lower(): os.environ[name] for name in names}
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
     env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
+    env["ratio"] = lock_ratio(os.environ.get("SIGNOFF_RATIO", ""))
     env["urgent"] = False
     return env
+
+
+def lock_ratio(text):
+    """The divide ratio of a bench's lock point: RATIO, or the one that signoff's ratio parameter sets."""
+    if not text.strip():
+        return RATIO
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the ratio parameter {text!r} is not a number") from None
+    if value != round(value) or not 20 <= value <= 28:
+        raise BenchError(f"the ratio parameter {text!r} is not a whole N from 20 to 28")
+    return int(round(value))
 
 
 # Every bench of a sign-off run draws from one pool of run tokens, a locked file each, so
@@ -787,8 +801,9 @@ def common_mode(env):
     return printed(text, "v(vcm)")[0], seconds
 
 
-def local_tuning(env, band, centre):
-    """Locked vctrl and ring gain of the band from three points about centre, recentred once if needed."""
+def local_tuning(env, band, centre, target=TARGET):
+    """vctrl at which the band gives target and the ring gain there, from three points about
+    centre, recentred once if needed."""
     seconds = 0.0
     for attempt in range(2):
         volts = (centre - LOCAL_SPAN, centre, centre + LOCAL_SPAN)
@@ -797,14 +812,14 @@ def local_tuning(env, band, centre):
         volts, freqs = tuning[band]
         print(f"band {band} at " + ", ".join(f"{level:.3f}" for level in volts) + " V: "
               + ", ".join(f"{value / 1e6:.1f}" for value in freqs) + " MHz", flush=True)
-        if freqs[0] <= TARGET <= freqs[-1]:
-            level, gain, _ = locked_vctrl(volts, freqs, TARGET)
+        if freqs[0] <= target <= freqs[-1]:
+            level, gain, _ = locked_vctrl(volts, freqs, target)
             return level, gain, seconds
         slope = (freqs[-1] - freqs[0]) / (volts[-1] - volts[0])
         if slope <= 0:
             raise BenchError(f"band {band} does not tune upwards near {centre:.3f} V")
-        centre += (TARGET - freqs[1]) / slope
-    raise BenchError(f"band {band} misses {TARGET / 1e6:.0f} MHz near {centre:.3f} V")
+        centre += (target - freqs[1]) / slope
+    raise BenchError(f"band {band} misses {target / 1e6:.0f} MHz near {centre:.3f} V")
 
 
 def searched_band(env, vcm, band_step, window, ratio=RATIO):
@@ -812,10 +827,19 @@ def searched_band(env, vcm, band_step, window, ratio=RATIO):
     and the band's frequency at vcm. Returns them and the CPU seconds."""
     seconds = 0.0
 
+    # Outside a sign-off run's core pool every band runs at once, which takes one run's time
+    # instead of three, and the search reads the bands that it judges from them.
+    ahead = {}
+    if not os.environ.get("STOHOLD_TOKENS"):
+        ahead, seconds = ring_tuning(env, bands=BANDS, volts=(vcm,), tag="search")
+
     def frequency(band):
         nonlocal seconds
-        tuning, spent = ring_tuning(env, bands=[band], volts=(vcm,), tag="search")
-        seconds += spent
+        if band in ahead:
+            tuning = ahead
+        else:
+            tuning, spent = ring_tuning(env, bands=[band], volts=(vcm,), tag="search")
+            seconds += spent
         freq = float(tuning[band][1][0])
         print(f"band {band} at vcm {vcm:.3f} V: {freq / 1e6:.1f} MHz", flush=True)
         return freq
@@ -829,26 +853,28 @@ def searched_band(env, vcm, band_step, window, ratio=RATIO):
 
 
 def lock_point(env, null=False):
-    """Band, pump code, vctrl, ring gain and vcl of the loop in lock at N = 25, with both pumps'
-    currents at the code and the OTA's transconductance at vcl.
+    """Band, pump code, vctrl, ring gain and vcl of the loop in lock at the bench's N (env's
+    ratio), with both pumps' currents at the code and the OTA's transconductance at vcl.
 
     With null, fb lags by the compensation pump's null and vcl is set so that the OTA
     returns the leakage less the main pump's net current there."""
     band_step, window = controller_constants()
     vcm, seconds = common_mode(env)
-    band, at_vcm, spent = searched_band(env, vcm, band_step, window)
+    ratio = env.get("ratio", RATIO)
+    target = ratio * FREF
+    band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
     seconds += spent
-    code = pump_code(RATIO, band)
+    code = pump_code(ratio, band)
 
     # locked vctrl and gain
-    level, gain, spent = local_tuning(env, band, vcm + (TARGET / at_vcm - 1) / TUNING_GUESS)
+    level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target)
     seconds += spent
 
     # vcl at which the OTA returns the leakage
     dc, spent = dc_presets(env, level)
     seconds += spent
     sweep, current, leak = dc["ota_vcl"], dc["ota_amps"], dc["leak"]
-    point = {"band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
+    point = {"ratio": ratio, "band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
              "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak),
              "icp": dc["icp"][code], "icomp": dc["icomp"][code]}
 
@@ -860,7 +886,7 @@ def lock_point(env, null=False):
         point["vcl"] = ota_null(sweep, current, leak - point["net"])
     point["gcl"] = transconductance(sweep, current, point["vcl"])
     null_text = f"fb lag {point['lag'] * 1e12:+.1f} ps, main pump net {point['net'] * 1e9:+.2f} nA, " if null else ""
-    print(f"lock at N = {RATIO}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+    print(f"lock at N = {ratio}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
 

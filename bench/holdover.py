@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from blocks import (BenchError, ENABLE_ON, FIRST_EDGE, PERIOD, RESET_WINDOW, TARGET,  # noqa: E402
+from blocks import (BenchError, ENABLE_ON, FIRST_EDGE, FREF, PERIOD, RESET_WINDOW, TARGET,  # noqa: E402
                     core_lines, core_pins, lock_point, run_ngspice, step_comb)
 
 LOCK_EDGES = 6
@@ -139,7 +139,7 @@ def main():
     # check the cut pulses, then read vctrl
     cuts = pulses(time, dn, vdd / 2, times["missing"] - PERIOD / 4, times["gate"] + PERIOD)
     print("dn pulses after the missing edge: " + ", ".join(f"{width * 1e9:.2f} ns" for width in cuts), flush=True)
-    figures = holdover_figures(time, vctrl, times["missing"], times["gate"], point["gain"])
+    figures = holdover_figures(time, vctrl, times["missing"], times["gate"], point["gain"], point["ratio"] * FREF)
     print(f"vcl {value_at(time, vcl, times['missing']):.4f} V before the missing edge, "
           f"{value_at(time, vcl, times['gate'] + DRIFT_FROM):.4f} V at the drift's start", flush=True)
 
@@ -151,6 +151,7 @@ def main():
         "vctrl_drift_start_v": figures["start"],
         "vctrl_drift_end_v": figures["end"],
         "gain_mhz_v": point["gain"] / 1e6,
+        "ratio": point["ratio"],
         "band": point["band"],
         "icp_code": point["code"],
         "cut_pulses": len(cuts),

@@ -435,6 +435,8 @@ def ring_phase_noise(kicks, transistors, capacitors, outer, vectors, frequency, 
 
 def main():
     env = blocks.environment()
+    if env["ratio"] != blocks.RATIO:
+        raise BenchError(f"the jitter bench integrates about {CARRIER / 1e6:.0f} MHz, N = {blocks.RATIO} alone")
     os.nice(5)
     point, seconds = blocks.lock_point(env)
     band_nodes = ["logic_high" if bit else "logic_low" for bit in blocks.bits(point["band"], 3)]

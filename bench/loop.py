@@ -292,6 +292,42 @@ def model_stage(env):
     return colds, {name: value for name, (value, _) in worst.items()} | report, seconds
 
 
+# Pump code table data
+
+def table_stage(env):
+    """What the pump code table needs at this corner and temperature: every band at 0.5 V,
+    vcm and 1.2 V, both pumps' currents by code at vcm, and the filter, integrator and OTA."""
+    vcm, seconds = blocks.common_mode(env)
+    volts = (blocks.TUNE_VOLTS[0], round(vcm, 4), blocks.TUNE_VOLTS[-1])
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        ring = pool.submit(blocks.ring_tuning, env, volts=volts, stop=TABLE_STOP, start=TABLE_START)
+        chain = pool.submit(blocks.dc_presets, env, volts[1])
+        passive = pool.submit(blocks.passives, env)
+        (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
+        passives, spent_passives = passive.result()
+    seconds += spent_ring + spent_pumps + spent_passives
+
+    # the figures that rtl/icp_data.py reads
+    vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
+    print(f"table data at {env['corner']}, {float(env['temp'] or 27):g} C, vdd {float(env['vdd']):g} V", flush=True)
+    print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.4f}" for level in volts) + ":", flush=True)
+    for band, (_, freqs) in tuning.items():
+        print(f"  band {band}: " + " ".join(f"{value / 1e6:8.2f}" for value in freqs), flush=True)
+    print("pump currents (uA) by code: " + " ".join(f"{value * 1e6:.3f}" for value in dc["icp"]), flush=True)
+    print("compensation pump currents (uA) by code: " + " ".join(f"{value * 1e6:.4f}" for value in dc["icomp"]),
+          flush=True)
+    figures = {
+        "vcm_v": vcm,
+        "r1_kohm": passives["r1"] / 1e3,
+        "c1_pf": passives["c1"] * 1e12,
+        "c2_pf": passives["c2"] * 1e12,
+        "ccl_pf": passives["ccl"] * 1e12,
+        "gcl_us": blocks.transconductance(dc["ota_vcl"], dc["ota_amps"], vcl) * 1e6,
+        "vcl_v": vcl,
+    }
+    return figures, seconds
+
+
 # Lock point of the loop bench
 
 def loop_characterise(env):
@@ -737,8 +773,8 @@ def loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full"):
-        raise BenchError("usage: loop.py model|loop|full")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full", "table"):
+        raise BenchError("usage: loop.py model|loop|full|table")
     env = blocks.environment()
     env["bench"] = sys.argv[1]
 
@@ -752,6 +788,8 @@ def main():
     env["urgent"] = sys.argv[1] != "model"
     if sys.argv[1] == "loop":
         figures, seconds = loop_stage(env)
+    elif sys.argv[1] == "table":
+        figures, seconds = table_stage(env)
     else:
         colds, figures, seconds = model_stage(env)
         if sys.argv[1] == "full":

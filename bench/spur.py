@@ -97,6 +97,7 @@ def main():
         "ripple_25mhz_uv": amplitudes[0] * 1e6,
         "ripple_50mhz_uv": amplitudes[1] * 1e6,
         "gain_mhz_v": point["gain"] / 1e6,
+        "ratio": point["ratio"],
         "vctrl_v": point["vctrl"],
         "vcl_v": point["vcl"],
         "fb_lag_ps": point["lag"] * 1e12,

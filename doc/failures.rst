@@ -165,6 +165,12 @@ Model locked below ground
 Gap case calibrated
    The first case for a gap above a middle band raised band 4 alone by 1.2×, which left band 3 at a mean count of 28.5. Its final count fell within the tolerance, and the part locked instead of failing at once. Band 3 is now also lowered by 0.95×, which gives a mean count of 27.0.
 
+Pump code for a slow ring at ff, 27 °C
+   At ff, 27 °C the search ends on band 6 for N = 26, because band 7 runs at 703.5 MHz at vcm there, and the table gave (26, 6) code 5, 122.2 µA. With the ring's 552 MHz/V at the lock point the model gives a crossover of 2.19 MHz and 49.5° of margin. The table's data held each corner at its own temperature, with the bands read at 0.85 V rather than at vcm, and the generator interpolated between corners by the ring's speed, so (26, 6) got a slow ring's code, and the model bench, which judges each corner at its own temperature, never met the case. The table's data now come from ``make icp-data`` at −40, 27 and 125 °C at every corner, and each code is chosen over every corner and temperature at which the search picks its band (design review, Y1).
+
+Table interpolated straight between the temperature ends
+   The first new table read each quantity on a straight line between −40 and 125 °C. Against a direct run at ff, 27 °C it read every band at vcm 2.5 to 2.7 % slow (band 7 at 685.8 against 703.3 MHz), because the ring's frequency bends with temperature, and that moves the search's band edges by several degrees. Each quantity now lies on the parabola through −40, 27 and 125 °C, and direct runs at ff and ss at 80 °C agree with it within 0.35 % on the bands at vcm and 2.2 % on the crossover.
+
 Oscillator
 ----------
 

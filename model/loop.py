@@ -61,7 +61,11 @@ def locked_point(params, n, band):
     target = n * params["fref"]
     if params["bands"][band] is None:
         raise LoopError(f"band {band} has no tuning table")
-    x, y = params["bands"][band]["volts"], params["bands"][band]["hz"]
+    return table_point(params["bands"][band]["volts"], params["bands"][band]["hz"], target, band)
+
+
+def table_point(x, y, target, band=None):
+    """vctrl where a tuning table reaches target, and the table's slope there (Hz/V)."""
     for index in range(len(x) - 1):
         low, high = y[index], y[index + 1]
         if high > low and low <= target <= high:
@@ -72,7 +76,8 @@ def locked_point(params, n, band):
             if volts == x[index + 1] and index + 2 < len(x):
                 slope = 0.5 * (slope + (y[index + 2] - high) / (x[index + 2] - x[index + 1]))
             return volts, slope
-    raise LoopError(f"band {band} never reaches {target / 1e6:.1f} MHz between "
+    name = "the band" if band is None else f"band {band}"
+    raise LoopError(f"{name} never reaches {target / 1e6:.1f} MHz between "
                     f"{x[0]:g} and {x[-1]:g} V on a rising part of its curve")
 
 
@@ -146,7 +151,11 @@ def response(params, n, band, code, frequency, compensation=True, delay=True):
     """Open-loop gain magnitude and phase (rad) at the frequencies, with the delay exact.
 
     The phase is summed factor by factor so it never wraps."""
-    k = terms(params, n, band, code, compensation, delay)
+    return open_response(terms(params, n, band, code, compensation, delay), frequency)
+
+
+def open_response(k, frequency):
+    """Open-loop gain magnitude and phase (rad) of the loop's constants k, as response() gives them."""
     omega = 2 * np.pi * np.asarray(frequency, dtype=float)
     s = 1j * omega
 
@@ -183,10 +192,13 @@ def open_loop(params, n, band, code, compensation=True, delay=True, pade_order=P
 
 def crossover(params, n, band, code, compensation=True, delay=True):
     """The unity-gain frequency. |L| falls monotonically, so the root is unique."""
-    fref = checked(params)["fref"]
+    return unity(terms(params, n, band, code, compensation, delay), checked(params)["fref"])
 
+
+def unity(k, fref):
+    """The unity-gain frequency of the loop's constants k."""
     def excess(log_frequency):
-        magnitude, _ = response(params, n, band, code, 10 ** log_frequency, compensation, delay)
+        magnitude, _ = open_response(k, 10 ** log_frequency)
         return math.log10(float(magnitude))
 
     low, high = math.log10(fref) - 6, math.log10(fref) + 4
@@ -194,6 +206,13 @@ def crossover(params, n, band, code, compensation=True, delay=True):
         raise LoopError("the open-loop gain does not cross unity between "
                         f"{10 ** low:g} and {10 ** high:g} Hz")
     return 10 ** brentq(excess, low, high, xtol=1e-12)
+
+
+def stability(k, fref):
+    """Crossover (Hz) and phase margin (degrees) of the loop's constants k."""
+    fc = unity(k, fref)
+    _, phase = open_response(k, fc)
+    return fc, 180 + math.degrees(float(phase))
 
 
 def settling(params, n, band, code, delay=True):
@@ -225,12 +244,11 @@ def margins(params, n, band, code, compensation=True, delay=True):
     """Crossover, phase margin and compensation figures in SI units (margin in degrees)."""
     params = checked(params)
     k = terms(params, n, band, code, compensation, delay)
-    fc = crossover(params, n, band, code, compensation, delay)
-    _, phase = response(params, n, band, code, fc, compensation, delay)
+    fc, margin = stability(k, params["fref"])
     fz = k["omega_z"] / (2 * np.pi) if compensation else None
     return {
         "fc_hz": fc,
-        "phase_margin_deg": 180 + math.degrees(float(phase)),
+        "phase_margin_deg": margin,
         "fz_hz": fz,
         "comp_ratio": fc / fz if compensation else None,
         "comp_settle_s": float(settling(params, n, band, code, delay)) if compensation else None,

@@ -1,61 +1,107 @@
 #!/usr/bin/env python3
-"""Pump code table data from the model bench's block runs"""
+"""Pump code table data from the table bench's runs"""
 
 import argparse
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
-CORNERS = ("tt", "ss", "ff")
+BANDS = range(8)
+CODES = range(8)
+POINTS = ("low", "vcm", "high")
+# printed figure: (name in the data file, scale to SI)
+FIGURES = {"vcm_v": ("vcm_v", 1.0), "r1_kohm": ("r1_ohm", 1e3), "c1_pf": ("c1_f", 1e-12), "c2_pf": ("c2_f", 1e-12),
+           "ccl_pf": ("ccl_f", 1e-12), "gcl_us": ("gcl_s", 1e-6)}
+HEADER = "quantity,corner,temp,index,value"
 
 
-def block_figures(log):
-    """Band frequencies at 0.5, 0.85 and 1.2 V, and pump currents by code, from a model bench log."""
-    text = Path(log).read_text()
-    header = re.search(r"band frequencies \(MHz\) at vctrl ([\d.]+), ([\d.]+), ([\d.]+):", text)
-    pumps = re.search(r"pump currents \(uA\) by code: ([\d. ]+)$", text, re.M)
-    if not header or not pumps:
-        raise SystemExit(f"{log} lacks the band table or the pump currents")
-    volts = np.array([float(value) for value in header.groups()])
-    if not np.allclose(volts, (0.5, 0.85, 1.2)):
-        raise SystemExit(f"{log} tunes at {volts}, not 0.5, 0.85 and 1.2 V")
-    rows = re.findall(r"^\s+band (\d):\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)$", text[header.end():], re.M)[:8]
-    if [int(row[0]) for row in rows] != list(range(8)):
-        raise SystemExit(f"{log} lacks some bands")
-    bands = np.array([[float(value) * 1e6 for value in row[1:]] for row in rows])
-    currents = [float(value) * 1e-6 for value in pumps.group(1).split()]
-    if len(currents) != 8:
-        raise SystemExit(f"{log} holds {len(currents)} pump currents, not 8")
-    return volts, bands, currents
+class DataError(ValueError):
+    pass
+
+
+def figures_of(text, where="log"):
+    """Corner, temperature and the table's figures from one table bench log, in SI units."""
+    found = re.search(r"^table data at (\w+), (-?[\d.]+) C, vdd ([\d.]+) V$", text, re.M)
+    header = re.search(r"^band frequencies \(MHz\) at vctrl ([\d.]+), ([\d.]+), ([\d.]+):$", text, re.M)
+    pumps = re.search(r"^pump currents \(uA\) by code: ([-\d. ]+)$", text, re.M)
+    comps = re.search(r"^compensation pump currents \(uA\) by code: ([-\d. ]+)$", text, re.M)
+    if not (found and header and pumps and comps):
+        raise DataError(f"{where} lacks the corner line, the band table or the pump currents")
+    record = {"corner": found.group(1), "temp": float(found.group(2)), "vdd_v": float(found.group(3)),
+              "volts": [float(value) for value in header.groups()]}
+    if not record["volts"][0] < record["volts"][1] < record["volts"][2]:
+        raise DataError(f"{where} tunes at {record['volts']}, which do not rise")
+
+    # every band at the three points
+    rows = re.findall(r"^\s+band (\d):((?:\s+[\d.]+){3})\s*$", text[header.end():], re.M)[:len(BANDS)]
+    if [int(band) for band, _ in rows] != list(BANDS):
+        raise DataError(f"{where} lacks some bands")
+    record["bands_hz"] = [[float(value) * 1e6 for value in values.split()] for _, values in rows]
+
+    # pump currents and the scalar figures
+    for name, match in (("pump_a", pumps), ("comp_a", comps)):
+        values = [float(value) * 1e-6 for value in match.group(1).split()]
+        if len(values) != len(CODES) or min(values) <= 0:
+            raise DataError(f"{where} holds {len(values)} {name} values, not {len(CODES)} positive ones")
+        record[name] = values
+    for name, (key, scale) in FIGURES.items():
+        value = re.findall(rf"^{name} = (\S+)$", text, re.M)
+        if len(value) != 1:
+            raise DataError(f"{where} prints {name} {len(value)} times, not once")
+        record[key] = float(value[0]) * scale
+        if not record[key] > 0:
+            raise DataError(f"{where} gives {name} = {value[0]}, not positive")
+    return record
+
+
+def rows_of(record):
+    """The data file's rows of one corner and temperature."""
+    corner, temp = record["corner"], f"{record['temp']:g}"
+    rows = [f"vdd_v,{corner},{temp},0,{record['vdd_v']:.6g}"]
+    rows += [f"tune_v,{corner},{temp},{index},{value:.6g}" for index, value in enumerate(record["volts"])]
+    for index, point in enumerate(POINTS):
+        rows += [f"band_{point}_hz,{corner},{temp},{band},{record['bands_hz'][band][index]:.7g}" for band in BANDS]
+    rows += [f"pump_a,{corner},{temp},{code},{value:.6g}" for code, value in enumerate(record["pump_a"])]
+    rows += [f"comp_a,{corner},{temp},{code},{value:.6g}" for code, value in enumerate(record["comp_a"])]
+    rows += [f"{key},{corner},{temp},0,{record[key]:.6g}" for key, _ in FIGURES.values()]
+    return rows
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("logs", nargs=3, help="model bench command.log at tt, ss and ff")
-    parser.add_argument("--run", required=True, help="the run that made the logs, for the file's header")
+    parser.add_argument("logs", nargs="+", help="command.log of each table bench run")
+    parser.add_argument("--run", required=True, help="the runs that made the logs, for the file's header")
     parser.add_argument("--out", default=HERE / "icp_table.csv")
     args = parser.parse_args()
 
-    # band frequency and gain at 0.85 V, and pump current, at each corner
-    lines = ["# Generated by rtl/icp_data.py from the model bench's block runs; do not edit",
+    # read every run, one corner and temperature each
+    records = {}
+    for log in args.logs:
+        try:
+            record = figures_of(Path(log).read_text(), log)
+        except OSError as error:
+            raise SystemExit(f"icp_data: cannot read {log}: {error}") from None
+        except DataError as error:
+            raise SystemExit(f"icp_data: {error}") from None
+        key = (record["corner"], record["temp"])
+        if key in records:
+            raise SystemExit(f"icp_data: two runs at {key[0]}, {key[1]:g} C")
+        records[key] = record
+        print(f"icp_data: read {key[0]} at {key[1]:g} C from {log}")
+
+    # write them in a fixed order
+    lines = ["# Generated by rtl/icp_data.py from the table bench's runs (make icp-data); do not edit",
              f"# Runs: {args.run}",
-             "# band_hz: ring frequency at vctrl 0.85 V; gain_hz_per_v: ring gain there (quadratic through 0.5, 0.85, 1.2 V); pump_a: main pump current at each code",
-             "quantity,corner,index,value"]
-    for corner, log in zip(CORNERS, args.logs):
-        print(f"icp_data: reading {corner} from {log}")
-        volts, bands, currents = block_figures(log)
-        for band, freqs in enumerate(bands):
-            lines.append(f"band_hz,{corner},{band},{freqs[1]:.5g}")
-        for band, freqs in enumerate(bands):
-            fit = np.polyfit(volts, freqs, 2)
-            lines.append(f"gain_hz_per_v,{corner},{band},{np.polyval(np.polyder(fit), 0.85):.5g}")
-        for code, current in enumerate(currents):
-            lines.append(f"pump_a,{corner},{code},{current:.5g}")
+             "# tune_v: the three vctrl levels, 0.5 V, vcm and 1.2 V; band_low_hz, band_vcm_hz, band_high_hz: each band's",
+             "# frequency there; pump_a, comp_a: main and compensation pump current by code at vcm; r1, c1, c2: the",
+             "# filter; ccl: the integrator; gcl: the OTA's transconductance where it returns the bench's leakage",
+             HEADER]
+    order = {"tt": 0, "ss": 1, "ff": 2}
+    for key in sorted(records, key=lambda key: (order.get(key[0], 9), key[0], key[1])):
+        lines += rows_of(records[key])
     Path(args.out).write_text("\n".join(lines) + "\n")
-    print(f"icp_data: wrote {args.out}")
+    print(f"icp_data: wrote {args.out} with {len(records)} runs")
     return 0
 
 

@@ -224,3 +224,15 @@ def test_no_token_folder_runs_at_once(monkeypatch):
     monkeypatch.delenv("STOHOLD_TOKENS", raising=False)
     with blocks.core_token():
         pass
+
+
+# lock point's divide ratio
+@pytest.mark.parametrize("text, ratio", [("", 25), ("  ", 25), ("26", 26), ("26.0", 26), ("20", 20), ("28.0", 28)])
+def test_lock_ratio_from_the_parameter(text, ratio):
+    assert blocks.lock_ratio(text) == ratio
+
+
+@pytest.mark.parametrize("text", ["19", "29", "25.5", "fast", "2e1x"])
+def test_a_bad_lock_ratio_fails(text):
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_ratio(text)

@@ -193,3 +193,37 @@ def test_command_line_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, MODEL / "loop.py", tmp_path / "absent.json", "25", "4", "3"],
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0 and "absent.json" in done.stderr
+
+
+# stability from the loop's constants
+def test_stability_of_a_textbook_second_order_loop():
+    icp, kvco, r1, c1, n = 100e-6, 400e6, 6e3, 100e-12, 25
+    k = loop.loop_terms(icp, kvco, r1, c1, 1e-18, 1e-6, 4.0, 17e-12, n, 25e6, compensation=False, delay=False)
+    fc, margin = loop.stability(k, 25e6)
+    omega = 2 * math.pi * fc
+    gain = icp * kvco / (n * c1)
+    assert gain * math.sqrt(1 + (omega * r1 * c1) ** 2) / omega ** 2 == pytest.approx(1, rel=1e-6)
+    assert margin == pytest.approx(math.degrees(math.atan(omega * r1 * c1)), abs=1e-3)
+
+
+def test_delay_costs_its_phase_at_the_same_crossover():
+    args = (100e-6, 400e6, 6e3, 100e-12, 4.2e-12, 1e-6, 4.0, 17e-12, 25, 25e6)
+    fc, margin = loop.stability(loop.loop_terms(*args, compensation=False, delay=False), 25e6)
+    late_fc, late_margin = loop.stability(loop.loop_terms(*args, compensation=False, delay=True), 25e6)
+    assert late_fc == pytest.approx(fc, rel=1e-9)
+    assert margin - late_margin == pytest.approx(math.degrees(2 * math.pi * fc * 0.5 / 25e6), abs=1e-6)
+
+
+def test_stability_agrees_with_margins():
+    params = nominal()
+    found = loop.margins(params, 25, 4, 3)
+    fc, margin = loop.stability(loop.terms(params, 25, 4, 3), params["fref"])
+    assert fc == pytest.approx(found["fc_hz"], rel=1e-9)
+    assert margin == pytest.approx(found["phase_margin_deg"], abs=1e-9)
+
+
+def test_table_point_reads_a_bare_table():
+    vctrl, slope = loop.table_point([0.5, 1.0, 1.5], [400e6, 500e6, 700e6], 450e6)
+    assert (vctrl, slope) == (pytest.approx(0.75), pytest.approx(200e6))
+    with pytest.raises(loop.LoopError):
+        loop.table_point([0.5, 1.0, 1.5], [400e6, 500e6, 700e6], 800e6)
