@@ -336,7 +336,7 @@ def loop_characterise(env):
     The band comes from the controller's search at vcm on the ring's own deck and the code
     from its table; the chosen band is then fitted near the lock on the whole deck's step,
     and the pumps, OTA, filter, integrator and divider are measured as for the model."""
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
         seconds = 0.0
@@ -351,6 +351,9 @@ def loop_characterise(env):
         fit, vctrl, spent = local_fit(env, band, vcm + (RATIO * FREF / at_vcm - 1) / blocks.TUNING_GUESS)
         seconds += spent
 
+        # the transistor run's first fb edge needs only the band and vctrl, so it runs beside the rest
+        first = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
+
         # pumps and OTA at the lock, then the pumps' charge through the PFD
         dc, spent = blocks.dc_presets(env, vctrl)
         seconds += spent
@@ -360,6 +363,7 @@ def loop_characterise(env):
         seconds += pump_charges(env, chars, {code: vctrl}, vcl)
         (chars["passives"], spent_passives), (chars["div_delay"], spent_delay) = passive.result(), delay.result()
         seconds += spent_passives + spent_delay
+        chars["first_edge"] = first.result()
 
     # the model's settled point: the fitted ring at N fref, and the OTA returning the
     # leakage less the main pump's net current at the compensation null
@@ -653,13 +657,14 @@ def whole_run(env, name, band, code, final, first_ref, cycles):
     return time, edges, vctrl, supply, seconds
 
 
-def transistor_run(env, band, code, start):
+def transistor_run(env, band, code, start, first_edge=None):
     """Ten reference cycles of the whole transistor loop from the model's settled point, nudged off lock.
 
     The reference is placed NUDGE later than the divider's first fb edge, which a short run
-    finds first. The settling run ends less than a millivolt from the same point, so the
-    ten cycles run beside it rather than after it, and are judged against its settled error."""
-    first, seconds = first_fb_edge(env, band, start)
+    finds first unless first_edge gives it with its CPU seconds. The settling run ends less
+    than a millivolt from the same point, so the ten cycles run beside it rather than after
+    it, and are judged against its settled error."""
+    first, seconds = first_edge if first_edge is not None else first_fb_edge(env, band, start)
     time, edges, _, supply, spent = whole_run(env, "transistor", band, code, start, first + NUDGE, TRANSISTOR_CYCLES)
     return {"time": time, "edges": edges, "supply": supply}, seconds + spent
 
@@ -718,7 +723,7 @@ def loop_stage(env):
     # thread of its own, so the stage holds three ngspice runs at once.
     start = {"vctrl": vctrl, "vz": vctrl, "vcl": vcl}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        transistor = pool.submit(transistor_run, env, band, code, start)
+        transistor = pool.submit(transistor_run, env, band, code, start, chars["first_edge"])
         returning = pool.submit(return_run, env, fit, band, code, vctrl, vcl)
         figures, spent = loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor)
         seconds += spent

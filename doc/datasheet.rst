@@ -89,7 +89,97 @@ Otherwise the pump code is read from the (N, band) table, vctrl is released and 
 
 In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
-The pump code table aims Icp·Kvco/N at the plan's 100 µA × 260 MHz/V / 25. It is written by ``rtl/icp_table.py`` from ``rtl/icp_table.csv``, which ``rtl/icp_data.py`` writes from the model bench's block runs on the drawn ring, the quieter tail and the phase buffers at tt, ss and ff (the ring's band frequencies and gains at vctrl 0.85 V, and the pump currents by code). The tail holds the frequency at vcm nearly constant over corners and temperature, so the corners choose nearly the same bands while the drawn ring's gain differs by about 1.3× between tt and ss. One code per (N, band) then leaves Icp·Kvco/N from 39 % under to 70 % over its target across the corners, against the plan's ±20 %. The crossover spreads less, from 0.72 to 1.89 MHz over N and corners, because R1 is higher where the gain is lower, and the bandwidth, phase margin and fc/fz rows hold at every N from 20 to 28 at every corner. tt at N = 25 runs on code 3.
+The pump code is read from the (N, band) table ``rtl/icp_table.svh`` (see Pump code table).
+
+Pump code table
+---------------
+
+Each (N, band) entry holds the code whose loop keeps its crossover nearest 1 MHz, the middle of the 0.5 to 2.0 MHz window by ratio, at every corner and every temperature at which the band search ends on that band for that N. The table is made in two steps, both outside CI:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make icp-data``
+     - Runs the table bench (``bench/loop.py table`` through ``bench/icp_data.toml``) at tt, ss and ff at −40, 27 and 125 °C, and at ff and ss at 80 °C as a check. Each run measures every band at vctrl 0.5 V, vcm and 1.2 V, both pumps' currents by code at vcm, the filter, the integrator and the OTA's transconductance. ``rtl/icp_data.py`` writes them into ``rtl/icp_table.csv``. The runs took about 1,800 s of CPU, five minutes on 8 cores.
+   * - ``make icp-table``
+     - ``rtl/icp_table.py`` reads ``rtl/icp_table.csv``, chooses every code and writes ``rtl/icp_table.svh``. It prints every entry's crossover, margin and Icp·Kvco/N, the spread of both, the points of least margin and highest loop gain, and the check against the direct runs at 80 °C.
+
+The chooser steps each corner from −40 to 125 °C in 5 °C steps, with every quantity on the parabola through its values at −40, 27 and 125 °C. At each step it runs the controller's band search (``bench/blocks.py``) on the bands at vcm for every N, and again with every band 0.5 % faster and slower for the ring's mismatch and the short runs' read, and keeps every band that the search accepts. Each such point gives the band's lock point and gain from the cubic fit of its three points, as the model bench reads them, and the linear loop of ``model/loop.py`` gives its crossover and phase margin at each code. Of the codes that keep every point of an entry within 0.525 to 1.905 MHz and at 51° or more, the chooser takes the one whose worst point lies nearest 1 MHz by ratio. An entry that the search never reaches gets the code of the point whose band lies nearest N × 25 MHz, with the band scaled to it.
+
+The figures below are the chooser's, from the model on the table bench's block runs (extracted ring, schematics of the other blocks) recorded in the header of ``rtl/icp_table.csv``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Over every entry that the search reaches
+     - Figure
+   * - Crossover
+     - 0.698 to 1.449 MHz
+   * - Phase margin
+     - 55.5° or more
+   * - Icp·Kvco/N against the plan's 100 µA × 260 MHz/V / 25
+     - 0.53 to 1.60
+   * - Least margin
+     - ff, −40 °C, N = 25, band 6, code 1: 1.449 MHz, 55.5°
+   * - Lowest crossover
+     - ss, 125 °C, N = 22, band 4, code 0: 0.698 MHz, 60.2°
+   * - Codes used
+     - 0 and 1; tt at N = 25 is on band 6, code 1
+
+The table uses only the two lowest codes (50 and 60 µA at tt), because the drawn ring's gain is about 1.7 times the plan's 260 MHz/V. Icp·Kvco/N still spreads from 0.53 to 1.60 of the plan's figure, against its ±20 %, because tt and ss choose the same bands with gains about 1.3 times apart and one code must hold every temperature of a corner. The crossover spreads less, by 2.1 times, because R1 is higher where the gain is lower, and it stays within its window with 50° of margin or more at every point.
+
+Every point's crossover comes from the bands' three-point fits. The margin bench's local fit about the lock point reads up to 10 % more gain (626 against 566 MHz/V at ff, −40 °C, N = 25), so a point's crossover there can be up to 10 % higher than the chooser's. The least-margin point still gives 1.59 MHz and 54.7° on the margin bench.
+
+The straight line between −40 and 125 °C that a first version used read every band at vcm 2.5 to 2.7 % slow against a direct run at ff, 27 °C (band 7: 685.8 against 703.3 MHz). The table therefore uses three temperatures. Against direct runs at 80 °C, which are not among them, the parabolas agree within 0.3 % on every band at vcm and within 2.2 % on the crossover:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bands at vcm, direct against interpolated
+     - Crossover at the table's codes, direct against interpolated
+   * - Straight line, ff, 27 °C
+     - 503.5 against 489.9 MHz (band 0) to 703.3 against 685.8 MHz (band 7)
+     - 1.455 against 1.478 MHz at N = 26, band 6, on that version's code 2
+   * - Parabola, ff, 80 °C
+     - 519.9 against 521.2 MHz (band 0) to 720.1 against 721.9 MHz (band 7)
+     - 0.935 against 0.948 MHz at N = 26, band 5, the largest difference
+   * - Parabola, ss, 80 °C
+     - 426.0 against 426.8 MHz (band 0) to 652.3 against 654.1 MHz (band 7)
+     - 0.748 against 0.765 MHz at N = 26, band 7, the largest difference
+
+Two rows of ``signoff/stohold.toml`` keep the review's case (design review, Y1) and the table's least margin in CI. The margin bench (``bench/margin.py``) finds the lock point as the controller does, at the row's temperature and N, and runs the linear loop on the block runs there.
+
+Holdover and spur away from the corners' own lock points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The highest Icp·Kvco/N of the table is at ff, −40 °C, N = 25, the point that CI's holdover and spur benches already run at ff. The next, away from N = 25, is at ff, −40 °C, N = 27. The holdover and spur benches were run once there and at the review's case, outside CI, with the lock point's N as a bench parameter (extracted ring, schematics of the other blocks, on the tree of commit 0b74ab0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Band, code, gain
+     - Holdover drift
+     - Step at gating
+     - Reference spur
+     - Command
+   * - ff, −40 °C, N = 27
+     - 7, 1, 650 MHz/V
+     - 0.71 %
+     - 0.43 %
+     - −41.9 dBc
+     - ``signoff sim signoff/stohold.toml holdover spur --corner ff --at ratio=27``
+   * - ff, 27 °C, N = 26
+     - 6, 0, 554 MHz/V
+     - 0.51 %
+     - 0.33 %
+     - −44.0 dBc
+     - ``signoff sim signoff/stohold.toml holdover spur --corner ff --at temp=27 --at ratio=26``
+
+With the old code 5 at the review's case the spur bench gave −37.7 dBc.
 
 Performance
 -----------

@@ -112,10 +112,12 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 
 | Command | What it does |
 |---|---|
-| `make lock` | The main job. Netlists every block from xschem, draws and extracts the ring, runs the loop bench at the typical corner with `signoff sim`, prints its figures and writes `doc/plots/lock_tt.png`. |
+| `make lock` | The main job. Netlists every block from xschem, draws and extracts the ring, runs the loop bench at the typical corner with `signoff sim`, shows the bench's progress as it runs, prints its figures and writes `doc/plots/lock_tt.png`. |
 | `make test` | The unit tests, then `signoff run signoff/vco_ring.toml` (the drawn ring alone) and `signoff run signoff/stohold.toml` whole, then the pending list. |
 | `make layout` | Draws the ring with `layout/vco_ring.tcl` in Magic into `build/layout/vco_ring.gds`. `make layout-plot` also writes `doc/plots/vco_ring_layout.png`. |
 | `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
+| `make icp-data` | Runs the table bench at every corner at −40, 27 and 125 °C and at ff and ss at 80 °C, about 1,800 s of CPU, and writes the pump code table's data `rtl/icp_table.csv`. It runs outside CI. |
+| `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
@@ -128,13 +130,14 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 |---|---|---|
 | `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, filter and integrator impedance, divider delay). The controller's search is copied on the model's band tables at every N from 20 to 28, and both pumps' charge through the real PFD is measured at every code that the table then uses, each at its own lock point. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and `model/loop.py` runs at every N from 20 to 28. Each figure is the worst over the N that it covers. |
 | `loop` | `bench/loop.py loop` | The lock point at N = 25 alone (band search at vcm on the ring's own deck, pump code from the table, the band fitted near the lock, and the pumps, OTA, filter, integrator and divider as in the model bench), then the two runs of the specification (below) and the comparison with the model. |
-| `holdover` | `bench/holdover.py` | The lock point at N = 25 found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N of the ratio parameter (`--at ratio=27`), found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. At the lock points of N = 20 and 28 (the chosen band, and the vctrl where its three tuning points give N × 25 MHz) vdd steps down 30 mV with a 0.5 ns edge at 25 ns, 20 ns after the kick, and the frequency over 2 to 32 ns after the step, less that of a run without the step over the same time, gives the supply pushing. The run without the step also gives the tail's headroom there. |
 | `jitter` | `bench/jitter.py` | At tt only, the same lock point, then the oscillator from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
 | `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples: in each sample, vctrl is searched for 625 MHz from the tt lock point with the ring's measured gain, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
+| `margin` | `bench/margin.py` | The lock point as the controller finds it at the row's temperature and N (the ratio parameter), and the linear loop of `model/loop.py` on the block runs there: crossover and phase margin at ff, 27 °C, N = 26 (design review, Y1) and at ff, N = 25, the pump code table's least margin. |
 | `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
 | `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
 | `logic` | `bench/logic.py` | The controller's self-checking testbench around the model, the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
