@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. In the clean-clone run of commit 364ea25 (extracted ring, schematics of the other blocks, model rows from the model), the tail's output is cascoded and the ring's inverters are wider, so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.45× over the control window, at every corner and temperature end. The loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The controller passes the stock OpenROAD flow. The jitter bench estimates 11.4 ps of random jitter at tt against the 15 ps limit, 80 % of it from the tail's noise (see Random jitter). Both sign-off configurations end SIGNOFF PASS in the clean-clone run of commit 364ea25. The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. In the clean-clone run of commit b457020 (extracted ring, schematics of the other blocks, model rows from the model), the loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band (see Pump code table), so the crossover stays within 0.70 to 1.45 MHz with 55.5° of margin or more at every such point (model), and two rows check the review's case at ff, 27 °C, N = 26 and the table's least margin on block runs in CI. A 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.45× over the control window, at every corner and temperature end. The controller passes the stock OpenROAD flow. The jitter bench estimates 12.8 ps of random jitter at tt against the 15 ps limit, 81 % of it from the tail's noise (see Random jitter). Both sign-off configurations end SIGNOFF PASS in that run. The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -184,7 +184,7 @@ With the old code 5 at the review's case the spur bench gave −37.7 dBc.
 Performance
 -----------
 
-All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
+All figures come from the clean-clone run of commit b457020. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -202,19 +202,19 @@ All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spu
      - locked
      - loop bench, extracted ring
    * - Static phase error
-     - 1.8 ps
-     - 33.8 ps
-     - 18.3 ps
+     - 6.3 ps
+     - 39.6 ps
+     - 13.3 ps
      - 100 ps
      - loop bench settling run, extracted ring
    * - Model against the settling run, phase step of 0.5 ns
-     - 4.5 %
-     - 7.6 %
-     - 4.8 %
+     - 6.8 %
+     - 8.7 %
+     - 8.0 %
      - 20 %
      - loop bench
    * - Compensation return rate over the model's, vcl 12 mV above settled
-     - 0.99
+     - 1.00
      - 1.00
      - 1.00
      - 0.7 to 1.3
@@ -226,21 +226,21 @@ All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spu
      - 40 mW
      - loop bench transistor run, extracted ring
    * - Output drift over 10 µs of holdover
-     - 0.50 %
-     - 0.27 %
-     - 0.88 %
+     - 0.41 %
+     - 0.22 %
+     - 0.73 %
      - 1 %
      - holdover bench, extracted ring
    * - Output step at pump gating
-     - 0.39 %
-     - 0.26 %
-     - 0.57 %
+     - 0.30 %
+     - 0.20 %
+     - 0.45 %
      - reported
      - holdover bench, extracted ring
    * - Reference spur
-     - -43.1 dBc
-     - -50.2 dBc
-     - -39.4 dBc
+     - -45.8 dBc
+     - -53.1 dBc
+     - -42.2 dBc
      - −35 dBc
      - spur bench, extracted ring
    * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
@@ -292,33 +292,33 @@ All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spu
      - 8 ps
      - phases bench, extracted ring, 30 mismatch samples at tt
    * - Random jitter, 10 kHz to 12.5 MHz (estimate)
-     - 11.4 ps
+     - 12.8 ps
      - 
      - 
      - 15 ps
      - jitter bench, extracted ring with schematics, ISF and .noise through the linear loop model
    * - Crossover, worst of N = 20 to 28
-     - 1.44 MHz
-     - 0.72 MHz
-     - 1.89 MHz
+     - 1.11 MHz
+     - 0.70 MHz
+     - 1.55 MHz
      - 0.5 to 2 MHz
      - model
    * - Phase margin, worst of N = 20 to 28
-     - 55.4°
-     - 59.2°
-     - 52.4°
+     - 58.0°
+     - 59.7°
+     - 54.9°
      - 50°
      - model
    * - Crossover over the compensation zero, worst of N = 20 to 28
-     - 40.5
-     - 39.3
+     - 39.6
+     - 38.3
      - 39.7
      - 20
      - model
    * - Compensation within 2 % of the leakage, worst of N = 20, 25, 28
-     - 26.3 µs
+     - 26.2 µs
      - 34.6 µs
-     - 20.1 µs
+     - 20.0 µs
      - 40 µs
      - model
    * - Cold start to lock
@@ -328,21 +328,39 @@ All figures come from the clean-clone run of commit 364ea25. Loop, holdover, spu
      - 15 µs (stretch)
      - model
    * - Main pump's net current with the compensation pump nulled, worst code that the table uses
-     - 0.04 nA
-     - 0.26 nA
-     - 0.37 nA
+     - 0.02 nA
+     - 0.22 nA
+     - 0.19 nA
      - 5 nA (plan)
      - model bench block runs, schematic
+   * - Crossover at ff, 27 °C, N = 26 (design review, Y1)
+     - 
+     - 
+     - 1.16 MHz
+     - 0.5 to 2 MHz
+     - margin bench, block runs at 27 °C through the linear model
+   * - Phase margin at ff, 27 °C, N = 26
+     - 
+     - 
+     - 56.6°
+     - 50°
+     - margin bench, block runs at 27 °C through the linear model
+   * - Crossover and margin at the table's least margin (ff, −40 °C, N = 25)
+     - 
+     - 
+     - 1.59 MHz, 54.7°
+     - 0.5 to 2 MHz, 50°
+     - margin bench, block runs through the linear model
    * - Band and pump code at N = 25
-     - 6, 3
+     - 6, 1
      - 7, 0
-     - 6, 3
+     - 6, 1
      - 
      - model bench
 
-The controller's bench around the model runs on the typical parameters that the model bench measured at tt on the ring, tail and buffers of commit 364ea25, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.38 ns at the slow view and its worst hold slack 0.091 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the clean-clone run of commit 364ea25. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.44 ns at the slow view and its worst hold slack 0.084 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the clean-clone run of commit b457020. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Tail headroom and supply pushing
 --------------------------------
@@ -414,7 +432,7 @@ Random jitter
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 364ea25 (extracted ring, schematics of the other blocks), that is band 6, pump code 3, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit b457020 (extracted ring, schematics of the other blocks), that is band 6, pump code 1, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
 * The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 410 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
 * The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 3.6 % of its peak. The bench stops if they differ by more than 30 %.
@@ -427,9 +445,9 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 79.8 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.5 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 59.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.8 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the clean-clone run of commit 364ea25, on the quieter tail and the 11-finger ring. The bench took 215 s of CPU there. On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
+The following figures come from the jitter bench of the clean-clone run of commit b457020, on the quieter tail and the 11-finger ring, with the pump code table chosen over every temperature (tt at N = 25 on code 1). The bench took 256 s of CPU there. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
 
 .. list-table::
    :header-rows: 1
@@ -440,40 +458,40 @@ The following figures come from the jitter bench of the clean-clone run of commi
      - Share of the integrated phase variance
    * - Ring NMOS
      - −115.9 dBc/Hz
-     - −118.5 dBc/Hz
-     - 0.36 %
+     - −116.5 dBc/Hz
+     - 0.40 %
    * - Ring PMOS
      - −107.9 dBc/Hz
-     - −110.5 dBc/Hz
-     - 2.58 %
+     - −108.5 dBc/Hz
+     - 2.57 %
    * - Latches
      - −111.8 dBc/Hz
-     - −114.4 dBc/Hz
-     - 1.00 %
+     - −112.4 dBc/Hz
+     - 1.04 %
    * - Band switches (upper bound)
      - −119.5 dBc/Hz
-     - −122.2 dBc/Hz
-     - 0.18 %
+     - −120.2 dBc/Hz
+     - 0.17 %
    * - Tail and its bias
      - −92.9 dBc/Hz
-     - −95.5 dBc/Hz
-     - 80.52 %
+     - −93.5 dBc/Hz
+     - 80.92 %
    * - Main pump
      - 
-     - −109.9 dBc/Hz
-     - 3.34 %
+     - −110.2 dBc/Hz
+     - 2.37 %
    * - OTA
      - 
-     - −104.4 dBc/Hz
-     - 10.39 %
+     - −102.4 dBc/Hz
+     - 10.92 %
    * - R1
      - 
-     - −112.2 dBc/Hz
-     - 1.59 %
+     - −110.2 dBc/Hz
+     - 1.58 %
    * - Reference (assumed)
      - 
-     - −130.7 dBc/Hz
-     - 0.03 %
+     - −131.2 dBc/Hz
+     - 0.02 %
 
 .. list-table::
    :header-rows: 1
@@ -482,30 +500,30 @@ The following figures come from the jitter bench of the clean-clone run of commi
      - tt
      - Limit
    * - Random jitter, 10 kHz to 12.5 MHz
-     - 11.4 ps (0.045 rad)
+     - 12.8 ps (0.050 rad)
      - 15 ps
    * - Locked phase noise at 100 kHz
-     - −97.7 dBc/Hz
+     - −95.5 dBc/Hz
      - 
    * - Crossover of the loop at N = 25
-     - 1.53 MHz
+     - 1.17 MHz
      - 
    * - ISF, rms and mean
      - 0.616, 0.383
      -
 
-The kick devices, which are off in lock, add nothing measurable. The tail still makes 80.5 % of the phase variance, the OTA 10.4 % and the main pump 3.3 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.0 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.3 ps.
+The kick devices, which are off in lock, add nothing measurable. The tail still makes 80.9 % of the phase variance, the OTA 10.9 % and the main pump 2.4 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.6 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table centres the crossover on 1 MHz rather than on the 1.5 MHz that tt once ran at, which costs 1.4 ps of this estimate and moves the worst crossover at ff from 1.89 to 1.55 MHz and the worst margin from 52.4° to 54.9° (model bench).
 
 The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 364ea25 wrote in its run folder.
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit b457020 wrote in its run folder.
 
 Blocks
 ------
 
-The figures below come from the clean-clone run of commit 364ea25, the same run as the performance table, unless a row names another run. Every block but the ring is simulated from its schematic.
+The figures below come from the clean-clone run of commit 364ea25, whose blocks and ring are those of the performance table's run (the later commits changed the pump code table and the benches only), unless a row names another run. Every block but the ring is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -663,7 +681,7 @@ Tuning curves of every band from the ring bench at ss, 125 °C: the schematic wi
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the quieter tail, from the loop bench of the clean-clone run of commit 364ea25. ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the quieter tail, from the loop bench of the clean-clone run of commit b457020. ``make lock`` makes it again.
 
 .. image:: plots/vco_ring_layout.png
 

@@ -17,7 +17,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -27,25 +27,25 @@ The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 
 | phase_spacing | ≤ 8 ps | 7.398 (worst of 30) |  |  | phases |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 1.815 | 33.78 | 18.34 | loop |
-| model_agreement | ≤ 20 % | 4.527 | 7.562 | 4.799 | loop |
+| static_phase_error | ≤ 100 ps | 6.261 | 39.62 | 13.25 | loop |
+| model_agreement | ≤ 20 % | 6.819 | 8.715 | 8.019 | loop |
 | power | ≤ 40 mW | 12.01 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.504 | 0.2743 | 0.8848 | holdover |
-| holdover_step | none (stretch) | 0.3888 | 0.2578 | 0.5651 | holdover |
-| ref_spur | ≤ -35 dBc | -43.06 | -50.2 | -39.41 | spur |
-| comp_settling | ≤ 40 us | 26.28 | 34.64 | 20.08 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.444 | 0.7157 | 1.888 | model |
-| phase_margin | ≥ 50 deg | 55.41 | 59.17 | 52.35 | model |
-| comp_ratio | ≥ 20 | 40.5 | 39.27 | 39.71 | model |
+| holdover_drift | ≤ 1 % | 0.409 | 0.2192 | 0.7338 | holdover |
+| holdover_step | none (stretch) | 0.3036 | 0.1993 | 0.4494 | holdover |
+| ref_spur | ≤ -35 dBc | -45.79 | -53.08 | -42.19 | spur |
+| comp_settling | ≤ 40 us | 26.24 | 34.64 | 20.04 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.106 | 0.6984 | 1.552 | model |
+| phase_margin | ≥ 50 deg | 58.01 | 59.7 | 54.91 | model |
+| comp_ratio | ≥ 20 | 39.64 | 38.32 | 39.71 | model |
 | cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 11.39 |  |  | jitter |
+| random_jitter | ≤ 15 ps | 12.83 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.5005 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.4992 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.376 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.0912 |  |  | flow |
+| flow_setup | ≥ 0 ns | 5.437 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.0842 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
 | pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
 | pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
@@ -56,7 +56,11 @@ The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
 | pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9886 | 1.003 | 0.9975 | loop |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9999 | 1.002 | 0.9975 | loop |
+| bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.157 | margin (27 °C, N = 26) |
+| phase_margin_ff_warm | ≥ 50 deg |  |  | 56.63 | margin (27 °C, N = 26) |
+| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  |  | 1.592 | margin (N = 25) |
+| phase_margin_least_margin | ≥ 50 deg |  |  | 54.65 | margin (N = 25) |
 | ring_tuning_ratio | ≥ 1.35 | 1.524 | 1.453 | 1.611 | ring |
 | ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
@@ -71,7 +75,9 @@ The figures below come from a clean-clone run of `.ci/run` of commit 364ea25 on 
 
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.25 to 0.36 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
-In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at about the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The tail's fixed part runs at four times its old current in long devices, with its gate filtered at about 2 kHz, and the random-jitter estimate at tt is 11.4 ps (jitter bench, extracted ring with schematics), against 60.4 ps on the first cascoded tail. The pump code table is written from the model bench's block runs on this tail, which puts tt at N = 25 on code 3 and the crossover at 0.72 to 1.89 MHz over N and corners (model). Ccl is 17 pF (ten plates), so the cut pulses at holdover entry move the integrator less, and the holdover drift at ff is 0.88 %. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
+In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). Both sign-off configurations end SIGNOFF PASS, with 48 of 48 rows met and the 3 planted faults of the PLL and the ring's layout fault caught.
+
+The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band, from block runs at −40, 27 and 125 °C (`make icp-data`, datasheet, Pump code table), because a band that the search picks only between the corners' own temperatures once got a slow ring's code (design review, Y1). Each entry centres its crossovers on 1 MHz, which puts tt at N = 25 on code 1 and every reached point within 0.70 to 1.45 MHz with 55.5° of margin or more (model). The review's case, ff at 27 °C and N = 26, now gives 1.16 MHz and 56.6° on the margin bench, against 2.19 MHz and 49.5° on the old table. The random-jitter estimate at tt is 12.8 ps at a 1.17 MHz crossover (jitter bench, extracted ring with schematics), against 11.4 ps at 1.53 MHz on the old table. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
@@ -79,32 +85,33 @@ The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` fro
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit 364ea25; `make lock` makes it again.
+The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit b457020; `make lock` makes it again. On a fresh clone of commit 0b74ab0 with an empty HOME, `make lock` took 385 s of wall time on 8 cores, 352 s of it in the loop bench, and ended with `wrote doc/plots/lock_tt.png`. With the first fb edge's run moved beside the preset and charge runs (commit b457020), the loop bench took 323 s in the work tree.
 
 ![The drawn ring](doc/plots/vco_ring_layout.png)
 
 ### CPU time
 
-CPU time of each bench in the run of 364ea25, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the run of b457020, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 857 s | 797 s | 1443 s | 3097 s |
-| `model` | 270 s | 252 s | 397 s | 919 s |
-| `ring` (−40 / 125 °C) | 312 / 312 s | 276 / 271 s | 467 / 399 s | 2037 s |
-| `phases` | 601 s (30 samples) |  |  | 601 s |
-| `search` | 105 s (4 samples) | 81 s (4 samples) | 117 s (4 samples) | 303 s |
-| `jitter` | 215 s |  |  | 215 s |
-| `holdover` | 103 s | 98 s | 108 s | 309 s |
-| `spur` | 135 s | 118 s | 153 s | 406 s |
-| `divider` | 96 s | 94 s | 182 s | 372 s |
-| `pfd` | 54 s | 36 s | 36 s | 126 s |
-| `flow` | 443 s |  |  | 443 s |
-| `logic` | 26 s |  |  | 26 s |
+| `loop` | 776 s | 757 s | 1487 s | 3020 s |
+| `model` | 263 s | 233 s | 342 s | 838 s |
+| `ring` (−40 / 125 °C) | 289 / 258 s | 231 / 236 s | 423 / 339 s | 1776 s |
+| `phases` | 522 s (30 samples) |  |  | 522 s |
+| `search` | 130 s (4 samples) | 105 s (4 samples) | 151 s (4 samples) | 386 s |
+| `jitter` | 256 s |  |  | 256 s |
+| `holdover` | 92 s | 83 s | 106 s | 281 s |
+| `spur` | 129 s | 119 s | 158 s | 406 s |
+| `divider` | 120 s | 114 s | 148 s | 382 s |
+| `margin` |  |  | 72 s (27 °C, N = 26), 85 s (N = 25) | 157 s |
+| `pfd` | 61 s | 33 s | 45 s | 139 s |
+| `flow` | 490 s |  |  | 490 s |
+| `logic` | 16 s |  |  | 16 s |
 
-The benches took 8,854 s of CPU and the planted faults 1,529 s more (divider_even_flops_not_set 413 s, lpf_short_resistor 1,089 s, holdover_two_misses 27 s), and the drawn ring's own spacing bench 26 s: about 10,400 s in all. The `.ci/run` took 1655 s (28 minutes) of wall time on 8 cores.
+The benches took 8,669 s of CPU and the planted faults 1,024 s more (divider_even_flops_not_set 281 s, lpf_short_resistor 722 s, holdover_two_misses 21 s), and the drawn ring's own spacing bench 21 s: about 9,700 s in all. The `.ci/run` took 1426 s (24 minutes) of wall time on 8 cores.
 
-This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path: it ran from 352 s to 1432 s of the sign-off, and the faults followed from 1436 s. In the run of commit 3221630, with up to two runs a core, the model bench's band 0 deck at ff took 42 s of CPU, against 23 s alone and 28 s each for 8 copies at once on the 8 cores. The ring bench's supply step also comes 20 ns after the kick instead of 45 ns, which shortens its four pushing runs by 30 %. Spread over 2 cores, the 10,400 s would take about 87 minutes, an estimate from this run's CPU time and not a measured run.
+This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path: it ran from about 3.4 to 20.8 minutes into the CI run, and the faults followed. In the run of commit 3221630, with up to two runs a core, the model bench's band 0 deck at ff took 42 s of CPU, against 23 s alone and 28 s each for 8 copies at once on the 8 cores. Spread over 2 cores, the 9,700 s would take about 81 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
