@@ -782,6 +782,8 @@ def main():
         raise BenchError("usage: loop.py model|loop|full|table")
     env = blocks.environment()
     env["bench"] = sys.argv[1]
+    if sys.argv[1] in ("loop", "full") and env["ratio"] != RATIO:
+        raise BenchError(f"the whole-loop runs are built for N = {RATIO} alone")
 
     # The loop benches are the longest path of a sign-off run, so their runs take the free
     # cores first, the model bench yields to them, and the other loop corners yield a little
