@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stohold loop margin bench"""
 
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -18,7 +19,7 @@ def loop_margins(point, filters):
     terms = model_loop.loop_terms(point["icp"], point["gain"], filters["r1"], filters["c1"], filters["c2"],
                                   point["gcl"], point["icp"] / point["icomp"], filters["ccl"], point["ratio"], FREF)
     fc, margin = model_loop.stability(terms, FREF)
-    return {"fc": fc, "margin": margin, "fz": terms["omega_z"] / (2 * 3.141592653589793)}
+    return {"fc": fc, "margin": margin, "fz": terms["omega_z"] / (2 * math.pi)}
 
 
 def main():

@@ -130,7 +130,7 @@ The figures below are the chooser's, from the model on the table bench's block r
 
 The table uses only the two lowest codes (50 and 60 µA at tt), because the drawn ring's gain is about 1.7 times the plan's 260 MHz/V. Icp·Kvco/N still spreads from 0.53 to 1.60 of the plan's figure, against its ±20 %, because tt and ss choose the same bands with gains about 1.3 times apart and one code must hold every temperature of a corner. The crossover spreads less, by 2.1 times, because R1 is higher where the gain is lower, and it stays within its window with 50° of margin or more at every point.
 
-Every point's crossover comes from the bands' three-point fits. The margin bench's local fit about the lock point reads up to 10 % more gain (626 against 566 MHz/V at ff, −40 °C, N = 25), so a point's crossover there can be up to 10 % higher than the chooser's. The least-margin point still gives 1.59 MHz and 54.7° on the margin bench.
+Every point's crossover comes from the bands' three-point fits. The margin bench's local fit about the lock point reads up to 10 % more gain (626 against 566 MHz/V at ff, −40 °C, N = 25, margin bench of the clean-clone run of commit b457020 against the chooser), so a point's crossover there can be up to 10 % higher than the chooser's. The least-margin point still gives 1.59 MHz and 54.7° on the margin bench in that run (extracted ring and schematics through the linear model).
 
 The straight line between −40 and 125 °C that a first version used read every band at vcm 2.5 to 2.7 % slow against a direct run at ff, 27 °C (band 7: 685.8 against 703.3 MHz). The table therefore uses three temperatures. Against direct runs at 80 °C, which are not among them, the parabolas agree within 0.3 % on every band at vcm and within 2.2 % on the crossover:
 

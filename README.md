@@ -77,7 +77,7 @@ The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout d
 
 In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). Both sign-off configurations end SIGNOFF PASS, with 48 of 48 rows met and the 3 planted faults of the PLL and the ring's layout fault caught.
 
-The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band, from block runs at −40, 27 and 125 °C (`make icp-data`, datasheet, Pump code table), because a band that the search picks only between the corners' own temperatures once got a slow ring's code (design review, Y1). Each entry centres its crossovers on 1 MHz, which puts tt at N = 25 on code 1 and every reached point within 0.70 to 1.45 MHz with 55.5° of margin or more (model). The review's case, ff at 27 °C and N = 26, now gives 1.16 MHz and 56.6° on the margin bench, against 2.19 MHz and 49.5° on the old table. The random-jitter estimate at tt is 12.8 ps at a 1.17 MHz crossover (jitter bench, extracted ring with schematics), against 11.4 ps at 1.53 MHz on the old table. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
+The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band, from block runs at −40, 27 and 125 °C (`make icp-data`, datasheet, Pump code table), because a band that the search picks only between the corners' own temperatures once got a slow ring's code (design review, Y1). Each entry centres its crossovers on 1 MHz, which puts tt at N = 25 on code 1 and every reached point within 0.70 to 1.45 MHz with 55.5° of margin or more (model, `make icp-table` on the data in `rtl/icp_table.csv`). In the clean-clone run of commit b457020, the review's case, ff at 27 °C and N = 26, gives 1.16 MHz and 56.6° on the margin bench (block runs of the extracted ring and schematics through the linear model), against 2.19 MHz and 49.5° on the old table. The random-jitter estimate at tt is 12.8 ps at a 1.17 MHz crossover (jitter bench of the same run, extracted ring with schematics), against 11.4 ps at 1.53 MHz on the old table. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
 
 ![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
 
