@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 # The benches that signoff starts call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lock lock-full test unit signoff pending clean icp-data icp-table
+.PHONY: all venv netlists lock lock-full test unit signoff pending clean icp-data icp-table comp-off
 
 all: netlists
 
@@ -85,6 +85,24 @@ icp-data: venv netlists extract
 # The pump code table from its data
 icp-table: venv
 	$(PYTHON) rtl/icp_table.py
+
+# What the leakage compensation buys: the loop bench's settling run, the holdover and the
+# spur bench at every corner with 1 uA of leakage, with comp_en and ota_en high and low, and
+# at ss with compensation on at 0 and 2 uA. It runs outside CI, and bench/comp_table.py
+# prints the datasheet's two tables from the runs' logs.
+COMP_RUNS := build/comp_off
+comp-off: venv netlists extract
+	@rm -rf build/tokens $(COMP_RUNS); mkdir -p $(COMP_RUNS); status=0; pids=""; \
+	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
+	for bench in settle spur holdover; do \
+	  signoff sim bench/comp_off.toml $$bench --corner tt,ss,ff --at comp=1,0 -j 6 --out $(COMP_RUNS)/$$bench \
+	    > $(COMP_RUNS)/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	  signoff sim bench/comp_off.toml $$bench --corner ss --at leak=0,2e-6 -j 2 --out $(COMP_RUNS)/$${bench}_leak \
+	    > $(COMP_RUNS)/$${bench}_leak.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=$$?; done; \
+	tail -n 1 $(COMP_RUNS)/*.log; \
+	$(PYTHON) bench/comp_table.py $(COMP_RUNS) || status=$$?; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

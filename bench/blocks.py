@@ -24,6 +24,8 @@ TOP = ROOT / "spice" / "stohold.spice"
 FREF = 25e6
 PERIOD = 1 / FREF
 LEAK = 1e-6
+# The specification gives the OTA a +-2 uA output range, so the leak parameter reaches no further.
+LEAK_MAX = 2e-6
 IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
@@ -96,8 +98,42 @@ def environment():
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
     env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
     env["ratio"] = lock_ratio(os.environ.get("SIGNOFF_RATIO", ""))
+    env["comp"] = comp_switch(os.environ.get("SIGNOFF_COMP", ""))
+    env["leak"] = leak_amps(os.environ.get("SIGNOFF_LEAK", ""))
     env["urgent"] = False
     return env
+
+
+def comp_switch(text):
+    """Whether comp_en and ota_en are high in lock: so by default, and low where signoff's comp parameter is 0."""
+    if not text.strip():
+        return True
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the comp parameter {text!r} is not 0 or 1") from None
+    if value not in (0, 1):
+        raise BenchError(f"the comp parameter {text!r} is not 0 or 1")
+    return value == 1
+
+
+def leak_amps(text):
+    """The bench leakage on vctrl: LEAK, or the amperes that signoff's leak parameter sets, 0 to LEAK_MAX."""
+    if not text.strip():
+        return LEAK
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the leak parameter {text!r} is not a number of amperes") from None
+    if not 0 <= value <= LEAK_MAX * (1 + 1e-9):
+        raise BenchError(f"the leak parameter {text!r} lies outside 0 to {LEAK_MAX:g} A")
+    return value
+
+
+def require_lock_defaults(env, bench):
+    """Stop a bench that is built for the compensated loop at 1 uA when the comp or leak parameter is set."""
+    if not env.get("comp", True) or abs(env.get("leak", LEAK) - LEAK) > 1e-12:
+        raise BenchError(f"the {bench} bench is built for compensation on and {LEAK * 1e6:g} uA of leakage alone")
 
 
 def lock_ratio(text):
@@ -464,7 +500,7 @@ def dc_presets(env, vctrl, hold=300e-9):
     span = len(CODES) * hold
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
                 f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {span / 2:.4e} 1.35 {span:.4e} 0.5)\n")
-    deck.append(leakage("lctl") + f"vlctl lctl 0 {vctrl}\n")
+    deck.append(leakage("lctl", env.get("leak", LEAK)) + f"vlctl lctl 0 {vctrl}\n")
     control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(CODES) * hold:.4e} 0 5n"]
     for code in CODES:
         window = f"from={(code + 2 / 3) * hold:.4e} to={(code + 1) * hold:.4e}"
@@ -516,10 +552,11 @@ def ota_both_ways(time, sweep, current, turn, low=0.51, high=1.34, points=167):
     return grid, (branches[0] + branches[1]) / 2
 
 
-def leakage(node="vctrl"):
-    """1 uA drawn from node by an nfet_01v8 mirrored from a 1 uA reference."""
+def leakage(node="vctrl", amps=LEAK):
+    """amps drawn from node by an nfet_01v8 mirrored from a reference of amps; with none,
+    the mirror's gate sits at ground and the devices draw only their off current."""
     return ("* leakage: long devices so the drain voltage moves the current little\n"
-            f"ileakref vddb leakg {LEAK}\n"
+            f"ileakref vddb leakg {amps:g}\n"
             "xleakd leakg leakg 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n"
             f"xleak {node} leakg 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58\n")
 
@@ -613,6 +650,19 @@ def pump_charge(env, points, vcl, dc):
             raise BenchError(f"a pump gives no up current at code {code}: main {main[1]}, compensation {comp[1]}")
         result[code] = {"main": main, "comp": comp, "timing": timing}
     return result, seconds
+
+
+def main_lock(main, leak):
+    """fb lag at which the main pump alone returns leak, as it must with the compensation off,
+    and the main pump's net current there.
+
+    main is (charge per cycle with the edges together, charge per second of fb lag). The
+    charge is taken to grow linearly with the lag, at the up current of the DC run."""
+    if main[1] <= 0:
+        raise BenchError("the main pump's charge does not rise with fb lag")
+    if leak < 0:
+        raise BenchError(f"a leakage of {leak:g} A flows into vctrl")
+    return (leak * PERIOD - main[0]) / main[1], leak
 
 
 def comp_null(main, comp):
@@ -857,7 +907,10 @@ def lock_point(env, null=False):
     ratio), with both pumps' currents at the code and the OTA's transconductance at vcl.
 
     With null, fb lags by the compensation pump's null and vcl is set so that the OTA
-    returns the leakage less the main pump's net current there."""
+    returns the leakage less the main pump's net current there. With the compensation off
+    (env's comp), fb lags by what the main pump alone needs to return the leakage whether
+    or not null is asked for; vcl then stays where the OTA would return the leakage,
+    although the OTA's output is open."""
     band_step, window = controller_constants()
     vcm, seconds = common_mode(env)
     ratio = env.get("ratio", RATIO)
@@ -878,14 +931,22 @@ def lock_point(env, null=False):
              "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak),
              "icp": dc["icp"][code], "icomp": dc["icomp"][code]}
 
-    # compensation null, where the OTA also makes up the main pump's net current
-    if null:
+    # compensation null, where the OTA also makes up the main pump's net current, or with
+    # the compensation off, the main pump's own lock
+    comp = env.get("comp", True)
+    if null or not comp:
         charge, spent = pump_charge(env, {code: level}, point["vcl"], dc)
         seconds += spent
-        point["lag"], point["net"] = comp_null(charge[code]["main"], charge[code]["comp"])
-        point["vcl"] = ota_null(sweep, current, leak - point["net"])
+        if comp:
+            point["lag"], point["net"] = comp_null(charge[code]["main"], charge[code]["comp"])
+            point["vcl"] = ota_null(sweep, current, leak - point["net"])
+        else:
+            point["lag"], point["net"] = main_lock(charge[code]["main"], leak)
     point["gcl"] = transconductance(sweep, current, point["vcl"])
-    null_text = f"fb lag {point['lag'] * 1e12:+.1f} ps, main pump net {point['net'] * 1e9:+.2f} nA, " if null else ""
+    null_text = f"fb lag {point['lag'] * 1e12:+.1f} ps, main pump net {point['net'] * 1e9:+.2f} nA, " \
+        if null or not comp else ""
+    if not comp:
+        null_text = "compensation off, " + null_text
     print(f"lock at N = {ratio}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
@@ -893,18 +954,19 @@ def lock_point(env, null=False):
 
 # Transistor core
 
-def core_pins(code, moving=()):
-    """Node of every controller input of the core in lock, on the shared static drivers."""
+def core_pins(code, moving=(), comp=True):
+    """Node of every controller input of the core in lock, on the shared static drivers;
+    without comp, comp_en and ota_en low, as a user who disables compensation holds them."""
     levels = {f"icp[{2 - i}]": bit for i, bit in enumerate(bits(code, 3))}
-    levels |= {"pfd_en": 1, "comp_en": 1, "ota_en": 1, "lim": 1, "comp_rst": 0, "vc_rst": 0}
+    levels |= {"pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1, "comp_rst": 0, "vc_rst": 0}
     return {pin: (re.sub(r"\W", "", pin) if pin in moving else ("logic_high" if level else "logic_low"))
             for pin, level in levels.items()}
 
 
-def core_lines(pins, point):
-    """Core, its reference current, the leakage and the ring's tail on vctrl, from the lock point."""
+def core_lines(pins, point, leak=LEAK):
+    """Core, its reference current, leak on vctrl and the ring's tail on vctrl, from the lock point."""
     return "".join([
-        core_instance(pins), leakage(), held_tail(),
+        core_instance(pins), leakage(amps=leak), held_tail(),
         f".ic v(vctrl)={point['vctrl']:.6f} v(xcore.xlpf.vz)={point['vctrl']:.6f} v(vcl)={point['vcl']:.6f}\n",
     ])
 

@@ -37,24 +37,38 @@ def holdover_times():
             "dense": edges[-1] + PERIOD, "stop": gate + DRIFT_FROM + DRIFT_SPAN + PERIOD}
 
 
-def pulse_windows(edges, missing, gate):
-    """Windows about each fb edge for the fine steps, long enough for a cut pulse after the missing edge."""
-    return [(edge - 0.5e-9, edge + (CUT_WINDOW if missing - PERIOD / 4 < edge < gate else RESET_WINDOW))
+def pulse_windows(edges, missing, gate, lag=0.0):
+    """Windows about each fb edge for the fine steps, long enough for a cut pulse after the
+    missing edge; edges are the reference's grid, and fb lags them by lag.
+
+    fb is early by tens of picoseconds at the compensation null, within the windows' lead,
+    and late by the main pump's own lock with the compensation off, which each window's end follows."""
+    if lag < -0.4e-9:
+        raise BenchError(f"fb leads by {-lag * 1e12:.0f} ps, more than the fine steps' lead of 0.4 ns")
+    late = max(lag, 0.0)
+    return [(edge - 0.5e-9, edge + late + (CUT_WINDOW if missing - PERIOD / 4 < edge < gate else RESET_WINDOW))
             for edge in edges]
 
 
 def holdover_deck(env, point, times, table):
-    pins = core_pins(point["code"], moving={"pfd_en", "comp_en", "lim"})
+    """With the compensation off (env's comp), comp_en and ota_en stay low and fb lags by
+    the main pump's own lock."""
+    comp = env.get("comp", True)
+    pins = core_pins(point["code"], moving={"pfd_en", "comp_en", "lim"} if comp else {"pfd_en", "lim"}, comp=comp)
     enable = [(0, 0), (ENABLE_ON, 0), (ENABLE_ON + 100e-12, 1), (times["gate"], 1), (times["gate"] + 100e-12, 0)]
     limit = [(0, 1), (times["gate"], 1), (times["gate"] + 100e-12, 0)]
+    enables = [blocks.logic_pwl("pfd_en", enable)] + ([blocks.logic_pwl("comp_en", enable)] if comp else [])
     return "".join([
         blocks.preamble(env, "Stohold holdover: stopped reference, pumps gated two reference periods later"),
-        blocks.static_levels(), core_lines(pins, point),
+        blocks.static_levels(), core_lines(pins, point, env.get("leak", blocks.LEAK)),
         "* clocks: inv_2 as in the pump charge runs, the reference stopping after its last edge\n",
-        blocks.smooth_clock("ref", 0.0, times["ref_hold"]), blocks.smooth_clock("fb", 0.0, times["fb_hold"]),
-        "* enables as the controller drives them: pfd_en and comp_en open at the start, and lim follows lock\n",
-        blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable), blocks.logic_pwl("lim", limit),
-        step_comb(pulse_windows(times["fb"], times["missing"], times["gate"]), times["dense"]), blocks.options(env),
+        blocks.smooth_clock("ref", 0.0, times["ref_hold"]),
+        blocks.smooth_clock("fb", -point["lag"] * FREF, times["fb_hold"]),
+        "* enables as the controller drives them: pfd_en and comp_en open at the start, and lim follows lock\n"
+        if comp else "* enables: pfd_en opens at the start and lim follows lock; comp_en and ota_en stay low\n",
+        *enables, blocks.logic_pwl("lim", limit),
+        step_comb(pulse_windows(times["fb"], times["missing"], times["gate"], point["lag"]), times["dense"]),
+        blocks.options(env),
         ".control\nset num_threads=1\nsave v(vctrl) v(vcl) v(xcore.dn)\n",
         f"tran 10p {times['stop']:.4e} 0 {HOLD_STEP:.4e}\n",
         f"wrdata {table} v(vctrl) v(vcl) v(xcore.dn)\n",
@@ -126,7 +140,8 @@ def main():
 
     # lock with the edges together and the OTA returning the leakage
     # The main pump's net current at the compensation null is left out here, and the spur
-    # bench prints it with the null.
+    # bench prints it with the null. With the compensation off, fb lags by the main pump's
+    # own lock.
     point, seconds = lock_point(env)
 
     # replay the missing edge and the hold
@@ -155,6 +170,9 @@ def main():
         "band": point["band"],
         "icp_code": point["code"],
         "cut_pulses": len(cuts),
+        "fb_lag_ps": point["lag"] * 1e12,
+        "leak_ua": point["leak"] * 1e6,
+        "comp": int(env["comp"]),
     }
     blocks.report(results, seconds)
 

@@ -437,6 +437,7 @@ def main():
     env = blocks.environment()
     if env["ratio"] != blocks.RATIO:
         raise BenchError(f"the jitter bench integrates about {CARRIER / 1e6:.0f} MHz, N = {blocks.RATIO} alone")
+    blocks.require_lock_defaults(env, "jitter")
     os.nice(5)
     point, seconds = blocks.lock_point(env)
     band_nodes = ["logic_high" if bit else "logic_low" for bit in blocks.bits(point["band"], 3)]

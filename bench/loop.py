@@ -2,6 +2,7 @@
 """Stohold model and whole-loop bench"""
 
 import json
+import math
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -23,6 +24,8 @@ LOCAL_SPAN = 0.05
 COLD_STOP_US = 80.0
 SETTLE_CYCLES = 10
 SETTLE_MOVE = 2e-12
+# The settle bench times the run until the error stays within 1 % of the phase step of its settled value.
+SETTLE_BAND = 5e-12
 FIT_GRID = np.round(np.arange(0.40, 1.3001, 0.05), 3)
 # The settling run pauses after the 3 us that the model is compared over, and then every
 # ten reference cycles, judges the phase error as settled() does, and goes on until it has
@@ -330,15 +333,18 @@ def table_stage(env):
 
 # Lock point of the loop bench
 
-def loop_characterise(env):
+def loop_characterise(env, model=True):
     """What the loop's runs and the model's step need at N = 25 alone.
 
     The band comes from the controller's search at vcm on the ring's own deck and the code
     from its table; the chosen band is then fitted near the lock on the whole deck's step,
-    and the pumps, OTA, filter, integrator and divider are measured as for the model."""
+    and the pumps, OTA, filter, integrator and divider are measured as for the model.
+    Without model, the filter, integrator, divider and first fb edge, which only the model
+    and the transistor run need, are left out."""
     with ThreadPoolExecutor(max_workers=3) as pool:
-        passive = pool.submit(blocks.passives, env)
-        delay = pool.submit(blocks.divider_delay, env)
+        if model:
+            passive = pool.submit(blocks.passives, env)
+            delay = pool.submit(blocks.divider_delay, env)
         seconds = 0.0
 
         # band search at vcm, and the local fit about the lock
@@ -352,7 +358,8 @@ def loop_characterise(env):
         seconds += spent
 
         # the transistor run's first fb edge needs only the band and vctrl, so it runs beside the rest
-        first = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
+        if model:
+            first = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
 
         # pumps and OTA at the lock, then the pumps' charge through the PFD
         dc, spent = blocks.dc_presets(env, vctrl)
@@ -361,9 +368,10 @@ def loop_characterise(env):
                  "charge": {}}
         vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
         seconds += pump_charges(env, chars, {code: vctrl}, vcl)
-        (chars["passives"], spent_passives), (chars["div_delay"], spent_delay) = passive.result(), delay.result()
-        seconds += spent_passives + spent_delay
-        chars["first_edge"] = first.result()
+        if model:
+            (chars["passives"], spent_passives), (chars["div_delay"], spent_delay) = passive.result(), delay.result()
+            seconds += spent_passives + spent_delay
+            chars["first_edge"] = first.result()
 
     # the model's settled point: the fitted ring at N fref, and the OTA returning the
     # leakage less the main pump's net current at the compensation null
@@ -374,12 +382,14 @@ def loop_characterise(env):
 
 # Settling run: transistor core, behavioural oscillator and divider
 
-def static_pins(band, code, moving=()):
-    """Node of every controller output in lock, on the shared static drivers."""
+def static_pins(band, code, moving=(), comp=True):
+    """Node of every controller output in lock, on the shared static drivers; without comp,
+    comp_en and ota_en low, as a user who disables compensation holds them."""
     levels = {f"n[{4 - i}]": bit for i, bit in enumerate(blocks.bits(RATIO, 5))}
     levels |= {f"band[{2 - i}]": bit for i, bit in enumerate(blocks.bits(band, 3))}
     levels |= {f"icp[{2 - i}]": bit for i, bit in enumerate(blocks.bits(code, 3))}
-    levels |= {"ring_en": 1, "kick": 0, "pfd_en": 1, "comp_en": 1, "ota_en": 1, "lim": 1, "comp_rst": 0, "vc_rst": 0}
+    levels |= {"ring_en": 1, "kick": 0, "pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1,
+               "comp_rst": 0, "vc_rst": 0}
     return {pin: (pin if pin in moving else ("logic_high" if level else "logic_low")) for pin, level in levels.items()}
 
 
@@ -456,11 +466,12 @@ def core_deck(env, title, fit, band, code, vctrl, vcl, step, comb_span=COMB_SPAN
     cycles, so it stays small and keeps its accuracy over a long run. Both clocks' rising
     edges fall at (k + 1/2) reference periods, fb early by the phase step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
-    pins = static_pins(band, code)
+    pins = static_pins(band, code, comp=env.get("comp", True))
     phase = start_phase(fit, vctrl, step)
     return "".join([
         blocks.preamble(env, title),
-        blocks.static_levels(), blocks.core_instance(pins), blocks.leakage(), blocks.held_tail(),
+        blocks.static_levels(), blocks.core_instance(pins), blocks.leakage(amps=env.get("leak", blocks.LEAK)),
+        blocks.held_tail(),
         "* behavioural oscillator and divider: the ring's fitted frequency over N, less the reference\n",
         f"bosc 0 phase i = ({terms}) / {RATIO} - {FREF:.6e}\n",
         "cphase phase 0 1\n",
@@ -470,11 +481,11 @@ def core_deck(env, title, fit, band, code, vctrl, vcl, step, comb_span=COMB_SPAN
     ])
 
 
-def settling_deck(env, fit, band, code, vctrl, vcl):
+def settling_deck(env, fit, band, code, vctrl, vcl, comb_span=COMB_SPAN):
     ends = " ".join(f"v({node})[length(v(vctrl))-1]" for node in ("vctrl", "vcl", "xcore.xlpf.vz"))
     return "".join([
         core_deck(env, "Stohold settling run: transistor core, behavioural oscillator and divider",
-                  fit, band, code, vctrl, vcl, STEP),
+                  fit, band, code, vctrl, vcl, STEP, comb_span),
         ".control\nset num_threads=1\nsave v(ref) v(fb) v(vctrl) v(vcl) v(xcore.xlpf.vz)\n",
         settle_judge(float(env["vdd"])),
         "wrdata settle.txt v(ref) v(fb) v(vctrl) v(vcl)\n",
@@ -506,9 +517,9 @@ def local_fit(env, band, centre):
     raise BenchError(f"band {band} misses {RATIO * FREF / 1e6:.0f} MHz near {centre:.3f} V")
 
 
-def settling_run(env, fit, band, code, vctrl, vcl):
-    text, seconds = run_ngspice(env, "settle", settling_deck(env, fit, band, code, vctrl, vcl), timeout=7200,
-                                allowed="judge_")
+def settling_run(env, fit, band, code, vctrl, vcl, comb_span=COMB_SPAN):
+    text, seconds = run_ngspice(env, "settle", settling_deck(env, fit, band, code, vctrl, vcl, comb_span),
+                                timeout=7200, allowed="judge_")
     for line in text.splitlines():
         if line.startswith("judge at"):
             print(f"settling run, {line}", flush=True)
@@ -576,6 +587,65 @@ def settled(errors, ref_edges, times):
     return paired and moved < SETTLE_MOVE, moved, float(np.mean(tail)) if tail.size else float("inf")
 
 
+def settling_time(times, errors, final, band=SETTLE_BAND):
+    """Time of the first reference edge from which every later error lies within band of
+    final, the settled error; None when the last error is still outside it."""
+    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    if times.size == 0 or times.shape != errors.shape:
+        raise BenchError("a settling time needs as many errors as edge times, and at least one")
+    if not band > 0 or not np.isfinite(final):
+        raise BenchError(f"a settling time needs a positive band and a finite settled error, not {band}, {final}")
+    outside = np.flatnonzero(np.abs(errors - final) > band)
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == times.size - 1:
+        return None
+    return float(times[outside[-1] + 1])
+
+
+def comp_off_span(leak, icp):
+    """The edge comb's span about each reference edge with the compensation off, where fb
+    settles late by the lag at which the main pump returns the leakage, leak / icp periods."""
+    if not icp > 0 or leak < 0:
+        raise BenchError(f"a comb span needs a positive pump current and a leakage, not {icp}, {leak}")
+    return COMB_SPAN + math.ceil(leak / icp * PERIOD / 0.1e-9) * 0.1e-9
+
+
+def settle_stage(env):
+    """The loop bench's settling run alone, with env's comp and leak: the same presets and
+    phase step as the loop bench, so that with the compensation on it repeats the loop
+    bench's own run, and with it off the loop settles to its own static phase error."""
+    chars, band, code, fit, vctrl, vcl, seconds = loop_characterise(env, model=False)
+    icp = chars["dc"]["icp"][code]
+    span = COMB_SPAN if env["comp"] else comp_off_span(chars["dc"]["leak"], icp)
+    times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
+        env, fit, band, code, vctrl, vcl, span)
+    seconds += spent
+    settle = settling_time(times, errors, mean_error)
+    settle_text = f"{settle * 1e6:.2f} us" if settle is not None else "never within the band"
+    print(f"settling run ({'compensation on' if env['comp'] else 'compensation off'}, leakage "
+          f"{chars['dc']['leak'] * 1e6:.3f} uA, comb {span * 1e9:.1f} ns): {times.size} cycles, "
+          f"error {errors[0] * 1e12:+.1f} ps first, {mean_error * 1e12:+.2f} ps last, moved {moved * 1e12:.2f} ps "
+          f"over the last {SETTLE_CYCLES} cycles, within {SETTLE_BAND * 1e12:.0f} ps of it from {settle_text}, "
+          f"vctrl {final['vctrl']:.4f} V, vcl {final['vcl']:.4f} V", flush=True)
+    return {
+        "settle_locked": int(locked),
+        "settle_moved_ps": moved * 1e12,
+        "spe_ps": abs(mean_error) * 1e12,
+        "error_ps": mean_error * 1e12,
+        "settle_in_band": int(settle is not None),
+        "settle_time_us": (settle if settle is not None else times[-1]) * 1e6,
+        "run_us": times[-1] * 1e6,
+        "vctrl_settled_v": final["vctrl"],
+        "vcl_settled_v": final["vcl"],
+        "leak_ua": chars["dc"]["leak"] * 1e6,
+        "icp_ua": icp * 1e6,
+        "comp": int(env["comp"]),
+        "band_n25": band,
+        "icp_code_n25": code,
+    }, seconds
+
+
 # Phase-step comparison with the model
 
 def agreement(sim_errors, model_errors, step, cycles):
@@ -604,7 +674,7 @@ def transistor_deck(env, band, code, final, first_ref, stop, record, table):
         "* lane samplers on their own ground, so their current is counted in the supply\n",
         "vvss_load vss_load 0 0\n",
         "".join(f"xload{k} ck{k} vdd vss_load stohold_phase_load_merged\n" for k in range(8)),
-        blocks.leakage(),
+        blocks.leakage(amps=env.get("leak", blocks.LEAK)),
         f"vrefsrc refsrc 0 pulse({{vdd}} 0 {first_ref - 40e-12:.6e} 100p 100p {high:.6e} {PERIOD:.6e})\n",
         "xrefinv refsrc 0 0 vddb vddb ref sky130_fd_sc_hd__inv_2\n",
         blocks.logic_pwl("kick", [(0, 1), (blocks.KICK_OFF, 1), (blocks.KICK_OFF + 100e-12, 0)]),
@@ -778,12 +848,14 @@ def loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full", "table"):
-        raise BenchError("usage: loop.py model|loop|full|table")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full", "table", "settle"):
+        raise BenchError("usage: loop.py model|loop|full|table|settle")
     env = blocks.environment()
     env["bench"] = sys.argv[1]
-    if sys.argv[1] in ("loop", "full") and env["ratio"] != RATIO:
+    if sys.argv[1] in ("loop", "full", "settle") and env["ratio"] != RATIO:
         raise BenchError(f"the whole-loop runs are built for N = {RATIO} alone")
+    if sys.argv[1] != "settle":
+        blocks.require_lock_defaults(env, f"loop {sys.argv[1]}")
 
     # The loop benches are the longest path of a sign-off run, so their runs take the free
     # cores first, the model bench yields to them, and the other loop corners yield a little
@@ -795,6 +867,8 @@ def main():
     env["urgent"] = sys.argv[1] != "model"
     if sys.argv[1] == "loop":
         figures, seconds = loop_stage(env)
+    elif sys.argv[1] == "settle":
+        figures, seconds = settle_stage(env)
     elif sys.argv[1] == "table":
         figures, seconds = table_stage(env)
     else:

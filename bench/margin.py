@@ -24,6 +24,7 @@ def loop_margins(point, filters):
 
 def main():
     env = blocks.environment()
+    blocks.require_lock_defaults(env, "margin")
 
     # yield the cores to the loop benches, the longest path of a sign-off run
     os.nice(10)

@@ -20,18 +20,35 @@ HARMONICS = 4
 POINTS_PER_CYCLE = 1000
 
 
+def spur_windows(edges, lag):
+    """Windows of fine steps about each reference edge, whose end follows fb when it lags.
+
+    fb is early by tens of picoseconds at the compensation null, within the windows' lead,
+    and late by the main pump's own lock with the compensation off."""
+    if lag < -0.4e-9:
+        raise BenchError(f"fb leads by {-lag * 1e12:.0f} ps, more than the fine steps' lead of 0.4 ns")
+    return [(edge - 0.5e-9, edge + max(lag, 0.0) + blocks.RESET_WINDOW) for edge in edges]
+
+
 def spur_deck(env, point, stop, table):
-    pins = blocks.core_pins(point["code"], moving={"pfd_en", "comp_en"})
+    """With the compensation off (env's comp), comp_en and ota_en stay low and fb lags by
+    the main pump's own lock in place of the compensation null."""
+    comp = env.get("comp", True)
+    pins = blocks.core_pins(point["code"], moving={"pfd_en", "comp_en"} if comp else {"pfd_en"}, comp=comp)
     edges = blocks.FIRST_EDGE + PERIOD * np.arange(CYCLES + 1)
     enable = [(0, 0), (blocks.ENABLE_ON, 0), (blocks.ENABLE_ON + 100e-12, 1)]
+    enables = [blocks.logic_pwl("pfd_en", enable)] + ([blocks.logic_pwl("comp_en", enable)] if comp else [])
     return "".join([
-        blocks.preamble(env, "Stohold reference spur: core in lock at the compensation null"),
-        blocks.static_levels(), blocks.core_lines(pins, point),
-        "* clocks: inv_2 as in the pump charge runs, fb late by the compensation null\n",
+        blocks.preamble(env, "Stohold reference spur: core in lock at the compensation null" if comp
+                        else "Stohold reference spur: core in lock on the main pump alone, compensation off"),
+        blocks.static_levels(), blocks.core_lines(pins, point, env.get("leak", blocks.LEAK)),
+        "* clocks: inv_2 as in the pump charge runs, fb late by the compensation null\n" if comp
+        else "* clocks: inv_2 as in the pump charge runs, fb late by the main pump's own lock\n",
         blocks.smooth_clock("ref", 0.0), blocks.smooth_clock("fb", -point["lag"] * FREF),
-        "* pfd_en and comp_en open just before the first edges, so the PFD starts cleared\n",
-        blocks.logic_pwl("pfd_en", enable), blocks.logic_pwl("comp_en", enable),
-        blocks.step_comb([(edge - 0.5e-9, edge + blocks.RESET_WINDOW) for edge in edges]), blocks.options(env),
+        "* pfd_en and comp_en open just before the first edges, so the PFD starts cleared\n" if comp
+        else "* pfd_en opens just before the first edges, so the PFD starts cleared; comp_en and ota_en stay low\n",
+        *enables,
+        blocks.step_comb(spur_windows(edges, point["lag"])), blocks.options(env),
         ".control\nset num_threads=1\nsave v(vctrl) v(vcl)\n",
         f"tran 10p {stop:.4e} 0 {PERIOD / 50:.4e}\n",
         f"wrdata {table} v(vctrl) v(vcl)\n",
@@ -103,6 +120,8 @@ def main():
         "fb_lag_ps": point["lag"] * 1e12,
         "band": point["band"],
         "icp_code": point["code"],
+        "leak_ua": point["leak"] * 1e6,
+        "comp": int(env["comp"]),
     }
     blocks.report(results, seconds)
 
