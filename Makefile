@@ -89,7 +89,9 @@ icp-table: venv
 # What the leakage compensation buys: the loop bench's settling run, the holdover and the
 # spur bench at every corner with 1 uA of leakage, with comp_en and ota_en high and low, and
 # at ss with compensation on at 0 and 2 uA. It runs outside CI, and bench/comp_table.py
-# prints the datasheet's two tables from the runs' logs.
+# prints the datasheet's two tables from the runs' logs. signoff sim exits non-zero where a
+# run misses a row, as the runs with compensation off do by design, so the target's status is
+# comp_table.py's, which fails on a missing run, a log that it cannot read or a failed bench.
 COMP_RUNS := build/comp_off
 comp-off: venv netlists extract
 	@rm -rf build/tokens $(COMP_RUNS); mkdir -p $(COMP_RUNS); status=0; pids=""; \
@@ -100,8 +102,8 @@ comp-off: venv netlists extract
 	  signoff sim bench/comp_off.toml $$bench --corner ss --at leak=0,2e-6 -j 2 --out $(COMP_RUNS)/$${bench}_leak \
 	    > $(COMP_RUNS)/$${bench}_leak.log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	for pid in $$pids; do wait $$pid || status=$$?; done; \
-	tail -n 1 $(COMP_RUNS)/*.log; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	grep -h "^row .*missed" $(COMP_RUNS)/*.log || true; \
 	$(PYTHON) bench/comp_table.py $(COMP_RUNS) || status=$$?; exit $$status
 
 pending:

@@ -149,6 +149,9 @@ def main():
     print(side)
     print("\nLeakage at ss, compensation on:\n")
     print(sweep)
+    if "no figure:" in side + sweep:
+        print("comp_table: a bench gave no figure, as the tables say", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -181,6 +181,137 @@ The highest Icp·Kvco/N of the table is at ff, −40 °C, N = 25, the point that
 
 With the old code 5 at the review's case the spur bench gave −37.7 dBc.
 
+What the compensation buys
+--------------------------
+
+A loop whose compensation is off runs on its main pump alone: to use the PLL that way, hold ``comp_en`` and ``ota_en`` low at the core's pins, whatever the controller drives. The main pump then returns the leakage itself in every reference cycle, so fb settles late by about the leakage over the pump current times the reference period (1 µA on 59.9 µA at tt, code 1: 668 ps), and the filter's voltage saws at 25 MHz.
+
+``make comp-off`` (outside CI, 5,507 s of CPU and about 12 minutes on 8 cores) runs three benches at tt, ss and ff with 1 µA of leakage, once with ``comp_en`` and ``ota_en`` high and once with both low, and at ss with the compensation on at 0, 1 and 2 µA, the end of the OTA's ±2 µA output range. ``bench/comp_table.py`` prints the tables below from the runs' logs. Every figure comes from that run on the tree of commit 9aba393, with the extracted ring and the schematics of the other blocks:
+
+- the loop bench's settling run alone (``bench/loop.py settle``): the same presets and 0.5 ns phase step as the loop bench, so with the compensation on it repeats the loop bench's own run and figures. With it off, the loop settles to its own static phase error. "Within 5 ps from" is the first reference edge after which the error stays within 5 ps (1 % of the step) of its settled value, counted from the start of the run;
+- the spur bench, with fb late by the main pump's own lock when the compensation is off, where the main pump's charge per cycle, read through the real PFD with the edges together and grown at its up current, equals the leakage's; a lock a little off that lag leaves a slow ramp of vctrl, which the bench removes before it reads the 25 MHz tone (tt: +0.10 mV/µs);
+- the holdover bench, from the same lock with the compensation off, and with the OTA's output open throughout (``ota_en`` low), so nothing returns the leakage in holdover.
+
+Compensation on against off, 1 µA of leakage, N = 25 (signed static phase error: positive when fb lags):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Compensation
+     - Leakage (µA)
+     - Static phase error (ps)
+     - Within 5 ps from (µs)
+     - Reference spur (dBc)
+     - Holdover drift (%)
+     - Step at gating (%)
+   * - tt
+     - on
+     - 1.004
+     - +6.3
+     - 1.82
+     - −45.8
+     - 0.409
+     - 0.304
+   * - tt
+     - off
+     - 1.004
+     - +679.1
+     - 2.18
+     - −32.8
+     - 7.245
+     - 0.960
+   * - ss
+     - on
+     - 1.003
+     - +39.6
+     - 2.06
+     - −53.1
+     - 0.219
+     - 0.199
+   * - ss
+     - off
+     - 1.003
+     - +871.0
+     - 3.06
+     - −36.1
+     - 4.748
+     - 0.750
+   * - ff
+     - on
+     - 1.007
+     - −13.2
+     - 1.18
+     - −42.2
+     - 0.734
+     - 0.449
+   * - ff
+     - off
+     - 1.007
+     - +523.0
+     - 1.78
+     - −29.5
+     - 10.882
+     - 1.215
+   * - Limit
+     - 
+     - 
+     - ≤ 100
+     - 
+     - ≤ −35
+     - < 1
+     - reported
+
+The limits are the specification's, with the compensation on. With it off, the static phase error misses its limit at every corner (523 to 871 ps against 100 ps), the holdover drift misses at every corner (4.7 to 10.9 % against 1 %), and the reference spur misses at ff (−29.5 dBc) and holds by 1.1 dB at ss. The loop still settles at every corner, 0.4 to 1.0 µs later than with the compensation on, because its phase has to travel from 0.5 ns early to the late lock.
+
+Leakage at ss with the compensation on, N = 25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Compensation
+     - Leakage (µA)
+     - Static phase error (ps)
+     - Within 5 ps from (µs)
+     - Reference spur (dBc)
+     - Holdover drift (%)
+     - Step at gating (%)
+   * - ss
+     - on
+     - 0.000
+     - +39.6
+     - 2.06
+     - −53.1
+     - 0.220
+     - 0.200
+   * - ss
+     - on
+     - 1.003
+     - +39.6
+     - 2.06
+     - −53.1
+     - 0.219
+     - 0.199
+   * - ss
+     - on
+     - 2.000
+     - +39.5
+     - 2.06
+     - −53.1
+     - 0.219
+     - 0.199
+   * - Limit
+     - 
+     - 
+     - ≤ 100
+     - 
+     - ≤ −35
+     - < 1
+     - reported
+
+The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 50 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all, so it comes from the filter and OTA themselves and not from the leakage. Across the sweep, vcl moves from 0.810 to 1.037 V.
+
 Performance
 -----------
 

@@ -102,3 +102,13 @@ def test_a_log_whose_switch_disagrees_with_its_folder_fails(tmp_path):
 def test_no_runs_fail(tmp_path):
     with pytest.raises(TableError):
         comp_table.read_runs(tmp_path)
+
+
+def test_the_tables_print_but_a_failed_bench_fails_the_target(tmp_path, monkeypatch, capsys):
+    write_runs(tmp_path, replace={("spur", "ff_comp_0.0"): "spur bench failed: the window lies outside the record\n"})
+    monkeypatch.setattr("sys.argv", ["comp_table.py", str(tmp_path)])
+    assert comp_table.main() == 1
+    assert "no figure: the window lies outside the record" in capsys.readouterr().out
+    write_runs(tmp_path / "good")
+    monkeypatch.setattr("sys.argv", ["comp_table.py", str(tmp_path / "good")])
+    assert comp_table.main() == 0

@@ -73,6 +73,8 @@ The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
+With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit 9aba393, extracted ring with schematics), tt gives a static phase error of 679 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 6.3 ps, −45.8 dBc and 0.41 % with it on (datasheet, What the compensation buys).
+
 The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.25 to 0.36 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
 
 In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). Both sign-off configurations end SIGNOFF PASS, with 48 of 48 rows met and the 3 planted faults of the PLL and the ring's layout fault caught.
@@ -125,6 +127,7 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
 | `make icp-data` | Runs the table bench at every corner at −40, 27 and 125 °C and at ff and ss at 80 °C, about 1,800 s of CPU, and writes the pump code table's data `rtl/icp_table.csv`. It runs outside CI. |
 | `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
+| `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 5,500 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
