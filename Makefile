@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 # The benches that signoff starts call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lock lock-full test unit signoff pending clean icp-data icp-table comp-off
+.PHONY: all venv netlists lock lock-full test unit signoff pending clean icp-data icp-table comp-off crossings tuning
 
 all: netlists
 
@@ -105,6 +105,27 @@ comp-off: venv netlists extract
 	for pid in $$pids; do wait $$pid || true; done; \
 	grep -h "^row .*missed" $(COMP_RUNS)/*.log || true; \
 	$(PYTHON) bench/comp_table.py $(COMP_RUNS) || status=$$?; exit $$status
+
+# Each block's shortest bench once at the crossings of the specification's ranges (ss cold,
+# ff hot at 1.71 V, and the passives against the transistors), outside CI, one signoff sim a
+# bench and corner so that every log holds signoff's verdict at that corner. Every result goes
+# into doc/crossings_table.rst, misses and failed benches too, and the target fails on either.
+CROSS_RUNS := build/crossings
+CROSS_CORNERS := ss_cold ff_hot ff_rc_high ss_rc_low
+CROSS_BENCHES := loop model ring spur holdover divider pfd
+crossings: venv netlists extract
+	@rm -rf build/tokens $(CROSS_RUNS); pids=""; \
+	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
+	for bench in $(CROSS_BENCHES); do \
+	  mkdir -p $(CROSS_RUNS)/$$bench; \
+	  for corner in $(CROSS_CORNERS); do \
+	    signoff sim bench/crossings.toml $$bench --corner $$corner -j 2 --out $(CROSS_RUNS)/$$bench/$$corner \
+	      > $(CROSS_RUNS)/$$bench/$$corner.log 2>&1 & pids="$$pids $$!"; \
+	  done; \
+	done; \
+	for pid in $$pids; do wait $$pid || true; done; \
+	run="on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
+	$(PYTHON) bench/crossings_table.py $(CROSS_RUNS) doc/crossings_table.rst --run "$$run"
 
 pending:
 	@echo "Open items (signoff/pending):"

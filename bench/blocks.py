@@ -47,7 +47,7 @@ TRTOL = {"ff": 7}
 
 
 def options(env):
-    return f".option method=trap klu trtol={TRTOL.get(env['corner'], 10)} chgtol=1e-13\n"
+    return f".option method=trap klu trtol={TRTOL.get(env.get('process', env['corner']), 10)} chgtol=1e-13\n"
 
 
 class BenchError(RuntimeError):
@@ -90,7 +90,7 @@ def run_bench(main, name):
 
 
 def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError("not run by signoff: " + ", ".join(missing) + " unset")

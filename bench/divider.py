@@ -46,13 +46,17 @@ RUNS = {
     },
 }
 
-# Range of the ck0 frequency in MHz by corner and run. The low end sets a run's length and
-# the high end its maximum time step, so the bench stops when ck0 leaves the range. Move
-# the range to the printed frequency when the ring changes.
+# Range of the ck0 frequency in MHz by corner and run, the crossings' corners included. The
+# low end sets a run's length and the high end its maximum time step, so the bench stops when
+# ck0 leaves the range. Move the range to the printed frequency when the ring changes.
 CLOCK_MHZ = {
     "tt": {"nominal": (520, 610), "top_band": (820, 1050)},
     "ss": {"nominal": (490, 580), "top_band": (720, 920)},
     "ff": {"nominal": (520, 610), "top_band": (840, 1100)},
+    "ss_cold": {"nominal": (440, 540), "top_band": (640, 920)},
+    "ff_hot": {"nominal": (590, 690), "top_band": (800, 1100)},
+    "ff_rc_high": {"nominal": (460, 560), "top_band": (740, 1050)},
+    "ss_rc_low": {"nominal": (540, 640), "top_band": (720, 980)},
 }
 FIRST_EDGE_CYCLES = 6
 
@@ -139,12 +143,16 @@ def clocks(run):
     return [f"ck{phase}" for phase in dict.fromkeys(phases)]
 
 
+def clock_range(env, run):
+    """ck0's range in MHz at the bench's corner."""
+    if env["corner"] not in CLOCK_MHZ:
+        raise BenchError(f"no clock range for corner {env['corner']}")
+    return CLOCK_MHZ[env["corner"]][run]
+
+
 def window(env, run):
     """Stop time and maximum time step of a run at the bench's corner."""
-    corner = env["corner"]
-    if corner not in CLOCK_MHZ:
-        raise BenchError(f"no clock range for corner {corner}")
-    low, high = (value * 1e6 for value in CLOCK_MHZ[corner][run])
+    low, high = (value * 1e6 for value in clock_range(env, run))
     return KICK_OFF + RUNS[run]["cycles"] / low, 1 / (high * STEPS_PER_CYCLE)
 
 
@@ -231,7 +239,7 @@ def judge(env, run, vdd):
     start, stop = KICK_OFF, time[-1]
     edges = {name: measure.crossings(time, wave, vdd / 2) for name, wave in zip(names, waves)}
     frequency = measure.mean_frequency(edges["ck0"], start, stop)
-    low, high = CLOCK_MHZ[env["corner"]][run]
+    low, high = clock_range(env, run)
     if not low <= frequency / 1e6 <= high:
         raise BenchError(f"ck0 runs at {frequency / 1e6:.1f} MHz in the {run} run, outside the "
                          f"{low} to {high} MHz that set its length and time step")

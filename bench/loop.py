@@ -43,6 +43,11 @@ JUDGE_MOVE = 0.75 * SETTLE_MOVE
 TRANSISTOR_CYCLES = 10
 COMB_SPAN = 0.7e-9
 COMB_SPACING = 25e-12
+# A step of 1.6 ns over a falling clock edge once flipped the dn flip-flop without a
+# clock (ff, res and cap high): its latches switched in the wrong order within the one
+# step, so the comb also holds points about the falling edges.
+FALL_SPAN = 0.6e-9
+FALL_SPACING = 100e-12
 FULL_TIME = 6e-6
 PFD_ON = 12e-9
 # The model's band tables read each frequency over 8 to 22 ns into the run, which holds three
@@ -394,13 +399,16 @@ def static_pins(band, code, moving=(), comp=True):
 
 
 def edge_comb(span=COMB_SPAN, spacing=COMB_SPACING):
-    """A source whose corners are breakpoints every spacing within span of each reference edge.
+    """A source whose corners are breakpoints every spacing within span of each rising
+    reference edge, and every FALL_SPACING within FALL_SPAN of each falling one.
 
     The behavioural clocks' edges make no breakpoints of their own, and steps of a
     fiftieth of a period would step over them, so the comb holds the solver's time points
     dense where both edges fall once the loop is near lock."""
-    offsets = np.arange(-span, span + spacing / 2, spacing)
-    corners = " ".join(f"{PERIOD / 2 + offset:.5e} {index % 2}" for index, offset in enumerate(offsets))
+    rising = PERIOD / 2 + np.arange(-span, span + spacing / 2, spacing)
+    falling = np.arange(FALL_SPACING, FALL_SPAN + FALL_SPACING / 2, FALL_SPACING)
+    moments = np.concatenate([falling, rising, PERIOD - falling[::-1]])
+    corners = " ".join(f"{moment:.5e} {index % 2}" for index, moment in enumerate(moments, start=1))
     return f"vcomb comb 0 pwl(0 0 {corners} {PERIOD:.5e} 0) r=0\nrcomb comb 0 1meg\n"
 
 

@@ -132,6 +132,9 @@ Reset overlap over its limit at ss
 Reset overlap under its limit at ff with the new pumps
    With the quarter-scale pumps' gate loads the overlap fell to 136 ps at ff, against 150 ps, while ss gave 262 ps, a spread of 1.93 against the window's 2.0. A larger C1 alone raised both (146 and 287 ps). A longer R1 lets the RC, which spreads less than the gates, take more of the overlap: R1 at L = 3.4 µm with C1 at 1.2 µm a side gives 152 ps at ff, 209 ps at tt and 289 ps at ss.
 
+Reset overlap following the MIM's corners
+   At the crossings, ss at −40 °C with resistors and capacitors high kept both outputs on for 321 ps, and ff at −40 °C 152 ps, a spread of 2.11 against the window's 2.0. The 1.2 µm reset-delay MIM was the cause: the kit widens each side of a plate by 0.055 to 0.245 µm between its low and high corners, so this small plate held 2.8 fF at ff and 4.7 fF at ss and moved with the gates. Larger plates on a shorter R1 still spread 2.10 in a sweep of plain ngspice decks. The delay load is now the gate of a 1 by 0.5 µm nfet_01v8 with its source, drain and body at vss, about 4.2 fF within 2 % over the corners. The PFD bench gives 164 ps at ff, 206 ps at tt and 278 ps at ss and −40 °C, and 175 to 266 ps at the crossings.
+
 PFD bench read high at ff
    A 50 ps maximum step with the default truncation tolerance read the ff overlap 20 ps high. trtol = 1 agrees with a 5 ps step.
 
@@ -380,3 +383,6 @@ Static phase error from the pumps' own charge
 
 Divider starts in a wrong ring state at ff
    At ff (1.89 V, −40 °C) the whole-loop run gave an fb edge every 8 to 12 ns instead of every 40 ns from the first edge on, so the PFD pumped down and the output ended at 474 MHz. The top level holds the divider in reset with ``kick``, while the ring is stopped. The divider's reset clears only the odd flip-flops of its twisted ring and needs two prescaler edges to reach its start state, so with no clock during reset the ring keeps whatever state the operating point gave it. At tt and ss that state was a valid one, and at ff it was not, and a twisted ring does not correct itself. ``rst`` now holds the prescaler's clock nodes low and sets every flip-flop of the ring directly, with no clock, and the divider bench starts five copies from forced bad states at every corner. All three corners lock.
+
+Flip-flop set without a clock in the settling run
+   At the crossing of ff with resistors and capacitors high, the settling run's phase error jumped by 628 ps at 1.8 µs, long after lock, and the model agreed with it only within 125.6 % of the step. The dn flip-flop had set with fb held high. One 1.6 ns step of the solver crossed both clocks' falling edges, which made no breakpoints of their own, and the kit flip-flop's master and slave latches switched in the wrong order inside that step. With the gear method the same deck lost charge from vctrl in the same way at another falling edge. The settling, return and compensation-off runs now place solver points every 100 ps within 0.6 ns of each falling reference edge, as they did about the rising ones. At that crossing the model then agrees within 9.3 %, and at tt the settling run gives 5.3 ps and 7.0 % against 6.3 ps and 6.8 % before, in 324 s of CPU.

@@ -157,7 +157,8 @@ def test_settling_deck_with_the_compensation_off(plain_preamble):
     assert core.split()[7:9] == ["logic_low", "logic_low"]
     assert "ileakref vddb leakg 0\n" in deck
     corners = next(line for line in deck.splitlines() if line.startswith("vcomb "))
-    first = float(corners.split("pwl(0 0 ")[1].split()[0])
+    times = [float(value) for value in corners.split("pwl(0 0 ")[1].split(")")[0].split()[::2]]
+    first = min(moment for moment in times if moment > PERIOD / 4)
     assert first == pytest.approx(PERIOD / 2 - loop.COMB_SPAN - 0.5e-9)
 
 

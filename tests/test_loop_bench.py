@@ -186,3 +186,18 @@ def test_search_plan_needs_its_bands():
     stand_in["bands"][4] = None
     with pytest.raises(loop.model_loop.LoopError):
         loop.search_plan(stand_in, ratios=[25])
+
+
+def test_edge_comb_holds_points_about_both_edges():
+    text = loop.edge_comb(0.7e-9, 25e-12)
+    pwl = text.split("pwl(")[1].split(")")[0].split()
+    times = [float(value) for value in pwl[::2]]
+    assert "r=0" in text
+    assert times[0] == 0 and times[-1] == pytest.approx(loop.PERIOD)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rising = [moment for moment in times if abs(moment - loop.PERIOD / 2) <= 0.7e-9 + 1e-15]
+    assert len(rising) == 57
+    falling = [moment for moment in times[1:-1] if moment < 1e-9 or moment > loop.PERIOD - 1e-9]
+    assert len(falling) == 12
+    assert min(falling) == pytest.approx(loop.FALL_SPACING)
+    assert max(falling) == pytest.approx(loop.PERIOD - loop.FALL_SPACING)
