@@ -114,7 +114,8 @@ CROSS_RUNS := build/crossings
 CROSS_CORNERS := ss_cold ff_hot ff_rc_high ss_rc_low
 CROSS_BENCHES := loop model ring spur holdover divider pfd
 crossings: venv netlists extract
-	@rm -rf build/tokens $(CROSS_RUNS); pids=""; \
+	@run="on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
+	rm -rf build/tokens $(CROSS_RUNS); pids=""; \
 	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
 	for bench in $(CROSS_BENCHES); do \
 	  mkdir -p $(CROSS_RUNS)/$$bench; \
@@ -124,18 +125,17 @@ crossings: venv netlists extract
 	  done; \
 	done; \
 	for pid in $$pids; do wait $$pid || true; done; \
-	run="on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
 	$(PYTHON) bench/crossings_table.py $(CROSS_RUNS) doc/crossings_table.rst --run "$$run"
 
 # Tuning curves of every band at 13 points of vctrl, at every corner at -40, 27 and 125 C,
 # outside CI. The runs take core tokens like the sign-off's, and the plot names the commit.
 TUNING_RUNS := build/tuning
 tuning: venv netlists extract
-	@mkdir -p $(TUNING_RUNS); \
+	@run="make tuning on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
+	mkdir -p $(TUNING_RUNS); \
 	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
 	signoff sim bench/tuning.toml tuning --corner tt,ss,ff --at temp=-40,27,125 -j 9 --out $(TUNING_RUNS) \
 	  > $(TUNING_RUNS)/tuning.log 2>&1 || { tail -n 20 $(TUNING_RUNS)/tuning.log; exit 1; }; \
-	run="make tuning on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
 	$(PYTHON) bench/plot_tuning.py $(TUNING_RUNS) doc/plots/tuning.png --run "$$run"
 
 pending:

@@ -133,8 +133,11 @@ def table(rows, values):
             if distance is not None and (least is None or distance < least):
                 least = distance
         unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
+        counts = not unit and all(value == int(value) for corner in found.values() for value in corner)
         if least is None:
             spare = ""
+        elif counts:
+            spare = "count or flag"
         elif unit:
             spare = f"{number(least)} {unit}"
         else:

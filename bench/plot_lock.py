@@ -42,7 +42,8 @@ def main(run, out):
     bottom.set_ylim(-550, 150)
     bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
-    top.set_title("Loop bench at tt, N = 25, 1 µA leakage (extracted ring with schematics, behavioural oscillator in the settling run)\n"
+    top.set_title("Loop bench at tt, N = 25, 1 µA leakage, extracted ring with schematics\n"
+                  "(behavioural oscillator in the settling run): "
                   f"locked = {figures.get('locked', '?')}, |SPE| = {figures.get('spe_ps', '?')} ps, "
                   f"model agreement {figures.get('agreement_pct', '?')} %", fontsize=8)
     figure.tight_layout()

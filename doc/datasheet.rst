@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The ring is drawn, and every bench that holds it simulates its extracted netlist, with each device's parallel fingers merged. In the clean-clone run of commit b457020 (extracted ring, schematics of the other blocks, model rows from the model), the loop locks at tt, ss and ff in the two-run form, and the holdover drift, reference spur, range, band overlap, phase spacing and compensation settling meet their limits at every corner, each model row as the worst over N = 20 to 28. The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band (see Pump code table), so the crossover stays within 0.70 to 1.45 MHz with 55.5° of margin or more at every such point (model), and two rows check the review's case at ff, 27 °C, N = 26 and the table's least margin on block runs in CI. A 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes at least 1.45× over the control window, at every corner and temperature end. The controller passes the stock OpenROAD flow. The jitter bench estimates 12.8 ps of random jitter at tt against the 15 ps limit, 81 % of it from the tail's noise (see Random jitter). Both sign-off configurations end SIGNOFF PASS in that run. The crossing runs are not built yet, and every open item stands in ``signoff/pending``. Each table says whether a figure comes from the extracted ring, the schematics or the model.
+This is the first release. ``signoff run signoff/stohold.toml --release`` on commit 94c1572 ended SIGNOFF PASS, with every one of the 49 rows met at every corner and the 3 planted faults caught, and ``signoff run signoff/vco_ring.toml --release`` on the same commit ended SIGNOFF PASS, with DRC, LVS and extraction of the drawn ring clean and its layout fault caught. Every figure in the Performance table comes from that release run. The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -24,8 +24,14 @@ Operating conditions
      - 25 MHz, full-swing logic level
    * - Divide ratio N
      - 20 to 28
+   * - Output
+     - N × 25 MHz, eight phases 45° apart, each for four sampler clock inputs
    * - Bias reference ``iref``
      - 20 µA into the pin
+   * - Leakage from the loop filter that the compensation returns
+     - up to 2 µA (the OTA's output range), 1 µA in every bench
+
+Every figure below was simulated at three corners: tt (1.80 V, 27 °C), ss (1.71 V, 125 °C, resistors and capacitors high) and ff (1.89 V, −40 °C, resistors and capacitors low). The ring and PFD rows also run at both temperature ends of each corner's process and supply. Four crossings of these ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and each process with its passives at the other corner) were run once outside CI (see Crossings).
 
 Pins of the top level
 ---------------------
@@ -61,7 +67,7 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
      - PFD, compensation pump and OTA enables
    * - ``lim``
      - in
-     - Cuts any pump pulse at 2.3 to 4.3 ns while high (in lock)
+     - Cuts any pump pulse at 2 to 5 ns while high (in lock); 2.32 to 4.24 ns simulated
    * - ``comp_rst``, ``vc_rst``
      - in
      - Integrator reset and vctrl preset, both to vcm
@@ -81,15 +87,156 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
 Controller
 ----------
 
-``stohold_ctrl`` (``rtl/stohold_ctrl.sv``) runs on the reference clock. Its only input besides the clocks and reset is ``n[4:0]``, and its outputs drive the pins above.
+``stohold_ctrl`` (``rtl/stohold_ctrl.sv``) runs on the reference clock, and its holdover detector on the divided clock. It has no registers that a user writes: the divide ratio ``n[4:0]`` is its only setting, read once after reset, and the pump code comes from the (N, band) table ``rtl/icp_table.svh`` that is built into it (see Pump code table). Change ``n`` with ``rst_n`` low.
 
-After reset it holds the integrator at vcm (``comp_rst``) and vctrl at vcm (``vc_rst``), enables the ring and kicks it for one reference cycle. The band search then sets the band bits from the top down. Each step counts divided-clock edges over W = 32 reference cycles and keeps the bit when the count is at most floor(W √s), with the band step s = 1.09, so the search ends on the nearest band. A count of zero restarts the ring once. If the final count is more than ceil(W (√s − 1)) + 1 from W, or N lies outside 20 to 28, ``cal_fail`` is raised and lock never follows. A short count on band 7 (other than zero) and a long count on band 0 go on to acquisition instead, because the end band of a slow or fast part can still reach its frequency within vctrl's range.
+.. list-table::
+   :header-rows: 1
 
-Otherwise the pump code is read from the (N, band) table, vctrl is released and the PFD is enabled after two fb falling edges. Once the count is within W ± 1 in two windows in a row, the integrator is released, ``comp_en`` and ``ota_en`` rise, and ``lock`` and ``lim`` follow. A cold start whose count does not match within 16 windows raises ``cal_fail``, and this is how a reference beyond the reach of band 0 or band 7 is flagged.
+   * - Port
+     - Direction
+     - Function
+   * - ``clk_ref``, ``clk_fb``, ``rst_n``
+     - in
+     - Reference, divided clock (the core's ``fb``), reset (active low)
+   * - ``n[4:0]``
+     - in
+     - Divide ratio, 20 to 28
+   * - ``band[2:0]``
+     - out
+     - Capacitor bank code, found by the band search and frozen in holdover
+   * - ``icp[2:0]``
+     - out
+     - Main pump code, from the (N, band) table
+   * - ``ring_en``, ``kick``
+     - out
+     - Ring bias enable, and the ring start preset for one reference cycle after it
+   * - ``pfd_en``, ``comp_en``, ``ota_en``
+     - out
+     - PFD, compensation pump and OTA enables
+   * - ``lim``
+     - out
+     - PFD pulse limit, high with ``lock``
+   * - ``comp_rst``, ``vc_rst``
+     - out
+     - Integrator reset and vctrl preset, both to vcm
+   * - ``lock``, ``holdover``, ``cal_fail``
+     - out
+     - Status
 
-In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, with the band frozen and ``ota_en`` kept high, because the OTA holds vctrl in holdover. After 32 good fb periods in a row the loop relocks without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+A cold start takes the steps below, counted in reference cycles of 40 ns from the release of ``rst_n``:
 
-The pump code is read from the (N, band) table ``rtl/icp_table.svh`` (see Pump code table).
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Reference cycles
+     - What the controller does
+   * - Reset release
+     - 2
+     - ``comp_rst`` and ``vc_rst`` high, so the integrator and vctrl sit at vcm; everything else low; band 4
+   * - Ratio check
+     - 1
+     - ``cal_fail`` and no lock if ``n`` lies outside 20 to 28
+   * - Kick
+     - 1
+     - ``ring_en`` and ``kick`` high
+   * - Settle
+     - 8
+     - ``kick`` low, the ring runs at vcm
+   * - Band search
+     - 4 × 32 + 3
+     - One window of W = 32 reference cycles for each band bit from the top down, and a fourth on the final band. A bit is kept while the window counts at most floor(W √s) = 33 divided-clock edges (s = 1.09), so the search ends on the nearest band. A count of zero kicks the ring once more.
+   * - Acquisition
+     - 64 or more
+     - ``icp`` from the table, ``vc_rst`` low, ``pfd_en`` high after an fb falling edge. Windows of 32 cycles until two in a row count W ± 1, at most 16.
+   * - Lock
+     - 
+     - ``comp_rst`` low, ``comp_en``, ``ota_en``, ``lock`` and ``lim`` high
+
+So a cold start locks 207 reference cycles (8.3 µs) after reset at the earliest, which the model gives at every corner (cold_start row). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
+
+In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, within 0.50 reference periods of the missing edge in the logic bench. The band stays frozen and ``ota_en`` stays high, because the OTA goes on returning the leakage while the pumps are off. After 32 good fb periods in a row the PFD is enabled again and the loop relocks through acquisition's windows, without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+
+To run the PLL without its compensation, hold ``comp_en`` and ``ota_en`` low at the core's pins whatever the controller drives (see What the compensation buys).
+
+Performance
+-----------
+
+The table below holds every row of the sign-off at every corner, with its limit, the least margin over the corners and what made it. Loop, holdover, spur, ring, phases, search, divider, jitter and margin figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The PFD rows come from schematics alone, the logic rows from the controller's RTL around the model, and the flow rows from the controller's layout by the stock flow.
+
+.. include:: rows.rst
+
+Other figures of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Source
+   * - Band and pump code at N = 25
+     - 6, 1
+     - 7, 0
+     - 6, 1
+     - model bench
+   * - Main pump's net current with the compensation pump nulled, worst code that the table uses
+     - 0.016 nA
+     - 0.21 nA
+     - 0.20 nA
+     - model bench block runs, schematic
+   * - PFD reset overlap, least and most over both temperature ends
+     - 202 to 210 ps
+     - 258 to 278 ps
+     - 164 to 168 ps
+     - PFD bench, schematic
+   * - Pumps' on-time through the real PFD at the lock's code, N = 25
+     - 213.5 ps
+     - 
+     - 
+     - jitter bench
+   * - Crossover of the loop at N = 25
+     - 1.17 MHz
+     - 
+     - 
+     - jitter bench, block runs through the linear model
+
+The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.44 ns at the slow view and its worst hold slack 0.084 ns at the fast view, with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+
+Crossings
+---------
+
+Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 5c79a33 every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.7 ps (ss at −40 °C), a reference spur of −46.3 dBc (ff at 125 °C), a holdover drift of 0.50 % (ss, passives low), a crossover of 0.81 to 1.27 MHz with 56.0° of margin or more, compensation settling in 32.9 µs (ff, passives high), a supply pushing of 44.6 MHz/V (ss, passives low, −40 °C) and a PFD overlap of 175 to 278 ps. The first run there found three faults, each mended before that run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges.
+
+Plan budgets
+------------
+
+Three budgets of the design plan bound figures that no row of the specification judges directly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Budget
+     - Plan
+     - Design
+     - Status
+   * - Main pump's net current with the compensation pump nulled
+     - 5 nA or less
+     - 0.016 to 0.21 nA at the table's codes (model bench), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI)
+     - met
+   * - PFD reset overlap at every corner and temperature
+     - 150 to 300 ps
+     - 164 to 278 ps over every corner's temperature ends (PFD bench), 175 to 278 ps at the crossings
+     - met since the reset delay's load became a MOS gate (design failures, PFD and divider)
+   * - Spread of Icp·Kvco/N about 100 µA × 260 MHz/V / 25
+     - ±20 %
+     - 0.53 to 1.60 of the plan's product over every corner and temperature at which the search picks each band (model, ``make icp-table``)
+     - not met, listed in ``signoff/pending``
+
+The loop gain spreads wider than planned for two reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, and the pump code is one per (N, band) entry, which must hold at every temperature of every corner that picks that band. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.1 times, from 0.70 to 1.45 MHz over every point that the table reaches, with 55.5° of margin or more (model). The rows that the budget serves hold with margin: the crossover is 0.70 to 1.55 MHz at the corners (bandwidth row, 0.5 to 2 MHz), 1.16 and 1.59 MHz at the margin bench's two ff points and 0.81 to 1.27 MHz at the crossings, the phase margin is 54.6° or more, the compensation zero stays 38 times or more below the crossover, the highest gain (ff) still holds the reference spur at −42.1 dBc and the holdover drift at 0.74 %, and the random jitter at tt is 12.8 ps. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
 
 Pump code table
 ---------------
@@ -191,6 +338,8 @@ A loop whose compensation is off runs on its main pump alone: to use the PLL tha
 - the loop bench's settling run alone (``bench/loop.py settle``): the same presets and 0.5 ns phase step as the loop bench, so with the compensation on it repeats the loop bench's own run and figures. With it off, the loop settles to its own static phase error. "Within 5 ps from" is the first reference edge after which the error stays within 5 ps (1 % of the step) of its settled value, counted from the start of the run;
 - the spur bench, with fb late by the main pump's own lock when the compensation is off, where the main pump's charge per cycle, read through the real PFD with the edges together and grown at its up current, equals the leakage's; a lock a little off that lag leaves a slow ramp of vctrl, which the bench removes before it reads the 25 MHz tone (tt: +0.10 mV/µs);
 - the holdover bench, from the same lock with the compensation off, and with the OTA's output open throughout (``ota_en`` low), so nothing returns the leakage in holdover.
+
+These runs predate the PFD's MOS-gate reset delay and the settling run's points about the falling edges (commit 5c79a33). With both, the release run's loop bench gives 5.3 ps at tt and 24.2 ps at ss with the compensation on, against 6.3 and 39.6 ps below, and its spur and holdover figures moved by 0.5 dB and 0.004 % or less.
 
 Compensation on against off, 1 µA of leakage, N = 25 (signed static phase error: positive when fb lags):
 
@@ -312,187 +461,6 @@ Leakage at ss with the compensation on, N = 25:
 
 The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 50 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all, so it comes from the filter and OTA themselves and not from the leakage. Across the sweep, vcl moves from 0.810 to 1.037 V.
 
-Performance
------------
-
-All figures come from the clean-clone run of commit b457020. Loop, holdover, spur, ring, phases, search and divider figures are simulated with the extracted netlist of the drawn ring, its parallel fingers merged, and the schematics of the other blocks. Model figures come from the real-number model and the linear loop model, with parameters measured in the same way at the same corner, each the worst over the N that it covers. The ring rows are the worse of −40 and 125 °C at each corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-     - Source
-   * - Lock, N = 25, 1 µA leakage (settling run settled, ten transistor cycles right)
-     - locked
-     - locked
-     - locked
-     - locked
-     - loop bench, extracted ring
-   * - Static phase error
-     - 6.3 ps
-     - 39.6 ps
-     - 13.3 ps
-     - 100 ps
-     - loop bench settling run, extracted ring
-   * - Model against the settling run, phase step of 0.5 ns
-     - 6.8 %
-     - 8.7 %
-     - 8.0 %
-     - 20 %
-     - loop bench
-   * - Compensation return rate over the model's, vcl 12 mV above settled
-     - 1.00
-     - 1.00
-     - 1.00
-     - 0.7 to 1.3
-     - loop bench return run, extracted ring
-   * - Power with 32 sampler loads
-     - 12.0 mW
-     - 
-     - 
-     - 40 mW
-     - loop bench transistor run, extracted ring
-   * - Output drift over 10 µs of holdover
-     - 0.41 %
-     - 0.22 %
-     - 0.73 %
-     - 1 %
-     - holdover bench, extracted ring
-   * - Output step at pump gating
-     - 0.30 %
-     - 0.20 %
-     - 0.45 %
-     - reported
-     - holdover bench, extracted ring
-   * - Reference spur
-     - -45.8 dBc
-     - -53.1 dBc
-     - -42.2 dBc
-     - −35 dBc
-     - spur bench, extracted ring
-   * - Lowest frequency of band 0 (vctrl 0.5 V), worst of −40 and 125 °C
-     - 373 MHz
-     - 355 MHz
-     - 384 MHz
-     - 500 MHz
-     - ring bench, extracted ring
-   * - Highest frequency of band 7 (vctrl 1.2 V), worst of −40 and 125 °C
-     - 793 MHz
-     - 752 MHz
-     - 833 MHz
-     - 700 MHz
-     - ring bench, extracted ring
-   * - Least overlap of adjacent bands
-     - 88 %
-     - 84 %
-     - 91 %
-     - 10 %
-     - ring bench, extracted ring
-   * - Least tuning of a band over vctrl 0.5 to 1.2 V
-     - 1.52×
-     - 1.45×
-     - 1.61×
-     - 1.35×
-     - ring bench, extracted ring
-   * - Frequency change per volt of a 30 mV supply step, lock points of N = 20 and 28, worst of −40 and 125 °C
-     - 25.1 MHz/V
-     - 41.7 MHz/V
-     - 29.2 MHz/V
-     - 60 MHz/V
-     - ring bench, extracted ring
-   * - Bands that the search picks and that miss their frequency, here or at the other temperature end
-     - 0
-     - 0
-     - 0
-     - 0
-     - ring bench, extracted ring
-   * - Mismatch samples whose end band the search rejects although it reaches its frequency
-     - 0 of 4
-     - 0 of 4
-     - 0 of 4
-     - 0
-     - search bench, extracted ring, band 7 at −40 °C and band 0 at 125 °C
-   * - Worst adjacent phase-spacing error at 625 MHz
-     - 7.40 ps
-     - 
-     - 
-     - 8 ps
-     - phases bench, extracted ring, 30 mismatch samples at tt
-   * - Random jitter, 10 kHz to 12.5 MHz (estimate)
-     - 12.8 ps
-     - 
-     - 
-     - 15 ps
-     - jitter bench, extracted ring with schematics, ISF and .noise through the linear loop model
-   * - Crossover, worst of N = 20 to 28
-     - 1.11 MHz
-     - 0.70 MHz
-     - 1.55 MHz
-     - 0.5 to 2 MHz
-     - model
-   * - Phase margin, worst of N = 20 to 28
-     - 58.0°
-     - 59.7°
-     - 54.9°
-     - 50°
-     - model
-   * - Crossover over the compensation zero, worst of N = 20 to 28
-     - 39.6
-     - 38.3
-     - 39.7
-     - 20
-     - model
-   * - Compensation within 2 % of the leakage, worst of N = 20, 25, 28
-     - 26.2 µs
-     - 34.6 µs
-     - 20.0 µs
-     - 40 µs
-     - model
-   * - Cold start to lock
-     - 8.3 µs
-     - 8.3 µs
-     - 8.3 µs
-     - 15 µs (stretch)
-     - model
-   * - Main pump's net current with the compensation pump nulled, worst code that the table uses
-     - 0.02 nA
-     - 0.22 nA
-     - 0.19 nA
-     - 5 nA (plan)
-     - model bench block runs, schematic
-   * - Crossover at ff, 27 °C, N = 26 (design review, Y1)
-     - 
-     - 
-     - 1.16 MHz
-     - 0.5 to 2 MHz
-     - margin bench, block runs at 27 °C through the linear model
-   * - Phase margin at ff, 27 °C, N = 26
-     - 
-     - 
-     - 56.6°
-     - 50°
-     - margin bench, block runs at 27 °C through the linear model
-   * - Crossover and margin at the table's least margin (ff, −40 °C, N = 25)
-     - 
-     - 
-     - 1.59 MHz, 54.7°
-     - 0.5 to 2 MHz, 50°
-     - margin bench, block runs through the linear model
-   * - Band and pump code at N = 25
-     - 6, 1
-     - 7, 0
-     - 6, 1
-     - 
-     - model bench
-
-The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
-
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.44 ns at the slow view and its worst hold slack 0.084 ns at the fast view, with no routing or antenna violation. These figures come from the flow bench of the clean-clone run of commit b457020. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
-
 Tail headroom and supply pushing
 --------------------------------
 
@@ -563,7 +531,7 @@ Random jitter
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit b457020 (extracted ring, schematics of the other blocks), that is band 6, pump code 1, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the release run of commit 94c1572 (extracted ring, schematics of the other blocks), that is band 6, pump code 1, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
 * The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 410 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
 * The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 3.6 % of its peak. The bench stops if they differ by more than 30 %.
@@ -576,9 +544,9 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 59.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 216.8 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 59.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 213.5 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the clean-clone run of commit b457020, on the quieter tail and the 11-finger ring, with the pump code table chosen over every temperature (tt at N = 25 on code 1). The bench took 256 s of CPU there. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
+The following figures come from the jitter bench of the release run of commit 94c1572, on the quieter tail and the 11-finger ring, with the pump code table chosen over every temperature (tt at N = 25 on code 1) and the PFD's MOS-gate reset delay. The bench took 102 s of CPU there. The clean-clone run of commit b457020, before the PFD change, gave the same 12.8 ps. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
 
 .. list-table::
    :header-rows: 1
@@ -606,11 +574,11 @@ The following figures come from the jitter bench of the clean-clone run of commi
    * - Tail and its bias
      - −92.9 dBc/Hz
      - −93.5 dBc/Hz
-     - 80.92 %
+     - 80.95 %
    * - Main pump
      - 
-     - −110.2 dBc/Hz
-     - 2.37 %
+     - −110.3 dBc/Hz
+     - 2.33 %
    * - OTA
      - 
      - −102.4 dBc/Hz
@@ -643,18 +611,16 @@ The following figures come from the jitter bench of the clean-clone run of commi
      - 0.616, 0.383
      -
 
-The kick devices, which are off in lock, add nothing measurable. The tail still makes 80.9 % of the phase variance, the OTA 10.9 % and the main pump 2.4 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.6 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table centres the crossover on 1 MHz rather than on the 1.5 MHz that tt once ran at, which costs 1.4 ps of this estimate and moves the worst crossover at ff from 1.89 to 1.55 MHz and the worst margin from 52.4° to 54.9° (model bench).
+The kick devices, which are off in lock, add nothing measurable. The tail still makes 81.0 % of the phase variance, the OTA 10.9 % and the main pump 2.3 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.6 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table centres the crossover on 1 MHz rather than on the 1.5 MHz that tt once ran at, which costs 1.4 ps of this estimate and moves the worst crossover at ff from 1.89 to 1.55 MHz and the worst margin from 52.4° to 54.9° (model bench).
 
 The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
 
-.. image:: plots/phase_noise.png
-
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit b457020 wrote in its run folder.
+The phase-noise plot is in Plots.
 
 Blocks
 ------
 
-The figures below come from the clean-clone run of commit 364ea25, whose blocks and ring are those of the performance table's run (the later commits changed the pump code table and the benches only), unless a row names another run. Every block but the ring is simulated from its schematic.
+The figures below come from the clean-clone run of commit 364ea25 unless a row names another run. Its blocks and ring are those of the release run, except the PFD, whose row comes from the release run of commit 94c1572. Every block but the ring is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -664,8 +630,8 @@ The figures below come from the clean-clone run of commit 364ea25, whose blocks 
      - Design
      - Measured
    * - ``pfd``
-     - Two kit flip-flops. A weak NAND through R1 into a MIM load times the overlap and gates the outputs. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
-     - PFD bench: overlap 209 ps (ss 289 ps, ff 152 ps). Cut 2.99 to 3.09 ns (ss 3.78 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5 ps. No model-check error at any corner.
+     - Two kit flip-flops. A weak NAND through R1 into the gate of a 1 by 0.5 µm nfet_01v8 times the overlap and gates the outputs. The gate holds about 4.2 fF within 2 % over the corners, where a small MIM plate followed the gates' speed. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
+     - PFD bench of the release run of commit 94c1572: overlap 206 ps at tt (ss 258 ps, ff 164 ps), 164 to 278 ps over every corner's temperature ends. Cut 2.99 to 3.09 ns (ss 3.79 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5.2 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
      - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. The cascode bias keeps both cascode source nodes outside vctrl and vcl over the lock range, the cascodes of a code unit that is off are switched off with it, and cp_main's bias decoupling is four times cp_comp's. cp_amp holds cp_comp's idle output at vcl.
      - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.7 µA), ss 40.6 to 97.4 µA, ff 61.1 to 146.6 µA. α = 4.00 at every code and corner. Net current with cp_comp nulled as in the table above, and at most 1.1 nA over every code and vctrl 0.72 to 1.0 V at ss in block runs outside CI. Up and down match within 0.8 % over vctrl 0.5 to 1.2 V. In a probe of the spur bench's deck at tt, outside CI and before the cascode bias changed, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
@@ -808,12 +774,29 @@ Plots
 
 .. image:: plots/tuning.png
 
-Tuning curves of every band from the ring bench at ss, 125 °C: the schematic without wiring (``signoff sim ... --schematic`` on the tree of commit 364ea25) and the drawn ring (clean-clone run of commit 364ea25). The drawn ring runs at about 0.85 of the bare schematic. The bench reads each band at three points (0.5 V, vcm and 1.2 V).
+Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band read at 13 points of vctrl from 0.3 to 1.5 V over 8 to 22 ns after the kick, the ring bench's window (``make tuning`` on commit 94c1572, extracted ring with schematics, 2,632 s of CPU in its first run). The ring tunes nearly linearly across the control window of 0.5 to 1.2 V and flattens above about 1.3 V, where the tail runs out of headroom, and below 0.4 V at −40 °C. The shaded band is the output range of 500 to 700 MHz.
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt with the drawn ring (merged extraction) and the quieter tail, from the loop bench of the clean-clone run of commit b457020. ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt, from the loop bench of the release run of commit 94c1572 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
+
+.. image:: plots/phase_noise.png
+
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the release run of commit 94c1572 wrote in its run folder. It is an estimate (see Random jitter).
 
 .. image:: plots/vco_ring_layout.png
 
 The drawn ring, from ``make layout-plot``.
+
+What was not simulated
+----------------------
+
+* Only the ring is drawn. Every other block is simulated from its schematic, with junction areas and estimated wire loads, and its layout, extraction and LVS are not done.
+* The whole loop on transistors does not run from its phase step until it settles in CI. The loop bench uses the specification's two-run form at every corner: a settling run with a behavioural oscillator and divider fitted to the ring, and ten reference cycles of the whole loop on transistors. ``make lock-full`` runs the whole loop at tt and takes about two hours of CPU.
+* Cold start, calibration, holdover entry and relock run in the real-number model around the controller's RTL, not on transistors.
+* The transistor loop runs at N = 25 alone. The other ratios run in the model, in the pump code table's analysis and, for the ring, in the ring bench's search and reach at N = 20 to 28 and its supply steps at N = 20 and 28.
+* Random jitter and phase noise are estimates at tt only, from the ring's impulse sensitivity and each device's ``.noise`` through the loop's noise transfers, because ngspice has no periodic noise analysis and its devices are silent in transient. The phase buffers, divider, PFD and compensation pump are left out of them, and the reference is an assumed crystal oscillator, not a simulated part.
+* Mismatch runs only where matching sets a row: 30 samples of the phases at tt, and 4 samples of the band search's end bands at each corner.
+* Between the temperature ends, the ring and pumps are simulated at −40, 27 and 125 °C (and 80 °C as a check) for the pump code table, and the loop only at the margin bench's 27 °C point at ff. The rest of the range rests on the table's parabolas in temperature.
+* Supply noise is simulated only as a 30 mV step at the ring's lock points and as the ring's pushing. No substrate coupling, electromigration, ageing, ESD or package is simulated.
+* The crossings ran once, outside CI.

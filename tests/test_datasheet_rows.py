@@ -123,3 +123,14 @@ def test_a_row_of_an_unknown_bench_fails(project):
     rows[0]["figure"] = "scope.spe_ps"
     with pytest.raises(RowsError, match="bench scope"):
         datasheet_rows.table(rows, values)
+
+
+def test_a_count_has_no_margin(project):
+    rows, values = rows_of(project)
+    rows.append({"name": "lock_corners", "figure": "loop.locked", "min": 1, "about": "Lock"})
+    values["lock_corners"] = {"tt": [1.0], "ss": [1.0], "ff": [1.0]}
+    rows.append({"name": "comp_ratio", "figure": "model.comp_ratio", "min": 20, "about": "Ratio"})
+    values["comp_ratio"] = {"tt": [39.64], "ss": [38.32], "ff": [39.71]}
+    text = datasheet_rows.table(rows, values)
+    assert "     - 1\n     - 1\n     - 1\n     - count or flag" in text
+    assert "     - 18.32\n" in text

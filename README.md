@@ -15,9 +15,13 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
               stohold_ctrl (SystemVerilog, on the reference): band, icp, enables, kick, lim, lock, holdover, cal_fail
 ```
 
+## Status
+
+The first release is cut. `signoff run signoff/stohold.toml --release` on commit 94c1572 ended `SIGNOFF PASS`, with all 49 rows met at every corner and the 3 planted faults caught, and `signoff run signoff/vco_ring.toml --release` on the same commit ended `SIGNOFF PASS`. Every row, cell and fault of the specification is built. `signoff/pending` holds one item, a budget of the design plan that no row judges: the loop gain spreads wider than planned, and the rows that it serves hold (datasheet, Plan budgets). The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
+
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 8 cores with an empty HOME, with `signoff run` of `signoff/vco_ring.toml` and `signoff/stohold.toml` whole. The ring is drawn: every loop, holdover, spur, ring, phases, search and divider figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. The ring rows hold the worse of −40 and 125 °C at each corner.
+The figures below come from that release run on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -27,17 +31,17 @@ The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 
 | phase_spacing | ≤ 8 ps | 7.398 (worst of 30) |  |  | phases |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 6.261 | 39.62 | 13.25 | loop |
-| model_agreement | ≤ 20 % | 6.819 | 8.715 | 8.019 | loop |
+| static_phase_error | ≤ 100 ps | 5.26 | 24.19 | 11.66 | loop |
+| model_agreement | ≤ 20 % | 7.042 | 11.5 | 6.727 | loop |
 | power | ≤ 40 mW | 12.01 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.409 | 0.2192 | 0.7338 | holdover |
-| holdover_step | none (stretch) | 0.3036 | 0.1993 | 0.4494 | holdover |
-| ref_spur | ≤ -35 dBc | -45.79 | -53.08 | -42.19 | spur |
-| comp_settling | ≤ 40 us | 26.24 | 34.64 | 20.04 | model |
+| holdover_drift | ≤ 1 % | 0.4086 | 0.2181 | 0.7371 | holdover |
+| holdover_step | none (stretch) | 0.3048 | 0.2031 | 0.448 | holdover |
+| ref_spur | ≤ -35 dBc | -45.79 | -53.52 | -42.11 | spur |
+| comp_settling | ≤ 40 µs | 26.24 | 34.64 | 20.04 | model |
 | bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.106 | 0.6984 | 1.552 | model |
-| phase_margin | ≥ 50 deg | 58.01 | 59.7 | 54.91 | model |
+| phase_margin | ≥ 50 ° | 58.01 | 59.7 | 54.91 | model |
 | comp_ratio | ≥ 20 | 39.64 | 38.32 | 39.71 | model |
-| cold_start | ≤ 15 us (stretch) | 8.299 | 8.299 | 8.299 | model |
+| cold_start | ≤ 15 µs (stretch) | 8.299 | 8.299 | 8.299 | model |
 | random_jitter | ≤ 15 ps | 12.83 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
@@ -47,20 +51,20 @@ The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 
 | flow_setup | ≥ 0 ns | 5.437 |  |  | flow |
 | flow_hold | ≥ 0 ns | 0.0842 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
-| pfd_reset | ≥ 150 and ≤ 300 ps | 208.9 | 288.6 | 152.2 | pfd |
-| pfd_cut_short | ≥ 2 ns | 2.989 | 3.784 | 2.323 | pfd |
-| pfd_cut_long | ≤ 5 ns | 3.088 | 4.237 | 2.346 | pfd |
-| pfd_edge_match | ≤ 20 ps | 5 | 4.4 | 2.5 | pfd |
+| pfd_reset | ≥ 150 and ≤ 300 ps | 205.6 | 257.6 | 163.7 | pfd |
+| pfd_cut_short | ≥ 2 ns | 2.989 | 3.786 | 2.323 | pfd |
+| pfd_cut_long | ≤ 5 ns | 3.088 | 4.238 | 2.347 | pfd |
+| pfd_edge_match | ≤ 20 ps | 5.2 | 4.2 | 3 | pfd |
 | pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
-| pfd_reset_ends | ≤ 300 ps (stretch) | 216.7 | 321.1 | 152.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9999 | 1.002 | 0.9975 | loop |
+| pfd_reset_ends | ≤ 300 ps | 209.7 | 278 | 168.2 | pfd |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9982 | 0.9948 | 1.005 | loop |
 | bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.157 | margin (27 °C, N = 26) |
-| phase_margin_ff_warm | ≥ 50 deg |  |  | 56.63 | margin (27 °C, N = 26) |
+| phase_margin_ff_warm | ≥ 50 ° |  |  | 56.63 | margin (27 °C, N = 26) |
 | bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  |  | 1.592 | margin (N = 25) |
-| phase_margin_least_margin | ≥ 50 deg |  |  | 54.65 | margin (N = 25) |
+| phase_margin_least_margin | ≥ 50 ° |  |  | 54.65 | margin (N = 25) |
 | ring_tuning_ratio | ≥ 1.35 | 1.524 | 1.453 | 1.611 | ring |
 | ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
@@ -73,23 +77,13 @@ The figures below come from a clean-clone run of `.ci/run` of commit b457020 on 
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
-With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit 9aba393, extracted ring with schematics), tt gives a static phase error of 679 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 6.3 ps, −45.8 dBc and 0.41 % with it on (datasheet, What the compensation buys).
+With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit 9aba393, extracted ring with schematics), tt gives a static phase error of 679 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 6.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
-The drawn ring alone (`signoff/vco_ring.toml`) passes DRC in the kit's KLayout deck and in Magic's rules, matches its schematic in LVS on the merged netlist, and spaces its eight phases within 0.25 to 0.36 ps of T/8 at 625 MHz at every corner without mismatch (row phase_spacing_drawn). Its planted fault, one bank capacitor drawn 0.1 µm wider on one phase node, fails LVS. That run ended SIGNOFF PASS.
-
-In the same run, the loop locks with the drawn ring at every corner: the settling run settles, and the ten transistor cycles count 25 output cycles in every reference cycle and correct towards the settled error. The compensation return run brings vcl back at the model's rate, so the compensation loop has the right sign, and compensation settles within 2 % of the leakage in 34.6 µs or less at every corner and N (model). Both sign-off configurations end SIGNOFF PASS, with 48 of 48 rows met and the 3 planted faults of the PLL and the ring's layout fault caught.
-
-The pump code table is chosen over every corner and every temperature from −40 to 125 °C at which the band search picks each band, from block runs at −40, 27 and 125 °C (`make icp-data`, datasheet, Pump code table), because a band that the search picks only between the corners' own temperatures once got a slow ring's code (design review, Y1). Each entry centres its crossovers on 1 MHz, which puts tt at N = 25 on code 1 and every reached point within 0.70 to 1.45 MHz with 55.5° of margin or more (model, `make icp-table` on the data in `rtl/icp_table.csv`). In the clean-clone run of commit b457020, the review's case, ff at 27 °C and N = 26, gives 1.16 MHz and 56.6° on the margin bench (block runs of the extracted ring and schematics through the linear model), against 2.19 MHz and 49.5° on the old table. The random-jitter estimate at tt is 12.8 ps at a 1.17 MHz crossover (jitter bench of the same run, extracted ring with schematics), against 11.4 ps at 1.53 MHz on the old table. The ring's tail is cascoded and its inverters are wider (design review, X2), so a 30 mV supply step moves the ring by at most 41.7 MHz/V at the lock points of N = 20 and 28, and every band tunes 1.45× or more over the control window, at every corner and temperature end. The phase buffer's first inverter is 16 and 4 µm wide, so the buffered phases keep within 7.40 ps of T/8 in the worst of the 30 mismatch samples.
-
-![Tuning curves at ss, 125 °C](doc/plots/tuning.png)
-
-The tuning plot is `doc/plots/tuning.png`, written by `bench/plot_tuning.py` from two runs of the ring bench at ss, 125 °C: the schematic without wiring (`signoff sim ... --schematic` on the tree of commit 364ea25) and the drawn ring (the clean-clone run of commit 364ea25). The drawn ring runs at about 0.85 of the bare schematic. The merged netlist gives the same frequencies as Magic's (datasheet, Extracted ring netlist).
+Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 5c79a33, and every row held there (`doc/crossings.rst`). The first run there found the PFD's reset overlap at 321 ps at ss and −40 °C, which a MOS-gate delay load mended, and a flip-flop set by one long solver step in the settling run, which points about the clocks' falling edges mended.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot is `doc/plots/lock_tt.png`, written by `bench/plot_lock.py` from the loop bench at tt of the clean-clone run of commit b457020; `make lock` makes it again. On a fresh clone of commit 0b74ab0 with an empty HOME, `make lock` took 385 s of wall time on 8 cores, 352 s of it in the loop bench, and ended with `wrote doc/plots/lock_tt.png`. With the first fb edge's run moved beside the preset and charge runs (commit b457020), the loop bench took 323 s in the work tree.
-
-![The drawn ring](doc/plots/vco_ring_layout.png)
+The lock plot comes from the loop bench at tt of the release run; `make lock` makes it again. The tuning curves of every band at every corner and temperature (`make tuning`), the phase noise by source and the layout are in the datasheet's Plots.
 
 ### CPU time
 
@@ -128,6 +122,8 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make icp-data` | Runs the table bench at every corner at −40, 27 and 125 °C and at ff and ss at 80 °C, about 1,800 s of CPU, and writes the pump code table's data `rtl/icp_table.csv`. It runs outside CI. |
 | `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
 | `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 5,500 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
+| `make crossings` | Runs the PFD, ring, divider, holdover, spur, model and loop benches once at each of the four crossings of `bench/crossings.toml`, about 3,600 s of CPU, and writes every result into `doc/crossings_table.rst`. It fails on any missed row or failed run, and it runs outside CI. |
+| `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,600 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
@@ -163,19 +159,7 @@ In the transistor run the reference and every controller output enter through ki
 
 ## Controller
 
-`rtl/stohold_ctrl.sv` runs on the reference clock, with its holdover detector on the divided clock. The real-number model `model/stohold_model.sv` instantiates it unchanged.
-
-| Port | Direction | Meaning |
-|---|---|---|
-| `clk_ref`, `clk_fb`, `rst_n` | in | Reference, divided clock, reset (active low) |
-| `n[4:0]` | in | Divide ratio, 20 to 28 |
-| `band[2:0]` | out | Capacitor bank code, found by the band search |
-| `icp[2:0]` | out | Main pump code, from the (N, band) table `rtl/icp_table.svh` |
-| `ring_en`, `kick` | out | Ring bias enable, and the ring start preset for one reference cycle after it |
-| `pfd_en`, `comp_en`, `ota_en` | out | PFD, compensation pump and OTA enables |
-| `lim` | out | PFD pulse limit, raised with lock |
-| `comp_rst`, `vc_rst` | out | Integrator reset and vctrl preset, both to vcm |
-| `lock`, `holdover`, `cal_fail` | out | Status |
+`rtl/stohold_ctrl.sv` runs on the reference clock, with its holdover detector on the divided clock, and the real-number model `model/stohold_model.sv` instantiates it unchanged. Its ports, its cold-start sequence and holdover are in the datasheet's Controller section.
 
 ## Layout of the repository
 
