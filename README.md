@@ -87,27 +87,27 @@ The lock plot comes from the loop bench at tt of the release run; `make lock` ma
 
 ### CPU time
 
-CPU time of each bench in the run of b457020, summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the clean-clone run of `.ci/run` of commit b1f99c2 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 776 s | 757 s | 1487 s | 3020 s |
-| `model` | 263 s | 233 s | 342 s | 838 s |
-| `ring` (−40 / 125 °C) | 289 / 258 s | 231 / 236 s | 423 / 339 s | 1776 s |
-| `phases` | 522 s (30 samples) |  |  | 522 s |
-| `search` | 130 s (4 samples) | 105 s (4 samples) | 151 s (4 samples) | 386 s |
-| `jitter` | 256 s |  |  | 256 s |
-| `holdover` | 92 s | 83 s | 106 s | 281 s |
-| `spur` | 129 s | 119 s | 158 s | 406 s |
-| `divider` | 120 s | 114 s | 148 s | 382 s |
-| `margin` |  |  | 72 s (27 °C, N = 26), 85 s (N = 25) | 157 s |
-| `pfd` | 61 s | 33 s | 45 s | 139 s |
-| `flow` | 490 s |  |  | 490 s |
-| `logic` | 16 s |  |  | 16 s |
+| `loop` | 406 s | 369 s | 619 s | 1394 s |
+| `model` | 119 s | 105 s | 151 s | 375 s |
+| `ring` (−40 / 125 °C) | 175 / 166 s | 134 / 148 s | 258 / 202 s | 1083 s |
+| `phases` | 353 s (30 samples) |  |  | 353 s |
+| `search` | 50 s (4 samples) | 45 s (4 samples) | 61 s (4 samples) | 156 s |
+| `jitter` | 99 s |  |  | 99 s |
+| `holdover` | 44 s | 42 s | 50 s | 136 s |
+| `spur` | 58 s | 57 s | 65 s | 180 s |
+| `divider` | 42 s | 37 s | 70 s | 149 s |
+| `margin` |  |  | 26 s (27 °C, N = 26), 32 s (N = 25) | 58 s |
+| `pfd` | 25 s | 18 s | 19 s | 62 s |
+| `flow` | 205 s |  |  | 205 s |
+| `logic` | 14 s |  |  | 14 s |
 
-The benches took 8,669 s of CPU and the planted faults 1,024 s more (divider_even_flops_not_set 281 s, lpf_short_resistor 722 s, holdover_two_misses 21 s), and the drawn ring's own spacing bench 21 s: about 9,700 s in all. The `.ci/run` took 1426 s (24 minutes) of wall time on 8 cores.
+The benches took 4,264 s of CPU and the planted faults 663 s more (divider_even_flops_not_set 176 s, lpf_short_resistor 476 s, holdover_two_misses 11 s), and the drawn ring's own spacing bench 17 s: about 4,940 s in all. The `.ci/run` took 768 s (13 minutes) of wall time on 8 cores and ended `SIGNOFF PASS` for both configurations. The same benches took 8,669 s in the clean-clone run of commit b457020 in an earlier session. How much of the difference comes from the changes since and how much from the machine was not measured.
 
-This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path: it ran from about 3.4 to 20.8 minutes into the CI run, and the faults followed. In the run of commit 3221630, with up to two runs a core, the model bench's band 0 deck at ff took 42 s of CPU, against 23 s alone and 28 s each for 8 copies at once on the 8 cores. Spread over 2 cores, the 9,700 s would take about 81 minutes, an estimate from this run's CPU time and not a measured run.
+This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 4,940 s would take about 41 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
