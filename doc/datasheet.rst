@@ -225,15 +225,15 @@ Three budgets of the design plan bound figures that no row of the specification 
      - Status
    * - Main pump's net current with the compensation pump nulled
      - 5 nA or less
-     - 0.016 to 0.21 nA at the table's codes (model bench), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI)
+     - 0.016 to 0.21 nA at the table's codes (model bench of the release run, schematic), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI, as in the Blocks table)
      - met
    * - PFD reset overlap at every corner and temperature
      - 150 to 300 ps
-     - 164 to 278 ps over every corner's temperature ends (PFD bench), 175 to 278 ps at the crossings
+     - 164 to 278 ps over every corner's temperature ends (PFD bench of the release run, schematic), 175 to 278 ps at the crossings (``make crossings`` on commit 5c79a33)
      - met since the reset delay's load became a MOS gate (design failures, PFD and divider)
    * - Spread of Icp·Kvco/N about 100 µA × 260 MHz/V / 25
      - ±20 %
-     - 0.53 to 1.60 of the plan's product over every corner and temperature at which the search picks each band (model, ``make icp-table``)
+     - 0.53 to 1.60 of the plan's product over every corner and temperature at which the search picks each band (model on the table bench's block runs, ``make icp-table``)
      - not met, listed in ``signoff/pending``
 
 The loop gain spreads wider than planned for two reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, and the pump code is one per (N, band) entry, which must hold at every temperature of every corner that picks that band. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.1 times, from 0.70 to 1.45 MHz over every point that the table reaches, with 55.5° of margin or more (model). The rows that the budget serves hold with margin: the crossover is 0.70 to 1.55 MHz at the corners (bandwidth row, 0.5 to 2 MHz), 1.16 and 1.59 MHz at the margin bench's two ff points and 0.81 to 1.27 MHz at the crossings, the phase margin is 54.6° or more, the compensation zero stays 38 times or more below the crossover, the highest gain (ff) still holds the reference spur at −42.1 dBc and the holdover drift at 0.74 %, and the random jitter at tt is 12.8 ps. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
@@ -333,13 +333,11 @@ What the compensation buys
 
 A loop whose compensation is off runs on its main pump alone: to use the PLL that way, hold ``comp_en`` and ``ota_en`` low at the core's pins, whatever the controller drives. The main pump then returns the leakage itself in every reference cycle, so fb settles late by about the leakage over the pump current times the reference period (1 µA on 59.9 µA at tt, code 1: 668 ps), and the filter's voltage saws at 25 MHz.
 
-``make comp-off`` (outside CI, 5,507 s of CPU and about 12 minutes on 8 cores) runs three benches at tt, ss and ff with 1 µA of leakage, once with ``comp_en`` and ``ota_en`` high and once with both low, and at ss with the compensation on at 0, 1 and 2 µA, the end of the OTA's ±2 µA output range. ``bench/comp_table.py`` prints the tables below from the runs' logs. Every figure comes from that run on the tree of commit 9aba393, with the extracted ring and the schematics of the other blocks:
+``make comp-off`` (outside CI, 4,254 s of CPU and about 5 minutes on 8 cores) runs three benches at tt, ss and ff with 1 µA of leakage, once with ``comp_en`` and ``ota_en`` high and once with both low, and at ss with the compensation on at 0, 1 and 2 µA, the end of the OTA's ±2 µA output range. ``bench/comp_table.py`` prints the tables below from the runs' logs. Every figure comes from that run on commit f8e6d02, whose circuits and benches are those of the release run, with the extracted ring and the schematics of the other blocks:
 
 - the loop bench's settling run alone (``bench/loop.py settle``): the same presets and 0.5 ns phase step as the loop bench, so with the compensation on it repeats the loop bench's own run and figures. With it off, the loop settles to its own static phase error. "Within 5 ps from" is the first reference edge after which the error stays within 5 ps (1 % of the step) of its settled value, counted from the start of the run;
-- the spur bench, with fb late by the main pump's own lock when the compensation is off, where the main pump's charge per cycle, read through the real PFD with the edges together and grown at its up current, equals the leakage's; a lock a little off that lag leaves a slow ramp of vctrl, which the bench removes before it reads the 25 MHz tone (tt: +0.10 mV/µs);
+- the spur bench, with fb late by the main pump's own lock when the compensation is off, where the main pump's charge per cycle, read through the real PFD with the edges together and grown at its up current, equals the leakage's; a lock a little off that lag leaves a slow ramp of vctrl, which the bench removes before it reads the 25 MHz tone (tt: +0.11 mV/µs);
 - the holdover bench, from the same lock with the compensation off, and with the OTA's output open throughout (``ota_en`` low), so nothing returns the leakage in holdover.
-
-These runs predate the PFD's MOS-gate reset delay and the settling run's points about the falling edges (commit 5c79a33). With both, the release run's loop bench gives 5.3 ps at tt and 24.2 ps at ss with the compensation on, against 6.3 and 39.6 ps below, and its spur and holdover figures moved by 0.5 dB and 0.004 % or less.
 
 Compensation on against off, 1 µA of leakage, N = 25 (signed static phase error: positive when fb lags):
 
@@ -357,51 +355,51 @@ Compensation on against off, 1 µA of leakage, N = 25 (signed static phase error
    * - tt
      - on
      - 1.004
-     - +6.3
-     - 1.82
-     - −45.8
+     - +5.3
+     - 1.78
+     - -45.8
      - 0.409
-     - 0.304
+     - 0.305
    * - tt
      - off
      - 1.004
-     - +679.1
-     - 2.18
-     - −32.8
+     - +676.5
+     - 2.14
+     - -32.8
      - 7.245
      - 0.960
    * - ss
      - on
      - 1.003
-     - +39.6
-     - 2.06
-     - −53.1
-     - 0.219
-     - 0.199
+     - +24.2
+     - 2.10
+     - -53.5
+     - 0.218
+     - 0.203
    * - ss
      - off
      - 1.003
-     - +871.0
-     - 3.06
-     - −36.1
+     - +857.8
+     - 3.38
+     - -35.9
      - 4.748
-     - 0.750
+     - 0.758
    * - ff
      - on
      - 1.007
-     - −13.2
-     - 1.18
-     - −42.2
-     - 0.734
-     - 0.449
+     - -11.7
+     - 1.30
+     - -42.1
+     - 0.737
+     - 0.448
    * - ff
      - off
      - 1.007
-     - +523.0
-     - 1.78
-     - −29.5
+     - +532.2
+     - 1.62
+     - -29.5
      - 10.882
-     - 1.215
+     - 1.214
    * - Limit
      - 
      - 
@@ -411,7 +409,7 @@ Compensation on against off, 1 µA of leakage, N = 25 (signed static phase error
      - < 1
      - reported
 
-The limits are the specification's, with the compensation on. With it off, the static phase error misses its limit at every corner (523 to 871 ps against 100 ps), the holdover drift misses at every corner (4.7 to 10.9 % against 1 %), and the reference spur misses at ff (−29.5 dBc) and holds by 1.1 dB at ss. The loop still settles at every corner, 0.4 to 1.0 µs later than with the compensation on, because its phase has to travel from 0.5 ns early to the late lock.
+The limits are the specification's, with the compensation on. With it off, the static phase error misses its limit at every corner (532 to 858 ps against 100 ps), the holdover drift misses at every corner (4.7 to 10.9 % against 1 %), and the reference spur misses at ff (−29.5 dBc) and holds by 0.9 dB at ss. The loop still settles at every corner, 0.3 to 1.3 µs later than with the compensation on, because its phase has to travel from 0.5 ns early to the late lock.
 
 Leakage at ss with the compensation on, N = 25:
 
@@ -429,27 +427,27 @@ Leakage at ss with the compensation on, N = 25:
    * - ss
      - on
      - 0.000
-     - +39.6
-     - 2.06
-     - −53.1
-     - 0.220
-     - 0.200
+     - +24.2
+     - 2.10
+     - -53.5
+     - 0.219
+     - 0.203
    * - ss
      - on
      - 1.003
-     - +39.6
-     - 2.06
-     - −53.1
-     - 0.219
-     - 0.199
+     - +24.2
+     - 2.10
+     - -53.5
+     - 0.218
+     - 0.203
    * - ss
      - on
      - 2.000
-     - +39.5
-     - 2.06
-     - −53.1
-     - 0.219
-     - 0.199
+     - +24.1
+     - 2.10
+     - -53.5
+     - 0.217
+     - 0.203
    * - Limit
      - 
      - 
@@ -459,7 +457,7 @@ Leakage at ss with the compensation on, N = 25:
      - < 1
      - reported
 
-The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 50 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all, so it comes from the filter and OTA themselves and not from the leakage. Across the sweep, vcl moves from 0.810 to 1.037 V.
+The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 41 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all, so it comes from the filter and OTA themselves and not from the leakage. Across the sweep, vcl moves from 0.810 to 1.037 V.
 
 Tail headroom and supply pushing
 --------------------------------

@@ -77,7 +77,7 @@ The figures below come from that release run on 8 cores. The ring is drawn: ever
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
-With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit 9aba393, extracted ring with schematics), tt gives a static phase error of 679 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 6.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
+With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit f8e6d02, extracted ring with schematics), tt gives a static phase error of 677 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 5.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
 Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 5c79a33, and every row held there (`doc/crossings.rst`). The first run there found the PFD's reset overlap at 321 ps at ss and −40 °C, which a MOS-gate delay load mended, and a flip-flop set by one long solver step in the settling run, which points about the clocks' falling edges mended.
 
@@ -121,7 +121,7 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
 | `make icp-data` | Runs the table bench at every corner at −40, 27 and 125 °C and at ff and ss at 80 °C, about 1,800 s of CPU, and writes the pump code table's data `rtl/icp_table.csv`. It runs outside CI. |
 | `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
-| `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 5,500 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
+| `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 4,300 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
 | `make crossings` | Runs the PFD, ring, divider, holdover, spur, model and loop benches once at each of the four crossings of `bench/crossings.toml`, about 3,600 s of CPU, and writes every result into `doc/crossings_table.rst`. It fails on any missed row or failed run, and it runs outside CI. |
 | `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,600 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
