@@ -67,7 +67,7 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
      - PFD, compensation pump and OTA enables
    * - ``lim``
      - in
-     - Cuts any pump pulse at 2 to 5 ns while high (in lock); 2.32 to 4.24 ns simulated
+     - Cuts any pump pulse at 2 to 5 ns while high (in lock); 2.32 to 4.24 ns in the PFD bench of the release run (schematic)
    * - ``comp_rst``, ``vc_rst``
      - in
      - Integrator reset and vctrl preset, both to vcm
@@ -153,9 +153,9 @@ A cold start takes the steps below, counted in reference cycles of 40 ns from th
      - 
      - ``comp_rst`` low, ``comp_en``, ``ota_en``, ``lock`` and ``lim`` high
 
-So a cold start locks 207 reference cycles (8.3 µs) after reset at the earliest, which the model gives at every corner (cold_start row). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
+So a cold start locks 207 reference cycles (8.3 µs) after reset at the earliest, which the model gives at every corner in the release run (cold_start row). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
 
-In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, within 0.50 reference periods of the missing edge in the logic bench. The band stays frozen and ``ota_en`` stays high, because the OTA goes on returning the leakage while the pumps are off. After 32 good fb periods in a row the PFD is enabled again and the loop relocks through acquisition's windows, without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, within 0.50 reference periods of the missing edge in the logic bench of the release run (RTL around the model). The band stays frozen and ``ota_en`` stays high, because the OTA goes on returning the leakage while the pumps are off. After 32 good fb periods in a row the PFD is enabled again and the loop relocks through acquisition's windows, without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
 
 To run the PLL without its compensation, hold ``comp_en`` and ``ota_en`` low at the core's pins whatever the controller drives (see What the compensation buys).
 
@@ -236,7 +236,7 @@ Three budgets of the design plan bound figures that no row of the specification 
      - 0.53 to 1.60 of the plan's product over every corner and temperature at which the search picks each band (model on the table bench's block runs, ``make icp-table``)
      - not met, listed in ``signoff/pending``
 
-The loop gain spreads wider than planned for two reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, and the pump code is one per (N, band) entry, which must hold at every temperature of every corner that picks that band. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.1 times, from 0.70 to 1.45 MHz over every point that the table reaches, with 55.5° of margin or more (model). The rows that the budget serves hold with margin: the crossover is 0.70 to 1.55 MHz at the corners (bandwidth row, 0.5 to 2 MHz), 1.16 and 1.59 MHz at the margin bench's two ff points and 0.81 to 1.27 MHz at the crossings, the phase margin is 54.6° or more, the compensation zero stays 38 times or more below the crossover, the highest gain (ff) still holds the reference spur at −42.1 dBc and the holdover drift at 0.74 %, and the random jitter at tt is 12.8 ps. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
+The loop gain spreads wider than planned for two reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, and the pump code is one per (N, band) entry, which must hold at every temperature of every corner that picks that band. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.1 times, from 0.70 to 1.45 MHz over every point that the table reaches, with 55.5° of margin or more (model). The rows that the budget serves hold with margin in the release run of commit 94c1572 (model, and the extracted ring with schematics) and at the crossings (``make crossings`` on commit 5c79a33): the crossover is 0.70 to 1.55 MHz at the corners (bandwidth row, 0.5 to 2 MHz), 1.16 and 1.59 MHz at the margin bench's two ff points and 0.81 to 1.27 MHz at the crossings, the phase margin is 54.6° or more, the compensation zero stays 38 times or more below the crossover, the highest gain (ff) still holds the reference spur at −42.1 dBc and the holdover drift at 0.74 %, and the random jitter at tt is 12.8 ps. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
 
 Pump code table
 ---------------
@@ -772,7 +772,7 @@ Plots
 
 .. image:: plots/tuning.png
 
-Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band read at 13 points of vctrl from 0.3 to 1.5 V over 8 to 22 ns after the kick, the ring bench's window (``make tuning`` on commit 94c1572, extracted ring with schematics, 2,632 s of CPU in its first run). The ring tunes nearly linearly across the control window of 0.5 to 1.2 V and flattens above about 1.3 V, where the tail runs out of headroom, and below 0.4 V at −40 °C. The shaded band is the output range of 500 to 700 MHz.
+Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band read at 13 points of vctrl from 0.3 to 1.5 V over 8 to 22 ns after the kick, the ring bench's window (``make tuning`` on commit 94c1572, extracted ring with schematics, 2,456 s of CPU). The ring tunes nearly linearly across the control window of 0.5 to 1.2 V and flattens above about 1.3 V, where the tail runs out of headroom, and below 0.4 V at −40 °C. The shaded band is the output range of 500 to 700 MHz.
 
 .. image:: plots/lock_tt.png
 

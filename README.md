@@ -123,7 +123,7 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
 | `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 4,300 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
 | `make crossings` | Runs the PFD, ring, divider, holdover, spur, model and loop benches once at each of the four crossings of `bench/crossings.toml`, about 3,600 s of CPU, and writes every result into `doc/crossings_table.rst`. It fails on any missed row or failed run, and it runs outside CI. |
-| `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,600 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
+| `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,500 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which `make test` prints.
