@@ -9,14 +9,8 @@ import blocks  # noqa: E402
 import measure  # noqa: E402
 from blocks import BenchError  # noqa: E402
 
-TARGET = 625e6
+TARGET = blocks.TARGET
 TOLERANCE = 0.005
-BAND = 5
-# The search starts where band 5 gives 625 MHz at tt without mismatch, and steps by the
-# ring's relative gain there (370 MHz/V, 0.59 per volt, in the tt loop bench's local fit),
-# so most samples need one step.
-START_VCTRL = 0.885
-GAIN_GUESS = 0.59
 STOP = 20e-9
 WINDOW_START = 12e-9
 ATTEMPTS = 7
@@ -53,13 +47,25 @@ def run(env, band, vctrl, name):
 
 def main():
     env = blocks.environment()
-    seconds = 0.0
+    band_step, window = blocks.controller_constants()
+    vcm, seconds = blocks.common_mode(env)
 
-    # search vctrl for 625 MHz, secant after a first guess from a typical gain, and move to
-    # the next band when the target lies outside the control window
-    band, points = BAND, []
-    vctrl = START_VCTRL
+    # Search the band in every sample, as the part does with its own mismatch. The search's
+    # count bound lies within about 1 % of a band's frequency, so the ring's mismatch can move
+    # a part to the next band, where the buffers see another vtail and edge rate. The three
+    # search runs add about 18 s of CPU a sample at tt.
+    band, at_vcm, spent = blocks.searched_band(env, vcm, band_step, window)
+    seconds += spent
+
+    # Search vctrl by secant from the centre that the lock point's local tuning takes. It
+    # replaces local_tuning's 75 ns three-point run, since two or three 20 ns runs reach the
+    # target within 0.5 % on this deck.
+    vctrl = vcm + (TARGET / at_vcm - 1) / blocks.TUNING_GUESS
+    points = []
     for attempt in range(ATTEMPTS):
+        if not WINDOW_LOW <= vctrl <= WINDOW_HIGH:
+            raise BenchError(f"band {band} reaches {TARGET / 1e6:.0f} MHz only at vctrl {vctrl:.3f} V, "
+                             f"outside {WINDOW_LOW} to {WINDOW_HIGH} V")
         freq, worst, order, spent = run(env, band, vctrl, f"phases_{attempt}")
         seconds += spent
         print(f"band {band}, vctrl {vctrl:.4f} V: {freq / 1e6:.1f} MHz, spacing error {worst * 1e12:+.2f} ps", flush=True)
@@ -67,17 +73,12 @@ def main():
         if abs(freq / TARGET - 1) < TOLERANCE:
             break
         if len(points) == 1:
-            vctrl += (TARGET / freq - 1) / GAIN_GUESS
+            vctrl += (TARGET / freq - 1) / blocks.TUNING_GUESS
         else:
             (volts_a, freq_a), (volts_b, freq_b) = points[-2:]
             if freq_a == freq_b:
                 raise BenchError("the ring's frequency does not follow vctrl")
             vctrl = volts_b + (TARGET - freq_b) * (volts_b - volts_a) / (freq_b - freq_a)
-        if not WINDOW_LOW <= vctrl <= WINDOW_HIGH:
-            step = 1 if vctrl > WINDOW_HIGH else -1
-            if not 0 <= band + step <= 7:
-                raise BenchError(f"no band reaches {TARGET / 1e6:.0f} MHz within the control window")
-            band, points, vctrl = band + step, [], START_VCTRL
     else:
         raise BenchError(f"no vctrl within {ATTEMPTS} runs gives {TARGET / 1e6:.0f} MHz")
 
