@@ -50,10 +50,11 @@ def main():
     band_step, window = blocks.controller_constants()
     vcm, seconds = blocks.common_mode(env)
 
-    # Search the band in every sample, as the part does with its own mismatch. The search's
-    # count bound lies within about 1 % of a band's frequency, so the ring's mismatch can move
-    # a part to the next band, where the buffers see another vtail and edge rate. The three
-    # search runs add about 18 s of CPU a sample at tt.
+    # Search the band in every sample, as the part does with its own mismatch, because the
+    # mismatch moves parts near a band's count bound to the next band (at tt 3 of 30 samples
+    # end on band 7, the rest on band 6). The search costs 10 to 16 s of CPU a sample, about
+    # 1,200 s over the three corners. A search without mismatch would save nothing, since
+    # every sample runs in its own process and would repeat it.
     band, at_vcm, spent = blocks.searched_band(env, vcm, band_step, window)
     seconds += spent
 
