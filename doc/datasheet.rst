@@ -658,7 +658,7 @@ The figures below come from the clean-clone run of commit 364ea25 unless a row n
 Extracted ring netlist
 ----------------------
 
-Magic extracts each finger of the drawn ring as its own device, 184 transistors against the schematic's 64. ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the equal parallel fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device is one finger of the drawn width with ``m`` and ``mult`` set to the finger count, and its junction areas and perimeters are the fingers' mean at each of its two diffusion nodes. The kit's models are binned on the finger's width and draw mismatch as 1/sqrt(l·w·mult), so the merged device keeps both the fingers' speed and their combined mismatch. The 24 MIM capacitors and all 422 wiring capacitors (44 of them zero) keep Magic's values, the wiring capacitors sorted by their nodes, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
+Magic extracts each finger of the drawn ring as its own device, 296 transistors against the schematic's 64 (``make extract`` of the release's ring). ``make extract`` extracts ``build/layout/vco_ring.gds`` again with coupling capacitance (``layout/vco_ring_extract.tcl``) and merges the equal parallel fingers of each device (``layout/merge_fingers.py``) into ``build/layout/vco_ring_merged.spice``. Both sign-off configurations name that file as the ring's ``extracted`` netlist, and every make target that simulates the ring builds it first. A merged device is one finger of the drawn width with ``m`` and ``mult`` set to the finger count, and its junction areas and perimeters are the fingers' mean at each of its two diffusion nodes. The kit's models are binned on the finger's width and draw mismatch as 1/sqrt(l·w·mult), so the merged device keeps both the fingers' speed and their combined mismatch. The 24 MIM capacitors and all 380 wiring capacitors (31 of them zero) keep Magic's values, the wiring capacitors sorted by their nodes, and the ports follow the schematic's order. signoff's LVS and pex checks pass on it, and the bank fault is caught by LVS.
 
 Two other forms were tried and dropped. One device of the summed width with nf = 1 took a wide finger's model bin and ran 2 to 4 % fast. With nf set to the finger count the speed matched, but the kit scales an NMOS's threshold mismatch by a narrow-width factor of the instance's w, and a merged NMOS drew 11 to 17 % less mismatch than its fingers (a 1.90 % current spread against 2.20 % over 300 probes of 5 × 1.8/0.3 µm at tt, against 2.08 % with m = mult = 5).
 
@@ -688,7 +688,7 @@ The spacing bench of ``signoff/vco_ring.toml`` holds the ring alone on a kit tai
      - 1.05 ps
      - 12 s
 
-These figures come from the extracted layout, outside CI: ``signoff run signoff/vco_ring.toml -j 2`` on the tree of commit e7b5f69 for the merged netlist (SIGNOFF PASS, with the bank fault caught by LVS), and the same bench with the ``extracted`` key taken out, on the tree of commit 48ef5d5, for Magic's netlist. CPU times move by a few seconds with the machine's load.
+These figures come from the extracted layout of an earlier drawing of the ring (184 fingers, before the tail's repair widened its inverters), outside CI: ``signoff run signoff/vco_ring.toml -j 2`` on the tree of commit e7b5f69 for the merged netlist (SIGNOFF PASS, with the bank fault caught by LVS), and the same bench with the ``extracted`` key taken out, on the tree of commit 48ef5d5, for Magic's netlist. CPU times move by a few seconds with the machine's load.
 
 The phases bench was run once at tt with 30 mismatch samples on each netlist, with the same seeds (1 to 30), on the tree of commit e7b5f69 (the ``extracted`` key taken out of a copy of ``signoff/stohold.toml`` for Magic's netlist): ``signoff sim signoff/stohold.toml phases --corner tt --samples 30 -j 3``. Both runs simulate the extracted layout of the ring and the schematics of the other blocks, and they were made outside CI.
 
@@ -724,40 +724,6 @@ The phases bench was run once at tt with 30 mismatch samples on each netlist, wi
      - 447 s
 
 Sample by sample, vctrl agrees within 0.014 V (correlation 0.99), because the tail and buffers draw the same mismatch in both runs. The ring's own draws fall on different devices (184 against 64), so the spacing errors of one sample are not related (correlation −0.02), and only their spread can be compared. The means differ by 0.31 ps, within the 0.34 ps standard error of two sets of 30 samples.
-
-.. csv-table:: Phases bench at tt, per sample
-   :header: "Sample", "vctrl, Magic's (V)", "MHz, Magic's", "Error, Magic's (ps)", "vctrl, merged (V)", "MHz, merged", "Error, merged (ps)"
-
-   1, 0.8718, 625.09, 4.43, 0.8657, 624.65, 3.87
-   2, 0.9774, 627.51, 5.99, 0.9787, 627.50, 5.74
-   3, 0.8850, 626.51, 3.00, 0.8850, 626.88, 2.98
-   4, 0.8976, 624.96, 5.02, 0.8850, 622.40, 4.89
-   5, 0.9149, 625.37, 4.52, 0.9173, 625.37, 3.77
-   6, 0.8850, 626.23, 3.87, 0.8850, 625.33, 5.36
-   7, 0.8850, 627.34, 3.28, 0.8708, 625.04, 6.18
-   8, 0.8850, 628.07, 4.02, 0.8716, 624.93, 4.72
-   9, 0.9075, 625.72, 3.45, 0.9139, 625.85, 6.50
-   10, 0.9225, 625.29, 4.35, 0.9221, 625.29, 3.33
-   11, 0.8671, 624.78, 5.30, 0.8665, 624.79, 5.29
-   12, 0.9388, 626.03, 3.80, 0.9384, 626.02, 2.76
-   13, 0.9277, 626.34, 3.15, 0.9300, 626.36, 3.30
-   14, 0.8850, 626.32, 3.32, 0.8850, 627.17, 2.39
-   15, 0.8737, 624.91, 5.14, 0.8742, 624.91, 4.53
-   16, 0.8850, 627.63, 2.10, 0.8850, 627.72, 6.12
-   17, 0.8850, 623.92, 1.96, 0.8850, 625.33, 3.22
-   18, 0.8352, 625.17, 3.45, 0.8321, 625.20, 2.71
-   19, 0.8604, 624.75, 2.77, 0.8605, 624.74, 2.95
-   20, 0.8850, 626.41, 3.61, 0.8850, 626.62, 4.44
-   21, 0.8544, 624.47, 2.55, 0.8571, 624.45, 7.03
-   22, 0.8724, 625.14, 4.11, 0.8733, 625.12, 3.47
-   23, 0.8850, 622.40, 4.65, 0.8850, 623.52, 4.07
-   24, 0.8763, 624.94, 3.36, 0.8757, 624.91, 6.98
-   25, 0.8850, 624.39, 6.29, 0.8850, 622.74, 3.72
-   26, 0.8729, 625.00, 5.54, 0.8727, 624.99, 1.63
-   27, 0.8044, 626.00, 4.99, 0.8036, 626.01, 2.87
-   28, 0.8538, 624.82, 5.65, 0.8530, 624.79, 6.08
-   29, 0.8667, 624.61, 2.66, 0.8718, 625.09, 3.41
-   30, 0.9150, 625.32, 2.37, 0.9149, 625.35, 3.72
 
 The phases runs used ``STOHOLD_JOBS=1``:
 
