@@ -303,8 +303,9 @@ module stohold_model (
         assert_failures++;
         $error("lock raised with the loop not closed");
       end
+    // The OTA holds vctrl in holdover once the integrator has been released
     if (holdover)
-      assert (ota_en && !pfd_en && !comp_en && !lock)
+      assert ((ota_en || comp_rst) && !pfd_en && !comp_en && !lock)
       else begin
         assert_failures++;
         $error("holdover without the pumps gated and the OTA on");

@@ -30,10 +30,11 @@ module stohold_ctrl #(
   localparam int CAL_TOLERANCE = int'($ceil(WINDOW * ($sqrt(BAND_STEP) - 1.0))) + 1;
   localparam int START_SETTLE = 8;
   localparam int RESTART_OFF = 2;
-  localparam int ACQUIRE_WINDOWS = 16;
+  localparam int LOCK_WINDOWS = 16;
+  localparam int MISS_LIMIT = 3;
 
   typedef enum logic [3:0] {
-    START, KICK, SETTLE, SEARCH, RESTART, ACQUIRE, LOCKED, HOLD, RELOCK, FAIL
+    START, KICK, SETTLE, SEARCH, RESTART, ACQUIRE, LOCKED, HOLD, RELOCK, TIMEOUT, FAIL
   } state_t;
 
   // Reset release per clock
@@ -64,7 +65,8 @@ module stohold_ctrl #(
   logic       toggle_meta, toggle_seen, hold;
   logic [5:0] good_edges;
   logic [7:0] fb_count, fb_gray;
-  logic       armed, ref_edge_seen;
+  logic [2:0] misses;
+  logic       armed, ref_edge_seen, ref_absent, ref_lost;
 
   always_ff @(negedge clk_fb or negedge fb_rst_n)
     if (!fb_rst_n) begin
@@ -82,26 +84,38 @@ module stohold_ctrl #(
     end
 
   assign ref_edge_seen = toggle_meta ^ toggle_seen;
-  assign armed = lock_sync[1] & ~ack_sync[1];
 
-  // Enter holdover at the first fb falling edge without a new reference edge
-  // The live toggle is compared only while armed, that is in lock, where
-  // fb's 40 to 60 % duty keeps its falling edge a safe distance from the
-  // reference edge. Leaving holdover uses the synchronised toggle, because
-  // the reference returns in any phase.
+  // Count fb falling edges since the last registered reference edge
+  always_ff @(negedge clk_fb or negedge fb_rst_n)
+    if (!fb_rst_n)          misses <= '0;
+    else if (ref_edge_seen) misses <= '0;
+    else if (!ref_absent)   misses <= misses + 3'd1;
+
+  assign ref_absent = !ref_edge_seen && misses == 3'(MISS_LIMIT - 1);
+
+  // Pick the missing-edge rule
+  // In lock the live toggle is compared at each fb falling edge, which fb's
+  // 40 to 60 % duty keeps clear of the reference edge, so one missing edge
+  // is caught. Out of lock fb runs in any phase and up to some 20 % off the
+  // reference, so only the registered toggle is used, and the reference is
+  // lost at the third fb falling edge in a row without one of its edges,
+  // which fb between 0.6 and 3 times the reference frequency never reaches.
+  assign armed    = pfd_sync[1] & ~ack_sync[1];
+  assign ref_lost = lock_sync[1] ? ref_toggle == toggle_meta : ref_absent;
+
+  // Enter holdover on a lost reference, leave it after W reference edges
   always_ff @(negedge clk_fb or negedge fb_rst_n)
     if (!fb_rst_n) begin
       hold       <= 1'b0;
       good_edges <= '0;
     end else if (!hold) begin
       good_edges <= '0;
-      if (armed && ref_toggle == toggle_meta) hold <= 1'b1;
-    end else if (!ref_edge_seen) begin
+      if (armed && ref_lost) hold <= 1'b1;
+    end else if (ref_absent) begin
       good_edges <= '0;
-    end else if (good_edges == 6'(WINDOW - 1)) begin
-      if (ack_sync[1]) hold <= 1'b0;
-    end else begin
-      good_edges <= good_edges + 6'd1;
+    end else if (ref_edge_seen) begin
+      if (good_edges != 6'(WINDOW - 1)) good_edges <= good_edges + 6'd1;
+      else if (ack_sync[1])             hold <= 1'b0;
     end
 
   // Count fb edges in Gray code for the reference domain
@@ -149,9 +163,9 @@ module stohold_ctrl #(
   logic       matched;
   logic [3:0] windows;
   logic       final_window, restarted;
-  logic       ring_en_q, kick_q, comp_en_q, ota_en_q, comp_rst_q, vc_rst_q, cal_fail_q;
+  logic       ring_en_q, kick_q, comp_en_q, ota_en_q, comp_rst_q, vc_rst_q, cal_fail_q, timed_out_q;
   logic [2:0] band_q, icp_q;
-  logic       end_band_open;
+  logic       end_band_open, window_end, budget_spent;
 
   // Leave a short top band or a long bottom band to acquisition
   // A part whose end band misses at vcm can still reach its frequency inside
@@ -159,6 +173,9 @@ module stohold_ctrl #(
   // A zero count is a stopped ring, which no vctrl starts, so it fails at once.
   assign end_band_open = (band_q == 3'b111 && count != 8'd0 && count < 8'(WINDOW - CAL_TOLERANCE)) ||
                          (band_q == 3'b000 && count > 8'(WINDOW + CAL_TOLERANCE));
+
+  assign window_end   = cycles == 5'(WINDOW - 1);
+  assign budget_spent = window_end && windows == 4'(LOCK_WINDOWS - 1);
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -181,6 +198,7 @@ module stohold_ctrl #(
       lock_q       <= 1'b0;
       ack_q        <= 1'b0;
       cal_fail_q   <= 1'b0;
+      timed_out_q  <= 1'b0;
       band_q       <= 3'b100;
       icp_q        <= '0;
     end else begin
@@ -250,26 +268,53 @@ module stohold_ctrl #(
         RESTART: if (int'(cycles) >= RESTART_OFF - 1) state <= KICK;
 
         // Wait for the count to match in two successive windows
-        ACQUIRE, RELOCK: if (cycles == 5'(WINDOW - 1)) begin
-          cycles   <= '0;
-          fb_start <= fb_now;
-          windows  <= windows + 4'd1;
-          if (count_near && matched) begin
-            comp_rst_q <= 1'b0;
-            comp_en_q  <= 1'b1;
-            ota_en_q   <= 1'b1;
-            lock_q     <= 1'b1;
-            state      <= LOCKED;
-          end else if (state == ACQUIRE && windows == 4'(ACQUIRE_WINDOWS - 1)) begin
-            pfd_en_q   <= 1'b0;
-            vc_rst_q   <= 1'b1;
-            ring_en_q  <= 1'b0;
-            cal_fail_q <= 1'b1;
-            state      <= FAIL;
-          end else begin
-            matched <= count_near;
+        // Windows count reference cycles only, so one budget of 16 runs from
+        // the start of acquisition, or from the loss of lock, through every
+        // holdover on the way, and a reference that never gives lock is flagged.
+        ACQUIRE, RELOCK, HOLD:
+          // gate the pumps on a lost reference
+          if (state != HOLD && hold_sync[1]) begin
+            pfd_en_q <= 1'b0;
+            ack_q    <= 1'b1;
+            state    <= HOLD;
+
+          // resume where the loss interrupted, with a new window
+          end else if (state == HOLD && !hold_sync[1]) begin
+            ack_q    <= 1'b0;
+            pfd_en_q <= 1'b1;
+            fb_start <= fb_now;
+            cycles   <= '0;
+            matched  <= 1'b0;
+            if (ota_en_q) state <= RELOCK;
+            else          state <= ACQUIRE;
+
+          // judge the window, band frozen and pumps gated in holdover
+          end else if (window_end) begin
+            cycles   <= '0;
+            fb_start <= fb_now;
+            windows  <= windows + 4'd1;
+            if (state != HOLD && count_near && matched) begin
+              comp_rst_q <= 1'b0;
+              comp_en_q  <= 1'b1;
+              ota_en_q   <= 1'b1;
+              lock_q     <= 1'b1;
+              state      <= LOCKED;
+            end else if (budget_spent) begin
+              // keep the ring and the OTA after a lock, stop the ring before one
+              pfd_en_q   <= 1'b0;
+              cal_fail_q <= 1'b1;
+              if (ota_en_q) begin
+                timed_out_q <= 1'b1;
+                state       <= TIMEOUT;
+              end else begin
+                vc_rst_q  <= 1'b1;
+                ring_en_q <= 1'b0;
+                state     <= FAIL;
+              end
+            end else begin
+              matched <= count_near;
+            end
           end
-        end
 
         // Locked until the detector reports holdover
         LOCKED: if (hold_sync[1]) begin
@@ -277,19 +322,13 @@ module stohold_ctrl #(
           comp_en_q <= 1'b0;
           lock_q    <= 1'b0;
           ack_q     <= 1'b1;
+          cycles    <= '0;
+          windows   <= '0;
           state     <= HOLD;
         end
 
-        // Band frozen and OTA on until the reference has returned
-        HOLD: if (!hold_sync[1]) begin
-          ack_q    <= 1'b0;
-          pfd_en_q <= 1'b1;
-          fb_start <= fb_now;
-          cycles   <= '0;
-          matched  <= 1'b0;
-          windows  <= '0;
-          state    <= RELOCK;
-        end
+        // Relock timed out, pumps gated and the OTA holding until reset
+        TIMEOUT: ;
 
         // Search or ratio failed, ring off
         default: begin
@@ -304,7 +343,9 @@ module stohold_ctrl #(
   // Holdover gates the pumps and lock at once, because the reference
   // domain has no clock while the reference is missing. The PFD is enabled
   // only after an fb falling edge, so its first edge is never an fb edge
-  // whose reference edge has just passed, which would slip a cycle.
+  // whose reference edge has just passed, which would slip a cycle. A ring
+  // stopped by a failed start leaves the detector's flag as it was, so
+  // holdover is masked while the ring is off.
   assign band     = band_q;
   assign icp      = icp_q;
   assign ring_en  = ring_en_q;
@@ -316,7 +357,7 @@ module stohold_ctrl #(
   assign vc_rst   = vc_rst_q;
   assign lock     = lock_q & ~hold;
   assign lim      = lock;
-  assign holdover = hold;
+  assign holdover = (hold & ring_en_q) | timed_out_q;
   assign cal_fail = cal_fail_q;
 
 endmodule

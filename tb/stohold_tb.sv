@@ -39,6 +39,7 @@ module stohold_tb;
 
   // Monitors
   int      kicks, ring_stops, presets, fb_rises, lock_rises, lock_drops, band_changes;
+  int      holdover_rises, pfd_rises, miss_run = 0, longest_run, longest_present = 0;
   realtime pfd_off_time = -1, ref_rise = 0, fb_last = 0, fb_before = 0;
 
   always @(posedge model.kick) kicks++;
@@ -48,12 +49,20 @@ module stohold_tb;
   always @(negedge model.lock) lock_drops++;
   always @(model.band) band_changes++;
   always @(negedge model.pfd_en) pfd_off_time = $realtime;
+  always @(posedge model.pfd_en) pfd_rises++;
+  always @(posedge model.holdover) holdover_rises++;
   always @(posedge ref_clk) ref_rise = $realtime;
 
   always @(posedge fb) begin
     fb_rises++;
     fb_before = fb_last;
     fb_last = $realtime;
+  end
+
+  // Longest run of fb falling edges without a registered reference edge, PFD on out of lock
+  always @(negedge fb) begin
+    miss_run = model.ctrl.ref_edge_seen ? 0 : miss_run + 1;
+    if (model.pfd_en && !model.lock && miss_run > longest_run) longest_run = miss_run;
   end
 
   task automatic clear_monitors();
@@ -63,6 +72,9 @@ module stohold_tb;
     lock_rises = 0;
     lock_drops = 0;
     band_changes = 0;
+    holdover_rises = 0;
+    pfd_rises = 0;
+    longest_run = 0;
   endtask
 
   // fb minus the last reference edge, from the nearer of the last two fb edges
@@ -177,6 +189,8 @@ module stohold_tb;
     check(band_is_nearest(model.band, ratio * 1e9 / ref_period), $sformatf("band %0d is not the nearest", model.band));
     check(model.icp == icp_lookup(5'(ratio), model.band), $sformatf("icp %0d is not the table's", model.icp));
     check(lock_vctrl >= 0.6 && lock_vctrl <= 1.1, $sformatf("vctrl %.3f V at lock outside 0.6 to 1.1 V", lock_vctrl));
+    check(holdover_rises == 0, "holdover raised with the reference running");
+    if (longest_run > longest_present) longest_present = longest_run;
   endtask
 
   // Hold lock and count exactly W fb edges in a window
@@ -210,6 +224,28 @@ module stohold_tb;
     check(presets == 0 && ring_stops == 0 && kicks == 0 && band_changes == 0 && model.band == band,
           "relock ran a new search");
     relocked = relocked && lock_drops > 0 && presets == 0 && ring_stops == 0 && kicks == 0 && band_changes == 0;
+  endtask
+
+  // Control window of vctrl
+  function automatic void check_window(input real volts, input string when);
+    check(volts >= 0.5 && volts <= 1.2, $sformatf("vctrl %.3f V %s, outside 0.5 to 1.2 V", volts, when));
+  endfunction
+
+  // Missing edge out of lock to pumps gated, in reference periods
+  localparam real LOSS_ENTRY_MAX = 8.0;
+
+  task automatic check_loss(input bit was_locked, output real entry, output real held);
+    bit entered;
+    wait_for(HOLDOVER, (LOSS_ENTRY_MAX + 1) * period / 1e3, entered);
+    entry = (entered && pfd_off_time >= missing_time) ? (pfd_off_time - missing_time) / period : 99.0;
+    check(entered, "holdover not entered");
+    check(entry <= LOSS_ENTRY_MAX, $sformatf("pumps gated %.2f reference periods after the missing edge", entry));
+    check(!model.pfd_en && !model.comp_en && !model.lock && !model.lim, "pumps or lock left on in holdover");
+    check(model.ota_en == was_locked && model.comp_rst == !was_locked, "OTA or integrator changed in holdover");
+    check(!model.cal_fail, "cal_fail raised");
+    #500;
+    held = model.v_ctrl;
+    check_window(held, "0.5 us after gating");
   endtask
 
   // Cases
@@ -400,6 +436,131 @@ module stohold_tb;
     end_case(name, $sformatf("cal_fail %b", model.cal_fail));
   endtask
 
+  // Reference lost again in relock, then back for good
+  task automatic case_relock_loss();
+    realtime lock_us;
+    real vctrl, first_entry, entry, held, later;
+    int band, back = 0;
+    bit relocked;
+    begin_case("relock_loss");
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    #5000;
+    @(negedge ref_clk);
+    band = model.band;
+    clear_monitors();
+    stop_next = 1'b1;
+    check_entry(first_entry);
+
+    // return for 38 cycles or until relock has begun, then stop
+    #3000;
+    #13.7 ref_stopped = 1'b0;
+    while (back < 38 || (!model.pfd_en && back < 200)) begin
+      @(posedge ref_clk);
+      back++;
+    end
+    check(model.pfd_en && !model.lock && !model.holdover, $sformatf("not relocking %0d cycles after the return", back));
+    stop_next = 1'b1;
+    check_loss(1'b1, entry, held);
+
+    // hold 5 us, then return
+    #4500;
+    later = model.v_ctrl;
+    check(model.holdover && !model.pfd_en && model.ota_en && !model.cal_fail, "holdover not held for 5 us");
+    check_window(later, "after 5 us of holdover");
+    #13.7 ref_stopped = 1'b0;
+    check_relock(band, relocked);
+    check_held(2.0);
+    end_case("relock_loss", $sformatf("stop %0d cycles after the return, gated %.2f reference periods after the missing edge, vctrl %.3f V then %.3f V, relock %b",
+                                      back, entry, held, later, relocked));
+  endtask
+
+  // Reference lost during acquisition
+  task automatic case_acquire_loss();
+    real entry, held, later, vctrl;
+    int band;
+    bit locked;
+    begin_case("acquire_loss");
+    start(25, 1e9 / P_FREF, 0);
+    fork
+      @(posedge model.pfd_en);
+      #15000;
+    join_any
+    disable fork;
+    check(model.pfd_en, "acquisition not reached within 15 us");
+
+    // stop 1 us into acquisition
+    repeat (25) @(posedge ref_clk);
+    band = model.band;
+    clear_monitors();
+    stop_next = 1'b1;
+    check_loss(1'b0, entry, held);
+
+    // hold 5 us, then return
+    #4500;
+    later = model.v_ctrl;
+    check(model.holdover && !model.pfd_en && !model.cal_fail, "holdover not held for 5 us");
+    check_window(later, "after 5 us of holdover");
+    #13.7 ref_stopped = 1'b0;
+    wait_for(LOCK, 20.0, locked);
+    vctrl = model.v_ctrl;
+    check(locked, "no lock within 20 us of the return");
+    check(!model.cal_fail, "cal_fail raised");
+    check(presets == 0 && ring_stops == 0 && kicks == 0 && band_changes == 0 && model.band == band,
+          "acquisition ran a new search");
+    check_window(vctrl, "at lock");
+    check_held(2.0);
+    end_case("acquire_loss", $sformatf("gated %.2f reference periods after the missing edge, vctrl %.3f V then %.3f V, lock %b at %.3f V",
+                                       entry, held, later, locked, vctrl));
+  endtask
+
+  // Reference back at a frequency that the frozen band cannot lock to
+  // A reference that the detector takes as present goes through relock to its
+  // time-out. One that it never takes stays in holdover until the same budget
+  // runs out.
+  task automatic case_wrong_return(input string name, input real share, input bit relocks);
+    realtime lock_us, returned;
+    real vctrl, entry, flagged_us, held;
+    int band;
+    bit failed;
+    begin_case(name);
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    #5000;
+    @(negedge ref_clk);
+    band = model.band;
+    clear_monitors();
+    stop_next = 1'b1;
+    check_entry(entry);
+    #3000;
+    period = 1e9 / (share * P_FREF);
+    #13.7 ref_stopped = 1'b0;
+    returned = $realtime;
+
+    // flagged within 16 windows of the return and one more for each holdover exit
+    wait_for(CAL_FAIL, 18 * WINDOW * period / 1e3, failed);
+    flagged_us = ($realtime - returned) / 1e3;
+    check(failed, $sformatf("cal_fail not raised within %0d reference cycles", 18 * WINDOW));
+    check(lock_rises == 0, "lock raised");
+    check((pfd_rises > 0) == relocks, $sformatf("PFD enabled %0d times after the return", pfd_rises));
+
+    // pumps off, band frozen and the OTA holding until reset
+    repeat (2) begin
+      check(model.holdover && !model.pfd_en && !model.comp_en && !model.lock && model.ota_en && model.ring_en,
+            "not holding after the time-out");
+      check(kicks == 0 && presets == 0 && band_changes == 0 && model.band == band, "new search after the time-out");
+      #5000;
+    end
+    held = model.v_ctrl;
+    check(model.cal_fail && lock_rises == 0, "time-out left before reset");
+    if (!relocks) check_window(held, "after the time-out");
+    end_case(name, $sformatf("reference at %.2f of nominal, relock entered %b, cal_fail %.2f us after the return, vctrl %.3f V",
+                             share, pfd_rises > 0, flagged_us, held));
+
+    // reset, which starts again
+    begin_case({name, "_reset"});
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    end_case({name, "_reset"}, $sformatf("lock %.2f us after reset, band %0d", lock_us, model.band));
+  endtask
+
   initial begin
     #1 rst_n = 1'b0;
     case_cold(20);
@@ -408,6 +569,8 @@ module stohold_tb;
     case_between_bands();
     case_end_band("top_band_short", 28, 7, 0.87, 1.0);
     case_end_band("bottom_band_long", 20, 0, 1.14, 0.65);
+    case_end_band("top_band_slow", 28, 7, 0.80, 1.05);
+    case_end_band("bottom_band_fast", 20, 0, 1.20, 0.62);
     // Below band 0 with vctrl at ground, where the pumps stop: the band tables run on in
     // a straight line below the control window, so any target above that stays in reach.
     case_out_of_reach("too_slow", 25, 0.9 * tune_hz(0, 0.0), slow_flagged);
@@ -418,11 +581,17 @@ module stohold_tb;
     case_missing_edge();
     case_reference_stop();
     case_reset_in_lock();
+    case_relock_loss();
+    case_acquire_loss();
+    case_wrong_return("wrong_slow", 0.3, 1'b1);
+    case_wrong_return("wrong_fast", 2.0, 1'b0);
     case_bad_ratio(19);
     case_bad_ratio(29);
     case_bad_ratio(0);
     case_bad_ratio(31);
 
+    $display("acquisition: longest run of %0d fb edges without a reference edge, holdover at %0d", longest_present,
+             model.ctrl.MISS_LIMIT);
     $display("failures = %0d", failures);
     $display("holdover_entry_ref = %.4f", worst_entry);
     $display("relock = %0d", relocked_single && relocked_stop);
