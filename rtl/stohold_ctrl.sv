@@ -31,7 +31,7 @@ module stohold_ctrl #(
   localparam int START_SETTLE = 8;
   localparam int RESTART_OFF = 2;
   localparam int LOCK_WINDOWS = 16;
-  localparam int MISS_LIMIT = 3;
+  localparam int MISS_LIMIT = 2;
 
   typedef enum logic [3:0] {
     START, KICK, SETTLE, SEARCH, RESTART, ACQUIRE, LOCKED, HOLD, RELOCK, TIMEOUT, FAIL
@@ -65,7 +65,7 @@ module stohold_ctrl #(
   logic       toggle_meta, toggle_seen, hold;
   logic [5:0] good_edges;
   logic [7:0] fb_count, fb_gray;
-  logic [2:0] misses;
+  logic [1:0] misses;
   logic       armed, ref_edge_seen, ref_absent, ref_lost;
 
   always_ff @(negedge clk_fb or negedge fb_rst_n)
@@ -89,17 +89,17 @@ module stohold_ctrl #(
   always_ff @(negedge clk_fb or negedge fb_rst_n)
     if (!fb_rst_n)          misses <= '0;
     else if (ref_edge_seen) misses <= '0;
-    else if (!ref_absent)   misses <= misses + 3'd1;
+    else if (!ref_absent)   misses <= misses + 2'd1;
 
-  assign ref_absent = !ref_edge_seen && misses == 3'(MISS_LIMIT - 1);
+  assign ref_absent = !ref_edge_seen && misses == 2'(MISS_LIMIT - 1);
 
   // Pick the missing-edge rule
   // In lock the live toggle is compared at each fb falling edge, which fb's
   // 40 to 60 % duty keeps clear of the reference edge, so one missing edge
   // is caught. Out of lock fb runs in any phase and up to some 20 % off the
   // reference, so only the registered toggle is used, and the reference is
-  // lost at the third fb falling edge in a row without one of its edges,
-  // which fb between 0.6 and 3 times the reference frequency never reaches.
+  // lost when two fb falling edges in a row bring none of its edges, which
+  // fb between two thirds of and twice the reference frequency never gives.
   assign armed    = pfd_sync[1] & ~ack_sync[1];
   assign ref_lost = lock_sync[1] ? ref_toggle == toggle_meta : ref_absent;
 

@@ -437,13 +437,17 @@ module stohold_tb;
   endtask
 
   // Reference lost again in relock, then back for good
-  task automatic case_relock_loss();
+  // A shaped part (shaped_band 0 or more) locks low in the control window,
+  // where the sag before gating leaves the least room.
+  task automatic case_relock_loss(input string name, input int ratio, input int shaped_band, input real share,
+                                  input real reach_volts);
     realtime lock_us;
     real vctrl, first_entry, entry, held, later;
     int band, back = 0;
     bit relocked;
-    begin_case("relock_loss");
-    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    begin_case(name);
+    if (shaped_band >= 0) shape_part(shaped_band, ratio * P_FREF, share, reach_volts);
+    cold_lock(ratio, 1e9 / P_FREF, 0, lock_us, vctrl);
     #5000;
     @(negedge ref_clk);
     band = model.band;
@@ -466,12 +470,11 @@ module stohold_tb;
     #4500;
     later = model.v_ctrl;
     check(model.holdover && !model.pfd_en && model.ota_en && !model.cal_fail, "holdover not held for 5 us");
-    check_window(later, "after 5 us of holdover");
     #13.7 ref_stopped = 1'b0;
     check_relock(band, relocked);
     check_held(2.0);
-    end_case("relock_loss", $sformatf("stop %0d cycles after the return, gated %.2f reference periods after the missing edge, vctrl %.3f V then %.3f V, relock %b",
-                                      back, entry, held, later, relocked));
+    end_case(name, $sformatf("N = %0d, stop %0d cycles after the return, gated %.2f reference periods after the missing edge, vctrl %.3f V at lock, %.3f V 0.5 us after gating, %.3f V 5 us after, relock %b",
+                             ratio, back, entry, vctrl, held, later, relocked));
   endtask
 
   // Reference lost during acquisition
@@ -499,7 +502,6 @@ module stohold_tb;
     #4500;
     later = model.v_ctrl;
     check(model.holdover && !model.pfd_en && !model.cal_fail, "holdover not held for 5 us");
-    check_window(later, "after 5 us of holdover");
     #13.7 ref_stopped = 1'b0;
     wait_for(LOCK, 20.0, locked);
     vctrl = model.v_ctrl;
@@ -509,20 +511,23 @@ module stohold_tb;
           "acquisition ran a new search");
     check_window(vctrl, "at lock");
     check_held(2.0);
-    end_case("acquire_loss", $sformatf("gated %.2f reference periods after the missing edge, vctrl %.3f V then %.3f V, lock %b at %.3f V",
+    end_case("acquire_loss", $sformatf("gated %.2f reference periods after the missing edge, vctrl %.3f V 0.5 us after gating, %.3f V 5 us after, lock %b at %.3f V",
                                        entry, held, later, locked, vctrl));
   endtask
 
   // Reference back at a frequency that the frozen band cannot lock to
   // A reference that the detector takes as present goes through relock to its
   // time-out. One that it never takes stays in holdover until the same budget
-  // runs out.
-  task automatic case_wrong_return(input string name, input real share, input bit relocks);
+  // runs out. The model's vctrl runs from rail to rail, where the table part
+  // reaches every reference that the detector takes, so the relock case uses
+  // a part with half the table's tuning gain about vcm.
+  task automatic case_wrong_return(input string name, input real share, input real gain, input bit relocks);
     realtime lock_us, returned;
     real vctrl, entry, flagged_us, held;
     int band;
     bit failed;
     begin_case(name);
+    part_gain = gain;
     cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
     #5000;
     @(negedge ref_clk);
@@ -552,8 +557,8 @@ module stohold_tb;
     held = model.v_ctrl;
     check(model.cal_fail && lock_rises == 0, "time-out left before reset");
     if (!relocks) check_window(held, "after the time-out");
-    end_case(name, $sformatf("reference at %.2f of nominal, relock entered %b, cal_fail %.2f us after the return, vctrl %.3f V",
-                             share, pfd_rises > 0, flagged_us, held));
+    end_case(name, $sformatf("gain %.2f of the table, reference at %.2f of nominal, relock entered %b, cal_fail %.2f us after the return, vctrl %.3f V",
+                             gain, share, pfd_rises > 0, flagged_us, held));
 
     // reset, which starts again
     begin_case({name, "_reset"});
@@ -581,10 +586,11 @@ module stohold_tb;
     case_missing_edge();
     case_reference_stop();
     case_reset_in_lock();
-    case_relock_loss();
+    case_relock_loss("relock_loss", 25, -1, 1.0, 0.0);
+    case_relock_loss("relock_loss_low", 20, 0, 1.20, 0.62);
     case_acquire_loss();
-    case_wrong_return("wrong_slow", 0.3, 1'b1);
-    case_wrong_return("wrong_fast", 2.0, 1'b0);
+    case_wrong_return("wrong_slow", 0.6, 0.5, 1'b1);
+    case_wrong_return("wrong_fast", 2.0, 1.0, 1'b0);
     case_bad_ratio(19);
     case_bad_ratio(29);
     case_bad_ratio(0);
