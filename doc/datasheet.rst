@@ -155,7 +155,65 @@ A cold start takes the steps below, counted in reference cycles of 40 ns from th
 
 So a cold start locks 207 reference cycles (8.3 µs) after reset at the earliest, which the model gives at every corner in the release run (cold_start row). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
 
-In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``, within 0.50 reference periods of the missing edge in the logic bench of the release run (RTL around the model). The band stays frozen and ``ota_en`` stays high, because the OTA goes on returning the leakage while the pumps are off. After 32 good fb periods in a row the PFD is enabled again and the loop relocks through acquisition's windows, without a new search. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+After the band search the controller closes the loop and watches the reference. Every state below keeps the band that the search found.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Outputs
+     - Next state
+   * - ACQUIRE
+     - ``pfd_en`` high, ``comp_en`` and ``ota_en`` low, integrator held at vcm
+     - LOCKED when two windows in a row count W ± 1, HOLD when the reference is lost, FAIL when the budget runs out
+   * - LOCKED
+     - ``pfd_en``, ``comp_en``, ``ota_en``, ``lock`` and ``lim`` high
+     - HOLD when the reference is lost
+   * - HOLD
+     - ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` low, ``ota_en`` as before, ``holdover`` high
+     - After 32 reference edges with no loss between them, ACQUIRE if the loop has not locked since reset and RELOCK otherwise. FAIL or TIMEOUT when the budget runs out
+   * - RELOCK
+     - ``pfd_en`` and ``ota_en`` high, ``comp_en``, ``lock`` and ``lim`` low
+     - LOCKED when two windows in a row count W ± 1, HOLD when the reference is lost, TIMEOUT when the budget runs out
+   * - TIMEOUT
+     - ``pfd_en``, ``comp_en`` and ``lock`` low, ``ota_en``, ``holdover`` and ``cal_fail`` high, ring running
+     - None until reset
+   * - FAIL
+     - ``ring_en``, ``pfd_en`` and ``lock`` low, ``vc_rst`` and ``cal_fail`` high
+     - None until reset
+
+In lock, each reference edge flips a toggle that fb's falling edge samples. The first fb falling edge that finds no new reference edge drops ``pfd_en``, ``comp_en``, ``lock`` and ``lim`` at once and raises ``holdover``. The band stays frozen and ``ota_en`` stays high, because the OTA goes on returning the leakage while the pumps are off. The divided-clock counter is Gray-coded and crosses to the reference clock through two flip-flops.
+
+In ACQUIRE and RELOCK, fb can lie at any phase of the reference, so the toggle is first registered on fb, and the reference counts as lost when two fb falling edges in a row bring none of its edges. This rule never fires while fb runs between two thirds of and twice the reference frequency, and it gates the pumps within four fb periods of the last reference edge. Until then the main pump's dn runs uncut (``lim`` is low out of lock), so vctrl ends about 0.1 V below its lock point. A part locked near the bottom of the control window can therefore end below 0.5 V after a second loss, and relock then starts from there.
+
+Acquisition and relock share a budget of 16 windows of 32 reference cycles, counted from the start of acquisition or from the loss of lock and running on through any holdover while reference edges arrive. If it runs out before the first lock since reset, the ring stops and ``cal_fail`` is asserted (FAIL). If it runs out after a lock, the controller enters TIMEOUT and the ring runs on at the vctrl that relock left, which is a rail when the reference cannot be reached. A reference that the loss rule never accepts, for example one at twice the nominal frequency, keeps the controller in HOLD until the same budget runs out. To restart after ``cal_fail``, pull ``rst_n`` low. ``holdover`` is low while the ring is off.
+
+The self-checking testbench runs these cases around the real-number model at tt (logic bench on commit b95edff, RTL around the model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Pumps gated after the missing edge
+     - vctrl
+   * - Single missing edge in lock (N = 20 and 25)
+     - 0.52 reference periods at most
+     - holds, and the loop relocks without a new search
+   * - Second loss during relock, N = 25
+     - 3.75 reference periods
+     - 0.847 V at lock, 0.753 V after gating
+   * - Second loss during relock, N = 20, part locked at 0.617 V
+     - 3.44 reference periods
+     - 0.517 V after gating
+   * - Loss during acquisition
+     - 3.37 reference periods
+     - 0.761 V after gating, lock again at 0.846 V
+   * - Reference back at a lower frequency, through RELOCK
+     - ``cal_fail`` 34.3 µs after the return (TIMEOUT)
+     - 0.000 V
+   * - Reference back at twice the frequency, from HOLD
+     - ``cal_fail`` 10.3 µs after the return (TIMEOUT)
+     - 0.733 V
 
 To run the PLL without its compensation, hold ``comp_en`` and ``ota_en`` low at the core's pins whatever the controller drives (see What the compensation buys).
 
@@ -202,7 +260,7 @@ Other figures of the same run:
      - 
      - jitter bench, block runs through the linear model
 
-The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps 0.50 reference periods after a missing edge, and relocks.
+The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps within 0.52 reference periods of a missing edge in lock, gates them again when the reference is lost during relock or acquisition, flags a reference that returns at the wrong frequency, and relocks (logic bench on commit b95edff).
 
 The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.44 ns at the slow view and its worst hold slack 0.084 ns at the fast view, with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
