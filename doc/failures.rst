@@ -174,8 +174,20 @@ Pump code for a slow ring at ff, 27 °C
 Table interpolated straight between the temperature ends
    The first new table read each quantity on a straight line between −40 and 125 °C. Against a direct run at ff, 27 °C it read every band at vcm 2.5 to 2.7 % slow (band 7 at 685.8 against 703.3 MHz), because the ring's frequency bends with temperature, and that moves the search's band edges by several degrees. Each quantity now lies on the parabola through −40, 27 and 125 °C, and direct runs at ff and ss at 80 °C agree with it within 0.35 % on the bands at vcm and 2.2 % on the crossover.
 
+Reference lost during relock or acquisition
+   With the controller of the first release, the self-checking testbench's new cases at tt (N = 25) stopped the reference a second time during relock and once during acquisition. Holdover never came, ``pfd_en`` stayed high, and vctrl reached 0.000 V within 0.5 µs and stayed there. A reference that returned at 0.3 or 2.0 times its frequency raised no ``cal_fail`` within 576 reference cycles. The missed-edge detector was armed only in lock, the time-out of acquisition ran on the reference clock that had stopped, and relock had none. The detector is now armed whenever the PFD is enabled. Out of lock it registers the reference toggle on fb and calls the reference lost at the second fb falling edge in a row without a reference edge, and acquisition, holdover and relock share one budget of 16 windows that ends in FAIL before a first lock and in TIMEOUT after one.
+
+Loss rule out of lock too slow
+   The first loss rule out of lock waited for the fourth fb falling edge without a reference edge, and the pumps were gated 7.04 reference periods after the missing edge, with vctrl 0.170 V below its lock point at N = 25. At the third edge a part locked at 0.617 V still fell to 0.485 V, below the control window. dn runs uncut out of lock, and its step across R1 slows fb, so every fb period of waiting costs about 45 ns of full pump current. The rule now fires at the second edge, the fewest that an fb up to 20 % fast allows, and that part ends at 0.517 V.
+
+Relock time-out a window late
+   A reference back at a lower frequency raised ``cal_fail`` 546 reference cycles after its return, against the testbench's first bound of 16 windows (512 cycles). Each exit from holdover starts a new window, so the part of a window spent in holdover before the exit is not counted. The testbench now allows one window for each exit from holdover.
+
 Oscillator
 ----------
+
+Phase spacing at the search's band
+   Measured at the band that each sample's own search picks for N = 25 (band 6 at tt in 27 of 30 samples, not the band 5 of the first bench), the worst of 30 samples was 7.65 ps at tt, 7.49 ps at ss and 7.31 ps at ff, within 8 ps, but the mean plus three sigma was 8.82 ps at tt (mean 4.37 ps, sigma 1.49 ps) against the receiver's budget of 6.4 ps (phases bench with 30 samples on commit 121830c, extracted ring with schematics). Each sample's last deck was run again with the ring's nodes recorded. The ring's own nodes, read at the buffer's 0.67 V trip point, spread their spacing by 1.74 ps rms and the buffers by 1.64 ps rms, so a buffer without mismatch would still leave about 5.8 ps, an estimate from the ring's share. Three sizes of the buffer's input pair were tried at tt. Twice the area at the same ratio (MN1 22.5/0.21 µm, MP1 5.7/0.21 µm) gave 7.38 ps, but its gate slowed the ring by 9.4 %, and the ring bench at ss then reached only 686 MHz in band 7 at −40 °C. 1.4 times the area at the same load (L = 0.3 µm) left the hvt PMOS unable to lift the first stage in half a period, and no sample had edges. A longer NMOS alone (13/0.25 µm) slowed the first stage and gave 9.19 ps with one sample at 8.15 ps. The buffer stays at 16 and 4 µm, and the budget stays open in the pending list until the ring's own mismatch falls or the ring has the speed to carry a larger buffer.
 
 Sampler load drawing static current
    Merging both halves of the sampler left its latch at the metastable point, which drew 32 µA per sampler. Only the falling side's latch NMOS is kept, with its gate at vdd, and the latch PMOS is dropped.
