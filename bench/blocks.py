@@ -773,6 +773,11 @@ TARGET = RATIO * FREF
 # Relative tuning per volt near 625 MHz, only to centre the local tuning (0.40 at ss to 0.66 at ff).
 TUNING_GUESS = 0.5
 LOCAL_SPAN = 0.05
+# Every search reads the ring over 8 to 22 ns after kick, as the table, ring and search benches
+# do. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
+# over 60 to 100 ns, where the tail has settled.
+SEARCH_START = 8e-9
+SEARCH_STOP = 22e-9
 # Clock edges of the core runs, and the enables' opening before the first of them
 FIRST_EDGE = PERIOD / 2
 ENABLE_ON = 5e-9
@@ -791,16 +796,34 @@ def controller_constants(path=ROOT / "rtl" / "stohold_ctrl.sv"):
     return float(step.group(1)), int(window.group(1))
 
 
+def expected_count(freq, ratio, window):
+    """fb edges over W reference cycles with the ring at freq."""
+    if not freq > 0 or not ratio > 0:
+        raise BenchError(f"a band search needs a running ring and a ratio, not {freq} Hz and N = {ratio}")
+    return window * freq / (ratio * FREF)
+
+
+def keep_bound(window, band_step):
+    """The largest count at which the search keeps a band bit, floor(W sqrt(s))."""
+    return math.floor(window * math.sqrt(band_step))
+
+
 def keeps_bit(freq, ratio, window, band_step):
     """Whether the search keeps a band bit with the ring at freq.
 
     The controller keeps it while its count is at most floor(W sqrt(s)). Its count over W
     reference cycles is the expected count rounded up or down by the phase of the window,
-    so the bit is taken as kept when the expected count lies below that bound plus one half."""
-    if freq <= 0 or ratio <= 0:
-        raise BenchError(f"a band search needs a running ring and a ratio, not {freq} Hz and N = {ratio}")
-    expected = window * freq / (ratio * FREF)
-    return expected < math.floor(window * math.sqrt(band_step)) + 0.5
+    so the bit is taken as kept when the expected count lies below that bound plus one half,
+    where keeping it is the likelier reading."""
+    return expected_count(freq, ratio, window) < keep_bound(window, band_step) + 0.5
+
+
+def window_counts(freq, ratio, window):
+    """The counts that one search window can read with the ring at freq.
+
+    The window opens at any phase of fb, so it reads the expected count rounded down or up."""
+    expected = expected_count(freq, ratio, window)
+    return sorted({math.floor(expected), math.ceil(expected)})
 
 
 def search_band(frequency, ratio, window, band_step):
@@ -833,6 +856,51 @@ def search_accepts(band, freq, ratio, window, band_step):
         return True
     short = freq < ratio * FREF
     return (band == max(BANDS) and short) or (band == min(BANDS) and not short)
+
+
+def count_accepted(band, count, window, band_step):
+    """Whether a final window that reads count lets the controller go on to acquisition
+    (its count_calibrated or end_band_open)."""
+    tolerance = math.ceil(window * (math.sqrt(band_step) - 1)) + 1
+    if abs(count - window) <= tolerance:
+        return True
+    return (band == max(BANDS) and 0 < count < window - tolerance) or (band == min(BANDS) and count > window + tolerance)
+
+
+def landing_bands(frequency, ratio, window, band_step):
+    """Every band on which the search can end and go on to acquisition, with each of its
+    four windows reading either of its two counts.
+
+    frequency(band) gives the ring's output frequency at vcm."""
+    bound = keep_bound(window, band_step)
+    found = set()
+
+    def follow(band, bit):
+        counts = window_counts(frequency(band if bit < 0 else band | 1 << bit), ratio, window)
+        if bit < 0:
+            if any(count_accepted(band, count, window, band_step) for count in counts):
+                found.add(band)
+            return
+        for count in counts:
+            follow(band | 1 << bit if count <= bound else band, bit - 1)
+
+    follow(0, 2)
+    return found
+
+
+def search_result(frequency, ratio, window, band_step):
+    """The band that the search ends on, with every window reading its likelier count, and
+    the band's frequency at vcm; a search that ends in cal_fail raises.
+
+    Every bench takes its band from here. frequency(band) gives the ring's output frequency
+    at vcm, read over SEARCH_START to SEARCH_STOP of a run from kick."""
+    band, measured = search_band(frequency, ratio, window, band_step)
+    # band 0 is the only end of the search that it never runs, so it is estimated from band 1
+    at_vcm = measured[band] if band in measured else measured[band + 1] / band_step
+    if not search_accepts(band, at_vcm, ratio, window, band_step):
+        raise BenchError(f"at N = {ratio} the search ends on band {band} at {at_vcm / 1e6:.1f} MHz at vcm, "
+                         "where the controller raises cal_fail")
+    return band, at_vcm
 
 
 def pump_code(ratio, band, path=ROOT / "rtl" / "icp_table.svh"):
@@ -881,25 +949,29 @@ def searched_band(env, vcm, band_step, window, ratio=RATIO):
     # instead of three, and the search reads the bands that it judges from them.
     ahead = {}
     if not os.environ.get("STOHOLD_TOKENS"):
-        ahead, seconds = ring_tuning(env, bands=BANDS, volts=(vcm,), tag="search")
+        ahead, seconds = search_tuning(env, BANDS, vcm)
 
     def frequency(band):
         nonlocal seconds
         if band in ahead:
             tuning = ahead
         else:
-            tuning, spent = ring_tuning(env, bands=[band], volts=(vcm,), tag="search")
+            tuning, spent = search_tuning(env, [band], vcm)
             seconds += spent
         freq = float(tuning[band][1][0])
         print(f"band {band} at vcm {vcm:.3f} V: {freq / 1e6:.1f} MHz", flush=True)
         return freq
 
-    band, measured = search_band(frequency, ratio, window, band_step)
-    # band 0 is the only end of the search that it never runs, so it is estimated from band 1
-    at_vcm = measured[band] if band in measured else measured[band + 1] / band_step
-    if not search_accepts(band, at_vcm, ratio, window, band_step):
-        raise BenchError(f"band {band} gives {at_vcm / 1e6:.1f} MHz at vcm, where the controller raises cal_fail")
+    band, at_vcm = search_result(frequency, ratio, window, band_step)
     return band, at_vcm, seconds
+
+
+def search_tuning(env, bands, vcm, volts=None):
+    """The bands' frequencies as the search reads them, at vcm or at volts that hold vcm."""
+    volts = (vcm,) if volts is None else tuple(volts)
+    if vcm not in volts:
+        raise BenchError(f"the search's ring runs must hold vcm {vcm} V, not {volts}")
+    return ring_tuning(env, bands=bands, volts=volts, tag="search", stop=SEARCH_STOP, start=SEARCH_START)
 
 
 def lock_point(env, null=False):

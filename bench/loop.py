@@ -50,11 +50,10 @@ FALL_SPAN = 0.6e-9
 FALL_SPACING = 100e-12
 FULL_TIME = 6e-6
 PFD_ON = 12e-9
-# The model's band tables read each frequency over 8 to 22 ns into the run, which holds three
-# cycles down to 215 MHz and reads within 0.3 % of the value over 12.5 to 25 ns. The
-# settling run's oscillator follows its own fit.
-TABLE_START = 8e-9
-TABLE_STOP = 22e-9
+# The model's band tables are read as the search reads the ring, over 8 to 22 ns into the
+# run. The settling run's oscillator follows its own fit.
+TABLE_START = blocks.SEARCH_START
+TABLE_STOP = blocks.SEARCH_STOP
 # The whole deck's maximum step, a fiftieth of an output cycle. The ring's simulated
 # frequency moves by about 0.1 % with the step and trtol, so the local fit that the
 # settling run's oscillator follows uses the whole deck's step and options. The tail's
@@ -88,23 +87,28 @@ model_sim = blocks.load_module("model_sim", ROOT / "model" / "sim.py")
 def characterise(env):
     """Every block figure that the model needs but the pumps' charge, simulated at this corner.
 
-    The ring's bands run side by side with the pump and OTA run and the filter and
-    divider runs, each ngspice run in one thread."""
+    Every band runs at 0.5 V, vcm and 1.2 V, as the search and the table bench read it, so
+    the search takes its band from the same runs. The bands run side by side with the pump
+    and OTA run and the filter and divider runs, each ngspice run in one thread."""
+    vcm, seconds = blocks.common_mode(env)
+    volts = (blocks.TUNE_VOLTS[0], vcm, blocks.TUNE_VOLTS[-1])
     with ThreadPoolExecutor(max_workers=3) as pool:
-        ring = pool.submit(blocks.ring_tuning, env, stop=TABLE_STOP, start=TABLE_START)
+        ring = pool.submit(blocks.search_tuning, env, blocks.BANDS, vcm, volts)
         chain = pool.submit(blocks.dc_presets, env, 0.85)
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
         (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
         (passives, spent_passives), (div_delay, spent_delay) = passive.result(), delay.result()
 
-    print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.2f}" for level in blocks.TUNE_VOLTS) + ":", flush=True)
+    print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.3f}" for level in volts) + ":", flush=True)
     for band, (_, freqs) in tuning.items():
         print(f"  band {band}: " + " ".join(f"{value / 1e6:7.1f}" for value in freqs), flush=True)
     print(f"divider delay {div_delay * 1e12:.0f} ps", flush=True)
-    seconds = spent_ring + spent_pumps + spent_passives + spent_delay
+    seconds += spent_ring + spent_pumps + spent_passives + spent_delay
     bands = {band: tuning_table(*tuning[band]) for band in tuning}
-    return {"bands": bands, "dc": dc, "passives": passives, "div_delay": div_delay, "charge": {}}, seconds
+    at_vcm = {band: float(freqs[1]) for band, (_, freqs) in tuning.items()}
+    return {"bands": bands, "at_vcm": at_vcm, "dc": dc, "passives": passives, "div_delay": div_delay,
+            "charge": {}}, seconds
 
 
 def pump_charges(env, chars, points, vcl):
@@ -170,25 +174,45 @@ def write_params(env, params, name):
     return folder
 
 
-def search_plan(params, ratios=ALL_RATIOS):
-    """Band, pump code and locked vctrl at each N, from the controller's search at vcm on the model's tables.
+def search_plan(params, ratios=ALL_RATIOS, at_vcm=None):
+    """Band, pump code and locked vctrl at each N, from the controller's search at vcm.
 
-    Returns {N: (band, code, vctrl)}."""
+    The search reads at_vcm {band: Hz}, the ring runs' own frequencies at vcm, or without
+    them the model's tables at the model's vcm. Returns {N: (band, code, vctrl)}."""
     band_step, window = blocks.controller_constants()
+    if at_vcm is None:
+        at_vcm = {band: model_loop.tune_hz(params, band, params["vcm"]) for band in blocks.BANDS}
     plan = {}
     for ratio in ratios:
-        band, _ = blocks.search_band(lambda band: model_loop.tune_hz(params, band, params["vcm"]), ratio, window,
-                                     band_step)
-        at_vcm = model_loop.tune_hz(params, band, params["vcm"])
-        if not blocks.search_accepts(band, at_vcm, ratio, window, band_step):
-            raise BenchError(f"at N = {ratio} the search ends on band {band} at {at_vcm / 1e6:.1f} MHz, "
-                             "where the controller raises cal_fail")
+        band, _ = blocks.search_result(lambda band: at_vcm[band], ratio, window, band_step)
         try:
             vctrl, _ = model_loop.locked_point(params, ratio, band)
         except model_loop.LoopError as error:
             raise BenchError(f"at N = {ratio}: {error}") from None
         plan[ratio] = (band, blocks.pump_code(ratio, band), vctrl)
     return plan
+
+
+def cold_start_bands(params, colds, plan):
+    """{N: (band, code)} of each cold start that ended elsewhere than the search's copy.
+
+    The model's controller reads each window's count rounded by the phase of its own run, so
+    near the keep bound it can end on a neighbour of the likelier band. Such a band must be
+    one on which the search can land with the model's own tables, or the copy and the
+    controller disagree."""
+    band_step, window = blocks.controller_constants()
+    moved = {}
+    for ratio, figures in sorted(colds.items()):
+        band, code = int(figures["band"]), int(figures["icp"])
+        if (band, code) == plan[ratio][:2]:
+            continue
+        landing = blocks.landing_bands(lambda one: model_loop.tune_hz(params, one, params["vcm"]), ratio, window,
+                                       band_step)
+        if band not in landing:
+            raise BenchError(f"the model's cold start at N = {ratio} ended on band {band}, where the search cannot "
+                             f"land (bands {sorted(landing)})")
+        moved[ratio] = (band, code)
+    return moved
 
 
 def code_points(plan):
@@ -231,7 +255,7 @@ def window_margin(value, low, high):
 def worst_of(figures, pick):
     """The worst value of {N: figure} under pick (min or max, with an optional key), and its N.
 
-    Equal values go to the lowest N."""
+    N may also be (N, band). Equal values go to the lowest N."""
     if not figures:
         raise BenchError("no figures to take the worst of")
     if any(not np.isfinite(value) for value in figures.values()):
@@ -249,30 +273,34 @@ def model_stage(env):
     print("alpha by code: " + " ".join(f"{value:.3f}" for value in alphas), flush=True)
 
     # the band and code at every N, then each code's charge at its own lock point
-    plan = search_plan(parameter_set(env, chars))
+    params = parameter_set(env, chars)
+    plan = search_plan(params, at_vcm=chars["at_vcm"])
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
     seconds += pump_charges(env, chars, code_points(plan), vcl)
 
     # cold starts, each with its own code's charge; a cold start that ends on another
-    # code than the search's copy is run again with that code's charge
+    # band or code is judged beside the search's, and run again with its code's charge
     colds = cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, plan[ratio][1]), f"params_n{ratio}")
                               for ratio in RATIOS})
-    moved = {ratio: int(figures["icp"]) for ratio, figures in colds.items() if int(figures["icp"]) != plan[ratio][1]}
+    moved = cold_start_bands(params, colds, plan)
+    others = {}
     if moved:
-        print(f"the model's controller chose other codes than the search's copy: {moved}", flush=True)
-        seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in moved.items()}, vcl)
+        print("the model's controller ended elsewhere than the search's copy: "
+              + ", ".join(f"N = {ratio} on band {band}, code {code}" for ratio, (band, code) in moved.items()),
+              flush=True)
+        recode = {ratio: code for ratio, (_, code) in moved.items() if code != plan[ratio][1]}
+        seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in recode.items()}, vcl)
         colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code), f"params_n{ratio}_again")
-                                   for ratio, code in moved.items()})
-        for ratio, code in moved.items():
-            plan[ratio] = (int(colds[ratio]["band"]), code, colds[ratio]["vctrl_v"])
+                                   for ratio, code in recode.items()})
+        others = {ratio: (band, code, colds[ratio]["vctrl_v"]) for ratio, (band, code) in moved.items()}
 
-    # the linear loop at every N, with its own code
+    # the linear loop at every N with the search's band and code, and at each cold start's own
     loops = {}
-    for ratio, (band, code, _) in plan.items():
+    for (ratio, (band, code, vctrl)) in [*plan.items(), *others.items()]:
         if code not in chars["charge"]:
-            seconds += pump_charges(env, chars, {code: plan[ratio][2]}, vcl)
-        loops[ratio] = model_loop.margins(parameter_set(env, chars, code), ratio, band, code)
-        entry = loops[ratio]
+            seconds += pump_charges(env, chars, {code: vctrl}, vcl)
+        loops[(ratio, band)] = model_loop.margins(parameter_set(env, chars, code), ratio, band, code)
+        entry = loops[(ratio, band)]
         print(f"loop, N = {ratio}, band {band}, code {code}: fc {entry['fc_hz'] / 1e6:.3f} MHz, "
               f"margin {entry['phase_margin_deg']:.1f} deg, fz {entry['fz_hz'] / 1e3:.1f} kHz, "
               f"fc/fz {entry['comp_ratio']:.1f}, Kvco {entry['kvco_hz_v'] / 1e6:.0f} MHz/V, "
@@ -287,15 +315,17 @@ def model_stage(env):
         "comp_settle_us": worst_of({n: colds[n]["comp_settle_us"] for n in colds}, max),
         "cold_lock_us": worst_of({n: colds[n]["cold_lock_us"] for n in colds}, max),
     }
-    print("worst over N: " + ", ".join(f"{name} {value:.4g} at N = {ratio}" for name, (value, ratio) in worst.items()),
+    print("worst over N: " + ", ".join(f"{name} {value:.4g} at N = {key[0]}, band {key[1]}" if isinstance(key, tuple)
+                                       else f"{name} {value:.4g} at N = {key}" for name, (value, key) in worst.items()),
           flush=True)
     nets = [abs(entry["net"]) for entry in chars["charge"].values()]
     report = {
         "main_net_na": max(nets) * 1e9,
         "alpha_min": min(alphas),
         "alpha_max": max(alphas),
-        "icp_code_n25": int(colds[RATIO]["icp"]),
-        "band_n25": int(colds[RATIO]["band"]),
+        "icp_code_n25": plan[RATIO][1],
+        "band_n25": plan[RATIO][0],
+        "cold_band_n25": int(colds[RATIO]["band"]),
     }
     return colds, {name: value for name, (value, _) in worst.items()} | report, seconds
 

@@ -25,9 +25,12 @@ CODES = range(8)
 NODES = (-40.0, 27.0, 125.0)
 COLD, HOT = NODES[0], NODES[-1]
 TEMP_STEP = 5.0
-# The ring at the search differs from the table by its mismatch and by the read of a short
-# run, so a band counts as chosen wherever the search picks it with every band 0.5 % off.
-SEARCH_SPREAD = 0.005
+# A part's ring differs from the table's by its mismatch, about 2.5 % sigma of each band's
+# frequency in the search bench's samples, and every search window reads its count rounded
+# down or up. A band counts as reached wherever the search can land on it with the whole
+# ring up to two sigma fast or slow.
+MISMATCH_SIGMA = 0.025
+MISMATCH_SPAN = 2 * MISMATCH_SIGMA
 FC_LOW, FC_HIGH, MARGIN_MIN = 0.5e6, 2.0e6, 50.0
 # Every chosen point keeps 5 % inside the crossover window and one degree above the margin,
 # for the model bench's own block reads and the interpolation between the temperature ends.
@@ -117,14 +120,39 @@ def at_temperature(data, corner, temp):
 
 
 def searched_bands(record, ratio, window, band_step):
-    """Bands on which the controller's search ends and goes on to acquisition, with the ring
-    as measured and with every band SEARCH_SPREAD faster or slower."""
-    found = set()
-    for scale in (1 - SEARCH_SPREAD, 1.0, 1 + SEARCH_SPREAD):
-        band, _ = blocks.search_band(lambda band: scale * record["bands"][band][1], ratio, window, band_step)
-        if blocks.search_accepts(band, scale * record["bands"][band][1], ratio, window, band_step):
-            found.add(band)
+    """Bands on which the search can end and go on to acquisition with the ring as measured."""
+    return blocks.landing_bands(lambda band: record["bands"][band][1], ratio, window, band_step)
+
+
+def landing_scales(record, ratio, window, band_step, span=MISMATCH_SPAN):
+    """{band: (slowest, fastest)} of the ring's scale, within 1 - span to 1 + span, over
+    which the search can land on each band for N.
+
+    The bands that the search can reach change only where a band's expected count passes a
+    whole number, so the search is followed once between each two such scales."""
+    at_vcm = np.asarray(record["bands"], float)[:, 1]
+    if at_vcm.size != len(BANDS) or not np.all(at_vcm > 0):
+        raise TableError(f"a record needs every band running at vcm, not {at_vcm}")
+    low, high = 1 - span, 1 + span
+    edges = {low, high}
+    for freq in at_vcm:
+        unit = ratio * REFERENCE_HZ / (window * freq)
+        edges |= {count * unit for count in range(math.ceil(low / unit), math.floor(high / unit) + 1)}
+    edges = sorted(edges)
+    found = {}
+    for start, stop in zip(edges, edges[1:]):
+        if stop - start < 1e-12:
+            continue
+        scale = (start + stop) / 2
+        for band in blocks.landing_bands(lambda band: scale * at_vcm[band], ratio, window, band_step):
+            slowest, fastest = found.get(band, (start, stop))
+            found[band] = (min(slowest, start), max(fastest, stop))
     return found
+
+
+def scaled(record, scale):
+    """The record with every band's frequency times scale."""
+    return record | {"bands": record["bands"] * scale}
 
 
 def loop_point(record, ratio, band, code):
@@ -161,14 +189,17 @@ def choose(results):
 
 
 def entry_points(data, temps, window, band_step):
-    """{(N, band): [(corner, temp)]} of every corner and temperature at which the search ends on that band for N."""
+    """{(N, band): [(corner, temp, scale)]} of every corner, temperature and ring scale at
+    which the search can end on that band for N: the slowest and fastest ring that lands
+    there, and the nominal ring where it does."""
     points = {}
     for corner in corners_of(data):
         for temp in temps:
             record = at_temperature(data, corner, temp)
             for ratio in RATIOS:
-                for band in sorted(searched_bands(record, ratio, window, band_step)):
-                    points.setdefault((ratio, band), []).append((corner, temp))
+                for band, (slowest, fastest) in sorted(landing_scales(record, ratio, window, band_step).items()):
+                    scales = sorted({slowest, fastest} | ({1.0} if slowest <= 1.0 <= fastest else set()))
+                    points.setdefault((ratio, band), []).extend((corner, temp, scale) for scale in scales)
     return points
 
 
@@ -186,36 +217,44 @@ def stand_in(data, temps, ratio, band):
 
 
 def build(data, temps=None):
-    """Every (N, band) entry: its code, whether it keeps the guards, and its points' results."""
+    """Every (N, band) entry: its code, whether it keeps the guards, its points' results, and
+    the points at which the landing band misses N fref on its curve."""
     temps = list(np.arange(COLD, HOT + TEMP_STEP / 2, TEMP_STEP)) if temps is None else temps
     band_step, window = blocks.controller_constants()
     reached = entry_points(data, temps, window, band_step)
+    records = {}
     table = {}
     for ratio in RATIOS:
         for band in BANDS:
             if (ratio, band) in reached:
                 keys = reached[(ratio, band)]
-                records = [at_temperature(data, corner, temp) for corner, temp in keys]
+                for corner, temp, _ in keys:
+                    if (corner, temp) not in records:
+                        records[(corner, temp)] = at_temperature(data, corner, temp)
+                chosen = [scaled(records[(corner, temp)], scale) for corner, temp, scale in keys]
                 reach = "reached"
             else:
                 corner, temp, record = stand_in(data, temps, ratio, band)
-                keys, records, reach = [(corner, temp)], [record], "stand-in"
-            results = {}
+                keys, chosen, reach = [(corner, temp, 1.0)], [record], "stand-in"
+            results, misses = {}, []
             for code in CODES:
                 results[code] = []
-                for key, record in zip(keys, records):
+                for key, record in zip(keys, chosen):
                     try:
-                        results[code].append(loop_point(record, ratio, band, code) | {"corner": key[0], "temp": key[1]})
+                        results[code].append(loop_point(record, ratio, band, code)
+                                             | {"corner": key[0], "temp": key[1], "scale": key[2]})
                     except model_loop.LoopError:
-                        pass
+                        if code == CODES[0]:
+                            misses.append(key)
             if not results[CODES[0]]:
                 # the band's curve misses N fref everywhere; the ring bench's reach rows judge that
                 corner, temp, record = stand_in(data, temps, ratio, band)
-                results = {code: [loop_point(record, ratio, band, code) | {"corner": corner, "temp": temp}]
+                results = {code: [loop_point(record, ratio, band, code) | {"corner": corner, "temp": temp, "scale": 1.0}]
                            for code in CODES}
                 reach = "stand-in"
             code, kept = choose(results)
-            table[(ratio, band)] = {"code": code, "kept": kept, "reach": reach, "points": results[code]}
+            table[(ratio, band)] = {"code": code, "kept": kept, "reach": reach, "points": results[code],
+                                    "misses": misses if reach == "reached" else []}
     return table
 
 
@@ -250,29 +289,39 @@ def check(data, table):
 
 
 def summary(table):
-    """The spread of Icp Kvco / N and of the crossover over every reached point, and the extremes."""
+    """The spread of Icp Kvco / N, of the crossover and of the margin over every reached
+    point, and the point of each extreme."""
     points = [point | {"ratio": ratio, "band": band, "code": entry["code"]}
               for (ratio, band), entry in table.items() if entry["reach"] == "reached" for point in entry["points"]]
     if not points:
         raise TableError("no entry is reached at any corner")
-
-    def where(point):
-        return (f"{point['corner']}, {point['temp']:g} C, N = {point['ratio']}, band {point['band']}, code "
-                f"{point['code']}: fc {point['fc'] / 1e6:.3f} MHz, margin {point['margin']:.1f} deg, Icp Kvco / N "
-                f"{point['product'] / PLAN_PRODUCT:.2f} of the plan's")
+    nominal = [point for point in points if point["scale"] == 1.0]
     return {
         "product_low": min(point["product"] for point in points) / PLAN_PRODUCT,
         "product_high": max(point["product"] for point in points) / PLAN_PRODUCT,
         "fc_low": min(point["fc"] for point in points),
         "fc_high": max(point["fc"] for point in points),
         "margin_low": min(point["margin"] for point in points),
-        "least": where(max(points, key=shortfall)),
-        "least_between": where(max((point for point in points if SIGNOFF_TEMPS.get(point["corner"]) != point["temp"]),
-                                   key=shortfall)),
-        "highest_product": where(max(points, key=lambda point: point["product"])),
-        "lowest_margin": where(min(points, key=lambda point: point["margin"])),
-        "lowest_fc": where(min(points, key=lambda point: point["fc"])),
+        "least": max(points, key=shortfall),
+        "least_nominal": max(nominal, key=shortfall),
+        "least_between": max((point for point in points if SIGNOFF_TEMPS.get(point["corner"]) != point["temp"]),
+                             key=shortfall),
+        "highest_product": max(points, key=lambda point: point["product"]),
+        "lowest_product": min(points, key=lambda point: point["product"]),
+        "highest_fc": max(points, key=lambda point: point["fc"]),
+        "highest_fc_nominal": max(nominal, key=lambda point: point["fc"]),
+        "lowest_fc": min(points, key=lambda point: point["fc"]),
+        "lowest_margin": min(points, key=lambda point: point["margin"]),
+        "lowest_margin_nominal": min(nominal, key=lambda point: point["margin"]),
     }
+
+
+def where(point):
+    """A point's place and loop in words."""
+    ring = "nominal ring" if point["scale"] == 1.0 else f"ring {100 * (point['scale'] - 1):+.2f} %"
+    return (f"{point['corner']}, {point['temp']:g} C, N = {point['ratio']}, band {point['band']}, {ring}, code "
+            f"{point['code']}: fc {point['fc'] / 1e6:.3f} MHz, margin {point['margin']:.1f} deg, Icp Kvco / N "
+            f"{point['product'] / PLAN_PRODUCT:.2f} of the plan's")
 
 
 def svh_lines(table):
@@ -297,8 +346,9 @@ def main():
     except TableError as error:
         print(f"icp_table: {error}", file=sys.stderr)
         return 1
-    print("icp_table: corners " + ", ".join(corners_of(data)) + f", {COLD:g} to {HOT:g} C in {TEMP_STEP:g} C steps",
-          flush=True)
+    print("icp_table: corners " + ", ".join(corners_of(data)) + f", {COLD:g} to {HOT:g} C in {TEMP_STEP:g} C steps, "
+          f"every search window's count rounded down or up, the ring within +-{100 * MISMATCH_SPAN:g} % "
+          f"({MISMATCH_SPAN / MISMATCH_SIGMA:g} sigma of mismatch)", flush=True)
 
     # choose every entry's code
     table = build(data)
@@ -316,10 +366,16 @@ def main():
     print(f"icp_table: Icp Kvco / N over every reached point {spread['product_low']:.2f} to "
           f"{spread['product_high']:.2f} of the plan's; crossover {spread['fc_low'] / 1e6:.3f} to "
           f"{spread['fc_high'] / 1e6:.3f} MHz; margin {spread['margin_low']:.1f} deg or more", flush=True)
-    for name in ("least", "least_between", "highest_product", "lowest_margin", "lowest_fc"):
-        print(f"icp_table: {name.replace('_', ' ')}: {spread[name]}", flush=True)
+    for name in ("least", "least_nominal", "least_between", "highest_product", "lowest_product", "highest_fc",
+                 "highest_fc_nominal", "lowest_fc", "lowest_margin", "lowest_margin_nominal"):
+        print(f"icp_table: {name.replace('_', ' ')}: {where(spread[name])}", flush=True)
     for line in check(data, table):
         print(f"icp_table: {line}", flush=True)
+    misses = {key: entry["misses"] for key, entry in table.items() if entry["misses"]}
+    for (ratio, band), keys in sorted(misses.items()):
+        print(f"icp_table: N = {ratio} band {band} misses N fref on its curve at {len(keys)} landing points, such as "
+              + ", ".join(f"{corner} {temp:g} C ring {100 * (scale - 1):+.2f} %" for corner, temp, scale in keys[:3]),
+              flush=True)
     outside = [key for key, entry in table.items() if not entry["kept"] and entry["reach"] == "reached"]
     if outside:
         print(f"icp_table: {len(outside)} reached entries keep no guard at every point: {sorted(outside)}", flush=True)

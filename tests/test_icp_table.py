@@ -128,6 +128,74 @@ def test_a_band_edge_case_counts_both_bands():
     assert table.searched_bands(one, 27, window, band_step) == {2, 3}
 
 
+def at_target(band=4):
+    """A table ring whose band runs at 625 MHz at vcm, its neighbours 1.07 apart."""
+    return record(speed=625e6 / (560e6 * BAND_RATIO ** band))
+
+
+def scaled_target(factor):
+    one = at_target()
+    return one | {"bands": one["bands"] * factor}
+
+
+def test_landing_scales_follow_the_whole_counts():
+    band_step, window = table.blocks.controller_constants()
+    # band 4 counts 32 s, band 5 34.24 s and band 6 36.6 s at N = 25: band 5 is kept below
+    # s = 34 / 34.24, band 5 is dropped above 33 / 34.24 and band 4 above 33 / 32
+    found = table.landing_scales(at_target(), 25, window, band_step, span=0.05)
+    assert sorted(found) == [3, 4, 5]
+    assert found[5] == (pytest.approx(0.95), pytest.approx(34 / 34.24))
+    assert found[4] == (pytest.approx(33 / 34.24), pytest.approx(1.05))
+    assert found[3] == (pytest.approx(33 / 32), pytest.approx(1.05))
+
+
+def test_landing_scales_without_mismatch_are_the_nominal_landing():
+    band_step, window = table.blocks.controller_constants()
+    one = at_target()
+    assert set(table.landing_scales(one, 25, window, band_step, span=1e-9)) == table.searched_bands(one, 25, window,
+                                                                                                   band_step) == {4}
+
+
+def test_a_fast_and_a_slow_table_ring_land_on_the_neighbours_above_and_below():
+    band_step, window = table.blocks.controller_constants()
+    slow, fast = scaled_target(0.97), scaled_target(1.03)
+    # the scales move by the ring's own factor: band 4 drops above 33 / 32 / 1.03, band 5 above 33 / 34.24 / 0.97
+    up = table.landing_scales(fast, 25, window, band_step, span=0.02)
+    down = table.landing_scales(slow, 25, window, band_step, span=0.02)
+    assert sorted(up) == [3, 4] and sorted(down) == [4, 5]
+    assert up[3] == (pytest.approx(33 / 32 / 1.03), pytest.approx(1.02))
+    assert down[5] == (pytest.approx(0.98), pytest.approx(1.02))
+    assert down[4] == (pytest.approx(33 / 34.24 / 0.97), pytest.approx(1.02))
+
+
+def test_a_record_with_a_stopped_band_fails_the_landing():
+    band_step, window = table.blocks.controller_constants()
+    one = at_target()
+    one["bands"] = one["bands"].copy()
+    one["bands"][6][1] = 0.0
+    with pytest.raises(table.TableError):
+        table.landing_scales(one, 25, window, band_step)
+    with pytest.raises(table.TableError):
+        table.landing_scales(one | {"bands": one["bands"][:7]}, 25, window, band_step)
+
+
+def test_summary_extremes_do_not_depend_on_the_points_order():
+    def fake(fc, margin, product, scale=1.0):
+        return {"fc": fc, "margin": margin, "product": product * table.PLAN_PRODUCT, "corner": "ff", "temp": 0.0,
+                "scale": scale}
+    low = fake(0.66e6, 60.0, 0.5, scale=0.95)
+    high = fake(1.5e6, 55.2, 1.65, scale=1.05)
+    middle = fake(1.0e6, 58.0, 1.0)
+    for order in ([low, middle, high], [high, middle, low]):
+        entry = {"code": 0, "kept": True, "reach": "reached", "points": order, "misses": []}
+        spread = table.summary({(25, 6): entry})
+        assert spread["product_low"] == pytest.approx(0.5) and spread["product_high"] == pytest.approx(1.65)
+        assert spread["highest_fc"]["fc"] == 1.5e6 and spread["lowest_margin"]["margin"] == 55.2
+        assert spread["least"]["fc"] == 0.66e6
+        assert spread["least_nominal"]["fc"] == 1.0e6
+        assert "ring -5.00 %" in table.where(spread["least"] | {"ratio": 25, "band": 6, "code": 0})
+
+
 # interpolation between the nodes
 def test_a_parabola_in_temperature_is_exact():
     data = {}

@@ -201,3 +201,34 @@ def test_edge_comb_holds_points_about_both_edges():
     assert len(falling) == 12
     assert min(falling) == pytest.approx(loop.FALL_SPACING)
     assert max(falling) == pytest.approx(loop.PERIOD - loop.FALL_SPACING)
+
+
+def test_worst_of_bands_beside_ratios_in_both_orders():
+    for figures in ({(25, 6): 0.69, (25, 7): 0.76, (22, 4): 0.70}, {(25, 7): 0.76, (22, 4): 0.70, (25, 6): 0.69}):
+        assert loop.worst_of(figures, min) == (0.69, (25, 6))
+        assert loop.worst_of(figures, max) == (0.76, (25, 7))
+
+
+def stand_in_set():
+    return json.loads((Path(__file__).resolve().parent / "cases" / "params_stand_in.json").read_text())
+
+
+def test_search_plan_reads_the_ring_runs_at_vcm_when_given():
+    params = stand_in_set()
+    tables = {band: loop.model_loop.tune_hz(params, band, params["vcm"]) for band in range(8)}
+    plan = loop.search_plan(params, ratios=[25])
+    assert loop.search_plan(params, ratios=[25], at_vcm=tables) == plan
+    # runs at vcm that read every band 8 % slower end the search one band higher
+    slower = loop.search_plan(params, ratios=[25], at_vcm={band: 0.92 * hz for band, hz in tables.items()})
+    assert slower[25][0] == plan[25][0] + 1
+
+
+def test_a_cold_start_elsewhere_must_be_a_landing_band():
+    params = stand_in_set()
+    plan = loop.search_plan(params, ratios=[25])
+    band, code, _ = plan[25]
+    assert loop.cold_start_bands(params, {25: {"band": band, "icp": code}}, plan) == {}
+    other = (code + 1) % 8
+    assert loop.cold_start_bands(params, {25: {"band": band, "icp": other}}, plan) == {25: (band, other)}
+    with pytest.raises(loop.BenchError):
+        loop.cold_start_bands(params, {25: {"band": (band + 3) % 8, "icp": code}}, plan)
