@@ -98,6 +98,8 @@ def environment():
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
     env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
     env["ratio"] = lock_ratio(os.environ.get("SIGNOFF_RATIO", ""))
+    env["band"] = lock_band(os.environ.get("SIGNOFF_BAND", ""))
+    env["ring"] = ring_scale(os.environ.get("SIGNOFF_RING", ""))
     env["comp"] = comp_switch(os.environ.get("SIGNOFF_COMP", ""))
     env["leak"] = leak_amps(os.environ.get("SIGNOFF_LEAK", ""))
     env["urgent"] = False
@@ -147,6 +149,37 @@ def lock_ratio(text):
     if value != round(value) or not 20 <= value <= 28:
         raise BenchError(f"the ratio parameter {text!r} is not a whole N from 20 to 28")
     return int(round(value))
+
+
+def lock_band(text):
+    """The band that signoff's band parameter holds the lock point to, or None where the search chooses."""
+    if not text.strip():
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the band parameter {text!r} is not a number") from None
+    if not math.isfinite(value) or value != round(value) or round(value) not in BANDS:
+        raise BenchError(f"the band parameter {text!r} is not a band from 0 to 7")
+    return int(round(value))
+
+
+# A ring scale stands for a part whose mismatch makes every band that much faster. The pump
+# code table allows two sigma (2.5 % each) either way, and the parameter stays within 10 %.
+RING_SCALE_LIMIT = 0.1
+
+
+def ring_scale(text):
+    """The factor on every band's frequency that signoff's ring parameter sets, 1 by default."""
+    if not text.strip():
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the ring parameter {text!r} is not a number") from None
+    if not abs(value - 1) <= RING_SCALE_LIMIT:
+        raise BenchError(f"the ring parameter {text!r} lies outside {1 - RING_SCALE_LIMIT:g} to {1 + RING_SCALE_LIMIT:g}")
+    return value
 
 
 # Every bench of a sign-off run draws from one pool of run tokens, a locked file each, so
@@ -974,6 +1007,25 @@ def search_tuning(env, bands, vcm, volts=None):
     return ring_tuning(env, bands=bands, volts=volts, tag="search", stop=SEARCH_STOP, start=SEARCH_START)
 
 
+def landed_band(env, vcm, band_step, window, ratio, band=None, scale=1.0):
+    """A lock point's band on a ring whose every band runs scale times as fast as the
+    simulated one: band itself where the search can land on it, or with none the band that
+    the search ends on. Every band runs at vcm, and the frequency returned is the scaled one.
+    Returns the band, its frequency at vcm and the CPU seconds."""
+    tuning, seconds = search_tuning(env, BANDS, vcm)
+    at_vcm = {one: scale * float(tuning[one][1][0]) for one in BANDS}
+    print(f"ring at vcm {vcm:.3f} V, scaled by {scale:g} (MHz): "
+          + " ".join(f"{at_vcm[one] / 1e6:.1f}" for one in BANDS), flush=True)
+    landing = landing_bands(at_vcm.__getitem__, ratio, window, band_step)
+    if band is None:
+        band, _ = search_result(at_vcm.__getitem__, ratio, window, band_step)
+    elif band not in landing:
+        raise BenchError(f"the search cannot land on band {band} at N = {ratio} with this ring; it lands on "
+                         f"{sorted(landing) or 'none'}")
+    print(f"the search can land on bands {sorted(landing)} at N = {ratio}; the lock point takes band {band}", flush=True)
+    return band, at_vcm[band], seconds
+
+
 def lock_point(env, null=False):
     """Band, pump code, vctrl, ring gain and vcl of the loop in lock at the bench's N (env's
     ratio), with both pumps' currents at the code and the OTA's transconductance at vcl.
@@ -987,12 +1039,17 @@ def lock_point(env, null=False):
     vcm, seconds = common_mode(env)
     ratio = env.get("ratio", RATIO)
     target = ratio * FREF
-    band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
+    forced, scale = env.get("band"), env.get("ring", 1.0)
+    if forced is None and scale == 1.0:
+        band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
+    else:
+        band, at_vcm, spent = landed_band(env, vcm, band_step, window, ratio, forced, scale)
     seconds += spent
     code = pump_code(ratio, band)
 
-    # locked vctrl and gain
-    level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target)
+    # locked vctrl and gain, where a scaled ring meets the target the simulated one meets it over the scale
+    level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target / scale)
+    gain *= scale
     seconds += spent
 
     # vcl at which the OTA returns the leakage
@@ -1019,7 +1076,8 @@ def lock_point(env, null=False):
         if null or not comp else ""
     if not comp:
         null_text = "compensation off, " + null_text
-    print(f"lock at N = {ratio}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+    ring_text = "" if scale == 1.0 else f"ring scaled by {scale:g}, "
+    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
 

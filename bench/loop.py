@@ -289,9 +289,10 @@ def model_stage(env):
               + ", ".join(f"N = {ratio} on band {band}, code {code}" for ratio, (band, code) in moved.items()),
               flush=True)
         recode = {ratio: code for ratio, (_, code) in moved.items() if code != plan[ratio][1]}
-        seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in recode.items()}, vcl)
-        colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code), f"params_n{ratio}_again")
-                                   for ratio, code in recode.items()})
+        if recode:
+            seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in recode.items()}, vcl)
+            colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code),
+                                                           f"params_n{ratio}_again") for ratio, code in recode.items()})
         others = {ratio: (band, code, colds[ratio]["vctrl_v"]) for ratio, (band, code) in moved.items()}
 
     # the linear loop at every N with the search's band and code, and at each cold start's own

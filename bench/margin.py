@@ -52,6 +52,7 @@ def main():
         "vctrl_v": point["vctrl"],
         "ratio": point["ratio"],
         "band": point["band"],
+        "ring_scale": env["ring"],
         "icp_code": point["code"],
     }, seconds)
 

@@ -236,3 +236,25 @@ def test_lock_ratio_from_the_parameter(text, ratio):
 def test_a_bad_lock_ratio_fails(text):
     with pytest.raises(blocks.BenchError):
         blocks.lock_ratio(text)
+
+
+@pytest.mark.parametrize("text, band", [("", None), (" ", None), ("0", 0), ("5", 5), ("7.0", 7)])
+def test_lock_band_from_the_parameter(text, band):
+    assert blocks.lock_band(text) == band
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "5.5", "fast", "nan"])
+def test_a_bad_lock_band_fails(text):
+    with pytest.raises(blocks.BenchError):
+        blocks.lock_band(text)
+
+
+@pytest.mark.parametrize("text, scale", [("", 1.0), ("0.95", 0.95), ("1.05", 1.05), ("1", 1.0)])
+def test_ring_scale_from_the_parameter(text, scale):
+    assert blocks.ring_scale(text) == pytest.approx(scale)
+
+
+@pytest.mark.parametrize("text", ["1.2", "0.85", "slow", "nan", "-1.05"])
+def test_a_bad_ring_scale_fails(text):
+    with pytest.raises(blocks.BenchError):
+        blocks.ring_scale(text)
