@@ -1010,20 +1010,32 @@ def search_tuning(env, bands, vcm, volts=None):
 def landed_band(env, vcm, band_step, window, ratio, band=None, scale=1.0):
     """A lock point's band on a ring whose every band runs scale times as fast as the
     simulated one: band itself where the search can land on it, or with none the band that
-    the search ends on. Every band runs at vcm, and the frequency returned is the scaled one.
+    the search ends on. Each band that some reading of the counts leads to runs at vcm once,
+    and the frequency returned is the scaled one.
     Returns the band, its frequency at vcm and the CPU seconds."""
-    tuning, seconds = search_tuning(env, BANDS, vcm)
-    at_vcm = {one: scale * float(tuning[one][1][0]) for one in BANDS}
-    print(f"ring at vcm {vcm:.3f} V, scaled by {scale:g} (MHz): "
-          + " ".join(f"{at_vcm[one] / 1e6:.1f}" for one in BANDS), flush=True)
-    landing = landing_bands(at_vcm.__getitem__, ratio, window, band_step)
+    seconds = 0.0
+    at_vcm = {}
+    if not os.environ.get("STOHOLD_TOKENS"):
+        tuning, seconds = search_tuning(env, BANDS, vcm)
+        at_vcm = {one: scale * float(tuning[one][1][0]) for one in BANDS}
+
+    def frequency(one):
+        nonlocal seconds
+        if one not in at_vcm:
+            tuning, spent = search_tuning(env, [one], vcm)
+            seconds += spent
+            at_vcm[one] = scale * float(tuning[one][1][0])
+            print(f"band {one} at vcm {vcm:.3f} V, scaled by {scale:g}: {at_vcm[one] / 1e6:.1f} MHz", flush=True)
+        return at_vcm[one]
+
+    landing = landing_bands(frequency, ratio, window, band_step)
     if band is None:
-        band, _ = search_result(at_vcm.__getitem__, ratio, window, band_step)
+        band, _ = search_result(frequency, ratio, window, band_step)
     elif band not in landing:
         raise BenchError(f"the search cannot land on band {band} at N = {ratio} with this ring; it lands on "
                          f"{sorted(landing) or 'none'}")
     print(f"the search can land on bands {sorted(landing)} at N = {ratio}; the lock point takes band {band}", flush=True)
-    return band, at_vcm[band], seconds
+    return band, frequency(band), seconds
 
 
 def lock_point(env, null=False):

@@ -258,3 +258,35 @@ def test_ring_scale_from_the_parameter(text, scale):
 def test_a_bad_ring_scale_fails(text):
     with pytest.raises(blocks.BenchError):
         blocks.ring_scale(text)
+
+
+# lock point held to a band on a scaled ring
+def fake_search_runs(monkeypatch, ladder):
+    ran = []
+
+    def runs(env, bands, vcm, volts=None):
+        ran.extend(bands)
+        return {band: (np.array([vcm]), np.array([ladder(band)])) for band in bands}, 1.0
+    monkeypatch.setattr(blocks, "search_tuning", runs)
+    monkeypatch.setenv("STOHOLD_TOKENS", "/nonexistent")
+    return ran
+
+
+def test_landed_band_scales_the_ring_and_runs_only_the_bands_it_reads(monkeypatch):
+    # band 5 counts 33.71 at N = 25 on the simulated ring: the search keeps it one time in three
+    ran = fake_search_runs(monkeypatch, lambda band: 658.4e6 * 1.07 ** (band - 5))
+    band, freq, seconds = blocks.landed_band({}, 0.85, 1.09, 32, 25)
+    assert band == 4 and freq == pytest.approx(658.4e6 / 1.07)
+    assert blocks.landed_band({}, 0.85, 1.09, 32, 25, band=5)[0] == 5
+    # 3 % slow, band 5 counts 32.7 and is the only landing
+    assert blocks.landed_band({}, 0.85, 1.09, 32, 25, scale=0.97)[:2] == (5, pytest.approx(0.97 * 658.4e6))
+    assert 0 not in ran and 1 not in ran
+    assert seconds > 0
+
+
+def test_landed_band_refuses_a_band_the_search_cannot_reach(monkeypatch):
+    fake_search_runs(monkeypatch, lambda band: 658.4e6 * 1.07 ** (band - 5))
+    with pytest.raises(blocks.BenchError):
+        blocks.landed_band({}, 0.85, 1.09, 32, 25, band=5, scale=0.95 * 0.95)
+    with pytest.raises(blocks.BenchError):
+        blocks.landed_band({}, 0.85, 1.09, 32, 25, band=2)
