@@ -98,6 +98,8 @@ def environment():
     env["temp"] = os.environ.get("SIGNOFF_TEMP", "")
     env["jobs"] = max(1, int(os.environ.get("STOHOLD_JOBS", "8")))
     env["ratio"] = lock_ratio(os.environ.get("SIGNOFF_RATIO", ""))
+    env["band"] = lock_band(os.environ.get("SIGNOFF_BAND", ""))
+    env["ring"] = ring_scale(os.environ.get("SIGNOFF_RING", ""))
     env["comp"] = comp_switch(os.environ.get("SIGNOFF_COMP", ""))
     env["leak"] = leak_amps(os.environ.get("SIGNOFF_LEAK", ""))
     env["urgent"] = False
@@ -147,6 +149,37 @@ def lock_ratio(text):
     if value != round(value) or not 20 <= value <= 28:
         raise BenchError(f"the ratio parameter {text!r} is not a whole N from 20 to 28")
     return int(round(value))
+
+
+def lock_band(text):
+    """The band that signoff's band parameter holds the lock point to, or None where the search chooses."""
+    if not text.strip():
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the band parameter {text!r} is not a number") from None
+    if not math.isfinite(value) or value != round(value) or round(value) not in BANDS:
+        raise BenchError(f"the band parameter {text!r} is not a band from 0 to 7")
+    return int(round(value))
+
+
+# A ring scale stands for a part whose mismatch makes every band that much faster. The pump
+# code table allows two sigma (2.5 % each) either way, and the parameter stays within 10 %.
+RING_SCALE_LIMIT = 0.1
+
+
+def ring_scale(text):
+    """The factor on every band's frequency that signoff's ring parameter sets, 1 by default."""
+    if not text.strip():
+        return 1.0
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"the ring parameter {text!r} is not a number") from None
+    if not abs(value - 1) <= RING_SCALE_LIMIT:
+        raise BenchError(f"the ring parameter {text!r} lies outside {1 - RING_SCALE_LIMIT:g} to {1 + RING_SCALE_LIMIT:g}")
+    return value
 
 
 # Every bench of a sign-off run draws from one pool of run tokens, a locked file each, so
@@ -773,6 +806,11 @@ TARGET = RATIO * FREF
 # Relative tuning per volt near 625 MHz, only to centre the local tuning (0.40 at ss to 0.66 at ff).
 TUNING_GUESS = 0.5
 LOCAL_SPAN = 0.05
+# Every search reads the ring over 8 to 22 ns after kick, as the table, ring and search benches
+# do. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
+# over 60 to 100 ns, where the tail has settled.
+SEARCH_START = 8e-9
+SEARCH_STOP = 22e-9
 # Clock edges of the core runs, and the enables' opening before the first of them
 FIRST_EDGE = PERIOD / 2
 ENABLE_ON = 5e-9
@@ -791,16 +829,34 @@ def controller_constants(path=ROOT / "rtl" / "stohold_ctrl.sv"):
     return float(step.group(1)), int(window.group(1))
 
 
+def expected_count(freq, ratio, window):
+    """fb edges over W reference cycles with the ring at freq."""
+    if not freq > 0 or not ratio > 0:
+        raise BenchError(f"a band search needs a running ring and a ratio, not {freq} Hz and N = {ratio}")
+    return window * freq / (ratio * FREF)
+
+
+def keep_bound(window, band_step):
+    """The largest count at which the search keeps a band bit, floor(W sqrt(s))."""
+    return math.floor(window * math.sqrt(band_step))
+
+
 def keeps_bit(freq, ratio, window, band_step):
     """Whether the search keeps a band bit with the ring at freq.
 
     The controller keeps it while its count is at most floor(W sqrt(s)). Its count over W
     reference cycles is the expected count rounded up or down by the phase of the window,
-    so the bit is taken as kept when the expected count lies below that bound plus one half."""
-    if freq <= 0 or ratio <= 0:
-        raise BenchError(f"a band search needs a running ring and a ratio, not {freq} Hz and N = {ratio}")
-    expected = window * freq / (ratio * FREF)
-    return expected < math.floor(window * math.sqrt(band_step)) + 0.5
+    so the bit is taken as kept when the expected count lies below that bound plus one half,
+    where keeping it is the likelier reading."""
+    return expected_count(freq, ratio, window) < keep_bound(window, band_step) + 0.5
+
+
+def window_counts(freq, ratio, window):
+    """The counts that one search window can read with the ring at freq.
+
+    The window opens at any phase of fb, so it reads the expected count rounded down or up."""
+    expected = expected_count(freq, ratio, window)
+    return sorted({math.floor(expected), math.ceil(expected)})
 
 
 def search_band(frequency, ratio, window, band_step):
@@ -833,6 +889,51 @@ def search_accepts(band, freq, ratio, window, band_step):
         return True
     short = freq < ratio * FREF
     return (band == max(BANDS) and short) or (band == min(BANDS) and not short)
+
+
+def count_accepted(band, count, window, band_step):
+    """Whether a final window that reads count lets the controller go on to acquisition
+    (its count_calibrated or end_band_open)."""
+    tolerance = math.ceil(window * (math.sqrt(band_step) - 1)) + 1
+    if abs(count - window) <= tolerance:
+        return True
+    return (band == max(BANDS) and 0 < count < window - tolerance) or (band == min(BANDS) and count > window + tolerance)
+
+
+def landing_bands(frequency, ratio, window, band_step):
+    """Every band on which the search can end and go on to acquisition, with each of its
+    four windows reading either of its two counts.
+
+    frequency(band) gives the ring's output frequency at vcm."""
+    bound = keep_bound(window, band_step)
+    found = set()
+
+    def follow(band, bit):
+        counts = window_counts(frequency(band if bit < 0 else band | 1 << bit), ratio, window)
+        if bit < 0:
+            if any(count_accepted(band, count, window, band_step) for count in counts):
+                found.add(band)
+            return
+        for count in counts:
+            follow(band | 1 << bit if count <= bound else band, bit - 1)
+
+    follow(0, 2)
+    return found
+
+
+def search_result(frequency, ratio, window, band_step):
+    """The band that the search ends on, with every window reading its likelier count, and
+    the band's frequency at vcm; a search that ends in cal_fail raises.
+
+    Every bench takes its band from here. frequency(band) gives the ring's output frequency
+    at vcm, read over SEARCH_START to SEARCH_STOP of a run from kick."""
+    band, measured = search_band(frequency, ratio, window, band_step)
+    # band 0 is the only end of the search that it never runs, so it is estimated from band 1
+    at_vcm = measured[band] if band in measured else measured[band + 1] / band_step
+    if not search_accepts(band, at_vcm, ratio, window, band_step):
+        raise BenchError(f"at N = {ratio} the search ends on band {band} at {at_vcm / 1e6:.1f} MHz at vcm, "
+                         "where the controller raises cal_fail")
+    return band, at_vcm
 
 
 def pump_code(ratio, band, path=ROOT / "rtl" / "icp_table.svh"):
@@ -881,25 +982,60 @@ def searched_band(env, vcm, band_step, window, ratio=RATIO):
     # instead of three, and the search reads the bands that it judges from them.
     ahead = {}
     if not os.environ.get("STOHOLD_TOKENS"):
-        ahead, seconds = ring_tuning(env, bands=BANDS, volts=(vcm,), tag="search")
+        ahead, seconds = search_tuning(env, BANDS, vcm)
 
     def frequency(band):
         nonlocal seconds
         if band in ahead:
             tuning = ahead
         else:
-            tuning, spent = ring_tuning(env, bands=[band], volts=(vcm,), tag="search")
+            tuning, spent = search_tuning(env, [band], vcm)
             seconds += spent
         freq = float(tuning[band][1][0])
         print(f"band {band} at vcm {vcm:.3f} V: {freq / 1e6:.1f} MHz", flush=True)
         return freq
 
-    band, measured = search_band(frequency, ratio, window, band_step)
-    # band 0 is the only end of the search that it never runs, so it is estimated from band 1
-    at_vcm = measured[band] if band in measured else measured[band + 1] / band_step
-    if not search_accepts(band, at_vcm, ratio, window, band_step):
-        raise BenchError(f"band {band} gives {at_vcm / 1e6:.1f} MHz at vcm, where the controller raises cal_fail")
+    band, at_vcm = search_result(frequency, ratio, window, band_step)
     return band, at_vcm, seconds
+
+
+def search_tuning(env, bands, vcm, volts=None):
+    """The bands' frequencies as the search reads them, at vcm or at volts that hold vcm."""
+    volts = (vcm,) if volts is None else tuple(volts)
+    if vcm not in volts:
+        raise BenchError(f"the search's ring runs must hold vcm {vcm} V, not {volts}")
+    return ring_tuning(env, bands=bands, volts=volts, tag="search", stop=SEARCH_STOP, start=SEARCH_START)
+
+
+def landed_band(env, vcm, band_step, window, ratio, band=None, scale=1.0):
+    """A lock point's band on a ring whose every band runs scale times as fast as the
+    simulated one: band itself where the search can land on it, or with none the band that
+    the search ends on. Each band that some reading of the counts leads to runs at vcm once,
+    and the frequency returned is the scaled one.
+    Returns the band, its frequency at vcm and the CPU seconds."""
+    seconds = 0.0
+    at_vcm = {}
+    if not os.environ.get("STOHOLD_TOKENS"):
+        tuning, seconds = search_tuning(env, BANDS, vcm)
+        at_vcm = {one: scale * float(tuning[one][1][0]) for one in BANDS}
+
+    def frequency(one):
+        nonlocal seconds
+        if one not in at_vcm:
+            tuning, spent = search_tuning(env, [one], vcm)
+            seconds += spent
+            at_vcm[one] = scale * float(tuning[one][1][0])
+            print(f"band {one} at vcm {vcm:.3f} V, scaled by {scale:g}: {at_vcm[one] / 1e6:.1f} MHz", flush=True)
+        return at_vcm[one]
+
+    landing = landing_bands(frequency, ratio, window, band_step)
+    if band is None:
+        band, _ = search_result(frequency, ratio, window, band_step)
+    elif band not in landing:
+        raise BenchError(f"the search cannot land on band {band} at N = {ratio} with this ring; it lands on "
+                         f"{sorted(landing) or 'none'}")
+    print(f"the search can land on bands {sorted(landing)} at N = {ratio}; the lock point takes band {band}", flush=True)
+    return band, frequency(band), seconds
 
 
 def lock_point(env, null=False):
@@ -915,12 +1051,17 @@ def lock_point(env, null=False):
     vcm, seconds = common_mode(env)
     ratio = env.get("ratio", RATIO)
     target = ratio * FREF
-    band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
+    forced, scale = env.get("band"), env.get("ring", 1.0)
+    if forced is None and scale == 1.0:
+        band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
+    else:
+        band, at_vcm, spent = landed_band(env, vcm, band_step, window, ratio, forced, scale)
     seconds += spent
     code = pump_code(ratio, band)
 
-    # locked vctrl and gain
-    level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target)
+    # locked vctrl and gain, where a scaled ring meets the target the simulated one meets it over the scale
+    level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target / scale)
+    gain *= scale
     seconds += spent
 
     # vcl at which the OTA returns the leakage
@@ -947,7 +1088,8 @@ def lock_point(env, null=False):
         if null or not comp else ""
     if not comp:
         null_text = "compensation off, " + null_text
-    print(f"lock at N = {ratio}: band {band}, code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+    ring_text = "" if scale == 1.0 else f"ring scaled by {scale:g}, "
+    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
 
