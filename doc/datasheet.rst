@@ -311,31 +311,33 @@ Each (N, band) entry holds the code whose loop keeps its crossover nearest 1 MHz
    * - ``make icp-table``
      - ``rtl/icp_table.py`` reads ``rtl/icp_table.csv``, chooses every code and writes ``rtl/icp_table.svh``. It prints every entry's crossover, margin and Icp·Kvco/N, the spread of both, the points of least margin and highest loop gain, and the check against the direct runs at 80 °C.
 
-The chooser steps each corner from −40 to 125 °C in 5 °C steps, with every quantity on the parabola through its values at −40, 27 and 125 °C. At each step it runs the controller's band search (``bench/blocks.py``) on the bands at vcm for every N, and again with every band 0.5 % faster and slower for the ring's mismatch and the short runs' read, and keeps every band that the search accepts. Each such point gives the band's lock point and gain from the cubic fit of its three points, as the model bench reads them, and the linear loop of ``model/loop.py`` gives its crossover and phase margin at each code. Of the codes that keep every point of an entry within 0.525 to 1.905 MHz and at 51° or more, the chooser takes the one whose worst point lies nearest 1 MHz by ratio. An entry that the search never reaches gets the code of the point whose band lies nearest N × 25 MHz, with the band scaled to it.
+The chooser steps each corner from −40 to 125 °C in 5 °C steps, with every quantity on the parabola through its values at −40, 27 and 125 °C. At each step it runs the controller's band search (``bench/blocks.py``, the same function that every bench uses) on the bands at vcm for every N. One count of a 32-cycle window is about 3 % of frequency, and the window reads the expected count rounded down or up by the phase at which it opens, so the chooser follows the search with every window's count rounded either way. It does so on the simulated ring and on rings 5 % faster and slower, two sigma of the ring's mismatch (the search bench's samples run 0.3 to 3.2 % slower than the ring without mismatch). Each band that some reading lands on is judged at the slowest and fastest ring that lands there, and each point gives the band's lock point and gain from the cubic fit of its three points, as the model bench reads them. The linear loop of ``model/loop.py`` gives its crossover and phase margin at each code. Of the codes that keep every point of an entry within 0.525 to 1.905 MHz and at 51° or more, the chooser takes the one whose worst point lies nearest 1 MHz by ratio. An entry that the search never reaches gets the code of the point whose band lies nearest N × 25 MHz, with the band scaled to it.
 
-The figures below are the chooser's, from the model on the table bench's block runs (extracted ring, schematics of the other blocks) recorded in the header of ``rtl/icp_table.csv``:
+The figures below are the chooser's (``make icp-table`` on commit ab4e3fe), from the model on the table bench's block runs of commit c44c400 (extracted ring, schematics of the other blocks), recorded in the header of ``rtl/icp_table.csv``:
 
 .. list-table::
    :header-rows: 1
 
-   * - Over every entry that the search reaches
+   * - Over every point that the search can reach
      - Figure
    * - Crossover
-     - 0.698 to 1.449 MHz
+     - 0.654 to 1.498 MHz
    * - Phase margin
-     - 55.5° or more
+     - 55.2° or more
    * - Icp·Kvco/N against the plan's 100 µA × 260 MHz/V / 25
-     - 0.53 to 1.60
-   * - Least margin
-     - ff, −40 °C, N = 25, band 6, code 1: 1.449 MHz, 55.5°
+     - 0.49 to 1.65
+   * - Least margin and highest crossover
+     - ff, −40 °C, N = 24, band 5, ring 5 % fast, code 1: 1.498 MHz, 55.2°
    * - Lowest crossover
-     - ss, 125 °C, N = 22, band 4, code 0: 0.698 MHz, 60.2°
+     - ss, 125 °C, N = 26, band 7, ring 5 % slow, code 0: 0.654 MHz
+   * - Without the ring's mismatch
+     - 0.678 MHz (ss, 125 °C, N = 21, band 3) to 1.422 MHz with 55.6° (ff, −40 °C, N = 24, band 5)
    * - Codes used
-     - 0 and 1; tt at N = 25 is on band 6, code 1
+     - 0 and 1; tt at N = 25 is on band 6, code 0
 
-The table uses only the two lowest codes (50 and 60 µA at tt), because the drawn ring's gain is about 1.7 times the plan's 260 MHz/V. Icp·Kvco/N still spreads from 0.53 to 1.60 of the plan's figure, against its ±20 %, because tt and ss choose the same bands with gains about 1.3 times apart and one code must hold every temperature of a corner. The crossover spreads less, by 2.1 times, because R1 is higher where the gain is lower, and it stays within its window with 50° of margin or more at every point.
+The table uses only the two lowest codes (50 and 60 µA at tt), because the drawn ring's gain is about 1.7 times the plan's 260 MHz/V. Icp·Kvco/N still spreads from 0.49 to 1.65 of the plan's figure, against its ±20 %, because tt and ss choose the same bands with gains about 1.3 times apart, one code must hold every temperature of a corner, and a window's count may round either way. The crossover spreads less, by 2.3 times, because R1 is higher where the gain is lower, and it stays within its window with 50° of margin or more at every point.
 
-Every point's crossover comes from the bands' three-point fits. The margin bench's local fit about the lock point reads up to 10 % more gain (626 against 566 MHz/V at ff, −40 °C, N = 25, margin bench of the clean-clone run of commit b457020 against the chooser), so a point's crossover there can be up to 10 % higher than the chooser's. The least-margin point still gives 1.59 MHz and 54.7° on the margin bench in that run (extracted ring and schematics through the linear model).
+Every point's crossover comes from the bands' three-point fits, which do not hold a band's curvature near vcm at ff and −40 °C. At the highest crossover the fit gives 536.5 MHz/V where three runs 50 mV apart about the lock point give 601.9 MHz/V, 12 % more, so the margin bench there reads 1.664 MHz and 54.15° against the chooser's 1.498 MHz and 55.2° (``signoff sim signoff/stohold.toml margin`` on commit ab4e3fe, extracted ring and schematics through the linear model). The model bench's band tables are built the same way, so its crossover at ff reads low by a similar share. More points of vctrl in the table bench's data would close the gap.
 
 The straight line between −40 and 125 °C that a first version used read every band at vcm 2.5 to 2.7 % slow against a direct run at ff, 27 °C (band 7: 685.8 against 703.3 MHz). The table therefore uses three temperatures. Against direct runs at 80 °C, which are not among them, the parabolas agree within 0.3 % on every band at vcm and within 2.2 % on the crossover:
 
@@ -355,7 +357,7 @@ The straight line between −40 and 125 °C that a first version used read every
      - 426.0 against 426.8 MHz (band 0) to 652.3 against 654.1 MHz (band 7)
      - 0.748 against 0.765 MHz at N = 26, band 7, the largest difference
 
-Two rows of ``signoff/stohold.toml`` keep the review's case (design review, Y1) and the table's least margin in CI. The margin bench (``bench/margin.py``) finds the lock point as the controller does, at the row's temperature and N, and runs the linear loop on the block runs there.
+Rows of ``signoff/stohold.toml`` keep the review's case (design review, Y1) and the table's extremes in CI: the lowest crossover at ss, 125 °C, N = 26 on band 7 with the ring 5 % slow, and the highest crossover and least margin at ff, −40 °C, N = 24 on band 5 with the ring 5 % fast. The margin bench (``bench/margin.py``) finds the lock point at the row's temperature and N, holds it to the band where the search lands on a ring scaled by the row's factor, and runs the linear loop on the block runs there. In the margin bench on commit ab4e3fe these points give 0.677 MHz (60.2°) and 1.664 MHz (54.15°), and ff, 27 °C, N = 26 gives 1.369 MHz and 56.0° on band 6, code 1.
 
 Holdover and spur away from the corners' own lock points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

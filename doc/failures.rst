@@ -183,6 +183,15 @@ Loss rule out of lock too slow
 Relock time-out a window late
    A reference back at a lower frequency raised ``cal_fail`` 546 reference cycles after its return, against the testbench's first bound of 16 windows (512 cycles). Each exit from holdover starts a new window, so the part of a window spent in holdover before the exit is not counted. The testbench now allows one window for each exit from holdover.
 
+Model bench and lock point on different bands
+   In the release run the model bench reported band 7 at ss for N = 25, where the loop, holdover, spur, margin and jitter benches locked on band 6. Band 7 reads 661.3 to 661.8 MHz at vcm there, an expected count of 33.89 against the keep bound of 33, and the controller's window reads that count as 33 or 34 by the phase at which it opens. The model's cold start, which runs the real controller, read 33 and kept band 7, and the model bench put its band and code in place of its own search's. Every bench now takes its band from one search function on ring runs at vcm read over 8 to 22 ns, and a cold start that ends on another band must end where the search can land and is judged beside the search's band.
+
+Pump code chooser blind to the window's rounding
+   The chooser spread the bands by only 0.5 %, while one count of a 32-cycle window is about 3 % of frequency. The release run's model bench at ff, −40 °C sent N = 20 to band 3, code 1, at 1.72 times the plan's Icp·Kvco/N and 1.552 MHz, outside the 0.53 to 1.60 that the chooser reported. The chooser now follows the search with every window's count rounded either way and the ring 5 % faster and slower, and eleven entries changed code. Over every point reached, Icp·Kvco/N spans 0.49 to 1.65 of the plan's, the crossover 0.654 to 1.498 MHz, and the phase margin is 55.2° or more (``make icp-table`` on commit ab4e3fe, model).
+
+Three-point band curves read the gain low at ff
+   At the chooser's highest crossover (ff, −40 °C, N = 24, band 5, ring 5 % fast, code 1) the chooser gives 1.498 MHz and 55.2° and the margin bench 1.664 MHz and 54.15° (commit ab4e3fe). The quadratic through band 5's points at 0.5 V, vcm and 1.2 V gives 536.5 MHz/V at 0.870 V, where three runs 50 mV apart give 601.9 MHz/V. No row fails, since the margin rows run on the bench's own local fit. The fix, more points of vctrl in the table bench's data, is not made yet.
+
 Oscillator
 ----------
 
