@@ -580,6 +580,14 @@ def transconductance(sweep, current, vcl):
 
 # Pump charge through the real PFD
 
+def pfd_lines(enable="logic_high", limit="logic_high", comp_enable="logic_high"):
+    """The PFD on ref and fb with its outputs up, upb, dn and dnb, and the core's gate of the
+    compensation pump's enable, whose output comp_on a cp_comp instance takes as its en."""
+    return (f"xpfd ref fb {enable} {limit} up upb dn dnb long_n vdd 0 pfd\n"
+            f"xcomp_on {comp_enable} long_n 0 0 vdd vdd comp_on sky130_fd_sc_hd__and2_1\n"
+            "cw_comp_on comp_on 0 2f\n")
+
+
 def pump_charge(env, points, vcl, dc):
     """Charge per reference cycle from each pump through the real PFD at each code of points
     {code: vctrl}, at that code's own vctrl, and the PFD's own timing.
@@ -608,9 +616,9 @@ def pump_charge(env, points, vcl, dc):
         deck = [preamble(env, f"Stohold pump charge through the PFD, code {code}"), static_levels(), comb, bias_block(),
                 clocks, f"vfs fs 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
                 "xfi fs 0 0 vddb vddb fb sky130_fd_sc_hd__inv_2\n",
-                "xpfd ref fb logic_high logic_high up upb dn dnb vdd 0 pfd\n",
+                pfd_lines(),
                 f"xcpm up upb dn dnb {' '.join(code_nodes)} ibias_cp vctrl vdd 0 cp_main\n",
-                comp_instance(env, "xcpc", "up upb dn dnb", "logic_high", code_nodes, "vcl") + "\n",
+                comp_instance(env, "xcpc", "up upb dn dnb", "comp_on", code_nodes, "vcl") + "\n",
                 f"vvctrl vctrl 0 {vctrl}\nvvcl vcl 0 {vcl}\n"]
         control = [options(env), ".control", "set num_threads=1", f"tran 2p {stop + 2e-9:.4e} 0 {PERIOD / 200:.3e}"]
         for node in ("vctrl", "vcl"):
@@ -623,7 +631,7 @@ def pump_charge(env, points, vcl, dc):
     comb = step_comb([(edge - 0.5e-9, edge + 6e-9)], fine=CHARGE_STEP)
     deck = [preamble(env, "Stohold pulse-limit cut of a lone PFD"), static_levels(), comb, clocks,
             "xfi logic_high 0 0 vddb vddb fb sky130_fd_sc_hd__inv_2\n",
-            "xpfd ref fb logic_high logic_high up upb dn dnb vdd 0 pfd\n",
+            pfd_lines(),
             options(env), ".control\nset num_threads=1\n",
             f"tran 2p {edge + 8e-9:.4e} 0 {PERIOD / 200:.3e}\n",
             f"meas tran cut_on when v(up)={vdd / 2} rise=1 from={edge - 1e-9:.4e}\n",

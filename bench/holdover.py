@@ -14,9 +14,6 @@ from blocks import (BenchError, ENABLE_ON, FIRST_EDGE, FREF, PERIOD, RESET_WINDO
                     core_lines, core_pins, lock_point, run_ngspice, step_comb)
 
 LOCK_EDGES = 6
-# The enables fall 2 ns short of two reference periods after the missing edge, so they are
-# low when fb's third edge arrives and exactly two cut pulses reach the pumps.
-GATE_DELAY = 2 * PERIOD - 2e-9
 SETTLED_AFTER = 4 * PERIOD
 DRIFT_FROM = 0.5e-6
 DRIFT_SPAN = 10e-6
@@ -27,11 +24,14 @@ HOLD_STEP = PERIOD
 CUT_WINDOW = 6e-9
 
 
-def holdover_times():
-    """Clock edges, the missing edge, gating, the ends of both clocks and the end of the run."""
+def holdover_times(lag=0.0):
+    """Clock edges, the missing edge, gating, the ends of both clocks and the end of the run.
+
+    The controller gates at fb's first falling edge after the missing reference edge, half a
+    period after fb's rising edge, which lags the reference's grid by lag."""
     missing = FIRST_EDGE + LOCK_EDGES * PERIOD
-    gate = missing + GATE_DELAY
-    edges = FIRST_EDGE + PERIOD * np.arange(LOCK_EDGES + 2 + GATED_FB_EDGES)
+    gate = missing + lag + PERIOD / 2
+    edges = FIRST_EDGE + PERIOD * np.arange(LOCK_EDGES + 1 + GATED_FB_EDGES)
     return {"ref": edges[:LOCK_EDGES], "fb": edges, "missing": missing, "gate": gate,
             "ref_hold": edges[LOCK_EDGES - 1] + 0.75 * PERIOD, "fb_hold": edges[-1] + 0.75 * PERIOD,
             "dense": edges[-1] + PERIOD, "stop": gate + DRIFT_FROM + DRIFT_SPAN + PERIOD}
@@ -59,7 +59,7 @@ def holdover_deck(env, point, times, table):
     limit = [(0, 1), (times["gate"], 1), (times["gate"] + 100e-12, 0)]
     enables = [blocks.logic_pwl("pfd_en", enable)] + ([blocks.logic_pwl("comp_en", enable)] if comp else [])
     return "".join([
-        blocks.preamble(env, "Stohold holdover: stopped reference, pumps gated two reference periods later"),
+        blocks.preamble(env, "Stohold holdover: stopped reference, pumps gated at fb's next falling edge"),
         blocks.static_levels(), core_lines(pins, point, env.get("leak", blocks.LEAK)),
         "* clocks: inv_2 as in the pump charge runs, the reference stopping after its last edge\n",
         blocks.smooth_clock("ref", 0.0, times["ref_hold"]),
@@ -69,9 +69,9 @@ def holdover_deck(env, point, times, table):
         *enables, blocks.logic_pwl("lim", limit),
         step_comb(pulse_windows(times["fb"], times["missing"], times["gate"], point["lag"]), times["dense"]),
         blocks.options(env),
-        ".control\nset num_threads=1\nsave v(vctrl) v(vcl) v(xcore.dn)\n",
+        ".control\nset num_threads=1\nsave v(vctrl) v(vcl) v(xcore.dn) v(xcore.comp_on)\n",
         f"tran 10p {times['stop']:.4e} 0 {HOLD_STEP:.4e}\n",
-        f"wrdata {table} v(vctrl) v(vcl) v(xcore.dn)\n",
+        f"wrdata {table} v(vctrl) v(vcl) v(xcore.dn) v(xcore.comp_on)\n",
         ".endc\n.end\n",
     ])
 
@@ -120,6 +120,31 @@ def holdover_figures(time, vctrl, missing, gate, gain, target=TARGET):
     }
 
 
+def vcl_step(time, vcl, missing, gate):
+    """vcl's step from its mean over the period that ends at the missing edge to its mean over
+    the quarter period before gating, when the cut pulse has long ended."""
+    if not missing < gate - PERIOD / 4:
+        raise BenchError("the pumps are gated within a quarter period of the missing edge")
+    return window_mean(time, vcl, gate - PERIOD / 4, gate) - window_mean(time, vcl, missing - PERIOD, missing)
+
+
+def hold_times(time, enable, output, level, start, stop):
+    """Delay from the start of the one pulse of output that starts between start and stop to
+    the fall of enable, and from that pulse's end to enable's return."""
+    rises, falls = (measure.crossings(time, output, level, rising=rising) for rising in (True, False))
+    drops, returns = (measure.crossings(time, enable, level, rising=rising) for rising in (False, True))
+    begins = rises[(rises >= start) & (rises < stop)]
+    if begins.size != 1:
+        raise BenchError(f"{begins.size} pulses start between {start:g} and {stop:g} s, not one")
+    ends, held = falls[falls > begins[0]], drops[(drops > begins[0]) & (drops < stop)]
+    if not ends.size or not held.size:
+        raise BenchError("the pulse never ends or the compensation pump is never held")
+    back = returns[returns > held[0]]
+    if not back.size:
+        raise BenchError("the compensation pump is never released")
+    return float(held[0] - begins[0]), float(back[0] - ends[0])
+
+
 def pulses(time, value, level, start, stop):
     """Widths of the pulses of value above level that start between start and stop."""
     rises = measure.crossings(time, value, level)
@@ -145,11 +170,11 @@ def main():
     point, seconds = lock_point(env)
 
     # replay the missing edge and the hold
-    times = holdover_times()
+    times = holdover_times(point["lag"])
     deck = holdover_deck(env, point, times, "holdover.txt")
     _, spent = run_ngspice(env, "holdover", deck, timeout=1800)
     seconds += spent
-    time, (vctrl, vcl, dn) = blocks.read_table(Path(env["dir"]) / "holdover.txt", 3)
+    time, (vctrl, vcl, dn, comp_on) = blocks.read_table(Path(env["dir"]) / "holdover.txt", 4)
 
     # check the cut pulses, then read vctrl
     cuts = pulses(time, dn, vdd / 2, times["missing"] - PERIOD / 4, times["gate"] + PERIOD)
@@ -158,6 +183,18 @@ def main():
     print(f"vcl {value_at(time, vcl, times['missing']):.4f} V before the missing edge, "
           f"{value_at(time, vcl, times['gate'] + DRIFT_FROM):.4f} V at the drift's start", flush=True)
 
+    # vcl's step and the OTA current that it leaves over the leakage
+    step = vcl_step(time, vcl, times["missing"], times["gate"])
+    held = value_at(time, vcl, times["gate"] + DRIFT_FROM) - window_mean(time, vcl, times["missing"] - PERIOD, times["missing"])
+    print(f"vcl steps {step * 1e3:+.2f} mV from the missing edge to gating and {held * 1e3:+.2f} mV to the drift's start, "
+          f"{point['gcl'] * held * 1e9:+.1f} nA of OTA current at {point['gcl'] * 1e6:.2f} uS", flush=True)
+
+    # how long the compensation pump took the cut pulse
+    if env["comp"]:
+        delay, release = hold_times(time, comp_on, dn, vdd / 2, times["missing"] - PERIOD / 4, times["gate"])
+        print(f"cp_comp held {delay * 1e9:.2f} ns after the cut pulse's start and released "
+              f"{release * 1e9:.2f} ns after its end", flush=True)
+
     results = {
         "drift_pct": figures["drift_pct"],
         "step_pct": figures["step_pct"],
@@ -165,6 +202,9 @@ def main():
         "vctrl_gated_v": figures["gated"],
         "vctrl_drift_start_v": figures["start"],
         "vctrl_drift_end_v": figures["end"],
+        "vcl_step_mv": step * 1e3,
+        "vcl_held_mv": held * 1e3,
+        "ota_step_na": point["gcl"] * held * 1e9,
         "gain_mhz_v": point["gain"] / 1e6,
         "ratio": point["ratio"],
         "band": point["band"],

@@ -31,12 +31,18 @@ EDGE = 100e-12
 MAX_STEP = 50e-12
 OPTIONS = ".option method=trap klu trtol=1"
 OUTPUTS = ("up", "upb", "dn", "dnb")
+# low while one output has run alone long enough to hold the compensation pump off
+HOLD = "long_n"
+# the loop bench's phase step, which every pulse in lock stays within
+LOCK_LEAD = 0.5e-9
 
 # slot: (name, ref edge, fb edge, en, lim), edges in seconds from the slot's start
 SCHEDULE = (
     ("aligned", 0.0, 0.0, None, 1),
     ("ref_leads", 0.0, LEAD, None, 1),
     ("fb_leads", LEAD, 0.0, None, 1),
+    ("lock_up", 0.0, LOCK_LEAD, None, 1),
+    ("lock_dn", LOCK_LEAD, 0.0, None, 1),
     ("cut_up", 0.0, None, None, 1),
     ("after_cut_up", LEAD, 0.0, None, 1),
     ("cut_dn", None, 0.0, None, 1),
@@ -51,6 +57,8 @@ SCHEDULE = (
 # tolerances of the logical checks, well outside the edge timing that they judge
 WIDTH_TOLERANCE = 150e-12
 EN_RESPONSE = 1e-9
+# the hold must be gone well before the next edge, and it goes within half a nanosecond
+HOLD_RELEASE = 1e-9
 
 
 class BenchError(RuntimeError):
@@ -109,6 +117,12 @@ def complement_skew(true_pulse, complement_pulse):
 def width(pulse):
     _present(pulse)
     return pulse[1] - pulse[0]
+
+
+def hold_times(output, hold):
+    """Delay from a one-sided output's start to the hold's start, and from the output's end to the hold's end."""
+    _present(output, hold)
+    return hold[0] - output[0], hold[1] - output[1]
 
 
 def clean_cycle(up, dn, ref_edge, fb_edge, tolerance=WIDTH_TOLERANCE):
@@ -223,8 +237,8 @@ def gate_area(cells, cell, nets, scale, total):
     return total
 
 
-def pump_loads(top, netlist):
-    """Kit devices with the gate area that the top level hangs on each PFD output.
+def pump_loads(top, netlist, outputs=OUTPUTS):
+    """Kit devices with the gate area that the top level hangs on each of the PFD's outputs.
 
     Each load's channel sits at the rail where the switch's source sits, so it holds
     the same charge when the switch is on. The switch's drain swing is left out."""
@@ -237,8 +251,11 @@ def pump_loads(top, netlist):
     if len(homes) != 1:
         raise BenchError(f"the top level holds {len(homes)} PFDs, not one")
     cell, nodes = homes[0]
-    total = gate_area(cells, cell, {nodes[ports.index(pin)]: pin for pin in OUTPUTS}, 1.0, {})
-    if {pin for pin, _, _ in total} != set(OUTPUTS):
+    missing = [pin for pin in outputs if pin not in ports]
+    if missing:
+        raise BenchError(f"the PFD has no output {missing[0]}")
+    total = gate_area(cells, cell, {nodes[ports.index(pin)]: pin for pin in outputs}, 1.0, {})
+    if {pin for pin, _, _ in total} != set(outputs):
         raise BenchError(f"the top level loads only {sorted({pin for pin, _, _ in total})} of the PFD's outputs")
     lines = []
     for index, ((pin, model, length), size) in enumerate(sorted(total.items())):
@@ -317,7 +334,8 @@ def failures(text):
 
 def timing_deck(env, temp):
     drive, stop = stimulus()
-    record = "v(ref) v(fb) " + " ".join(f"v({pin})" for pin in OUTPUTS)
+    record = "v(ref) v(fb) " + " ".join(f"v({pin})" for pin in OUTPUTS + (HOLD,))
+    kit = (Path(os.environ["PDK_ROOT"]) / KIT_CELLS).read_text()
     return "\n".join([
         f"Stohold PFD timing at {temp:g} C",
         f'.include "{env["header"]}"',
@@ -328,9 +346,9 @@ def timing_deck(env, temp):
         "vdd vdd 0 {vdd}",
         "vbench vddb 0 {vdd}",
         "",
-        "xpfd ref fb en lim up upb dn dnb vdd 0 pfd",
-        "* pump switch gates",
-        pump_loads(TOP.read_text(), Path(env["netlist"]).read_text()),
+        "xpfd ref fb en lim up upb dn dnb long_n vdd 0 pfd",
+        "* pump switch gates, and the gate of the compensation pump's enable",
+        pump_loads(TOP.read_text(), Path(env["netlist"]).read_text() + kit, OUTPUTS + (HOLD,)),
         drive,
         OPTIONS,
         ".control",
@@ -355,7 +373,7 @@ def check_deck(env, temps):
         f".param vdd={env['vdd']}",
         "vdd vdd 0 {vdd}",
         "vbench vddb 0 {vdd}",
-        "xpfd ref fb en lim up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb en lim up upb dn dnb long_n vdd 0 pfd",
         logic_level("ref", 0) + logic_level("fb", 0) + logic_level("en", 1) + logic_level("lim", 1),
         ".control",
         "set num_threads=1",
@@ -395,17 +413,18 @@ def read_timing(path):
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"cannot read {path}: {error}") from None
-    columns = 2 + len(OUTPUTS)
+    columns = 3 + len(OUTPUTS)
     if data.shape[1] != 2 * columns or data.shape[0] < 100:
         raise BenchError(f"{path} has shape {data.shape}, not {columns} waveforms")
     time = data[:, 0]
-    return time, dict(zip(("ref", "fb") + OUTPUTS, (data[:, 2 * k + 1] for k in range(columns))))
+    return time, dict(zip(("ref", "fb") + OUTPUTS + (HOLD,), (data[:, 2 * k + 1] for k in range(columns))))
 
 
 def judge(time, waves, vdd):
     """Every figure of one temperature's run."""
     level = vdd / 2
     found = {pin: pulses(time, waves[pin], level, high=not pin.endswith("b")) for pin in OUTPUTS}
+    found[HOLD] = pulses(time, waves[HOLD], level, high=False)
     inputs = {pin: measure.crossings(time, waves[pin], level) for pin in ("ref", "fb")}
     slots = {}
     for index, (name, ref_edge, fb_edge, _, _) in enumerate(SCHEDULE):
@@ -417,7 +436,7 @@ def judge(time, waves, vdd):
             if (planned is None) != (seen.size == 0) or seen.size > 1:
                 raise BenchError(f"slot {name}: {seen.size} {pin} edges, where {planned} was planned")
             edges[pin] = float(seen[0]) if seen.size else None
-        slots[name] = {pin: pulse_in(found[pin], *window) for pin in OUTPUTS} | edges
+        slots[name] = {pin: pulse_in(found[pin], *window) for pin in OUTPUTS + (HOLD,)} | edges
 
     # The overlap is read in lock. After a 1 ns lead the reset starts from one flip-flop
     # that has long been set, so it comes sooner, and that overlap is reported apart.
@@ -449,7 +468,17 @@ def judge(time, waves, vdd):
 
     slot = slots["lim_low"]
     lim_low_uncut = clean_cycle(slot["up"], slot["dn"], slot["ref"], slot["fb"])
-    return {"overlap": overlaps[0], "lead_overlap": min(overlaps[1:]), "cuts": cuts, "mismatch": max(mismatches), "skew": max(skews), "lead_ends": lead_ends,
+
+    # The compensation pump is held off on both cuts, released with them, and left alone
+    # in lock, after the loop's phase steps and with lim low.
+    cut_outputs = [slots["cut_up"]["up"], slots["cut_dn"]["dn"]]
+    holds = [hold_times(output, slots[name][HOLD]) for name, output in zip(("cut_up", "cut_dn"), cut_outputs)]
+    hold_release = max(release for _, release in holds)
+    hold_clean = (hold_release <= HOLD_RELEASE
+                  and all(slots[name][HOLD] is None for name in ("aligned", "lock_up", "lock_dn", "lim_low")))
+    return {"holds": [delay for delay, _ in holds], "hold_release": hold_release, "hold_clean": hold_clean,
+            "hold_share": max(delay / width(output) for (delay, _), output in zip(holds, cut_outputs)),
+            "overlap": overlaps[0], "lead_overlap": min(overlaps[1:]), "cuts": cuts, "mismatch": max(mismatches), "skew": max(skews), "lead_ends": lead_ends,
             "cut_clears": cut_clears, "en_clears": en_clears, "lim_low_uncut": lim_low_uncut}
 
 
@@ -485,7 +514,9 @@ def main():
               f"cut {min(found['cuts']) * 1e9:.2f} to {max(found['cuts']) * 1e9:.2f} ns, "
               f"edges {found['mismatch'] * 1e12:.1f} ps (ends after a lead {found['lead_ends'] * 1e12:.1f} ps), complements {found['skew'] * 1e12:.1f} ps, "
               f"cut clears {int(found['cut_clears'])}, en clears {int(found['en_clears'])}, "
-              f"lim low uncut {int(found['lim_low_uncut'])}", flush=True)
+              f"lim low uncut {int(found['lim_low_uncut'])}, hold {min(found['holds']) * 1e9:.2f} to "
+              f"{max(found['holds']) * 1e9:.2f} ns ({found['hold_share'] * 100:.0f} % of the cut), released {found['hold_release'] * 1e12:.0f} ps after the cut, "
+              f"hold clean {int(found['hold_clean'])}", flush=True)
 
     own = results[float(env["temp"])]["overlap"]
     ends = span([results[temp]["overlap"] for temp in TEMPERATURE_ENDS])
@@ -501,6 +532,12 @@ def main():
     print(f"cut_clears = {int(all(found['cut_clears'] for found in results.values()))}")
     print(f"en_clears = {int(all(found['en_clears'] for found in results.values()))}")
     print(f"lim_low_uncut = {int(all(found['lim_low_uncut'] for found in results.values()))}")
+    hold = span([value for found in results.values() for value in found["holds"]])
+    print(f"hold_min_ns = {hold[0] * 1e9:.3f}")
+    print(f"hold_max_ns = {hold[1] * 1e9:.3f}")
+    print(f"hold_share_pct = {max(found['hold_share'] for found in results.values()) * 100:.1f}")
+    print(f"hold_release_ps = {max(found['hold_release'] for found in results.values()) * 1e12:.1f}")
+    print(f"hold_clean = {int(all(found['hold_clean'] for found in results.values()))}")
     print(f"model_check_errors = {len(errors)}")
     print(f"cpu_s = {total:.0f}")
     if errors:

@@ -27,9 +27,17 @@ xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
 xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
 
 * phase detector and pumps
-xpfd ref fb pfd_en lim up upb dn dnb vdd vss pfd
+xpfd ref fb pfd_en lim up upb dn dnb long_n vdd vss pfd
 xcp_main up upb dn dnb icp[2] icp[1] icp[0] ibias_cp vctrl vdd vss cp_main
-xcp_comp up upb dn dnb icp[2] icp[1] icp[0] comp_en ibias_cc ibias_amp vcl vdd vss cp_comp
+xcp_comp up upb dn dnb icp[2] icp[1] icp[0] comp_on ibias_cc ibias_amp vcl vdd vss cp_comp
+
+* compensation pump held off while a cut pulse runs
+* The first cut pulse after a missing reference edge reaches the pumps before the
+* controller can gate them, so the PFD's long_n drops the pump's enable here. The
+* smallest and2 drives the enable, a few kit gates and switches.
+xcomp_on comp_en long_n vss vss vdd vdd comp_on sky130_fd_sc_hd__and2_1
+* Basis for cw_comp_on: about 10 um of M1 to the pump's enable at 0.2 fF/um.
+cw_comp_on comp_on vss 2f
 
 * filter, integrator and OTA
 xlpf vctrl vcm vc_rst vc_rstb vss lpf

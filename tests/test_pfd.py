@@ -87,6 +87,7 @@ def test_fall_mismatch_and_complement_skew():
     lambda: pfd.complement_skew((1e-9, 2e-9), None),
     lambda: pfd.width(None),
     lambda: pfd.clean_cycle((1e-9, 2e-9), (1e-9, 2e-9), None, 1e-9),
+    lambda: pfd.hold_times((1e-9, 4e-9), None),
 ])
 def test_missing_pulses_raise(call):
     with pytest.raises(measure.MeasureError):
@@ -105,6 +106,14 @@ def test_clean_cycle_follows_the_lead():
     assert not pfd.clean_cycle((10e-9, 11.2e-9), (11e-9, 11.2e-9), 11e-9, 10e-9)
 
 
+def test_hold_times_from_the_output_that_runs_alone():
+    delay, release = pfd.hold_times((1e-9, 4e-9), (2.3e-9, 4.25e-9))
+    assert delay == pytest.approx(1.3e-9)
+    assert release == pytest.approx(250e-12)
+    # the hold read against the wrong pulse comes out negative
+    assert pfd.hold_times((2.3e-9, 4.25e-9), (1e-9, 4e-9))[0] < 0
+
+
 def test_span_in_both_orders():
     assert pfd.span([3.0, 1.0, 2.0]) == (1.0, 3.0)
     assert pfd.span([1.0, 3.0]) == (1.0, 3.0)
@@ -119,11 +128,14 @@ DELAY = 300e-12
 OVERLAP = 200e-12
 LEAD_OVERLAP = 170e-12
 CUT = 3e-9
+HOLD = 1.3e-9
+RELEASE = 250e-12
 
 
 def model_pfd(cut_clears=True):
-    """Edges of an ideal PFD over the bench's schedule: input edges and each output's pulses."""
-    ref, fb, up, dn = [], [], [], []
+    """Edges of an ideal PFD over the bench's schedule: input edges, each output's pulses, and
+    the hold's low pulses, which start HOLD into a pulse that runs alone for longer."""
+    ref, fb, up, dn, hold = [], [], [], [], []
     for index, (name, ref_edge, fb_edge, en_move, lim) in enumerate(pfd.SCHEDULE):
         base = pfd.slot_start(index)
         r = None if ref_edge is None else base + ref_edge
@@ -138,6 +150,7 @@ def model_pfd(cut_clears=True):
         if r is None or f is None:
             start = (r if r is not None else f) + DELAY
             (up if r is not None else dn).append((start, start + CUT))
+            hold.append((start + HOLD, start + CUT + RELEASE))
             continue
         if name == "after_cut_up" and not cut_clears:
             # up stays on from the cut slot until this fb edge resets both
@@ -147,10 +160,10 @@ def model_pfd(cut_clears=True):
         end = max(r, f) + DELAY + (OVERLAP if r == f else LEAD_OVERLAP)
         up.append((r + DELAY, end))
         dn.append((f + DELAY, end))
-    return ref, fb, up, dn
+    return ref, fb, up, dn, hold
 
 
-def waves_of(ref, fb, up, dn, skew=5e-12):
+def waves_of(ref, fb, up, dn, hold, skew=5e-12):
     stop = pfd.slot_start(len(pfd.SCHEDULE))
     time = np.arange(0, stop, 2e-12)
     flat = lambda pairs: [edge for pair in pairs for edge in pair]
@@ -159,6 +172,7 @@ def waves_of(ref, fb, up, dn, skew=5e-12):
         "up": render(time, flat(up)), "dn": render(time, flat(dn)),
         "upb": render(time, [edge + skew for edge in flat(up)], start_high=True),
         "dnb": render(time, [edge - skew for edge in flat(dn)], start_high=True),
+        "long_n": render(time, flat(hold), start_high=True),
     }
 
 
@@ -171,6 +185,43 @@ def test_judge_reads_an_ideal_pfd():
     assert found["mismatch"] == pytest.approx(0, abs=1e-12)
     assert found["skew"] == pytest.approx(5e-12, abs=1e-12)
     assert found["cut_clears"] and found["en_clears"] and found["lim_low_uncut"]
+    assert found["holds"] == pytest.approx([HOLD, HOLD], abs=1e-12)
+    assert found["hold_release"] == pytest.approx(RELEASE, abs=1e-12)
+    assert found["hold_share"] == pytest.approx(HOLD / CUT, abs=1e-3)
+    assert found["hold_clean"]
+
+
+def slot_edge(name):
+    return pfd.slot_start([row[0] for row in pfd.SCHEDULE].index(name))
+
+
+def test_judge_sees_a_hold_in_lock():
+    ref, fb, up, dn, hold = model_pfd()
+    start = slot_edge("lock_dn") + DELAY
+    hold = sorted(hold + [(start + 0.4e-9, start + 0.6e-9)])
+    found = pfd.judge(*waves_of(ref, fb, up, dn, hold), VDD)
+    assert not found["hold_clean"]
+
+
+def test_judge_sees_a_hold_with_lim_low():
+    ref, fb, up, dn, hold = model_pfd()
+    start = slot_edge("lim_low") + DELAY
+    hold = sorted(hold + [(start + HOLD, start + 2 * HOLD)])
+    assert not pfd.judge(*waves_of(ref, fb, up, dn, hold), VDD)["hold_clean"]
+
+
+def test_judge_sees_a_late_release():
+    ref, fb, up, dn, hold = model_pfd()
+    hold = [(begin, end + 1.5e-9) for begin, end in hold]
+    found = pfd.judge(*waves_of(ref, fb, up, dn, hold), VDD)
+    assert found["hold_release"] == pytest.approx(RELEASE + 1.5e-9, abs=1e-12)
+    assert not found["hold_clean"]
+
+
+def test_judge_fails_on_a_cut_without_a_hold():
+    ref, fb, up, dn, hold = model_pfd()
+    with pytest.raises(measure.MeasureError):
+        pfd.judge(*waves_of(ref, fb, up, dn, hold[:1]), VDD)
 
 
 def test_judge_sees_a_flip_flop_left_set_by_the_cut():
@@ -182,8 +233,8 @@ def test_judge_sees_a_flip_flop_left_set_by_the_cut():
 
 
 def test_judge_rejects_a_missing_reference_edge():
-    ref, fb, up, dn = model_pfd()
-    time, waves = waves_of(ref[2:], fb, up, dn)
+    ref, fb, up, dn, hold = model_pfd()
+    time, waves = waves_of(ref[2:], fb, up, dn, hold)
     with pytest.raises(pfd.BenchError):
         pfd.judge(time, waves, VDD)
 
@@ -238,6 +289,28 @@ def test_pump_loads_reject_a_missing_pfd():
         pfd.pump_loads(TOP.replace("xpfd", "* xpfd"), NETLIST)
 
 
+KIT_AND2 = """.subckt sky130_fd_sc_hd__and2_1 A B VGND VNB VPB VPWR X
+X0 a_59_75# A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X1 a_59_75# B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u
+X2 X a_59_75# VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends
+"""
+
+
+def test_pump_loads_of_the_hold_output():
+    netlist = NETLIST.replace(".subckt pfd ref fb en lim up upb dn dnb vdd vss", ".subckt pfd ref fb en lim up upb dn dnb long_n vdd vss")
+    top = TOP.replace("xpfd ref fb en lim u ub d db vdd vss pfd",
+                      "xpfd ref fb en lim u ub d db hold vdd vss pfd\nxgate en hold vss vss vdd vdd on sky130_fd_sc_hd__and2_1")
+    lines = pfd.pump_loads(top, KIT_AND2 + netlist, pfd.OUTPUTS + (pfd.HOLD,)).splitlines()
+    hold = [line.split(" ", 1)[1] for line in lines if " long_n " in line]
+    assert hold == ["vdd long_n vdd vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=0.15 nf=1"]
+    # a PFD without the hold output, or a hold that the top level leaves open, fails
+    with pytest.raises(pfd.BenchError):
+        pfd.pump_loads(top, KIT_AND2 + NETLIST, pfd.OUTPUTS + (pfd.HOLD,))
+    with pytest.raises(pfd.BenchError):
+        pfd.pump_loads(top.replace("xgate", "* xgate"), KIT_AND2 + netlist, pfd.OUTPUTS + (pfd.HOLD,))
+
+
 def test_numbers_with_scale_suffixes():
     assert pfd.number("420000u") == pytest.approx(0.42)
     assert pfd.number("1e+06u") == pytest.approx(1.0)
@@ -283,6 +356,10 @@ def test_environment_outside_signoff_raises(monkeypatch):
 def test_a_short_or_garbled_table_raises(tmp_path):
     path = tmp_path / "timing.txt"
     path.write_text("0 1 0 1\n")
+    with pytest.raises(pfd.BenchError):
+        pfd.read_timing(path)
+    # a table without the hold's column
+    np.savetxt(path, np.tile(np.arange(12.0), (200, 1)))
     with pytest.raises(pfd.BenchError):
         pfd.read_timing(path)
     with pytest.raises(pfd.BenchError):

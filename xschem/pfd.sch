@@ -13,6 +13,7 @@ C {opin.sym} -400 -440 0 0 {name=p_up lab=up}
 C {opin.sym} -400 -400 0 0 {name=p_upb lab=upb}
 C {opin.sym} -400 -360 0 0 {name=p_dn lab=dn}
 C {opin.sym} -400 -320 0 0 {name=p_dnb lab=dnb}
+C {opin.sym} -400 -200 0 0 {name=p_long lab=long_n}
 C {iopin.sym} -400 -280 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -400 -240 0 0 {name=p_vss lab=vss}
 T {store edge state} 0 -150 0 0 0.3 0.3 {}
@@ -191,3 +192,95 @@ C {lab_pin.sym} 1780 1700 0 0 {name=lc43 lab=cut_del}
 C {lab_pin.sym} 1820 1730 0 0 {name=lc44 lab=vss}
 C {lab_pin.sym} 1820 1700 0 0 {name=lc45 lab=vss}
 T {as Mcut_nl} 1840 1680 0 0 0.2 0.2 {}
+T {hold the compensation pump on a long one-sided pulse} 0 1950 0 0 0.3 0.3 {}
+T {one output on alone} 0 2000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2100 0 0 {name=Mone_nu L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 0 {name=lg1 lab=one_n}
+C {lab_pin.sym} -20 2100 0 0 {name=lg2 lab=up}
+C {lab_pin.sym} 20 2130 0 0 {name=lg3 lab=one_su}
+C {lab_pin.sym} 20 2100 0 0 {name=lg4 lab=vss}
+T {minimum: loads the pump drivers least} 40 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2250 0 0 {name=Mone_ndb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2220 0 0 {name=lg5 lab=one_su}
+C {lab_pin.sym} -20 2250 0 0 {name=lg6 lab=dnb}
+C {lab_pin.sym} 20 2280 0 0 {name=lg7 lab=vss}
+C {lab_pin.sym} 20 2250 0 0 {name=lg8 lab=vss}
+T {as Mone_nu} 40 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2100 0 0 {name=Mone_nd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2070 0 0 {name=lg9 lab=one_n}
+C {lab_pin.sym} 280 2100 0 0 {name=lg10 lab=dn}
+C {lab_pin.sym} 320 2130 0 0 {name=lg11 lab=one_sd}
+C {lab_pin.sym} 320 2100 0 0 {name=lg12 lab=vss}
+T {as Mone_nu} 340 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2250 0 0 {name=Mone_nub L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2220 0 0 {name=lg13 lab=one_sd}
+C {lab_pin.sym} 280 2250 0 0 {name=lg14 lab=upb}
+C {lab_pin.sym} 320 2280 0 0 {name=lg15 lab=vss}
+C {lab_pin.sym} 320 2250 0 0 {name=lg16 lab=vss}
+T {as Mone_nu} 340 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2100 0 0 {name=Mone_pu L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2070 0 0 {name=lg17 lab=vdd}
+C {lab_pin.sym} 580 2100 0 0 {name=lg18 lab=up}
+C {lab_pin.sym} 620 2130 0 0 {name=lg19 lab=one_p}
+C {lab_pin.sym} 620 2100 0 0 {name=lg20 lab=vdd}
+T {minimum: one_n drives only x_alone} 640 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2100 0 0 {name=Mone_pdb L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2070 0 0 {name=lg21 lab=vdd}
+C {lab_pin.sym} 880 2100 0 0 {name=lg22 lab=dnb}
+C {lab_pin.sym} 920 2130 0 0 {name=lg23 lab=one_p}
+C {lab_pin.sym} 920 2100 0 0 {name=lg24 lab=vdd}
+T {as Mone_pu} 940 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2250 0 0 {name=Mone_pub L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2220 0 0 {name=lg25 lab=one_p}
+C {lab_pin.sym} 580 2250 0 0 {name=lg26 lab=upb}
+C {lab_pin.sym} 620 2280 0 0 {name=lg27 lab=one_n}
+C {lab_pin.sym} 620 2250 0 0 {name=lg28 lab=vdd}
+T {as Mone_pu} 640 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2250 0 0 {name=Mone_pd L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2220 0 0 {name=lg29 lab=one_p}
+C {lab_pin.sym} 880 2250 0 0 {name=lg30 lab=dn}
+C {lab_pin.sym} 920 2280 0 0 {name=lg31 lab=one_n}
+C {lab_pin.sym} 920 2250 0 0 {name=lg32 lab=vdd}
+T {as Mone_pu} 940 2230 0 0 0.2 0.2 {}
+T {ramp} 1300 2000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1300 2150 0 0 {name=R3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 2120 0 0 {name=lg33 lab=ramp_n}
+C {lab_pin.sym} 1300 2180 0 0 {name=lg34 lab=hold_rc}
+C {lab_pin.sym} 1280 2150 0 0 {name=lg35 lab=vss}
+T {as R2, so the hold tracks the cut over corners} 1340 2130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2250 0 0 {name=C3 model=cap_mim_m3_1 W=5.0 L=5.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 2220 0 0 {name=lg36 lab=hold_rc}
+C {lab_pin.sym} 1500 2280 0 0 {name=lg37 lab=vss}
+T {about 50 fF: holds 1.0 ns after one output starts alone at ff, twice the loop's 0.5 ns phase step} 1540 2240 0 0 0.2 0.2 {}
+T {sharpen the ramp} 1900 2000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2100 0 0 {name=Mhold_p L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 2070 0 0 {name=lg38 lab=vdd}
+C {lab_pin.sym} 1880 2100 0 0 {name=lg39 lab=hold_rc}
+C {lab_pin.sym} 1920 2130 0 0 {name=lg40 lab=hold_del}
+C {lab_pin.sym} 1920 2100 0 0 {name=lg41 lab=vdd}
+T {as Msharp_p} 1940 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2250 0 0 {name=Mhold_n L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 2220 0 0 {name=lg42 lab=hold_del}
+C {lab_pin.sym} 1880 2250 0 0 {name=lg43 lab=hold_rc}
+C {lab_pin.sym} 1920 2280 0 0 {name=lg44 lab=vss}
+C {lab_pin.sym} 1920 2250 0 0 {name=lg45 lab=vss}
+T {as Msharp_n} 1940 2230 0 0 0.2 0.2 {}
+T {hold only while lim is high and one output is still on alone} 2300 2000 0 0 0.25 0.25 {}
+T {x_alone, x_ramp, x_long: the kit's smallest, each drives one or two gates} 2300 2030 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2300 2100 0 0 {name=x_alone VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2260 2100 0 0 {name=lg46 lab=one_n}
+C {lab_pin.sym} 2340 2100 0 0 {name=lg47 lab=alone}
+C {sky130_stdcells/inv_1.sym} 1300 2350 0 0 {name=x_ramp VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 2350 0 0 {name=lg60 lab=alone}
+C {lab_pin.sym} 1340 2350 0 0 {name=lg61 lab=ramp_n}
+T {drives the ramp, so one_n and x_alone switch at once at the pulse's end} 1340 2370 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand3_1.sym} 2600 2250 0 0 {name=x_long VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 2540 2210 0 0 {name=lg48 lab=lim}
+C {lab_pin.sym} 2540 2250 0 0 {name=lg49 lab=hold_del}
+C {lab_pin.sym} 2540 2290 0 0 {name=lg50 lab=alone}
+C {lab_pin.sym} 2660 2250 0 0 {name=lg51 lab=long_n}
+T {releases the pump as soon as the pulse ends} 2640 2200 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2900 2300 0 0 {name=cw_long m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2900 2270 0 0 {name=lg52 lab=long_n}
+C {lab_pin.sym} 2900 2330 0 0 {name=lg53 lab=vss}
+T {40 um M1 to the compensation pump's enable gate at 0.2 fF/um} 2940 2280 0 0 0.2 0.2 {}
