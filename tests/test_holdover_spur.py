@@ -157,6 +157,52 @@ def test_window_mean_on_uneven_points():
     assert holdover.window_mean(time, value, 0.5, 3.5) == pytest.approx(4.0)
 
 
+def test_gating_at_fb_s_next_falling_edge():
+    times = holdover.holdover_times()
+    assert times["gate"] - times["missing"] == pytest.approx(PERIOD / 2)
+    assert holdover.holdover_times(30e-12)["gate"] - times["gate"] == pytest.approx(30e-12)
+    # four fb edges reach the gated PFD after the missing one
+    assert np.sum(times["fb"] > times["gate"]) == holdover.GATED_FB_EDGES
+
+
+def test_vcl_step_of_a_known_record():
+    time = np.linspace(0, 400e-9, 40001)
+    missing, gate = 250e-9, 270e-9
+    # a 1 mV ripple in lock, then 1.3 mV down over the cut pulse and flat until gating
+    ripple = np.where(time < missing, 1e-3 * np.sin(2 * np.pi * time / PERIOD), 0.0)
+    vcl = 0.95 + ripple - 1.3e-3 * np.clip((time - missing) / 1.5e-9, 0, 1)
+    assert holdover.vcl_step(time, vcl, missing, gate) == pytest.approx(-1.3e-3, abs=2e-6)
+    assert holdover.vcl_step(time, 1.9 - vcl, missing, gate) == pytest.approx(1.3e-3, abs=2e-6)
+    with pytest.raises(BenchError):
+        holdover.vcl_step(time, vcl, missing, missing + 5e-9)
+    with pytest.raises(BenchError):
+        holdover.vcl_step(time[::-1], vcl, missing, gate)
+
+
+def hold_record(hold=(11.55e-9, 13.55e-9)):
+    time = np.linspace(0, 30e-9, 30001)
+    dn = np.where((time > 10e-9) & (time < 13.04e-9), 1.8, 0.0)
+    enable = np.where((time > hold[0]) & (time < hold[1]), 0.0, 1.8)
+    return time, enable, dn
+
+
+def test_hold_times_of_a_known_record():
+    time, enable, dn = hold_record()
+    delay, release = holdover.hold_times(time, enable, dn, 0.9, 5e-9, 25e-9)
+    assert delay == pytest.approx(1.55e-9, abs=3e-12)
+    assert release == pytest.approx(0.51e-9, abs=3e-12)
+
+
+def test_hold_times_fail_without_a_hold_or_a_release():
+    time, enable, dn = hold_record()
+    with pytest.raises(BenchError):
+        holdover.hold_times(time, np.full_like(time, 1.8), dn, 0.9, 5e-9, 25e-9)
+    with pytest.raises(BenchError):
+        holdover.hold_times(*hold_record((11.55e-9, 40e-9)), 0.9, 5e-9, 25e-9)
+    with pytest.raises(BenchError):
+        holdover.hold_times(time, enable, dn, 0.9, 15e-9, 25e-9)
+
+
 def test_pulse_widths():
     time = np.linspace(0, 100e-9, 100001)
     dn = np.where(((time > 10e-9) & (time < 13e-9)) | ((time > 50e-9) & (time < 52e-9)), 1.8, 0.0)
