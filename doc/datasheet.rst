@@ -359,10 +359,17 @@ The straight line between −40 and 125 °C that a first version used read every
 
 Rows of ``signoff/stohold.toml`` keep the review's case (design review, Y1) and the table's extremes in CI: the lowest crossover at ss, 125 °C, N = 26 on band 7 with the ring 5 % slow, and the highest crossover and least margin at ff, −40 °C, N = 24 on band 5 with the ring 5 % fast. The margin bench (``bench/margin.py``) finds the lock point at the row's temperature and N, holds it to the band where the search lands on a ring scaled by the row's factor, and runs the linear loop on the block runs there. In the margin bench on commit ab4e3fe these points give 0.677 MHz (60.2°) and 1.664 MHz (54.15°), and ff, 27 °C, N = 26 gives 1.369 MHz and 56.0° on band 6, code 1.
 
+Holdover drift
+~~~~~~~~~~~~~~
+
+When the reference stops, fb arrives with no reference edge, and the PFD's pulse limit cuts the dn pulse after 2.3 to 4.3 ns. The main pump takes the whole cut pulse, which gives the step at gating. The compensation pump takes only its first part, because the PFD holds the pump's enable low (its ``long_n`` output, gated with ``comp_en`` in the core) once one output has been on alone for 1.0 ns at ff, 1.3 to 1.4 ns at tt and 1.7 to 2.0 ns at ss, while ``lim`` is high. One output runs alone for at most 0.5 ns after the loop bench's phase step, and the hold never acts there (``pfd_hold_clean``), so it leaves locked operation unchanged. The controller then gates both pumps at fb's next falling edge, half a reference period after the missing edge, which the holdover bench replays.
+
+The charge that reaches the integrator moves vcl by −1.29 mV at tt, −1.22 mV at ss and −1.36 mV at ff before gating. In holdover the OTA keeps returning the current that vcl sets, so it falls 14.0 nA (tt), 11.1 nA (ss) and 17.3 nA (ff) short of the leakage. This shortfall on C1 and C2, not the leakage itself, sets the drift. At tt, 14.0 nA on 104 pF for 10 µs at 472 MHz/V gives 0.10 %, nearly all of the measured 0.11 %. The drift over 10 µs is 0.11 % at tt, 0.06 % at ss and 0.18 % at ff, against the limit of 1 %. These figures come from the holdover bench (``signoff sim signoff/stohold.toml holdover`` at each corner, commit 3d18f38, extracted ring with schematics), and the hold times from the PFD bench on the same commit (schematic). Before the hold, with two cut pulses let through, vcl fell 5.1 to 5.8 mV and the drift was 0.22 to 0.74 % (release run).
+
 Holdover and spur away from the corners' own lock points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The highest Icp·Kvco/N of the table is at ff, −40 °C, N = 25, the point that CI's holdover and spur benches already run at ff. The next, away from N = 25, is at ff, −40 °C, N = 27. The holdover and spur benches were run once there and at the review's case, outside CI, with the lock point's N as a bench parameter (extracted ring, schematics of the other blocks, on the tree of commit 0b74ab0):
+The highest Icp·Kvco/N that the table reaches is at ff, −40 °C, N = 24 on band 5 with the ring 5 % fast. The holdover and spur benches were run once there, outside CI, with the lock point's N, band and ring scale as bench parameters (extracted ring, schematics of the other blocks, on commit 3cfa662):
 
 .. list-table::
    :header-rows: 1
@@ -371,22 +378,16 @@ The highest Icp·Kvco/N of the table is at ff, −40 °C, N = 25, the point that
      - Band, code, gain
      - Holdover drift
      - Step at gating
+     - vcl step
      - Reference spur
-     - Command
-   * - ff, −40 °C, N = 27
-     - 7, 1, 650 MHz/V
-     - 0.71 %
-     - 0.43 %
-     - −41.9 dBc
-     - ``signoff sim signoff/stohold.toml holdover spur --corner ff --at ratio=27``
-   * - ff, 27 °C, N = 26
-     - 6, 0, 554 MHz/V
-     - 0.51 %
-     - 0.33 %
-     - −44.0 dBc
-     - ``signoff sim signoff/stohold.toml holdover spur --corner ff --at temp=27 --at ratio=26``
+   * - ff, −40 °C, N = 24, ring 5 % fast
+     - 5, 1, 630 MHz/V
+     - 0.19 %
+     - 0.23 %
+     - −1.36 mV
+     - −42.1 dBc
 
-With the old code 5 at the review's case the spur bench gave −37.7 dBc.
+The commands were ``signoff sim signoff/stohold.toml holdover --corner ff --at temp=-40 --at ratio=24 --at band=5 --at ring=1.05`` and the same with ``spur``. On the table of commit 0b74ab0 and the holdover bench of the release, the same benches gave 0.71 % and −41.9 dBc at ff, −40 °C, N = 27 (band 7, code 1, 650 MHz/V), and 0.51 % and −44.0 dBc at the review's case, ff, 27 °C, N = 26 (band 6, code 0, 554 MHz/V). With the old code 5 there the spur bench gave −37.7 dBc.
 
 What the compensation buys
 --------------------------
@@ -517,7 +518,7 @@ Leakage at ss with the compensation on, N = 25:
      - < 1
      - reported
 
-The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 41 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all, so it comes from the filter and OTA themselves and not from the leakage. Across the sweep, vcl moves from 0.810 to 1.037 V.
+The OTA returns the leakage at each of the three, so the static phase error, spur and drift stay where they are from 0 to 2 µA: at ss the static phase error comes mostly from the compensation pump's null, where fb lags by 41 ps in the spur bench's charge runs, and the holdover drift of 0.22 % is the same with no leakage at all. That bench let two cut pulses into the compensation pump, and the vcl step that they left, not the leakage, set the drift (see Holdover drift). Across the sweep, vcl moves from 0.810 to 1.037 V.
 
 Tail headroom and supply pushing
 --------------------------------
