@@ -141,6 +141,15 @@ PFD bench read high at ff
 Divider stuck in a wrong ring cycle
    At ss and 300 MHz with N = 28 the divider settled into periods of 4, 12 and 12 cycles. rst cleared only the first flip-flop of the twisted ring, which needed seven prescaler edges to flush while the bench held rst for four and a half, and a twisted ring does not correct itself. rst now clears the odd flip-flops, and the start state is reached within two edges.
 
+Cut pulses in the compensation pump
+   In the release's holdover bench vcl fell 5.4 mV at tt (5.1 mV at ss, 5.8 mV at ff) between the missing reference edge and gating, because two cut dn pulses of about 3 ns reached the compensation pump. Times the OTA's 10.3 µS that left 55 nA of the leakage unreturned, which was the whole 0.41 % of drift at tt. The bench also gated the pumps two reference periods late, where the controller gates them half a period after the missing edge. The PFD now holds the compensation pump's enable low while one of its outputs has been on alone for more than about 1 ns, and the bench gates at the controller's time. vcl then moves 1.2 to 1.4 mV and the drift is 0.06 to 0.18 %.
+
+Compensation hold timed from the whole pulse
+   The first hold was a second RC ramp on the PFD's ``any_n``, which is low for the whole pulse, the reset overlap included. A 0.5 ns phase lead kept ``any_n`` low for 0.87 ns at ff −40 °C and 1.12 ns at ss −40 °C, so a hold that let the loop's phase steps through at ff left the compensation pump 7.2 of a cut pulse's 9.6 fC, and one that cut more held 0.5 ns leads at ff (scratch decks on the schematics). The ramp is now driven from one output on alone (an AOI22 of up, upb, dn and dnb), so the overlap no longer counts, and 0.5 ns leads pass at every corner and temperature end.
+
+Compensation hold released late
+   With the AOI22 driving the hold's RC directly, the hold ended 904 ps after the cut at tt −40 °C, because the gate's series PMOS had to lift its output against the resistor's current into the discharged capacitor. Twice the PMOS width still gave 606 ps at ss −40 °C and raised the edge mismatch at tt 125 °C from 5.2 to 7.8 ps. A kit inverter now drives the ramp, and the release is 259 to 478 ps with the edge mismatch at 5.1 ps at tt.
+
 Controller
 ----------
 
