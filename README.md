@@ -134,19 +134,19 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 
 | Bench | Script | What it runs |
 |---|---|---|
-| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, filter and integrator impedance, divider delay). The controller's search is copied on the model's band tables at every N from 20 to 28, and both pumps' charge through the real PFD is measured at every code that the table then uses, each at its own lock point. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and `model/loop.py` runs at every N from 20 to 28. Each figure is the worst over the N that it covers. |
+| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, filter and integrator impedance, divider delay). Every band runs at 0.5 V, vcm and 1.2 V, and the search of `bench/blocks.py`, the one every bench uses, runs on the values at vcm at every N from 20 to 28, and both pumps' charge through the real PFD is measured at every code that the table then uses, each at its own lock point. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and a cold start that ends on another band must end where the search can land with a window's count rounded either way, and is judged beside the search's band. `model/loop.py` runs at every N from 20 to 28. Each figure is the worst over the N that it covers. |
 | `loop` | `bench/loop.py loop` | The lock point at N = 25 alone (band search at vcm on the ring's own deck, pump code from the table, the band fitted near the lock, and the pumps, OTA, filter, integrator and divider as in the model bench), then the two runs of the specification (below) and the comparison with the model. |
-| `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N of the ratio parameter (`--at ratio=27`), found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated two reference periods later with `ota_en` kept high, and vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N, band and ring scale of the ratio, band and ring parameters (`--at ratio=24 --at band=5 --at ring=1.05`), found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated at fb's first falling edge after the missing edge, as the controller gates them, with `ota_en` kept high, and vcl's step until gating is printed. vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. At the lock points of N = 20 and 28 (the chosen band, and the vctrl where its three tuning points give N × 25 MHz) vdd steps down 30 mV with a 0.5 ns edge at 25 ns, 20 ns after the kick, and the frequency over 2 to 32 ns after the step, less that of a run without the step over the same time, gives the supply pushing. The run without the step also gives the tail's headroom there. |
 | `jitter` | `bench/jitter.py` | At tt only, the same lock point, then the oscillator from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
-| `phases` | `bench/phases.py` | The same oscillator at tt with 30 mismatch samples: in each sample, vctrl is searched for 625 MHz from the tt lock point with the ring's measured gain, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
+| `phases` | `bench/phases.py` | The same oscillator at every corner with 30 mismatch samples: in each sample, the band search for N = 25 runs at vcm as the part's own search would, vctrl is searched for 625 MHz on that band from the lock point's centre, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
-| `margin` | `bench/margin.py` | The lock point as the controller finds it at the row's temperature and N (the ratio parameter), and the linear loop of `model/loop.py` on the block runs there: crossover and phase margin at ff, 27 °C, N = 26 (design review, Y1) and at ff, N = 25, the pump code table's least margin. |
-| `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, and a run in plain ngspice with the model parameter check on. |
+| `margin` | `bench/margin.py` | The lock point as the controller finds it at the row's temperature and N (the ratio parameter), and the linear loop of `model/loop.py` on the block runs there: crossover and phase margin at ff, 27 °C, N = 26 (design review, Y1), and at the pump code table's extremes, where the lock point is held to the band that the search lands on with the ring scaled by the ring parameter: the lowest crossover at ss, 125 °C, N = 26, band 7, ring 5 % slow, and the highest crossover and least margin at ff, −40 °C, N = 24, band 5, ring 5 % fast. |
+| `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, the hold of the compensation pump (its delay, the share of a cut pulse that passes, and no hold with the edges together, after a 0.5 ns step or with `lim` low), and a run in plain ngspice with the model parameter check on. |
 | `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
-| `logic` | `bench/logic.py` | The controller's self-checking testbench around the model, the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
+| `logic` | `bench/logic.py` | The controller's self-checking testbench around the model (cold starts, the search's end bands, references too slow and too fast, a missing edge in lock, a second loss during relock and during acquisition, and a return at the wrong frequency), the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
 
 The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
 
