@@ -60,7 +60,8 @@ def read_values(path):
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             raise RowsError(f"{path} has no row, where and value columns")
         for record in reader:
-            corner = record["where"].split()[0] if record["where"] else ""
+            # a statistic row's place reads "tt, 3sigma of 30 samples" and gives mean - 3 sigma and mean + 3 sigma
+            corner = record["where"].split()[0].rstrip(",") if record["where"] else ""
             if corner not in CORNERS:
                 raise RowsError(f"{path}: row {record['row']} at {record['where']!r}, not at a corner")
             try:

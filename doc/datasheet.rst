@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-This is the first release. ``signoff run signoff/stohold.toml --release`` on commit 94c1572 ended SIGNOFF PASS, with every one of the 49 rows met at every corner and the 3 planted faults caught, and ``signoff run signoff/vco_ring.toml --release`` on the same commit ended SIGNOFF PASS, with DRC, LVS and extraction of the drawn ring clean and its layout fault caught. Every figure in the Performance table comes from that release run. The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the pump code table follows the search's count rounding and the ring's mismatch, and the phase spacing is judged at every corner with a budget on its spread. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit 3cfa662, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 54 of its 55 rows met at every corner and the 3 planted faults caught. The open row is the spread of the phase spacing at tt, 8.84 ps against the 6.4 ps that the receiver's timing budget allows, and it stands in ``signoff/pending`` after three recorded attempts (see Blocks). The loop locks on transistors at tt, ss and ff and, on the release's circuits, at the four crossings of the specification's ranges. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -67,7 +67,7 @@ The top level is the subcircuit ``stohold`` in ``spice/stohold.spice``. Its logi
      - PFD, compensation pump and OTA enables
    * - ``lim``
      - in
-     - Cuts any pump pulse at 2 to 5 ns while high (in lock); 2.32 to 4.24 ns in the PFD bench of the release run (schematic)
+     - Cuts any pump pulse at 2 to 5 ns while high (in lock), and holds the compensation pump off once one output has been on alone for about 1 ns; cut 2.32 to 4.25 ns, and the hold at least 1.01 ns at ff, 1.33 ns at tt and 1.73 ns at ss, in the PFD bench of the clean-clone run of commit 3cfa662 (schematic)
    * - ``comp_rst``, ``vc_rst``
      - in
      - Integrator reset and vctrl preset, both to vcm
@@ -234,35 +234,35 @@ Other figures of the same run:
      - ss
      - ff
      - Source
-   * - Band and pump code at N = 25
-     - 6, 1
-     - 7, 0
-     - 6, 1
-     - model bench
+   * - Band and pump code at N = 25, the search's
+     - 6, 0
+     - 6, 0
+     - 6, 0
+     - model bench (the model's cold start ends on band 7 at ff, which the search can also land on, and is judged there beside band 6)
    * - Main pump's net current with the compensation pump nulled, worst code that the table uses
-     - 0.016 nA
-     - 0.21 nA
-     - 0.20 nA
+     - 0.042 nA
+     - 0.23 nA
+     - 0.18 nA
      - model bench block runs, schematic
    * - PFD reset overlap, least and most over both temperature ends
-     - 202 to 210 ps
-     - 258 to 278 ps
-     - 164 to 168 ps
+     - 200 to 207 ps
+     - 255 to 275 ps
+     - 162 to 166 ps
      - PFD bench, schematic
    * - Pumps' on-time through the real PFD at the lock's code, N = 25
-     - 213.5 ps
+     - 211.3 ps
      - 
      - 
      - jitter bench
    * - Crossover of the loop at N = 25
-     - 1.17 MHz
+     - 0.99 MHz
      - 
      - 
      - jitter bench, block runs through the linear model
 
 The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps within 0.52 reference periods of a missing edge in lock, gates them again when the reference is lost during relock or acquisition, flags a reference that returns at the wrong frequency, and relocks (logic bench on commit b95edff).
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.44 ns at the slow view and its worst hold slack 0.084 ns at the fast view, with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.36 ns at the slow view and its worst hold slack 0.079 ns at the fast view (clean-clone run of commit 3cfa662), with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Crossings
 ---------
@@ -283,18 +283,18 @@ Three budgets of the design plan bound figures that no row of the specification 
      - Status
    * - Main pump's net current with the compensation pump nulled
      - 5 nA or less
-     - 0.016 to 0.21 nA at the table's codes (model bench of the release run, schematic), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI, as in the Blocks table)
+     - 0.042 to 0.23 nA at the table's codes (model bench of the clean-clone run of commit 3cfa662, schematic), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI, as in the Blocks table)
      - met
    * - PFD reset overlap at every corner and temperature
      - 150 to 300 ps
-     - 164 to 278 ps over every corner's temperature ends (PFD bench of the release run, schematic), 175 to 278 ps at the crossings (``make crossings`` on commit 5c79a33)
+     - 162 to 275 ps over every corner's temperature ends (PFD bench of the clean-clone run of commit 3cfa662, schematic), 175 to 278 ps at the crossings (``make crossings`` on commit 5c79a33)
      - met since the reset delay's load became a MOS gate (design failures, PFD and divider)
    * - Spread of Icp·Kvco/N about 100 µA × 260 MHz/V / 25
      - ±20 %
-     - 0.53 to 1.60 of the plan's product over every corner and temperature at which the search picks each band (model on the table bench's block runs, ``make icp-table``)
+     - 0.49 to 1.65 of the plan's product over every corner and temperature at which the search can land on each band, with every window's count rounded either way and the ring 5 % faster and slower (model on the table bench's block runs, ``make icp-table``)
      - not met, listed in ``signoff/pending``
 
-The loop gain spreads wider than planned for two reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, and the pump code is one per (N, band) entry, which must hold at every temperature of every corner that picks that band. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.1 times, from 0.70 to 1.45 MHz over every point that the table reaches, with 55.5° of margin or more (model). The rows that the budget serves hold with margin in the release run of commit 94c1572 (model, and the extracted ring with schematics) and at the crossings (``make crossings`` on commit 5c79a33): the crossover is 0.70 to 1.55 MHz at the corners (bandwidth row, 0.5 to 2 MHz), 1.16 and 1.59 MHz at the margin bench's two ff points and 0.81 to 1.27 MHz at the crossings, the phase margin is 54.6° or more, the compensation zero stays 38 times or more below the crossover, the highest gain (ff) still holds the reference spur at −42.1 dBc and the holdover drift at 0.74 %, and the random jitter at tt is 12.8 ps. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
+The loop gain spreads wider than planned for three reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, the pump code is one per (N, band) entry, which must hold at every temperature of every corner that can land on that band, and a window's count can round either way. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.3 times, from 0.654 to 1.498 MHz over every point that the table reaches, with 55.2° of margin or more (model). The rows that the budget serves hold with margin in the clean-clone run of commit 3cfa662 (model, and the extracted ring with schematics): the crossover is 0.69 to 1.40 MHz at the corners (bandwidth row, 0.5 to 2 MHz) and 0.68 to 1.66 MHz at the margin bench's three points, the phase margin is 54.15° or more, the compensation zero stays 37 times or more below the crossover, the highest gain (ff) still holds the reference spur at −43.7 dBc and the holdover drift at 0.16 %, and the random jitter at tt is 14.0 ps. At the crossings, on the release's circuits and table (``make crossings`` on commit 5c79a33), the crossover was 0.81 to 1.27 MHz. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
 
 Pump code table
 ---------------
@@ -590,7 +590,7 @@ Random jitter
 
 The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the release run of commit 94c1572 (extracted ring, schematics of the other blocks), that is band 6, pump code 1, vctrl 0.850 V and 472.2 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 3cfa662 (extracted ring, schematics of the other blocks), that is band 6, pump code 0, vctrl 0.850 V and 472.4 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
 * The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 410 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
 * The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 3.6 % of its peak. The bench stops if they differ by more than 30 %.
@@ -603,9 +603,9 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 59.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 213.5 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 211.3 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the release run of commit 94c1572, on the quieter tail and the 11-finger ring, with the pump code table chosen over every temperature (tt at N = 25 on code 1) and the PFD's MOS-gate reset delay. The bench took 102 s of CPU there. The clean-clone run of commit b457020, before the PFD change, gave the same 12.8 ps. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
+The following figures come from the jitter bench of the clean-clone run of commit 3cfa662, with the pump code table chosen over the search's count rounding and the ring's mismatch (tt at N = 25 on code 0, crossover 0.99 MHz). The bench took 117 s of CPU there. The release run of commit 94c1572, on code 1 and a crossover of 1.17 MHz, gave 12.8 ps. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
 
 .. list-table::
    :header-rows: 1
@@ -615,40 +615,40 @@ The following figures come from the jitter bench of the release run of commit 94
      - Locked L at 1 MHz
      - Share of the integrated phase variance
    * - Ring NMOS
-     - −115.9 dBc/Hz
-     - −116.5 dBc/Hz
-     - 0.40 %
+     - −115.2 dBc/Hz
+     - −114.9 dBc/Hz
+     - 0.50 %
    * - Ring PMOS
      - −107.9 dBc/Hz
-     - −108.5 dBc/Hz
+     - −107.6 dBc/Hz
      - 2.57 %
    * - Latches
-     - −111.8 dBc/Hz
-     - −112.4 dBc/Hz
-     - 1.04 %
+     - −111.9 dBc/Hz
+     - −111.6 dBc/Hz
+     - 1.03 %
    * - Band switches (upper bound)
      - −119.5 dBc/Hz
-     - −120.2 dBc/Hz
+     - −119.2 dBc/Hz
      - 0.17 %
    * - Tail and its bias
      - −92.9 dBc/Hz
-     - −93.5 dBc/Hz
-     - 80.95 %
+     - −92.6 dBc/Hz
+     - 81.04 %
    * - Main pump
      - 
-     - −110.3 dBc/Hz
-     - 2.33 %
+     - −110.8 dBc/Hz
+     - 1.85 %
    * - OTA
      - 
-     - −102.4 dBc/Hz
-     - 10.92 %
+     - −101.5 dBc/Hz
+     - 11.26 %
    * - R1
      - 
-     - −110.2 dBc/Hz
-     - 1.58 %
+     - −109.2 dBc/Hz
+     - 1.56 %
    * - Reference (assumed)
      - 
-     - −131.2 dBc/Hz
+     - −131.9 dBc/Hz
      - 0.02 %
 
 .. list-table::
@@ -658,19 +658,19 @@ The following figures come from the jitter bench of the release run of commit 94
      - tt
      - Limit
    * - Random jitter, 10 kHz to 12.5 MHz
-     - 12.8 ps (0.050 rad)
+     - 14.0 ps (0.055 rad)
      - 15 ps
    * - Locked phase noise at 100 kHz
-     - −95.5 dBc/Hz
+     - −94.1 dBc/Hz
      - 
    * - Crossover of the loop at N = 25
-     - 1.17 MHz
+     - 0.99 MHz
      - 
    * - ISF, rms and mean
-     - 0.616, 0.383
+     - 0.620, 0.383
      -
 
-The kick devices, which are off in lock, add nothing measurable. The tail still makes 81.0 % of the phase variance, the OTA 10.9 % and the main pump 2.3 %. At 100 kHz the largest shares of the tail's output noise are MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 5.6 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table centres the crossover on 1 MHz rather than on the 1.5 MHz that tt once ran at, which costs 1.4 ps of this estimate and moves the worst crossover at ff from 1.89 to 1.55 MHz and the worst margin from 52.4° to 54.9° (model bench).
+The kick devices, which are off in lock, add nothing measurable. The tail makes 81.0 % of the phase variance, the OTA 11.3 % and the main pump 1.9 %. At 100 kHz the largest shares of the tail's output noise in the release run were MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 6.1 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table now holds tt at N = 25 on code 0, whose crossover of 0.99 MHz lets through more of the tail's noise than the release's 1.17 MHz, and the estimate rose from 12.8 to 14.0 ps. It stays within the limit of 15 ps with 1.0 ps of margin.
 
 The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
 
@@ -689,8 +689,8 @@ The figures below come from the clean-clone run of commit 364ea25 unless a row n
      - Design
      - Measured
    * - ``pfd``
-     - Two kit flip-flops. A weak NAND through R1 into the gate of a 1 by 0.5 µm nfet_01v8 times the overlap and gates the outputs. The gate holds about 4.2 fF within 2 % over the corners, where a small MIM plate followed the gates' speed. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops.
-     - PFD bench of the release run of commit 94c1572: overlap 206 ps at tt (ss 258 ps, ff 164 ps), 164 to 278 ps over every corner's temperature ends. Cut 2.99 to 3.09 ns (ss 3.79 to 4.24 ns, ff 2.32 to 2.35 ns) over both temperature ends. Edges matched within 5.2 ps. No model-check error at any corner.
+     - Two kit flip-flops. A weak NAND through R1 into the gate of a 1 by 0.5 µm nfet_01v8 times the overlap and gates the outputs. The gate holds about 4.2 fF within 2 % over the corners, where a small MIM plate followed the gates' speed. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops. A second RC, driven by a kit inverter from an AOI22 that sees one output on alone, gives ``long_n``, which holds the compensation pump off through a kit and2 with ``comp_en`` in the core while a one-sided pulse outlasts about 1 ns and ``lim`` is high.
+     - PFD bench of the clean-clone run of commit 3cfa662: overlap 204 ps at tt (ss 255 ps, ff 162 ps), 162 to 275 ps over every corner's temperature ends. Cut 2.99 to 3.09 ns (ss 3.79 to 4.25 ns, ff 2.32 to 2.34 ns) over both temperature ends. Compensation hold from 1.33 ns at tt (ss 1.73 ns, ff 1.01 ns), passing 44.7 to 46.8 % of a cut pulse to the compensation pump, and never acting with the edges together, after a 0.5 ns step or with ``lim`` low. Edges matched within 5.1 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
      - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. The cascode bias keeps both cascode source nodes outside vctrl and vcl over the lock range, the cascodes of a code unit that is off are switched off with it, and cp_main's bias decoupling is four times cp_comp's. cp_amp holds cp_comp's idle output at vcl.
      - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.7 µA), ss 40.6 to 97.4 µA, ff 61.1 to 146.6 µA. α = 4.00 at every code and corner. Net current with cp_comp nulled as in the table above, and at most 1.1 nA over every code and vctrl 0.72 to 1.0 V at ss in block runs outside CI. Up and down match within 0.8 % over vctrl 0.5 to 1.2 V. In a probe of the spur bench's deck at tt, outside CI and before the cascode bias changed, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
@@ -711,7 +711,7 @@ The figures below come from the clean-clone run of commit 364ea25 unless a row n
      - Ring bench at −40 and 125 °C (clean-clone run of commit 364ea25): band 0 at 0.5 V runs at 270 to 384 MHz and band 7 at 1.2 V at 752 to 858 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.45× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 178 and 136 mV against 121 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 41.7 MHz/V there and 29.2 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 12.0 mW at tt at 625 MHz with its 32 sampler loads (loop bench), 0.8 mW more than on the first cascoded tail, whose fixed part drew a quarter of today's 340 µA. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The first inverter is ratioed while the ring's rising node turns its hvt PMOS off, so the threshold mismatch of both devices sets the spacing of the rising edges. Its NMOS is 16 µm wide and its hvt PMOS 4 µm. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench: worst adjacent spacing error of the eight buffered phases at 625 MHz 7.40 ps over 30 mismatch samples at tt (clean-clone run of commit 364ea25). Loop bench: part of the 12.0 mW at tt.
+     - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit 3cfa662): worst adjacent spacing error of the eight buffered phases at 625 MHz 7.65 ps at tt, 7.49 ps at ss and 7.31 ps at ff over 30 mismatch samples each. The mean plus three sigma is 8.84 ps at tt against the receiver's budget of 6.4 ps, which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. Loop bench: part of the 12.0 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply and from five forced bad states at every corner. fb high 45.6 to 52.1 %. Delay from ck0 to fb 394 ps at tt (ss 511 ps, ff 305 ps), from the model bench.
@@ -803,11 +803,11 @@ Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt, from the loop bench of the release run of commit 94c1572 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt, from the loop bench of the clean-clone run of commit 3cfa662 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the release run of commit 94c1572 wrote in its run folder. It is an estimate (see Random jitter).
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 3cfa662 wrote in its run folder. It is an estimate (see Random jitter).
 
 .. image:: plots/vco_ring_layout.png
 

@@ -134,3 +134,12 @@ def test_a_count_has_no_margin(project):
     text = datasheet_rows.table(rows, values)
     assert "     - 1\n     - 1\n     - 1\n     - count or flag" in text
     assert "     - 18.32\n" in text
+
+
+def test_statistic_row_reads_its_corner_and_both_bounds(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value\nspread,"tt, 3sigma of 30 samples",-0.1,ps\nspread,"tt, 3sigma of 30 samples",8.8,ps\n')
+    values = datasheet_rows.read_values(path)
+    assert values == {"spread": {"tt": [-0.1, 8.8]}}
+    assert datasheet_rows.worst({"max": 6.4}, values["spread"]["tt"]) == 8.8
+    assert datasheet_rows.worst({"max": 6.4}, [8.8, -0.1]) == 8.8

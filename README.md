@@ -17,60 +17,68 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Status
 
-The first release is cut. `signoff run signoff/stohold.toml --release` on commit 94c1572 ended `SIGNOFF PASS`, with all 49 rows met at every corner and the 3 planted faults caught, and `signoff run signoff/vco_ring.toml --release` on the same commit ended `SIGNOFF PASS`. Every row, cell and fault of the specification is built. `signoff/pending` holds one item, a budget of the design plan that no row judges: the loop gain spreads wider than planned, and the rows that it serves hold (datasheet, Plan budgets). The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
+The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread.
+
+In the clean-clone run of `.ci/run` on commit 3cfa662, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 54 of its 55 rows met at every corner and the 3 planted faults caught. The open row is `phase_spacing_3sigma`, the receiver's budget on the spread of the phase spacing, 8.84 ps against 6.4 ps at tt after three recorded attempts (datasheet, and design failures, Phase spacing at the search's band). It stands in `signoff/pending` with the loop-gain budget of the design plan, which no row judges, and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
 
 ## Results
 
-The figures below come from that release run on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
+The figures below come from that clean-clone run of commit 3cfa662 on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low | ≤ 500 MHz | 373.2 | 355.4 | 384.5 | ring |
 | range_high | ≥ 700 MHz | 792.7 | 751.5 | 833.2 | ring |
 | band_overlap | ≥ 10 % | 87.86 | 84.13 | 90.76 | ring |
-| phase_spacing | ≤ 8 ps | 7.398 (worst of 30) |  |  | phases |
+| phase_spacing | ≤ 8 ps | 7.65 |  |  | phases (worst of 30) |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 5.26 | 24.19 | 11.66 | loop |
-| model_agreement | ≤ 20 % | 7.042 | 11.5 | 6.727 | loop |
+| static_phase_error | ≤ 100 ps | 5.813 | 24.22 | 10.61 | loop |
+| model_agreement | ≤ 20 % | 8.469 | 12.76 | 8.433 | loop |
 | power | ≤ 40 mW | 12.01 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.4086 | 0.2181 | 0.7371 | holdover |
-| holdover_step | none (stretch) | 0.3048 | 0.2031 | 0.448 | holdover |
-| ref_spur | ≤ -35 dBc | -45.79 | -53.52 | -42.11 | spur |
-| comp_settling | ≤ 40 µs | 26.24 | 34.64 | 20.04 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.106 | 0.6984 | 1.552 | model |
-| phase_margin | ≥ 50 ° | 58.01 | 59.7 | 54.91 | model |
-| comp_ratio | ≥ 20 | 39.64 | 38.32 | 39.71 | model |
+| holdover_drift | ≤ 1 % | 0.09151 | 0.0514 | 0.1558 | holdover |
+| holdover_step | reported (stretch) | 0.1199 | 0.07906 | 0.1834 | holdover |
+| ref_spur | ≤ -35 dBc | -47.48 | -55.23 | -43.71 | spur |
+| comp_settling | ≤ 40 µs | 26.28 | 34.24 | 20.04 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.083 | 0.6894 | 1.398 | model |
+| phase_margin | ≥ 50 ° | 58.13 | 60.09 | 55.75 | model |
+| comp_ratio | ≥ 20 | 39.32 | 37.83 | 39.31 | model |
 | cold_start | ≤ 15 µs (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 12.83 |  |  | jitter |
+| random_jitter | ≤ 15 ps | 13.96 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.4992 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.5221 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.437 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.0842 |  |  | flow |
+| flow_setup | ≥ 0 ns | 5.355 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.0792 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
-| pfd_reset | ≥ 150 and ≤ 300 ps | 205.6 | 257.6 | 163.7 | pfd |
-| pfd_cut_short | ≥ 2 ns | 2.989 | 3.786 | 2.323 | pfd |
-| pfd_cut_long | ≤ 5 ns | 3.088 | 4.238 | 2.347 | pfd |
-| pfd_edge_match | ≤ 20 ps | 5.2 | 4.2 | 3 | pfd |
+| pfd_reset | ≥ 150 and ≤ 300 ps | 203.5 | 254.9 | 161.5 | pfd |
+| pfd_cut_short | ≥ 2 ns | 2.991 | 3.785 | 2.319 | pfd |
+| pfd_cut_long | ≤ 5 ns | 3.087 | 4.252 | 2.344 | pfd |
+| pfd_edge_match | ≤ 20 ps | 5.1 | 4.5 | 3.6 | pfd |
 | pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
-| pfd_reset_ends | ≤ 300 ps | 209.7 | 278 | 168.2 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9982 | 0.9948 | 1.005 | loop |
-| bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.157 | margin (27 °C, N = 26) |
-| phase_margin_ff_warm | ≥ 50 ° |  |  | 56.63 | margin (27 °C, N = 26) |
-| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  |  | 1.592 | margin (N = 25) |
-| phase_margin_least_margin | ≥ 50 ° |  |  | 54.65 | margin (N = 25) |
+| pfd_reset_ends | ≤ 300 ps | 206.7 | 275 | 166.3 | pfd |
+| pfd_hold_short | ≥ 0.8 ns | 1.329 | 1.726 | 1.008 | pfd |
+| pfd_hold_share | ≤ 60 % | 45.2 | 46.8 | 44.7 | pfd |
+| pfd_hold_clean | ≥ 1 | 1 | 1 | 1 | pfd |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 1.011 | 0.9951 | 1.003 | loop |
+| bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.369 | margin (27 °C, N = 26) |
+| phase_margin_ff_warm | ≥ 50 ° |  |  | 56 | margin (27 °C, N = 26) |
+| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  | 0.6765 |  | margin (125 °C, N = 26, band 7, ring 5 % slow) |
+| bandwidth_highest_crossover | ≥ 0.5 and ≤ 2 MHz |  |  | 1.664 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
+| phase_margin_least_margin | ≥ 50 ° |  |  | 54.15 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
 | ring_tuning_ratio | ≥ 1.35 | 1.524 | 1.453 | 1.611 | ring |
 | ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_supply_pushing | ≤ 60 MHz/V | 25.1 | 41.65 | 29.19 | ring |
-| ring_search_mismatch | ≤ 0 | 0 (worst of 4) | 0 (worst of 4) | 0 (worst of 4) | search |
+| ring_search_mismatch | ≤ 0 | 0 | 0 | 0 | search (worst of 4) |
+| phase_spacing_3sigma | ≤ 6.4 ps | 8.84 |  |  | phases (mean + 3σ of 30; open) |
+| phase_spacing_corners | ≤ 8 ps |  | 7.493 | 7.308 | phases (worst of 30) |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_duty_low | ≥ 40 % | 45.63 | 45.66 | 45.59 | divider |
 | divider_duty_high | ≤ 60 % | 52.11 | 52.13 | 52.09 | divider |
@@ -87,27 +95,27 @@ The lock plot comes from the loop bench at tt of the release run; `make lock` ma
 
 ### CPU time
 
-CPU time of each bench in the clean-clone run of `.ci/run` of commit b1f99c2 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the clean-clone run of `.ci/run` of commit 3cfa662 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 406 s | 369 s | 619 s | 1394 s |
-| `model` | 119 s | 105 s | 151 s | 375 s |
-| `ring` (−40 / 125 °C) | 175 / 166 s | 134 / 148 s | 258 / 202 s | 1083 s |
-| `phases` | 353 s (30 samples) |  |  | 353 s |
-| `search` | 50 s (4 samples) | 45 s (4 samples) | 61 s (4 samples) | 156 s |
-| `jitter` | 99 s |  |  | 99 s |
-| `holdover` | 44 s | 42 s | 50 s | 136 s |
-| `spur` | 58 s | 57 s | 65 s | 180 s |
-| `divider` | 42 s | 37 s | 70 s | 149 s |
-| `margin` |  |  | 26 s (27 °C, N = 26), 32 s (N = 25) | 58 s |
-| `pfd` | 25 s | 18 s | 19 s | 62 s |
-| `flow` | 205 s |  |  | 205 s |
-| `logic` | 14 s |  |  | 14 s |
+| `loop` | 377 s | 355 s | 661 s | 1393 s |
+| `model` | 125 s | 114 s | 174 s | 413 s |
+| `ring` (−40 / 125 °C) | 141 / 143 s | 108 / 116 s | 197 / 166 s | 871 s |
+| `phases` (30 samples) | 517 s | 418 s | 845 s | 1780 s |
+| `search` (4 samples) | 54 s | 46 s | 67 s | 167 s |
+| `jitter` | 117 s |  |  | 117 s |
+| `holdover` | 40 s | 35 s | 52 s | 127 s |
+| `spur` | 62 s | 54 s | 74 s | 190 s |
+| `divider` | 41 s | 42 s | 74 s | 157 s |
+| `margin` |  | 28 s (125 °C, N = 26) | 31 s (27 °C, N = 26), 40 s (−40 °C, N = 24) | 99 s |
+| `pfd` | 37 s | 25 s | 27 s | 89 s |
+| `flow` | 242 s |  |  | 242 s |
+| `logic` | 22 s |  |  | 22 s |
 
-The benches took 4,264 s of CPU and the planted faults 663 s more (divider_even_flops_not_set 176 s, lpf_short_resistor 476 s, holdover_two_misses 11 s), and the drawn ring's own spacing bench 17 s: about 4,940 s in all. The `.ci/run` took 768 s (13 minutes) of wall time on 8 cores and ended `SIGNOFF PASS` for both configurations. The same benches took 8,669 s in the clean-clone run of commit b457020 in an earlier session. How much of the difference comes from the changes since and how much from the machine was not measured.
+The benches took 5,667 s of CPU and the planted faults 570 s more (divider_even_flops_not_set 144 s, lpf_short_resistor 406 s, holdover_two_misses 20 s), and the drawn ring's own spacing bench 17 s: about 6,250 s in all, against about 4,940 s at the release. Most of the increase is the phases bench, which now searches the band in every sample and runs at all three corners. The `.ci/run` took 898 s (15 minutes) of wall time on 8 cores.
 
-This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 4,940 s would take about 41 minutes, an estimate from this run's CPU time and not a measured run.
+This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 6,250 s would take about 52 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
