@@ -267,7 +267,7 @@ The controller goes through the stock OpenROAD flow on sky130hd with both kit vi
 Crossings
 ---------
 
-Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 5c79a33 every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.7 ps (ss at −40 °C), a reference spur of −46.3 dBc (ff at 125 °C), a holdover drift of 0.50 % (ss, passives low), a crossover of 0.81 to 1.27 MHz with 56.0° of margin or more, compensation settling in 32.9 µs (ff, passives high), a supply pushing of 44.6 MHz/V (ss, passives low, −40 °C) and a PFD overlap of 175 to 278 ps. The first run there found three faults, each mended before that run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges.
+Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 5c79a33 every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.7 ps (ss at −40 °C), a reference spur of −46.3 dBc (ff at 125 °C), a holdover drift of 0.50 % (ss, passives low), a crossover of 0.81 to 1.27 MHz with 56.0° of margin or more, compensation settling in 32.9 µs (ff, passives high), a supply pushing of 44.6 MHz/V (ss, passives low, −40 °C) and a PFD overlap of 175 to 278 ps. The first run there found three faults, each mended before that run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges. After the compensation hold went into the PFD, the PFD and holdover benches ran again at all four crossings on the circuits of commit 3cfa662 (``signoff sim bench/crossings.toml pfd`` and ``holdover``, outside CI), and every row held: the hold starts at least 1.07 ns after one output goes on alone (ff at 125 °C), at most 47.1 % of a cut pulse reaches the compensation pump, the cut is 2.37 to 4.25 ns, the overlap 172 to 275 ps, and the holdover drift 0.12 % at most (ss, passives low).
 
 Plan budgets
 ------------
