@@ -189,6 +189,9 @@ Reference lost during relock or acquisition
 Loss rule out of lock too slow
    The first loss rule out of lock waited for the fourth fb falling edge without a reference edge, and the pumps were gated 7.04 reference periods after the missing edge, with vctrl 0.170 V below its lock point at N = 25. At the third edge a part locked at 0.617 V still fell to 0.485 V, below the control window. dn runs uncut out of lock, and its step across R1 slows fb, so every fb period of waiting costs about 45 ns of full pump current. The rule now fires at the second edge, the fewest that an fb up to 20 % fast allows, and that part ends at 0.517 V.
 
+Wrong-frequency return within the model's reach
+   With the two-edge loss rule, a reference back at 0.3 of its frequency (fb 3.3 times the reference) is never taken as present, so the testbench's slow case timed out from HOLD and never reached RELOCK. Every reference that the rule does take, with fb between two thirds of and twice the reference, lies within the model's reach, because the model's vctrl runs from rail to rail, so the model relocked there outside the control window. The slow case now uses a part with half the table's tuning gain about vcm and a reference at 0.6 of its frequency, which the rule takes and the band cannot reach, and the case at twice the frequency covers the time-out from HOLD.
+
 Relock time-out a window late
    A reference back at a lower frequency raised ``cal_fail`` 546 reference cycles after its return, against the testbench's first bound of 16 windows (512 cycles). Each exit from holdover starts a new window, so the part of a window spent in holdover before the exit is not counted. The testbench now allows one window for each exit from holdover.
 
