@@ -334,7 +334,8 @@ def run_ngspice(env, name, deck, timeout=3600, allowed=None):
     path = folder / f"{name}.spice"
     path.write_text(deck)
     log = folder / f"{name}.log"
-    print(f"running {name}", flush=True)
+    label = env.get("label", "") + name
+    print(f"running {label}", flush=True)
     with core_token(env.get("urgent", False)), open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         timer = threading.Timer(timeout, process.kill)
@@ -354,7 +355,7 @@ def run_ngspice(env, name, deck, timeout=3600, allowed=None):
     if process.returncode != 0 or bad:
         reason = "killed after its time-out" if process.returncode < 0 else (bad[:2] or process.returncode)
         raise BenchError(f"ngspice run {name} failed: {reason}; see {log}")
-    print(f"  {name}: {seconds:.0f} s CPU", flush=True)
+    print(f"  {label}: {seconds:.0f} s CPU", flush=True)
     return text, seconds
 
 
@@ -981,25 +982,72 @@ def local_tuning(env, band, centre, target=TARGET):
     raise BenchError(f"band {band} misses {target / 1e6:.0f} MHz near {centre:.3f} V")
 
 
-def searched_band(env, vcm, band_step, window, ratio=RATIO):
+class SearchReadings:
+    """vcm and the bands' frequencies at vcm, each run once for the lock points of several N.
+
+    Lock points in separate threads may share one: a band that two searches judge runs
+    once, and the other search waits for its reading."""
+
+    def __init__(self):
+        self._guard = threading.Lock()
+        self._vcm_lock = threading.Lock()
+        self._band_locks = {}
+        self.vcm = None
+        self.at_vcm = {}
+
+    def common_mode(self, env):
+        """vcm and the CPU seconds that this call spent on it."""
+        with self._vcm_lock:
+            if self.vcm is not None:
+                return self.vcm, 0.0
+            self.vcm, seconds = common_mode(env)
+            return self.vcm, seconds
+
+    def frequency(self, env, band, vcm):
+        """The band's frequency at vcm and the CPU seconds that this call spent on it."""
+        with self._guard:
+            lock = self._band_locks.setdefault(band, threading.Lock())
+        with lock:
+            if band in self.at_vcm:
+                return self.at_vcm[band], 0.0
+            tuning, seconds = search_tuning(env, [band], vcm)
+            self.at_vcm[band] = float(tuning[band][1][0])
+            return self.at_vcm[band], seconds
+
+    def read_all(self, env, vcm):
+        """Every band at once unless some are read already; returns the CPU seconds."""
+        with self._guard:
+            if self.at_vcm or self._band_locks:
+                return 0.0
+            self._band_locks = {band: threading.Lock() for band in BANDS}
+            for lock in self._band_locks.values():
+                lock.acquire()
+        try:
+            tuning, seconds = search_tuning(env, BANDS, vcm)
+            self.at_vcm = {band: float(tuning[band][1][0]) for band in BANDS}
+        finally:
+            for lock in self._band_locks.values():
+                lock.release()
+        return seconds
+
+
+def searched_band(env, vcm, band_step, window, ratio=RATIO, readings=None):
     """The band that the controller's search at vcm ends on, one ring run a band it judges,
-    and the band's frequency at vcm. Returns them and the CPU seconds."""
+    and the band's frequency at vcm. Returns them and the CPU seconds.
+
+    readings, shared by the lock points of several N, keeps each band's run to one."""
+    readings = readings or SearchReadings()
     seconds = 0.0
 
     # Outside a sign-off run's core pool every band runs at once, which takes one run's time
     # instead of three, and the search reads the bands that it judges from them.
-    ahead = {}
     if not os.environ.get("STOHOLD_TOKENS"):
-        ahead, seconds = search_tuning(env, BANDS, vcm)
+        seconds += readings.read_all(env, vcm)
 
     def frequency(band):
         nonlocal seconds
-        if band in ahead:
-            tuning = ahead
-        else:
-            tuning, spent = search_tuning(env, [band], vcm)
-            seconds += spent
-        freq = float(tuning[band][1][0])
+        freq, spent = readings.frequency(env, band, vcm)
+        seconds += spent
         print(f"band {band} at vcm {vcm:.3f} V: {freq / 1e6:.1f} MHz", flush=True)
         return freq
 
@@ -1046,7 +1094,7 @@ def landed_band(env, vcm, band_step, window, ratio, band=None, scale=1.0):
     return band, frequency(band), seconds
 
 
-def lock_point(env, null=False):
+def lock_point(env, null=False, readings=None):
     """Band, pump code, vctrl, ring gain and vcl of the loop in lock at the bench's N (env's
     ratio), with both pumps' currents at the code and the OTA's transconductance at vcl.
 
@@ -1054,14 +1102,17 @@ def lock_point(env, null=False):
     returns the leakage less the main pump's net current there. With the compensation off
     (env's comp), fb lags by what the main pump alone needs to return the leakage whether
     or not null is asked for; vcl then stays where the OTA would return the leakage,
-    although the OTA's output is open."""
+    although the OTA's output is open.
+
+    readings (SearchReadings) shares vcm and the search's ring runs between lock points."""
     band_step, window = controller_constants()
-    vcm, seconds = common_mode(env)
+    readings = readings or SearchReadings()
+    vcm, seconds = readings.common_mode(env)
     ratio = env.get("ratio", RATIO)
     target = ratio * FREF
     forced, scale = env.get("band"), env.get("ring", 1.0)
     if forced is None and scale == 1.0:
-        band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio)
+        band, at_vcm, spent = searched_band(env, vcm, band_step, window, ratio, readings)
     else:
         band, at_vcm, spent = landed_band(env, vcm, band_step, window, ratio, forced, scale)
     seconds += spent

@@ -6,6 +6,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -132,18 +133,19 @@ def pulse_points(times):
     return " ".join(points)
 
 
-def schedule():
-    """Times of the kicks into p0 and into the symmetry node, the tail step and the stop."""
-    main = [SETTLE + (index * KICK_CYCLES + index / KICKS) * CYCLE for index in range(KICKS)]
-    start = main[-1] + KICK_CYCLES * CYCLE
-    second = [start + (index * KICK_CYCLES + index / SYMMETRY_KICKS + 1 / 16) * CYCLE for index in range(SYMMETRY_KICKS)]
-    step = second[-1] + (KICK_CYCLES + 2) * CYCLE
-    stop = step + (TAIL_SETTLE_CYCLES + TAIL_READ_CYCLES + 0.5) * CYCLE
+def schedule(cycle=CYCLE):
+    """Times of the kicks into p0 and into the symmetry node, the tail step and the stop,
+    for a ring whose period is cycle."""
+    main = [SETTLE + (index * KICK_CYCLES + index / KICKS) * cycle for index in range(KICKS)]
+    start = main[-1] + KICK_CYCLES * cycle
+    second = [start + (index * KICK_CYCLES + index / SYMMETRY_KICKS + 1 / 16) * cycle for index in range(SYMMETRY_KICKS)]
+    step = second[-1] + (KICK_CYCLES + 2) * cycle
+    stop = step + (TAIL_SETTLE_CYCLES + TAIL_READ_CYCLES + 0.5) * cycle
     return main, second, step, stop
 
 
-def kick_deck(env, point, band_nodes, vectors, table):
-    main, second, step, stop = schedule()
+def kick_deck(env, point, band_nodes, vectors, table, cycle=CYCLE):
+    main, second, step, stop = schedule(cycle)
     saved = " ".join(f"v({vector})" for vector in vectors)
     return "".join([
         blocks.preamble(env, "Stohold jitter: charge kicks into the ring at its lock point"),
@@ -158,16 +160,16 @@ def kick_deck(env, point, band_nodes, vectors, table):
         blocks.options(env),
         ".control\nset num_threads=1\n",
         f"save {saved}\n",
-        f"tran 2p {stop:.6e} 0 {CYCLE / 200:.4e}\n",
+        f"tran 2p {stop:.6e} 0 {cycle / 200:.4e}\n",
         f"wrdata {table} {saved}\n",
         ".endc\n.end\n",
     ])
 
 
-def read_kicks(time, waves):
+def read_kicks(time, waves, cycle=CYCLE):
     """ISF per unit charge of p0, the phase offsets of p0 to p7, and the tail's gain, from the kick run."""
-    main, second, step, stop = schedule()
-    clean = (time > main[0] - 8 * CYCLE) & (time < main[0] - 0.1 * CYCLE)
+    main, second, step, stop = schedule(cycle)
+    clean = (time > main[0] - 8 * cycle) & (time < main[0] - 0.1 * cycle)
     levels = [(wave[clean].max() + wave[clean].min()) / 2 for wave in waves[:8]]
     trains = []
     for wave, level in zip(waves[:8], levels):
@@ -175,13 +177,13 @@ def read_kicks(time, waves):
     rising = trains[0::2]
 
     # period and phase offsets before the first kick
-    early = rising[0][(rising[0] > main[0] - 8 * CYCLE) & (rising[0] < main[0])]
+    early = rising[0][(rising[0] > main[0] - 8 * cycle) & (rising[0] < main[0])]
     if early.size < 4:
         raise BenchError("the ring has too few edges before its first kick")
     period = float(np.mean(np.diff(early)))
     offsets = []
     for edges in rising:
-        inside = edges[(edges > main[0] - 6 * CYCLE) & (edges < main[0])]
+        inside = edges[(edges > main[0] - 6 * cycle) & (edges < main[0])]
         offsets.append(np.angle(np.mean(np.exp(2j * np.pi * (inside - early[-1]) / period))) / (2 * np.pi))
     offsets = (np.array(offsets) - offsets[0]) % 1.0
 
@@ -314,7 +316,7 @@ def noise_sources(raw, index):
     return sources
 
 
-def read_output_noise(path, report=0, at=1e5):
+def read_output_noise(path, report=0, at=1e5, label=""):
     """Output noise density (A^2/Hz) of a block's run; with report, its largest device shares at the offset at."""
     raw = measure.read_ascii_raw(Path(path).read_text())
     if "frequency" not in raw or "onoise_spectrum" not in raw:
@@ -323,7 +325,7 @@ def read_output_noise(path, report=0, at=1e5):
     if report:
         index = int(np.argmin(np.abs(np.log(frequency / at))))
         largest = sorted(noise_sources(raw, index).items(), key=lambda item: -item[1])[:report]
-        print(f"{Path(path).stem} at {frequency[index]:.3g} Hz: " + ", ".join(
+        print(f"{label}{Path(path).stem} at {frequency[index]:.3g} Hz: " + ", ".join(
             f"{name} {100 * value / density[index]:.0f} %" for name, value in largest), flush=True)
     return frequency, density
 
@@ -431,38 +433,47 @@ def ring_phase_noise(kicks, transistors, capacitors, outer, vectors, frequency, 
     return groups, len(types)
 
 
-# Main
+# Runs at each N
 
-def main():
-    env = blocks.environment()
-    if env["ratio"] != blocks.RATIO:
-        raise BenchError(f"the jitter bench integrates about {CARRIER / 1e6:.0f} MHz, N = {blocks.RATIO} alone")
-    blocks.require_lock_defaults(env, "jitter")
-    os.nice(5)
-    point, seconds = blocks.lock_point(env)
+def ratio_env(env, ratio):
+    """The bench's settings at N = ratio. N = 25 runs in the bench's folder and every other
+    N in a folder of its own, so that runs of the same name never meet."""
+    if ratio == blocks.RATIO:
+        return env
+    folder = Path(env["dir"]) / f"n{ratio}"
+    folder.mkdir(exist_ok=True)
+    return env | {"ratio": ratio, "dir": str(folder), "label": f"n{ratio}/"}
+
+
+def ratio_runs(env, readings, netlist):
+    """Lock point, kick run, noise runs and the pumps' on-time at env's N, with their CPU seconds."""
+    ratio = env["ratio"]
+    cycle = 1 / (ratio * FREF)
+    folder = Path(env["dir"])
+    ports, transistors, capacitors = netlist
+    point, seconds = blocks.lock_point(env, readings=readings)
     band_nodes = ["logic_high" if bit else "logic_low" for bit in blocks.bits(point["band"], 3)]
-
-    # ring devices and the nodes that they touch
-    ports, transistors, capacitors = ring_devices(Path(env["netlist"]).read_text())
     vectors, outer = ring_vectors(ports, transistors, blocks.probed_oscillator(env, band_nodes))
-    saved = [f"p{k}" for k in range(8)] + ["vtail"] + sorted({vector for vector in vectors.values()
-                                                              if vector and vector not in [f"p{k}" for k in range(8)] + ["vtail"]})
-    print(f"ring: {len(transistors)} transistors, {len(capacitors)} bank capacitors, {len(saved)} nodes recorded", flush=True)
+    phases = [f"p{k}" for k in range(8)]
+    saved = phases + ["vtail"] + sorted({vector for vector in vectors.values()
+                                        if vector and vector not in phases + ["vtail"]})
 
     # kick run
-    _, spent = run_ngspice(env, "kicks", kick_deck(env, point, band_nodes, saved, "kicks.txt"), timeout=3600)
+    _, spent = run_ngspice(env, "kicks", kick_deck(env, point, band_nodes, saved, "kicks.txt", cycle), timeout=3600)
     seconds += spent
-    time, waves = blocks.read_table(Path(env["dir"]) / "kicks.txt", len(saved))
-    kicks = read_kicks(time, waves)
+    time, waves = blocks.read_table(folder / "kicks.txt", len(saved))
+    kicks = read_kicks(time, waves, cycle)
     if kicks["symmetry"] > SYMMETRY_LIMIT:
-        raise BenchError(f"the kicks into p{SYMMETRY_NODE} differ from p0's sensitivity by {kicks['symmetry']:.0%} of its peak")
+        raise BenchError(f"at N = {ratio} the kicks into p{SYMMETRY_NODE} differ from p0's sensitivity by "
+                         f"{kicks['symmetry']:.0%} of its peak")
     biases = {vector: np.interp(kicks["instants"], time, wave) for vector, wave in zip(saved, waves)}
     isf = kicks["values"] * kicks["q_max"]
-    print(f"ring at {kicks['frequency'] / 1e6:.2f} MHz, q_max {kicks['q_max'] * 1e15:.1f} fC, "
+    print(f"at N = {ratio}: ring at {kicks['frequency'] / 1e6:.2f} MHz, q_max {kicks['q_max'] * 1e15:.1f} fC, "
           f"phase offsets " + " ".join(f"{value:.3f}" for value in kicks["offsets"]), flush=True)
-    print("ISF by place: " + " ".join(f"{place:.3f}:{value:+.3f}" for place, value in zip(kicks["places"], isf)), flush=True)
+    print(f"at N = {ratio}: ISF by place: " + " ".join(f"{place:.3f}:{value:+.3f}"
+                                                 for place, value in zip(kicks["places"], isf)), flush=True)
 
-    # noise runs, the pump's on-time and the filter
+    # noise runs and the pump's on-time
     code_nodes = ["logic_high" if bit else "logic_low" for bit in blocks.bits(point["code"], 3)]
     parts = [list(range(BIAS_INSTANTS))[part::3] for part in range(3)]
     jobs = [(f"ring_noise_{part}", ring_noise_deck(env, transistors, vectors, biases, instants, part))
@@ -481,56 +492,102 @@ def main():
     jobs.append(("on_time", pump_on_time(env, point)))
     texts, spent = blocks.run_many(env, jobs)
     seconds += spent
-    filters, spent = blocks.passives(env)
-    seconds += spent
 
     # device densities
     frequency, white, flicker = None, {}, {}
     for part, instants in enumerate(parts):
-        raw = measure.read_ascii_raw((Path(env["dir"]) / f"ring_noise_{part}.raw").read_text())
+        raw = measure.read_ascii_raw((folder / f"ring_noise_{part}.raw").read_text())
         frequency, part_white, part_flicker = ring_densities(raw, len(transistors), instants)
         white |= part_white
         flicker |= part_flicker
-    on = blocks.printed(texts[-1], "reset_on")[0]
-    off = blocks.printed(texts[-1], "reset_off")[0]
-    on_time = off - on
+    on_time = blocks.printed(texts[-1], "reset_off")[0] - blocks.printed(texts[-1], "reset_on")[0]
     if not 0 < on_time < 2e-9:
-        raise BenchError(f"the pumps' overlap makes no sense: {on_time:g} s")
+        raise BenchError(f"at N = {ratio} the pumps' overlap makes no sense: {on_time:g} s")
+    print(f"at N = {ratio}: {seconds:.0f} s of ngspice CPU", flush=True)
+    return {"point": point, "kicks": kicks, "isf": isf, "outer": outer, "vectors": vectors, "frequency": frequency,
+            "white": white, "flicker": flicker, "on_time": on_time, "dir": folder, "label": env.get("label", ""),
+            "seconds": seconds}
+
+
+def ratio_noise(runs, netlist, filters, kelvin):
+    """Each source's phase noise at N's locked output, free and locked, and the loop there."""
+    point, kicks, folder = runs["point"], runs["kicks"], runs["dir"]
+    _, transistors, capacitors = netlist
 
     # free-running ring by group, and the tail through the ring's gain per tail current
-    vco, type_count = ring_phase_noise(kicks, transistors, capacitors, outer, vectors, frequency, white, flicker)
-    tail_frequency, tail_density = read_output_noise(Path(env["dir"]) / "tail_noise.raw", report=6)
+    vco, type_count = ring_phase_noise(kicks, transistors, capacitors, runs["outer"], runs["vectors"],
+                                       runs["frequency"], runs["white"], runs["flicker"])
+    tail_frequency, tail_density = read_output_noise(folder / "tail_noise.raw", report=6, label=runs["label"])
     tail_at = np.exp(np.interp(np.log(OFFSETS), np.log(tail_frequency), np.log(tail_density)))
     vco["tail"] = measure.frequency_phase_noise(kicks["tail_gain"], tail_at, OFFSETS)
-    print(f"{type_count} device types over {BIAS_INSTANTS} bias points; tail gain "
-          f"{kicks['tail_gain'] * 1e-6 * 1e-6:.3f} MHz/uA", flush=True)
+    print(f"at N = {point['ratio']}: {type_count} device types over {BIAS_INSTANTS} bias points; tail gain "
+          f"{kicks['tail_gain'] * 1e-12:.3f} MHz/uA", flush=True)
 
-    # loop transfers
-    alpha = point["icp"] / point["icomp"]
+    # loop transfers at this N's own lock point
     terms = model_loop.loop_terms(point["icp"], point["gain"], filters["r1"], filters["c1"], filters["c2"], point["gcl"],
-                                  alpha, filters["ccl"], blocks.RATIO, FREF)
-    pump_frequency, pump_density = read_output_noise(Path(env["dir"]) / "pump_noise.raw")
-    ota_frequency, ota_density = read_output_noise(Path(env["dir"]) / "ota_noise.raw")
-    kelvin = float(env["temp"] or 27) + 273.15
+                                  point["icp"] / point["icomp"], filters["ccl"], point["ratio"], FREF)
+    pump_frequency, pump_density = read_output_noise(folder / "pump_noise.raw")
+    ota_frequency, ota_density = read_output_noise(folder / "ota_noise.raw")
     sources = {
-        "pump": on_time / PERIOD * np.exp(np.interp(np.log(OFFSETS), np.log(pump_frequency), np.log(pump_density))),
+        "pump": runs["on_time"] / PERIOD * np.exp(np.interp(np.log(OFFSETS), np.log(pump_frequency),
+                                                            np.log(pump_density))),
         "OTA": np.exp(np.interp(np.log(OFFSETS), np.log(ota_frequency), np.log(ota_density))),
         "R1": np.full(OFFSETS.size, 4 * BOLTZMANN * kelvin * filters["r1"]),
     }
     transfer, closed = locked_noise(terms, vco, sources)
-    total = sum(closed.values())
-    free = sum(vco.values())
+    return {"vco": vco, "sources": sources, "closed": closed, "terms": terms, "fc": crossover(transfer["open"])}
 
-    # integrate
-    phase, jitter = measure.integrated_jitter(OFFSETS, total, BAND_LOW, BAND_HIGH, CARRIER)
-    shares = {name: measure.integrated_jitter(OFFSETS, np.maximum(level, 1e-300), BAND_LOW, BAND_HIGH, CARRIER)[0] ** 2
-              / phase ** 2 * 100 for name, level in closed.items()}
-    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
-        print(f"  {name}: {share:.1f} % of the phase variance", flush=True)
 
-    # table for the plot
-    table = Path(env["dir"]) / "phase_noise.csv"
-    with open(table, "w", newline="") as out:
+def source_jitter(closed, carrier):
+    """rms jitter (s) of the whole locked output, and of each source alone and of the ring's
+    device groups together, integrated over the band."""
+    missing = [name for name in GROUPS + ("tail", "pump", "OTA", "R1", "reference") if name not in closed]
+    if missing:
+        raise BenchError(f"the locked phase noise lacks {', '.join(missing)}")
+    for name, level in closed.items():
+        if np.shape(level) != OFFSETS.shape or not np.all(np.isfinite(level)) or np.any(np.asarray(level) < 0):
+            raise BenchError(f"the locked phase noise of {name} is not a non-negative level at every offset")
+
+    def alone(level):
+        return measure.integrated_jitter(OFFSETS, np.maximum(level, 1e-300), BAND_LOW, BAND_HIGH, carrier)[1]
+
+    total = measure.integrated_jitter(OFFSETS, sum(closed.values()), BAND_LOW, BAND_HIGH, carrier)[1]
+    by_source = {name: alone(level) for name, level in closed.items()}
+    by_source["ring"] = alone(sum(closed[name] for name in GROUPS))
+    return total, by_source
+
+
+def worst_ratio(jitters):
+    """The largest jitter of {N: jitter} and its N."""
+    if not jitters:
+        raise BenchError("no N to take the worst jitter of")
+    for ratio, value in jitters.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"the jitter at N = {ratio} is not a positive number: {value!r}")
+    ratio = max(sorted(jitters), key=lambda key: jitters[key])
+    return jitters[ratio], ratio
+
+
+def ratio_figures(ratio, total, by_source, fc, point):
+    """Figures of one N, their names tagged with N except at N = 25."""
+    tag = "" if ratio == blocks.RATIO else f"_n{ratio}"
+    figures = {f"rj{tag}_ps": total * 1e12}
+    figures |= {f"rj{tag}_{slug(name)}_ps": value * 1e12 for name, value in by_source.items()}
+    return figures | {
+        f"fc{tag}_mhz": fc / 1e6,
+        f"gain{tag}_mhz_v": point["gain"] / 1e6,
+        f"icp{tag}_ua": point["icp"] * 1e6,
+        f"gcl{tag}_us": point["gcl"] * 1e6,
+        f"band{tag}": point["band"],
+        f"icp_code{tag}": point["code"],
+        f"vctrl{tag}_v": point["vctrl"],
+    }
+
+
+def write_table(path, vco, closed):
+    """Free and locked phase noise by source and in total, dBc/Hz at each offset."""
+    free, total = sum(vco.values()), sum(closed.values())
+    with open(path, "w", newline="") as out:
         writer = csv.writer(out)
         writer.writerow(["offset_hz"] + [f"free {name}" for name in vco] + ["free total"]
                         + [f"locked {name}" for name in closed] + ["locked total"])
@@ -539,19 +596,83 @@ def main():
                             + [f"{10 * math.log10(free[row]):.3f}"]
                             + [f"{10 * math.log10(max(level[row], 1e-300)):.3f}" for level in closed.values()]
                             + [f"{10 * math.log10(total[row]):.3f}"])
-    print(f"wrote {table}", flush=True)
+    print(f"wrote {path}", flush=True)
 
+
+# Main
+
+# Every N of the range runs at tt, where the specification sets random jitter. The other
+# corners run N = 25 alone, which keeps their CPU time to one lock point's.
+CORNER_RATIOS = {"tt": (20, 25, 28)}
+
+
+def corner_ratios(corner):
+    return CORNER_RATIOS.get(corner, (blocks.RATIO,))
+
+
+def main():
+    env = blocks.environment()
+    if env["ratio"] != blocks.RATIO:
+        raise BenchError("the jitter bench chooses its N by corner, so it takes no ratio parameter")
+    if env["band"] is not None or env["ring"] != 1.0:
+        raise BenchError("the jitter bench takes every band from the search on the simulated ring, "
+                         "so it takes no band or ring parameter")
+    blocks.require_lock_defaults(env, "jitter")
+    os.nice(5)
+    ratios = corner_ratios(env["corner"])
+    kelvin = float(env["temp"] or 27) + 273.15
+    netlist = ring_devices(Path(env["netlist"]).read_text())
+    print(f"ring: {len(netlist[1])} transistors, {len(netlist[2])} bank capacitors; N = "
+          + ", ".join(str(ratio) for ratio in ratios), flush=True)
+
+    # lock points and runs of every N side by side, sharing vcm and the search's ring runs, and the filter
+    readings = blocks.SearchReadings()
+    with ThreadPoolExecutor(max_workers=len(ratios) + 1) as pool:
+        passive = pool.submit(blocks.passives, env)
+        started = {ratio: pool.submit(ratio_runs, ratio_env(env, ratio), readings, netlist) for ratio in ratios}
+        runs = {ratio: job.result() for ratio, job in started.items()}
+        filters, seconds = passive.result()
+    seconds += sum(run["seconds"] for run in runs.values())
+
+    # phase noise, jitter and tables of each N
+    figures, results, jitters = {}, {}, {}
+    for ratio in ratios:
+        result = results[ratio] = ratio_noise(runs[ratio], netlist, filters, kelvin)
+        point = runs[ratio]["point"]
+        total, by_source = source_jitter(result["closed"], ratio * FREF)
+        jitters[ratio] = total
+        print(f"at N = {ratio}: band {point['band']}, code {point['code']}, vctrl {point['vctrl']:.4f} V, "
+              f"crossover {result['fc'] / 1e6:.3f} MHz, random jitter {total * 1e12:.2f} ps", flush=True)
+        for name, value in sorted(by_source.items(), key=lambda item: -item[1]):
+            share = "" if name == "ring" else f", {100 * (value / total) ** 2:.1f} % of the phase variance"
+            print(f"  {name}: {value * 1e12:.2f} ps{share}", flush=True)
+        tag = "" if ratio == blocks.RATIO else f"_n{ratio}"
+        write_table(Path(env["dir"]) / f"phase_noise{tag}.csv", result["vco"], result["closed"])
+        figures |= ratio_figures(ratio, total, by_source, result["fc"], point)
+        if ratio == blocks.RATIO:
+            figures |= {f"share_{slug(name)}_pct": 100 * (value / total) ** 2
+                        for name, value in by_source.items() if name != "ring"}
+
+    # the other N's worst
+    others = {ratio: value for ratio, value in jitters.items() if ratio != blocks.RATIO}
+    if others:
+        worst, worst_n = worst_ratio(others)
+        figures |= {"rj_other_n_ps": worst * 1e12, "rj_other_n_ratio": worst_n}
+
+    # N = 25 in detail
+    main_run, main_noise = runs[blocks.RATIO], results[blocks.RATIO]
+    kicks, isf = main_run["kicks"], main_run["isf"]
+    free, total = sum(main_noise["vco"].values()), sum(main_noise["closed"].values())
+    phase = measure.integrated_jitter(OFFSETS, total, BAND_LOW, BAND_HIGH, CARRIER)[0]
     at = lambda levels, hz: 10 * math.log10(float(np.exp(np.interp(math.log(hz), np.log(OFFSETS), np.log(levels)))))  # noqa: E731
-    figures = {
-        "rj_ps": jitter * 1e12,
+    figures |= {
         "rj_rad": phase,
         "free_1mhz_dbc": at(free, 1e6),
         "free_100khz_dbc": at(free, 1e5),
         "locked_1mhz_dbc": at(total, 1e6),
         "locked_100khz_dbc": at(total, 1e5),
     }
-    figures |= {f"share_{slug(name)}_pct": value for name, value in shares.items()}
-    figures |= remedies(terms, vco, sources, closed, phase)
+    figures |= remedies(main_noise["terms"], main_noise["vco"], main_noise["sources"], main_noise["closed"], phase)
     figures |= {
         "isf_rms": float(np.sqrt(np.mean(isf ** 2))),
         "isf_dc": float(np.mean(measure.periodic_interp(kicks["places"], isf, np.arange(GRID) / GRID))),
@@ -559,14 +680,7 @@ def main():
         "q_max_fc": kicks["q_max"] * 1e15,
         "kick_share_pct": KICK_CHARGE / kicks["q_max"] * 100,
         "tail_gain_mhz_ua": kicks["tail_gain"] * 1e-12,
-        "pump_on_ps": on_time * 1e12,
-        "fc_mhz": crossover(transfer["open"]) / 1e6,
-        "gain_mhz_v": point["gain"] / 1e6,
-        "icp_ua": point["icp"] * 1e6,
-        "gcl_us": point["gcl"] * 1e6,
-        "band": point["band"],
-        "icp_code": point["code"],
-        "vctrl_v": point["vctrl"],
+        "pump_on_ps": main_run["on_time"] * 1e12,
     }
     blocks.report(figures, seconds)
 

@@ -1,5 +1,7 @@
 """Block measurements of the benches against inputs with known answers"""
 
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -290,3 +292,43 @@ def test_landed_band_refuses_a_band_the_search_cannot_reach(monkeypatch):
         blocks.landed_band({}, 0.85, 1.09, 32, 25, band=5, scale=0.95 * 0.95)
     with pytest.raises(blocks.BenchError):
         blocks.landed_band({}, 0.85, 1.09, 32, 25, band=2)
+
+
+# one search's readings shared by the lock points of several N
+def test_searches_at_several_n_share_their_ring_runs(monkeypatch):
+    print("searching at N = 20, 25 and 28 apart and together", flush=True)
+    ran = fake_search_runs(monkeypatch, lambda band: 658.4e6 * 1.07 ** (band - 5))
+    apart = {ratio: blocks.searched_band({}, 0.85, 1.09, 32, ratio)[0] for ratio in (20, 25, 28)}
+    assert apart == {20: 1, 25: 4, 28: 6} and len(ran) == 9
+    ran.clear()
+    readings = blocks.SearchReadings()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        bands = pool.map(lambda ratio: blocks.searched_band({}, 0.85, 1.09, 32, ratio, readings)[:2], (20, 25, 28))
+        together = dict(zip((20, 25, 28), bands))
+    assert {ratio: band for ratio, (band, _) in together.items()} == apart
+    assert together[28][1] == pytest.approx(658.4e6 * 1.07)
+    assert sorted(ran) == [1, 2, 4, 5, 6, 7]
+
+
+def test_shared_readings_run_vcm_and_every_band_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(blocks, "common_mode", lambda env: (calls.append(env) or 0.853, 2.0))
+    readings = blocks.SearchReadings()
+    assert readings.common_mode({}) == (0.853, 2.0)
+    assert readings.common_mode({}) == (0.853, 0.0) and len(calls) == 1
+    ran = fake_search_runs(monkeypatch, lambda band: 500e6 + 20e6 * band)
+    monkeypatch.delenv("STOHOLD_TOKENS")
+    assert readings.read_all({}, 0.853) == 1.0
+    assert readings.read_all({}, 0.853) == 0.0
+    assert readings.frequency({}, 3, 0.853) == (560e6, 0.0)
+    assert ran == list(blocks.BANDS)
+
+
+def test_a_failed_band_run_leaves_no_reading(monkeypatch):
+    def broken(env, bands, vcm, volts=None):
+        raise blocks.BenchError("ngspice run search_b4 failed")
+    monkeypatch.setattr(blocks, "search_tuning", broken)
+    readings = blocks.SearchReadings()
+    with pytest.raises(blocks.BenchError):
+        readings.frequency({}, 4, 0.85)
+    assert readings.at_vcm == {}

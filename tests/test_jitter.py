@@ -228,3 +228,76 @@ def test_tail_cut_meets_the_limit_exactly():
     assert figures["rj_without_tail_ps"] == pytest.approx(5.0, rel=1e-3)
     assert figures["tail_cut_for_limit_db"] == pytest.approx(10 * math.log10(900 / 200), abs=0.01)
     assert figures["icp_for_2mhz_ua"] > 50
+
+
+# jitter by source and by N
+SOURCES = jitter.GROUPS + ("tail", "pump", "OTA", "R1", "reference")
+
+
+def flat_closed(levels_ps, carrier=CARRIER):
+    """Flat locked levels, each integrating to its own ps over 10 kHz to 12.5 MHz at carrier."""
+    per_ps2 = (2 * np.pi * carrier * 1e-12) ** 2 / (2 * (12.5e6 - 10e3))
+    return {name: np.full(jitter.OFFSETS.size, value ** 2 * per_ps2) for name, value in levels_ps.items()}
+
+
+def test_jitter_by_source_adds_in_power():
+    print("splitting 12.5 ps among ten sources", flush=True)
+    levels = dict.fromkeys(SOURCES, 1.0) | {"tail": 12.0, "ring PMOS": 2.0}
+    total, by_source = jitter.source_jitter(flat_closed(levels), CARRIER)
+    assert by_source["tail"] * 1e12 == pytest.approx(12.0, rel=1e-4)
+    assert by_source["ring PMOS"] * 1e12 == pytest.approx(2.0, rel=1e-4)
+    assert by_source["ring"] * 1e12 == pytest.approx(math.sqrt(4 + 4), rel=1e-4)
+    assert total * 1e12 == pytest.approx(math.sqrt(144 + 4 + 8), rel=1e-4)
+
+
+def test_same_phase_noise_is_more_jitter_at_a_lower_carrier():
+    closed = flat_closed(dict.fromkeys(SOURCES, 1.0))
+    total, by_source = jitter.source_jitter(closed, 500e6)
+    assert total * 1e12 == pytest.approx(1.25 * math.sqrt(10), rel=1e-4)
+    assert by_source["OTA"] * 1e12 == pytest.approx(1.25, rel=1e-4)
+
+
+def test_source_missing_or_not_a_level_fails():
+    closed = flat_closed(dict.fromkeys(SOURCES, 1.0))
+    with pytest.raises(jitter.BenchError):
+        jitter.source_jitter({name: level for name, level in closed.items() if name != "R1"}, CARRIER)
+    for bad in (np.nan, -1e-20, np.inf):
+        garbled = closed | {"tail": np.where(jitter.OFFSETS > 1e6, bad, closed["tail"])}
+        with pytest.raises(jitter.BenchError):
+            jitter.source_jitter(garbled, CARRIER)
+    with pytest.raises(jitter.BenchError):
+        jitter.source_jitter(closed | {"tail": closed["tail"][:-1]}, CARRIER)
+
+
+def test_worst_ratio_picks_the_larger_either_way():
+    assert jitter.worst_ratio({20: 14e-12, 28: 13e-12}) == (14e-12, 20)
+    assert jitter.worst_ratio({20: 13e-12, 28: 14e-12}) == (14e-12, 28)
+    assert jitter.worst_ratio({28: 13e-12, 20: 14e-12}) == (14e-12, 20)
+
+
+@pytest.mark.parametrize("jitters", [{}, {20: float("nan"), 28: 13e-12}, {20: None, 28: 13e-12}, {20: 0.0, 28: 13e-12}])
+def test_worst_ratio_of_a_missing_or_bad_jitter_fails(jitters):
+    with pytest.raises(jitter.BenchError):
+        jitter.worst_ratio(jitters)
+
+
+def test_figures_are_named_by_n_away_from_25():
+    point = {"gain": 472e6, "icp": 50e-6, "gcl": 10e-6, "band": 6, "code": 0, "vctrl": 0.85}
+    main = jitter.ratio_figures(25, 14e-12, {"tail": 12e-12, "ring NMOS": 1e-12}, 1e6, point)
+    other = jitter.ratio_figures(20, 15e-12, {"tail": 13e-12}, 0.9e6, point | {"band": 2})
+    assert main["rj_ps"] == pytest.approx(14) and main["rj_tail_ps"] == pytest.approx(12)
+    assert main["rj_ring_nmos_ps"] == pytest.approx(1) and main["fc_mhz"] == pytest.approx(1) and main["band"] == 6
+    assert other["rj_n20_ps"] == pytest.approx(15) and other["rj_n20_tail_ps"] == pytest.approx(13)
+    assert other["fc_n20_mhz"] == pytest.approx(0.9) and other["band_n20"] == 2 and "rj_ps" not in other
+
+
+def test_every_n_runs_at_tt_and_25_alone_elsewhere():
+    assert jitter.corner_ratios("tt") == (20, 25, 28)
+    assert jitter.corner_ratios("ss") == (25,) and jitter.corner_ratios("ff") == (25,)
+
+
+def test_kick_schedule_follows_the_ring_period():
+    fast, slow = jitter.schedule(1 / 625e6), jitter.schedule(1 / 500e6)
+    assert fast[0][1] - fast[0][0] == pytest.approx((4 + 1 / 32) / 625e6)
+    assert slow[0][1] - slow[0][0] == pytest.approx((4 + 1 / 32) / 500e6)
+    assert slow[3] - slow[2] == pytest.approx(14.5 / 500e6)
