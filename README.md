@@ -147,7 +147,7 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 | `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N, band and ring scale of the ratio, band and ring parameters (`--at ratio=24 --at band=5 --at ring=1.05`), found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated at fb's first falling edge after the missing edge, as the controller gates them, with `ota_en` kept high, and vcl's step until gating is printed. vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
 | `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. At the lock points of N = 20 and 28 (the chosen band, and the vctrl where its three tuning points give N × 25 MHz) vdd steps down 30 mV with a 0.5 ns edge at 25 ns, 20 ns after the kick, and the frequency over 2 to 32 ns after the step, less that of a run without the step over the same time, gives the supply pushing. The run without the step also gives the tail's headroom there. |
-| `jitter` | `bench/jitter.py` | At tt only, the same lock point, then the oscillator from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
+| `jitter` | `bench/jitter.py` | At every corner at N = 25, and at tt also at N = 20 and 28, each at its own lock point (band, vctrl, pump code and crossover), which share the bias, search and filter runs. At each point the oscillator runs from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
 | `phases` | `bench/phases.py` | The same oscillator at every corner with 30 mismatch samples: in each sample, the band search for N = 25 runs at vcm as the part's own search would, vctrl is searched for 625 MHz on that band from the lock point's centre, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
 | `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
