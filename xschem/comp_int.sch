@@ -10,10 +10,10 @@ C {ipin.sym} 0 -320 0 0 {name=p_rst lab=rst}
 C {ipin.sym} 0 -280 0 0 {name=p_rstb lab=rstb}
 C {iopin.sym} 0 -240 0 0 {name=p_vss lab=vss}
 T {Compensation integrator} 0 -500 0 0 0.5 0.5 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=29.13 L=29.13 MF=10 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -100 0 0 {name=C1 model=cap_mim_m3_1 W=29.13 L=29.13 MF=7 spiceprefix=X}
 C {lab_pin.sym} 400 -130 0 1 {name=l2 lab=vcl}
 C {lab_pin.sym} 400 -70 0 1 {name=l3 lab=vss}
-T {Ccl 17 pF: 10 of 29.13 um square, so the cut pulses at holdover entry move vcl less} 430 -120 0 0 0.2 0.2 {}
+T {Ccl 11.9 pF: 7 of 29.13 um square, fz with the OTA's 9 uS} 430 -120 0 0 0.2 0.2 {}
 T {reset switch to vcm} 300 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l7 lab=vcl}
@@ -39,11 +39,11 @@ C {lab_pin.sym} 680 700 0 0 {name=l26 lab=rst}
 C {lab_pin.sym} 720 730 0 1 {name=l27 lab=nw}
 C {lab_pin.sym} 720 700 0 1 {name=l28 lab=nw}
 T {wire loads} 1050 -450 0 0 0.3 0.3 {}
-T {Lengths assume a block of about 100 by 130 um, set by the ten plates of C1 in four rows.} 1050 -420 0 0 0.25 0.25 {}
-C {capa.sym} 1300 -330 0 0 {name=cw_vcl m=1 value=20f}
+T {Lengths assume a block of about 100 by 100 um, set by the seven plates of C1 in three rows.} 1050 -420 0 0 0.25 0.25 {}
+C {capa.sym} 1300 -330 0 0 {name=cw_vcl m=1 value=16f}
 C {lab_pin.sym} 1300 -360 0 0 {name=lw0 lab=vcl}
 C {lab_pin.sym} 1300 -300 0 0 {name=lw1 lab=vss}
-T {100 um M2 across the C1 plates to the switch at 0.2 fF/um} 1320 -350 0 0 0.2 0.2 {}
+T {80 um M2 across the C1 plates to the switch at 0.2 fF/um} 1320 -350 0 0 0.2 0.2 {}
 C {capa.sym} 1720 -330 0 0 {name=cw_vcm m=1 value=4f}
 C {lab_pin.sym} 1720 -360 0 0 {name=lw2 lab=vcm}
 C {lab_pin.sym} 1720 -300 0 0 {name=lw3 lab=vss}
