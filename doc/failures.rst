@@ -33,6 +33,18 @@ Current read from a ringing node
 Compensation zero low at ss
    With res_high_po and the MIM both high at ss, Gcl fell to 6.9 µS and the compensation zero to 20.3 kHz, so the model needed 31.2 µs to settle at ss even with no net pump current (commit 7f101ab). Six degeneration units instead of eight raise Gcl by 1.28× at every corner (8.8 µS at ss, 10.3 µS at tt, 11.9 µS at ff) and fz at ss to 26.0 kHz, where fc/fz stays at 21.6 or more over N = 20 to 28. The output still moves 3.9 nA over vctrl 0.5 to 1.2 V at tt, its range at ss is −3.0 to +5.1 µA, and it stays within 27 pA with ota_en low.
 
+OTA noise from its undegenerated sources
+   The OTA gave 4.69 ps of the 13.96 ps of random jitter at tt, N = 25 (jitter bench, clean-clone run of commit 3cfa662), against the receiver's budget of 1.5 ps. Its output noise current was 3.7 pA/√Hz at 1 MHz, 60 % of it from the folded mirror MN3 and MN4 and most of the rest from MP3, MP4 and the split tails MT1 and MT2, all at 2.5 to 7.5 µA without degeneration. Because the OTA is on all the time, its noise enters vctrl at full duty. Every source in the signal path now sits on a res_high_po, the NMOS pair has one tail through its two degeneration resistors, so its tail noise is common-mode, the pairs run at 1.7 µA and 0.44 µA a side, Gcl falls to 9.0 µS and Ccl to 11.9 pF. The output noise is 1.0 pA/√Hz at 1 MHz, and the OTA gives 1.25 ps (jitter bench on commit 731bdd3).
+
+Folded current too small for the output range
+   A first degenerated OTA reached only +1.3 to +2.7 µA over the corners at the top of vcl. The PMOS pair's signal reaches the output branch twice, through the mirror and directly, so the cascode current must cover more than the output current. The PMOS pair now carries about a fifth of Gcl, and the folded current is 1.3 µA, which gives +2.4 µA or more at every corner.
+
+Mirror degeneration that collapsed the negative range
+   With 0.2 V across the mirror's degeneration at its nominal current, the output reached only −1.56 µA at tt and −1.13 µA at ss, because the mirror carries its bias plus the signal and its devices fell into triode. The mirror resistors are 100 kΩ (0.13 V at the null), and the cascode bias comes from a diode on resistors that tracks the drop.
+
+Slow mirror node shifted the swept OTA curve
+   On the first working quiet OTA, holdover drift at tt rose from 0.092 % to 0.178 %. The mirror's gate node lagged the model bench's vcl sweep by about 10 mV, and the output's hard saturation at each end of the sweep kicked the bias nodes, so the preset vcl was about 13 nA short of the leakage. Smaller mirror gates, a faster cascode bias and two diode clamps that conduct only when a cascode cuts off bring the swept and static nulls within 0.4 mV at every corner, and the drift at tt to 0.133 %.
+
 Bias and pumps
 --------------
 
@@ -210,6 +222,24 @@ Oscillator
 Phase spacing at the search's band
    Measured at the band that each sample's own search picks for N = 25 (band 6 at tt in 27 of 30 samples, not the band 5 of the first bench), the worst of 30 samples was 7.65 ps at tt, 7.49 ps at ss and 7.31 ps at ff, within 8 ps, but the mean plus three sigma was 8.82 ps at tt (mean 4.37 ps, sigma 1.49 ps) against the receiver's budget of 6.4 ps (phases bench with 30 samples on commit 121830c, extracted ring with schematics). Each sample's last deck was run again with the ring's nodes recorded. The ring's own nodes, read at the buffer's 0.67 V trip point, spread their spacing by 1.74 ps rms and the buffers by 1.64 ps rms, so a buffer without mismatch would still leave about 5.8 ps, an estimate from the ring's share. Three sizes of the buffer's input pair were tried at tt. Twice the area at the same ratio (MN1 22.5/0.21 µm, MP1 5.7/0.21 µm) gave 7.38 ps, but its gate slowed the ring by 9.4 %, and the ring bench at ss then reached only 686 MHz in band 7 at −40 °C. 1.4 times the area at the same load (L = 0.3 µm) left the hvt PMOS unable to lift the first stage in half a period, and no sample had edges. A longer NMOS alone (13/0.25 µm) slowed the first stage and gave 9.19 ps with one sample at 8.15 ps. The buffer stays at 16 and 4 µm, and the budget stays open in the pending list until the ring's own mismatch falls or the ring has the speed to carry a larger buffer.
 
+Tail noise thermal, not flicker
+   The tail gave 12.57 ps of the 13.96 ps of random jitter at tt, N = 25 (clean-clone run of commit 3cfa662), against the receiver's budget of 2.5 ps. Its output noise was 98 pA/√Hz at 1 MHz and 86 pA/√Hz at 10 MHz, so above about 300 kHz it was mostly thermal, and area or longer channels could not remove it. MK, MD, MS2, MPA and MPB made over 90 % of it, each multiplied by the 25:4 output mirror, while MT's own noise was already about 2 ps. The fixed part of the current now comes from its own output device MF, whose gate is filtered through 20.6 MΩ and 30 pF. The fold runs at 7.5 times its old current into a 15:18 mirror, every sink is degenerated by 0.15 V of res_high_po, and vref has 29 pF. The tail gives 3.70 ps, the whole PLL draws 17.0 mW at tt instead of 12.0 mW, and the transfer from vctrl to tail current moved by at most 1.4 % at every corner and temperature end (jitter and loop benches on commit 731bdd3, scratch DC sweeps).
+
+Tail's jitter budget out of reach at the present headroom
+   Three folds were tried at tt. Five times the old current gave 4.22 ps (commit fe1a2d5, 15.1 mW), 7.5 times gave 3.69 ps (commit 8e77877, kept), and ten times gave 3.41 ps in a scratch run for 1.8 mW more. The output devices MT and MF and the mirror's diode MD leave about 2.7 ps however much current the fold gets, and their noise falls only with more overdrive, which the headroom at ss, −40 °C, N = 28 (MT 179 mV against 120 mV of Vdsat) does not allow. The budget stays open in the pending list.
+
+Fixed part that left the mirror's diode without current
+   Taking the whole fixed sink out of the fold into the filtered device left MD without current at vctrl 0.5 V at ff −40 °C, because MPB's drain-voltage error there exceeds the vctrl side's current, and the transfer rose 2.7 %. MK now carries a share of the fixed part in the fold, and MF carries the rest.
+
+Supply step through degenerated sinks
+   The degenerated sinks' gates tie to their sources through 20 pF or more, and the cascodes coupled pg's supply step through vkc into ibf. A 30 mV step at ss −40 °C moved the tail's current by 9.6 µA against the old tail's 6.1 µA, enough to take the ring's supply pushing there past 60 MHz/V. MNB now sits behind its own 1.29 MΩ and 6.8 pF, and the bypass capacitors are larger, which gives 5.9 µA. The ring bench reads 47.4 MHz/V at ss.
+
+Start-up with the filtered fixed part
+   Parking pg at vdd while en is low, as the old tail did, swung kc by 1.2 V when en rose, which kicked vkc by 66 mV and left an error of 1.3 % on the fixed part's 350 µs filter at ss −40 °C. The output cascodes are now steered to dump devices while en is low, so the fold and both filters never move with en, and the current is within 0.3 % of its final value 0.3 µs after en rises at every corner. The cost is that the tail draws its full current while en is low.
+
+Resistor noise that ngspice leaves out
+   The kit's res_xhigh_po body is a voltage-dependent expression, and ngspice's noise analysis gives it no thermal noise, so the tail's filter resistors are silent in the jitter bench. With plain resistors of the same value in a copy, the old tail's 12.57 ps rose to 12.64 ps and the new tail's 3.69 ps to 3.71 ps. The datasheet lists the omission.
+
 Sampler load drawing static current
    Merging both halves of the sampler left its latch at the metastable point, which drew 32 µA per sampler. Only the falling side's latch NMOS is kept, with its gate at vdd, and the latch PMOS is dropped.
 
@@ -353,6 +383,12 @@ Supply pushing through the cascodes' tap
 
 Whole loop
 ----------
+
+Random jitter at ss over its limit
+   With the jitter bench run at every corner, ss at N = 25 gave 15.30 ps against 15 ps (commit 8679556), because the ring's gain of 347 MHz/V and the pump at code 0 put the crossover at 0.71 MHz, which passes more of the tail's noise. The quieter tail and OTA bring ss to 6.14 ps (commit 731bdd3).
+
+Random jitter within the receiver's budget
+   The receiver's budget holds random jitter at 5 ps at tt, N = 25. The old tail and OTA gave 13.96 ps. The first fold with the old OTA gave 7.39 ps (commit fe1a2d5), and the kept tail with the quiet OTA gives 5.51 ps (commit 731bdd3): tail 3.70 ps, ring 2.91 ps, main pump 1.88 ps, R1 1.75 ps and OTA 1.25 ps. The third fold, at ten times the old current, would give about 5.3 ps for 1.8 mW more. The tail's floor and the 0.99 MHz crossover of code 0 at tt leave the row open in the pending list. A crossover centred on 1.2 MHz would pass less of the oscillator's noise.
 
 Loop run too slow
    The first whole-loop run took about 1.3 s of CPU per nanosecond at 625 MHz, which put a 3 µs run near 65 minutes. Newton iterations, at about 4.5 a step, dominated. Since the maximum step already holds 50 steps a cycle, trtol = 10 with chgtol = 1e-13 (and KLU) halved the cost at the same step count.
