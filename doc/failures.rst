@@ -240,6 +240,9 @@ Start-up with the filtered fixed part
 Resistor noise that ngspice leaves out
    The kit's res_xhigh_po body is a voltage-dependent expression, and ngspice's noise analysis gives it no thermal noise, so the tail's filter resistors are silent in the jitter bench. With plain resistors of the same value in a copy, the old tail's 12.57 ps rose to 12.64 ps and the new tail's 3.69 ps to 3.71 ps. The datasheet lists the omission.
 
+False operating point in the tail's filter chains
+   The first clean-clone run with the quieter tail (commit 70bad9b) lost one phases sample at tt, whose search read band 4 at 1112 MHz, and the divider's planted fault at ss, whose good run stopped on an overflow in a resistor expression. In both, ngspice's operating point had put the middle nodes of a chain of long res_xhigh_po pieces at kilovolts, and MF's gate at −1.08 V. The kit's xhigh_po body has a voltage coefficient that turns its resistance negative at a few kilovolts across a long piece, so two pieces with opposite kilovolt drops can carry the same current, and with signoff's start-up settings Newton found that solution. The ring then started in a mode at twice its frequency before ``kick`` was released. Each filter resistor (RF0 and RPF0) is now one piece with no middle node, and a single piece cannot carry that current into a gate.
+
 Sampler load drawing static current
    Merging both halves of the sampler left its latch at the metastable point, which drew 32 µA per sampler. Only the falling side's latch NMOS is kept, with its gate at vdd, and the latch PMOS is dropped.
 
