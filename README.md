@@ -27,28 +27,28 @@ The figures below come from that clean-clone run of commit 3cfa662 on 8 cores. T
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 500 MHz | 373.2 | 355.4 | 384.5 | ring |
-| range_high | ≥ 700 MHz | 792.7 | 751.5 | 833.2 | ring |
-| band_overlap | ≥ 10 % | 87.86 | 84.13 | 90.76 | ring |
-| phase_spacing | ≤ 8 ps | 7.65 |  |  | phases (worst of 30) |
+| range_low | ≤ 500 MHz | 376.1 | 357.8 | 388.4 | ring |
+| range_high | ≥ 700 MHz | 793 | 749.5 | 835.4 | ring |
+| band_overlap | ≥ 10 % | 87.64 | 83.72 | 90.59 | ring |
+| phase_spacing | ≤ 8 ps | 6.681 |  |  | phases (worst of 30) |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 5.813 | 24.22 | 10.61 | loop |
-| model_agreement | ≤ 20 % | 8.469 | 12.76 | 8.433 | loop |
-| power | ≤ 40 mW | 12.01 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.09151 | 0.0514 | 0.1558 | holdover |
-| holdover_step | reported (stretch) | 0.1199 | 0.07906 | 0.1834 | holdover |
-| ref_spur | ≤ -35 dBc | -47.48 | -55.23 | -43.71 | spur |
-| comp_settling | ≤ 40 µs | 26.28 | 34.24 | 20.04 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.083 | 0.6894 | 1.398 | model |
-| phase_margin | ≥ 50 ° | 58.13 | 60.09 | 55.75 | model |
-| comp_ratio | ≥ 20 | 39.32 | 37.83 | 39.31 | model |
+| static_phase_error | ≤ 100 ps | 6.298 | 24.33 | 9.354 | loop |
+| model_agreement | ≤ 20 % | 8.319 | 12.35 | 7.658 | loop |
+| power | ≤ 40 mW | 16.93 |  |  | loop |
+| holdover_drift | ≤ 1 % | 0.1317 | 0.06715 | 0.2571 | holdover |
+| holdover_step | reported (stretch) | 0.1229 | 0.08311 | 0.1873 | holdover |
+| ref_spur | ≤ -35 dBc | -48.36 | -56.06 | -44.62 | spur |
+| comp_settling | ≤ 40 µs | 20.76 | 28.56 | 15.52 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.075 | 0.6785 | 1.395 | model |
+| phase_margin | ≥ 50 ° | 57.84 | 59.85 | 55.42 | model |
+| comp_ratio | ≥ 20 | 31.34 | 30.59 | 30.83 | model |
 | cold_start | ≤ 15 µs (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 13.96 |  |  | jitter |
+| random_jitter | ≤ 15 ps | 5.507 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.5221 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.5202 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
 | flow_setup | ≥ 0 ns | 5.355 |  |  | flow |
 | flow_hold | ≥ 0 ns | 0.0792 |  |  | flow |
@@ -65,23 +65,30 @@ The figures below come from that clean-clone run of commit 3cfa662 on 8 cores. T
 | pfd_hold_short | ≥ 0.8 ns | 1.329 | 1.726 | 1.008 | pfd |
 | pfd_hold_share | ≤ 60 % | 45.2 | 46.8 | 44.7 | pfd |
 | pfd_hold_clean | ≥ 1 | 1 | 1 | 1 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 1.011 | 0.9951 | 1.003 | loop |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9585 | 0.9768 | 0.9708 | loop |
 | bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.369 | margin (27 °C, N = 26) |
-| phase_margin_ff_warm | ≥ 50 ° |  |  | 56 | margin (27 °C, N = 26) |
-| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  | 0.6765 |  | margin (125 °C, N = 26, band 7, ring 5 % slow) |
-| bandwidth_highest_crossover | ≥ 0.5 and ≤ 2 MHz |  |  | 1.664 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
-| phase_margin_least_margin | ≥ 50 ° |  |  | 54.15 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
-| ring_tuning_ratio | ≥ 1.35 | 1.524 | 1.453 | 1.611 | ring |
+| phase_margin_ff_warm | ≥ 50 ° |  |  | 55.7 | margin (27 °C, N = 26) |
+| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  | 0.6693 |  | margin (125 °C, N = 26, band 7, ring 5 % slow) |
+| bandwidth_highest_crossover | ≥ 0.5 and ≤ 2 MHz |  |  | 1.671 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
+| phase_margin_least_margin | ≥ 50 ° |  |  | 53.81 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
+| ring_tuning_ratio | ≥ 1.35 | 1.514 | 1.442 | 1.599 | ring |
 | ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
-| ring_supply_pushing | ≤ 60 MHz/V | 25.1 | 41.65 | 29.19 | ring |
+| ring_supply_pushing | ≤ 60 MHz/V | 20.41 | 51.52 | 25.56 | ring |
 | ring_search_mismatch | ≤ 0 | 0 | 0 | 0 | search (worst of 4) |
-| phase_spacing_3sigma | ≤ 6.4 ps | 8.84 |  |  | phases (mean + 3σ of 30; open) |
-| phase_spacing_corners | ≤ 8 ps |  | 7.493 | 7.308 | phases (worst of 30) |
+| phase_spacing_3sigma | ≤ 6.4 ps | 7.874 |  |  | phases (mean + 3σ of 30; open) |
+| random_jitter_corners | ≤ 15 ps |  | 6.138 | 5.136 | jitter (N = 25) |
+| random_jitter_ratios | ≤ 15 ps | 5.617 |  |  | jitter (worst of N = 20 and 28) |
+| random_jitter_receiver | ≤ 5 ps | 5.507 |  |  | jitter (N = 25; open) |
+| jitter_tail | ≤ 2.5 ps | 3.697 |  |  | jitter (the tail's share, N = 25; open) |
+| jitter_ota | ≤ 1.5 ps | 1.254 |  |  | jitter (the OTA's share, N = 25) |
+| power_receiver | ≤ 20 mW | 16.93 |  |  | loop |
+| comp_settling_margin | ≤ 32 µs | 20.76 | 28.56 | 15.52 | model |
+| phase_spacing_corners | ≤ 8 ps |  | 6.9 | 6.824 | phases (worst of 30) |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
-| divider_duty_low | ≥ 40 % | 45.63 | 45.66 | 45.59 | divider |
-| divider_duty_high | ≤ 60 % | 52.11 | 52.13 | 52.09 | divider |
+| divider_duty_low | ≥ 40 % | 45.63 | 45.7 | 45.59 | divider |
+| divider_duty_high | ≤ 60 % | 52.11 | 52.12 | 52.09 | divider |
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
 
