@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the pump code table follows the search's count rounding and the ring's mismatch, and the phase spacing is judged at every corner with a budget on its spread. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit 3cfa662, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 54 of its 55 rows met at every corner and the 3 planted faults caught. The open row is the spread of the phase spacing at tt, 8.84 ps against the 6.4 ps that the receiver's timing budget allows, and it stands in ``signoff/pending`` after three recorded attempts (see Blocks). The loop locks on transistors at tt, ss and ff and, on the release's circuits, at the four crossings of the specification's ranges. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the pump code table follows the search's count rounding and the ring's mismatch, the phase spacing is judged at every corner with a budget on its spread, and the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, which took random jitter at tt from 14.0 ps to 5.5 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit 4e803c7, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 59 of its 62 rows met at every corner and the 3 planted faults caught. The three open rows are budgets of the receiver's timing at tt, each missed after three recorded attempts and listed in ``signoff/pending``: random jitter at 5.51 ps against 5 ps and the tail's share of it at 3.70 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 7.87 ps against 6.4 ps (see Blocks). The loop locks on transistors at tt, ss and ff. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -240,9 +240,9 @@ Other figures of the same run:
      - 6, 0
      - model bench (the model's cold start ends on band 7 at ff, which the search can also land on, and is judged there beside band 6)
    * - Main pump's net current with the compensation pump nulled, worst code that the table uses
-     - 0.042 nA
-     - 0.23 nA
-     - 0.18 nA
+     - 0.048 nA
+     - 0.21 nA
+     - 0.19 nA
      - model bench block runs, schematic
    * - PFD reset overlap, least and most over both temperature ends
      - 200 to 207 ps
@@ -251,18 +251,23 @@ Other figures of the same run:
      - PFD bench, schematic
    * - Pumps' on-time through the real PFD at the lock's code, N = 25
      - 211.3 ps
-     - 
-     - 
+     - 266.6 ps
+     - 167.8 ps
      - jitter bench
    * - Crossover of the loop at N = 25
      - 0.99 MHz
-     - 
-     - 
+     - 0.70 MHz
+     - 1.35 MHz
      - jitter bench, block runs through the linear model
+   * - OTA's Gcl and the compensation zero Gcl / (2π α Ccl)
+     - 9.0 µS, 29.9 kHz
+     - 7.5 µS, 22.2 kHz
+     - 10.6 µS, 39.6 kHz
+     - model bench, schematic
 
-The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the ring, tail and buffers with the pump code table of commit 0b74ab0, with ``signoff sim`` (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps within 0.52 reference periods of a missing edge in lock, gates them again when the reference is lost during relock or acquisition, flags a reference that returns at the wrong frequency, and relocks (logic bench on commit b95edff).
+The controller's bench around the model runs on the typical parameters that the model bench measured at tt for N = 25 on the quieter tail and OTA, with ``signoff sim`` on commit 731bdd3 (``model/params_tt.json``). It passes all of its cases with no failure and no unknown output after reset, flags a reference too slow and one too fast for any band through acquisition (the slow one below band 0 with vctrl at ground, because the model's band tables run on in a straight line below the control window), locks a part whose top band is short or whose bottom band is long at vcm, gates the pumps within 0.52 reference periods of a missing edge in lock, gates them again when the reference is lost during relock or acquisition, flags a reference that returns at the wrong frequency, and relocks (logic bench of the clean-clone run of commit 4e803c7).
 
-The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.36 ns at the slow view and its worst hold slack 0.079 ns at the fast view (clean-clone run of commit 3cfa662), with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
+The controller goes through the stock OpenROAD flow on sky130hd with both kit views (slow at 100 °C and 1.60 V, fast at −40 °C and 1.95 V) and a 5 % derate. Its worst setup slack is 5.36 ns at the slow view and its worst hold slack 0.079 ns at the fast view (clean-clone run of commit 4e803c7), with no routing or antenna violation. clk_ref and clk_fb are timed as asynchronous clocks, so the holdover detector's direct comparison of the reference toggle at fb's falling edge is not timed by the flow. It relies on the divider's duty keeping that edge clear of the reference edge in lock.
 
 Crossings
 ---------
@@ -283,18 +288,18 @@ Three budgets of the design plan bound figures that no row of the specification 
      - Status
    * - Main pump's net current with the compensation pump nulled
      - 5 nA or less
-     - 0.042 to 0.23 nA at the table's codes (model bench of the clean-clone run of commit 3cfa662, schematic), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI, as in the Blocks table)
+     - 0.048 to 0.21 nA at the table's codes (model bench of the clean-clone run of commit 4e803c7, schematic), 1.1 nA or less over every code and vctrl 0.72 to 1.0 V at ss (block runs outside CI, as in the Blocks table)
      - met
    * - PFD reset overlap at every corner and temperature
      - 150 to 300 ps
-     - 162 to 275 ps over every corner's temperature ends (PFD bench of the clean-clone run of commit 3cfa662, schematic), 175 to 278 ps at the crossings (``make crossings`` on commit 5c79a33)
+     - 162 to 275 ps over every corner's temperature ends (PFD bench of the clean-clone run of commit 4e803c7, schematic), 175 to 278 ps at the crossings (``make crossings`` on commit 5c79a33)
      - met since the reset delay's load became a MOS gate (design failures, PFD and divider)
    * - Spread of Icp·Kvco/N about 100 µA × 260 MHz/V / 25
      - ±20 %
      - 0.49 to 1.65 of the plan's product over every corner and temperature at which the search can land on each band, with every window's count rounded either way and the ring 5 % faster and slower (model on the table bench's block runs, ``make icp-table``)
      - not met, listed in ``signoff/pending``
 
-The loop gain spreads wider than planned for three reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, the pump code is one per (N, band) entry, which must hold at every temperature of every corner that can land on that band, and a window's count can round either way. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.3 times, from 0.654 to 1.498 MHz over every point that the table reaches, with 55.2° of margin or more (model). The rows that the budget serves hold with margin in the clean-clone run of commit 3cfa662 (model, and the extracted ring with schematics): the crossover is 0.69 to 1.40 MHz at the corners (bandwidth row, 0.5 to 2 MHz) and 0.68 to 1.66 MHz at the margin bench's three points, the phase margin is 54.15° or more, the compensation zero stays 37 times or more below the crossover, the highest gain (ff) still holds the reference spur at −43.7 dBc and the holdover drift at 0.16 %, and the random jitter at tt is 14.0 ps. At the crossings, on the release's circuits and table (``make crossings`` on commit 5c79a33), the crossover was 0.81 to 1.27 MHz. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
+The loop gain spreads wider than planned for three reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, the pump code is one per (N, band) entry, which must hold at every temperature of every corner that can land on that band, and a window's count can round either way. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.3 times, from 0.654 to 1.498 MHz over every point that the table reaches, with 55.2° of margin or more (model, on the table bench's data, which hold the first OTA's Gcl and Ccl; the margin bench's worst point gives 53.8° on the quieter OTA). The rows that the budget serves hold with margin in the clean-clone run of commit 4e803c7 (model, and the extracted ring with schematics): the crossover is 0.68 to 1.40 MHz at the corners (bandwidth row, 0.5 to 2 MHz) and 0.67 to 1.67 MHz at the margin bench's three points, the phase margin is 53.8° or more, the compensation zero stays 30 times or more below the crossover, and the highest gain (ff) still holds the reference spur at −44.6 dBc and the holdover drift at 0.26 %. The low crossover of code 0 at tt (0.99 MHz) costs random jitter: the jitter bench's estimate at tt falls from 5.5 ps to 4.1 ps with the pump raised to a 2 MHz crossover. At the crossings, on the release's circuits and table (``make crossings`` on commit 5c79a33), the crossover was 0.81 to 1.27 MHz. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
 
 Pump code table
 ---------------
@@ -364,7 +369,7 @@ Holdover drift
 
 When the reference stops, fb arrives with no reference edge, and the PFD's pulse limit cuts the dn pulse after 2.3 to 4.3 ns. The main pump takes the whole cut pulse, which gives the step at gating. The compensation pump takes only its first part, because the PFD holds the pump's enable low (its ``long_n`` output, gated with ``comp_en`` in the core) once one output has been on alone for 1.0 ns at ff, 1.3 to 1.4 ns at tt and 1.7 to 2.0 ns at ss, while ``lim`` is high. One output runs alone for at most 0.5 ns after the loop bench's phase step, and the hold never acts there (``pfd_hold_clean``), so it leaves locked operation unchanged. The controller then gates both pumps at fb's next falling edge, half a reference period after the missing edge, which the holdover bench replays.
 
-The charge that reaches the integrator moves vcl by −1.29 mV at tt, −1.22 mV at ss and −1.36 mV at ff before gating. In holdover the OTA keeps returning the current that vcl sets, so it falls 14.0 nA (tt), 11.1 nA (ss) and 17.3 nA (ff) short of the leakage. This shortfall on C1 and C2, not the leakage itself, sets the drift. At tt, 14.0 nA on 104 pF for 10 µs at 472 MHz/V gives 0.10 %, nearly all of the measured 0.11 %. The drift over 10 µs is 0.11 % at tt, 0.06 % at ss and 0.18 % at ff, against the limit of 1 %. These figures come from the holdover bench (``signoff sim signoff/stohold.toml holdover`` at each corner, commit 3d18f38, extracted ring with schematics), and the hold times from the PFD bench on the same commit (schematic). Before the hold, with two cut pulses let through, vcl fell 5.1 to 5.8 mV and the drift was 0.22 to 0.74 % (release run).
+The charge that reaches the integrator moves vcl by −1.50 mV at tt, −1.43 mV at ss and −1.58 mV at ff before gating. In holdover the OTA keeps returning the current that vcl sets, so it falls 14.5 nA (tt), 11.0 nA (ss) and 18.2 nA (ff) short of the leakage. This shortfall on C1 and C2, not the leakage itself, sets the drift. At tt, 14.5 nA on 104 pF for 10 µs at 470 MHz/V gives 0.10 % of the measured 0.13 %. The drift over 10 µs is 0.13 % at tt, 0.07 % at ss and 0.26 % at ff, against the limit of 1 % (holdover bench of the clean-clone run of commit 4e803c7, extracted ring with schematics). With the first OTA the drift was 0.09 % at tt (clean-clone run of commit 3cfa662). Before the compensation hold, with two cut pulses let through, vcl fell 5.1 to 5.8 mV and the drift was 0.22 to 0.74 % (release run).
 
 Holdover and spur away from the corners' own lock points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -523,7 +528,7 @@ The OTA returns the leakage at each of the three, so the static phase error, spu
 Tail headroom and supply pushing
 --------------------------------
 
-The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge 20 ns after the kick, and compares the frequency over 30 ns after the step with a run without the step over the same time. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 364ea25, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where both tail devices stay saturated (MT 178 mV against 121 mV of Vdsat, MC 136 mV against 124 mV) and the pushing is highest.
+The ring bench finds the band that the search picks for N = 20 and 28 and the vctrl where that band runs at N × 25 MHz, steps vdd down by 30 mV with a 0.5 ns edge 20 ns after the kick, and compares the frequency over 30 ns after the step with a run without the step over the same time. A 25 MHz ripple passes the same paths, so 5 mV of it at 60 MHz/V would give about −44 dBc. The table comes from the ring bench of the clean-clone run of commit 4e803c7, on the extracted ring with the tail's schematic. The least headroom is at ss, −40 °C, N = 28, where both tail devices stay saturated (MT 179 mV against 120 mV of Vdsat, MC 135 mV against 124 mV) and the pushing is highest. There the quieter tail pushes by 51.5 MHz/V, against 41.7 MHz/V on the first cascoded tail (clean-clone run of commit 364ea25), although the tail alone moves its current by about the same 6 µA for the step with vtail held (scratch run). The rise has not been traced further.
 
 .. list-table::
    :header-rows: 1
@@ -537,64 +542,64 @@ The ring bench finds the band that the search picks for N = 20 and 28 and the vc
      - Output device Vds / Vdsat
      - Pushing
    * - tt, −40 °C
-     - 4, 0.826 V
+     - 4, 0.824 V
      - 537 mV
-     - −11.0 MHz/V
+     - −9.1 MHz/V
      - 7, 1.010 V
      - 483 mV
-     - 182 / 117 mV
-     - −25.1 MHz/V
+     - 190 / 114 mV
+     - −20.4 MHz/V
    * - tt, 125 °C
-     - 1, 0.846 V
+     - 1, 0.842 V
      - 647 mV
-     - −10.0 MHz/V
-     - 7, 0.869 V
-     - 630 mV
-     - 259 / 148 mV
-     - −19.7 MHz/V
+     - −7.8 MHz/V
+     - 7, 0.864 V
+     - 631 mV
+     - 271 / 138 mV
+     - −17.7 MHz/V
    * - ss, −40 °C
-     - 5, 0.808 V
+     - 5, 0.809 V
      - 384 mV
-     - −7.9 MHz/V
-     - 7, 1.071 V
+     - −6.2 MHz/V
+     - 7, 1.075 V
      - 317 mV
-     - 178 / 121 mV
-     - +41.7 MHz/V
+     - 179 / 120 mV
+     - +51.5 MHz/V
    * - ss, 125 °C
-     - 3, 0.776 V
+     - 3, 0.772 V
      - 508 mV
-     - −9.8 MHz/V
-     - 7, 0.921 V
+     - −7.6 MHz/V
+     - 7, 0.919 V
      - 458 mV
-     - 259 / 153 mV
-     - −5.4 MHz/V
+     - 261 / 146 mV
+     - −2.7 MHz/V
    * - ff, −40 °C
-     - 2, 0.886 V
+     - 2, 0.884 V
      - 677 mV
-     - −18.0 MHz/V
-     - 7, 0.966 V
+     - −15.0 MHz/V
+     - 7, 0.963 V
      - 647 mV
-     - 180 / 113 mV
-     - −29.2 MHz/V
+     - 196 / 107 mV
+     - −25.6 MHz/V
    * - ff, 125 °C
-     - 0, 0.817 V
+     - 0, 0.811 V
      - 812 mV
-     - −15.3 MHz/V
-     - 7, 0.840 V
+     - −11.0 MHz/V
+     - 7, 0.833 V
      - 797 mV
-     - 256 / 143 mV
-     - −22.4 MHz/V
+     - 279 / 129 mV
+     - −18.0 MHz/V
 
 Random jitter
 -------------
 
-The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at tt, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
+The jitter bench (``bench/jitter.py``) estimates the random jitter of the locked output at every corner at N = 25, and at tt also at N = 20 and 28, integrated from 10 kHz to 12.5 MHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is built from simulated sensitivities and device noise in the manner of the linear time-variant theory of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee). It is an estimate, and the jitter of a noiseless run is never read as random jitter. The ring is the extracted netlist with its fingers merged, and the tail, phase buffers, lane loads, pumps, PFD, OTA, filter and bias are schematics.
 
-The bench first finds the lock point at N = 25 as the holdover and spur benches do. At tt, in the clean-clone run of commit 3cfa662 (extracted ring, schematics of the other blocks), that is band 6, pump code 0, vctrl 0.850 V and 472.4 MHz/V. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
+The bench first finds each lock point as the holdover and spur benches do, with the band that the search picks, the vctrl where it runs at N × 25 MHz and the pump code of the table. At tt and N = 25, in the clean-clone run of commit 4e803c7 (extracted ring, schematics of the other blocks), that is band 6, pump code 0, vctrl 0.849 V and 470.2 MHz/V. The lock points at one corner share the bias, search and filter runs. It then makes one transient of the oscillator from the ``kick`` preset (trap, 200 steps a cycle) and measures the following:
 
 * The impulse sensitivity function (ISF) of p0, from 32 charge kicks of 1 fC into p0 (a current pulse of 20 ps, 0.25 % of the node's charge swing of 410 fC), four cycles apart and spread over the cycle. A kick's shift is the step that it leaves in the rising and falling edge times of all eight phase nodes. Each edge train is fitted with a quadratic drift through the edges before the kick and those from 1.5 cycles after it, and the median over the sixteen trains is used. Γ(x) = 2π Δt/T · q_max/Δq, where Δt is the advance of the edges and x is the kick's place after p0's rising mid-swing crossing.
 * The phase offsets of p1 to p7 against p0. By the ring's symmetry every phase node is given p0's ISF delayed by its own offset. The offsets come out at multiples of T/8 within about 0.001 of a cycle, and four more kicks into p2 in the same run match p0's ISF so delayed within 3.6 % of its peak. The bench stops if they differ by more than 30 %.
-* The ring's gain per tail current, 0.327 MHz/µA, from a 20 µA step into vtail at the end of the run.
+* The ring's gain per tail current, 0.326 MHz/µA at tt, from a 20 µA step into vtail at the end of the run.
 
 Every ring transistor is then copied with its terminals held at the transient's voltages at 15 instants of the cycle before the first kick, and one ``.noise`` (on the default solver, because KLU breaks ``.noise``) gives each copy's drain-current noise, thermal and flicker, from 1 kHz to 100 MHz. Devices that differ only by the phase node that they sit on share one noise waveform, so together they sample it 120 times a cycle. A device's noise enters the phase node on its drain or source with the effective ISF Γ·α, where α follows its noise over the cycle. A band switch's noise is taken into the phase node behind its bank capacitor in full, which overstates it. For a device whose one-sided noise density is S(x) over the cycle, the single-sideband phase noise is
 
@@ -603,83 +608,112 @@ Every ring transistor is then copied with its terminals held at the transient's 
 
 where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary source: its output noise current with vtail held at its mean (a ``.noise`` of the tail and bias block at the lock point) becomes frequency noise through the gain per tail current, L(f) = K² S(f) / (2 f²).
 
-The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: Icp 49.9 µA, the OTA's 10.26 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 211.3 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
+The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: at tt and N = 25, Icp 49.9 µA, the OTA's 9.02 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 211.3 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the clean-clone run of commit 3cfa662, with the pump code table chosen over the search's count rounding and the ring's mismatch (tt at N = 25 on code 0, crossover 0.99 MHz). The bench took 117 s of CPU there. The release run of commit 94c1572, on code 1 and a crossover of 1.17 MHz, gave 12.8 ps. On the earlier table (code 3, crossover 1.53 MHz) the same ring and tail gave 11.4 ps (clean-clone run of commit 364ea25). On the first cascoded tail the same bench gave 60.4 ps (clean-clone run of commit 9645ba1), 99.2 % of it from the tail, and before the tail was cascoded 79.2 ps (commit e906223).
+The following figures come from the jitter bench of the clean-clone run of commit 4e803c7, which took 303 s of CPU at tt (three N) and 104 s and 126 s at ss and ff. The jitter of each source is its share of the integrated phase variance, as a time. Before the tail and OTA were made quieter, the same bench gave 13.96 ps at tt, N = 25 (clean-clone run of commit 3cfa662), 81 % of the variance from the tail and 11 % from the OTA, and 15.3 ps at ss.
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - Free-running L at 1 MHz
-     - Locked L at 1 MHz
-     - Share of the integrated phase variance
-   * - Ring NMOS
-     - −115.2 dBc/Hz
-     - −114.9 dBc/Hz
-     - 0.50 %
-   * - Ring PMOS
-     - −107.9 dBc/Hz
-     - −107.6 dBc/Hz
-     - 2.57 %
-   * - Latches
-     - −111.9 dBc/Hz
-     - −111.6 dBc/Hz
-     - 1.03 %
-   * - Band switches (upper bound)
-     - −119.5 dBc/Hz
-     - −119.2 dBc/Hz
-     - 0.17 %
+     - tt, N = 20
+     - tt, N = 25
+     - tt, N = 28
+     - ss, N = 25
+     - ff, N = 25
+   * - Lock point: band, code, crossover
+     - 2, 0, 0.99 MHz
+     - 6, 0, 0.99 MHz
+     - 7, 1, 1.08 MHz
+     - 6, 0, 0.70 MHz
+     - 6, 0, 1.35 MHz
    * - Tail and its bias
-     - −92.9 dBc/Hz
-     - −92.6 dBc/Hz
-     - 81.04 %
+     - 3.70 ps
+     - 3.70 ps
+     - 3.28 ps
+     - 4.15 ps
+     - 3.35 ps
+   * - Ring devices (NMOS, PMOS, latches, band switches)
+     - 3.10 ps
+     - 2.91 ps
+     - 2.51 ps
+     - 3.32 ps
+     - 2.84 ps
    * - Main pump
-     - 
-     - −110.8 dBc/Hz
-     - 1.85 %
-   * - OTA
-     - 
-     - −101.5 dBc/Hz
-     - 11.26 %
+     - 1.88 ps
+     - 1.88 ps
+     - 1.89 ps
+     - 2.02 ps
+     - 1.71 ps
    * - R1
-     - 
-     - −109.2 dBc/Hz
-     - 1.56 %
+     - 1.75 ps
+     - 1.75 ps
+     - 1.54 ps
+     - 1.86 ps
+     - 1.66 ps
+   * - OTA
+     - 1.26 ps
+     - 1.25 ps
+     - 1.09 ps
+     - 1.35 ps
+     - 1.18 ps
    * - Reference (assumed)
-     - 
-     - −131.9 dBc/Hz
-     - 0.02 %
+     - 0.17 ps
+     - 0.17 ps
+     - 0.18 ps
+     - 0.15 ps
+     - 0.19 ps
+   * - Random jitter, 10 kHz to 12.5 MHz
+     - 5.62 ps
+     - 5.51 ps
+     - 4.92 ps
+     - 6.14 ps
+     - 5.14 ps
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure at N = 25
      - tt
+     - ss
+     - ff
      - Limit
-   * - Random jitter, 10 kHz to 12.5 MHz
-     - 14.0 ps (0.055 rad)
-     - 15 ps
-   * - Locked phase noise at 100 kHz
-     - −94.1 dBc/Hz
-     - 
-   * - Crossover of the loop at N = 25
-     - 0.99 MHz
-     - 
+   * - Random jitter
+     - 5.51 ps (0.022 rad)
+     - 6.14 ps
+     - 5.14 ps
+     - 15 ps; the receiver's budget 5 ps at tt
+   * - Free-running L at 1 MHz
+     - −101.5 dBc/Hz
+     - −102.1 dBc/Hz
+     - −100.6 dBc/Hz
+     -
+   * - Locked L at 100 kHz and 1 MHz
+     - −100.9, −99.9 dBc/Hz
+     - −97.8, −99.7 dBc/Hz
+     - −103.5, −100.7 dBc/Hz
+     -
    * - ISF, rms and mean
-     - 0.620, 0.383
+     - 0.628, 0.397
+     - 0.477, 0.305
+     - 0.844, 0.469
+     -
+   * - Ring's gain per tail current
+     - 0.326 MHz/µA
+     - 0.291 MHz/µA
+     - 0.357 MHz/µA
      -
 
-The kick devices, which are off in lock, add nothing measurable. The tail makes 81.0 % of the phase variance, the OTA 11.3 % and the main pump 1.9 %. At 100 kHz the largest shares of the tail's output noise in the release run were MK (41 %), MD (16 %), MS2 (10 %), MPB (5 %), MPA (4 %) and MT (3 %). The fixed part runs at 340 µA in long devices, so the noise of each of its devices weighs less against the output mirror's current, and its gate is filtered at about 2 kHz, so the reference mirror, the bias block and the filter's own resistors, which made most of the earlier tail's noise, are now small (design failures, Oscillator). Without the tail's noise the jitter would be 6.1 ps. With the pump current at 107 µA, which raises the crossover to 2 MHz, the bandwidth row's limit, the estimate would be 10.2 ps. The table now holds tt at N = 25 on code 0, whose crossover of 0.99 MHz lets through more of the tail's noise than the release's 1.17 MHz, and the estimate rose from 12.8 to 14.0 ps. It stays within the limit of 15 ps with 1.0 ps of margin.
+The tail now gives 45 % of the phase variance at tt and the ring's own devices 28 %. The receiver's budget gives the tail 2.5 ps, and it stays at 3.70 ps after three recorded attempts (design failures, Oscillator): its output devices MT and MF and the mirror's diode MD leave about 2.7 ps at the headroom that ss, −40 °C, N = 28 allows, however much current the fold gets. Without the tail's noise the jitter at tt would be 4.1 ps, and with the main pump raised to 108 µA, which puts the crossover at 2 MHz, it would be 4.1 ps as well. The low crossover of code 0 at tt and ss lets through more of the oscillator's noise, so ss, at 0.70 MHz, is the worst corner. The kick devices, which are off in lock, add nothing measurable.
 
-The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled.
+The estimate leaves out the noise of the phase buffers, divider, PFD and compensation pump, the tail's noise near the harmonics of the oscillation, the ring's own noise current drawn through vtail, and the noise of the 20 µA reference into ``iref``, which the bench drives from an ideal source. Each block's noise run has a bias block of its own, so the bias block's noise is counted once in each, as if uncorrelated. It takes the ISF at 625.6 MHz, the ring's frequency at the lock point's vctrl once its tail has settled. ngspice gives the body of the kit's res_xhigh_po no thermal noise, so the tail's two filter resistors are silent in the estimate. With plain resistors of the same value in a copy of the tail, the tail's share at tt rose from 3.69 to 3.71 ps (scratch run, schematic).
 
 The phase-noise plot is in Plots.
 
 Blocks
 ------
 
-The figures below come from the clean-clone run of commit 364ea25 unless a row names another run. Its blocks and ring are those of the release run, except the PFD, whose row comes from the release run of commit 94c1572. Every block but the ring is simulated from its schematic.
+The figures below come from the run that each row names. Every block but the ring is simulated from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -690,28 +724,28 @@ The figures below come from the clean-clone run of commit 364ea25 unless a row n
      - Measured
    * - ``pfd``
      - Two kit flip-flops. A weak NAND through R1 into the gate of a 1 by 0.5 µm nfet_01v8 times the overlap and gates the outputs. The gate holds about 4.2 fF within 2 % over the corners, where a small MIM plate followed the gates' speed. The pulse limit is a NOR into a res_high_po and MIM RC, sharpened by an inverter, all standard-threshold, and its cut clears both flip-flops. A second RC, driven by a kit inverter from an AOI22 that sees one output on alone, gives ``long_n``, which holds the compensation pump off through a kit and2 with ``comp_en`` in the core while a one-sided pulse outlasts about 1 ns and ``lim`` is high.
-     - PFD bench of the clean-clone run of commit 3cfa662: overlap 204 ps at tt (ss 255 ps, ff 162 ps), 162 to 275 ps over every corner's temperature ends. Cut 2.99 to 3.09 ns (ss 3.79 to 4.25 ns, ff 2.32 to 2.34 ns) over both temperature ends. Compensation hold from 1.33 ns at tt (ss 1.73 ns, ff 1.01 ns), passing 44.7 to 46.8 % of a cut pulse to the compensation pump, and never acting with the edges together, after a 0.5 ns step or with ``lim`` low. Edges matched within 5.1 ps. No model-check error at any corner.
+     - PFD bench of the clean-clone run of commit 4e803c7: overlap 204 ps at tt (ss 255 ps, ff 162 ps), 162 to 275 ps over every corner's temperature ends. Cut 2.99 to 3.09 ns (ss 3.79 to 4.25 ns, ff 2.32 to 2.34 ns) over both temperature ends. Compensation hold from 1.33 ns at tt (ss 1.73 ns, ff 1.01 ns), passing 44.7 to 46.8 % of a cut pulse to the compensation pump, and never acting with the edges together, after a 0.5 ns step or with ``lim`` low. Edges matched within 5.1 ps. No model-check error at any corner.
    * - ``cp_main``, ``cp_comp``, ``cp_amp``
      - One source-switched, cascoded 2.5 µA cell, four a unit in cp_main and one in cp_comp, on the same drivers, so the compensation pump follows the code at a quarter and carries a quarter of the main pump's switching error. The cascode bias keeps both cascode source nodes outside vctrl and vcl over the lock range, the cascodes of a code unit that is off are switched off with it, and cp_main's bias decoupling is four times cp_comp's. cp_amp holds cp_comp's idle output at vcl.
-     - Model bench: Icp (5 + code) × 10 µA at tt (49.9 to 119.7 µA), ss 40.6 to 97.4 µA, ff 61.1 to 146.6 µA. α = 4.00 at every code and corner. Net current with cp_comp nulled as in the table above, and at most 1.1 nA over every code and vctrl 0.72 to 1.0 V at ss in block runs outside CI. Up and down match within 0.8 % over vctrl 0.5 to 1.2 V. In a probe of the spur bench's deck at tt, outside CI and before the cascode bias changed, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
+     - Model bench of the clean-clone run of commit 4e803c7: Icp (5 + code) × 10 µA at tt (49.9 to 119.7 µA), ss 40.6 to 97.4 µA, ff 61.1 to 146.6 µA. α = 4.00 at every code and corner. Net current with cp_comp nulled as in the table above, and at most 1.1 nA over every code and vctrl 0.72 to 1.0 V at ss in block runs outside CI. Up and down match within 0.8 % over vctrl 0.5 to 1.2 V. In a probe of the spur bench's deck at tt, outside CI and before the cascode bias changed, cp_main drew about 13 fC from vctrl within 1.5 ns after each pulse and returned it over about 35 ns, which sets the reference spur.
    * - ``bias``
      - vcm as 9/19 of the supply. The pump unit current is vcm across a res_high_po resistor through a V-I loop.
-     - Model bench: vcm 0.853 V at tt (ss 0.810 V, ff 0.895 V). Unit current 10.0 µA at tt.
+     - Model bench of the clean-clone run of commit 4e803c7: vcm 0.853 V at tt (ss 0.810 V, ff 0.895 V). Unit current 10.0 µA at tt.
    * - ``ota``
-     - Complementary lvt input pairs in weak inversion, each degenerated by six res_high_po units (352 kΩ), folded-cascode output.
-     - Model bench, OTA swept up and back down: Gcl 10.3 µS at tt (ss 8.8 µS, ff 11.9 µS). Compensation zero 23.8 kHz (ss 18.2 kHz, ff 31.1 kHz), within the plan's 17.5 to 34 kHz at every corner, and the crossover over the zero is 39.3 or more. The output range at ss is −3.0 to +5.1 µA, and with ``ota_en`` low the output stays within 27 pA (block runs outside CI).
+     - Complementary lvt input pairs in weak inversion. The NMOS pair (1.7 µA a side) has one tail through its two 105 kΩ degeneration resistors, so the tail's noise is common-mode. The PMOS pair keeps split tails for headroom at ss and −40 °C and carries about a fifth of Gcl on 1.13 MΩ. Every current source in the signal path sits on a res_high_po, so its noise is near the resistor's rather than near 2qI, and the folded-cascode output has two diode clamps that conduct only when a cascode cuts off, which keep the swept and static curves together.
+     - Model bench of the clean-clone run of commit 4e803c7, OTA swept up and back down: Gcl 9.0 µS at tt (ss 7.5 µS, ff 10.6 µS). Compensation zero 29.9 kHz (ss 22.2 kHz, ff 39.6 kHz), and the crossover over the zero is 30.6 or more. In block runs outside CI on commit 469cd6a: output noise 1.0 pA/√Hz at 1 MHz and 1.7 pA/√Hz at 10 kHz (the first OTA 3.7 and 7.8 pA/√Hz), ±2 µA reached within vcl 0.53 to 1.08 V at ss and 0.63 to 1.08 V at tt at vctrl 0.5, 0.85 and 1.2 V, at most 74 pA with ``ota_en`` low, and Gcl·R within −2.5 to +0.1 % of its tt value over the corners.
    * - ``lpf``, ``comp_int``
-     - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 17 pF (cap_mim_m3_1, ten plates), lvt transmission-gate preset and reset switches.
-     - Model bench impedance fit at tt, with the wire loads (clean-clone run of commit 364ea25): R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 17.2 pF.
+     - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 11.9 pF (cap_mim_m3_1, seven plates), lvt transmission-gate preset and reset switches.
+     - Model bench impedance fit at tt, with the wire loads (clean-clone run of commit 4e803c7): R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 12.0 pF.
    * - ``vco_tail``
-     - A native NMOS pair, degenerated by a res_high_po_1p41 of about 2.5 kΩ, converts vctrl against vref, a 9/19 divider of the supply as vcm is, filtered to about 1 µs. A fixed 340 µA sink of long devices (2.5/4 µm units), cascoded by a low-Vt device on an 11/19 tap of the same divider, less the vref side's current folds into a cascoded PMOS mirror of 25:4 into vtail (MT and MC, 60/0.5 µm units), so at vctrl = vcm the ring gets about the same current at every corner and temperature. The sinks' gate is filtered through 5.2 MΩ and 10 pF (a corner near 2 kHz), which keeps the noise of the reference mirror, the bias block and the filter's own resistors out of the ring, and the filter is shorted while ``en`` is low so that the ring starts at once. The cascode gate comes from a replica diode that follows vdd, the cascodes' tap has 1.7 pF of its own, and the vctrl side's drain sits on a diode like the vref side's, so a supply step reaches the output current only through the devices' second-order conductances.
-     - Ring bench, in the next row.
+     - A native NMOS pair on split 750 µA tails, degenerated by about 330 Ω of res_high_po_5p73, converts vctrl against vref, a 9/19 divider of the supply as vcm is, filtered by 29 pF. A 1.65 mA sink less the pair's tails and the vref side's current folds into a cascoded PMOS mirror of 18:15 into vtail (MD and MT, 60/0.5 µm units), and a fixed 740 µA at tt comes from its own cascoded output device MF, whose gate is a 5:1 replica filtered through 20.6 MΩ and 30 pF (a corner near 250 Hz), so only MF's own noise reaches the ring. Every sink is made of 10/2 µm units over 0.15 V of res_high_po, which cuts their noise power about three times against the undegenerated units at the same headroom. The sinks' common gate is filtered through 5.2 MΩ and 10 pF. While ``en`` is low the output cascodes hand the current to dump devices, so the fold and both filters keep their operating point and the ring's current is within 0.3 % of its final value 0.3 µs after ``en`` rises. The cascode gate comes from a replica diode that follows vdd, so a supply step reaches the output current only through the devices' second-order conductances.
+     - Ring bench, in the next row. Against the first cascoded tail (25:4 mirror of a 340 µA fold), the current from vctrl 0.5 to 1.2 V moved by −0.3 to +1.4 % at every corner and temperature end (scratch DC sweeps on commit 62f0f39), so the pump code table stands. The tail's share of random jitter fell from 12.6 to 3.7 ps at tt.
    * - ``vco_ring`` (drawn)
      - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. The main inverters are 19.8 µm wide (11 fingers of 1.8 µm), PMOS at minimum length and NMOS at 0.3 µm, and the latches 5.4 µm. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 2500 µm². Each phase node carries 37 fF of coupling and wiring capacitance in the extraction.
-     - Ring bench at −40 and 125 °C (clean-clone run of commit 364ea25): band 0 at 0.5 V runs at 270 to 384 MHz and band 7 at 1.2 V at 752 to 858 MHz over the corners and temperature ends, adjacent bands overlap by 84 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.45× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 178 and 136 mV against 121 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 41.7 MHz/V there and 29.2 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 12.0 mW at tt at 625 MHz with its 32 sampler loads (loop bench), 0.8 mW more than on the first cascoded tail, whose fixed part drew a quarter of today's 340 µA. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
+     - Ring bench at −40 and 125 °C (clean-clone run of commit 4e803c7): band 0 at 0.5 V runs at 271 to 388 MHz and band 7 at 1.2 V at 750 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 83.7 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.44× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 179 and 135 mV against 120 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 51.5 MHz/V there and 25.6 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 16.9 mW at tt at 625 MHz with its 32 sampler loads (loop bench), against 12.0 mW with the first cascoded tail and OTA, because the quieter tail's fold runs at 7.5 times the current. The tail also draws its full current while ``en`` is low. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The first inverter is ratioed while the ring's rising node turns its hvt PMOS off, so the threshold mismatch of both devices sets the spacing of the rising edges. Its NMOS is 16 µm wide and its hvt PMOS 4 µm. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit 3cfa662): worst adjacent spacing error of the eight buffered phases at 625 MHz 7.65 ps at tt, 7.49 ps at ss and 7.31 ps at ff over 30 mismatch samples each. The mean plus three sigma is 8.84 ps at tt against the receiver's budget of 6.4 ps, which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. Loop bench: part of the 12.0 mW at tt.
+     - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit 4e803c7): worst adjacent spacing error of the eight buffered phases at 625 MHz 6.68 ps at tt, 6.90 ps at ss and 6.82 ps at ff over 30 mismatch samples each. The mean plus three sigma is 7.87 ps at tt against the receiver's budget of 6.4 ps (8.84 ps on other draws in the run of commit 3cfa662), which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. Loop bench: part of the 16.9 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply and from five forced bad states at every corner. fb high 45.6 to 52.1 %. Delay from ck0 to fb 394 ps at tt (ss 511 ps, ff 305 ps), from the model bench.
@@ -799,15 +833,15 @@ Plots
 
 .. image:: plots/tuning.png
 
-Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band read at 13 points of vctrl from 0.3 to 1.5 V over 8 to 22 ns after the kick, the ring bench's window (``make tuning`` on commit 94c1572, extracted ring with schematics, 2,456 s of CPU). The ring tunes nearly linearly across the control window of 0.5 to 1.2 V and flattens above about 1.3 V, where the tail runs out of headroom, and below 0.4 V at −40 °C. The shaded band is the output range of 500 to 700 MHz.
+Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band read at 13 points of vctrl from 0.3 to 1.5 V over 8 to 22 ns after the kick, the ring bench's window (``make tuning`` on commit 94c1572, extracted ring with schematics, 2,456 s of CPU, on the first cascoded tail, whose transfer the quieter tail follows within 1.4 %). The ring tunes nearly linearly across the control window of 0.5 to 1.2 V and flattens above about 1.3 V, where the tail runs out of headroom, and below 0.4 V at −40 °C. The shaded band is the output range of 500 to 700 MHz.
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt, from the loop bench of the clean-clone run of commit 3cfa662 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt, from the loop bench of the clean-clone run of commit 4e803c7 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 3cfa662 wrote in its run folder. It is an estimate (see Random jitter).
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 4e803c7 wrote in its run folder for N = 25. It is an estimate (see Random jitter).
 
 .. image:: plots/vco_ring_layout.png
 
@@ -820,7 +854,7 @@ What was not simulated
 * The whole loop on transistors does not run from its phase step until it settles in CI. The loop bench uses the specification's two-run form at every corner: a settling run with a behavioural oscillator and divider fitted to the ring, and ten reference cycles of the whole loop on transistors. ``make lock-full`` runs the whole loop at tt and takes about two hours of CPU.
 * Cold start, calibration, holdover entry and relock run in the real-number model around the controller's RTL, not on transistors.
 * The transistor loop runs at N = 25 alone. The other ratios run in the model, in the pump code table's analysis and, for the ring, in the ring bench's search and reach at N = 20 to 28 and its supply steps at N = 20 and 28.
-* Random jitter and phase noise are estimates at tt only, from the ring's impulse sensitivity and each device's ``.noise`` through the loop's noise transfers, because ngspice has no periodic noise analysis and its devices are silent in transient. The phase buffers, divider, PFD and compensation pump are left out of them, and the reference is an assumed crystal oscillator, not a simulated part.
+* Random jitter and phase noise are estimates at the three corners (N = 25) and at N = 20 and 28 at tt, from the ring's impulse sensitivity and each device's ``.noise`` through the loop's noise transfers, because ngspice has no periodic noise analysis and its devices are silent in transient. The phase buffers, divider, PFD and compensation pump are left out of them, and the reference is an assumed crystal oscillator, not a simulated part. ngspice gives the body of the kit's res_xhigh_po no thermal noise.
 * Mismatch runs only where matching sets a row: 30 samples of the phases at tt, and 4 samples of the band search's end bands at each corner.
 * Between the temperature ends, the ring and pumps are simulated at −40, 27 and 125 °C (and 80 °C as a check) for the pump code table, and the loop only at the margin bench's 27 °C point at ff. The rest of the range rests on the table's parabolas in temperature.
 * Supply noise is simulated only as a 30 mV step at the ring's lock points and as the ring's pushing. No substrate coupling, electromigration, ageing, ESD or package is simulated.

@@ -17,13 +17,13 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 ## Status
 
-The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread.
+The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread. The ring's tail and the compensation OTA were then made quieter for the receiver's timing budget: random jitter at tt fell from 13.96 ps to 5.51 ps, and it is now judged at every corner and at N = 20, 25 and 28.
 
-In the clean-clone run of `.ci/run` on commit 3cfa662, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 54 of its 55 rows met at every corner and the 3 planted faults caught. The open row is `phase_spacing_3sigma`, the receiver's budget on the spread of the phase spacing, 8.84 ps against 6.4 ps at tt after three recorded attempts (datasheet, and design failures, Phase spacing at the search's band). It stands in `signoff/pending` with the loop-gain budget of the design plan, which no row judges, and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
+In the clean-clone run of `.ci/run` on commit 4e803c7, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 59 of its 62 rows met at every corner and the 3 planted faults caught. The three open rows are budgets of the receiver's timing at tt, each missed after three recorded attempts (datasheet, and design failures): random jitter at 5.51 ps against 5 ps, the tail's share of it at 3.70 ps against 2.5 ps, and the spread of the phase spacing at 7.87 ps against 6.4 ps. They stand in `signoff/pending` with the loop-gain budget of the design plan, which no row judges, and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
 
 ## Results
 
-The figures below come from that clean-clone run of commit 3cfa662 on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
+The figures below come from that clean-clone run of commit 4e803c7 on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -102,27 +102,27 @@ The lock plot comes from the loop bench at tt of the release run; `make lock` ma
 
 ### CPU time
 
-CPU time of each bench in the clean-clone run of `.ci/run` of commit 3cfa662 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the clean-clone run of `.ci/run` of commit 4e803c7 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 377 s | 355 s | 661 s | 1393 s |
-| `model` | 125 s | 114 s | 174 s | 413 s |
-| `ring` (−40 / 125 °C) | 141 / 143 s | 108 / 116 s | 197 / 166 s | 871 s |
-| `phases` (30 samples) | 517 s | 418 s | 845 s | 1780 s |
-| `search` (4 samples) | 54 s | 46 s | 67 s | 167 s |
-| `jitter` | 117 s |  |  | 117 s |
-| `holdover` | 40 s | 35 s | 52 s | 127 s |
-| `spur` | 62 s | 54 s | 74 s | 190 s |
-| `divider` | 41 s | 42 s | 74 s | 157 s |
-| `margin` |  | 28 s (125 °C, N = 26) | 31 s (27 °C, N = 26), 40 s (−40 °C, N = 24) | 99 s |
-| `pfd` | 37 s | 25 s | 27 s | 89 s |
-| `flow` | 242 s |  |  | 242 s |
-| `logic` | 22 s |  |  | 22 s |
+| `loop` | 323 s | 306 s | 546 s | 1175 s |
+| `model` | 107 s | 100 s | 175 s | 382 s |
+| `ring` (−40 / 125 °C) | 135 / 147 s | 111 / 130 s | 218 / 177 s | 918 s |
+| `phases` (30 samples) | 506 s | 406 s | 874 s | 1786 s |
+| `search` (4 samples) | 55 s | 46 s | 64 s | 165 s |
+| `jitter` (N = 20, 25, 28 at tt) | 303 s | 104 s | 126 s | 533 s |
+| `holdover` | 37 s | 37 s | 50 s | 124 s |
+| `spur` | 50 s | 50 s | 70 s | 170 s |
+| `divider` | 38 s | 34 s | 67 s | 139 s |
+| `margin` |  | 22 s (125 °C, N = 26) | 25 s (27 °C, N = 26), 41 s (−40 °C, N = 24) | 88 s |
+| `pfd` | 29 s | 23 s | 24 s | 76 s |
+| `flow` | 210 s |  |  | 210 s |
+| `logic` | 17 s |  |  | 17 s |
 
-The benches took 5,667 s of CPU and the planted faults 570 s more (divider_even_flops_not_set 144 s, lpf_short_resistor 406 s, holdover_two_misses 20 s), and the drawn ring's own spacing bench 17 s: about 6,250 s in all, against about 4,940 s at the release. Most of the increase is the phases bench, which now searches the band in every sample and runs at all three corners. The `.ci/run` took 898 s (15 minutes) of wall time on 8 cores.
+The benches took 5,783 s of CPU and the planted faults 502 s more (divider_even_flops_not_set 128 s, lpf_short_resistor 359 s, holdover_two_misses 15 s), and the drawn ring's own spacing bench 13 s: about 6,300 s in all, against about 6,250 s in the run of commit 3cfa662. The jitter bench now runs at every corner and three N at tt (416 s more), and the rest fell a little. The `.ci/run` took 896 s (15 minutes) of wall time on 8 cores.
 
-This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 6,250 s would take about 52 minutes, an estimate from this run's CPU time and not a measured run.
+This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 6,300 s would take about 53 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
