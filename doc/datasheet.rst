@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the pump code table follows the search's count rounding and the ring's mismatch, the phase spacing is judged at every corner with a budget on its spread, and the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, which took random jitter at tt from 14.0 ps to 5.5 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit 4e803c7, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 59 of its 62 rows met at every corner and the 3 planted faults caught. The three open rows are budgets of the receiver's timing at tt, each missed after three recorded attempts and listed in ``signoff/pending``: random jitter at 5.51 ps against 5 ps and the tail's share of it at 3.70 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 7.87 ps against 6.4 ps (see Blocks). The loop locks on transistors at tt, ss and ff. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the pump code table follows the search's count rounding and the ring's mismatch, the phase spacing is judged at every corner with a budget on its spread, and the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, which took random jitter at tt from 14.0 ps to 5.5 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit 4e803c7, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 59 of its 62 rows met at every corner and the 3 planted faults caught. The three open rows are budgets of the receiver's timing at tt, each missed after three recorded attempts and listed in ``signoff/pending``: random jitter at 5.51 ps against 5 ps and the tail's share of it at 3.70 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 7.87 ps against 6.4 ps (see Blocks). The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. One budget of the design plan, the spread of the loop gain, is not met, and the rows that it serves hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -272,7 +272,7 @@ The controller goes through the stock OpenROAD flow on sky130hd with both kit vi
 Crossings
 ---------
 
-Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 5c79a33 every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.7 ps (ss at −40 °C), a reference spur of −46.3 dBc (ff at 125 °C), a holdover drift of 0.50 % (ss, passives low), a crossover of 0.81 to 1.27 MHz with 56.0° of margin or more, compensation settling in 32.9 µs (ff, passives high), a supply pushing of 44.6 MHz/V (ss, passives low, −40 °C) and a PFD overlap of 175 to 278 ps. The first run there found three faults, each mended before that run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges. After the compensation hold went into the PFD, the PFD and holdover benches ran again at all four crossings on the circuits of commit 3cfa662 (``signoff sim bench/crossings.toml pfd`` and ``holdover``, outside CI), and every row held: the hold starts at least 1.07 ns after one output goes on alone (ff at 125 °C), at most 47.1 % of a cut pulse reaches the compensation pump, the cut is 2.37 to 4.25 ns, the overlap 172 to 275 ps, and the holdover drift 0.12 % at most (ss, passives low).
+Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 72df2ea, whose circuits are those of the clean-clone run of commit 4e803c7, every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.4 ps (ff at 125 °C), a reference spur of −47.2 dBc (ff at 125 °C), a holdover drift of 0.16 % (ss, passives low), a crossover of 0.80 to 1.17 MHz with 55.5° of margin or more, a compensation ratio of 24.1 (ff at 125 °C), compensation settling in 25.3 µs (ff, passives high), a supply pushing of 51.5 MHz/V (ss at −40 °C), a power of 18.5 mW (ff, passives high) and a PFD overlap of 172 to 275 ps. The first run of the crossings, on the release's circuits, found three faults, each mended before its run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges.
 
 Plan budgets
 ------------
@@ -299,7 +299,7 @@ Three budgets of the design plan bound figures that no row of the specification 
      - 0.49 to 1.65 of the plan's product over every corner and temperature at which the search can land on each band, with every window's count rounded either way and the ring 5 % faster and slower (model on the table bench's block runs, ``make icp-table``)
      - not met, listed in ``signoff/pending``
 
-The loop gain spreads wider than planned for three reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, the pump code is one per (N, band) entry, which must hold at every temperature of every corner that can land on that band, and a window's count can round either way. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.3 times, from 0.654 to 1.498 MHz over every point that the table reaches, with 55.2° of margin or more (model, on the table bench's data, which hold the first OTA's Gcl and Ccl; the margin bench's worst point gives 53.8° on the quieter OTA). The rows that the budget serves hold with margin in the clean-clone run of commit 4e803c7 (model, and the extracted ring with schematics): the crossover is 0.68 to 1.40 MHz at the corners (bandwidth row, 0.5 to 2 MHz) and 0.67 to 1.67 MHz at the margin bench's three points, the phase margin is 53.8° or more, the compensation zero stays 30 times or more below the crossover, and the highest gain (ff) still holds the reference spur at −44.6 dBc and the holdover drift at 0.26 %. The low crossover of code 0 at tt (0.99 MHz) costs random jitter: the jitter bench's estimate at tt falls from 5.5 ps to 4.1 ps with the pump raised to a 2 MHz crossover. At the crossings, on the release's circuits and table (``make crossings`` on commit 5c79a33), the crossover was 0.81 to 1.27 MHz. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
+The loop gain spreads wider than planned for three reasons. The drawn ring's gain differs by about 1.3 times between tt and ss on the same bands, the pump code is one per (N, band) entry, which must hold at every temperature of every corner that can land on that band, and a window's count can round either way. R1 is higher where the gain is lower, so the crossover spreads less than the gain, 2.3 times, from 0.654 to 1.498 MHz over every point that the table reaches, with 55.2° of margin or more (model, on the table bench's data, which hold the first OTA's Gcl and Ccl; the margin bench's worst point gives 53.8° on the quieter OTA). The rows that the budget serves hold with margin in the clean-clone run of commit 4e803c7 (model, and the extracted ring with schematics): the crossover is 0.68 to 1.40 MHz at the corners (bandwidth row, 0.5 to 2 MHz) and 0.67 to 1.67 MHz at the margin bench's three points, the phase margin is 53.8° or more, the compensation zero stays 30 times or more below the crossover, and the highest gain (ff) still holds the reference spur at −44.6 dBc and the holdover drift at 0.26 %. The low crossover of code 0 at tt (0.99 MHz) costs random jitter: the jitter bench's estimate at tt falls from 5.5 ps to 4.1 ps with the pump raised to a 2 MHz crossover. At the crossings (``make crossings`` on commit 72df2ea), the crossover was 0.80 to 1.17 MHz. A designer who needs a tighter bandwidth must add pump codes for temperature, which the controller does not measure.
 
 Pump code table
 ---------------

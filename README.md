@@ -94,11 +94,11 @@ The figures below come from that clean-clone run of commit 4e803c7 on 8 cores. T
 
 With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit f8e6d02, extracted ring with schematics), tt gives a static phase error of 677 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 5.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
-Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 5c79a33, and every row held there (`doc/crossings.rst`). The first run there found the PFD's reset overlap at 321 ps at ss and −40 °C, which a MOS-gate delay load mended, and a flip-flop set by one long solver step in the settling run, which points about the clocks' falling edges mended.
+Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 72df2ea, whose circuits are those of the clean-clone run, and every row held there (`doc/crossings_table.rst`).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot comes from the loop bench at tt of the release run; `make lock` makes it again. The tuning curves of every band at every corner and temperature (`make tuning`), the phase noise by source and the layout are in the datasheet's Plots.
+The lock plot comes from the loop bench at tt of the clean-clone run of commit 4e803c7; `make lock` makes it again. The tuning curves of every band at every corner and temperature (`make tuning`), the phase noise by source and the layout are in the datasheet's Plots.
 
 ### CPU time
 
