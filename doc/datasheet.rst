@@ -374,7 +374,7 @@ The charge that reaches the integrator moves vcl by −1.50 mV at tt, −1.43 mV
 Holdover and spur away from the corners' own lock points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The highest Icp·Kvco/N that the table reaches is at ff, −40 °C, N = 24 on band 5 with the ring 5 % fast. The holdover and spur benches were run once there, outside CI, with the lock point's N, band and ring scale as bench parameters (extracted ring, schematics of the other blocks, on commit 3cfa662):
+The highest Icp·Kvco/N that the table reaches is at ff, −40 °C, N = 24 on band 5 with the ring 5 % fast. The holdover and spur benches were run once there, outside CI, with the lock point's N, band and ring scale as bench parameters (extracted ring, schematics of the other blocks, on commit 72df2ea with the quieter tail and OTA):
 
 .. list-table::
    :header-rows: 1
@@ -386,13 +386,13 @@ The highest Icp·Kvco/N that the table reaches is at ff, −40 °C, N = 24 on ba
      - vcl step
      - Reference spur
    * - ff, −40 °C, N = 24, ring 5 % fast
-     - 5, 1, 630 MHz/V
-     - 0.19 %
+     - 5, 1, 633 MHz/V
+     - 0.30 %
      - 0.23 %
-     - −1.36 mV
-     - −42.1 dBc
+     - −1.93 mV
+     - −43.0 dBc
 
-The commands were ``signoff sim signoff/stohold.toml holdover --corner ff --at temp=-40 --at ratio=24 --at band=5 --at ring=1.05`` and the same with ``spur``. On the table of commit 0b74ab0 and the holdover bench of the release, the same benches gave 0.71 % and −41.9 dBc at ff, −40 °C, N = 27 (band 7, code 1, 650 MHz/V), and 0.51 % and −44.0 dBc at the review's case, ff, 27 °C, N = 26 (band 6, code 0, 554 MHz/V). With the old code 5 there the spur bench gave −37.7 dBc.
+The commands were ``signoff sim signoff/stohold.toml holdover --corner ff --at temp=-40 --at ratio=24 --at band=5 --at ring=1.05`` and the same with ``spur``. With the first OTA on commit 3cfa662 they gave 0.19 % and −42.1 dBc. On the table of commit 0b74ab0 and the holdover bench of the release, the same benches gave 0.71 % and −41.9 dBc at ff, −40 °C, N = 27 (band 7, code 1, 650 MHz/V), and 0.51 % and −44.0 dBc at the review's case, ff, 27 °C, N = 26 (band 6, code 0, 554 MHz/V). With the old code 5 there the spur bench gave −37.7 dBc.
 
 What the compensation buys
 --------------------------
