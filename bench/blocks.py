@@ -421,7 +421,7 @@ def probed_oscillator(env, band_nodes, kick="kick"):
 
 def bias_block():
     return (f"iiref vddb iref {IREF}\n"
-            "xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
+            "xbias iref vcm vb ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd 0 bias\n")
 
 
 def ring_tuning(env, bands=BANDS, volts=TUNE_VOLTS, stop=25e-9, tag="tune", max_step=RING_STEP, split=False,
@@ -487,7 +487,7 @@ def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True):
     """cp_main, and cp_comp if asked, on a bias block of their own, with static up/dn levels
     into sources at vctrl and vcl."""
     lines = [f"iiref_{name} vddb iref_{name} {IREF}\n"
-             f"xbias_{name} iref_{name} vcm_{name} ibias_cp_{name} ibias_cc_{name} ibias_amp_{name} "
+             f"xbias_{name} iref_{name} vcm_{name} vb_{name} ibias_cp_{name} ibias_cc_{name} ibias_amp_{name} "
              f"ibias_ota_{name} ibias_tail_{name} vdd 0 bias\n",
              logic_level(f"{name}_up", up), logic_level(f"{name}_upb", 1 - up),
              logic_level(f"{name}_dn", dn), logic_level(f"{name}_dnb", 1 - dn),
@@ -722,7 +722,8 @@ def comp_null(main, comp):
 def passives(env):
     """R1, C1, C2 of the filter and Ccl of the integrator, fitted to their AC impedance."""
     deck = [preamble(env, "Stohold filter and integrator impedance"), static_levels(),
-            "xlpf vctrl vcmx logic_low logic_high 0 lpf\nxint vcl vcmx logic_low logic_high 0 comp_int\nvvcm vcmx 0 0.85\n",
+            "xlpf vctrl vcmx vbx logic_low logic_high logic_low logic_high 0 lpf\n"
+            "xint vcl vcmx logic_low logic_high 0 comp_int\nvvcm vcmx 0 0.85\nvvb vbx 0 {vdd*11/19}\n",
             "iac_f 0 vctrl dc 0 ac 1\niac_i 0 vcl dc 0 ac 1\n",
             "* operating point only: both nodes are otherwise held by capacitors alone\n"
             "rdc_f vctrl vcmx 1e12\nrdc_i vcl vcmx 1e12\n",
@@ -784,7 +785,8 @@ def divider_delay(env, frequency=625e6, ratio=25):
             "xdrive src 0 0 vddb vddb tap sky130_fd_sc_hd__inv_4\n",
             "xbuffer tap ck0 vdd 0 phase_buf\n",
             "xload ck0 vdd 0 stohold_phase_load_merged\n",
-            f"xdiv ck0 {' '.join(n_nodes)} rst fb vdd 0 divider\n",
+            f"xdiv ck0 {' '.join(n_nodes)} rst fb clkd vdd 0 divider\n",
+            "xpre clkd rst pre1 pre0 vdd 0 prescaler\n",
             logic_pwl("rst", [(0, 1), (KICK_OFF, 1), (KICK_OFF + 100e-12, 0)]),
             options(env),
             ".control\nset num_threads=1\nsave v(ck0) v(fb)\n",

@@ -708,7 +708,7 @@ def transistor_deck(env, band, code, final, first_ref, stop, record, table):
     return "".join([
         blocks.preamble(env, "Stohold whole loop on transistors, from lock"),
         blocks.static_levels(),
-        f"xdut ref {' '.join(pins[pin] for pin in order)} iref {phases} fb vctrl vcl vdd 0 stohold\n",
+        f"xdut ref {' '.join(pins[pin] for pin in order)} iref {phases} fb pre1 pre0 vctrl vcl vdd 0 stohold\n",
         f"iiref vddb iref {blocks.IREF}\n",
         "* lane samplers on their own ground, so their current is counted in the supply\n",
         "vvss_load vss_load 0 0\n",
@@ -739,7 +739,8 @@ def first_fb_edge(env, band, final):
     deck = "".join([
         blocks.preamble(env, "Stohold first fb edge after kick"), blocks.static_levels(), blocks.bias_block(),
         blocks.oscillator(band_nodes=[pins[f"band[{bit}]"] for bit in (2, 1, 0)], load_ck0=False),
-        f"xdiv ck0 {' '.join(pins[f'n[{bit}]'] for bit in (4, 3, 2, 1, 0))} kick fb vdd 0 divider\n",
+        f"xdiv ck0 {' '.join(pins[f'n[{bit}]'] for bit in (4, 3, 2, 1, 0))} kick fb clkd vdd 0 divider\n",
+        "xpre clkd kick pre1 pre0 vdd 0 prescaler\n",
         blocks.logic_pwl("kick", [(0, 1), (blocks.KICK_OFF, 1), (blocks.KICK_OFF + 100e-12, 0)]),
         f"vvctrl vctrl 0 {final['vctrl']:.5f}\n", blocks.options(env),
         ".control\nset num_threads=1\nsave v(fb)\n",

@@ -5,7 +5,7 @@
 * switches need are made here by kit inverters, so each enable is a single wire.
 .subckt stohold ref n[4] n[3] n[2] n[1] n[0] band[2] band[1] band[0] icp[2] icp[1] icp[0]
 + ring_en kick pfd_en comp_en ota_en lim comp_rst vc_rst iref
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vctrl vcl vdd vss
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb pre[1] pre[0] vctrl vcl vdd vss
 
 * phase detector, pumps, filter, integrator and OTA
 xcore ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref vctrl vcl ibias_tail vdd vss
@@ -15,7 +15,11 @@ xcore ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref
 xosc vctrl ring_en ibias_tail band[2] band[1] band[0] kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss stohold_osc
 
 * divider on phase 0, held while the ring is kicked
-xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
+xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb clkd vdd vss divider
+
+* calibration prescaler on the divider's clock buffer, reset with the divider
+* Its state leaves the core until the controller's counter takes it.
+xpre clkd kick pre[1] pre[0] vdd vss prescaler
 .ends stohold
 
 * Loop core: phase detector, pumps, filter, integrator, OTA and bias
@@ -24,7 +28,7 @@ xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
 + vctrl vcl ibias_tail vdd vss
 
 * bias
-xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
+xbias iref vcm vb ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
 
 * phase detector and pumps
 xpfd ref fb pfd_en lim up upb dn dnb long_n vdd vss pfd
@@ -40,11 +44,15 @@ xcomp_on comp_en long_n vss vss vdd vdd comp_on sky130_fd_sc_hd__and2_1
 cw_comp_on comp_on vss 2f
 
 * filter, integrator and OTA
-xlpf vctrl vcm vc_rst vc_rstb vss lpf
+xlpf vctrl vcm vb vc_rst vc_rstb vc_sel vc_selb vss lpf
 xcomp_int vcl vcm comp_rst comp_rstb vss comp_int
 xota vcl vcm vctrl ota_en ibias_ota vdd vss ota
 xinv_vc_rst vc_rst vss vss vdd vdd vc_rstb sky130_fd_sc_hd__inv_1
 xinv_comp_rst comp_rst vss vss vdd vdd comp_rstb sky130_fd_sc_hd__inv_1
+
+* preset level select, tied to vcm until the controller drives it
+xtie_vc_sel vss vss vdd vdd vc_sel_hi vc_sel sky130_fd_sc_hd__conb_1
+xinv_vc_sel vc_sel vss vss vdd vdd vc_selb sky130_fd_sc_hd__inv_1
 .ends stohold_core
 
 * Oscillator: tail, ring and phase buffers

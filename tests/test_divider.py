@@ -115,8 +115,8 @@ def test_expected_periods_refuse_bad_input():
 
 
 # figures
-def copy(errors, duty):
-    return {"errors": errors, "duty": np.array(duty)}
+def copy(errors, duty, prescaler=0):
+    return {"errors": errors, "duty": np.array(duty), "prescaler": prescaler}
 
 
 def test_figures_take_the_worst_duty_in_either_order():
@@ -132,6 +132,20 @@ def test_figures_keep_the_runs_apart():
     assert found["top_band_count_errors"] == 3
     assert found["bad_starts"] == 4
     assert found["bad_start_errors"] == 3
+
+
+def test_figures_sum_the_prescaler_over_the_top_band_and_its_ends():
+    found = divider.figures([copy(0, [0.5], 1)], [copy(0, [0.5], 2)], [copy(4, [0.5], 3), copy(0, [0.5], 0)])
+    assert found["prescaler_errors"] == 1
+    assert found["prescaler_top_band_errors"] == 5
+    assert found["top_band_count_errors"] == 0
+    assert found["top_band_ends_count_errors"] == 4
+    assert found["bad_starts"] == 2
+
+
+def test_figures_need_the_prescaler_count():
+    with pytest.raises(KeyError):
+        divider.figures([copy(0, [0.5])], [{"errors": 0, "duty": np.array([0.5])}])
 
 
 def test_figures_need_both_runs_and_a_period():
@@ -151,6 +165,22 @@ def test_initial_state_forces_every_named_node():
     assert len(lines) == 8
 
 
+def test_initial_state_forces_the_prescaler_msb_first():
+    lines = divider.initial_state(1, {"p": "0000000", "s": "10"}, 1.8).splitlines()
+    assert lines[-2:] == [".ic v(xpre1.s1)=1.8", ".ic v(xpre1.s0)=0"]
+
+
+def test_top_band_runs_at_the_other_temperature_ends():
+    runs = {name: temp for name, _, temp in divider.runs({"temp": "27"})}
+    assert runs == {"nominal": None, "top_band": None, "top_band_cold": -40.0, "top_band_hot": 125.0}
+    runs = {name: temp for name, _, temp in divider.runs({"temp": "125"})}
+    assert runs == {"nominal": None, "top_band": None, "top_band_cold": -40.0}
+    for corner in ("tt", "ss", "ff"):
+        temp = {"tt": "27", "ss": "125", "ff": "-40"}[corner]
+        for name, _, _ in divider.runs({"temp": temp}):
+            assert divider.clock_range({"corner": corner}, name)
+
+
 def test_every_run_clocks_its_first_copy_from_ck0_of_the_oscillator(tmp_path):
     netlist = tmp_path / "n.spice"
     netlist.write_text(".subckt sampler_load clk vdd vss\nXM1 x clk vss vss nfet W=1 L=0.15 mult=2 m=2\n.ends\n")
@@ -163,6 +193,19 @@ def test_every_run_clocks_its_first_copy_from_ck0_of_the_oscillator(tmp_path):
         assert len(copies) == len(divider.RUNS[run]["copies"])
 
 
+def test_every_copy_clocks_a_loaded_prescaler_from_its_buffer(tmp_path):
+    netlist = tmp_path / "n.spice"
+    netlist.write_text(".subckt sampler_load clk vdd vss\nXM1 x clk vss vss nfet W=1 L=0.15 mult=2 m=2\n.ends\n")
+    env = {"header": "h.spice", "netlist": str(netlist), "corner": "tt", "vdd": "1.8", "dir": str(tmp_path)}
+    lines = divider.deck(env, "top_band_cold", 1.8, "top_band", -40).splitlines()
+    assert ".temp -40" in lines
+    dividers = [line.split() for line in lines if line.startswith("xdiv")]
+    prescalers = [line.split() for line in lines if line.startswith("xpre")]
+    assert [words[1] for words in prescalers] == [words[9] for words in dividers]
+    loads = [line.split()[2] for line in lines if line.startswith("xcount")]
+    assert sorted(loads) == sorted(word for words in prescalers for word in words[3:5])
+
+
 def test_run_length_follows_the_slowest_clock():
     stop, step = divider.window({"corner": "ss"}, "nominal")
     low, high = divider.CLOCK_MHZ["ss"]["nominal"]
@@ -170,3 +213,106 @@ def test_run_length_follows_the_slowest_clock():
     assert step == pytest.approx(1 / (high * 1e6 * 50))
     with pytest.raises(divider.BenchError):
         divider.window({"corner": "fs"}, "nominal")
+
+
+# prescaler count
+def gray_waves(states, period=1e-9, delay=0.3e-9, vdd=1.8):
+    """q[1] and q[0] that take each next state a delay after a clock edge, and the clock edges.
+
+    Sampled at the clock edges, the waves give every state but the last."""
+    edges = (np.arange(len(states) - 1) + 1) * period
+    time, levels = [0.0], [states[0]]
+    for edge, old, new in zip(edges, states[:-1], states[1:]):
+        time += [edge + delay, edge + delay + 20e-12]
+        levels += [old, new]
+    time.append(edges[-1] + period)
+    levels.append(states[-1])
+    levels = np.array(levels)
+    return np.array(time), vdd * ((levels >> 1) & 1), vdd * (levels & 1), edges
+
+
+def test_a_gray_count_from_reset_has_no_error():
+    states = [0, 1, 3, 2] * 4
+    time, high, low, edges = gray_waves(states)
+    found = divider.prescaler_states(time, high, low, edges, 1.8)
+    assert found == states[:len(edges)]
+    assert divider.gray_errors(found, len(found)) == 0
+
+
+def test_a_skipped_state_is_caught():
+    states = [0, 1, 3, 2, 0, 3, 2, 0, 1, 3]
+    time, high, low, edges = gray_waves(states)
+    found = divider.prescaler_states(time, high, low, edges, 1.8)
+    assert divider.gray_errors(found, len(found)) == 1
+
+
+def test_a_repeated_state_is_caught():
+    states = [0, 1, 3, 3, 2, 0, 1, 3, 2]
+    time, high, low, edges = gray_waves(states)
+    assert divider.gray_errors(divider.prescaler_states(time, high, low, edges, 1.8), 8) == 1
+
+
+def test_a_reversed_count_is_caught():
+    assert divider.gray_errors([0, 2, 3, 1, 0, 2], 6) == 5
+
+
+def test_swapped_bits_count_backwards():
+    states = [0, 1, 3, 2] * 3
+    time, high, low, edges = gray_waves(states)
+    found = divider.prescaler_states(time, low, high, edges, 1.8)
+    assert divider.gray_errors(found, len(found)) == len(found) - 1
+
+
+def test_the_reset_state_is_judged_only_when_asked():
+    assert divider.gray_errors([3, 2, 0, 1, 3], 5) == 1
+    assert divider.gray_errors([3, 2, 0, 1, 3], 5, from_reset=False) == 0
+
+
+def test_an_unsettled_bit_counts_as_an_error():
+    states = [0, 1, 3, 2, 0, 1]
+    time, high, low, edges = gray_waves(states, delay=0.0)
+    edges[2] += 10e-12
+    found = divider.prescaler_states(time, high, low, edges, 1.8)
+    assert found == [0, 1, None, 2, 0]
+    assert divider.gray_errors(found, len(found)) == 1
+    assert divider.gray_errors([None] * 4, 4) == 4
+
+
+def test_missing_samples_count_as_errors():
+    assert divider.gray_errors([0, 1, 3, 2], 6) == 2
+    assert divider.gray_errors([], 3) == 3
+
+
+def test_expected_edges_allow_for_the_ring_start():
+    assert divider.expected_edges(1e9, 0, 36e-9) == 30
+    assert divider.expected_edges(1e9, 0, 5e-9) == 0
+    with pytest.raises(measure.MeasureError):
+        divider.expected_edges(0, 0, 36e-9)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "outside", "unsorted", "vdd"])
+def test_garbled_prescaler_waves_fail(change):
+    time, high, low, edges = gray_waves([0, 1, 3, 2, 0])
+    vdd = 1.8
+    if change == "short":
+        low = low[:-1]
+    elif change == "nan":
+        high = high.copy()
+        high[3] = np.nan
+    elif change == "backwards":
+        time = time[::-1]
+    elif change == "outside":
+        edges = np.append(edges, time[-1] + 1e-9)
+    elif change == "unsorted":
+        edges = edges[::-1]
+    else:
+        vdd = 0
+    with pytest.raises(measure.MeasureError):
+        divider.prescaler_states(time, high, low, edges, vdd)
+
+
+def test_a_state_outside_two_bits_fails():
+    with pytest.raises(measure.MeasureError):
+        divider.gray_errors([0, 1, 4], 3)
+    with pytest.raises(measure.MeasureError):
+        divider.gray_errors([0, 1], -1)

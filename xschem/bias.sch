@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=iref}
 C {opin.sym} -300 140 0 0 {name=p2 lab=vcm}
+C {opin.sym} -300 160 0 0 {name=p10 lab=vb}
 C {opin.sym} -300 180 0 0 {name=p3 lab=ibias_cp}
 C {opin.sym} -300 220 0 0 {name=p4 lab=ibias_cc}
 C {opin.sym} -300 260 0 0 {name=p5 lab=ibias_amp}
@@ -57,102 +58,102 @@ C {lab_pin.sym} 1160 130 0 0 {name=l35 sig_type=std_logic lab=ibias_tail}
 C {lab_pin.sym} 1120 100 0 0 {name=l36 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 1160 100 0 0 {name=l37 sig_type=std_logic lab=vdd}
 T {20 uA, two units for vco_tail} 1180 80 0 0 0.2 0.2 {}
-T {vcm divider, 9 of 19 units} 40 1200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 1290 0 0 {name=RTOP0 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1260 0 0 {name=l38 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 1320 0 0 {name=l39 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 80 1290 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {upper 1 of 9, 150 um: 7.9k source} 120 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 1290 0 0 {name=RTOP1 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1260 0 0 {name=l41 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 1320 0 0 {name=l42 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 340 1290 0 0 {name=l43 sig_type=std_logic lab=vss}
-T {upper 2 of 9, 150 um: 9/19 ratio} 400 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 1290 0 0 {name=RTOP2 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 620 1260 0 0 {name=l44 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1320 0 0 {name=l45 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 600 1290 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {upper 3 of 9, 150 um: 9/19 ratio} 660 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 1290 0 0 {name=RTOP3 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 880 1260 0 0 {name=l47 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 880 1320 0 0 {name=l48 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 860 1290 0 0 {name=l49 sig_type=std_logic lab=vss}
-T {upper 4 of 9, 150 um: 9/19 ratio} 920 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1140 1290 0 0 {name=RTOP4 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 1260 0 0 {name=l50 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1140 1320 0 0 {name=l51 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1120 1290 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {upper 5 of 9, 150 um: 9/19 ratio} 1180 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1290 0 0 {name=RTOP5 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 1260 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 1320 0 0 {name=l54 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1380 1290 0 0 {name=l55 sig_type=std_logic lab=vss}
-T {upper 6 of 9, 150 um: 9/19 ratio} 1440 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1660 1290 0 0 {name=RTOP6 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1660 1260 0 0 {name=l56 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1660 1320 0 0 {name=l57 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1640 1290 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {upper 7 of 9, 150 um: 9/19 ratio} 1700 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 1290 0 0 {name=RTOP7 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 1260 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1920 1320 0 0 {name=l60 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1900 1290 0 0 {name=l61 sig_type=std_logic lab=vss}
-T {upper 8 of 9, 150 um: 9/19 ratio} 1960 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2180 1290 0 0 {name=RTOP8 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2180 1260 0 0 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2180 1320 0 0 {name=l63 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2160 1290 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {upper 9 of 9, 150 um: 9/19 ratio} 2220 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 100 1460 0 0 {name=RBOT0 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 100 1430 0 0 {name=l65 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 100 1490 0 0 {name=l66 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 80 1460 0 0 {name=l67 sig_type=std_logic lab=vss}
-T {lower 1 of 10, 150 um: 9/19 ratio} 140 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 360 1460 0 0 {name=RBOT1 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 360 1430 0 0 {name=l68 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 360 1490 0 0 {name=l69 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 340 1460 0 0 {name=l70 sig_type=std_logic lab=vss}
-T {lower 2 of 10, 150 um: 9/19 ratio} 400 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 620 1460 0 0 {name=RBOT2 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 620 1430 0 0 {name=l71 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 620 1490 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 600 1460 0 0 {name=l73 sig_type=std_logic lab=vss}
-T {lower 3 of 10, 150 um: 9/19 ratio} 660 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 880 1460 0 0 {name=RBOT3 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 880 1430 0 0 {name=l74 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 880 1490 0 0 {name=l75 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 860 1460 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {lower 4 of 10, 150 um: 9/19 ratio} 920 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1140 1460 0 0 {name=RBOT4 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 1430 0 0 {name=l77 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1140 1490 0 0 {name=l78 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1120 1460 0 0 {name=l79 sig_type=std_logic lab=vss}
-T {lower 5 of 10, 150 um: 9/19 ratio} 1180 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1400 1460 0 0 {name=RBOT5 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1400 1430 0 0 {name=l80 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1400 1490 0 0 {name=l81 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1380 1460 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {lower 6 of 10, 150 um: 9/19 ratio} 1440 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1660 1460 0 0 {name=RBOT6 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1660 1430 0 0 {name=l83 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1660 1490 0 0 {name=l84 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1640 1460 0 0 {name=l85 sig_type=std_logic lab=vss}
-T {lower 7 of 10, 150 um: 9/19 ratio} 1700 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 1460 0 0 {name=RBOT7 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 1430 0 0 {name=l86 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1920 1490 0 0 {name=l87 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 1460 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {lower 8 of 10, 150 um: 9/19 ratio} 1960 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2180 1460 0 0 {name=RBOT8 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2180 1430 0 0 {name=l89 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2180 1490 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2160 1460 0 0 {name=l91 sig_type=std_logic lab=vss}
-T {lower 9 of 10, 150 um: 9/19 ratio} 2220 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2440 1460 0 0 {name=RBOT9 L=150 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2440 1430 0 0 {name=l92 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2440 1490 0 0 {name=l93 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2420 1460 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {lower 10 of 10, 150 um: 9/19 ratio} 2480 1440 0 0 0.2 0.2 {}
+T {vB and vcm ladder: 19 units in series, vB at 11/19 and vcm at 9/19 of vdd} 40 1200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 100 1290 0 0 {name=RL0 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1260 0 0 {name=ld1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 1320 0 0 {name=ld2 sig_type=std_logic lab=ld1}
+C {lab_pin.sym} 80 1290 0 0 {name=ld3 sig_type=std_logic lab=vss}
+T {1 of 19, 1.67 kOhm, 5.73 um wide: 31.7 kOhm in all as before, so vcm keeps its 7.9 kOhm source} 120 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 360 1290 0 0 {name=RL1 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1260 0 0 {name=ld4 sig_type=std_logic lab=ld1}
+C {lab_pin.sym} 360 1320 0 0 {name=ld5 sig_type=std_logic lab=ld2}
+C {lab_pin.sym} 340 1290 0 0 {name=ld6 sig_type=std_logic lab=vss}
+T {2 of 19: ladder ratio} 380 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 1290 0 0 {name=RL2 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1260 0 0 {name=ld7 sig_type=std_logic lab=ld2}
+C {lab_pin.sym} 620 1320 0 0 {name=ld8 sig_type=std_logic lab=ld3}
+C {lab_pin.sym} 600 1290 0 0 {name=ld9 sig_type=std_logic lab=vss}
+T {3 of 19: ladder ratio} 640 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 880 1290 0 0 {name=RL3 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1260 0 0 {name=ld10 sig_type=std_logic lab=ld3}
+C {lab_pin.sym} 880 1320 0 0 {name=ld11 sig_type=std_logic lab=ld4}
+C {lab_pin.sym} 860 1290 0 0 {name=ld12 sig_type=std_logic lab=vss}
+T {4 of 19: ladder ratio} 900 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1140 1290 0 0 {name=RL4 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 1260 0 0 {name=ld13 sig_type=std_logic lab=ld4}
+C {lab_pin.sym} 1140 1320 0 0 {name=ld14 sig_type=std_logic lab=ld5}
+C {lab_pin.sym} 1120 1290 0 0 {name=ld15 sig_type=std_logic lab=vss}
+T {5 of 19: ladder ratio} 1160 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 1290 0 0 {name=RL5 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1260 0 0 {name=ld16 sig_type=std_logic lab=ld5}
+C {lab_pin.sym} 1400 1320 0 0 {name=ld17 sig_type=std_logic lab=ld6}
+C {lab_pin.sym} 1380 1290 0 0 {name=ld18 sig_type=std_logic lab=vss}
+T {6 of 19: ladder ratio} 1420 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1660 1290 0 0 {name=RL6 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1660 1260 0 0 {name=ld19 sig_type=std_logic lab=ld6}
+C {lab_pin.sym} 1660 1320 0 0 {name=ld20 sig_type=std_logic lab=ld7}
+C {lab_pin.sym} 1640 1290 0 0 {name=ld21 sig_type=std_logic lab=vss}
+T {7 of 19: ladder ratio} 1680 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1920 1290 0 0 {name=RL7 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1260 0 0 {name=ld22 sig_type=std_logic lab=ld7}
+C {lab_pin.sym} 1920 1320 0 0 {name=ld23 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 1900 1290 0 0 {name=ld24 sig_type=std_logic lab=vss}
+T {8 of 19: vB below it, 11/19 of vdd} 1940 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2180 1290 0 0 {name=RL8 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 1260 0 0 {name=ld25 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2180 1320 0 0 {name=ld26 sig_type=std_logic lab=ld9}
+C {lab_pin.sym} 2160 1290 0 0 {name=ld27 sig_type=std_logic lab=vss}
+T {9 of 19: the 2/19 gap, 0.11 % sigma at this width} 2200 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2440 1290 0 0 {name=RL9 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2440 1260 0 0 {name=ld28 sig_type=std_logic lab=ld9}
+C {lab_pin.sym} 2440 1320 0 0 {name=ld29 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 2420 1290 0 0 {name=ld30 sig_type=std_logic lab=vss}
+T {10 of 19: the 2/19 gap, vcm below it} 2460 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 100 1460 0 0 {name=RL10 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 100 1430 0 0 {name=ld31 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 100 1490 0 0 {name=ld32 sig_type=std_logic lab=ld11}
+C {lab_pin.sym} 80 1460 0 0 {name=ld33 sig_type=std_logic lab=vss}
+T {11 of 19: 9/19 ratio} 120 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 360 1460 0 0 {name=RL11 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 360 1430 0 0 {name=ld34 sig_type=std_logic lab=ld11}
+C {lab_pin.sym} 360 1490 0 0 {name=ld35 sig_type=std_logic lab=ld12}
+C {lab_pin.sym} 340 1460 0 0 {name=ld36 sig_type=std_logic lab=vss}
+T {12 of 19: ladder ratio} 380 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 620 1460 0 0 {name=RL12 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 620 1430 0 0 {name=ld37 sig_type=std_logic lab=ld12}
+C {lab_pin.sym} 620 1490 0 0 {name=ld38 sig_type=std_logic lab=ld13}
+C {lab_pin.sym} 600 1460 0 0 {name=ld39 sig_type=std_logic lab=vss}
+T {13 of 19: ladder ratio} 640 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 880 1460 0 0 {name=RL13 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 880 1430 0 0 {name=ld40 sig_type=std_logic lab=ld13}
+C {lab_pin.sym} 880 1490 0 0 {name=ld41 sig_type=std_logic lab=ld14}
+C {lab_pin.sym} 860 1460 0 0 {name=ld42 sig_type=std_logic lab=vss}
+T {14 of 19: ladder ratio} 900 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1140 1460 0 0 {name=RL14 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1140 1430 0 0 {name=ld43 sig_type=std_logic lab=ld14}
+C {lab_pin.sym} 1140 1490 0 0 {name=ld44 sig_type=std_logic lab=ld15}
+C {lab_pin.sym} 1120 1460 0 0 {name=ld45 sig_type=std_logic lab=vss}
+T {15 of 19: ladder ratio} 1160 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1400 1460 0 0 {name=RL15 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1430 0 0 {name=ld46 sig_type=std_logic lab=ld15}
+C {lab_pin.sym} 1400 1490 0 0 {name=ld47 sig_type=std_logic lab=ld16}
+C {lab_pin.sym} 1380 1460 0 0 {name=ld48 sig_type=std_logic lab=vss}
+T {16 of 19: ladder ratio} 1420 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1660 1460 0 0 {name=RL16 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1660 1430 0 0 {name=ld49 sig_type=std_logic lab=ld16}
+C {lab_pin.sym} 1660 1490 0 0 {name=ld50 sig_type=std_logic lab=ld17}
+C {lab_pin.sym} 1640 1460 0 0 {name=ld51 sig_type=std_logic lab=vss}
+T {17 of 19: ladder ratio} 1680 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 1920 1460 0 0 {name=RL17 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1430 0 0 {name=ld52 sig_type=std_logic lab=ld17}
+C {lab_pin.sym} 1920 1490 0 0 {name=ld53 sig_type=std_logic lab=ld18}
+C {lab_pin.sym} 1900 1460 0 0 {name=ld54 sig_type=std_logic lab=vss}
+T {18 of 19: ladder ratio} 1940 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2180 1460 0 0 {name=RL18 L=28.2 model=res_high_po_5p73 spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 1430 0 0 {name=ld55 sig_type=std_logic lab=ld18}
+C {lab_pin.sym} 2180 1490 0 0 {name=ld56 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2160 1460 0 0 {name=ld57 sig_type=std_logic lab=vss}
+T {19 of 19: ladder ratio} 2200 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1290 0 0 {name=CVCM model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1260 0 0 {name=l95 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2700 1320 0 0 {name=l96 sig_type=std_logic lab=vss}
@@ -214,7 +215,7 @@ T {Lengths assume a block of about 160 by 160 um, set by the 150 um divider unit
 C {capa.sym} 100 1820 0 0 {name=cw_vcm m=1 value=16f}
 C {lab_pin.sym} 100 1790 0 0 {name=lw0 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 100 1850 0 0 {name=lw1 sig_type=std_logic lab=vss}
-T {80 um M2 across the divider to CVCM at 0.2 fF/um} 120 1800 0 0 0.2 0.2 {}
+T {80 um M2 along the ladder to CVCM at 0.2 fF/um} 120 1800 0 0 0.2 0.2 {}
 C {capa.sym} 520 1820 0 0 {name=cw_vbpr m=1 value=14f}
 C {lab_pin.sym} 520 1790 0 0 {name=lw2 sig_type=std_logic lab=vbpr}
 C {lab_pin.sym} 520 1850 0 0 {name=lw3 sig_type=std_logic lab=vss}
@@ -259,3 +260,7 @@ C {capa.sym} 2200 1990 0 0 {name=cw_ibias_tail m=1 value=8f}
 C {lab_pin.sym} 2200 1960 0 0 {name=lw22 sig_type=std_logic lab=ibias_tail}
 C {lab_pin.sym} 2200 2020 0 0 {name=lw23 sig_type=std_logic lab=vss}
 T {40 um M2 to the block edge at 0.2 fF/um} 2220 1970 0 0 0.2 0.2 {}
+C {capa.sym} 2620 1990 0 0 {name=cw_vb m=1 value=8f}
+C {lab_pin.sym} 2620 1960 0 0 {name=lwb1 sig_type=std_logic lab=vb}
+C {lab_pin.sym} 2620 2020 0 0 {name=lwb2 sig_type=std_logic lab=vss}
+T {40 um M2 from the tap to the block edge at 0.2 fF/um} 2640 1970 0 0 0.2 0.2 {}
