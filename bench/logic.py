@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench of stohold_ctrl"""
 
+import math
 import os
 import re
 import resource
@@ -18,6 +19,9 @@ RESET_FIGURES = ("reset_unknowns",)
 CELL_PREFIX = "sky130_fd_sc_hd__"
 LATCH_CELLS = re.compile(r"^sky130_fd_sc_hd__(dlx|dlr|dlclkp|sdlclkp|lpflow_inputisolatch)")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# The pump's code range in quarter units
+LOW_QUARTERS = 20
+HIGH_QUARTERS = 48
 STAT_LINE = re.compile(r"^\s*(\d+)\s+(?:[-+0-9.Ee]+\s+)?([$A-Za-z_][$A-Za-z0-9_]*)\s*$")
 
 
@@ -46,6 +50,95 @@ def parse_figures(text, names):
     if missing:
         raise LogicError(f"figures missing: {', '.join(missing)}")
     return found
+
+
+def pump_code(ratio, high_count, low_sum, constant):
+    """The controller's code from its counts: K N / gain rounded with halves up and clamped to
+    20 to 48 quarter units, less 20, where gain is the vB count less the mean of the two vcm
+    counts. None when the gain is not positive."""
+    gain_twice = 2 * high_count - low_sum
+    if gain_twice <= 0:
+        return None
+    quarters = (4 * constant * ratio + gain_twice) // (2 * gain_twice)
+    return min(max(quarters, LOW_QUARTERS), HIGH_QUARTERS) - LOW_QUARTERS
+
+
+def _integer(text, what, number):
+    try:
+        return int(text)
+    except ValueError:
+        raise LogicError(f"count log line {number}: {what} is not an integer: {text!r}") from None
+
+
+def parse_count_log(text):
+    """The gain constant, the calibration windows and the codes of the testbench's count log.
+
+    Returns (constant, windows, codes). Each window is a dict of case, n, band, level,
+    count and expected; each code a dict of case, n, band, code and the three windows
+    that it came from."""
+    constant, windows, codes = None, [], []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "constant" and len(fields) == 2:
+            if constant is not None or windows or codes:
+                raise LogicError(f"count log line {number}: the constant is not the log's first line")
+            constant = _integer(fields[1], "the constant", number)
+            if constant <= 0:
+                raise LogicError(f"count log line {number}: the constant {constant} is not positive")
+        elif constant is None:
+            raise LogicError(f"count log line {number}: no constant before {line!r}")
+        elif fields[0] == "window" and len(fields) == 7:
+            _, case, ratio, band, level, count, expected = fields
+            if level not in ("vcm", "vb"):
+                raise LogicError(f"count log line {number}: unknown level {level!r}")
+            try:
+                expected = float(expected)
+            except ValueError:
+                raise LogicError(f"count log line {number}: expected count {expected!r} is not a number") from None
+            if not math.isfinite(expected) or expected <= 0:
+                raise LogicError(f"count log line {number}: expected count {expected} is not positive")
+            windows.append({"case": case, "n": _integer(ratio, "N", number), "band": _integer(band, "band", number),
+                            "level": level, "count": _integer(count, "the count", number), "expected": expected})
+        elif fields[0] == "code" and len(fields) == 5:
+            _, case, ratio, band, code = fields
+            entry = {"case": case, "n": _integer(ratio, "N", number), "band": _integer(band, "band", number),
+                     "code": _integer(code, "the code", number)}
+            sources = windows[-3:]
+            if (len(sources) != 3 or [window["level"] for window in sources] != ["vcm", "vb", "vcm"]
+                    or any((window["case"], window["n"], window["band"]) != (case, entry["n"], entry["band"])
+                           for window in sources)):
+                raise LogicError(f"count log line {number}: code {code} of {case} follows no vcm, vB and vcm windows")
+            codes.append(entry | {"windows": sources})
+        else:
+            raise LogicError(f"count log line {number}: unreadable {line!r}")
+    if constant is None:
+        raise LogicError("the count log is empty")
+    if not windows or not codes:
+        raise LogicError(f"the count log holds {len(windows)} windows and {len(codes)} codes")
+    return constant, windows, codes
+
+
+def judge_calibration(text):
+    """Worst window error in ring periods, and the codes that differ from the arithmetic of their counts."""
+    constant, windows, codes = parse_count_log(text)
+    worst = max(windows, key=lambda window: abs(window["count"] - window["expected"]))
+    wrong = []
+    for entry in codes:
+        low, high, again = (window["count"] for window in entry["windows"])
+        expected = pump_code(entry["n"], high, low + again, constant)
+        if expected != entry["code"]:
+            wrong.append(f"{entry['case']}: code {entry['code']} from counts {low}, {high} and {again}, "
+                         f"where the arithmetic gives {expected}")
+    return {
+        "cal_window_error": abs(worst["count"] - worst["expected"]),
+        "worst_window": worst,
+        "cal_windows": len(windows),
+        "cal_codes": len(codes),
+        "cal_code_errors": len(wrong),
+        "wrong_codes": wrong,
+    }
 
 
 def parse_cell_counts(text):
@@ -112,14 +205,14 @@ def synthesise(folder):
     return sum(counts.values())
 
 
-def simulate(folder, name, sources, names, timeout):
+def simulate(folder, name, sources, names, timeout, arguments=()):
     image = folder / f"{name}.vvp"
     compiled = run(["iverilog", "-g2012", "-I", folder, "-I", ROOT / "rtl", "-o", image] + sources,
                    folder, 120, f"{name}_compile.log")
     if compiled.returncode != 0:
         print(compiled.stdout + compiled.stderr, end="")
         raise LogicError(f"iverilog failed for {name}")
-    result = run(["vvp", "-n", image], folder, timeout, f"{name}.log")
+    result = run(["vvp", "-n", image, *arguments], folder, timeout, f"{name}.log")
 
     # echo the progress, leaving the figures to the bench's own summary
     for line in result.stdout.splitlines():
@@ -155,10 +248,28 @@ def main():
 
     # testbench around the model, then the reset test
     figures = {}
+    count_log = folder / "calibration_counts.txt"
+    count_log.unlink(missing_ok=True)
     print("logic: testbench around the model with the tt parameters", flush=True)
     try:
         figures.update(simulate(folder, "stohold_tb", [ROOT / "tb" / "stohold_tb.sv", ROOT / "model" / "stohold_model.sv",
-                                                        CONTROLLER], TESTBENCH_FIGURES, 900))
+                                                        CONTROLLER], TESTBENCH_FIGURES, 900, [f"+count_log={count_log}"]))
+    except LogicError as error:
+        problems.append(str(error))
+
+    # calibration windows against the model's ring, and each code against its counts
+    print("logic: calibration windows and codes", flush=True)
+    try:
+        if not count_log.is_file():
+            raise LogicError(f"the testbench wrote no {count_log.name}")
+        calibration = judge_calibration(count_log.read_text())
+        worst = calibration["worst_window"]
+        print(f"logic: {calibration['cal_windows']} windows, worst {worst['case']} at {worst['level']}, band "
+              f"{worst['band']}: {worst['count']} ring periods against {worst['expected']:.2f}; "
+              f"{calibration['cal_codes']} codes", flush=True)
+        for line in calibration["wrong_codes"]:
+            print("logic: wrong code in", line, flush=True)
+        figures |= {name: calibration[name] for name in ("cal_window_error", "cal_windows", "cal_code_errors")}
     except LogicError as error:
         problems.append(str(error))
     print("logic: reset test", flush=True)
@@ -168,7 +279,14 @@ def main():
         problems.append(str(error))
 
     # figures
-    for name in ("failures", "reset_unknowns", "cal_fail_flagged", "holdover_entry_ref", "relock", "assert_failures"):
+    # A code that its own counts do not give counts as a failure, and without
+    # the count log's check the testbench's failures are not printed at all.
+    if "failures" in figures and "cal_code_errors" in figures:
+        figures["failures"] += figures["cal_code_errors"]
+    elif "failures" in figures:
+        del figures["failures"]
+    for name in ("failures", "reset_unknowns", "cal_fail_flagged", "holdover_entry_ref", "relock", "assert_failures",
+                 "cal_window_error", "cal_windows", "cal_code_errors"):
         if name in figures:
             print(f"{name} = {figures[name]:g}")
     if cells is not None:

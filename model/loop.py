@@ -16,6 +16,12 @@ import params as parameters  # noqa: E402
 
 PADE_ORDER = 4
 SETTLE_BAND = 0.02
+# Loop-gain calibration: the pump's lowest code in quarter units, vB as a share of
+# vdd, the count window in reference cycles and the crossover that K centres
+LOW_QUARTERS = 20
+HIGH_SHARE = 11 / 19
+WINDOW = 32
+TARGET_HZ = 1.2e6
 
 
 class LoopError(ValueError):
@@ -89,10 +95,76 @@ def nearest_band(params, n):
     return int(np.argmin(error))
 
 
+def bracketing_bands(params, n):
+    """The bands whose frequencies at vcm lie either side of N fref, either of which the search
+    can end on, or the end band alone when N fref lies beyond it."""
+    params = checked(params)
+    target = ratio(n) * params["fref"]
+    at_vcm = [tune_hz(params, band, params["vcm"]) if params["bands"][band] is not None else None
+              for band in range(parameters.BANDS)]
+    below = [band for band, hz in enumerate(at_vcm) if hz is not None and hz <= target]
+    above = [band for band, hz in enumerate(at_vcm) if hz is not None and hz > target]
+    found = ([max(below, key=lambda band: at_vcm[band])] if below else []) + \
+            ([min(above, key=lambda band: at_vcm[band])] if above else [])
+    return sorted(found)
+
+
 def pump_amps(params, code):
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < parameters.CODES:
-        raise LoopError(f"pump code {code!r} is not 0 to {parameters.CODES - 1}")
+    """The main pump's current at a code of the table, 5-bit or 3-bit as the table was measured."""
+    codes = len(params["icp"])
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < codes:
+        raise LoopError(f"pump code {code!r} is not 0 to {codes - 1}")
     return params["icp"][code]
+
+
+def quarter_amps(params):
+    """The main pump's quarter unit (A), the mean over the codes of the table."""
+    params = checked(params)
+    spacing = 1 if len(params["icp"]) == parameters.CODES else 4
+    return float(np.mean([amps / (LOW_QUARTERS + spacing * code) for code, amps in enumerate(params["icp"])]))
+
+
+def gain_count(params, band, window=WINDOW):
+    """Ring periods that a window at vB holds beyond one at vcm, from the band's table."""
+    params = checked(params)
+    band = band_index(band)
+    high = HIGH_SHARE * params["vdd"]
+    return window * (tune_hz(params, band, high) - tune_hz(params, band, params["vcm"])) / params["fref"]
+
+
+def pump_for_crossover(params, n, band, target=TARGET_HZ):
+    """The main pump current (A) at which the loop crosses unity at target, with the band's gain at its lock point."""
+    params = checked(params)
+    _, kvco = locked_point(params, n, band)
+
+    def excess(amps):
+        k = loop_terms(amps, kvco, params["r1"], params["c1"], params["c2"], params["gcl"], params["alpha"],
+                       params["ccl"], n, params["fref"])
+        return math.log(unity(k, params["fref"]) / target)
+
+    low, high = 1e-7, 1e-2
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise LoopError(f"no pump current between {low:g} and {high:g} A gives a crossover at {target:g} Hz")
+    return brentq(excess, low, high, xtol=1e-12)
+
+
+def gain_constant(params, n, band, target=TARGET_HZ, window=WINDOW):
+    """K = q Δ / N that puts the crossover at target for one N and band.
+
+    q is the pump current that does so in quarter units, and Δ the window count
+    difference between vB and vcm in ring periods."""
+    delta = gain_count(params, band, window)
+    if not delta > 0:
+        raise LoopError(f"band {band} runs no faster at vB than at vcm")
+    return pump_for_crossover(params, n, band, target) / quarter_amps(params) * delta / ratio(n)
+
+
+def centred_constant(constants):
+    """The K that centres the crossover over {N: K}, the geometric mean of the extremes."""
+    values = list(constants.values())
+    if not values or min(values) <= 0:
+        raise LoopError("no positive gain constants to centre")
+    return math.sqrt(min(values) * max(values))
 
 
 def terms(params, n, band, code, compensation=True, delay=True):
@@ -258,9 +330,37 @@ def margins(params, n, band, code, compensation=True, delay=True):
     }
 
 
+def gain_main(argv):
+    """K at every N from 20 to 28 on both bands that the search can end on, and the centred K."""
+    try:
+        params = parameters.load(argv[1])
+        target = float(argv[3]) * 1e6 if len(argv) == 4 else TARGET_HZ
+        constants = {}
+        for n in range(20, 29):
+            for band in bracketing_bands(params, n):
+                try:
+                    constants[(n, band)] = gain_constant(params, n, band, target)
+                except LoopError as error:
+                    print(f"loop: N = {n}, band {band} left out: {error}", flush=True)
+                    continue
+                print(f"loop: N = {n}, band {band}, gain count {gain_count(params, band):.2f} ring periods, "
+                      f"pump {pump_for_crossover(params, n, band, target) * 1e6:.2f} uA", flush=True)
+        centre = centred_constant(constants)
+    except (ValueError, parameters.ParamsError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for (n, band), value in constants.items():
+        print(f"gain_constant_n{n}_band{band} = {value:.4g}")
+    print(f"gain_constant = {centre:.4g}")
+    return 0
+
+
 def main(argv):
+    if len(argv) in (3, 4) and argv[2] == "gain":
+        return gain_main(argv)
     if len(argv) != 5:
-        print("usage: loop.py PARAMS.json N BAND|nearest CODE", file=sys.stderr)
+        print("usage: loop.py PARAMS.json N BAND|nearest CODE, or loop.py PARAMS.json gain [TARGET_MHZ]",
+              file=sys.stderr)
         return 2
     try:
         params = parameters.load(argv[1])

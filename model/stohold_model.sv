@@ -11,13 +11,15 @@ module stohold_model (
   `include "params.svh"
 
   // Controller
-  wire [2:0] band, icp;
-  wire       ring_en, kick, pfd_en, comp_en, ota_en, lim, comp_rst, vc_rst;
-  wire       lock, holdover, cal_fail;
+  wire [2:0]  band;
+  wire [4:0]  icp;
+  wire        psel, ring_en, kick, pfd_en, comp_en, ota_en, lim, comp_rst, vc_rst;
+  wire        lock, holdover, cal_fail;
+  logic [1:0] pre = 2'b00;
 
   stohold_ctrl ctrl (
-    .clk_ref(ref_clk), .clk_fb(fb), .rst_n, .n,
-    .band, .icp, .ring_en, .kick, .pfd_en, .comp_en, .ota_en, .lim,
+    .clk_ref(ref_clk), .clk_fb(fb), .rst_n, .n, .pre,
+    .band, .icp, .psel, .ring_en, .kick, .pfd_en, .comp_en, .ota_en, .lim,
     .comp_rst, .vc_rst, .lock, .holdover, .cal_fail
   );
 
@@ -26,12 +28,16 @@ module stohold_model (
   real     v_ctrl = P_VCM;        // vctrl, across C2
   real     v_cl = P_VCM;          // integrator
   real     phase = 0.0;           // VCO cycles since the divider's last rising count
+  real     pre_cycles = 0.0;      // VCO cycles counted by the prescaler since the kick
   real     comp_charge = 0.0;     // compensation pump charge of the open PFD cycle
   realtime t_state = 0;           // time the state refers to, ns
   logic    up = 1'b0, dn = 1'b0;
   logic    running = 1'b0;
   logic    divider_high = 1'b0;
   int      failing_kicks = 0;     // kicks that leave the ring latched
+  int      failing_prescaler_kicks = 0;  // kicks after which the prescaler stands still
+  int      failing_high_presets = 0;     // presets at vB through which it stands still
+  logic    prescaler_stuck = 1'b0;
   real     tune_scale [8] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0};  // part over the table, by band
   real     tune_gain = 1.0;       // part's vctrl stretch about vcm
   int      assert_failures = 0;
@@ -39,8 +45,10 @@ module stohold_model (
 
   // Controller outputs as the analog parts see them, updated only after
   // the state has been brought up to the time of a change
-  logic [2:0] band_seen = 3'd0, icp_seen = 3'd0;
+  logic [2:0] band_seen = 3'd0;
+  logic [4:0] icp_seen = 5'd0;
   logic       comp_en_seen = 1'b0, ota_en_seen = 1'b0, comp_rst_seen = 1'b1, vc_rst_seen = 1'b1;
+  logic       psel_seen = 1'b0;
 
   // PFD timing
   realtime up_start, dn_start, pfd_deadline;
@@ -51,6 +59,7 @@ module stohold_model (
   localparam real TAU = P_R1 * P_C1 * P_C2 / C_SUM;
   localparam real PANEL = TAU / 8.0;
   localparam real PHASE_SLACK = 1e-6;
+  localparam real V_HIGH = P_VDD * 11.0 / 19.0;
 
   // Currents into vctrl
   function automatic real pump_amps();
@@ -69,12 +78,17 @@ module stohold_model (
     return (volts < 0.0) ? 0.0 : (volts > P_VDD) ? P_VDD : volts;
   endfunction
 
+  // Level that the filter's preset holds vctrl at
+  function automatic real preset_volts();
+    return psel_seen ? V_HIGH : P_VCM;
+  endfunction
+
   // vctrl after s seconds at a constant current
   // The mean of the two capacitor voltages ramps and their difference
   // settles with tau, which is exact for R1-C1-C2.
   function automatic real vctrl_after(input real s, input real amps);
     real mean, diff, diff_end;
-    if (vc_rst_seen) return P_VCM;
+    if (vc_rst_seen) return preset_volts();
     mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
     diff_end = amps * P_R1 * P_C1 / C_SUM;
     diff = diff_end + (v_ctrl - v_c1 - diff_end) * $exp(-s / TAU);
@@ -100,7 +114,7 @@ module stohold_model (
 
   // Bring the state up to now
   task automatic advance();
-    real s, amps, panel;
+    real s, amps, panel, cycles;
     int  panels;
     s = ($realtime - t_state) * 1e-9;
     if (s <= 0.0) return;
@@ -112,7 +126,9 @@ module stohold_model (
       if (panels < 1) panels = 1;
       panel = s / panels;
       for (int i = 0; i < panels; i++) begin
-        phase += cycles_in(panel, amps);
+        cycles = cycles_in(panel, amps);
+        phase += cycles;
+        if (prescaler_running()) pre_cycles += cycles;
         update_network(panel, amps);
       end
     end else update_network(s, amps);
@@ -124,11 +140,12 @@ module stohold_model (
     t_state = $realtime;
   endtask
 
+  // The preset holds vctrl, and C1 follows it through R1
   task automatic update_network(input real s, input real amps);
     real mean, diff, diff_end;
     if (vc_rst_seen) begin
-      v_c1 = P_VCM;
-      v_ctrl = P_VCM;
+      v_ctrl = preset_volts();
+      v_c1 = v_ctrl + (v_c1 - v_ctrl) * $exp(-s / (P_R1 * P_C1));
       return;
     end
     mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
@@ -163,6 +180,30 @@ module stohold_model (
     end else pfd_cut_armed = 1'b0;
   endtask
 
+  // Prescaler
+  // Its state moves only while the preset holds vctrl, the only time that the
+  // controller counts through it, so that long runs in lock need no event
+  // each ring period. It starts from 00 at every kick.
+  function automatic bit prescaler_running();
+    return running && vc_rst_seen && !prescaler_stuck && !(psel_seen && failing_high_presets > 0);
+  endfunction
+
+  function automatic logic [1:0] prescaler_state();
+    case (int'($floor(pre_cycles + PHASE_SLACK)) % 4)
+      0:       return 2'b00;
+      1:       return 2'b01;
+      2:       return 2'b11;
+      default: return 2'b10;
+    endcase
+  endfunction
+
+  // Seconds to the prescaler's next step, or a negative value when it stands still
+  function automatic real next_step();
+    real hz = vco_hz(0.0, 0.0);
+    if (!prescaler_running() || hz <= 0.0) return -1.0;
+    return ($floor(pre_cycles + PHASE_SLACK) + 1.0 - pre_cycles) / hz;
+  endfunction
+
   // PFD inputs
   always @(posedge ref_clk) begin
     advance();
@@ -185,10 +226,12 @@ module stohold_model (
   end
 
   // Controller outputs
-  always @(band, icp, comp_en, ota_en, comp_rst, vc_rst) begin
+  always @(band, icp, psel, comp_en, ota_en, comp_rst, vc_rst) begin
     advance();
     band_seen = band;
     icp_seen = icp;
+    if (psel_seen && !psel && failing_high_presets > 0) failing_high_presets--;
+    psel_seen = psel;
     comp_en_seen = comp_en;
     ota_en_seen = ota_en;
     comp_rst_seen = comp_rst;
@@ -211,13 +254,19 @@ module stohold_model (
     if (!ring_en || kick) begin
       if (running || kick) begin
         phase = 0.0;
+        pre_cycles = 0.0;
+        pre = 2'b00;
         divider_high = 1'b0;
         fb = 1'b0;
       end
       running = 1'b0;
     end else if (!running && $realtime > 0) begin
       if (failing_kicks > 0) failing_kicks--;
-      else running = 1'b1;
+      else begin
+        running = 1'b1;
+        prescaler_stuck = failing_prescaler_kicks > 0;
+        if (prescaler_stuck) failing_prescaler_kicks--;
+      end
     end
     ->poke;
   end
@@ -230,6 +279,7 @@ module stohold_model (
     advance();
     if ((pfd_resetting || pfd_cut_armed) && $realtime >= pfd_deadline - 1e-6)
       pfd_clear(pfd_resetting);
+    pre = prescaler_state();
     half = int'(n) / 2;
     while (running) begin
       if (!divider_high && phase >= real'(half) - PHASE_SLACK) begin
@@ -261,11 +311,13 @@ module stohold_model (
   endfunction
 
   initial begin : engine
-    realtime wait_ns;
+    realtime wait_ns, step_ns;
     forever begin
       service();
       wait_ns = -1.0;
       if (running) wait_ns = next_count(vctrl_amps()) * 1e9;
+      step_ns = next_step() * 1e9;
+      if (step_ns >= 0.0 && (wait_ns < 0.0 || step_ns < wait_ns)) wait_ns = step_ns;
       if ((pfd_resetting || pfd_cut_armed) && (wait_ns < 0.0 || pfd_deadline - $realtime < wait_ns))
         wait_ns = pfd_deadline - $realtime;
       if (wait_ns < 0.0) @(poke);
@@ -285,7 +337,7 @@ module stohold_model (
   always @(posedge ref_clk or negedge fb) begin
     if (reset_seen)
       // Icarus misreads $isunknown on a concatenation of nets, so the parity is tested instead
-      assert ((^{band, icp, ring_en, kick, pfd_en, comp_en, ota_en, lim,
+      assert ((^{band, icp, psel, ring_en, kick, pfd_en, comp_en, ota_en, lim,
                  comp_rst, vc_rst, lock, holdover, cal_fail}) !== 1'bx)
       else begin
         assert_failures++;
@@ -302,6 +354,12 @@ module stohold_model (
       else begin
         assert_failures++;
         $error("lock raised with the loop not closed");
+      end
+    if (reset_seen)
+      assert (!psel || vc_rst)
+      else begin
+        assert_failures++;
+        $error("psel high with the preset off");
       end
     // The OTA holds vctrl in holdover once the integrator has been released
     if (holdover)

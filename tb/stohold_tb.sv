@@ -4,9 +4,9 @@
 module stohold_tb;
 
   `include "params.svh"
-  `include "icp_table.svh"
 
   localparam int WINDOW = 32;
+  localparam real V_HIGH = P_VDD * 11.0 / 19.0;
 
   logic       ref_clk = 1'b0, rst_n = 1'b1;
   logic [4:0] n = 5'd25;
@@ -65,6 +65,72 @@ module stohold_tb;
     if (model.pfd_en && !model.lock && miss_run > longest_run) longest_run = miss_run;
   end
 
+  // Calibration windows and codes, logged for the bench
+  // Each count is read from the controller's own registers once the window has
+  // closed, and its expected count is the model ring's periods in W reference
+  // cycles at the preset level, so a window of any other length is seen. Only
+  // starts with the reference within 10 % of 25 MHz are logged: the cases out
+  // of every band's reach run it at about 5.5 and 44 MHz, where a window can
+  // hold more ring periods than the counter's 2047 and the case judges cal_fail.
+  int    count_log = 0, logged_windows = 0, logged_codes = 0;
+  int    low_first = 0;
+  string case_name = "reset";
+
+  function automatic bit reference_nominal();
+    return $abs(1e9 / period - P_FREF) <= 0.1 * P_FREF;
+  endfunction
+
+  function automatic real expected_count(input real volts);
+    return WINDOW * model.part_hz(model.band, volts) * period * 1e-9;
+  endfunction
+
+  task automatic log_window(input string level, input int count, input real volts);
+    if (!reference_nominal()) return;
+    if (count_log != 0)
+      $fdisplay(count_log, "window %s %0d %0d %s %0d %.4f", case_name, n, model.band, level, count,
+                expected_count(volts));
+    logged_windows++;
+  endtask
+
+  always @(posedge model.psel) begin
+    #1;
+    low_first = model.ctrl.low_sum;
+    log_window("vcm", low_first, P_VCM);
+  end
+
+  always @(negedge model.psel) begin
+    #1;
+    if (model.ring_en && !model.cal_fail) log_window("vb", model.ctrl.high_count, V_HIGH);
+  end
+
+  always @(posedge model.ctrl.code_start) begin
+    #1;
+    log_window("vcm", model.ctrl.low_sum - low_first, P_VCM);
+  end
+
+  always @(negedge model.vc_rst) begin
+    #1;
+    if (reference_nominal()) begin
+      if (count_log != 0) $fdisplay(count_log, "code %s %0d %0d %0d", case_name, n, model.band, model.icp);
+      logged_codes++;
+    end
+  end
+
+  // Code from the part's own gain, without the windows' rounding
+  function automatic int ideal_code(input int ratio, input int band);
+    real gain = WINDOW * (model.part_hz(band, V_HIGH) - model.part_hz(band, P_VCM)) * period * 1e-9;
+    real quarters = (gain > 0.0) ? model.ctrl.GAIN_CONSTANT * ratio / gain : 1e3;
+    if (quarters < 20.0) quarters = 20.0;
+    if (quarters > 48.0) quarters = 48.0;
+    return $rtoi(quarters + 0.5) - 20;
+  endfunction
+
+  // Code within one step of the part's own, as two windows' rounding allows
+  function automatic bit code_near(input int ratio, input int band);
+    int code = model.icp, ideal = ideal_code(ratio, band);
+    return code >= ideal - 1 && code <= ideal + 1;
+  endfunction
+
   task automatic clear_monitors();
     kicks = 0;
     ring_stops = 0;
@@ -97,6 +163,7 @@ module stohold_tb;
   endfunction
 
   task automatic begin_case(input string name);
+    case_name = name;
     case_failures = 0;
     assert_base = model.assert_failures;
     $display("case %s: running", name);
@@ -187,7 +254,8 @@ module stohold_tb;
     check(locked, "no lock within 15 us");
     check(!model.cal_fail, "cal_fail raised");
     check(band_is_nearest(model.band, ratio * 1e9 / ref_period), $sformatf("band %0d is not the nearest", model.band));
-    check(model.icp == icp_lookup(5'(ratio), model.band), $sformatf("icp %0d is not the table's", model.icp));
+    check(code_near(ratio, model.band),
+          $sformatf("icp %0d, where the part's gain gives %0d", model.icp, ideal_code(ratio, model.band)));
     check(lock_vctrl >= 0.6 && lock_vctrl <= 1.1, $sformatf("vctrl %.3f V at lock outside 0.6 to 1.1 V", lock_vctrl));
     check(holdover_rises == 0, "holdover raised with the reference running");
     if (longest_run > longest_present) longest_present = longest_run;
@@ -346,6 +414,59 @@ module stohold_tb;
     check(kicks == 2 && ring_stops == 1, $sformatf("%0d kicks, %0d ring stops", kicks, ring_stops));
     check_held(2.0);
     end_case("kick_fails", $sformatf("%0d kicks, band %0d, lock %.2f us", kicks, model.band, lock_us));
+  endtask
+
+  // Part whose gain puts the code beyond one end of its range
+  task automatic case_gain_clamp(input string name, input real gain, input int code);
+    realtime lock_us;
+    real vctrl;
+    begin_case(name);
+    part_gain = gain;
+    cold_lock(25, 1e9 / P_FREF, 0, lock_us, vctrl);
+    check(model.icp == 5'(code), $sformatf("icp %0d, not %0d", model.icp, code));
+    check_held(2.0);
+    end_case(name, $sformatf("gain %.2f of the table, icp %0d, lock %.2f us, vctrl %.3f V", gain, model.icp, lock_us,
+                             vctrl));
+  endtask
+
+  // Prescaler that stands still after the first kick, or through the first vB window
+  task automatic case_prescaler_restart(input string name, input int kicks_stuck, input int presets_stuck,
+                                        input real limit_us);
+    realtime lock_us;
+    real vctrl;
+    bit locked;
+    begin_case(name);
+    model.failing_prescaler_kicks = kicks_stuck;
+    model.failing_high_presets = presets_stuck;
+    start(25, 1e9 / P_FREF, 0);
+    wait_for(LOCK, limit_us, locked);
+    lock_us = ($realtime - case_start) / 1e3;
+    check(locked, $sformatf("no lock within %.0f us", limit_us));
+    check(!model.cal_fail, "cal_fail raised");
+    check(kicks == 2 && ring_stops == 1, $sformatf("%0d kicks, %0d ring stops", kicks, ring_stops));
+    check(code_near(25, model.band),
+          $sformatf("icp %0d, where the part's gain gives %0d", model.icp, ideal_code(25, model.band)));
+    check_held(2.0);
+    end_case(name, $sformatf("%0d kicks, band %0d, icp %0d, lock %.2f us", kicks, model.band, model.icp, lock_us));
+    model.failing_prescaler_kicks = 0;
+    model.failing_high_presets = 0;
+  endtask
+
+  // Prescaler that never runs, or a ring slower at vB than at vcm, which fail before acquisition
+  task automatic case_calibration_fails(input string name, input int kicks_stuck, input real gain);
+    bit failed;
+    begin_case(name);
+    part_gain = gain;
+    model.failing_prescaler_kicks = kicks_stuck;
+    start(25, 1e9 / P_FREF, 0);
+    wait_for(CAL_FAIL, 20.0, failed);
+    #2000;
+    check(failed, "cal_fail not raised within 20 us");
+    check(pfd_rises == 0 && lock_rises == 0 && !model.ring_en, "acquisition entered, lock raised or ring left on");
+    check(!model.psel && model.vc_rst, "preset not back at vcm");
+    end_case(name, $sformatf("%0d kicks, cal_fail %b, %.1f us", kicks, model.cal_fail,
+                             ($realtime - case_start) / 1e3 - 2.0));
+    model.failing_prescaler_kicks = 0;
   endtask
 
   task automatic case_missing_edge();
@@ -567,6 +688,12 @@ module stohold_tb;
   endtask
 
   initial begin
+    string path;
+    if ($value$plusargs("count_log=%s", path)) begin
+      count_log = $fopen(path, "w");
+      if (count_log == 0) $fatal(1, "stohold_tb: cannot write %s", path);
+      $fdisplay(count_log, "constant %0d", model.ctrl.GAIN_CONSTANT);
+    end
     #1 rst_n = 1'b0;
     case_cold(20);
     case_cold(25);
@@ -583,6 +710,12 @@ module stohold_tb;
     case_band_gap();
     case_dead_ring();
     case_kick_fails();
+    case_gain_clamp("gain_low", 0.4, 28);
+    case_gain_clamp("gain_high", 2.0, 0);
+    case_prescaler_restart("prescaler_restart", 1, 0, 15.0);
+    case_prescaler_restart("high_window_restart", 0, 1, 20.0);
+    case_calibration_fails("dead_prescaler", 2, 1.0);
+    case_calibration_fails("falling_gain", 0, -0.5);
     case_missing_edge();
     case_reference_stop();
     case_reset_in_lock();
@@ -603,6 +736,8 @@ module stohold_tb;
     $display("relock = %0d", relocked_single && relocked_stop);
     $display("cal_fail_flagged = %0d", slow_flagged && fast_flagged);
     $display("assert_failures = %0d", model.assert_failures);
+    $display("calibration: %0d windows and %0d codes logged", logged_windows, logged_codes);
+    if (count_log != 0) $fclose(count_log);
     $finish;
   end
 

@@ -81,3 +81,69 @@ def test_last_module_listing_is_read():
 def test_report_without_cells_fails(text):
     with pytest.raises(logic.LogicError):
         logic.parse_cell_counts(text)
+
+
+# calibration count log
+COUNT_LOG = """constant 109
+window cold_n25 25 6 vcm 802 802.4300
+window cold_n25 25 6 vb 906 906.6500
+window cold_n25 25 6 vcm 803 802.4300
+code cold_n25 25 6 6
+window gain_low 25 6 vcm 802 802.4300
+window gain_low 25 6 vb 844 843.5200
+window gain_low 25 6 vcm 802 802.4300
+code gain_low 25 6 28
+"""
+
+
+def test_count_log_is_read():
+    constant, windows, codes = logic.parse_count_log(COUNT_LOG)
+    assert constant == 109 and len(windows) == 6 and len(codes) == 2
+    assert windows[1] == {"case": "cold_n25", "n": 25, "band": 6, "level": "vb", "count": 906, "expected": 906.65}
+    assert codes[1]["code"] == 28 and [window["count"] for window in codes[1]["windows"]] == [802, 844, 802]
+
+
+def test_calibration_is_judged():
+    judged = logic.judge_calibration(COUNT_LOG)
+    # gains of 103.5 and 42 periods give 26.3 and 64.9 quarter units: codes 6 and 28
+    assert judged["cal_window_error"] == pytest.approx(0.65)
+    assert judged["worst_window"]["case"] == "cold_n25" and judged["worst_window"]["level"] == "vb"
+    assert judged["cal_windows"] == 6 and judged["cal_codes"] == 2 and judged["cal_code_errors"] == 0
+
+
+def test_short_window_and_wrong_code_are_found_in_either_order():
+    lines = COUNT_LOG.replace("vb 906 906.6500", "vb 880 906.6500").splitlines()
+    for order in (lines, lines[:1] + lines[5:] + lines[1:5]):
+        judged = logic.judge_calibration("\n".join(order) + "\n")
+        assert judged["cal_window_error"] == pytest.approx(26.65)
+        assert judged["worst_window"]["case"] == "cold_n25" and judged["worst_window"]["level"] == "vb"
+        # a gain of 77.5 periods gives 35.2 quarter units, code 15 and not the logged 6
+        assert judged["cal_code_errors"] == 1 and "cold_n25" in judged["wrong_codes"][0]
+
+
+def test_windows_without_a_code_are_judged_alone():
+    text = COUNT_LOG + "window falling_gain 25 6 vcm 802 802.4300\nwindow falling_gain 25 6 vb 744 744.2000\n"
+    judged = logic.judge_calibration(text)
+    assert judged["cal_windows"] == 8 and judged["cal_codes"] == 2
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    COUNT_LOG.replace("constant 109\n", ""),
+    COUNT_LOG.replace("constant 109", "constant zero"),
+    COUNT_LOG.replace("constant 109", "constant 0"),
+    COUNT_LOG + "constant 109\n",
+    COUNT_LOG.replace("vb 906 906.6500", "vb 906"),
+    COUNT_LOG.replace("vb 906 906.6500", "vb 906 nan"),
+    COUNT_LOG.replace("vb 906 906.6500", "vb 9o6 906.6500"),
+    COUNT_LOG.replace("vb 906", "vh 906"),
+    COUNT_LOG.replace("code gain_low 25 6 28", "code gain_low 25 6"),
+    COUNT_LOG.replace("window gain_low 25 6 vb 844 843.5200\n", ""),
+    COUNT_LOG.replace("code gain_low 25 6 28", "code gain_low 20 6 28"),
+    COUNT_LOG + "lock cold_n25 12.5\n",
+    "constant 109\n",
+    "constant 109\nwindow cold_n25 25 6 vcm 802 802.4300\n",
+])
+def test_missing_or_garbled_count_log_fails(text):
+    with pytest.raises(logic.LogicError):
+        logic.judge_calibration(text)

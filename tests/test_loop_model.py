@@ -227,3 +227,74 @@ def test_table_point_reads_a_bare_table():
     assert (vctrl, slope) == (pytest.approx(0.75), pytest.approx(200e6))
     with pytest.raises(loop.LoopError):
         loop.table_point([0.5, 1.0, 1.5], [400e6, 500e6, 700e6], 800e6)
+
+
+# loop-gain calibration
+def quarter_unit_set():
+    params = nominal()
+    params["icp"] = [(20 + code) * 2.5e-6 for code in range(29)]
+    return params
+
+
+def test_quarter_unit_of_either_pump():
+    assert loop.quarter_amps(nominal()) == pytest.approx(2.5e-6, rel=1e-12)
+    assert loop.quarter_amps(quarter_unit_set()) == pytest.approx(2.5e-6, rel=1e-12)
+    assert loop.pump_amps(quarter_unit_set(), 28) == pytest.approx(120e-6)
+    with pytest.raises(loop.LoopError):
+        loop.pump_amps(nominal(), 8)
+
+
+def test_gain_count_of_a_straight_band():
+    params = nominal()
+    params["bands"] = linear_bands(400e6)
+    high = 11 / 19 * 1.8
+    assert loop.gain_count(params, 4) == pytest.approx(32 * 400e6 * (high - 0.85) / 25e6, rel=1e-9)
+    assert loop.gain_count(params, 4, window=16) == pytest.approx(16 * 400e6 * (high - 0.85) / 25e6, rel=1e-9)
+
+
+def test_pump_for_crossover_inverts_the_crossover():
+    params = nominal()
+    fc = loop.crossover(params, 25, 4, 3)
+    assert loop.pump_for_crossover(params, 25, 4, fc) == pytest.approx(80e-6, rel=1e-6)
+    assert loop.pump_for_crossover(params, 25, 4, 1.2 * fc) > 80e-6
+
+
+def test_gain_constant_is_the_code_times_the_count_over_n():
+    params = quarter_unit_set()
+    params["bands"] = linear_bands(400e6)
+    pump = loop.pump_for_crossover(params, 25, 4)
+    constant = loop.gain_constant(params, 25, 4)
+    assert constant == pytest.approx(pump / 2.5e-6 * loop.gain_count(params, 4) / 25, rel=1e-9)
+    # twice the gain asks about half the current, so K moves by little
+    params["bands"] = linear_bands(800e6)
+    assert 0.8 < loop.gain_constant(params, 25, 4) / constant < 1.2
+
+
+def test_gain_constant_needs_a_rising_band():
+    params = nominal()
+    params["bands"] = linear_bands(-100e6)
+    with pytest.raises(loop.LoopError):
+        loop.gain_constant(params, 25, 4)
+
+
+def test_bands_either_side_of_the_target():
+    params = nominal()
+    assert [loop.bracketing_bands(params, n) for n in (20, 25, 28)] == [[1, 2], [4, 5], [5, 6]]
+    assert loop.bracketing_bands(params, 40) == [7]
+    assert loop.bracketing_bands(params, 10) == [0]
+
+
+def test_centred_constant_in_either_order():
+    assert loop.centred_constant({(20, 2): 100.0, (25, 6): 121.0, (28, 7): 110.0}) == pytest.approx(110.0)
+    assert loop.centred_constant({(28, 7): 110.0, (25, 6): 121.0, (20, 2): 100.0}) == pytest.approx(110.0)
+    with pytest.raises(loop.LoopError):
+        loop.centred_constant({})
+
+
+def test_command_line_prints_the_gain_constant():
+    done = subprocess.run([sys.executable, MODEL / "loop.py", MODEL / "params_tt.json", "gain"],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert "gain_constant_n20_band2" in figures and "gain_constant_n28_band7" in figures
+    assert 100 < float(figures["gain_constant"]) < 120

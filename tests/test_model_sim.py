@@ -92,7 +92,7 @@ def test_unknown_mode_fails(tmp_path):
 def test_step_run_starts_at_the_requested_error(tmp_path, step_ps, tolerance):
     stand_in = Path(__file__).resolve().parent / "cases" / "params_stand_in.json"
     params.write_svh(params.load(stand_in), tmp_path / "params.svh")
-    figures = sim.run(tmp_path / "run", tmp_path, "step", 25, 20, band=4, icp=3, vctrl=0.88, vcl=0.975,
+    figures = sim.run(tmp_path / "run", tmp_path, "step", 25, 20, band=4, icp=12, vctrl=0.88, vcl=0.975,
                       step_ps=step_ps, cycles=40)
     assert figures["error_s"][0] == pytest.approx(-step_ps * 1e-12, abs=tolerance)
     assert abs(figures["error_s"][-1]) < abs(figures["error_s"][0]) / 5

@@ -22,7 +22,7 @@ def simple():
     return {
         "corner": "tt", "vdd": 1.8, "temp": 27, "fref": 25e6,
         "r1": 6.8e3, "c1": 100e-12, "c2": 4.2e-12, "ccl": 12e-12,
-        "icp": [(1 + code) * 10e-6 for code in range(8)], "alpha": 4, "q_main": -2e-15, "q_comp": 1e-15,
+        "icp": [(20 + code) * 2.5e-6 for code in range(29)], "alpha": 4, "q_main": -2e-15, "q_comp": 1e-15,
         "t_reset": 200e-12, "t_cut": 3e-9, "gcl": 8e-6,
         "ota": {"vcl": [0.5, 1.0, 1.2], "amps": [-1e-6, 2e-6, 3e-6]},
         "leak": 1e-6, "vcm": 0.85, "div_delay": 300e-12,
@@ -53,7 +53,7 @@ def run_include(tmp_path, set_, lines):
 def test_stand_in_loads():
     loaded = params.load(STAND_IN)
     assert loaded["corner"] == "tt"
-    assert loaded["icp"][3] == pytest.approx(80e-6)
+    assert loaded["icp"][12] == pytest.approx(80e-6)
     assert loaded["bands"][4]["hz"][0] == pytest.approx(615e6 * (1 + 0.54 * (0.4 - 0.85)))
 
 
@@ -86,6 +86,8 @@ def broken(change):
     lambda s: s["bands"][3].pop("hz"),
     lambda s: s.update(extra=1.0),
     lambda s: s.update(icp=s["icp"][:7]),
+    lambda s: s.update(icp=s["icp"][:28]),
+    lambda s: s.update(icp=s["icp"] + [125e-6]),
     lambda s: s.update(bands=s["bands"][:7]),
     lambda s: s["bands"][2]["hz"].pop(),
     lambda s: s["ota"]["amps"].append(0.0),
@@ -142,8 +144,16 @@ def test_include_constants(tmp_path):
 
 
 def test_include_pump_codes(tmp_path):
-    values = run_include(tmp_path, simple(), [f"icp_amps({code})" for code in (0, 7, 3, 4)])
-    assert values == pytest.approx([10e-6, 80e-6, 40e-6, 50e-6], rel=1e-9)
+    values = run_include(tmp_path, simple(), [f"icp_amps({code})" for code in (0, 28, 3, 4, 29)])
+    assert values == pytest.approx([50e-6, 120e-6, 57.5e-6, 60e-6, 0.0], rel=1e-9, abs=1e-15)
+
+
+def test_three_bit_pump_is_accepted_but_not_rendered():
+    set_ = simple()
+    set_["icp"] = [(20 + 4 * code) * 2.5e-6 for code in range(8)]
+    assert params.validate(set_)["icp"][7] == pytest.approx(120e-6)
+    with pytest.raises(params.ParamsError):
+        params.render(set_)
 
 
 def test_include_tuning_curves(tmp_path):
@@ -160,7 +170,7 @@ def test_include_ota_curve(tmp_path):
 
 
 def test_stand_in_include_compiles(tmp_path):
-    values = run_include(tmp_path, params.load(STAND_IN), ["tune_hz(4, 0.85)", "ota_amps(0.85)", "icp_amps(3)"])
+    values = run_include(tmp_path, params.load(STAND_IN), ["tune_hz(4, 0.85)", "ota_amps(0.85)", "icp_amps(12)"])
     assert values == pytest.approx([615e6, 0.0, 80e-6], rel=1e-6, abs=1e-15)
 
 

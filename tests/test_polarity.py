@@ -111,7 +111,7 @@ def stand_in(tmp_path_factory):
 def test_model_vcl_returns_from_either_side(tmp_path, stand_in, sign, monkeypatch):
     include, vctrl, settled = stand_in
     monkeypatch.setattr(loop, "COMP_OFFSET", sign * 12e-3)
-    rate = loop.model_return({"dir": tmp_path}, include, 4, 3, vctrl, settled)
+    rate = loop.model_return({"dir": tmp_path}, include, 4, 12, vctrl, settled)
     # 12 mV over the compensation's 6 us time constant is 2 mV/us, and the main loop's
     # slow settling tail leaves about 1.4 mV/us in the window
     assert 1.1e3 < rate < 1.7e3
@@ -119,7 +119,7 @@ def test_model_vcl_returns_from_either_side(tmp_path, stand_in, sign, monkeypatc
 
 def test_model_logs_vcl_half_a_period_after_each_reference_edge(tmp_path, stand_in):
     include, vctrl, settled = stand_in
-    figures = loop.model_sim.run(tmp_path, include, "step", 25, 3, band=4, icp=3, vctrl=vctrl, vcl=settled + 12e-3,
+    figures = loop.model_sim.run(tmp_path, include, "step", 25, 3, band=4, icp=12, vctrl=vctrl, vcl=settled + 12e-3,
                                  step_ps=0.0, cycles=40)
     assert figures["vcl_time_s"] - figures["time_s"] == pytest.approx(np.full(40, loop.PERIOD / 2), abs=1e-15)
     assert figures["vcl_volts"][0] == pytest.approx(settled + 12e-3, abs=1e-3)
