@@ -30,6 +30,9 @@ IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
 CODES = range(8)
+# The core's pump code is 5 bits of quarter units, q = 20 + c for c = 0 to 28.
+PUMP_BITS = 5
+CORE_CODES = range(29)
 TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
 # steps a cycle with a 20 ps maximum step.
@@ -296,7 +299,7 @@ def static_levels():
 
 def core_instance(pins):
     """stohold_core on the given controller nodes, with its reference current."""
-    order = ["icp[2]", "icp[1]", "icp[0]", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
+    order = [f"icp[{bit}]" for bit in reversed(range(PUMP_BITS))] + ["pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
     return (f"xcore ref fb {' '.join(pins[pin] for pin in order)} iref vctrl vcl ibias_tail vdd 0 stohold_core\n"
             f"iiref vddb iref {IREF}\n")
 
@@ -324,6 +327,23 @@ def smooth_clock(name, phase, hold=None):
 def bits(value, width):
     """Bits of value, most significant first."""
     return [(value >> bit) & 1 for bit in reversed(range(width))]
+
+
+def core_code(code):
+    """The core's pump code for the table's code k.
+
+    Until the loop-gain calibration sets the quarter units itself, the table's code enters
+    the core as c = 4 k, which gives its currents of (5 + k) x 10 uA."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in CODES:
+        raise BenchError(f"pump code {code!r} is not a table code 0 to {len(CODES) - 1}")
+    return 4 * int(code)
+
+
+def pump_nodes(core):
+    """Static drivers of the core's pump code pins, icp[4] first."""
+    if isinstance(core, bool) or not isinstance(core, (int, np.integer)) or core not in CORE_CODES:
+        raise BenchError(f"core pump code {core!r} is not 0 to {len(CORE_CODES) - 1}")
+    return ["logic_high" if bit else "logic_low" for bit in bits(core, PUMP_BITS)]
 
 
 def run_ngspice(env, name, deck, timeout=3600, allowed=None):
@@ -505,38 +525,45 @@ def comp_instance(env, name, drives, enable, code_nodes, vcl, suffix=""):
     up, upb, dn, dnb = drives.split()
     values = {"up": up, "upb": upb, "dn": dn, "dnb": dnb, "en": enable, "ibias": f"ibias_cc{suffix}",
               "ibias_amp": f"ibias_amp{suffix}", "vcl": vcl, "vdd": "vdd", "vss": "0"}
+    if len(code_nodes) != PUMP_BITS:
+        raise BenchError(f"cp_comp takes {PUMP_BITS} code bits, not {len(code_nodes)}")
     for index, node in enumerate(code_nodes):
-        values[f"icp[{2 - index}]"] = node
+        values[f"icp[{PUMP_BITS - 1 - index}]"] = node
     missing = [port for port in ports if port not in values]
     if missing:
         raise BenchError(f"cp_comp has ports the bench does not drive: {missing}")
     return f"{name} {' '.join(values[port] for port in ports)} cp_comp"
 
 
-def dc_presets(env, vctrl, hold=300e-9):
+def dc_presets(env, vctrl, hold=300e-9, codes=None):
     """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
 
-    The codes are stepped in one transient, each held for hold and read over its last
-    third, and the OTA's vcl is ramped up and back down in the same run, because an
-    operating point from scratch at every code or sweep point needs gmin stepping at the
-    cold corner."""
+    codes are the core's codes, by default those of the table's codes, and the currents
+    come in their order. The codes are stepped in one transient, each held for hold and
+    read over its last third, and the OTA's vcl is ramped up and back down in the same run,
+    because an operating point from scratch at every code or sweep point needs gmin
+    stepping at the cold corner."""
     vdd = float(env["vdd"])
+    codes = [core_code(code) for code in CODES] if codes is None else list(codes)
+    for code in codes:
+        pump_nodes(code)
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
-    codes = ("c2", "c1", "c0")
+    nodes = [f"c{bit}" for bit in reversed(range(PUMP_BITS))]
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
-        deck.append(pump_deck_lines(env, name, up, dn, codes, vctrl))
-    for bit in range(3):
+        deck.append(pump_deck_lines(env, name, up, dn, nodes, vctrl))
+    for bit in range(PUMP_BITS):
         points = []
-        for code in CODES:
+        for index, code in enumerate(codes):
             level = vdd * ((code >> bit) & 1)
-            points += [f"{code * hold + (1e-9 if code else 0):.4e} {level}", f"{(code + 1) * hold:.4e} {level}"]
+            points += [f"{index * hold + (1e-9 if index else 0):.4e} {level}", f"{(index + 1) * hold:.4e} {level}"]
         deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
-    span = len(CODES) * hold
+    steps = range(len(codes))
+    span = len(codes) * hold
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
                 f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {span / 2:.4e} 1.35 {span:.4e} 0.5)\n")
     deck.append(leakage("lctl", env.get("leak", LEAK)) + f"vlctl lctl 0 {vctrl}\n")
-    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(CODES) * hold:.4e} 0 5n"]
-    for code in CODES:
+    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {span:.4e} 0 5n"]
+    for code in steps:
         window = f"from={(code + 2 / 3) * hold:.4e} to={(code + 1) * hold:.4e}"
         control += [f"meas tran main_up_{code} avg i(vout_up) {window}", f"meas tran main_dn_{code} avg i(vout_dn) {window}",
                     f"meas tran comp_up_{code} avg i(vcl_up) {window}", f"meas tran comp_dn_{code} avg i(vcl_dn) {window}"]
@@ -545,16 +572,16 @@ def dc_presets(env, vctrl, hold=300e-9):
                 "wrdata ota.txt v(vcl) i(voctl)", ".endc", ".end"]
     text, seconds = run_ngspice(env, "presets", "".join(deck) + "\n".join(control) + "\n")
     found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
-    names = [f"{pump}_{side}_{code}" for pump in ("main", "comp") for side in ("up", "dn") for code in CODES]
+    names = [f"{pump}_{side}_{code}" for pump in ("main", "comp") for side in ("up", "dn") for code in steps]
     missing = [name for name in names + ["leak", "vcm_level"] if name not in found]
     if missing:
         raise BenchError(f"the preset run did not measure {missing[:4]}; see presets.log")
     # Current into a held node reads positive from the source's + node, so pumped-in current
     # reads positive and drawn current negative.
-    main_up = [found[f"main_up_{code}"] for code in CODES]
-    main_dn = [-found[f"main_dn_{code}"] for code in CODES]
-    comp_up = [found[f"comp_up_{code}"] for code in CODES]
-    comp_dn = [-found[f"comp_dn_{code}"] for code in CODES]
+    main_up = [found[f"main_up_{code}"] for code in steps]
+    main_dn = [-found[f"main_dn_{code}"] for code in steps]
+    comp_up = [found[f"comp_up_{code}"] for code in steps]
+    comp_dn = [-found[f"comp_dn_{code}"] for code in steps]
     icp = [(up + dn) / 2 for up, dn in zip(main_up, main_dn)]
     icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
     if min(icp) <= 0 or min(icomp) <= 0:
@@ -622,9 +649,11 @@ def pfd_lines(enable="logic_high", limit="logic_high", comp_enable="logic_high")
             "cw_comp_on comp_on 0 2f\n")
 
 
-def pump_charge(env, points, vcl, dc):
+def pump_charge(env, points, vcl, dc, core=core_code):
     """Charge per reference cycle from each pump through the real PFD at each code of points
-    {code: vctrl}, at that code's own vctrl, and the PFD's own timing.
+    {code: vctrl}, at that code's own vctrl, and the PFD's own timing. core gives the core's
+    code of each code of points, by default that of a table code, and dc's currents are
+    indexed by the codes of points.
 
     Each code is one run with ref and fb edges together. A late fb edge adds the up
     current for the delay, so each pump's charge per second of phase error is its up
@@ -645,7 +674,7 @@ def pump_charge(env, points, vcl, dc):
     jobs = []
     for code in codes:
         vctrl = points[code]
-        code_nodes = ["logic_high" if bit else "logic_low" for bit in bits(code, 3)]
+        code_nodes = pump_nodes(core(code))
         comb = step_comb([(moment - 0.5e-9, moment + 2e-9) for moment in (10e-9, edge)], fine=CHARGE_STEP)
         deck = [preamble(env, f"Stohold pump charge through the PFD, code {code}"), static_levels(), comb, bias_block(),
                 clocks, f"vfs fs 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
@@ -1158,7 +1187,7 @@ def lock_point(env, null=False, readings=None):
 def core_pins(code, moving=(), comp=True):
     """Node of every controller input of the core in lock, on the shared static drivers;
     without comp, comp_en and ota_en low, as a user who disables compensation holds them."""
-    levels = {f"icp[{2 - i}]": bit for i, bit in enumerate(bits(code, 3))}
+    levels = {f"icp[{PUMP_BITS - 1 - i}]": bit for i, bit in enumerate(bits(core_code(code), PUMP_BITS))}
     levels |= {"pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1, "comp_rst": 0, "vc_rst": 0}
     return {pin: (re.sub(r"\W", "", pin) if pin in moving else ("logic_high" if level else "logic_low"))
             for pin, level in levels.items()}

@@ -505,7 +505,7 @@ def core_deck(env, title, fit, band, code, vctrl, vcl, step, comb_span=COMB_SPAN
     cycles, so it stays small and keeps its accuracy over a long run. Both clocks' rising
     edges fall at (k + 1/2) reference periods, fb early by the phase step."""
     terms = " + ".join(f"{coefficient:.9e} * pow(v(vctrl), {power})" for power, coefficient in enumerate(fit[::-1]))
-    pins = static_pins(band, code, comp=env.get("comp", True))
+    pins = blocks.core_pins(code, comp=env.get("comp", True))
     phase = start_phase(fit, vctrl, step)
     return "".join([
         blocks.preamble(env, title),

@@ -8,8 +8,10 @@
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb vctrl vcl vdd vss
 
 * phase detector, pumps, filter, integrator and OTA
-xcore ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref vctrl vcl ibias_tail vdd vss
-+ stohold_core
+* The pumps take 5 bits of quarter units. The controller's 3-bit table code k enters as
+* c = 4 k, its bits on icp[4:2] and the two low bits tied low, which keeps its currents.
+xcore ref fb icp[2] icp[1] icp[0] vss vss pfd_en comp_en ota_en lim comp_rst vc_rst iref vctrl vcl ibias_tail
++ vdd vss stohold_core
 
 * oscillator with its phase buffers
 xosc vctrl ring_en ibias_tail band[2] band[1] band[0] kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss stohold_osc
@@ -20,16 +22,16 @@ xdiv ck0 n[4] n[3] n[2] n[1] n[0] kick fb vdd vss divider
 
 * Loop core: phase detector, pumps, filter, integrator, OTA and bias
 * The settling run of the loop bench holds this level on transistors with a behavioural oscillator.
-.subckt stohold_core ref fb icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst iref
-+ vctrl vcl ibias_tail vdd vss
+.subckt stohold_core ref fb icp[4] icp[3] icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst
++ iref vctrl vcl ibias_tail vdd vss
 
 * bias
 xbias iref vcm ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
 
 * phase detector and pumps
 xpfd ref fb pfd_en lim up upb dn dnb long_n vdd vss pfd
-xcp_main up upb dn dnb icp[2] icp[1] icp[0] ibias_cp vctrl vdd vss cp_main
-xcp_comp up upb dn dnb icp[2] icp[1] icp[0] comp_on ibias_cc ibias_amp vcl vdd vss cp_comp
+xcp_main up upb dn dnb icp[4] icp[3] icp[2] icp[1] icp[0] ibias_cp vctrl vdd vss cp_main
+xcp_comp up upb dn dnb icp[4] icp[3] icp[2] icp[1] icp[0] comp_on ibias_cc ibias_amp vcl vdd vss cp_comp
 
 * compensation pump held off while a cut pulse runs
 * The first cut pulse after a missing reference edge reaches the pumps before the
