@@ -299,7 +299,7 @@ def static_levels():
 
 def core_instance(pins):
     """stohold_core on the given controller nodes, with its reference current."""
-    order = [f"icp[{bit}]" for bit in reversed(range(PUMP_BITS))] + ["pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
+    order = [f"icp[{bit}]" for bit in reversed(range(PUMP_BITS))] + ["pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst", "psel"]
     return (f"xcore ref fb {' '.join(pins[pin] for pin in order)} iref vctrl vcl ibias_tail vdd 0 stohold_core\n"
             f"iiref vddb iref {IREF}\n")
 
@@ -1190,7 +1190,7 @@ def core_pins(code, moving=(), comp=True):
     """Node of every controller input of the core in lock, on the shared static drivers;
     without comp, comp_en and ota_en low, as a user who disables compensation holds them."""
     levels = {f"icp[{PUMP_BITS - 1 - i}]": bit for i, bit in enumerate(bits(core_code(code), PUMP_BITS))}
-    levels |= {"pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1, "comp_rst": 0, "vc_rst": 0}
+    levels |= {"pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1, "comp_rst": 0, "vc_rst": 0, "psel": 0}
     return {pin: (re.sub(r"\W", "", pin) if pin in moving else ("logic_high" if level else "logic_low"))
             for pin, level in levels.items()}
 

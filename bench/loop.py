@@ -423,9 +423,10 @@ def static_pins(band, code, moving=(), comp=True):
     comp_en and ota_en low, as a user who disables compensation holds them."""
     levels = {f"n[{4 - i}]": bit for i, bit in enumerate(blocks.bits(RATIO, 5))}
     levels |= {f"band[{2 - i}]": bit for i, bit in enumerate(blocks.bits(band, 3))}
-    levels |= {f"icp[{2 - i}]": bit for i, bit in enumerate(blocks.bits(code, 3))}
+    levels |= {f"icp[{blocks.PUMP_BITS - 1 - i}]": bit
+               for i, bit in enumerate(blocks.bits(blocks.core_code(code), blocks.PUMP_BITS))}
     levels |= {"ring_en": 1, "kick": 0, "pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1,
-               "comp_rst": 0, "vc_rst": 0}
+               "comp_rst": 0, "vc_rst": 0, "psel": 0}
     return {pin: (pin if pin in moving else ("logic_high" if level else "logic_low")) for pin, level in levels.items()}
 
 
@@ -701,8 +702,9 @@ def agreement(sim_errors, model_errors, step, cycles):
 
 def transistor_deck(env, band, code, final, first_ref, stop, record, table):
     pins = static_pins(band, code, moving={"kick", "pfd_en"})
-    order = ["n[4]", "n[3]", "n[2]", "n[1]", "n[0]", "band[2]", "band[1]", "band[0]", "icp[2]", "icp[1]", "icp[0]",
-             "ring_en", "kick", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst"]
+    order = (["n[4]", "n[3]", "n[2]", "n[1]", "n[0]", "band[2]", "band[1]", "band[0]"]
+             + [f"icp[{bit}]" for bit in reversed(range(blocks.PUMP_BITS))]
+             + ["ring_en", "kick", "pfd_en", "comp_en", "ota_en", "lim", "comp_rst", "vc_rst", "psel"])
     phases = " ".join(f"ck{k}" for k in range(8))
     high = PERIOD / 2 - 100e-12
     return "".join([

@@ -3,15 +3,15 @@
 * PLL
 * Logic inputs are the controller's outputs at full swing. The complements that the
 * switches need are made here by kit inverters, so each enable is a single wire.
-.subckt stohold ref n[4] n[3] n[2] n[1] n[0] band[2] band[1] band[0] icp[2] icp[1] icp[0]
-+ ring_en kick pfd_en comp_en ota_en lim comp_rst vc_rst iref
+.subckt stohold ref n[4] n[3] n[2] n[1] n[0] band[2] band[1] band[0] icp[4] icp[3] icp[2] icp[1] icp[0]
++ ring_en kick pfd_en comp_en ota_en lim comp_rst vc_rst psel iref
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb pre[1] pre[0] vctrl vcl vdd vss
 
 * phase detector, pumps, filter, integrator and OTA
-* The pumps take 5 bits of quarter units. The controller's 3-bit table code k enters as
-* c = 4 k, its bits on icp[4:2] and the two low bits tied low, which keeps its currents.
-xcore ref fb icp[2] icp[1] icp[0] vss vss pfd_en comp_en ota_en lim comp_rst vc_rst iref vctrl vcl ibias_tail
-+ vdd vss stohold_core
+* The pumps take the controller's 5-bit code of quarter units over 20, and psel moves the
+* preset from vcm to vB for the gain measurement.
+xcore ref fb icp[4] icp[3] icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst psel iref vctrl vcl
++ ibias_tail vdd vss stohold_core
 
 * oscillator with its phase buffers
 xosc vctrl ring_en ibias_tail band[2] band[1] band[0] kick ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 vdd vss stohold_osc
@@ -27,7 +27,7 @@ xpre clkd kick pre[1] pre[0] vdd vss prescaler
 * Loop core: phase detector, pumps, filter, integrator, OTA and bias
 * The settling run of the loop bench holds this level on transistors with a behavioural oscillator.
 .subckt stohold_core ref fb icp[4] icp[3] icp[2] icp[1] icp[0] pfd_en comp_en ota_en lim comp_rst vc_rst
-+ iref vctrl vcl ibias_tail vdd vss
++ psel iref vctrl vcl ibias_tail vdd vss
 
 * bias
 xbias iref vcm vb ibias_cp ibias_cc ibias_amp ibias_ota ibias_tail vdd vss bias
@@ -46,15 +46,12 @@ xcomp_on comp_en long_n vss vss vdd vdd comp_on sky130_fd_sc_hd__and2_1
 cw_comp_on comp_on vss 2f
 
 * filter, integrator and OTA
-xlpf vctrl vcm vb vc_rst vc_rstb vc_sel vc_selb vss lpf
+xlpf vctrl vcm vb vc_rst vc_rstb psel pselb vss lpf
 xcomp_int vcl vcm comp_rst comp_rstb vss comp_int
 xota vcl vcm vctrl ota_en ibias_ota vdd vss ota
 xinv_vc_rst vc_rst vss vss vdd vdd vc_rstb sky130_fd_sc_hd__inv_1
 xinv_comp_rst comp_rst vss vss vdd vdd comp_rstb sky130_fd_sc_hd__inv_1
-
-* preset level select, tied to vcm until the controller drives it
-xtie_vc_sel vss vss vdd vdd vc_sel_hi vc_sel sky130_fd_sc_hd__conb_1
-xinv_vc_sel vc_sel vss vss vdd vdd vc_selb sky130_fd_sc_hd__inv_1
+xinv_psel psel vss vss vdd vdd pselb sky130_fd_sc_hd__inv_1
 .ends stohold_core
 
 * Oscillator: tail, ring and phase buffers

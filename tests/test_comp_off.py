@@ -132,9 +132,9 @@ def test_spur_deck_with_the_compensation_off(plain_preamble):
     deck = spur.spur_deck(deck_env() | {"comp": False, "leak": 1e-6}, point, 1e-6, "spur.txt")
     assert "vlv_comp_en" not in deck and "vlv_pfd_en" in deck
     core = next(line for line in deck.splitlines() if line.startswith("xcore "))
-    # icp[2:0], pfd_en, comp_en, ota_en, lim
-    assert core.split()[3:10] == ["logic_low", "logic_low", "logic_high", "pfd_en", "logic_low", "logic_low",
-                                  "logic_high"]
+    # icp[4:0] (table code 1 enters as 4), pfd_en, comp_en, ota_en, lim
+    assert core.split()[3:12] == ["logic_low", "logic_low", "logic_high", "logic_low", "logic_low", "pfd_en",
+                                  "logic_low", "logic_low", "logic_high"]
     assert f"{-500e-12 * FREF:.9e}" in deck
     on = spur.spur_deck(deck_env() | {"comp": True, "leak": 2e-6}, point | {"lag": -20e-12}, 1e-6, "spur.txt")
     assert "vlv_comp_en" in on and "ileakref vddb leakg 2e-06" in on
@@ -145,7 +145,7 @@ def test_holdover_deck_with_the_compensation_off(plain_preamble):
     deck = holdover.holdover_deck(deck_env() | {"comp": False, "leak": 1e-6}, point, holdover.holdover_times(), "h.txt")
     assert "vlv_comp_en" not in deck and "vlv_lim" in deck and "vlv_pfd_en" in deck
     core = next(line for line in deck.splitlines() if line.startswith("xcore "))
-    assert core.split()[7:9] == ["logic_low", "logic_low"]
+    assert core.split()[9:11] == ["logic_low", "logic_low"]
     assert f"{-480e-12 * FREF:.9e}" in deck
 
 
@@ -154,7 +154,7 @@ def test_settling_deck_with_the_compensation_off(plain_preamble):
     env = deck_env() | {"comp": False, "leak": 0.0}
     deck = loop.settling_deck(env, fit, 6, 1, 0.85, 0.95, loop.COMB_SPAN + 0.5e-9)
     core = next(line for line in deck.splitlines() if line.startswith("xcore "))
-    assert core.split()[7:9] == ["logic_low", "logic_low"]
+    assert core.split()[9:11] == ["logic_low", "logic_low"]
     assert "ileakref vddb leakg 0\n" in deck
     corners = next(line for line in deck.splitlines() if line.startswith("vcomb "))
     times = [float(value) for value in corners.split("pwl(0 0 ")[1].split(")")[0].split()[::2]]
