@@ -458,3 +458,33 @@ Divider starts in a wrong ring state at ff
 
 Flip-flop set without a clock in the settling run
    At the crossing of ff with resistors and capacitors high, the settling run's phase error jumped by 628 ps at 1.8 µs, long after lock, and the model agreed with it only within 125.6 % of the step. The dn flip-flop had set with fb held high. One 1.6 ns step of the solver crossed both clocks' falling edges, which made no breakpoints of their own, and the kit flip-flop's master and slave latches switched in the wrong order inside that step. With the gear method the same deck lost charge from vctrl in the same way at another falling edge. The settling, return and compensation-off runs now place solver points every 100 ps within 0.6 ns of each falling reference edge, as they did about the rising ones. At that crossing the model then agrees within 9.3 %, and at tt the settling run gives 5.3 ps and 7.0 % against 6.3 ps and 6.8 % before, in 324 s of CPU.
+
+Loop-gain calibration
+---------------------
+
+Preset settling through the ladder's tap
+   The first preset held vctrl through the ladder's vB or vcm tap (about 7.7 kΩ at vB) and 1.5 to 2.5 kΩ of switches, of the order of R1's 6.8 kΩ, so C1 charged through both and vctrl settled at vB with a time constant of 1.30 µs at ff, −40 °C, 1.85 µs at tt and 2.70 µs at ss, 125 °C (scratch transistor deck on the schematics of commit 0595c7a, the OTA off, 1 µA of leakage). With 1 µs of settling, a 1.28 µs window at vB and the second vcm window inside the 1.4 µs re-preset, vctrl averaged 28 to 35 mV short of vB and 64 to 67 mV above vcm, so the gain read 31 % (ff) to 43 % (ss) low. The ladder's Thevenin resistance cannot drop without slowing vcm, and 5 τ of settling at ss (14 µs) does not fit the cold start.
+
+Prescaler reset opposed while its clock is high
+   In the divider bench at tt, a prescaler copy on ck6 forced to state 11 showed 10 instead of 00 at the first clock edge after its reset fell. ck6 is high under kick, so each TSPC flop's output stage runs during the reset and opposes the reset devices, which only set the output nodes. In the top level the prescaler's clock follows ck0, which kick holds low, as the divider's own reset assumes, so the circuit was kept. The bench judges the reset state only on a copy whose clock is low when the reset falls, and the Gray count on every copy.
+
+Clock buffer's input charge
+   With the divider's new clock buffer at 3.0 and 2.0 µm (two thirds of divider_dummy's 3.9 and 2.6 µm), ck0 gave 11.57 fC on a rising 625 MHz edge at tt against the dummy's 13.38 fC, 13.5 % less, so phase 0 would have run early. The inverter's Miller charge does not make up for the narrower gates. At 3.5 and 2.3 µm the charge is within 0.5 % of the dummy's at tt, ss and ff on both edges.
+
+Prescaler speed search
+   The first speed search at tt ran the clock during the reset, so the first sample fell mid-swing and the search stopped at 1134 MHz. Driven from the phase buffer through a kit inverter, ck0 also lost its swing above 1.25 GHz at tt. The clock now starts after the reset and an inv_4 and inv_16 drive ck0 in that search, which runs outside CI.
+
+Ladder unit
+   A string of 19 res_high_po_2p85 units gave the 2/19 gap a mismatch sigma of 0.28 % (40 seeds, scratch deck). The res_high_po_5p73 units give 0.11 %, and vcm settles to 1 % of a 10 µA step in 71.2 ns against 68.6 ns before, from the wider units' capacitance.
+
+False holdover in acquisition after the calibration
+   In the logic bench's top_band_slow case (N = 28, band 7 at 0.80 of the target at vcm, lock at 1.046 V), holdover was raised with the reference running once the controller went from the gain measurement to acquisition. fb's falling edge landed within 70 ps of the reference edge while fb's period wobbled by about 40 ns, so one fb interval read no edge and the next read two edges as none, and the one-bit reference toggle took two misses in a row as a lost reference. The reference edges are now counted in two-bit Gray code, and out of lock the reference is lost only after two fb intervals in a row with no edge at all. Holdover is still left on odd counts only, so a reference that returns at twice its frequency is never taken back (wrong_fast).
+
+Calibration window holding a cycle of the previous band
+   The first vcm window, the search's final one, read 804 ring periods against 802.43 at the cold_n25 case, an error of 1.57 periods against the window row's one. The counts reach the reference domain through two synchroniser stages, so a window opened one cycle after a band change started a cycle of the previous band early. A window after a band change now opens three cycles after it, which costs 0.24 µs of the search. The worst window error is 0.79 ring periods.
+
+Window counts beyond the counter at out-of-reach references
+   The too_slow case, with its reference at about 5.5 MHz, held 2744 ring periods in a window, which wrapped the 11-bit count to 696. The counter covers 2047 periods, enough for 860 MHz at 25 MHz. That case judges cal_fail, which it still raises, and the testbench now logs calibration windows only with the reference within 10 % of 25 MHz.
+
+Prescaler crossing over its time limit at the slow corner
+   The flow first gave −0.203 ns of setup slack on the path from the prescaler's rise count to its first synchroniser stage, timed within one ring period (1.16 ns at 215 MHz). pre[1]'s clock tree (0.73 ns) and clock-to-output (0.81 ns) took 1.70 ns against 1.50 ns. The rise count is now read while pre[1] is low and its copy, made at the fall, while pre[1] is high, so the count read changed two ring periods before the state that selects it. The crossing is timed within two ring periods (2.33 ns) and has 0.94 ns of slack at the slow corner.
