@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 # The benches that signoff starts call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lock lock-full test unit signoff pending clean icp-data icp-table comp-off crossings tuning
+.PHONY: all venv netlists lock lock-full test unit signoff pending clean comp-off crossings tuning
 
 all: netlists
 
@@ -64,27 +64,6 @@ signoff: venv netlists extract
 	signoff run signoff/vco_ring.toml -j $(CORES) || status=$$?; \
 	STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES) STOHOLD_JOBS=3 \
 	  signoff run signoff/stohold.toml -j $$(( 2 * $(CORES) )) || status=$$?; exit $$status
-
-# Pump code table data: every band, both pumps, the filter, integrator and OTA at every
-# corner at -40, 27 and 125 C, the table's nodes in temperature, and at ff and ss at 80 C,
-# where the table's interpolation is checked. It runs outside CI.
-TABLE_RUNS := build/icp_data
-ICP_RUN ?= make icp-data, signoff sim of the tree of commit $(shell git describe --always --dirty)
-icp-data: venv netlists extract
-	@rm -rf build/tokens $(TABLE_RUNS); mkdir -p $(TABLE_RUNS); status=0; \
-	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
-	signoff sim bench/icp_data.toml table --corner tt,ss,ff --at temp=-40,27,125 -j $(CORES) --out $(TABLE_RUNS)/nodes \
-	  > $(TABLE_RUNS)/nodes.log 2>&1 & nodes=$$!; \
-	signoff sim bench/icp_data.toml table --corner ff,ss --at temp=80 -j 2 --out $(TABLE_RUNS)/check \
-	  > $(TABLE_RUNS)/check.log 2>&1 || status=$$?; \
-	wait $$nodes || status=$$?; tail -n 2 $(TABLE_RUNS)/nodes.log $(TABLE_RUNS)/check.log; \
-	[ $$status = 0 ] || exit $$status; \
-	$(PYTHON) rtl/icp_data.py $(TABLE_RUNS)/nodes/spec/table/*/command.log $(TABLE_RUNS)/check/spec/table/*/command.log \
-	  --run "$(ICP_RUN)"
-
-# The pump code table from its data
-icp-table: venv
-	$(PYTHON) rtl/icp_table.py
 
 # What the leakage compensation buys: the loop bench's settling run, the holdover and the
 # spur bench at every corner with 1 uA of leakage, with comp_en and ota_en high and low, and

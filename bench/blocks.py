@@ -26,10 +26,10 @@ PERIOD = 1 / FREF
 LEAK = 1e-6
 # The specification gives the OTA a +-2 uA output range, so the leak parameter reaches no further.
 LEAK_MAX = 2e-6
+OTA_RAMP_HOLDS = 8
 IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
-CODES = range(8)
 # The core's pump code is 5 bits of quarter units, q = 20 + c for c = 0 to 28.
 PUMP_BITS = 5
 CORE_CODES = range(29)
@@ -167,8 +167,8 @@ def lock_band(text):
     return int(round(value))
 
 
-# A ring scale stands for a part whose mismatch makes every band that much faster. The pump
-# code table allows two sigma (2.5 % each) either way, and the parameter stays within 10 %.
+# A ring scale stands for a part whose mismatch makes every band that much faster. Two sigma
+# of mismatch is about 5 % either way, and the parameter stays within 10 %.
 RING_SCALE_LIMIT = 0.1
 
 
@@ -329,21 +329,16 @@ def bits(value, width):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def core_code(code):
-    """The core's pump code for the table's code k.
-
-    Until the loop-gain calibration sets the quarter units itself, the table's code enters
-    the core as c = 4 k, which gives its currents of (5 + k) x 10 uA."""
-    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in CODES:
-        raise BenchError(f"pump code {code!r} is not a table code 0 to {len(CODES) - 1}")
-    return 4 * int(code)
+def code_bits(code):
+    """Bits of a core pump code, icp[4] first."""
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or code not in CORE_CODES:
+        raise BenchError(f"core pump code {code!r} is not 0 to {len(CORE_CODES) - 1}")
+    return bits(int(code), PUMP_BITS)
 
 
-def pump_nodes(core):
+def pump_nodes(code):
     """Static drivers of the core's pump code pins, icp[4] first."""
-    if isinstance(core, bool) or not isinstance(core, (int, np.integer)) or core not in CORE_CODES:
-        raise BenchError(f"core pump code {core!r} is not 0 to {len(CORE_CODES) - 1}")
-    return ["logic_high" if bit else "logic_low" for bit in bits(core, PUMP_BITS)]
+    return ["logic_high" if bit else "logic_low" for bit in code_bits(code)]
 
 
 def run_ngspice(env, name, deck, timeout=3600, allowed=None):
@@ -538,15 +533,17 @@ def comp_instance(env, name, drives, enable, code_nodes, vcl, suffix=""):
 def dc_presets(env, vctrl, hold=300e-9, codes=None):
     """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
 
-    codes are the core's codes, by default those of the table's codes, and the currents
-    come in their order. The codes are stepped in one transient, each held for hold and
-    read over its last third, and the OTA's vcl is ramped up and back down in the same run,
-    because an operating point from scratch at every code or sweep point needs gmin
-    stepping at the cold corner."""
+    codes are core codes, by default all of them, and the currents come in their order,
+    which the result's codes keep. The codes are stepped in one transient, each held for
+    hold and read over its last third, and the OTA's vcl is ramped up and back down in the
+    same run, because an operating point from scratch at every code or sweep point needs
+    gmin stepping at the cold corner."""
     vdd = float(env["vdd"])
-    codes = [core_code(code) for code in CODES] if codes is None else list(codes)
+    codes = list(CORE_CODES if codes is None else codes)
+    if not codes:
+        raise BenchError("the preset run needs one or more pump codes")
     for code in codes:
-        pump_nodes(code)
+        code_bits(code)
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
     nodes = [f"c{bit}" for bit in reversed(range(PUMP_BITS))]
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
@@ -558,7 +555,8 @@ def dc_presets(env, vctrl, hold=300e-9, codes=None):
             points += [f"{index * hold + (1e-9 if index else 0):.4e} {level}", f"{(index + 1) * hold:.4e} {level}"]
         deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
     steps = range(len(codes))
-    span = len(codes) * hold
+    # The OTA's ramp never runs faster than over eight holds, where its lag was measured.
+    span = max(len(codes), OTA_RAMP_HOLDS) * hold
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
                 f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {span / 2:.4e} 1.35 {span:.4e} 0.5)\n")
     deck.append(leakage("lctl", env.get("leak", LEAK)) + f"vlctl lctl 0 {vctrl}\n")
@@ -588,8 +586,16 @@ def dc_presets(env, vctrl, hold=300e-9, codes=None):
         raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
     time, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
     sweep, current = ota_both_ways(time, sweep, current, span / 2)
-    return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
-            "main_dn": main_dn, "comp_up": comp_up, "ota_vcl": sweep, "ota_amps": current}, seconds
+    return {"codes": codes, "leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp,
+            "main_up": main_up, "main_dn": main_dn, "comp_up": comp_up, "ota_vcl": sweep, "ota_amps": current}, seconds
+
+
+def at_code(dc, name, code):
+    """The preset run's figure name (icp, icomp, main_up ...) at a core code that it stepped."""
+    codes = list(dc.get("codes", ()))
+    if code not in codes:
+        raise BenchError(f"the preset run holds no pump code {code!r}; it stepped {codes}")
+    return dc[name][codes.index(code)]
 
 
 def ota_both_ways(time, sweep, current, turn, low=0.51, high=1.34, points=167):
@@ -649,11 +655,10 @@ def pfd_lines(enable="logic_high", limit="logic_high", comp_enable="logic_high")
             "cw_comp_on comp_on 0 2f\n")
 
 
-def pump_charge(env, points, vcl, dc, core=core_code):
-    """Charge per reference cycle from each pump through the real PFD at each code of points
-    {code: vctrl}, at that code's own vctrl, and the PFD's own timing. core gives the core's
-    code of each code of points, by default that of a table code, and dc's currents are
-    indexed by the codes of points.
+def pump_charge(env, points, vcl, dc):
+    """Charge per reference cycle from each pump through the real PFD at each core code of
+    points {code: vctrl}, at that code's own vctrl, and the PFD's own timing. dc is a preset
+    run that stepped every code of points.
 
     Each code is one run with ref and fb edges together. A late fb edge adds the up
     current for the delay, so each pump's charge per second of phase error is its up
@@ -671,10 +676,12 @@ def pump_charge(env, points, vcl, dc, core=core_code):
     codes = sorted(points)
     if not codes:
         raise BenchError("no pump code to run")
+    for code in codes:
+        at_code(dc, "main_up", code)
     jobs = []
     for code in codes:
         vctrl = points[code]
-        code_nodes = pump_nodes(core(code))
+        code_nodes = pump_nodes(code)
         comb = step_comb([(moment - 0.5e-9, moment + 2e-9) for moment in (10e-9, edge)], fine=CHARGE_STEP)
         deck = [preamble(env, f"Stohold pump charge through the PFD, code {code}"), static_levels(), comb, bias_block(),
                 clocks, f"vfs fs 0 pulse({{vdd}} 0 10n 100p 100p {high:.6e} {PERIOD:.6e})\n"
@@ -712,8 +719,8 @@ def pump_charge(env, points, vcl, dc, core=core_code):
     result = {}
     for code in codes:
         # Current into a held node reads positive through its source, so the integral is the charge delivered.
-        main = (found[f"q_vctrl_{code}"], dc["main_up"][code])
-        comp = (found[f"q_vcl_{code}"], dc["comp_up"][code])
+        main = (found[f"q_vctrl_{code}"], at_code(dc, "main_up", code))
+        comp = (found[f"q_vcl_{code}"], at_code(dc, "comp_up", code))
         timing = {"t_reset": found[f"reset_off_{code}"] - found[f"reset_on_{code}"], "t_cut": cut}
         if not 0 < timing["t_reset"] < 2e-9 or not 0 < timing["t_cut"] < 20e-9:
             raise BenchError(f"PFD timing out of any sense at code {code}: {timing}")
@@ -846,8 +853,8 @@ TARGET = RATIO * FREF
 # Relative tuning per volt near 625 MHz, only to centre the local tuning (0.40 at ss to 0.66 at ff).
 TUNING_GUESS = 0.5
 LOCAL_SPAN = 0.05
-# Every search reads the ring over 8 to 22 ns after kick, as the table, ring and search benches
-# do. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
+# Every search reads the ring over 8 to 22 ns after kick, as the ring and search benches do,
+# and the calibration reads it at vB in the same way. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
 # over 60 to 100 ns, where the tail has settled.
 SEARCH_START = 8e-9
 SEARCH_STOP = 22e-9
@@ -976,20 +983,79 @@ def search_result(frequency, ratio, window, band_step):
     return band, at_vcm
 
 
-def pump_code(ratio, band, path=ROOT / "rtl" / "icp_table.svh"):
-    """Pump code of the controller's committed (N, band) table."""
-    found = re.findall(rf"\{{5'd{ratio},\s*3'd{band}\}}:\s*icp_lookup\s*=\s*3'd(\d)\s*;", Path(path).read_text())
-    if len(found) != 1:
-        raise BenchError(f"{path} holds {len(found)} entries for N = {ratio}, band {band}")
-    return int(found[0])
+# Loop-gain calibration
+
+def gain_constants(controller=ROOT / "rtl" / "stohold_ctrl.sv", divider=ROOT / "rtl" / "stohold_gain_code.sv"):
+    """K, the count window and the code's range in quarter units, as the controller's RTL sets them."""
+    found = {}
+    for path, names in ((controller, {"constant": r"parameter\s+int\s+GAIN_CONSTANT", "window": r"parameter\s+int\s+WINDOW"}),
+                        (divider, {"low": r"localparam\s+int\s+LOW_QUARTERS", "high": r"localparam\s+int\s+HIGH_QUARTERS"})):
+        text = Path(path).read_text()
+        for name, pattern in names.items():
+            values = re.findall(pattern + r"\s*=\s*(\d+)\s*[,;)\n]", text)
+            if len(values) != 1:
+                raise BenchError(f"{path} sets {name} {len(values)} times, not once")
+            found[name] = int(values[0])
+    if not 0 < found["low"] < found["high"] or found["high"] - found["low"] != max(CORE_CODES):
+        raise BenchError(f"the RTL's code range {found['low']} to {found['high']} quarter units is not the core's "
+                         f"{len(CORE_CODES)} codes")
+    if found["constant"] <= 0 or found["window"] <= 0:
+        raise BenchError(f"the RTL's gain constant {found['constant']} or window {found['window']} is not positive")
+    return found
+
+
+def ring_count(freq, window):
+    """Whole ring periods in a window of that many reference cycles."""
+    if not (math.isfinite(freq) and freq > 0):
+        raise BenchError(f"a calibration window needs a running ring, not {freq} Hz")
+    return math.floor(window * freq / FREF)
+
+
+def gain_code(ratio, high_count, low_sum, constants):
+    """Quarter units q and core code q - low of the controller's calibration, from the vB count
+    and the sum of the two vcm counts, as stohold_gain_code computes them.
+
+    q is K N / gain rounded with halves up and clamped to the code's range, where gain is the
+    vB count less the mean of the vcm counts. A gain that is not positive raises, because
+    the controller raises cal_fail there."""
+    for name, value in (("N", ratio), ("the vB count", high_count), ("the vcm counts' sum", low_sum)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
+            raise BenchError(f"{name} {value!r} is not a whole number")
+    gain_twice = 2 * int(high_count) - int(low_sum)
+    if gain_twice <= 0:
+        raise BenchError(f"a vB count of {high_count} against vcm counts summing to {low_sum} gives no gain, "
+                         "where the controller raises cal_fail")
+    quarters = (4 * constants["constant"] * int(ratio) + gain_twice) // (2 * gain_twice)
+    quarters = min(max(quarters, constants["low"]), constants["high"])
+    return quarters, quarters - constants["low"]
+
+
+def calibration(at_vcm, at_vb, ratio, constants):
+    """The controller's windows and code for a band that runs at at_vcm and at_vb (Hz).
+
+    The ring does not drift between the windows here, so the second window at vcm reads as
+    the first."""
+    low = ring_count(at_vcm, constants["window"])
+    high = ring_count(at_vb, constants["window"])
+    quarters, code = gain_code(ratio, high, 2 * low, constants)
+    return {"counts": (low, high, low), "delta": high - low, "quarters": quarters, "code": code}
+
+
+def bias_taps(env):
+    """vcm and vB of the bias block on its own."""
+    deck = [preamble(env, "Stohold bias taps"), bias_block(),
+            ".control\nset num_threads=1\nop\nprint v(vcm)\nprint v(vb)\n.endc\n.end\n"]
+    text, seconds = run_ngspice(env, "vcm", "".join(deck))
+    vcm, vb = printed(text, "v(vcm)")[0], printed(text, "v(vb)")[0]
+    if not 0 < vcm < vb < float(env["vdd"]):
+        raise BenchError(f"the bias taps make no sense: vcm {vcm} V, vB {vb} V")
+    return vcm, vb, seconds
 
 
 def common_mode(env):
     """vcm of the bias block on its own."""
-    deck = [preamble(env, "Stohold common-mode level"), bias_block(),
-            ".control\nset num_threads=1\nop\nprint v(vcm)\n.endc\n.end\n"]
-    text, seconds = run_ngspice(env, "vcm", "".join(deck))
-    return printed(text, "v(vcm)")[0], seconds
+    vcm, _, seconds = bias_taps(env)
+    return vcm, seconds
 
 
 def local_tuning(env, band, centre, target=TARGET):
@@ -1023,16 +1089,38 @@ class SearchReadings:
         self._guard = threading.Lock()
         self._vcm_lock = threading.Lock()
         self._band_locks = {}
+        self._high_locks = {}
         self.vcm = None
+        self.vb = None
         self.at_vcm = {}
+        self.at_vb = {}
+
+    def bias_taps(self, env):
+        """vcm, vB and the CPU seconds that this call spent on them."""
+        with self._vcm_lock:
+            if self.vcm is not None:
+                return self.vcm, self.vb, 0.0
+            self.vcm, self.vb, seconds = bias_taps(env)
+            return self.vcm, self.vb, seconds
 
     def common_mode(self, env):
         """vcm and the CPU seconds that this call spent on it."""
-        with self._vcm_lock:
-            if self.vcm is not None:
-                return self.vcm, 0.0
-            self.vcm, seconds = common_mode(env)
-            return self.vcm, seconds
+        vcm, _, seconds = self.bias_taps(env)
+        return vcm, seconds
+
+    def high_frequency(self, env, band):
+        """The band's frequency at vB, read as the search reads it at vcm, and the CPU seconds
+        that this call spent on it."""
+        _, vb, seconds = self.bias_taps(env)
+        with self._guard:
+            lock = self._high_locks.setdefault(band, threading.Lock())
+        with lock:
+            if band in self.at_vb:
+                return self.at_vb[band], seconds
+            tuning, spent = ring_tuning(env, bands=[band], volts=(vb,), tag="gain", stop=SEARCH_STOP,
+                                        start=SEARCH_START)
+            self.at_vb[band] = float(tuning[band][1][0])
+            return self.at_vb[band], seconds + spent
 
     def frequency(self, env, band, vcm):
         """The band's frequency at vcm and the CPU seconds that this call spent on it."""
@@ -1125,6 +1213,19 @@ def landed_band(env, vcm, band_step, window, ratio, band=None, scale=1.0):
     return band, frequency(band), seconds
 
 
+def calibrated_code(env, band, at_vcm, ratio, readings, scale=1.0):
+    """The controller's calibration of band for N: at_vcm is the band's frequency at vcm
+    from the search, and the band then runs at vB, scale times as fast as simulated.
+    Returns the windows' counts, gain, quarter units and core code, and the CPU seconds."""
+    at_vb, seconds = readings.high_frequency(env, band)
+    result = calibration(at_vcm, scale * at_vb, ratio, gain_constants())
+    low, high, again = result["counts"]
+    print(f"calibration at N = {ratio}, band {band}: {at_vcm / 1e6:.2f} MHz at vcm, {scale * at_vb / 1e6:.2f} MHz at vB; "
+          f"counts {low}, {high} and {again}, gain {result['delta']:.1f}, q = {result['quarters']}, "
+          f"code {result['code']}", flush=True)
+    return result, seconds
+
+
 def lock_point(env, null=False, readings=None):
     """Band, pump code, vctrl, ring gain and vcl of the loop in lock at the bench's N (env's
     ratio), with both pumps' currents at the code and the OTA's transconductance at vcl.
@@ -1135,7 +1236,8 @@ def lock_point(env, null=False, readings=None):
     or not null is asked for; vcl then stays where the OTA would return the leakage,
     although the OTA's output is open.
 
-    readings (SearchReadings) shares vcm and the search's ring runs between lock points."""
+    The pump code is the core's code from the controller's calibration on the band.
+    readings (SearchReadings) shares vcm, vB and the ring runs at them between lock points."""
     band_step, window = controller_constants()
     readings = readings or SearchReadings()
     vcm, seconds = readings.common_mode(env)
@@ -1147,7 +1249,9 @@ def lock_point(env, null=False, readings=None):
     else:
         band, at_vcm, spent = landed_band(env, vcm, band_step, window, ratio, forced, scale)
     seconds += spent
-    code = pump_code(ratio, band)
+    cal, spent = calibrated_code(env, band, at_vcm, ratio, readings, scale)
+    seconds += spent
+    code = cal["code"]
 
     # locked vctrl and gain, where a scaled ring meets the target the simulated one meets it over the scale
     level, gain, spent = local_tuning(env, band, vcm + (target / at_vcm - 1) / TUNING_GUESS, target / scale)
@@ -1155,12 +1259,13 @@ def lock_point(env, null=False, readings=None):
     seconds += spent
 
     # vcl at which the OTA returns the leakage
-    dc, spent = dc_presets(env, level)
+    dc, spent = dc_presets(env, level, codes=[code])
     seconds += spent
     sweep, current, leak = dc["ota_vcl"], dc["ota_amps"], dc["leak"]
-    point = {"ratio": ratio, "band": band, "code": code, "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak,
-             "lag": 0.0, "net": 0.0, "vcl": ota_null(sweep, current, leak),
-             "icp": dc["icp"][code], "icomp": dc["icomp"][code]}
+    point = {"ratio": ratio, "band": band, "code": code, "quarters": cal["quarters"], "counts": cal["counts"],
+             "delta": cal["delta"], "vcm": vcm, "vctrl": level, "gain": gain, "leak": leak, "lag": 0.0, "net": 0.0,
+             "vcl": ota_null(sweep, current, leak), "icp": at_code(dc, "icp", code),
+             "icomp": at_code(dc, "icomp", code)}
 
     # compensation null, where the OTA also makes up the main pump's net current, or with
     # the compensation off, the main pump's own lock
@@ -1179,7 +1284,7 @@ def lock_point(env, null=False, readings=None):
     if not comp:
         null_text = "compensation off, " + null_text
     ring_text = "" if scale == 1.0 else f"ring scaled by {scale:g}, "
-    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code}, vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
+    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code} (q = {cal['quarters']}), vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
           f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
 
@@ -1189,7 +1294,7 @@ def lock_point(env, null=False, readings=None):
 def core_pins(code, moving=(), comp=True):
     """Node of every controller input of the core in lock, on the shared static drivers;
     without comp, comp_en and ota_en low, as a user who disables compensation holds them."""
-    levels = {f"icp[{PUMP_BITS - 1 - i}]": bit for i, bit in enumerate(bits(core_code(code), PUMP_BITS))}
+    levels = {f"icp[{PUMP_BITS - 1 - i}]": bit for i, bit in enumerate(code_bits(code))}
     levels |= {"pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1, "comp_rst": 0, "vc_rst": 0, "psel": 0}
     return {pin: (re.sub(r"\W", "", pin) if pin in moving else ("logic_high" if level else "logic_low"))
             for pin, level in levels.items()}

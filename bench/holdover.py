@@ -209,6 +209,7 @@ def main():
         "ratio": point["ratio"],
         "band": point["band"],
         "icp_code": point["code"],
+        "icp_quarters": point["quarters"],
         "cut_pulses": len(cuts),
         "fb_lag_ps": point["lag"] * 1e12,
         "leak_ua": point["leak"] * 1e6,

@@ -333,7 +333,7 @@ def read_output_noise(path, report=0, at=1e5, label=""):
 def pump_on_time(env, point):
     """Both pumps' overlap at one edge of ref and fb together, through the real PFD at the lock's code."""
     vdd = float(env["vdd"])
-    code_nodes = blocks.pump_nodes(blocks.core_code(point["code"]))
+    code_nodes = blocks.pump_nodes(point["code"])
     edge = 10e-9
     deck = [blocks.preamble(env, "Stohold jitter: pump on-time at an edge"), blocks.static_levels(), blocks.bias_block(),
             f"vrs rs 0 pwl(0 {{vdd}} {edge:.4e} {{vdd}} {edge + 100e-12:.4e} 0)\n",
@@ -474,7 +474,7 @@ def ratio_runs(env, readings, netlist):
                                                  for place, value in zip(kicks["places"], isf)), flush=True)
 
     # noise runs and the pump's on-time
-    code_nodes = blocks.pump_nodes(blocks.core_code(point["code"]))
+    code_nodes = blocks.pump_nodes(point["code"])
     parts = [list(range(BIAS_INSTANTS))[part::3] for part in range(3)]
     jobs = [(f"ring_noise_{part}", ring_noise_deck(env, transistors, vectors, biases, instants, part))
             for part, instants in enumerate(parts)]
@@ -580,6 +580,7 @@ def ratio_figures(ratio, total, by_source, fc, point):
         f"gcl{tag}_us": point["gcl"] * 1e6,
         f"band{tag}": point["band"],
         f"icp_code{tag}": point["code"],
+        f"icp_quarters{tag}": point["quarters"],
         f"vctrl{tag}_v": point["vctrl"],
     }
 

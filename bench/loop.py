@@ -50,10 +50,6 @@ FALL_SPAN = 0.6e-9
 FALL_SPACING = 100e-12
 FULL_TIME = 6e-6
 PFD_ON = 12e-9
-# The model's band tables are read as the search reads the ring, over 8 to 22 ns into the
-# run. The settling run's oscillator follows its own fit.
-TABLE_START = blocks.SEARCH_START
-TABLE_STOP = blocks.SEARCH_STOP
 # The whole deck's maximum step, a fiftieth of an output cycle. The ring's simulated
 # frequency moves by about 0.1 % with the step and trtol, so the local fit that the
 # settling run's oscillator follows uses the whole deck's step and options. The tail's
@@ -87,8 +83,8 @@ model_sim = blocks.load_module("model_sim", ROOT / "model" / "sim.py")
 def characterise(env):
     """Every block figure that the model needs but the pumps' charge, simulated at this corner.
 
-    Every band runs at 0.5 V, vcm and 1.2 V, as the search and the table bench read it, so
-    the search takes its band from the same runs. The bands run side by side with the pump
+    Every band runs at 0.5 V, vcm and 1.2 V, as the search reads it, so the search takes
+    its band from the same runs. The bands run side by side with the pump
     and OTA run and the filter and divider runs, each ngspice run in one thread."""
     vcm, seconds = blocks.common_mode(env)
     volts = (blocks.TUNE_VOLTS[0], vcm, blocks.TUNE_VOLTS[-1])
@@ -331,50 +327,15 @@ def model_stage(env):
     return colds, {name: value for name, (value, _) in worst.items()} | report, seconds
 
 
-# Pump code table data
-
-def table_stage(env):
-    """What the pump code table needs at this corner and temperature: every band at 0.5 V,
-    vcm and 1.2 V, both pumps' currents by code at vcm, and the filter, integrator and OTA."""
-    vcm, seconds = blocks.common_mode(env)
-    volts = (blocks.TUNE_VOLTS[0], round(vcm, 4), blocks.TUNE_VOLTS[-1])
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        ring = pool.submit(blocks.ring_tuning, env, volts=volts, stop=TABLE_STOP, start=TABLE_START)
-        chain = pool.submit(blocks.dc_presets, env, volts[1])
-        passive = pool.submit(blocks.passives, env)
-        (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
-        passives, spent_passives = passive.result()
-    seconds += spent_ring + spent_pumps + spent_passives
-
-    # the figures that rtl/icp_data.py reads
-    vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
-    print(f"table data at {env['corner']}, {float(env['temp'] or 27):g} C, vdd {float(env['vdd']):g} V", flush=True)
-    print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.4f}" for level in volts) + ":", flush=True)
-    for band, (_, freqs) in tuning.items():
-        print(f"  band {band}: " + " ".join(f"{value / 1e6:8.2f}" for value in freqs), flush=True)
-    print("pump currents (uA) by code: " + " ".join(f"{value * 1e6:.3f}" for value in dc["icp"]), flush=True)
-    print("compensation pump currents (uA) by code: " + " ".join(f"{value * 1e6:.4f}" for value in dc["icomp"]),
-          flush=True)
-    figures = {
-        "vcm_v": vcm,
-        "r1_kohm": passives["r1"] / 1e3,
-        "c1_pf": passives["c1"] * 1e12,
-        "c2_pf": passives["c2"] * 1e12,
-        "ccl_pf": passives["ccl"] * 1e12,
-        "gcl_us": blocks.transconductance(dc["ota_vcl"], dc["ota_amps"], vcl) * 1e6,
-        "vcl_v": vcl,
-    }
-    return figures, seconds
-
-
 # Lock point of the loop bench
 
 def loop_characterise(env, model=True):
     """What the loop's runs and the model's step need at N = 25 alone.
 
     The band comes from the controller's search at vcm on the ring's own deck and the code
-    from its table; the chosen band is then fitted near the lock on the whole deck's step,
-    and the pumps, OTA, filter, integrator and divider are measured as for the model.
+    from its calibration at vcm and vB; the chosen band is then fitted near the lock on the
+    whole deck's step, and the pumps, OTA, filter, integrator and divider are measured as
+    for the model.
     Without model, the filter, integrator, divider and first fb edge, which only the model
     and the transistor run need, are left out."""
     with ThreadPoolExecutor(max_workers=3) as pool:
@@ -383,13 +344,16 @@ def loop_characterise(env, model=True):
             delay = pool.submit(blocks.divider_delay, env)
         seconds = 0.0
 
-        # band search at vcm, and the local fit about the lock
+        # band search at vcm and the calibration's code, then the local fit about the lock
         band_step, window = blocks.controller_constants()
-        vcm, spent = blocks.common_mode(env)
+        readings = blocks.SearchReadings()
+        vcm, spent = readings.common_mode(env)
         seconds += spent
-        band, at_vcm, spent = blocks.searched_band(env, vcm, band_step, window)
+        band, at_vcm, spent = blocks.searched_band(env, vcm, band_step, window, RATIO, readings)
         seconds += spent
-        code = blocks.pump_code(RATIO, band)
+        cal, spent = blocks.calibrated_code(env, band, at_vcm, RATIO, readings)
+        seconds += spent
+        code = cal["code"]
         fit, vctrl, spent = local_fit(env, band, vcm + (RATIO * FREF / at_vcm - 1) / blocks.TUNING_GUESS)
         seconds += spent
 
@@ -401,7 +365,7 @@ def loop_characterise(env, model=True):
         dc, spent = blocks.dc_presets(env, vctrl)
         seconds += spent
         chars = {"bands": {band: {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}}, "dc": dc,
-                 "charge": {}}
+                 "charge": {}, "calibration": cal}
         vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
         seconds += pump_charges(env, chars, {code: vctrl}, vcl)
         if model:
@@ -412,7 +376,8 @@ def loop_characterise(env, model=True):
     # the model's settled point: the fitted ring at N fref, and the OTA returning the
     # leakage less the main pump's net current at the compensation null
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"] - chars["charge"][code]["net"])
-    print(f"lock at N = {RATIO}: band {band}, code {code}, vctrl {vctrl:.4f} V, vcl {vcl:.4f} V", flush=True)
+    print(f"lock at N = {RATIO}: band {band}, code {code} (q = {cal['quarters']}), vctrl {vctrl:.4f} V, "
+          f"vcl {vcl:.4f} V", flush=True)
     return chars, band, code, fit, vctrl, vcl, seconds
 
 
@@ -423,8 +388,7 @@ def static_pins(band, code, moving=(), comp=True):
     comp_en and ota_en low, as a user who disables compensation holds them."""
     levels = {f"n[{4 - i}]": bit for i, bit in enumerate(blocks.bits(RATIO, 5))}
     levels |= {f"band[{2 - i}]": bit for i, bit in enumerate(blocks.bits(band, 3))}
-    levels |= {f"icp[{blocks.PUMP_BITS - 1 - i}]": bit
-               for i, bit in enumerate(blocks.bits(blocks.core_code(code), blocks.PUMP_BITS))}
+    levels |= {f"icp[{blocks.PUMP_BITS - 1 - i}]": bit for i, bit in enumerate(blocks.code_bits(code))}
     levels |= {"ring_en": 1, "kick": 0, "pfd_en": 1, "comp_en": int(comp), "ota_en": int(comp), "lim": 1,
                "comp_rst": 0, "vc_rst": 0, "psel": 0}
     return {pin: (pin if pin in moving else ("logic_high" if level else "logic_low")) for pin, level in levels.items()}
@@ -656,7 +620,7 @@ def settle_stage(env):
     phase step as the loop bench, so that with the compensation on it repeats the loop
     bench's own run, and with it off the loop settles to its own static phase error."""
     chars, band, code, fit, vctrl, vcl, seconds = loop_characterise(env, model=False)
-    icp = chars["dc"]["icp"][code]
+    icp = blocks.at_code(chars["dc"], "icp", code)
     span = COMB_SPAN if env["comp"] else comp_off_span(chars["dc"]["leak"], icp)
     times, errors, ref_edges, final, (locked, moved, mean_error), spent = settling_run(
         env, fit, band, code, vctrl, vcl, span)
@@ -683,6 +647,7 @@ def settle_stage(env):
         "comp": int(env["comp"]),
         "band_n25": band,
         "icp_code_n25": code,
+        "icp_quarters_n25": chars["calibration"]["quarters"],
     }, seconds
 
 
@@ -844,7 +809,8 @@ def loop_stage(env):
     print(f"compensation return over {RETURN_START * 1e6:.1f} to {RETURN_STOP * 1e6:.1f} us: vcl {rate * 1e-3:+.3f} mV/us "
           f"towards settled on transistors, {model_rate * 1e-3:+.3f} mV/us in the model", flush=True)
     figures |= {"comp_return_ratio": rate / model_rate, "comp_return_mv_per_us": rate * 1e-3,
-                "main_net_na": chars["charge"][code]["net"] * 1e9, "band_n25": band, "icp_code_n25": code}
+                "main_net_na": chars["charge"][code]["net"] * 1e9, "band_n25": band, "icp_code_n25": code,
+                "icp_quarters_n25": chars["calibration"]["quarters"], "cal_gain_n25": chars["calibration"]["delta"]}
     return figures, seconds
 
 
@@ -890,8 +856,8 @@ def loop_runs(env, step_include, fit, band, code, vctrl, vcl, transistor):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full", "table", "settle"):
-        raise BenchError("usage: loop.py model|loop|full|table|settle")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop", "full", "settle"):
+        raise BenchError("usage: loop.py model|loop|full|settle")
     env = blocks.environment()
     env["bench"] = sys.argv[1]
     if sys.argv[1] in ("loop", "full", "settle") and env["ratio"] != RATIO:
@@ -911,8 +877,6 @@ def main():
         figures, seconds = loop_stage(env)
     elif sys.argv[1] == "settle":
         figures, seconds = settle_stage(env)
-    elif sys.argv[1] == "table":
-        figures, seconds = table_stage(env)
     else:
         colds, figures, seconds = model_stage(env)
         if sys.argv[1] == "full":

@@ -38,7 +38,7 @@ def main():
 
     # the linear loop there
     result = loop_margins(point, filters)
-    print(f"loop at N = {point['ratio']}, band {point['band']}, code {point['code']}: fc {result['fc'] / 1e6:.3f} MHz, "
+    print(f"loop at N = {point['ratio']}, band {point['band']}, code {point['code']} (q = {point['quarters']}): fc {result['fc'] / 1e6:.3f} MHz, "
           f"margin {result['margin']:.1f} deg, Icp {point['icp'] * 1e6:.1f} uA, gain {point['gain'] / 1e6:.0f} MHz/V, "
           f"R1 {filters['r1'] / 1e3:.2f} kOhm", flush=True)
     blocks.report({
@@ -54,6 +54,8 @@ def main():
         "band": point["band"],
         "ring_scale": env["ring"],
         "icp_code": point["code"],
+        "icp_quarters": point["quarters"],
+        "cal_gain": point["delta"],
     }, seconds)
 
 

@@ -70,8 +70,7 @@ def main():
         dc, spent = blocks.dc_presets(env, level, hold=HOLD, codes=blocks.CORE_CODES)
         seconds += spent
         vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
-        charge, spent = blocks.pump_charge(env, {code: level for code in blocks.CORE_CODES}, vcl, dc,
-                                           core=lambda code: code)
+        charge, spent = blocks.pump_charge(env, {code: level for code in blocks.CORE_CODES}, vcl, dc)
         seconds += spent
         rows, unit = code_table(blocks.CORE_CODES, dc, charge)
         print(f"vctrl {level:.2f} V, quarter unit {unit * 1e6:.4f} uA", flush=True)

@@ -120,6 +120,7 @@ def main():
         "fb_lag_ps": point["lag"] * 1e12,
         "band": point["band"],
         "icp_code": point["code"],
+        "icp_quarters": point["quarters"],
         "leak_ua": point["leak"] * 1e6,
         "comp": int(env["comp"]),
     }

@@ -312,10 +312,11 @@ def test_searches_at_several_n_share_their_ring_runs(monkeypatch):
 
 def test_shared_readings_run_vcm_and_every_band_once(monkeypatch):
     calls = []
-    monkeypatch.setattr(blocks, "common_mode", lambda env: (calls.append(env) or 0.853, 2.0))
+    monkeypatch.setattr(blocks, "bias_taps", lambda env: (calls.append(env) or 0.853, 1.042, 2.0))
     readings = blocks.SearchReadings()
     assert readings.common_mode({}) == (0.853, 2.0)
     assert readings.common_mode({}) == (0.853, 0.0) and len(calls) == 1
+    assert readings.bias_taps({}) == (0.853, 1.042, 0.0) and len(calls) == 1
     ran = fake_search_runs(monkeypatch, lambda band: 500e6 + 20e6 * band)
     monkeypatch.delenv("STOHOLD_TOKENS")
     assert readings.read_all({}, 0.853) == 1.0
@@ -332,3 +333,181 @@ def test_a_failed_band_run_leaves_no_reading(monkeypatch):
     with pytest.raises(blocks.BenchError):
         readings.frequency({}, 4, 0.85)
     assert readings.at_vcm == {}
+
+
+# loop-gain calibration
+GAIN = {"constant": 109, "window": 32, "low": 20, "high": 48}
+
+
+def test_gain_constants_of_the_design():
+    assert blocks.gain_constants() == GAIN
+
+
+def write_rtl(folder, constant="parameter int  GAIN_CONSTANT = 109\n", quarters="localparam int LOW_QUARTERS = 20;\n"):
+    controller, divider = folder / "ctrl.sv", folder / "gain.sv"
+    controller.write_text(f"module stohold_ctrl #(\n  parameter int  WINDOW = 32,\n  {constant}) ();\nendmodule\n")
+    divider.write_text(f"module stohold_gain_code ();\n  {quarters}  localparam int HIGH_QUARTERS = 48;\nendmodule\n")
+    return controller, divider
+
+
+def test_gain_constants_read_from_the_rtl(tmp_path):
+    assert blocks.gain_constants(*write_rtl(tmp_path)) == GAIN
+
+
+@pytest.mark.parametrize("constant, quarters", [
+    ("", "localparam int LOW_QUARTERS = 20;\n"),
+    ("parameter int  GAIN_CONSTANT = 109,\n  parameter int  GAIN_CONSTANT = 61\n", "localparam int LOW_QUARTERS = 20;\n"),
+    ("parameter int  GAIN_CONSTANT = 109\n", ""),
+    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 16;\n"),
+    ("parameter int  GAIN_CONSTANT = 0\n", "localparam int LOW_QUARTERS = 20;\n"),
+])
+def test_garbled_gain_constants_fail(tmp_path, constant, quarters):
+    with pytest.raises(blocks.BenchError):
+        blocks.gain_constants(*write_rtl(tmp_path, constant, quarters))
+
+
+def test_missing_rtl_fails(tmp_path):
+    controller, _ = write_rtl(tmp_path)
+    with pytest.raises(OSError):
+        blocks.gain_constants(controller, tmp_path / "absent.sv")
+
+
+def test_ring_count_holds_whole_periods():
+    assert blocks.ring_count(625e6, 32) == 800
+    assert blocks.ring_count(625e6 * 800.9 / 800, 32) == 800
+    assert blocks.ring_count(625e6 * 801.1 / 800, 32) == 801
+    assert blocks.ring_count(625e6, 16) == 400
+    for bad in (0.0, -625e6, float("nan"), float("inf")):
+        with pytest.raises(blocks.BenchError):
+            blocks.ring_count(bad, 32)
+
+
+def test_gain_code_at_each_end_of_the_count_difference():
+    # ss, N = 20: a gain of 46 periods asks 47.4 quarter units
+    assert blocks.gain_code(20, 606, 1120, GAIN) == (47, 27)
+    # ff, N = 28: a gain of 143 periods asks 21.3
+    assert blocks.gain_code(28, 1023, 1760, GAIN) == (21, 1)
+    # the mean of two vcm counts can end in a half: a gain of 45.5 asks 47.9
+    assert blocks.gain_code(20, 606, 1121, GAIN) == (48, 28)
+
+
+def test_gain_code_clamps_both_ways():
+    # a gain of 40 at N = 28 asks 76.3, one of 5 asks 610, and one of 200 at N = 20 asks 10.9
+    assert blocks.gain_code(28, 840, 1600, GAIN) == (48, 28)
+    assert blocks.gain_code(28, 805, 1600, GAIN) == (48, 28)
+    assert blocks.gain_code(20, 1000, 1600, GAIN) == (20, 0)
+    # just inside each end
+    assert blocks.gain_code(20, 845, 1600, GAIN) == (48, 28)
+    assert blocks.gain_code(28, 952, 1600, GAIN) == (20, 0)
+    assert blocks.gain_code(28, 948, 1600, GAIN) == (21, 1)
+
+
+def test_gain_code_rounds_halves_up():
+    # with K = 100 and N = 27, a gain of 120 periods asks exactly 22.5 quarter units
+    constants = GAIN | {"constant": 100}
+    assert blocks.gain_code(27, 920, 1600, constants) == (23, 3)
+    assert blocks.gain_code(27, 920, 1599, constants) == (22, 2)
+    assert blocks.gain_code(27, 920, 1601, constants) == (23, 3)
+
+
+def test_gain_code_matches_the_logic_bench():
+    import logic
+
+    print("comparing the bench's code with the logic bench's over N, vcm counts and gains", flush=True)
+    for ratio in range(20, 29):
+        for low in (600, 801, 1000):
+            for twice in range(1, 420, 3):
+                high = (2 * low + twice) // 2
+                low_sum = 2 * high - twice
+                expected = logic.pump_code(ratio, high, low_sum, 109)
+                assert blocks.gain_code(ratio, high, low_sum, GAIN)[1] == expected, (ratio, high, low_sum)
+
+
+@pytest.mark.parametrize("high, low_sum", [(800, 1600), (700, 1600), (800.0, 1600), (800, None), (-1, 10), (True, 1)])
+def test_gain_code_without_a_gain_or_with_garbled_counts_fails(high, low_sum):
+    with pytest.raises(blocks.BenchError):
+        blocks.gain_code(25, high, low_sum, GAIN)
+
+
+def test_calibration_from_the_frequencies():
+    # 800 periods at vcm and 915.97 at vB: a gain of 115 asks 23.7 quarter units at N = 25
+    result = blocks.calibration(625e6, 715.6e6, 25, GAIN)
+    assert result == {"counts": (800, 915, 800), "delta": 115, "quarters": 24, "code": 4}
+    # the same ring at N = 20 asks 19.0, clamped
+    assert blocks.calibration(625e6, 715.6e6, 20, GAIN)["code"] == 0
+    with pytest.raises(blocks.BenchError):
+        blocks.calibration(715.6e6, 625e6, 25, GAIN)
+    with pytest.raises(blocks.BenchError):
+        blocks.calibration(625e6, 0.0, 25, GAIN)
+
+
+class FakeReadings:
+    def __init__(self, at_vb):
+        self.at_vb = at_vb
+
+    def high_frequency(self, env, band):
+        return self.at_vb[band], 3.0
+
+
+def test_calibrated_code_counts_the_scaled_ring_at_vb():
+    readings = FakeReadings({5: 715.6e6, 6: 780e6})
+    result, seconds = blocks.calibrated_code({}, 5, 625e6, 25, readings)
+    assert result["code"] == 4 and seconds == 3.0
+    # a ring 5 % fast counts 840 and 961: a gain of 121 asks 22.52 quarter units
+    fast, _ = blocks.calibrated_code({}, 5, 1.05 * 625e6, 25, readings, scale=1.05)
+    assert fast["counts"] == (840, 961, 840) and fast["quarters"] == 23
+
+
+def test_readings_run_each_band_at_vb_once(monkeypatch):
+    ran = []
+
+    def runs(env, bands, volts, tag, stop, start):
+        ran.append((tuple(bands), volts, tag, start, stop))
+        return {band: (np.array(volts), np.array([600e6 + 10e6 * band])) for band in bands}, 2.0
+    monkeypatch.setattr(blocks, "ring_tuning", runs)
+    monkeypatch.setattr(blocks, "bias_taps", lambda env: (0.853, 1.042, 1.0))
+    readings = blocks.SearchReadings()
+    assert readings.high_frequency({}, 3) == (630e6, 3.0)
+    assert readings.high_frequency({}, 3) == (630e6, 0.0)
+    assert readings.high_frequency({}, 4) == (640e6, 2.0)
+    assert ran == [((3,), (1.042,), "gain", blocks.SEARCH_START, blocks.SEARCH_STOP),
+                   ((4,), (1.042,), "gain", blocks.SEARCH_START, blocks.SEARCH_STOP)]
+
+
+def test_bias_taps_read_both_levels(monkeypatch):
+    monkeypatch.setattr(blocks, "preamble", lambda env, title: f"* {title}\n")
+    monkeypatch.setattr(blocks, "run_ngspice", lambda env, name, deck: ("v(vcm) = 8.527e-01\nv(vb) = 1.0422e+00\n", 0.5))
+    assert blocks.bias_taps({"vdd": "1.8"}) == (pytest.approx(0.8527), pytest.approx(1.0422), 0.5)
+    assert blocks.common_mode({"vdd": "1.8"}) == (pytest.approx(0.8527), 0.5)
+    monkeypatch.setattr(blocks, "run_ngspice", lambda env, name, deck: ("v(vcm) = 1.0422e+00\nv(vb) = 8.527e-01\n", 0.5))
+    with pytest.raises(blocks.BenchError):
+        blocks.bias_taps({"vdd": "1.8"})
+    monkeypatch.setattr(blocks, "run_ngspice", lambda env, name, deck: ("v(vcm) = 8.527e-01\n", 0.5))
+    with pytest.raises(blocks.BenchError):
+        blocks.bias_taps({"vdd": "1.8"})
+
+
+# core pump codes
+def test_pump_nodes_of_core_codes():
+    assert blocks.pump_nodes(4) == ["logic_low", "logic_low", "logic_high", "logic_low", "logic_low"]
+    assert blocks.pump_nodes(28) == ["logic_high", "logic_high", "logic_high", "logic_low", "logic_low"]
+    for bad in (29, -1, True, 4.0):
+        with pytest.raises(blocks.BenchError):
+            blocks.pump_nodes(bad)
+
+
+def test_core_pins_carry_the_core_code():
+    pins = blocks.core_pins(1)
+    assert [pins[f"icp[{bit}]"] for bit in (4, 3, 2, 1, 0)] == ["logic_low"] * 4 + ["logic_high"]
+    with pytest.raises(blocks.BenchError):
+        blocks.core_pins(29)
+
+
+def test_preset_figures_by_code():
+    dc = {"codes": [7, 3], "icp": [67.5e-6, 57.5e-6]}
+    assert blocks.at_code(dc, "icp", 3) == 57.5e-6
+    assert blocks.at_code(dc, "icp", 7) == 67.5e-6
+    with pytest.raises(blocks.BenchError):
+        blocks.at_code(dc, "icp", 4)
+    with pytest.raises(blocks.BenchError):
+        blocks.at_code({"icp": [1.0]}, "icp", 0)

@@ -128,11 +128,11 @@ def plain_preamble(monkeypatch):
 
 
 def test_spur_deck_with_the_compensation_off(plain_preamble):
-    point = {"code": 1, "vctrl": 0.85, "vcl": 0.95, "lag": 500e-12}
+    point = {"code": 4, "vctrl": 0.85, "vcl": 0.95, "lag": 500e-12}
     deck = spur.spur_deck(deck_env() | {"comp": False, "leak": 1e-6}, point, 1e-6, "spur.txt")
     assert "vlv_comp_en" not in deck and "vlv_pfd_en" in deck
     core = next(line for line in deck.splitlines() if line.startswith("xcore "))
-    # icp[4:0] (table code 1 enters as 4), pfd_en, comp_en, ota_en, lim
+    # icp[4:0] at core code 4, pfd_en, comp_en, ota_en, lim
     assert core.split()[3:12] == ["logic_low", "logic_low", "logic_high", "logic_low", "logic_low", "pfd_en",
                                   "logic_low", "logic_low", "logic_high"]
     assert f"{-500e-12 * FREF:.9e}" in deck

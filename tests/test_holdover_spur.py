@@ -72,39 +72,6 @@ def test_garbled_controller_fails(tmp_path):
         blocks.controller_constants(path)
 
 
-# pump code table
-TABLE = """function automatic logic [2:0] icp_lookup(input logic [4:0] divide, input logic [2:0] bank);
-  case ({divide, bank})
-    {5'd25, 3'd3}: icp_lookup = 3'd0;
-    {5'd25, 3'd4}: icp_lookup = 3'd3;
-    {5'd26, 3'd4}: icp_lookup = 3'd6;
-    default: icp_lookup = 3'd0;
-  endcase
-endfunction
-"""
-
-
-def test_pump_code_from_the_table(tmp_path):
-    path = tmp_path / "table.svh"
-    path.write_text(TABLE)
-    assert blocks.pump_code(25, 4, path) == 3
-    assert blocks.pump_code(26, 4, path) == 6
-    assert blocks.pump_code(25, 3, path) == 0
-
-
-def test_missing_pump_code_fails(tmp_path):
-    path = tmp_path / "table.svh"
-    path.write_text(TABLE)
-    with pytest.raises(BenchError):
-        blocks.pump_code(25, 5, path)
-    with pytest.raises(OSError):
-        blocks.pump_code(25, 4, tmp_path / "absent.svh")
-
-
-def test_pump_code_of_the_committed_table():
-    assert blocks.pump_code(25, 4) in range(8)
-
-
 # holdover figures
 def holdover_record(lock=0.900, step=-0.005, slope=-1e3, missing=250e-9, gate=328e-9, ripple=2e-3):
     """vctrl with a sawtooth ripple in lock, a step at gating and a straight drift after it."""

@@ -282,7 +282,7 @@ def test_worst_ratio_of_a_missing_or_bad_jitter_fails(jitters):
 
 
 def test_figures_are_named_by_n_away_from_25():
-    point = {"gain": 472e6, "icp": 50e-6, "gcl": 10e-6, "band": 6, "code": 0, "vctrl": 0.85}
+    point = {"gain": 472e6, "icp": 50e-6, "gcl": 10e-6, "band": 6, "code": 0, "quarters": 20, "vctrl": 0.85}
     main = jitter.ratio_figures(25, 14e-12, {"tail": 12e-12, "ring NMOS": 1e-12}, 1e6, point)
     other = jitter.ratio_figures(20, 15e-12, {"tail": 13e-12}, 0.9e6, point | {"band": 2})
     assert main["rj_ps"] == pytest.approx(14) and main["rj_tail_ps"] == pytest.approx(12)
