@@ -590,6 +590,13 @@ def dc_presets(env, vctrl, hold=300e-9, codes=None):
             "main_up": main_up, "main_dn": main_dn, "comp_up": comp_up, "ota_vcl": sweep, "ota_amps": current}, seconds
 
 
+def by_code(dc):
+    """A preset run's figures with its codes in rising order."""
+    order = sorted(range(len(dc["codes"])), key=lambda index: dc["codes"][index])
+    return dc | {"codes": [dc["codes"][index] for index in order]} | {
+        name: [dc[name][index] for index in order] for name in ("icp", "icomp", "main_up", "main_dn", "comp_up")}
+
+
 def at_code(dc, name, code):
     """The preset run's figure name (icp, icomp, main_up ...) at a core code that it stepped."""
     codes = list(dc.get("codes", ()))
@@ -853,6 +860,7 @@ TARGET = RATIO * FREF
 # Relative tuning per volt near 625 MHz, only to centre the local tuning (0.40 at ss to 0.66 at ff).
 TUNING_GUESS = 0.5
 LOCAL_SPAN = 0.05
+CONTROL_LOW, CONTROL_HIGH = 0.5, 1.2
 # Every search reads the ring over 8 to 22 ns after kick, as the ring and search benches do,
 # and the calibration reads it at vB in the same way. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
 # over 60 to 100 ns, where the tail has settled.
@@ -1060,9 +1068,14 @@ def common_mode(env):
 
 def local_tuning(env, band, centre, target=TARGET):
     """vctrl at which the band gives target and the ring gain there, from three points about
-    centre, recentred once if needed."""
+    centre, recentred up to twice if needed.
+
+    The points stay inside the control window, where every lock point lies, because the
+    guess from vcm overshoots far past a lock near the top of a band, where the tuning
+    flattens (ss, -40 C, N = 28 on band 7, ring 5 % slow, guessed at 1.33 V for 1.16 V)."""
     seconds = 0.0
-    for attempt in range(2):
+    for attempt in range(3):
+        centre = min(max(centre, CONTROL_LOW + LOCAL_SPAN), CONTROL_HIGH - LOCAL_SPAN)
         volts = (centre - LOCAL_SPAN, centre, centre + LOCAL_SPAN)
         tuning, spent = ring_tuning(env, bands=[band], volts=volts, tag=f"local{attempt}")
         seconds += spent

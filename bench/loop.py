@@ -362,7 +362,12 @@ def loop_characterise(env, model=True):
             first = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
 
         # pumps and OTA at the lock, then the pumps' charge through the PFD
-        dc, spent = blocks.dc_presets(env, vctrl)
+        # A step that turns on one of the pump's two smallest groups reads up to 9 % low after
+        # the preset run's hold, because their gate bias settles through about 110 ns, so the
+        # lock's own code goes first, from the run's operating point.
+        codes = [code] + [other for other in blocks.CORE_CODES if other != code]
+        dc, spent = blocks.dc_presets(env, vctrl, codes=codes)
+        dc = blocks.by_code(dc)
         seconds += spent
         chars = {"bands": {band: {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}}, "dc": dc,
                  "charge": {}, "calibration": cal}

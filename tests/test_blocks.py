@@ -511,3 +511,51 @@ def test_preset_figures_by_code():
         blocks.at_code(dc, "icp", 4)
     with pytest.raises(blocks.BenchError):
         blocks.at_code({"icp": [1.0]}, "icp", 0)
+
+
+def test_preset_figures_sorted_by_code():
+    dc = {"codes": [7, 0, 3], "icp": [67.5e-6, 50e-6, 57.5e-6], "icomp": [3, 1, 2], "main_up": [3, 1, 2],
+          "main_dn": [3, 1, 2], "comp_up": [3, 1, 2], "leak": 1e-6}
+    sorted_dc = blocks.by_code(dc)
+    assert sorted_dc["codes"] == [0, 3, 7] and sorted_dc["icp"] == [50e-6, 57.5e-6, 67.5e-6]
+    assert sorted_dc["comp_up"] == [1, 2, 3] and sorted_dc["leak"] == 1e-6
+    assert blocks.at_code(sorted_dc, "icp", 7) == blocks.at_code(dc, "icp", 7)
+
+
+# local tuning about a lock point
+def fake_local_runs(monkeypatch, curve):
+    ran = []
+
+    def runs(env, bands, volts, tag):
+        ran.append(tuple(round(level, 4) for level in volts))
+        return {bands[0]: (np.array(volts), np.array([curve(level) for level in volts]))}, 1.0
+    monkeypatch.setattr(blocks, "ring_tuning", runs)
+    return ran
+
+
+def flattening(level):
+    """A band that flattens towards 775 MHz near the top of the window."""
+    return 775e6 - 230e6 * np.exp(-(level - 0.6) / 0.3)
+
+
+def test_local_tuning_stays_inside_the_control_window(monkeypatch):
+    print("finding 737 MHz on a band that flattens, from a guess at 1.33 V", flush=True)
+    ran = fake_local_runs(monkeypatch, flattening)
+    level, gain, seconds = blocks.local_tuning({}, 7, 1.33, 736.8e6)
+    lock = 0.6 - 0.3 * np.log((775e6 - 736.8e6) / 230e6)
+    assert level == pytest.approx(lock, abs=1e-3)
+    assert gain == pytest.approx((775e6 - 736.8e6) / 0.3, rel=0.02)
+    assert ran[0] == (1.1, 1.15, 1.2) and seconds == len(ran)
+
+
+def test_local_tuning_recentres_from_below(monkeypatch):
+    ran = fake_local_runs(monkeypatch, lambda level: 625e6 + 450e6 * (level - 0.85))
+    level, gain, _ = blocks.local_tuning({}, 5, 0.3, 580e6)
+    assert level == pytest.approx(0.75) and gain == pytest.approx(450e6)
+    assert ran[0] == (0.5, 0.55, 0.6) and len(ran) == 2
+
+
+def test_local_tuning_outside_the_window_fails(monkeypatch):
+    fake_local_runs(monkeypatch, flattening)
+    with pytest.raises(blocks.BenchError):
+        blocks.local_tuning({}, 7, 0.9, 790e6)
