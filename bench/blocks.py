@@ -862,8 +862,9 @@ TUNING_GUESS = 0.5
 LOCAL_SPAN = 0.05
 CONTROL_LOW, CONTROL_HIGH = 0.5, 1.2
 # Every search reads the ring over 8 to 22 ns after kick, as the ring and search benches do,
-# and the calibration reads it at vB in the same way. That holds three cycles down to 215 MHz, and band 6 at ss read 0.03 % slower there than
-# over 60 to 100 ns, where the tail has settled.
+# and the calibration reads it at vB in the same way. That holds three cycles down to
+# 215 MHz, and band 6 at ss read 0.03 % slower there than over 60 to 100 ns, where the tail
+# has settled.
 SEARCH_START = 8e-9
 SEARCH_STOP = 22e-9
 # Clock edges of the core runs, and the enables' opening before the first of them
@@ -1297,8 +1298,8 @@ def lock_point(env, null=False, readings=None):
     if not comp:
         null_text = "compensation off, " + null_text
     ring_text = "" if scale == 1.0 else f"ring scaled by {scale:g}, "
-    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code} (q = {cal['quarters']}), vctrl {level:.4f} V, gain {gain / 1e6:.1f} MHz/V, "
-          f"leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
+    print(f"lock at N = {ratio}: band {band}, {ring_text}code {code} (q = {cal['quarters']}), vctrl {level:.4f} V, "
+          f"gain {gain / 1e6:.1f} MHz/V, leakage {leak * 1e6:.3f} uA, {null_text}vcl {point['vcl']:.4f} V", flush=True)
     return point, seconds
 
 
