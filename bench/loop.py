@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +19,15 @@ from blocks import BenchError, FREF, PERIOD, ROOT, run_ngspice  # noqa: E402
 RATIOS = (20, 25, 28)
 ALL_RATIOS = range(20, 29)
 RATIO = 25
+# The calibration's spread: both ends of the temperature range, the ring two sigma of
+# mismatch either way (design review, R3), and the crossover's budget about 1.2 MHz
+TEMPERATURE_ENDS = (-40.0, 125.0)
+RING_SCALES = (0.95, 1.0, 1.05)
+CAL_CROSSOVER_MHZ = (0.96, 1.44)
+# The plan's loop gain, 100 uA at 260 MHz/V over N = 25
+PLAN_PRODUCT = 100e-6 * 260e6 / 25
+# A calibration run stops a little after lock, which comes by 13 us at most.
+CAL_STOP_US = 20.0
 STEP = 0.5e-9
 NUDGE = 150e-12
 LOCAL_SPAN = 0.05
@@ -85,25 +95,28 @@ model_sim = blocks.load_module("model_sim", ROOT / "model" / "sim.py")
 # Block characterisation
 
 def characterise(env):
-    """Every block figure that the model needs but the pumps' charge, simulated at this corner.
+    """Every block figure that the model needs but the pumps' charge, simulated at env's temperature.
 
     Every band runs at 0.5 V, vcm and 1.2 V, as the search and the table bench read it, so
-    the search takes its band from the same runs. The bands run side by side with the pump
-    and OTA run and the filter and divider runs, each ngspice run in one thread."""
+    the search takes its band from the same runs. The pumps run at every core code. The
+    bands run side by side with the pump and OTA run and the filter and divider runs, each
+    ngspice run in one thread."""
     vcm, seconds = blocks.common_mode(env)
     volts = (blocks.TUNE_VOLTS[0], vcm, blocks.TUNE_VOLTS[-1])
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring = pool.submit(blocks.search_tuning, env, blocks.BANDS, vcm, volts)
-        chain = pool.submit(blocks.dc_presets, env, 0.85)
+        chain = pool.submit(blocks.dc_presets, env, 0.85, codes=blocks.CORE_CODES)
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
         (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
         (passives, spent_passives), (div_delay, spent_delay) = passive.result(), delay.result()
 
-    print("band frequencies (MHz) at vctrl " + ", ".join(f"{level:.3f}" for level in volts) + ":", flush=True)
+    where = f"at {temperature(env):g} C"
+    print(f"band frequencies (MHz) {where} at vctrl " + ", ".join(f"{level:.3f}" for level in volts) + ":", flush=True)
     for band, (_, freqs) in tuning.items():
         print(f"  band {band}: " + " ".join(f"{value / 1e6:7.1f}" for value in freqs), flush=True)
-    print(f"divider delay {div_delay * 1e12:.0f} ps", flush=True)
+    print(f"divider delay {where} {div_delay * 1e12:.0f} ps", flush=True)
+    print(f"pump currents (uA) {where} by code: " + " ".join(f"{value * 1e6:.1f}" for value in dc["icp"]), flush=True)
     seconds += spent_ring + spent_pumps + spent_passives + spent_delay
     bands = {band: tuning_table(*tuning[band]) for band in tuning}
     at_vcm = {band: float(freqs[1]) for band, (_, freqs) in tuning.items()}
@@ -111,18 +124,41 @@ def characterise(env):
             "charge": {}}, seconds
 
 
+def temperature(env):
+    return float(env["temp"] or 27)
+
+
+def temperatures(env):
+    """The corner's own temperature, then each end of the range other than it."""
+    own = temperature(env)
+    return [own] + [end for end in TEMPERATURE_ENDS if end != own]
+
+
+def at_temperature(env, temp):
+    """env for block runs at temp, in a folder of its own; env itself at its own temperature.
+
+    The folder's header sets temp after the corner's header, as the ring bench's other end does."""
+    if temp == temperature(env):
+        return env
+    folder = Path(env["dir"]) / f"temp_{temp:g}"
+    folder.mkdir(exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(f'.include "{env["header"]}"\n.temp {temp:g}\n')
+    return env | {"header": str(header), "dir": str(folder), "temp": f"{temp:g}"}
+
+
 def pump_charges(env, chars, points, vcl):
-    """Both pumps' charge at each code of points {code: vctrl} that has none yet, at that code's own vctrl."""
+    """Both pumps' charge at each core code of points {code: vctrl} that has none yet, at that code's own vctrl."""
     missing = {code: vctrl for code, vctrl in points.items() if code not in chars["charge"]}
     if not missing:
         return 0.0
-    found, seconds = blocks.pump_charge(env, missing, vcl, chars["dc"])
+    found, seconds = blocks.pump_charge(env, missing, vcl, chars["dc"], core=int)
     for code, charge in found.items():
         lag, net = blocks.comp_null(charge["main"], charge["comp"])
         chars["charge"][code] = charge | {"lag": lag, "net": net, "vctrl": missing[code]}
-        print(f"code {code} at vctrl {missing[code]:.3f} V: main {charge['main'][0] * 1e15:+.2f} fC, "
-              f"compensation {charge['comp'][0] * 1e15:+.2f} fC a cycle; compensation nulls at "
-              f"{lag * 1e12:+.1f} ps, where the main pump nets {net * 1e9:+.2f} nA", flush=True)
+        print(f"code {code} at {temperature(env):g} C, vctrl {missing[code]:.3f} V: main "
+              f"{charge['main'][0] * 1e15:+.2f} fC, compensation {charge['comp'][0] * 1e15:+.2f} fC a cycle; "
+              f"compensation nulls at {lag * 1e12:+.1f} ps, where the main pump nets {net * 1e9:+.2f} nA", flush=True)
     return seconds
 
 
@@ -132,21 +168,22 @@ def tuning_table(volts, freqs):
     return {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}
 
 
-def parameter_set(env, chars, code=None):
-    """The model's parameters; without a code, the pumps' charge and PFD timing are left at
-    nominal values, which is enough for the band search and the code it leads to.
+def parameter_set(env, chars, code=None, charged=True):
+    """The model's parameters at a core code. Without a code, or without charged, the pumps'
+    charge and PFD timing are left at nominal values, which is enough for the band search,
+    the calibration and the linear loop; without a code alpha is the mean over the codes.
 
     A band that was not measured has no table, and the model stops if it selects it."""
     dc = chars["dc"]
-    charge = chars["charge"][code] if code is not None else {
-        "main": (0.0, 0.0), "comp": (0.0, 0.0), "timing": {"t_reset": 200e-12, "t_cut": 3e-9}}
+    nominal = {"main": (0.0, 0.0), "comp": (0.0, 0.0), "timing": {"t_reset": 200e-12, "t_cut": 3e-9}}
+    charge = chars["charge"][code] if code is not None and charged else nominal
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
     return {
-        "source": f"{env.get('bench', 'model')} bench at {env['corner']}",
+        "source": f"{env.get('bench', 'model')} bench at {env['corner']}, {temperature(env):g} C",
         "corner": env["corner"],
         "vdd": float(env["vdd"]),
-        "temp": float(env["temp"] or 27),
+        "temp": temperature(env),
         "fref": FREF,
         **chars["passives"],
         "icp": list(dc["icp"]),
@@ -174,8 +211,17 @@ def write_params(env, params, name):
     return folder
 
 
-def search_plan(params, ratios=ALL_RATIOS, at_vcm=None):
-    """Band, pump code and locked vctrl at each N, from the controller's search at vcm.
+def gain_constant(path=ROOT / "rtl" / "stohold_ctrl.sv"):
+    """The controller's K, the default of its GAIN_CONSTANT."""
+    found = re.findall(r"parameter\s+int\s+GAIN_CONSTANT\s*=\s*(\d+)", Path(path).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{path} holds {len(found)} defaults of GAIN_CONSTANT, not one")
+    return int(found[0])
+
+
+def search_plan(params, constant, ratios=ALL_RATIOS, at_vcm=None):
+    """Band, likelier pump code and locked vctrl at each N, from the controller's search at vcm
+    and its calibration with every window at its nearest count.
 
     The search reads at_vcm {band: Hz}, the ring runs' own frequencies at vcm, or without
     them the model's tables at the model's vcm. Returns {N: (band, code, vctrl)}."""
@@ -187,32 +233,48 @@ def search_plan(params, ratios=ALL_RATIOS, at_vcm=None):
         band, _ = blocks.search_result(lambda band: at_vcm[band], ratio, window, band_step)
         try:
             vctrl, _ = model_loop.locked_point(params, ratio, band)
+            code = model_loop.likely_code(params, ratio, band, constant, window)
         except model_loop.LoopError as error:
             raise BenchError(f"at N = {ratio}: {error}") from None
-        plan[ratio] = (band, blocks.pump_code(ratio, band), vctrl)
+        plan[ratio] = (band, code, vctrl)
     return plan
 
 
-def cold_start_bands(params, colds, plan):
-    """{N: (band, code)} of each cold start that ended elsewhere than the search's copy.
-
-    The model's controller reads each window's count rounded by the phase of its own run, so
-    near the keep bound it can end on a neighbour of the likelier band. Such a band must be
-    one on which the search can land with the model's own tables, or the copy and the
-    controller disagree."""
+def reachable(params, ratio, constant):
+    """{band: {code: readings}} of every band on which the search can land at N with each of
+    its windows read either way, and every code that the calibration can set there."""
     band_step, window = blocks.controller_constants()
-    moved = {}
-    for ratio, figures in sorted(colds.items()):
-        band, code = int(figures["band"]), int(figures["icp"])
-        if (band, code) == plan[ratio][:2]:
-            continue
-        landing = blocks.landing_bands(lambda one: model_loop.tune_hz(params, one, params["vcm"]), ratio, window,
-                                       band_step)
-        if band not in landing:
-            raise BenchError(f"the model's cold start at N = {ratio} ended on band {band}, where the search cannot "
-                             f"land (bands {sorted(landing)})")
-        moved[ratio] = (band, code)
-    return moved
+    landing = blocks.landing_bands(lambda one: model_loop.tune_hz(params, one, params["vcm"]), ratio, window,
+                                   band_step)
+    if not landing:
+        raise BenchError(f"at N = {ratio} the search lands on no band")
+    try:
+        return {band: model_loop.calibration_codes(params, ratio, band, constant, window) for band in sorted(landing)}
+    except model_loop.LoopError as error:
+        raise BenchError(f"at N = {ratio}: {error}") from None
+
+
+def judge_calibration(params, ratio, constant, figures, where):
+    """Check a model run's band, code and counts against every reading that the copy allows.
+
+    The controller's band must be one on which the search can land, its counts within a
+    period of what the band's table expects, and its code the one that those counts give."""
+    band, code = int(figures["band"]), int(figures["cal_code"])
+    high, low_sum = int(figures["cal_high_count"]), int(figures["cal_low_sum"])
+    if int(figures["gain_constant"]) != constant:
+        raise BenchError(f"{where}: the model's controller runs with K = {figures['gain_constant']:.0f}, "
+                         f"the RTL's default is {constant}")
+    options = reachable(params, ratio, constant)
+    if band not in options:
+        raise BenchError(f"{where}: the model's controller ended on band {band}, where the search cannot land "
+                         f"(bands {sorted(options)})")
+    if [high, low_sum] not in [list(pair) for pairs in options[band].values() for pair in pairs]:
+        low, expected = model_loop.calibration_counts(params, band)
+        raise BenchError(f"{where}: the calibration read {high} periods at vB and {low_sum} over both vcm windows, "
+                         f"against {expected:.2f} and twice {low:.2f} on band {band}'s table")
+    if model_loop.calibrated_code(ratio, high, low_sum, constant) != code:
+        raise BenchError(f"{where}: the controller set code {code} from counts {high} and {low_sum}")
+    return band, code
 
 
 def code_points(plan):
@@ -223,23 +285,43 @@ def code_points(plan):
     return {code: float(np.mean(volts)) for code, volts in sorted(levels.items())}
 
 
-def cold_starts(env, includes):
-    """The controller's cold start through the model at each ratio of includes {N: parameter folder}."""
+def model_runs(env, jobs):
+    """Cold starts of the model through the real controller, {name: (parameter folder, N, stop_us, options)},
+    side by side on the bench's run tokens. Returns {name: figures}."""
+    def one(name, include, ratio, stop_us, options):
+        with blocks.core_token(env.get("urgent", False)):
+            return model_sim.run(Path(env["dir"]) / f"model_{name}", include, "cold", ratio, stop_us=stop_us,
+                                 **options)
+
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), env["jobs"]))) as pool:
+        runs = {name: pool.submit(one, name, *job) for name, job in jobs.items()}
     result = {}
-    with ThreadPoolExecutor(max_workers=len(includes)) as pool:
-        runs = {ratio: pool.submit(model_sim.run, Path(env["dir"]) / f"model_cold_n{ratio}", include, "cold", ratio,
-                                   stop_us=COLD_STOP_US) for ratio, include in includes.items()}
-    for ratio, run in runs.items():
+    for name, run in runs.items():
         figures = run.result()
         if figures["lock_losses"] != 0 or figures["assert_failures"] != 0:
-            raise BenchError(f"model cold start at N = {ratio} lost lock or broke an assertion")
-        leak = json.loads((includes[ratio] / "params.json").read_text())["leak"]
-        # A run whose OTA never stays within 2 % of the leakage is given the run's length.
-        try:
-            figures["comp_settle_us"] = measure.settle_time(figures["ota_time_s"], figures["ota_amps"], leak) * 1e6
-        except measure.MeasureError as error:
-            print(f"compensation at N = {ratio} not settled in {COLD_STOP_US:.0f} us: {error}", flush=True)
-            figures["comp_settle_us"] = COLD_STOP_US
+            raise BenchError(f"model run {name} lost lock or broke an assertion")
+        result[name] = figures
+    return result
+
+
+def settled_compensation(figures, include, name):
+    """The OTA's settling time in us of a full cold start; a run whose OTA never stays within
+    2 % of the leakage is given the run's length."""
+    leak = json.loads((Path(include) / "params.json").read_text())["leak"]
+    try:
+        return measure.settle_time(figures["ota_time_s"], figures["ota_amps"], leak) * 1e6
+    except measure.MeasureError as error:
+        print(f"compensation in {name} not settled in {COLD_STOP_US:.0f} us: {error}", flush=True)
+        return COLD_STOP_US
+
+
+def cold_starts(env, includes):
+    """The controller's cold start through the model at each ratio of includes {N: parameter folder}."""
+    runs = model_runs(env, {f"cold_n{ratio}": (include, ratio, COLD_STOP_US, {}) for ratio, include in includes.items()})
+    result = {}
+    for ratio, include in includes.items():
+        figures = runs[f"cold_n{ratio}"]
+        figures["comp_settle_us"] = settled_compensation(figures, include, f"the cold start at N = {ratio}")
         result[ratio] = figures
         print(f"model cold start, N = {ratio}: band {figures['band']:.0f}, code {figures['icp']:.0f}, "
               f"lock {figures['cold_lock_us']:.2f} us, compensation settled {figures['comp_settle_us']:.2f} us, "
@@ -255,7 +337,7 @@ def window_margin(value, low, high):
 def worst_of(figures, pick):
     """The worst value of {N: figure} under pick (min or max, with an optional key), and its N.
 
-    N may also be (N, band). Equal values go to the lowest N."""
+    N may also be (N, band) or any other sortable key. Equal values go to the lowest key."""
     if not figures:
         raise BenchError("no figures to take the worst of")
     if any(not np.isfinite(value) for value in figures.values()):
@@ -264,43 +346,117 @@ def worst_of(figures, pick):
     return figures[ratio], ratio
 
 
+def window_worst(figures, low, high):
+    """The figure of {key: value} least inside [low, high], and its key."""
+    return worst_of(figures, lambda keys, key: min(keys, key=lambda one: window_margin(key(one), low, high)))
+
+
+def point_loop(params, ratio, band, code):
+    """Crossover (Hz), phase margin (deg) and Icp Kvco / N (A/(V s)) of the linear loop at a point."""
+    try:
+        terms = model_loop.terms(params, ratio, band, code)
+        fc, margin = model_loop.stability(terms, params["fref"])
+    except model_loop.LoopError as error:
+        raise BenchError(f"the linear loop at N = {ratio}, band {band}, code {code}: {error}") from None
+    return fc, margin, terms["icp"] * terms["kvco"] / ratio
+
+
+def spread_points(sets, constant):
+    """Every point of the calibration's spread: each temperature's parameters of sets
+    {temp: {code: params}}, each ring scale, each N of RATIOS, each band on which the search
+    can land and each code that the calibration can set there.
+
+    Returns the points, each with its linear loop, and for the centring of K each (temp,
+    scale, N, band) with its readings and its crossover at every code."""
+    points, tables = [], []
+    for temp, by_code in sets.items():
+        for scale in RING_SCALES:
+            scaled = {code: model_loop.scaled_ring(params, scale) for code, params in by_code.items()}
+            for ratio in RATIOS:
+                for band, codes in reachable(scaled[0], ratio, constant).items():
+                    crossovers = [point_loop(scaled[code], ratio, band, code)[0] for code in blocks.CORE_CODES]
+                    tables.append({"temp": temp, "scale": scale, "n": ratio, "band": band,
+                                   "readings": [list(pair) for pairs in codes.values() for pair in pairs],
+                                   "fc_hz": crossovers})
+                    for code in codes:
+                        fc, margin, product = point_loop(scaled[code], ratio, band, code)
+                        points.append({"temp": temp, "scale": scale, "n": ratio, "band": band, "code": code,
+                                       "fc_hz": fc, "margin_deg": margin, "product": product})
+    return points, tables
+
+
+def point_name(point):
+    return (f"{point['temp']:g} C, ring x{point['scale']:g}, N = {point['n']}, band {point['band']}, "
+            f"code {point['code']}")
+
+
 def model_stage(env):
-    """The model's parameters and runs: the linear loop at every N and cold starts at N = 20, 25 and 28."""
-    chars, seconds = characterise(env)
+    """The model's parameters and runs: the linear loop at every N, cold starts at N = 20, 25 and 28,
+    and the calibration's spread over temperature, the windows' rounding and the ring's mismatch."""
+    constant = gain_constant()
+    temps = temperatures(env)
+    envs = {temp: at_temperature(env, temp) for temp in temps}
+    with ThreadPoolExecutor(max_workers=len(temps)) as pool:
+        found = {temp: pool.submit(characterise, envs[temp]) for temp in temps}
+        found = {temp: run.result() for temp, run in found.items()}
+    seconds = sum(spent for _, spent in found.values())
+    every = {temp: chars for temp, (chars, _) in found.items()}
+    own = temps[0]
+    chars = every[own]
     dc = chars["dc"]
     alphas = [main / comp for main, comp in zip(dc["icp"], dc["icomp"])]
-    print("pump currents (uA) by code: " + " ".join(f"{value * 1e6:.1f}" for value in dc["icp"]), flush=True)
     print("alpha by code: " + " ".join(f"{value:.3f}" for value in alphas), flush=True)
 
-    # the band and code at every N, then each code's charge at its own lock point
+    # the band and likelier code at every N, then each code's charge at its own lock point
     params = parameter_set(env, chars)
-    plan = search_plan(params, at_vcm=chars["at_vcm"])
+    plan = search_plan(params, constant, at_vcm=chars["at_vcm"])
     vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
-    seconds += pump_charges(env, chars, code_points(plan), vcl)
+    seconds += pump_charges(env, chars, code_points({ratio: plan[ratio] for ratio in RATIOS}), vcl)
 
-    # cold starts, each with its own code's charge; a cold start that ends on another
-    # band or code is judged beside the search's, and run again with its code's charge
+    # cold starts, each with its likelier code's charge; a cold start that sets another code
+    # runs again with that code's charge
     colds = cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, plan[ratio][1]), f"params_n{ratio}")
                               for ratio in RATIOS})
-    moved = cold_start_bands(params, colds, plan)
-    others = {}
-    if moved:
-        print("the model's controller ended elsewhere than the search's copy: "
-              + ", ".join(f"N = {ratio} on band {band}, code {code}" for ratio, (band, code) in moved.items()),
-              flush=True)
-        recode = {ratio: code for ratio, (_, code) in moved.items() if code != plan[ratio][1]}
-        if recode:
-            seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in recode.items()}, vcl)
-            colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code),
-                                                           f"params_n{ratio}_again") for ratio, code in recode.items()})
-        others = {ratio: (band, code, colds[ratio]["vctrl_v"]) for ratio, (band, code) in moved.items()}
+    set_by = {ratio: judge_calibration(params, ratio, constant, figures, f"the cold start at N = {ratio}")
+              for ratio, figures in colds.items()}
+    recode = {ratio: code for ratio, (_, code) in set_by.items() if code != plan[ratio][1]}
+    if recode:
+        print("the model's controller set other codes than the likelier ones: "
+              + ", ".join(f"N = {ratio} code {code}" for ratio, code in recode.items()), flush=True)
+        seconds += pump_charges(env, chars, {code: colds[ratio]["vctrl_v"] for ratio, code in recode.items()}, vcl)
+        colds |= cold_starts(env, {ratio: write_params(env, parameter_set(env, chars, code), f"params_n{ratio}_again")
+                                   for ratio, code in recode.items()})
+        set_by |= {ratio: judge_calibration(params, ratio, constant, colds[ratio], f"the cold start at N = {ratio}")
+                   for ratio in recode}
 
-    # the linear loop at every N with the search's band and code, and at each cold start's own
+    # the controller's calibration at every other N, and at every temperature and ring scale
+    nominal = {temp: write_params(envs[temp], parameter_set(envs[temp], every[temp]), "params_nominal")
+               for temp in temps}
+    jobs = {f"cal_n{ratio}": (nominal[own], ratio, CAL_STOP_US, {}) for ratio in ALL_RATIOS if ratio not in RATIOS}
+    jobs |= {f"cal_{temp:g}C_x{scale:g}_n{ratio}": (nominal[temp], ratio, CAL_STOP_US, {"ring_scale": scale})
+             for temp in temps for scale in RING_SCALES for ratio in RATIOS if (temp, scale) != (own, 1.0)}
+    calibrations = model_runs(env, jobs)
+    for ratio in ALL_RATIOS:
+        if ratio not in RATIOS:
+            set_by[ratio] = judge_calibration(params, ratio, constant, calibrations[f"cal_n{ratio}"],
+                                              f"the calibration at N = {ratio}")
+    controller = {(own, 1.0, ratio): set_by[ratio] for ratio in RATIOS}
+    for temp in temps:
+        base = parameter_set(envs[temp], every[temp])
+        for scale in RING_SCALES:
+            for ratio in RATIOS:
+                if (temp, scale) == (own, 1.0):
+                    continue
+                controller[(temp, scale, ratio)] = judge_calibration(
+                    model_loop.scaled_ring(base, scale), ratio, constant,
+                    calibrations[f"cal_{temp:g}C_x{scale:g}_n{ratio}"], f"the calibration at {temp:g} C, ring x{scale:g}, N = {ratio}")
+    for (temp, scale, ratio), (band, code) in controller.items():
+        print(f"the model's controller at {temp:g} C, ring x{scale:g}, N = {ratio}: band {band}, code {code}", flush=True)
+
+    # the linear loop at every N with the controller's band and code
     loops = {}
-    for (ratio, (band, code, vctrl)) in [*plan.items(), *others.items()]:
-        if code not in chars["charge"]:
-            seconds += pump_charges(env, chars, {code: vctrl}, vcl)
-        loops[(ratio, band)] = model_loop.margins(parameter_set(env, chars, code), ratio, band, code)
+    for ratio, (band, code) in sorted(set_by.items()):
+        loops[(ratio, band)] = model_loop.margins(parameter_set(env, chars, code, charged=False), ratio, band, code)
         entry = loops[(ratio, band)]
         print(f"loop, N = {ratio}, band {band}, code {code}: fc {entry['fc_hz'] / 1e6:.3f} MHz, "
               f"margin {entry['phase_margin_deg']:.1f} deg, fz {entry['fz_hz'] / 1e3:.1f} kHz, "
@@ -308,23 +464,75 @@ def model_stage(env):
               f"Icp {entry['icp_a'] * 1e6:.1f} uA, Icp Kvco / N {entry['icp_a'] * entry['kvco_hz_v'] / ratio:.0f} A/(V s)",
               flush=True)
 
+    # the calibration's spread: every temperature, ring scale, N, landing band and reading
+    sets = {temp: {code: parameter_set(envs[temp], every[temp], code, charged=False) for code in blocks.CORE_CODES}
+            for temp in temps}
+    points, tables = spread_points(sets, constant)
+    for point in points:
+        print(f"spread, {point_name(point)}: fc {point['fc_hz'] / 1e6:.3f} MHz, margin {point['margin_deg']:.1f} deg, "
+              f"Icp Kvco / N {point['product'] / PLAN_PRODUCT:.3f} of the plan's", flush=True)
+    (Path(env["dir"]) / "gain_points.json").write_text(json.dumps(tables, indent=1))
+    best, (least, most) = model_loop.centred_constant_of(tables)
+    print(f"K centred over this corner's points: {best}, crossover {least / 1e6:.3f} to {most / 1e6:.3f} MHz "
+          f"(K = {constant} in the RTL)", flush=True)
+    keyed = {index: point for index, point in enumerate(points)}
+    crossover, at_crossover = window_worst({index: point["fc_hz"] / 1e6 for index, point in keyed.items()},
+                                           *CAL_CROSSOVER_MHZ)
+    margin, at_margin = worst_of({index: point["margin_deg"] for index, point in keyed.items()}, min)
+    products = [point["product"] / PLAN_PRODUCT for point in points]
+
+    # compensation settling at the lowest and highest code of the spread, each forced at a point that sets it
+    codes = [point["code"] for point in points]
+    extremes = {}
+    for code in (min(codes), max(codes)):
+        point = next(point for point in points if point["code"] == code)
+        extremes[code] = point
+        temp = point["temp"]
+        vctrl, _ = model_loop.locked_point(model_loop.scaled_ring(sets[temp][code], point["scale"]), point["n"],
+                                           point["band"])
+        at_vcl = blocks.ota_null(every[temp]["dc"]["ota_vcl"], every[temp]["dc"]["ota_amps"], every[temp]["dc"]["leak"])
+        seconds += pump_charges(envs[temp], every[temp], {code: vctrl}, at_vcl)
+    includes = {code: write_params(envs[point["temp"]], parameter_set(envs[point["temp"]], every[point["temp"]], code),
+                                   f"params_code{code}") for code, point in extremes.items()}
+    forced = model_runs(env, {f"code{code}": (includes[code], point["n"], COLD_STOP_US,
+                                              {"ring_scale": point["scale"], "force_icp": code})
+                              for code, point in extremes.items()})
+    code_settle = {}
+    for code, point in extremes.items():
+        figures = forced[f"code{code}"]
+        code_settle[code] = settled_compensation(figures, includes[code], f"the run at code {code}")
+        print(f"compensation with code {code} forced at {point['temp']:g} C, ring x{point['scale']:g}, "
+              f"N = {point['n']}: band {figures['band']:.0f}, lock {figures['cold_lock_us']:.2f} us, "
+              f"settled {code_settle[code]:.2f} us", flush=True)
+
     worst = {
-        "bandwidth_mhz": worst_of({n: loops[n]["fc_hz"] / 1e6 for n in loops},
-                                  lambda ratios, key: min(ratios, key=lambda n: window_margin(key(n), 0.5, 2.0))),
+        "bandwidth_mhz": window_worst({n: loops[n]["fc_hz"] / 1e6 for n in loops}, 0.5, 2.0),
         "phase_margin_deg": worst_of({n: loops[n]["phase_margin_deg"] for n in loops}, min),
         "comp_ratio": worst_of({n: loops[n]["comp_ratio"] for n in loops}, min),
         "comp_settle_us": worst_of({n: colds[n]["comp_settle_us"] for n in colds}, max),
         "cold_lock_us": worst_of({n: colds[n]["cold_lock_us"] for n in colds}, max),
+        "comp_settle_codes_us": worst_of(code_settle, max),
     }
     print("worst over N: " + ", ".join(f"{name} {value:.4g} at N = {key[0]}, band {key[1]}" if isinstance(key, tuple)
-                                       else f"{name} {value:.4g} at N = {key}" for name, (value, key) in worst.items()),
+                                       else f"{name} {value:.4g} at {key}" for name, (value, key) in worst.items()),
           flush=True)
+    print(f"calibration spread over {len(points)} points: crossover {min(p['fc_hz'] for p in points) / 1e6:.3f} to "
+          f"{max(p['fc_hz'] for p in points) / 1e6:.3f} MHz, worst {crossover:.4g} MHz at {point_name(keyed[at_crossover])}; "
+          f"least margin {margin:.2f} deg at {point_name(keyed[at_margin])}; Icp Kvco / N {min(products):.3f} to "
+          f"{max(products):.3f} of the plan's; codes {min(codes)} to {max(codes)}", flush=True)
     nets = [abs(entry["net"]) for entry in chars["charge"].values()]
     report = {
+        "cal_crossover_mhz": crossover,
+        "cal_phase_margin_deg": margin,
+        "cal_code_low": min(codes),
+        "cal_code_high": max(codes),
+        "cal_product_low": min(products),
+        "cal_product_high": max(products),
+        "cal_centred_constant": best,
         "main_net_na": max(nets) * 1e9,
         "alpha_min": min(alphas),
         "alpha_max": max(alphas),
-        "icp_code_n25": plan[RATIO][1],
+        "icp_code_n25": set_by[RATIO][1],
         "band_n25": plan[RATIO][0],
         "cold_band_n25": int(colds[RATIO]["band"]),
     }

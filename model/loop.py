@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Stohold linear loop model"""
 
+import copy
+import json
 import math
 import sys
 from pathlib import Path
@@ -19,9 +21,13 @@ SETTLE_BAND = 0.02
 # Loop-gain calibration: the pump's lowest code in quarter units, vB as a share of
 # vdd, the count window in reference cycles and the crossover that K centres
 LOW_QUARTERS = 20
+HIGH_QUARTERS = 48
 HIGH_SHARE = 11 / 19
 WINDOW = 32
 TARGET_HZ = 1.2e6
+# The crossover's budget about the target, and the range of K that the centring scans
+TARGET_SPREAD = 0.2
+CONSTANTS = range(10, 1001)
 
 
 class LoopError(ValueError):
@@ -146,6 +152,111 @@ def pump_for_crossover(params, n, band, target=TARGET_HZ):
     if excess(low) >= 0 or excess(high) <= 0:
         raise LoopError(f"no pump current between {low:g} and {high:g} A gives a crossover at {target:g} Hz")
     return brentq(excess, low, high, xtol=1e-12)
+
+
+def calibrated_code(n, high_count, low_sum, constant):
+    """The controller's pump code from its counts: K N / gain in quarter units, rounded with
+    halves up and clamped to 20 to 48, less 20. gain is the vB count less the mean of the
+    two vcm counts, and a gain that is not positive gives None."""
+    gain_twice = 2 * high_count - low_sum
+    if gain_twice <= 0:
+        return None
+    quarters = (4 * constant * ratio(n) + gain_twice) // (2 * gain_twice)
+    return min(max(quarters, LOW_QUARTERS), HIGH_QUARTERS) - LOW_QUARTERS
+
+
+def window_readings(expected):
+    """The counts that a window can read: its expected count rounded down or up."""
+    if not math.isfinite(expected) or expected <= 0:
+        raise LoopError(f"a window cannot expect {expected} ring periods")
+    return sorted({math.floor(expected), math.ceil(expected)})
+
+
+def calibration_counts(params, band, window=WINDOW):
+    """Ring periods that a window expects at vcm and at vB on the band."""
+    params = checked(params)
+    band = band_index(band)
+    low = window * tune_hz(params, band, params["vcm"]) / params["fref"]
+    high = window * tune_hz(params, band, HIGH_SHARE * params["vdd"]) / params["fref"]
+    return low, high
+
+
+def calibration_readings(params, band, window=WINDOW):
+    """Every (vB count, sum of the two vcm counts) that the three windows can read."""
+    low, high = calibration_counts(params, band, window)
+    lows = window_readings(low)
+    return sorted({(count, first + again) for count in window_readings(high) for first in lows for again in lows})
+
+
+def calibration_codes(params, n, band, constant, window=WINDOW):
+    """Every code that the calibration can set on the band, {code: [(vB count, vcm sum), ...]}."""
+    codes = {}
+    for high, low_sum in calibration_readings(params, band, window):
+        code = calibrated_code(n, high, low_sum, constant)
+        if code is None:
+            raise LoopError(f"band {band} reads no gain: {high} periods at vB against {low_sum / 2:g} at vcm")
+        codes.setdefault(code, []).append((high, low_sum))
+    return dict(sorted(codes.items()))
+
+
+def likely_code(params, n, band, constant, window=WINDOW):
+    """The code with every window at its nearest count."""
+    low, high = calibration_counts(params, band, window)
+    code = calibrated_code(n, round(high), 2 * round(low), constant)
+    if code is None:
+        raise LoopError(f"band {band} reads no gain at vB")
+    return code
+
+
+def scaled_ring(params, scale):
+    """The parameters with every band scale times as fast, a part off the table by mismatch."""
+    if not math.isfinite(scale) or scale <= 0:
+        raise LoopError(f"a ring scale of {scale} is not positive")
+    params = copy.deepcopy(checked(params))
+    params["bands"] = [None if table is None else {"volts": table["volts"], "hz": [scale * hz for hz in table["hz"]]}
+                       for table in params["bands"]]
+    return params
+
+
+def crossover_window(target=TARGET_HZ, spread=TARGET_SPREAD):
+    return target * (1 - spread), target * (1 + spread)
+
+
+def window_margin(value, low, high):
+    """How far value lies inside [low, high], negative outside."""
+    return min(value - low, high - value)
+
+
+def constant_spread(points, constant):
+    """Lowest and highest crossover (Hz) over points with the constant K.
+
+    Each point holds its N, every (vB count, vcm sum) that its windows can read, and its
+    crossover at every code (fc_hz)."""
+    found = []
+    for point in points:
+        for high, low_sum in point["readings"]:
+            code = calibrated_code(point["n"], high, low_sum, constant)
+            if code is None:
+                raise LoopError(f"a point at N = {point['n']} reads no gain")
+            found.append(point["fc_hz"][code])
+    if not found:
+        raise LoopError("no points to spread the crossover over")
+    return min(found), max(found)
+
+
+def centred_constant_of(points, target=TARGET_HZ, constants=CONSTANTS):
+    """The K that keeps the crossover furthest inside target +- 20 % over points, with the
+    windows' rounding and the code's clamp, and the spread that it gives.
+
+    Equal margins go to the K whose extremes centre best on the target."""
+    low, high = crossover_window(target)
+
+    def score(constant):
+        least, most = constant_spread(points, constant)
+        return min(window_margin(least, low, high), window_margin(most, low, high)), -abs(least + most - 2 * target)
+
+    best = max(constants, key=score)
+    return best, constant_spread(points, best)
 
 
 def gain_constant(params, n, band, target=TARGET_HZ, window=WINDOW):
@@ -355,11 +466,56 @@ def gain_main(argv):
     return 0
 
 
+def load_points(path):
+    """The calibration points that the model bench writes, each with its readings and crossovers by code."""
+    try:
+        points = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LoopError(f"cannot read the points of {path}: {error}") from None
+    if not isinstance(points, list) or not points:
+        raise LoopError(f"{path} holds no points")
+    for index, point in enumerate(points):
+        where = f"{path}, point {index}"
+        if not isinstance(point, dict) or {"n", "readings", "fc_hz"} - set(point):
+            raise LoopError(f"{where} lacks n, readings or fc_hz")
+        ratio(point["n"])
+        try:
+            fc = parameters.numbers(point["fc_hz"], f"{where}.fc_hz", parameters.CODES)
+        except parameters.ParamsError as error:
+            raise LoopError(str(error)) from None
+        if min(fc) <= 0:
+            raise LoopError(f"{where} has a crossover that is not positive")
+        readings = point["readings"]
+        if not isinstance(readings, list) or not readings or any(
+                not isinstance(pair, list) or len(pair) != 2 or any(isinstance(count, bool) or not isinstance(count, int)
+                                                                   for count in pair) for pair in readings):
+            raise LoopError(f"{where} has readings that are not pairs of counts")
+    return points
+
+
+def centre_main(argv):
+    """K centred over the points of every file, and the crossover's spread with it."""
+    try:
+        points = [point for path in argv[2:] for point in load_points(path)]
+        constant, (least, most) = centred_constant_of(points)
+    except (ValueError, parameters.ParamsError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    print(f"loop: {len(points)} points from {len(argv) - 2} files", flush=True)
+    print(f"gain_constant = {constant}")
+    print(f"fc_low_mhz = {least / 1e6:.4g}")
+    print(f"fc_high_mhz = {most / 1e6:.4g}")
+    return 0
+
+
 def main(argv):
+    if len(argv) >= 3 and argv[1] == "centre":
+        return centre_main(argv)
     if len(argv) in (3, 4) and argv[2] == "gain":
         return gain_main(argv)
     if len(argv) != 5:
-        print("usage: loop.py PARAMS.json N BAND|nearest CODE, or loop.py PARAMS.json gain [TARGET_MHZ]",
+        print("usage: loop.py PARAMS.json N BAND|nearest CODE, loop.py PARAMS.json gain [TARGET_MHZ], "
+              "or loop.py centre POINTS.json...",
               file=sys.stderr)
         return 2
     try:

@@ -10,7 +10,7 @@ MODEL = Path(__file__).resolve().parent
 ROOT = MODEL.parent
 SOURCES = [MODEL / "stohold_run.sv", MODEL / "stohold_model.sv", ROOT / "rtl" / "stohold_ctrl.sv"]
 FIGURES = {
-    "cold": ("band", "icp", "cold_lock_us", "comp_settle_us", "comp_settled", "vctrl_v", "vcl_v",
+    "cold": ("band", "icp", "cal_code", "cal_high_count", "cal_low_sum", "gain_constant", "cold_lock_us", "comp_settle_us", "comp_settled", "vctrl_v", "vcl_v",
              "ota_ua", "lock_losses", "assert_failures"),
     "step": ("cycles_logged", "final_error_ps", "vctrl_v", "vcl_v", "assert_failures"),
 }

@@ -12,8 +12,8 @@ module stohold_run;
   stohold_model model (.ref_clk, .rst_n, .n, .fb);
 
   string   mode, log_path, vcl_path;
-  int      ratio = 25, cycles = 200, band_code = 4, icp_code = 3, kick_fails = 0;
-  real     stop_us = 80.0, step_ps = 500.0, vctrl_start = 0.85, vcl_start = 0.85;
+  int      ratio = 25, cycles = 200, band_code = 4, icp_code = 3, kick_fails = 0, forced_icp = -1;
+  real     stop_us = 80.0, step_ps = 500.0, vctrl_start = 0.85, vcl_start = 0.85, ring_scale = 1.0;
   realtime period, reference_start = -1;
 
   // Reference, from reference_start on
@@ -52,6 +52,11 @@ module stohold_run;
     end
     n = 5'(ratio);
     model.failing_kicks = kick_fails;
+    for (int band = 0; band < 8; band++) model.tune_scale[band] = ring_scale;
+
+    // The pumps are off until the calibration ends, so a code forced from the start
+    // acts exactly as one that the calibration had set.
+    if (forced_icp >= 0) force model.icp = 5'(forced_icp);
     reference_start = period / 2.0;
 
     // a real falling edge, since the fb domain has no clock yet
@@ -80,6 +85,10 @@ module stohold_run;
     if (lock_time < 0) $fatal(1, "stohold_run: no lock by %.1f us (cal_fail %b)", $realtime / 1e3, model.cal_fail);
     $display("band = %0d", model.band);
     $display("icp = %0d", model.icp);
+    $display("cal_code = %0d", model.ctrl.icp_q);
+    $display("cal_high_count = %0d", model.ctrl.high_count);
+    $display("cal_low_sum = %0d", model.ctrl.low_sum);
+    $display("gain_constant = %0d", model.ctrl.GAIN_CONSTANT);
     $display("cold_lock_us = %.4f", (lock_time - reset_end) / 1e3);
     $display("comp_settle_us = %.4f", (last_outside < 0 ? 0.0 : last_outside - comp_time) / 1e3);
     $display("comp_settled = %0d", last_outside < 0 || $realtime - last_outside > 5e3);
@@ -175,6 +184,8 @@ module stohold_run;
     void'($value$plusargs("vcl=%f", vcl_start));
     void'($value$plusargs("step_ps=%f", step_ps));
     void'($value$plusargs("cycles=%d", cycles));
+    void'($value$plusargs("ring_scale=%f", ring_scale));
+    void'($value$plusargs("force_icp=%d", forced_icp));
     #0;
     if (mode == "cold") run_cold();
     else if (mode == "step") begin

@@ -1,7 +1,7 @@
 // Pump code from the ring's gain
 
 module stohold_gain_code #(
-  parameter int GAIN_CONSTANT = 109
+  parameter int GAIN_CONSTANT = 116
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -4,9 +4,18 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import importlib.util
+import re
+import sys
+
 import pytest
 
 import logic
+
+sys.path.append(str(Path(__file__).resolve().parent.parent / "model"))
+_spec = importlib.util.spec_from_file_location("model_loop", Path(__file__).resolve().parent.parent / "model" / "loop.py")
+model_loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_loop)
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -57,7 +66,26 @@ def test_code_at_known_counts(tmp_path):
     found = codes(tmp_path, vectors)
     assert [code for code, _ in found] == expected
     assert [logic.pump_code(n, high, low, 109) for n, high, low in vectors] == expected
+    assert [model_loop.calibrated_code(n, high, low, 109) for n, high, low in vectors] == expected
     assert all(cycles == 8 for _, cycles in found)
+
+
+def test_code_at_both_ends_of_the_gain_range(tmp_path):
+    # the plan's gains of 46 periods (ss, N = 20) and 143 (ff, N = 28), and one period either side
+    vectors = [(20, 846, 1600), (20, 845, 1600), (20, 847, 1600), (28, 943, 1600), (28, 942, 1600), (28, 944, 1600)]
+    # 116 N / gain: 50.4, 51.6 and 49.4 clamp to the top; 22.7, 22.9 and 22.6 give code 3
+    expected = [28, 28, 28, 3, 3, 3]
+    assert [code for code, _ in codes(tmp_path, vectors, constant=116)] == expected
+    # at K = 100: 43.5, 44.4 and 42.6 quarter units; 19.6 and 19.7 round to code 0 and 19.4 clamps there
+    expected = [23, 24, 23, 0, 0, 0]
+    assert [code for code, _ in codes(tmp_path, vectors, constant=100)] == expected
+    assert [model_loop.calibrated_code(n, high, low, 100) for n, high, low in vectors] == expected
+
+
+def test_one_gain_constant_in_the_rtl():
+    defaults = [int(value) for source in ("stohold_ctrl.sv", "stohold_gain_code.sv")
+                for value in re.findall(r"parameter\s+int\s+GAIN_CONSTANT\s*=\s*(\d+)", (RTL / source).read_text())]
+    assert len(defaults) == 2 and defaults[0] == defaults[1]
 
 
 def test_code_clamps_both_ways(tmp_path):
@@ -66,6 +94,7 @@ def test_code_clamps_both_ways(tmp_path):
     expected = [28, 0, 28, 0]
     assert [code for code, _ in codes(tmp_path, vectors)] == expected
     assert [logic.pump_code(n, high, low, 109) for n, high, low in vectors] == expected
+    assert [model_loop.calibrated_code(n, high, low, 109) for n, high, low in vectors] == expected
 
 
 def test_code_rounds_halves_up(tmp_path):
@@ -74,6 +103,7 @@ def test_code_rounds_halves_up(tmp_path):
     expected = [11, 10, 10, 11]
     assert [code for code, _ in codes(tmp_path, vectors, constant=61)] == expected
     assert [logic.pump_code(n, high, low, 61) for n, high, low in vectors] == expected
+    assert [model_loop.calibrated_code(n, high, low, 61) for n, high, low in vectors] == expected
 
 
 def test_gain_that_is_not_positive_is_invalid(tmp_path):

@@ -174,9 +174,10 @@ def test_code_points_average_the_ratios_of_each_code():
 
 def test_search_plan_on_the_stand_in_set():
     stand_in = json.loads((Path(__file__).resolve().parent / "cases" / "params_stand_in.json").read_text())
-    plan = loop.search_plan(stand_in, ratios=[20, 25, 28])
+    plan = loop.search_plan(stand_in, 109, ratios=[20, 25, 28])
     for ratio, (band, code, vctrl) in plan.items():
-        assert 0 <= band <= 7 and 0 <= code <= 7 and 0.4 < vctrl < 1.3
+        assert 0 <= band <= 7 and 0.4 < vctrl < 1.3
+        assert code == loop.model_loop.likely_code(stand_in, ratio, band, 109)
         assert loop.model_loop.tune_hz(stand_in, band, vctrl) == pytest.approx(ratio * 25e6, rel=1e-6)
     assert plan[20][0] < plan[25][0] < plan[28][0]
 
@@ -185,7 +186,7 @@ def test_search_plan_needs_its_bands():
     stand_in = json.loads((Path(__file__).resolve().parent / "cases" / "params_stand_in.json").read_text())
     stand_in["bands"][4] = None
     with pytest.raises(loop.model_loop.LoopError):
-        loop.search_plan(stand_in, ratios=[25])
+        loop.search_plan(stand_in, 109, ratios=[25])
 
 
 def test_edge_comb_holds_points_about_both_edges():
@@ -216,19 +217,105 @@ def stand_in_set():
 def test_search_plan_reads_the_ring_runs_at_vcm_when_given():
     params = stand_in_set()
     tables = {band: loop.model_loop.tune_hz(params, band, params["vcm"]) for band in range(8)}
-    plan = loop.search_plan(params, ratios=[25])
-    assert loop.search_plan(params, ratios=[25], at_vcm=tables) == plan
+    plan = loop.search_plan(params, 109, ratios=[25])
+    assert loop.search_plan(params, 109, ratios=[25], at_vcm=tables) == plan
     # runs at vcm that read every band 8 % slower end the search one band higher
-    slower = loop.search_plan(params, ratios=[25], at_vcm={band: 0.92 * hz for band, hz in tables.items()})
+    slower = loop.search_plan(params, 109, ratios=[25], at_vcm={band: 0.92 * hz for band, hz in tables.items()})
     assert slower[25][0] == plan[25][0] + 1
 
 
-def test_a_cold_start_elsewhere_must_be_a_landing_band():
+# the model's calibration against the copy's readings
+def calibration_figures(params, ratio, band, constant=109):
+    low, high = loop.model_loop.calibration_counts(params, band)
+    counts = (round(high), 2 * round(low))
+    return {"band": band, "cal_code": loop.model_loop.calibrated_code(ratio, *counts, constant),
+            "cal_high_count": counts[0], "cal_low_sum": counts[1], "gain_constant": constant}
+
+
+def test_calibration_that_the_copy_allows_passes():
     params = stand_in_set()
-    plan = loop.search_plan(params, ratios=[25])
-    band, code, _ = plan[25]
-    assert loop.cold_start_bands(params, {25: {"band": band, "icp": code}}, plan) == {}
-    other = (code + 1) % 8
-    assert loop.cold_start_bands(params, {25: {"band": band, "icp": other}}, plan) == {25: (band, other)}
+    band, code, _ = loop.search_plan(params, 109, ratios=[25])[25]
+    assert loop.judge_calibration(params, 25, 109, calibration_figures(params, 25, band), "case") == (band, code)
+    # a ring 5 % fast is judged on its own scaled tables
+    fast = loop.model_loop.scaled_ring(params, 1.05)
+    other = min(loop.reachable(fast, 25, 109))
+    assert loop.judge_calibration(fast, 25, 109, calibration_figures(fast, 25, other), "case")[0] == other
+
+
+@pytest.mark.parametrize("change", [
+    lambda figures: figures.update(gain_constant=108),
+    lambda figures: figures.update(band=(figures["band"] + 3) % 8),
+    lambda figures: figures.update(cal_high_count=figures["cal_high_count"] + 2),
+    lambda figures: figures.update(cal_low_sum=figures["cal_low_sum"] - 3),
+    lambda figures: figures.update(cal_code=figures["cal_code"] + 1),
+])
+def test_calibration_off_the_copy_fails(change):
+    params = stand_in_set()
+    band, _, _ = loop.search_plan(params, 109, ratios=[25])[25]
+    figures = calibration_figures(params, 25, band)
+    change(figures)
     with pytest.raises(loop.BenchError):
-        loop.cold_start_bands(params, {25: {"band": (band + 3) % 8, "icp": code}}, plan)
+        loop.judge_calibration(params, 25, 109, figures, "case")
+
+
+def test_reachable_bands_hold_the_likelier_code():
+    params = stand_in_set()
+    for ratio in (20, 25, 28):
+        band, code, _ = loop.search_plan(params, 109, ratios=[ratio])[ratio]
+        found = loop.reachable(params, ratio, 109)
+        assert band in found and code in found[band]
+
+
+def test_gain_constant_is_the_controllers_one_default(tmp_path):
+    assert loop.gain_constant() > 0
+    source = tmp_path / "ctrl.sv"
+    source.write_text("module m #(\n  parameter int  GAIN_CONSTANT = 97\n) ();\nendmodule\n")
+    assert loop.gain_constant(source) == 97
+    for text in ("module m; endmodule\n", "parameter int GAIN_CONSTANT = 1\nparameter int GAIN_CONSTANT = 2\n"):
+        source.write_text(text)
+        with pytest.raises(loop.BenchError):
+            loop.gain_constant(source)
+
+
+# temperatures of the block runs
+@pytest.mark.parametrize("temp, expected", [("27", [27, -40, 125]), ("", [27, -40, 125]), ("125", [125, -40]),
+                                            ("-40", [-40, 125])])
+def test_temperatures_are_the_corners_own_then_the_other_ends(temp, expected):
+    assert loop.temperatures({"temp": temp}) == expected
+
+
+def test_block_runs_at_another_temperature(tmp_path):
+    env = {"temp": "27", "dir": str(tmp_path), "header": str(tmp_path / "header.spice")}
+    assert loop.at_temperature(env, 27.0) is env
+    cold = loop.at_temperature(env, -40.0)
+    assert Path(cold["dir"]).parent == tmp_path and cold["temp"] == "-40" and env["temp"] == "27"
+    lines = Path(cold["header"]).read_text().splitlines()
+    assert lines == [f'.include "{tmp_path / "header.spice"}"', ".temp -40"]
+
+
+# worst of the spread
+def test_window_worst_in_either_order():
+    for figures in ({0: 1.30, 1: 1.00, 2: 1.41}, {2: 1.41, 0: 1.30, 1: 1.00}):
+        assert loop.window_worst(figures, 0.96, 1.44) == (1.41, 2)
+    assert loop.window_worst({0: 0.98, 1: 1.41}, 0.96, 1.44) == (0.98, 0)
+    with pytest.raises(loop.BenchError):
+        loop.window_worst({}, 0.96, 1.44)
+
+
+def test_spread_points_cover_every_reading():
+    params = stand_in_set()
+    sets = {27.0: {code: params | {"alpha": 4.0} for code in range(29)}}
+    points, tables = loop.spread_points(sets, 109)
+    assert {(point["scale"], point["n"]) for point in points} == {(s, n) for s in loop.RING_SCALES for n in loop.RATIOS}
+    assert len(tables) == len({(p["scale"], p["n"], p["band"]) for p in points})
+    for point in points:
+        scaled = loop.model_loop.scaled_ring(params, point["scale"])
+        assert point["code"] in loop.reachable(scaled, point["n"], 109)[point["band"]]
+        fc, margin, _ = loop.point_loop(scaled, point["n"], point["band"], point["code"])
+        assert (point["fc_hz"], point["margin_deg"]) == (fc, margin)
+    # each table's crossover rises with the code and holds the points' own
+    for table in tables:
+        assert all(later > earlier for earlier, later in zip(table["fc_hz"], table["fc_hz"][1:]))
+        for point in points:
+            if (point["scale"], point["n"], point["band"]) == (table["scale"], table["n"], table["band"]):
+                assert table["fc_hz"][point["code"]] == pytest.approx(point["fc_hz"])

@@ -2,6 +2,7 @@
 
 import copy
 import importlib.util
+import json
 import math
 import subprocess
 import sys
@@ -298,3 +299,120 @@ def test_command_line_prints_the_gain_constant():
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert "gain_constant_n20_band2" in figures and "gain_constant_n28_band7" in figures
     assert 100 < float(figures["gain_constant"]) < 120
+
+
+# the calibration's copy
+def test_calibrated_code_is_the_controllers():
+    import logic
+    for n in (20, 25, 28):
+        for gain_twice in range(1, 400, 7):
+            for low_sum in (1200, 1601):
+                high = (low_sum + gain_twice) // 2
+                assert loop.calibrated_code(n, high, low_sum, 109) == logic.pump_code(n, high, low_sum, 109)
+    assert loop.calibrated_code(25, 800, 1600, 109) is None
+
+
+def test_window_readings_round_either_way():
+    assert loop.window_readings(802.43) == [802, 803]
+    assert loop.window_readings(802.0) == [802]
+    for expected in (0.0, -3.0, float("nan")):
+        with pytest.raises(loop.LoopError):
+            loop.window_readings(expected)
+
+
+def test_calibration_readings_of_a_straight_band():
+    params = nominal()
+    params["bands"] = linear_bands(400e6)
+    low, high = loop.calibration_counts(params, 4)
+    assert low == pytest.approx(32 * 625e6 / 25e6)
+    assert high == pytest.approx(32 * (625e6 + 400e6 * (11 / 19 * 1.8 - 0.85)) / 25e6)
+    readings = loop.calibration_readings(params, 4)
+    # 800 exactly at vcm, 898.33 at vB
+    assert readings == [(898, 1600), (899, 1600)]
+    # 800.10 at vcm reads 800 or 801 in each of the two windows
+    assert loop.calibration_readings(params | {"vcm": 0.8506}, 4) == [
+        (898, 1600), (898, 1601), (898, 1602), (899, 1600), (899, 1601), (899, 1602)]
+
+
+def test_calibration_codes_and_the_likelier_one():
+    params = quarter_unit_set()
+    params["bands"] = linear_bands(450e6)
+    # 910.66 periods at vB: gains of 110 and 111 periods ask 27.75 and 27.50 quarter units at N = 28
+    assert loop.calibration_codes(params, 28, 4, 109) == {7: [(911, 1600)], 8: [(910, 1600)]}
+    assert loop.likely_code(params, 28, 4, 109) == 7
+    # a slow band asks more quarter units than the pump has, a fast one fewer
+    assert list(loop.calibration_codes(params | {"bands": linear_bands(150e6)}, 28, 4, 109)) == [28]
+    assert list(loop.calibration_codes(params | {"bands": linear_bands(900e6)}, 20, 4, 109)) == [0]
+    with pytest.raises(loop.LoopError):
+        loop.calibration_codes(params | {"bands": linear_bands(-100e6)}, 25, 4, 109)
+
+
+def test_scaled_ring_moves_frequency_and_gain():
+    params = nominal()
+    fast = loop.scaled_ring(params, 1.05)
+    assert loop.tune_hz(fast, 4, 0.85) == pytest.approx(1.05 * loop.tune_hz(params, 4, 0.85))
+    vctrl, kvco = loop.locked_point(fast, 25, 4)
+    assert vctrl < loop.locked_point(params, 25, 4)[0]
+    assert kvco == pytest.approx(1.05 * 615e6 * 0.54, rel=1e-9)
+    assert loop.tune_hz(params, 4, 0.85) == pytest.approx(615e6)
+    with pytest.raises(loop.LoopError):
+        loop.scaled_ring(params, 0.0)
+
+
+def centring_points():
+    # crossover in proportion to the quarter units, 1.2 MHz at 36; gains of 20, 25 and 25 periods
+    table = [1e6 * (20 + code) / 30 for code in range(29)]
+    return [{"n": 20, "readings": [[820, 1600]], "fc_hz": table},
+            {"n": 25, "readings": [[825, 1600]], "fc_hz": table},
+            {"n": 20, "readings": [[825, 1600]], "fc_hz": table}]
+
+
+def test_constant_spread_follows_the_code():
+    # 36 and 29.3 quarter units at K = 36
+    assert loop.constant_spread(centring_points(), 36) == (pytest.approx(29 / 30 * 1e6), pytest.approx(1.2e6))
+    # beyond 48 quarter units the code clamps
+    assert loop.constant_spread(centring_points(), 100)[1] == pytest.approx(1.6e6)
+    with pytest.raises(loop.LoopError):
+        loop.constant_spread([], 36)
+
+
+def test_centred_constant_in_either_order_of_points():
+    # K = 40 gives 1.333 and 1.067 MHz, 0.107 MHz inside either limit; 39 and 41 leave 0.073 MHz
+    for points in (centring_points(), centring_points()[::-1]):
+        constant, (least, most) = loop.centred_constant_of(points)
+        assert constant == 40
+        assert (least, most) == (pytest.approx(32 / 30 * 1e6), pytest.approx(40 / 30 * 1e6))
+
+
+def test_centre_command_reads_every_file(tmp_path):
+    first, second = tmp_path / "first.json", tmp_path / "second.json"
+    first.write_text(json.dumps(centring_points()[:2]))
+    second.write_text(json.dumps(centring_points()[2:]))
+    done = subprocess.run([sys.executable, MODEL / "loop.py", "centre", first, second], capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert figures["gain_constant"] == "40" and float(figures["fc_low_mhz"]) == pytest.approx(1.067, abs=1e-3)
+    alone = subprocess.run([sys.executable, MODEL / "loop.py", "centre", first], capture_output=True, text=True,
+                           timeout=300)
+    assert dict(line.split(" = ") for line in alone.stdout.splitlines() if " = " in line)["gain_constant"] == "36"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "[]",
+    "{}",
+    json.dumps([{"n": 20, "readings": [[820, 1600]]}]),
+    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [1e6] * 8}]),
+    json.dumps([{"n": 20, "readings": [[820]], "fc_hz": [1e6] * 29}]),
+    json.dumps([{"n": 20, "readings": [[820.5, 1600]], "fc_hz": [1e6] * 29}]),
+    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [0.0] * 29}]),
+    json.dumps([{"n": 0, "readings": [[820, 1600]], "fc_hz": [1e6] * 29}]),
+])
+def test_garbled_points_fail(tmp_path, text):
+    path = tmp_path / "points.json"
+    path.write_text(text)
+    with pytest.raises(loop.LoopError):
+        loop.load_points(path)
+    with pytest.raises(loop.LoopError):
+        loop.load_points(tmp_path / "absent.json")

@@ -14,6 +14,10 @@ import sim  # noqa: E402
 COLD = """stohold_run: lock at 8.260 us, band 4, icp 3, vctrl 0.8765 V
 band = 4
 icp = 3
+cal_code = 3
+cal_high_count = 906
+cal_low_sum = 1605
+gain_constant = 109
 cold_lock_us = 8.0990
 comp_settle_us = 23.2800
 comp_settled = 1
@@ -32,6 +36,7 @@ def test_figures_of_a_cold_start():
     assert found["comp_settle_us"] == pytest.approx(23.28)
     assert found["vctrl_v"] == pytest.approx(0.880111)
     assert found["band"] == 4
+    assert (found["cal_high_count"], found["cal_low_sum"], found["gain_constant"]) == (906, 1605, 109)
 
 
 @pytest.mark.parametrize("text", [
@@ -39,6 +44,8 @@ def test_figures_of_a_cold_start():
     COLD.replace("vcl_v = 0.974978", "vcl_v = 0.97x"),
     COLD.replace("icp = 3", "icp = inf"),
     COLD + "band = 5\n",
+    COLD.replace("cal_low_sum = 1605\n", ""),
+    COLD.replace("cal_high_count = 906", "cal_high_count = x"),
 ])
 def test_missing_or_garbled_figures_fail(text):
     with pytest.raises(sim.SimError):
