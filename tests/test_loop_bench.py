@@ -319,3 +319,45 @@ def test_spread_points_cover_every_reading():
         for point in points:
             if (point["scale"], point["n"], point["band"]) == (table["scale"], table["n"], table["band"]):
                 assert table["fc_hz"][point["code"]] == pytest.approx(point["fc_hz"])
+
+
+# the model's controller calibrating the model's ring
+def stand_in_include(folder):
+    values = loop.model_params.load(Path(__file__).resolve().parent / "cases" / "params_stand_in.json")
+    loop.model_params.write_svh(values, folder / "params.svh")
+    (folder / "params.json").write_text(json.dumps(values))
+    return values
+
+
+def test_model_calibrates_a_scaled_ring_and_takes_a_forced_code(tmp_path):
+    params = stand_in_include(tmp_path)
+    env = {"dir": str(tmp_path), "jobs": 2}
+    runs = loop.model_runs(env, {"slow": (tmp_path, 25, loop.CAL_STOP_US, {"ring_scale": 0.95}),
+                                 "forced": (tmp_path, 25, loop.CAL_STOP_US, {"force_icp": 27})})
+    slow = loop.model_loop.scaled_ring(params, 0.95)
+    band, code = loop.judge_calibration(slow, 25, loop.gain_constant(), runs["slow"], "slow ring")
+    low, _ = loop.model_loop.calibration_counts(slow, band)
+    assert abs(runs["slow"]["cal_low_sum"] - 2 * low) <= 2
+    assert runs["forced"]["icp"] == 27 and runs["forced"]["cal_code"] != 27
+    loop.judge_calibration(params, 25, loop.gain_constant(), runs["forced"], "forced code")
+
+
+def test_a_model_run_that_breaks_an_assertion_fails(tmp_path, monkeypatch):
+    stand_in_include(tmp_path)
+    figures = {"lock_losses": 0, "assert_failures": 1}
+    monkeypatch.setattr(loop.model_sim, "run", lambda *args, **options: dict(figures))
+    with pytest.raises(loop.BenchError):
+        loop.model_runs({"dir": str(tmp_path), "jobs": 1}, {"one": (tmp_path, 25, 20.0, {})})
+    figures.update(assert_failures=0, lock_losses=2)
+    with pytest.raises(loop.BenchError):
+        loop.model_runs({"dir": str(tmp_path), "jobs": 1}, {"one": (tmp_path, 25, 20.0, {})})
+
+
+def test_compensation_that_never_settles_takes_the_run_length(tmp_path):
+    stand_in_include(tmp_path)
+    time = np.linspace(0, 79e-6, 80)
+    settling = {"ota_time_s": time, "ota_amps": 1e-6 * (1 - np.exp(-time / 4e-6))}
+    # within 2 % of the stand-in's 1 uA from 4 ln 50 = 15.6 us
+    assert loop.settled_compensation(settling, tmp_path, "case") == pytest.approx(16.0)
+    drifting = {"ota_time_s": time, "ota_amps": 2e-6 * (1 - np.exp(-time / 4e-6))}
+    assert loop.settled_compensation(drifting, tmp_path, "case") == loop.COLD_STOP_US
