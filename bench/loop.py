@@ -447,9 +447,10 @@ def model_stage(env):
             for ratio in RATIOS:
                 if (temp, scale) == (own, 1.0):
                     continue
+                where = f"the calibration at {temp:g} C, ring x{scale:g}, N = {ratio}"
                 controller[(temp, scale, ratio)] = judge_calibration(
                     model_loop.scaled_ring(base, scale), ratio, constant,
-                    calibrations[f"cal_{temp:g}C_x{scale:g}_n{ratio}"], f"the calibration at {temp:g} C, ring x{scale:g}, N = {ratio}")
+                    calibrations[f"cal_{temp:g}C_x{scale:g}_n{ratio}"], where)
     for (temp, scale, ratio), (band, code) in controller.items():
         print(f"the model's controller at {temp:g} C, ring x{scale:g}, N = {ratio}: band {band}, code {code}", flush=True)
 

@@ -10,8 +10,8 @@ MODEL = Path(__file__).resolve().parent
 ROOT = MODEL.parent
 SOURCES = [MODEL / "stohold_run.sv", MODEL / "stohold_model.sv", ROOT / "rtl" / "stohold_ctrl.sv"]
 FIGURES = {
-    "cold": ("band", "icp", "cal_code", "cal_high_count", "cal_low_sum", "gain_constant", "cold_lock_us", "comp_settle_us", "comp_settled", "vctrl_v", "vcl_v",
-             "ota_ua", "lock_losses", "assert_failures"),
+    "cold": ("band", "icp", "cal_code", "cal_high_count", "cal_low_sum", "gain_constant", "cold_lock_us",
+             "comp_settle_us", "comp_settled", "vctrl_v", "vcl_v", "ota_ua", "lock_losses", "assert_failures"),
     "step": ("cycles_logged", "final_error_ps", "vctrl_v", "vcl_v", "assert_failures"),
 }
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
