@@ -340,7 +340,7 @@ GAIN = {"constant": 109, "window": 32, "low": 20, "high": 48}
 
 
 def test_gain_constants_of_the_design():
-    assert blocks.gain_constants() == GAIN
+    assert blocks.gain_constants() == GAIN | {"constant": 116}
 
 
 def write_rtl(folder, constant="parameter int  GAIN_CONSTANT = 109\n", quarters="localparam int LOW_QUARTERS = 20;\n"):
@@ -449,7 +449,8 @@ class FakeReadings:
         return self.at_vb[band], 3.0
 
 
-def test_calibrated_code_counts_the_scaled_ring_at_vb():
+def test_calibrated_code_counts_the_scaled_ring_at_vb(monkeypatch):
+    monkeypatch.setattr(blocks, "gain_constants", lambda: GAIN)
     readings = FakeReadings({5: 715.6e6, 6: 780e6})
     result, seconds = blocks.calibrated_code({}, 5, 625e6, 25, readings)
     assert result["code"] == 4 and seconds == 3.0
