@@ -93,12 +93,12 @@ model_sim = blocks.load_module("model_sim", ROOT / "model" / "sim.py")
 def characterise(env):
     """Every block figure that the model needs but the pumps' charge, simulated at env's temperature.
 
-    Every band runs at 0.5 V, vcm and 1.2 V, as the search reads it, so
-    the search takes its band from the same runs. The pumps run at every core code. The
-    bands run side by side with the pump and OTA run and the filter and divider runs, each
-    ngspice run in one thread."""
-    vcm, seconds = blocks.common_mode(env)
-    volts = (blocks.TUNE_VOLTS[0], vcm, blocks.TUNE_VOLTS[-1])
+    Every band runs at 0.5 V, vcm, vB and 1.2 V, as the search and the calibration read it,
+    so the search takes its band from the same runs and the model's chord from vcm to vB is
+    the ring's own. The pumps run at every core code. The bands run side by side with the
+    pump and OTA run and the filter and divider runs, each ngspice run in one thread."""
+    vcm, vb, seconds = blocks.bias_taps(env)
+    volts = (blocks.TUNE_VOLTS[0], vcm, vb, blocks.TUNE_VOLTS[-1])
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring = pool.submit(blocks.search_tuning, env, blocks.BANDS, vcm, volts)
         chain = pool.submit(blocks.dc_presets, env, 0.85, codes=blocks.CORE_CODES)
