@@ -148,7 +148,7 @@ def pump_charges(env, chars, points, vcl):
     missing = {code: vctrl for code, vctrl in points.items() if code not in chars["charge"]}
     if not missing:
         return 0.0
-    found, seconds = blocks.pump_charge(env, missing, vcl, chars["dc"], core=int)
+    found, seconds = blocks.pump_charge(env, missing, vcl, chars["dc"])
     for code, charge in found.items():
         lag, net = blocks.comp_null(charge["main"], charge["comp"])
         chars["charge"][code] = charge | {"lag": lag, "net": net, "vctrl": missing[code]}
