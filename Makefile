@@ -1,6 +1,6 @@
 # Stohold build and checks
 
-CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf vco_tail vco_ring phase_buf sampler_load divider divider_dummy prescaler bias
+CELLS := pfd cp_main cp_comp cp_amp comp_int ota lpf preset_buf vco_tail vco_ring phase_buf sampler_load divider divider_dummy prescaler bias
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 VENV := build/venv

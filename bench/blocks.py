@@ -751,8 +751,8 @@ def comp_null(main, comp):
 def passives(env):
     """R1, C1, C2 of the filter and Ccl of the integrator, fitted to their AC impedance."""
     deck = [preamble(env, "Stohold filter and integrator impedance"), static_levels(),
-            "xlpf vctrl vcmx vbx logic_low logic_high logic_low logic_high 0 lpf\n"
-            "xint vcl vcmx logic_low logic_high 0 comp_int\nvvcm vcmx 0 0.85\nvvb vbx 0 {vdd*11/19}\n",
+            "xlpf vctrl vcmx vcmx vcmx logic_low logic_high 0 lpf\n"
+            "xint vcl vcmx logic_low logic_high 0 comp_int\nvvcm vcmx 0 0.85\n",
             "iac_f 0 vctrl dc 0 ac 1\niac_i 0 vcl dc 0 ac 1\n",
             "* operating point only: both nodes are otherwise held by capacitors alone\n"
             "rdc_f vctrl vcmx 1e12\nrdc_i vcl vcmx 1e12\n",

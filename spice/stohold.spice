@@ -45,8 +45,15 @@ xcomp_on comp_en long_n vss vss vdd vdd comp_on sky130_fd_sc_hd__and2_1
 * Basis for cw_comp_on: about 10 um of M1 to the pump's enable at 0.2 fF/um.
 cw_comp_on comp_on vss 2f
 
-* filter, integrator and OTA
-xlpf vctrl vcm vb vc_rst vc_rstb psel pselb vss lpf
+* filter and its preset
+* The first buffer drives vctrl to the selected tap and senses it beyond the preset switch.
+* The second holds C1 at vcm throughout, with both its taps on vcm, so C1's charge never
+* moves with psel and vctrl settles within the calibration's short re-preset.
+xlpf vctrl vpre vsense vzpre vc_rst vc_rstb vss lpf
+xpreset vcm vb psel pselb vc_rst vc_rstb vpre vsense vdd vss preset_buf
+xpreset_vz vcm vcm vss vdd vc_rst vc_rstb vzpre vzpre vdd vss preset_buf
+
+* integrator and OTA
 xcomp_int vcl vcm comp_rst comp_rstb vss comp_int
 xota vcl vcm vctrl ota_en ibias_ota vdd vss ota
 xinv_vc_rst vc_rst vss vss vdd vdd vc_rstb sky130_fd_sc_hd__inv_1

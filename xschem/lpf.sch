@@ -5,12 +5,11 @@ V {}
 S {}
 E {}
 C {iopin.sym} 0 -400 0 0 {name=p_vctrl lab=vctrl}
-C {iopin.sym} 0 -360 0 0 {name=p_vcm lab=vcm}
-C {iopin.sym} -200 -360 0 0 {name=p_vb lab=vb}
+C {iopin.sym} 0 -360 0 0 {name=p_vpre lab=vpre}
+C {iopin.sym} -200 -360 0 0 {name=p_vsense lab=vsense}
+C {iopin.sym} -200 -400 0 0 {name=p_vzpre lab=vzpre}
 C {ipin.sym} 0 -320 0 0 {name=p_rst lab=rst}
 C {ipin.sym} 0 -280 0 0 {name=p_rstb lab=rstb}
-C {ipin.sym} -200 -320 0 0 {name=p_psel lab=psel}
-C {ipin.sym} -200 -280 0 0 {name=p_pselb lab=pselb}
 C {iopin.sym} 0 -240 0 0 {name=p_vss lab=vss}
 T {Loop filter} 0 -500 0 0 0.5 0.5 {}
 T {R1 C1 zero, C2 ripple pole} 300 -500 0 0 0.3 0.3 {}
@@ -27,18 +26,37 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -100 0 0 {name=C2 model=cap_mim_m3_1 W=26.
 C {lab_pin.sym} 800 -130 0 1 {name=l12 lab=vctrl}
 C {lab_pin.sym} 800 -70 0 1 {name=l13 lab=vss}
 T {4.2 pF: 3 of 26.31 um square} 830 -120 0 0 0.2 0.2 {}
-T {preset switch to vcm or vB} 300 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MS1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {preset switches} 300 100 0 0 0.3 0.3 {}
+T {The vctrl buffer drives MS1 and MS2 and senses vctrl through MK. The second buffer holds vz at vcm through MZ1 and MZ2, so C1 stays put when psel moves.} 300 130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=MS1 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l17 lab=vctrl}
 C {lab_pin.sym} 380 400 0 0 {name=l18 lab=rst}
-C {lab_pin.sym} 420 430 0 1 {name=l19 lab=vp}
+C {lab_pin.sym} 420 430 0 1 {name=l19 lab=vpre}
 C {lab_pin.sym} 420 400 0 1 {name=l20 lab=vss}
-T {lvt, W=4: 2.3 kOhm at ss, leak 40 pA} 460 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MS2 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, W=12: about 1 kOhm at vB at ss, so the pole with C2 lies near 35 MHz, beyond the buffer's loop; leak about 120 pA} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 400 0 0 {name=MS2 L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l23 lab=vctrl}
 C {lab_pin.sym} 680 400 0 0 {name=l24 lab=rstb}
-C {lab_pin.sym} 720 430 0 1 {name=l25 lab=vp}
+C {lab_pin.sym} 720 430 0 1 {name=l25 lab=vpre}
 C {lab_pin.sym} 720 400 0 1 {name=l26 lab=nw}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 400 0 0 {name=MZ1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 1 {name=lz1 lab=vz}
+C {lab_pin.sym} 980 400 0 0 {name=lz2 lab=rst}
+C {lab_pin.sym} 1020 430 0 1 {name=lz3 lab=vzpre}
+C {lab_pin.sym} 1020 400 0 1 {name=lz4 lab=vss}
+T {lvt, W=8: R1's 28 uA at vB moves vz by 15 to 25 mV} 1060 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 400 0 0 {name=MZ2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=lz5 lab=vz}
+C {lab_pin.sym} 1280 400 0 0 {name=lz6 lab=rstb}
+C {lab_pin.sym} 1320 430 0 1 {name=lz7 lab=vzpre}
+C {lab_pin.sym} 1320 400 0 1 {name=lz8 lab=nw}
+T {matched to MZ1} 1360 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 400 0 0 {name=MK L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=lk1 lab=vctrl}
+C {lab_pin.sym} 1580 400 0 0 {name=lk2 lab=rst}
+C {lab_pin.sym} 1620 430 0 1 {name=lk3 lab=vsense}
+C {lab_pin.sym} 1620 400 0 1 {name=lk4 lab=vss}
+T {sense: carries only the buffer's gate, so the smallest lvt passes 0.8 to 1.1 V} 1660 380 0 0 0.2 0.2 {}
 T {The block has no vdd pin, so MW1 and MW2 tie the switch well to whichever of rst and rstb is high.} 300 580 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MW1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 670 0 1 {name=l29 lab=rst}
@@ -61,62 +79,27 @@ C {capa.sym} 1720 -330 0 0 {name=cw_vz m=1 value=50f}
 C {lab_pin.sym} 1720 -360 0 0 {name=lw2 lab=vz}
 C {lab_pin.sym} 1720 -300 0 0 {name=lw3 lab=vss}
 T {250 um M2 spine across the C1 rows at 0.2 fF/um} 1740 -350 0 0 0.2 0.2 {}
-C {capa.sym} 2140 -330 0 0 {name=cw_vcm m=1 value=4f}
-C {lab_pin.sym} 2140 -360 0 0 {name=lw4 lab=vcm}
-C {lab_pin.sym} 2140 -300 0 0 {name=lw5 lab=vss}
-T {20 um M1 to MS3 and MS4 at 0.2 fF/um} 2160 -350 0 0 0.2 0.2 {}
-C {capa.sym} 2560 -330 0 0 {name=cw_rst m=1 value=4f}
+C {capa.sym} 2560 -330 0 0 {name=cw_rst m=1 value=8f}
 C {lab_pin.sym} 2560 -360 0 0 {name=lw6 lab=rst}
 C {lab_pin.sym} 2560 -300 0 0 {name=lw7 lab=vss}
-T {20 um M1 to MS1, MW1 and MW2 at 0.2 fF/um} 2580 -350 0 0 0.2 0.2 {}
-C {capa.sym} 2980 -330 0 0 {name=cw_rstb m=1 value=4f}
+T {40 um M1 to MS1, MZ1, MK, MW1 and MW2 at 0.2 fF/um} 2580 -350 0 0 0.2 0.2 {}
+C {capa.sym} 2980 -330 0 0 {name=cw_rstb m=1 value=6f}
 C {lab_pin.sym} 2980 -360 0 0 {name=lw8 lab=rstb}
 C {lab_pin.sym} 2980 -300 0 0 {name=lw9 lab=vss}
-T {20 um M1 to MS2, MW1 and MW2 at 0.2 fF/um} 3000 -350 0 0 0.2 0.2 {}
-C {capa.sym} 3400 -330 0 0 {name=cw_nw m=1 value=3f}
+T {30 um M1 to MS2, MZ2, MW1 and MW2 at 0.2 fF/um} 3000 -350 0 0 0.2 0.2 {}
+C {capa.sym} 3400 -330 0 0 {name=cw_nw m=1 value=5f}
 C {lab_pin.sym} 3400 -360 0 0 {name=lw10 lab=nw}
 C {lab_pin.sym} 3400 -300 0 0 {name=lw11 lab=vss}
-T {15 um M1 to the MS2 well at 0.2 fF/um} 3420 -350 0 0 0.2 0.2 {}
-T {select the preset level} 300 860 0 0 0.3 0.3 {}
-T {MS1 and MS2 are the only switch on vctrl. vp behind them sits at vcm while psel is low, so vctrl's load and leakage stay as they were.} 300 900 0 0 0.25 0.25 {}
-T {The select devices share the well that MW1 and MW2 hold at the high one of rst and rstb.} 300 930 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1100 0 0 {name=MS3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1070 0 0 {name=ls1 lab=vp}
-C {lab_pin.sym} 380 1100 0 0 {name=ls2 lab=pselb}
-C {lab_pin.sym} 420 1130 0 0 {name=ls3 lab=vcm}
-C {lab_pin.sym} 420 1100 0 0 {name=ls4 lab=vss}
-T {lvt, W=8: 1.2 kOhm at ss, under a fifth of the ladder's 7.9 kOhm} 380 1150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1100 0 0 {name=MS4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 720 1070 0 0 {name=ls5 lab=vcm}
-C {lab_pin.sym} 680 1100 0 0 {name=ls6 lab=psel}
-C {lab_pin.sym} 720 1130 0 0 {name=ls7 lab=vp}
-C {lab_pin.sym} 720 1100 0 0 {name=ls8 lab=nw}
-T {matched to MS3} 680 1150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1100 0 0 {name=MS5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 1070 0 0 {name=ls9 lab=vp}
-C {lab_pin.sym} 980 1100 0 0 {name=ls10 lab=psel}
-C {lab_pin.sym} 1020 1130 0 0 {name=ls11 lab=vb}
-C {lab_pin.sym} 1020 1100 0 0 {name=ls12 lab=vss}
-T {lvt, W=8 as MS3: L=0.5 keeps vB and vcm apart when off} 980 1150 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1100 0 0 {name=MS6 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1320 1070 0 0 {name=ls13 lab=vb}
-C {lab_pin.sym} 1280 1100 0 0 {name=ls14 lab=pselb}
-C {lab_pin.sym} 1320 1130 0 0 {name=ls15 lab=vp}
-C {lab_pin.sym} 1320 1100 0 0 {name=ls16 lab=nw}
-T {matched to MS5} 1280 1150 0 0 0.18 0.18 {}
-C {capa.sym} 3820 -330 0 0 {name=cw_vb m=1 value=4f}
-C {lab_pin.sym} 3820 -360 0 0 {name=lw12 lab=vb}
-C {lab_pin.sym} 3820 -300 0 0 {name=lw13 lab=vss}
-T {20 um M1 to MS5 and MS6 at 0.2 fF/um} 3840 -350 0 0 0.2 0.2 {}
-C {capa.sym} 4240 -330 0 0 {name=cw_vp m=1 value=6f}
-C {lab_pin.sym} 4240 -360 0 0 {name=lw14 lab=vp}
-C {lab_pin.sym} 4240 -300 0 0 {name=lw15 lab=vss}
-T {30 um M1 joining MS1, MS2 and the four select devices at 0.2 fF/um} 4260 -350 0 0 0.2 0.2 {}
-C {capa.sym} 4660 -330 0 0 {name=cw_psel m=1 value=4f}
-C {lab_pin.sym} 4660 -360 0 0 {name=lw16 lab=psel}
-C {lab_pin.sym} 4660 -300 0 0 {name=lw17 lab=vss}
-T {20 um M1 to MS4 and MS5 at 0.2 fF/um} 4680 -350 0 0 0.2 0.2 {}
-C {capa.sym} 5080 -330 0 0 {name=cw_pselb m=1 value=4f}
-C {lab_pin.sym} 5080 -360 0 0 {name=lw18 lab=pselb}
-C {lab_pin.sym} 5080 -300 0 0 {name=lw19 lab=vss}
-T {20 um M1 to MS3 and MS6 at 0.2 fF/um} 5100 -350 0 0 0.2 0.2 {}
+T {25 um M1 to the wells of MS2 and MZ2 at 0.2 fF/um} 3420 -350 0 0 0.2 0.2 {}
+C {capa.sym} 3820 -330 0 0 {name=cw_vpre m=1 value=4f}
+C {lab_pin.sym} 3820 -360 0 0 {name=lw20 lab=vpre}
+C {lab_pin.sym} 3820 -300 0 0 {name=lw21 lab=vss}
+T {20 um M1 joining MS1 and MS2 at 0.2 fF/um} 3840 -350 0 0 0.2 0.2 {}
+C {capa.sym} 4240 -330 0 0 {name=cw_vzpre m=1 value=4f}
+C {lab_pin.sym} 4240 -360 0 0 {name=lw22 lab=vzpre}
+C {lab_pin.sym} 4240 -300 0 0 {name=lw23 lab=vss}
+T {20 um M1 joining MZ1 and MZ2 at 0.2 fF/um} 4260 -350 0 0 0.2 0.2 {}
+C {capa.sym} 4660 -330 0 0 {name=cw_vsense m=1 value=2f}
+C {lab_pin.sym} 4660 -360 0 0 {name=lw24 lab=vsense}
+C {lab_pin.sym} 4660 -300 0 0 {name=lw25 lab=vss}
+T {10 um M1 from MK at 0.2 fF/um} 4680 -350 0 0 0.2 0.2 {}
