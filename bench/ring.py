@@ -2,15 +2,17 @@
 """Stohold ring bench"""
 
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import measure  # noqa: E402
-from blocks import BenchError, FREF  # noqa: E402
+from blocks import BenchError, FREF, PERIOD  # noqa: E402
 
 WINDOW_LOW = 0.5
 WINDOW_HIGH = 1.2
@@ -34,6 +36,21 @@ PUSH_EDGE = 0.5e-9
 PUSH_BEFORE = (15e-9, 25e-9)
 PUSH_AFTER = (27e-9, 57e-9)
 TAIL_DEVICES = {"output": "xmt", "cascode": "xmc"}
+
+# Gain measurement's preset: the controller's schedule on the core with the pumps and OTA off,
+# 1 uA of leakage and the ring's tail on vctrl. The run at the cold end also runs at 27 C, so
+# every corner covers its own temperature and both ends.
+ROOM = 27.0
+PRESET_STEP = 2e-9
+RELEASE_CYCLES = 2
+EDGE = 100e-12
+
+# Chord of each band that the search uses, against the band's own gain at lock points from
+# 0.6 to 1.1 V, from a spline through the window's ends, vcm, vB and the points below.
+LOCK_LOW = 0.6
+LOCK_HIGH = 1.1
+CHORD_VOLTS = (0.6, 0.7, 1.15)
+CHORD_GRID = 51
 
 
 def band_spans(table):
@@ -195,6 +212,143 @@ def pushing_runs(env, points):
     return results, seconds
 
 
+def gain_settling(path=blocks.ROOT / "rtl" / "stohold_ctrl.sv"):
+    """Reference cycles from a psel edge to the window that follows it, at vB and at vcm."""
+    text = Path(path).read_text()
+    found = {name: re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)\s*;", text) for name in ("HIGH_SETTLE", "LOW_SETTLE")}
+    if not all(found.values()):
+        raise BenchError(f"{path} lost HIGH_SETTLE or LOW_SETTLE")
+    return int(found["HIGH_SETTLE"].group(1)), int(found["LOW_SETTLE"].group(1))
+
+
+def preset_schedule(window, high_settle, low_settle, period=PERIOD, release=RELEASE_CYCLES):
+    """Times of the gain measurement: the search's last window at vcm, psel high, the vB window,
+    psel low, the second vcm window and vc_rst's fall, in seconds from the first window's start."""
+    if min(window, high_settle, low_settle, release) <= 0 or not period > 0:
+        raise BenchError(f"the gain measurement needs positive counts, not W = {window}, "
+                         f"settling {high_settle} and {low_settle}, release {release}")
+    rise = window * period
+    high = (rise + high_settle * period, rise + (high_settle + window) * period)
+    second = (high[1] + low_settle * period, high[1] + (low_settle + window) * period)
+    return {"low1": (0.0, rise), "high": high, "low2": second, "rise": rise, "fall": high[1],
+            "release": second[1] + release * period}
+
+
+def window_mean(time, value, start, stop):
+    """Time average of value from start to stop, which the record must cover."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise BenchError("a preset record is not two equal lists of finite numbers")
+    if np.any(np.diff(time) < 0):
+        raise BenchError("a preset record's time runs backwards")
+    if not stop > start or start < time[0] or stop > time[-1]:
+        raise BenchError(f"the window {start:.4e} to {stop:.4e} s lies outside the record, "
+                         f"{time[0]:.4e} to {time[-1]:.4e} s")
+    inside = (time > start) & (time < stop)
+    if inside.sum() < 10:
+        raise BenchError(f"too few points in the window {start:.4e} to {stop:.4e} s")
+    grid = np.concatenate(([start], time[inside], [stop]))
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (stop - start))
+
+
+def preset_gap(time, vctrl, vcm, vb, schedule):
+    """The gap that the ring sees against the taps' gap.
+
+    The seen gap is the mean vctrl over the vB window less the mean of its means over the two
+    vcm windows, the taps' gap the same of the vB tap and the vcm tap. Returns both in volts,
+    the window means and the error in percent."""
+    means = {name: window_mean(time, vctrl, *schedule[name]) for name in ("low1", "high", "low2")}
+    taps = (window_mean(time, vb, *schedule["high"])
+            - (window_mean(time, vcm, *schedule["low1"]) + window_mean(time, vcm, *schedule["low2"])) / 2)
+    if not taps > 0:
+        raise BenchError(f"the vB tap does not lie above the vcm tap: {taps:.4g} V")
+    seen = means["high"] - (means["low1"] + means["low2"]) / 2
+    return means | {"seen": seen, "taps": taps, "error_pct": 100 * (seen / taps - 1)}
+
+
+def largest_magnitude(values, what):
+    """Largest magnitude of the values, none of which may be missing or not finite."""
+    values = np.asarray(list(values), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError(f"{what} missing or not finite: {values}")
+    return float(np.max(np.abs(values)))
+
+
+def preset_deck(env, name, temp, schedule):
+    """The core in calibration: pumps, PFD and OTA off, integrator in reset, psel and vc_rst
+    moving on the controller's schedule."""
+    levels = {f"icp[{bit}]": "logic_low" for bit in range(blocks.PUMP_BITS)}
+    levels |= {"pfd_en": "logic_low", "comp_en": "logic_low", "ota_en": "logic_low", "lim": "logic_low",
+               "comp_rst": "logic_high", "vc_rst": "vc_rst", "psel": "psel"}
+    stop = schedule["release"] + 10 * PRESET_STEP
+    return "".join([
+        blocks.preamble(env, f"Stohold gain measurement preset at {temp:g} C"), f".temp {temp:g}\n",
+        blocks.static_levels(), blocks.core_instance(levels),
+        blocks.logic_level("ref", 0), blocks.logic_level("fb", 0),
+        blocks.leakage(), blocks.held_tail(),
+        blocks.logic_pwl("psel", [(0, 0), (schedule["rise"], 0), (schedule["rise"] + EDGE, 1),
+                                  (schedule["fall"], 1), (schedule["fall"] + EDGE, 0)]),
+        blocks.logic_pwl("vc_rst", [(0, 1), (schedule["release"], 1), (schedule["release"] + EDGE, 0)]),
+        blocks.options(env),
+        ".control\nset num_threads=1\n",
+        f"tran {PRESET_STEP / 2:.3e} {stop:.5e} 0 {PRESET_STEP:.3e}\n",
+        f"wrdata {name}.txt v(vctrl) v(xcore.vcm) v(xcore.vb) v(xcore.xlpf.vz)\n",
+        ".endc\n.end\n"])
+
+
+def preset_runs(env, temps):
+    """Gap figures and C1's offset from the vcm tap at vc_rst's fall, at each temperature."""
+    schedule = preset_schedule(blocks.controller_constants()[1], *gain_settling())
+    jobs = [(f"preset_{index}", preset_deck(env, f"preset_{index}", temp, schedule)) for index, temp in enumerate(temps)]
+    _, seconds = blocks.run_many(env, jobs)
+    results = {}
+    for index, temp in enumerate(temps):
+        time, (vctrl, vcm, vb, vz) = blocks.read_table(Path(env["dir"]) / f"preset_{index}.txt", 4)
+        result = preset_gap(time, vctrl, vcm, vb, schedule)
+        release = schedule["release"]
+        result["vz_offset"] = float(np.interp(release, time, vz) - np.interp(release, time, vcm))
+        result["vb_tap"] = window_mean(time, vb, *schedule["high"])
+        results[temp] = result
+    return results, seconds
+
+
+def chord_errors(volts, freqs, low, high, at):
+    """Error of the chord from low to high against the local gain at each vctrl in at, in percent,
+    and the chord.
+
+    The local gain is the slope of a not-a-knot cubic spline through the band's points, which
+    must tune upwards."""
+    volts, freqs, at = np.asarray(volts, float), np.asarray(freqs, float), np.asarray(at, float)
+    if volts.ndim != 1 or volts.shape != freqs.shape or volts.size < 4:
+        raise BenchError("a chord needs four or more tuning points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs)) and np.all(np.isfinite(at))):
+        raise BenchError("a tuning point is not finite")
+    order = np.argsort(volts)
+    volts, freqs = volts[order], freqs[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise BenchError(f"the band does not tune upwards over distinct points: {volts}, {freqs / 1e6} MHz")
+    if at.size == 0 or not volts[0] <= at.min() <= at.max() <= volts[-1] or not volts[0] <= low < high <= volts[-1]:
+        raise BenchError(f"the points {volts[0]:.3f} to {volts[-1]:.3f} V do not span the lock points and the taps")
+    curve = CubicSpline(volts, freqs)
+    chord = float((curve(high) - curve(low)) / (high - low))
+    local = curve.derivative()(at)
+    if np.any(local <= 0):
+        raise BenchError("the band's gain is not positive at a lock point")
+    return 100 * (chord / local - 1), chord
+
+
+def chord_error(volts, freqs, low, high, lock=(LOCK_LOW, LOCK_HIGH), points=CHORD_GRID):
+    """Worst error of the chord from low to high over the lock range, signed, the vctrl where
+    it lies and the chord."""
+    if not lock[0] < lock[1]:
+        raise BenchError(f"the lock range {lock} is empty")
+    grid = np.linspace(lock[0], lock[1], points)
+    errors, chord = chord_errors(volts, freqs, low, high, grid)
+    worst = int(np.argmax(np.abs(errors)))
+    return float(errors[worst]), float(grid[worst]), chord
+
+
 def main():
     env = blocks.environment()
     os.nice(5)
@@ -231,6 +385,34 @@ def main():
     print(f"cal_fail at N = {cal_fails or 'none'}; missed here at N = {here or 'none'}, "
           f"at {other:g} C at N = {there or 'none'}", flush=True)
 
+    # preset gap of the gain measurement
+    temps = (temp, ROOM) if temp == min(TEMPERATURE_ENDS) else (temp,)
+    presets, spent = preset_runs(env, temps)
+    seconds += spent
+    for at, result in presets.items():
+        print(f"preset at {at:g} C: vctrl {result['low1']:.5f}, {result['high']:.5f}, {result['low2']:.5f} V in the "
+              f"windows; gap {result['seen'] * 1e3:.2f} mV against the taps' {result['taps'] * 1e3:.2f} mV, "
+              f"{result['error_pct']:+.3f} %; C1 {result['vz_offset'] * 1e3:+.2f} mV from vcm at release", flush=True)
+
+    # chord from vcm to vB of the search's bands against their gain at the lock points
+    vb = presets[temp]["vb_tap"]
+    chord_volts = tuple(sorted(CHORD_VOLTS + (vb,)))
+    extra, spent = blocks.ring_tuning(env, bands=bands, volts=chord_volts, tag="chord", stop=STOP, start=START)
+    seconds += spent
+    chords = {}
+    for band in bands:
+        volts = np.concatenate((tuning[band][0], extra[band][0]))
+        freqs = np.concatenate((tuning[band][1], extra[band][1]))
+        chords[band] = chord_error(volts, freqs, vcm, vb)
+        ends, _ = chord_errors(volts, freqs, vcm, vb, (LOCK_LOW, LOCK_HIGH))
+        ratios = [ratio for ratio, chosen_band in chosen.items() if chosen_band == band]
+        levels = [blocks.locked_vctrl(volts[np.argsort(volts)], freqs[np.argsort(volts)], ratio * FREF)[0] for ratio in ratios]
+        own, _ = chord_errors(volts, freqs, vcm, vb, levels)
+        print(f"band {band}: chord {chords[band][2] / 1e6:.1f} MHz/V from {vcm:.3f} to {vb:.3f} V, worst "
+              f"{chords[band][0]:+.2f} % against the gain at {chords[band][1]:.3f} V ({ends[0]:+.2f} % at {LOCK_LOW} V, "
+              f"{ends[1]:+.2f} % at {LOCK_HIGH} V); at the lock points " + ", ".join(
+                  f"N={ratio} {level:.3f} V {error:+.2f} %" for ratio, level, error in zip(ratios, levels, own)), flush=True)
+
     # supply pushing at the lock points of the end ratios
     points = lock_points(chosen, tuning)
     pushed, spent = pushing_runs(env, points)
@@ -252,6 +434,9 @@ def main():
         "search_misses": len(set(cal_fails) | set(here)),
         "reach_misses": len(there),
         "pushing_mhz_per_v": worst_pushing(result["mhz_per_v"] for result in pushed.values()),
+        "preset_gap_error_pct": largest_magnitude((result["error_pct"] for result in presets.values()), "preset gap errors"),
+        "preset_vz_offset_mv": 1e3 * largest_magnitude((result["vz_offset"] for result in presets.values()), "C1 offsets"),
+        "chord_error_pct": largest_magnitude((error for error, _, _ in chords.values()), "chord errors"),
         "vcm_v": vcm,
     }, seconds)
 

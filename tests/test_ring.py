@@ -197,3 +197,168 @@ def test_lock_point_outside_the_window_fails():
     volts = np.array([0.5, 0.85, 1.2])
     with pytest.raises(BenchError):
         ring.lock_points({20: 3, 28: 3}, {3: (volts, np.array([450e6, 520e6, 600e6]))})
+
+
+# gain measurement schedule
+def test_schedule_follows_the_controller_counts():
+    plan = ring.preset_schedule(32, 25, 3, period=40e-9, release=2)
+    assert plan["low1"] == (0.0, pytest.approx(1.28e-6))
+    assert plan["rise"] == pytest.approx(1.28e-6)
+    assert plan["high"] == (pytest.approx(2.28e-6), pytest.approx(3.56e-6))
+    assert plan["fall"] == pytest.approx(3.56e-6)
+    assert plan["low2"] == (pytest.approx(3.68e-6), pytest.approx(4.96e-6))
+    assert plan["release"] == pytest.approx(5.04e-6)
+
+
+def test_schedule_needs_positive_counts():
+    with pytest.raises(BenchError):
+        ring.preset_schedule(32, 0, 3)
+    with pytest.raises(BenchError):
+        ring.preset_schedule(32, 25, 3, period=0)
+
+
+def test_settling_counts_come_from_the_rtl(tmp_path):
+    source = tmp_path / "ctrl.sv"
+    source.write_text("  localparam int HIGH_SETTLE = 25;\n  localparam int LOW_SETTLE = 3;\n")
+    assert ring.gain_settling(source) == (25, 3)
+    source.write_text("  localparam int HIGH_SETTLE = 25;\n")
+    with pytest.raises(BenchError):
+        ring.gain_settling(source)
+
+
+# window means
+def test_window_mean_of_a_ramp():
+    time = np.linspace(0, 1e-6, 101)
+    assert ring.window_mean(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6) == pytest.approx(1.0)
+
+
+def test_window_mean_weights_uneven_steps():
+    time = np.concatenate((np.linspace(0, 0.5e-6, 200, endpoint=False), np.linspace(0.5e-6, 1e-6, 11)))
+    level = np.where(time < 0.5e-6, 0.0, 1.0)
+    assert ring.window_mean(time, level, 0, 1e-6) == pytest.approx(0.5, abs=0.01)
+
+
+def test_window_outside_the_record_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(BenchError):
+        ring.window_mean(time, time, 0.5e-6, 1.5e-6)
+    with pytest.raises(BenchError):
+        ring.window_mean(time, np.full(101, np.nan), 0.2e-6, 0.8e-6)
+
+
+# preset gap
+def preset_record(high, low2, vcm=0.85, vb=1.04, plan=None):
+    """vctrl at vcm, high over the vB window and low2 over the second vcm window."""
+    plan = plan or ring.preset_schedule(32, 25, 3)
+    time = np.linspace(0, plan["release"] + 20e-9, 6001)
+    vctrl = np.full(time.size, vcm)
+    vctrl[(time >= plan["rise"]) & (time < plan["fall"])] = high
+    vctrl[(time >= plan["low2"][0]) & (time <= plan["low2"][1])] = low2
+    return time, vctrl, np.full(time.size, vcm), np.full(time.size, vb), plan
+
+
+def test_exact_preset_has_no_error():
+    time, vctrl, vcm, vb, plan = preset_record(1.04, 0.85)
+    result = ring.preset_gap(time, vctrl, vcm, vb, plan)
+    assert result["taps"] == pytest.approx(0.19)
+    assert result["error_pct"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_short_vb_level_reads_low():
+    # 1.9 mV short of vB is 1 % of the gap
+    time, vctrl, vcm, vb, plan = preset_record(1.04 - 0.0019, 0.85)
+    assert ring.preset_gap(time, vctrl, vcm, vb, plan)["error_pct"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_second_vcm_window_counts_half():
+    # 3.8 mV left over in the second vcm window takes half of it off the gap
+    time, vctrl, vcm, vb, plan = preset_record(1.04, 0.85 + 0.0038)
+    assert ring.preset_gap(time, vctrl, vcm, vb, plan)["error_pct"] == pytest.approx(-1.0, abs=0.05)
+
+
+def test_swapped_taps_fail():
+    time, vctrl, vcm, vb, plan = preset_record(1.04, 0.85)
+    with pytest.raises(BenchError):
+        ring.preset_gap(time, vctrl, vb, vcm, plan)
+
+
+def test_short_record_fails():
+    time, vctrl, vcm, vb, plan = preset_record(1.04, 0.85)
+    keep = time < plan["low2"][1] - 100e-9
+    with pytest.raises(BenchError):
+        ring.preset_gap(time[keep], vctrl[keep], vcm[keep], vb[keep], plan)
+
+
+def test_largest_magnitude_in_either_order():
+    assert ring.largest_magnitude([0.2, -0.7, 0.5], "errors") == pytest.approx(0.7)
+    assert ring.largest_magnitude([0.5, -0.7, 0.2], "errors") == pytest.approx(0.7)
+    assert ring.largest_magnitude([-0.2, 0.9], "errors") == pytest.approx(0.9)
+    with pytest.raises(BenchError):
+        ring.largest_magnitude([], "errors")
+    with pytest.raises(BenchError):
+        ring.largest_magnitude([0.2, float("nan")], "errors")
+
+
+# chord against the local gain
+def quadratic_band(volts, offset=100e6, slope=500e6, bend=-100e6):
+    volts = np.asarray(volts, float)
+    return offset + slope * volts + bend * volts ** 2
+
+
+def test_chord_of_a_quadratic():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    error, where, chord = ring.chord_error(volts, quadratic_band(volts), 0.85, 1.04)
+    # chord 500 - 100 x 1.89 = 311 MHz/V against 380 MHz/V at 0.6 V and 280 MHz/V at 1.1 V
+    assert chord == pytest.approx(311e6, rel=1e-6)
+    assert where == pytest.approx(0.6)
+    assert error == pytest.approx(100 * (311 / 380 - 1), rel=1e-4)
+
+
+def test_chord_picks_the_high_end_with_low_taps():
+    volts = [0.5, 0.6, 0.7, 0.8, 1.04, 1.15, 1.2]
+    error, where, chord = ring.chord_error(volts, quadratic_band(volts), 0.6, 0.8)
+    # chord 360 MHz/V: -5.3 % at 0.6 V and +28.6 % at 1.1 V
+    assert chord == pytest.approx(360e6, rel=1e-6)
+    assert where == pytest.approx(1.1)
+    assert error == pytest.approx(100 * (360 / 280 - 1), rel=1e-4)
+
+
+def test_chord_picks_the_low_end_when_the_curve_bends_up():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    error, where, _ = ring.chord_error(volts, quadratic_band(volts, bend=100e6), 0.85, 1.04)
+    # chord 689 MHz/V; the lowest local gain is 620 MHz/V at 0.6 V
+    assert where == pytest.approx(0.6)
+    assert error == pytest.approx(100 * (689 / 620 - 1), rel=1e-4)
+
+
+def test_chord_takes_points_in_any_order():
+    volts = [1.2, 0.85, 0.5, 1.04, 0.6, 1.15, 0.7]
+    assert ring.chord_error(volts, quadratic_band(volts), 0.85, 1.04)[0] == pytest.approx(100 * (311 / 380 - 1), rel=1e-4)
+
+
+def test_straight_band_has_no_chord_error():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    assert ring.chord_error(volts, quadratic_band(volts, bend=0.0), 0.85, 1.04)[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_chord_needs_a_band_that_tunes_over_the_lock_range():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    with pytest.raises(BenchError):
+        ring.chord_error(volts, quadratic_band(volts)[::-1], 0.85, 1.04)
+    with pytest.raises(BenchError):
+        ring.chord_error(volts[:5], quadratic_band(volts[:5]), 0.85, 1.04)
+    with pytest.raises(BenchError):
+        ring.chord_error(volts, np.append(quadratic_band(volts[:-1]), np.nan), 0.85, 1.04)
+    with pytest.raises(BenchError):
+        ring.chord_error([0.5, 0.6, 0.6, 1.2], [1e8, 2e8, 2e8, 3e8], 0.85, 1.04)
+
+
+def test_chord_errors_at_given_points():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    errors, chord = ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.1, 0.6])
+    assert chord == pytest.approx(311e6, rel=1e-6)
+    assert errors == pytest.approx([100 * (311 / 280 - 1), 100 * (311 / 380 - 1)], rel=1e-4)
+    with pytest.raises(BenchError):
+        ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.3])
+    with pytest.raises(BenchError):
+        ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [])
