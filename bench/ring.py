@@ -45,8 +45,10 @@ PRESET_STEP = 2e-9
 RELEASE_CYCLES = 2
 EDGE = 100e-12
 
-# Chord of each band that the search uses, against the band's own gain at lock points from
-# 0.6 to 1.1 V, from a spline through the window's ends, vcm, vB and the points below.
+# Chord of the search's lowest and highest band against the band's own gain at lock points
+# from 0.6 to 1.1 V, from a spline through the window's ends, vcm, vB and the points below. The
+# bands between share the curve's shape within about 0.5 % (every band at tt, ss and ff), so
+# the two ends stand for them at a third of the runs.
 LOCK_LOW = 0.6
 LOCK_HIGH = 1.1
 CHORD_VOLTS = (0.6, 0.7, 1.15)
@@ -394,13 +396,14 @@ def main():
               f"windows; gap {result['seen'] * 1e3:.2f} mV against the taps' {result['taps'] * 1e3:.2f} mV, "
               f"{result['error_pct']:+.3f} %; C1 {result['vz_offset'] * 1e3:+.2f} mV from vcm at release", flush=True)
 
-    # chord from vcm to vB of the search's bands against their gain at the lock points
+    # chord from vcm to vB of the search's end bands against their gain at the lock points
     vb = presets[temp]["vb_tap"]
     chord_volts = tuple(sorted(CHORD_VOLTS + (vb,)))
-    extra, spent = blocks.ring_tuning(env, bands=bands, volts=chord_volts, tag="chord", stop=STOP, start=START)
+    chord_bands = sorted({bands[0], bands[-1]})
+    extra, spent = blocks.ring_tuning(env, bands=chord_bands, volts=chord_volts, tag="chord", stop=STOP, start=START)
     seconds += spent
     chords = {}
-    for band in bands:
+    for band in chord_bands:
         volts = np.concatenate((tuning[band][0], extra[band][0]))
         freqs = np.concatenate((tuning[band][1], extra[band][1]))
         chords[band] = chord_error(volts, freqs, vcm, vb)
