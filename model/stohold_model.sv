@@ -140,12 +140,14 @@ module stohold_model (
     t_state = $realtime;
   endtask
 
-  // The preset holds vctrl, and C1 follows it through R1
+  // The preset holds vctrl at its tap and C1 at vcm
+  // Both are buffered, and they settle within some 0.3 us of a psel edge, a
+  // small part of the settling that the controller allows.
   task automatic update_network(input real s, input real amps);
     real mean, diff, diff_end;
     if (vc_rst_seen) begin
       v_ctrl = preset_volts();
-      v_c1 = v_ctrl + (v_c1 - v_ctrl) * $exp(-s / (P_R1 * P_C1));
+      v_c1 = P_VCM;
       return;
     end
     mean = (P_C1 * v_c1 + P_C2 * v_ctrl) / C_SUM + amps * s / C_SUM;
