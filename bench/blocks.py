@@ -30,9 +30,9 @@ OTA_RAMP_HOLDS = 8
 IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
-# The core's pump code is 5 bits of quarter units, q = 20 + c for c = 0 to 28.
+# The core's pump code is 5 bits of quarter units, q = 16 + c for c = 0 to 31.
 PUMP_BITS = 5
-CORE_CODES = range(29)
+CORE_CODES = range(32)
 TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
 # steps a cycle with a 20 ps maximum step.
@@ -995,10 +995,12 @@ def search_result(frequency, ratio, window, band_step):
 # Loop-gain calibration
 
 def gain_constants(controller=ROOT / "rtl" / "stohold_ctrl.sv", divider=ROOT / "rtl" / "stohold_gain_code.sv"):
-    """K, the count window and the code's range in quarter units, as the controller's RTL sets them."""
+    """K, the count window, the code's range in quarter units and the gain's curvature in
+    64ths, as the controller's RTL sets them."""
     found = {}
     for path, names in ((controller, {"constant": r"parameter\s+int\s+GAIN_CONSTANT", "window": r"parameter\s+int\s+WINDOW"}),
-                        (divider, {"low": r"localparam\s+int\s+LOW_QUARTERS", "high": r"localparam\s+int\s+HIGH_QUARTERS"})):
+                        (divider, {"low": r"localparam\s+int\s+LOW_QUARTERS", "high": r"localparam\s+int\s+HIGH_QUARTERS",
+                                   "curve": r"localparam\s+int\s+CURVE"})):
         text = Path(path).read_text()
         for name, pattern in names.items():
             values = re.findall(pattern + r"\s*=\s*(\d+)\s*[,;)\n]", text)
@@ -1010,6 +1012,8 @@ def gain_constants(controller=ROOT / "rtl" / "stohold_ctrl.sv", divider=ROOT / "
                          f"{len(CORE_CODES)} codes")
     if found["constant"] <= 0 or found["window"] <= 0:
         raise BenchError(f"the RTL's gain constant {found['constant']} or window {found['window']} is not positive")
+    if not 0 <= found["curve"] < 64:
+        raise BenchError(f"the RTL's curvature {found['curve']} is not 0 to 63 64ths")
     return found
 
 
@@ -1024,17 +1028,22 @@ def gain_code(ratio, high_count, low_sum, constants):
     """Quarter units q and core code q - low of the controller's calibration, from the vB count
     and the sum of the two vcm counts, as stohold_gain_code computes them.
 
-    q is K N / gain rounded with halves up and clamped to the code's range, where gain is the
-    vB count less the mean of the vcm counts. A gain that is not positive raises, because
-    the controller raises cal_fail there."""
+    The chord is the vB count less the mean of the vcm counts, and the lock lies W N - S / 2
+    periods above vcm. The gain at the lock is chord (1 + kappa / 2) - kappa (W N - S / 2)
+    with kappa = curve / 64, and q is K N over that gain rounded with halves up and clamped
+    to the code's range. A chord or gain that is not positive raises, because the controller
+    raises cal_fail there."""
     for name, value in (("N", ratio), ("the vB count", high_count), ("the vcm counts' sum", low_sum)):
         if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < 0:
             raise BenchError(f"{name} {value!r} is not a whole number")
+    curve = constants["curve"]
     gain_twice = 2 * int(high_count) - int(low_sum)
-    if gain_twice <= 0:
-        raise BenchError(f"a vB count of {high_count} against vcm counts summing to {low_sum} gives no gain, "
-                         "where the controller raises cal_fail")
-    quarters = (4 * constants["constant"] * int(ratio) + gain_twice) // (2 * gain_twice)
+    offset_twice = 2 * constants["window"] * int(ratio) - int(low_sum)
+    scaled = (128 + curve) * gain_twice - 2 * curve * offset_twice
+    if gain_twice <= 0 or scaled <= 0:
+        raise BenchError(f"a vB count of {high_count} against vcm counts summing to {low_sum} gives no gain at "
+                         f"N = {ratio}, where the controller raises cal_fail")
+    quarters = (512 * constants["constant"] * int(ratio) + scaled) // (2 * scaled)
     quarters = min(max(quarters, constants["low"]), constants["high"])
     return quarters, quarters - constants["low"]
 
@@ -1047,7 +1056,9 @@ def calibration(at_vcm, at_vb, ratio, constants):
     low = ring_count(at_vcm, constants["window"])
     high = ring_count(at_vb, constants["window"])
     quarters, code = gain_code(ratio, high, 2 * low, constants)
-    return {"counts": (low, high, low), "delta": high - low, "quarters": quarters, "code": code}
+    kappa = constants["curve"] / 64
+    at_lock = (high - low) * (1 + kappa / 2) - kappa * (constants["window"] * ratio - low)
+    return {"counts": (low, high, low), "delta": high - low, "lock_gain": at_lock, "quarters": quarters, "code": code}
 
 
 def bias_taps(env):
@@ -1235,7 +1246,7 @@ def calibrated_code(env, band, at_vcm, ratio, readings, scale=1.0):
     result = calibration(at_vcm, scale * at_vb, ratio, gain_constants())
     low, high, again = result["counts"]
     print(f"calibration at N = {ratio}, band {band}: {at_vcm / 1e6:.2f} MHz at vcm, {scale * at_vb / 1e6:.2f} MHz at vB; "
-          f"counts {low}, {high} and {again}, gain {result['delta']:.1f}, q = {result['quarters']}, "
+          f"counts {low}, {high} and {again}, gain {result['delta']:.1f}, at the lock {result['lock_gain']:.1f}, q = {result['quarters']}, "
           f"code {result['code']}", flush=True)
     return result, seconds
 

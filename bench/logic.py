@@ -19,9 +19,11 @@ RESET_FIGURES = ("reset_unknowns",)
 CELL_PREFIX = "sky130_fd_sc_hd__"
 LATCH_CELLS = re.compile(r"^sky130_fd_sc_hd__(dlx|dlr|dlclkp|sdlclkp|lpflow_inputisolatch)")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-# The pump's code range in quarter units
-LOW_QUARTERS = 20
-HIGH_QUARTERS = 48
+# The pump's code range in quarter units, the gain's curvature in 64ths and the count window
+LOW_QUARTERS = 16
+HIGH_QUARTERS = 47
+CURVE = 11
+WINDOW = 32
 STAT_LINE = re.compile(r"^\s*(\d+)\s+(?:[-+0-9.Ee]+\s+)?([$A-Za-z_][$A-Za-z0-9_]*)\s*$")
 
 
@@ -53,13 +55,16 @@ def parse_figures(text, names):
 
 
 def pump_code(ratio, high_count, low_sum, constant):
-    """The controller's code from its counts: K N / gain rounded with halves up and clamped to
-    20 to 48 quarter units, less 20, where gain is the vB count less the mean of the two vcm
-    counts. None when the gain is not positive."""
+    """The controller's code from its counts: K N over the gain at the lock point, rounded
+    with halves up and clamped to 16 to 47 quarter units, less 16. The gain at the lock is
+    the chord (the vB count less the mean of the two vcm counts) times 1 + kappa / 2, less
+    kappa times the lock's count above vcm, with kappa = CURVE / 64. None when the chord or
+    that gain is not positive."""
     gain_twice = 2 * high_count - low_sum
-    if gain_twice <= 0:
+    scaled = (128 + CURVE) * gain_twice - 2 * CURVE * (2 * WINDOW * ratio - low_sum)
+    if gain_twice <= 0 or scaled <= 0:
         return None
-    quarters = (4 * constant * ratio + gain_twice) // (2 * gain_twice)
+    quarters = (512 * constant * ratio + scaled) // (2 * scaled)
     return min(max(quarters, LOW_QUARTERS), HIGH_QUARTERS) - LOW_QUARTERS
 
 

@@ -45,10 +45,10 @@ PRESET_STEP = 2e-9
 RELEASE_CYCLES = 2
 EDGE = 100e-12
 
-# Chord of the search's lowest and highest band against the band's own gain at lock points
-# from 0.6 to 1.1 V, from a spline through the window's ends, vcm, vB and the points below. The
-# bands between share the curve's shape within about 0.5 % (every band at tt, ss and ff), so
-# the two ends stand for them at a third of the runs.
+# The calibration's gain on the search's lowest and highest band against the band's own gain
+# at lock points from 0.6 to 1.1 V, from a spline through the window's ends, vcm, vB and the
+# points below. The bands between share the curve's shape within about 0.5 % (every band at
+# tt, ss and ff), so the two ends stand for them at a third of the runs.
 LOCK_LOW = 0.6
 LOCK_HIGH = 1.1
 CHORD_VOLTS = (0.6, 0.7, 1.15)
@@ -315,10 +315,12 @@ def preset_runs(env, temps):
     return results, seconds
 
 
-def chord_errors(volts, freqs, low, high, at):
-    """Error of the chord from low to high against the local gain at each vctrl in at, in percent,
-    and the chord.
+def gain_errors(volts, freqs, low, high, at, kappa):
+    """Error of the calibration's gain against the local gain at each lock point in at, in
+    percent, and the chord from low to high.
 
+    The calibration's gain at a lock point is the chord times 1 + kappa / 2, less kappa times
+    the lock's frequency above low over the gap, as the controller forms it from its counts.
     The local gain is the slope of a not-a-knot cubic spline through the band's points, which
     must tune upwards."""
     volts, freqs, at = np.asarray(volts, float), np.asarray(freqs, float), np.asarray(at, float)
@@ -326,6 +328,8 @@ def chord_errors(volts, freqs, low, high, at):
         raise BenchError("a chord needs four or more tuning points")
     if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(freqs)) and np.all(np.isfinite(at))):
         raise BenchError("a tuning point is not finite")
+    if not (np.isfinite(kappa) and kappa >= 0):
+        raise BenchError(f"the gain's curvature {kappa} is not a number of zero or more")
     order = np.argsort(volts)
     volts, freqs = volts[order], freqs[order]
     if np.any(np.diff(volts) <= 0) or np.any(np.diff(freqs) <= 0):
@@ -334,19 +338,20 @@ def chord_errors(volts, freqs, low, high, at):
         raise BenchError(f"the points {volts[0]:.3f} to {volts[-1]:.3f} V do not span the lock points and the taps")
     curve = CubicSpline(volts, freqs)
     chord = float((curve(high) - curve(low)) / (high - low))
+    used = chord * (1 + kappa / 2) - kappa * (curve(at) - curve(low)) / (high - low)
     local = curve.derivative()(at)
     if np.any(local <= 0):
         raise BenchError("the band's gain is not positive at a lock point")
-    return 100 * (chord / local - 1), chord
+    return 100 * (used / local - 1), chord
 
 
-def chord_error(volts, freqs, low, high, lock=(LOCK_LOW, LOCK_HIGH), points=CHORD_GRID):
-    """Worst error of the chord from low to high over the lock range, signed, the vctrl where
-    it lies and the chord."""
+def gain_error(volts, freqs, low, high, kappa, lock=(LOCK_LOW, LOCK_HIGH), points=CHORD_GRID):
+    """Worst error of the calibration's gain over the lock range, signed, the vctrl where it
+    lies and the chord from low to high."""
     if not lock[0] < lock[1]:
         raise BenchError(f"the lock range {lock} is empty")
     grid = np.linspace(lock[0], lock[1], points)
-    errors, chord = chord_errors(volts, freqs, low, high, grid)
+    errors, chord = gain_errors(volts, freqs, low, high, grid, kappa)
     worst = int(np.argmax(np.abs(errors)))
     return float(errors[worst]), float(grid[worst]), chord
 
@@ -396,7 +401,8 @@ def main():
               f"windows; gap {result['seen'] * 1e3:.2f} mV against the taps' {result['taps'] * 1e3:.2f} mV, "
               f"{result['error_pct']:+.3f} %; C1 {result['vz_offset'] * 1e3:+.2f} mV from vcm at release", flush=True)
 
-    # chord from vcm to vB of the search's end bands against their gain at the lock points
+    # calibration's gain on the search's end bands against their gain at the lock points
+    kappa = blocks.gain_constants()["curve"] / 64
     vb = presets[temp]["vb_tap"]
     chord_volts = tuple(sorted(CHORD_VOLTS + (vb,)))
     chord_bands = sorted({bands[0], bands[-1]})
@@ -406,14 +412,16 @@ def main():
     for band in chord_bands:
         volts = np.concatenate((tuning[band][0], extra[band][0]))
         freqs = np.concatenate((tuning[band][1], extra[band][1]))
-        chords[band] = chord_error(volts, freqs, vcm, vb)
-        ends, _ = chord_errors(volts, freqs, vcm, vb, (LOCK_LOW, LOCK_HIGH))
+        chords[band] = gain_error(volts, freqs, vcm, vb, kappa)
+        ends, _ = gain_errors(volts, freqs, vcm, vb, (LOCK_LOW, LOCK_HIGH), kappa)
+        plain, _ = gain_errors(volts, freqs, vcm, vb, (LOCK_LOW, LOCK_HIGH), 0.0)
         ratios = [ratio for ratio, chosen_band in chosen.items() if chosen_band == band]
         levels = [blocks.locked_vctrl(volts[np.argsort(volts)], freqs[np.argsort(volts)], ratio * FREF)[0] for ratio in ratios]
-        own, _ = chord_errors(volts, freqs, vcm, vb, levels)
-        print(f"band {band}: chord {chords[band][2] / 1e6:.1f} MHz/V from {vcm:.3f} to {vb:.3f} V, worst "
-              f"{chords[band][0]:+.2f} % against the gain at {chords[band][1]:.3f} V ({ends[0]:+.2f} % at {LOCK_LOW} V, "
-              f"{ends[1]:+.2f} % at {LOCK_HIGH} V); at the lock points " + ", ".join(
+        own, _ = gain_errors(volts, freqs, vcm, vb, levels, kappa)
+        print(f"band {band}: chord {chords[band][2] / 1e6:.1f} MHz/V from {vcm:.3f} to {vb:.3f} V, kappa {kappa:.4f}; "
+              f"the calibration's gain is worst {chords[band][0]:+.2f} % against the gain at {chords[band][1]:.3f} V "
+              f"({ends[0]:+.2f} % at {LOCK_LOW} V, {ends[1]:+.2f} % at {LOCK_HIGH} V, the chord alone {plain[0]:+.2f} "
+              f"and {plain[1]:+.2f} %); at the lock points " + ", ".join(
                   f"N={ratio} {level:.3f} V {error:+.2f} %" for ratio, level, error in zip(ratios, levels, own)), flush=True)
 
     # supply pushing at the lock points of the end ratios

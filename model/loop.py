@@ -18,10 +18,13 @@ import params as parameters  # noqa: E402
 
 PADE_ORDER = 4
 SETTLE_BAND = 0.02
-# Loop-gain calibration: the pump's lowest code in quarter units, vB as a share of
-# vdd, the count window in reference cycles and the crossover that K centres
-LOW_QUARTERS = 20
-HIGH_QUARTERS = 48
+# Loop-gain calibration: the pump's code range in quarter units, the gain's curvature in
+# 64ths, vB as a share of vdd, the count window in reference cycles and the crossover that
+# K centres
+LOW_QUARTERS = 16
+HIGH_QUARTERS = 47
+OLD_LOW_QUARTERS = 20
+CURVE = 11
 HIGH_SHARE = 11 / 19
 WINDOW = 32
 TARGET_HZ = 1.2e6
@@ -126,8 +129,11 @@ def pump_amps(params, code):
 def quarter_amps(params):
     """The main pump's quarter unit (A), the mean over the codes of the table."""
     params = checked(params)
-    spacing = 1 if len(params["icp"]) == parameters.CODES else 4
-    return float(np.mean([amps / (LOW_QUARTERS + spacing * code) for code, amps in enumerate(params["icp"])]))
+    if len(params["icp"]) == parameters.CODES:
+        quarters = [LOW_QUARTERS + code for code in range(parameters.CODES)]
+    else:
+        quarters = [OLD_LOW_QUARTERS + 4 * code for code in range(parameters.OLD_CODES)]
+    return float(np.mean([amps / count for amps, count in zip(params["icp"], quarters)]))
 
 
 def gain_count(params, band, window=WINDOW):
@@ -154,14 +160,17 @@ def pump_for_crossover(params, n, band, target=TARGET_HZ):
     return brentq(excess, low, high, xtol=1e-12)
 
 
-def calibrated_code(n, high_count, low_sum, constant):
-    """The controller's pump code from its counts: K N / gain in quarter units, rounded with
-    halves up and clamped to 20 to 48, less 20. gain is the vB count less the mean of the
-    two vcm counts, and a gain that is not positive gives None."""
+def calibrated_code(n, high_count, low_sum, constant, window=WINDOW):
+    """The controller's pump code from its counts: K N over the gain at the lock point in
+    quarter units, rounded with halves up and clamped to 16 to 47, less 16. That gain is the
+    chord (the vB count less the mean of the two vcm counts) times 1 + kappa / 2, less kappa
+    times the lock's count above vcm, with kappa = CURVE / 64. A chord or gain that is not
+    positive gives None."""
     gain_twice = 2 * high_count - low_sum
-    if gain_twice <= 0:
+    scaled = (128 + CURVE) * gain_twice - 2 * CURVE * (2 * window * ratio(n) - low_sum)
+    if gain_twice <= 0 or scaled <= 0:
         return None
-    quarters = (4 * constant * ratio(n) + gain_twice) // (2 * gain_twice)
+    quarters = (512 * constant * ratio(n) + scaled) // (2 * scaled)
     return min(max(quarters, LOW_QUARTERS), HIGH_QUARTERS) - LOW_QUARTERS
 
 

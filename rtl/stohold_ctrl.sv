@@ -5,7 +5,7 @@
 module stohold_ctrl #(
   parameter real BAND_STEP = 1.09,
   parameter int  WINDOW = 32,
-  parameter int  GAIN_CONSTANT = 116
+  parameter int  GAIN_CONSTANT = 128
 ) (
   input  logic       clk_ref,
   input  logic       clk_fb,
@@ -254,7 +254,7 @@ module stohold_ctrl #(
   logic [11:0] low_sum;
   logic [4:0]  code;
 
-  stohold_gain_code #(.GAIN_CONSTANT(GAIN_CONSTANT)) gain_code (
+  stohold_gain_code #(.GAIN_CONSTANT(GAIN_CONSTANT), .WINDOW(WINDOW)) gain_code (
     .clk(clk_ref), .rst_n(ref_rst_n), .start(code_start), .ratio, .high_count, .low_sum,
     .done(code_done), .invalid(code_invalid), .code
   );

@@ -116,13 +116,16 @@ module stohold_tb;
     end
   end
 
-  // Code from the part's own gain, without the windows' rounding
+  // Code from the part's own gain at the lock point, without the windows' rounding
   function automatic int ideal_code(input int ratio, input int band);
-    real gain = WINDOW * (model.part_hz(band, V_HIGH) - model.part_hz(band, P_VCM)) * period * 1e-9;
-    real quarters = (gain > 0.0) ? model.ctrl.GAIN_CONSTANT * ratio / gain : 1e3;
-    if (quarters < 20.0) quarters = 20.0;
-    if (quarters > 48.0) quarters = 48.0;
-    return $rtoi(quarters + 0.5) - 20;
+    real low = WINDOW * model.part_hz(band, P_VCM) * period * 1e-9;
+    real chord = WINDOW * model.part_hz(band, V_HIGH) * period * 1e-9 - low;
+    real kappa = model.ctrl.gain_code.CURVE / 64.0;
+    real gain = chord * (1.0 + kappa / 2.0) - kappa * (WINDOW * ratio - low);
+    real quarters = (chord > 0.0 && gain > 0.0) ? model.ctrl.GAIN_CONSTANT * ratio / gain : 1e3;
+    if (quarters < 16.0) quarters = 16.0;
+    if (quarters > 47.0) quarters = 47.0;
+    return $rtoi(quarters + 0.5) - 16;
   endfunction
 
   // Code within one step of the part's own, as two windows' rounding allows

@@ -336,34 +336,40 @@ def test_a_failed_band_run_leaves_no_reading(monkeypatch):
 
 
 # loop-gain calibration
-GAIN = {"constant": 109, "window": 32, "low": 20, "high": 48}
+GAIN = {"constant": 109, "window": 32, "low": 16, "high": 47, "curve": 11}
 
 
 def test_gain_constants_of_the_design():
-    assert blocks.gain_constants() == GAIN | {"constant": 116}
+    assert blocks.gain_constants() == GAIN | {"constant": 128}
 
 
-def write_rtl(folder, constant="parameter int  GAIN_CONSTANT = 109\n", quarters="localparam int LOW_QUARTERS = 20;\n"):
+def write_rtl(folder, constant="parameter int  GAIN_CONSTANT = 109\n", quarters="localparam int LOW_QUARTERS = 16;\n",
+              curve="localparam int CURVE = 11;\n"):
     controller, divider = folder / "ctrl.sv", folder / "gain.sv"
     controller.write_text(f"module stohold_ctrl #(\n  parameter int  WINDOW = 32,\n  {constant}) ();\nendmodule\n")
-    divider.write_text(f"module stohold_gain_code ();\n  {quarters}  localparam int HIGH_QUARTERS = 48;\nendmodule\n")
+    divider.write_text(f"module stohold_gain_code ();\n  {quarters}  localparam int HIGH_QUARTERS = 47;\n  {curve}endmodule\n")
     return controller, divider
 
 
 def test_gain_constants_read_from_the_rtl(tmp_path):
     assert blocks.gain_constants(*write_rtl(tmp_path)) == GAIN
+    assert blocks.gain_constants(*write_rtl(tmp_path, curve="localparam int CURVE = 0;\n"))["curve"] == 0
 
 
-@pytest.mark.parametrize("constant, quarters", [
-    ("", "localparam int LOW_QUARTERS = 20;\n"),
-    ("parameter int  GAIN_CONSTANT = 109,\n  parameter int  GAIN_CONSTANT = 61\n", "localparam int LOW_QUARTERS = 20;\n"),
-    ("parameter int  GAIN_CONSTANT = 109\n", ""),
-    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 16;\n"),
-    ("parameter int  GAIN_CONSTANT = 0\n", "localparam int LOW_QUARTERS = 20;\n"),
+@pytest.mark.parametrize("constant, quarters, curve", [
+    ("", "localparam int LOW_QUARTERS = 16;\n", "localparam int CURVE = 11;\n"),
+    ("parameter int  GAIN_CONSTANT = 109,\n  parameter int  GAIN_CONSTANT = 61\n", "localparam int LOW_QUARTERS = 16;\n",
+     "localparam int CURVE = 11;\n"),
+    ("parameter int  GAIN_CONSTANT = 109\n", "", "localparam int CURVE = 11;\n"),
+    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 20;\n", "localparam int CURVE = 11;\n"),
+    ("parameter int  GAIN_CONSTANT = 0\n", "localparam int LOW_QUARTERS = 16;\n", "localparam int CURVE = 11;\n"),
+    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 16;\n", ""),
+    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 16;\n", "localparam int CURVE = 64;\n"),
+    ("parameter int  GAIN_CONSTANT = 109\n", "localparam int LOW_QUARTERS = 16;\n", "localparam int CURVE = x;\n"),
 ])
-def test_garbled_gain_constants_fail(tmp_path, constant, quarters):
+def test_garbled_gain_constants_fail(tmp_path, constant, quarters, curve):
     with pytest.raises(blocks.BenchError):
-        blocks.gain_constants(*write_rtl(tmp_path, constant, quarters))
+        blocks.gain_constants(*write_rtl(tmp_path, constant, quarters, curve))
 
 
 def test_missing_rtl_fails(tmp_path):
@@ -383,31 +389,43 @@ def test_ring_count_holds_whole_periods():
 
 
 def test_gain_code_at_each_end_of_the_count_difference():
-    # ss, N = 20: a gain of 46 periods asks 47.4 quarter units
-    assert blocks.gain_code(20, 606, 1120, GAIN) == (47, 27)
-    # ff, N = 28: a gain of 143 periods asks 21.3
-    assert blocks.gain_code(28, 1023, 1760, GAIN) == (21, 1)
-    # the mean of two vcm counts can end in a half: a gain of 45.5 asks 47.9
-    assert blocks.gain_code(20, 606, 1121, GAIN) == (48, 28)
+    # the lock at vcm, so the gain there is 1.0859 times the chord: ss, N = 20, a chord of 45
+    # periods asks 44.6 quarter units, and ff, N = 28, one of 143 asks 19.7
+    assert blocks.gain_code(20, 685, 1280, GAIN) == (45, 29)
+    assert blocks.gain_code(28, 1039, 1792, GAIN) == (20, 4)
+    # the mean of two vcm counts can end in a half: a chord of 44.5 asks 45.0
+    assert blocks.gain_code(20, 685, 1281, GAIN) == (45, 29)
+
+
+def test_gain_code_corrects_for_the_lock_point():
+    # a chord of 100 at N = 25 with the lock 0, 50, -50 and 150 periods above vcm
+    assert blocks.gain_code(25, 900, 1600, GAIN) == (25, 9)
+    assert blocks.gain_code(25, 850, 1500, GAIN) == (27, 11)
+    assert blocks.gain_code(25, 950, 1700, GAIN) == (23, 7)
+    assert blocks.gain_code(25, 750, 1300, GAIN) == (33, 17)
+    # with no curvature every one asks the chord's 27.25
+    flat = GAIN | {"curve": 0}
+    assert {blocks.gain_code(25, high, low_sum, flat) for high, low_sum in
+            ((900, 1600), (850, 1500), (950, 1700), (750, 1300))} == {(27, 11)}
 
 
 def test_gain_code_clamps_both_ways():
-    # a gain of 40 at N = 28 asks 76.3, one of 5 asks 610, and one of 200 at N = 20 asks 10.9
-    assert blocks.gain_code(28, 840, 1600, GAIN) == (48, 28)
-    assert blocks.gain_code(28, 805, 1600, GAIN) == (48, 28)
-    assert blocks.gain_code(20, 1000, 1600, GAIN) == (20, 0)
-    # just inside each end
-    assert blocks.gain_code(20, 845, 1600, GAIN) == (48, 28)
-    assert blocks.gain_code(28, 952, 1600, GAIN) == (20, 0)
-    assert blocks.gain_code(28, 948, 1600, GAIN) == (21, 1)
+    # chords of 50 and 5 at N = 25 ask 50.2 and 502, and one of 200 asks 12.5
+    assert blocks.gain_code(25, 850, 1600, GAIN) == (47, 31)
+    assert blocks.gain_code(25, 805, 1600, GAIN) == (47, 31)
+    assert blocks.gain_code(25, 1000, 1600, GAIN) == (16, 0)
+    # 47.35 and 15.98 round onto the ends, 46.47 and 16.51 just inside
+    assert blocks.gain_code(25, 853, 1600, GAIN) == (47, 31)
+    assert blocks.gain_code(25, 957, 1600, GAIN) == (16, 0)
+    assert blocks.gain_code(25, 854, 1600, GAIN) == (46, 30)
+    assert blocks.gain_code(25, 952, 1600, GAIN) == (17, 1)
 
 
 def test_gain_code_rounds_halves_up():
-    # with K = 100 and N = 27, a gain of 120 periods asks exactly 22.5 quarter units
-    constants = GAIN | {"constant": 100}
-    assert blocks.gain_code(27, 920, 1600, constants) == (23, 3)
-    assert blocks.gain_code(27, 920, 1599, constants) == (22, 2)
-    assert blocks.gain_code(27, 920, 1601, constants) == (23, 3)
+    # with K = 61 and N = 20, a chord of 40 with the lock halfway to vB asks exactly 30.5
+    constants = GAIN | {"constant": 61}
+    assert blocks.gain_code(20, 660, 1240, constants) == (31, 15)
+    assert blocks.gain_code(20, 661, 1240, constants) == (30, 14)
 
 
 def test_gain_code_matches_the_logic_bench():
@@ -420,21 +438,29 @@ def test_gain_code_matches_the_logic_bench():
                 high = (2 * low + twice) // 2
                 low_sum = 2 * high - twice
                 expected = logic.pump_code(ratio, high, low_sum, 109)
+                if expected is None:
+                    with pytest.raises(blocks.BenchError):
+                        blocks.gain_code(ratio, high, low_sum, GAIN)
+                    continue
                 assert blocks.gain_code(ratio, high, low_sum, GAIN)[1] == expected, (ratio, high, low_sum)
 
 
-@pytest.mark.parametrize("high, low_sum", [(800, 1600), (700, 1600), (800.0, 1600), (800, None), (-1, 10), (True, 1)])
-def test_gain_code_without_a_gain_or_with_garbled_counts_fails(high, low_sum):
+@pytest.mark.parametrize("ratio, high, low_sum", [(25, 800, 1600), (25, 700, 1600), (28, 510, 1000), (25, 800.0, 1600),
+                                                  (25, 800, None), (25, -1, 10), (25, True, 1), (None, 900, 1600)])
+def test_gain_code_without_a_gain_or_with_garbled_counts_fails(ratio, high, low_sum):
     with pytest.raises(blocks.BenchError):
-        blocks.gain_code(25, high, low_sum, GAIN)
+        blocks.gain_code(ratio, high, low_sum, GAIN)
 
 
 def test_calibration_from_the_frequencies():
-    # 800 periods at vcm and 915.97 at vB: a gain of 115 asks 23.7 quarter units at N = 25
+    # 800 periods at vcm and 915.97 at vB: a chord of 115, 124.9 at a lock on vcm, asks 21.8
+    # quarter units at N = 25
     result = blocks.calibration(625e6, 715.6e6, 25, GAIN)
-    assert result == {"counts": (800, 915, 800), "delta": 115, "quarters": 24, "code": 4}
-    # the same ring at N = 20 asks 19.0, clamped
+    assert result == {"counts": (800, 915, 800), "delta": 115, "lock_gain": pytest.approx(124.8828125),
+                      "quarters": 22, "code": 6}
+    # the same ring at N = 20 locks 160 periods under vcm, gains 152.4 there and asks 14.3, clamped
     assert blocks.calibration(625e6, 715.6e6, 20, GAIN)["code"] == 0
+    assert blocks.calibration(625e6, 715.6e6, 20, GAIN)["lock_gain"] == pytest.approx(152.3828125)
     with pytest.raises(blocks.BenchError):
         blocks.calibration(715.6e6, 625e6, 25, GAIN)
     with pytest.raises(blocks.BenchError):
@@ -453,10 +479,11 @@ def test_calibrated_code_counts_the_scaled_ring_at_vb(monkeypatch):
     monkeypatch.setattr(blocks, "gain_constants", lambda: GAIN)
     readings = FakeReadings({5: 715.6e6, 6: 780e6})
     result, seconds = blocks.calibrated_code({}, 5, 625e6, 25, readings)
-    assert result["code"] == 4 and seconds == 3.0
-    # a ring 5 % fast counts 840 and 961: a gain of 121 asks 22.52 quarter units
+    assert result["code"] == 6 and seconds == 3.0
+    # a ring 5 % fast counts 840 and 961: a chord of 121 and 138.3 at the lock, 40 periods
+    # under vcm, ask 19.7 quarter units
     fast, _ = blocks.calibrated_code({}, 5, 1.05 * 625e6, 25, readings, scale=1.05)
-    assert fast["counts"] == (840, 961, 840) and fast["quarters"] == 23
+    assert fast["counts"] == (840, 961, 840) and fast["quarters"] == 20
 
 
 def test_readings_run_each_band_at_vb_once(monkeypatch):
@@ -492,7 +519,8 @@ def test_bias_taps_read_both_levels(monkeypatch):
 def test_pump_nodes_of_core_codes():
     assert blocks.pump_nodes(4) == ["logic_low", "logic_low", "logic_high", "logic_low", "logic_low"]
     assert blocks.pump_nodes(28) == ["logic_high", "logic_high", "logic_high", "logic_low", "logic_low"]
-    for bad in (29, -1, True, 4.0):
+    assert blocks.pump_nodes(31) == ["logic_high"] * 5
+    for bad in (32, -1, True, 4.0):
         with pytest.raises(blocks.BenchError):
             blocks.pump_nodes(bad)
 
@@ -501,7 +529,7 @@ def test_core_pins_carry_the_core_code():
     pins = blocks.core_pins(1)
     assert [pins[f"icp[{bit}]"] for bit in (4, 3, 2, 1, 0)] == ["logic_low"] * 4 + ["logic_high"]
     with pytest.raises(blocks.BenchError):
-        blocks.core_pins(29)
+        blocks.core_pins(32)
 
 
 def test_preset_figures_by_code():

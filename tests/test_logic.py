@@ -88,11 +88,11 @@ COUNT_LOG = """constant 109
 window cold_n25 25 6 vcm 802 802.4300
 window cold_n25 25 6 vb 906 906.6500
 window cold_n25 25 6 vcm 803 802.4300
-code cold_n25 25 6 6
+code cold_n25 25 6 8
 window gain_low 25 6 vcm 802 802.4300
 window gain_low 25 6 vb 844 843.5200
 window gain_low 25 6 vcm 802 802.4300
-code gain_low 25 6 28
+code gain_low 25 6 31
 """
 
 
@@ -100,12 +100,13 @@ def test_count_log_is_read():
     constant, windows, codes = logic.parse_count_log(COUNT_LOG)
     assert constant == 109 and len(windows) == 6 and len(codes) == 2
     assert windows[1] == {"case": "cold_n25", "n": 25, "band": 6, "level": "vb", "count": 906, "expected": 906.65}
-    assert codes[1]["code"] == 28 and [window["count"] for window in codes[1]["windows"]] == [802, 844, 802]
+    assert codes[1]["code"] == 31 and [window["count"] for window in codes[1]["windows"]] == [802, 844, 802]
 
 
 def test_calibration_is_judged():
     judged = logic.judge_calibration(COUNT_LOG)
-    # gains of 103.5 and 42 periods give 26.3 and 64.9 quarter units: codes 6 and 28
+    # chords of 103.5 and 42 periods, 112.8 and 45.9 at the lock 2.5 and 2 periods under vcm,
+    # give 24.2 and 59.3 quarter units: codes 8 and 31
     assert judged["cal_window_error"] == pytest.approx(0.65)
     assert judged["worst_window"]["case"] == "cold_n25" and judged["worst_window"]["level"] == "vb"
     assert judged["cal_windows"] == 6 and judged["cal_codes"] == 2 and judged["cal_code_errors"] == 0
@@ -117,7 +118,7 @@ def test_short_window_and_wrong_code_are_found_in_either_order():
         judged = logic.judge_calibration("\n".join(order) + "\n")
         assert judged["cal_window_error"] == pytest.approx(26.65)
         assert judged["worst_window"]["case"] == "cold_n25" and judged["worst_window"]["level"] == "vb"
-        # a gain of 77.5 periods gives 35.2 quarter units, code 15 and not the logged 6
+        # a chord of 77.5 periods, 84.6 at the lock, gives 32.2 quarter units, code 16 and not the logged 8
         assert judged["cal_code_errors"] == 1 and "cold_n25" in judged["wrong_codes"][0]
 
 
@@ -137,9 +138,9 @@ def test_windows_without_a_code_are_judged_alone():
     COUNT_LOG.replace("vb 906 906.6500", "vb 906 nan"),
     COUNT_LOG.replace("vb 906 906.6500", "vb 9o6 906.6500"),
     COUNT_LOG.replace("vb 906", "vh 906"),
-    COUNT_LOG.replace("code gain_low 25 6 28", "code gain_low 25 6"),
+    COUNT_LOG.replace("code gain_low 25 6 31", "code gain_low 25 6"),
     COUNT_LOG.replace("window gain_low 25 6 vb 844 843.5200\n", ""),
-    COUNT_LOG.replace("code gain_low 25 6 28", "code gain_low 20 6 28"),
+    COUNT_LOG.replace("code gain_low 25 6 31", "code gain_low 20 6 31"),
     COUNT_LOG + "lock cold_n25 12.5\n",
     "constant 109\n",
     "constant 109\nwindow cold_n25 25 6 vcm 802 802.4300\n",

@@ -233,14 +233,14 @@ def test_table_point_reads_a_bare_table():
 # loop-gain calibration
 def quarter_unit_set():
     params = nominal()
-    params["icp"] = [(20 + code) * 2.5e-6 for code in range(29)]
+    params["icp"] = [(16 + code) * 2.5e-6 for code in range(32)]
     return params
 
 
 def test_quarter_unit_of_either_pump():
     assert loop.quarter_amps(nominal()) == pytest.approx(2.5e-6, rel=1e-12)
     assert loop.quarter_amps(quarter_unit_set()) == pytest.approx(2.5e-6, rel=1e-12)
-    assert loop.pump_amps(quarter_unit_set(), 28) == pytest.approx(120e-6)
+    assert loop.pump_amps(quarter_unit_set(), 31) == pytest.approx(117.5e-6)
     with pytest.raises(loop.LoopError):
         loop.pump_amps(nominal(), 8)
 
@@ -337,11 +337,12 @@ def test_calibration_readings_of_a_straight_band():
 def test_calibration_codes_and_the_likelier_one():
     params = quarter_unit_set()
     params["bands"] = linear_bands(450e6)
-    # 910.66 periods at vB: gains of 110 and 111 periods ask 27.75 and 27.50 quarter units at N = 28
-    assert loop.calibration_codes(params, 28, 4, 109) == {7: [(911, 1600)], 8: [(910, 1600)]}
-    assert loop.likely_code(params, 28, 4, 109) == 7
+    # 910.66 periods at vB: chords of 110 and 111 periods, with the lock 96 periods above vcm,
+    # gain 102.95 and 104.04 there and ask 29.65 and 29.33 quarter units at N = 28
+    assert loop.calibration_codes(params, 28, 4, 109) == {13: [(911, 1600)], 14: [(910, 1600)]}
+    assert loop.likely_code(params, 28, 4, 109) == 13
     # a slow band asks more quarter units than the pump has, a fast one fewer
-    assert list(loop.calibration_codes(params | {"bands": linear_bands(150e6)}, 28, 4, 109)) == [28]
+    assert list(loop.calibration_codes(params | {"bands": linear_bands(150e6)}, 28, 4, 109)) == [31]
     assert list(loop.calibration_codes(params | {"bands": linear_bands(900e6)}, 20, 4, 109)) == [0]
     with pytest.raises(loop.LoopError):
         loop.calibration_codes(params | {"bands": linear_bands(-100e6)}, 25, 4, 109)
@@ -360,27 +361,28 @@ def test_scaled_ring_moves_frequency_and_gain():
 
 
 def centring_points():
-    # crossover in proportion to the quarter units, 1.2 MHz at 36; gains of 20, 25 and 25 periods
-    table = [1e6 * (20 + code) / 30 for code in range(29)]
-    return [{"n": 20, "readings": [[820, 1600]], "fc_hz": table},
+    # crossover in proportion to the quarter units, 1.2 MHz at 36; chords of 20, 25 and 25
+    # periods with the lock at vcm, so 21.72, 27.15 and 27.15 at the lock
+    table = [1e6 * (16 + code) / 30 for code in range(32)]
+    return [{"n": 20, "readings": [[660, 1280]], "fc_hz": table},
             {"n": 25, "readings": [[825, 1600]], "fc_hz": table},
-            {"n": 20, "readings": [[825, 1600]], "fc_hz": table}]
+            {"n": 20, "readings": [[665, 1280]], "fc_hz": table}]
 
 
 def test_constant_spread_follows_the_code():
-    # 36 and 29.3 quarter units at K = 36
-    assert loop.constant_spread(centring_points(), 36) == (pytest.approx(29 / 30 * 1e6), pytest.approx(1.2e6))
-    # beyond 48 quarter units the code clamps
-    assert loop.constant_spread(centring_points(), 100)[1] == pytest.approx(1.6e6)
+    # 35.91 and 28.73 quarter units at K = 39
+    assert loop.constant_spread(centring_points(), 39) == (pytest.approx(29 / 30 * 1e6), pytest.approx(1.2e6))
+    # beyond 47 quarter units the code clamps
+    assert loop.constant_spread(centring_points(), 100) == (pytest.approx(47 / 30 * 1e6), pytest.approx(47 / 30 * 1e6))
     with pytest.raises(loop.LoopError):
         loop.constant_spread([], 36)
 
 
 def test_centred_constant_in_either_order_of_points():
-    # K = 40 gives 1.333 and 1.067 MHz, 0.107 MHz inside either limit; 39 and 41 leave 0.073 MHz
+    # K = 43 gives 1.333 and 1.067 MHz, 0.107 MHz inside either limit; 42 and 44 leave 0.073 MHz
     for points in (centring_points(), centring_points()[::-1]):
         constant, (least, most) = loop.centred_constant_of(points)
-        assert constant == 40
+        assert constant == 43
         assert (least, most) == (pytest.approx(32 / 30 * 1e6), pytest.approx(40 / 30 * 1e6))
 
 
@@ -392,10 +394,10 @@ def test_centre_command_reads_every_file(tmp_path):
                           timeout=300)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
-    assert figures["gain_constant"] == "40" and float(figures["fc_low_mhz"]) == pytest.approx(1.067, abs=1e-3)
+    assert figures["gain_constant"] == "43" and float(figures["fc_low_mhz"]) == pytest.approx(1.067, abs=1e-3)
     alone = subprocess.run([sys.executable, MODEL / "loop.py", "centre", first], capture_output=True, text=True,
                            timeout=300)
-    assert dict(line.split(" = ") for line in alone.stdout.splitlines() if " = " in line)["gain_constant"] == "36"
+    assert dict(line.split(" = ") for line in alone.stdout.splitlines() if " = " in line)["gain_constant"] == "39"
 
 
 @pytest.mark.parametrize("text", [
@@ -404,10 +406,11 @@ def test_centre_command_reads_every_file(tmp_path):
     "{}",
     json.dumps([{"n": 20, "readings": [[820, 1600]]}]),
     json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [1e6] * 8}]),
-    json.dumps([{"n": 20, "readings": [[820]], "fc_hz": [1e6] * 29}]),
-    json.dumps([{"n": 20, "readings": [[820.5, 1600]], "fc_hz": [1e6] * 29}]),
-    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [0.0] * 29}]),
-    json.dumps([{"n": 0, "readings": [[820, 1600]], "fc_hz": [1e6] * 29}]),
+    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [1e6] * 29}]),
+    json.dumps([{"n": 20, "readings": [[820]], "fc_hz": [1e6] * 32}]),
+    json.dumps([{"n": 20, "readings": [[820.5, 1600]], "fc_hz": [1e6] * 32}]),
+    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [0.0] * 32}]),
+    json.dumps([{"n": 0, "readings": [[820, 1600]], "fc_hz": [1e6] * 32}]),
 ])
 def test_garbled_points_fail(tmp_path, text):
     path = tmp_path / "points.json"

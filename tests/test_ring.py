@@ -299,7 +299,7 @@ def test_largest_magnitude_in_either_order():
         ring.largest_magnitude([0.2, float("nan")], "errors")
 
 
-# chord against the local gain
+# calibration's gain against the local gain
 def quadratic_band(volts, offset=100e6, slope=500e6, bend=-100e6):
     volts = np.asarray(volts, float)
     return offset + slope * volts + bend * volts ** 2
@@ -307,7 +307,7 @@ def quadratic_band(volts, offset=100e6, slope=500e6, bend=-100e6):
 
 def test_chord_of_a_quadratic():
     volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
-    error, where, chord = ring.chord_error(volts, quadratic_band(volts), 0.85, 1.04)
+    error, where, chord = ring.gain_error(volts, quadratic_band(volts), 0.85, 1.04, 0.0)
     # chord 500 - 100 x 1.89 = 311 MHz/V against 380 MHz/V at 0.6 V and 280 MHz/V at 1.1 V
     assert chord == pytest.approx(311e6, rel=1e-6)
     assert where == pytest.approx(0.6)
@@ -316,7 +316,7 @@ def test_chord_of_a_quadratic():
 
 def test_chord_picks_the_high_end_with_low_taps():
     volts = [0.5, 0.6, 0.7, 0.8, 1.04, 1.15, 1.2]
-    error, where, chord = ring.chord_error(volts, quadratic_band(volts), 0.6, 0.8)
+    error, where, chord = ring.gain_error(volts, quadratic_band(volts), 0.6, 0.8, 0.0)
     # chord 360 MHz/V: -5.3 % at 0.6 V and +28.6 % at 1.1 V
     assert chord == pytest.approx(360e6, rel=1e-6)
     assert where == pytest.approx(1.1)
@@ -325,7 +325,7 @@ def test_chord_picks_the_high_end_with_low_taps():
 
 def test_chord_picks_the_low_end_when_the_curve_bends_up():
     volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
-    error, where, _ = ring.chord_error(volts, quadratic_band(volts, bend=100e6), 0.85, 1.04)
+    error, where, _ = ring.gain_error(volts, quadratic_band(volts, bend=100e6), 0.85, 1.04, 0.0)
     # chord 689 MHz/V; the lowest local gain is 620 MHz/V at 0.6 V
     assert where == pytest.approx(0.6)
     assert error == pytest.approx(100 * (689 / 620 - 1), rel=1e-4)
@@ -333,32 +333,72 @@ def test_chord_picks_the_low_end_when_the_curve_bends_up():
 
 def test_chord_takes_points_in_any_order():
     volts = [1.2, 0.85, 0.5, 1.04, 0.6, 1.15, 0.7]
-    assert ring.chord_error(volts, quadratic_band(volts), 0.85, 1.04)[0] == pytest.approx(100 * (311 / 380 - 1), rel=1e-4)
+    assert ring.gain_error(volts, quadratic_band(volts), 0.85, 1.04, 0.0)[0] == pytest.approx(100 * (311 / 380 - 1), rel=1e-4)
 
 
 def test_straight_band_has_no_chord_error():
     volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
-    assert ring.chord_error(volts, quadratic_band(volts, bend=0.0), 0.85, 1.04)[0] == pytest.approx(0.0, abs=1e-6)
+    assert ring.gain_error(volts, quadratic_band(volts, bend=0.0), 0.85, 1.04, 0.0)[0] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_chord_needs_a_band_that_tunes_over_the_lock_range():
     volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
     with pytest.raises(BenchError):
-        ring.chord_error(volts, quadratic_band(volts)[::-1], 0.85, 1.04)
+        ring.gain_error(volts, quadratic_band(volts)[::-1], 0.85, 1.04, 0.0)
     with pytest.raises(BenchError):
-        ring.chord_error(volts[:5], quadratic_band(volts[:5]), 0.85, 1.04)
+        ring.gain_error(volts[:5], quadratic_band(volts[:5]), 0.85, 1.04, 0.0)
     with pytest.raises(BenchError):
-        ring.chord_error(volts, np.append(quadratic_band(volts[:-1]), np.nan), 0.85, 1.04)
+        ring.gain_error(volts, np.append(quadratic_band(volts[:-1]), np.nan), 0.85, 1.04, 0.0)
     with pytest.raises(BenchError):
-        ring.chord_error([0.5, 0.6, 0.6, 1.2], [1e8, 2e8, 2e8, 3e8], 0.85, 1.04)
+        ring.gain_error([0.5, 0.6, 0.6, 1.2], [1e8, 2e8, 2e8, 3e8], 0.85, 1.04, 0.0)
 
 
 def test_chord_errors_at_given_points():
     volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
-    errors, chord = ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.1, 0.6])
+    errors, chord = ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.1, 0.6], 0.0)
     assert chord == pytest.approx(311e6, rel=1e-6)
     assert errors == pytest.approx([100 * (311 / 280 - 1), 100 * (311 / 380 - 1)], rel=1e-4)
     with pytest.raises(BenchError):
-        ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.3])
+        ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.3], 0.0)
     with pytest.raises(BenchError):
-        ring.chord_errors(volts, quadratic_band(volts), 0.85, 1.04, [])
+        ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [], 0.0)
+
+
+# 311 (1 + kappa / 2) = 330 MHz/V, the gain at vcm, and 311 (1 - kappa / 2) = 292 MHz/V at vB
+KAPPA = 38 / 311
+
+
+def test_corrected_gain_at_the_taps_and_beyond():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    errors, chord = ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [0.85, 1.04, 1.1, 0.6], KAPPA)
+    assert chord == pytest.approx(311e6, rel=1e-6)
+    # 76.25 MHz above vcm at 1.1 V and 88.75 MHz below it at 0.6 V, over a gap of 0.19 V
+    at_high = 330 - KAPPA * 76.25 / 0.19
+    at_low = 330 + KAPPA * 88.75 / 0.19
+    assert errors == pytest.approx([0.0, 0.0, 100 * (at_high / 280 - 1), 100 * (at_low / 380 - 1)], abs=1e-6)
+    assert errors[2] == pytest.approx(0.343, abs=0.01) and errors[3] == pytest.approx(1.86, abs=0.01)
+
+
+def test_correction_lowers_the_gain_above_vcm_and_raises_it_below():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    plain, _ = ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.1, 0.6], 0.0)
+    corrected, _ = ring.gain_errors(volts, quadratic_band(volts), 0.85, 1.04, [1.1, 0.6], KAPPA)
+    assert corrected[0] < plain[0] and corrected[1] > plain[1]
+    # with the chord alone the worst is 18.2 % low at 0.6 V; the correction puts it at 1.1 V or 0.6 V within 2 %
+    error, where, _ = ring.gain_error(volts, quadratic_band(volts), 0.85, 1.04, KAPPA)
+    assert abs(error) < 2.0 and where in (pytest.approx(0.6), pytest.approx(1.1))
+    assert ring.gain_error(volts, quadratic_band(volts), 0.85, 1.04, 0.0)[0] == pytest.approx(100 * (311 / 380 - 1), rel=1e-4)
+
+
+def test_correction_against_a_gain_that_rises_makes_the_error_worse():
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    plain = ring.gain_error(volts, quadratic_band(volts, bend=100e6), 0.85, 1.04, 0.0)[0]
+    corrected = ring.gain_error(volts, quadratic_band(volts, bend=100e6), 0.85, 1.04, KAPPA)[0]
+    assert abs(corrected) > abs(plain)
+
+
+@pytest.mark.parametrize("kappa", [-0.1, float("nan"), float("inf")])
+def test_garbled_curvature_fails(kappa):
+    volts = [0.5, 0.6, 0.7, 0.85, 1.04, 1.15, 1.2]
+    with pytest.raises(BenchError):
+        ring.gain_error(volts, quadratic_band(volts), 0.85, 1.04, kappa)
