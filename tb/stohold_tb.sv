@@ -713,7 +713,7 @@ module stohold_tb;
     case_band_gap();
     case_dead_ring();
     case_kick_fails();
-    case_gain_clamp("gain_low", 0.4, 28);
+    case_gain_clamp("gain_low", 0.4, 31);
     case_gain_clamp("gain_high", 2.0, 0);
     case_prescaler_restart("prescaler_restart", 1, 0, 15.0);
     case_prescaler_restart("high_window_restart", 0, 1, 20.0);
