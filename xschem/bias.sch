@@ -158,7 +158,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 1290 0 0 {name=CVCM model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2700 1260 0 0 {name=l95 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2700 1320 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {absorbs switch kicks} 2720 1270 0 0 0.2 0.2 {}
-T {unit current: vcm over RUNIT} 1340 520 0 0 0.2 0.2 {}
+T {unit current: vcm over RUNIT0 to RUNIT11} 1340 520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 610 0 0 {name=MNA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1420 580 0 0 {name=l97 sig_type=std_logic lab=amp_d}
 C {lab_pin.sym} 1420 640 0 0 {name=l98 sig_type=std_logic lab=tail}
@@ -189,11 +189,66 @@ C {lab_pin.sym} 1940 300 0 0 {name=l114 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1900 270 0 0 {name=l115 sig_type=std_logic lab=vgi}
 C {lab_pin.sym} 1940 270 0 0 {name=l116 sig_type=std_logic lab=vdd}
 T {drain near output level; 2.5 um fingers as MPCP and MPCC} 1960 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1920 780 0 0 {name=RUNIT L=85 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 750 0 0 {name=l117 sig_type=std_logic lab=vr}
-C {lab_pin.sym} 1920 810 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1900 780 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {85k: tracks the filter R1} 1940 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 900 0 0 {name=RUNIT0 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 870 0 0 {name=lru0a sig_type=std_logic lab=vr}
+C {lab_pin.sym} 1400 930 0 0 {name=lru0b sig_type=std_logic lab=ru1}
+C {lab_pin.sym} 1380 900 0 0 {name=lru0c sig_type=std_logic lab=vss}
+T {R1's own width, so R1 over RUNIT holds at every process corner; 12 units of 7.1 kOhm set 2.5 uA a quarter unit at tt} 1420 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1660 900 0 0 {name=RUNIT1 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1660 870 0 0 {name=lru1a sig_type=std_logic lab=ru1}
+C {lab_pin.sym} 1660 930 0 0 {name=lru1b sig_type=std_logic lab=ru2}
+C {lab_pin.sym} 1640 900 0 0 {name=lru1c sig_type=std_logic lab=vss}
+T {as RUNIT0} 1680 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1920 900 0 0 {name=RUNIT2 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 870 0 0 {name=lru2a sig_type=std_logic lab=ru2}
+C {lab_pin.sym} 1920 930 0 0 {name=lru2b sig_type=std_logic lab=ru3}
+C {lab_pin.sym} 1900 900 0 0 {name=lru2c sig_type=std_logic lab=vss}
+T {as RUNIT0} 1940 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2180 900 0 0 {name=RUNIT3 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 870 0 0 {name=lru3a sig_type=std_logic lab=ru3}
+C {lab_pin.sym} 2180 930 0 0 {name=lru3b sig_type=std_logic lab=ru4}
+C {lab_pin.sym} 2160 900 0 0 {name=lru3c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2200 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2440 900 0 0 {name=RUNIT4 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2440 870 0 0 {name=lru4a sig_type=std_logic lab=ru4}
+C {lab_pin.sym} 2440 930 0 0 {name=lru4b sig_type=std_logic lab=ru5}
+C {lab_pin.sym} 2420 900 0 0 {name=lru4c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2460 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 900 0 0 {name=RUNIT5 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 870 0 0 {name=lru5a sig_type=std_logic lab=ru5}
+C {lab_pin.sym} 2700 930 0 0 {name=lru5b sig_type=std_logic lab=ru6}
+C {lab_pin.sym} 2680 900 0 0 {name=lru5c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2720 880 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1400 1070 0 0 {name=RUNIT6 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1400 1040 0 0 {name=lru6a sig_type=std_logic lab=ru6}
+C {lab_pin.sym} 1400 1100 0 0 {name=lru6b sig_type=std_logic lab=ru7}
+C {lab_pin.sym} 1380 1070 0 0 {name=lru6c sig_type=std_logic lab=vss}
+T {as RUNIT0} 1420 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1660 1070 0 0 {name=RUNIT7 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1660 1040 0 0 {name=lru7a sig_type=std_logic lab=ru7}
+C {lab_pin.sym} 1660 1100 0 0 {name=lru7b sig_type=std_logic lab=ru8}
+C {lab_pin.sym} 1640 1070 0 0 {name=lru7c sig_type=std_logic lab=vss}
+T {as RUNIT0} 1680 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1920 1070 0 0 {name=RUNIT8 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1040 0 0 {name=lru8a sig_type=std_logic lab=ru8}
+C {lab_pin.sym} 1920 1100 0 0 {name=lru8b sig_type=std_logic lab=ru9}
+C {lab_pin.sym} 1900 1070 0 0 {name=lru8c sig_type=std_logic lab=vss}
+T {as RUNIT0} 1940 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2180 1070 0 0 {name=RUNIT9 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2180 1040 0 0 {name=lru9a sig_type=std_logic lab=ru9}
+C {lab_pin.sym} 2180 1100 0 0 {name=lru9b sig_type=std_logic lab=ru10}
+C {lab_pin.sym} 2160 1070 0 0 {name=lru9c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2200 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2440 1070 0 0 {name=RUNIT10 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2440 1040 0 0 {name=lru10a sig_type=std_logic lab=ru10}
+C {lab_pin.sym} 2440 1100 0 0 {name=lru10b sig_type=std_logic lab=ru11}
+C {lab_pin.sym} 2420 1070 0 0 {name=lru10c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2460 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2700 1070 0 0 {name=RUNIT11 L=29.66 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 1040 0 0 {name=lru11a sig_type=std_logic lab=ru11}
+C {lab_pin.sym} 2700 1100 0 0 {name=lru11b sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2680 1070 0 0 {name=lru11c sig_type=std_logic lab=vss}
+T {as RUNIT0} 2720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 270 0 0 {name=MPCP L=1 W=2.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2200 240 0 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2200 300 0 0 {name=l121 sig_type=std_logic lab=ibias_cp}
@@ -231,7 +286,7 @@ T {60 um M1 to CC and nine gates at 0.2 fF/um} 1380 1800 0 0 0.2 0.2 {}
 C {capa.sym} 1780 1820 0 0 {name=cw_vr m=1 value=8f}
 C {lab_pin.sym} 1780 1790 0 0 {name=lw8 sig_type=std_logic lab=vr}
 C {lab_pin.sym} 1780 1850 0 0 {name=lw9 sig_type=std_logic lab=vss}
-T {40 um M1 to RUNIT at 0.2 fF/um} 1800 1800 0 0 0.2 0.2 {}
+T {40 um M1 to RUNIT0 at 0.2 fF/um} 1800 1800 0 0 0.2 0.2 {}
 C {capa.sym} 2200 1820 0 0 {name=cw_amp_d m=1 value=3f}
 C {lab_pin.sym} 2200 1790 0 0 {name=lw10 sig_type=std_logic lab=amp_d}
 C {lab_pin.sym} 2200 1850 0 0 {name=lw11 sig_type=std_logic lab=vss}
