@@ -33,6 +33,7 @@ CODES = range(8)
 # The core's pump code is 5 bits of quarter units, q = 20 + c for c = 0 to 28.
 PUMP_BITS = 5
 CORE_CODES = range(29)
+FIXED_QUARTERS = 20
 TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
 # steps a cycle with a 20 ps maximum step.
@@ -503,7 +504,7 @@ def locked_vctrl(volts, freqs, target):
 
 # Pumps, OTA and leakage at one vctrl
 
-def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True):
+def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True, vcl=0.85):
     """cp_main, and cp_comp if asked, on a bias block of their own, with static up/dn levels
     into sources at vctrl and vcl."""
     lines = [f"iiref_{name} vddb iref_{name} {IREF}\n"
@@ -515,7 +516,7 @@ def pump_deck_lines(env, name, up, dn, code_nodes, vctrl, comp=True):
              f"vout_{name} out_{name} 0 {vctrl}\n"]
     if comp:
         lines.append(f"{comp_instance(env, f'xcc_{name}', f'{name}_up {name}_upb {name}_dn {name}_dnb', 'logic_high', code_nodes, f'cl_{name}', f'_{name}')}\n"
-                     f"vcl_{name} cl_{name} 0 0.85\n")
+                     f"vcl_{name} cl_{name} 0 {vcl}\n")
     return "".join(lines)
 
 
@@ -535,6 +536,62 @@ def comp_instance(env, name, drives, enable, code_nodes, vcl, suffix=""):
     return f"{name} {' '.join(values[port] for port in ports)} cp_comp"
 
 
+# The two smallest groups take their gates through an RC of about 110 ns, so a step that
+# moves icp[1:0] is held this long before it is read.
+SMALL_GROUP_HOLD = 1.2e-6
+
+
+def code_sources(codes, hold, vdd):
+    """PWL sources on c4 to c0 that step the core's pump code through codes, each held for hold."""
+    lines = []
+    for bit in range(PUMP_BITS):
+        points = []
+        for index, code in enumerate(codes):
+            level = vdd * ((code >> bit) & 1)
+            points += [f"{index * hold + (1e-9 if index else 0):.4e} {level}", f"{(index + 1) * hold:.4e} {level}"]
+        lines.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
+    return "".join(lines)
+
+
+def code_measures(count, hold):
+    """Both pumps' up and down currents over the last third of each of count steps."""
+    lines = []
+    for step in range(count):
+        window = f"from={(step + 2 / 3) * hold:.4e} to={(step + 1) * hold:.4e}"
+        lines += [f"meas tran main_up_{step} avg i(vout_up) {window}", f"meas tran main_dn_{step} avg i(vout_dn) {window}",
+                  f"meas tran comp_up_{step} avg i(vcl_up) {window}", f"meas tran comp_dn_{step} avg i(vcl_dn) {window}"]
+    return lines
+
+
+def code_readings(text, count, log="presets.log"):
+    """Both pumps' currents at each of count steps from the output of code_measures.
+
+    Current into a held node reads positive from the source's + node, so pumped-in current
+    reads positive and drawn current negative; both come back as magnitudes."""
+    found = {}
+    for name, value in re.findall(r"^((?:main|comp)_(?:up|dn)_\d+)\s*=\s*(\S+)", text, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} reads {value!r}; see {log}") from None
+    names = [f"{pump}_{side}_{step}" for pump in ("main", "comp") for side in ("up", "dn") for step in range(count)]
+    missing = [name for name in names if name not in found]
+    if count < 1 or missing:
+        raise BenchError(f"the code run did not measure {missing[:4] or 'any step'}; see {log}")
+    readings = {f"{pump}_{side}": [sign * found[f"{pump}_{side}_{step}"] for step in range(count)]
+                for pump in ("main", "comp") for side, sign in (("up", 1), ("dn", -1))}
+    readings["icp"] = [(up + dn) / 2 for up, dn in zip(readings["main_up"], readings["main_dn"])]
+    readings["icomp"] = [(up + dn) / 2 for up, dn in zip(readings["comp_up"], readings["comp_dn"])]
+    if not all(np.isfinite(readings["icp"] + readings["icomp"])) or min(readings["icp"] + readings["icomp"]) <= 0:
+        raise BenchError(f"a pump code gives no current: main {readings['icp']}, compensation {readings['icomp']}")
+    return readings
+
+
+def settled_hold(codes, hold):
+    """hold, lengthened where a step moves icp[1:0]."""
+    return max(hold, SMALL_GROUP_HOLD) if any(code & 3 for code in codes) else hold
+
+
 def dc_presets(env, vctrl, hold=300e-9, codes=None):
     """Pump currents by code, the OTA's current against vcl, and the bench leakage, at vctrl.
 
@@ -547,49 +604,52 @@ def dc_presets(env, vctrl, hold=300e-9, codes=None):
     codes = [core_code(code) for code in CODES] if codes is None else list(codes)
     for code in codes:
         pump_nodes(code)
+    hold = settled_hold(codes, hold)
     deck = [preamble(env, "Stohold pumps, OTA and leakage at one vctrl"), bias_block(), static_levels()]
     nodes = [f"c{bit}" for bit in reversed(range(PUMP_BITS))]
     for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
         deck.append(pump_deck_lines(env, name, up, dn, nodes, vctrl))
-    for bit in range(PUMP_BITS):
-        points = []
-        for index, code in enumerate(codes):
-            level = vdd * ((code >> bit) & 1)
-            points += [f"{index * hold + (1e-9 if index else 0):.4e} {level}", f"{(index + 1) * hold:.4e} {level}"]
-        deck.append(f"vc{bit} c{bit} 0 pwl({' '.join(points)})\n")
-    steps = range(len(codes))
+    deck.append(code_sources(codes, hold, vdd))
     span = len(codes) * hold
     deck.append(f"xota vcl vcm octl logic_high ibias_ota vdd 0 ota\nvoctl octl 0 {vctrl}\n"
                 f"vvcl vcl 0 pwl(0 0.5 10n 0.5 {span / 2:.4e} 1.35 {span:.4e} 0.5)\n")
     deck.append(leakage("lctl", env.get("leak", LEAK)) + f"vlctl lctl 0 {vctrl}\n")
     control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {span:.4e} 0 5n"]
-    for code in steps:
-        window = f"from={(code + 2 / 3) * hold:.4e} to={(code + 1) * hold:.4e}"
-        control += [f"meas tran main_up_{code} avg i(vout_up) {window}", f"meas tran main_dn_{code} avg i(vout_dn) {window}",
-                    f"meas tran comp_up_{code} avg i(vcl_up) {window}", f"meas tran comp_dn_{code} avg i(vcl_dn) {window}"]
+    control += code_measures(len(codes), hold)
     control += [f"meas tran leak avg i(vlctl) from={2 * hold / 3:.4e} to={hold:.4e}",
                 f"meas tran vcm_level avg v(vcm) from={2 * hold / 3:.4e} to={hold:.4e}",
                 "wrdata ota.txt v(vcl) i(voctl)", ".endc", ".end"]
     text, seconds = run_ngspice(env, "presets", "".join(deck) + "\n".join(control) + "\n")
-    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", text, re.M)}
-    names = [f"{pump}_{side}_{code}" for pump in ("main", "comp") for side in ("up", "dn") for code in steps]
-    missing = [name for name in names + ["leak", "vcm_level"] if name not in found]
+    readings = code_readings(text, len(codes))
+    found = {name: float(value) for name, value in re.findall(r"^(leak|vcm_level)\s*=\s*(\S+)", text, re.M)}
+    missing = [name for name in ("leak", "vcm_level") if name not in found]
     if missing:
-        raise BenchError(f"the preset run did not measure {missing[:4]}; see presets.log")
-    # Current into a held node reads positive from the source's + node, so pumped-in current
-    # reads positive and drawn current negative.
-    main_up = [found[f"main_up_{code}"] for code in steps]
-    main_dn = [-found[f"main_dn_{code}"] for code in steps]
-    comp_up = [found[f"comp_up_{code}"] for code in steps]
-    comp_dn = [-found[f"comp_dn_{code}"] for code in steps]
-    icp = [(up + dn) / 2 for up, dn in zip(main_up, main_dn)]
-    icomp = [(up + dn) / 2 for up, dn in zip(comp_up, comp_dn)]
-    if min(icp) <= 0 or min(icomp) <= 0:
-        raise BenchError(f"a pump code gives no current: main {icp}, compensation {icomp}")
+        raise BenchError(f"the preset run did not measure {missing}; see presets.log")
     time, (sweep, current) = read_table(Path(env["dir"]) / "ota.txt", 2)
     sweep, current = ota_both_ways(time, sweep, current, span / 2)
-    return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": icp, "icomp": icomp, "main_up": main_up,
-            "main_dn": main_dn, "comp_up": comp_up, "ota_vcl": sweep, "ota_amps": current}, seconds
+    return {"leak": -found["leak"], "vcm": found["vcm_level"], "icp": readings["icp"], "icomp": readings["icomp"],
+            "main_up": readings["main_up"], "main_dn": readings["main_dn"], "comp_up": readings["comp_up"],
+            "ota_vcl": sweep, "ota_amps": current}, seconds
+
+
+def pump_code_currents(env, vctrl, codes=CORE_CODES, hold=SMALL_GROUP_HOLD):
+    """Both pumps' currents at each core code of codes, their outputs held at vctrl, with
+    the bias block and nothing else of the core, so the PFD bench's cells suffice."""
+    vdd = float(env["vdd"])
+    codes = list(codes)
+    for code in codes:
+        pump_nodes(code)
+    hold = settled_hold(codes, hold)
+    deck = ["Stohold pump currents by code\n", f'.include "{env["header"]}"\n', f'.include "{env["netlist"]}"\n',
+            f".param vdd={env['vdd']}\n", "vdd vdd 0 {vdd}\nvbench vddb 0 {vdd}\n", static_levels()]
+    nodes = [f"c{bit}" for bit in reversed(range(PUMP_BITS))]
+    for name, up, dn in (("up", 1, 0), ("dn", 0, 1)):
+        deck.append(pump_deck_lines(env, name, up, dn, nodes, vctrl, vcl=vctrl))
+    deck.append(code_sources(codes, hold, vdd))
+    control = [".option method=trap klu", ".control", "set num_threads=1", f"tran 1n {len(codes) * hold:.4e} 0 5n"]
+    control += code_measures(len(codes), hold) + [".endc", ".end"]
+    text, seconds = run_ngspice(env, "pump_codes", "".join(deck) + "\n".join(control) + "\n")
+    return code_readings(text, len(codes), "pump_codes.log"), seconds
 
 
 def ota_both_ways(time, sweep, current, turn, low=0.51, high=1.34, points=167):

@@ -54,6 +54,9 @@ SCHEDULE = (
     ("lim_low", 0.0, UNCUT, None, 0),
 )
 
+# pump outputs held in the middle of the lock window for the code rows
+PUMP_LEVEL = 0.85
+
 # tolerances of the logical checks, well outside the edge timing that they judge
 WIDTH_TOLERANCE = 150e-12
 EN_RESPONSE = 1e-9
@@ -133,6 +136,30 @@ def clean_cycle(up, dn, ref_edge, fb_edge, tolerance=WIDTH_TOLERANCE):
         return False
     lead = fb_edge - ref_edge
     return abs((width(up) - width(dn)) - lead) <= tolerance and abs(up[1] - dn[1]) <= tolerance
+
+
+def code_unit(quarters, currents):
+    """Current of one quarter unit: the least-squares slope through zero of currents against quarters."""
+    quarters, currents = np.asarray(quarters, float), np.asarray(currents, float)
+    if quarters.size < 2 or quarters.shape != currents.shape:
+        raise measure.MeasureError(f"{quarters.size} codes against {currents.size} currents")
+    if not np.all(np.isfinite(currents)) or not np.all(np.isfinite(quarters)) or quarters.min() <= 0 or currents.min() <= 0:
+        raise measure.MeasureError("a code or its current is missing, zero or unreadable")
+    if np.unique(quarters).size != quarters.size:
+        raise measure.MeasureError(f"the codes {quarters.tolist()} repeat")
+    return float(quarters @ currents / (quarters @ quarters))
+
+
+def code_figures(quarters, icp, icomp):
+    """The main pump's largest error from q units of its own unit, and the spread of
+    alpha = Icp / Icomp over the codes, both as fractions, with the unit and every alpha."""
+    unit = code_unit(quarters, icp)
+    code_unit(quarters, icomp)
+    quarters, icp, icomp = (np.asarray(values, float) for values in (quarters, icp, icomp))
+    errors = icp / (quarters * unit) - 1
+    alpha = icp / icomp
+    return {"error": float(np.max(np.abs(errors))), "worst_quarters": int(quarters[np.argmax(np.abs(errors))]),
+            "spread": float((alpha.max() - alpha.min()) / alpha.mean()), "unit": unit, "alpha": alpha.tolist()}
 
 
 def span(values):
@@ -518,6 +545,15 @@ def main():
               f"{max(found['holds']) * 1e9:.2f} ns ({found['hold_share'] * 100:.0f} % of the cut), released {found['hold_release'] * 1e12:.0f} ps after the cut, "
               f"hold clean {int(found['hold_clean'])}", flush=True)
 
+    # both pumps' currents at every core code
+    codes = list(blocks.CORE_CODES)
+    currents, seconds = blocks.pump_code_currents(env, PUMP_LEVEL, codes)
+    total += seconds
+    pump = code_figures([blocks.FIXED_QUARTERS + code for code in codes], currents["icp"], currents["icomp"])
+    print(f"  pump codes at vctrl {PUMP_LEVEL} V: quarter unit {pump['unit'] * 1e6:.4f} uA, largest error "
+          f"{pump['error'] * 100:.3f} % at q = {pump['worst_quarters']}, alpha {min(pump['alpha']):.4f} to "
+          f"{max(pump['alpha']):.4f}", flush=True)
+
     own = results[float(env["temp"])]["overlap"]
     ends = span([results[temp]["overlap"] for temp in TEMPERATURE_ENDS])
     cut = span([value for found in results.values() for value in found["cuts"]])
@@ -538,6 +574,9 @@ def main():
     print(f"hold_share_pct = {max(found['hold_share'] for found in results.values()) * 100:.1f}")
     print(f"hold_release_ps = {max(found['hold_release'] for found in results.values()) * 1e12:.1f}")
     print(f"hold_clean = {int(all(found['hold_clean'] for found in results.values()))}")
+    print(f"pump_unit_ua = {pump['unit'] * 1e6:.4f}")
+    print(f"pump_code_error_pct = {pump['error'] * 100:.4f}")
+    print(f"pump_ratio_spread_pct = {pump['spread'] * 100:.4f}")
     print(f"model_check_errors = {len(errors)}")
     print(f"cpu_s = {total:.0f}")
     if errors:
@@ -547,6 +586,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, measure.MeasureError) as error:
+    except (BenchError, blocks.BenchError, measure.MeasureError) as error:
         print(f"pfd bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,14 +8,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
+import pfd  # noqa: E402
 from blocks import BenchError  # noqa: E402
 
 # The lock points of the search lie within 0.6 to 1.1 V.
 LEVELS = (0.6, 0.85, 1.1)
-FIXED = 20
-# The two smallest groups take their gate bias through an RC of about 110 ns, so each code is
-# held for ten of them before it is read.
-HOLD = 1.2e-6
+FIXED = blocks.FIXED_QUARTERS
 
 
 def code_table(codes, dc, charge):
@@ -23,8 +21,8 @@ def code_table(codes, dc, charge):
     compensation null, from the DC run dc (lists in the order of codes) and the charge runs
     {code: {"main": ..., "comp": ...}}.
 
-    The unit is the mean current of one quarter unit over every code, so the error of a
-    code is its current's distance from q units."""
+    The unit is the main pump's current of one quarter unit fitted through zero over every
+    code, as the PFD bench fits it, so the error of a code is its current's distance from q units."""
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise BenchError(f"the codes {codes} are empty or repeat")
@@ -38,7 +36,7 @@ def code_table(codes, dc, charge):
     if not np.all(np.isfinite(icp)) or not np.all(np.isfinite(icomp)) or icp.min() <= 0 or icomp.min() <= 0:
         raise BenchError("a code gives no current or an unreadable one")
     quarters = FIXED + np.asarray(codes, float)
-    unit = float(np.mean(icp / quarters))
+    unit = pfd.code_unit(quarters, icp)
     rows = []
     for index, code in enumerate(codes):
         _, net = blocks.comp_null(charge[code]["main"], charge[code]["comp"])
@@ -67,7 +65,7 @@ def main():
     every = []
     for level in LEVELS:
         # currents of every code, then both pumps' charge through the PFD at each
-        dc, spent = blocks.dc_presets(env, level, hold=HOLD, codes=blocks.CORE_CODES)
+        dc, spent = blocks.dc_presets(env, level, hold=blocks.SMALL_GROUP_HOLD, codes=blocks.CORE_CODES)
         seconds += spent
         vcl = blocks.ota_null(dc["ota_vcl"], dc["ota_amps"], dc["leak"])
         charge, spent = blocks.pump_charge(env, {code: level for code in blocks.CORE_CODES}, vcl, dc,
