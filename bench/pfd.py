@@ -154,6 +154,7 @@ def code_figures(quarters, icp, icomp):
     """The main pump's largest error from q units of its own unit, and the spread of
     alpha = Icp / Icomp over the codes, both as fractions, with the unit and every alpha."""
     unit = code_unit(quarters, icp)
+    # the same checks on the compensation pump's currents
     code_unit(quarters, icomp)
     quarters, icp, icomp = (np.asarray(values, float) for values in (quarters, icp, icomp))
     errors = icp / (quarters * unit) - 1
