@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stohold pump currents and compensation null at every core code"""
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ from blocks import BenchError  # noqa: E402
 # The lock points of the search lie within 0.6 to 1.1 V.
 LEVELS = (0.6, 0.85, 1.1)
 FIXED = blocks.FIXED_QUARTERS
+TEMPERATURE_ENDS = (-40.0, 125.0)
+R1_VOLTS = 0.1
 
 
 def code_table(codes, dc, charge):
@@ -59,6 +62,70 @@ def worst(rows):
             "main_net_na": 1e9 * max(abs(row["net"]) for row in rows)}
 
 
+def filter_resistor(netlist):
+    """(model, length) of R1 in the filter's subcircuit."""
+    found = re.search(r"^\.subckt lpf\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not found:
+        raise BenchError("the netlist holds no lpf")
+    device = re.search(r"^XR1\s+\S+\s+\S+\s+\S+\s+(sky130_fd_pr__res_\w+)\s.*?\bL=(\S+)", found.group(0), re.M | re.I)
+    if not device:
+        raise BenchError("the filter holds no kit resistor R1")
+    return device.group(1), float(device.group(2))
+
+
+def unit_deck(env, temp, resistor):
+    """cp_main at code 0 on its own bias block, up and down, beside R1's device at R1_VOLTS, at temp."""
+    model, length = resistor
+    nodes = blocks.pump_nodes(0)
+    return "".join([blocks.preamble(env, f"Stohold pump unit against R1 at {temp:g} C"), f".temp {temp:g}\n",
+                    blocks.static_levels(),
+                    blocks.pump_deck_lines(env, "up", 1, 0, nodes, 0.85, comp=False),
+                    blocks.pump_deck_lines(env, "dn", 0, 1, nodes, 0.85, comp=False),
+                    f"xr1 r1a r1b 0 {model} L={length:g} mult=1 m=1\nvr1a r1a 0 {R1_VOLTS}\nvr1b r1b 0 0\n",
+                    ".control\nset num_threads=1\nop\n",
+                    "print i(vout_up) i(vout_dn) i(vr1b)\n.endc\n.end\n"])
+
+
+def unit_reading(text, vdd):
+    """The quarter unit, R1 and the unit times R1 over vdd from a run of unit_deck."""
+    found = {}
+    for name, value in re.findall(r"^(i\(v(?:out_up|out_dn|r1b)\))\s*=\s*(\S+)", text, re.M):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise BenchError(f"{name} reads {value!r}") from None
+    missing = [name for name in ("i(vout_up)", "i(vout_dn)", "i(vr1b)") if name not in found]
+    if missing:
+        raise BenchError(f"the unit run printed no {missing}")
+    # Pumped-in current reads positive through the held node's source, and R1's current
+    # enters vr1b's + node, so both pump sides and R1 come back positive.
+    up, dn, r1_current = found["i(vout_up)"], -found["i(vout_dn)"], found["i(vr1b)"]
+    if min(up, dn, r1_current) <= 0:
+        raise BenchError(f"the unit run gives up {up:g} A, down {dn:g} A and {r1_current:g} A through R1")
+    unit = (up + dn) / 2 / FIXED
+    r1 = R1_VOLTS / r1_current
+    return {"unit": unit, "r1": r1, "unit_r1_per_vdd": unit * r1 / vdd}
+
+
+def unit_main():
+    env = blocks.environment()
+    vdd = float(env["vdd"])
+    resistor = filter_resistor(Path(env["netlist"]).read_text())
+    temps = sorted({*TEMPERATURE_ENDS, float(env["temp"] or 27)})
+    seconds, figures = 0.0, {}
+    for temp in temps:
+        text, spent = blocks.run_ngspice(env, f"unit_{temp:g}".replace("-", "m"), unit_deck(env, temp, resistor))
+        seconds += spent
+        found = unit_reading(text, vdd)
+        print(f"at {temp:g} C: quarter unit {found['unit'] * 1e6:.4f} uA, R1 {found['r1']:.1f} Ohm, "
+              f"unit x R1 {found['unit'] * found['r1'] * 1e3:.4f} mV, over vdd {found['unit_r1_per_vdd'] * 1e3:.5f} m", flush=True)
+        name = "cold" if temp == TEMPERATURE_ENDS[0] else "hot" if temp == TEMPERATURE_ENDS[1] else "own"
+        figures[f"unit_ua_{name}"] = found["unit"] * 1e6
+        figures[f"unit_r1_mv_{name}"] = found["unit"] * found["r1"] * 1e3
+        figures[f"unit_r1_per_vdd_{name}"] = found["unit_r1_per_vdd"] * 1e3
+    blocks.report(figures, seconds)
+
+
 def main():
     env = blocks.environment()
     seconds = 0.0
@@ -83,4 +150,7 @@ def main():
 
 
 if __name__ == "__main__":
-    blocks.run_bench(main, "pump code")
+    if sys.argv[1:] == ["unit"]:
+        blocks.run_bench(unit_main, "pump unit")
+    else:
+        blocks.run_bench(main, "pump code")

@@ -165,3 +165,44 @@ def test_code_table_uses_the_fitted_unit():
     assert unit == pytest.approx(pfd.code_unit([20, 34, 48], icp))
     assert rows[1]["unit_error"] == pytest.approx(max(abs(row["unit_error"]) for row in rows))
     assert rows[0]["net"] == pytest.approx(0, abs=1e-15)
+
+
+# unit against R1
+LPF = """.subckt lpf vctrl vcm vb rst rstb psel pselb vss
+XR1 vz vctrl vss sky130_fd_pr__res_high_po_1p41 l=28.3 mult=1 m=1
+XC1 vz vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mf=55 m=55
+.ends
+"""
+
+
+def test_filter_resistor_from_the_netlist():
+    assert pump_codes.filter_resistor("* cells\n" + LPF) == ("sky130_fd_pr__res_high_po_1p41", 28.3)
+
+
+@pytest.mark.parametrize("text", ["", LPF.replace("XR1", "XR9"), LPF.replace(".subckt lpf", ".subckt ota")])
+def test_filter_resistor_missing_raises(text):
+    with pytest.raises(blocks.BenchError):
+        pump_codes.filter_resistor(text)
+
+
+def unit_print(up, dn, r1_current):
+    return f"i(vout_up) = {up:.6e}\ni(vout_dn) = {dn:.6e}\ni(vr1b) = {r1_current:.6e}\n"
+
+
+def test_unit_reading_of_known_currents():
+    found = pump_codes.unit_reading(unit_print(50e-6, -52e-6, 0.1 / 6800), 1.8)
+    assert found["unit"] == pytest.approx(51e-6 / 20)
+    assert found["r1"] == pytest.approx(6800)
+    assert found["unit_r1_per_vdd"] == pytest.approx(51e-6 / 20 * 6800 / 1.8)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    unit_print(50e-6, -50e-6, 1e-5).replace("i(vr1b)", "i(vr1a)"),
+    unit_print(50e-6, -50e-6, 1e-5).replace("5.000000e-05", "5.0e-0q", 1),
+    unit_print(50e-6, 50e-6, 1e-5),
+    unit_print(50e-6, -50e-6, -1e-5),
+])
+def test_unit_reading_of_missing_or_garbled_output_raises(text):
+    with pytest.raises(blocks.BenchError):
+        pump_codes.unit_reading(text, 1.8)
