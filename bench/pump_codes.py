@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stohold pump currents and compensation null at every core code"""
+"""Stohold pump currents by code and the pump unit against R1"""
 
 import re
 import sys
