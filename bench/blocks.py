@@ -645,6 +645,35 @@ def at_code(dc, name, code):
     return dc[name][codes.index(code)]
 
 
+
+PRESET_FIGURES = ("icp", "icomp", "main_up", "main_dn", "comp_up")
+
+
+def superposed_presets(env, vctrl, own=None):
+    """dc_presets at every core code from code 0 and each bit alone, the other codes summed
+    from them, since every cell of both pumps is a current source of its own; own, if
+    given, is stepped first and kept as measured."""
+    singles = [0] + [1 << bit for bit in range(PUMP_BITS) if 1 << bit <= max(CORE_CODES)]
+    codes = ([own] if own is not None else []) + [code for code in singles if code != own]
+    dc, seconds = dc_presets(env, vctrl, codes=codes)
+    return superpose(dc, singles), seconds
+
+
+def superpose(dc, singles):
+    """A preset run's figures at every core code from its runs at code 0 and each bit alone."""
+    measured = {code: index for index, code in enumerate(dc["codes"])}
+    missing = [code for code in singles if code not in measured]
+    if missing:
+        raise BenchError(f"the preset run holds no pump code {missing}; superposition needs {singles}")
+    result = dict(dc) | {"codes": list(CORE_CODES)}
+    for name in PRESET_FIGURES:
+        values = dc[name]
+        base = values[measured[0]]
+        steps = {code: values[measured[code]] - base for code in singles if code}
+        result[name] = [values[measured[code]] if code in measured
+                        else base + sum(step for bit, step in steps.items() if code & bit) for code in CORE_CODES]
+    return result
+
 def pump_code_currents(env, vctrl, codes=CORE_CODES, hold=SMALL_GROUP_HOLD):
     """Both pumps' currents at each core code of codes, their outputs held at vctrl, with
     the bias block and nothing else of the core, so the PFD bench's cells suffice."""

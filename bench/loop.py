@@ -95,13 +95,14 @@ def characterise(env):
 
     Every band runs at 0.5 V, vcm, vB and 1.2 V, as the search and the calibration read it,
     so the search takes its band from the same runs and the model's chord from vcm to vB is
-    the ring's own. The pumps run at every core code. The bands run side by side with the
-    pump and OTA run and the filter and divider runs, each ngspice run in one thread."""
+    the ring's own. The pumps run at code 0 and each bit alone, which give every code. The
+    bands run side by side with the pump and OTA run and the filter and divider runs, each
+    ngspice run in one thread."""
     vcm, vb, seconds = blocks.bias_taps(env)
     volts = (blocks.TUNE_VOLTS[0], vcm, vb, blocks.TUNE_VOLTS[-1])
     with ThreadPoolExecutor(max_workers=3) as pool:
         ring = pool.submit(blocks.search_tuning, env, blocks.BANDS, vcm, volts)
-        chain = pool.submit(blocks.dc_presets, env, 0.85, codes=blocks.CORE_CODES)
+        chain = pool.submit(blocks.superposed_presets, env, 0.85)
         passive = pool.submit(blocks.passives, env)
         delay = pool.submit(blocks.divider_delay, env)
         (tuning, spent_ring), (dc, spent_pumps) = ring.result(), chain.result()
@@ -571,12 +572,8 @@ def loop_characterise(env, model=True):
             first = pool.submit(first_fb_edge, env, band, {"vctrl": vctrl})
 
         # pumps and OTA at the lock, then the pumps' charge through the PFD
-        # A step that turns on one of the pump's two smallest groups reads up to 9 % low after
-        # the preset run's hold, because their gate bias settles through about 110 ns, so the
-        # lock's own code goes first, from the run's operating point.
-        codes = [code] + [other for other in blocks.CORE_CODES if other != code]
-        dc, spent = blocks.dc_presets(env, vctrl, codes=codes)
-        dc = blocks.by_code(dc)
+        # The lock's own code goes first, from the run's operating point, and is kept as measured.
+        dc, spent = blocks.superposed_presets(env, vctrl, own=code)
         seconds += spent
         chars = {"bands": {band: {"volts": FIT_GRID.tolist(), "hz": np.polyval(fit, FIT_GRID).tolist()}}, "dc": dc,
                  "charge": {}, "calibration": cal}

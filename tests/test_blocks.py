@@ -560,3 +560,34 @@ def test_local_tuning_outside_the_window_fails(monkeypatch):
     fake_local_runs(monkeypatch, flattening)
     with pytest.raises(blocks.BenchError):
         blocks.local_tuning({}, 7, 0.9, 790e6)
+
+
+# preset runs by superposition
+def preset_run(codes, unit=2.5e-6, fixed=20):
+    figures = {name: [(fixed + code) * unit * scale for code in codes]
+               for name, scale in (("icp", 1.0), ("icomp", 0.25), ("main_up", 1.01), ("main_dn", 0.99), ("comp_up", 0.25))}
+    return {"codes": list(codes), "leak": 1e-6, "vcm": 0.85} | figures
+
+
+def test_superposition_sums_the_single_bits():
+    singles = [0] + [1 << bit for bit in range(blocks.PUMP_BITS) if 1 << bit <= max(blocks.CORE_CODES)]
+    dc = preset_run(singles)
+    result = blocks.superpose(dc, singles)
+    assert result["codes"] == list(blocks.CORE_CODES)
+    for code in blocks.CORE_CODES:
+        assert result["icp"][code] == pytest.approx((20 + code) * 2.5e-6, rel=1e-12)
+        assert result["icomp"][code] == pytest.approx((20 + code) * 0.625e-6, rel=1e-12)
+
+
+def test_superposition_keeps_a_measured_code():
+    singles = [0] + [1 << bit for bit in range(blocks.PUMP_BITS) if 1 << bit <= max(blocks.CORE_CODES)]
+    dc = preset_run([5] + singles)
+    dc["icp"][0] = 1.0
+    result = blocks.superpose(dc, singles)
+    assert result["icp"][5] == 1.0 and result["icp"][3] == pytest.approx(23 * 2.5e-6)
+
+
+def test_superposition_needs_every_single_bit():
+    dc = preset_run([0, 1, 2, 4, 8])
+    with pytest.raises(blocks.BenchError, match="superposition"):
+        blocks.superpose(dc, [0, 1, 2, 4, 8, 16])
