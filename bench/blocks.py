@@ -30,10 +30,10 @@ OTA_RAMP_HOLDS = 8
 IREF = 20e-6
 KICK_OFF = 5e-9
 BANDS = range(8)
-# The core's pump code is 5 bits of quarter units, q = 20 + c for c = 0 to 28.
+# The core's pump code is 5 bits of quarter units, q = 16 + c for c = 0 to 31.
 PUMP_BITS = 5
-CORE_CODES = range(29)
-FIXED_QUARTERS = 20
+CORE_CODES = range(32)
+FIXED_QUARTERS = 16
 TUNE_VOLTS = (0.5, 0.85, 1.2)
 # The drawn ring's top band stays under 1 GHz at every corner, so its own deck keeps 50
 # steps a cycle with a 20 ps maximum step.

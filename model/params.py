@@ -6,8 +6,8 @@ import math
 import sys
 from pathlib import Path
 
-# The main pump's codes, 20 to 48 quarter units, and the 3-bit pump's, four quarter units apart
-CODES = 29
+# The main pump's codes, 16 to 47 quarter units, and the 3-bit pump's, four quarter units apart
+CODES = 32
 OLD_CODES = 8
 BANDS = 8
 

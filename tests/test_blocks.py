@@ -492,7 +492,8 @@ def test_bias_taps_read_both_levels(monkeypatch):
 def test_pump_nodes_of_core_codes():
     assert blocks.pump_nodes(4) == ["logic_low", "logic_low", "logic_high", "logic_low", "logic_low"]
     assert blocks.pump_nodes(28) == ["logic_high", "logic_high", "logic_high", "logic_low", "logic_low"]
-    for bad in (29, -1, True, 4.0):
+    assert blocks.pump_nodes(31) == ["logic_high"] * 5
+    for bad in (32, -1, True, 4.0):
         with pytest.raises(blocks.BenchError):
             blocks.pump_nodes(bad)
 
@@ -501,7 +502,7 @@ def test_core_pins_carry_the_core_code():
     pins = blocks.core_pins(1)
     assert [pins[f"icp[{bit}]"] for bit in (4, 3, 2, 1, 0)] == ["logic_low"] * 4 + ["logic_high"]
     with pytest.raises(blocks.BenchError):
-        blocks.core_pins(29)
+        blocks.core_pins(32)
 
 
 def test_preset_figures_by_code():

@@ -304,7 +304,7 @@ def test_window_worst_in_either_order():
 
 def test_spread_points_cover_every_reading():
     params = stand_in_set()
-    sets = {27.0: {code: params | {"alpha": 4.0} for code in range(29)}}
+    sets = {27.0: {code: params | {"alpha": 4.0} for code in loop.blocks.CORE_CODES}}
     points, tables = loop.spread_points(sets, 109)
     assert {(point["scale"], point["n"]) for point in points} == {(s, n) for s in loop.RING_SCALES for n in loop.RATIOS}
     assert len(tables) == len({(p["scale"], p["n"], p["band"]) for p in points})

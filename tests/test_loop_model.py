@@ -233,14 +233,14 @@ def test_table_point_reads_a_bare_table():
 # loop-gain calibration
 def quarter_unit_set():
     params = nominal()
-    params["icp"] = [(20 + code) * 2.5e-6 for code in range(29)]
+    params["icp"] = [(loop.LOW_QUARTERS + code) * 2.5e-6 for code in range(loop.parameters.CODES)]
     return params
 
 
 def test_quarter_unit_of_either_pump():
     assert loop.quarter_amps(nominal()) == pytest.approx(2.5e-6, rel=1e-12)
     assert loop.quarter_amps(quarter_unit_set()) == pytest.approx(2.5e-6, rel=1e-12)
-    assert loop.pump_amps(quarter_unit_set(), 28) == pytest.approx(120e-6)
+    assert loop.pump_amps(quarter_unit_set(), 28) == pytest.approx((loop.LOW_QUARTERS + 28) * 2.5e-6)
     with pytest.raises(loop.LoopError):
         loop.pump_amps(nominal(), 8)
 
@@ -361,7 +361,7 @@ def test_scaled_ring_moves_frequency_and_gain():
 
 def centring_points():
     # crossover in proportion to the quarter units, 1.2 MHz at 36; gains of 20, 25 and 25 periods
-    table = [1e6 * (20 + code) / 30 for code in range(29)]
+    table = [1e6 * (loop.LOW_QUARTERS + code) / 30 for code in range(loop.parameters.CODES)]
     return [{"n": 20, "readings": [[820, 1600]], "fc_hz": table},
             {"n": 25, "readings": [[825, 1600]], "fc_hz": table},
             {"n": 20, "readings": [[825, 1600]], "fc_hz": table}]
@@ -404,10 +404,10 @@ def test_centre_command_reads_every_file(tmp_path):
     "{}",
     json.dumps([{"n": 20, "readings": [[820, 1600]]}]),
     json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [1e6] * 8}]),
-    json.dumps([{"n": 20, "readings": [[820]], "fc_hz": [1e6] * 29}]),
-    json.dumps([{"n": 20, "readings": [[820.5, 1600]], "fc_hz": [1e6] * 29}]),
-    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [0.0] * 29}]),
-    json.dumps([{"n": 0, "readings": [[820, 1600]], "fc_hz": [1e6] * 29}]),
+    json.dumps([{"n": 20, "readings": [[820]], "fc_hz": [1e6] * loop.parameters.CODES}]),
+    json.dumps([{"n": 20, "readings": [[820.5, 1600]], "fc_hz": [1e6] * loop.parameters.CODES}]),
+    json.dumps([{"n": 20, "readings": [[820, 1600]], "fc_hz": [0.0] * loop.parameters.CODES}]),
+    json.dumps([{"n": 0, "readings": [[820, 1600]], "fc_hz": [1e6] * loop.parameters.CODES}]),
 ])
 def test_garbled_points_fail(tmp_path, text):
     path = tmp_path / "points.json"

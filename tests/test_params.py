@@ -22,7 +22,7 @@ def simple():
     return {
         "corner": "tt", "vdd": 1.8, "temp": 27, "fref": 25e6,
         "r1": 6.8e3, "c1": 100e-12, "c2": 4.2e-12, "ccl": 12e-12,
-        "icp": [(20 + code) * 2.5e-6 for code in range(29)], "alpha": 4, "q_main": -2e-15, "q_comp": 1e-15,
+        "icp": [(16 + code) * 2.5e-6 for code in range(32)], "alpha": 4, "q_main": -2e-15, "q_comp": 1e-15,
         "t_reset": 200e-12, "t_cut": 3e-9, "gcl": 8e-6,
         "ota": {"vcl": [0.5, 1.0, 1.2], "amps": [-1e-6, 2e-6, 3e-6]},
         "leak": 1e-6, "vcm": 0.85, "div_delay": 300e-12,
@@ -53,7 +53,7 @@ def run_include(tmp_path, set_, lines):
 def test_stand_in_loads():
     loaded = params.load(STAND_IN)
     assert loaded["corner"] == "tt"
-    assert loaded["icp"][12] == pytest.approx(80e-6)
+    assert loaded["icp"][12] == pytest.approx(70e-6)
     assert loaded["bands"][4]["hz"][0] == pytest.approx(615e6 * (1 + 0.54 * (0.4 - 0.85)))
 
 
@@ -86,7 +86,7 @@ def broken(change):
     lambda s: s["bands"][3].pop("hz"),
     lambda s: s.update(extra=1.0),
     lambda s: s.update(icp=s["icp"][:7]),
-    lambda s: s.update(icp=s["icp"][:28]),
+    lambda s: s.update(icp=s["icp"][:31]),
     lambda s: s.update(icp=s["icp"] + [125e-6]),
     lambda s: s.update(bands=s["bands"][:7]),
     lambda s: s["bands"][2]["hz"].pop(),
@@ -144,8 +144,8 @@ def test_include_constants(tmp_path):
 
 
 def test_include_pump_codes(tmp_path):
-    values = run_include(tmp_path, simple(), [f"icp_amps({code})" for code in (0, 28, 3, 4, 29)])
-    assert values == pytest.approx([50e-6, 120e-6, 57.5e-6, 60e-6, 0.0], rel=1e-9, abs=1e-15)
+    values = run_include(tmp_path, simple(), [f"icp_amps({code})" for code in (0, 31, 3, 4, 32)])
+    assert values == pytest.approx([40e-6, 117.5e-6, 47.5e-6, 50e-6, 0.0], rel=1e-9, abs=1e-15)
 
 
 def test_three_bit_pump_is_accepted_but_not_rendered():
@@ -171,7 +171,7 @@ def test_include_ota_curve(tmp_path):
 
 def test_stand_in_include_compiles(tmp_path):
     values = run_include(tmp_path, params.load(STAND_IN), ["tune_hz(4, 0.85)", "ota_amps(0.85)", "icp_amps(12)"])
-    assert values == pytest.approx([615e6, 0.0, 80e-6], rel=1e-6, abs=1e-15)
+    assert values == pytest.approx([615e6, 0.0, 70e-6], rel=1e-6, abs=1e-15)
 
 
 # parameter sets that hold some bands only

@@ -24,7 +24,7 @@ def test_unit_of_an_ideal_pump():
 
 
 def test_unit_is_a_fit_through_zero():
-    # every code one quarter high: the slope is (21 ... 49) / (20 ... 48) weighted by q
+    # every code one quarter high: the slope is (17 ... 48) / (16 ... 47) weighted by q
     icp = [(q + 1) * UNIT for q in QUARTERS]
     q = np.array(QUARTERS, float)
     assert pfd.code_unit(QUARTERS, icp) == pytest.approx(UNIT * (q @ (q + 1)) / (q @ q), rel=1e-12)
@@ -156,13 +156,13 @@ def test_hold_lengthens_only_for_the_small_groups():
 
 # table of the bench outside CI
 def test_code_table_uses_the_fitted_unit():
-    codes = [0, 14, 28]
+    codes = [0, 15, 31]
     icp = [(blocks.FIXED_QUARTERS + code) * UNIT for code in codes]
     icp[1] *= 1.01
     dc = {"icp": icp, "icomp": [current / 4 for current in icp], "main_up": icp, "main_dn": icp}
     charge = {code: {"main": (4e-15, 50e-6), "comp": (1e-15, 12.5e-6)} for code in codes}
     rows, unit = pump_codes.code_table(codes, dc, charge)
-    assert unit == pytest.approx(pfd.code_unit([20, 34, 48], icp))
+    assert unit == pytest.approx(pfd.code_unit([16, 31, 47], icp))
     assert rows[1]["unit_error"] == pytest.approx(max(abs(row["unit_error"]) for row in rows))
     assert rows[0]["net"] == pytest.approx(0, abs=1e-15)
 
@@ -191,9 +191,9 @@ def unit_print(up, dn, r1_current):
 
 def test_unit_reading_of_known_currents():
     found = pump_codes.unit_reading(unit_print(50e-6, -52e-6, 0.1 / 6800), 1.8)
-    assert found["unit"] == pytest.approx(51e-6 / 20)
+    assert found["unit"] == pytest.approx(51e-6 / 16)
     assert found["r1"] == pytest.approx(6800)
-    assert found["unit_r1_per_vdd"] == pytest.approx(51e-6 / 20 * 6800 / 1.8)
+    assert found["unit_r1_per_vdd"] == pytest.approx(51e-6 / 16 * 6800 / 1.8)
 
 
 @pytest.mark.parametrize("text", [
