@@ -5,7 +5,7 @@
 module stohold_ctrl #(
   parameter real BAND_STEP = 1.09,
   parameter int  WINDOW = 32,
-  parameter int  GAIN_CONSTANT = 128
+  parameter int  GAIN_CONSTANT = 119
 ) (
   input  logic       clk_ref,
   input  logic       clk_fb,

@@ -1,7 +1,7 @@
 // Pump code from the ring's gain
 
 module stohold_gain_code #(
-  parameter int GAIN_CONSTANT = 128,
+  parameter int GAIN_CONSTANT = 119,
   parameter int WINDOW = 32
 ) (
   input  logic        clk,

@@ -340,7 +340,7 @@ GAIN = {"constant": 109, "window": 32, "low": 16, "high": 47, "curve": 11}
 
 
 def test_gain_constants_of_the_design():
-    assert blocks.gain_constants() == GAIN | {"constant": 128}
+    assert blocks.gain_constants() == GAIN | {"constant": 119}
 
 
 def write_rtl(folder, constant="parameter int  GAIN_CONSTANT = 109\n", quarters="localparam int LOW_QUARTERS = 16;\n",
