@@ -18,7 +18,9 @@ module stohold_gain_code #(
   localparam int LOW_QUARTERS = 16;
   localparam int HIGH_QUARTERS = 47;
   localparam int QUOTIENT_BITS = 7;
-  // The ring's gain falls with vctrl by CURVE / 64 of the chord for every gap of vcm to vB
+  // The ring's gain falls with vctrl by CURVE / 64 of the chord for every gap of vcm to vB.
+  // 11 keeps the gain at the search's lock points closest, ring mismatch included, over the
+  // ring's tuning at tt, ss and ff and both temperature ends.
   localparam int CURVE = 11;
 
   // Twice the chord and twice the lock's count above vcm, both in ring periods
