@@ -488,3 +488,33 @@ Window counts beyond the counter at out-of-reach references
 
 Prescaler crossing over its time limit at the slow corner
    The flow first gave −0.203 ns of setup slack on the path from the prescaler's rise count to its first synchroniser stage, timed within one ring period (1.16 ns at 215 MHz). pre[1]'s clock tree (0.73 ns) and clock-to-output (0.81 ns) took 1.70 ns against 1.50 ns. The rise count is now read while pre[1] is low and its copy, made at the fall, while pre[1] is high, so the count read changed two ring periods before the state that selects it. The crossing is timed within two ring periods (2.33 ns) and has 0.94 ns of slack at the slow corner.
+
+One preset buffer on vctrl and C1
+   The first buffered preset drove vctrl and C1's node vz from one output. Moving C1 by the 0.19 V gap takes 19 pC at each psel edge, and its charging current through R1 turned the buffer's load from 104 pF into a few kΩ within the loop's band, so the loop settled with a slow tail: at ss vctrl was still 60 mV high when the second vcm window opened, 0.12 µs after psel fell (scratch deck). A second copy of ``preset_buf`` now holds vz at vcm through the whole preset, so C1 never moves with psel, and only vctrl and C2 follow the selected tap.
+
+Gain error of the vctrl buffer
+   With C1 held, the vctrl buffer sees R1 and the preset switch, about 9 kΩ, to a held node, and with L = 1 inputs and a 100 µA output stage its loop gain fell to about 330, so the gap read 0.57 % low at tt. L = 2 inputs and a 200 µA output stage give a loop gain near 850 and 0.23 % low.
+
+Buffer slewing at ss
+   With a W = 4 preset switch (about 4 kΩ at vB at ss) and a 12 µA input stage, vctrl was 60 mV above vcm when the second vcm window opened at ss, 125 °C, and the gap read 0.75 % low. The switch is now W = 12 (about 1 kΩ) and the input stage 24 µA, and the gap reads 0.20 % low at ss.
+
+Turn-off kicks into the preset and the vcm tap
+   When vc_rst fell, the buffer's first stage collapsed and its Miller capacitor lifted the output to 1.97 V, above vdd. Cutting the output device's source instead let it sink 200 µA for a few ns and dump that into the vcm tap (35 mV for about 50 ns), and its lvt device leaked 60 nA into the tap at ss, 125 °C. The Miller capacitor is now opened by a switch while the buffer is off, the output device is turned off at its gate, and the holds are long (L = 4). Each buffer draws under 2 nA when off at ss, 125 °C, and the vcm tap still moves by up to about 15 mV for about 100 ns when vc_rst falls, while the OTA is off and the integrator is in reset.
+
+Icp·R1 over vdd following the process corner
+   The pump unit is vcm over RUNIT, one res_high_po_0p35 of 85 µm, and the calibration needs R1 over RUNIT to hold at every corner. Icp·R1/vdd was +2.0 to +2.5 % at ss and −2.2 to −2.5 % at ff against tt (scratch deck on the schematics of commit 31c0a0f), because the kit's poly width moves with the transistor corner, which is 3.4 % of a 0.35 µm body and 0.8 % of R1's 1.41 µm one. RUNIT is now twelve res_high_po_1p41 units of 29.66 µm, R1's own width, and Icp·R1/vdd stays within −0.41 to +0.37 % of tt at every corner and temperature end (unit run of ``bench/pump_codes.toml`` on commit 6aa889e, schematics). The V-I loop's phase margin fell from 68 to 75° to 56.6 to 67.8° with the string's capacitance.
+
+Short code hold in the preset run
+   The preset run held each pump code for 300 ns, but the two smallest groups' gate bias settles through about 110 ns of RC, so every code that switches icp[1:0] read up to 9 % low at tt and alpha read 4.2 to 4.5 instead of 4.0. The model bench first took this for a fault of the pump's low bits, and comp_settling_margin read 32.96 µs at ss. The run now holds 1.2 µs wherever a step moves icp[1:0], and it measures code 0 and each bit alone, from which every code is summed, which costs 7 holds instead of 32. The pump itself gives every code within 0.15 % of its quarter units (pfd bench).
+
+Lock point missed near the top of band 7
+   At ss, −40 °C, N = 28, band 7 with the ring 5 % slow, the margin bench's local tuning guessed the lock at 1.33 V from vcm, where the band flattens, and its one recentring fell back to 0.88 V, so the bench stopped ("band 7 misses 737 MHz near 1.126 V"). The old table never placed a lock this high. The local tuning's centre is now held inside the control window and recentred up to twice.
+
+Crossover set by the chord's middle
+   The calibration first set the code from the chord from vcm to vB. The ring's gain falls by a fifth to a quarter from 0.75 to 1.1 V, and the lock lies near vcm on the middle bands but up to 1.8 gaps above it on an end band, so the chord read the gain at the lock 9.9 % low to 15.6 % high at the search's own lock points (ring bench) and the margin bench crossed at 0.822 MHz at ss, −40 °C, N = 28, band 7 with the ring 5 % slow, and at 1.461 MHz at ff, −40 °C, N = 20, where the code sat on its floor of 20 quarter units. The controller now uses the gain at the lock, which its own counts place at (W N − S/2) / (H − S/2) gaps above vcm, as G = chord (1 + κ/2) − κ (W N − S/2) with κ = 11/64, the code's floor is 16 quarter units, and K is 119. The model's crossover spread over tt, ss and ff, every N, window rounding and the ring 5 % either way went from 0.912 to 1.494 MHz to 1.089 to 1.322 MHz, and the margin bench's two cells cross at 1.109 and 1.220 MHz.
+
+Chord against the gain at the lock points
+   Over lock points from 0.6 to 1.1 V the ring bench's cal_chord_error row reads 22 to 50 % against 5 %, every worst at 0.6 V. The ring's gain peaks near 0.75 V and falls on both sides, so no correction linear in the lock's offset holds 5 % over that range, and the least worst is 20.4 % at κ = 2/64. At the lock points that the search reaches, G is within −3.0 to +6.9 % of the ring's gain. The row stays open in ``signoff/pending``.
+
+Logic case at the bottom of the control window
+   With K raised from 109 to 116 on the chord alone, the logic bench's relock_loss_low case (N = 20, locked at 0.62 V) let vctrl fall to 0.493 V in the 3.6 reference periods between the missing edge and gating, under the 0.5 V that the case holds. The case had 5 mV of margin at K = 109. With the gain at the lock, the case's part, whose lock lies below vcm, asks a lower code, and vctrl stays at 0.521 V (logic bench on commit f8e1928).
