@@ -12,14 +12,16 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
   │                    comp_int ═╧═┤ ota │◄─ vcm (bias)                                │
   │                        vcl     └─────┘                                             │
   └────────────────────── fb ◄──── divider (TSPC, ÷N) ◄────────────────────────────────┘
-              stohold_ctrl (SystemVerilog, on the reference): band, icp, enables, kick, lim, lock, holdover, cal_fail
+                                  └─► prescaler (TSPC, ÷4) ─► pre[1:0]
+              stohold_ctrl (SystemVerilog, on the reference): band search, gain calibration, icp, psel, enables,
+              kick, lim, lock, holdover, cal_fail
 ```
 
 ## Status
 
-The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread. The ring's tail and the compensation OTA were then made quieter for the receiver's timing budget: random jitter at tt fell from 13.96 ps to 5.51 ps, and it is now judged at every corner and at N = 20, 25 and 28.
+The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread. The ring's tail and the compensation OTA were then made quieter for the receiver's timing budget: random jitter at tt fell from 13.96 ps to 5.51 ps, and it is now judged at every corner and at N = 20, 25 and 28. The loop now tunes its own gain. After the band search the controller counts the ring through a divide-by-4 prescaler at vcm and at vB, two taps of one ladder that a buffered preset holds on vctrl, and sets the main pump's 5-bit code (16 to 47 quarter units of vcm over a resistor of R1's width) from the gain at the lock point, so the crossover stays within 1.09 to 1.32 MHz with 55.6° of margin or more over every corner, both temperature ends, N = 20 to 28 and two sigma of ring mismatch (model), where the open-loop pump code table that it replaces spread from 0.65 to 1.50 MHz.
 
-In the clean-clone run of `.ci/run` on commit 4e803c7, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 59 of its 62 rows met at every corner and the 3 planted faults caught. The three open rows are budgets of the receiver's timing at tt, each missed after three recorded attempts (datasheet, and design failures): random jitter at 5.51 ps against 5 ps, the tail's share of it at 3.70 ps against 2.5 ps, and the spread of the phase spacing at 7.87 ps against 6.4 ps. They stand in `signoff/pending` with the loop-gain budget of the design plan, which no row judges, and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
+In the clean-clone run of `.ci/run` on commit b44ab18, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows stand in `signoff/pending` (datasheet, and design failures). Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps, the tail's share of it at 3.34 ps against 2.5 ps, and the spread of the phase spacing at 9.19 ps against 6.4 ps. The fourth is the calibration's own chord row: the gain that the calibration uses against the ring's gain at every lock point from 0.6 to 1.1 V misses its 5 % by up to 50 % at 0.6 V, after two recorded attempts, while at the lock points that the search reaches it is within −3.0 to +6.9 %. The pending list also holds three budgets of the design plan that no row judges (the loop-gain product, the main pump's net current at ss above 1.0 V and the cold start with a restart at vB) and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
 
 ## Results
 
@@ -94,7 +96,7 @@ The figures below come from that clean-clone run of commit 4e803c7 on 8 cores. T
 
 With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit f8e6d02, extracted ring with schematics), tt gives a static phase error of 677 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 5.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
-Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 72df2ea, whose circuits are those of the clean-clone run, and every row held there (`doc/crossings_table.rst`).
+Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 72df2ea, on the pump code table before the loop-gain calibration, and every row held there (`doc/crossings_table.rst`). They have not been run on the calibration.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -134,8 +136,6 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make test` | The unit tests, then `signoff run signoff/vco_ring.toml` (the drawn ring alone) and `signoff run signoff/stohold.toml` whole, then the pending list. |
 | `make layout` | Draws the ring with `layout/vco_ring.tcl` in Magic into `build/layout/vco_ring.gds`. `make layout-plot` also writes `doc/plots/vco_ring_layout.png`. |
 | `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
-| `make icp-data` | Runs the table bench at every corner at −40, 27 and 125 °C and at ff and ss at 80 °C, about 1,800 s of CPU, and writes the pump code table's data `rtl/icp_table.csv`. It runs outside CI. |
-| `make icp-table` | Chooses every pump code from `rtl/icp_table.csv` over every corner and temperature and writes `rtl/icp_table.svh` (datasheet, Pump code table). |
 | `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 4,300 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
 | `make crossings` | Runs the PFD, ring, divider, holdover, spur, model and loop benches once at each of the four crossings of `bench/crossings.toml`, about 3,600 s of CPU, and writes every result into `doc/crossings_table.rst`. It fails on any missed row or failed run, and it runs outside CI. |
 | `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,500 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
@@ -149,19 +149,19 @@ Every bench is a command bench of `signoff/stohold.toml`, run at tt (1.80 V, 27 
 
 | Bench | Script | What it runs |
 |---|---|---|
-| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner (every band of the ring on its own deck, pump and OTA currents, filter and integrator impedance, divider delay). Every band runs at 0.5 V, vcm and 1.2 V, and the search of `bench/blocks.py`, the one every bench uses, runs on the values at vcm at every N from 20 to 28, and both pumps' charge through the real PFD is measured at every code that the table then uses, each at its own lock point. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and a cold start that ends on another band must end where the search can land with a window's count rounded either way, and is judged beside the search's band. `model/loop.py` runs at every N from 20 to 28. Each figure is the worst over the N that it covers. |
-| `loop` | `bench/loop.py loop` | The lock point at N = 25 alone (band search at vcm on the ring's own deck, pump code from the table, the band fitted near the lock, and the pumps, OTA, filter, integrator and divider as in the model bench), then the two runs of the specification (below) and the comparison with the model. |
-| `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N, band and ring scale of the ratio, band and ring parameters (`--at ratio=24 --at band=5 --at ring=1.05`), found as the controller finds it (`bench/blocks.py`: band search at vcm, pump code from the table, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated at fb's first falling edge after the missing edge, as the controller gates them, with `ota_en` kept high, and vcl's step until gating is printed. vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
+| `model` | `bench/loop.py model` | The block runs of `bench/blocks.py` at the corner's own temperature and at each temperature end other than it (every band of the ring on its own deck at 0.5 V, vcm, vB and 1.2 V, pump and OTA currents at code 0 and each bit alone, filter and integrator impedance, divider delay). The real controller calibrates the model's ring in short runs at N = 20, 25 and 28 with the ring as simulated and 5 % slow and fast, and each run's band, window counts and code are checked against the search and the code arithmetic of `bench/blocks.py` with every window read either way. `model/loop.py` gives the crossover and margin at every band and code that these readings reach, which are the calibration's rows, and at every N from 20 to 28. The real-number model's cold start runs at N = 20, 25 and 28 through the real controller, each with its own code's charge, and again at the lowest and highest code that the calibration picks for the compensation's settling. Each figure is the worst over the points that it covers. |
+| `loop` | `bench/loop.py loop` | The lock point at N = 25 alone (band search at vcm on the ring's own deck, the band at vB and the pump code that the calibration gives, the band fitted near the lock, and the pumps, OTA, filter, integrator and divider as in the model bench), then the two runs of the specification (below) and the comparison with the model. |
+| `holdover` | `bench/holdover.py` | The lock point at N = 25, or at the N, band and ring scale of the ratio, band and ring parameters (`--at ratio=20 --at band=2 --at ring=1.05`), found as the controller finds it (`bench/blocks.py`: band search at vcm, the band at vB and the calibration's code, local tuning, and the OTA swept up and back down as in the model bench), then the transistor PFD, pumps, filter, integrator, OTA and bias in lock with 1 µA of leakage. The reference stops, the pumps are gated at fb's first falling edge after the missing edge, as the controller gates them, with `ota_en` kept high, and vcl's step until gating is printed. vctrl's drift over 10 µs from 0.5 µs after gating, times the ring's gain, gives the drift. The step at gating is the stretch row. |
 | `spur` | `bench/spur.py` | The same lock point, with fb at the compensation pump's null and vcl where the OTA returns the leakage less the main pump's net current. The 25 MHz component of vctrl over the last 12 of 20 reference periods, times the ring's gain, gives the narrow-band FM sideband. |
-| `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. At the lock points of N = 20 and 28 (the chosen band, and the vctrl where its three tuning points give N × 25 MHz) vdd steps down 30 mV with a 0.5 ns edge at 25 ns, 20 ns after the kick, and the frequency over 2 to 32 ns after the step, less that of a run without the step over the same time, gives the supply pushing. The run without the step also gives the tail's headroom there. |
+| `ring` | `bench/ring.py` | Tail, drawn ring, phase buffers with their lane loads and the divider's input dummies, at −40 and 125 °C at every corner: every band at vctrl 0.5 V, vcm and 1.2 V, started from `kick`. It gives the range, the overlap of adjacent bands, each band's tuning ratio and step, the band that the controller's search picks at vcm for N = 20 to 28, and whether that band reaches N × 25 MHz within 0.5 to 1.2 V at the other temperature end. At the lock points of N = 20 and 28 (the chosen band, and the vctrl where its three tuning points give N × 25 MHz) vdd steps down 30 mV with a 0.5 ns edge at 25 ns, 20 ns after the kick, and the frequency over 2 to 32 ns after the step, less that of a run without the step over the same time, gives the supply pushing. The run without the step also gives the tail's headroom there. A dense sweep of the search's lowest and highest band gives the calibration's gain at every lock point from 0.6 to 1.1 V against the band's own gain there (chord row), and a run of the bias block, both preset buffers, the filter, the integrator in reset and the tail gives the gap that the ring sees between the vB window and the two vcm windows with the controller's timing, at −40, 27 and 125 °C (preset row). |
 | `jitter` | `bench/jitter.py` | At every corner at N = 25, and at tt also at N = 20 and 28, each at its own lock point (band, vctrl, pump code and crossover), which share the bias, search and filter runs. At each point the oscillator runs from `kick` with 32 charge kicks into p0 (the impulse sensitivity function), four into p2 (the symmetry check) and a step of tail current, `.noise` of every ring device at 15 bias points of the cycle and of the tail, OTA and main pump, and the pumps' on-time and the filter. The phase noise by source goes through the loop's noise transfers in `model/loop.py` and is integrated from 10 kHz to 12.5 MHz. It is an estimate, because ngspice's devices are silent in transient. |
 | `phases` | `bench/phases.py` | The same oscillator at every corner with 30 mismatch samples: in each sample, the band search for N = 25 runs at vcm as the part's own search would, vctrl is searched for 625 MHz on that band from the lock point's centre, and the worst error of the eight buffered phases' adjacent spacing against T/8, averaged over the run's last cycles, is the figure. |
 | `search` | `bench/search.py` | The same oscillator at every corner with four fixed-seed mismatch samples each: band 7 at −40 °C at vcm and 1.2 V, and band 0 at 125 °C at vcm and 0.5 V. The figure counts the samples whose search ends on that band and is rejected there although the band reaches N × 25 MHz within the control window (N = 28 for band 7, N = 20 for band 0). |
-| `divider` | `bench/divider.py` | The divider clocked by the real ring: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply, and five copies started from forced bad ring states. |
-| `margin` | `bench/margin.py` | The lock point as the controller finds it at the row's temperature and N (the ratio parameter), and the linear loop of `model/loop.py` on the block runs there: crossover and phase margin at ff, 27 °C, N = 26 (design review, Y1), and at the pump code table's extremes, where the lock point is held to the band that the search lands on with the ring scaled by the ring parameter: the lowest crossover at ss, 125 °C, N = 26, band 7, ring 5 % slow, and the highest crossover and least margin at ff, −40 °C, N = 24, band 5, ring 5 % fast. |
-| `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, the hold of the compensation pump (its delay, the share of a cut pulse that passes, and no hold with the edges together, after a 0.5 ns step or with `lim` low), and a run in plain ngspice with the model parameter check on. |
-| `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns as asynchronous clocks, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
-| `logic` | `bench/logic.py` | The controller's self-checking testbench around the model (cold starts, the search's end bands, references too slow and too fast, a missing edge in lock, a second loss during relock and during acquisition, and a return at the wrong frequency), the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
+| `divider` | `bench/divider.py` | The divider clocked by the real ring, with the prescaler on its clock buffer: count and fb duty at N = 20, 25 and 28, the top band with vctrl at the supply at the corner's temperature and at both temperature ends (the divider's count and the prescaler's Gray state at every ring edge), and five copies started from forced bad ring states. |
+| `margin` | `bench/margin.py` | The lock point as the controller finds it at the row's temperature and N (the ratio parameter), and the linear loop of `model/loop.py` on the block runs there: crossover and phase margin at ff, 27 °C, N = 26 (design review, Y1), and at the calibration's two hardest points, where the lock point is held to the band that the search lands on with the ring scaled by the ring parameter: the lock farthest from the chord at ss, −40 °C, N = 28, band 7, ring 5 % slow, and the code's floor at ff, −40 °C, N = 20, band 2, ring 5 % fast. |
+| `pfd` | `bench/pfd.py` | The PFD with its pump loads at both temperature ends: reset overlap, pulse-limit cut, edge match, the hold of the compensation pump (its delay, the share of a cut pulse that passes, and no hold with the edges together, after a 0.5 ns step or with `lim` low), and a run in plain ngspice with the model parameter check on. Both pumps' currents at all 32 codes into 0.85 V give each code's error from its quarter units and the spread of their ratio. |
+| `flow` | `bench/flow.py` | The controller through the stock OpenROAD flow in `$FLOW_HOME` on sky130hd (`flow/stohold_ctrl.sh`, also `make flow`), on one thread, with clk_ref and clk_fb at 40 ns and clk_pre on pre[1] at 4.65 ns (215 MHz, the prescaler at the top band with vctrl at the supply) as asynchronous clocks, the prescaler's count timed into the reference domain within two ring periods, clk_fb's low phase at 40 % of its period, and both kit corners. It reads the flow's own reports for the worst setup and hold slack and the routing and antenna violations. |
+| `logic` | `bench/logic.py` | The controller's self-checking testbench around the model (cold starts, the search's end bands, references too slow and too fast, the calibration's windows and codes, both clamps, a dead prescaler and a failing kick, a missing edge in lock, a second loss during relock and during acquisition, and a return at the wrong frequency), the reset test in Icarus, lint in Verilator and synthesis in Yosys. |
 
 The loop bench uses the two-run form at every corner, because the whole transistor loop takes far more than 30 minutes of CPU to settle from a 0.5 ns step:
 
@@ -182,7 +182,7 @@ In the transistor run the reference and every controller output enter through ki
 |---|---|
 | `xschem/` | One schematic for each leaf block |
 | `spice/stohold.spice` | The top level, its loop core and its oscillator level |
-| `rtl/` | The controller, its generated pump code table and the table's generators |
+| `rtl/` | The controller and its gain-code divider |
 | `layout/` | The ring's layout and extraction scripts for Magic, the finger merge, and the layout plot |
 | `model/` | The real-number model, its parameter include writer and the linear loop model |
 | `tb/` | The controller's self-checking testbench and reset test |
