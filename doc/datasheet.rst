@@ -679,7 +679,7 @@ where ⟨⟩ is the mean over one cycle. The tail is taken as a stationary sourc
 
 The loop's noise transfers come from ``model/loop.py`` (``noise_transfers``), on the open loop that the model uses for its crossover: Icp, Kvco, R1, C1, C2, the compensation zero, N and half a reference period of delay. The bench measures what they need in block runs: at tt and N = 25, Icp 62.5 µA, the OTA's 8.99 µS at vcl, R1, C1, C2 and Ccl from the filter's impedance, and the pumps' on-time of 209.7 ps through the real PFD at the lock's code. The main pump's output noise with both sources on is scaled by its duty, the on-time over the reference period. The OTA's output noise current enters vctrl, and R1 contributes 4kT·R1 in series with C1. The reference is not simulated. The bench assumes a 25 MHz crystal oscillator of −130, −145, −155 and −160 dBc/Hz at 1 kHz, 10 kHz, 100 kHz and 1 MHz and beyond, which is an assumption and not a measured part. The phase-noise sum is integrated as σφ² = 2∫L(f) df, and σt = σφ / (2π · 625 MHz).
 
-The following figures come from the jitter bench of the clean-clone run of commit b44ab18, which took 328 s of CPU at tt (three N) and 111 s and 133 s at ss and ff. The jitter of each source is its share of the integrated phase variance, as a time. On the old pump code table's codes the same bench gave 5.51 ps at tt, 6.14 ps at ss and 5.14 ps at ff at N = 25 (clean-clone run of commit 4e803c7), with crossovers of 0.99, 0.70 and 1.35 MHz, and before the tail and OTA were made quieter 13.96 ps at tt (clean-clone run of commit 3cfa662).
+The following figures come from the jitter bench of the clean-clone run of commit b44ab18, which took 406 s of CPU at tt (three N) and 114 s and 149 s at ss and ff. The jitter of each source is its share of the integrated phase variance, as a time. On the old pump code table's codes the same bench gave 5.51 ps at tt, 6.14 ps at ss and 5.14 ps at ff at N = 25 (clean-clone run of commit 4e803c7), with crossovers of 0.99, 0.70 and 1.35 MHz, and before the tail and OTA were made quieter 13.96 ps at tt (clean-clone run of commit 3cfa662).
 
 .. list-table::
    :header-rows: 1
@@ -805,7 +805,7 @@ The figures below come from the run that each row names. Every block but the rin
      - Ring bench of the clean-clone run of commit b44ab18: the gap that the ring sees between the window at vB and the two at vcm with the controller's timing is 0.21 to 0.29 % low at every corner at −40, 27 and 125 °C. vctrl settles to 0.1 % of the gap 110 to 290 ns after a ``psel`` edge, and C1 starts acquisition within 0.64 mV of vcm (scratch decks on commit c116a91). Each copy draws under 2 nA when off at ss, 125 °C, and vctrl's and vz's leakage in lock is 203 pA at ss, 125 °C, against 39 pA with the unbuffered preset.
    * - ``ota``
      - Complementary lvt input pairs in weak inversion. The NMOS pair (1.7 µA a side) has one tail through its two 105 kΩ degeneration resistors, so the tail's noise is common-mode. The PMOS pair keeps split tails for headroom at ss and −40 °C and carries about a fifth of Gcl on 1.13 MΩ. Every current source in the signal path sits on a res_high_po, so its noise is near the resistor's rather than near 2qI, and the folded-cascode output has two diode clamps that conduct only when a cascode cuts off, which keep the swept and static curves together.
-     - Model bench of the clean-clone run of commit 4e803c7, OTA swept up and back down: Gcl 9.0 µS at tt (ss 7.5 µS, ff 10.6 µS). Compensation zero 29.9 kHz (ss 22.2 kHz, ff 39.6 kHz), and the crossover over the zero is 30.6 or more. In block runs outside CI on commit 469cd6a: output noise 1.0 pA/√Hz at 1 MHz and 1.7 pA/√Hz at 10 kHz (the first OTA 3.7 and 7.8 pA/√Hz), ±2 µA reached within vcl 0.53 to 1.08 V at ss and 0.63 to 1.08 V at tt at vctrl 0.5, 0.85 and 1.2 V, at most 74 pA with ``ota_en`` low, and Gcl·R within −2.5 to +0.1 % of its tt value over the corners.
+     - Model and jitter benches of the clean-clone run of commit b44ab18, OTA swept up and back down: Gcl 9.0 µS at tt (ss 7.5 µS, ff 10.5 µS). Compensation zero 29.8 kHz (ss 22.1 kHz, ff 39.4 kHz), and the crossover over the zero is 31.1 or more. In block runs outside CI on commit 469cd6a: output noise 1.0 pA/√Hz at 1 MHz and 1.7 pA/√Hz at 10 kHz (the first OTA 3.7 and 7.8 pA/√Hz), ±2 µA reached within vcl 0.53 to 1.08 V at ss and 0.63 to 1.08 V at tt at vctrl 0.5, 0.85 and 1.2 V, at most 74 pA with ``ota_en`` low, and Gcl·R within −2.5 to +0.1 % of its tt value over the corners.
    * - ``lpf``, ``comp_int``
      - R1 6.8 kΩ (res_high_po), C1 100 pF, C2 4.2 pF, Ccl 11.9 pF (cap_mim_m3_1, seven plates), lvt transmission-gate preset switches on vctrl (W = 12) and on C1's node (W = 8), a small sense switch for the preset buffer, and the integrator's reset switch.
      - Model bench impedance fit at tt, with the wire loads (clean-clone run of commit b44ab18): R1 6.80 kΩ, C1 100 pF, C2 4.23 pF, Ccl 12.0 pF.
@@ -814,7 +814,7 @@ The figures below come from the run that each row names. Every block but the rin
      - Ring bench, in the next row. Against the first cascoded tail (25:4 mirror of a 340 µA fold), the current from vctrl 0.5 to 1.2 V moved by −0.3 to +1.4 % at every corner and temperature end (scratch DC sweeps on commit 62f0f39). The tail's share of random jitter fell from 12.6 to 3.7 ps at tt, and is 3.3 ps at the calibrated code.
    * - ``vco_ring`` (drawn)
      - Four pseudo-differential stages with cross-coupled latches and a 3-bit MIM bank on every phase node, started by ``kick``. The main inverters are 19.8 µm wide (11 fingers of 1.8 µm), PMOS at minimum length and NMOS at 0.3 µm, and the latches 5.4 µm. Drawn by ``layout/vco_ring.tcl`` as eight identical phase cells in two rows about a shielded bus, so every phase node has the same wire and neighbours. 2500 µm². Each phase node carries 37 fF of coupling and wiring capacitance in the extraction.
-     - Ring bench at −40 and 125 °C (clean-clone run of commit 4e803c7): band 0 at 0.5 V runs at 271 to 388 MHz and band 7 at 1.2 V at 750 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 83.7 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.44× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 179 and 135 mV against 120 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 51.5 MHz/V there and 25.6 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 17.1 mW at tt at 625 MHz with its 32 sampler loads (loop bench of the clean-clone run of commit b44ab18), against 12.0 mW with the first cascoded tail and OTA, because the quieter tail's fold runs at 7.5 times the current. The tail also draws its full current while ``en`` is low. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
+     - Ring bench at −40 and 125 °C (clean-clone run of commit b44ab18, the same figures as that of commit 4e803c7): band 0 at 0.5 V runs at 271 to 388 MHz and band 7 at 1.2 V at 750 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 83.7 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.44× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 179 and 135 mV against 120 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 51.5 MHz/V there and 25.6 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 17.1 mW at tt at 625 MHz with its 32 sampler loads (loop bench of the clean-clone run of commit b44ab18), against 12.0 mW with the first cascoded tail and OTA, because the quieter tail's fold runs at 7.5 times the current. The tail also draws its full current while ``en`` is low. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The first inverter is ratioed while the ring's rising node turns its hvt PMOS off, so the threshold mismatch of both devices sets the spacing of the rising edges. Its NMOS is 16 µm wide and its hvt PMOS 4 µm. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
      - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit b44ab18): worst adjacent spacing error of the eight buffered phases at 625 MHz 7.99 ps at tt, 7.12 ps at ss and 7.78 ps at ff over 30 mismatch samples each. The mean plus three sigma is 9.19 ps at tt against the receiver's budget of 6.4 ps (7.87 ps on the draws of commit 4e803c7 and 8.84 ps on those of commit 3cfa662, which the bias block's new devices changed), which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. Loop bench: part of the 17.1 mW at tt.
@@ -912,11 +912,11 @@ Tuning curves of every band at tt, ss and ff at −40, 27 and 125 °C, each band
 
 .. image:: plots/lock_tt.png
 
-Settling run and ten transistor cycles at tt, from the loop bench of the clean-clone run of commit 4e803c7 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
+Settling run and ten transistor cycles at tt, from the loop bench of the clean-clone run of commit b44ab18 (extracted ring with schematics, behavioural oscillator in the settling run). ``make lock`` makes it again.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit 4e803c7 wrote in its run folder for N = 25. It is an estimate (see Random jitter).
+Phase noise by source at tt, free-running and locked, written by ``bench/plot_phase_noise.py`` from the ``phase_noise.csv`` that the jitter bench of the clean-clone run of commit b44ab18 wrote in its run folder for N = 25. It is an estimate (see Random jitter).
 
 .. image:: plots/vco_ring_layout.png
 

@@ -517,7 +517,7 @@ Chord against the gain at the lock points
    Over lock points from 0.6 to 1.1 V the ring bench's cal_chord_error row reads 22 to 50 % against 5 %, every worst at 0.6 V. The ring's gain peaks near 0.75 V and falls on both sides, so no correction linear in the lock's offset holds 5 % over that range, and the least worst is 20.4 % at κ = 2/64. At the lock points that the search reaches, G is within −3.0 to +6.9 % of the ring's gain. The row stays open in ``signoff/pending``.
 
 Logic case at the bottom of the control window
-   With K raised from 109 to 116 on the chord alone, the logic bench's relock_loss_low case (N = 20, locked at 0.62 V) let vctrl fall to 0.493 V in the 3.6 reference periods between the missing edge and gating, under the 0.5 V that the case holds. The case had 5 mV of margin at K = 109. With the gain at the lock, the case's part, whose lock lies below vcm, asks a lower code, and vctrl stays at 0.521 V (logic bench on commit f8e1928).
+   With K raised from 109 to 116 on the chord alone, the logic bench's relock_loss_low case (N = 20, locked at 0.62 V) let vctrl fall to 0.493 V in the 3.6 reference periods between the missing edge and gating, under the 0.5 V that the case holds. The case had 5 mV of margin at K = 109. With the gain at the lock, the case's part, whose lock lies below vcm, asks a lower code, and vctrl stays at 0.548 V (logic bench of the clean-clone run of commit b44ab18).
 
 Restart in the window at vB over the cold-start budget
    A zero count in the calibration's window at vB kicks the ring again and runs the whole search again, so the logic bench's high_window_restart case locks at 16.52 µs, over the plan's 14.2 µs with a zero-count restart and the 15 µs of the stretch limit. A restart in the search locks at 14.24 µs. Not fixed: the restart could resume at the gain measurement on the band already found, or the 25 cycles of settling at vB, sized for the unbuffered preset, could be shortened now that the buffer settles in under 0.3 µs. It stays in ``signoff/pending``.

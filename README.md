@@ -25,74 +25,83 @@ In the clean-clone run of `.ci/run` on commit b44ab18, `signoff run signoff/vco_
 
 ## Results
 
-The figures below come from that clean-clone run of commit 4e803c7 on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
+The figures below come from that clean-clone run of commit b44ab18 on 8 cores. The ring is drawn: every loop, holdover, spur, ring, phases, search, divider, jitter and margin figure is simulated with the ring's extracted netlist, its parallel fingers merged, and with the schematics of the other blocks (junction areas and estimated wire loads). The PFD rows come from schematics alone, and the flow rows from the controller's layout by the stock flow. The model rows come from the real-number model and `model/loop.py`, whose parameters the model bench measured in the same way at the same corner, each as the worst over the N that it covers. The logic rows come from the controller's RTL around the model. signoff's own table labels every row of the PLL "schematic", because all blocks but the ring are schematics. Rows with two temperature ends or mismatch samples give the worst at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | range_low | ≤ 500 MHz | 376.1 | 357.8 | 388.4 | ring |
-| range_high | ≥ 700 MHz | 793 | 749.5 | 835.4 | ring |
+| range_high | ≥ 700 MHz | 792.9 | 749.5 | 835.4 | ring |
 | band_overlap | ≥ 10 % | 87.64 | 83.72 | 90.59 | ring |
-| phase_spacing | ≤ 8 ps | 6.681 |  |  | phases (worst of 30) |
+| phase_spacing | ≤ 8 ps | 7.987 |  |  | phases (worst of 30) |
 | lock_typical | ≥ 1 | 1 |  |  | loop |
 | lock_corners | ≥ 1 | 1 | 1 | 1 | loop |
-| static_phase_error | ≤ 100 ps | 6.298 | 24.33 | 9.354 | loop |
-| model_agreement | ≤ 20 % | 8.319 | 12.35 | 7.658 | loop |
-| power | ≤ 40 mW | 16.93 |  |  | loop |
-| holdover_drift | ≤ 1 % | 0.1317 | 0.06715 | 0.2571 | holdover |
-| holdover_step | reported (stretch) | 0.1229 | 0.08311 | 0.1873 | holdover |
-| ref_spur | ≤ -35 dBc | -48.36 | -56.06 | -44.62 | spur |
-| comp_settling | ≤ 40 µs | 20.76 | 28.56 | 15.52 | model |
-| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.075 | 0.6785 | 1.395 | model |
-| phase_margin | ≥ 50 ° | 57.84 | 59.85 | 55.42 | model |
-| comp_ratio | ≥ 20 | 31.34 | 30.59 | 30.83 | model |
-| cold_start | ≤ 15 µs (stretch) | 8.299 | 8.299 | 8.299 | model |
-| random_jitter | ≤ 15 ps | 5.507 |  |  | jitter |
+| static_phase_error | ≤ 100 ps | 2.458 | 13.09 | 9.708 | loop |
+| model_agreement | ≤ 20 % | 6.781 | 9.387 | 8.58 | loop |
+| power | ≤ 40 mW | 17.1 |  |  | loop |
+| holdover_drift | ≤ 1 % | 0.1507 | 0.1081 | 0.202 | holdover |
+| holdover_step | reported (stretch) | 0.1528 | 0.1475 | 0.174 | holdover |
+| ref_spur | ≤ -35 dBc | -46.18 | -50.36 | -45.54 | spur |
+| comp_settling | ≤ 40 µs | 20.84 | 28.28 | 15.88 | model |
+| bandwidth | ≥ 0.5 and ≤ 2 MHz | 1.285 | 1.235 | 1.307 | model |
+| phase_margin | ≥ 50 ° | 56.52 | 55.97 | 55.73 | model |
+| comp_ratio | ≥ 20 | 40.3 | 52.22 | 31.11 | model |
+| cold_start | ≤ 15 µs (stretch) | 12.58 | 12.58 | 12.58 | model |
+| random_jitter | ≤ 15 ps | 5.039 |  |  | jitter |
 | logic_bench | ≤ 0 | 0 |  |  | logic |
 | reset_unknowns | ≤ 0 | 0 |  |  | logic |
 | cal_failure_flagged | ≥ 1 | 1 |  |  | logic |
-| holdover_entry | ≤ 2 reference periods | 0.5202 |  |  | logic |
+| holdover_entry | ≤ 2 reference periods | 0.519 |  |  | logic |
 | relock | ≥ 1 | 1 |  |  | logic |
-| flow_setup | ≥ 0 ns | 5.355 |  |  | flow |
-| flow_hold | ≥ 0 ns | 0.0792 |  |  | flow |
+| flow_setup | ≥ 0 ns | 0.1614 |  |  | flow |
+| flow_hold | ≥ 0 ns | 0.1091 |  |  | flow |
 | flow_route | ≤ 0 | 0 |  |  | flow |
-| pfd_reset | ≥ 150 and ≤ 300 ps | 203.5 | 254.9 | 161.5 | pfd |
-| pfd_cut_short | ≥ 2 ns | 2.991 | 3.785 | 2.319 | pfd |
+| pfd_reset | ≥ 150 and ≤ 300 ps | 201.9 | 252.7 | 160.1 | pfd |
+| pfd_cut_short | ≥ 2 ns | 2.988 | 3.785 | 2.318 | pfd |
 | pfd_cut_long | ≤ 5 ns | 3.087 | 4.252 | 2.344 | pfd |
-| pfd_edge_match | ≤ 20 ps | 5.1 | 4.5 | 3.6 | pfd |
+| pfd_edge_match | ≤ 20 ps | 5.1 | 5.2 | 3.7 | pfd |
 | pfd_cut_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_enable_clears | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_uncut_in_acquisition | ≥ 1 | 1 | 1 | 1 | pfd |
 | pfd_model_check | ≤ 0 | 0 | 0 | 0 | pfd |
-| pfd_reset_ends | ≤ 300 ps | 206.7 | 275 | 166.3 | pfd |
-| pfd_hold_short | ≥ 0.8 ns | 1.329 | 1.726 | 1.008 | pfd |
-| pfd_hold_share | ≤ 60 % | 45.2 | 46.8 | 44.7 | pfd |
+| pfd_reset_ends | ≤ 300 ps | 205.2 | 272.3 | 164.9 | pfd |
+| pfd_hold_short | ≥ 0.8 ns | 1.329 | 1.727 | 1.009 | pfd |
+| pfd_hold_share | ≤ 60 % | 45.3 | 46.9 | 44.7 | pfd |
 | pfd_hold_clean | ≥ 1 | 1 | 1 | 1 | pfd |
-| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9585 | 0.9768 | 0.9708 | loop |
-| bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.369 | margin (27 °C, N = 26) |
-| phase_margin_ff_warm | ≥ 50 ° |  |  | 55.7 | margin (27 °C, N = 26) |
-| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  | 0.6693 |  | margin (125 °C, N = 26, band 7, ring 5 % slow) |
-| bandwidth_highest_crossover | ≥ 0.5 and ≤ 2 MHz |  |  | 1.671 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
-| phase_margin_least_margin | ≥ 50 ° |  |  | 53.81 | margin (−40 °C, N = 24, band 5, ring 5 % fast) |
+| pump_code_error | ≤ 1 % | 0.0202 | 0.1433 | 0.0014 | pfd |
+| pump_ratio_spread | ≤ 1 % | 0.3417 | 0.1924 | 0.5085 | pfd |
+| comp_polarity | ≥ 0.7 and ≤ 1.3 | 0.9898 | 1.008 | 1.002 | loop |
+| bandwidth_ff_warm | ≥ 0.5 and ≤ 2 MHz |  |  | 1.242 | margin (27 °C, N = 26) |
+| phase_margin_ff_warm | ≥ 50 ° |  |  | 56.12 | margin (27 °C, N = 26) |
+| bandwidth_least_margin | ≥ 0.5 and ≤ 2 MHz |  | 1.109 |  | margin (−40 °C, N = 28, band 7, ring 5 % slow) |
+| bandwidth_highest_crossover | ≥ 0.5 and ≤ 2 MHz |  |  | 1.22 | margin (−40 °C, N = 20, band 2, ring 5 % fast) |
+| phase_margin_least_margin | ≥ 50 ° |  |  | 55.92 | margin (−40 °C, N = 20, band 2, ring 5 % fast) |
+| random_jitter_corners | ≤ 15 ps |  | 4.942 | 5.287 | jitter (N = 25) |
+| random_jitter_ratios | ≤ 15 ps | 5.141 |  |  | jitter (worst of N = 20 and 28) |
+| random_jitter_receiver | ≤ 5 ps | 5.039 |  |  | jitter (N = 25; open) |
+| jitter_tail | ≤ 2.5 ps | 3.339 |  |  | jitter (the tail's share, N = 25; open) |
+| jitter_ota | ≤ 1.5 ps | 1.116 |  |  | jitter (the OTA's share, N = 25) |
+| power_receiver | ≤ 20 mW | 17.1 |  |  | loop |
+| comp_settling_margin | ≤ 32 µs | 20.84 | 28.28 | 15.88 | model |
 | ring_tuning_ratio | ≥ 1.35 | 1.514 | 1.442 | 1.599 | ring |
 | ring_band_step | ≤ 1.2 | 1.07 | 1.081 | 1.062 | ring |
 | ring_search | ≤ 0 | 0 | 0 | 0 | ring |
 | ring_band_reach | ≤ 0 | 0 | 0 | 0 | ring |
-| ring_supply_pushing | ≤ 60 MHz/V | 20.41 | 51.52 | 25.56 | ring |
+| ring_supply_pushing | ≤ 60 MHz/V | 20.36 | 51.52 | 25.56 | ring |
+| preset_gap_error | ≤ 1 % | 0.2425 | 0.2401 | 0.2882 | ring (worst of 2 runs, three temperatures) |
+| cal_chord_error | ≤ 5 % | 31.87 | 26.33 | 50.46 | ring (worst of 2; open) |
 | ring_search_mismatch | ≤ 0 | 0 | 0 | 0 | search (worst of 4) |
-| phase_spacing_3sigma | ≤ 6.4 ps | 7.874 |  |  | phases (mean + 3σ of 30; open) |
-| random_jitter_corners | ≤ 15 ps |  | 6.138 | 5.136 | jitter (N = 25) |
-| random_jitter_ratios | ≤ 15 ps | 5.617 |  |  | jitter (worst of N = 20 and 28) |
-| random_jitter_receiver | ≤ 5 ps | 5.507 |  |  | jitter (N = 25; open) |
-| jitter_tail | ≤ 2.5 ps | 3.697 |  |  | jitter (the tail's share, N = 25; open) |
-| jitter_ota | ≤ 1.5 ps | 1.254 |  |  | jitter (the OTA's share, N = 25) |
-| power_receiver | ≤ 20 mW | 16.93 |  |  | loop |
-| comp_settling_margin | ≤ 32 µs | 20.76 | 28.56 | 15.52 | model |
-| phase_spacing_corners | ≤ 8 ps |  | 6.9 | 6.824 | phases (worst of 30) |
+| phase_spacing_3sigma | ≤ 6.4 ps | 9.189 |  |  | phases (mean + 3σ of 30; open) |
+| phase_spacing_corners | ≤ 8 ps |  | 7.12 | 7.776 | phases (worst of 30) |
 | divider_count | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_duty_low | ≥ 40 % | 45.63 | 45.7 | 45.59 | divider |
-| divider_duty_high | ≤ 60 % | 52.11 | 52.12 | 52.09 | divider |
+| divider_duty_high | ≤ 60 % | 52.1 | 52.12 | 52.08 | divider |
 | divider_bad_start | ≤ 0 | 0 | 0 | 0 | divider |
 | divider_top_band | ≤ 0 | 0 | 0 | 0 | divider |
+| prescaler_top_band | ≤ 0 | 0 | 0 | 0 | divider |
+| cal_window_error | ≤ 1 ring periods | 0.7031 |  |  | logic |
+| cal_crossover | ≥ 0.96 and ≤ 1.44 MHz | 1.322 | 1.286 | 1.307 | model (the worst over three temperatures, N, rounding and ring ±5 %) |
+| cal_phase_margin | ≥ 54 ° | 56.22 | 55.65 | 55.73 | model (as cal_crossover) |
+| comp_settling_codes | ≤ 40 µs | 22.92 | 26.08 | 18.92 | model (the lowest and highest code) |
 
 With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit f8e6d02, extracted ring with schematics), tt gives a static phase error of 677 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 5.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
@@ -100,31 +109,31 @@ Each block's shortest bench also ran once at four crossings of the specification
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot comes from the loop bench at tt of the clean-clone run of commit 4e803c7; `make lock` makes it again. The tuning curves of every band at every corner and temperature (`make tuning`), the phase noise by source and the layout are in the datasheet's Plots.
+The lock plot comes from the loop bench at tt of the clean-clone run of commit b44ab18; `make lock` makes it again. The tuning curves of every band at every corner and temperature (`make tuning`), the phase noise by source and the layout are in the datasheet's Plots.
 
 ### CPU time
 
-CPU time of each bench in the clean-clone run of `.ci/run` of commit 4e803c7 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the clean-clone run of `.ci/run` of commit b44ab18 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 323 s | 306 s | 546 s | 1175 s |
-| `model` | 107 s | 100 s | 175 s | 382 s |
-| `ring` (−40 / 125 °C) | 135 / 147 s | 111 / 130 s | 218 / 177 s | 918 s |
-| `phases` (30 samples) | 506 s | 406 s | 874 s | 1786 s |
-| `search` (4 samples) | 55 s | 46 s | 64 s | 165 s |
-| `jitter` (N = 20, 25, 28 at tt) | 303 s | 104 s | 126 s | 533 s |
-| `holdover` | 37 s | 37 s | 50 s | 124 s |
-| `spur` | 50 s | 50 s | 70 s | 170 s |
-| `divider` | 38 s | 34 s | 67 s | 139 s |
-| `margin` |  | 22 s (125 °C, N = 26) | 25 s (27 °C, N = 26), 41 s (−40 °C, N = 24) | 88 s |
-| `pfd` | 29 s | 23 s | 24 s | 76 s |
-| `flow` | 210 s |  |  | 210 s |
-| `logic` | 17 s |  |  | 17 s |
+| `loop` | 775 s | 775 s | 1265 s | 2815 s |
+| `model` (three temperatures) | 553 s | 431 s | 448 s | 1432 s |
+| `ring` (−40 / 125 °C) | 229 / 189 s | 173 / 171 s | 316 / 265 s | 1343 s |
+| `phases` (30 samples) | 538 s | 442 s | 1065 s | 2045 s |
+| `search` (4 samples) | 53 s | 48 s | 74 s | 175 s |
+| `jitter` (N = 20, 25, 28 at tt) | 406 s | 114 s | 149 s | 669 s |
+| `holdover` | 80 s | 74 s | 126 s | 280 s |
+| `spur` | 122 s | 111 s | 140 s | 373 s |
+| `divider` | 164 s | 106 s | 185 s | 455 s |
+| `margin` |  | 38 s (−40 °C, N = 28) | 38 s (27 °C, N = 26), 69 s (−40 °C, N = 20) | 145 s |
+| `pfd` | 68 s | 73 s | 60 s | 201 s |
+| `flow` | 518 s |  |  | 518 s |
+| `logic` | 30 s |  |  | 30 s |
 
-The benches took 5,783 s of CPU and the planted faults 502 s more (divider_even_flops_not_set 128 s, lpf_short_resistor 359 s, holdover_two_misses 15 s), and the drawn ring's own spacing bench 13 s: about 6,300 s in all, against about 6,250 s in the run of commit 3cfa662. The jitter bench now runs at every corner and three N at tt (416 s more), and the rest fell a little. The `.ci/run` took 896 s (15 minutes) of wall time on 8 cores.
+The benches took 10,481 s of CPU and the planted faults 487 s more (divider_even_flops_not_set 382 s at three corners, lpf_short_resistor 41 s, holdover_two_misses 33 s, gain_window_short 31 s), and the drawn ring's own spacing bench 18 s: about 10,990 s in all, against about 6,300 s in the run of commit 4e803c7. The calibration added most of it: the whole loop's ten transistor cycles now hold both preset buffers, the prescaler and the divider's clock buffer (the loop bench's transistor run at ff took 647 s in the run of commit ff3979b), the model bench runs the ring and pumps at three temperatures and the ring at vB, the ring bench runs the preset and the dense chord sweeps, the divider bench runs the top band at both temperature ends, and the controller is three times as large in the flow. The lpf_short_resistor fault is now caught by the margin bench's phase margin at ff, 27 °C (41 s), rather than by the model bench at every corner (1,382 s in the run of commit ff3979b). The `.ci/run` took 1,622 s (27 minutes) of wall time on 8 cores.
 
-This is within the CI budget of 12,000 s and 30 minutes. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 6,300 s would take about 53 minutes, an estimate from this run's CPU time and not a measured run.
+This is within the CI budget of 12,000 s and 30 minutes, with about 1,000 s and 3 minutes to spare. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. The loop benches ask for a free token first, because the ff loop bench is the longest path. Spread over 2 cores, the 10,990 s would take about 92 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
