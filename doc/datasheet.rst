@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the phase spacing is judged at every corner with a budget on its spread, the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, and the loop calibrates its own gain, which replaced the open-loop pump code table and took the crossover's spread from 0.65 to 1.50 MHz to 1.09 to 1.32 MHz and random jitter at tt from 14.0 ps, through 5.5 ps, to 5.04 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit b44ab18, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows are listed in ``signoff/pending``. Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps and the tail's share of it at 3.34 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 9.19 ps against 6.4 ps (see Blocks). The fourth is the calibration's chord row, the calibration's gain against the ring's own at lock points from 0.6 to 1.1 V, which misses its 5 % by up to 50 % at 0.6 V (see Loop-gain calibration). The loop locks on transistors at tt, ss and ff, and at the four crossings of the specification's ranges on the old pump code table. Two budgets of the design plan are not met, the spread of the loop-gain product and the main pump's net current at ss above 1.0 V, and the rows that they serve hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the phase spacing is judged at every corner with a budget on its spread, the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, and the loop calibrates its own gain, which replaced the open-loop pump code table and took the crossover's spread from 0.65 to 1.50 MHz to 1.09 to 1.32 MHz and random jitter at tt from 14.0 ps, through 5.5 ps, to 5.04 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit b44ab18, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows are listed in ``signoff/pending``. Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps and the tail's share of it at 3.34 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 9.19 ps against 6.4 ps (see Blocks). The fourth is the calibration's chord row, the calibration's gain against the ring's own at lock points from 0.6 to 1.1 V, which misses its 5 % by up to 50 % at 0.6 V (see Loop-gain calibration). The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. Two budgets of the design plan are not met, the spread of the loop-gain product and the main pump's net current at ss above 1.0 V, and the rows that they serve hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -297,7 +297,7 @@ The controller goes through the stock OpenROAD flow on sky130hd with both kit vi
 Crossings
 ---------
 
-Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit 72df2ea, whose circuits are those of the clean-clone run of commit 4e803c7, before the loop-gain calibration replaced the pump code table, every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four, and the loop locked at each. The least margins there were a static phase error of 13.4 ps (ff at 125 °C), a reference spur of −47.2 dBc (ff at 125 °C), a holdover drift of 0.16 % (ss, passives low), a crossover of 0.80 to 1.17 MHz with 55.5° of margin or more, a compensation ratio of 24.1 (ff at 125 °C), compensation settling in 25.3 µs (ff, passives high), a supply pushing of 51.5 MHz/V (ss at −40 °C), a power of 18.5 mW (ff, passives high) and a PFD overlap of 172 to 275 ps. The first run of the crossings, on the release's circuits, found three faults, each mended before its run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges.
+Each block's shortest bench also ran once, outside CI, at four crossings of the specification's ranges: ss at 1.71 V and −40 °C, ff at 1.71 V and 125 °C, and ff and ss with their resistors and capacitors at the other process's corner (``make crossings``, the Crossings document). In the run on commit e5c363c, whose circuits are those of the clean-clone run of commit b44ab18, every row of the PFD, ring, divider, holdover, spur, model and loop benches held at all four but the calibration's chord row, which misses there as at the corners (21.4 to 36.0 % against 5 %), and the loop locked at each. The least margins were a static phase error of 14.4 ps (ff at 125 °C), a reference spur of −46.1 dBc (ff at 125 °C), a holdover drift of 0.21 % (ss, passives low), a calibrated crossover of 1.35 MHz at most with 55.4° or more, a compensation ratio of 34.3 (ss, passives low), compensation settling in 25.2 µs (ff, passives high), a supply pushing of 51.5 MHz/V (ss at −40 °C), a power of 18.7 mW (ff, passives high) and a PFD overlap of 171 to 272 ps. The run took 6,291 s of CPU. In its first pass the PFD bench at ff, 125 °C and 1.71 V ran out of its 10 minutes of wall time while it waited for core tokens behind the other 27 runs, and it was run again alone (50 s of CPU). On the pump code table (commit 72df2ea) the crossover at the crossings was 0.80 to 1.17 MHz. The first run of the crossings, on the release's circuits, found three faults, each mended before its run: the PFD's overlap at ss and −40 °C (321 ps), a flip-flop set by a solver step in the settling run at ff with high passives, and the divider bench's clock ranges.
 
 Plan budgets
 ------------
@@ -328,7 +328,7 @@ Four budgets of the design plan bound figures that no row of the specification j
      - 14.24 µs with the restart in the search, 16.52 µs with the restart in the window at vB, which runs the search again (logic bench of the clean-clone run of commit b44ab18); 12.58 µs without a restart (cold_start row)
      - not met for a restart at vB, listed in ``signoff/pending``
 
-The calibration holds Icp·Kvco·R1/N, which sets the crossover, rather than Icp·Kvco/N. R1 runs about 10 to 15 % high at ss and low at ff, so the product spreads from 0.885 (ss) to 1.427 (ff) of the plan's figure while the crossover stays within 1.089 to 1.322 MHz with 55.6° or more (see Loop-gain calibration). The old pump code table, one code per (N, band) entry for every temperature of every corner, spread the product from 0.49 to 1.65 and the crossover from 0.654 to 1.498 MHz. The crossings (``make crossings`` on commit 72df2ea) ran on that table, with a crossover of 0.80 to 1.17 MHz, and have not been run on the calibration.
+The calibration holds Icp·Kvco·R1/N, which sets the crossover, rather than Icp·Kvco/N. R1 runs about 10 to 15 % high at ss and low at ff, so the product spreads from 0.885 (ss) to 1.427 (ff) of the plan's figure while the crossover stays within 1.089 to 1.322 MHz with 55.6° or more (see Loop-gain calibration). The old pump code table, one code per (N, band) entry for every temperature of every corner, spread the product from 0.49 to 1.65 and the crossover from 0.654 to 1.498 MHz. At the crossings the calibration's worst crossover is 1.35 MHz with 55.4° or more (``make crossings`` on commit e5c363c), where the table gave 0.80 to 1.17 MHz (commit 72df2ea).
 
 Loop-gain calibration
 ---------------------

@@ -521,3 +521,6 @@ Logic case at the bottom of the control window
 
 Restart in the window at vB over the cold-start budget
    A zero count in the calibration's window at vB kicks the ring again and runs the whole search again, so the logic bench's high_window_restart case locks at 16.52 µs, over the plan's 14.2 µs with a zero-count restart and the 15 µs of the stretch limit. A restart in the search locks at 14.24 µs. Not fixed: the restart could resume at the gain measurement on the band already found, or the 25 cycles of settling at vB, sized for the unbuffered preset, could be shortened now that the buffer settles in under 0.3 µs. It stays in ``signoff/pending``.
+
+PFD bench out of its time in the crossings' queue
+   ``make crossings`` starts all 28 of its runs at once, and they share the machine's core tokens. On the calibration's circuits the PFD bench, which now also steps both pumps through all 32 codes, ran out of its 10 minutes of wall time at ff, 125 °C and 1.71 V while it waited for tokens, and the crossings table refused the run. Run again alone, it took 50 s of CPU and met every row. Not changed: the sign-off's own runs take about a minute of wall time for it.

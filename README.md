@@ -105,7 +105,7 @@ The figures below come from that clean-clone run of commit b44ab18 on 8 cores. T
 
 With the compensation off (`comp_en` and `ota_en` held low, `make comp-off` on commit f8e6d02, extracted ring with schematics), tt gives a static phase error of 677 ps, a reference spur of −32.8 dBc and a holdover drift of 7.2 %, against 5.3 ps, −45.8 dBc and 0.41 % with it on in the same run (datasheet, What the compensation buys).
 
-Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit 72df2ea, on the pump code table before the loop-gain calibration, and every row held there (`doc/crossings_table.rst`). They have not been run on the calibration.
+Each block's shortest bench also ran once at four crossings of the specification's ranges (ss at −40 °C, ff at 125 °C and 1.71 V, and the passives against the transistors), outside CI with `make crossings` on commit e5c363c, whose circuits are those of the clean-clone run, and every row held there but the calibration's chord row, which misses there as at the corners (`doc/crossings_table.rst`).
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
