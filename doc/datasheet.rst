@@ -427,7 +427,7 @@ Crossover and phase margin from the model bench, with the real controller calibr
      - 55.2°
      - 0 and 1 of 8
 
-The old table's crossover spread over 0.654 to 1.498 MHz with 55.2° or more (``make icp-table`` on commit ab4e3fe, model). Its codes were one per (N, band) entry for every temperature of every corner, and it used only two of its eight codes.
+The old table's crossover spread over 0.654 to 1.498 MHz with 55.2° or more (``make icp-table`` on commit ab4e3fe, model; the target left with the table). Its codes were one per (N, band) entry for every temperature of every corner, and it used only two of its eight codes.
 
 The margin bench runs the linear loop on transistor block runs at the calibration's two hardest points, with the code that the calibration gives there: at ss, −40 °C, N = 28 on band 7 with the ring 5 % slow, where the lock lies near 1.16 V and the gain there is 81 ring periods a window against the chord's 104, the code is q = 41 and the crossover 1.109 MHz with 57.6°, and at ff, −40 °C, N = 20 on band 2 with the ring 5 % fast, where the code sits on its floor of 16 quarter units (16.09 asked), 1.220 MHz with 55.9°. The review's case, ff, 27 °C, N = 26 on band 6, gives 1.242 MHz with 56.1° at q = 21 (margin bench of the same run, extracted ring with schematics). With the chord alone and the floor at 20 quarter units, the first two gave 0.822 and 1.461 MHz. The other rows of the calibration are the ring bench's preset gap, the error of the gap that the ring sees with the controller's timing (0.21 to 0.29 % low at every corner at −40, 27 and 125 °C against 1 %), the prescaler's count at the top band with vctrl at the supply (no error at any corner or temperature end, divider bench), the logic bench's window row (every window within 0.70 ring period of W f / fref), and the compensation's settling at the lowest and highest code that the calibration picks (18.9 µs at ff, 22.9 µs at tt and 26.1 µs at ss against 40 µs, model).
 
