@@ -171,7 +171,7 @@ A cold start takes the steps below, counted in reference cycles of 40 ns from th
      - 
      - ``comp_rst`` low, ``comp_en``, ``ota_en``, ``lock`` and ``lim`` high
 
-So a cold start locks about 315 reference cycles (12.6 µs) after reset at the earliest, which the model gives at every corner (cold_start row, 15 µs at most). A zero count in the search or the gain measurement costs a second kick and the windows after it: the logic bench's part whose first kick fails locks at 14.24 µs, and one whose count at vB is zero locks at 16.52 µs, over the plan's budget (see Plan budgets). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
+So a cold start locks about 315 reference cycles (12.6 µs) after reset at the earliest, which the model gives at every corner (cold_start row, 15 µs at most; model bench of the clean-clone run of commit b44ab18). A zero count in the search or the gain measurement costs a second kick and the windows after it: the logic bench's part whose first kick fails locks at 14.24 µs, and one whose count at vB is zero locks at 16.52 µs, over the plan's budget (see Plan budgets). The final band's window raises ``cal_fail`` when its count lies more than ceil(W (√s − 1)) + 1 = 3 from W, except for a short count on band 7 or a long count on band 0: a slow or fast part can still reach its frequency within vctrl's range there, so the controller goes on to acquisition and raises ``cal_fail`` only if 16 windows pass without a match. A reference beyond the reach of band 0 or band 7 is flagged that way.
 
 After the band search the controller closes the loop and watches the reference. Every state below keeps the band that the search found.
 
@@ -335,7 +335,7 @@ Loop-gain calibration
 
 After the band search the controller measures the gain of the band that it found and sets the main pump's code from it, so the crossover stays near 1.2 MHz whatever the ring's corner, temperature, mismatch or extraction.
 
-While ``vc_rst`` is high, ``preset_buf`` holds vctrl at one of two taps of a 19-unit res_high_po ladder in the bias block: vcm = 9/19 of vdd with ``psel`` low and vB = 11/19 of vdd with ``psel`` high, 0.180 to 0.199 V apart over the supply range. The buffer's input is switched between the taps, so its offset is common to both levels and cancels in their difference, and a second copy holds C1 at vcm throughout, so only C2 follows ``psel``. vctrl settles to 0.1 % of the gap within 110 to 290 ns of a ``psel`` edge. The ring is counted through the ``prescaler``, a TSPC divide-by-4 clocked by the divider's own input buffer, so the eight phases keep equal loads. The controller counts both edges of ``pre[1]`` and reads the two Gray-coded state bits at both ends of each window, so a window of 32 reference cycles resolves one ring period out of about 800.
+While ``vc_rst`` is high, ``preset_buf`` holds vctrl at one of two taps of a 19-unit res_high_po ladder in the bias block: vcm = 9/19 of vdd with ``psel`` low and vB = 11/19 of vdd with ``psel`` high, 0.180 to 0.199 V apart over the supply range. The buffer's input is switched between the taps, so its offset is common to both levels and cancels in their difference, and a second copy holds C1 at vcm throughout, so only C2 follows ``psel``. vctrl settles to 0.1 % of the gap within 110 to 290 ns of a ``psel`` edge (scratch transistor decks of the schematics on commit c116a91). The ring is counted through the ``prescaler``, a TSPC divide-by-4 clocked by the divider's own input buffer, so the eight phases keep equal loads. The controller counts both edges of ``pre[1]`` and reads the two Gray-coded state bits at both ends of each window, so a window of 32 reference cycles resolves one ring period out of about 800.
 
 The controller takes three windows: the search's final one at vcm, one at vB after 25 cycles of settling, and a second one at vcm 3 cycles after ``psel`` falls. The two vcm counts are summed, which cancels the slow drift of the tail's filtered bias. From the counts it forms:
 
@@ -349,7 +349,7 @@ The controller takes three windows: the search's final one at vcm, one at vB aft
    * - S
      - Ring periods in both windows at vcm
    * - Chord Δ
-     - H − S/2, 109 at tt for N = 25 on band 6 (802, 911 and 802 counted)
+     - H − S/2, 109 at tt for N = 25 on band 6 (802, 911 and 802 counted, jitter bench of the clean-clone run of commit b44ab18, extracted ring)
    * - Lock offset
      - (W N − S/2) / Δ gaps above vcm, W = 32
    * - Gain at the lock, G
@@ -357,9 +357,9 @@ The controller takes three windows: the search's final one at vcm, one at vB aft
    * - Code
      - q = round(K N / G), K = 119, clamped to 16 to 47 quarter units; ``icp`` = q − 16
 
-The ring's gain falls by a fifth to a quarter from 0.75 to 1.1 V, where the tail loses headroom, and the chord reads it halfway between the taps. The lock lies near vcm on the middle bands and up to 1.8 gaps above it on band 7 when that band is short at vcm, so the chord alone read the gain at the lock 9.9 % low to 15.6 % high at the search's own lock points. G extends the chord to the lock's offset, which the counts already hold, and needs no second division. The code is formed by a restoring divider, one quotient bit a cycle. A zero count kicks the ring once more, and a G that is not positive raises ``cal_fail``.
+The ring's gain falls by a fifth to a quarter from 0.75 to 1.1 V, where the tail loses headroom, and the chord reads it halfway between the taps. The lock lies near vcm on the middle bands and up to 1.8 gaps above it on band 7 when that band is short at vcm, so the chord alone read the gain at the lock 9.9 % low to 15.6 % high at the search's own lock points (ring bench on commit c116a91, extracted ring). G extends the chord to the lock's offset, which the counts already hold, and needs no second division. The code is formed by a restoring divider, one quotient bit a cycle. A zero count kicks the ring once more, and a G that is not positive raises ``cal_fail``.
 
-The pump's unit is vcm over RUNIT, twelve res_high_po units of R1's own width, and the gap is 2/19 of vdd, so the crossover goes as q G R1 / (RUNIT N) and depends on neither the supply nor the resistor's corner. RUNIT gives 2.5 µA a quarter unit at tt, 1.98 µA at ss and 3.14 µA at ff, and every code's current lies within 0.15 % of its quarter units, with the compensation pump's ratio within 0.51 % over all 32 codes (pfd bench, schematic). K centres the crossover over tt, ss and ff (``python3 model/loop.py centre`` on the model bench's points files).
+The pump's unit is vcm over RUNIT, twelve res_high_po units of R1's own width, and the gap is 2/19 of vdd, so the crossover goes as q G R1 / (RUNIT N) and depends on neither the supply nor the resistor's corner. RUNIT gives 2.5 µA a quarter unit at tt, 1.98 µA at ss and 3.14 µA at ff, and every code's current lies within 0.15 % of its quarter units, with the compensation pump's ratio within 0.51 % over all 32 codes (pfd bench of the clean-clone run of commit b44ab18, schematic). K centres the crossover over tt, ss and ff (``python3 model/loop.py centre`` on the model bench's points files).
 
 Crossover and phase margin from the model bench, with the real controller calibrating the model's ring at N = 20, 25 and 28 and the band search's counts read either way, the ring as simulated and 5 % slow and fast (two sigma of mismatch), and the linear loop at every band and code that these readings reach, against the pump code table that the calibration replaced (model bench of the clean-clone run of ``.ci/run`` on commit b44ab18, model on the extracted ring and the schematics):
 

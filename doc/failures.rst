@@ -524,3 +524,6 @@ Restart in the window at vB over the cold-start budget
 
 PFD bench out of its time in the crossings' queue
    ``make crossings`` starts all 28 of its runs at once, and they share the machine's core tokens. On the calibration's circuits the PFD bench, which now also steps both pumps through all 32 codes, ran out of its 10 minutes of wall time at ff, 125 °C and 1.71 V while it waited for tokens, and the crossings table refused the run. Run again alone, it took 50 s of CPU and met every row. Not changed: the sign-off's own runs take about a minute of wall time for it.
+
+Idle draw of one code at 125 °C on the unfinished 5-bit pump
+   On the work-in-progress 5-bit pump (tree of commit cfbba3a), the model bench's charge run at 125 °C gave −43.0 fC a cycle at code 15 with the edges together and no compensation charge, about 1.07 µA drawn from vctrl while the PFD was idle, and the forced cold start at that code never settled the compensation (comp_settling_codes at its 80 µs limit). Codes 12, 14 and 16 at 125 °C and code 15 at 27 °C gave under 1.1 fC. It was not traced on that tree. On the finished pump the main pump's net current at the null is 2.3 nA or less at the calibrated codes and comp_settling_codes settles in 26.1 µs or less at every corner (clean-clone run of commit b44ab18).
