@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/stohold.sim.loop/spec/loop/tt
 # The benches that signoff starts call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlists lock lock-full test unit signoff pending clean comp-off crossings tuning
+.PHONY: all venv netlists lock lock-full test unit signoff pending clean comp-off crossings tuning phases-wide
 
 all: netlists
 
@@ -116,6 +116,22 @@ tuning: venv netlists extract
 	signoff sim bench/tuning.toml tuning --corner tt,ss,ff --at temp=-40,27,125 -j 9 --out $(TUNING_RUNS) \
 	  > $(TUNING_RUNS)/tuning.log 2>&1 || { tail -n 20 $(TUNING_RUNS)/tuning.log; exit 1; }; \
 	$(PYTHON) bench/plot_tuning.py $(TUNING_RUNS) doc/plots/tuning.png --run "$$run"
+
+# The specification's phase spacing on 90 more mismatch samples at tt, row phase_spacing_90
+# of bench/phases_wide.toml. signoff's second draw (--seed 1, seeds 10001 to 10090) shares
+# no part with the sign-off's 30 (seeds 1 to 30). It takes about three times the CPU of the
+# sign-off's 30 samples at tt, more than CI's budget leaves, so it runs outside CI and its
+# result is recorded in the datasheet. signoff sim exits non-zero on a missed row or a failed
+# run, and so does the target.
+WIDE_RUNS := build/phases_wide
+phases-wide: venv netlists extract
+	@run="make phases-wide on commit $$(git rev-parse --short HEAD)"; git diff --quiet HEAD || run="$$run with changes not committed"; \
+	rm -rf build/tokens $(WIDE_RUNS); mkdir -p $(WIDE_RUNS); status=0; \
+	export STOHOLD_TOKENS=$(CURDIR)/build/tokens STOHOLD_CORES=$(CORES); \
+	signoff sim bench/phases_wide.toml phases --corner tt --seed 1 -j $$(( 2 * $(CORES) )) --out $(WIDE_RUNS)/sim \
+	  > $(WIDE_RUNS)/phases.log 2>&1 || status=$$?; \
+	grep -E "^(row|phases tt)" $(WIDE_RUNS)/phases.log || tail -n 20 $(WIDE_RUNS)/phases.log; \
+	echo "phases-wide: $$run, exit $$status"; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -6,7 +6,7 @@ Stohold multiplies a 25 MHz reference by N = 20 to 28 and delivers eight phases 
 Status
 ------
 
-The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the phase spacing is judged at every corner with a budget on its spread, the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, and the loop calibrates its own gain, which replaced the open-loop pump code table and took the crossover's spread from 0.65 to 1.50 MHz to 1.09 to 1.32 MHz and random jitter at tt from 14.0 ps, through 5.5 ps, to 5.04 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit b44ab18, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows are listed in ``signoff/pending``. Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps and the tail's share of it at 3.34 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 9.19 ps against 6.4 ps (see Blocks). The fourth is the calibration's chord row, the calibration's gain against the ring's own at lock points from 0.6 to 1.1 V, which misses its 5 % by up to 50 % at 0.6 V (see Loop-gain calibration). The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. Two budgets of the design plan are not met, the spread of the loop-gain product and the main pump's net current at ss above 1.0 V, and the rows that they serve hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
+The first release was cut on commit 94c1572, where ``signoff run signoff/stohold.toml --release`` and ``signoff run signoff/vco_ring.toml --release`` ended SIGNOFF PASS with all 49 rows met and the 3 planted faults caught. Since then the controller returns to holdover when the reference is lost during relock or acquisition, the PFD keeps the cut pulses at a missing edge out of the compensation pump, the phase spacing is judged at every corner with a budget on its spread, the ring's tail and the compensation OTA were made quieter for the receiver's timing budget, and the loop calibrates its own gain, which replaced the open-loop pump code table and took the crossover's spread from 0.65 to 1.50 MHz to 1.09 to 1.32 MHz and random jitter at tt from 14.0 ps, through 5.5 ps, to 5.04 ps. Every figure in the Performance table comes from the clean-clone run of ``.ci/run`` on commit b44ab18, where ``signoff run signoff/vco_ring.toml`` ended SIGNOFF PASS and ``signoff run signoff/stohold.toml`` ended SIGNOFF OPEN, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows are listed in ``signoff/pending``. Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps and the tail's share of it at 3.34 ps against 2.5 ps (see Random jitter), and the spread of the phase spacing at 9.19 ps against 6.4 ps (see Blocks). The fourth is the calibration's chord row, the calibration's gain against the ring's own at lock points from 0.6 to 1.1 V, which misses its 5 % by up to 50 % at 0.6 V (see Loop-gain calibration). The specification's phase spacing is also judged outside CI on 90 samples of a second draw of parts (``make phases-wide``, row ``phase_spacing_90``), where it misses: 8.49 ps in the worst sample against 8 ps, while the sign-off's 30 samples give 7.99 ps (see Blocks). This row is open in ``signoff/pending`` after three recorded attempts, so the limit holds on the sign-off's draw but not on every part. The loop locks on transistors at tt, ss and ff and at the four crossings of the specification's ranges. Two budgets of the design plan are not met, the spread of the loop-gain product and the main pump's net current at ss above 1.0 V, and the rows that they serve hold (see Plan budgets). Each table says whether a figure comes from the extracted ring, the schematics or the model.
 
 Operating conditions
 --------------------
@@ -822,7 +822,7 @@ The figures below come from the run that each row names. Every block but the rin
      - Ring bench at −40 and 125 °C (clean-clone run of commit b44ab18, the same figures as that of commit 4e803c7): band 0 at 0.5 V runs at 271 to 388 MHz and band 7 at 1.2 V at 750 to 860 MHz over the corners and temperature ends, adjacent bands overlap by 83.7 % or more, steps are 1.06 to 1.08× at vcm, and every band tunes 1.44× or more (least at ss 125 °C). At the lock points of N = 20 and 28, vdd − vtail is 317 mV or more (ss −40 °C, N = 28), where the tail's output and cascode devices have 179 and 135 mV against 120 and 124 mV of Vdsat, and a 30 mV supply step moves the ring by at most 51.5 MHz/V there and 25.6 MHz/V or less at every other point (see Tail headroom and supply pushing). The band that the search picks reaches N × 25 MHz at the other temperature end for every N. The whole PLL draws 17.1 mW at tt at 625 MHz with its 32 sampler loads (loop bench of the clean-clone run of commit b44ab18), against 12.0 mW with the first cascoded tail and OTA, because the quieter tail's fold runs at 7.5 times the current. The tail also draws its full current while ``en`` is low. The drawn ring alone on a kit PMOS tail at 625 MHz, without mismatch, spaces its phases within 0.25 to 0.36 ps (``signoff run signoff/vco_ring.toml`` of the same clean-clone run, SIGNOFF PASS).
    * - ``phase_buf``, ``sampler_load``
      - Inverter pair from the vtail swing to full swing. The first inverter is ratioed while the ring's rising node turns its hvt PMOS off, so the threshold mismatch of both devices sets the spacing of the rising edges. Its NMOS is 16 µm wide and its hvt PMOS 4 µm. The sampler load is the clocked tail and precharge devices of a StrongARM sampler.
-     - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit b44ab18): worst adjacent spacing error of the eight buffered phases at 625 MHz 7.99 ps at tt, 7.12 ps at ss and 7.78 ps at ff over 30 mismatch samples each. The mean plus three sigma is 9.19 ps at tt against the receiver's budget of 6.4 ps (7.87 ps on the draws of commit 4e803c7 and 8.84 ps on those of commit 3cfa662, which the bias block's new devices changed), which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. Loop bench: part of the 17.1 mW at tt.
+     - Phases bench, at the band that each sample's search picks for N = 25 (clean-clone run of commit b44ab18): worst adjacent spacing error of the eight buffered phases at 625 MHz 7.99 ps at tt, 7.12 ps at ss and 7.78 ps at ff over 30 mismatch samples each. The mean plus three sigma is 9.19 ps at tt against the receiver's budget of 6.4 ps (7.87 ps on the draws of commit 4e803c7 and 8.84 ps on those of commit 3cfa662, which the bias block's new devices changed), which stays open (design failures, Phase spacing at the search's band): the ring's own nodes spread the spacing about as much as the buffers, and twice the buffer's input area slowed the ring past its range at ss. On 90 samples of signoff's second draw (``make phases-wide`` on the circuits of commit ad833e6, row ``phase_spacing_90``) the worst is 8.49 ps against the specification's 8 ps (mean 4.17 ps, sigma 1.40 ps), so one sample in 90 misses the limit at tt. The ring's main PMOS and the buffer's first NMOS set most of the spread, and three buffer changes that were tried either lost the supply-pushing row at ss −40 °C or left the worst above 8 ps (design failures, Phase spacing on a second draw of parts). This row is open. Loop bench: part of the 17.1 mW at tt.
    * - ``divider``, ``divider_dummy``
      - TSPC ÷2/3 prescaler and a seven-stage twisted ring, fb taken from the ring. ``rst`` sets every flip-flop without a clock. The seven other phases carry a kit-device gate load of its clocked input stage, one PMOS and one NMOS of the stage's summed widths.
      - Divider bench of the clean-clone run of commit b44ab18, clocked by the ring: counts right at N = 20, 25 and 28, in the top band with vctrl at the supply and from five forced bad states at every corner. fb high 45.6 to 52.1 %. Delay from ck0 to fb 492 ps at tt (ss 628 ps, ff 388 ps), from the model bench, against 394 ps before the clock buffer that the prescaler shares.

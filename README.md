@@ -21,7 +21,7 @@ Stohold is an integer-N charge-pump PLL on SKY130 (1.8 V ±5 %, −40 to 125 °C
 
 The first release was cut on commit 94c1572, where `signoff run signoff/stohold.toml --release` and `signoff run signoff/vco_ring.toml --release` ended `SIGNOFF PASS` with all 49 rows met at every corner and the 3 planted faults caught. A review of that release found four faults that its rows did not see (design review, Review of the first release). Since then the controller's missed-edge detector is armed whenever the PFD is enabled, so a reference lost during relock or acquisition returns the loop to holdover, and a relock that never matches raises `cal_fail`. The PFD keeps the cut pulses at a missing reference edge out of the compensation pump, which cut the holdover drift by about four times. Every bench takes its band from one search, the pump code table is chosen over the search's count rounding and the ring's mismatch, and the phases are judged at the band that the search picks, at every corner, with a budget on their spread. The ring's tail and the compensation OTA were then made quieter for the receiver's timing budget: random jitter at tt fell from 13.96 ps to 5.51 ps, and it is now judged at every corner and at N = 20, 25 and 28. The loop now tunes its own gain. After the band search the controller counts the ring through a divide-by-4 prescaler at vcm and at vB, two taps of one ladder that a buffered preset holds on vctrl, and sets the main pump's 5-bit code (16 to 47 quarter units of vcm over a resistor of R1's width) from the gain at the lock point, so the crossover stays within 1.09 to 1.32 MHz with 55.6° of margin or more over every corner, both temperature ends, N = 20 to 28 and two sigma of ring mismatch (model), where the open-loop pump code table that it replaces spread from 0.65 to 1.50 MHz.
 
-In the clean-clone run of `.ci/run` on commit b44ab18, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows stand in `signoff/pending` (datasheet, and design failures). Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps, the tail's share of it at 3.34 ps against 2.5 ps, and the spread of the phase spacing at 9.19 ps against 6.4 ps. The fourth is the calibration's own chord row: the gain that the calibration uses against the ring's gain at every lock point from 0.6 to 1.1 V misses its 5 % by up to 50 % at 0.6 V, after two recorded attempts, while at the lock points that the search reaches it is within −3.0 to +6.9 %. The pending list also holds three budgets of the design plan that no row judges (the loop-gain product, the main pump's net current at ss above 1.0 V and the cold start with a restart at vB) and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
+In the clean-clone run of `.ci/run` on commit b44ab18, `signoff run signoff/vco_ring.toml` ended `SIGNOFF PASS`, and `signoff run signoff/stohold.toml` ended `SIGNOFF OPEN`, with 67 of its 71 rows met at every corner and the 4 planted faults caught. The four open rows stand in `signoff/pending` (datasheet, and design failures). Three are budgets of the receiver's timing at tt, each missed after three recorded attempts: random jitter at 5.04 ps against 5 ps, the tail's share of it at 3.34 ps against 2.5 ps, and the spread of the phase spacing at 9.19 ps against 6.4 ps. The fourth is the calibration's own chord row: the gain that the calibration uses against the ring's gain at every lock point from 0.6 to 1.1 V misses its 5 % by up to 50 % at 0.6 V, after two recorded attempts, while at the lock points that the search reaches it is within −3.0 to +6.9 %. The specification's phase spacing is also judged outside CI on 90 samples of a second draw of parts (`make phases-wide`, row `phase_spacing_90` of `bench/phases_wide.toml`), and misses there: 8.49 ps in the worst sample against 8 ps (mean 4.17 ps, sigma 1.40 ps, on the circuits of commit ad833e6), after three recorded attempts on the phase buffer (design failures, Phase spacing on a second draw of parts). It stands open in `signoff/pending` with them. The pending list also holds three budgets of the design plan that no row judges (the loop-gain product, the main pump's net current at ss above 1.0 V and the cold start with a restart at vB) and the four blocks of the compensation that are not drawn yet. The datasheet, `doc/datasheet.rst`, is the user's document, with every figure and the run that made it.
 
 ## Results
 
@@ -147,6 +147,7 @@ You need the tools of this machine's image: `signoff` (the project's sign-off co
 | `make extract` | Draws the ring, extracts it again with coupling capacitance (`layout/vco_ring_extract.tcl`) and merges each device's fingers (`layout/merge_fingers.py`) into `build/layout/vco_ring_merged.spice`, the netlist that every bench with the ring simulates. `make lock`, `make lock-full` and `make test` build it first. |
 | `make comp-off` | Runs the settling run of the loop bench, the spur and the holdover bench at every corner with the compensation on and off, and at ss at 0, 1 and 2 µA of leakage, about 4,300 s of CPU, and prints the datasheet's tables of what the compensation buys. It runs outside CI. |
 | `make crossings` | Runs the PFD, ring, divider, holdover, spur, model and loop benches once at each of the four crossings of `bench/crossings.toml`, about 3,600 s of CPU, and writes every result into `doc/crossings_table.rst`. It fails on any missed row or failed run, and it runs outside CI. |
+| `make phases-wide` | Runs the phases bench at tt on 90 mismatch samples of signoff's second draw (seeds 10001 to 10090, none of them the sign-off's), 4,318 s of CPU in its run on the circuits of commit ad833e6, and judges row `phase_spacing_90` of `bench/phases_wide.toml`, the specification's 8 ps. It fails on a missed row or a failed run, and it runs outside CI. |
 | `make tuning` | Reads every band at 13 points of vctrl at every corner at −40, 27 and 125 °C, about 2,500 s of CPU, and draws `doc/plots/tuning.png`. It runs outside CI. |
 | `make lock-full` | The whole loop on transistors from the 0.5 ns phase step until it settles, at tt. It takes about two hours of CPU, so it stays outside CI. |
 
