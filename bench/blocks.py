@@ -189,7 +189,36 @@ def ring_scale(text):
 # Every bench of a sign-off run draws from one pool of run tokens, a locked file each, so
 # that no more simulations run at once than there are cores. Runs that share a core took
 # up to 1.8 times the CPU time of a run alone. The pool is used only where STOHOLD_TOKENS
-# names its folder, and urgent runs (the longest chain) ask for a token ten times as often.
+# names its folder. Waiting runs queue in the order of their tickets, named by the time at
+# which they asked, and only the run at the head of the queue may take a free token, so no
+# run waits for one that asked after it. Urgent runs (the loop benches, the longest chain)
+# date their tickets URGENT_HEAD_START seconds back, so a run waits at most for the urgent
+# runs that ask within that time after it (design failures, Sample starved of core tokens).
+URGENT_HEAD_START = 300.0
+_TICKETS = iter(range(1 << 62))
+_TICKET_LOCK = threading.Lock()
+
+
+def _process_start(pid):
+    """The process's start time in clock ticks since boot, or None if it is gone or a zombie."""
+    try:
+        text = Path(f"/proc/{pid}/stat").read_text()
+    except (FileNotFoundError, ProcessLookupError):
+        return None
+    fields = text[text.rindex(")") + 2:].split()
+    if fields[0] in ("Z", "X"):
+        return None
+    return fields[19]
+
+
+def _ticket_owner_alive(name):
+    """A ticket names its process and that process's start, so a reused pid is not taken for it."""
+    parts = name.split("-")
+    if len(parts) < 3:
+        return False
+    return _process_start(parts[1]) == parts[2]
+
+
 @contextlib.contextmanager
 def core_token(urgent=False):
     folder = os.environ.get("STOHOLD_TOKENS")
@@ -197,22 +226,45 @@ def core_token(urgent=False):
         yield
         return
     count = max(1, int(os.environ.get("STOHOLD_CORES") or len(os.sched_getaffinity(0))))
-    Path(folder).mkdir(parents=True, exist_ok=True)
-    pause = 0.05 if urgent else 0.5
-    while True:
-        for index in range(count):
-            handle = os.open(Path(folder) / f"core{(index + os.getpid()) % count}", os.O_RDWR | os.O_CREAT, 0o644)
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                os.close(handle)
-                continue
-            try:
-                yield
-            finally:
-                os.close(handle)
-            return
-        time.sleep(pause)
+    queue = Path(folder) / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    with _TICKET_LOCK:
+        serial = next(_TICKETS)
+    asked = time.time() - (URGENT_HEAD_START if urgent else 0.0)
+    # the name sorts by the time asked; the pid and its start let a waiter drop dead runs' tickets
+    pid = os.getpid()
+    ticket = queue / f"{int(asked * 1e6):020d}-{pid}-{_process_start(pid)}-{threading.get_ident()}-{serial}"
+    ticket.touch()
+    handle = None
+    try:
+        while handle is None:
+            names = sorted(os.listdir(queue))
+            head = None
+            for name in names:
+                if name == ticket.name or _ticket_owner_alive(name):
+                    head = name
+                    break
+                with contextlib.suppress(FileNotFoundError):
+                    os.unlink(queue / name)
+            if head == ticket.name:
+                for index in range(count):
+                    candidate = os.open(Path(folder) / f"core{index}", os.O_RDWR | os.O_CREAT, 0o644)
+                    try:
+                        fcntl.flock(candidate, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        os.close(candidate)
+                        continue
+                    handle = candidate
+                    break
+            if handle is None:
+                time.sleep(0.05)
+    finally:
+        with contextlib.suppress(FileNotFoundError):
+            ticket.unlink()
+    try:
+        yield
+    finally:
+        os.close(handle)
 
 
 def preamble(env, title):

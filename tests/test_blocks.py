@@ -1,5 +1,6 @@
 """Block measurements of the benches against inputs with known answers"""
 
+import os
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -220,6 +221,51 @@ def test_tokens_hold_runs_to_the_core_count(tmp_path, monkeypatch):
         thread.join(timeout=30)
     assert sorted(done) == list(range(6))
     assert peak[0] == 2
+
+
+def _served_order(tmp_path, monkeypatch, urgency):
+    """Hold the one token, queue a waiter a tenth of a second apart for each urgency, then
+    free the token and return the order in which the waiters took it."""
+    import threading
+    import time
+
+    monkeypatch.setenv("STOHOLD_TOKENS", str(tmp_path / "tokens"))
+    monkeypatch.setenv("STOHOLD_CORES", "1")
+    order, threads = [], []
+
+    def run(index, urgent):
+        with blocks.core_token(urgent=urgent):
+            order.append(index)
+            time.sleep(0.05)
+
+    with blocks.core_token():
+        for index, urgent in enumerate(urgency):
+            threads.append(threading.Thread(target=run, args=(index, urgent)))
+            threads[-1].start()
+            time.sleep(0.1)
+    for thread in threads:
+        thread.join(timeout=30)
+    return order
+
+
+def test_tokens_go_in_the_order_asked(tmp_path, monkeypatch):
+    assert _served_order(tmp_path, monkeypatch, [False, False, False, False]) == [0, 1, 2, 3]
+
+
+def test_an_urgent_run_goes_ahead_of_those_that_asked_before(tmp_path, monkeypatch):
+    assert _served_order(tmp_path, monkeypatch, [False, False, True, False]) == [2, 0, 1, 3]
+
+
+def test_a_dead_runs_ticket_does_not_hold_the_queue(tmp_path, monkeypatch):
+    monkeypatch.setenv("STOHOLD_TOKENS", str(tmp_path / "tokens"))
+    monkeypatch.setenv("STOHOLD_CORES", "1")
+    queue = tmp_path / "tokens" / "queue"
+    queue.mkdir(parents=True)
+    # an early ticket of this process under a start time that it never had, as a reused pid would show
+    (queue / f"{1:020d}-{os.getpid()}-1-1-1").touch()
+    with blocks.core_token():
+        pass
+    assert list(queue.iterdir()) == []
 
 
 def test_no_token_folder_runs_at_once(monkeypatch):
