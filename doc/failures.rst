@@ -454,7 +454,7 @@ Sign-off over its time and CPU with the cascoded tail
    The clean-clone run of commit 9645ba1 took 1984 s of wall time and 12,184 s of bench CPU with 1,644 s more for the planted faults, against 30 minutes and 12,000 s. The ring bench cost 3,094 s against 1,320 s, because every run now steps the supply at the lock points of N = 20 and 28 against a run without the step, and the wider ring costs more in every bench that holds it. Twice as many slots as cores held about 25 processes on the 8 cores and doubled the CPU time of the phases bench. One slot a core with two ngspice runs a bench (commit 3221630) gave 10,994 s and 1,552 s in 2012 s of wall time. The cause was the load, not the benches: the model bench's band 0 deck at ff took 42 s of CPU in that run, 23 s alone and 28 s each with 8 copies on the 8 cores. Every simulation of the sign-off now waits for one of the core tokens (one a core), with two signoff slots a core and the loop benches asking first, and the ring bench's supply step comes 20 ns after the kick. The clean-clone run of commit 364ea25 took 1655 s of wall time, 8,854 s of bench CPU and 1,529 s for the faults.
 
 Sample starved of core tokens
-   The clean-clone run of ``.ci/run`` on commit 94b0ecc, on a machine whose benches took 23,857 s of CPU for the 10,481 s of the run of commit b44ab18, lost phases sample 26 at tt: its last run waited 16 minutes for one of the eight core tokens while the loop benches' runs took them, and the bench's 20 minutes ran out (3,501 s of wall time in all). Nothing else failed, and every other row held its figure. ``patience = 2`` in ``signoff/stohold.toml``, which doubles every bench's time-out, did not mend it: the project's CI of commit 4188ca2 failed in the sign-off's spec check again after 3,871 s (the part of its log that was kept does not name the row). The cause was the pool itself: a waiting run took a free token only if it asked first, and the loop benches' runs asked every 50 ms against every 500 ms, so they could hold the other benches off for as long as they kept asking. The runs now queue in the order in which they asked, the loop benches' as though they had asked 300 s earlier, so that no run waits for one that asked more than 300 s after it; the unit tests check the order, the urgent runs' lead and a dead run's ticket. The pfd bench at tt takes 145 s of CPU alone on that machine against the 68 s for which the bench's time-outs were set, so the doubled time-outs stay.
+   The clean-clone run of ``.ci/run`` on commit 94b0ecc, on a machine whose benches took 23,857 s of CPU for the 10,481 s of the run of commit b44ab18, lost phases sample 26 at tt: its last run waited 16 minutes for one of the eight core tokens while the loop benches' runs took them, and the bench's 20 minutes ran out (3,501 s of wall time in all). Nothing else failed, and every other row held its figure. ``patience = 2`` in ``signoff/stohold.toml``, which doubles every bench's time-out, did not mend it: the project's CI of commit 4188ca2 failed in the sign-off's spec check again after 3,871 s (the part of its log that was kept does not name the row). The cause was the pool itself: a waiting run took a free token only if it asked first, and the loop benches' runs asked every 50 ms against every 500 ms, so they could hold the other benches off for as long as they kept asking. The runs now queue in the order in which they asked, the loop benches' as though they had asked 300 s earlier, so that no run waits for one that asked more than 300 s after it; the unit tests check the order, the urgent runs' lead and a dead run's ticket. With the queue, the clean-clone run of commit 5bdc7ed on the same machine ended in SIGNOFF OPEN with only the pending list's rows open, in 3,572 s of wall time; in three looks at its queue while the benches ran, the oldest ticket had waited about two minutes at most. The pfd bench at tt takes 145 s of CPU alone on that machine against the 68 s for which the bench's time-outs were set, so the doubled time-outs stay.
 
 Ring run stopped at its last point
    The holdover bench at ff stopped in its band search with "Timestep too small" at exactly 25 ns, the run's end (signoff sim at ff of the tree of commit fb14e0e with the regenerated code table). The kick's corners and the end lay on the 20 ps grid of the maximum step, so the last step was left a rounding error short. Outside signoff, without its start-up file, the same deck ended cleanly at 25 ns and failed at 26 and 25.5 ns, and every end off the grid passed. Ring runs now end a third of a maximum step past the last point that they read.

@@ -133,7 +133,7 @@ CPU time of each bench in the clean-clone run of `.ci/run` of commit b44ab18 (8 
 
 The benches took 10,481 s of CPU and the planted faults 487 s more (divider_even_flops_not_set 382 s at three corners, lpf_short_resistor 41 s, holdover_two_misses 33 s, gain_window_short 31 s), and the drawn ring's own spacing bench 18 s: about 10,990 s in all, against about 6,300 s in the run of commit 4e803c7. The calibration added most of it: the whole loop's ten transistor cycles now hold both preset buffers, the prescaler and the divider's clock buffer (the loop bench's transistor run at ff took 647 s in the run of commit ff3979b), the model bench runs the ring and pumps at three temperatures and the ring at vB, the ring bench runs the preset and the dense chord sweeps, the divider bench runs the top band at both temperature ends, and the controller is three times as large in the flow. The lpf_short_resistor fault is now caught by the margin bench's phase margin at ff, 27 °C (41 s), rather than by the model bench at every corner (1,382 s in the run of commit ff3979b). The `.ci/run` took 1,622 s (27 minutes) of wall time on 8 cores.
 
-This is within the CI budget of 12,000 s and 30 minutes, with about 1,000 s and 3 minutes to spare. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. Waiting runs take the tokens in the order in which they asked, and the loop benches' runs as though they had asked 300 s earlier, because the ff loop bench is the longest path; no run waits for one that asked more than 300 s after it. Spread over 2 cores, the 10,990 s would take about 92 minutes, an estimate from this run's CPU time and not a measured run.
+This was within the CI budget of 12,000 s and 30 minutes, with about 1,000 s and 3 minutes to spare, on the machine of that run. The clean-clone run of `.ci/run` of commit 5bdc7ed, on the same circuits and benches, ran on a machine where the pfd bench alone at tt takes 145 s of CPU against 68 s above, and there the benches took 24,029 s (loop 5,164 s, phases 5,629 s, ring 3,608 s, model 3,322 s, jitter 1,767 s, flow 915 s, divider 847 s, spur 765 s, holdover 542 s, search 526 s, pfd 474 s, margin 413 s, logic 57 s), the planted faults 949 s and the drawn ring's spacing bench 27 s: about 25,000 s, twice the budget, in 3,572 s (60 minutes) of wall time on 8 cores. On 2 cores of that machine the sign-off would take about 210 minutes, over the 120 minutes in which CI must land (an estimate from that run's CPU time, not a measured run); the pending list carries this as `budget_ci_cpu`. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. Waiting runs take the tokens in the order in which they asked, and the loop benches' runs as though they had asked 300 s earlier, because the ff loop bench is the longest path; no run waits for one that asked more than 300 s after it. Spread over 2 cores, the 10,990 s would take about 92 minutes, an estimate from this run's CPU time and not a measured run.
 
 ## Using it
 
