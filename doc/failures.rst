@@ -456,6 +456,9 @@ Sign-off over its time and CPU with the cascoded tail
 Sample starved of core tokens
    The clean-clone run of ``.ci/run`` on commit 94b0ecc, on a machine whose benches took 23,857 s of CPU for the 10,481 s of the run of commit b44ab18, lost phases sample 26 at tt: its last run waited 16 minutes for one of the eight core tokens while the loop benches' runs took them, and the bench's 20 minutes ran out (3,501 s of wall time in all). Nothing else failed, and every other row held its figure. ``patience = 2`` in ``signoff/stohold.toml``, which doubles every bench's time-out, did not mend it: the project's CI of commit 4188ca2 failed in the sign-off's spec check again after 3,871 s (the part of its log that was kept does not name the row). The cause was the pool itself: a waiting run took a free token only if it asked first, and the loop benches' runs asked every 50 ms against every 500 ms, so they could hold the other benches off for as long as they kept asking. The runs now queue in the order in which they asked, the loop benches' as though they had asked 300 s earlier, so that no run waits for one that asked more than 300 s after it; the unit tests check the order, the urgent runs' lead and a dead run's ticket. With the queue, the clean-clone run of commit 5bdc7ed on the same machine ended in SIGNOFF OPEN with only the pending list's rows open, in 3,572 s of wall time; in three looks at its queue while the benches ran, the oldest ticket had waited about two minutes at most. The pfd bench at tt takes 145 s of CPU alone on that machine against the 68 s for which the bench's time-outs were set, so the doubled time-outs stay.
 
+Sign-off CPU on a slower machine
+   The clean-clone run of ``.ci/run`` of commit 5bdc7ed took about 25,000 s of bench CPU with the faults, against the 12,000 s of the plan's CI budget, in 3,572 s of wall time on 8 cores. The circuits and benches were those of commit b44ab18, whose run took about 10,990 s. The cause is the machine: the pfd bench alone at tt took 145 s of CPU on it (``signoff sim`` on the tree of commit 4188ca2) against 68 s, and the run's jitter and pfd benches at tt passed their base time-outs (20.4 and 13.1 minutes against 20 and 10), so ``patience = 2`` stays. No fix yet: it stays open as ``budget_ci_cpu``. The loop, phases, ring and model benches hold three quarters of the time, and they are where a cut would have to come from.
+
 Ring run stopped at its last point
    The holdover bench at ff stopped in its band search with "Timestep too small" at exactly 25 ns, the run's end (signoff sim at ff of the tree of commit fb14e0e with the regenerated code table). The kick's corners and the end lay on the 20 ps grid of the maximum step, so the last step was left a rounding error short. Outside signoff, without its start-up file, the same deck ended cleanly at 25 ns and failed at 26 and 25.5 ns, and every end off the grid passed. Ring runs now end a third of a maximum step past the last point that they read.
 

@@ -113,27 +113,27 @@ The lock plot comes from the loop bench at tt of the clean-clone run of commit b
 
 ### CPU time
 
-CPU time of each bench in the clean-clone run of `.ci/run` of commit b44ab18 (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
+CPU time of each bench in the last clean-clone run of `.ci/run`, of commit 5bdc7ed (8 cores, empty HOME), summed over the bench's runs as each bench prints it, one thread per ngspice run (the flow on one thread):
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| `loop` | 775 s | 775 s | 1265 s | 2815 s |
-| `model` (three temperatures) | 553 s | 431 s | 448 s | 1432 s |
-| `ring` (−40 / 125 °C) | 229 / 189 s | 173 / 171 s | 316 / 265 s | 1343 s |
-| `phases` (30 samples) | 538 s | 442 s | 1065 s | 2045 s |
-| `search` (4 samples) | 53 s | 48 s | 74 s | 175 s |
-| `jitter` (N = 20, 25, 28 at tt) | 406 s | 114 s | 149 s | 669 s |
-| `holdover` | 80 s | 74 s | 126 s | 280 s |
-| `spur` | 122 s | 111 s | 140 s | 373 s |
-| `divider` | 164 s | 106 s | 185 s | 455 s |
-| `margin` |  | 38 s (−40 °C, N = 28) | 38 s (27 °C, N = 26), 69 s (−40 °C, N = 20) | 145 s |
-| `pfd` | 68 s | 73 s | 60 s | 201 s |
-| `flow` | 518 s |  |  | 518 s |
-| `logic` | 30 s |  |  | 30 s |
+| `loop` | 1470 s | 1383 s | 2311 s | 5164 s |
+| `model` (three temperatures) | 1288 s | 937 s | 1097 s | 3322 s |
+| `ring` (−40 / 125 °C) | 582 / 546 s | 502 / 450 s | 856 / 672 s | 3608 s |
+| `phases` (30 samples) | 1438 s | 1198 s | 2993 s | 5629 s |
+| `search` (4 samples) | 165 s | 150 s | 211 s | 526 s |
+| `jitter` (N = 20, 25, 28 at tt) | 993 s | 354 s | 420 s | 1767 s |
+| `holdover` | 151 s | 164 s | 227 s | 542 s |
+| `spur` | 251 s | 219 s | 295 s | 765 s |
+| `divider` | 306 s | 203 s | 338 s | 847 s |
+| `margin` |  | 106 s (−40 °C, N = 28) | 104 s (27 °C, N = 26), 203 s (−40 °C, N = 20) | 413 s |
+| `pfd` | 187 s | 138 s | 149 s | 474 s |
+| `flow` | 915 s |  |  | 915 s |
+| `logic` | 57 s |  |  | 57 s |
 
-The benches took 10,481 s of CPU and the planted faults 487 s more (divider_even_flops_not_set 382 s at three corners, lpf_short_resistor 41 s, holdover_two_misses 33 s, gain_window_short 31 s), and the drawn ring's own spacing bench 18 s: about 10,990 s in all, against about 6,300 s in the run of commit 4e803c7. The calibration added most of it: the whole loop's ten transistor cycles now hold both preset buffers, the prescaler and the divider's clock buffer (the loop bench's transistor run at ff took 647 s in the run of commit ff3979b), the model bench runs the ring and pumps at three temperatures and the ring at vB, the ring bench runs the preset and the dense chord sweeps, the divider bench runs the top band at both temperature ends, and the controller is three times as large in the flow. The lpf_short_resistor fault is now caught by the margin bench's phase margin at ff, 27 °C (41 s), rather than by the model bench at every corner (1,382 s in the run of commit ff3979b). The `.ci/run` took 1,622 s (27 minutes) of wall time on 8 cores.
+The benches took 24,029 s of CPU and the planted faults 949 s more (divider_even_flops_not_set 725 s at three corners, lpf_short_resistor 98 s, holdover_two_misses 68 s, gain_window_short 58 s), and the drawn ring's own spacing bench 27 s: about 25,000 s in all, in 3,572 s (60 minutes) of wall time on 8 cores. That is twice the CI budget of 12,000 s and 30 minutes, and the pending list carries it as `budget_ci_cpu`. The machine of that run is slower than the one of the clean-clone run of commit b44ab18, whose circuits and benches were the same: there the benches took 10,481 s, about 10,990 s with the faults and the ring, in 1,622 s of wall time, and the pfd bench alone at tt took 68 s, where `signoff sim` of it alone at tt on the tree of commit 4188ca2 took 145 s on the later machine. The loop, phases, ring and model benches hold three quarters of the time. Spread over 2 cores of the later machine, the sign-off would take about 210 minutes, over the 120 minutes in which CI must land (an estimate from that run's CPU time, not a measured run).
 
-This was within the CI budget of 12,000 s and 30 minutes, with about 1,000 s and 3 minutes to spare, on the machine of that run. The clean-clone run of `.ci/run` of commit 5bdc7ed, on the same circuits and benches, ran on a machine where the pfd bench alone at tt takes 145 s of CPU against 68 s above, and there the benches took 24,029 s (loop 5,164 s, phases 5,629 s, ring 3,608 s, model 3,322 s, jitter 1,767 s, flow 915 s, divider 847 s, spur 765 s, holdover 542 s, search 526 s, pfd 474 s, margin 413 s, logic 57 s), the planted faults 949 s and the drawn ring's spacing bench 27 s: about 25,000 s, twice the budget, in 3,572 s (60 minutes) of wall time on 8 cores. On 2 cores of that machine the sign-off would take about 210 minutes, over the 120 minutes in which CI must land (an estimate from that run's CPU time, not a measured run); the pending list carries this as `budget_ci_cpu`. The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. Waiting runs take the tokens in the order in which they asked, and the loop benches' runs as though they had asked 300 s earlier, because the ff loop bench is the longest path; no run waits for one that asked more than 300 s after it. Spread over 2 cores, the 10,990 s would take about 92 minutes, an estimate from this run's CPU time and not a measured run.
+The Makefile's `signoff` target gives the sign-off two slots a core, and every simulation of it waits for one of the core tokens in `build/tokens` (`STOHOLD_TOKENS`, one a core), so no more ngspice runs go at once than there are cores. Waiting runs take the tokens in the order in which they asked, and the loop benches' runs as though they had asked 300 s earlier, because the ff loop bench is the longest path; no run waits for one that asked more than 300 s after it. In the run of commit 5bdc7ed the jitter bench at tt took 20.4 minutes and the pfd bench at tt 13.1 minutes of wall time, against the 20 and 10 minutes that `signoff/stohold.toml` gives them, so its `patience = 2` doubles every bench's time-out.
 
 ## Using it
 
